@@ -1,0 +1,139 @@
+"""Deck assembly and ngspice runs for the lane's benches."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# CORNERS
+# The same corners as the locked limits. Used only where signoff has not
+# supplied $SIGNOFF_HEADER, that is while a block is being designed.
+CORNERS = {
+    "typ": dict(process="tt", vdd=1.2, temp=25, res="typ", cap="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "typ")
+
+
+def corner_vdd():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner_name()]["vdd"]
+
+
+def corner_temp():
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    return CORNERS[corner_name()]["temp"]
+
+
+def header_text(corner=None):
+    """Model and corner lines: signoff's header when it gave one."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and corner is None:
+        return Path(given).read_text()
+    c = CORNERS[corner or corner_name()]
+    mos = "mos_" + c["process"]
+    return "\n".join([
+        f"* {corner or corner_name()}",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        "",
+    ])
+
+
+def cells_text():
+    """Leaf cells: signoff's netlist when it gave one, else our xschem netlists."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    parts = []
+    for path in sorted((ROOT / "build" / "xschem").glob("*.spice")):
+        parts.append(kit_calls(path.read_text()))
+    if not parts:
+        raise SimulationError("no leaf netlists in build/xschem; run make netlists")
+    return "\n".join(parts)
+
+
+def kit_calls(text):
+    """xschem's LVS netlist with the kit's devices written as subcircuit calls."""
+    text = re.sub(r"\n\+", " ", text)
+    text = re.sub(r"^M", "XM", text, flags=re.M)
+    # RR1 a b <value> $SUB=body $[rppd] w=.. -> XRR1 a b body rppd w=..
+    text = re.sub(r"^R(\S+) (\S+) (\S+) .*?\$SUB=(\S+) \$\[(\w+)\] (.*)$",
+                  r"XR\1 \2 \3 \4 \5 \6", text, flags=re.M)
+    return text
+
+
+def prepare(folder):
+    """A run folder with the kit's .spiceinit, the header and the cells."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "header.spice").write_text(header_text())
+    (folder / "cells.spice").write_text(cells_text())
+    return folder
+
+
+FAILURE = re.compile(r"^\s*Error|ignored!|simulation\(s\) aborted|Timestep too small|"
+                     r"singular matrix|^\s*meas.* failed!", re.M | re.I)
+
+
+def run(deck, folder, name="deck", timeout=None):
+    """Run one deck in folder; return the figures it printed as 'name = value'."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    deck = deck.replace("$ROOT", str(ROOT))
+    deck_path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                              stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    log = log_path.read_text(errors="replace")
+    if proc.returncode != 0 or FAILURE.search(log):
+        tail = "\n".join(log.splitlines()[-30:])
+        raise SimulationError(f"ngspice failed on {deck_path}:\n{tail}")
+    figures = {}
+    for line in log.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    return figures
+
+
+def main(argv):
+    """Design-time use: python3 benches/spice.py DECK [CORNER]."""
+    deck_file = Path(argv[1])
+    corner = argv[2] if len(argv) > 2 else "typ"
+    os.environ.setdefault("SIGNOFF_CORNER", corner)
+    folder = prepare(ROOT / "build" / "runs" / f"{deck_file.stem}-{corner}")
+    figures = run(deck_file.read_text(), folder, deck_file.stem)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

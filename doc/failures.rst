@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures come from the block
+testbenches named, on the schematic.
+
+Pulse generator too slow to close its window
+--------------------------------------------
+
+- Failed: the first tx_pgen closed its window about 90 ps late at typical, so its
+  output was still mid-edge 100 ps after the window (tb_pgen).
+- Cause: the cka inverter (1/0.5 um) and the clock pull-down M3 (0.7 um) were too
+  weak for the 12 fF on the output.
+- Fix: inverter 2/1 um, M3 1.5 um, series pull-ups 3 um. Larger devices gained only
+  9 ps at slow and pushed the 4:1 stage over its power budget.
+
+Duty-cycle error in the 4:1 merge
+---------------------------------
+
+- Failed: the first tx_mux41 showed -51 ps of duty-cycle distortion and an 8 % dip in
+  runs of ones (tb_mux41).
+- Cause: the NOR pull-downs of tx_merge4 (0.5 um) were too weak, which delayed every
+  rising edge at the output.
+- Fix: NOR nmos 1.8 um and NAND 4/2 um. The distortion is now under 3 ps at every
+  corner.
+
+Clock buffer edge too slow at slow
+----------------------------------
+
+- Failed: tx_clkbuf gave 72 ps output edges (20 to 80 %) into 500 fF at slow, against
+  60 ps (tb_clkbuf).
+- Cause: the last stage's 27 um nmos was too weak for the load.
+- Fix: the whole taper scaled by 1.5 (last stage 40 um nmos), giving 54 ps.
+
+Shared latch in the serialiser's retiming
+-----------------------------------------
+
+- Failed: sharing one latch between the ck180 capture flip-flop and a lane's retiming
+  flip-flop put a capture on the edge that changes its data (tb_ser84).
+- Cause: the shared master closes on the same edge that opens the hold latch behind
+  a mux select edge.
+- Fix: every retiming stage is a complete flip-flop.
+
+Slow clock-to-q in the serialiser's last stage
+----------------------------------------------
+
+- Failed: clock to q was 251 ps at typical, which left only 150 ps before the pulse
+  generator's window opened (tb_ser84).
+- Cause: a latch followed by a separate two-stage splitter for q and qb.
+- Fix: tx_retime drives q and qb from the two master nodes in one stage each, giving
+  90 ps and 2 ps of q to qb skew.
+
+pmos source and drain labelled the wrong way round
+--------------------------------------------------
+
+- Failed: in the first serialiser netlist the pmos drains and sources were swapped.
+- Cause: the labels were placed as if the kit's pmos symbol had its drain on top, as
+  the nmos does; the pmos symbol has its source on top.
+- Fix: pmos labels follow the symbol. The device is symmetric, so the simulations
+  were not affected, but the netlists now read as drawn.

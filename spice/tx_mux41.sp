@@ -1,0 +1,23 @@
+.subckt tx_mux41 q0 q1 q2 q3 ck0 ck90 ck180 ck270 out vdd vss
+
+* PULSE GENERATORS
+XP0 q0 ck0 ck90 p0 vdd vss tx_pgen
+XP1 q1 ck90 ck180 p1 vdd vss tx_pgen
+XP2 q2 ck180 ck270 p2 vdd vss tx_pgen
+XP3 q3 ck270 ck0 p3 vdd vss tx_pgen
+
+* MERGE
+XM p0 p1 p2 p3 out vdd vss tx_merge4
+
+* WIRE LOADS
+* Pulse lines 20 um and clock branches 15 um, at 0.1 fF/um.
+XCP0 p0 vss cparasitic C=2f
+XCP1 p1 vss cparasitic C=2f
+XCP2 p2 vss cparasitic C=2f
+XCP3 p3 vss cparasitic C=2f
+XCK0 ck0 vss cparasitic C=1.5f
+XCK90 ck90 vss cparasitic C=1.5f
+XCK180 ck180 vss cparasitic C=1.5f
+XCK270 ck270 vss cparasitic C=1.5f
+
+.ends
