@@ -58,3 +58,33 @@ pmos source and drain labelled the wrong way round
   the nmos does; the pmos symbol has its source on top.
 - Fix: pmos labels follow the symbol. The device is symmetric, so the simulations
   were not affected, but the netlists now read as drawn.
+
+Weight-1 leg unit loaded the pads with its trim poly
+---------------------------------------------------
+
+- Failed: with one weight-1 tx_leg instanced at m = weight, the pad rise time was
+  147 ps, the source-to-pad delay 303 ps and the B0 to T0 skew -50 ps rising and
+  -115 ps falling at typical (tb_driver).
+- Cause: a 1.25 % trim step in a weight-1 unit needs about 460 um of 0.5 um rppd,
+  and the kit's model puts half of each resistor's poly capacitance on its
+  terminals, so 63 copies put about 2.8 pF on each pad.
+- Fix: one leg cell a weight (tx_leg, tx_leg2, tx_leg4, tx_leg8; a T slice is two
+  tx_leg8). Base poly scales in width, trim poly in length. The pad rise time is now
+  38 ps at typical.
+
+Trim step too large at fast
+---------------------------
+
+- Failed: a 1.5 % trim step grew to 1.88 % of nominal conductance at fast (tb_leg).
+- Cause: rppd moves -10 % at fast while the switches move -20 to -30 %.
+- Fix: a 1.25 % step at typical, and longer switches on the low trim bits so their
+  share stays near 13 %. The largest step at any corner is now 1.51 %.
+
+Binary pre-driver delay did not match the large one
+---------------------------------------------------
+
+- Failed: one fixed dummy inside tx_predrv_s cannot match loads of 1 to 8 units, and
+  a dummy at m = 0 for the weight-8 slice left the matrix singular.
+- Cause: the binary slices load their pre-drivers eightfold differently.
+- Fix: every binary segment adds 9 - w tx_gate_load units, and tx_predrv_s is 0.62 of
+  the large cell. Gate-node skew against a T slice is at most 7 ps at every corner.

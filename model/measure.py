@@ -35,13 +35,13 @@ def check_timing(t_first, ui):
         raise ValueError(f"need a finite t_first and a positive ui, got {t_first!r}, {ui!r}")
 
 
-def check_thresholds(thresholds):
-    thresholds = np.asarray(thresholds, dtype=float)
-    if thresholds.shape != (3,) or not np.all(np.isfinite(thresholds)):
-        raise ValueError(f"expected three finite thresholds, got {thresholds!r}")
-    if np.any(np.diff(thresholds) <= 0):
-        raise ValueError(f"thresholds must rise, got {thresholds!r}")
-    return thresholds
+def check_rising(values, count, name):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (count,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"expected {count} finite {name}, got {values!r}")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must rise, got {values!r}")
+    return values
 
 
 def sample(t, v, times):
@@ -61,7 +61,7 @@ def decode(t, v, t_first, ui, thresholds, count=None):
     """
     t, v = check_waveform(t, v)
     check_timing(t_first, ui)
-    thresholds = check_thresholds(thresholds)
+    thresholds = check_rising(thresholds, 3, "thresholds")
     if count is None:
         count = int(np.floor((t[-1] - t_first) / ui + 1e-9)) + 1
     if count < 1:
@@ -258,11 +258,7 @@ def mean_levels(t, v, sent_levels, t_first, ui, phase=0.0):
 
 def rlm(levels):
     """1 - 2*delta/d, d = (v3 - v0)/3 and delta the worst inner-level error."""
-    levels = np.asarray(levels, dtype=float)
-    if levels.shape != (4,) or not np.all(np.isfinite(levels)):
-        raise ValueError(f"expected four finite levels, got {levels!r}")
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError(f"levels must rise, got {levels!r}")
+    levels = check_rising(levels, 4, "levels")
 
     step = (levels[3] - levels[0]) / 3
     ideal = levels[0] + step * np.array([1, 2])
