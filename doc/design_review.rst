@@ -22,9 +22,9 @@ or run covers the fault and whether it exists yet in this tree.
      - PRBS rows
      - All four mux outputs are captured together on ck180 rising, 2 UI from every
        select edge, and lane k is then retimed by phase k.
-     - Lane PRBS at typical exists (prbs_typical). The serialiser's block testbench
-       prints the capture margins at all three corners. The lane at slow and fast is
-       still pending.
+     - The lane decodes PRBS7 at typical and slow on the schematic, and signoff runs
+       it at fast too. The serialiser's block testbench prints the capture margins at
+       all three corners.
    * - DR2
      - Level trim that reads one pad only. A pull-up 1 % stronger than the pull-down
        moves padp's inner levels by 0.28 LSB while the differential levels stay
@@ -81,8 +81,9 @@ or run covers the fault and whether it exists yet in this tree.
      - CI time
      - Plan 2 and allow 5 CPU seconds a bit, give the lane bench 60 minutes, aim the
        model-row fault at the block bench at slow.
-     - The lane prints cpu_s_per_bit. Its figures at typical and slow are in the
-       runs table of the README.
+     - The lane prints cpu_s_per_bit: 7.6 s at typical and 7.3 s at slow, over the 5
+       allowed, so a lane corner takes about 45 minutes. This stands open in
+       signoff/pending (lane_cpu_time).
    * - R1
      - clk_word never leaves tx_logic, so a host that divides ck312 itself can sit
        0, 3.2, 6.4 or 9.6 ns from the capturing edge. With its word settling 5 ns

@@ -88,3 +88,15 @@ Binary pre-driver delay did not match the large one
 - Cause: the binary slices load their pre-drivers eightfold differently.
 - Fix: every binary segment adds 9 - w tx_gate_load units, and tx_predrv_s is 0.62 of
   the large cell. Gate-node skew against a T slice is at most 7 ps at every corner.
+
+Lane simulation over its CPU budget
+-----------------------------------
+
+- Failed: the first whole-lane run at typical cost about 13 CPU seconds a bit with a
+  5 ps maximum step, which would have taken the lane past the bench's 60 minutes.
+- Cause: about 6,000 PSP devices (the serialisers and the 56 stimulus flops are
+  two thirds of them), and a maximum step that forced small steps between edges.
+- Fix, in part: the maximum step is 20 ps, and the time-step control still refines
+  every edge. A 4 ns stretch of the lane gave the same pad waveform within a few mV
+  at either step. The lane now costs 7.6 CPU seconds a bit at typical and 7.3 at
+  slow, still over the 5 allowed, so lane_cpu_time stays in signoff/pending.

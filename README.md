@@ -21,7 +21,56 @@ d[55:0] --> 7 x tx_slice ------------------------------------------------> padp/
 padp/padn (200 fF) -> package -> 50 cm stripline -> package -> 200 fF -> 100 ohm
 ```
 
-RESULTS_TABLE
+Results
+-------
+
+Every figure below is from the schematic (xschem leaf cells with estimated wire
+loads, SPICE above them) or from the Python model, as its row says. Nothing is
+drawn or extracted yet. A run of 138 symbols proves no error rate: it shows that
+the lane carries a PRBS7 sequence at that corner, nothing more.
+
+| Figure | Typical | Slow | Source and run |
+|---|---|---|---|
+| PRBS7 PAM4 symbols judged, errors | 138, 0 | 138, 0 | schematic, whole lane with the channel ladder; `benches/lane.py lane` at typical, `make lane-slow` at slow |
+| Smallest far-end eye, height | 122.8 mV | 108.4 mV | same runs (limit 50 mV at slow) |
+| Smallest far-end eye, width | 0.548 UI | 0.517 UI | same runs (limit 0.35 UI at slow) |
+| Power, PRBS with FFE on, clock buffers counted | 22.6 mW (4.5 pJ/b) | 19.8 mW | same runs (limit 60 mW at typical) |
+| CPU time of the lane | 7.6 s a bit | 7.3 s a bit | same runs, 353 bits simulated each, one ngspice thread |
+| FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | model: grid search on the channel's pulse response |
+| Channel loss at 1.25 GHz | 8.00 dB | | model (scikit-rf network); the ngspice ladder gives 7.98 dB (tests/test_channel.py) |
+| Swing at the pad into 100 ohm, FFE off, trim code 15 | 1.20 Vppd | 1.06 Vppd | schematic, `benches/tb_driver.sp` (limit 0.8 Vppd at slow) |
+| Untrimmed level mismatch ratio | 0.998 | 0.995 | schematic, `benches/tb_driver.sp` |
+| Trim code that gives 50 ohm per pad | 15 | 27 | schematic, `benches/tb_leg.sp` (fast: 5 to 6) |
+| Pulse width of tx_pgen | 394 ps | 392 ps | schematic, `benches/tb_pgen.sp` |
+| Pulse fall time, with and without the discharge pull-down | 30.0 / 32.2 ps | 42.6 / 46.3 ps | schematic, `benches/tb_pgen.sp` |
+| 8:4 capture margin, worst side | 561 ps | 453 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
+| Clock buffer rise against fall delay | 0.9 ps | 0.6 ps | schematic, `benches/tb_clkbuf.sp` |
+
+The fast corner of the lane is run by `signoff run` in CI. The rows that are not
+met or not built yet, with their reasons, are in signoff/pending. The failures met
+on the way are in doc/failures.rst, and the design review in doc/design_review.rst.
+
+![far-end eye at typical](doc/eye_typ.png)
+![channel loss](doc/channel_loss.png)
+
+Lane bench
+----------
+
+`benches/lane.py` is the `lane` bench of signoff/lane.toml. It makes 152 PRBS7
+symbols (x^7 + x^6 + 1, all-ones seed, Gray mapped with the first bit as MSB),
+runs them through the FFE look-up of model/ffe.py with the trained taps and the
+nominal level codes 0, 21, 42 and 63, and packs the codes into the 56-bit slice
+words. The words are launched by 56 sg13g2_dfrbp_1 flops on a supply of their own,
+clocked from ck312 through a delay gate and buffers. The five clocks come from
+50 ohm sources with 40 ps edges into tx_top. The pads drive the channel ladder into
+200 fF and 100 ohm at the far end. The far-end waveform is aligned with the sent
+symbols by correlation, the eye is measured over the judged symbols, and every one
+of them is sliced at one phase per UI with thresholds at the eye centres. The first
+eight symbols are start-up and are not judged. Impedance trim is held at code 15.
+
+`python3 benches/lane.py behavioural` runs the same stimulus, channel and decoder
+with an ideal 50 ohm DAC in place of tx_top. It is a test of the bench
+(tests/test_lane_behavioural.py) and stands in no signoff row.
 
 Tools
 -----
@@ -35,12 +84,17 @@ failing item is on the list in signoff/pending, which CI prints.
 Commands
 --------
 
-Each command sets up what it needs (a venv under build/, the xschem netlists).
+Each command sets up what it needs (a venv under build/ with the packages of
+requirements.txt, and the xschem netlists).
 
 ```
 make lane     # the lane at typical, through signoff's corner header and netlists
 make test     # the tests
 ```
+
+`make lane` runs `signoff sim`, which prints the lane's figures and the rows they
+meet. Its exit status stays non-zero while some rows of the lane bench (latency,
+model agreement, extracted blocks) print no figure yet.
 
 `make lane-slow` runs the lane at the slow corner, and `make signoff` runs every
 configuration in signoff/ as CI does. CI runs `.ci/run`.
