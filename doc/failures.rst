@@ -97,6 +97,7 @@ Lane simulation over its CPU budget
 - Cause: about 6,000 PSP devices (the serialisers and the 56 stimulus flops are
   two thirds of them), and a maximum step that forced small steps between edges.
 - Fix, in part: the maximum step is 20 ps, and the time-step control still refines
-  every edge. A 4 ns stretch of the lane gave the same pad waveform within a few mV
-  at either step. The lane now costs 7.6 CPU seconds a bit at typical and 7.3 at
-  slow, still over the 5 allowed, so lane_cpu_time stays in signoff/pending.
+  every edge. Over the first 4 ns of the lane the two steps differed by at most
+  39 mV on a pad, at an edge. The eye of the whole lane has not been compared at
+  both steps. The lane now costs 7.6 CPU seconds a bit at typical and 7.3 at slow,
+  still over the 5 allowed, so lane_cpu_time stays in signoff/pending.
