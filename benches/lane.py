@@ -228,8 +228,10 @@ def run(mode):
     eye = result["eye"]
 
     bits_simulated = 2 * (t_stop / UI)
-    judged_span = (t >= result["t_first"]) & (t <= result["t_first"] + result["symbols"] * UI)
-    power = vdd * float(np.mean(waves["supply"][judged_span])) if mode == "lane" else None
+    power = None
+    if mode == "lane":
+        span = (result["t_first"], result["t_first"] + result["symbols"] * UI)
+        power = vdd * measure.time_average(t, waves["supply"], *span)
 
     figures = {
         "symbol_errors": result["errors"],

@@ -101,3 +101,12 @@ Lane simulation over its CPU budget
   39 mV on a pad, at an edge. The eye of the whole lane has not been compared at
   both steps. The lane now costs 7.6 CPU seconds a bit at typical and 7.3 at slow,
   still over the 5 allowed, so lane_cpu_time stays in signoff/pending.
+
+Lane power taken as a plain mean of samples
+-------------------------------------------
+
+- Failed: the first lane runs gave 22.6 mW at typical and 19.8 mW at slow.
+- Cause: the bench averaged the supply current over the simulator's time points,
+  which crowd at the edges, where the current differs from its mean.
+- Fix: measure.time_average weights each point by its time step. The same saved
+  waveforms give 24.0 mW at typical and 20.0 mW at slow.

@@ -243,6 +243,19 @@ def eye_metrics(t, v, sent_levels, t_first, ui, steps=PHASE_STEPS):
                float(phases[common]), thresholds)
 
 
+# AVERAGES
+
+def time_average(t, v, start, stop):
+    """Mean of v over [start, stop], weighted by time, so dense steps at edges do not bias it."""
+    t, v = check_waveform(t, v)
+    if not (np.isfinite(start) and np.isfinite(stop)) or not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} is not inside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
+
+
 # LEVEL MISMATCH
 
 def mean_levels(t, v, sent_levels, t_first, ui, phase=0.0):

@@ -289,3 +289,28 @@ def test_rlm_half_lsb_of_21():
 def test_rlm_rejects_garbled(levels):
     with pytest.raises(ValueError):
         measure.rlm(levels)
+
+
+# AVERAGES
+
+def test_time_average_ignores_step_density():
+    # 1 V for the first half, 3 V for the second, sampled ten times as densely there
+    t = np.concatenate([np.linspace(0, 0.5, 11), np.linspace(0.51, 1.0, 50)])
+    v = np.where(t < 0.5, 1.0, 3.0)
+    v[10] = 1.0
+    assert measure.time_average(t, v, 0.0, 1.0) == pytest.approx(2.0, abs=0.02)
+    assert v.mean() > 2.5                                # a plain mean would be biased
+
+
+@pytest.mark.parametrize("start, stop, expected", [(0.0, 0.5, 0.25), (0.5, 1.0, 0.75)])
+def test_time_average_of_ramp_in_both_halves(start, stop, expected):
+    t = np.linspace(0, 1, 101)
+    assert measure.time_average(t, t, start, stop) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5, 0.5), (0.6, 0.4), (-0.1, 0.5), (0.5, 1.1),
+                                         (np.nan, 0.5)])
+def test_time_average_rejects_bad_window(start, stop):
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        measure.time_average(t, t, start, stop)

@@ -34,7 +34,7 @@ the lane carries a PRBS7 sequence at that corner, nothing more.
 | PRBS7 PAM4 symbols judged, errors | 138, 0 | 138, 0 | schematic, whole lane with the channel ladder; `benches/lane.py lane` at typical, `make lane-slow` at slow |
 | Smallest far-end eye, height | 122.8 mV | 108.4 mV | same runs (limit 50 mV at slow) |
 | Smallest far-end eye, width | 0.548 UI | 0.517 UI | same runs (limit 0.35 UI at slow) |
-| Power, PRBS with FFE on, clock buffers counted | 22.6 mW (4.5 pJ/b) | 19.8 mW | same runs (limit 60 mW at typical) |
+| Power, PRBS with FFE on, clock buffers counted | 24.0 mW (4.8 pJ/b) | 20.0 mW | same runs, time-weighted mean over the judged symbols (limit 60 mW at typical) |
 | CPU time of the lane | 7.6 s a bit | 7.3 s a bit | same runs, 353 bits simulated each, one ngspice thread |
 | FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | model: grid search on the channel's pulse response |
 | Channel loss at 1.25 GHz | 8.00 dB | | model (scikit-rf network); the ngspice ladder gives 7.98 dB (tests/test_channel.py) |
