@@ -22,9 +22,9 @@ or run covers the fault and whether it exists yet in this tree.
      - PRBS rows
      - All four mux outputs are captured together on ck180 rising, 2 UI from every
        select edge, and lane k is then retimed by phase k.
-     - The lane decodes PRBS7 at typical and slow on the schematic, and signoff runs
-       it at fast too. The serialiser's block testbench prints the capture margins at
-       all three corners.
+     - The lane decodes PRBS7 with no error at typical, slow and fast on the
+       schematic (prbs_typical, prbs_corners). The serialiser's block testbench
+       prints the capture margins at all three corners.
    * - DR2
      - Level trim that reads one pad only. A pull-up 1 % stronger than the pull-down
        moves padp's inner levels by 0.28 LSB while the differential levels stay
@@ -72,8 +72,10 @@ or run covers the fault and whether it exists yet in this tree.
      - tx_ser84 captures d on the next ck312 rising edge, the flow's constraints bound
        d with the 8:4 setup and hold, and the lane drives d from the kit's flops
        through a clock buffer chain.
-     - The lane drives d from sg13g2_dfrbp_1 flops behind a delay gate and buffers.
-       The serialiser testbench sweeps the launch delay. The flow is pending.
+     - The lane drives d from sg13g2_dfrbp_1 flops behind a delay gate and buffers,
+       and decodes at all three corners. The serialiser testbench launches d at
+       0.6 ns at fast and 1.6 ns at slow. The launch delay in the lane itself is not
+       measured yet, and the flow is pending.
    * - DR7
      - About 4,500 PSP devices at 1 to 3 ps steps cost 1 to 5 CPU seconds a bit, up to
        27 minutes a corner, and a model-row fault on the lane rows would add a whole
@@ -81,9 +83,9 @@ or run covers the fault and whether it exists yet in this tree.
      - CI time
      - Plan 2 and allow 5 CPU seconds a bit, give the lane bench 60 minutes, aim the
        model-row fault at the block bench at slow.
-     - The lane prints cpu_s_per_bit: 7.6 s at typical and 7.3 s at slow, over the 5
-       allowed, so a lane corner takes about 45 minutes. This stands open in
-       signoff/pending (lane_cpu_time).
+     - The lane prints cpu_s_per_bit: 7.5 s at typical, 7.2 s at slow and 9.5 s at
+       fast, over the 5 allowed. The fast corner took 56 of its 60 minutes. This
+       stands open in signoff/pending (lane_cpu_time).
    * - R1
      - clk_word never leaves tx_logic, so a host that divides ck312 itself can sit
        0, 3.2, 6.4 or 9.6 ns from the capturing edge. With its word settling 5 ns

@@ -99,8 +99,9 @@ Lane simulation over its CPU budget
 - Fix, in part: the maximum step is 20 ps, and the time-step control still refines
   every edge. Over the first 4 ns of the lane the two steps differed by at most
   39 mV on a pad, at an edge. The eye of the whole lane has not been compared at
-  both steps. The lane now costs 7.6 CPU seconds a bit at typical and 7.3 at slow,
-  still over the 5 allowed, so lane_cpu_time stays in signoff/pending.
+  both steps. The lane now costs 7.5, 7.2 and 9.5 CPU seconds a bit at typical,
+  slow and fast, still over the 5 allowed, so lane_cpu_time stays in
+  signoff/pending.
 
 Lane power taken as a plain mean of samples
 -------------------------------------------

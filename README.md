@@ -29,25 +29,26 @@ loads, SPICE above them) or from the Python model, as its row says. Nothing is
 drawn or extracted yet. A run of 138 symbols proves no error rate: it shows that
 the lane carries a PRBS7 sequence at that corner, nothing more.
 
-| Figure | Typical | Slow | Source and run |
-|---|---|---|---|
-| PRBS7 PAM4 symbols judged, errors | 138, 0 | 138, 0 | schematic, whole lane with the channel ladder; `benches/lane.py lane` at typical, `make lane-slow` at slow |
-| Smallest far-end eye, height | 122.8 mV | 108.4 mV | same runs (limit 50 mV at slow) |
-| Smallest far-end eye, width | 0.548 UI | 0.517 UI | same runs (limit 0.35 UI at slow) |
-| Power, PRBS with FFE on, clock buffers counted | 24.0 mW (4.8 pJ/b) | 20.0 mW | same runs, time-weighted mean over the judged symbols (limit 60 mW at typical) |
-| CPU time of the lane | 7.6 s a bit | 7.3 s a bit | same runs, 353 bits simulated each, one ngspice thread |
-| FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | model: grid search on the channel's pulse response |
-| Channel loss at 1.25 GHz | 8.00 dB | | model (scikit-rf network); the ngspice ladder gives 7.98 dB (tests/test_channel.py) |
-| Swing at the pad into 100 ohm, FFE off, trim code 15 | 1.20 Vppd | 1.06 Vppd | schematic, `benches/tb_driver.sp` (limit 0.8 Vppd at slow) |
-| Untrimmed level mismatch ratio | 0.998 | 0.995 | schematic, `benches/tb_driver.sp` |
-| Trim code that gives 50 ohm per pad | 15 | 27 | schematic, `benches/tb_leg.sp` (fast: 5 to 6) |
-| Pulse width of tx_pgen | 394 ps | 392 ps | schematic, `benches/tb_pgen.sp` |
-| Pulse fall time, with and without the discharge pull-down | 30.0 / 32.2 ps | 42.6 / 46.3 ps | schematic, `benches/tb_pgen.sp` |
-| 8:4 capture margin, worst side | 561 ps | 453 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
-| Clock buffer rise against fall delay | 0.9 ps | 0.6 ps | schematic, `benches/tb_clkbuf.sp` |
+| Figure | Typical | Slow | Fast | Source and run |
+|---|---|---|---|---|
+| PRBS7 PAM4 symbols judged, errors | 138, 0 | 138, 0 | 139, 0 | schematic, whole lane with the channel ladder; `signoff run signoff/lane.toml` in `.ci/run` on a clean clone |
+| Smallest far-end eye, height | 122.8 mV | 108.4 mV | 146.6 mV | same run (limit 50 mV at slow) |
+| Smallest far-end eye, width | 0.548 UI | 0.517 UI | 0.582 UI | same run (limit 0.35 UI at slow) |
+| Power, PRBS with FFE on, clock buffers counted | 24.0 mW (4.8 pJ/b) | 20.0 mW | 28.7 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
+| CPU time of the lane | 7.5 s a bit | 7.2 s a bit | 9.5 s a bit | same run, 353 bits simulated a corner, one ngspice thread; 44, 42 and 56 minutes wall |
+| FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model: grid search on the channel's pulse response |
+| Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 7.98 dB (tests/test_channel.py) |
+| Swing at the pad into 100 ohm, FFE off, trim code 15 | 1.20 Vppd | 1.06 Vppd | 1.34 Vppd | schematic, `benches/tb_driver.sp` (limit 0.8 Vppd at slow) |
+| Untrimmed level mismatch ratio | 0.998 | 0.995 | 0.999 | schematic, `benches/tb_driver.sp` |
+| Trim code that gives 50 ohm per pad | 15 | 27 | 5 to 6 | schematic, `benches/tb_leg.sp` |
+| Pulse width of tx_pgen | 394 ps | 392 ps | 395 ps | schematic, `benches/tb_pgen.sp` |
+| Pulse fall time, with and without the discharge pull-down | 30.0 / 32.2 ps | 42.6 / 46.3 ps | 22.5 / 24.8 ps | schematic, `benches/tb_pgen.sp` |
+| 8:4 capture margin, worst side | 561 ps | 453 ps | 629 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
+| Clock buffer rise against fall delay | 0.9 ps | 0.6 ps | 0.9 ps | schematic, `benches/tb_clkbuf.sp` |
 
-The fast corner of the lane is run by `signoff run` in CI. The rows that are not
-met or not built yet, with their reasons, are in signoff/pending. The failures met
+The error counts and eyes at typical and slow agree with the earlier design runs
+(`benches/lane.py lane` at typical, `make lane-slow`) to the last digit printed.
+The rows that are not met or not built yet, with their reasons, are in signoff/pending. The failures met
 on the way are in doc/failures.rst, and the design review in doc/design_review.rst.
 
 ![far-end eye at typical](doc/eye_typ.png)
@@ -71,6 +72,36 @@ eight symbols are start-up and are not judged. Impedance trim is held at code 15
 `python3 benches/lane.py behavioural` runs the same stimulus, channel and decoder
 with an ideal 50 ohm DAC in place of tx_top. It is a test of the bench
 (tests/test_lane_behavioural.py) and stands in no signoff row.
+
+Blocks
+------
+
+Leaf cells are xschem schematics in xschem/, each device with the reason for its
+size beside it. The levels above them are SPICE in spice/. Junction areas come from
+the kit's pre-layout model (the stock symbols pass w and ng, and the model derives
+the areas), and every significant net carries an estimated wire load as the kit's
+`cparasitic`.
+
+| Block | Kind | Contents |
+|---|---|---|
+| tx_clkbuf | leaf | four-stage tapered clock buffer, sized for 500 fF, rise and fall delays matched |
+| tx_latch, tx_mux2, tx_clkinv, tx_retime | leaf | serialiser latches, 2:1 mux, clock inverter, retiming flip-flop with q and qb |
+| tx_ser84 | SPICE | capture on ck312, 2:1 on ck312, capture on ck180, lane k retimed by phase k |
+| tx_pgen | leaf | 1-UI pulse generator, with the discharge pull-down on its internal node gated by the inverted earlier clock |
+| tx_merge4 | leaf | OR of the four pulses, NAND of two NORs with swapped stacks |
+| tx_mux41 | SPICE | four tx_pgen and tx_merge4 |
+| tx_predrv_l, tx_predrv_s | leaf | three-stage pre-drivers for weight 16 and for the binary slices |
+| tx_gate_load | leaf | one leg unit's gate load, so each binary pre-driver sees nine units |
+| tx_leg, tx_leg2, tx_leg4, tx_leg8 | leaf | SST leg sets of weight 1, 2, 4 and 8: base leg and five trim legs with separate pull-up and pull-down enables |
+| tx_seg_t, tx_seg_b1 to tx_seg_b8 | SPICE | two tx_mux41, two pre-drivers, legs for padp and padn |
+| tx_slice_t, tx_slice_b1 to tx_slice_b8 | SPICE | tx_ser84 and one segment |
+| tx_top | SPICE | five tx_clkbuf, clock trunks, slices B0 to B3 and T0 to T2, 200 fF pads |
+
+The legs are one cell per weight because a weight-1 unit repeated 63 times put
+about 2.8 pF of trim poly on each pad (doc/failures.rst). tx_top has the clock,
+slice-word, trim and pad ports of the plan. Its calibration ports (cal_sel,
+tap_sel, cmp_swap, cmp_clk, cmp_out, zq) come with the comparator, ladder and
+replica, which are not built yet.
 
 Tools
 -----
