@@ -83,9 +83,10 @@ or run covers the fault and whether it exists yet in this tree.
      - CI time
      - Plan 2 and allow 5 CPU seconds a bit, give the lane bench 60 minutes, aim the
        model-row fault at the block bench at slow.
-     - The lane prints cpu_s_per_bit: 7.5 s at typical, 7.2 s at slow and 9.5 s at
-       fast, over the 5 allowed. The fast corner took 56 of its 60 minutes. This
-       stands open in signoff/pending (lane_cpu_time).
+     - The lane prints cpu_s_per_bit: 6.3 to 7.5 s at typical, 6.1 to 7.2 s at slow
+       and 8.1 to 9.5 s at fast in two CI runs, over the 5 allowed. The fast corner
+       took 48 and 56 of its 60 minutes. This stands open in signoff/pending
+       (lane_cpu_time).
    * - R1
      - clk_word never leaves tx_logic, so a host that divides ck312 itself can sit
        0, 3.2, 6.4 or 9.6 ns from the capturing edge. With its word settling 5 ns

@@ -35,7 +35,7 @@ the lane carries a PRBS7 sequence at that corner, nothing more.
 | Smallest far-end eye, height | 122.8 mV | 108.4 mV | 146.6 mV | same run (limit 50 mV at slow) |
 | Smallest far-end eye, width | 0.548 UI | 0.517 UI | 0.582 UI | same run (limit 0.35 UI at slow) |
 | Power, PRBS with FFE on, clock buffers counted | 24.0 mW (4.8 pJ/b) | 20.0 mW | 28.7 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
-| CPU time of the lane | 7.5 s a bit | 7.2 s a bit | 9.5 s a bit | same run, 353 bits simulated a corner, one ngspice thread; 44, 42 and 56 minutes wall |
+| CPU time of the lane | 6.3 to 7.5 s a bit | 6.1 to 7.2 s a bit | 8.1 to 9.5 s a bit | two such runs, 353 bits simulated a corner, one ngspice thread; the higher figures with a fourth lane running beside them (fast: 48 and 56 minutes wall) |
 | FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model: grid search on the channel's pulse response |
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 7.98 dB (tests/test_channel.py) |
 | Swing at the pad into 100 ohm, FFE off, trim code 15 | 1.20 Vppd | 1.06 Vppd | 1.34 Vppd | schematic, `benches/tb_driver.sp` (limit 0.8 Vppd at slow) |
