@@ -1,0 +1,190 @@
+from dataclasses import dataclass
+from typing import Optional
+
+import numpy as np
+
+VDD = 1.2
+R_PRECISION = 196.9                 # zq resistor, 63/16 of 50 ohm
+R_LOAD = 100.0                      # differential termination
+TRIM_CODES = 32
+DAC_CODES = 64
+UNITS = 63                          # DAC units on each pad
+SEGMENT_UNITS = 16                  # units in the replica (one T segment)
+LADDER_TAPS = 256
+TAP_HALF = 63                       # j of the vdd/2 tap in every group
+LEVEL_LIMIT = 0.52                  # LSB, inner level error after trim
+RPPD_SPREAD = {"typ": 0.0, "fast": -0.108, "slow": 0.123}
+
+# NOMINAL FIGURES
+# Stand-ins until the block runs of tx_replica, tx_ladder and tx_top give the tables.
+POLY_SHARE = 0.85                   # poly part of a leg's resistance at typical
+TRIM_STEP = 0.015                   # conductance of one trim code, of the target
+CENTRE_CODE = {"pull_down": 15.5, "pull_up": 16.0}    # code at the target conductance at typical
+NOMINAL_OFFSET = 0.002              # comparator offset, V
+
+
+# REPLICA
+
+def nominal_replica(leg, spread):
+    """Replica conductance against trim code at vdd/2, in S.
+
+    G(c) = (1 + TRIM_STEP (c - centre)) / (R_PRECISION (1 + POLY_SHARE spread))
+    """
+    codes = np.arange(TRIM_CODES)
+    return (1 + TRIM_STEP * (codes - CENTRE_CODE[leg])) / (R_PRECISION * (1 + POLY_SHARE * spread))
+
+
+# LADDER
+
+def ladder_tap(tap_sel, vdd=VDD):
+    """tap_sel = {k, j}: vdd (1/4 + k/6 + (j - 31)/1008), and vdd/2 for j = 63."""
+    group, j = tap_sel >> 6, tap_sel & 63
+    if j == TAP_HALF:
+        return vdd / 2
+    return vdd * (0.25 + group / 6 + (j - 31) / 1008)
+
+
+def nominal_ladder(vdd=VDD):
+    # a ladder of one resistor type keeps its ratios over the rppd spread
+    return np.array([ladder_tap(t, vdd) for t in range(LADDER_TAPS)])
+
+
+# PAD LEVELS
+
+def pad_levels(unit_up, unit_down, vdd=VDD, r_load=R_LOAD):
+    """padp and padn against DAC code with the FFE off, from per-unit conductances.
+
+    Each pad is a Thevenin source of c pull-up and 63 - c pull-down units (padn the complement),
+    and the two meet through r_load.
+    """
+    codes = np.arange(DAC_CODES)
+    up_p, down_p = codes * unit_up, (UNITS - codes) * unit_down
+    up_n, down_n = (UNITS - codes) * unit_up, codes * unit_down
+    source_p, r_p = vdd * up_p / (up_p + down_p), 1 / (up_p + down_p)
+    source_n, r_n = vdd * up_n / (up_n + down_n), 1 / (up_n + down_n)
+    current = (source_p - source_n) / (r_p + r_n + r_load)
+    return source_p - current * r_p, source_n + current * r_n
+
+
+def crossing(table, target):
+    """Fractional code where a rising table meets target, by linear interpolation."""
+    table = np.asarray(table, dtype=float)
+    if np.any(np.diff(table) <= 0):
+        raise ValueError("table must rise with code")
+    return float(np.interp(target, table, np.arange(len(table)), left=-np.inf, right=np.inf))
+
+
+# COMPARATOR
+
+@dataclass
+class Comparator:
+    offset: float = 0.0                 # V, referred to the plus input
+    stuck: Optional[int] = None         # decision of a stuck comparator
+
+    def decide(self, plus, minus):
+        if self.stuck is not None:
+            return int(self.stuck)
+        return int(plus - minus + self.offset > 0)
+
+
+# CALIBRATION MODEL
+
+class Calibration:
+    """Tables that close the calibration loops: replica, ladder, pad levels and comparator.
+
+    pull_up, pull_down: replica conductance (S) at vdd/2 against trim code 0..31
+    ladder: tap voltage against tap_sel 0..255
+    padp, padn: pad voltage against DAC code 0..63, FFE off
+    """
+
+    def __init__(self, pull_up, pull_down, ladder, padp, padn, comparator=None,
+                 vdd=VDD, r_precision=R_PRECISION):
+        self.pull_up = self._table(pull_up, TRIM_CODES, "pull_up", positive=True)
+        self.pull_down = self._table(pull_down, TRIM_CODES, "pull_down", positive=True)
+        self.ladder = self._table(ladder, LADDER_TAPS, "ladder")
+        self.padp = self._table(padp, DAC_CODES, "padp")
+        self.padn = self._table(padn, DAC_CODES, "padn")
+        self.comparator = comparator or Comparator()
+        self.vdd = float(vdd)
+        self.r_precision = float(r_precision)
+
+    @staticmethod
+    def _table(values, length, name, positive=False):
+        values = np.asarray(values, dtype=float)
+        if values.shape != (length,):
+            raise ValueError(f"{name} must hold {length} values, got shape {values.shape}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} holds a value that is not finite")
+        if positive and np.any(values <= 0):
+            raise ValueError(f"{name} conductances must be positive")
+        return values
+
+    @classmethod
+    def nominal(cls, corner="typ", comparator=None, imbalance=0.0, level_error=None,
+                slice_scale=1.0, spread=None):
+        """Tables from the nominal figures above and the corner's rppd spread.
+
+        imbalance: pull-up units this much stronger than pull-down units (0.03 for 3 %)
+        level_error: {code: LSB} added to the differential level of that code
+        slice_scale: slice unit conductance against the replica's
+        spread: rppd spread in place of the corner's, for parts beyond the corners
+        """
+        if corner not in RPPD_SPREAD:
+            raise ValueError(f"unknown corner {corner!r}")
+        spread = RPPD_SPREAD[corner] if spread is None else spread
+        pull_up = nominal_replica("pull_up", spread)
+        pull_down = nominal_replica("pull_down", spread)
+
+        # slices at the codes nearest the target, one unit a sixteenth of the replica
+        down = pull_down[int(np.argmin(np.abs(pull_down - 1 / R_PRECISION)))]
+        up = pull_up[int(np.argmin(np.abs(pull_up - down)))]
+        unit_down = slice_scale * down / SEGMENT_UNITS
+        unit_up = slice_scale * (1 + imbalance) * up / SEGMENT_UNITS
+        padp, padn = pad_levels(unit_up, unit_down)
+        for code, error in (level_error or {}).items():
+            padp[code] += error * VDD / 126
+            padn[code] -= error * VDD / 126
+        return cls(pull_up, pull_down, nominal_ladder(), padp, padn,
+                   comparator if comparator is not None else Comparator(NOMINAL_OFFSET))
+
+    # NODES
+    def node(self, cal_sel, zpu, zpd, code):
+        """Voltage on the comparator's plus input for cal_sel 0..3 (zq, rpu, padp, padn)."""
+        if cal_sel == 0:
+            g_resistor = 1 / self.r_precision
+            return self.vdd * g_resistor / (g_resistor + self.pull_down[zpd])
+        if cal_sel == 1:
+            return self.vdd * self.pull_up[zpu] / (self.pull_up[zpu] + self.pull_down[zpd])
+        if cal_sel == 2:
+            return self.padp[code]
+        if cal_sel == 3:
+            return self.padn[code]
+        raise ValueError(f"cal_sel must be 0..3, got {cal_sel!r}")
+
+    def decision(self, cal_sel, tap_sel, swap, zpu, zpd, code):
+        """cmp_out: straight compares the node against the tap, swapped the tap against the node."""
+        node = self.node(cal_sel, zpu, zpd, code)
+        tap = self.ladder[tap_sel]
+        return self.comparator.decide(tap, node) if swap else self.comparator.decide(node, tap)
+
+    # TARGETS
+    def pull_down_target(self):
+        """Fractional pull-down code that sits zq at vdd/2."""
+        return crossing(self.pull_down, 1 / self.r_precision)
+
+    def pull_up_target(self, zpd):
+        """Fractional pull-up code that matches the replica pull-down at code zpd."""
+        return crossing(self.pull_up, self.pull_down[zpd])
+
+    def differential_levels(self):
+        """padp - padn in LSB (vdd/63), offset so that an ideal code c reads c."""
+        return (self.padp - self.padn) / (self.vdd / 63) + 31.5
+
+    def level_error(self, levels):
+        """Worst inner level error in LSB, against targets set by the outer two levels."""
+        if len(levels) != 4:
+            raise ValueError(f"expected four level codes, got {levels!r}")
+        measured = self.differential_levels()[list(levels)]
+        span = measured[3] - measured[0]
+        targets = measured[0] + span * np.array([1, 2]) / 3
+        return float(np.max(np.abs(measured[1:3] - targets)) * 63 / span)

@@ -1,0 +1,327 @@
+// Level trim on the differential pad levels, read against the ladder with the DAC held at one code.
+module tx_ltrim (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        abort,
+    input  logic        start,          // pulse
+    input  logic        cmp_out,
+    output logic [5:0]  hold_code,
+    output logic [1:0]  cal_sel,
+    output logic [7:0]  tap_sel,
+    output logic        cmp_clk,
+    output logic        cmp_swap,
+    output logic        busy,
+    output logic        pads_up,        // the wait for the pads is over
+    output logic        done,           // pulse
+    output logic [23:0] levels_found,   // level code k at [6k+5:6k]
+    output logic        unfit,
+    output logic        stuck
+);
+
+    // UNITS
+    // A pad reading is in half taps (1/16 pad LSB), a differential level M in 1/32 LSB and a level
+    // error E = 3 M(inner) - ... in 1/96 LSB. One reading is off by less than one half tap, so E is
+    // off by less than 12. 0.52 LSB is 49.92, so an error plus 12 of 50 or more is over the limit.
+    localparam int ERROR = 12;
+    localparam int LIMIT = 50;
+    localparam int HOLD_SETTLE = 8;     // cycles from a new held code to the first strobe
+    localparam int LEVELS = 11;
+
+    localparam logic [1:0] SELECT_PADP = 2'd2;
+    localparam logic [1:0] SELECT_PADN = 2'd3;
+    localparam logic [5:0] TAP_HALF = 6'd63;
+
+    localparam logic [3:0] IDLE = 4'd0;
+    localparam logic [3:0] WAIT_UP = 4'd1;
+    localparam logic [3:0] HOLD = 4'd2;
+    localparam logic [3:0] READ_P = 4'd3;
+    localparam logic [3:0] READ_N = 4'd4;
+    localparam logic [3:0] STORE = 4'd5;
+    localparam logic [3:0] SEARCH = 4'd6;
+    localparam logic [3:0] CLOSE = 4'd7;
+    localparam logic [3:0] DECIDE = 4'd8;
+
+    // LEVEL LIST
+    // The four nominal codes first, then the candidates around the inner targets and the top codes.
+    function automatic logic [5:0] level_code(input logic [3:0] i);
+        case (i)
+            4'd0: level_code = 6'd0;    4'd1: level_code = 6'd21;
+            4'd2: level_code = 6'd42;   4'd3: level_code = 6'd63;
+            4'd4: level_code = 6'd20;   4'd5: level_code = 6'd22;
+            4'd6: level_code = 6'd40;   4'd7: level_code = 6'd41;
+            4'd8: level_code = 6'd43;   4'd9: level_code = 6'd61;
+            default: level_code = 6'd62;
+        endcase
+    endfunction
+
+    function automatic logic [1:0] level_group(input logic [5:0] code);
+        if (code < 6'd11)      level_group = 2'd0;
+        else if (code < 6'd32) level_group = 2'd1;
+        else if (code < 6'd53) level_group = 2'd2;
+        else                   level_group = 2'd3;
+    endfunction
+
+    // SEARCH ORDER
+    // Seven entries for each top code (63, 61, 62): inner level 1 with 21, 20, 22, then level 2 with
+    // 42, 40, 41, 43, so each level starts from its nominal code.
+    function automatic logic [3:0] entry_top(input logic [4:0] e);
+        entry_top = (e < 5'd7) ? 4'd3 : (e < 5'd14) ? 4'd9 : 4'd10;
+    endfunction
+
+    function automatic logic [3:0] entry_level(input logic [4:0] e);
+        logic [2:0] k;
+        k = 3'(e % 5'd7);
+        case (k)
+            3'd0: entry_level = 4'd1;  3'd1: entry_level = 4'd4;  3'd2: entry_level = 4'd5;
+            3'd3: entry_level = 4'd2;  3'd4: entry_level = 4'd6;  3'd5: entry_level = 4'd7;
+            default: entry_level = 4'd8;
+        endcase
+    endfunction
+
+    logic [3:0]  state;
+    logic [3:0]  index;
+    logic [3:0]  timer;
+    logic [7:0]  wait_timer;
+    logic        nominal_only;
+    logic signed [11:0] measured [LEVELS];
+    logic [6:0]  reading_p;
+
+    // SWEEP
+    logic        sweep_start, sweep_done, sweep_unfit, sweep_stuck;
+    logic [5:0]  sweep_code;
+    logic [6:0]  low, high;
+    logic        sweep_clk, sweep_swap;
+    logic [6:0]  reading;
+
+    // The ladder decides over 11 taps of band at most, about the 13.5 mV that 3 impedance codes span.
+    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(11)) sweep (
+        .clk, .rst_n, .abort,
+        .start(sweep_start),
+        .rising(1'b0),
+        .cmp_out,
+        .code(sweep_code),
+        .cmp_clk(sweep_clk),
+        .cmp_swap(sweep_swap),
+        .busy(),
+        .done(sweep_done),
+        .low, .high,
+        .unfit(sweep_unfit),
+        .stuck(sweep_stuck)
+    );
+
+    assign reading = 7'(low + high - 7'd1);
+
+    // OUTPUTS
+    logic [5:0] code;
+    logic [1:0] group;
+    logic       wait_clk;
+
+    assign code      = level_code(index);
+    assign group     = level_group(code);
+    assign hold_code = (state == WAIT_UP) ? 6'd63 : code;
+    assign cal_sel   = (state == READ_N) ? SELECT_PADN : SELECT_PADP;
+    assign tap_sel   = (state == WAIT_UP) ? {2'd0, TAP_HALF}
+                     : (state == READ_N) ? {2'd3 - group, sweep_code} : {group, sweep_code};
+    assign cmp_clk   = (state == WAIT_UP) ? wait_clk : sweep_clk;
+    assign cmp_swap  = (state == WAIT_UP) ? 1'b0 : sweep_swap;
+    assign busy      = (state != IDLE);
+
+    // LEVEL ERRORS
+    logic [4:0]  entry;
+    logic [3:0]  top, candidate;
+    logic signed [15:0] error_value;
+    logic [15:0] error_size;
+    logic        first_of_level;
+    logic        level_one;
+
+    always_comb begin
+        top       = entry_top(entry);
+        candidate = entry_level(entry);
+        level_one = (candidate == 4'd1) || (candidate == 4'd4) || (candidate == 4'd5);
+        first_of_level = (candidate == 4'd1) || (candidate == 4'd2);
+        if (level_one)
+            error_value = 16'(3 * measured[candidate]) - 16'(2 * measured[0]) - 16'(measured[top]);
+        else
+            error_value = 16'(3 * measured[candidate]) - 16'(measured[0]) - 16'(2 * measured[top]);
+        error_size = error_value[15] ? 16'(-error_value) : 16'(error_value);
+    end
+
+    logic [15:0] best_one, best_two, cost;
+    logic [5:0]  code_one, code_two;
+    logic [15:0] chosen_cost;
+    logic [5:0]  chosen_top, chosen_one, chosen_two;
+
+    assign cost = (best_one > best_two) ? best_one : best_two;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            index        <= '0;
+            timer        <= '0;
+            wait_timer   <= '0;
+            wait_clk     <= 1'b0;
+            nominal_only <= 1'b1;
+            reading_p    <= '0;
+            sweep_start  <= 1'b0;
+            pads_up      <= 1'b0;
+            done         <= 1'b0;
+            unfit        <= 1'b0;
+            stuck        <= 1'b0;
+            levels_found <= {6'd63, 6'd42, 6'd21, 6'd0};
+            entry        <= '0;
+            best_one     <= '0;
+            best_two     <= '0;
+            code_one     <= 6'd21;
+            code_two     <= 6'd42;
+            chosen_cost  <= '0;
+            chosen_top   <= 6'd63;
+            chosen_one   <= 6'd21;
+            chosen_two   <= 6'd42;
+            for (int i = 0; i < LEVELS; i++)
+                measured[i] <= '0;
+        end else if (abort) begin
+            state       <= IDLE;
+            sweep_start <= 1'b0;
+            wait_clk    <= 1'b0;
+            done        <= 1'b0;
+        end else begin
+            sweep_start <= 1'b0;
+            done        <= 1'b0;
+            case (state)
+                IDLE:
+                    if (start) begin
+                        state        <= WAIT_UP;
+                        wait_timer   <= '0;
+                        wait_clk     <= 1'b0;
+                        pads_up      <= 1'b0;
+                        unfit        <= 1'b0;
+                        stuck        <= 1'b0;
+                        index        <= '0;
+                        nominal_only <= 1'b1;
+                        levels_found <= {6'd63, 6'd42, 6'd21, 6'd0};
+                    end
+
+                // PADS UP
+                // The DAC is held at 63 and padp is strobed against vdd/2 every 16 cycles until it
+                // reads above. Without a driver supply the pads never come up, so this step can stall
+                // and is ended by the sequencer's time-out.
+                WAIT_UP: begin
+                    wait_timer <= wait_timer + 8'd1;
+                    if (wait_timer[3:0] == 4'd12)
+                        wait_clk <= 1'b1;
+                    if (wait_timer[3:0] == 4'd15) begin
+                        wait_clk <= 1'b0;
+                        if (cmp_out) begin
+                            pads_up <= 1'b1;
+                            state   <= HOLD;
+                            timer   <= 4'(HOLD_SETTLE);
+                        end
+                    end
+                end
+
+                HOLD:
+                    if (timer != 0)
+                        timer <= timer - 4'd1;
+                    else begin
+                        state       <= READ_P;
+                        sweep_start <= 1'b1;
+                    end
+
+                READ_P:
+                    if (sweep_done) begin
+                        reading_p   <= reading;
+                        state       <= READ_N;
+                        sweep_start <= 1'b1;
+                        if (sweep_unfit || sweep_stuck) begin
+                            unfit <= 1'b1;
+                            stuck <= sweep_stuck;
+                            state <= IDLE;
+                            sweep_start <= 1'b0;
+                            done  <= 1'b1;
+                        end
+                    end
+
+                READ_N:
+                    if (sweep_done) begin
+                        state <= STORE;
+                        measured[index] <= 12'sd336 * (2 * $signed({2'b0, group}) - 12'sd3)
+                                           + $signed({5'd0, reading_p}) - $signed({5'd0, reading});
+                        if (sweep_unfit || sweep_stuck) begin
+                            unfit <= 1'b1;
+                            stuck <= sweep_stuck;
+                            state <= IDLE;
+                            done  <= 1'b1;
+                        end
+                    end
+
+                STORE:
+                    if (index == 4'd3 && nominal_only) begin
+                        state <= SEARCH;
+                        entry <= '0;
+                    end else if (index == 4'(LEVELS - 1)) begin
+                        state <= SEARCH;
+                        entry <= '0;
+                    end else begin
+                        index <= index + 4'd1;
+                        state <= HOLD;
+                        timer <= 4'(HOLD_SETTLE);
+                    end
+
+                // BEST CHOICE
+                // A candidate replaces the level's code only when it gains more than the reading error.
+                SEARCH: begin
+                    if (!nominal_only || first_of_level) begin
+                        if (level_one) begin
+                            if (first_of_level || best_one > error_size + 16'(ERROR)) begin
+                                best_one <= error_size;
+                                code_one <= level_code(candidate);
+                            end
+                        end else begin
+                            if (first_of_level || best_two > error_size + 16'(ERROR)) begin
+                                best_two <= error_size;
+                                code_two <= level_code(candidate);
+                            end
+                        end
+                    end
+                    if (entry % 5'd7 == 5'd6)
+                        state <= CLOSE;
+                    else
+                        entry <= entry + 5'd1;
+                end
+
+                // A top code other than 63 is taken only on the same clear gain.
+                CLOSE: begin
+                    if (entry == 5'd6 || chosen_cost > cost + 16'(ERROR)) begin
+                        chosen_cost <= cost;
+                        chosen_top  <= level_code(top);
+                        chosen_one  <= code_one;
+                        chosen_two  <= code_two;
+                    end
+                    if (nominal_only || entry == 5'd20)
+                        state <= DECIDE;
+                    else begin
+                        entry <= entry + 5'd1;
+                        state <= SEARCH;
+                    end
+                end
+
+                DECIDE:
+                    if (nominal_only && chosen_cost + 16'(ERROR) >= 16'(LIMIT)) begin
+                        // nominal codes are off: measure the candidates
+                        nominal_only <= 1'b0;
+                        index        <= 4'd4;
+                        state        <= HOLD;
+                        timer        <= 4'(HOLD_SETTLE);
+                    end else begin
+                        levels_found <= {chosen_top, chosen_two, chosen_one, 6'd0};
+                        unfit        <= (chosen_cost + 16'(ERROR) >= 16'(LIMIT));
+                        state        <= IDLE;
+                        done         <= 1'b1;
+                    end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,149 @@
+// Bring-up sequencer: reset, impedance calibration, level trim, look-up table build, data.
+module tx_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,              // pulse: run the bring-up again
+    input  logic        zcal_override,      // keep the register codes, skip the loop
+    input  logic        ltrim_override,
+    input  logic [19:0] timeout_zcal,       // clock counts
+    input  logic [19:0] timeout_wait,
+    input  logic [19:0] timeout_ltrim,
+    input  logic [19:0] timeout_lut,
+
+    output logic        zcal_start,
+    output logic        zcal_abort,
+    input  logic        zcal_done,
+    output logic        ltrim_start,
+    output logic        ltrim_abort,
+    input  logic        ltrim_pads_up,
+    input  logic        ltrim_done,
+    output logic        lut_build,
+    input  logic        lut_busy,
+
+    output logic [2:0]  step,
+    output logic        cal_en,
+    output logic        hold,               // DAC held by the level trim
+    output logic        zcal_valid,         // use the loop's codes
+    output logic        ltrim_valid,        // use the loop's levels
+    output logic [3:0]  timed_out           // {lut, ltrim, wait, zcal}
+);
+
+    localparam logic [2:0] RESET = 3'd0;
+    localparam logic [2:0] ZCAL = 3'd1;
+    localparam logic [2:0] WAIT_UP = 3'd2;
+    localparam logic [2:0] LTRIM = 3'd3;
+    localparam logic [2:0] LUT = 3'd4;
+    localparam logic [2:0] DATA = 3'd5;
+
+    localparam int RESET_CYCLES = 16;
+
+    logic [19:0] count;
+    logic        launched;
+
+    assign cal_en = (step == ZCAL) || (step == WAIT_UP) || (step == LTRIM);
+    assign hold   = (step == WAIT_UP) || (step == LTRIM);
+
+    // Each step's counter starts again at its entry; reaching its time-out ends the step.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step        <= RESET;
+            count       <= '0;
+            launched    <= 1'b0;
+            zcal_start  <= 1'b0;
+            zcal_abort  <= 1'b0;
+            ltrim_start <= 1'b0;
+            ltrim_abort <= 1'b0;
+            lut_build   <= 1'b0;
+            zcal_valid  <= 1'b0;
+            ltrim_valid <= 1'b0;
+            timed_out   <= '0;
+        end else if (start) begin
+            step        <= RESET;
+            count       <= '0;
+            launched    <= 1'b0;
+            zcal_start  <= 1'b0;
+            zcal_abort  <= 1'b1;
+            ltrim_start <= 1'b0;
+            ltrim_abort <= 1'b1;
+            lut_build   <= 1'b0;
+            zcal_valid  <= 1'b0;
+            ltrim_valid <= 1'b0;
+            timed_out   <= '0;
+        end else begin
+            zcal_start  <= 1'b0;
+            zcal_abort  <= 1'b0;
+            ltrim_start <= 1'b0;
+            ltrim_abort <= 1'b0;
+            lut_build   <= 1'b0;
+            count       <= count + 20'd1;
+            case (step)
+                RESET:
+                    if (count == 20'(RESET_CYCLES - 1)) begin
+                        count <= '0;
+                        if (!zcal_override) begin
+                            step       <= ZCAL;
+                            zcal_start <= 1'b1;
+                        end else if (!ltrim_override) begin
+                            step        <= WAIT_UP;
+                            ltrim_start <= 1'b1;
+                        end else begin
+                            step <= LUT;
+                        end
+                    end
+
+                ZCAL:
+                    if (zcal_done || count == timeout_zcal) begin
+                        count <= '0;
+                        if (zcal_done)
+                            zcal_valid <= 1'b1;
+                        else begin
+                            zcal_abort   <= 1'b1;
+                            timed_out[0] <= 1'b1;
+                        end
+                        if (!ltrim_override) begin
+                            step        <= WAIT_UP;
+                            ltrim_start <= 1'b1;
+                        end else
+                            step <= LUT;
+                    end
+
+                WAIT_UP:
+                    if (ltrim_pads_up) begin
+                        count <= '0;
+                        step  <= LTRIM;
+                    end else if (count == timeout_wait) begin
+                        count        <= '0;
+                        ltrim_abort  <= 1'b1;
+                        timed_out[1] <= 1'b1;
+                        step         <= LUT;
+                    end
+
+                LTRIM:
+                    if (ltrim_done || count == timeout_ltrim) begin
+                        count <= '0;
+                        if (ltrim_done)
+                            ltrim_valid <= 1'b1;
+                        else begin
+                            ltrim_abort  <= 1'b1;
+                            timed_out[2] <= 1'b1;
+                        end
+                        step <= LUT;
+                    end
+
+                // The build starts on entry and is watched one cycle later, once its busy is up.
+                LUT:
+                    if (!launched) begin
+                        lut_build <= 1'b1;
+                        launched  <= 1'b1;
+                    end else if ((count > 20'd1 && !lut_busy) || count == timeout_lut) begin
+                        if (lut_busy)
+                            timed_out[3] <= 1'b1;
+                        step <= DATA;
+                    end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
