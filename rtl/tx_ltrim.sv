@@ -11,7 +11,7 @@ module tx_ltrim (
     output logic        cmp_clk,
     output logic        cmp_swap,
     output logic        busy,
-    output logic        pads_up,        // the wait for the pads is over
+    output logic        pads_up,        // past the wait for the pads
     output logic        done,           // pulse
     output logic [23:0] levels_found,   // level code k at [6k+5:6k]
     output logic        unfit,
@@ -126,6 +126,9 @@ module tx_ltrim (
     assign cmp_swap  = (state == WAIT_UP) ? 1'b0 : sweep_swap;
     assign busy      = (state != IDLE);
 
+    // Taken from the state, so a flag left from the last run can never end the next wait.
+    assign pads_up   = (state != IDLE) && (state != WAIT_UP);
+
     // LEVEL ERRORS
     logic [4:0]  entry;
     logic [3:0]  top, candidate;
@@ -163,7 +166,6 @@ module tx_ltrim (
             nominal_only <= 1'b1;
             reading_p    <= '0;
             sweep_start  <= 1'b0;
-            pads_up      <= 1'b0;
             done         <= 1'b0;
             unfit        <= 1'b0;
             stuck        <= 1'b0;
@@ -193,7 +195,6 @@ module tx_ltrim (
                         state        <= WAIT_UP;
                         wait_timer   <= '0;
                         wait_clk     <= 1'b0;
-                        pads_up      <= 1'b0;
                         unfit        <= 1'b0;
                         stuck        <= 1'b0;
                         index        <= '0;
@@ -212,7 +213,6 @@ module tx_ltrim (
                     if (wait_timer[3:0] == 4'd15) begin
                         wait_clk <= 1'b0;
                         if (cmp_out) begin
-                            pads_up <= 1'b1;
                             state   <= HOLD;
                             timer   <= 4'(HOLD_SETTLE);
                         end

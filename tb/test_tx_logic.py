@@ -1,0 +1,432 @@
+import json
+import os
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import ffe                                    # noqa: E402
+from model.calib import Calibration, Comparator          # noqa: E402
+
+PERIOD_PS = 3200
+SEED = 20261
+
+# REGISTERS
+CTRL, TAPS, LEVELS, ZCODES, HOLD_CODE = 0, 1, 2, 3, 4
+TIMEOUT_ZCAL, TIMEOUT_WAIT, TIMEOUT_LTRIM, TIMEOUT_LUT = 5, 6, 7, 8
+STATUS, ZCODES_USED, LEVELS_USED = 9, 10, 11
+WRITABLE = (CTRL, TAPS, LEVELS, ZCODES, HOLD_CODE, TIMEOUT_ZCAL, TIMEOUT_WAIT, TIMEOUT_LTRIM, TIMEOUT_LUT)
+
+# STATUS BITS
+PD_UNFIT, PU_UNFIT, ZCAL_STUCK, LTRIM_UNFIT, LTRIM_STUCK = 0, 1, 2, 3, 4
+TIMED_OUT_ZCAL, TIMED_OUT_WAIT, TIMED_OUT_LTRIM, TIMED_OUT_LUT = 5, 6, 7, 8
+DATA, REFUSED = 12, 16
+
+
+def ctrl(mode=1, hold=False, zcal_override=False, ltrim_override=False, start=False):
+    return mode | hold << 2 | zcal_override << 3 | ltrim_override << 4 | start << 8
+
+
+def taps_word(pre, main, post):
+    return (pre & 0x7F) | (main & 0x7F) << 8 | (post & 0x7F) << 16
+
+
+def levels_word(levels):
+    return sum(code << (8 * k) for k, code in enumerate(levels))
+
+
+def unpack_levels(word):
+    return tuple((word >> (8 * k)) & 63 for k in range(4))
+
+
+def held_code(d):
+    """DAC code of symbol 0 in a slice word."""
+    binary = sum(((d >> (8 * s)) & 1) << s for s in range(4))
+    return binary + 16 * sum((d >> (8 * s)) & 1 for s in range(4, 7))
+
+
+class Bench:
+    def __init__(self, dut):
+        self.dut = dut
+        self.model = Calibration.nominal("typ")
+        self.checks = 0
+        self.failures = []
+        self.unfit_flagged = 0
+        self.case = ""
+        self.case_failures = 0
+
+    def check(self, condition, what):
+        self.checks += 1
+        if not condition:
+            self.failures.append(f"{self.case}: {what}")
+            self.case_failures += 1
+            self.dut._log.error("%s: %s", self.case, what)
+        return condition
+
+    # REGISTER PORT
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ck312)
+        dut.reg_write.value = 1
+        dut.reg_address.value = address
+        dut.reg_write_data.value = data
+        await FallingEdge(dut.ck312)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ck312)
+        dut.reg_address.value = address
+        await Timer(100, "ps")
+        return int(dut.reg_read_data.value)
+
+    async def bring_up(self, control, limit_cycles=60000):
+        await self.write(CTRL, control | 1 << 8)
+        for _ in range(limit_cycles // 1000):
+            await Timer(1000 * PERIOD_PS, "ps")
+            status = await self.read(STATUS)
+            if status >> DATA & 1:
+                return status
+        self.check(False, f"bring-up did not reach data within {limit_cycles} cycles")
+        return await self.read(STATUS)
+
+    # COMPARATOR AROUND THE MODEL
+    async def comparator(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cmp_clk)
+            d = int(dut.d.value)
+            code = held_code(d)
+            out = self.model.decision(int(dut.cal_sel.value), int(dut.tap_sel.value),
+                                      int(dut.cmp_swap.value), int(dut.zpu.value),
+                                      int(dut.zpd.value), code)
+            await Timer(400, "ps")
+            dut.cmp_out.value = out
+
+    def use(self, model):
+        self.model = model
+        stuck = model.comparator.stuck
+        self.dut.cmp_out.value = 0 if stuck is None else stuck
+
+    # DATA MONITOR
+    async def record(self, cycles):
+        """(clk_word, d) after each ck312 rising edge."""
+        dut = self.dut
+        samples = []
+        for _ in range(cycles):
+            await RisingEdge(dut.ck312)
+            await ReadOnly()
+            samples.append((int(dut.clk_word.value), int(dut.d.value), int(dut.regs.mode.value)))
+        await FallingEdge(dut.ck312)
+        return samples
+
+    async def drive_words(self, words):
+        """Host words launched from the clk_word port, as a host would."""
+        dut = self.dut
+        for word in words:
+            await RisingEdge(dut.clk_word)
+            await Timer(1000, "ps")
+            dut.word_in.value = word
+
+
+def capture_edges(samples):
+    return [i for i in range(1, len(samples)) if samples[i][0] and not samples[i - 1][0]]
+
+
+# The word captured on edge i is loaded on i + 1, looked up on i + 2 and launched on i + 3.
+LAUNCH = 3
+
+
+def compare_words(bench, samples, first_capture, symbols, taps, levels, skip_first=True):
+    codes = ffe.ffe_codes(symbols, taps, levels)
+    expected = ffe.slice_words(codes)
+    start = 1 if skip_first else 0
+    for cycle in range(start, len(expected)):
+        index = first_capture + LAUNCH + cycle
+        if index >= len(samples):
+            bench.check(False, f"record too short for cycle {cycle}")
+            return
+        got = samples[index][1]
+        bench.check(got == expected[cycle], f"cycle {cycle}: d {got:014x}, model {expected[cycle]:014x}")
+
+
+def word_symbols(words):
+    bits = np.array([(w >> (63 - n)) & 1 for w in words for n in range(64)], dtype=np.uint8)
+    return ffe.gray_symbols(bits)
+
+
+# CASES
+
+async def case_word_strobe(bench):
+    """clk_word is ck312 / 4 and host words launched from it arrive in order (R1)."""
+    rng = random.Random(SEED)
+    await bench.write(TAPS, taps_word(0, 64, 0))
+    await bench.bring_up(ctrl(mode=0, zcal_override=True, ltrim_override=True))
+    words = [rng.getrandbits(64) for _ in range(12)]
+    driver = cocotb.start_soon(bench.drive_words(words))
+    samples = await bench.record(4 * len(words) + 12)
+    driver.cancel()
+    edges = capture_edges(samples)
+    for a, b in zip(edges, edges[1:]):
+        bench.check(b - a == 4, f"clk_word period {b - a} ck312 cycles")
+    # the first word is launched after the first rising edge and captured on the second
+    compare_words(bench, samples, edges[1], word_symbols(words[:10]), (0, 64, 0), ffe.NOMINAL_LEVELS)
+
+
+async def case_prbs(bench, mode, name_bits, words, previous):
+    await bench.write(TAPS, taps_word(0, 64, 0))
+    await bench.bring_up(ctrl(mode=previous, zcal_override=True, ltrim_override=True))
+    recorder = cocotb.start_soon(bench.record(4 * words + 16))
+    await bench.write(CTRL, ctrl(mode=mode, zcal_override=True, ltrim_override=True))
+    samples = await recorder
+    changed = next(i for i, s in enumerate(samples) if s[2] == mode)
+    # the mode is seen one edge after the write and reseeds; the next load starts the sequence
+    first = next(i for i in capture_edges(samples) if i >= changed + 1)
+    bits = name_bits(64 * words)
+    compare_words(bench, samples, first, ffe.gray_symbols(bits), (0, 64, 0), ffe.NOMINAL_LEVELS)
+
+
+async def case_ffe_random(bench, sets=24, words=8):
+    rng = random.Random(SEED + 1)
+    for _ in range(sets):
+        pre, post = rng.randint(-16, 0), rng.randint(-24, 0)
+        taps = (pre, 64 - abs(pre) - abs(post), post)
+        levels = tuple(sorted(rng.sample(range(64), 4)))
+        await bench.write(TAPS, taps_word(*taps))
+        await bench.write(LEVELS, levels_word(levels))
+        await bench.bring_up(ctrl(mode=0, zcal_override=True, ltrim_override=True))
+        host = [rng.getrandbits(64) for _ in range(words + 2)]
+        driver = cocotb.start_soon(bench.drive_words(host))
+        samples = await bench.record(4 * len(host) + 12)
+        driver.cancel()
+        edges = capture_edges(samples)
+        compare_words(bench, samples, edges[1], word_symbols(host[:words]), taps, levels)
+    await bench.write(TAPS, taps_word(0, 64, 0))
+    await bench.write(LEVELS, levels_word(ffe.NOMINAL_LEVELS))
+
+
+async def calibrate(bench, model, skip_trim=False):
+    bench.use(model)
+    status = await bench.bring_up(ctrl(mode=1, ltrim_override=skip_trim))
+    codes = await bench.read(ZCODES_USED)
+    levels = unpack_levels(await bench.read(LEVELS_USED))
+    return status, codes & 31, (codes >> 8) & 31, levels
+
+
+def flags(status):
+    return {name: status >> bit & 1 for name, bit in (
+        ("pd_unfit", PD_UNFIT), ("pu_unfit", PU_UNFIT), ("zcal_stuck", ZCAL_STUCK),
+        ("ltrim_unfit", LTRIM_UNFIT), ("ltrim_stuck", LTRIM_STUCK),
+        ("timed_out_zcal", TIMED_OUT_ZCAL), ("timed_out_wait", TIMED_OUT_WAIT),
+        ("timed_out_ltrim", TIMED_OUT_LTRIM), ("timed_out_lut", TIMED_OUT_LUT))}
+
+
+def expect_flags(bench, status, **raised):
+    for name, value in flags(status).items():
+        bench.check(value == raised.get(name, 0), f"{name} = {value}")
+
+
+def check_impedance(bench, model, zpu, zpd):
+    target = model.pull_down_target()
+    bench.check(abs(zpd - target) < 1, f"zpd {zpd} against {target:.2f}")
+    target = model.pull_up_target(zpd)
+    bench.check(abs(zpu - target) < 1, f"zpu {zpu} against {target:.2f}")
+
+
+async def case_nominal(bench, corner):
+    model = Calibration.nominal(corner)
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status)
+    check_impedance(bench, model, zpu, zpd)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+    bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
+
+
+async def case_imbalance(bench):
+    """Pull-up units 3 % stronger than pull-down units: no code moves (DR2)."""
+    model = Calibration.nominal("typ", imbalance=0.03)
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+    bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
+
+
+async def case_off_grid(bench):
+    """Code 21 at 21.60 LSB, the others exact: top 61 with inner 20 and 41 (DR3, R2)."""
+    model = Calibration.nominal("typ", level_error={21: 0.6})
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status)
+    bench.check(levels == (0, 20, 41, 61), f"levels {levels}")
+    bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
+
+
+async def case_offset_at_end(bench):
+    """A 6 mV offset keeps the straight pull-down pass from flipping before code 31 (DR5)."""
+    model = Calibration.nominal("typ", comparator=Comparator(offset=0.006), spread=0.259)
+    status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
+    bench.check(zpd == 31, f"zpd {zpd}")
+    bench.check(flags(status)["pd_unfit"] == 1, "pull-down no-fit flag")
+    bench.check(flags(status)["zcal_stuck"] == 0, "stuck flag raised on an offset")
+    bench.unfit_flagged += flags(status)["pd_unfit"]
+
+
+async def case_zcal_unfit(bench):
+    """A replica too weak for code 31: flagged, code 31 held."""
+    model = Calibration.nominal("typ", spread=0.40)
+    status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
+    bench.check(zpd == 31, f"zpd {zpd}")
+    expect_flags(bench, status, pd_unfit=1, pu_unfit=flags(status)["pu_unfit"])
+    bench.unfit_flagged += flags(status)["pd_unfit"]
+
+
+async def case_ltrim_unfit_levels(bench):
+    """Levels of codes 16 to 47 sit 2.5 LSB high, which puts padp of code 22 past the last tap:
+    no decision change on that reading, so the nominal codes are held and flagged."""
+    model = Calibration.nominal("typ", level_error={c: 2.5 for c in range(16, 48)})
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status, ltrim_unfit=1)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+    bench.unfit_flagged += flags(status)["ltrim_unfit"]
+
+
+async def case_ltrim_unfit_choice(bench):
+    """Levels of codes 16 to 47 sit 2 LSB high: the best choice (20, 40, top 63) is still 1 LSB off,
+    so it is kept and flagged."""
+    model = Calibration.nominal("typ", level_error={c: 2.0 for c in range(16, 48)})
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status, ltrim_unfit=1)
+    bench.check(levels == (0, 20, 40, 63), f"levels {levels}")
+    bench.check(model.level_error(levels) < model.level_error(ffe.NOMINAL_LEVELS), "no gain taken")
+    bench.unfit_flagged += flags(status)["ltrim_unfit"]
+
+
+async def case_ltrim_unfit_range(bench):
+    """Slices 40 % weaker than the replica put the outer levels off the taps: nominal codes, flagged."""
+    model = Calibration.nominal("typ", slice_scale=0.6)
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status, ltrim_unfit=1)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+    bench.unfit_flagged += flags(status)["ltrim_unfit"]
+
+
+async def case_stuck(bench, value):
+    """A comparator stuck at one value is flagged by its own bit (RP5)."""
+    model = Calibration.nominal("typ", comparator=Comparator(stuck=value))
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    found = flags(status)
+    bench.check(found["zcal_stuck"] == 1, "impedance stuck flag")
+    if value:
+        bench.check(found["ltrim_stuck"] == 1, "level trim stuck flag")
+    else:
+        # padp never reads above vdd/2, so the wait for the pads ends by its time-out
+        bench.check(found["timed_out_wait"] == 1, "wait time-out")
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+
+
+async def case_pads_dead(bench):
+    """The pads stay low (no driver supply): the wait for them ends by its time-out."""
+    good = Calibration.nominal("typ")
+    model = Calibration(good.pull_up, good.pull_down, good.ladder, np.zeros(64), np.zeros(64),
+                        good.comparator)
+    await bench.write(TIMEOUT_WAIT, 300)
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status, timed_out_wait=1)
+    check_impedance(bench, model, zpu, zpd)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+    bench.check(status >> DATA & 1 == 1, "data step reached")
+    await bench.write(TIMEOUT_WAIT, 512)
+
+
+async def case_refused_writes(bench):
+    """Writes out of range are refused and change nothing."""
+    before = {a: await bench.read(a) for a in WRITABLE}
+    refused = [
+        (TAPS, taps_word(-10, 50, -5)),         # |pre| + main + |post| = 65
+        (TAPS, taps_word(-40, 40, -24)),        # 104
+        (TAPS, taps_word(0, 0, -64)),           # no main tap
+        (LEVELS, levels_word((0, 42, 21, 63))),
+        (LEVELS, levels_word((0, 21, 21, 63))),
+        (CTRL, 3),                              # mode 3
+        (TIMEOUT_WAIT, 0),
+        (STATUS, 1),
+        (12, 5),
+    ]
+    for address, data in refused:
+        await bench.write(address, data)
+        status = await bench.read(STATUS)
+        bench.check(status >> REFUSED & 1, f"write {data:#x} to {address} not refused")
+        after = {a: await bench.read(a) for a in WRITABLE}
+        bench.check(after == before, f"write {data:#x} to {address} changed a register")
+    await bench.write(TAPS, taps_word(-8, 40, -16))
+    status = await bench.read(STATUS)
+    bench.check(not status >> REFUSED & 1, "valid write refused")
+    bench.check(await bench.read(TAPS) == taps_word(-8, 40, -16), "valid taps not written")
+    await bench.write(TAPS, taps_word(0, 64, 0))
+
+
+CASES = [
+    ("word_strobe", case_word_strobe),
+    ("prbs7", lambda b: case_prbs(b, 1, ffe.prbs7, 16, previous=0)),
+    ("prbs15", lambda b: case_prbs(b, 2, ffe.prbs15, 64, previous=1)),
+    ("ffe_random", case_ffe_random),
+    ("refused_writes", case_refused_writes),
+    ("nominal_typ", lambda b: case_nominal(b, "typ")),
+    ("nominal_slow", lambda b: case_nominal(b, "slow")),
+    ("nominal_fast", lambda b: case_nominal(b, "fast")),
+    ("imbalance_3pct", case_imbalance),
+    ("levels_off_grid", case_off_grid),
+    ("offset_at_code_31", case_offset_at_end),
+    ("zcal_unfit", case_zcal_unfit),
+    ("ltrim_unfit_levels", case_ltrim_unfit_levels),
+    ("ltrim_unfit_choice", case_ltrim_unfit_choice),
+    ("ltrim_unfit_range", case_ltrim_unfit_range),
+    ("stuck_high", lambda b: case_stuck(b, 1)),
+    ("stuck_low", lambda b: case_stuck(b, 0)),
+    ("pads_dead_timeout", case_pads_dead),
+]
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    bench = Bench(dut)
+    dut.rst_n.value = 0
+    dut.reg_write.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write_data.value = 0
+    dut.word_in.value = 0
+    dut.cmp_out.value = 0
+    cocotb.start_soon(Clock(dut.ck312, PERIOD_PS, unit="ps").start())
+    await Timer(5 * PERIOD_PS, "ps")
+    dut.rst_n.value = 1
+    cocotb.start_soon(bench.comparator())
+
+    only = os.environ.get("LOGIC_CASES")
+    rows = []
+    for name, run in CASES:
+        if only and name not in only.split(","):
+            continue
+        bench.case, bench.case_failures = name, 0
+        checks = bench.checks
+        try:
+            await run(bench)
+        except Exception as error:                     # a crashed case counts as a failure
+            bench.check(False, f"crashed: {error!r}")
+        rows.append((name, bench.checks - checks, bench.case_failures))
+        dut._log.info("case %-20s checks %5d failures %d", name, bench.checks - checks, bench.case_failures)
+        bench.use(Calibration.nominal("typ"))
+
+    result = {"failures": len(bench.failures), "checks": bench.checks,
+              "unfit_flagged": bench.unfit_flagged, "cases": rows, "missed": bench.failures}
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        Path(path).write_text(json.dumps(result, indent=1))
+    for row in rows:
+        print(f"case {row[0]:20s} checks {row[1]:5d} failures {row[2]}")
+    print(f"failures = {len(bench.failures)}")
+    print(f"checks = {bench.checks}")
+    print(f"unfit_flagged = {bench.unfit_flagged}")
