@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lane lane-slow signoff plots clean
+.PHONY: all netlists venv test lane lane-slow logic signoff plots clean
 
 all: netlists venv
 
@@ -33,6 +33,10 @@ test: netlists venv
 # the lane at typical, through signoff's corner header and cell netlist
 lane: netlists venv
 	signoff sim signoff/lane.toml lane --corner typ
+
+# the RTL bench and reset test, through signoff
+logic: venv
+	signoff sim signoff/lane.toml logic --corner typ
 
 # the lane at slow, recorded in doc/runs.rst; not a CI row yet
 lane-slow: netlists venv
