@@ -16,6 +16,14 @@ def run(part, build_dir, log):
     return done.returncode
 
 
+def reset_figure(text):
+    """The one reset_unknown_bits line of the reset test's output."""
+    found = re.findall(r"^reset_unknown_bits = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one reset_unknown_bits line, found {len(found)}")
+    return int(found[0])
+
+
 def main():
     build_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve() / "logic"
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -36,15 +44,19 @@ def main():
     # RESET TEST
     log = build_dir / "reset.log"
     failed = run("reset", build_dir, log)
-    found = re.search(r"^reset_unknown_bits = (\d+)$", log.read_text(), re.M)
-    if failed or not found:
-        print(f"reset test did not finish (exit {failed}); see {log}", file=sys.stderr)
+    try:
+        unknown = reset_figure(log.read_text())
+    except ValueError as error:
+        print(f"reset test: {error}; see {log}", file=sys.stderr)
+        return 1
+    if failed:
+        print(f"reset test exited {failed}; see {log}", file=sys.stderr)
         return 1
 
     print(f"failures = {bench['failures']}")
     print(f"checks = {bench['checks']}")
     print(f"unfit_flagged = {bench['unfit_flagged']}")
-    print(f"reset_unknown_bits = {found.group(1)}")
+    print(f"reset_unknown_bits = {unknown}")
     return 0
 
 
