@@ -39,22 +39,26 @@ module tx_logic (
     assign reset_n = reset_sync[1];
 
     // WORD CLOCK
-    // clk_word leaves through an inverter after the divider register, so the flow can create its
-    // generated clock on a gate and not on the register's own output.
+    // clk_word leaves through an AND gate after the divider register, so the flow can create its
+    // generated clock on a gate and not on the register's own output. The enable rises while the
+    // divided clock is low, so the gate cannot glitch.
     logic [1:0] divider;
-    logic       word_clock_low;
+    logic       word_clock;
+    logic       word_clock_enable;
     logic       load;
 
     always_ff @(posedge ck312 or negedge reset_n)
         if (!reset_n) begin
-            divider        <= 2'd0;
-            word_clock_low <= 1'b1;
+            divider           <= 2'd0;
+            word_clock        <= 1'b0;
+            word_clock_enable <= 1'b0;
         end else begin
-            divider        <= divider + 2'd1;
-            word_clock_low <= !(divider == 2'd1 || divider == 2'd2);
+            divider           <= divider + 2'd1;
+            word_clock        <= (divider == 2'd1 || divider == 2'd2);
+            word_clock_enable <= 1'b1;
         end
 
-    assign clk_word = !word_clock_low;
+    assign clk_word = word_clock & word_clock_enable;
 
     // clk_word rises on the edge that leaves the divider at 2; the word is loaded on the next edge.
     assign load = (divider == 2'd2);

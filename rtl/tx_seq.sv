@@ -75,7 +75,8 @@ module tx_seq (
             ltrim_start <= 1'b0;
             ltrim_abort <= 1'b0;
             lut_build   <= 1'b0;
-            count       <= count + 20'd1;
+            if (step != DATA)
+                count <= count + 20'd1;
             case (step)
                 RESET:
                     if (count == 20'(RESET_CYCLES - 1)) begin

@@ -284,6 +284,15 @@ async def case_zcal_unfit(bench):
     bench.unfit_flagged += flags(status)["pd_unfit"]
 
 
+async def case_zcal_unfit_low(bench):
+    """A replica too strong for code 0: flagged, code 0 held."""
+    model = Calibration.nominal("typ", spread=-0.40)
+    status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
+    bench.check(zpd == 0, f"zpd {zpd}")
+    expect_flags(bench, status, pd_unfit=1, pu_unfit=flags(status)["pu_unfit"])
+    bench.unfit_flagged += flags(status)["pd_unfit"]
+
+
 async def case_ltrim_unfit_levels(bench):
     """Levels of codes 16 to 47 sit 2.5 LSB high, which puts padp of code 22 past the last tap:
     no decision change on that reading, so the nominal codes are held and flagged."""
@@ -382,6 +391,7 @@ CASES = [
     ("levels_off_grid", case_off_grid),
     ("offset_at_code_31", case_offset_at_end),
     ("zcal_unfit", case_zcal_unfit),
+    ("zcal_unfit_low", case_zcal_unfit_low),
     ("ltrim_unfit_levels", case_ltrim_unfit_levels),
     ("ltrim_unfit_choice", case_ltrim_unfit_choice),
     ("ltrim_unfit_range", case_ltrim_unfit_range),
