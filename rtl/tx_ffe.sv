@@ -40,11 +40,13 @@ module tx_ffe (
     end
 
     // TABLE BUILDER
-    // One tap term a cycle, three cycles an entry, to keep the multiplier out of a long path.
-    // A negative tap works on the complement code so that no sum goes below zero.
+    // Five cycles an entry: the three tap products are registered before they are added, which
+    // keeps the multiplier and the adder in separate cycles. A negative tap works on the complement
+    // code so that no sum goes below zero.
     logic [5:0]  entry;
-    logic [1:0]  term;
+    logic [2:0]  term;
     logic [12:0] sum;
+    logic [12:0] product;
     logic [5:0]  level;
     logic [6:0]  magnitude;
     logic        negative;
@@ -52,12 +54,12 @@ module tx_ffe (
 
     always_comb begin
         case (term)
-            2'd0: begin
+            3'd0: begin
                 negative  = tap_pre[6];
                 magnitude = negative ? 7'(-tap_pre) : tap_pre;
                 level     = levels[6*entry[5:4] +: 6];
             end
-            2'd1: begin
+            3'd1: begin
                 negative  = 1'b0;
                 magnitude = tap_main;
                 level     = levels[6*entry[3:2] +: 6];
@@ -73,29 +75,32 @@ module tx_ffe (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy  <= 1'b0;
-            entry <= '0;
-            term  <= '0;
-            sum   <= '0;
+            busy    <= 1'b0;
+            entry   <= '0;
+            term    <= '0;
+            sum     <= '0;
+            product <= '0;
             for (int i = 0; i < 64; i++)
                 table_codes[i] <= '0;
         end else if (build) begin
             busy  <= 1'b1;
             entry <= '0;
             term  <= '0;
-            sum   <= 13'd32;
         end else if (busy) begin
-            if (term == 2'd2) begin
-                table_codes[entry] <= 6'((sum + magnitude * operand) >> 6);
-                term  <= '0;
-                sum   <= 13'd32;
-                entry <= entry + 6'd1;
-                if (entry == 6'd63)
-                    busy <= 1'b0;
-            end else begin
-                sum  <= sum + magnitude * operand;
-                term <= term + 2'd1;
-            end
+            product <= 13'(magnitude * operand);
+            case (term)
+                3'd0: term <= 3'd1;
+                3'd1: begin sum <= 13'd32 + product; term <= 3'd2; end
+                3'd2: begin sum <= sum + product;    term <= 3'd3; end
+                3'd3: begin sum <= sum + product;    term <= 3'd4; end
+                default: begin
+                    table_codes[entry] <= sum[11:6];
+                    term  <= '0;
+                    entry <= entry + 6'd1;
+                    if (entry == 6'd63)
+                        busy <= 1'b0;
+                end
+            endcase
         end
     end
 

@@ -130,23 +130,23 @@ module tx_ltrim (
     assign pads_up   = (state != IDLE) && (state != WAIT_UP);
 
     // LEVEL ERRORS
+    // E = 3 M(inner) - 2 M(0) - M(top) for level 1 and 3 M(inner) - M(0) - 2 M(top) for level 2,
+    // over three cycles an entry: the part without the top, then the size, then the choice.
     logic [4:0]  entry;
+    logic [1:0]  search_phase;
     logic [3:0]  top, candidate;
-    logic signed [15:0] error_value;
-    logic [15:0] error_size;
     logic        first_of_level;
     logic        level_one;
+    logic signed [15:0] partial;
+    logic signed [15:0] error_value;
+    logic [15:0] error_size;
 
     always_comb begin
         top       = entry_top(entry);
         candidate = entry_level(entry);
         level_one = (candidate == 4'd1) || (candidate == 4'd4) || (candidate == 4'd5);
         first_of_level = (candidate == 4'd1) || (candidate == 4'd2);
-        if (level_one)
-            error_value = 16'(3 * measured[candidate]) - 16'(2 * measured[0]) - 16'(measured[top]);
-        else
-            error_value = 16'(3 * measured[candidate]) - 16'(measured[0]) - 16'(2 * measured[top]);
-        error_size = error_value[15] ? 16'(-error_value) : 16'(error_value);
+        error_value = level_one ? partial - 16'(measured[top]) : partial - 16'(2 * measured[top]);
     end
 
     logic [15:0] best_one, best_two, cost;
@@ -171,6 +171,9 @@ module tx_ltrim (
             stuck        <= 1'b0;
             levels_found <= {6'd63, 6'd42, 6'd21, 6'd0};
             entry        <= '0;
+            search_phase <= '0;
+            partial      <= '0;
+            error_size   <= '0;
             best_one     <= '0;
             best_two     <= '0;
             code_one     <= 6'd21;
@@ -256,11 +259,13 @@ module tx_ltrim (
 
                 STORE:
                     if (index == 4'd3 && nominal_only) begin
-                        state <= SEARCH;
-                        entry <= '0;
+                        state        <= SEARCH;
+                        entry        <= '0;
+                        search_phase <= '0;
                     end else if (index == 4'(LEVELS - 1)) begin
-                        state <= SEARCH;
-                        entry <= '0;
+                        state        <= SEARCH;
+                        entry        <= '0;
+                        search_phase <= '0;
                     end else begin
                         index <= index + 4'd1;
                         state <= HOLD;
@@ -270,23 +275,34 @@ module tx_ltrim (
                 // BEST CHOICE
                 // A candidate replaces the level's code only when it gains more than the reading error.
                 SEARCH: begin
-                    if (!nominal_only || first_of_level) begin
-                        if (level_one) begin
-                            if (first_of_level || best_one > error_size + 16'(ERROR)) begin
-                                best_one <= error_size;
-                                code_one <= level_code(candidate);
-                            end
-                        end else begin
-                            if (first_of_level || best_two > error_size + 16'(ERROR)) begin
-                                best_two <= error_size;
-                                code_two <= level_code(candidate);
+                    search_phase <= search_phase + 2'd1;
+                    if (search_phase == 2'd0) begin
+                        if (level_one)
+                            partial <= 16'(3 * measured[candidate]) - 16'(2 * measured[0]);
+                        else
+                            partial <= 16'(3 * measured[candidate]) - 16'(measured[0]);
+                    end else if (search_phase == 2'd1) begin
+                        error_size <= error_value[15] ? 16'(-error_value) : 16'(error_value);
+                    end else begin
+                        search_phase <= 2'd0;
+                        if (!nominal_only || first_of_level) begin
+                            if (level_one) begin
+                                if (first_of_level || best_one > error_size + 16'(ERROR)) begin
+                                    best_one <= error_size;
+                                    code_one <= level_code(candidate);
+                                end
+                            end else begin
+                                if (first_of_level || best_two > error_size + 16'(ERROR)) begin
+                                    best_two <= error_size;
+                                    code_two <= level_code(candidate);
+                                end
                             end
                         end
+                        if (entry % 5'd7 == 5'd6)
+                            state <= CLOSE;
+                        else
+                            entry <= entry + 5'd1;
                     end
-                    if (entry % 5'd7 == 5'd6)
-                        state <= CLOSE;
-                    else
-                        entry <= entry + 5'd1;
                 end
 
                 // A top code other than 63 is taken only on the same clear gain.
@@ -300,8 +316,9 @@ module tx_ltrim (
                     if (nominal_only || entry == 5'd20)
                         state <= DECIDE;
                     else begin
-                        entry <= entry + 5'd1;
-                        state <= SEARCH;
+                        entry        <= entry + 5'd1;
+                        search_phase <= '0;
+                        state        <= SEARCH;
                     end
                 end
 

@@ -96,7 +96,7 @@ module tx_regs (
             timeout_zcal   <= 20'd4096;
             timeout_wait   <= 20'd512;
             timeout_ltrim  <= 20'd32768;
-            timeout_lut    <= 20'd256;
+            timeout_lut    <= 20'd512;
             refused        <= 1'b0;
         end else begin
             start <= 1'b0;
