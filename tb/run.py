@@ -16,7 +16,7 @@ def cocotb_bench(build_dir, results):
                  build_dir=build_dir, timescale=("1ps", "1ps"), always=True)
     os.environ["LOGIC_RESULTS"] = str(results)
     runner.test(hdl_toplevel="tx_logic", test_module="test_tx_logic", test_dir=ROOT / "tb",
-                build_dir=build_dir)
+                build_dir=build_dir, results_xml=str(build_dir / "results.xml"))
 
 
 def reset_test(build_dir):
