@@ -80,11 +80,17 @@ def crossing(table, target):
 class Comparator:
     offset: float = 0.0                 # V, referred to the plus input
     stuck: Optional[int] = None         # decision of a stuck comparator
+    noise: float = 0.0                  # V rms, input-referred, drawn from a fixed seed
+    seed: int = 1
+
+    def __post_init__(self):
+        self._random = np.random.default_rng(self.seed)
 
     def decide(self, plus, minus):
         if self.stuck is not None:
             return int(self.stuck)
-        return int(plus - minus + self.offset > 0)
+        noise = self.noise * self._random.standard_normal() if self.noise else 0.0
+        return int(plus - minus + self.offset + noise > 0)
 
 
 # CALIBRATION MODEL

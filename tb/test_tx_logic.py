@@ -247,6 +247,15 @@ async def case_nominal(bench, corner):
     bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
 
 
+async def case_noisy(bench, corner):
+    """A comparator with 0.5 mV rms noise beside its 2 mV offset, fixed seed."""
+    model = Calibration.nominal(corner, comparator=Comparator(offset=0.002, noise=0.0005, seed=7))
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status)
+    check_impedance(bench, model, zpu, zpd)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+
+
 async def case_imbalance(bench):
     """Pull-up units 3 % stronger than pull-down units: no code moves (DR2)."""
     model = Calibration.nominal("typ", imbalance=0.03)
@@ -387,6 +396,8 @@ CASES = [
     ("nominal_typ", lambda b: case_nominal(b, "typ")),
     ("nominal_slow", lambda b: case_nominal(b, "slow")),
     ("nominal_fast", lambda b: case_nominal(b, "fast")),
+    ("noisy_typ", lambda b: case_noisy(b, "typ")),
+    ("noisy_slow", lambda b: case_noisy(b, "slow")),
     ("imbalance_3pct", case_imbalance),
     ("levels_off_grid", case_off_grid),
     ("offset_at_code_31", case_offset_at_end),

@@ -106,3 +106,13 @@ def test_unknown_corner_and_selection_fail():
         Calibration.nominal("nocorner")
     with pytest.raises(ValueError):
         Calibration.nominal("typ").node(4, 0, 0, 0)
+
+
+def test_noisy_comparator_is_seeded_and_centred():
+    first = Comparator(noise=0.001, seed=3)
+    second = Comparator(noise=0.001, seed=3)
+    draws = [first.decide(0.6, 0.6) for _ in range(2000)]
+    assert draws == [second.decide(0.6, 0.6) for _ in range(2000)]
+    assert 0.45 < np.mean(draws) < 0.55
+    # 3 sigma away the decision no longer moves
+    assert all(Comparator(noise=0.001).decide(0.6035, 0.6) for _ in range(200))
