@@ -186,6 +186,55 @@ def transfer(f, source_ohm=50.0, pad_f=200e-15, termination_ohm=50.0, line=None,
     return result
 
 
+def edge_response(rise, step, count, source_ohm=50.0, pad_f=200e-15, termination_ohm=50.0,
+                  line=None, package=None):
+    """Far-end volts per volt of a source step with a linear edge of rise from t = 0.
+
+    The record must outlast the channel's memory, because the FFT wraps what is left.
+    """
+    if rise <= 0 or step <= 0 or count < 16:
+        raise ValueError("edge needs rise > 0, step > 0 and at least 16 points")
+    f = np.fft.rfftfreq(count, step)
+    slope = np.sinc(f * rise) * np.exp(-1j * np.pi * f * rise)
+    spectrum = transfer(f, source_ohm, pad_f, termination_ohm, line, package) * slope
+    slope_response = np.fft.irfft(spectrum * band_window(f), count)
+
+    # trapezoid sum, so the edge is not half a step early
+    return np.cumsum(slope_response) - slope_response / 2
+
+
+def dac_sources(codes, vdd):
+    """Differential open-circuit source of an ideal DAC, vdd*code/63 on p and the complement on n."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) < 2 or np.any((codes < 0) | (codes > 63)):
+        raise ValueError("codes must be a flat sequence of at least two codes 0..63")
+    return vdd * (2 * codes.astype(float) - 63) / 63
+
+
+def network_codes(codes, vdd, ui=400e-12, rise=40e-12, t_first=1.6e-9, samples_per_ui=32,
+                  source_ohm=50.0, pad_f=200e-15, termination_ohm=50.0, settle_ui=1024,
+                  line=None, package=None):
+    """Time and far-end vp - vn of the network for codes from an ideal DAC.
+
+    Code m starts at t_first + m*ui with a linear edge of rise, code 0 holds from
+    the start, and the record ends 12 UI after the last code starts.
+    """
+    source = dac_sources(codes, vdd)
+    step = ui / samples_per_ui
+    first = t_first / step
+    if abs(first - round(first)) > 1e-6:
+        raise ValueError("t_first must be a whole number of time steps")
+    count = int(round(first)) + (len(codes) + 12) * samples_per_ui + 1
+    edge = edge_response(rise, step, count + settle_ui * samples_per_ui, source_ohm, pad_f,
+                         termination_ohm, line, package)
+    dc = transfer([0.0], source_ohm, pad_f, termination_ohm, line, package)[0].real
+    far = np.full(count, source[0] * dc)
+    for m in range(1, len(codes)):
+        start = int(round(first)) + m * samples_per_ui
+        far[start:] += (source[m] - source[m - 1]) * edge[:count - start]
+    return np.arange(count) * step, far
+
+
 class Pulse(NamedTuple):
     time: np.ndarray       # s, from the pulse's leading edge at the source
     volts: np.ndarray      # far-end volts per volt of pulse amplitude
@@ -238,6 +287,16 @@ def pulse_response(ui=400e-12, samples_per_ui=32, span_ui=128, source_ohm=50.0,
 
 # LADDER
 
+FIT_LOW = 50e3                  # Hz, below a PRBS15's 76 kHz repeat at 400 ps a symbol
+FIT_HIGH = 20e9
+SPLIT = 20e6                    # Hz, branches with poles below this are lumped
+BLEND = 30e6                    # Hz, where the rest of the line turns to its own impedance
+
+# The fit weighs each error against its own size plus this floor, so the small
+# low-frequency parts are held to what they move in a 50 ohm system.
+FLOOR_OHM = 100.0               # ohm/m
+
+
 @dataclass(frozen=True)
 class Ladder:
     sections: int
@@ -249,36 +308,56 @@ class Ladder:
     capacitance: float             # F per section
     dielectric: tuple              # (ohm, F) series pairs per section, in shunt
     package: Package
+    lumped_skin: tuple = ()        # (ohm, H) parallel pairs once, in series mid-ladder
+    lumped_dielectric: tuple = ()  # (ohm, F) series pairs once, in shunt mid-ladder
+
+    @property
+    def middle(self):
+        """Node that carries the lumped branches, and the section that follows it."""
+        return self.sections // 2
 
     def series_impedance(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        z = self.resistance + s * self.inductance
-        for r, l in self.skin:
-            z = z + r * s * l / (r + s * l)
-        return z
+        return self.resistance + s * self.inductance + parallel_rl(s, self.skin)
 
     def shunt_admittance(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        y = s * self.capacitance
-        for r, c in self.dielectric:
-            y = y + s * c / (1 + s * r * c)
-        return y
+        return s * self.capacitance + series_rc(s, self.dielectric)
 
     def network(self, frequency):
         """The circuit that write_spice emits, as one side's 2-port."""
         f = frequency.f
+        s = 2j * np.pi * f
         z = self.series_impedance(f)
         y = self.shunt_admittance(f)
         series = abcd_network(frequency, 1, z, 0, 1)
         shunt = abcd_network(frequency, 1, 0, y, 1)
         half = abcd_network(frequency, 1, 0, y / 2, 1)
+        lumped = (abcd_network(frequency, 1, 0, series_rc(s, self.lumped_dielectric), 1)
+                  ** abcd_network(frequency, 1, parallel_rl(s, self.lumped_skin), 0, 1))
         sections = half
         for index in range(self.sections):
+            if index == self.middle:
+                sections = sections ** lumped
             sections = sections ** series ** (shunt if index < self.sections - 1 else half)
         bulk = DefinedGammaZ0(frequency, z0_port=PORT_OHM, z0=self.impedance,
                               gamma=2j * np.pi * f / LIGHT).line(self.delay * LIGHT, unit="m")
         pack = self.package.network(frequency)
         return pack ** bulk ** sections ** pack
+
+
+def parallel_rl(s, pairs):
+    z = np.zeros_like(s)
+    for r, l in pairs:
+        z = z + r * s * l / (r + s * l)
+    return z
+
+
+def series_rc(s, pairs):
+    y = np.zeros_like(s)
+    for r, c in pairs:
+        y = y + s * c / (1 + s * r * c)
+    return y
 
 
 def abcd_network(frequency, a, b, c, d):
@@ -288,48 +367,59 @@ def abcd_network(frequency, a, b, c, d):
     return skrf.Network(frequency=frequency, s=skrf.network.a2s(abcd, PORT_OHM), z0=PORT_OHM)
 
 
-def pole_frequencies(count, low=20e6, high=20e9):
-    return np.geomspace(low, high, count)
+def pole_frequencies(lumped, distributed):
+    """Lumped poles from FIT_LOW up to SPLIT, distributed ones from SPLIT to FIT_HIGH."""
+    low = np.geomspace(FIT_LOW, SPLIT, lumped + 1)[:-1]
+    return np.concatenate([low, np.geomspace(SPLIT, FIT_HIGH, distributed)])
 
 
-def fit_band(low=20e6, high=20e9, count=200):
-    return np.geomspace(low, high, count)
+def fit_band(count=400):
+    return np.geomspace(FIT_LOW, FIT_HIGH, count)
 
 
-def rest_of_line(line, bulk_delay, f):
+def rest_of_line(line, bulk_delay, f, blend=BLEND):
     """Series impedance and shunt admittance (per m) of the line once bulk_delay is taken out.
 
-    The rest keeps the line's own characteristic impedance, so the T line and
-    the sections meet with no more mismatch than the line has to 50 ohm.
+    High up, the rest keeps the line's own characteristic impedance, so the T line
+    and the sections meet with no more mismatch than the line has to 50 ohm. Far
+    below blend the whole ladder is short, and there the rest takes out exactly
+    the T line's own L and C so that the ladder's total series R and shunt C
+    are the line's. Between the two the impedance used moves smoothly.
     """
     s = 2j * np.pi * f
-    impedance = line.characteristic_impedance(f)
-    rest = line.propagation(f) - s * bulk_delay / line.length
-    return impedance * rest, rest / impedance
+    own = line.characteristic_impedance(f)
+    share = (f / blend) ** 2 / (1 + (f / blend) ** 2)
+    impedance = line.z0 + (own - line.z0) * share
+    z = line.series_impedance(f) - s * bulk_delay * impedance / line.length
+    y = line.shunt_admittance(f) - s * bulk_delay / (impedance * line.length)
+    return z, y
 
 
-def fit_series(line, bulk_delay, branches):
-    """Series L (H/m) and parallel R-L pairs (ohm/m, H/m) above the DC resistance."""
+def fit_series(line, bulk_delay, lumped, distributed):
+    """Series L (H/m) and parallel R-L pairs (ohm/m, H/m) above the DC resistance, with their poles."""
     f = fit_band()
-    poles = pole_frequencies(branches)
+    poles = pole_frequencies(lumped, distributed)
     s = 2j * np.pi * f
     target = rest_of_line(line, bulk_delay, f)[0] - line.dc_resistance
     basis = np.array([s] + [(s / (2 * np.pi * pole)) / (1 + s / (2 * np.pi * pole))
                             for pole in poles]).T
-    values = weighted_nnls(basis, target, 1 / target.real, 1 / np.abs(target))
-    pairs = [(r, r / (2 * np.pi * pole)) for r, pole in zip(values[1:], poles) if r > 0]
+    values = weighted_nnls(basis, target, 1 / (np.abs(target.real) + FLOOR_OHM),
+                           1 / (np.abs(target) + FLOOR_OHM))
+    pairs = [(r, r / (2 * np.pi * pole), pole) for r, pole in zip(values[1:], poles) if r > 0]
     return values[0], pairs
 
 
-def fit_shunt(line, bulk_delay, branches):
-    """Shunt C (F/m) and series R-C pairs (ohm*m, F/m)."""
+def fit_shunt(line, bulk_delay, lumped, distributed):
+    """Shunt C (F/m) and series R-C pairs (ohm*m, F/m), with their poles."""
     f = fit_band()
-    poles = pole_frequencies(branches)
+    poles = pole_frequencies(lumped, distributed)
     s = 2j * np.pi * f
     target = rest_of_line(line, bulk_delay, f)[1]
+    floor = FLOOR_OHM / PORT_OHM ** 2
     basis = np.array([s] + [s / (1 + s / (2 * np.pi * pole)) for pole in poles]).T
-    values = weighted_nnls(basis, target, 1 / target.real, 1 / np.abs(target))
-    pairs = [(1 / (2 * np.pi * pole * c), c) for c, pole in zip(values[1:], poles) if c > 0]
+    values = weighted_nnls(basis, target, 1 / (np.abs(target.real) + floor),
+                           1 / (np.abs(target) + floor))
+    pairs = [(1 / (2 * np.pi * pole * c), c, pole) for c, pole in zip(values[1:], poles) if c > 0]
     return values[0], pairs
 
 
@@ -342,10 +432,12 @@ def weighted_nnls(basis, target, real_weight, imag_weight):
 
 
 def fit_ladder(line=None, package=None, sections=20, ladder_share=0.05,
-               skin_branches=7, dielectric_branches=5):
+               skin_branches=7, dielectric_branches=5, lumped_skin=4, lumped_dielectric=3):
     """Ideal T line for most of the delay, then lumped sections with all of the loss.
 
     ladder_share is the part of the lossless delay that stays in the sections.
+    Branches with poles below SPLIT act where the whole line is short, so they
+    sit once in the middle of the sections rather than in each.
     """
     line = line or Stripline()
     package = package or Package()
@@ -354,21 +446,25 @@ def fit_ladder(line=None, package=None, sections=20, ladder_share=0.05,
 
     # BULK DELAY OUT
     bulk_delay = (1 - ladder_share) * line.delay
-    inductance, skin = fit_series(line, bulk_delay, skin_branches)
-    capacitance, dielectric = fit_shunt(line, bulk_delay, dielectric_branches)
+    inductance, skin = fit_series(line, bulk_delay, lumped_skin, skin_branches)
+    capacitance, dielectric = fit_shunt(line, bulk_delay, lumped_dielectric, dielectric_branches)
 
-    # PER SECTION
+    # PER SECTION AND LUMPED
     piece = line.length / sections
+    total = line.length
     return Ladder(
         sections=sections,
         delay=bulk_delay,
         impedance=line.z0,
         resistance=line.dc_resistance * piece,
         inductance=inductance * piece,
-        skin=tuple((r * piece, l * piece) for r, l in skin),
+        skin=tuple((r * piece, l * piece) for r, l, pole in skin if pole >= SPLIT),
         capacitance=capacitance * piece,
-        dielectric=tuple((r / piece, c * piece) for r, c in dielectric),
+        dielectric=tuple((r / piece, c * piece) for r, c, pole in dielectric if pole >= SPLIT),
         package=package,
+        lumped_skin=tuple((r * total, l * total) for r, l, pole in skin if pole < SPLIT),
+        lumped_dielectric=tuple((r / total, c * total) for r, c, pole in dielectric
+                                if pole < SPLIT),
     )
 
 
@@ -405,6 +501,8 @@ def ladder_lines(ladder, side):
             lines.append(f"C{side}{index}d{branch} {inner} 0 {spice_value(c * share)}")
         if index == ladder.sections:
             break
+        if index == ladder.middle:
+            here = lumped_lines(ladder, side, here, lines)
         chain = [here, f"{side}r{index}"] + [f"{side}s{index}_{k}" for k in range(len(ladder.skin))]
         chain.append(node(index + 1))
         lines.append(f"R{side}{index} {chain[0]} {chain[1]} {spice_value(ladder.resistance)}")
@@ -422,6 +520,20 @@ def ladder_lines(ladder, side):
     return lines
 
 
+def lumped_lines(ladder, side, here, lines):
+    """Lumped low-frequency branches at node here; returns the node after them."""
+    for branch, (r, c) in enumerate(ladder.lumped_dielectric):
+        inner = f"{side}md{branch}"
+        lines.append(f"R{side}md{branch} {here} {inner} {spice_value(r)}")
+        lines.append(f"C{side}md{branch} {inner} 0 {spice_value(c)}")
+    for branch, (r, l) in enumerate(ladder.lumped_skin):
+        after = f"{side}ms{branch}"
+        lines.append(f"R{side}ms{branch} {here} {after} {spice_value(r)}")
+        lines.append(f"L{side}ms{branch} {here} {after} {spice_value(l)}")
+        here = after
+    return here
+
+
 def write_spice(path, line=None, package=None, sections=20, ladder_share=0.05):
     """Subcircuit channel inp inn outp outn: two identical sides, ground is node 0."""
     line = line or Stripline()
@@ -432,6 +544,8 @@ def write_spice(path, line=None, package=None, sections=20, ladder_share=0.05):
         f"{loss:.2f} dB at {NYQUIST / 1e9:g} GHz",
         f"* Ideal T line of {ladder.delay * 1e9:.4f} ns, then {ladder.sections} sections "
         f"with {len(ladder.skin)} skin and {len(ladder.dielectric)} dielectric branches",
+        f"* {len(ladder.lumped_skin)} skin and {len(ladder.lumped_dielectric)} dielectric "
+        f"branches below {SPLIT / 1e6:g} MHz lumped after section {ladder.middle}",
         ".subckt channel inp inn outp outn",
         *ladder_lines(ladder, "p"),
         *ladder_lines(ladder, "n"),
@@ -519,6 +633,45 @@ wrdata pulse.txt vd
 """
     run_ngspice(text, folder, "pulse")
     data = read_columns(folder / "pulse.txt", 2)
+    return data[:, 0], data[:, 1]
+
+
+def ladder_codes(folder, codes, vdd, ui=400e-12, rise=40e-12, t_first=1.6e-9,
+                 source_ohm=50.0, pad_f=200e-15, termination_ohm=50.0, deck="channel.sp"):
+    """Time and far-end vp - vn of the ladder in folder/deck, the stimulus of network_codes."""
+    folder = Path(folder)
+    source = dac_sources(codes, vdd)
+    times, values = [0.0], [source[0]]
+    for m in range(1, len(codes)):
+        t = t_first + m * ui
+        times += [t, t + rise]
+        values += [values[-1], source[m]]
+    points = " ".join(f"{t:.6e} {v / 2:.6g}" for t, v in zip(times, values))
+    negative = " ".join(f"{t:.6e} {-v / 2:.6g}" for t, v in zip(times, values))
+    stop = t_first + (len(codes) + 12) * ui
+    text = f"""* Channel codes
+.include {deck}
+Vp sp 0 pwl({points})
+Vn sn 0 pwl({negative})
+Rsp sp inp {source_ohm:g}
+Rsn sn inn {source_ohm:g}
+Cnp inp 0 {pad_f:g}
+Cnn inn 0 {pad_f:g}
+X1 inp inn outp outn channel
+Cfp outp 0 {pad_f:g}
+Cfn outn 0 {pad_f:g}
+Rtp outp 0 {termination_ohm:g}
+Rtn outn 0 {termination_ohm:g}
+.control
+set num_threads=1
+tran 5p {stop:.6e} 0 20p
+let vd = v(outp) - v(outn)
+wrdata codes.txt vd
+.endc
+.end
+"""
+    run_ngspice(text, folder, "codes")
+    data = read_columns(folder / "codes.txt", 2)
     return data[:, 0], data[:, 1]
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import channel as ch
+from model import channel as ch, ffe, measure
 
 UI = 400e-12
 
@@ -165,3 +165,65 @@ def test_missing_or_garbled_output_raises(tmp_path):
     garbled.write_text("1 2 3\n4 5 6\n")
     with pytest.raises(ValueError):
         ch.read_columns(garbled, 2)
+
+
+# CODE SEQUENCES
+
+def lane_codes(vdd=1.2, count=152):
+    pulse = ch.pulse_response(ui=UI)
+    taps = ffe.train_taps(pulse.volts, pulse.samples_per_ui, pulse.main, swing=2 * vdd).taps
+    sent = np.asarray(ffe.gray_symbols(ffe.prbs7(2 * count)))
+    return sent, ffe.ffe_codes(sent, taps)
+
+
+def test_codes_through_matched_lossless_line():
+    line = ch.Stripline(skin=0.0, tan_delta=0.0, thickness=1.0)
+    bare = ch.Package(inductance=0.0, capacitance=0.0)
+    codes = [0, 63, 21, 42, 42, 0]
+    t, far = ch.network_codes(codes, 1.0, pad_f=0.0, line=line, package=bare)
+
+    # half the source, one line delay late, each code held from t_first + m*UI + rise
+    settled = 1.6e-9 + np.arange(len(codes)) * UI + 40e-12 + line.delay + 100e-12
+    source = (2 * np.asarray(codes) - 63) / 63
+    assert np.interp(settled, t, far) == pytest.approx(source / 2, abs=0.005)
+    middle = 1.6e-9 + 2 * UI + 20e-12 + line.delay
+    assert np.interp(middle, t, far) == pytest.approx((source[1] + source[2]) / 4, abs=0.01)
+
+
+def test_codes_reject_garbled():
+    with pytest.raises(ValueError):
+        ch.network_codes([0, 64, 21], 1.0)
+    with pytest.raises(ValueError):
+        ch.network_codes([21], 1.0)
+    with pytest.raises(ValueError):
+        ch.network_codes([0, 63], 1.0, t_first=1.601e-9)
+
+
+def test_ladder_low_frequency_matches_network(deck):
+    # down to the 76 kHz at which a PRBS15 of 400 ps symbols repeats
+    folder, _ = deck
+    f, s21 = ch.ladder_ac(folder, 76e3, 40e6, 60)
+    error = 20 * np.log10(np.abs(s21)) - ch.channel(ch.frequency_axis(f)).s_db[:, 1, 0]
+    assert np.max(np.abs(error)) < 0.03
+
+
+def test_ladder_eye_matches_network(deck):
+    folder, _ = deck
+    vdd = 1.2
+    sent, codes = lane_codes(vdd)
+    t, network = ch.network_codes(codes, vdd)
+    spice_t, spice_v = ch.ladder_codes(folder, codes, vdd)
+    ladder = np.interp(t, spice_t, spice_v)
+
+    alignment = measure.best_alignment(t, network, sent, UI, 1.6e-9 + 8 * UI, t[-1] - UI)
+    judged = sent[8:-2]
+    t_first = alignment.t_symbol0 + 8 * UI
+    eye = measure.eye_metrics(t, network, judged, t_first, UI)
+    eye_ladder = measure.eye_metrics(t, ladder, judged, t_first, UI)
+    window = (t >= t_first - UI / 2) & (t <= t_first + len(judged) * UI)
+    offset = np.mean(ladder[window] - network[window])
+
+    assert 0.09 < eye.height < 0.15
+    assert abs(eye_ladder.height - eye.height) < 0.02 * eye.height
+    assert abs(offset) < 0.02 * eye.height
+    assert abs(eye_ladder.width - eye.width) < 0.02
