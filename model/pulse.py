@@ -7,7 +7,7 @@ from model import channel, ffe
 
 UI = 400e-12
 SAMPLES_PER_UI = 32
-SPAN_UI = 256                           # far-end record, long enough for the channel's tail
+SPAN_UI = 1024                          # far-end record, long enough for the channel's tail
 
 
 # NEAR-END LOAD

@@ -7,6 +7,7 @@ UI = pulse.UI
 STEP = UI / pulse.SAMPLES_PER_UI
 LAUNCH = 1e-9
 RISE = 40e-12
+SPAN = 256                      # UI, enough for these checks and quicker
 
 
 def rectangle_pulses(amplitude=1.0, floor=-0.5, count=512):
@@ -52,8 +53,8 @@ def test_far_end_of_known_source():
     # a 0.4 V trapezoid behind 50 ohm gives 0.4 times the channel's own pulse response
     load = pulse.Load(50.0, 200e-15)
     t, v = block_run(0.4, 0.3, 50.0, load)
-    far = pulse.far_end_pulse(t, v, LAUNCH, 50.0, load)
-    expected = channel.pulse_response(UI, pulse.SAMPLES_PER_UI, pulse.SPAN_UI, rise=RISE)
+    far = pulse.far_end_pulse(t, v, LAUNCH, 50.0, load, span_ui=SPAN)
+    expected = channel.pulse_response(UI, pulse.SAMPLES_PER_UI, SPAN, rise=RISE)
     peak = 0.4 * expected.volts.max()
     assert np.max(np.abs(far.volts - 0.4 * expected.volts)) < 0.005 * peak
     assert far.floor == pytest.approx(0.3 * channel.transfer([0.0])[0].real, rel=1e-3)
@@ -62,9 +63,9 @@ def test_far_end_of_known_source():
 def test_far_end_scales_and_flips():
     load = pulse.Load(50.0, 200e-15)
     t, v = block_run(0.4, 0.0, 50.0, load)
-    one = pulse.far_end_pulse(t, v, LAUNCH, 50.0, load).volts
-    two = pulse.far_end_pulse(t, 2 * v, LAUNCH, 50.0, load).volts
-    flipped = pulse.far_end_pulse(t, -v, LAUNCH, 50.0, load).volts
+    one = pulse.far_end_pulse(t, v, LAUNCH, 50.0, load, span_ui=SPAN).volts
+    two = pulse.far_end_pulse(t, 2 * v, LAUNCH, 50.0, load, span_ui=SPAN).volts
+    flipped = pulse.far_end_pulse(t, -v, LAUNCH, 50.0, load, span_ui=SPAN).volts
     assert two == pytest.approx(2 * one, abs=1e-12)
     assert flipped == pytest.approx(-one, abs=1e-12)
     assert np.argmax(one) == np.argmin(flipped)
@@ -74,16 +75,16 @@ def test_far_end_needs_the_right_source_resistance():
     # a light load shows the source resistance, a matched one hides most of it
     light = pulse.Load(1000.0, 200e-15)
     t, v = block_run(0.4, 0.0, 25.0, light)
-    right = pulse.far_end_pulse(t, v, LAUNCH, 25.0, light).volts
-    wrong = pulse.far_end_pulse(t, v, LAUNCH, 50.0, light).volts
-    expected = 0.4 * channel.pulse_response(UI, pulse.SAMPLES_PER_UI, pulse.SPAN_UI, 25.0,
+    right = pulse.far_end_pulse(t, v, LAUNCH, 25.0, light, span_ui=SPAN).volts
+    wrong = pulse.far_end_pulse(t, v, LAUNCH, 50.0, light, span_ui=SPAN).volts
+    expected = 0.4 * channel.pulse_response(UI, pulse.SAMPLES_PER_UI, SPAN, 25.0,
                                             rise=RISE).volts
     assert np.max(np.abs(right - expected)) < 0.005 * expected.max()
     assert np.max(np.abs(wrong - expected)) > 0.1 * expected.max()
 
     matched = pulse.Load(50.0, 200e-15)
     t, v = block_run(0.4, 0.0, 25.0, matched)
-    wrong = pulse.far_end_pulse(t, v, LAUNCH, 50.0, matched).volts
+    wrong = pulse.far_end_pulse(t, v, LAUNCH, 50.0, matched, span_ui=SPAN).volts
     assert np.max(np.abs(wrong - expected)) < 0.05 * expected.max()
 
 
@@ -91,9 +92,9 @@ def test_far_end_pulses_from_runs():
     load = pulse.Load(50.0, 200e-15)
     runs = {name: block_run(0.8 * weight / 63, 0.0, 50.0, load)
             for name, weight in zip(ffe.SLICE_NAMES, ffe.SLICE_WEIGHTS)}
-    pulses = pulse.far_end_pulses(runs, 50.0, load, LAUNCH)
+    pulses = pulse.far_end_pulses(runs, 50.0, load, LAUNCH, span_ui=SPAN)
     full = pulse.full_scale(pulses)
-    expected = 0.8 * channel.pulse_response(UI, pulse.SAMPLES_PER_UI, pulse.SPAN_UI,
+    expected = 0.8 * channel.pulse_response(UI, pulse.SAMPLES_PER_UI, SPAN,
                                             rise=RISE).volts
     assert np.max(np.abs(full - expected)) < 0.005 * expected.max()
     assert pulses["B0"].volts.max() == pytest.approx(full.max() / 63, rel=1e-6)
@@ -142,7 +143,7 @@ def test_far_end_rejects_garbled_run(change):
     else:
         t = t[::-1]
     with pytest.raises(ValueError):
-        pulse.far_end_pulse(t, v, LAUNCH, 50.0, load)
+        pulse.far_end_pulse(t, v, LAUNCH, 50.0, load, span_ui=SPAN)
 
 
 def test_rejects_bad_load_source_and_slices():

@@ -1,0 +1,216 @@
+from typing import NamedTuple
+
+import numpy as np
+from scipy.special import ndtr, ndtri
+
+from model import ffe, measure, pulse
+
+TARGET = 1e-12                          # probability that a symbol crosses the eye's edge
+JITTER_RMS = 1.5e-12                    # s
+NOISE_RMS = 2e-3                        # V
+PHASES = 32                             # sampling phases per UI
+JITTER_POINTS = 15                      # phase offsets each side of zero, half a sigma apart
+BIN = 0.1e-3                            # V, width of the ISI histogram bins
+
+
+# DETERMINISTIC EYE
+
+def symbol_timing(pulses, first, ui=pulse.UI):
+    """Sample time of symbol `first` in code_waveform's time.
+
+    The main tap is one symbol late, so symbol n is sent as the main cursor of code n+1.
+    """
+    full = pulse.full_scale(pulses)
+    step = pulses[ffe.SLICE_NAMES[0]].time[1] - pulses[ffe.SLICE_NAMES[0]].time[0]
+    return main_index(full) * step + (first + 1) * ui
+
+
+def main_index(volts):
+    """Peak of a pulse, the middle of its top where that is flat."""
+    return measure.plateau_centre(volts, 1e-9 * np.max(np.abs(volts)))
+
+
+def deterministic_eye(pulses, symbols, taps, levels=ffe.NOMINAL_LEVELS, first=8, ui=pulse.UI):
+    """Eye of a given symbol sequence at the far end, from the slices' pulses.
+
+    The first symbols fill the FFE's history and the channel's memory and are not
+    judged, nor is the last, whose main cursor is never sent.
+    """
+    symbols = ffe.check_symbols(symbols)
+    if not 0 <= first < len(symbols) - 2:
+        raise ValueError(f"need more than {first + 2} symbols")
+    codes = ffe.ffe_codes(symbols, taps, levels)
+    t, far = pulse.code_waveform(pulses, codes, ui)
+    judged = symbols[first:-1]
+    return measure.eye_metrics(t, far, judged, symbol_timing(pulses, first, ui), ui)
+
+
+# STATISTICAL EYE
+
+class StatisticalEye(NamedTuple):
+    heights: np.ndarray     # per eye at its best phase, V
+    widths: np.ndarray      # per eye, UI, where its height stays above 0
+    height: float           # smallest eye
+    width: float
+    phases: np.ndarray      # best phase of each eye from the main cursor, UI
+
+
+def symbol_response(pulses, taps, ui=pulse.UI):
+    """Far-end response to one symbol of value 1 (level 63), through the three taps.
+
+    code m = (pre a[m] + main a[m-1] + post a[m-2]) / 64 in full-scale units, so a
+    symbol goes out at the pre tap first and at the main tap one code later. A
+    negative tap on the complement code adds only a constant, and LUT rounding
+    is left out.
+    """
+    full = pulse.full_scale(pulses)
+    step = pulses[ffe.SLICE_NAMES[0]].time[1] - pulses[ffe.SLICE_NAMES[0]].time[0]
+    shift = int(round(ui / step))
+    pre, main, post = ffe.check_taps(taps)
+    response = np.zeros(len(full) + 2 * shift)
+    for k, tap in enumerate((pre, main, post)):
+        response[k * shift:k * shift + len(full)] += tap / ffe.TAP_UNITS * full
+    return np.arange(len(response)) * step, response
+
+
+def cursors_at(time, response, t_main, ui, before=4, after=200):
+    """Samples at t_main + k*ui for k from -before to after; index before is the main cursor."""
+    times = t_main + ui * np.arange(-before, after + 1)
+    return np.interp(times, time, response, left=0.0, right=0.0)
+
+
+def isi_histogram(cursors, values, grid):
+    """Probability of each ISI sum on grid, symbols independent and equally likely."""
+    bin_width = grid[1] - grid[0]
+    zero = int(np.argmin(np.abs(grid)))
+    histogram = np.zeros(len(grid))
+    histogram[zero] = 1.0
+    for c in cursors:
+        shifts = np.round(c * values / bin_width).astype(int)
+        if np.all(shifts == 0):
+            continue
+        spread = np.zeros_like(histogram)
+        for shift in shifts:
+            add_shifted(spread, histogram, shift)
+        histogram = spread / len(values)
+    return histogram
+
+
+def add_shifted(total, histogram, shift):
+    """total[j + shift] += histogram[j]; the grid is wide enough that nothing falls off."""
+    if shift >= 0:
+        total[shift:] += histogram[:len(histogram) - shift]
+    else:
+        total[:shift] += histogram[-shift:]
+
+
+def noise_kernel(sigma, bin_width):
+    """Gaussian noise as bin probabilities, out to 9 sigma."""
+    if sigma == 0:
+        return np.ones(1)
+    half = int(np.ceil(9 * sigma / bin_width))
+    edges = (np.arange(-half, half + 2) - 0.5) * bin_width
+    return np.diff(ndtr(edges / sigma))
+
+
+def tail_crossing(histogram, grid, probability, upper):
+    """Voltage beyond which only `probability` of the distribution lies, on the upper or lower side.
+
+    The tail is known at bin edges and interpolated in its log between them. A
+    distribution that ends in a bin, as one without noise does, ends at its centre.
+    """
+    bin_width = grid[1] - grid[0]
+    if upper:
+        tail = np.cumsum(histogram[::-1])[::-1]          # P(V >= lower edge of bin)
+        edges = grid - bin_width / 2
+    else:
+        tail = np.cumsum(histogram)                       # P(V <= upper edge of bin)
+        edges = grid + bin_width / 2
+    beyond = tail > probability
+    if not np.any(beyond) or beyond.all():
+        raise ValueError("eye edge outside the histogram; widen the grid")
+    if upper:
+        index = np.flatnonzero(beyond)[-1]                # last bin still above probability
+        p_in, p_out = tail[index], tail[index + 1]
+        x_in, x_out = edges[index], edges[index + 1]
+    else:
+        index = np.flatnonzero(beyond)[0]
+        p_in, p_out = tail[index], tail[index - 1]
+        x_in, x_out = edges[index], edges[index - 1]
+    if p_out <= 0:
+        return grid[index]
+    share = np.log(p_in / probability) / np.log(p_in / p_out)
+    return x_in + share * (x_out - x_in)
+
+
+def level_histograms(time, response, t_sample, ui, values, grid, jitter_rms, noise_rms):
+    """Distribution of the sample for each sent level, over ISI, jitter and noise."""
+    if jitter_rms > 0:
+        offsets = jitter_rms * 0.5 * np.arange(-JITTER_POINTS, JITTER_POINTS + 1)
+        weights = np.exp(-0.5 * (offsets / jitter_rms) ** 2)
+    else:
+        offsets, weights = np.zeros(1), np.ones(1)
+    weights = weights / weights.sum()
+    bin_width = grid[1] - grid[0]
+
+    # JITTER AS A MIX OF SAMPLING PHASES
+    levels = np.zeros((len(values), len(grid)))
+    for offset, weight in zip(offsets, weights):
+        c = cursors_at(time, response, t_sample + offset, ui)
+        main, rest = c[4], np.delete(c, 4)
+        isi = isi_histogram(rest, values, grid)
+        for i, value in enumerate(values):
+            add_shifted(levels[i], weight * isi, int(round(main * value / bin_width)))
+
+    # NOISE
+    kernel = noise_kernel(noise_rms, bin_width)
+    return np.array([np.convolve(level, kernel, mode="same") for level in levels])
+
+
+def statistical_eye(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_RMS,
+                    noise_rms=NOISE_RMS, probability=TARGET, ui=pulse.UI, phases=PHASES,
+                    bin_width=BIN):
+    """Eyes at `probability` with Gaussian noise and jitter, symbols independent.
+
+    At each sampling phase the ISI is the sum of the cursors times independent
+    levels, jitter mixes nearby phases with Gaussian weights, and noise is
+    convolved in. Eye i spans from the point that the level i distribution
+    exceeds with `probability` up to the point that level i+1 stays above with
+    it.
+    """
+    if not 0 < probability < 0.5 or jitter_rms < 0 or noise_rms < 0:
+        raise ValueError("need 0 < probability < 0.5 and non-negative noise and jitter")
+    levels = ffe.check_levels(levels)
+    values = np.asarray(levels, dtype=float) / ffe.CODE_MAX
+    time, response = symbol_response(pulses, taps, ui)
+    t_main = time[main_index(response)]
+
+    # GRID WIDE ENOUGH FOR EVERY SUM, NOISE TAIL AND JITTER
+    samples_per_ui = int(round(ui / (time[1] - time[0])))
+    rows = -(-len(response) // samples_per_ui)
+    padded = np.zeros(rows * samples_per_ui)
+    padded[:len(response)] = np.abs(response)
+    reach = np.sum(padded.reshape(rows, samples_per_ui).max(axis=1))
+    half = reach * values.max() + 12 * noise_rms + 0.1 * reach
+    grid = bin_width * np.arange(-np.ceil(half / bin_width), np.ceil(half / bin_width) + 1)
+
+    offsets = -0.5 + np.arange(phases) / phases
+    height = np.empty((3, phases))
+    for p, offset in enumerate(offsets):
+        histograms = level_histograms(time, response, t_main + offset * ui, ui, values,
+                                      grid, jitter_rms, noise_rms)
+        for i in range(3):
+            top_of_lower = tail_crossing(histograms[i], grid, probability, upper=True)
+            bottom_of_upper = tail_crossing(histograms[i + 1], grid, probability, upper=False)
+            height[i, p] = bottom_of_upper - top_of_lower
+
+    best = np.argmax(height, axis=1)
+    heights = height[np.arange(3), best]
+    widths = np.array([measure.open_span(offsets, height[i], best[i]) for i in range(3)])
+    return StatisticalEye(heights, widths, float(heights.min()), float(widths.min()),
+                          offsets[best])
+
+
+def q_inverse(probability):
+    """Standard normal deviate exceeded with the given probability (7.03 at 1e-12)."""
+    return float(-ndtri(probability))

@@ -1,0 +1,166 @@
+import itertools
+
+import numpy as np
+import pytest
+
+from model import eye, ffe, pulse
+
+UI = pulse.UI
+SPU = pulse.SAMPLES_PER_UI
+STEP = UI / SPU
+COUNT = 24 * SPU
+
+# every run of three symbols once, so the worst ISI of three cursors is in the sequence
+DE_BRUIJN = [0, 0, 0, 1, 0, 0, 2, 0, 0, 3, 0, 1, 1, 0, 1, 2, 0, 1, 3, 0, 2, 1, 0, 2, 2, 0, 2,
+             3, 0, 3, 1, 0, 3, 2, 0, 3, 3, 1, 1, 1, 2, 1, 1, 3, 1, 2, 2, 1, 2, 3, 1, 3, 2, 1,
+             3, 3, 2, 2, 2, 3, 2, 3, 3, 3]
+SENT = [1, 2, 3, 0, 1, 2, 3, 0] + DE_BRUIJN + DE_BRUIJN[:2] + [0]
+
+
+def slices_of(shape, floor=0.0):
+    time = np.arange(len(shape)) * STEP
+    return {name: pulse.SlicePulse(time, np.asarray(shape) * weight / 63, floor)
+            for name, weight in zip(ffe.SLICE_NAMES, ffe.SLICE_WEIGHTS)}
+
+
+def rectangle(amplitude=0.3, lead=2):
+    """Ideal channel: the full-scale pulse holds amplitude over one UI."""
+    shape = np.zeros(COUNT)
+    shape[lead * SPU:(lead + 1) * SPU] = amplitude
+    return shape
+
+
+def single_pole(amplitude=0.3, tau=UI / 3, lead=2):
+    """A one-UI rectangle through a single pole of time constant tau."""
+    t = np.arange(COUNT) * STEP - lead * UI
+    rising = amplitude * (1 - np.exp(-np.clip(t, 0, UI) / tau))
+    falling = amplitude * (1 - np.exp(-UI / tau)) * np.exp(-np.clip(t - UI, 0, None) / tau)
+    return np.where(t < 0, 0.0, np.where(t <= UI, rising, falling))
+
+
+def single_pole_eye(amplitude=0.3, tau=UI / 3):
+    """By hand: main cursor h0 at the pulse's end, each later cursor r times the one before.
+
+    The worst level i sample has all ones before it and the best level i+1 all zeros,
+    so eye = h0/3 - (h0 r + h0 r^2 + ...) = h0 (1/3 - r/(1 - r)).
+    """
+    r = np.exp(-UI / tau)
+    h0 = amplitude * (1 - r)
+    return h0 * (1 / 3 - r / (1 - r))
+
+
+# DETERMINISTIC EYE
+
+def test_ideal_channel_eye():
+    result = eye.deterministic_eye(slices_of(rectangle()), SENT, (0, 64, 0))
+    assert result.heights == pytest.approx([0.1] * 3, abs=1e-9)
+    assert result.width > 0.95
+
+
+def test_single_pole_eye_by_hand():
+    result = eye.deterministic_eye(slices_of(single_pole()), SENT, (0, 64, 0))
+    assert result.height == pytest.approx(single_pole_eye(), abs=2e-4)
+
+
+def test_deterministic_eye_doubles_and_flips():
+    shape = single_pole()
+    one = eye.deterministic_eye(slices_of(shape), SENT, (0, 64, 0))
+    two = eye.deterministic_eye(slices_of(2 * shape), SENT, (0, 64, 0))
+    flipped = eye.deterministic_eye(slices_of(-shape), SENT, (0, 64, 0))
+    assert two.height == pytest.approx(2 * one.height, rel=1e-6)
+    assert np.all(flipped.heights < -0.05)
+
+
+def test_deterministic_eye_uses_the_taps():
+    # a post tap against the single pole's tail opens the eye
+    shape = single_pole(tau=UI / 1.5)
+    plain = eye.deterministic_eye(slices_of(shape), SENT, (0, 64, 0))
+    equalised = eye.deterministic_eye(slices_of(shape), SENT, (0, 48, -16))
+    assert equalised.height > plain.height + 0.01
+
+
+# STATISTICAL EYE
+
+def test_q_of_1e12():
+    assert eye.q_inverse(1e-12) == pytest.approx(7.034, abs=0.001)
+
+
+def test_statistical_ideal_channel():
+    result = eye.statistical_eye(slices_of(rectangle()), (0, 64, 0), jitter_rms=0.0,
+                                 noise_rms=0.0)
+    assert result.heights == pytest.approx([0.1] * 3, abs=2e-4)
+
+
+def test_noise_alone_shrinks_by_two_q_sigma():
+    sigma = 2e-3
+    clean = eye.statistical_eye(slices_of(rectangle()), (0, 64, 0), jitter_rms=0.0,
+                                noise_rms=0.0, phases=4)
+    noisy = eye.statistical_eye(slices_of(rectangle()), (0, 64, 0), jitter_rms=0.0,
+                                noise_rms=sigma, phases=4)
+    shrink = 2 * eye.q_inverse(1e-12) * sigma
+    assert shrink == pytest.approx(28.1e-3, abs=0.1e-3)
+    assert clean.height - noisy.height == pytest.approx(shrink, abs=0.1e-3)
+
+
+def test_noise_shrink_follows_probability():
+    sigma = 2e-3
+    loose = eye.statistical_eye(slices_of(rectangle()), (0, 64, 0), jitter_rms=0.0,
+                                noise_rms=sigma, probability=1e-3, phases=4)
+    assert 0.1 - loose.height == pytest.approx(2 * eye.q_inverse(1e-3) * sigma, abs=0.1e-3)
+
+
+def test_statistical_single_pole_matches_worst_case():
+    # three cursors carry all but 1e-5 of the tail, and their worst case is 1 in 64
+    result = eye.statistical_eye(slices_of(single_pole()), (0, 64, 0), jitter_rms=0.0,
+                                 noise_rms=0.0, phases=32)
+    assert result.height == pytest.approx(single_pole_eye(), abs=0.5e-3)
+
+
+def test_statistical_eye_doubles_and_flips():
+    shape = single_pole()
+    one = eye.statistical_eye(slices_of(shape), (0, 64, 0), jitter_rms=0.0, noise_rms=0.0,
+                              phases=8)
+    two = eye.statistical_eye(slices_of(2 * shape), (0, 64, 0), jitter_rms=0.0, noise_rms=0.0,
+                              phases=8)
+    flipped = eye.statistical_eye(slices_of(-shape), (0, 64, 0), jitter_rms=0.0,
+                                  noise_rms=0.0, phases=8)
+    assert two.height == pytest.approx(2 * one.height, abs=0.5e-3)
+    assert flipped.height < 0
+
+
+def test_jitter_leaves_a_flat_top_and_closes_an_edge():
+    flat = eye.statistical_eye(slices_of(rectangle()), (0, 64, 0), jitter_rms=1.5e-12,
+                               noise_rms=0.0, phases=8)
+    assert flat.height == pytest.approx(0.1, abs=2e-4)
+
+    shape = single_pole()
+    still = eye.statistical_eye(slices_of(shape), (0, 64, 0), jitter_rms=0.0, noise_rms=0.0,
+                                phases=16)
+    shaken = eye.statistical_eye(slices_of(shape), (0, 64, 0), jitter_rms=5e-12,
+                                 noise_rms=0.0, phases=16)
+    assert shaken.height < still.height - 1e-3
+    assert shaken.width < still.width
+
+
+# GARBLED INPUT
+
+def test_statistical_eye_rejects_garbled():
+    pulses = slices_of(rectangle())
+    for options in [dict(probability=0.0), dict(probability=0.7), dict(noise_rms=-1e-3),
+                    dict(jitter_rms=-1e-12)]:
+        with pytest.raises(ValueError):
+            eye.statistical_eye(pulses, (0, 64, 0), **options)
+    with pytest.raises(ValueError):
+        eye.statistical_eye(pulses, (0, 60, 0))
+    del pulses["B3"]
+    with pytest.raises(ValueError):
+        eye.statistical_eye(pulses, (0, 64, 0))
+
+
+def test_deterministic_eye_rejects_garbled():
+    pulses = slices_of(rectangle())
+    for symbols in [[0, 1, 2, 4] * 8, [0, 1, 2], [[0, 1], [2, 3]]]:
+        with pytest.raises(ValueError):
+            eye.deterministic_eye(pulses, symbols, (0, 64, 0))
+    with pytest.raises(ValueError):
+        eye.deterministic_eye(pulses, [0, 1, 2] * 12, (0, 64, 0))       # level 3 never sent
