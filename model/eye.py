@@ -42,7 +42,12 @@ def deterministic_eye(pulses, symbols, taps, levels=ffe.NOMINAL_LEVELS, first=8,
     codes = ffe.ffe_codes(symbols, taps, levels)
     t, far = pulse.code_waveform(pulses, codes, ui)
     judged = symbols[first:-1]
-    return measure.eye_metrics(t, far, judged, symbol_timing(pulses, first, ui), ui)
+    t_first = symbol_timing(pulses, first, ui)
+
+    # The equalised eye need not centre on the pulse's peak, so search again
+    # half a UI either side of the first search's best phase.
+    rough = measure.eye_metrics(t, far, judged, t_first, ui)
+    return measure.eye_metrics(t, far, judged, t_first + rough.phase * ui, ui)
 
 
 # STATISTICAL EYE
@@ -52,7 +57,7 @@ class StatisticalEye(NamedTuple):
     widths: np.ndarray      # per eye, UI, where its height stays above 0
     height: float           # smallest eye
     width: float
-    phases: np.ndarray      # best phase of each eye from the main cursor, UI
+    phases: np.ndarray      # best phase of each eye from the response's peak, UI
 
 
 def symbol_response(pulses, taps, ui=pulse.UI):
@@ -77,6 +82,17 @@ def cursors_at(time, response, t_main, ui, before=4, after=200):
     """Samples at t_main + k*ui for k from -before to after; index before is the main cursor."""
     times = t_main + ui * np.arange(-before, after + 1)
     return np.interp(times, time, response, left=0.0, right=0.0)
+
+
+def worst_case_centre(time, response, t_main, ui, values, steps=64):
+    """Offset from t_main, in UI, of the largest smallest eye under worst-case ISI."""
+    offsets = -0.5 + np.arange(steps) / steps
+    heights = []
+    for offset in offsets:
+        c = cursors_at(time, response, t_main + offset * ui, ui)
+        isi = np.sum(np.abs(c)) - abs(c[4])
+        heights.append(c[4] * np.min(np.diff(values)) - (values[-1] - values[0]) * isi)
+    return offsets[int(np.argmax(heights))]
 
 
 def isi_histogram(cursors, values, grid):
@@ -194,7 +210,9 @@ def statistical_eye(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_R
     half = reach * values.max() + 12 * noise_rms + 0.1 * reach
     grid = bin_width * np.arange(-np.ceil(half / bin_width), np.ceil(half / bin_width) + 1)
 
-    offsets = -0.5 + np.arange(phases) / phases
+    # PHASES ACROSS THE UI ABOUT THE WORST-CASE CENTRE
+    centre = worst_case_centre(time, response, t_main, ui, values)
+    offsets = centre - 0.5 + np.arange(phases) / phases
     height = np.empty((3, phases))
     for p, offset in enumerate(offsets):
         histograms = level_histograms(time, response, t_main + offset * ui, ui, values,

@@ -3,7 +3,8 @@ import itertools
 import numpy as np
 import pytest
 
-from model import eye, ffe, pulse
+from model import channel, eye, ffe, measure, pulse
+from test_pulse import LAUNCH, block_run
 
 UI = pulse.UI
 SPU = pulse.SAMPLES_PER_UI
@@ -60,6 +61,28 @@ def test_ideal_channel_eye():
 def test_single_pole_eye_by_hand():
     result = eye.deterministic_eye(slices_of(single_pole()), SENT, (0, 64, 0))
     assert result.height == pytest.approx(single_pole_eye(), abs=2e-4)
+
+
+def test_eye_matches_the_network_path():
+    # An ideal 1.14 V DAC through the channel, once by the slices' pulses and once by the
+    # network on the same codes, aligned by correlation. The equalised eye sits about a
+    # third of a UI before the pulse's peak, so this also checks the search is centred.
+    vdd = 1.14
+    load = pulse.Load(50.0, 200e-15)
+    t, v = block_run(2 * vdd, -vdd, 50.0, load, span=20e-9)
+    whole = pulse.far_end_pulse(t, v, LAUNCH, 50.0, load)
+    pulses = {name: pulse.SlicePulse(whole.time, whole.volts * weight / 63, whole.floor)
+              for name, weight in zip(ffe.SLICE_NAMES, ffe.SLICE_WEIGHTS)}
+    taps = pulse.train(pulses).taps
+    sent = np.asarray(ffe.gray_symbols(ffe.prbs7(2 * 152)))
+    result = eye.deterministic_eye(pulses, sent, taps)
+
+    codes = [0] + ffe.ffe_codes(sent, taps)
+    t, far = channel.network_codes(codes, vdd)
+    alignment = measure.best_alignment(t, far, sent, UI, 1.6e-9 + 9 * UI, t[-1] - UI)
+    network = measure.eye_metrics(t, far, sent[8:-1], alignment.t_symbol0 + 8 * UI, UI)
+    assert result.heights == pytest.approx(network.heights, abs=0.5e-3)
+    assert result.widths == pytest.approx(network.widths, abs=0.005)
 
 
 def test_deterministic_eye_doubles_and_flips():
