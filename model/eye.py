@@ -34,7 +34,9 @@ def deterministic_eye(pulses, symbols, taps, levels=ffe.NOMINAL_LEVELS, first=8,
     """Eye of a given symbol sequence at the far end, from the slices' pulses.
 
     The first symbols fill the FFE's history and the channel's memory and are not
-    judged, nor is the last, whose main cursor is never sent.
+    judged, nor is the last, whose main cursor is never sent. Before them every
+    slice is off. The channel's tail is long, so a run compared with this eye
+    must share that history, or both must start with enough unjudged symbols.
     """
     symbols = ffe.check_symbols(symbols)
     if not 0 <= first < len(symbols) - 2:
