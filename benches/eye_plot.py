@@ -10,7 +10,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-UI = 400e-12
+from lane import UI  # noqa: E402
 
 
 def folded_traces(t, v, t_first, phase_ui, symbols, points=80):

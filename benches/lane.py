@@ -25,13 +25,25 @@ CK312 = 8 * UI
 CK625 = 4 * UI
 EDGE = 40e-12                 # bench clock and data edges
 SOURCE_OHM = 50.0             # clock sources
+DATA_OHM = 1000.0             # slice-word sources
 FIRST_EDGE = 1.6e-9           # first ck0 and ck312 rising edge
 NOMINAL_LEVELS = (0, 21, 42, 63)
 NOMINAL_TRIM = 15             # zpu and zpd nearest 50 ohm at typical (tb_leg)
 FIRST_JUDGED = 8              # the first ck312 cycle is start-up
 JUDGED = 130                  # at least 127 judged symbols
-ARRIVAL = 13e-9               # first symbol at the far end, with margin: flops, 8:4,
-                              # 4:1, pre-driver and legs about 6 ns, channel 3.7 ns
+FFE_LAG = 1                   # the main tap acts on a[m-1], so symbol n leaves in code n+1
+
+# PIPELINE
+# From the ck312 pin edge that launches word c to the pulse window of its first
+# symbol: tx_ser84 captures the word on the next ck312 edge, d0 to d3 pass the
+# ck180 capture 2 UI later, lane 0 is retimed on the following ck0 edge, and its
+# pulse window opens when ck90 rises while ck0 is high.
+CAPTURE_UI = 8                # one ck312 cycle
+SELECT_UI = 2                 # ck312 rise to ck180 rise
+RETIME_UI = 2                 # ck180 rise to ck0 rise
+PULSE_UI = 1                  # ck0 rise to ck90 rise
+PIPELINE_UI = CAPTURE_UI + SELECT_UI + RETIME_UI + PULSE_UI
+LATENCY_WORD = FIRST_JUDGED // ffe.SYMBOLS_PER_CYCLE
 SPICE_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
 
 
@@ -64,6 +76,21 @@ def bit_pwl(bits, t_change, period, high):
     return pwl(times, values)
 
 
+def launch_pwl(bits, flop, vdd):
+    """d of one slice bit: word c launched from ck312 pin edge c with the flop's own edges."""
+    times, values = [0.0], [vdd if bits[0] else 0.0]
+    for c in range(1, len(bits)):
+        if bits[c] != bits[c - 1]:
+            rising = bool(bits[c])
+            delay = flop["launch_rise_ps" if rising else "launch_fall_ps"] * 1e-12
+            # a linear ramp's 10-90 % time is 0.8 of its length
+            ramp = flop["d_rise_ps" if rising else "d_fall_ps"] * 1e-12 / 0.8
+            middle = FIRST_EDGE + c * CK312 + delay
+            times += [middle - ramp / 2, middle + ramp / 2]
+            values += [vdd if bits[c - 1] else 0.0, vdd if rising else 0.0]
+    return pwl(times, values)
+
+
 def clock_source(name, node, delay, period, vdd):
     width = period / 2 - EDGE
     return (f"v{name} {node}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
@@ -86,7 +113,7 @@ def common_lines(vdd):
     ]
 
 
-def transistor_deck(words, t_stop, vdd):
+def transistor_deck(words, flop, t_stop, vdd, solver="klu"):
     lines = ["* lane: PRBS7 PAM4 through tx_top and the channel"]
     lines += common_lines(vdd)
     lines.append(f".include {spice.STDCELLS}")
@@ -98,21 +125,14 @@ def transistor_deck(words, t_stop, vdd):
         lines.append(clock_source(name, name, FIRST_EDGE + k * UI, CK625, vdd))
     lines.append(clock_source("ck312", "ck312", FIRST_EDGE, CK312, vdd))
 
-    # SLICE WORDS FROM KIT FLOPS
-    # The flops sit on their own supply so the lane's power leaves them out.
-    # Their clock comes through a buffer tree and a delay gate, standing in for
-    # the routed tree's insertion delay.
-    lines.append("vddd vdd_d 0 {vdd}")
-    lines.append("xckd0 ckd0 ck312 vdd_d 0 sg13g2_dlygate4sd3_1")
-    lines.append("xckd1 ckd1 ckd0 vdd_d 0 sg13g2_buf_4")
-    for g in range(7):
-        lines.append(f"xckd2_{g} ckd2_{g} ckd1 vdd_d 0 sg13g2_buf_4")
+    # SLICE WORDS
+    # PWL sources stand in for the 56 launch flops: each d edge sits at the
+    # flop's own clock-to-q after the ck312 pin and has its own 10-90 % time,
+    # measured at this corner by flop_deck.
     bits = np.array([[(w >> i) & 1 for i in range(56)] for w in words])
-    # D changes half a cycle before the flops' edge
-    t_change = FIRST_EDGE - CK312 / 2
     for i in range(56):
-        lines.append(f"vd{i} dsrc{i} 0 " + bit_pwl(bits[:, i], t_change, CK312, vdd))
-        lines.append(f"xfd{i} d{i} dn{i} ckd2_{i // 8} dsrc{i} vdd_d vdd_d 0 sg13g2_dfrbp_1")
+        lines.append(f"vd{i} dsrc{i} 0 " + launch_pwl(bits[:, i], flop, vdd))
+        lines.append(f"rd{i} dsrc{i} d{i} {DATA_OHM}")
 
     # DUT
     trim = [(NOMINAL_TRIM >> b) & 1 for b in range(5)]
@@ -123,8 +143,74 @@ def transistor_deck(words, t_stop, vdd):
     zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
     lines.append(f"xtop ck0 ck90 ck180 ck270 ck312 {dpins} {zpins} padp padn vdd 0 tx_top")
     lines.append("xchan padp padn outp outn channel")
-    lines += control_lines(t_stop)
+    if solver == "klu":
+        lines.append(".options klu rshunt=1e12")
+    lines += control_lines(t_stop, "v(ck312)")
     return "\n".join(lines) + "\n"
+
+
+def flop_deck(t_stop, vdd):
+    """One launch flop on the lane's clock path, its q loaded as the lane loads d."""
+    lines = ["* lane: launch flop clock-to-q and d edges",
+             ".include header.spice",
+             ".include cells.spice",
+             f".include {spice.STDCELLS}",
+             "vdd vdd 0 {vdd}",
+             clock_source("ck312", "ck312", FIRST_EDGE, CK312, vdd)]
+
+    # CLOCK PATH OF THE FIRST LANE'S FLOPS
+    # The other six buf_4 load ckd1 through their inputs alone, which their
+    # outputs' flops do not change, so only the flop's own buffer drives eight.
+    lines.append("xckd0 ckd0 ck312 vdd 0 sg13g2_dlygate4sd3_1")
+    lines.append("xckd1 ckd1 ckd0 vdd 0 sg13g2_buf_4")
+    for g in range(7):
+        lines.append(f"xckd2_{g} ckd2_{g} ckd1 vdd 0 sg13g2_buf_4")
+    for k in range(1, 8):
+        lines.append(f"xload{k} q{k} qn{k} ckd2_0 0 vdd vdd 0 sg13g2_dfrbp_1")
+
+    # FLOP UNDER TEST
+    # d goes high for word 1 and low for word 2, half a cycle ahead of each edge
+    lines.append("vdsrc dsrc 0 " + bit_pwl([0, 1, 0], FIRST_EDGE - CK312 / 2, CK312, vdd))
+    lines.append("xflop d dn ckd2_0 dsrc vdd vdd 0 sg13g2_dfrbp_1")
+
+    # LOAD ON D
+    # the first latch of tx_ser84 behind ck312's clock buffer, trunk and local inverter
+    lines.append("xbuf312 ck312 c312 vdd 0 tx_clkbuf")
+    lines.append("xcc312 c312 0 cparasitic C=60f")
+    lines.append("xinv312 c312 c312b vdd 0 tx_clkinv")
+    lines.append("xfirst d c312b c312 first vdd 0 tx_latch")
+
+    lines += [".control",
+              "set num_threads=1",
+              f"tran 2p {t_stop:.6e} 0 10p",
+              "wrdata flop.dat v(ck312) v(ckd2_0) v(d)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flop_figures(t, ck312, clock, d, vdd):
+    """Clock-to-q, launch delay from the ck312 pin and d's edges, for the rising and falling d."""
+    figures = {}
+    for word, rising in ((1, True), (2, False)):
+        edge = FIRST_EDGE + word * CK312
+        window = (edge - CK312 / 4, edge + CK312 / 2)
+        pin = measure.crossing(t, ck312, vdd / 2, *window, rising=True)
+        flop_clock = measure.crossing(t, clock, vdd / 2, *window, rising=True)
+        launch = measure.crossing(t, d, vdd / 2, *window, rising=rising)
+        name = "rise" if rising else "fall"
+        figures[f"flop_{name}_ps"] = 1e12 * (launch - flop_clock)
+        figures[f"launch_{name}_ps"] = 1e12 * (launch - pin)
+        figures[f"d_{name}_ps"] = 1e12 * measure.transition_time(t, d, 0.0, vdd, *window, rising)
+    return figures
+
+
+def measure_flop(folder, vdd):
+    spice.run(flop_deck(FIRST_EDGE + 2.6 * CK312, vdd), folder, "flop")
+    data = np.loadtxt(folder / "flop.dat")
+    if data.ndim != 2 or data.shape[1] != 6 or len(data) < 100:
+        raise spice.SimulationError(f"{folder / 'flop.dat'}: unexpected wrdata shape {data.shape}")
+    return flop_figures(data[:, 0], data[:, 1], data[:, 3], data[:, 5], vdd)
 
 
 def behavioural_deck(codes, t_first, t_stop, vdd):
@@ -149,14 +235,14 @@ def behavioural_deck(codes, t_first, t_stop, vdd):
     return "\n".join(lines) + "\n"
 
 
-def control_lines(t_stop):
+def control_lines(t_stop, probes=""):
     return [
         ".control",
         "set num_threads=1",
-        "save outp outn padp padn vdd#branch",
+        f"save outp outn padp padn vdd#branch {probes}",
         # the time-step control refines the edges, the bound only holds the flat parts
         f"tran 5p {t_stop:.6e} 0 20p",
-        "wrdata lane.dat v(outp) v(outn) v(padp) v(padn) i(vdd)",
+        f"wrdata lane.dat v(outp) v(outn) v(padp) v(padn) i(vdd) {probes}",
         ".endc",
         ".end",
     ]
@@ -166,33 +252,71 @@ def control_lines(t_stop):
 
 def read_waves(path):
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 10 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] not in (10, 12) or len(data) < 100:
         raise spice.SimulationError(f"{path}: unexpected wrdata shape {data.shape}")
-    t = data[:, 0]
-    return dict(t=t, far=data[:, 1] - data[:, 3], near=data[:, 5] - data[:, 7],
-                supply=-data[:, 9])
+    waves = dict(t=data[:, 0], far=data[:, 1] - data[:, 3], near=data[:, 5] - data[:, 7],
+                 supply=-data[:, 9])
+    if data.shape[1] == 12:
+        waves["ck312"] = data[:, 11]
+    return waves
 
 
-def judge(t, far, sent, first_judged, t_window):
-    """Align the far end with the sent symbols, measure the eye and count errors."""
-    alignment = measure.best_alignment(t, far, sent, UI, *t_window)
-    n0 = max(first_judged, alignment.first_symbol)
-    # the main cursor goes out one symbol late, so the last sent symbol is never whole
-    n1 = min(alignment.last_symbol, len(sent) - 2)
-    levels = sent[n0:n1]
-    t_first = alignment.t_symbol0 + n0 * UI
+def reference_wave(codes, vdd, pulse):
+    """Far-end vp - vn of an ideal DAC through the channel model, code 0 leaving at t = 0."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) == 0 or np.any((codes < 0) | (codes > ffe.CODE_MAX)):
+        raise ValueError("codes must be a non-empty sequence within 0..63")
+    impulses = np.zeros(len(codes) * pulse.samples_per_ui)
+    impulses[::pulse.samples_per_ui] = vdd * (2 * codes / ffe.CODE_MAX - 1)
+    wave = np.convolve(impulses, pulse.volts)
+    return np.arange(len(wave)) * (UI / pulse.samples_per_ui), wave
+
+
+def pad_crossing(t, near, codes, t_window, vdd, word=LATENCY_WORD):
+    """Near-end crossing into the first code of a word, searched over one UI from t_window.
+
+    The level is halfway between the two codes' ideal near-end levels, a 50 ohm
+    source into the 50 ohm line.
+    """
+    first = ffe.SYMBOLS_PER_CYCLE * word
+    before, after = int(codes[first - 1]), int(codes[first])
+    if abs(after - before) < ffe.CODE_MAX // 4:
+        raise ValueError(f"codes {before} and {after} around word {word} are too close to time")
+    level = vdd * ((before + after) / ffe.CODE_MAX - 1) / 2
+    return measure.crossing(t, near, level, t_window, t_window + UI, rising=after > before)
+
+
+def judge(t, far, sent, codes, t_launch, vdd, pulse, t_end):
+    """Find the far end near its expected arrival, measure the eye and count errors.
+
+    t_launch is when code 0 is expected to leave the pads. Decoding uses the
+    phase of the clean reference's eye and thresholds from median levels, so a
+    wrong symbol cannot move the slicer for the others.
+    """
+    t_ref, ref = reference_wave(codes, vdd, pulse)
+    # sent symbol n is the main cursor of code n + FFE_LAG
+    cursor = pulse.time[pulse.main] + FFE_LAG * UI
+    t_lo = t_launch + cursor + (FIRST_JUDGED - 0.5) * UI
+    found = measure.arrival(t, far, t_ref, ref, t_launch, UI, t_lo, t_end)
+
+    n0 = FIRST_JUDGED
+    t_first = found.delay + cursor + n0 * UI
+    n1 = min(n0 + int(np.floor((t_end - t_first) / UI - 0.5)), len(sent) - FFE_LAG - 1,
+             n0 + JUDGED)
+    levels = np.asarray(sent[n0:n1])
+    reference_eye = measure.eye_metrics(t_ref, ref, levels, cursor + n0 * UI, UI)
+    phase = reference_eye.phase
+    means = measure.median_levels(t, far, levels, t_first, UI, phase)
+    thresholds = (means[:-1] + means[1:]) / 2
+    received = measure.decode(t, far, t_first + phase * UI, UI, thresholds, len(levels))
+
     eye = measure.eye_metrics(t, far, levels, t_first, UI)
-    thresholds = eye.thresholds
-    if eye.height <= 0:
-        # a closed eye has no centre, so slice halfway between the mean levels
-        means = measure.mean_levels(t, far, levels, t_first, UI, eye.phase)
-        thresholds = (means[:-1] + means[1:]) / 2
-    received = measure.decode(t, far, t_first + eye.phase * UI, UI, thresholds, len(levels))
     errors = int(np.count_nonzero(received != levels))
-    return dict(errors=errors, symbols=len(levels), eye=eye, t_first=t_first)
+    return dict(errors=errors, symbols=len(levels), eye=eye, t_first=t_first,
+                phase=phase, delay=found.delay, correlation=found.correlation)
 
 
-def run(mode):
+def run(mode, solver="klu", symbols=None):
     vdd = spice.corner_vdd()
     folder = Path(os.environ.get("SIGNOFF_DIR") or
                   spice.ROOT / "build" / "runs" / f"lane-{mode}-{spice.corner_name()}")
@@ -201,33 +325,53 @@ def run(mode):
 
     pulse = channel.pulse_response(ui=UI)
     taps, predicted = trained_taps(pulse, vdd)
-    last = FIRST_JUDGED + JUDGED + 2
+    last = symbols or FIRST_JUDGED + JUDGED + 2
     cycles = -(-(last + 8) // 8)
     sent = symbol_stream(8 * cycles)
     codes = ffe.ffe_codes(sent, taps, NOMINAL_LEVELS)
     words = ffe.slice_words(codes)
-
-    if mode == "lane":
-        t_stop = FIRST_EDGE + ARRIVAL + last * UI
-        deck = transistor_deck(words, t_stop, vdd)
-    else:
-        t_first = FIRST_EDGE
-        t_stop = t_first + (len(codes) + 12) * UI
-        deck = behavioural_deck(codes, t_first, t_stop, vdd)
+    pipeline = PIPELINE_UI if mode == "lane" else 0
+    # the last symbol's main cursor at the far end, with up to a UI of transistor delay
+    t_stop = (FIRST_EDGE + (pipeline + 1 + last + FFE_LAG + 1) * UI
+              + pulse.time[pulse.main])
 
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
+    flop = {}
+    if mode == "lane":
+        flop = measure_flop(folder, vdd)
+        flop["d_edge_ps"] = (flop["d_rise_ps"] + flop["d_fall_ps"]) / 2
+        for name, value in flop.items():
+            print(f"{name} = {value:.6g}")
+        deck = transistor_deck(words, flop, t_stop, vdd, solver)
+    else:
+        deck = behavioural_deck(codes, FIRST_EDGE, t_stop, vdd)
     spice.run(deck, folder, "lane")
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
+    bits_simulated = 2 * (t_stop / UI)
 
     waves = read_waves(folder / "lane.dat")
     t = waves["t"]
-    window = (FIRST_EDGE + FIRST_JUDGED * UI, t[-1] - UI)
-    result = judge(t, waves["far"], sent, FIRST_JUDGED, window)
+    np.savez(folder / "lane_raw.npz", t=t, far=waves["far"], near=waves["near"],
+             cpu_s=cpu, t_stop=t_stop)
+    if symbols:
+        print(f"cpu_s = {cpu:.6g}")
+        return {"cpu_s": cpu}
+
+    # LATENCY
+    # The launch edge is the ck312 pin's for the lane, and the ideal DAC's own
+    # edge for the behavioural deck, which has no pipeline.
+    t_edge = FIRST_EDGE + LATENCY_WORD * CK312
+    if mode == "lane":
+        t_edge = measure.crossing(t, waves["ck312"], vdd / 2, t_edge - CK312 / 4,
+                                  t_edge + CK312 / 4, rising=True)
+    t_pad = pad_crossing(t, waves["near"], codes, t_edge + pipeline * UI, vdd)
+    t_launch = t_pad - LATENCY_WORD * CK312
+
+    result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse, t[-1] - UI)
     eye = result["eye"]
 
-    bits_simulated = 2 * (t_stop / UI)
     power = None
     if mode == "lane":
         span = (result["t_first"], result["t_first"] + result["symbols"] * UI)
@@ -238,6 +382,8 @@ def run(mode):
         "symbols": result["symbols"],
         "eye_height_mv": 1e3 * eye.height,
         "eye_width_ui": eye.width,
+        "launch_to_pad_ns": 1e9 * (t_pad - t_edge),
+        "arrival_correlation": result["correlation"],
         "model_worst_case_eye_mv": 1e3 * predicted,
         "tap_pre": taps[0],
         "tap_main": taps[1],
@@ -254,7 +400,7 @@ def run(mode):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     np.savez(folder / "lane_waves.npz", t=t, far=waves["far"], near=waves["near"],
-             sent=sent, t_first=result["t_first"], phase_ui=eye.phase,
+             sent=sent, t_first=result["t_first"], phase_ui=result["phase"],
              symbols=result["symbols"])
     return figures
 
@@ -262,9 +408,11 @@ def run(mode):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["lane", "behavioural"])
+    parser.add_argument("--solver", choices=["klu", "default"], default="klu")
+    parser.add_argument("--symbols", type=int, help="a short deck of this many symbols, not judged")
     args = parser.parse_args()
     try:
-        run(args.mode)
+        run(args.mode, args.solver, args.symbols)
     except (spice.SimulationError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

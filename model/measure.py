@@ -277,3 +277,94 @@ def rlm(levels):
     ideal = levels[0] + step * np.array([1, 2])
     delta = np.max(np.abs(levels[1:3] - ideal))
     return float(1 - 2 * delta / step)
+
+
+# CROSSINGS
+
+def crossing(t, v, level, t_lo, t_hi, rising):
+    """Time at which v crosses level in one direction inside [t_lo, t_hi].
+
+    Exactly one such crossing must lie in the window; none or several means the
+    window or the edge asked for is wrong, so both raise.
+    """
+    t, v = check_waveform(t, v)
+    if not (np.isfinite(level) and np.isfinite(t_lo) and np.isfinite(t_hi)):
+        raise ValueError(f"need a finite level and window, got {level!r}, {t_lo!r}, {t_hi!r}")
+    if not t[0] <= t_lo < t_hi <= t[-1]:
+        raise ValueError(f"window {t_lo:.4g} to {t_hi:.4g} is not inside the waveform")
+
+    times = np.concatenate([[t_lo], t[(t > t_lo) & (t < t_hi)], [t_hi]])
+    values = np.interp(times, t, v) - level
+    before, after = values[:-1], values[1:]
+    if rising:
+        found = np.flatnonzero((before < 0) & (after >= 0))
+    else:
+        found = np.flatnonzero((before > 0) & (after <= 0))
+    edge = "rising" if rising else "falling"
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} {edge} crossings of {level:.4g} "
+                         f"between {t_lo:.4g} and {t_hi:.4g}, expected one")
+    k = found[0]
+    return float(times[k] + (times[k + 1] - times[k]) * before[k] / (before[k] - after[k]))
+
+
+def transition_time(t, v, low, high, t_lo, t_hi, rising):
+    """10 to 90 % time of the one edge between the settled levels low and high."""
+    if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+        raise ValueError(f"need finite levels with high above low, got {low!r}, {high!r}")
+    ten = low + 0.1 * (high - low)
+    ninety = low + 0.9 * (high - low)
+    first, last = (ten, ninety) if rising else (ninety, ten)
+    return (crossing(t, v, last, t_lo, t_hi, rising)
+            - crossing(t, v, first, t_lo, t_hi, rising))
+
+
+# ARRIVAL
+
+class Arrival(NamedTuple):
+    delay: float               # shift of the reference that matches the waveform best
+    correlation: float
+
+
+def arrival(t, v, t_ref, ref, expected, ui, t_lo, t_hi, steps=32, min_correlation=0.9):
+    """Delay of v against a reference waveform, searched within half a UI of expected.
+
+    The samples of v inside [t_lo, t_hi] are correlated with ref shifted by each
+    trial delay. A best correlation under min_correlation, or a best at either end
+    of the search, means the waveform arrives elsewhere or carries another
+    sequence, and raises.
+    """
+    t, v = check_waveform(t, v)
+    t_ref, ref = check_waveform(t_ref, ref)
+    check_timing(expected, ui)
+    if not t[0] <= t_lo < t_hi <= t[-1]:
+        raise ValueError(f"window {t_lo:.4g} to {t_hi:.4g} is not inside the waveform")
+    inside = (t >= t_lo) & (t <= t_hi)
+    times, values = t[inside], v[inside]
+    if len(times) < 16 or values.std() == 0:
+        raise ValueError("the window holds no usable waveform")
+
+    delays = expected + ui * (np.arange(steps + 1) / steps - 0.5)
+    if times[0] - delays.max() < t_ref[0] or times[-1] - delays.min() > t_ref[-1]:
+        raise ValueError("the reference does not cover the window at every trial delay")
+    correlations = np.array([np.corrcoef(values, np.interp(times - d, t_ref, ref))[0, 1]
+                             for d in delays])
+    best = int(np.nanargmax(correlations))
+    if correlations[best] < min_correlation:
+        raise ValueError(f"no arrival within half a UI of {expected:.4g} "
+                         f"(best correlation {correlations[best]:.2f})")
+    if best in (0, steps):
+        raise ValueError(f"the best arrival lies at the edge of the search, "
+                         f"{delays[best] - expected:+.3g} s from {expected:.4g}")
+    return Arrival(float(delays[best]), float(correlations[best]))
+
+
+def median_levels(t, v, sent_levels, t_first, ui, phase=0.0):
+    """Median sample of each level at one phase, which a few wrong symbols do not move."""
+    t, v = check_waveform(t, v)
+    sent = check_symbols(sent_levels, "sent_levels")
+    check_timing(t_first, ui)
+    if set(sent.tolist()) != {0, 1, 2, 3}:
+        raise ValueError("sent_levels must visit all four levels")
+    values = sample(t, v, t_first + ui * (np.arange(len(sent)) + phase))
+    return np.array([np.median(values[sent == i]) for i in range(4)])

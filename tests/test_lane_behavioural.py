@@ -20,26 +20,48 @@ def run_folder(tmp_path, monkeypatch):
 def test_ideal_dac_lane_decodes(run_folder):
     figures = lane.run("behavioural")
     assert figures["symbol_errors"] == 0
-    assert figures["symbols"] >= 127
+    assert figures["symbols"] == lane.JUDGED
+    assert figures["launch_to_pad_ns"] == pytest.approx(lane.EDGE / 2 * 1e9, abs=0.01)
     # 8 dB at Nyquist with three taps leaves roughly 100 to 160 mV an eye
     assert 90 < figures["eye_height_mv"] < 170
     assert 0.4 < figures["eye_width_ui"] < 0.8
     assert (figures["tap_pre"], figures["tap_main"], figures["tap_post"]) != (0, 64, 0)
 
 
-def test_lane_counts_a_wrong_symbol(run_folder, monkeypatch):
-    codes_of = lane.ffe.ffe_codes
+def send_instead(monkeypatch, change):
+    """The ideal DAC sends the FFE codes of a changed stream; the bench still expects the PRBS."""
+    taps = {}
+    taps_of = lane.trained_taps
+    deck_of = lane.behavioural_deck
 
-    def one_wrong(symbols, taps, levels):
-        codes = list(codes_of(symbols, taps, levels))
-        # symbol 100 goes out as main cursor in code 101: push it two levels
-        codes[101] = 63 - codes[101] if abs(2 * codes[101] - 63) > 30 else codes[101] + 30
-        return codes
+    def keep_taps(pulse, vdd):
+        taps["taps"], height = taps_of(pulse, vdd)
+        return taps["taps"], height
 
-    monkeypatch.setattr(lane.ffe, "ffe_codes", one_wrong)
+    def changed_deck(codes, *args):
+        symbols = change(lane.symbol_stream(len(codes)))
+        return deck_of(lane.ffe.ffe_codes(symbols, taps["taps"], lane.NOMINAL_LEVELS), *args)
+
+    monkeypatch.setattr(lane, "trained_taps", keep_taps)
+    monkeypatch.setattr(lane, "behavioural_deck", changed_deck)
+
+
+def test_lane_counts_one_wrong_symbol_once(run_folder, monkeypatch):
+    def one_wrong(symbols):
+        symbols[100] = (symbols[100] + 1) % 4
+        return symbols
+
+    send_instead(monkeypatch, one_wrong)
     figures = lane.run("behavioural")
-    assert figures["symbol_errors"] >= 1
-    assert figures["symbols"] >= 127
+    assert figures["symbol_errors"] == 1
+    assert figures["symbols"] == lane.JUDGED
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_lane_fails_on_a_stream_one_symbol_off(run_folder, monkeypatch, shift):
+    send_instead(monkeypatch, lambda symbols: np.roll(symbols, shift))
+    with pytest.raises(ValueError):
+        lane.run("behavioural")
 
 
 def test_lane_fails_on_missing_waveform(run_folder):

@@ -314,3 +314,160 @@ def test_time_average_rejects_bad_window(start, stop):
     t = np.linspace(0, 1, 11)
     with pytest.raises(ValueError):
         measure.time_average(t, t, start, stop)
+
+
+# CROSSINGS
+
+def ramp(t0, length, low=0.0, high=1.0, rising=True, stop=4e-9):
+    """A linear edge from t0 over length between low and high, on a 1 ps grid."""
+    t = np.arange(0, stop, 1e-12)
+    x = np.clip((t - t0) / length, 0, 1)
+    v = low + (high - low) * (x if rising else 1 - x)
+    return t, v
+
+
+def test_crossing_known_time():
+    t, v = ramp(1e-9, 100e-12)
+    assert measure.crossing(t, v, 0.5, 0.0, 3e-9, True) == pytest.approx(1.05e-9, abs=0.5e-12)
+    assert measure.crossing(t, v, 0.1, 0.0, 3e-9, True) == pytest.approx(1.01e-9, abs=0.5e-12)
+
+
+def test_crossing_sees_a_doubled_delay():
+    t, v = ramp(2e-9, 100e-12)
+    assert measure.crossing(t, v, 0.5, 0.0, 3e-9, True) == pytest.approx(2.05e-9, abs=0.5e-12)
+
+
+def test_crossing_wants_the_edge_asked_for():
+    t, v = ramp(1e-9, 100e-12, rising=False)
+    assert measure.crossing(t, v, 0.5, 0.0, 3e-9, False) == pytest.approx(1.05e-9, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        measure.crossing(t, v, 0.5, 0.0, 3e-9, True)
+    t, v = ramp(1e-9, 100e-12, rising=True)
+    with pytest.raises(ValueError):
+        measure.crossing(t, v, 0.5, 0.0, 3e-9, False)
+
+
+def test_crossing_of_a_negative_level():
+    t, v = ramp(1e-9, 200e-12, low=-0.5, high=0.3, rising=False)
+    assert measure.crossing(t, v, -0.1, 0.0, 3e-9, False) == pytest.approx(1.1e-9, abs=0.5e-12)
+
+
+def test_crossing_rejects_several_or_none():
+    t = np.arange(0, 4e-9, 1e-12)
+    clock = (np.sin(2 * np.pi * t / 1e-9) > 0).astype(float)
+    with pytest.raises(ValueError):
+        measure.crossing(t, clock, 0.5, 0.1e-9, 3.9e-9, True)
+    assert measure.crossing(t, clock, 0.5, 0.9e-9, 1.5e-9, True) == pytest.approx(1e-9, abs=1e-12)
+    with pytest.raises(ValueError):
+        measure.crossing(t, clock, 2.0, 0.1e-9, 3.9e-9, True)
+
+
+@pytest.mark.parametrize("level, t_lo, t_hi", [
+    (np.nan, 0.0, 3e-9), (0.5, np.nan, 3e-9), (0.5, 2e-9, 1e-9), (0.5, -1e-9, 3e-9),
+    (0.5, 0.0, 5e-9),
+])
+def test_crossing_rejects_garbled_window(level, t_lo, t_hi):
+    t, v = ramp(1e-9, 100e-12)
+    with pytest.raises(ValueError):
+        measure.crossing(t, v, level, t_lo, t_hi, True)
+
+
+def test_crossing_rejects_garbled_waveform():
+    t, v = ramp(1e-9, 100e-12)
+    broken = v.copy()
+    broken[1000] = np.nan
+    for times, values in [(t, broken), (t[::-1], v), (t, v[:-1]), ([], [])]:
+        with pytest.raises(ValueError):
+            measure.crossing(times, values, 0.5, 0.0, 3e-9, True)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_transition_time_of_a_ramp(rising):
+    t, v = ramp(1e-9, 100e-12, rising=rising)
+    assert measure.transition_time(t, v, 0.0, 1.0, 0.0, 3e-9, rising) == \
+        pytest.approx(80e-12, abs=1e-12)
+    t, v = ramp(1e-9, 200e-12, rising=rising)
+    assert measure.transition_time(t, v, 0.0, 1.0, 0.0, 3e-9, rising) == \
+        pytest.approx(160e-12, abs=1e-12)
+
+
+def test_transition_time_rejects_bad_levels():
+    t, v = ramp(1e-9, 100e-12)
+    for low, high in [(1.0, 0.0), (0.5, 0.5), (np.nan, 1.0)]:
+        with pytest.raises(ValueError):
+            measure.transition_time(t, v, low, high, 0.0, 3e-9, True)
+    with pytest.raises(ValueError):
+        measure.transition_time(t, v, 0.0, 1.0, 0.0, 3e-9, False)
+
+
+# ARRIVAL
+
+def smooth_stream(levels, delay_ui, rise=RISE):
+    t, v = nrz_waveform(levels, UNIFORM, rise=rise)
+    return t + delay_ui * UI, v
+
+
+def test_arrival_known_delay():
+    sent = prbs_levels(160)
+    t_ref, ref = nrz_waveform(sent, UNIFORM)
+    for delay_ui in (3.0, 3.3):
+        t, v = smooth_stream(sent, delay_ui)
+        found = measure.arrival(t, 0.7 * v + 0.05, t_ref, ref, 3.1 * UI, UI,
+                                t[0] + 10 * UI, t[-1] - 10 * UI)
+        assert found.delay == pytest.approx(delay_ui * UI, abs=UI / 32)
+        assert found.correlation > 0.99
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_arrival_rejects_a_stream_one_symbol_off(shift):
+    sent = prbs_levels(160)
+    t_ref, ref = nrz_waveform(sent, UNIFORM)
+    t, v = smooth_stream(sent, 3.0 + shift)
+    with pytest.raises(ValueError):
+        measure.arrival(t, v, t_ref, ref, 3.0 * UI, UI, 20 * UI, 140 * UI)
+
+
+def test_arrival_rejects_a_stream_half_a_ui_off():
+    sent = prbs_levels(160)
+    t_ref, ref = nrz_waveform(sent, UNIFORM)
+    t, v = smooth_stream(sent, 3.6)
+    with pytest.raises(ValueError):
+        measure.arrival(t, v, t_ref, ref, 3.0 * UI, UI, 20 * UI, 140 * UI)
+
+
+def test_arrival_rejects_inverted_or_unrelated():
+    sent = prbs_levels(160)
+    t_ref, ref = nrz_waveform(sent, UNIFORM)
+    t, v = smooth_stream(sent, 3.0)
+    with pytest.raises(ValueError):
+        measure.arrival(t, -v, t_ref, ref, 3.0 * UI, UI, 20 * UI, 140 * UI)
+    other = np.random.default_rng(7).integers(0, 4, 160)
+    t, v = smooth_stream(other, 3.0)
+    with pytest.raises(ValueError):
+        measure.arrival(t, v, t_ref, ref, 3.0 * UI, UI, 20 * UI, 140 * UI)
+
+
+def test_arrival_rejects_garbled_input():
+    sent = prbs_levels(160)
+    t_ref, ref = nrz_waveform(sent, UNIFORM)
+    t, v = smooth_stream(sent, 3.0)
+    with pytest.raises(ValueError):
+        measure.arrival(t, v, t_ref, ref, 3.0 * UI, UI, 140 * UI, 20 * UI)
+    with pytest.raises(ValueError):
+        measure.arrival(t, np.full_like(v, 0.1), t_ref, ref, 3.0 * UI, UI, 20 * UI, 140 * UI)
+    with pytest.raises(ValueError):
+        measure.arrival(t, v, t_ref[:500], ref[:500], 3.0 * UI, UI, 20 * UI, 140 * UI)
+    with pytest.raises(ValueError):
+        measure.arrival(t, v, t_ref, ref, np.nan, UI, 20 * UI, 140 * UI)
+
+
+def test_median_levels_ignore_a_wrong_symbol():
+    sent = np.array(SENT)
+    wrong = sent.copy()
+    wrong[5] = 3 - wrong[5]
+    t, v = nrz_waveform(wrong, UNIFORM)
+    medians = measure.median_levels(t, v, sent, UI / 2, UI)
+    assert medians == pytest.approx(UNIFORM)
+    assert not np.allclose(measure.mean_levels(t, v, sent, UI / 2, UI), UNIFORM)
+    with pytest.raises(ValueError):
+        measure.median_levels(t, v, [0, 1, 2] * 5, UI / 2, UI)

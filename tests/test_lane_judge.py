@@ -1,0 +1,152 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+from model import channel, ffe  # noqa: E402
+
+UI = lane.UI
+VDD = 1.2
+PULSE = channel.pulse_response(ui=UI)
+TAPS = (0, 48, -16)                     # the trained taps at typical
+SENT = lane.symbol_stream(144)
+CODES = ffe.ffe_codes(SENT, TAPS)
+LAUNCH = 7.3e-9                         # code 0 at the pads
+
+
+def far_end(sent, launch=LAUNCH, lag_ui=0.2, scale=0.8, offset=0.01):
+    """The model's far end for sent, smaller, offset and late as a transistor lane's would be."""
+    t, v = lane.reference_wave(ffe.ffe_codes(sent, TAPS), VDD, PULSE)
+    step = t[1] - t[0]
+    smoothing = np.exp(-np.arange(0, 60e-12, step) / 20e-12)
+    v = np.convolve(v, smoothing / smoothing.sum())[:len(v)]
+    return t + launch + lag_ui * UI, scale * v + offset
+
+
+def judge(t, v, launch=LAUNCH):
+    return lane.judge(t, v, SENT, CODES, launch, VDD, PULSE, t[-1] - UI)
+
+
+def wrong(changes):
+    sent = SENT.copy()
+    for n, level in changes.items():
+        assert sent[n] != level
+        sent[n] = level
+    return sent
+
+
+# REFERENCE
+
+def test_reference_levels_and_delay():
+    # a steady code settles at the pulse summed over whole UI: half the source, less the DC loss
+    dc = PULSE.volts[::PULSE.samples_per_ui].sum()
+    assert 0.45 < dc < 0.5
+    t, v = lane.reference_wave([63] * 200, VDD, PULSE)
+    assert v[-len(PULSE.volts) - 1] == pytest.approx(VDD * dc, rel=1e-3)
+    t, v = lane.reference_wave([0] * 200, VDD, PULSE)
+    assert v[-len(PULSE.volts) - 1] == pytest.approx(-VDD * dc, rel=1e-3)
+    t, v = lane.reference_wave([63] + [0] * 199, VDD, PULSE)
+    step = lane.reference_wave([0] * 200, VDD, PULSE)[1]
+    peak = np.argmax(v - step)
+    assert t[peak] == pytest.approx(PULSE.time[PULSE.main], abs=UI / 16)
+
+
+@pytest.mark.parametrize("codes", [[], [0, 64], [-1, 3], [[1, 2]]])
+def test_reference_rejects_garbled_codes(codes):
+    with pytest.raises(ValueError):
+        lane.reference_wave(codes, VDD, PULSE)
+
+
+# JUDGE
+
+def test_clean_stream_decodes():
+    t, v = far_end(SENT)
+    result = judge(t, v)
+    assert result["errors"] == 0
+    assert result["symbols"] == lane.JUDGED
+    assert result["delay"] == pytest.approx(LAUNCH + 0.2 * UI, abs=UI / 16)
+    assert result["eye"].height > 0.05
+
+
+@pytest.mark.parametrize("changes", [{60: 0}, {60: 3}, {101: 1}, {101: 2}])
+def test_one_wrong_symbol_counts_one(changes):
+    changes = {n: level if level != SENT[n] else (level + 1) % 4 for n, level in changes.items()}
+    t, v = far_end(wrong(changes))
+    assert judge(t, v)["errors"] == 1
+
+
+def test_two_wrong_symbols_count_two():
+    changes = {60: (SENT[60] + 1) % 4, 101: (SENT[101] + 2) % 4}
+    t, v = far_end(wrong(changes))
+    assert judge(t, v)["errors"] == 2
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_stream_one_symbol_off_fails(shift):
+    sent = np.roll(SENT, shift)
+    t, v = far_end(sent)
+    with pytest.raises(ValueError):
+        judge(t, v)
+
+
+@pytest.mark.parametrize("shift_ui", [-1, 1])
+def test_stream_arriving_one_ui_off_fails(shift_ui):
+    t, v = far_end(SENT, launch=LAUNCH + shift_ui * UI)
+    with pytest.raises(ValueError):
+        judge(t, v)
+
+
+# LATENCY
+
+def near_end(codes, launch, edge=40e-12):
+    """Ideal 50 ohm source into the line, code m from launch + m*UI with linear edges."""
+    levels = VDD * (2 * np.asarray(codes) / 63 - 1) / 2
+    t = np.arange(0, launch + (len(codes) + 1) * UI, 1e-12)
+    v = np.full_like(t, levels[0])
+    for m in range(1, len(codes)):
+        x = np.clip((t - launch - m * UI + edge / 2) / edge, 0, 1)
+        v += (levels[m] - levels[m - 1]) * x
+    return t, v
+
+
+def test_pad_crossing_known_time():
+    t, v = near_end(CODES[:40], 6e-9)
+    word = lane.LATENCY_WORD
+    start = 6e-9 + word * lane.CK312
+    found = lane.pad_crossing(t, v, CODES, start - UI / 2, VDD)
+    assert found == pytest.approx(start, abs=1e-12)
+    t, v = near_end(CODES[:40], 12e-9)
+    found = lane.pad_crossing(t, v, CODES, start + 6e-9 - UI / 2, VDD)
+    assert found == pytest.approx(start + 6e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_pad_crossing_fails_one_symbol_off(shift):
+    codes = np.roll(CODES, shift)
+    t, v = near_end(codes[:40], 6e-9)
+    start = 6e-9 + lane.LATENCY_WORD * lane.CK312
+    with pytest.raises(ValueError):
+        lane.pad_crossing(t, v, CODES, start - UI / 2, VDD)
+
+
+def test_pad_crossing_fails_on_swapped_pads():
+    t, v = near_end(CODES[:40], 6e-9)
+    start = 6e-9 + lane.LATENCY_WORD * lane.CK312
+    with pytest.raises(ValueError):
+        lane.pad_crossing(t, -v, CODES, start - UI / 2, VDD)
+
+
+def test_pad_crossing_rejects_close_codes():
+    codes = list(CODES)
+    codes[lane.LATENCY_WORD * 8] = codes[lane.LATENCY_WORD * 8 - 1] + 1
+    t, v = near_end(codes[:40], 6e-9)
+    with pytest.raises(ValueError):
+        lane.pad_crossing(t, v, codes, 6e-9 + lane.CK312 - UI / 2, VDD)
+
+
+def test_pipeline_from_the_clocking():
+    assert lane.PIPELINE_UI == 13
+    assert lane.LATENCY_WORD * ffe.SYMBOLS_PER_CYCLE == lane.FIRST_JUDGED
