@@ -77,15 +77,19 @@ def bit_pwl(bits, t_change, period, high):
 
 
 def launch_pwl(bits, flop, vdd):
-    """d of one slice bit: word c launched from ck312 pin edge c with the flop's own edges."""
-    times, values = [0.0], [vdd if bits[0] else 0.0]
+    """d of one slice bit: word c launched from ck312 pin edge c with the flop's own edges.
+
+    d starts low, as the kit flops power up, so the start-up word is the same.
+    """
+    times, values = [0.0], [0.0]
+    bits = [0] + list(bits)
     for c in range(1, len(bits)):
         if bits[c] != bits[c - 1]:
             rising = bool(bits[c])
             delay = flop["launch_rise_ps" if rising else "launch_fall_ps"] * 1e-12
             # a linear ramp's 10-90 % time is 0.8 of its length
             ramp = flop["d_rise_ps" if rising else "d_fall_ps"] * 1e-12 / 0.8
-            middle = FIRST_EDGE + c * CK312 + delay
+            middle = FIRST_EDGE + (c - 1) * CK312 + delay
             times += [middle - ramp / 2, middle + ramp / 2]
             values += [vdd if bits[c - 1] else 0.0, vdd if rising else 0.0]
     return pwl(times, values)
@@ -213,6 +217,76 @@ def measure_flop(folder, vdd):
     return flop_figures(data[:, 0], data[:, 1], data[:, 3], data[:, 5], vdd)
 
 
+def slice_deck(t_stop, vdd):
+    """One T slice holding a word with only d0 high, into the far end's pads and 100 ohm.
+
+    Lane 0 then pulses once a ck312 cycle, and the pulse's pad edge times the
+    clock path from the ck90 pin through the pulse stage, pre-driver and legs.
+    """
+    lines = ["* lane: clock pin to pad delay of one slice",
+             ".include header.spice",
+             ".include cells.spice"]
+    for level in SPICE_LEVELS[:-1]:
+        lines.append(f".include $ROOT/spice/{level}.sp")
+    lines.append("vdd vdd 0 {vdd}")
+
+    # CLOCKS
+    # The buffers see one slice instead of seven, so their edges are a little early.
+    names = ["ck0", "ck90", "ck180", "ck270"]
+    for k, name in enumerate(names):
+        lines.append(clock_source(name, name, FIRST_EDGE + k * UI, CK625, vdd))
+    lines.append(clock_source("ck312", "ck312", FIRST_EDGE, CK312, vdd))
+    for name in names + ["ck312"]:
+        lines.append(f"xbuf{name} {name} c{name} vdd 0 tx_clkbuf")
+        lines.append(f"xcc{name} c{name} 0 cparasitic C=60f")
+
+    # WORD AND TRIM
+    for i in range(8):
+        lines.append(f"vd{i} dsrc{i} 0 {vdd if i == 0 else 0}")
+        lines.append(f"rd{i} dsrc{i} d{i} {DATA_OHM}")
+    trim = [(NOMINAL_TRIM >> b) & 1 for b in range(5)]
+    for side in ("zpu", "zpd"):
+        for b in range(5):
+            lines.append(f"v{side}{b} {side}{b} 0 {vdd if trim[b] else 0}")
+
+    dpins = " ".join(f"d{i}" for i in range(8))
+    zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
+    lines.append(f"xslice {dpins} cck312 cck0 cck90 cck180 cck270 {zpins} padp padn vdd 0 tx_slice_t")
+    lines += ["xcpadp padp 0 cparasitic C=200f",
+              "xcpadn padn 0 cparasitic C=200f",
+              "rterm padp padn 100",
+              ".control",
+              "set num_threads=1",
+              f"tran 2p {t_stop:.6e} 0 10p",
+              "wrdata slice.dat v(ck312) v(padp) v(padn)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_to_pad(t, ck312, pad, vdd):
+    """From the ck312 pin edge that launches word 1 to its pulse stage's own clock, then to the pad."""
+    edge = FIRST_EDGE + LATENCY_WORD * CK312
+    t_edge = measure.crossing(t, ck312, vdd / 2, edge - CK312 / 4, edge + CK312 / 4, rising=True)
+    # one pulse a cycle, so a cycle-long search finds it alone
+    t_lo = t_edge + (PIPELINE_UI - CAPTURE_UI) * UI
+    t_pad = measure.crossing(t, pad, 0.0, t_lo, t_lo + CK312, rising=True)
+    # the pulse must last about a UI, which swapped pads would not give
+    t_end = measure.crossing(t, pad, 0.0, t_pad, min(t_pad + 1.5 * UI, t[-1]), rising=False)
+    if not 0.5 * UI < t_end - t_pad < 1.5 * UI:
+        raise ValueError(f"the pad pulse lasts {t_end - t_pad:.3g} s, not a UI")
+    return t_pad - t_lo
+
+
+def measure_clock_to_pad(folder, vdd):
+    t_stop = FIRST_EDGE + LATENCY_WORD * CK312 + (PIPELINE_UI - CAPTURE_UI) * UI + CK312 + UI
+    spice.run(slice_deck(t_stop, vdd), folder, "slice")
+    data = np.loadtxt(folder / "slice.dat")
+    if data.ndim != 2 or data.shape[1] != 6 or len(data) < 100:
+        raise spice.SimulationError(f"{folder / 'slice.dat'}: unexpected wrdata shape {data.shape}")
+    return clock_to_pad(data[:, 0], data[:, 1], data[:, 3] - data[:, 5], vdd)
+
+
 def behavioural_deck(codes, t_first, t_stop, vdd):
     """An ideal SST DAC: each pad is vdd*code/63 behind 50 ohm."""
     lines = ["* lane: PRBS7 PAM4 through an ideal DAC and the channel"]
@@ -331,8 +405,8 @@ def run(mode, solver="klu", symbols=None):
     codes = ffe.ffe_codes(sent, taps, NOMINAL_LEVELS)
     words = ffe.slice_words(codes)
     pipeline = PIPELINE_UI if mode == "lane" else 0
-    # the last symbol's main cursor at the far end, with up to a UI of transistor delay
-    t_stop = (FIRST_EDGE + (pipeline + 1 + last + FFE_LAG + 1) * UI
+    # the last symbol's main cursor at the far end, with up to two UI of transistor delay
+    t_stop = (FIRST_EDGE + (pipeline + 2 + last + FFE_LAG + 1) * UI
               + pulse.time[pulse.main])
 
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -341,6 +415,7 @@ def run(mode, solver="klu", symbols=None):
     if mode == "lane":
         flop = measure_flop(folder, vdd)
         flop["d_edge_ps"] = (flop["d_rise_ps"] + flop["d_fall_ps"]) / 2
+        flop["clock_to_pad_ps"] = 1e12 * measure_clock_to_pad(folder, vdd)
         for name, value in flop.items():
             print(f"{name} = {value:.6g}")
         deck = transistor_deck(words, flop, t_stop, vdd, solver)
@@ -355,18 +430,19 @@ def run(mode, solver="klu", symbols=None):
     t = waves["t"]
     np.savez(folder / "lane_raw.npz", t=t, far=waves["far"], near=waves["near"],
              cpu_s=cpu, t_stop=t_stop)
-    if symbols:
-        print(f"cpu_s = {cpu:.6g}")
-        return {"cpu_s": cpu}
 
     # LATENCY
     # The launch edge is the ck312 pin's for the lane, and the ideal DAC's own
     # edge for the behavioural deck, which has no pipeline.
+    # The pad edge is searched within half a UI of the pipeline's count plus the
+    # slice's measured clock-to-pad delay, so a stream sent a symbol early or late fails.
     t_edge = FIRST_EDGE + LATENCY_WORD * CK312
+    expected = t_edge
     if mode == "lane":
         t_edge = measure.crossing(t, waves["ck312"], vdd / 2, t_edge - CK312 / 4,
                                   t_edge + CK312 / 4, rising=True)
-    t_pad = pad_crossing(t, waves["near"], codes, t_edge + pipeline * UI, vdd)
+        expected = t_edge + PIPELINE_UI * UI + 1e-12 * flop["clock_to_pad_ps"]
+    t_pad = pad_crossing(t, waves["near"], codes, expected - UI / 2, vdd)
     t_launch = t_pad - LATENCY_WORD * CK312
 
     result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse, t[-1] - UI)
@@ -409,7 +485,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["lane", "behavioural"])
     parser.add_argument("--solver", choices=["klu", "default"], default="klu")
-    parser.add_argument("--symbols", type=int, help="a short deck of this many symbols, not judged")
+    parser.add_argument("--symbols", type=int, help="a short deck of this many symbols")
     args = parser.parse_args()
     try:
         run(args.mode, args.solver, args.symbols)

@@ -150,3 +150,61 @@ def test_pad_crossing_rejects_close_codes():
 def test_pipeline_from_the_clocking():
     assert lane.PIPELINE_UI == 13
     assert lane.LATENCY_WORD * ffe.SYMBOLS_PER_CYCLE == lane.FIRST_JUDGED
+
+
+def slice_waves(delay, width=UI, stop=12e-9):
+    """ck312 from its 50 ohm source and a pad pulse of one UI once a cycle, word 1's at delay."""
+    t = np.arange(0, stop, 1e-12)
+    phase = np.mod(t - lane.FIRST_EDGE, lane.CK312)
+    ck312 = VDD * np.clip(np.minimum(phase, lane.CK312 / 2 - phase + lane.EDGE) / lane.EDGE, 0, 1)
+    ck312[t < lane.FIRST_EDGE] = 0
+    start = lane.FIRST_EDGE + lane.CK312 + lane.EDGE / 2 + 5 * UI + delay
+    pad = np.full_like(t, -0.3)
+    for k in (-1, 0, 1):
+        inside = (t >= start + k * lane.CK312) & (t < start + k * lane.CK312 + width)
+        pad[inside] = 0.3
+    return t, ck312, pad
+
+
+@pytest.mark.parametrize("delay", [0.25e-9, 0.5e-9])
+def test_clock_to_pad_known_delay(delay):
+    t, ck312, pad = slice_waves(delay)
+    assert lane.clock_to_pad(t, ck312, pad, VDD) == pytest.approx(delay, abs=2e-12)
+
+
+def test_clock_to_pad_fails_on_swapped_pads_or_no_pulse():
+    t, ck312, pad = slice_waves(0.5e-9)
+    with pytest.raises(ValueError):
+        lane.clock_to_pad(t, ck312, -pad, VDD)
+    with pytest.raises(ValueError):
+        lane.clock_to_pad(t, ck312, np.full_like(pad, -0.3), VDD)
+    with pytest.raises(ValueError):
+        lane.clock_to_pad(t, np.zeros_like(ck312), pad, VDD)
+
+
+# STIMULUS
+
+FLOP = dict(launch_rise_ps=700.0, launch_fall_ps=650.0, d_rise_ps=32.0, d_fall_ps=24.0)
+
+
+def pwl_points(text):
+    values = [float(x) for x in text[len("pwl("):-1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_launch_pwl_edges_at_the_flop_delays():
+    times, volts = pwl_points(lane.launch_pwl([1, 0, 0, 1], FLOP, VDD))
+    assert volts[0] == 0.0
+    assert len(times) == 1 + 2 * 3
+    middles = (times[1::2] + times[2::2]) / 2
+    edge = lane.FIRST_EDGE + lane.CK312 * np.array([0, 1, 3])
+    assert middles == pytest.approx(edge + np.array([700, 650, 700]) * 1e-12, abs=1e-15)
+    lengths = times[2::2] - times[1::2]
+    assert lengths * 0.8 == pytest.approx(np.array([32, 24, 32]) * 1e-12, abs=1e-15)
+    assert volts[1::2].tolist() == [0.0, VDD, 0.0]
+    assert volts[2::2].tolist() == [VDD, 0.0, VDD]
+
+
+def test_launch_pwl_holds_a_steady_bit():
+    times, volts = pwl_points(lane.launch_pwl([0, 0, 0], FLOP, VDD))
+    assert times.tolist() == [0.0] and volts.tolist() == [0.0]
