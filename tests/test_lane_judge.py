@@ -208,3 +208,46 @@ def test_launch_pwl_edges_at_the_flop_delays():
 def test_launch_pwl_holds_a_steady_bit():
     times, volts = pwl_points(lane.launch_pwl([0, 0, 0], FLOP, VDD))
     assert times.tolist() == [0.0] and volts.tolist() == [0.0]
+
+
+# LAUNCH FLOP FIGURES
+
+def flop_waves(tree, rise, fall, edge_rise, edge_fall, stop=12e-9):
+    """ck312 pin, the flop's clock after the tree, and d rising after edge 1 and falling after edge 2."""
+    t = np.arange(0, stop, 1e-12)
+
+    def clock(delay):
+        phase = np.mod(t - lane.FIRST_EDGE - delay, lane.CK312)
+        v = VDD * np.clip(np.minimum(phase, lane.CK312 / 2 - phase + lane.EDGE) / lane.EDGE, 0, 1)
+        v[t < lane.FIRST_EDGE + delay] = 0
+        return v
+
+    pin = clock(0.0)
+    flop_clock = clock(tree)
+    half = lane.FIRST_EDGE + lane.EDGE / 2
+    up = half + lane.CK312 + tree + rise
+    down = half + 2 * lane.CK312 + tree + fall
+    d = VDD * (np.clip((t - up) / (edge_rise / 0.8) + 0.5, 0, 1)
+               - np.clip((t - down) / (edge_fall / 0.8) + 0.5, 0, 1))
+    return t, pin, flop_clock, d
+
+
+@pytest.mark.parametrize("tree, rise, fall", [(500e-12, 200e-12, 180e-12),
+                                              (250e-12, 180e-12, 200e-12)])
+def test_flop_figures_known_delays(tree, rise, fall):
+    t, pin, flop_clock, d = flop_waves(tree, rise, fall, 30e-12, 24e-12)
+    figures = lane.flop_figures(t, pin, flop_clock, d, VDD)
+    assert figures["flop_rise_ps"] == pytest.approx(1e12 * rise, abs=0.5)
+    assert figures["flop_fall_ps"] == pytest.approx(1e12 * fall, abs=0.5)
+    assert figures["launch_rise_ps"] == pytest.approx(1e12 * (tree + rise), abs=0.5)
+    assert figures["launch_fall_ps"] == pytest.approx(1e12 * (tree + fall), abs=0.5)
+    assert figures["d_rise_ps"] == pytest.approx(30, abs=1)
+    assert figures["d_fall_ps"] == pytest.approx(24, abs=1)
+
+
+def test_flop_figures_fail_on_a_stuck_or_inverted_d():
+    t, pin, flop_clock, d = flop_waves(500e-12, 200e-12, 180e-12, 30e-12, 24e-12)
+    with pytest.raises(ValueError):
+        lane.flop_figures(t, pin, flop_clock, np.zeros_like(d), VDD)
+    with pytest.raises(ValueError):
+        lane.flop_figures(t, pin, flop_clock, VDD - d, VDD)
