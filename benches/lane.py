@@ -120,7 +120,6 @@ def common_lines(vdd):
 def transistor_deck(words, flop, t_stop, vdd, solver="klu"):
     lines = ["* lane: PRBS7 PAM4 through tx_top and the channel"]
     lines += common_lines(vdd)
-    lines.append(f".include {spice.STDCELLS}")
     for level in SPICE_LEVELS:
         lines.append(f".include $ROOT/spice/{level}.sp")
 
@@ -147,6 +146,8 @@ def transistor_deck(words, flop, t_stop, vdd, solver="klu"):
     zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
     lines.append(f"xtop ck0 ck90 ck180 ck270 ck312 {dpins} {zpins} padp padn vdd 0 tx_top")
     lines.append("xchan padp padn outp outn channel")
+    # KLU alone finds a singular matrix at a floating serialiser node in the op;
+    # rshunt ties every node to ground through 1 Tohm to avoid it.
     if solver == "klu":
         lines.append(".options klu rshunt=1e12")
     lines += control_lines(t_stop, "v(ck312)")
