@@ -252,7 +252,8 @@ def slice_deck(t_stop, vdd):
 
     dpins = " ".join(f"d{i}" for i in range(8))
     zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
-    lines.append(f"xslice {dpins} cck312 cck0 cck90 cck180 cck270 {zpins} padp padn vdd 0 tx_slice_t")
+    lines.append(f"xslice {dpins} cck312 cck0 cck90 cck180 cck270 {zpins} "
+                 "padp padn vdd 0 tx_slice_t")
     lines += ["xcpadp padp 0 cparasitic C=200f",
               "xcpadn padn 0 cparasitic C=200f",
               "rterm padp padn 100",
@@ -266,7 +267,7 @@ def slice_deck(t_stop, vdd):
 
 
 def clock_to_pad(t, ck312, pad, vdd):
-    """From the ck312 pin edge that launches word 1 to its pulse stage's own clock, then to the pad."""
+    """Delay from the ck90 pin edge that opens lane 0's pulse window to that pulse's pad edge."""
     edge = FIRST_EDGE + LATENCY_WORD * CK312
     t_edge = measure.crossing(t, ck312, vdd / 2, edge - CK312 / 4, edge + CK312 / 4, rising=True)
     # one pulse a cycle, so a cycle-long search finds it alone

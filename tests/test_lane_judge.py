@@ -213,7 +213,7 @@ def test_launch_pwl_holds_a_steady_bit():
 # LAUNCH FLOP FIGURES
 
 def flop_waves(tree, rise, fall, edge_rise, edge_fall, stop=12e-9):
-    """ck312 pin, the flop's clock after the tree, and d rising after edge 1 and falling after edge 2."""
+    """ck312 pin, the flop's clock after the tree, and d rising after edge 1, falling after edge 2."""
     t = np.arange(0, stop, 1e-12)
 
     def clock(delay):
