@@ -1,129 +1,128 @@
-tx_predrv and tx_leg, seven slices into the pads
+tx_predrv, tx_gates and tx_leg, seven slices into the pads
 .include header.spice
 .include cells.spice
+
+* ONE SIDE OF A SLICE
+* The small pre-driver's gate nets carry dummy loads up to 9 units, as in tx_seg_b.
+.subckt side_t in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
+Xpredrv in drive vdd_predrv vss tx_predrv_l
+XCdrive drive vss cparasitic C=5f
+Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_l
+Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg8 m=2
+.ends
+.subckt side_b1 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
+Xpredrv in drive vdd_predrv vss tx_predrv_s
+XCdrive drive vss cparasitic C=5f
+Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
+Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=8
+Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg
+.ends
+.subckt side_b2 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
+Xpredrv in drive vdd_predrv vss tx_predrv_s
+XCdrive drive vss cparasitic C=5f
+Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
+Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=7
+Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg2
+.ends
+.subckt side_b4 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
+Xpredrv in drive vdd_predrv vss tx_predrv_s
+XCdrive drive vss cparasitic C=5f
+Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
+Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=5
+Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg4
+.ends
+.subckt side_b8 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
+Xpredrv in drive vdd_predrv vss tx_predrv_s
+XCdrive drive vss cparasitic C=5f
+Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
+Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=1
+Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg8
+.ends
 
 * SUPPLIES
 Vleg vdd_leg 0 {vdd}
 Vpredrv vdd_predrv 0 {vdd}
 Vss vss 0 0
 
-* IMPEDANCE CODE, NOMINAL 15
-Vzpu0 zpu0 0 {vdd}
-Vzpu1 zpu1 0 {vdd}
-Vzpu2 zpu2 0 {vdd}
-Vzpu3 zpu3 0 {vdd}
-Vzpu4 zpu4 0 0
-Vzpd0 zpd0 0 {vdd}
-Vzpd1 zpd1 0 {vdd}
-Vzpd2 zpd2 0 {vdd}
-Vzpd3 zpd3 0 {vdd}
-Vzpd4 zpd4 0 0
+* IMPEDANCE CODES
+* The calibrated codes of tb_leg at each corner, told apart by the supply:
+* slow 1.14 V, typical 1.2 V, fast 1.26 V.
+.param zpu_code = {vdd < 1.17 ? 25 : (vdd < 1.23 ? 15 : 6)}
+.param zpd_code = {vdd < 1.17 ? 25 : (vdd < 1.23 ? 14 : 6)}
+Vzpu0 zpu0 0 {vdd*(floor(zpu_code/1) - 2*floor(zpu_code/2))}
+Vzpu1 zpu1 0 {vdd*(floor(zpu_code/2) - 2*floor(zpu_code/4))}
+Vzpu2 zpu2 0 {vdd*(floor(zpu_code/4) - 2*floor(zpu_code/8))}
+Vzpu3 zpu3 0 {vdd*(floor(zpu_code/8) - 2*floor(zpu_code/16))}
+Vzpu4 zpu4 0 {vdd*(floor(zpu_code/16) - 2*floor(zpu_code/32))}
+Vzpd0 zpd0 0 {vdd*(floor(zpd_code/1) - 2*floor(zpd_code/2))}
+Vzpd1 zpd1 0 {vdd*(floor(zpd_code/2) - 2*floor(zpd_code/4))}
+Vzpd2 zpd2 0 {vdd*(floor(zpd_code/4) - 2*floor(zpd_code/8))}
+Vzpd3 zpd3 0 {vdd*(floor(zpd_code/8) - 2*floor(zpd_code/16))}
+Vzpd4 zpd4 0 {vdd*(floor(zpd_code/16) - 2*floor(zpd_code/32))}
+Xzinv zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vss tx_zinv
 
 * PADS AND LINE
 XCpadp padp vss cparasitic C=200f
 XCpadn padn vss cparasitic C=200f
 Rline padp padn 100
 
+* IMPEDANCE PROBE
+* A 0.5 mA differential step early in each held level; the levels themselves
+* are read after it has ended.
+Iprobe padn padp PWL(0 0 7.5n 0 7.52n 0.5m 7.75n 0.5m 7.77n 0 8.3n 0 8.32n 0.5m 8.55n 0.5m 8.57n 0
++ 9.1n 0 9.12n 0.5m 9.35n 0.5m 9.37n 0 9.9n 0 9.92n 0.5m 10.15n 0.5m 10.17n 0)
+
 * SLICES
-* Each input is the 4:1 stage as a 100 ohm source with 40 ps edges. Binary slices
-* carry gate loads up to 9 units, as in tx_seg_b.
-* B0, WEIGHT 1
+* Each input is the 4:1 stage as a 100 ohm source with 40 ps edges.
 Vb0p src_b0p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0 11.18n 0 11.22n {vdd} 11.98n {vdd} 12.02n 0)
 Rb0p src_b0p in_b0p 100
-Xpredrv_b0p in_b0p gate_b0p vdd_predrv vss tx_predrv_s
-XCgate_b0p gate_b0p vss cparasitic C=5f
-Xleg_b0p gate_b0p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg
-Xload_b0p gate_b0p vdd_predrv vss tx_gate_load m=8
+Xb0p in_b0p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b1
 Vb0n src_b0n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd} 11.18n {vdd} 11.22n 0 11.98n 0 12.02n {vdd})
 Rb0n src_b0n in_b0n 100
-Xpredrv_b0n in_b0n gate_b0n vdd_predrv vss tx_predrv_s
-XCgate_b0n gate_b0n vss cparasitic C=5f
-Xleg_b0n gate_b0n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg
-Xload_b0n gate_b0n vdd_predrv vss tx_gate_load m=8
-
-* B1, WEIGHT 2
+Xb0n in_b0n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b1
 Vb1p src_b1p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
 Rb1p src_b1p in_b1p 100
-Xpredrv_b1p in_b1p gate_b1p vdd_predrv vss tx_predrv_s
-XCgate_b1p gate_b1p vss cparasitic C=5f
-Xleg_b1p gate_b1p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg2
-Xload_b1p gate_b1p vdd_predrv vss tx_gate_load m=7
+Xb1p in_b1p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b2
 Vb1n src_b1n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
 Rb1n src_b1n in_b1n 100
-Xpredrv_b1n in_b1n gate_b1n vdd_predrv vss tx_predrv_s
-XCgate_b1n gate_b1n vss cparasitic C=5f
-Xleg_b1n gate_b1n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg2
-Xload_b1n gate_b1n vdd_predrv vss tx_gate_load m=7
-
-* B2, WEIGHT 4
+Xb1n in_b1n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b2
 Vb2p src_b2p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0)
 Rb2p src_b2p in_b2p 100
-Xpredrv_b2p in_b2p gate_b2p vdd_predrv vss tx_predrv_s
-XCgate_b2p gate_b2p vss cparasitic C=5f
-Xleg_b2p gate_b2p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg4
-Xload_b2p gate_b2p vdd_predrv vss tx_gate_load m=5
+Xb2p in_b2p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b4
 Vb2n src_b2n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd})
 Rb2n src_b2n in_b2n 100
-Xpredrv_b2n in_b2n gate_b2n vdd_predrv vss tx_predrv_s
-XCgate_b2n gate_b2n vss cparasitic C=5f
-Xleg_b2n gate_b2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg4
-Xload_b2n gate_b2n vdd_predrv vss tx_gate_load m=5
-
-* B3, WEIGHT 8
-Vb3p src_b3p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
+Xb2n in_b2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b4
+Vb3p src_b3p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0 14.38n 0 14.42n {vdd} 15.18n {vdd} 15.22n 0)
 Rb3p src_b3p in_b3p 100
-Xpredrv_b3p in_b3p gate_b3p vdd_predrv vss tx_predrv_s
-XCgate_b3p gate_b3p vss cparasitic C=5f
-Xleg_b3p gate_b3p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8
-Xload_b3p gate_b3p vdd_predrv vss tx_gate_load m=1
-Vb3n src_b3n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
+Xb3p in_b3p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b8
+Vb3n src_b3n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd} 14.38n {vdd} 14.42n 0 15.18n 0 15.22n {vdd})
 Rb3n src_b3n in_b3n 100
-Xpredrv_b3n in_b3n gate_b3n vdd_predrv vss tx_predrv_s
-XCgate_b3n gate_b3n vss cparasitic C=5f
-Xleg_b3n gate_b3n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8
-Xload_b3n gate_b3n vdd_predrv vss tx_gate_load m=1
-
-* T0, WEIGHT 16
+Xb3n in_b3n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b8
 Vt0p src_t0p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 10.38n {vdd} 10.42n 0 12.78n 0 12.82n {vdd} 13.58n {vdd} 13.62n 0)
 Rt0p src_t0p in_t0p 100
-Xpredrv_t0p in_t0p gate_t0p vdd_predrv vss tx_predrv_l
-XCgate_t0p gate_t0p vss cparasitic C=5f
-Xleg_t0p gate_t0p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8 m=2
+Xt0p in_t0p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
 Vt0n src_t0n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 10.38n 0 10.42n {vdd} 12.78n {vdd} 12.82n 0 13.58n 0 13.62n {vdd})
 Rt0n src_t0n in_t0n 100
-Xpredrv_t0n in_t0n gate_t0n vdd_predrv vss tx_predrv_l
-XCgate_t0n gate_t0n vss cparasitic C=5f
-Xleg_t0n gate_t0n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8 m=2
-
-* T1, WEIGHT 16
+Xt0n in_t0n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
 Vt1p src_t1p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
 Rt1p src_t1p in_t1p 100
-Xpredrv_t1p in_t1p gate_t1p vdd_predrv vss tx_predrv_l
-XCgate_t1p gate_t1p vss cparasitic C=5f
-Xleg_t1p gate_t1p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8 m=2
+Xt1p in_t1p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
 Vt1n src_t1n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
 Rt1n src_t1n in_t1n 100
-Xpredrv_t1n in_t1n gate_t1n vdd_predrv vss tx_predrv_l
-XCgate_t1n gate_t1n vss cparasitic C=5f
-Xleg_t1n gate_t1n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8 m=2
-
-* T2, WEIGHT 16
+Xt1n in_t1n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
 Vt2p src_t2p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0)
 Rt2p src_t2p in_t2p 100
-Xpredrv_t2p in_t2p gate_t2p vdd_predrv vss tx_predrv_l
-XCgate_t2p gate_t2p vss cparasitic C=5f
-Xleg_t2p gate_t2p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8 m=2
+Xt2p in_t2p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
 Vt2n src_t2n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd})
 Rt2n src_t2n in_t2n 100
-Xpredrv_t2n in_t2n gate_t2n vdd_predrv vss tx_predrv_l
-XCgate_t2n gate_t2n vss cparasitic C=5f
-Xleg_t2n gate_t2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd_leg vss tx_leg8 m=2
+Xt2n in_t2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
 
 .control
 set num_threads=1
-tran 0.5p 14.4n 0 2p
+tran 0.5p 16n 0 2p
 let vd = v(padp) - v(padn)
 let supply = v(vdd_leg)[0]
+let half = supply/2
 
 * SWING, ALL SLICES HIGH AGAINST ALL LOW
 meas tran vd_high find vd at=1.95n
@@ -178,7 +177,19 @@ echo "level3 = $&level3"
 echo "rlm_untrimmed = $&rlm_untrimmed"
 echo "level_error_lsb = $&inl_lsb"
 
-* SKEW AT THE PAD, B0 EDGE AGAINST T0 EDGE
+* DIFFERENTIAL IMPEDANCE AT THE FOUR LEVELS
+* The probe sees the source in parallel with the 100 ohm line.
+foreach n 0 1 2 3
+  let t_probe = 7.7n + $n*0.8n
+  let t_clean = 7.45n + $n*0.8n
+  meas tran vd_probe find vd at=$&t_probe
+  meas tran vd_clean find vd at=$&t_clean
+  let z_seen = (vd_probe - vd_clean)/0.5m
+  let zdiff = 1/(1/z_seen - 1/100)
+  echo "zdiff_level$n = $&zdiff"
+end
+
+* SKEW AT THE PAD, B0, B3 AND T0 EACH TOGGLING ALONE
 meas tran b0_low find vd at=11.15n
 meas tran b0_high find vd at=11.95n
 let b0_mid = (b0_low + b0_high)/2
@@ -189,10 +200,23 @@ meas tran t0_high find vd at=13.55n
 let t0_mid = (t0_low + t0_high)/2
 meas tran t_t0_rise when vd=$&t0_mid rise=1 td=12.6n
 meas tran t_t0_fall when vd=$&t0_mid fall=1 td=13.4n
+meas tran b3_low find vd at=14.35n
+meas tran b3_high find vd at=15.15n
+let b3_mid = (b3_low + b3_high)/2
+meas tran t_b3_rise when vd=$&b3_mid rise=1 td=14.2n
+meas tran t_b3_fall when vd=$&b3_mid fall=1 td=15.0n
 let skew_rise_ps = ((t_b0_rise - 11.2n) - (t_t0_rise - 12.8n))*1e12
 let skew_fall_ps = ((t_b0_fall - 12.0n) - (t_t0_fall - 13.6n))*1e12
+let skew_b3_b0_rise_ps = ((t_b3_rise - 14.4n) - (t_b0_rise - 11.2n))*1e12
+let skew_b3_b0_fall_ps = ((t_b3_fall - 15.2n) - (t_b0_fall - 12.0n))*1e12
+let skew_b3_t0_rise_ps = ((t_b3_rise - 14.4n) - (t_t0_rise - 12.8n))*1e12
+let skew_b3_t0_fall_ps = ((t_b3_fall - 15.2n) - (t_t0_fall - 13.6n))*1e12
 echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
+echo "skew_b3_b0_rise_ps = $&skew_b3_b0_rise_ps"
+echo "skew_b3_b0_fall_ps = $&skew_b3_b0_fall_ps"
+echo "skew_b3_t0_rise_ps = $&skew_b3_t0_rise_ps"
+echo "skew_b3_t0_fall_ps = $&skew_b3_t0_fall_ps"
 
 * INPUT CAPACITANCE, CHARGE OVER THE FIRST RISING INPUT EDGE
 meas tran q_small integ i(vb0p) from=0.7n to=1.2n
@@ -201,5 +225,178 @@ let cin_small_ff = -q_small/supply*1e15
 let cin_large_ff = -q_large/supply*1e15
 echo "cin_small_ff = $&cin_small_ff"
 echo "cin_large_ff = $&cin_large_ff"
+
+* BASE-TO-TRIM GATE SKEW, CODE 31 THEN CODE 0
+* 50 % crossings at the switch gates of T0 and B0 on the padp side, over the
+* first rising and falling input edges. Every gate net falls on a rising input.
+* At code 0 no trim gate moves, so only the base gates are timed.
+let supply = v(vdd_leg)[0]
+let level = supply*31/31
+alter vzpu0 = $&level
+alter vzpd0 = $&level
+alter vzpu1 = $&level
+alter vzpd1 = $&level
+alter vzpu2 = $&level
+alter vzpd2 = $&level
+alter vzpu3 = $&level
+alter vzpd3 = $&level
+alter vzpu4 = $&level
+alter vzpd4 = $&level
+tran 0.5p 2.6n 0 2p
+let half = v(vdd_leg)[0]/2
+meas tran up_fall when v(xt0p.ub)=half fall=1 td=0.7n
+meas tran up_rise when v(xt0p.ub)=half rise=1 td=1.9n
+meas tran down_fall when v(xt0p.db)=half fall=1 td=0.7n
+meas tran down_rise when v(xt0p.db)=half rise=1 td=1.9n
+let delay_rise = (up_fall - 0.8n)*1e12
+let delay_fall = (up_rise - 2.0n)*1e12
+let updown_rise = (down_fall - up_fall)*1e12
+let updown_fall = (down_rise - up_rise)*1e12
+echo "base_gate_delay_rise_code31_t0p_ps = $&delay_rise"
+echo "base_gate_delay_fall_code31_t0p_ps = $&delay_fall"
+echo "base_down_after_up_rise_code31_t0p_ps = $&updown_rise"
+echo "base_down_after_up_fall_code31_t0p_ps = $&updown_fall"
+let worst_rise = 0
+let worst_fall = 0
+meas tran trim_fall when v(xt0p.u0)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.u0)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xt0p.d0)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.d0)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xt0p.u1)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.u1)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xt0p.d1)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.d1)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xt0p.u2)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.u2)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xt0p.d2)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.d2)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xt0p.u3)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.u3)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xt0p.d3)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.d3)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xt0p.u4)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.u4)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xt0p.d4)=half fall=1 td=0.7n
+meas tran trim_rise when v(xt0p.d4)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+let worst_rise = worst_rise*1e12
+let worst_fall = worst_fall*1e12
+echo "gate_skew_rise_code31_t0p_ps = $&worst_rise"
+echo "gate_skew_fall_code31_t0p_ps = $&worst_fall"
+meas tran up_fall when v(xb0p.ub)=half fall=1 td=0.7n
+meas tran up_rise when v(xb0p.ub)=half rise=1 td=1.9n
+meas tran down_fall when v(xb0p.db)=half fall=1 td=0.7n
+meas tran down_rise when v(xb0p.db)=half rise=1 td=1.9n
+let delay_rise = (up_fall - 0.8n)*1e12
+let delay_fall = (up_rise - 2.0n)*1e12
+let updown_rise = (down_fall - up_fall)*1e12
+let updown_fall = (down_rise - up_rise)*1e12
+echo "base_gate_delay_rise_code31_b0p_ps = $&delay_rise"
+echo "base_gate_delay_fall_code31_b0p_ps = $&delay_fall"
+echo "base_down_after_up_rise_code31_b0p_ps = $&updown_rise"
+echo "base_down_after_up_fall_code31_b0p_ps = $&updown_fall"
+let worst_rise = 0
+let worst_fall = 0
+meas tran trim_fall when v(xb0p.u0)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.u0)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xb0p.d0)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.d0)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xb0p.u1)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.u1)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xb0p.d1)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.d1)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xb0p.u2)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.u2)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xb0p.d2)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.d2)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xb0p.u3)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.u3)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xb0p.d3)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.d3)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+meas tran trim_fall when v(xb0p.u4)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.u4)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - up_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - up_rise))
+meas tran trim_fall when v(xb0p.d4)=half fall=1 td=0.7n
+meas tran trim_rise when v(xb0p.d4)=half rise=1 td=1.9n
+let worst_rise = max(worst_rise, abs(trim_fall - down_fall))
+let worst_fall = max(worst_fall, abs(trim_rise - down_rise))
+let worst_rise = worst_rise*1e12
+let worst_fall = worst_fall*1e12
+echo "gate_skew_rise_code31_b0p_ps = $&worst_rise"
+echo "gate_skew_fall_code31_b0p_ps = $&worst_fall"
+let supply = v(vdd_leg)[0]
+let level = supply*0/31
+alter vzpu0 = $&level
+alter vzpd0 = $&level
+alter vzpu1 = $&level
+alter vzpd1 = $&level
+alter vzpu2 = $&level
+alter vzpd2 = $&level
+alter vzpu3 = $&level
+alter vzpd3 = $&level
+alter vzpu4 = $&level
+alter vzpd4 = $&level
+tran 0.5p 2.6n 0 2p
+let half = v(vdd_leg)[0]/2
+meas tran up_fall when v(xt0p.ub)=half fall=1 td=0.7n
+meas tran up_rise when v(xt0p.ub)=half rise=1 td=1.9n
+meas tran down_fall when v(xt0p.db)=half fall=1 td=0.7n
+meas tran down_rise when v(xt0p.db)=half rise=1 td=1.9n
+let delay_rise = (up_fall - 0.8n)*1e12
+let delay_fall = (up_rise - 2.0n)*1e12
+let updown_rise = (down_fall - up_fall)*1e12
+let updown_fall = (down_rise - up_rise)*1e12
+echo "base_gate_delay_rise_code0_t0p_ps = $&delay_rise"
+echo "base_gate_delay_fall_code0_t0p_ps = $&delay_fall"
+echo "base_down_after_up_rise_code0_t0p_ps = $&updown_rise"
+echo "base_down_after_up_fall_code0_t0p_ps = $&updown_fall"
+meas tran up_fall when v(xb0p.ub)=half fall=1 td=0.7n
+meas tran up_rise when v(xb0p.ub)=half rise=1 td=1.9n
+meas tran down_fall when v(xb0p.db)=half fall=1 td=0.7n
+meas tran down_rise when v(xb0p.db)=half rise=1 td=1.9n
+let delay_rise = (up_fall - 0.8n)*1e12
+let delay_fall = (up_rise - 2.0n)*1e12
+let updown_rise = (down_fall - up_fall)*1e12
+let updown_fall = (down_rise - up_rise)*1e12
+echo "base_gate_delay_rise_code0_b0p_ps = $&delay_rise"
+echo "base_gate_delay_fall_code0_b0p_ps = $&delay_fall"
+echo "base_down_after_up_rise_code0_b0p_ps = $&updown_rise"
+echo "base_down_after_up_fall_code0_b0p_ps = $&updown_fall"
 .endc
 .end

@@ -6,19 +6,24 @@ Xmuxn qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss tx_mux41
 XCdatap datap vss cparasitic C=4f
 XCdatan datan vss cparasitic C=4f
 
-* PRE-DRIVERS
-* Gate loads bring every binary pre-driver to 9 units, so the four weights
-* share one delay with the T segments.
-Xpredrvp datap gatep vdd vss tx_predrv_s
-Xpredrvn datan gaten vdd vss tx_predrv_s
-XCgatep gatep vss cparasitic C=5f
-XCgaten gaten vss cparasitic C=5f
-Xloadp gatep vdd vss tx_gate_load m=8
-Xloadn gaten vdd vss tx_gate_load m=8
+* PULL-DOWN ENABLES, INVERTED ONCE FOR BOTH SIDES
+Xzinv zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss tx_zinv
+
+* PRE-DRIVERS AND THEIR MATCHED LAST STAGES
+* Gate loads bring every binary pre-driver to 9 units on each of its twelve
+* gate nets, so the four weights share one delay with the T segments.
+Xpredrvp datap drivep vdd vss tx_predrv_s
+XCdrivep drivep vss cparasitic C=5f
+Xgatesp drivep drivep zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gates_s
+Xloadp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gate_load m=8
+Xpredrvn datan driven vdd vss tx_predrv_s
+XCdriven driven vss cparasitic C=5f
+Xgatesn driven driven zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gates_s
+Xloadn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gate_load m=8
 
 * LEGS, WEIGHT 1
-Xlegp gatep padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg
-Xlegn gaten padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg
+Xlegp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 padp vdd vss tx_leg
+Xlegn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 padn vdd vss tx_leg
 .ends tx_seg_b1
 
 .subckt tx_seg_b2 q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss
@@ -29,17 +34,22 @@ Xmuxn qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss tx_mux41
 XCdatap datap vss cparasitic C=4f
 XCdatan datan vss cparasitic C=4f
 
-* PRE-DRIVERS
-Xpredrvp datap gatep vdd vss tx_predrv_s
-Xpredrvn datan gaten vdd vss tx_predrv_s
-XCgatep gatep vss cparasitic C=5f
-XCgaten gaten vss cparasitic C=5f
-Xloadp gatep vdd vss tx_gate_load m=7
-Xloadn gaten vdd vss tx_gate_load m=7
+* PULL-DOWN ENABLES, INVERTED ONCE FOR BOTH SIDES
+Xzinv zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss tx_zinv
+
+* PRE-DRIVERS AND THEIR MATCHED LAST STAGES
+Xpredrvp datap drivep vdd vss tx_predrv_s
+XCdrivep drivep vss cparasitic C=5f
+Xgatesp drivep drivep zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gates_s
+Xloadp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gate_load m=7
+Xpredrvn datan driven vdd vss tx_predrv_s
+XCdriven driven vss cparasitic C=5f
+Xgatesn driven driven zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gates_s
+Xloadn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gate_load m=7
 
 * LEGS, WEIGHT 2
-Xlegp gatep padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg2
-Xlegn gaten padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg2
+Xlegp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 padp vdd vss tx_leg2
+Xlegn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 padn vdd vss tx_leg2
 .ends tx_seg_b2
 
 .subckt tx_seg_b4 q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss
@@ -50,17 +60,22 @@ Xmuxn qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss tx_mux41
 XCdatap datap vss cparasitic C=4f
 XCdatan datan vss cparasitic C=4f
 
-* PRE-DRIVERS
-Xpredrvp datap gatep vdd vss tx_predrv_s
-Xpredrvn datan gaten vdd vss tx_predrv_s
-XCgatep gatep vss cparasitic C=5f
-XCgaten gaten vss cparasitic C=5f
-Xloadp gatep vdd vss tx_gate_load m=5
-Xloadn gaten vdd vss tx_gate_load m=5
+* PULL-DOWN ENABLES, INVERTED ONCE FOR BOTH SIDES
+Xzinv zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss tx_zinv
+
+* PRE-DRIVERS AND THEIR MATCHED LAST STAGES
+Xpredrvp datap drivep vdd vss tx_predrv_s
+XCdrivep drivep vss cparasitic C=5f
+Xgatesp drivep drivep zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gates_s
+Xloadp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gate_load m=5
+Xpredrvn datan driven vdd vss tx_predrv_s
+XCdriven driven vss cparasitic C=5f
+Xgatesn driven driven zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gates_s
+Xloadn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gate_load m=5
 
 * LEGS, WEIGHT 4
-Xlegp gatep padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg4
-Xlegn gaten padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg4
+Xlegp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 padp vdd vss tx_leg4
+Xlegn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 padn vdd vss tx_leg4
 .ends tx_seg_b4
 
 .subckt tx_seg_b8 q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss
@@ -71,15 +86,20 @@ Xmuxn qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss tx_mux41
 XCdatap datap vss cparasitic C=4f
 XCdatan datan vss cparasitic C=4f
 
-* PRE-DRIVERS
-Xpredrvp datap gatep vdd vss tx_predrv_s
-Xpredrvn datan gaten vdd vss tx_predrv_s
-XCgatep gatep vss cparasitic C=5f
-XCgaten gaten vss cparasitic C=5f
-Xloadp gatep vdd vss tx_gate_load m=1
-Xloadn gaten vdd vss tx_gate_load m=1
+* PULL-DOWN ENABLES, INVERTED ONCE FOR BOTH SIDES
+Xzinv zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss tx_zinv
+
+* PRE-DRIVERS AND THEIR MATCHED LAST STAGES
+Xpredrvp datap drivep vdd vss tx_predrv_s
+XCdrivep drivep vss cparasitic C=5f
+Xgatesp drivep drivep zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gates_s
+Xloadp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gate_load m=1
+Xpredrvn datan driven vdd vss tx_predrv_s
+XCdriven driven vss cparasitic C=5f
+Xgatesn driven driven zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gates_s
+Xloadn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gate_load m=1
 
 * LEGS, WEIGHT 8
-Xlegp gatep padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg8
-Xlegn gaten padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss tx_leg8
+Xlegp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 padp vdd vss tx_leg8
+Xlegn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 padn vdd vss tx_leg8
 .ends tx_seg_b8
