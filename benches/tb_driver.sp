@@ -67,53 +67,51 @@ XCpadn padn vss cparasitic C=200f
 Rline padp padn 100
 
 * IMPEDANCE PROBE
-* A 0.5 mA differential step early in each held level; the levels themselves
-* are read after it has ended.
-Iprobe padn padp PWL(0 0 7.5n 0 7.52n 0.5m 7.75n 0.5m 7.77n 0 8.3n 0 8.32n 0.5m 8.55n 0.5m 8.57n 0
-+ 9.1n 0 9.12n 0.5m 9.35n 0.5m 9.37n 0 9.9n 0 9.92n 0.5m 10.15n 0.5m 10.17n 0)
+* Small-signal only: zdiff is read in ac at each level held at dc.
+Iprobe padn padp DC 0 AC 1
 
 * SLICES
 * Each input is the 4:1 stage as a 100 ohm source with 40 ps edges.
-Vb0p src_b0p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0 11.18n 0 11.22n {vdd} 11.98n {vdd} 12.02n 0)
+Vb0p src_b0p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0 11.18n 0 11.22n {vdd} 11.98n {vdd} 12.02n 0)
 Rb0p src_b0p in_b0p 100
 Xb0p in_b0p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b1
-Vb0n src_b0n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd} 11.18n {vdd} 11.22n 0 11.98n 0 12.02n {vdd})
+Vb0n src_b0n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd} 11.18n {vdd} 11.22n 0 11.98n 0 12.02n {vdd})
 Rb0n src_b0n in_b0n 100
 Xb0n in_b0n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b1
-Vb1p src_b1p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
+Vb1p src_b1p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
 Rb1p src_b1p in_b1p 100
 Xb1p in_b1p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b2
-Vb1n src_b1n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
+Vb1n src_b1n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
 Rb1n src_b1n in_b1n 100
 Xb1n in_b1n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b2
-Vb2p src_b2p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0)
+Vb2p src_b2p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0)
 Rb2p src_b2p in_b2p 100
 Xb2p in_b2p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b4
-Vb2n src_b2n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd})
+Vb2n src_b2n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd})
 Rb2n src_b2n in_b2n 100
 Xb2n in_b2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b4
-Vb3p src_b3p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0 14.38n 0 14.42n {vdd} 15.18n {vdd} 15.22n 0)
+Vb3p src_b3p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0 14.38n 0 14.42n {vdd} 15.18n {vdd} 15.22n 0)
 Rb3p src_b3p in_b3p 100
 Xb3p in_b3p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b8
-Vb3n src_b3n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd} 14.38n {vdd} 14.42n 0 15.18n 0 15.22n {vdd})
+Vb3n src_b3n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd} 14.38n {vdd} 14.42n 0 15.18n 0 15.22n {vdd})
 Rb3n src_b3n in_b3n 100
 Xb3n in_b3n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b8
-Vt0p src_t0p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 10.38n {vdd} 10.42n 0 12.78n 0 12.82n {vdd} 13.58n {vdd} 13.62n 0)
+Vt0p src_t0p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 10.38n {vdd} 10.42n 0 12.78n 0 12.82n {vdd} 13.58n {vdd} 13.62n 0)
 Rt0p src_t0p in_t0p 100
 Xt0p in_t0p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
-Vt0n src_t0n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 10.38n 0 10.42n {vdd} 12.78n {vdd} 12.82n 0 13.58n 0 13.62n {vdd})
+Vt0n src_t0n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 10.38n 0 10.42n {vdd} 12.78n {vdd} 12.82n 0 13.58n 0 13.62n {vdd})
 Rt0n src_t0n in_t0n 100
 Xt0n in_t0n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
-Vt1p src_t1p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
+Vt1p src_t1p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
 Rt1p src_t1p in_t1p 100
 Xt1p in_t1p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
-Vt1n src_t1n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
+Vt1n src_t1n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
 Rt1n src_t1n in_t1n 100
 Xt1n in_t1n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
-Vt2p src_t2p 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0)
+Vt2p src_t2p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0)
 Rt2p src_t2p in_t2p 100
 Xt2p in_t2p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
-Vt2n src_t2n 0 PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd})
+Vt2n src_t2n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd})
 Rt2n src_t2n in_t2n 100
 Xt2n in_t2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_t
 
@@ -178,16 +176,99 @@ echo "rlm_untrimmed = $&rlm_untrimmed"
 echo "level_error_lsb = $&inl_lsb"
 
 * DIFFERENTIAL IMPEDANCE AT THE FOUR LEVELS
-* The probe sees the source in parallel with the 100 ohm line.
-foreach n 0 1 2 3
-  let t_probe = 7.7n + $n*0.8n
-  let t_clean = 7.45n + $n*0.8n
-  meas tran vd_probe find vd at=$&t_probe
-  meas tran vd_clean find vd at=$&t_clean
-  let z_seen = (vd_probe - vd_clean)/0.5m
-  let zdiff = 1/(1/z_seen - 1/100)
-  echo "zdiff_level$n = $&zdiff"
-end
+* Each level is held at dc through the slice sources; the probe then sees
+* the source in parallel with the 100 ohm line. The sources go back to their
+* values at t=0 afterwards.
+alter vb0p dc = 0
+alter vb0n dc = $&supply
+alter vb1p dc = 0
+alter vb1n dc = $&supply
+alter vb2p dc = 0
+alter vb2n dc = $&supply
+alter vb3p dc = 0
+alter vb3n dc = $&supply
+alter vt0p dc = 0
+alter vt0n dc = $&supply
+alter vt1p dc = 0
+alter vt1n dc = $&supply
+alter vt2p dc = 0
+alter vt2n dc = $&supply
+ac lin 1 1meg 1meg
+let z_seen = mag(v(padp) - v(padn))
+let zdiff = 1/(1/z_seen - 1/100)
+echo "zdiff_level0 = $&zdiff"
+setplot tran1
+alter vb0p dc = $&supply
+alter vb0n dc = 0
+alter vb1p dc = 0
+alter vb1n dc = $&supply
+alter vb2p dc = $&supply
+alter vb2n dc = 0
+alter vb3p dc = 0
+alter vb3n dc = $&supply
+alter vt0p dc = $&supply
+alter vt0n dc = 0
+alter vt1p dc = 0
+alter vt1n dc = $&supply
+alter vt2p dc = 0
+alter vt2n dc = $&supply
+ac lin 1 1meg 1meg
+let z_seen = mag(v(padp) - v(padn))
+let zdiff = 1/(1/z_seen - 1/100)
+echo "zdiff_level1 = $&zdiff"
+setplot tran1
+alter vb0p dc = 0
+alter vb0n dc = $&supply
+alter vb1p dc = $&supply
+alter vb1n dc = 0
+alter vb2p dc = 0
+alter vb2n dc = $&supply
+alter vb3p dc = $&supply
+alter vb3n dc = 0
+alter vt0p dc = $&supply
+alter vt0n dc = 0
+alter vt1p dc = $&supply
+alter vt1n dc = 0
+alter vt2p dc = 0
+alter vt2n dc = $&supply
+ac lin 1 1meg 1meg
+let z_seen = mag(v(padp) - v(padn))
+let zdiff = 1/(1/z_seen - 1/100)
+echo "zdiff_level2 = $&zdiff"
+setplot tran1
+alter vb0p dc = $&supply
+alter vb0n dc = 0
+alter vb1p dc = $&supply
+alter vb1n dc = 0
+alter vb2p dc = $&supply
+alter vb2n dc = 0
+alter vb3p dc = $&supply
+alter vb3n dc = 0
+alter vt0p dc = $&supply
+alter vt0n dc = 0
+alter vt1p dc = $&supply
+alter vt1n dc = 0
+alter vt2p dc = $&supply
+alter vt2n dc = 0
+ac lin 1 1meg 1meg
+let z_seen = mag(v(padp) - v(padn))
+let zdiff = 1/(1/z_seen - 1/100)
+echo "zdiff_level3 = $&zdiff"
+setplot tran1
+alter vb0p dc = 0
+alter vb0n dc = $&supply
+alter vb1p dc = 0
+alter vb1n dc = $&supply
+alter vb2p dc = 0
+alter vb2n dc = $&supply
+alter vb3p dc = 0
+alter vb3n dc = $&supply
+alter vt0p dc = 0
+alter vt0n dc = $&supply
+alter vt1p dc = 0
+alter vt1n dc = $&supply
+alter vt2p dc = 0
+alter vt2n dc = $&supply
 
 * SKEW AT THE PAD, B0, B3 AND T0 EACH TOGGLING ALONE
 meas tran b0_low find vd at=11.15n

@@ -141,10 +141,10 @@ def leg(weight, cell):
     s.column("BASE LEG")
     width, length = BASE_PMOS
     s.mos("pmos", "MP0", "base", "up_base", "vdd", "vdd", width * weight, length,
-          "about 13 % of the leg at typical, matched to the nmos")
+          "about 9 % of the leg at typical, matched to the nmos")
     width, length = BASE_NMOS
     s.mos("nmos", "MN0", "base", "down_base", "vss", "vss", width * weight, length,
-          "about 13 % of the leg at typical")
+          "about 9 % of the leg at typical")
     s.rppd("R0", "base", "pad", 1e-6 * weight, BASE_POLY_LENGTH,
            "about 0.80 of the conductance at typical, width scaled so the head share stays fixed")
     s.cap("C0", "pad", PAD_BUS * weight, f"pad bus, {PAD_BUS:g} fF a unit")

@@ -10,13 +10,13 @@ C {lab_pin.sym} 920 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l2 lab=up_base}
 C {lab_pin.sym} 920 30 0 1 {name=l3 lab=base}
 C {lab_pin.sym} 920 0 0 1 {name=l4 lab=vdd}
-T {about 13 % of the leg at typical, matched to the nmos} 960 -20 0 0 0.15 0.15 {}
+T {about 9 % of the leg at typical, matched to the nmos} 960 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=MN0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l5 lab=base}
 C {lab_pin.sym} 880 160 0 0 {name=l6 lab=down_base}
 C {lab_pin.sym} 920 190 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 920 160 0 1 {name=l8 lab=vss}
-T {about 13 % of the leg at typical} 960 140 0 0 0.15 0.15 {}
+T {about 9 % of the leg at typical} 960 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 320 0 0 {name=R0 w=8.000e-06 l=1.350e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 290 0 0 {name=l9 lab=base}
 C {lab_pin.sym} 900 350 0 0 {name=l10 lab=pad}
