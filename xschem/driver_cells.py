@@ -30,7 +30,7 @@ STRAP = 0.5
 # LAST STAGE
 # Widths per um of load (switch gate width scaled by its length, wire as gate
 # width at 1.3 fF/um). An inverter of 0.114 um pmos and 0.057 um nmos per um of
-# load gave the old stage's fanout; the stacks are twice as wide.
+# load drives it at a fanout of about 4; the stacks are twice as wide.
 P_PER_LOAD = 0.114
 N_PER_LOAD = 0.057
 FF_PER_UM = 1.3
@@ -190,8 +190,38 @@ def floor_width(width):
 
 # MATCHED LAST STAGE
 # Factors on each gate's pull-low and pull-high widths, set from the gate
-# timing at typical so that all twelve nets of both sizes cross together.
-STRENGTH = {'tx_gates_l': {'up_base': (0.587, 1.032), 'up0': (0.789, 1.142), 'up1': (0.789, 1.137), 'up2': (0.735, 1.111), 'up3': (0.653, 1.071), 'up4': (0.631, 1.06), 'down_base': (1.086, 0.788), 'down0': (1.465, 0.911), 'down1': (1.443, 0.964), 'down2': (1.375, 1.028), 'down3': (1.33, 0.931), 'down4': (1.219, 0.832)}, 'tx_gates_s': {'up_base': (0.668, 1.138), 'up0': (0.905, 1.283), 'up1': (0.908, 1.25), 'up2': (0.874, 1.252), 'up3': (0.818, 1.26), 'up4': (0.729, 1.227), 'down_base': (1.271, 1.028), 'down0': (1.829, 1.179), 'down1': (1.656, 1.149), 'down2': (1.269, 1.137), 'down3': (1.543, 1.132), 'down4': (1.522, 1.096)}}
+# timing (typical first, then the mean of slow and fast) so that all twelve
+# nets of both sizes cross together.
+STRENGTH = {
+    "tx_gates_l": {
+        "up_base": (0.587, 1.032),
+        "up0": (0.789, 1.142),
+        "up1": (0.789, 1.137),
+        "up2": (0.735, 1.111),
+        "up3": (0.653, 1.071),
+        "up4": (0.631, 1.06),
+        "down_base": (1.086, 0.788),
+        "down0": (1.465, 0.911),
+        "down1": (1.443, 0.964),
+        "down2": (1.375, 1.028),
+        "down3": (1.33, 0.931),
+        "down4": (1.219, 0.832),
+    },
+    "tx_gates_s": {
+        "up_base": (0.668, 1.138),
+        "up0": (0.905, 1.283),
+        "up1": (0.908, 1.25),
+        "up2": (0.874, 1.252),
+        "up3": (0.818, 1.26),
+        "up4": (0.729, 1.227),
+        "down_base": (1.271, 1.028),
+        "down0": (1.829, 1.179),
+        "down1": (1.656, 1.149),
+        "down2": (1.269, 1.137),
+        "down3": (1.543, 1.132),
+        "down4": (1.522, 1.096),
+    },
+}
 
 
 def gate_widths(units, cell, net):
