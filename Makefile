@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lane lane-slow logic signoff plots clean
+.PHONY: all netlists venv test lane lane-slow logic blocks signoff plots clean
 
 all: netlists venv
 
@@ -37,6 +37,10 @@ lane: netlists venv
 # the RTL bench and reset test, through signoff
 logic: venv
 	signoff sim signoff/lane.toml logic --corner typ
+
+# block runs, RTL calibration and the model at slow, through signoff
+blocks: netlists venv
+	signoff sim signoff/lane.toml blocks --corner slow
 
 # the lane at slow, recorded in doc/runs.rst; not a CI row yet
 lane-slow: netlists venv

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import blocks_decks as decks  # noqa: E402
+import blocks_measure as bm  # noqa: E402
+import spice  # noqa: E402
+from model import calib, channel, eye, ffe, pulse  # noqa: E402
+
+NOMINAL_TRIM = 15             # zpu and zpd nearest 50 ohm at typical (tb_leg)
+NOMINAL_LEVELS = ffe.NOMINAL_LEVELS
+FIRST_JUDGED = 8              # symbols that fill the FFE history and the channel
+JUDGED = 127                  # one PRBS7 period
+RECORD_BEFORE = 1.0           # UI of each slice's pulse record before its launch
+RECORD_AFTER = 4.5            # UI after it, short of the next slice's pulse
+REPLICA_STANDIN = "$ROOT/benches/blocks_replica.sp"
+FLAGS = ("pd_unfit", "pu_unfit", "zcal_stuck", "ltrim_unfit", "ltrim_stuck",
+         "timed_out_zcal", "timed_out_wait", "timed_out_ltrim", "timed_out_lut")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    """A plain line for the reader of the log; it carries no figure."""
+    print(text.replace("=", ":"))
+
+
+# BLOCK RUNS
+
+def replica_run(folder, vdd, cells):
+    standins = () if decks.has_cell(cells, "tx_replica") else (REPLICA_STANDIN,)
+    if standins:
+        say("replica table: stand-in of one T segment's tx_leg8 legs, tx_replica is not in the cell netlist")
+    else:
+        say("replica table: tx_replica")
+    figures = spice.run(decks.replica_deck(vdd, standins), folder, "replica")
+    return bm.replica_tables(figures, vdd)
+
+
+def ladder_table(vdd, cells):
+    if decks.has_cell(cells, "tx_ladder"):
+        raise BenchError("tx_ladder is in the cell netlist but the bench has no ladder run yet")
+    say("ladder table: ideal ratiometric taps from model/calib.py, tx_ladder is not drawn")
+    return calib.nominal_ladder(vdd)
+
+
+def comparator_offset(cells):
+    if decks.has_cell(cells, "tx_cmp"):
+        raise BenchError("tx_cmp is in the cell netlist but the bench has no comparator run yet")
+    say("comparator offset: the model's 2 mV, tx_cmp is not drawn")
+    return calib.NOMINAL_OFFSET
+
+
+def levels_run(folder, trim, vdd, cells, segments):
+    name = f"levels_{trim[0]}_{trim[1]}"
+    spice.run(decks.levels_deck(*trim, vdd, cells, segments), folder, name)
+    return bm.read_levels(folder / "levels.dat")
+
+
+def impedance_run(folder, trim, codes, vdd, cells, segments):
+    """Static levels into 100 ohm and the driver's impedance at each code."""
+    figures = spice.run(decks.impedance_deck(*trim, codes, vdd, cells, segments), folder,
+                        "impedance")
+    result = {}
+    for code in codes:
+        try:
+            levels = figures[f"loadp_{code}"], figures[f"loadn_{code}"]
+        except KeyError:
+            raise BenchError(f"impedance run printed no levels for code {code}") from None
+        f, z_total = bm.read_impedance(folder / f"z_{code}.dat")
+        result[code] = (levels, f, bm.driver_impedance(z_total, decks.LOAD_OHM))
+    return result
+
+
+def pulse_runs(folder, trim, vdd):
+    """Each slice's pad difference, on a time axis whose zero is its launch."""
+    spice.run(decks.pulse_deck(*trim, vdd), folder, "pulses")
+    data = np.loadtxt(folder / "pulses.dat", ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 100:
+        raise BenchError(f"pulses.dat: unexpected shape {data.shape}")
+    t, v = data[:, 0], data[:, 1] - data[:, 3]
+    runs = {}
+    for index, name in enumerate(ffe.SLICE_NAMES):
+        launch = decks.launch_time(index)
+        keep = (t >= launch - RECORD_BEFORE * decks.UI) & (t <= launch + RECORD_AFTER * decks.UI)
+        runs[name] = (t[keep] - launch, v[keep])
+    return runs
+
+
+# RTL CALIBRATION ON THE TABLES
+
+def rtl_calibration(folder, tables, reuse):
+    path, result = folder / "calibrate_tables.json", folder / "calibrate_result.json"
+    path.write_text(json.dumps({key: np.asarray(value).tolist() if np.ndim(value) else value
+                                for key, value in tables.items()}))
+    result.unlink(missing_ok=True)
+    command = [sys.executable, str(spice.ROOT / "benches" / "blocks_rtl.py"), str(path),
+               str(result), str(folder / "rtl")] + (["--reuse"] if reuse else [])
+    with open(folder / "rtl.log", "w") as log:
+        done = subprocess.run(command, cwd=spice.ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not result.exists():
+        raise BenchError(f"RTL calibration did not finish (exit {done.returncode}); "
+                         f"see {folder / 'rtl.log'}")
+    answer = json.loads(result.read_text())
+    if answer["missed"]:
+        raise BenchError(f"RTL calibration: {answer['missed']}")
+    return answer
+
+
+# BENCH
+
+def run():
+    vdd = spice.corner_vdd()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or
+                  spice.ROOT / "build" / "runs" / f"blocks-{spice.corner_name()}").resolve()
+    spice.prepare(folder)
+    channel.write_spice(folder / "channel.sp")
+    cells = (folder / "cells.spice").read_text()
+    segments = decks.segment_text(spice.ROOT)
+
+    # TABLES FROM BLOCK RUNS
+    pull_up, pull_down = replica_run(folder, vdd, cells)
+    ladder = ladder_table(vdd, cells)
+    offset = comparator_offset(cells)
+
+    # The pad tables must be those at the trim code in use, so they are rerun
+    # at the codes the impedance loop finds. That loop reads only the replica,
+    # so the second pass keeps its codes.
+    trim, answer = (NOMINAL_TRIM, NOMINAL_TRIM), None
+    for attempt in range(2):
+        padp, padn = levels_run(folder, trim, vdd, cells, segments)
+        tables = dict(pull_up=pull_up, pull_down=pull_down, ladder=ladder, padp=padp,
+                      padn=padn, offset=offset, vdd=vdd)
+        answer = rtl_calibration(folder, tables, reuse=attempt > 0)
+        found = (answer["zpu"], answer["zpd"])
+        if found == trim:
+            break
+        trim = found
+    else:
+        raise BenchError(f"impedance codes moved from {trim} to {found} on the second pass")
+    levels = tuple(answer["levels"])
+
+    # TRANSISTORS AT THE CODES FOUND
+    codes = sorted(set((0, 63) + levels))
+    impedance = impedance_run(folder, trim, codes, vdd, cells, segments)
+    (low_p, low_n), _, _ = impedance[0]
+    (high_p, high_n), _, _ = impedance[63]
+    swing = (high_p - high_n) - (low_p - low_n)
+    zdiff = [impedance[code][2][0].real for code in levels]
+    return_loss = min(float(np.min(bm.return_loss_db(impedance[code][2]))) for code in levels)
+
+    # MODEL FROM THE SLICES' PULSES
+    # The source resistance is the whole driver's at code 0, the state the
+    # other slices hold while one pulses.
+    source_ohm = impedance[0][2][0].real / 2
+    runs = pulse_runs(folder, trim, vdd)
+    pulses = pulse.far_end_pulses(runs, source_ohm, pulse.Load.differential(decks.LOAD_OHM,
+                                                                               200e-15), 0.0)
+    taps = pulse.train(pulses, levels)
+    symbols = ffe.gray_symbols(ffe.prbs7(2 * (FIRST_JUDGED + JUDGED + 1)))
+    model_eye = eye.deterministic_eye(pulses, symbols, taps.taps, levels, FIRST_JUDGED)
+    # a model estimate: 1.5 ps rms jitter, 2 mV rms noise, symbols independent
+    statistical = eye.statistical_eye(pulses, taps.taps, levels)
+
+    figures = {
+        "zpu_code": trim[0],
+        "zpd_code": trim[1],
+        **{f"level_code{k}": code for k, code in enumerate(levels)},
+        **{flag: answer["flags"][flag] for flag in FLAGS},
+        "swing_vppd": swing,
+        "rlm_untrimmed": bm.level_rlm(padp, padn, NOMINAL_LEVELS),
+        "rlm_trimmed": bm.level_rlm(padp, padn, levels),
+        "zdiff_ohm": bm.worst_from(zdiff, 100.0),
+        **{f"zdiff_level{k}_ohm": z for k, z in enumerate(zdiff)},
+        "return_loss_db": return_loss,
+        "source_ohm": source_ohm,
+        "tap_pre": taps.taps[0],
+        "tap_main": taps.taps[1],
+        "tap_post": taps.taps[2],
+        "model_eye_height_mv": 1e3 * model_eye.height,
+        "model_eye_width_ui": model_eye.width,
+        "eye_height_1e12_mv": 1e3 * statistical.height,
+        "eye_width_1e12_ui": statistical.width,
+    }
+    return figures
+
+
+def main():
+    wall = time.time()
+    try:
+        figures = run()
+    except (spice.SimulationError, BenchError, ValueError, OSError) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    figures["wall_s"] = time.time() - wall
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,287 @@
+"""ngspice decks of the blocks bench: replica, pad levels, output impedance, slice pulses."""
+
+import re
+
+from model import ffe
+
+UI = 400e-12
+CK625 = 4 * UI
+EDGE = 40e-12                 # bench clock and data edges
+CLOCK_OHM = 50.0              # clock sources
+Q_OHM = 1000.0                # 8:4 retime output stage (2.4u/1.2u inverter)
+Q_DELAY = 100e-12             # retime clock to q, from the ck0 edge
+FIRST_EDGE = 1.6e-9           # first ck0 rising edge
+FIRST_PULSE_CYCLE = 2         # ck625 cycles of start-up before the first slice pulse
+PULSE_SPACING = 1             # ck625 cycles between slice pulses
+LOAD_OHM = 100.0              # across the pads
+PAD_F = "200f"
+SEGMENT = {"B0": "tx_seg_b1", "B1": "tx_seg_b2", "B2": "tx_seg_b4", "B3": "tx_seg_b8",
+           "T0": "tx_seg_t", "T1": "tx_seg_t", "T2": "tx_seg_t"}
+SPICE_LEVELS = ["tx_mux41", "tx_seg_b", "tx_seg_t"]
+CLOCKS = ("ck0", "ck90", "ck180", "ck270")
+ZPINS = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
+
+
+def has_cell(cells_text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", cells_text, re.M | re.I) is not None
+
+
+def head(title, standins=()):
+    lines = [title, ".include header.spice", ".include cells.spice"]
+    lines += [f".include {path}" for path in standins]
+    return lines
+
+
+def trim_sources(zpu, zpd):
+    lines = []
+    for side, code in (("zpu", zpu), ("zpd", zpd)):
+        if not 0 <= code < 32:
+            raise ValueError(f"{side} code must be 0..31, got {code}")
+        for b in range(5):
+            lines.append(f"v{side}{b} {side}{b} 0 {{{'vdd' if code >> b & 1 else '0'}}}")
+    return lines
+
+
+# DRIVER: THE SEVEN OUTPUT SEGMENTS
+
+def segment_text(root):
+    return "\n".join((root / "spice" / f"{level}.sp").read_text() for level in ("tx_seg_b", "tx_seg_t"))
+
+
+def segment_lines():
+    lines = [f".include $ROOT/spice/{level}.sp" for level in SPICE_LEVELS]
+    for name in ffe.SLICE_NAMES:
+        q = " ".join(f"q{j}_{name}" for j in range(4))
+        qb = " ".join(f"qb{j}_{name}" for j in range(4))
+        lines.append(f"xseg_{name} {q} {qb} {' '.join(CLOCKS)} {ZPINS} padp padn vdd 0 "
+                     f"{SEGMENT[name]}")
+    return lines
+
+
+def segment_legs(segment_text):
+    """{segment subckt: (leg cell, multiplier)} of the legs on padp in each segment."""
+    legs = {}
+    for body in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", segment_text, re.M | re.S | re.I):
+        for line in body.group(2).splitlines():
+            words = line.split()
+            if words and words[0].lower().startswith("x") and "padp" in words[1:]:
+                cell = [w for w in words[1:] if "=" not in w][-1]
+                m = [float(w.split("=")[1]) for w in words if w.lower().startswith("m=")]
+                legs[body.group(1)] = (cell, m[0] if m else 1)
+    missing = sorted(set(SEGMENT.values()) - set(legs))
+    if missing:
+        raise ValueError(f"no legs on padp found in {missing}")
+    return legs
+
+
+def subckt_ports(cells_text, cell):
+    text = re.sub(r"\n\+", " ", cells_text)
+    found = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the cell netlist")
+    return [p for p in found.group(1).split() if "=" not in p]
+
+
+def leg_nets(ports, gate, pad, zpu, zpd):
+    """Nets on a leg's ports with its gates held: gate is the net of the data's complement.
+
+    A leg with one input (in) takes the trim codes on its own pins; a leg with
+    split gates takes the levels of its NAND (up) and NOR (down) last stages.
+    """
+    nets = []
+    for port in ports:
+        name = port.lower()
+        bit = re.fullmatch(r"(zpu|zpd|up|down)(\d)", name)
+        if name in ("in", "up_base", "down_base"):
+            nets.append(gate)
+        elif name == "pad":
+            nets.append(pad)
+        elif name in ("vdd", "vss"):
+            nets.append("vdd" if name == "vdd" else "0")
+        elif bit:
+            kind, b = bit.group(1), int(bit.group(2))
+            on = (zpu if kind in ("zpu", "up") else zpd) >> b & 1
+            if kind in ("zpu", "zpd"):
+                nets.append("vdd" if on else "0")
+            else:
+                nets.append(gate if on else ("vdd" if kind == "up" else "0"))
+        else:
+            raise ValueError(f"leg port {port} is not one the bench can hold")
+    return nets
+
+
+def static_legs(code, zpu, zpd, cells_text, segment_text, swept=False):
+    """The legs of every slice on both pads, gates held at the levels of one code.
+
+    At DC the pad levels and the output impedance depend only on the legs'
+    switches and poly at rail-to-rail gates, so the pulse stages and
+    pre-drivers are left out of these decks.
+    """
+    legs = segment_legs(segment_text)
+    lines = []
+    for name, bit in zip(ffe.SLICE_NAMES, ffe.slice_bits(code)):
+        cell, m = legs[SEGMENT[name]]
+        ports = subckt_ports(cells_text, cell)
+        for pad, high in (("padp", bit), ("padn", 1 - bit)):
+            gate = f"g_{name}_{pad}"
+            if not swept:
+                lines.append(f"v{gate} {gate} 0 {{{'0' if high else 'vdd'}}}")
+            nets = leg_nets(ports, gate, pad, zpu, zpd)
+            lines.append(f"xleg_{name}_{pad} {' '.join(nets)} {cell} m={m:g}")
+    return lines
+
+
+def set_code(code, vdd):
+    """Control lines that move the held legs to another code."""
+    lines = []
+    for name, bit in zip(ffe.SLICE_NAMES, ffe.slice_bits(code)):
+        lines.append(f"alter vg_{name}_padp dc = {0 if bit else vdd}")
+        lines.append(f"alter vg_{name}_padn dc = {vdd if bit else 0}")
+    return lines
+
+
+def bit_expression(index):
+    """Slice bit of the code on node code (0..63, integer volts) as an ngspice expression."""
+    code = "(v(code) + 0.5)"
+    if index < 4:
+        return f"(floor({code} / {2 ** index}) - 2 * floor({code} / {2 ** (index + 1)}))"
+    return f"u(floor({code} / 16) - {index - 4} - 0.5)"
+
+
+def swept_gates():
+    """Gate sources that follow a swept code, so one dc sweep steps all 64 codes.
+
+    Each point starts from the last one's solution, which converges in far
+    fewer iterations than a fresh operating point per code.
+    """
+    lines = ["vcode code 0 0"]
+    for index, name in enumerate(ffe.SLICE_NAMES):
+        bit = bit_expression(index)
+        lines.append(f"bg_{name}_padp g_{name}_padp 0 v = vdd * (1 - {bit})")
+        lines.append(f"bg_{name}_padn g_{name}_padn 0 v = vdd * {bit}")
+    return lines
+
+
+def control(body):
+    return [".control", "set num_threads=1", *body, ".endc", ".end", ""]
+
+
+# REPLICA AGAINST TRIM CODE
+
+def replica_deck(vdd, standins=()):
+    """zq and rpu held at vdd/2; zpu and zpd stepped together over the 32 codes.
+
+    The current into the zq source is the pull-down replica's, the one into the
+    rpu source is the pull-up's less the second pull-down's.
+    """
+    lines = head("* blocks: replica conductance against trim code at vdd/2", standins)
+    lines += ["vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}",
+              "vzq zq 0 {vdd/2}", "vrpu rpu 0 {vdd/2}"]
+    lines += trim_sources(0, 0)
+    lines.append(f"xreplica {ZPINS} cal_en zq rpu vdd 0 tx_replica")
+    body = []
+    for code in range(32):
+        for side in ("zpu", "zpd"):
+            for b in range(5):
+                body.append(f"alter v{side}{b} dc = {vdd if code >> b & 1 else 0}")
+        body += ["op", "let izq = i(vzq)", "let irpu = i(vrpu)",
+                 f'echo "izq_{code} = $&izq"', f'echo "irpu_{code} = $&irpu"']
+    return "\n".join(lines + control(body))
+
+
+# PAD LEVELS AGAINST DAC CODE
+
+def levels_deck(zpu, zpd, vdd, cells_text, segment_text):
+    """Every DAC code at DC into the lane's far-end load: the channel and 100 ohm."""
+    lines = head("* blocks: padp and padn against DAC code, FFE off, into the channel")
+    lines += [".include channel.sp", "vdd vdd 0 {vdd}"]
+    lines += swept_gates()
+    lines += static_legs(0, zpu, zpd, cells_text, segment_text, swept=True)
+    lines += ["xchan padp padn outp outn channel", f"rterm outp outn {LOAD_OHM}"]
+    body = ["dc vcode 0 63 1", "wrdata levels.dat v(padp) v(padn)"]
+    return "\n".join(lines + control(body))
+
+
+# OUTPUT IMPEDANCE AND STATIC SWING INTO 100 OHM
+
+F_START = 1e6
+F_STOP = 1.25e9
+F_PER_DECADE = 20
+
+
+def impedance_deck(zpu, zpd, codes, vdd, cells_text, segment_text):
+    """At each code: op levels into 100 ohm and an ac sweep of the pads' impedance.
+
+    A 1 A ac current is injected into padp and drawn from padn, so the difference
+    of the pads is the impedance of the driver, its 200 fF pads and the load.
+    """
+    lines = head("* blocks: driver output impedance and pad levels into 100 ohm")
+    lines += ["vdd vdd 0 {vdd}"]
+    lines += static_legs(0, zpu, zpd, cells_text, segment_text)
+    lines += [f"rload padp padn {LOAD_OHM}",
+              f"xcpadp padp 0 cparasitic C={PAD_F}", f"xcpadn padn 0 cparasitic C={PAD_F}",
+              "iprobe padn padp dc 0 ac 1"]
+    body = []
+    for code in codes:
+        body += set_code(code, vdd)
+        body += ["op", "let vp = v(padp)", "let vn = v(padn)",
+                 f'echo "loadp_{code} = $&vp"', f'echo "loadn_{code} = $&vn"',
+                 f"ac dec {F_PER_DECADE} {F_START:g} {F_STOP:g}",
+                 "let z = v(padp) - v(padn)",
+                 f"wrdata z_{code}.dat z"]
+    return "\n".join(lines + control(body))
+
+
+# SLICE PULSES
+
+def pulse_cycle(index):
+    return FIRST_PULSE_CYCLE + PULSE_SPACING * index
+
+
+def launch_time(index):
+    """ck90's rising edge that opens window 0 of the slice's pulse cycle."""
+    return FIRST_EDGE + pulse_cycle(index) * CK625 + UI + EDGE / 2
+
+
+def pulse_stop():
+    return launch_time(len(ffe.SLICE_NAMES) - 1) + 5 * UI
+
+
+def pwl(times, values):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in zip(times, values)) + ")"
+
+
+def pulse_deck(zpu, zpd, vdd):
+    """Each slice in turn sends one symbol of 1 on q0 while every other input holds code 0.
+
+    Slice k's pulse goes out in window 0 of ck625 cycle pulse_cycle(k), so one run
+    carries all seven pulses, apart enough for each pad pulse to settle.
+    """
+    lines = head("* blocks: one-UI pulse of each slice, others at code 0, into 100 ohm")
+    lines += ["vdd vdd 0 {vdd}", "vqlo qlo 0 0", "vqhi qhi 0 {vdd}"]
+    lines += trim_sources(zpu, zpd)
+    for k, clock in enumerate(CLOCKS):
+        delay = FIRST_EDGE + k * UI
+        width = CK625 / 2 - EDGE
+        lines.append(f"v{clock} {clock}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{width:.6e} {CK625:.6e})")
+        lines.append(f"r{clock} {clock}_src {clock} {CLOCK_OHM}")
+    for index, name in enumerate(ffe.SLICE_NAMES):
+        # q0 is retimed by ck0, so it changes just after ck0 rises and holds one cycle
+        start = FIRST_EDGE + pulse_cycle(index) * CK625 + Q_DELAY
+        times = [0.0, start, start + EDGE, start + CK625, start + CK625 + EDGE]
+        lines.append(f"vq0_{name} q0src_{name} 0 " + pwl(times, [0, 0, vdd, vdd, 0]))
+        lines.append(f"vqb0_{name} qb0src_{name} 0 " + pwl(times, [vdd, vdd, 0, 0, vdd]))
+        lines.append(f"rq0_{name} q0src_{name} q0_{name} {Q_OHM}")
+        lines.append(f"rqb0_{name} qb0src_{name} qb0_{name} {Q_OHM}")
+        for j in range(1, 4):
+            lines.append(f"rq{j}_{name} qlo q{j}_{name} {Q_OHM}")
+            lines.append(f"rqb{j}_{name} qhi qb{j}_{name} {Q_OHM}")
+    lines += segment_lines()
+    lines += [f"rload padp padn {LOAD_OHM}",
+              f"xcpadp padp 0 cparasitic C={PAD_F}", f"xcpadn padn 0 cparasitic C={PAD_F}"]
+    body = ["save padp padn",
+            # the time-step control refines the edges, the bound only holds the flat parts
+            f"tran 5p {pulse_stop():.6e} 0 20p",
+            "wrdata pulses.dat v(padp) v(padn)"]
+    return "\n".join(lines + control(body))

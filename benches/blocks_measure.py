@@ -1,0 +1,112 @@
+"""Figures of the blocks bench from its block runs."""
+
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+TRIM_CODES = 32
+DAC_CODES = 64
+
+
+# REPLICA
+
+def replica_tables(figures, vdd):
+    """Pull-up and pull-down conductance (S) against trim code from the replica run.
+
+    izq_c is the current into the zq source (the pull-down replica draws it out),
+    irpu_c the one into the rpu source: the pull-up's current less the second
+    pull-down's, which carries the same code as the first.
+    """
+    half = vdd / 2
+    try:
+        izq = np.array([figures[f"izq_{c}"] for c in range(TRIM_CODES)], dtype=float)
+        irpu = np.array([figures[f"irpu_{c}"] for c in range(TRIM_CODES)], dtype=float)
+    except KeyError as missing:
+        raise ValueError(f"replica run did not print {missing}") from None
+    pull_down = -izq / half
+    pull_up = irpu / half + pull_down
+    for name, table in (("pull-down", pull_down), ("pull-up", pull_up)):
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ValueError(f"replica {name} conductance is not positive at every code")
+        if np.any(np.diff(table) <= 0):
+            raise ValueError(f"replica {name} conductance does not rise with code")
+    return pull_up, pull_down
+
+
+# PAD LEVELS
+
+def read_levels(path):
+    """padp and padn against DAC code from the levels sweep's wrdata file."""
+    data = np.loadtxt(Path(path), ndmin=2)
+    if data.shape != (DAC_CODES, 4):
+        raise ValueError(f"{path}: expected {DAC_CODES} codes of 4 columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a level is not finite")
+    if np.any(np.abs(data[:, 0] - np.arange(DAC_CODES)) > 1e-6):
+        raise ValueError(f"{path}: the sweep did not step codes 0 to 63")
+    return data[:, 1], data[:, 3]
+
+
+def differential_levels(padp, padn, codes):
+    padp, padn = np.asarray(padp, dtype=float), np.asarray(padn, dtype=float)
+    if padp.shape != (DAC_CODES,) or padn.shape != (DAC_CODES,):
+        raise ValueError("pad tables must hold 64 codes each")
+    codes = list(codes)
+    if len(codes) != 4 or any(not 0 <= c < DAC_CODES for c in codes):
+        raise ValueError(f"need four codes in 0..63, got {codes}")
+    return padp[codes] - padn[codes]
+
+
+def level_rlm(padp, padn, codes):
+    """RLM of the four differential levels that the codes give."""
+    return measure.rlm(differential_levels(padp, padn, codes))
+
+
+def swing(padp, padn):
+    """Differential peak-to-peak between codes 0 and 63."""
+    low, high = differential_levels(padp, padn, (0, 21, 42, 63))[[0, 3]]
+    if high <= low:
+        raise ValueError("code 63 does not sit above code 0")
+    return float(high - low)
+
+
+# OUTPUT IMPEDANCE
+
+def read_impedance(path):
+    """Frequency and complex pad-difference impedance from an ac wrdata file."""
+    data = np.loadtxt(Path(path), ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 2:
+        raise ValueError(f"{path}: expected rows of frequency, real and imaginary, got {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: not a finite rising frequency sweep")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def driver_impedance(z_total, load_ohm):
+    """The driver's own impedance, with the load across the pads taken out."""
+    if not np.isfinite(load_ohm) or load_ohm <= 0:
+        raise ValueError(f"load must be a positive resistance, got {load_ohm}")
+    z_total = np.asarray(z_total, dtype=complex)
+    if np.any(~np.isfinite(z_total)) or np.any(z_total.real <= 0):
+        raise ValueError("measured impedance must be finite with a positive real part")
+    admittance = 1 / z_total - 1 / load_ohm
+    if np.any(admittance.real <= 0):
+        raise ValueError("measured impedance is not below the load alone")
+    return 1 / admittance
+
+
+def return_loss_db(z, reference_ohm=100.0):
+    """-20 log10 |reflection| of z against the reference, at each point."""
+    z = np.asarray(z, dtype=complex)
+    reflection = np.abs((z - reference_ohm) / (z + reference_ohm))
+    return -20 * np.log10(np.maximum(reflection, 1e-12))
+
+
+def worst_from(values, target):
+    """The value furthest from target."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need finite values")
+    return float(values[np.argmax(np.abs(values - target))])

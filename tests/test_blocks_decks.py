@@ -1,0 +1,81 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import blocks_decks as decks  # noqa: E402
+from model import ffe  # noqa: E402
+
+ONE_INPUT = ("in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss").split()
+SPLIT = ("up_base up0 up1 up2 up3 up4 down_base down0 down1 down2 down3 down4 pad vdd vss").split()
+
+
+def evaluate(expression, code):
+    """An ngspice bit expression in Python, with v(code) at the given code."""
+    text = expression.replace("v(code)", str(code))
+    return eval(text, {"floor": math.floor, "u": lambda x: 1.0 if x > 0 else 0.0})
+
+
+def test_swept_gates_give_every_code_its_slice_bits():
+    for code in range(64):
+        bits = [evaluate(decks.bit_expression(i), code) for i in range(7)]
+        assert bits == list(ffe.slice_bits(code)), code
+
+
+def test_one_input_leg_takes_codes_on_its_pins():
+    nets = decks.leg_nets(ONE_INPUT, "g", "padp", zpu=0b10110, zpd=0b00001)
+    assert nets[:2] == ["g", "padp"]
+    assert nets[2:7] == ["0", "vdd", "vdd", "0", "vdd"]
+    assert nets[7:12] == ["vdd", "0", "0", "0", "0"]
+    assert nets[12:] == ["vdd", "0"]
+
+
+def test_split_leg_holds_disabled_switches_off():
+    nets = dict(zip(SPLIT, decks.leg_nets(SPLIT, "g", "padn", zpu=0b00011, zpd=0b10000)))
+    assert nets["up_base"] == nets["down_base"] == "g"
+    # an enabled pull-up follows the data, a disabled one sits at vdd (pmos off)
+    assert [nets[f"up{b}"] for b in range(5)] == ["g", "g", "vdd", "vdd", "vdd"]
+    # an enabled pull-down follows the data, a disabled one sits at ground (nmos off)
+    assert [nets[f"down{b}"] for b in range(5)] == ["0", "0", "0", "0", "g"]
+    assert nets["pad"] == "padn"
+
+
+def test_unknown_leg_port_fails():
+    with pytest.raises(ValueError, match="enable"):
+        decks.leg_nets(ONE_INPUT + ["enable"], "g", "padp", 0, 0)
+
+
+def test_segment_legs_of_the_lane():
+    legs = decks.segment_legs(decks.segment_text(ROOT))
+    assert set(legs) == set(decks.SEGMENT.values())
+    assert legs["tx_seg_t"][1] == 2
+    assert all(cell.startswith("tx_leg") for cell, _ in legs.values())
+
+
+def test_segment_legs_refuses_a_segment_without_legs():
+    text = decks.segment_text(ROOT)
+    text = re.sub(r"^(X\S+ .*) padp (.*)$", r"\1 padq \2", text, flags=re.M)
+    with pytest.raises(ValueError, match="no legs"):
+        decks.segment_legs(text)
+
+
+def test_subckt_ports_and_has_cell():
+    text = ".subckt tx_leg in pad\n+ vdd vss\nM1 a b c d nmos\n.ends\n"
+    assert decks.subckt_ports(text, "tx_leg") == ["in", "pad", "vdd", "vss"]
+    assert decks.has_cell(text, "tx_leg") and not decks.has_cell(text, "tx_ladder")
+    with pytest.raises(ValueError):
+        decks.subckt_ports(text, "tx_leg2")
+
+
+def test_pulse_records_do_not_overlap():
+    # each slice's record ends before the next slice's window opens
+    ui = decks.UI
+    for k in range(len(ffe.SLICE_NAMES) - 1):
+        assert decks.launch_time(k + 1) - decks.launch_time(k) >= 4 * ui - 1e-15
+    assert decks.pulse_stop() >= decks.launch_time(6) + 4.5 * ui
