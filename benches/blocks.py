@@ -49,11 +49,13 @@ def replica_run(folder, vdd, cells):
     return bm.replica_tables(figures, vdd)
 
 
-def ladder_table(vdd, cells):
-    if decks.has_cell(cells, "tx_ladder"):
-        raise BenchError("tx_ladder is in the cell netlist but the bench has no ladder run yet")
-    say("ladder table: ideal ratiometric taps from model/calib.py, tx_ladder is not drawn")
-    return calib.nominal_ladder(vdd)
+def ladder_table(folder, vdd, cells):
+    if not decks.has_cell(cells, "tx_ladder"):
+        say("ladder table: ideal ratiometric taps from model/calib.py, tx_ladder is not drawn")
+        return calib.nominal_ladder(vdd)
+    say("ladder table: tx_ladder")
+    spice.run(decks.ladder_deck(vdd), folder, "ladder")
+    return bm.ladder_taps(folder / "ladder.dat", decks.LADDER_STEP)
 
 
 def comparator_offset(cells):
@@ -132,7 +134,7 @@ def run():
 
     # TABLES FROM BLOCK RUNS
     pull_up, pull_down = replica_run(folder, vdd, cells)
-    ladder = ladder_table(vdd, cells)
+    ladder = ladder_table(folder, vdd, cells)
     offset = comparator_offset(cells)
 
     # The pad tables must be those at the trim code in use, so they are rerun

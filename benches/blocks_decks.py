@@ -140,12 +140,17 @@ def set_code(code, vdd):
     return lines
 
 
+def binary_expression(bit):
+    """Bit of the integer on node code as an ngspice expression."""
+    code = "(v(code) + 0.5)"
+    return f"(floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)}))"
+
+
 def bit_expression(index):
     """Slice bit of the code on node code (0..63, integer volts) as an ngspice expression."""
-    code = "(v(code) + 0.5)"
     if index < 4:
-        return f"(floor({code} / {2 ** index}) - 2 * floor({code} / {2 ** (index + 1)}))"
-    return f"u(floor({code} / 16) - {index - 4} - 0.5)"
+        return binary_expression(index)
+    return f"u(floor((v(code) + 0.5) / 16) - {index - 4} - 0.5)"
 
 
 def swept_gates():
@@ -186,6 +191,33 @@ def replica_deck(vdd, standins=()):
                 body.append(f"alter v{side}{b} dc = {vdd if code >> b & 1 else 0}")
         body += ["op", "let izq = i(vzq)", "let irpu = i(vrpu)",
                  f'echo "izq_{code} = $&izq"', f'echo "irpu_{code} = $&irpu"']
+    return "\n".join(lines + control(body))
+
+
+# LADDER AGAINST TAP SELECT
+
+LADDER_STEP = 5e-9            # s a tap, about ten of the slowest tap's time constants
+
+
+def ladder_deck(vdd):
+    """The tap's voltage for tap_sel 0..255, counted up one tap every LADDER_STEP.
+
+    A dc sweep needs gmin stepping at every tap here, so the count runs in a
+    transient: each tap starts from the last one's solution.
+    """
+    lines = head("* blocks: ladder tap voltage against tap_sel")
+    lines += ["vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}"]
+    for bit in range(8):
+        period = 2 ** (bit + 1) * LADDER_STEP
+        delay = 2 ** bit * LADDER_STEP
+        width = delay - EDGE
+        lines.append(f"vsel{bit} sel{bit}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{width:.6e} {period:.6e})")
+        lines.append(f"rsel{bit} sel{bit}_src tap_sel{bit} {Q_OHM}")
+    selects = " ".join(f"tap_sel{bit}" for bit in range(8))
+    lines.append(f"xladder {selects} cal_en tap vdd 0 tx_ladder")
+    body = ["save tap", f"tran 50p {256 * LADDER_STEP:.6e} 0 {LADDER_STEP / 10:.6e}",
+            "wrdata ladder.dat v(tap)"]
     return "\n".join(lines + control(body))
 
 

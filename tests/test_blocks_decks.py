@@ -79,3 +79,9 @@ def test_pulse_records_do_not_overlap():
     for k in range(len(ffe.SLICE_NAMES) - 1):
         assert decks.launch_time(k + 1) - decks.launch_time(k) >= 4 * ui - 1e-15
     assert decks.pulse_stop() >= decks.launch_time(6) + 4.5 * ui
+
+
+def test_binary_expression_counts_every_tap_sel():
+    for code in range(256):
+        bits = [evaluate(decks.binary_expression(b), code) for b in range(8)]
+        assert sum(int(bit) << b for b, bit in enumerate(bits)) == code

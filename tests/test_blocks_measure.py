@@ -198,3 +198,42 @@ def test_worst_from_picks_furthest_in_either_order():
         bm.worst_from([], 100)
     with pytest.raises(ValueError):
         bm.worst_from([100.0, np.nan], 100)
+
+
+# LADDER
+
+def ladder_record(path, taps, tau=0.0, step=5e-9, points=20):
+    """A count of taps with first-order settling of time constant tau."""
+    t = np.arange(len(taps) * points) * step / points
+    v = np.empty_like(t)
+    level = taps[0]
+    for i, time in enumerate(t):
+        k = int(time // step)
+        start = taps[k - 1] if k else taps[0]
+        age = time - k * step
+        v[i] = taps[k] + (start - taps[k]) * (np.exp(-age / tau) if tau else 0.0)
+    np.savetxt(path, np.column_stack([t, v]))
+    return path
+
+
+def test_ladder_taps_known_count(tmp_path):
+    taps = 0.3 + np.arange(256) / 1000
+    got = bm.ladder_taps(ladder_record(tmp_path / "ladder.dat", taps), 5e-9)
+    assert got == pytest.approx(taps, abs=1e-9)
+    assert got[100] == pytest.approx(0.4)
+
+
+def test_ladder_taps_refuse_unsettled_and_garbled(tmp_path):
+    taps = 0.3 + np.arange(256) / 1000
+    # 10 mV steps settling with 1 ns move 0.2 mV in the last quarter of a 5 ns step
+    slow = ladder_record(tmp_path / "slow.dat", 10 * taps, tau=1e-9)
+    with pytest.raises(ValueError, match="settled"):
+        bm.ladder_taps(slow, 5e-9)
+    short = tmp_path / "short.dat"
+    np.savetxt(short, np.loadtxt(ladder_record(tmp_path / "full.dat", taps))[:-30])
+    with pytest.raises(ValueError, match="stops"):
+        bm.ladder_taps(short, 5e-9)
+    three = tmp_path / "three.dat"
+    np.savetxt(three, np.column_stack([np.arange(300), np.arange(300), np.arange(300)]))
+    with pytest.raises(ValueError):
+        bm.ladder_taps(three, 5e-9)
