@@ -23,7 +23,6 @@ FIRST_JUDGED = 8              # symbols that fill the FFE history and the channe
 JUDGED = 127                  # one PRBS7 period
 RECORD_BEFORE = 1.0           # UI of each slice's pulse record before its launch
 RECORD_AFTER = 4.5            # UI after it, short of the next slice's pulse
-REPLICA_STANDIN = "$ROOT/benches/blocks_replica.sp"
 FLAGS = ("pd_unfit", "pu_unfit", "zcal_stuck", "ltrim_unfit", "ltrim_stuck",
          "timed_out_zcal", "timed_out_wait", "timed_out_ltrim", "timed_out_lut")
 
@@ -40,12 +39,11 @@ def say(text):
 # BLOCK RUNS
 
 def replica_run(folder, vdd, cells):
-    standins = () if decks.has_cell(cells, "tx_replica") else (REPLICA_STANDIN,)
-    if standins:
+    if not decks.has_cell(cells, "tx_replica"):
         say("replica table: stand-in of one T segment's tx_leg8 legs, tx_replica is not in the cell netlist")
     else:
         say("replica table: tx_replica")
-    figures = spice.run(decks.replica_deck(vdd, standins), folder, "replica")
+    figures = spice.run(decks.replica_deck(vdd, cells), folder, "replica")
     return bm.replica_tables(figures, vdd)
 
 
@@ -54,7 +52,7 @@ def ladder_table(folder, vdd, cells):
         say("ladder table: ideal ratiometric taps from model/calib.py, tx_ladder is not drawn")
         return calib.nominal_ladder(vdd)
     say("ladder table: tx_ladder")
-    spice.run(decks.ladder_deck(vdd), folder, "ladder")
+    spice.run(decks.ladder_deck(vdd, cells), folder, "ladder")
     return bm.ladder_taps(folder / "ladder.dat", decks.LADDER_STEP)
 
 

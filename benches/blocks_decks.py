@@ -173,17 +173,33 @@ def control(body):
 
 # REPLICA AGAINST TRIM CODE
 
-def replica_deck(vdd, standins=()):
+def instance(name, cell, ports, nets):
+    """An instance line with its nets in the order of the cell's own ports."""
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise ValueError(f"{cell} has ports {missing} that the bench does not drive")
+    return f"{name} {' '.join(nets[port.lower()] for port in ports)} {cell}"
+
+
+REPLICA_PORTS = ([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)]
+                 + ["cal_en", "zq", "rpu", "vdd", "vss"])
+
+
+def replica_deck(vdd, cells_text):
     """zq and rpu held at vdd/2; zpu and zpd stepped together over the 32 codes.
 
     The current into the zq source is the pull-down replica's, the one into the
     rpu source is the pull-up's less the second pull-down's.
     """
+    standins = () if has_cell(cells_text, "tx_replica") else ("$ROOT/benches/blocks_replica.sp",)
+    ports = subckt_ports(cells_text, "tx_replica") if not standins else REPLICA_PORTS
     lines = head("* blocks: replica conductance against trim code at vdd/2", standins)
     lines += ["vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}",
               "vzq zq 0 {vdd/2}", "vrpu rpu 0 {vdd/2}"]
     lines += trim_sources(0, 0)
-    lines.append(f"xreplica {ZPINS} cal_en zq rpu vdd 0 tx_replica")
+    nets = {port: port for port in REPLICA_PORTS}
+    nets["vss"] = "0"
+    lines.append(instance("xreplica", "tx_replica", ports, nets))
     body = []
     for code in range(32):
         for side in ("zpu", "zpd"):
@@ -199,7 +215,7 @@ def replica_deck(vdd, standins=()):
 LADDER_STEP = 5e-9            # s a tap, about ten of the slowest tap's time constants
 
 
-def ladder_deck(vdd):
+def ladder_deck(vdd, cells_text):
     """The tap's voltage for tap_sel 0..255, counted up one tap every LADDER_STEP.
 
     A dc sweep needs gmin stepping at every tap here, so the count runs in a
@@ -214,8 +230,9 @@ def ladder_deck(vdd):
         lines.append(f"vsel{bit} sel{bit}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
                      f"{width:.6e} {period:.6e})")
         lines.append(f"rsel{bit} sel{bit}_src tap_sel{bit} {Q_OHM}")
-    selects = " ".join(f"tap_sel{bit}" for bit in range(8))
-    lines.append(f"xladder {selects} cal_en tap vdd 0 tx_ladder")
+    nets = {f"tap_sel{bit}": f"tap_sel{bit}" for bit in range(8)}
+    nets.update(cal_en="cal_en", tap="tap", vdd="vdd", vss="0")
+    lines.append(instance("xladder", "tx_ladder", subckt_ports(cells_text, "tx_ladder"), nets))
     body = ["save tap", f"tran 50p {256 * LADDER_STEP:.6e} 0 {LADDER_STEP / 10:.6e}",
             "wrdata ladder.dat v(tap)"]
     return "\n".join(lines + control(body))

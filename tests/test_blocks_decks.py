@@ -85,3 +85,22 @@ def test_binary_expression_counts_every_tap_sel():
     for code in range(256):
         bits = [evaluate(decks.binary_expression(b), code) for b in range(8)]
         assert sum(int(bit) << b for b, bit in enumerate(bits)) == code
+
+
+def test_instance_follows_the_cells_port_order():
+    line = decks.instance("x1", "tx_ladder", ["tap", "vss", "cal_en"],
+                          {"cal_en": "en", "tap": "t", "vss": "0"})
+    assert line == "x1 t 0 en tx_ladder"
+    with pytest.raises(ValueError, match="tap_sel8"):
+        decks.instance("x1", "tx_ladder", ["tap", "tap_sel8"], {"tap": "t"})
+
+
+def test_replica_deck_uses_the_stand_in_only_without_the_cell():
+    without = decks.replica_deck(1.2, ".subckt tx_leg8 a b\n.ends\n")
+    assert "blocks_replica.sp" in without
+    drawn = ".subckt tx_replica vdd vss zq rpu cal_en " + " ".join(
+        [f"zpd{b}" for b in range(5)] + [f"zpu{b}" for b in range(5)]) + "\n.ends\n"
+    deck = decks.replica_deck(1.2, drawn)
+    assert "blocks_replica.sp" not in deck
+    line = next(l for l in deck.splitlines() if l.startswith("xreplica"))
+    assert line.split()[1:6] == ["vdd", "0", "zq", "rpu", "cal_en"]
