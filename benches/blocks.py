@@ -127,7 +127,8 @@ def run():
                   spice.ROOT / "build" / "runs" / f"blocks-{spice.corner_name()}").resolve()
     spice.prepare(folder)
     channel.write_spice(folder / "channel.sp")
-    cells = (folder / "cells.spice").read_text()
+    cells = decks.unique_subckts((folder / "cells.spice").read_text())
+    (folder / "cells.spice").write_text(cells)
     segments = decks.segment_text(spice.ROOT)
 
     # TABLES FROM BLOCK RUNS

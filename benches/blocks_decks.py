@@ -74,6 +74,38 @@ def segment_legs(segment_text):
     return legs
 
 
+def unique_subckts(cells_text):
+    """The cell netlist with repeated, identical subcircuit definitions dropped.
+
+    A cell that calls other cells arrives with their definitions beside the
+    listed cells' own. ngspice ignores the second copy but then refuses the
+    m= of every call to it, so only the first copy is kept. Copies that differ
+    are an error.
+    """
+    text = re.sub(r"\n\+", " ", cells_text)
+    seen = {}
+    kept = []
+    for block in re.split(r"(?=^\.subckt\s)", text, flags=re.M | re.I):
+        found = re.match(r"\.subckt\s+(\S+)", block, re.I)
+        if not found:
+            kept.append(block)
+            continue
+        body = re.match(r"(.*?^\.ends\b[^\n]*\n?)(.*)", block, re.M | re.S | re.I)
+        if not body:
+            raise ValueError(f"subcircuit {found.group(1)} has no .ends")
+        definition, rest = body.group(1), body.group(2)
+        name = found.group(1).lower()
+        lines = [line for line in definition.splitlines() if not line.startswith("*")]
+        if name in seen:
+            if seen[name] != lines:
+                raise ValueError(f"two different definitions of {name} in the cell netlist")
+            kept.append(rest)
+            continue
+        seen[name] = lines
+        kept.append(block)
+    return "".join(kept)
+
+
 def subckt_ports(cells_text, cell):
     text = re.sub(r"\n\+", " ", cells_text)
     found = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)

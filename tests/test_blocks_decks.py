@@ -104,3 +104,15 @@ def test_replica_deck_uses_the_stand_in_only_without_the_cell():
     assert "blocks_replica.sp" not in deck
     line = next(l for l in deck.splitlines() if l.startswith("xreplica"))
     assert line.split()[1:6] == ["vdd", "0", "zq", "rpu", "cal_en"]
+
+
+def test_unique_subckts_keeps_the_first_copy():
+    leg = ".subckt leg a b\nR1 a b 1k\n.ends leg\n"
+    text = "* cells\n" + leg + ".subckt top a\nXl a 0 leg m=1\n.ends\n* again\n" + leg
+    unique = decks.unique_subckts(text)
+    assert unique.count(".subckt leg") == 1 and ".subckt top" in unique
+    assert "Xl a 0 leg m=1" in unique
+    with pytest.raises(ValueError, match="different"):
+        decks.unique_subckts(text + leg.replace("1k", "2k"))
+    with pytest.raises(ValueError, match="ends"):
+        decks.unique_subckts(".subckt leg a b\nR1 a b 1k\n")
