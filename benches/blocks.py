@@ -56,11 +56,13 @@ def ladder_table(folder, vdd, cells):
     return bm.ladder_taps(folder / "ladder.dat", decks.LADDER_STEP)
 
 
-def comparator_offset(cells):
-    if decks.has_cell(cells, "tx_cmp"):
-        raise BenchError("tx_cmp is in the cell netlist but the bench has no comparator run yet")
-    say("comparator offset: the model's 2 mV, tx_cmp is not drawn")
-    return calib.NOMINAL_OFFSET
+def comparator_offset(folder, vdd, cells):
+    if not decks.has_cell(cells, "tx_cmp"):
+        say("comparator offset: the model's 2 mV, tx_cmp is not drawn")
+        return calib.NOMINAL_OFFSET, None
+    say("comparator offset: tx_swap and tx_cmp at vdd/2")
+    spice.run(decks.comparator_deck(vdd, cells), folder, "comparator")
+    return bm.comparator_offset(folder / "comparator.dat", decks.STROBE, vdd)
 
 
 def levels_run(folder, trim, vdd, cells, segments):
@@ -134,7 +136,7 @@ def run():
     # TABLES FROM BLOCK RUNS
     pull_up, pull_down = replica_run(folder, vdd, cells)
     ladder = ladder_table(folder, vdd, cells)
-    offset = comparator_offset(cells)
+    offset, band = comparator_offset(folder, vdd, cells)
 
     # The pad tables must be those at the trim code in use, so they are rerun
     # at the codes the impedance loop finds. That loop reads only the replica,
@@ -186,6 +188,8 @@ def run():
         "zdiff_ohm": bm.worst_from(zdiff, 100.0),
         **{f"zdiff_level{k}_ohm": z for k, z in enumerate(zdiff)},
         "return_loss_db": return_loss,
+        "comparator_offset_mv": 1e3 * offset,
+        **({} if band is None else {"comparator_band_mv": 1e3 * band}),
         "source_ohm": source_ohm,
         "tap_pre": taps.taps[0],
         "tap_main": taps.taps[1],

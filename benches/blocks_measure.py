@@ -64,6 +64,40 @@ def ladder_taps(path, step, settled=0.1e-3):
     return taps
 
 
+# COMPARATOR
+
+def comparator_offset(path, strobe, vdd):
+    """Offset referred to the plus input, and the width of the band where decisions mix.
+
+    Each step's decision is read just before the input moves again. Below the
+    band every decision is 0 and above it every one is 1. The offset is minus
+    the middle of the span from the first 1 to the last 0; a clean flip has no
+    band and puts the offset in the middle of its step.
+    """
+    data = np.loadtxt(Path(path), ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 4:
+        raise ValueError(f"{path}: expected time, out, time, step rows, got {data.shape}")
+    t, out, step = data[:, 0], data[:, 1], data[:, 3]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(t) <= 0):
+        raise ValueError(f"{path}: not a finite rising time record")
+    count = int(np.floor(t[-1] / strobe + 1e-6))
+    if count < 3:
+        raise ValueError(f"{path}: fewer than three strobes")
+    late = (np.arange(count) + 0.95) * strobe
+    decisions = np.interp(late, t, out)
+    if np.any((decisions > 0.2 * vdd) & (decisions < 0.8 * vdd)):
+        raise ValueError("a decision sits between the rails")
+    high = decisions > vdd / 2
+    if high[0] or not high[-1]:
+        raise ValueError(f"decisions do not rise with the input over the staircase: "
+                         f"first {int(high[0])}, last {int(high[-1])}")
+    inputs = np.interp(late, t, step)
+    first_high = int(np.argmax(high))
+    last_low = int(np.flatnonzero(~high)[-1])
+    offset = -(inputs[first_high] + inputs[last_low]) / 2
+    return float(offset), float(max(0.0, inputs[last_low] - inputs[first_high]))
+
+
 # PAD LEVELS
 
 def read_levels(path):

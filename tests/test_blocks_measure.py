@@ -237,3 +237,49 @@ def test_ladder_taps_refuse_unsettled_and_garbled(tmp_path):
     np.savetxt(three, np.column_stack([np.arange(300), np.arange(300), np.arange(300)]))
     with pytest.raises(ValueError):
         bm.ladder_taps(three, 5e-9)
+
+
+# COMPARATOR
+
+def staircase(path, offset, strobe=4e-9, steps=81, vdd=1.2, inverted=False, points=40):
+    """Decisions of an ideal comparator with an offset on a -20..20 mV staircase."""
+    t = np.arange(steps * points) * strobe / points
+    k = np.floor(t / strobe)
+    step = -20e-3 + 0.5e-3 * k
+    high = step + offset > 0
+    out = vdd * (~high if inverted else high)
+    np.savetxt(path, np.column_stack([t, out, t, step]))
+    return path
+
+
+def test_comparator_offset_known_in_both_signs(tmp_path):
+    # flips between steps at -3.0 and -2.5 mV for +2.7 mV: reads 2.75 mV
+    offset, band = bm.comparator_offset(staircase(tmp_path / "a.dat", 2.7e-3), 4e-9, 1.2)
+    assert offset == pytest.approx(2.75e-3) and band == 0
+    offset, band = bm.comparator_offset(staircase(tmp_path / "b.dat", -6.2e-3), 4e-9, 1.2)
+    assert offset == pytest.approx(-6.25e-3) and band == 0
+
+
+def test_comparator_offset_of_a_mixed_band(tmp_path):
+    path = staircase(tmp_path / "mixed.dat", 0.0)
+    data = np.loadtxt(path)
+    step = data[:, 3]
+    # decisions alternate from -12 to -9 mV: first 1 at -12, last 0 at -9.5 mV
+    mixed = (step >= -12e-3 - 1e-9) & (step <= -9e-3 + 1e-9)
+    index = np.round((step + 20e-3) / 0.5e-3).astype(int)
+    data[:, 1] = np.where(step > -9e-3 + 1e-9, 1.2, np.where(mixed & (index % 2 == 0), 1.2, 0.0))
+    np.savetxt(path, data)
+    offset, band = bm.comparator_offset(path, 4e-9, 1.2)
+    assert offset == pytest.approx(10.75e-3) and band == pytest.approx(2.5e-3)
+
+
+def test_comparator_offset_refuses_inverted_or_out_of_range(tmp_path):
+    with pytest.raises(ValueError, match="rise with the input"):
+        bm.comparator_offset(staircase(tmp_path / "inv.dat", 1e-3, inverted=True), 4e-9, 1.2)
+    with pytest.raises(ValueError, match="rise with the input"):
+        bm.comparator_offset(staircase(tmp_path / "far.dat", 30e-3), 4e-9, 1.2)
+    half = np.loadtxt(staircase(tmp_path / "half.dat", 1e-3))
+    half[:, 1] = 0.6
+    np.savetxt(tmp_path / "half.dat", half)
+    with pytest.raises(ValueError, match="between the rails"):
+        bm.comparator_offset(tmp_path / "half.dat", 4e-9, 1.2)
