@@ -56,13 +56,22 @@ def ladder_table(folder, vdd, cells):
     return bm.ladder_taps(folder / "ladder.dat", decks.LADDER_STEP)
 
 
-def comparator_offset(folder, vdd, cells):
+def comparator_run(folder, vdd, cells):
+    """Plus-input offset, tap shift and mixed band of the comparator at the vdd/2 tap."""
     if not decks.has_cell(cells, "tx_cmp"):
         say("comparator offset: the model's 2 mV, tx_cmp is not drawn")
-        return calib.NOMINAL_OFFSET, None
-    say("comparator offset: tx_swap and tx_cmp at vdd/2")
-    spice.run(decks.comparator_deck(vdd, cells), folder, "comparator")
-    return bm.comparator_offset(folder / "comparator.dat", decks.STROBE, vdd)
+        return calib.NOMINAL_OFFSET, 0.0, None
+    say("comparator offset: tx_swap and tx_cmp at the vdd/2 tap, straight and swapped")
+    flips, bands = [], []
+    for swapped in (False, True):
+        name = "swapped" if swapped else "straight"
+        spice.run(decks.comparator_deck(vdd, cells, swapped), folder, f"comparator_{name}")
+        flip, band = bm.flip_point(folder / f"comparator_{name}.dat", decks.STROBE, vdd,
+                                   rising=not swapped)
+        flips.append(flip)
+        bands.append(band)
+    offset, shift = bm.comparator_model(*flips)
+    return offset, shift, max(bands)
 
 
 def levels_run(folder, trim, vdd, cells, segments):
@@ -136,7 +145,8 @@ def run():
     # TABLES FROM BLOCK RUNS
     pull_up, pull_down = replica_run(folder, vdd, cells)
     ladder = ladder_table(folder, vdd, cells)
-    offset, band = comparator_offset(folder, vdd, cells)
+    offset, shift, band = comparator_run(folder, vdd, cells)
+    ladder = ladder + shift
 
     # The pad tables must be those at the trim code in use, so they are rerun
     # at the codes the impedance loop finds. That loop reads only the replica,
@@ -189,7 +199,8 @@ def run():
         **{f"zdiff_level{k}_ohm": z for k, z in enumerate(zdiff)},
         "return_loss_db": return_loss,
         "comparator_offset_mv": 1e3 * offset,
-        **({} if band is None else {"comparator_band_mv": 1e3 * band}),
+        **({} if band is None else {"comparator_band_mv": 1e3 * band,
+                                    "comparator_tap_shift_mv": 1e3 * shift}),
         "source_ohm": source_ohm,
         "tap_pre": taps.taps[0],
         "tap_main": taps.taps[1],

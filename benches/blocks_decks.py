@@ -273,7 +273,7 @@ def ladder_deck(vdd, cells_text):
 # COMPARATOR OFFSET
 
 STROBE = 4e-9                 # s, strobe period of the offset staircase
-OFFSET_STEP = 0.5e-3          # V a strobe
+OFFSET_STEP = 1e-3            # V a strobe
 OFFSET_RANGE = 20e-3          # V either side of the tap
 TAP_OHM = 20e3                # ladder tap's output resistance
 PAD_OHM = 25.0                # driver half against its pad, as the pads present it
@@ -283,23 +283,36 @@ def offset_steps():
     return int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
 
 
-def comparator_deck(vdd, cells_text):
-    """The pad side climbs past the vdd/2 tap in steps, one strobe a step, straight through tx_swap.
+HALF_TAP = 63                 # tap_sel of the vdd/2 tap
 
-    The node moves while the strobe is low, so each decision sees a settled input.
+
+def comparator_deck(vdd, cells_text, swapped):
+    """The pad side climbs past the vdd/2 tap in steps, one strobe a step, through tx_swap.
+
+    The node moves while the strobe is low, so each decision sees a settled
+    input. The tap comes from tx_ladder where the netlist holds it, so the
+    comparator's kickback meets the ladder's own output resistance.
     """
-    lines = head("* blocks: comparator offset at vdd/2 through the input swap")
+    lines = head("* blocks: comparator decisions against the vdd/2 tap through the input swap")
     steps = offset_steps()
     times, values = [0.0], [-OFFSET_RANGE]
     for k in range(1, steps):
         times += [k * STROBE, k * STROBE + EDGE]
         values += [values[-1], -OFFSET_RANGE + k * OFFSET_STEP]
-    lines += ["vdd vdd 0 {vdd}", "vtap tap_src 0 {vdd/2}", f"rtap tap_src tap {TAP_OHM:g}",
-              "xctap tap 0 cparasitic C=10f",
-              "vstep step 0 " + pwl(times, values),
-              "bnode node_src 0 v = vdd / 2 + v(step)", f"rnode node_src node {PAD_OHM:g}",
+    lines += ["vdd vdd 0 {vdd}"]
+    if has_cell(cells_text, "tx_ladder"):
+        nets = {f"tap_sel{bit}": "vdd" if HALF_TAP >> bit & 1 else "0" for bit in range(8)}
+        nets.update(cal_en="vdd", tap="tap", vdd="vdd", vss="0")
+        lines.append(instance("xladder", "tx_ladder", subckt_ports(cells_text, "tx_ladder"), nets))
+        lines.append("bnode node_src 0 v = v(tap) + v(step)")
+    else:
+        lines += ["vtap tap_src 0 {vdd/2}", f"rtap tap_src tap {TAP_OHM:g}",
+                  "xctap tap 0 cparasitic C=10f",
+                  "bnode node_src 0 v = vdd / 2 + v(step)"]
+    lines += ["vstep step 0 " + pwl(times, values),
+              f"rnode node_src node {PAD_OHM:g}",
               f"xcnode node 0 cparasitic C={PAD_F}",
-              "vswap swap 0 0",
+              f"vswap swap 0 {vdd if swapped else 0}",
               f"vclk clk_src 0 pulse(0 {vdd} {STROBE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
               f"{STROBE / 2 - EDGE:.6e} {STROBE:.6e})",
               f"rclk clk_src clk {Q_OHM}",
@@ -308,8 +321,9 @@ def comparator_deck(vdd, cells_text):
     lines.append(instance("xswap", "tx_swap", subckt_ports(cells_text, "tx_swap"), swap))
     compare = dict(inp="inp", inn="inn", clk="clk", out="out", vdd="vdd", vss="0")
     lines.append(instance("xcmp", "tx_cmp", subckt_ports(cells_text, "tx_cmp"), compare))
+    name = "swapped" if swapped else "straight"
     body = ["save out step", f"tran 20p {steps * STROBE:.6e} 0 {STROBE / 20:.6e}",
-            "wrdata comparator.dat v(out) v(step)"]
+            f"wrdata comparator_{name}.dat v(out) v(step)"]
     return "\n".join(lines + control(body))
 
 

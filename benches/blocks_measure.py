@@ -66,13 +66,14 @@ def ladder_taps(path, step, settled=0.1e-3):
 
 # COMPARATOR
 
-def comparator_offset(path, strobe, vdd):
-    """Offset referred to the plus input, and the width of the band where decisions mix.
+def flip_point(path, strobe, vdd, rising=True):
+    """Input (node less tap) where the decisions change, and the width of the band where they mix.
 
     Each step's decision is read just before the input moves again. Below the
-    band every decision is 0 and above it every one is 1. The offset is minus
-    the middle of the span from the first 1 to the last 0; a clean flip has no
-    band and puts the offset in the middle of its step.
+    band every decision is one value and above it every one is the other. The
+    flip point is the middle of the span from the first decision of the upper
+    value to the last of the lower one; a clean flip has no band and puts the
+    point in the middle of its step.
     """
     data = np.loadtxt(Path(path), ndmin=2)
     if data.ndim != 2 or data.shape[1] != 4 or len(data) < 4:
@@ -87,15 +88,27 @@ def comparator_offset(path, strobe, vdd):
     decisions = np.interp(late, t, out)
     if np.any((decisions > 0.2 * vdd) & (decisions < 0.8 * vdd)):
         raise ValueError("a decision sits between the rails")
-    high = decisions > vdd / 2
-    if high[0] or not high[-1]:
-        raise ValueError(f"decisions do not rise with the input over the staircase: "
-                         f"first {int(high[0])}, last {int(high[-1])}")
+    upper = (decisions > vdd / 2) == rising
+    if upper[0] or not upper[-1]:
+        direction = "rise" if rising else "fall"
+        raise ValueError(f"decisions do not {direction} with the input over the staircase: "
+                         f"first {int(decisions[0] > vdd / 2)}, last {int(decisions[-1] > vdd / 2)}")
     inputs = np.interp(late, t, step)
-    first_high = int(np.argmax(high))
-    last_low = int(np.flatnonzero(~high)[-1])
-    offset = -(inputs[first_high] + inputs[last_low]) / 2
-    return float(offset), float(max(0.0, inputs[last_low] - inputs[first_high]))
+    first_upper = int(np.argmax(upper))
+    last_lower = int(np.flatnonzero(~upper)[-1])
+    return (float((inputs[first_upper] + inputs[last_lower]) / 2),
+            float(max(0.0, inputs[last_lower] - inputs[first_upper])))
+
+
+def comparator_model(straight, swapped):
+    """Plus-input offset and tap shift from the flip points of the two orders.
+
+    Straight, the node is on the plus input and its flip sits at shift - offset;
+    swapped, the tap is, and its flip sits at shift + offset. A shift that
+    follows the tap in both orders (kickback into the ladder) is not cancelled
+    by the swap, so it goes into the ladder table.
+    """
+    return (swapped - straight) / 2, (swapped + straight) / 2
 
 
 # PAD LEVELS

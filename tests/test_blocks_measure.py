@@ -252,15 +252,19 @@ def staircase(path, offset, strobe=4e-9, steps=81, vdd=1.2, inverted=False, poin
     return path
 
 
-def test_comparator_offset_known_in_both_signs(tmp_path):
-    # flips between steps at -3.0 and -2.5 mV for +2.7 mV: reads 2.75 mV
-    offset, band = bm.comparator_offset(staircase(tmp_path / "a.dat", 2.7e-3), 4e-9, 1.2)
-    assert offset == pytest.approx(2.75e-3) and band == 0
-    offset, band = bm.comparator_offset(staircase(tmp_path / "b.dat", -6.2e-3), 4e-9, 1.2)
-    assert offset == pytest.approx(-6.25e-3) and band == 0
+def test_flip_point_known_in_both_signs(tmp_path):
+    # an offset of +2.7 mV flips between steps at -3.0 and -2.5 mV
+    flip, band = bm.flip_point(staircase(tmp_path / "a.dat", 2.7e-3), 4e-9, 1.2)
+    assert flip == pytest.approx(-2.75e-3) and band == 0
+    flip, band = bm.flip_point(staircase(tmp_path / "b.dat", -6.2e-3), 4e-9, 1.2)
+    assert flip == pytest.approx(6.25e-3) and band == 0
+    # swapped, the decision falls as the node climbs
+    flip, band = bm.flip_point(staircase(tmp_path / "c.dat", -1.2e-3, inverted=True), 4e-9, 1.2,
+                               rising=False)
+    assert flip == pytest.approx(1.25e-3) and band == 0
 
 
-def test_comparator_offset_of_a_mixed_band(tmp_path):
+def test_flip_point_of_a_mixed_band(tmp_path):
     path = staircase(tmp_path / "mixed.dat", 0.0)
     data = np.loadtxt(path)
     step = data[:, 3]
@@ -269,17 +273,27 @@ def test_comparator_offset_of_a_mixed_band(tmp_path):
     index = np.round((step + 20e-3) / 0.5e-3).astype(int)
     data[:, 1] = np.where(step > -9e-3 + 1e-9, 1.2, np.where(mixed & (index % 2 == 0), 1.2, 0.0))
     np.savetxt(path, data)
-    offset, band = bm.comparator_offset(path, 4e-9, 1.2)
-    assert offset == pytest.approx(10.75e-3) and band == pytest.approx(2.5e-3)
+    flip, band = bm.flip_point(path, 4e-9, 1.2)
+    assert flip == pytest.approx(-10.75e-3) and band == pytest.approx(2.5e-3)
 
 
-def test_comparator_offset_refuses_inverted_or_out_of_range(tmp_path):
+def test_comparator_model_splits_offset_from_tap_shift():
+    # offset 2 mV and a tap shift of -10 mV: straight flips at -12, swapped at -8 mV
+    offset, shift = bm.comparator_model(-12e-3, -8e-3)
+    assert offset == pytest.approx(2e-3) and shift == pytest.approx(-10e-3)
+    offset, shift = bm.comparator_model(-8e-3, -12e-3)
+    assert offset == pytest.approx(-2e-3) and shift == pytest.approx(-10e-3)
+
+
+def test_flip_point_refuses_wrong_direction_or_out_of_range(tmp_path):
     with pytest.raises(ValueError, match="rise with the input"):
-        bm.comparator_offset(staircase(tmp_path / "inv.dat", 1e-3, inverted=True), 4e-9, 1.2)
+        bm.flip_point(staircase(tmp_path / "inv.dat", 1e-3, inverted=True), 4e-9, 1.2)
+    with pytest.raises(ValueError, match="fall with the input"):
+        bm.flip_point(staircase(tmp_path / "up.dat", 1e-3), 4e-9, 1.2, rising=False)
     with pytest.raises(ValueError, match="rise with the input"):
-        bm.comparator_offset(staircase(tmp_path / "far.dat", 30e-3), 4e-9, 1.2)
+        bm.flip_point(staircase(tmp_path / "far.dat", 30e-3), 4e-9, 1.2)
     half = np.loadtxt(staircase(tmp_path / "half.dat", 1e-3))
     half[:, 1] = 0.6
     np.savetxt(tmp_path / "half.dat", half)
     with pytest.raises(ValueError, match="between the rails"):
-        bm.comparator_offset(tmp_path / "half.dat", 4e-9, 1.2)
+        bm.flip_point(tmp_path / "half.dat", 4e-9, 1.2)
