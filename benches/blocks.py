@@ -53,7 +53,7 @@ def ladder_table(folder, vdd, cells):
         return calib.nominal_ladder(vdd)
     say("ladder table: tx_ladder")
     spice.run(decks.ladder_deck(vdd, cells), folder, "ladder")
-    return bm.ladder_taps(folder / "ladder.dat", decks.LADDER_STEP)
+    return bm.ladder_taps(folder / "ladder.dat", decks.ladder_times())
 
 
 def comparator_run(folder, vdd, cells):

@@ -2,6 +2,8 @@
 
 import re
 
+import numpy as np
+
 from model import ffe
 
 UI = 400e-12
@@ -244,28 +246,45 @@ def replica_deck(vdd, cells_text):
 
 # LADDER AGAINST TAP SELECT
 
-LADDER_STEP = 5e-9            # s a tap, about ten of the slowest tap's time constants
+LADDER_STEP = 5e-9            # s a tap, about ten time constants of the slowest tap
+LADDER_JUMP = 40e-9           # s for a tap after a jump across the ladder
+LADDER_TAPS = 256
+
+
+def ladder_times():
+    """Start of each tap in the count: taps that jump across the ladder get a longer hold.
+
+    Within a group the taps step by an eighth of a pad LSB; the jumps are into
+    and out of the vdd/2 tap (j = 63) and into each new group.
+    """
+    holds = [LADDER_JUMP if k % 64 in (0, 63) else LADDER_STEP for k in range(LADDER_TAPS)]
+    return np.concatenate([[0.0], np.cumsum(holds)])
 
 
 def ladder_deck(vdd, cells_text):
-    """The tap's voltage for tap_sel 0..255, counted up one tap every LADDER_STEP.
+    """The tap's voltage for tap_sel 0..255, counted up in a transient.
 
     A dc sweep needs gmin stepping at every tap here, so the count runs in a
-    transient: each tap starts from the last one's solution.
+    transient in which each tap starts from the last one's solution. rshunt
+    holds the nodes between two open switches of the tap mux, which float at
+    the operating point.
     """
     lines = head("* blocks: ladder tap voltage against tap_sel")
-    lines += ["vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}"]
+    lines += [".options rshunt=1e12", "vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}"]
+    starts = ladder_times()
     for bit in range(8):
-        period = 2 ** (bit + 1) * LADDER_STEP
-        delay = 2 ** bit * LADDER_STEP
-        width = delay - EDGE
-        lines.append(f"vsel{bit} sel{bit}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{width:.6e} {period:.6e})")
+        times, values = [0.0], [0.0]
+        for k in range(1, LADDER_TAPS):
+            before, after = (k - 1) >> bit & 1, k >> bit & 1
+            if before != after:
+                times += [starts[k], starts[k] + EDGE]
+                values += [vdd * before, vdd * after]
+        lines.append(f"vsel{bit} sel{bit}_src 0 " + pwl(times, values))
         lines.append(f"rsel{bit} sel{bit}_src tap_sel{bit} {Q_OHM}")
     nets = {f"tap_sel{bit}": f"tap_sel{bit}" for bit in range(8)}
     nets.update(cal_en="cal_en", tap="tap", vdd="vdd", vss="0")
     lines.append(instance("xladder", "tx_ladder", subckt_ports(cells_text, "tx_ladder"), nets))
-    body = ["save tap", f"tran 50p {256 * LADDER_STEP:.6e} 0 {LADDER_STEP / 10:.6e}",
+    body = ["save tap", f"tran 50p {starts[-1]:.6e} 0 {LADDER_STEP / 10:.6e}",
             "wrdata ladder.dat v(tap)"]
     return "\n".join(lines + control(body))
 

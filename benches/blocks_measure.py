@@ -40,23 +40,28 @@ def replica_tables(figures, vdd):
 LADDER_TAPS = 256
 
 
-def ladder_taps(path, step, settled=0.1e-3):
-    """Tap voltage against tap_sel from the count's wrdata file, read late in each step.
+def ladder_taps(path, starts, settled=0.1e-3):
+    """Tap voltage against tap_sel from the count's wrdata file, read late in each hold.
 
-    Each tap is read at 95 % of its step and must lie within `settled` of its
+    starts holds the start of every tap and the end of the last. Each tap is
+    read 95 % of the way through its hold and must lie within `settled` of its
     reading at 70 %.
     """
+    starts = np.asarray(starts, dtype=float)
+    if starts.shape != (LADDER_TAPS + 1,) or np.any(np.diff(starts) <= 0):
+        raise ValueError("need rising start times of 256 taps and the end of the last")
     data = np.loadtxt(Path(path), ndmin=2)
     if data.ndim != 2 or data.shape[1] != 2 or len(data) < LADDER_TAPS:
         raise ValueError(f"{path}: expected rows of time and tap voltage, got {data.shape}")
     t, v = data[:, 0], data[:, 1]
     if not np.all(np.isfinite(data)) or np.any(np.diff(t) <= 0):
         raise ValueError(f"{path}: not a finite rising time record")
-    late = (np.arange(LADDER_TAPS) + 0.95) * step
+    holds = np.diff(starts)
+    late = starts[:-1] + 0.95 * holds
     if t[-1] < late[-1]:
         raise ValueError(f"{path}: the record stops before the last tap")
     taps = np.interp(late, t, v)
-    early = np.interp(late - 0.25 * step, t, v)
+    early = np.interp(late - 0.25 * holds, t, v)
     worst = int(np.argmax(np.abs(taps - early)))
     if abs(taps[worst] - early[worst]) > settled:
         raise ValueError(f"tap {worst} has not settled: {1e3 * (taps[worst] - early[worst]):.3f} mV "

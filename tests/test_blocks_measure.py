@@ -202,25 +202,34 @@ def test_worst_from_picks_furthest_in_either_order():
 
 # LADDER
 
-def ladder_record(path, taps, tau=0.0, step=5e-9, points=20):
+STARTS = 5e-9 * np.arange(257)
+
+
+def ladder_record(path, taps, tau=0.0, starts=STARTS, points=40):
     """A count of taps with first-order settling of time constant tau."""
-    t = np.arange(len(taps) * points) * step / points
-    v = np.empty_like(t)
-    level = taps[0]
-    for i, time in enumerate(t):
-        k = int(time // step)
-        start = taps[k - 1] if k else taps[0]
-        age = time - k * step
-        v[i] = taps[k] + (start - taps[k]) * (np.exp(-age / tau) if tau else 0.0)
+    t = np.concatenate([np.linspace(a, b, points, endpoint=False)
+                        for a, b in zip(starts[:-1], starts[1:])] + [[starts[-1]]])
+    k = np.minimum(np.searchsorted(starts, t, side="right") - 1, len(taps) - 1)
+    before = np.where(k > 0, np.asarray(taps)[np.maximum(k - 1, 0)], taps[0])
+    age = t - starts[k]
+    decay = np.exp(-age / tau) if tau else np.zeros_like(t)
+    v = np.asarray(taps)[k] + (before - np.asarray(taps)[k]) * decay
     np.savetxt(path, np.column_stack([t, v]))
     return path
 
 
 def test_ladder_taps_known_count(tmp_path):
     taps = 0.3 + np.arange(256) / 1000
-    got = bm.ladder_taps(ladder_record(tmp_path / "ladder.dat", taps), 5e-9)
+    got = bm.ladder_taps(ladder_record(tmp_path / "ladder.dat", taps), STARTS)
     assert got == pytest.approx(taps, abs=1e-9)
     assert got[100] == pytest.approx(0.4)
+    # a long hold after a jump lets a slow tap settle
+    starts = np.concatenate([[0.0], np.cumsum([40e-9 if k == 128 else 5e-9 for k in range(256)])])
+    jump = taps.copy()
+    jump[128:] += 0.2
+    got = bm.ladder_taps(ladder_record(tmp_path / "jump.dat", jump, tau=2e-9, starts=starts),
+                         starts)
+    assert got[128] == pytest.approx(jump[128], abs=1e-5)
 
 
 def test_ladder_taps_refuse_unsettled_and_garbled(tmp_path):
@@ -228,15 +237,17 @@ def test_ladder_taps_refuse_unsettled_and_garbled(tmp_path):
     # 10 mV steps settling with 1 ns move 0.2 mV in the last quarter of a 5 ns step
     slow = ladder_record(tmp_path / "slow.dat", 10 * taps, tau=1e-9)
     with pytest.raises(ValueError, match="settled"):
-        bm.ladder_taps(slow, 5e-9)
+        bm.ladder_taps(slow, STARTS)
     short = tmp_path / "short.dat"
     np.savetxt(short, np.loadtxt(ladder_record(tmp_path / "full.dat", taps))[:-30])
     with pytest.raises(ValueError, match="stops"):
-        bm.ladder_taps(short, 5e-9)
+        bm.ladder_taps(short, STARTS)
     three = tmp_path / "three.dat"
     np.savetxt(three, np.column_stack([np.arange(300), np.arange(300), np.arange(300)]))
     with pytest.raises(ValueError):
-        bm.ladder_taps(three, 5e-9)
+        bm.ladder_taps(three, STARTS)
+    with pytest.raises(ValueError, match="rising start"):
+        bm.ladder_taps(ladder_record(tmp_path / "again.dat", taps), STARTS[::-1])
 
 
 # COMPARATOR
