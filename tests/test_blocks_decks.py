@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,3 +117,11 @@ def test_unique_subckts_keeps_the_first_copy():
         decks.unique_subckts(text + leg.replace("1k", "2k"))
     with pytest.raises(ValueError, match="ends"):
         decks.unique_subckts(".subckt leg a b\nR1 a b 1k\n")
+
+
+def test_ladder_count_holds_longer_after_jumps():
+    starts = decks.ladder_times()
+    holds = np.diff(starts)
+    assert len(holds) == 256
+    long = np.flatnonzero(holds > decks.LADDER_STEP * 1.5)
+    assert long.tolist() == [0, 63, 64, 127, 128, 191, 192, 255]
