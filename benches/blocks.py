@@ -49,7 +49,7 @@ def replica_run(folder, vdd, cells):
 
 def ladder_table(folder, vdd, cells):
     if not decks.has_cell(cells, "tx_ladder"):
-        say("ladder table: ideal ratiometric taps from model/calib.py, tx_ladder is not drawn")
+        say("ladder table: ideal ratiometric taps from model/calib.py, tx_ladder is not in the cell netlist")
         return calib.nominal_ladder(vdd)
     say("ladder table: tx_ladder")
     spice.run(decks.ladder_deck(vdd, cells), folder, "ladder")
@@ -59,7 +59,7 @@ def ladder_table(folder, vdd, cells):
 def comparator_run(folder, vdd, cells):
     """Plus-input offset, tap shift and mixed band of the comparator at the vdd/2 tap."""
     if not decks.has_cell(cells, "tx_cmp"):
-        say("comparator offset: the model's 2 mV, tx_cmp is not drawn")
+        say("comparator offset: the model's 2 mV, tx_cmp is not in the cell netlist")
         return calib.NOMINAL_OFFSET, 0.0, None
     say("comparator offset: tx_swap and tx_cmp at the vdd/2 tap, straight and swapped")
     flips, bands = [], []
