@@ -28,10 +28,8 @@ def has_cell(cells_text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", cells_text, re.M | re.I) is not None
 
 
-def head(title, standins=()):
-    lines = [title, ".include header.spice", ".include cells.spice"]
-    lines += [f".include {path}" for path in standins]
-    return lines
+def head(title):
+    return [title, ".include header.spice", ".include cells.spice"]
 
 
 def trim_sources(zpu, zpd):
@@ -225,9 +223,8 @@ def replica_deck(vdd, cells_text):
     The current into the zq source is the pull-down replica's, the one into the
     rpu source is the pull-up's less the second pull-down's.
     """
-    standins = () if has_cell(cells_text, "tx_replica") else ("$ROOT/benches/blocks_replica.sp",)
-    ports = subckt_ports(cells_text, "tx_replica") if not standins else REPLICA_PORTS
-    lines = head("* blocks: replica conductance against trim code at vdd/2", standins)
+    ports = subckt_ports(cells_text, "tx_replica")
+    lines = head("* blocks: replica conductance against trim code at vdd/2")
     lines += ["vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}",
               "vzq zq 0 {vdd/2}", "vrpu rpu 0 {vdd/2}"]
     lines += trim_sources(0, 0)

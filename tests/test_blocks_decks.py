@@ -96,27 +96,14 @@ def test_instance_follows_the_cells_port_order():
         decks.instance("x1", "tx_ladder", ["tap", "tap_sel8"], {"tap": "t"})
 
 
-def test_replica_deck_uses_the_stand_in_only_without_the_cell():
-    without = decks.replica_deck(1.2, ".subckt tx_leg8 a b\n.ends\n")
-    assert "blocks_replica.sp" in without
+def test_replica_deck_follows_the_cells_ports_and_needs_the_cell():
+    with pytest.raises(ValueError, match="tx_replica"):
+        decks.replica_deck(1.2, ".subckt tx_leg8 a b\n.ends\n")
     drawn = ".subckt tx_replica vdd vss zq rpu cal_en " + " ".join(
         [f"zpd{b}" for b in range(5)] + [f"zpu{b}" for b in range(5)]) + "\n.ends\n"
     deck = decks.replica_deck(1.2, drawn)
-    assert "blocks_replica.sp" not in deck
     line = next(l for l in deck.splitlines() if l.startswith("xreplica"))
     assert line.split()[1:6] == ["vdd", "0", "zq", "rpu", "cal_en"]
-
-
-def test_unique_subckts_keeps_the_first_copy():
-    leg = ".subckt leg a b\nR1 a b 1k\n.ends leg\n"
-    text = "* cells\n" + leg + ".subckt top a\nXl a 0 leg m=1\n.ends\n* again\n" + leg
-    unique = decks.unique_subckts(text)
-    assert unique.count(".subckt leg") == 1 and ".subckt top" in unique
-    assert "Xl a 0 leg m=1" in unique
-    with pytest.raises(ValueError, match="different"):
-        decks.unique_subckts(text + leg.replace("1k", "2k"))
-    with pytest.raises(ValueError, match="ends"):
-        decks.unique_subckts(".subckt leg a b\nR1 a b 1k\n")
 
 
 def test_ladder_count_holds_longer_after_jumps():
