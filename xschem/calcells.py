@@ -101,10 +101,11 @@ def comparator():
     sheet.inverter("MC3", "clk2", "clk3", "1u", "2u", "fires the pmos stage and the latch, about 12 fF")
 
     sheet.heading("INPUT SAMPLERS")
-    sheet.mos("nmos", "MSN1", "hp", "clk1", "inp", "0.5u", "small, little charge to inject; tracks while clk is low")
-    sheet.mos("pmos", "MSP1", "hp", "clk", "inp", "1u", "twice the n width, cancels most of the nmos charge")
-    sheet.mos("nmos", "MSN2", "hn", "clk1", "inn", "0.5u", "matched to MSN1")
-    sheet.mos("pmos", "MSP2", "hn", "clk", "inn", "1u", "matched to MSP1")
+    sheet.mos("nmos", "MSN1", "hp", "clk1", "inp", "0.15u",
+              "minimum width, its charge is what the swap cannot cancel at vdd/4")
+    sheet.mos("pmos", "MSP1", "hp", "clk", "inp", "0.3u", "twice the n width, tracks 3 vdd/4 in 1 ns")
+    sheet.mos("nmos", "MSN2", "hn", "clk1", "inn", "0.15u", "matched to MSN1")
+    sheet.mos("pmos", "MSP2", "hn", "clk", "inn", "0.3u", "matched to MSP1")
 
     sheet.heading("NMOS INPUT STAGE")
     sheet.mos("nmos", "MN1", "dn1", "hp", "tn", "4u", "area sets the offset, reads 0.4 to 0.8 vdd", l="0.5u")
@@ -253,9 +254,9 @@ def ladder():
                 j = 8 * a + b
                 source = f"g{k}_{j}" if j < 63 else "mid"
                 gate = f"bh{b}" if kind == "nmos" else f"bl{b}"
-                width = "0.5u" if kind == "nmos" else "1u"
+                width = "1u" if kind == "nmos" else "2u"
                 sheet.mos(kind, f"MT{k}_{j}", f"s{k}_{a}", gate, source, width,
-                          "small, no static current flows through it; p twice the n")
+                          "about 3 kohm, sets half the mux resistance; p twice the n")
 
     sheet.heading("GROUP TREES")
     for k in range(4):
@@ -279,6 +280,18 @@ def ladder():
     sheet.mos("pmos", "MK3", "h1", "j6b", "grp3", "8u", "level 3")
     sheet.mos("nmos", "MK4", "tap", "j7b", "h0", "4u", "levels 0 and 1")
     sheet.mos("pmos", "MK5", "tap", "j7b", "h1", "8u", "levels 2 and 3")
+
+    sheet.heading("DIRECT PATH FOR VDD/2")
+    sheet.mos("nmos", "MM1", "m63b", "tap_sel3", "m1", "1u", "four in series, twice the pull-up width")
+    sheet.mos("nmos", "MM2", "m1", "tap_sel4", "m2", "1u", "four in series")
+    sheet.mos("nmos", "MM3", "m2", "tap_sel5", "m3", "1u", "four in series")
+    sheet.mos("nmos", "MM4", "m3", "bh7", "vss", "1u", "four in series")
+    for index, net in enumerate(["tap_sel3", "tap_sel4", "tap_sel5", "bh7"]):
+        sheet.mos("pmos", f"MM{5 + index}", "m63b", net, "vdd", "0.5u", "static line, any width will do")
+    sheet.inverter("MM9", "m63b", "m63", "0.5u", "1u", "drives the direct gate")
+    sheet.mos("nmos", "MMN", "tap", "m63", "mid", "4u",
+              "vdd/2 is a weak level for either switch alone, so a gate pair bypasses the trees")
+    sheet.mos("pmos", "MMP", "tap", "m63b", "mid", "8u", "twice the n width")
 
     sheet.heading("WIRE LOADS")
     sheet.cap("Ctap", "tap", "10f", "100 um to the swap")
