@@ -186,11 +186,11 @@ STRING = 1008
 SPAN = 62
 LOW = [252 + 168 * k - 31 for k in range(4)]
 COARSE_UNITS = 8
-FINE_W, FINE_L = "12e-6", "2e-6"
+FINE_W, FINE_L = "6e-6", "1e-6"
 # An eighth of the width with the same length keeps the contact share of the fine
 # unit, so the ratio holds over the corners. The 15 nm of extra length cancels the
 # kit's 6 nm width offset at typical.
-COARSE_W, COARSE_L = "1.5e-6", "2.015e-6"
+COARSE_W, COARSE_L = "0.75e-6", "1.015e-6"
 
 
 def segments():
@@ -213,12 +213,12 @@ def ladder():
 
     sheet.heading("ENABLE")
     sheet.inverter("ME", "cal_en", "cal_enb", "1u", "2u", "drives the 100 um enable gate")
-    sheet.mos("pmos", "MEN", "top", "cal_enb", "vdd", "100u", "about 10 ohm against the 49 kohm string", ng=20)
+    sheet.mos("pmos", "MEN", "top", "cal_enb", "vdd", "100u", "about 20 ohm against the 55 kohm string, a pure gain error", ng=20)
 
     sheet.heading("FINE SECTIONS")
     for k in range(4):
         for j in range(SPAN):
-            sheet.res(f"RF{k}_{j}", f"g{k}_{j + 1}", f"g{k}_{j}", FINE_W, FINE_L, "one tap step, vdd/1008")
+            sheet.res(f"RF{k}_{j}", f"g{k}_{j + 1}", f"g{k}_{j}", FINE_W, FINE_L, "one tap step, vdd/1008, 55 ohm")
 
     sheet.heading("COARSE SECTIONS")
     for number, (top, bottom, units) in enumerate(segments()):
