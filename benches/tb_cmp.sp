@@ -2,7 +2,7 @@ tx_swap and tx_cmp offset and decision time against the ladder
 .include header.spice
 .include cells.spice
 
-.param period=12.8n high=3.2n r_tap=20k level=0.25 swapped=0 step=1m overdrive=0 base=0
+.param period=12.8n high=3.2n r_tap=20k level=0.25 swapped=0 step=2m overdrive=0 base=0
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -16,10 +16,10 @@ Rtap tapsrc tap {r_tap}
 Ctap tap 0 10f
 
 * PAD SIDE: 25 OHM SOURCE AND 200 FF PAD, MOVED BY THE SEARCH OR THE OVERDRIVE
-* The search integrates the decision into delta, a bang-bang loop that moves 1 mV
+* The search integrates the decision into delta, a bang-bang loop that moves 2 mV
 * a strobe for the first 12 strobes and 0.1 mV after them.
 Vmid mid 0 {vdd/2}
-Bsearch delta 0 I=(v(out) - v(mid))/v(mid)*{(1 - 2*swapped)*step*1e-12/period}*u(time - {period/2})*(0.1 + 0.9*u({12.5*period} - time))
+Bsearch delta 0 I=(v(out) - v(mid))/v(mid)*{(1 - 2*swapped)*step*1e-12/period}*u(time - {period/2})*(0.05 + 0.95*u({12.5*period} - time))
 Csearch delta 0 1p
 Rsearch delta 0 1e12
 Bpad padsrc 0 V={level*vdd + base} + {overdrive}*v(toggle) + v(delta)
@@ -45,7 +45,7 @@ let decision = 0
 let offsets = vector(6)*0
 let times = vector(3)*0
 let period = 12.8e-9
-let stop = 32*period
+let stop = 40*period
 let short = 6*period
 let index = 0
 foreach level 0.25 0.5 0.75
@@ -61,8 +61,8 @@ foreach level 0.25 0.5 0.75
     reset
     tran 5p $&stop 0 50p
     let sum = 0
-    let n = 20
-    while n < 32
+    let n = 28
+    while n < 40
       let t = n*{$keep}.period - 0.1e-9
       meas tran vp find v(padsrc) at=$&t
       meas tran vt find v(tapsrc) at=$&t

@@ -137,7 +137,10 @@ let level = err[63]
 echo "tap_err_mid_lsb = $&level"
 
 * DECODE CHECK: EIGHT CODES THAT TOGETHER SET EVERY SELECT LINE
+* A wrong selection lands a whole step away; leakage through the off switches moves the
+* tap by far less and is printed as the mux error.
 let misses = 0
+let mux_err = 0
 foreach code 0 73 146 219 36 109 182 255
   let n = 0
   while n < 8
@@ -148,11 +151,16 @@ foreach code 0 73 146 219 36 109 182 255
   op
   let {$keep}.vtap = v(tap)
   setplot $keep
-  if abs(vtap - nodes[$code]) > 1e-5
+  let deviation = (vtap - nodes[$code])/lsb
+  if abs(deviation) > 1/16
     let misses = misses + 1
+  end
+  if abs(deviation) > abs(mux_err)
+    let mux_err = deviation
   end
 end
 echo "decode_misses = $&misses"
+echo "tap_mux_err_max_lsb = $&mux_err"
 
 * OUTPUT RESISTANCE, 1 UA DRAWN FROM THE TAP
 let n = 0
