@@ -125,12 +125,10 @@ def comparator():
     sheet.inverter("MI2", "dp2", "ip2", "0.5u", "1u", "matched to MI1")
 
     sheet.heading("LATCH")
-    sheet.mos("pmos", "ML1", "x1", "x2", "t2", "4u", "long, so its mismatch stays under a mV at the input",
-              l="0.5u")
-    sheet.mos("pmos", "ML2", "x2", "x1", "t2", "4u", "matched to ML1", l="0.5u")
-    sheet.mos("nmos", "ML3", "x1", "x2", "vss", "2u", "long, at 0.13 um this pair read as 20 mV at the input",
-              l="0.5u")
-    sheet.mos("nmos", "ML4", "x2", "x1", "vss", "2u", "matched to ML3", l="0.5u")
+    sheet.mos("pmos", "ML1", "x1", "x2", "t2", "2u", "regeneration, twice the n width")
+    sheet.mos("pmos", "ML2", "x2", "x1", "t2", "2u", "matched to ML1")
+    sheet.mos("nmos", "ML3", "x1", "x2", "vss", "1u", "regeneration")
+    sheet.mos("nmos", "ML4", "x2", "x1", "vss", "1u", "matched to ML3")
     sheet.mos("pmos", "MLT", "t2", "clk3", "vdd", "4u", "latch tail, feeds both pull-ups")
     sheet.mos("nmos", "MA1", "x1", "dn1", "s1", "1u", "holds x1 low until dn1 falls")
     sheet.mos("nmos", "MB1", "s1", "ip2", "vss", "1u", "in series, so either stage releases x1")
