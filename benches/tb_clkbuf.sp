@@ -1,37 +1,224 @@
-* tx_clkbuf delay match and edges
+* tx_clkbuf windows, trunk skew and delay match with the loads of seven slices
 .include header.spice
 .include cells.spice
+.include $ROOT/spice/tx_ser84.sp
+.include $ROOT/spice/tx_mux41.sp
+.include $ROOT/spice/tx_top.sp
+.include $ROOT/benches/clock_tree.sp
 
 vsupply vdd 0 {vdd}
+vbuffers vddclk 0 {vdd}
 
-* CLOCK FROM A 50 OHM SOURCE
-vclock source 0 pulse(0 {vdd} 0.2n 40p 40p 0.76n 1.6n)
-rsource source in 50
-xbuffer in out vdd 0 tx_clkbuf
+* CLOCKS FROM 50 OHM SOURCES
+vck0 source_ck0 0 pulse(0 {vdd} 0.5n 40p 40p 0.76n 1.6n)
+vck90 source_ck90 0 pulse(0 {vdd} 0.9n 40p 40p 0.76n 1.6n)
+vck180 source_ck180 0 pulse({vdd} 0 0.5n 40p 40p 0.76n 1.6n)
+vck270 source_ck270 0 pulse({vdd} 0 0.9n 40p 40p 0.76n 1.6n)
+vck312 source_ck312 0 pulse(0 {vdd} 0.5n 40p 40p 1.56n 3.2n)
+rck0 source_ck0 ck0 50
+rck90 source_ck90 ck90 50
+rck180 source_ck180 ck180 50
+rck270 source_ck270 ck270 50
+rck312 source_ck312 ck312 50
 
-* LOAD
-* Clock inputs of seven slices and the wiring across them.
-xload out 0 cparasitic C=500f
+* BUFFERS AND TRUNKS UNDER TEST
+xbuf0 ck0 c0 vddclk 0 tx_clkbuf
+xbuf90 ck90 c90 vddclk 0 tx_clkbuf
+xbuf180 ck180 c180 vddclk 0 tx_clkbuf
+xbuf270 ck270 c270 vddclk 0 tx_clkbuf
+xbuf312 ck312 c312 vddclk 0 tx_clkbuf
+xtrunk0 c0 c0_b0 c0_b1 c0_t0 c0_t1 c0_t2 c0_b2 c0_b3 0 tx_trunk
+xtrunk90 c90 c90_b0 c90_b1 c90_t0 c90_t1 c90_t2 c90_b2 c90_b3 0 tx_trunk
+xtrunk180 c180 c180_b0 c180_b1 c180_t0 c180_t1 c180_t2 c180_b2 c180_b3 0 tx_trunk
+xtrunk270 c270 c270_b0 c270_b1 c270_t0 c270_t1 c270_t2 c270_b2 c270_b3 0 tx_trunk
+xtrunk312 c312 c312_b0 c312_b1 c312_t0 c312_t1 c312_t2 c312_b2 c312_b3 0 tx_trunk
+
+* SEVEN SLICES
+* Each serialiser holds a word whose halves differ in every bit, so all lanes
+* toggle, and drives the two 4:1 stages of its segment.
+xser_b0 vdd 0 vdd vdd 0 vdd 0 0 c312_b0 c0_b0 c90_b0 c180_b0 c270_b0 q0_b0 q1_b0 q2_b0 q3_b0 qb0_b0 qb1_b0 qb2_b0 qb3_b0 vdd 0 tx_ser84
+xmuxp_b0 q0_b0 q1_b0 q2_b0 q3_b0 c0_b0 c90_b0 c180_b0 c270_b0 datap_b0 vdd 0 tx_mux41
+xmuxn_b0 qb0_b0 qb1_b0 qb2_b0 qb3_b0 c0_b0 c90_b0 c180_b0 c270_b0 datan_b0 vdd 0 tx_mux41
+XCq0_b0 q0_b0 0 cparasitic C=4f
+XCq1_b0 q1_b0 0 cparasitic C=4f
+XCq2_b0 q2_b0 0 cparasitic C=4f
+XCq3_b0 q3_b0 0 cparasitic C=4f
+XCqb0_b0 qb0_b0 0 cparasitic C=4f
+XCqb1_b0 qb1_b0 0 cparasitic C=4f
+XCqb2_b0 qb2_b0 0 cparasitic C=4f
+XCqb3_b0 qb3_b0 0 cparasitic C=4f
+XCdatap_b0 datap_b0 0 cparasitic C=4f
+XCdatan_b0 datan_b0 0 cparasitic C=4f
+
+xser_b1 vdd 0 vdd vdd 0 vdd 0 0 c312_b1 c0_b1 c90_b1 c180_b1 c270_b1 q0_b1 q1_b1 q2_b1 q3_b1 qb0_b1 qb1_b1 qb2_b1 qb3_b1 vdd 0 tx_ser84
+xmuxp_b1 q0_b1 q1_b1 q2_b1 q3_b1 c0_b1 c90_b1 c180_b1 c270_b1 datap_b1 vdd 0 tx_mux41
+xmuxn_b1 qb0_b1 qb1_b1 qb2_b1 qb3_b1 c0_b1 c90_b1 c180_b1 c270_b1 datan_b1 vdd 0 tx_mux41
+XCq0_b1 q0_b1 0 cparasitic C=4f
+XCq1_b1 q1_b1 0 cparasitic C=4f
+XCq2_b1 q2_b1 0 cparasitic C=4f
+XCq3_b1 q3_b1 0 cparasitic C=4f
+XCqb0_b1 qb0_b1 0 cparasitic C=4f
+XCqb1_b1 qb1_b1 0 cparasitic C=4f
+XCqb2_b1 qb2_b1 0 cparasitic C=4f
+XCqb3_b1 qb3_b1 0 cparasitic C=4f
+XCdatap_b1 datap_b1 0 cparasitic C=4f
+XCdatan_b1 datan_b1 0 cparasitic C=4f
+
+xser_t0 vdd 0 vdd vdd 0 vdd 0 0 c312_t0 c0_t0 c90_t0 c180_t0 c270_t0 q0_t0 q1_t0 q2_t0 q3_t0 qb0_t0 qb1_t0 qb2_t0 qb3_t0 vdd 0 tx_ser84
+xmuxp_t0 q0_t0 q1_t0 q2_t0 q3_t0 c0_t0 c90_t0 c180_t0 c270_t0 datap_t0 vdd 0 tx_mux41
+xmuxn_t0 qb0_t0 qb1_t0 qb2_t0 qb3_t0 c0_t0 c90_t0 c180_t0 c270_t0 datan_t0 vdd 0 tx_mux41
+XCq0_t0 q0_t0 0 cparasitic C=4f
+XCq1_t0 q1_t0 0 cparasitic C=4f
+XCq2_t0 q2_t0 0 cparasitic C=4f
+XCq3_t0 q3_t0 0 cparasitic C=4f
+XCqb0_t0 qb0_t0 0 cparasitic C=4f
+XCqb1_t0 qb1_t0 0 cparasitic C=4f
+XCqb2_t0 qb2_t0 0 cparasitic C=4f
+XCqb3_t0 qb3_t0 0 cparasitic C=4f
+XCdatap_t0 datap_t0 0 cparasitic C=4f
+XCdatan_t0 datan_t0 0 cparasitic C=4f
+
+xser_t1 vdd 0 vdd vdd 0 vdd 0 0 c312_t1 c0_t1 c90_t1 c180_t1 c270_t1 q0_t1 q1_t1 q2_t1 q3_t1 qb0_t1 qb1_t1 qb2_t1 qb3_t1 vdd 0 tx_ser84
+xmuxp_t1 q0_t1 q1_t1 q2_t1 q3_t1 c0_t1 c90_t1 c180_t1 c270_t1 datap_t1 vdd 0 tx_mux41
+xmuxn_t1 qb0_t1 qb1_t1 qb2_t1 qb3_t1 c0_t1 c90_t1 c180_t1 c270_t1 datan_t1 vdd 0 tx_mux41
+XCq0_t1 q0_t1 0 cparasitic C=4f
+XCq1_t1 q1_t1 0 cparasitic C=4f
+XCq2_t1 q2_t1 0 cparasitic C=4f
+XCq3_t1 q3_t1 0 cparasitic C=4f
+XCqb0_t1 qb0_t1 0 cparasitic C=4f
+XCqb1_t1 qb1_t1 0 cparasitic C=4f
+XCqb2_t1 qb2_t1 0 cparasitic C=4f
+XCqb3_t1 qb3_t1 0 cparasitic C=4f
+XCdatap_t1 datap_t1 0 cparasitic C=4f
+XCdatan_t1 datan_t1 0 cparasitic C=4f
+
+xser_t2 vdd 0 vdd vdd 0 vdd 0 0 c312_t2 c0_t2 c90_t2 c180_t2 c270_t2 q0_t2 q1_t2 q2_t2 q3_t2 qb0_t2 qb1_t2 qb2_t2 qb3_t2 vdd 0 tx_ser84
+xmuxp_t2 q0_t2 q1_t2 q2_t2 q3_t2 c0_t2 c90_t2 c180_t2 c270_t2 datap_t2 vdd 0 tx_mux41
+xmuxn_t2 qb0_t2 qb1_t2 qb2_t2 qb3_t2 c0_t2 c90_t2 c180_t2 c270_t2 datan_t2 vdd 0 tx_mux41
+XCq0_t2 q0_t2 0 cparasitic C=4f
+XCq1_t2 q1_t2 0 cparasitic C=4f
+XCq2_t2 q2_t2 0 cparasitic C=4f
+XCq3_t2 q3_t2 0 cparasitic C=4f
+XCqb0_t2 qb0_t2 0 cparasitic C=4f
+XCqb1_t2 qb1_t2 0 cparasitic C=4f
+XCqb2_t2 qb2_t2 0 cparasitic C=4f
+XCqb3_t2 qb3_t2 0 cparasitic C=4f
+XCdatap_t2 datap_t2 0 cparasitic C=4f
+XCdatan_t2 datan_t2 0 cparasitic C=4f
+
+xser_b2 vdd 0 vdd vdd 0 vdd 0 0 c312_b2 c0_b2 c90_b2 c180_b2 c270_b2 q0_b2 q1_b2 q2_b2 q3_b2 qb0_b2 qb1_b2 qb2_b2 qb3_b2 vdd 0 tx_ser84
+xmuxp_b2 q0_b2 q1_b2 q2_b2 q3_b2 c0_b2 c90_b2 c180_b2 c270_b2 datap_b2 vdd 0 tx_mux41
+xmuxn_b2 qb0_b2 qb1_b2 qb2_b2 qb3_b2 c0_b2 c90_b2 c180_b2 c270_b2 datan_b2 vdd 0 tx_mux41
+XCq0_b2 q0_b2 0 cparasitic C=4f
+XCq1_b2 q1_b2 0 cparasitic C=4f
+XCq2_b2 q2_b2 0 cparasitic C=4f
+XCq3_b2 q3_b2 0 cparasitic C=4f
+XCqb0_b2 qb0_b2 0 cparasitic C=4f
+XCqb1_b2 qb1_b2 0 cparasitic C=4f
+XCqb2_b2 qb2_b2 0 cparasitic C=4f
+XCqb3_b2 qb3_b2 0 cparasitic C=4f
+XCdatap_b2 datap_b2 0 cparasitic C=4f
+XCdatan_b2 datan_b2 0 cparasitic C=4f
+
+xser_b3 vdd 0 vdd vdd 0 vdd 0 0 c312_b3 c0_b3 c90_b3 c180_b3 c270_b3 q0_b3 q1_b3 q2_b3 q3_b3 qb0_b3 qb1_b3 qb2_b3 qb3_b3 vdd 0 tx_ser84
+xmuxp_b3 q0_b3 q1_b3 q2_b3 q3_b3 c0_b3 c90_b3 c180_b3 c270_b3 datap_b3 vdd 0 tx_mux41
+xmuxn_b3 qb0_b3 qb1_b3 qb2_b3 qb3_b3 c0_b3 c90_b3 c180_b3 c270_b3 datan_b3 vdd 0 tx_mux41
+XCq0_b3 q0_b3 0 cparasitic C=4f
+XCq1_b3 q1_b3 0 cparasitic C=4f
+XCq2_b3 q2_b3 0 cparasitic C=4f
+XCq3_b3 q3_b3 0 cparasitic C=4f
+XCqb0_b3 qb0_b3 0 cparasitic C=4f
+XCqb1_b3 qb1_b3 0 cparasitic C=4f
+XCqb2_b3 qb2_b3 0 cparasitic C=4f
+XCqb3_b3 qb3_b3 0 cparasitic C=4f
+XCdatap_b3 datap_b3 0 cparasitic C=4f
+XCdatan_b3 datan_b3 0 cparasitic C=4f
+
+* THE SAME TRUNKS WITH SLICE_CLOCK_LOAD AT EVERY TAP
+xmodel m312 m0 m90 m180 m270 vdd 0 bench_clocks tstart=0.5n
+xmodelb0 m312 m0 m90 m180 m270 vdd 0 slice_clock_load
 
 .control
 set num_threads=1
-tran 0.5p 6.6n 0 1p
-
-let lo = 0.2*v(vdd)[0]
+tran 1p 7.5n 0 2p
 let mid = 0.5*v(vdd)[0]
-let hi = 0.8*v(vdd)[0]
+let ui = 400p
 
-* DELAYS AND EDGES ON THE THIRD PERIOD
-meas tran tplh trig v(in) val=$&mid rise=3 targ v(out) val=$&mid rise=3
-meas tran tphl trig v(in) val=$&mid fall=3 targ v(out) val=$&mid fall=3
-meas tran rise_out trig v(out) val=$&lo rise=3 targ v(out) val=$&hi rise=3
-meas tran fall_out trig v(out) val=$&hi fall=3 targ v(out) val=$&lo fall=3
-meas tran rise_in trig v(in) val=$&lo rise=3 targ v(in) val=$&hi rise=3
+* WINDOWS AT EVERY TAP
+* Window k is the overlap of phase k and phase k+1, from the fourth ck0 rising edge on.
+foreach k 0 90 180 270
+  let window_$k = ui
+end
+let window_error = 0
+foreach tap b0 b1 t0 t1 t2 b2 b3
+  meas tran r0 when v(c0_$tap)=$&mid rise=1 td=5n
+  meas tran r90 when v(c90_$tap)=$&mid rise=1 td=5n
+  meas tran r180 when v(c180_$tap)=$&mid rise=1 td=5n
+  meas tran r270 when v(c270_$tap)=$&mid rise=1 td=5n
+  meas tran f0 when v(c0_$tap)=$&mid fall=1 td=5n
+  meas tran f90 when v(c90_$tap)=$&mid fall=1 td=5n
+  meas tran f180 when v(c180_$tap)=$&mid fall=2 td=5n
+  meas tran f270 when v(c270_$tap)=$&mid fall=1 td=5n
+  let width_0 = f0 - r90
+  let width_90 = f90 - r180
+  let width_180 = f180 - r270
+  let width_270 = f270 - r0
+  foreach k 0 90 180 270
+    if abs(width_$k - ui) gt abs(window_$k - ui)
+      let window_$k = width_$k
+    end
+    if abs(width_$k - ui) gt window_error
+      let window_error = abs(width_$k - ui)
+    end
+  end
+end
+print window_0 window_90 window_180 window_270 window_error
 
-* SUPPLY OVER THREE PERIODS
-meas tran supply_current avg i(vsupply) from=1.8n to=6.6n
-let delay_mismatch = abs(tplh - tphl)
-let supply_power = -supply_current*v(vdd)[0]
-print delay_mismatch supply_power
+* ARRIVAL ALONG THE TRUNKS
+* Spread of the rising and falling mid-rail crossings over the seven taps, B against T.
+let trunk_skew = 0
+foreach clock 0 90 180 270 312
+  foreach edge rise fall
+    let first = 1
+    let last = 0
+    foreach tap b0 b1 t0 t1 t2 b2 b3
+      meas tran at when v(c{$clock}_$tap)=$&mid $edge=1 td=5n
+      let first = first*(first le at) + at*(at lt first)
+      let last = last*(last ge at) + at*(at gt last)
+    end
+    let spread = last - first
+    let trunk_skew = trunk_skew*(trunk_skew ge spread) + spread*(spread gt trunk_skew)
+  end
+end
+print trunk_skew
+
+* BUFFER DELAY MATCH
+* Input pin to the T1 tap, rising against falling.
+let delay_mismatch = 0
+foreach clock 0 90 180 270 312
+  meas tran tplh trig v(ck$clock) val=$&mid rise=1 td=5n targ v(c{$clock}_t1) val=$&mid rise=1 td=5n
+  meas tran tphl trig v(ck$clock) val=$&mid fall=1 td=5n targ v(c{$clock}_t1) val=$&mid fall=1 td=5n
+  let mismatch = abs(tplh - tphl)
+  let delay_mismatch = delay_mismatch*(delay_mismatch ge mismatch) + mismatch*(mismatch gt delay_mismatch)
+end
+print delay_mismatch
+
+* SLICE_CLOCK_LOAD AGAINST THE REAL SLICES
+* Arrival at B0 and T1 with every tap modelled, against the same taps of the real trunks.
+let load_model_error = 0
+foreach clock 0 90 180 270 312
+  foreach edge rise fall
+    meas tran real when v(c{$clock}_b0)=$&mid $edge=1 td=5n
+    meas tran model when v(m$clock)=$&mid $edge=1 td=5n
+    let difference = abs(real - model)
+    let load_model_error = load_model_error*(load_model_error ge difference) + difference*(difference gt load_model_error)
+  end
+end
+print load_model_error
+
+* BUFFER SUPPLY OVER THREE PERIODS
+meas tran buffer_current avg i(vbuffers) from=2.1n to=6.9n
+let clock_power = -buffer_current*2*mid
+print clock_power
 .endc
 .end

@@ -2,24 +2,26 @@
 .include header.spice
 .include cells.spice
 .include $ROOT/spice/tx_mux41.sp
+.include $ROOT/spice/tx_top.sp
+.include $ROOT/benches/clock_tree.sp
 
 * CLOCKS
-Vck0 ck0s 0 PULSE(0 {vdd} 180p 40p 40p 760p 1.6n)
-Vck90 ck90s 0 PULSE(0 {vdd} 580p 40p 40p 760p 1.6n)
-Vck180 ck180s 0 PULSE(0 {vdd} 980p 40p 40p 760p 1.6n)
-Vck270 ck270s 0 PULSE(0 {vdd} 1380p 40p 40p 760p 1.6n)
-Rck0 ck0s ck0 50
-Rck90 ck90s ck90 50
-Rck180 ck180s ck180 50
-Rck270 ck270s ck270 50
+* The block sits at tap B0 beside the rest of its slice's clock load. Clocks
+* and loads have a supply of their own, so the power is the block's.
+Vload vddload 0 {vdd}
+xclocks ck312 ck0 ck90 ck180 ck270 vddload 0 bench_clocks tstart=180p
+xserialiser ck312 ck0 ck90 ck180 ck270 vddload 0 ser84_clock_load
+xcomplement vddload vddload vddload vddload ck0 ck90 ck180 ck270 complement vddload 0 tx_mux41
+XCcomplement complement 0 cparasitic C=4f
 
 * DATA
-* Bit n sits on lane n mod 4 and changes 150 ps after its clock rises, so its window
-* is [(n+1) UI, (n+2) UI) after the first ck0 edge at 200 ps.
-Vq0 q0s 0 PWL(0p 0 1930p 0 1970p {vdd} 3530p {vdd} 3570p 0 5130p 0 5170p {vdd} 8330p {vdd} 8370p 0 11530p 0 11570p {vdd} 13130p {vdd} 13170p 0 14730p 0 14770p {vdd} 17930p {vdd} 17970p 0)
-Vq1 q1s 0 PWL(0p 0 3930p 0 3970p {vdd} 7130p {vdd} 7170p 0 13530p 0 13570p {vdd} 15130p {vdd} 15170p 0 16730p 0 16770p {vdd} 18330p {vdd} 18370p 0)
-Vq2 q2s 0 PWL(0p 0 2730p 0 2770p {vdd} 4330p {vdd} 4370p 0 5930p 0 5970p {vdd} 7530p {vdd} 7570p 0 9130p 0 9170p {vdd} 13930p {vdd} 13970p 0 18730p 0 18770p {vdd})
-Vq3 q3s 0 PWL(0p 0 4730p 0 4770p {vdd} 7930p {vdd} 7970p 0 9530p 0 9570p {vdd} 14330p {vdd} 14370p 0 17530p 0 17570p {vdd} 19130p {vdd} 19170p 0)
+* Bit n sits on lane n mod 4 and changes 300 ps after the phase before its own rises
+* at the source, as tx_ser84 hands it over, so its window is [(n+1) UI, (n+2) UI)
+* after the first ck0 source edge at 200 ps, plus the buffer and trunk delay.
+Vq0 q0s 0 PWL(0p 0 1680p 0 1720p {vdd} 3280p {vdd} 3320p 0 4880p 0 4920p {vdd} 8080p {vdd} 8120p 0 11280p 0 11320p {vdd} 12880p {vdd} 12920p 0 14480p 0 14520p {vdd} 17680p {vdd} 17720p 0)
+Vq1 q1s 0 PWL(0p 0 3680p 0 3720p {vdd} 6880p {vdd} 6920p 0 13280p 0 13320p {vdd} 14880p {vdd} 14920p 0 16480p 0 16520p {vdd} 18080p {vdd} 18120p 0)
+Vq2 q2s 0 PWL(0p 0 2480p 0 2520p {vdd} 4080p {vdd} 4120p 0 5680p 0 5720p {vdd} 7280p {vdd} 7320p 0 8880p 0 8920p {vdd} 13680p {vdd} 13720p 0 18480p 0 18520p {vdd})
+Vq3 q3s 0 PWL(0p 0 4480p 0 4520p {vdd} 7680p {vdd} 7720p 0 9280p 0 9320p {vdd} 14080p {vdd} 14120p 0 17280p 0 17320p {vdd} 18880p {vdd} 18920p 0)
 Rq0 q0s q0 100
 Rq1 q1s q1 100
 Rq2 q2s q2 100
@@ -30,8 +32,11 @@ Vsup vdd 0 {vdd}
 XDUT q0 q1 q2 q3 ck0 ck90 ck180 ck270 out vdd 0 tx_mux41
 
 * LOAD
-Cpre out 0 15f
-XCW out 0 cparasitic C=10f
+* The pre-driver of a T segment and the gates of its 16 leg units.
+XCW out 0 cparasitic C=4f
+xpredrv out gate vddload 0 tx_predrv_l
+XCgate gate 0 cparasitic C=5f
+xlegs gate vddload 0 tx_gate_load m=16
 
 .control
 set num_threads=1

@@ -1,20 +1,25 @@
 * tx_pgen with and without the discharge pull-down
 .include header.spice
 .include cells.spice
+.include $ROOT/spice/tx_mux41.sp
+.include $ROOT/spice/tx_top.sp
+.include $ROOT/benches/clock_tree.sp
 
 * CLOCKS
-Vck0 ck0s 0 PULSE(0 {vdd} 180p 40p 40p 760p 1.6n)
-Vck90 ck90s 0 PULSE(0 {vdd} 580p 40p 40p 760p 1.6n)
-Vck180 ck180s 0 PULSE(0 {vdd} 980p 40p 40p 760p 1.6n)
-Rck0 ck0s ck0 50
-Rck90 ck90s ck90 50
-Rck180 ck180s ck180 50
+* The generators sit at tap B0 beside the rest of their slice's clock load.
+* Clocks and loads have a supply of their own.
+Vload vddload 0 {vdd}
+xclocks ck312 ck0 ck90 ck180 ck270 vddload 0 bench_clocks tstart=180p
+xserialiser ck312 ck0 ck90 ck180 ck270 vddload 0 ser84_clock_load
+xcomplement vddload vddload vddload vddload ck0 ck90 ck180 ck270 complement vddload 0 tx_mux41
+XCcomplement complement 0 cparasitic C=4f
 
 * DATA
-* Both lanes change 250 ps after their clock rises, the slow-corner launch, which leaves the least setup.
+* Both lanes change 250 ps after the phase before their own rises at the source, as tx_ser84
+* hands them over.
 * Lane 0 has a lone pulse at 2.2 ns, one next to lane 1 at 5.4 ns and a repeat at 7.0 ns.
-Vd0 d0s 0 PWL(0 0 2030p 0 2070p {vdd} 3630p {vdd} 3670p 0 5230p 0 5270p {vdd} 8430p {vdd} 8470p 0)
-Vd1 d1s 0 PWL(0 0 5630p 0 5670p {vdd} 7230p {vdd} 7270p 0)
+Vd0 d0s 0 PWL(0 0 1630p 0 1670p {vdd} 3230p {vdd} 3270p 0 4830p 0 4870p {vdd} 8030p {vdd} 8070p 0)
+Vd1 d1s 0 PWL(0 0 5230p 0 5270p {vdd} 6830p {vdd} 6870p 0)
 Rd0 d0s d0 100
 Rd1 d1s d1 100
 
@@ -22,19 +27,26 @@ Rd1 d1s d1 100
 Vsup vdd 0 {vdd}
 X0 d0 ck0 ck90 out0 vdd 0 tx_pgen
 X1 d1 ck90 ck180 out1 vdd 0 tx_pgen
+X2 0 ck180 ck270 out2 vddload 0 tx_pgen
+X3 0 ck270 ck0 out3 vddload 0 tx_pgen
 
 * LOAD
-XM out0 out1 0 0 merged vdd 0 tx_merge4
+XM out0 out1 out2 out3 merged vddload 0 tx_merge4
 XCW0 out0 0 cparasitic C=2f
 XCW1 out1 0 cparasitic C=2f
-Cpre merged 0 15f
-XCWM merged 0 cparasitic C=10f
+XCW2 out2 0 cparasitic C=2f
+XCW3 out3 0 cparasitic C=2f
+XCWM merged 0 cparasitic C=4f
+xpredrv merged gate vddload 0 tx_predrv_l
+XCgate gate 0 cparasitic C=5f
+xlegs gate vddload 0 tx_gate_load m=16
 
 .control
 set num_threads=1
 
 * WITH PULL-DOWN
 * vres is read 100 ps after the window closes, vtail 50 ps after out itself crosses 50 %.
+* The delays are from the clock edges at the generator's pins.
 tran 1p 9n 0 5p
 meas tran vsup find v(vdd) at=1n
 let v50 = 0.5*vsup
@@ -42,14 +54,17 @@ let v80 = 0.8*vsup
 let v20 = 0.2*vsup
 meas tran pd_width trig v(out0) val=$&v50 rise=1 targ v(out0) val=$&v50 fall=1
 meas tran pd_tfall trig v(out0) val=$&v80 fall=1 targ v(out0) val=$&v20 fall=1
-meas tran pd_vres find v(out0) at=2.7n
+meas tran open_edge when v(ck90)=$&v50 rise=2
+meas tran close_edge when v(ck0)=$&v50 fall=2
+let t_res = close_edge + 100p
+meas tran pd_vres find v(out0) at=$&t_res
 meas tran pd_width_adj0 trig v(out0) val=$&v50 rise=2 targ v(out0) val=$&v50 fall=2
 meas tran pd_width_adj1 trig v(out1) val=$&v50 rise=1 targ v(out1) val=$&v50 fall=1
 meas tran pd_width_next trig v(out0) val=$&v50 rise=3 targ v(out0) val=$&v50 fall=3
 meas tran t_open when v(out0)=$&v50 rise=1
 meas tran t_close when v(out0)=$&v50 fall=1
-let pd_delay_open = t_open - 2.2n
-let pd_delay_close = t_close - 2.6n
+let pd_delay_open = t_open - open_edge
+let pd_delay_close = t_close - close_edge
 let t_tail = t_close + 50p
 meas tran pd_vtail find v(out0) at=$&t_tail
 print pd_delay_open pd_delay_close
@@ -70,14 +85,17 @@ let v80 = 0.8*vsup
 let v20 = 0.2*vsup
 meas tran nopd_width trig v(out0) val=$&v50 rise=1 targ v(out0) val=$&v50 fall=1
 meas tran nopd_tfall trig v(out0) val=$&v80 fall=1 targ v(out0) val=$&v20 fall=1
-meas tran nopd_vres find v(out0) at=2.7n
+meas tran open_edge when v(ck90)=$&v50 rise=2
+meas tran close_edge when v(ck0)=$&v50 fall=2
+let t_res = close_edge + 100p
+meas tran nopd_vres find v(out0) at=$&t_res
 meas tran nopd_width_adj0 trig v(out0) val=$&v50 rise=2 targ v(out0) val=$&v50 fall=2
 meas tran nopd_width_adj1 trig v(out1) val=$&v50 rise=1 targ v(out1) val=$&v50 fall=1
 meas tran nopd_width_next trig v(out0) val=$&v50 rise=3 targ v(out0) val=$&v50 fall=3
 meas tran t_open when v(out0)=$&v50 rise=1
 meas tran t_close when v(out0)=$&v50 fall=1
-let nopd_delay_open = t_open - 2.2n
-let nopd_delay_close = t_close - 2.6n
+let nopd_delay_open = t_open - open_edge
+let nopd_delay_close = t_close - close_edge
 let t_tail = t_close + 50p
 meas tran nopd_vtail find v(out0) at=$&t_tail
 print nopd_delay_open nopd_delay_close

@@ -4,22 +4,24 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1p l=0.13u w=3.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {INVERTER} -60 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=a}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=y}
 C {lab_pin.sym} 20 0 0 1 {name=p4 lab=vdd}
-T {drives 16 latches and 4 muxes, about 30 fF, with an edge near 40 ps} 40 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M1n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives 20 pass-gate and clock devices, about 12 fF, and 6 fF of wire} 40 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=p5 lab=y}
 C {lab_pin.sym} 340 0 0 0 {name=p6 lab=a}
 C {lab_pin.sym} 380 30 0 1 {name=p7 lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=p8 lab=vss}
 T {half the p width for even edges} 400 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=p9 lab=y}
-C {lab_pin.sym} 720 30 0 0 {name=p10 lab=vss}
-T {10 um of local metal at 0.1 fF/um} 740 -60 0 0 0.15 0.15 {}
+T {WIRE LOADS} -60 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 380 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 350 0 0 {name=p9 lab=y}
+C {lab_pin.sym} 0 410 0 0 {name=p10 lab=vss}
+T {10 um of local metal at 0.1 fF/um} 20 320 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -300 0 0 {name=p11 lab=a}
 C {opin.sym} -300 -280 0 0 {name=p12 lab=y}
 C {iopin.sym} -300 -260 0 0 {name=p13 lab=vdd}

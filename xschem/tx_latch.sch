@@ -4,68 +4,44 @@ K {}
 V {}
 S {}
 E {}
-T {INPUT GATE AND INVERTER} -60 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PASS GATE} -60 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=ck}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=d}
 C {lab_pin.sym} 20 0 0 1 {name=p4 lab=vss}
-T {input gate, small to keep the clock load low} 40 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3u settles x in under 100 ps at slow, a light load on the clock} 40 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=p5 lab=d}
 C {lab_pin.sym} 340 0 0 0 {name=p6 lab=ckb}
 C {lab_pin.sym} 380 30 0 1 {name=p7 lab=x}
 C {lab_pin.sym} 380 0 0 1 {name=p8 lab=vdd}
 T {as M1, passes the high level} 400 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=p9 lab=vdd}
-C {lab_pin.sym} 700 0 0 0 {name=p10 lab=x}
-C {lab_pin.sym} 740 30 0 1 {name=p11 lab=qb}
-C {lab_pin.sym} 740 0 0 1 {name=p12 lab=vdd}
-T {drives the next latch or mux and about 2 fF of wire} 760 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=p13 lab=qb}
-C {lab_pin.sym} 1060 0 0 0 {name=p14 lab=x}
-C {lab_pin.sym} 1100 30 0 1 {name=p15 lab=vss}
-C {lab_pin.sym} 1100 0 0 1 {name=p16 lab=vss}
-T {half the p width for even edges} 1120 -60 0 0 0.15 0.15 {}
-T {CLOCKED KEEPER} -60 190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=p17 lab=vdd}
-C {lab_pin.sym} -20 320 0 0 {name=p18 lab=qb}
-C {lab_pin.sym} 20 350 0 1 {name=p19 lab=fbp}
-C {lab_pin.sym} 20 320 0 1 {name=p20 lab=vdd}
-T {keeper, off while transparent, so no contention} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 320 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 290 0 1 {name=p21 lab=fbp}
-C {lab_pin.sym} 340 320 0 0 {name=p22 lab=ck}
-C {lab_pin.sym} 380 350 0 1 {name=p23 lab=x}
-C {lab_pin.sym} 380 320 0 1 {name=p24 lab=vdd}
-T {keeper} 400 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 320 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 290 0 1 {name=p25 lab=x}
-C {lab_pin.sym} 700 320 0 0 {name=p26 lab=ckb}
-C {lab_pin.sym} 740 350 0 1 {name=p27 lab=fbn}
-C {lab_pin.sym} 740 320 0 1 {name=p28 lab=vss}
-T {keeper} 760 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 320 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 290 0 1 {name=p29 lab=fbn}
-C {lab_pin.sym} 1060 320 0 0 {name=p30 lab=qb}
-C {lab_pin.sym} 1100 350 0 1 {name=p31 lab=vss}
-C {lab_pin.sym} 1100 320 0 1 {name=p32 lab=vss}
-T {keeper} 1120 260 0 0 0.15 0.15 {}
-T {WIRE LOADS} -60 510 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 610 0 0 {name=p33 lab=x}
-C {lab_pin.sym} 0 670 0 0 {name=p34 lab=vss}
-T {5 um of local metal at 0.1 fF/um} 20 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 640 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 360 610 0 0 {name=p35 lab=qb}
-C {lab_pin.sym} 360 670 0 0 {name=p36 lab=vss}
-T {20 um to the next cell at 0.1 fF/um} 380 580 0 0 0.15 0.15 {}
-C {ipin.sym} -300 -300 0 0 {name=p37 lab=d}
-C {ipin.sym} -300 -280 0 0 {name=p38 lab=ck}
-C {ipin.sym} -300 -260 0 0 {name=p39 lab=ckb}
-C {opin.sym} -300 -240 0 0 {name=p40 lab=qb}
-C {iopin.sym} -300 -220 0 0 {name=p41 lab=vdd}
-C {iopin.sym} -300 -200 0 0 {name=p42 lab=vss}
+T {OUTPUT INVERTER} -60 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 380 0 0 {name=M3p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 350 0 1 {name=p9 lab=vdd}
+C {lab_pin.sym} -20 380 0 0 {name=p10 lab=x}
+C {lab_pin.sym} 20 410 0 1 {name=p11 lab=qb}
+C {lab_pin.sym} 20 380 0 1 {name=p12 lab=vdd}
+T {drives one pass gate and 2 fF of wire} 40 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 380 0 0 {name=M3n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 350 0 1 {name=p13 lab=qb}
+C {lab_pin.sym} 340 380 0 0 {name=p14 lab=x}
+C {lab_pin.sym} 380 410 0 1 {name=p15 lab=vss}
+C {lab_pin.sym} 380 380 0 1 {name=p16 lab=vss}
+T {half the p width for even edges} 400 320 0 0 0.15 0.15 {}
+T {WIRE LOADS} -60 630 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 760 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 0 730 0 0 {name=p17 lab=x}
+C {lab_pin.sym} 0 790 0 0 {name=p18 lab=vss}
+T {5 um of local metal at 0.1 fF/um} 20 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 760 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 730 0 0 {name=p19 lab=qb}
+C {lab_pin.sym} 360 790 0 0 {name=p20 lab=vss}
+T {20 um to the next cell at 0.1 fF/um} 380 700 0 0 0.15 0.15 {}
+C {ipin.sym} -300 -300 0 0 {name=p21 lab=d}
+C {ipin.sym} -300 -280 0 0 {name=p22 lab=ck}
+C {ipin.sym} -300 -260 0 0 {name=p23 lab=ckb}
+C {opin.sym} -300 -240 0 0 {name=p24 lab=qb}
+C {iopin.sym} -300 -220 0 0 {name=p25 lab=vdd}
+C {iopin.sym} -300 -200 0 0 {name=p26 lab=vss}

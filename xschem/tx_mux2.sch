@@ -4,57 +4,53 @@ K {}
 V {}
 S {}
 E {}
-T {SELECT} -60 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=x}
-C {lab_pin.sym} -20 0 0 0 {name=p2 lab=s}
-C {lab_pin.sym} 20 30 0 1 {name=p3 lab=a}
-C {lab_pin.sym} 20 0 0 1 {name=p4 lab=vss}
-T {pass gates as in the latch} 40 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=p5 lab=a}
+T {INVERTING INPUT, WHILE S IS HIGH} -60 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=p2 lab=a}
+C {lab_pin.sym} 20 30 0 1 {name=p3 lab=pa}
+C {lab_pin.sym} 20 0 0 1 {name=p4 lab=vdd}
+T {stack of two at twice the n width} 40 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 1 {name=p5 lab=pa}
 C {lab_pin.sym} 340 0 0 0 {name=p6 lab=sb}
-C {lab_pin.sym} 380 30 0 1 {name=p7 lab=x}
+C {lab_pin.sym} 380 30 0 1 {name=p7 lab=y}
 C {lab_pin.sym} 380 0 0 1 {name=p8 lab=vdd}
-T {as M1} 400 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=p9 lab=x}
-C {lab_pin.sym} 700 0 0 0 {name=p10 lab=sb}
-C {lab_pin.sym} 740 30 0 1 {name=p11 lab=b}
+T {clock device next to the output} 400 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=p9 lab=y}
+C {lab_pin.sym} 700 0 0 0 {name=p10 lab=s}
+C {lab_pin.sym} 740 30 0 1 {name=p11 lab=na}
 C {lab_pin.sym} 740 0 0 1 {name=p12 lab=vss}
-T {as M1} 760 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=p13 lab=b}
-C {lab_pin.sym} 1060 0 0 0 {name=p14 lab=s}
-C {lab_pin.sym} 1100 30 0 1 {name=p15 lab=x}
-C {lab_pin.sym} 1100 0 0 1 {name=p16 lab=vdd}
-T {as M1} 1120 -60 0 0 0.15 0.15 {}
-T {OUTPUT} -60 190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M5p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=p17 lab=vdd}
-C {lab_pin.sym} -20 320 0 0 {name=p18 lab=x}
-C {lab_pin.sym} 20 350 0 1 {name=p19 lab=y}
-C {lab_pin.sym} 20 320 0 1 {name=p20 lab=vdd}
-T {drives one latch input} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 320 0 0 {name=M5n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 290 0 1 {name=p21 lab=y}
-C {lab_pin.sym} 340 320 0 0 {name=p22 lab=x}
-C {lab_pin.sym} 380 350 0 1 {name=p23 lab=vss}
-C {lab_pin.sym} 380 320 0 1 {name=p24 lab=vss}
-T {half the p width for even edges} 400 260 0 0 0.15 0.15 {}
-T {WIRE LOADS} -60 510 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 610 0 0 {name=p25 lab=x}
-C {lab_pin.sym} 0 670 0 0 {name=p26 lab=vss}
-T {5 um of local metal at 0.1 fF/um} 20 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 640 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 360 610 0 0 {name=p27 lab=y}
-C {lab_pin.sym} 360 670 0 0 {name=p28 lab=vss}
-T {20 um to the capture latch at 0.1 fF/um} 380 580 0 0 0.15 0.15 {}
-C {ipin.sym} -300 -300 0 0 {name=p29 lab=a}
-C {ipin.sym} -300 -280 0 0 {name=p30 lab=b}
-C {ipin.sym} -300 -260 0 0 {name=p31 lab=s}
-C {ipin.sym} -300 -240 0 0 {name=p32 lab=sb}
-C {opin.sym} -300 -220 0 0 {name=p33 lab=y}
-C {iopin.sym} -300 -200 0 0 {name=p34 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p35 lab=vss}
+T {clock device next to the output} 760 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 1 {name=p13 lab=na}
+C {lab_pin.sym} 1060 0 0 0 {name=p14 lab=a}
+C {lab_pin.sym} 1100 30 0 1 {name=p15 lab=vss}
+C {lab_pin.sym} 1100 0 0 1 {name=p16 lab=vss}
+T {y has 1.2 ns to settle, so the stack stays small} 1120 -60 0 0 0.15 0.15 {}
+T {PASS GATE, WHILE S IS LOW} -60 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 350 0 1 {name=p17 lab=y}
+C {lab_pin.sym} -20 380 0 0 {name=p18 lab=sb}
+C {lab_pin.sym} 20 410 0 1 {name=p19 lab=b}
+C {lab_pin.sym} 20 380 0 1 {name=p20 lab=vss}
+T {as the pass gates of tx_latch} 40 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 380 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 350 0 1 {name=p21 lab=b}
+C {lab_pin.sym} 340 380 0 0 {name=p22 lab=s}
+C {lab_pin.sym} 380 410 0 1 {name=p23 lab=y}
+C {lab_pin.sym} 380 380 0 1 {name=p24 lab=vdd}
+T {as M5, passes the high level} 400 320 0 0 0.15 0.15 {}
+T {WIRE LOADS} -60 630 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 760 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 730 0 0 {name=p25 lab=y}
+C {lab_pin.sym} 0 790 0 0 {name=p26 lab=vss}
+T {20 um to the lane latch at 0.1 fF/um} 20 700 0 0 0.15 0.15 {}
+C {ipin.sym} -300 -300 0 0 {name=p27 lab=a}
+C {ipin.sym} -300 -280 0 0 {name=p28 lab=b}
+C {ipin.sym} -300 -260 0 0 {name=p29 lab=s}
+C {ipin.sym} -300 -240 0 0 {name=p30 lab=sb}
+C {opin.sym} -300 -220 0 0 {name=p31 lab=y}
+C {iopin.sym} -300 -200 0 0 {name=p32 lab=vdd}
+C {iopin.sym} -300 -180 0 0 {name=p33 lab=vss}

@@ -25,6 +25,7 @@ C {lab_pin.sym} 820 -570 0 1 {name=p11 lab=x}
 C {lab_pin.sym} 820 -600 0 1 {name=p12 lab=vdd}
 T {small, x rises only after the window has closed} 890 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -480 0 0 {name=M8 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M7, ckb falls after the window has closed, when M3 already holds out low} 890 -490 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -510 0 1 {name=p13 lab=vdd}
 C {lab_pin.sym} 780 -480 0 0 {name=p14 lab=ckb}
 C {lab_pin.sym} 820 -450 0 1 {name=p15 lab=x}

@@ -1,0 +1,70 @@
+* CLOCK PINS OF ONE SLICE WITHOUT ITS DATA PATH
+* Every clocked device of tx_ser84 and of the eight pulse generators of two
+* tx_mux41, with their clock wires, built from the same cells.
+* tb_clkbuf compares a trunk loaded by these with one loaded by real slices.
+.subckt ser84_clock_load ck312 ck0 ck90 ck180 ck270 vdd vss
+xck312 ck312 ck312b vdd vss tx_clkinv
+xpass312 ck312b ck312 vdd vss tx_clkdummy m=12
+xpass312b ck312 ck312b vdd vss tx_clkdummy m=8
+xstack312 vss ck312b vdd vss tx_clkdummy m=4
+xpass0 ck0 ck180 vdd vss tx_clkdummy m=5
+xpass180 ck180 ck0 vdd vss tx_clkdummy m=4
+xpass90 ck90 ck270 vdd vss tx_clkdummy m=5
+xpass270 ck270 ck90 vdd vss tx_clkdummy m=4
+xwide0 vss ck0 vdd vss tx_clkdummy
+xwide90 vss ck90 vdd vss tx_clkdummy
+xwide180 vss ck180 vdd vss tx_clkdummy
+xwide270 vss ck270 vdd vss tx_clkdummy
+XCck312b ck312b vss cparasitic C=6f
+XCck312 ck312 vss cparasitic C=6f
+XCck0 ck0 vss cparasitic C=5f
+XCck90 ck90 vss cparasitic C=5f
+XCck180 ck180 vss cparasitic C=5f
+XCck270 ck270 vss cparasitic C=5f
+.ends ser84_clock_load
+
+.subckt slice_clock_load ck312 ck0 ck90 ck180 ck270 vdd vss
+xser ck312 ck0 ck90 ck180 ck270 vdd vss ser84_clock_load
+xpulse0 vdd ck0 ck90 out0 vdd vss tx_pgen m=2
+xpulse1 vdd ck90 ck180 out1 vdd vss tx_pgen m=2
+xpulse2 vdd ck180 ck270 out2 vdd vss tx_pgen m=2
+xpulse3 vdd ck270 ck0 out3 vdd vss tx_pgen m=2
+XCK0 ck0 vss cparasitic C=3f
+XCK90 ck90 vss cparasitic C=3f
+XCK180 ck180 vss cparasitic C=3f
+XCK270 ck270 vss cparasitic C=3f
+.ends slice_clock_load
+
+* BENCH CLOCKS
+* Quadrature and ck312 from 50 ohm sources with 40 ps edges, the first ck0 and
+* ck312 rising edge at tstart, then the five buffers and trunks of tx_top. The
+* block under test sits at tap B0, the far end of each trunk; the other six taps
+* carry slice_clock_load.
+.subckt bench_clocks c312 c0 c90 c180 c270 vdd vss tstart=0.5n
+vck0 source_ck0 0 pulse(0 {vdd} {tstart} 40p 40p 0.76n 1.6n)
+vck90 source_ck90 0 pulse(0 {vdd} {tstart+0.4e-9} 40p 40p 0.76n 1.6n)
+vck180 source_ck180 0 pulse({vdd} 0 {tstart} 40p 40p 0.76n 1.6n)
+vck270 source_ck270 0 pulse({vdd} 0 {tstart+0.4e-9} 40p 40p 0.76n 1.6n)
+vck312 source_ck312 0 pulse(0 {vdd} {tstart} 40p 40p 1.56n 3.2n)
+rck0 source_ck0 ck0 50
+rck90 source_ck90 ck90 50
+rck180 source_ck180 ck180 50
+rck270 source_ck270 ck270 50
+rck312 source_ck312 ck312 50
+xbuf0 ck0 t0 vdd vss tx_clkbuf
+xbuf90 ck90 t90 vdd vss tx_clkbuf
+xbuf180 ck180 t180 vdd vss tx_clkbuf
+xbuf270 ck270 t270 vdd vss tx_clkbuf
+xbuf312 ck312 t312 vdd vss tx_clkbuf
+xtrunk0 t0 c0 c0_b1 c0_t0 c0_t1 c0_t2 c0_b2 c0_b3 vss tx_trunk
+xtrunk90 t90 c90 c90_b1 c90_t0 c90_t1 c90_t2 c90_b2 c90_b3 vss tx_trunk
+xtrunk180 t180 c180 c180_b1 c180_t0 c180_t1 c180_t2 c180_b2 c180_b3 vss tx_trunk
+xtrunk270 t270 c270 c270_b1 c270_t0 c270_t1 c270_t2 c270_b2 c270_b3 vss tx_trunk
+xtrunk312 t312 c312 c312_b1 c312_t0 c312_t1 c312_t2 c312_b2 c312_b3 vss tx_trunk
+xb1 c312_b1 c0_b1 c90_b1 c180_b1 c270_b1 vdd vss slice_clock_load
+xt0 c312_t0 c0_t0 c90_t0 c180_t0 c270_t0 vdd vss slice_clock_load
+xt1 c312_t1 c0_t1 c90_t1 c180_t1 c270_t1 vdd vss slice_clock_load
+xt2 c312_t2 c0_t2 c90_t2 c180_t2 c270_t2 vdd vss slice_clock_load
+xb2 c312_b2 c0_b2 c90_b2 c180_b2 c270_b2 vdd vss slice_clock_load
+xb3 c312_b3 c0_b3 c90_b3 c180_b3 c270_b3 vdd vss slice_clock_load
+.ends bench_clocks
