@@ -140,25 +140,25 @@ xmodelb0 m312 m0 m90 m180 m270 vdd 0 slice_clock_load
 
 .control
 set num_threads=1
-tran 1p 7.5n 0 2p
+tran 1p 5.6n 0 2p
 let mid = 0.5*v(vdd)[0]
 let ui = 400p
 
 * WINDOWS AT EVERY TAP
-* Window k is the overlap of phase k and phase k+1, from the fourth ck0 rising edge on.
+* Window k is the overlap of phase k and phase k+1, from the third ck0 rising edge on.
 foreach k 0 90 180 270
   let window_$k = ui
 end
 let window_error = 0
 foreach tap b0 b1 t0 t1 t2 b2 b3
-  meas tran r0 when v(c0_$tap)=$&mid rise=1 td=5n
-  meas tran r90 when v(c90_$tap)=$&mid rise=1 td=5n
-  meas tran r180 when v(c180_$tap)=$&mid rise=1 td=5n
-  meas tran r270 when v(c270_$tap)=$&mid rise=1 td=5n
-  meas tran f0 when v(c0_$tap)=$&mid fall=1 td=5n
-  meas tran f90 when v(c90_$tap)=$&mid fall=1 td=5n
-  meas tran f180 when v(c180_$tap)=$&mid fall=2 td=5n
-  meas tran f270 when v(c270_$tap)=$&mid fall=1 td=5n
+  meas tran r0 when v(c0_$tap)=$&mid rise=1 td=3.4n
+  meas tran r90 when v(c90_$tap)=$&mid rise=1 td=3.4n
+  meas tran r180 when v(c180_$tap)=$&mid rise=1 td=3.4n
+  meas tran r270 when v(c270_$tap)=$&mid rise=1 td=3.4n
+  meas tran f0 when v(c0_$tap)=$&mid fall=1 td=3.4n
+  meas tran f90 when v(c90_$tap)=$&mid fall=2 td=3.4n
+  meas tran f180 when v(c180_$tap)=$&mid fall=1 td=3.4n
+  meas tran f270 when v(c270_$tap)=$&mid fall=1 td=3.4n
   let width_0 = f0 - r90
   let width_90 = f90 - r180
   let width_180 = f180 - r270
@@ -182,7 +182,7 @@ foreach clock 0 90 180 270 312
     let first = 1
     let last = 0
     foreach tap b0 b1 t0 t1 t2 b2 b3
-      meas tran at when v(c{$clock}_$tap)=$&mid $edge=1 td=5n
+      meas tran at when v(c{$clock}_$tap)=$&mid $edge=1 td=3.4n
       let first = first*(first le at) + at*(at lt first)
       let last = last*(last ge at) + at*(at gt last)
     end
@@ -196,8 +196,12 @@ print trunk_skew
 * Input pin to the T1 tap, rising against falling.
 let delay_mismatch = 0
 foreach clock 0 90 180 270 312
-  meas tran tplh trig v(ck$clock) val=$&mid rise=1 td=5n targ v(c{$clock}_t1) val=$&mid rise=1 td=5n
-  meas tran tphl trig v(ck$clock) val=$&mid fall=1 td=5n targ v(c{$clock}_t1) val=$&mid fall=1 td=5n
+  meas tran in_rise when v(ck$clock)=$&mid rise=1 td=3.4n
+  meas tran out_rise when v(c{$clock}_t1)=$&mid rise=1 td=$&in_rise
+  meas tran in_fall when v(ck$clock)=$&mid fall=1 td=3.4n
+  meas tran out_fall when v(c{$clock}_t1)=$&mid fall=1 td=$&in_fall
+  let tplh = out_rise - in_rise
+  let tphl = out_fall - in_fall
   let mismatch = abs(tplh - tphl)
   let delay_mismatch = delay_mismatch*(delay_mismatch ge mismatch) + mismatch*(mismatch gt delay_mismatch)
 end
@@ -208,16 +212,16 @@ print delay_mismatch
 let load_model_error = 0
 foreach clock 0 90 180 270 312
   foreach edge rise fall
-    meas tran real when v(c{$clock}_b0)=$&mid $edge=1 td=5n
-    meas tran model when v(m$clock)=$&mid $edge=1 td=5n
+    meas tran real when v(c{$clock}_b0)=$&mid $edge=1 td=3.4n
+    meas tran model when v(m$clock)=$&mid $edge=1 td=3.4n
     let difference = abs(real - model)
     let load_model_error = load_model_error*(load_model_error ge difference) + difference*(difference gt load_model_error)
   end
 end
 print load_model_error
 
-* BUFFER SUPPLY OVER THREE PERIODS
-meas tran buffer_current avg i(vbuffers) from=2.1n to=6.9n
+* BUFFER SUPPLY OVER THREE PERIODS OF THE QUADRATURE CLOCKS
+meas tran buffer_current avg i(vbuffers) from=0.5n to=5.3n
 let clock_power = -buffer_current*2*mid
 print clock_power
 .endc

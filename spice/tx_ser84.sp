@@ -6,7 +6,8 @@ xck312 ck312 ck312b vdd vss tx_clkinv
 
 * CAPTURE ON CK312 RISING
 * Latches open while ck312 is low. d0 to d3 are read by the muxes while ck312
-* is high and need nothing more; d4 to d7 are held for the low half.
+* is high and need nothing more, and d4 to d7 are held for the low half. Every
+* latch is dynamic because no node has to hold for more than 1.6 ns.
 xfirst0 d0 ck312b ck312 first0 vdd vss tx_latch
 xfirst1 d1 ck312b ck312 first1 vdd vss tx_latch
 xfirst2 d2 ck312b ck312 first2 vdd vss tx_latch
@@ -28,10 +29,11 @@ xmux2 first2 word6 ck312 ck312b mux2 vdd vss tx_mux2
 xmux3 first3 word7 ck312 ck312b mux3 vdd vss tx_mux2
 
 * LANES
-* The first latch of lanes 0 and 2 closes on ck270, 1 UI before the next select
-* edge; that of lanes 1 and 3 closes on ck180, 2 UI from both. Each following
-* latch opens as the one before it closes. Lane k leaves on phase k-1, 2 UI
-* before its window opens and 1 UI after the window before it closes.
+* The first latch of lanes 0 and 2 closes as ck270 rises, 1 UI before the next
+* select edge. That of lanes 1 and 3 closes as ck180 rises, 2 UI from both
+* select edges. Each following latch opens as the one before it closes. Lane k
+* changes as phase k-1 rises, 1 UI after its last window has closed and 2 UI
+* before the next one opens.
 xlatch0 mux0 ck90 ck270 lane0 vdd vss tx_latch
 xretime0 lane0 ck270 ck90 qb0 q0 vdd vss tx_retime
 
