@@ -45,7 +45,8 @@ xlegs gate vddload 0 tx_gate_load m=16
 set num_threads=1
 
 * WITH PULL-DOWN
-* vres is read 100 ps after the window closes, vtail 50 ps after out itself crosses 50 %.
+* vres is read 200 ps after the window closes at the pins, when the edge through the
+* buffers has ended at slow, and vtail 50 ps after out itself crosses 50 %.
 * The delays are from the clock edges at the generator's pins.
 tran 1p 9n 0 5p
 meas tran vsup find v(vdd) at=1n
@@ -56,7 +57,7 @@ meas tran pd_width trig v(out0) val=$&v50 rise=1 targ v(out0) val=$&v50 fall=1
 meas tran pd_tfall trig v(out0) val=$&v80 fall=1 targ v(out0) val=$&v20 fall=1
 meas tran open_edge when v(ck90)=$&v50 rise=2
 meas tran close_edge when v(ck0)=$&v50 fall=2
-let t_res = close_edge + 100p
+let t_res = close_edge + 200p
 meas tran pd_vres find v(out0) at=$&t_res
 meas tran pd_width_adj0 trig v(out0) val=$&v50 rise=2 targ v(out0) val=$&v50 fall=2
 meas tran pd_width_adj1 trig v(out1) val=$&v50 rise=1 targ v(out1) val=$&v50 fall=1
@@ -87,7 +88,7 @@ meas tran nopd_width trig v(out0) val=$&v50 rise=1 targ v(out0) val=$&v50 fall=1
 meas tran nopd_tfall trig v(out0) val=$&v80 fall=1 targ v(out0) val=$&v20 fall=1
 meas tran open_edge when v(ck90)=$&v50 rise=2
 meas tran close_edge when v(ck0)=$&v50 fall=2
-let t_res = close_edge + 100p
+let t_res = close_edge + 200p
 meas tran nopd_vres find v(out0) at=$&t_res
 meas tran nopd_width_adj0 trig v(out0) val=$&v50 rise=2 targ v(out0) val=$&v50 fall=2
 meas tran nopd_width_adj1 trig v(out1) val=$&v50 rise=1 targ v(out1) val=$&v50 fall=1
