@@ -24,7 +24,12 @@ module tx_ltrim (
     // off by less than 12. 0.52 LSB is 49.92, so an error plus 12 of 50 or more is over the limit.
     localparam int ERROR = 12;
     localparam int LIMIT = 50;
-    localparam int HOLD_SETTLE = 8;     // cycles from a new held code to the first strobe
+    localparam int PERIOD = 20;         // cycles from one strobe to the next, as in tx_sweep
+
+    // HOLD SETTLE
+    // The pads settle into the channel's slow low-frequency tail for about 1.6 us after a step
+    // of the held code across the DAC, so the first strobe waits about twice that.
+    localparam logic [10:0] HOLD_SETTLE = 11'd1024;
     localparam int LEVELS = 11;
 
     localparam logic [1:0] SELECT_PADP = 2'd2;
@@ -80,8 +85,9 @@ module tx_ltrim (
 
     logic [3:0]  state;
     logic [3:0]  index;
-    logic [3:0]  timer;
-    logic [7:0]  wait_timer;
+    logic [10:0] timer;
+    logic [4:0]  wait_timer;
+    logic        wait_decision;
     logic        nominal_only;
     logic signed [11:0] measured [LEVELS];
     logic [6:0]  reading_p;
@@ -94,7 +100,7 @@ module tx_ltrim (
     logic [6:0]  reading;
 
     // The ladder decides over 11 taps of band at most, about the 13.5 mV that 3 impedance codes span.
-    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(11)) sweep (
+    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(11), .PERIOD(PERIOD)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(1'b0),
@@ -163,6 +169,7 @@ module tx_ltrim (
             timer        <= '0;
             wait_timer   <= '0;
             wait_clk     <= 1'b0;
+            wait_decision <= 1'b0;
             nominal_only <= 1'b1;
             reading_p    <= '0;
             sweep_start  <= 1'b0;
@@ -198,6 +205,7 @@ module tx_ltrim (
                         state        <= WAIT_UP;
                         wait_timer   <= '0;
                         wait_clk     <= 1'b0;
+                        wait_decision <= 1'b0;
                         unfit        <= 1'b0;
                         stuck        <= 1'b0;
                         index        <= '0;
@@ -206,25 +214,27 @@ module tx_ltrim (
                     end
 
                 // PADS UP
-                // The DAC is held at 63 and padp is strobed against vdd/2 every 16 cycles until it
-                // reads above. Without a driver supply the pads never come up, so this step can stall
-                // and is ended by the sequencer's time-out.
+                // The DAC is held at 63 and padp is strobed against vdd/2 once a strobe period until
+                // it reads above, with the same strobe, read and change edges as tx_sweep. Without a
+                // driver supply the pads never come up, so this step can stall and is ended by the
+                // sequencer's time-out.
                 WAIT_UP: begin
-                    wait_timer <= wait_timer + 8'd1;
-                    if (wait_timer[3:0] == 4'd12)
+                    wait_timer <= (wait_timer == 5'(PERIOD - 1)) ? '0 : wait_timer + 5'd1;
+                    if (wait_timer == 5'(PERIOD - 3))
                         wait_clk <= 1'b1;
-                    if (wait_timer[3:0] == 4'd15) begin
-                        wait_clk <= 1'b0;
-                        if (cmp_out) begin
-                            state   <= HOLD;
-                            timer   <= 4'(HOLD_SETTLE);
-                        end
+                    if (wait_timer == 5'(PERIOD - 2)) begin
+                        wait_clk      <= 1'b0;
+                        wait_decision <= cmp_out;
+                    end
+                    if (wait_timer == 5'(PERIOD - 1) && wait_decision) begin
+                        state <= HOLD;
+                        timer <= HOLD_SETTLE;
                     end
                 end
 
                 HOLD:
                     if (timer != 0)
-                        timer <= timer - 4'd1;
+                        timer <= timer - 11'd1;
                     else begin
                         state       <= READ_P;
                         sweep_start <= 1'b1;
@@ -269,7 +279,7 @@ module tx_ltrim (
                     end else begin
                         index <= index + 4'd1;
                         state <= HOLD;
-                        timer <= 4'(HOLD_SETTLE);
+                        timer <= HOLD_SETTLE;
                     end
 
                 // BEST CHOICE
@@ -328,7 +338,7 @@ module tx_ltrim (
                         nominal_only <= 1'b0;
                         index        <= 4'd4;
                         state        <= HOLD;
-                        timer        <= 4'(HOLD_SETTLE);
+                        timer        <= HOLD_SETTLE;
                     end else begin
                         levels_found <= {chosen_top, chosen_two, chosen_one, 6'd0};
                         unfit        <= (chosen_cost + 16'(ERROR) >= 16'(LIMIT));

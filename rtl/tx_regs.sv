@@ -93,10 +93,10 @@ module tx_regs (
             zpu_code       <= 5'd15;
             zpd_code       <= 5'd15;
             hold_code      <= 6'd0;
-            timeout_zcal   <= 20'd4096;
-            timeout_wait   <= 20'd512;
-            timeout_ltrim  <= 20'd32768;
-            timeout_lut    <= 20'd512;
+            timeout_zcal   <= 20'd8192;
+            timeout_wait   <= 20'd1024;
+            timeout_ltrim  <= 20'd262144;
+            timeout_lut    <= 20'd1024;
             refused        <= 1'b0;
         end else begin
             start <= 1'b0;

@@ -3,7 +3,7 @@ module tx_sweep #(
     parameter int WIDTH      = 5,
     parameter int LAST       = 31,
     parameter int BAND_LIMIT = 3,      // more codes than this in the offset band means a stuck comparator
-    parameter int SETTLE     = 3       // cycles from a new code or swap to the strobe
+    parameter int PERIOD     = 20      // cycles from one strobe to the next
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -22,17 +22,24 @@ module tx_sweep #(
     output logic             stuck         // decisions disagree at the first code or over the band limit
 );
 
-    localparam int STROBE = 2;
+    // STROBE PERIOD
+    // cmp_clk is high for cycle 0, cmp_out is read at the edge that ends it, and code and swap
+    // change one edge later, so the tap and the comparator's samplers settle for PERIOD - 2 cycles.
+    localparam int TIMER_BITS = $clog2(PERIOD);
+    localparam logic [TIMER_BITS-1:0] READ = 1;
+    localparam logic [TIMER_BITS-1:0] CHANGE = 2;
+    localparam logic [TIMER_BITS-1:0] LAST_CYCLE = TIMER_BITS'(PERIOD - 1);
 
-    logic [3:0]       timer;
-    logic [1:0]       phase;           // 0 settle, 1 strobe, then the same swapped
+    logic [TIMER_BITS-1:0] timer;
+    logic             swapped;         // the swapped decision of this code is next or in
+    logic             decision;        // cmp_out at the end of the strobe
     logic             straight_past;
     logic             low_found;
     logic [WIDTH:0]   band;
     logic             past;
 
     // The swapped decision is inverted, so both read "node above the reference" when true.
-    assign past = cmp_swap ? (rising ? !cmp_out : cmp_out) : (rising ? cmp_out : !cmp_out);
+    assign past = cmp_swap ? (rising ? !decision : decision) : (rising ? decision : !decision);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -46,7 +53,8 @@ module tx_sweep #(
             unfit         <= 1'b0;
             stuck         <= 1'b0;
             timer         <= '0;
-            phase         <= '0;
+            swapped       <= 1'b0;
+            decision      <= 1'b0;
             straight_past <= 1'b0;
             low_found     <= 1'b0;
             band          <= '0;
@@ -64,32 +72,28 @@ module tx_sweep #(
             high      <= '0;
             unfit     <= 1'b0;
             stuck     <= 1'b0;
-            timer     <= 4'(SETTLE);
-            phase     <= 2'd0;
+            timer     <= CHANGE + 1'b1;    // the start edge changes code and swap
+            swapped   <= 1'b0;
             low_found <= 1'b0;
             band      <= '0;
         end else begin
             done <= 1'b0;
             if (busy) begin
-                if (timer != 0) begin
-                    timer <= timer - 4'd1;
-                end else if (!phase[0]) begin
+                timer <= (timer == LAST_CYCLE) ? '0 : timer + 1'b1;
+                if (timer == '0) begin
                     cmp_clk <= 1'b1;
-                    timer   <= 4'(STROBE - 1);
-                    phase   <= phase + 2'd1;
-                end else if (!phase[1]) begin
+                end else if (timer == READ) begin
+                    cmp_clk  <= 1'b0;
+                    decision <= cmp_out;
+                end else if (timer == CHANGE && !swapped) begin
                     // straight decision in, swap for the second
-                    cmp_clk       <= 1'b0;
                     straight_past <= past;
                     cmp_swap      <= 1'b1;
-                    timer         <= 4'(SETTLE);
-                    phase         <= 2'd2;
-                end else begin
+                    swapped       <= 1'b1;
+                end else if (timer == CHANGE) begin
                     // both decisions in
-                    cmp_clk  <= 1'b0;
                     cmp_swap <= 1'b0;
-                    timer    <= 4'(SETTLE);
-                    phase    <= 2'd0;
+                    swapped  <= 1'b0;
 
                     if (straight_past != past) begin
                         band <= band + 1'b1;

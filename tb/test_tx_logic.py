@@ -85,7 +85,7 @@ class Bench:
         await Timer(100, "ps")
         return int(dut.reg_read_data.value)
 
-    async def bring_up(self, control, limit_cycles=60000):
+    async def bring_up(self, control, limit_cycles=400000):
         await self.write(CTRL, control | 1 << 8)
         for _ in range(limit_cycles // 1000):
             await Timer(1000 * PERIOD_PS, "ps")
@@ -357,7 +357,7 @@ async def case_pads_dead(bench):
     check_impedance(bench, model, zpu, zpd)
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
     bench.check(status >> DATA & 1 == 1, "data step reached")
-    await bench.write(TIMEOUT_WAIT, 512)
+    await bench.write(TIMEOUT_WAIT, 1024)
 
 
 async def case_refused_writes(bench):
