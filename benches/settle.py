@@ -2,7 +2,7 @@
 """Pad settling after a new held DAC code, the driver into the lane's channel.
 
 python3 benches/settle.py driver   the segments at the corner's trim code
-python3 benches/settle.py ideal    an ideal 50 ohm DAC in their place
+python3 benches/settle.py ideal    a linear Thevenin DAC of the legs' conductances in their place
 """
 
 import argparse
@@ -117,13 +117,19 @@ def thevenin(code, pull_up, pull_down, vdd):
     return vdd * code * pull_up / 63 / conductance, conductance
 
 
-def ideal_deck(t_stop, vdd, pull_up=0.02, pull_down=0.02):
-    """Each pad a Thevenin source of the held code, from the legs' conductances at vdd/2."""
+def ideal_deck(t_stop, vdd, pull_up=0.02, pull_down=0.02, dead_start=False):
+    """Each pad a Thevenin source of the held code, from the legs' conductances at vdd/2.
+
+    With dead_start the pads are undriven until the first step, as the driver's
+    are before its clocks run, so the two decks can be compared edge for edge.
+    """
     lines = ["* settle: held DAC codes through a linear Thevenin DAC into the channel",
              ".include header.spice",
              ".include cells.spice"]
     for pad, codes in (("p", CODES), ("n", [63 - c for c in CODES])):
         sources = [thevenin(c, pull_up, pull_down, vdd) for c in codes]
+        if dead_start:
+            sources[0] = (0.0, 0.0)
         lines.append(f"vopen{pad} open{pad} 0 " + held_pwl([v for v, _ in sources], 1.0))
         lines.append(f"vgout{pad} gout{pad} 0 " + held_pwl([g for _, g in sources], 1.0))
         # current into the pad
@@ -194,7 +200,10 @@ def residual(t, v, t_end, final, average=AVERAGE):
 
 
 def figures(t, padp, padn, vdd, levels, settled=True):
-    """Settling to vdd/1008 of the dc level (settled) or the residual at each window's end."""
+    """Settling to vdd/1008 of the dc level (settled) or the residual at each window's end.
+
+    Without levels only the pads' mean at each window's end is given.
+    """
     tolerance = vdd / 1008
     results = {}
     for m in range(1, len(CODES)):
@@ -202,6 +211,9 @@ def figures(t, padp, padn, vdd, levels, settled=True):
         t_end = t_step + WINDOW
         name = f"{CODES[m - 1]}_{CODES[m]}"
         for side, (pad, wave) in enumerate((("padp", padp), ("padn", padn))):
+            if levels is None:
+                results[f"end_{pad}_{name}_v"] = residual(t, wave, t_end, 0.0)
+                continue
             final = levels[CODES[m]][side]
             results[f"residual_{pad}_{name}_mv"] = 1e3 * residual(t, wave, t_end, final)
             if settled:
@@ -228,7 +240,7 @@ def dc_levels(make_deck, folder):
     return levels
 
 
-def run(mode, window, codes, settled):
+def run(mode, window, codes, settled, dead_start=False):
     global WINDOW, CODES
     WINDOW = window
     CODES = tuple(codes)
@@ -246,17 +258,23 @@ def run(mode, window, codes, settled):
     print(f"zpd_code = {zpd}")
     print(f"pull_up_ohm = {1 / pull_up[zpu]:.3f}")
     print(f"pull_down_ohm = {1 / pull_down[zpd]:.3f}")
+    # The driver's pads are undriven at the operating point, before its clocks
+    # run, so it has no dc level to settle to and is compared with the
+    # Thevenin deck started the same way.
     if mode == "driver":
-        def make_deck(stop):
-            return driver_deck(zpu, zpd, stop, vdd)
+        levels = None
+        deck = driver_deck(zpu, zpd, t_stop, vdd)
     else:
-        def make_deck(stop):
-            return ideal_deck(stop, vdd, pull_up[zpu], pull_down[zpd])
-    levels = dc_levels(make_deck, folder)
-    for code, (p, n) in sorted(levels.items()):
-        print(f"dc_padp_{code} = {p:.6f}")
-        print(f"dc_padn_{code} = {n:.6f}")
-    spice.run(make_deck(t_stop), folder, "settle")
+        def make_deck(stop, dead_start=False):
+            return ideal_deck(stop, vdd, pull_up[zpu], pull_down[zpd], dead_start)
+        levels = dc_levels(make_deck, folder)
+        for code, (p, n) in sorted(levels.items()):
+            print(f"dc_padp_{code} = {p:.6f}")
+            print(f"dc_padn_{code} = {n:.6f}")
+        deck = make_deck(t_stop, dead_start)
+        if dead_start:
+            levels = None
+    spice.run(deck, folder, "settle")
     t, padp, padn = read_waves(folder / "settle.dat")
     for key, value in figures(t, padp, padn, vdd, levels, settled).items():
         print(f"{key} = {value:.4f}")
@@ -269,9 +287,12 @@ def main():
     parser.add_argument("--codes", type=int, nargs="+", default=list(CODES))
     parser.add_argument("--residual-only", action="store_true",
                         help="a window too short to settle in: print the residuals only")
+    parser.add_argument("--dead-start", action="store_true",
+                        help="ideal deck: pads undriven before the first step, as the driver's")
     args = parser.parse_args()
+    settled = not (args.residual_only or args.dead_start or args.mode == "driver")
     try:
-        run(args.mode, args.window_ns * 1e-9, args.codes, not args.residual_only)
+        run(args.mode, args.window_ns * 1e-9, args.codes, settled, args.dead_start)
     except (spice.SimulationError, ValueError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
         return 1
