@@ -193,10 +193,13 @@ def read_waves(path, rows=100):
 def residual(t, v, t_end, final, average=AVERAGE):
     """Mean of v over the last `average` before t_end, less the final value."""
     t = np.asarray(t, dtype=float)
-    inside = (t >= t_end - average) & (t <= t_end)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError("no samples at the end of the window")
-    return float(np.mean(np.asarray(v)[inside])) - final
+    v = np.asarray(v, dtype=float)
+    if len(t) < 2 or len(t) != len(v) or not np.all(np.isfinite(v)):
+        raise ValueError("no usable waveform")
+    if not (t[0] <= t_end - average and t_end <= t[-1]):
+        raise ValueError("window end outside the waveform")
+    grid = np.linspace(t_end - average, t_end, 81)
+    return float(np.mean(np.interp(grid, t, v))) - final
 
 
 def figures(t, padp, padn, vdd, levels, settled=True):

@@ -67,3 +67,14 @@ def test_worst_step_in_both_orders(monkeypatch):
         padp = first + second
         results = settle.figures(t, padp, 1 - padp, 1.008, {0: (0.0, 1.0), 63: (1.0, 0.0)})
         assert results["settle_worst_ns"] == pytest.approx(1e9 * 10e-9 * math.log(1000), abs=1)
+
+
+def test_residual_known_answer_on_uneven_steps():
+    t = np.concatenate([np.linspace(0, 10e-9, 11), np.linspace(10.01e-9, 12e-9, 500)])
+    v = np.where(t < 10e-9, 0.0, 1.0) + t * 1e6
+    found = settle.residual(t, v, 12e-9, 0.5, average=1.6e-9)
+    assert found == pytest.approx(0.5 + 11.2e-3, abs=1e-4)
+    with pytest.raises(ValueError):
+        settle.residual(t, v, 20e-9, 0.0)
+    with pytest.raises(ValueError):
+        settle.residual(t, v[:-1], 12e-9, 0.0)
