@@ -111,3 +111,128 @@ Lane power taken as a plain mean of samples
   which crowd at the edges, where the current differs from its mean.
 - Fix: measure.time_average weights each point by its time step. The same saved
   waveforms give 24.0 mW at typical and 20.0 mW at slow.
+
+Last-stage gates of the driver out of step
+------------------------------------------
+
+- Failed: the first NAND and NOR last stage, sized from estimated loads, left the
+  pull-down NOR 51 ps behind the pull-up NAND on a rising input at typical, and the
+  small trim gates up to 21 ps behind the base (gate-timing deck, three corners).
+- Cause: the NOR's wide pmos stack loads its own output, and the trim nets are
+  mostly route, which the estimate undervalued against the long-channel switches.
+- Fix: a strength factor for each gate and edge in xschem/driver_cells.py, set from
+  the gate timing at typical and then at slow and fast. Base-to-trim skew at code 31
+  is now 10.1 ps at most (tb_driver).
+
+Trim step over 1.6 % at fast after re-centring
+----------------------------------------------
+
+- Failed: the first re-centred legs calibrated at 26 and 5 and gave a 1.66 % step on
+  the pull-down at fast, with 3.5 codes spare (tb_leg).
+- Cause: the switches' share of each leg (about 13 %) widened the corner spread to
+  21 codes.
+- Fix: switches 1.4 times wider (poly about 90 % of each leg), a 1.37 % step at
+  typical and longer low nmos trim switches. Codes 25 at slow and 6 at fast, 1.57 %
+  largest step.
+
+Binary slices ahead of B0 at the pad
+------------------------------------
+
+- Failed: B3 leads B0 at the pad by 10.8 ps at typical and 15.0 ps at slow on a
+  rising edge, with their switch gates within 3 ps (tb_driver).
+- Cause: trim poly scales in length, so the weight-1 leg's low trim bits are long
+  narrow rppd (about 420 um for bit 0) whose own capacitance charges through the trim
+  switch. B0's trim-0 node still moves by 80 mV 800 ps after its edge at typical.
+- Fix: none yet. It needs another resistor arrangement for the small weights, and
+  stays open as binary_slice_skew.
+
+Comparator kickback read as offset
+----------------------------------
+
+- Failed: the first tx_cmp read +58 mV at vdd/4, +13 mV at vdd/2 and -32 mV at
+  3vdd/4 in both swap orders, which the swap cannot cancel (tb_cmp).
+- Cause: the tap side of the comparator is high impedance (about 20 kohm), so the
+  kick of the tails moved only that side during the decision.
+- Fix: a transmission-gate sampler on each input, open before either tail fires.
+
+Comparator stuck under mismatch
+-------------------------------
+
+- Failed: with the kit's mismatch models at typical, four of five samples gave the
+  same decision for any input within about 25 mV at 3vdd/4, and the own offset
+  reached 16.5 mV at vdd/4 and vdd/2 (benches/cmp_mismatch.py, seeds 1 to 5).
+- Cause: not yet shown. The PMOS stage is nearly off at 3vdd/4, and mismatched
+  inverter thresholds may release the latch whatever the input.
+- Fix: @@CMPFIX
+
+Calibration strobe faster than the ladder settles
+-------------------------------------------------
+
+- Failed: the logic strobed the comparator 3 cycles (9.6 ns) after a tap change and
+  8 cycles after a new held DAC code, while tx_ladder settles in up to 43.4 ns across
+  levels (tb_ladder) and the pads take 1.61 us to come within an eighth LSB after a
+  step from code 0 to 63, because of the channel's slow tail (benches/settle.py).
+- Cause: the timing was set before the cells existed.
+- Fix: one strobe every 20 ck312 cycles (64 ns), with tap_sel, cmp_swap and cal_sel
+  changed just after a decision is read, and 1024 cycles after a new held code. The
+  time-outs were scaled to keep at least three times a good part's time at slow.
+
+Stale pads-up handshake in the sequencer
+----------------------------------------
+
+- Failed: in the RTL bench, stuck_low run after stuck_high showed a level-trim
+  time-out instead of the pads-wait time-out.
+- Cause: tx_ltrim's registered pads_up was still 1 from the previous run in the cycle
+  after the sequencer's start pulse.
+- Fix: pads_up is taken from tx_ltrim's state.
+
+Word clock gate removed by synthesis
+------------------------------------
+
+- Failed: with clk_word taken as the inverse of the divider register, Yosys folded
+  the inverter into the 64 capture flops, which left no gate for the generated clock.
+- Fix: clk_word is an AND of the divided clock and an enable register, so the capture
+  flops are clocked from the gate's output.
+
+Channel ladder high below 20 MHz
+--------------------------------
+
+- Failed: the ngspice ladder read 0.26 to 0.28 dB above the network at 3 to 10 MHz,
+  which gave a 6.8 mV far-end offset and an eye 6.2 % low on the lane's PRBS7 codes
+  through an ideal DAC.
+- Cause: the fit stopped at 20 MHz, and its target kept the line's own impedance at
+  every frequency, while below about 30 MHz the line's impedance is far from the
+  50 ohm of the ideal T line that carries the bulk delay.
+- Fix: a fit from 50 kHz, with the target blended to the T line's own L and C below
+  30 MHz and seven low-frequency branches placed once in the middle of the ladder.
+  The same stimulus now gives an eye 0.8 % low and a 0.15 mV offset
+  (tests/test_channel.py).
+
+Model eye searched around the pulse peak
+----------------------------------------
+
+- Failed: the first deterministic eye of model/eye.py gave a width of 0.610 UI where
+  the network path gives 0.625 UI on the same codes.
+- Cause: the search spanned half a UI either side of the full-scale pulse's peak,
+  while the equalised eye centres about 0.3 UI before it.
+- Fix: a second search centred on the first one's best phase
+  (tests/test_eye.py::test_eye_matches_the_network_path).
+
+Lane stimulus started on the wrong word
+---------------------------------------
+
+- Failed: the first PWL slice words differed from the flops by 17 mV at the first
+  judged symbol.
+- Cause: the PWL held word 0 from the start, while the kit's flops power up low, and
+  the channel's tail carried the difference into the judged symbols.
+- Fix: d starts low, as the flops do (far end within 1.03 mV of the flops).
+
+Lane eye lower with the new serialiser
+--------------------------------------
+
+- Failed: with the dynamic-latch serialiser the smallest eye fell from 122.8 to
+  112.6 mV at typical and from 108.4 to 98.9 mV at slow, with 0 errors (lane bench).
+- Cause: not found. The earlier hand-over of q is not it, since tb_mux41 gives the
+  same edge spread and width either way. The lighter clock load and the start-up of
+  the dynamic latches are not yet separated.
+- Fix: none yet. The eye stays well above the 50 mV limit.
