@@ -1,16 +1,39 @@
 Logic notes
 ===========
 
-The logic is not built yet. This note holds the rules that its first version must
-follow where they go beyond the architecture, so that they are not lost before the
-RTL exists. Each rule has its case in the design review and a row in signoff/pending.
+tx_logic is the lane's digital half. It captures the host word or a PRBS word on
+clk_word, maps it to PAM4 symbols, runs the three-tap LUT FFE eight symbols at a time
+on ck312 and registers the 56 slice bits on d. Before data it calibrates the driver's
+impedance and levels through the comparator. The RTL is in rtl/, one module a file.
 
-Word interface
---------------
+.. list-table::
+   :header-rows: 1
 
-tx_logic captures word_in[63:0] on clk_word, which is ck312 divided by 4. A host
-that divides ck312 itself cannot know which of the four ck312 edges is the capturing
-one, so tx_logic drives its clk_word out.
+   * - Module
+     - Function
+   * - tx_prbs
+     - PRBS7 and PRBS15, 64 bits a word, Gray map, reseeded with all ones on a mode change
+   * - tx_ser32
+     - 32 symbols a word to 8 symbols a ck312 cycle
+   * - tx_ffe
+     - 64-entry LUT built from the taps and the four level codes, eight look-ups a cycle
+   * - tx_encode
+     - code to three thermometer and four binary bits, packed as d[55:0]
+   * - tx_regs
+     - register block
+   * - tx_seq
+     - bring-up: reset, impedance calibration, wait for the pads, level trim, LUT build,
+       data, each with a time-out
+   * - tx_sweep
+     - code sweep shared by both loops: a straight and a swapped decision at each code,
+       band edges, no-fit and stuck flags
+   * - tx_zcal, tx_ltrim
+     - the impedance loop and the level trim
+   * - tx_logic
+     - top: reset synchroniser, word clock, host capture, calibration controls
+
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
@@ -18,24 +41,131 @@ one, so tx_logic drives its clk_word out.
    * - Port
      - Dir
      - Meaning
+   * - ck312
+     - in
+     - 312.5 MHz clock, master of the logic
+   * - rst_n
+     - in
+     - asynchronous reset, released through a synchroniser
    * - clk_word
      - out
-     - 78.125 MHz word clock, taken from a gate after the divider register, rising on
-       the ck312 edge that captures word_in
+     - 78.125 MHz word clock, ck312 divided by 4, through an AND gate after the divider
+       register, rising on the ck312 edge that captures word_in
    * - word_in[63:0]
      - in
-     - host word, launched by the host on clk_word and captured on the next rising
-       edge of clk_word
+     - host word, launched by the host on clk_word and captured on its next rising edge
+   * - reg_write, reg_address[3:0], reg_write_data[31:0], reg_read_data[31:0]
+     - in, out
+     - register port on ck312
+   * - d[55:0]
+     - out
+     - slice words, slice order B0 B1 B2 B3 T0 T1 T2, bit 8s+j for symbol j of slice s
+   * - zpu[4:0], zpd[4:0]
+     - out
+     - impedance trim codes
+   * - cal_en
+     - out
+     - replica and ladder enable, high during calibration
+   * - cal_sel[1:0]
+     - out
+     - comparator input: 0 zq (replica pull-down), 1 rpu (replica pull-up), 2 padp, 3 padn
+   * - tap_sel[7:0]
+     - out
+     - ladder tap, {k[1:0], j[5:0]}: vdd (1/4 + k/6 + (j - 31)/1008) for j up to 62,
+       vdd/2 for j = 63
+   * - cmp_swap, cmp_clk
+     - out
+     - comparator input swap and strobe
+   * - cmp_out
+     - in
+     - comparator decision, high when the selected node is above the tap
 
-The flow constrains word_in as an input delay against clk_word, and the RTL bench
-drives word_in only from the clk_word port, never from an internal signal.
+A host that divides ck312 itself cannot know which of the four ck312 edges captures
+its word, so tx_logic drives clk_word out, and the RTL bench drives word_in only from
+that port.
 
-Level trim
-----------
+Registers
+---------
 
-The ladder taps are an eighth of a pad LSB apart, so tap_sel grows from 7 to 8
-bits to keep the same range. The reading error is then half a tap on each pad
-reading. The loop measures the four differential levels and computes the error of
-the nominal codes. Whenever that error plus the reading error exceeds 0.52 LSB, the
-best measured choice of top code (61 to 63) and inner codes is taken, and the no-fit
-flag is raised when the chosen codes still exceed 0.52 LSB.
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Refused when
+   * - 0
+     - CTRL
+     - [1:0] mode (0 host, 1 PRBS7, 2 PRBS15), [2] hold the DAC at HOLD_CODE,
+       [3] impedance override, [4] level override, [8] start
+     - mode 3
+   * - 1
+     - TAPS
+     - [6:0] pre (signed), [14:8] main, [22:16] post (signed), in 1/64
+     - the magnitudes do not sum to 64, or main is 0
+   * - 2
+     - LEVELS
+     - level k at [8k+5:8k]
+     - not strictly rising
+   * - 3
+     - ZCODES
+     - [4:0] zpu, [12:8] zpd, used when the loop is overridden or did not finish
+     - never
+   * - 4
+     - HOLD_CODE
+     - [5:0]
+     - never
+   * - 5 to 8
+     - TIMEOUT_ZCAL, TIMEOUT_WAIT, TIMEOUT_LTRIM, TIMEOUT_LUT
+     - [19:0] ck312 cycles, reset 8192, 1024, 262144 and 1024
+     - 0
+   * - 9
+     - STATUS (read only)
+     - [0] pull-down no-fit, [1] pull-up no-fit, [2] impedance stuck comparator,
+       [3] level no-fit, [4] level stuck comparator, [5] to [8] time-outs of
+       impedance, pads wait, level trim and LUT, [11:9] step, [12] data,
+       [16] last write refused
+     - any write
+   * - 10
+     - ZCODES_USED (read only)
+     - [4:0] zpu, [12:8] zpd
+     - any write
+   * - 11
+     - LEVELS_USED (read only)
+     - as LEVELS
+     - any write
+
+Any other address is refused. A refused write sets STATUS[16] and changes nothing
+else. The next accepted write clears it.
+
+Calibration
+-----------
+
+Every decision follows one rule: a strobe every 20 ck312 cycles (64 ns), cmp_clk high
+for one cycle, cmp_out read at the edge that ends it, and tap_sel, cmp_swap, cal_sel
+and the codes changed one edge later. That leaves 57.6 ns for the ladder's tap, which
+settles in 43.4 ns at worst, and 3.2 ns for a decision that takes 0.96 ns at worst.
+After a new held DAC code the trim waits 1024 cycles before its sweep, because the
+channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1.61 us
+(benches/settle.py, on the driver's leg conductances).
+
+- Impedance: the pull-down code steps from 0 to 31 against zq at the vdd/2 tap, then
+  the pull-up code against rpu with the found pull-down code. At each code the
+  comparator decides straight and swapped. The code is the middle of the band where
+  the two disagree, which cancels the offset. A pass that reaches 31 with no change,
+  or starts past the crossing at 0, raises its no-fit bit and keeps the end code.
+- Levels: with the FFE off and the DAC held at one code, padp and padn are read
+  against the ladder in the group of their level, and the logic works on padp - padn.
+  The nominal codes (0, 21, 42, 63) are read first. When the worst inner-level error
+  plus the reading error (half a tap on each reading) exceeds 0.52 LSB, codes 20, 22,
+  40, 41, 43, 61 and 62 are read too, and the best choice over a top code of 61 to 63
+  is taken. A code moves only on a gain larger than the reading error. The no-fit flag
+  is raised when the chosen codes still exceed 0.52 LSB, or when a reading finds no
+  decision change over its taps.
+- Stuck comparator: flagged from the decisions themselves, when straight and swapped
+  already disagree at the first code or disagree over more than 3 codes (11 taps on
+  the ladder).
+- The wait for the pads at the start of the level trim can really stall. The DAC is
+  held at 63 and padp is strobed against vdd/2 until it reads above. Without a driver
+  supply, or with cmp_out held low, TIMEOUT_WAIT ends it with STATUS[6], and the LUT
+  is built from the register levels.
