@@ -70,9 +70,9 @@ class Sheet:
         self.label(x, y + 30, "vss", 0)
         self.lines.append(f"T {{{reason}}} {x + 30} {y - 10} 0 0 0.15 0.15 {{}}")
 
-    def inverter(self, name, a, y, wn, wp, reason):
-        self.mos("pmos", f"{name}p", y, a, "vdd", wp, reason)
-        self.mos("nmos", f"{name}n", y, a, "vss", wn, "half the p width")
+    def inverter(self, name, a, y, wn, wp, reason, l="0.13u"):
+        self.mos("pmos", f"{name}p", y, a, "vdd", wp, reason, l=l)
+        self.mos("nmos", f"{name}n", y, a, "vss", wn, "half the p width", l=l)
 
     def port(self, kind, net):
         self.ports.append((kind, net))
@@ -110,7 +110,9 @@ def comparator():
     sheet.heading("NMOS INPUT STAGE")
     sheet.mos("nmos", "MN1", "dn1", "hp", "tn", "4u", "area sets the offset, reads 0.4 to 0.8 vdd", l="0.5u")
     sheet.mos("nmos", "MN2", "dn2", "hn", "tn", "4u", "matched to MN1", l="0.5u")
-    sheet.mos("nmos", "MNT", "tn", "clk2", "vss", "4u", "tail, integrates dn in about 100 ps")
+    sheet.mos("nmos", "MNT", "tn", "clk2", "vss", "1u",
+              "long tail limits the current, so dn falls slowly and the pair works at high gm/I",
+              l="0.5u")
     sheet.mos("pmos", "MNR1", "dn1", "clk2", "vdd", "1u", "reset of dn1, restores it in the low phase")
     sheet.mos("pmos", "MNR2", "dn2", "clk2", "vdd", "1u", "matched to MNR1")
 
@@ -118,22 +120,24 @@ def comparator():
     sheet.mos("pmos", "MP1", "dp1", "hp", "tp", "8u", "twice the n width for equal gm, reads 0.2 to 0.6 vdd",
               l="0.5u")
     sheet.mos("pmos", "MP2", "dp2", "hn", "tp", "8u", "matched to MP1", l="0.5u")
-    sheet.mos("pmos", "MPT", "tp", "clk3", "vdd", "8u", "tail, matches the nmos stage's speed")
+    sheet.mos("pmos", "MPT", "tp", "clk3", "vdd", "2u", "long tail, twice the n width, as MNT",
+              l="0.5u")
     sheet.mos("nmos", "MPR1", "dp1", "clk3", "vss", "0.5u", "reset of dp1")
     sheet.mos("nmos", "MPR2", "dp2", "clk3", "vss", "0.5u", "matched to MPR1")
-    sheet.inverter("MI1", "dp1", "ip1", "0.5u", "1u", "turns the rising dp1 into a falling release")
-    sheet.inverter("MI2", "dp2", "ip2", "0.5u", "1u", "matched to MI1")
+    sheet.inverter("MI1", "dp1", "ip1", "1u", "2u", "turns the rising dp1 into a falling release", l="0.5u")
+    sheet.inverter("MI2", "dp2", "ip2", "1u", "2u", "matched to MI1", l="0.5u")
 
     sheet.heading("LATCH")
-    sheet.mos("pmos", "ML1", "x1", "x2", "t2", "2u", "regeneration, twice the n width")
-    sheet.mos("pmos", "ML2", "x2", "x1", "t2", "2u", "matched to ML1")
-    sheet.mos("nmos", "ML3", "x1", "x2", "vss", "1u", "regeneration")
-    sheet.mos("nmos", "ML4", "x2", "x1", "vss", "1u", "matched to ML3")
-    sheet.mos("pmos", "MLT", "t2", "clk3", "vdd", "4u", "latch tail, feeds both pull-ups")
-    sheet.mos("nmos", "MA1", "x1", "dn1", "s1", "1u", "holds x1 low until dn1 falls")
-    sheet.mos("nmos", "MB1", "s1", "ip2", "vss", "1u", "in series, so either stage releases x1")
-    sheet.mos("nmos", "MA2", "x2", "dn2", "s2", "1u", "matched to MA1")
-    sheet.mos("nmos", "MB2", "s2", "ip1", "vss", "1u", "matched to MB1")
+    sheet.mos("pmos", "ML1", "x1", "x2", "t2", "2u", "regeneration, twice the n width", l="0.26u")
+    sheet.mos("pmos", "ML2", "x2", "x1", "t2", "2u", "matched to ML1", l="0.26u")
+    sheet.mos("nmos", "ML3", "x1", "x2", "vss", "1u", "regeneration", l="0.26u")
+    sheet.mos("nmos", "ML4", "x2", "x1", "vss", "1u", "matched to ML3", l="0.26u")
+    sheet.mos("pmos", "MLT", "t2", "clk3", "vdd", "1u", "latch tail, weak so the held side stays near vss")
+    sheet.mos("nmos", "MA1", "x1", "dn1", "s1", "4u", "holds x1 low until dn1 falls, long for matching",
+              l="0.39u")
+    sheet.mos("nmos", "MB1", "s1", "ip2", "vss", "4u", "in series, so either stage releases x1", l="0.39u")
+    sheet.mos("nmos", "MA2", "x2", "dn2", "s2", "4u", "matched to MA1", l="0.39u")
+    sheet.mos("nmos", "MB2", "s2", "ip1", "vss", "4u", "matched to MB1", l="0.39u")
 
     sheet.heading("SR LATCH AND OUTPUT")
     sheet.mos("nmos", "MQ1", "q", "x2", "vss", "0.5u", "NOR input, small load on x2")
