@@ -56,8 +56,12 @@ or run covers the fault.
      - tx_cmp has an NMOS and a PMOS input stage, each with its own tail, on one
        latch. tb_cmp prints the offset in both swap orders and the decision time at
        0.25, 0.5 and 0.75 vdd at three corners and at the crossed corners (worst
-       decision 960 ps, slow and cold). The logic strobes every 20 ck312 cycles
-       (64 ns) against that and against 43.4 ns of ladder settling. @@DR4MISMATCH
+       decision 2.49 ns, slow at vdd/4, within the 3.2 ns strobe). The logic strobes
+       every 20 ck312 cycles (64 ns) against that and against 43.4 ns of ladder
+       settling. With mismatch (benches/cmp_mismatch.py, five samples) it decides at
+       every common mode and every swapped mean is within 0.31 mV, but the own
+       offset's sigma is 3.1 to 3.7 mV against the 2.4 mV that DR5's spare codes
+       assume, which stays open (cmp_mismatch).
    * - DR5
      - rppd is +12.3 % at slow and -10.8 % at fast. With switches at 1.5 times their
        share the slow leg needs +21 to +24 % of a +25 % trim, so a small offset keeps

@@ -161,9 +161,17 @@ Comparator stuck under mismatch
 - Failed: with the kit's mismatch models at typical, four of five samples gave the
   same decision for any input within about 25 mV at 3vdd/4, and the own offset
   reached 16.5 mV at vdd/4 and vdd/2 (benches/cmp_mismatch.py, seeds 1 to 5).
-- Cause: not yet shown. The PMOS stage is nearly off at 3vdd/4, and mismatched
-  inverter thresholds may release the latch whatever the input.
-- Fix: @@CMPFIX
+- Cause: the latch was not held low before a stage released it. A 4 um latch tail
+  fought two 1 um hold devices, so both latch sides rose to about 0.45 V and the latch
+  decided on its own mismatch. The NMOS stage's unlimited tail also pulled both
+  drains down within 20 ps at 3vdd/4, and the release path used minimum-length
+  devices, whose length mismatch alone shifted them by 15 to 32 mV.
+- Fix: latch tail 1 um, hold devices 4/0.39 um, current-limiting tails 0.5 um long,
+  release inverters 0.5 um long, with the same 43 transistors. Every sample now
+  decides at every common mode, with the swapped mean within 0.31 mV. The own
+  offset's sigma is 3.1 to 3.7 mV, over the 2.4 mV assumed, and stays open. The
+  worst decision grew from 0.96 to 2.49 ns (slow, vdd/4), still within the 3.2 ns
+  strobe.
 
 Calibration strobe faster than the ladder settles
 -------------------------------------------------
