@@ -47,28 +47,48 @@ def replica_run(folder, vdd, cells):
 def ladder_table(folder, vdd, cells):
     if not decks.has_cell(cells, "tx_ladder"):
         say("ladder table: ideal ratiometric taps from model/calib.py, tx_ladder is not in the cell netlist")
-        return calib.nominal_ladder(vdd)
-    say("ladder table: tx_ladder")
-    spice.run(decks.ladder_deck(vdd, cells), folder, "ladder")
-    return bm.ladder_taps(folder / "ladder.dat", decks.ladder_times())
+        return calib.nominal_ladder(vdd), None
+    say("ladder table: tx_ladder string nodes at the operating point, decode checked in a transient")
+    figures = spice.run(decks.ladder_deck(vdd, cells), folder, "ladder")
+    table = bm.ladder_table(figures, vdd)
+    deviation = bm.decode_check(folder / "decode.dat", decks.DECODE_CODES, decks.DECODE_HOLD,
+                                table, vdd)
+    return table, deviation
 
 
-def comparator_run(folder, vdd, cells):
-    """Plus-input offset, tap shift and mixed band of the comparator at the vdd/2 tap."""
+def comparator_run(folder, vdd, cells, pad_levels):
+    """Offsets of both swap orders at vdd/2 (replica) and at the pad levels, and the worst decision time."""
     if not decks.has_cell(cells, "tx_cmp"):
         say("comparator offset: the model's 2 mV, tx_cmp is not in the cell netlist")
-        return calib.NOMINAL_OFFSET, 0.0, None
-    say("comparator offset: tx_swap and tx_cmp at the vdd/2 tap, straight and swapped")
-    flips, bands = [], []
-    for swapped in (False, True):
-        name = "swapped" if swapped else "straight"
-        spice.run(decks.comparator_deck(vdd, cells, swapped), folder, f"comparator_{name}")
-        flip, band = bm.flip_point(folder / f"comparator_{name}.dat", decks.STROBE, vdd,
-                                   rising=not swapped)
-        flips.append(flip)
-        bands.append(band)
-    offset, shift = bm.comparator_model(*flips)
-    return offset, shift, max(bands)
+        return None
+    corner = spice.corner_name()
+    tap_ohm = decks.TAP_OHM.get(corner, max(decks.TAP_OHM.values()))
+    say(f"comparator offset: tx_swap and tx_cmp, tap behind {tap_ohm / 1e3:g} kohm, both orders, "
+        f"at vdd/2 from the replica and at the four pad levels")
+    sources = [(vdd / 2, "replica")] + [(float(level), "pad") for level in pad_levels]
+    sources.sort()
+    cases = []
+    for index, (common_mode, source) in enumerate(sources):
+        for swapped in (False, True):
+            cases.append((f"{index}_{'swapped' if swapped else 'straight'}", common_mode,
+                          swapped, source))
+    spice.run(decks.comparator_deck(vdd, cells, cases, tap_ohm, calib.R_PRECISION / 2),
+              folder, "comparator")
+    offsets = {False: [], True: []}
+    worst, limits = 0.0, []
+    for name, common_mode, swapped, _ in cases:
+        flip, decision, limit = bm.search_result(folder / f"comparator_{name}.dat", decks.STROBE,
+                                                 decks.SEARCH_STEPS, vdd, decks.FIRST_STEP,
+                                                 len(decks.OVERDRIVE_SIGNS), decks.STROBE_HIGH)
+        offsets[swapped].append(bm.order_offsets(flip, swapped))
+        if limit:
+            limits.append(f"{name} at {common_mode:.3f} V")
+        elif decision > worst:
+            worst = decision
+    if limits:
+        say(f"comparator search ran to its limit, offset at least the limit: {', '.join(limits)}")
+    return dict(common_modes=[cm for cm, _ in sources], straight=offsets[False],
+                swapped=offsets[True], decision=worst, limits=len(limits))
 
 
 def levels_run(folder, trim, vdd, cells, segments):
@@ -107,6 +127,19 @@ def pulse_runs(folder, trim, vdd):
     return runs
 
 
+def comparator_figures(comparator):
+    if comparator is None:
+        return {"comparator_offset_mv": 1e3 * calib.NOMINAL_OFFSET}
+    figures = {}
+    for index, common_mode in enumerate(comparator["common_modes"]):
+        figures[f"comparator_cm{index}_v"] = common_mode
+        figures[f"comparator_cm{index}_straight_mv"] = 1e3 * comparator["straight"][index]
+        figures[f"comparator_cm{index}_swapped_mv"] = 1e3 * comparator["swapped"][index]
+    figures["comparator_decision_ps"] = 1e12 * comparator["decision"]
+    figures["comparator_limits"] = comparator["limits"]
+    return figures
+
+
 # RTL CALIBRATION ON THE TABLES
 
 def rtl_calibration(folder, tables, reuse):
@@ -141,18 +174,25 @@ def run():
 
     # TABLES FROM BLOCK RUNS
     pull_up, pull_down = replica_run(folder, vdd, cells)
-    ladder = ladder_table(folder, vdd, cells)
-    offset, shift, band = comparator_run(folder, vdd, cells)
-    ladder = ladder + shift
+    ladder, decode_deviation = ladder_table(folder, vdd, cells)
+    trim = (NOMINAL_TRIM, NOMINAL_TRIM)
+    padp, padn = levels_run(folder, trim, vdd, cells, segments)
+    comparator = comparator_run(folder, vdd, cells, padp[list(NOMINAL_LEVELS)])
 
     # The pad tables must be those at the trim code in use, so they are rerun
     # at the codes the impedance loop finds. That loop reads only the replica,
     # so the second pass keeps its codes.
-    trim, answer = (NOMINAL_TRIM, NOMINAL_TRIM), None
+    answer = None
     for attempt in range(2):
-        padp, padn = levels_run(folder, trim, vdd, cells, segments)
+        if attempt:
+            padp, padn = levels_run(folder, trim, vdd, cells, segments)
         tables = dict(pull_up=pull_up, pull_down=pull_down, ladder=ladder, padp=padp,
-                      padn=padn, offset=offset, vdd=vdd)
+                      padn=padn, vdd=vdd)
+        if comparator is None:
+            tables["offset"] = calib.NOMINAL_OFFSET
+        else:
+            tables["comparator"] = {key: comparator[key]
+                                    for key in ("common_modes", "straight", "swapped")}
         answer = rtl_calibration(folder, tables, reuse=attempt > 0)
         found = (answer["zpu"], answer["zpd"])
         if found == trim:
@@ -195,9 +235,8 @@ def run():
         "zdiff_ohm": bm.worst_from(zdiff, 100.0),
         **{f"zdiff_level{k}_ohm": z for k, z in enumerate(zdiff)},
         "return_loss_db": return_loss,
-        "comparator_offset_mv": 1e3 * offset,
-        **({} if band is None else {"comparator_band_mv": 1e3 * band,
-                                    "comparator_tap_shift_mv": 1e3 * shift}),
+        **comparator_figures(comparator),
+        **({} if decode_deviation is None else {"ladder_decode_deviation_mv": 1e3 * decode_deviation}),
         "source_ohm": source_ohm,
         "tap_pre": taps.taps[0],
         "tap_main": taps.taps[1],

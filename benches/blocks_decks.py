@@ -241,105 +241,133 @@ def replica_deck(vdd, cells_text):
     return "\n".join(lines + control(body))
 
 
-# LADDER AGAINST TAP SELECT
+# LADDER: STRING NODES AND DECODE CHECK
 
-LADDER_STEP = 5e-9            # s a tap, about ten time constants of the slowest tap
-LADDER_JUMP = 40e-9           # s for a tap after a jump across the ladder
 LADDER_TAPS = 256
+HALF_TAP = 63                 # j of the vdd/2 tap in every group
+# Together these drive every line of the step decoder (tap_sel[2:0]) and both
+# states of tap_sel[7:3]; 255 takes the direct vdd/2 gate.
+DECODE_CODES = (0, 73, 146, 219, 36, 109, 182, 255)
+DECODE_HOLD = 64e-9           # s a code, the logic's strobe period
 
 
-def ladder_times():
-    """Start of each tap in the count: taps that jump across the ladder get a longer hold.
-
-    Within a group the taps step by an eighth of a pad LSB; the jumps are into
-    and out of the vdd/2 tap (j = 63) and into each new group.
-    """
-    holds = [LADDER_JUMP if k % 64 in (0, 63) else LADDER_STEP for k in range(LADDER_TAPS)]
-    return np.concatenate([[0.0], np.cumsum(holds)])
+def tap_node(code):
+    """Node of tx_ladder's string that tap_sel selects."""
+    if not 0 <= code < LADDER_TAPS:
+        raise ValueError(f"tap_sel must be 0..255, got {code}")
+    group, step = divmod(code, 64)
+    return "mid" if step == HALF_TAP else f"g{group}_{step}"
 
 
 def ladder_deck(vdd, cells_text):
-    """The tap's voltage for tap_sel 0..255, counted up in a transient.
+    """One operating point for every tap's string node, then the decode check in a transient.
 
-    A dc sweep needs gmin stepping at every tap here, so the count runs in a
-    transient in which each tap starts from the last one's solution. rshunt
-    holds the nodes between two open switches of the tap mux, which float at
-    the operating point.
+    At dc no current flows through the mux, so the tap of a code is its string
+    node. The transient holds each decode code for a strobe period and writes
+    the tap, which must land on its code's node. rshunt holds the nodes between
+    two open switches of the mux, which float at the operating point.
     """
-    lines = head("* blocks: ladder tap voltage against tap_sel")
+    lines = head("* blocks: ladder string nodes and tap decode")
     lines += [".options rshunt=1e12", "vdd vdd 0 {vdd}", "vcal cal_en 0 {vdd}"]
-    starts = ladder_times()
     for bit in range(8):
-        times, values = [0.0], [0.0]
-        for k in range(1, LADDER_TAPS):
-            before, after = (k - 1) >> bit & 1, k >> bit & 1
+        times, values = [0.0], [vdd * (DECODE_CODES[0] >> bit & 1)]
+        for k in range(1, len(DECODE_CODES)):
+            before, after = DECODE_CODES[k - 1] >> bit & 1, DECODE_CODES[k] >> bit & 1
             if before != after:
-                times += [starts[k], starts[k] + EDGE]
+                times += [k * DECODE_HOLD, k * DECODE_HOLD + EDGE]
                 values += [vdd * before, vdd * after]
         lines.append(f"vsel{bit} sel{bit}_src 0 " + pwl(times, values))
         lines.append(f"rsel{bit} sel{bit}_src tap_sel{bit} {Q_OHM}")
     nets = {f"tap_sel{bit}": f"tap_sel{bit}" for bit in range(8)}
     nets.update(cal_en="cal_en", tap="tap", vdd="vdd", vss="0")
     lines.append(instance("xladder", "tx_ladder", subckt_ports(cells_text, "tx_ladder"), nets))
-    body = ["save tap", f"tran 50p {starts[-1]:.6e} 0 {LADDER_STEP / 10:.6e}",
-            "wrdata ladder.dat v(tap)"]
+    # The nodes are printed after the transient, so that its notes cannot break the lines.
+    body = ["op", "save tap", f"tran 100p {len(DECODE_CODES) * DECODE_HOLD:.6e} 0 1n",
+            "wrdata decode.dat v(tap)", "setplot op1"]
+    for code in range(LADDER_TAPS):
+        if code % 64 != HALF_TAP:
+            body += [f"let tap = v(xladder.{tap_node(code)})", f'echo "tap_{code} = $&tap"']
+    body += ["let tap = v(xladder.mid)", 'echo "tap_mid = $&tap"']
     return "\n".join(lines + control(body))
 
 
-# COMPARATOR OFFSET
+# COMPARATOR OFFSET AND DECISION TIME
 
-STROBE = 4e-9                 # s, strobe period of the offset staircase
-OFFSET_STEP = 1e-3            # V a strobe
-OFFSET_RANGE = 20e-3          # V either side of the tap
-TAP_OHM = 20e3                # ladder tap's output resistance
+STROBE = 64e-9                # s, the logic's strobe period
+STROBE_HIGH = 3.2e-9          # s, one ck312 cycle
+STROBE_EDGE = 50e-12
+SEARCH_STEPS = 11             # successive approximation, halving from FIRST_STEP
+FIRST_STEP = 16e-3            # V, so the search reaches 32 mV either side
+UPDATE_AFTER = 5e-9           # s from the strobe's rise to the search's update window
+UPDATE_WIDTH = 10e-9
+OVERDRIVE = 1e-3              # V about the flip point for the decision time
+OVERDRIVE_SIGNS = (1, -1, 1)
+# The largest Thevenin resistance that tb_ladder prints at each corner
+# (vdd/4, vdd/2 through both trees, 3vdd/4).
+TAP_OHM = {"typ": 15.8e3, "slow": 18.9e3, "fast": 13.4e3}
 PAD_OHM = 25.0                # driver half against its pad, as the pads present it
+SEARCH_F = "1p"
 
 
-def offset_steps():
-    return int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
+def strobe_rise(k):
+    return (k + 1) * STROBE
 
 
-HALF_TAP = 63                 # tap_sel of the vdd/2 tap
+def strobes():
+    return SEARCH_STEPS + len(OVERDRIVE_SIGNS)
 
 
-def comparator_deck(vdd, cells_text, swapped):
-    """The pad side climbs past the vdd/2 tap in steps, one strobe a step, through tx_swap.
+def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
+    """A successive-approximation search for the flip point of each case, then a 1 mV toggle.
 
-    The node moves while the strobe is low, so each decision sees a settled
-    input. The tap comes from tx_ladder where the netlist holds it, so the
-    comparator's kickback meets the ladder's own output resistance.
+    cases holds (name, common mode in V, swapped, source) with source "pad" or
+    "replica". The tap sits behind the ladder's Thevenin resistance and 10 fF;
+    the node side is the pad (25 ohm) or the replica's zq node, with 200 fF.
+    After each strobe the search moves the node by the next step against the
+    decision, while the samplers track, so every decision sees a settled input.
     """
-    lines = head("* blocks: comparator decisions against the vdd/2 tap through the input swap")
-    steps = offset_steps()
-    times, values = [0.0], [-OFFSET_RANGE]
-    for k in range(1, steps):
-        times += [k * STROBE, k * STROBE + EDGE]
-        values += [values[-1], -OFFSET_RANGE + k * OFFSET_STEP]
-    lines += ["vdd vdd 0 {vdd}"]
-    if has_cell(cells_text, "tx_ladder"):
-        nets = {f"tap_sel{bit}": "vdd" if HALF_TAP >> bit & 1 else "0" for bit in range(8)}
-        nets.update(cal_en="vdd", tap="tap", vdd="vdd", vss="0")
-        lines.append(instance("xladder", "tx_ladder", subckt_ports(cells_text, "tx_ladder"), nets))
-        lines.append("bnode node_src 0 v = v(tap) + v(step)")
-    else:
-        lines += ["vtap tap_src 0 {vdd/2}", f"rtap tap_src tap {TAP_OHM:g}",
-                  "xctap tap 0 cparasitic C=10f",
-                  "bnode node_src 0 v = vdd / 2 + v(step)"]
-    lines += ["vstep step 0 " + pwl(times, values),
-              f"rnode node_src node {PAD_OHM:g}",
-              f"xcnode node 0 cparasitic C={PAD_F}",
-              f"vswap swap 0 {vdd if swapped else 0}",
-              f"vclk clk_src 0 pulse(0 {vdd} {STROBE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
-              f"{STROBE / 2 - EDGE:.6e} {STROBE:.6e})",
-              f"rclk clk_src clk {Q_OHM}",
-              "xcout out 0 cparasitic C=5f"]
+    lines = ["* blocks: comparator flip point and decision time through the input swap",
+             ".include header.spice", ".include cells.spice",
+             ".param cm=0.6 swapped=0 r_node=25"]
+    gain_t, gain_v = [0.0], [0.0]
+    for k in range(SEARCH_STEPS):
+        start = strobe_rise(k) + UPDATE_AFTER
+        size = 1e3 * FIRST_STEP / 2 ** k
+        gain_t += [start, start + EDGE, start + UPDATE_WIDTH, start + UPDATE_WIDTH + EDGE]
+        gain_v += [0.0, size, size, 0.0]
+    toggle_t, toggle_v = [0.0], [0.0]
+    for index, sign in enumerate(OVERDRIVE_SIGNS):
+        start = strobe_rise(SEARCH_STEPS - 1 + index) + UPDATE_AFTER + UPDATE_WIDTH + EDGE
+        toggle_t += [start, start + EDGE]
+        toggle_v += [toggle_v[-1], float(sign)]
+    lines += ["vdd vdd 0 {vdd}", "vmid mid 0 {vdd/2}",
+              "vtap tapsrc 0 {cm}", f"rtap tapsrc tap {tap_ohm:g}", "xctap tap 0 cparasitic C=10f",
+              # the gain node is the step in mV, spread over the update window
+              "vgain gain 0 " + pwl(gain_t, gain_v),
+              "bsearch delta 0 I = (v(out) - v(mid)) / v(mid) * (1 - 2 * {swapped}) * v(gain) * "
+              f"{1e-3 * 1e-12 / UPDATE_WIDTH:.6e}",
+              f"csearch delta 0 {SEARCH_F}", "rsearch delta 0 1e12",
+              "vtoggle toggle 0 " + pwl(toggle_t, toggle_v),
+              f"bnode nodesrc 0 V = {{cm}} + v(delta) + {OVERDRIVE:g} * v(toggle)",
+              "rnode nodesrc node {r_node}", f"xcnode node 0 cparasitic C={PAD_F}",
+              "vswap swapsrc 0 {vdd * swapped}", f"rswap swapsrc swap {Q_OHM}",
+              f"vclk clksrc 0 pulse(0 {vdd} {STROBE:.6e} {STROBE_EDGE:.3e} {STROBE_EDGE:.3e} "
+              f"{STROBE_HIGH - STROBE_EDGE:.6e} {STROBE:.6e})",
+              f"rclk clksrc clk {Q_OHM}", "xcout out 0 cparasitic C=5f"]
     swap = dict(a="node", b="tap", swap="swap", outp="inp", outn="inn", vdd="vdd", vss="0")
     lines.append(instance("xswap", "tx_swap", subckt_ports(cells_text, "tx_swap"), swap))
     compare = dict(inp="inp", inn="inn", clk="clk", out="out", vdd="vdd", vss="0")
     lines.append(instance("xcmp", "tx_cmp", subckt_ports(cells_text, "tx_cmp"), compare))
-    name = "swapped" if swapped else "straight"
-    body = ["save out step", f"tran 20p {steps * STROBE:.6e} 0 {STROBE / 20:.6e}",
-            f"wrdata comparator_{name}.dat v(out) v(step)"]
+    body = []
+    stop = strobe_rise(strobes())
+    for name, common_mode, swapped, source in cases:
+        if source not in ("pad", "replica"):
+            raise ValueError(f"unknown node source {source!r}")
+        resistance = PAD_OHM if source == "pad" else replica_ohm
+        body += [f"alterparam cm = {common_mode:.6g}", f"alterparam swapped = {int(swapped)}",
+                 f"alterparam r_node = {resistance:g}",
+                 "reset", f"tran 10p {stop:.6e} 0 200p",
+                 f"wrdata comparator_{name}.dat v(clk) v(out) v(delta)", "destroy all"]
     return "\n".join(lines + control(body))
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import calib, measure
 
 TRIM_CODES = 32
 DAC_CODES = 64
@@ -38,82 +38,142 @@ def replica_tables(figures, vdd):
 # LADDER
 
 LADDER_TAPS = 256
+HALF_TAP = 63
 
 
-def ladder_taps(path, starts, settled=0.1e-3):
-    """Tap voltage against tap_sel from the count's wrdata file, read late in each hold.
+def ladder_table(figures, vdd):
+    """Tap voltage against tap_sel from the string nodes that the ladder's operating point printed."""
+    table = np.empty(LADDER_TAPS)
+    for code in range(LADDER_TAPS):
+        name = "tap_mid" if code % 64 == HALF_TAP else f"tap_{code}"
+        if name not in figures:
+            raise ValueError(f"ladder run did not print {name}")
+        table[code] = figures[name]
+    if not np.all(np.isfinite(table)) or np.any(table <= 0) or np.any(table >= vdd):
+        raise ValueError("a ladder tap lies outside the supply")
+    groups = table.reshape(4, 64)[:, :HALF_TAP]
+    if np.any(np.diff(groups, axis=1) <= 0) or np.any(np.diff(groups[:, 0]) <= 0):
+        raise ValueError("ladder taps do not rise with tap_sel")
+    return table
 
-    starts holds the start of every tap and the end of the last. Each tap is
-    read 95 % of the way through its hold and must lie within `settled` of its
-    reading at 70 %.
+
+def decode_check(path, codes, hold, table, vdd):
+    """Worst deviation of the tap from its code's string node, late in each hold of the decode run.
+
+    A wrong selection lands at least one step (vdd/1008) away, so a tap more than
+    half a step from its node fails the check.
     """
-    starts = np.asarray(starts, dtype=float)
-    if starts.shape != (LADDER_TAPS + 1,) or np.any(np.diff(starts) <= 0):
-        raise ValueError("need rising start times of 256 taps and the end of the last")
+    codes = list(codes)
     data = np.loadtxt(Path(path), ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 2 or len(data) < LADDER_TAPS:
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 2 * len(codes):
         raise ValueError(f"{path}: expected rows of time and tap voltage, got {data.shape}")
     t, v = data[:, 0], data[:, 1]
     if not np.all(np.isfinite(data)) or np.any(np.diff(t) <= 0):
         raise ValueError(f"{path}: not a finite rising time record")
-    holds = np.diff(starts)
-    late = starts[:-1] + 0.95 * holds
+    late = (np.arange(len(codes)) + 0.98) * hold
     if t[-1] < late[-1]:
-        raise ValueError(f"{path}: the record stops before the last tap")
-    taps = np.interp(late, t, v)
-    early = np.interp(late - 0.25 * holds, t, v)
-    worst = int(np.argmax(np.abs(taps - early)))
-    if abs(taps[worst] - early[worst]) > settled:
-        raise ValueError(f"tap {worst} has not settled: {1e3 * (taps[worst] - early[worst]):.3f} mV "
-                         f"in the last quarter of its step")
-    return taps
+        raise ValueError(f"{path}: the record stops before the last code")
+    deviation = np.interp(late, t, v) - np.asarray(table)[codes]
+    misses = [code for code, d in zip(codes, deviation) if abs(d) > vdd / 2016]
+    if misses:
+        raise ValueError(f"tap_sel {misses} do not select their string node: deviations "
+                         + " ".join(f"{1e3 * d:.3f}" for d in deviation) + " mV")
+    return float(deviation[np.argmax(np.abs(deviation))])
 
 
 # COMPARATOR
 
-def flip_point(path, strobe, vdd, rising=True):
-    """Input (node less tap) where the decisions change, and the width of the band where they mix.
+def search_result(path, strobe, steps, vdd, first_step, toggles=3, strobe_high=3.2e-9):
+    """Flip point, worst decision time and whether the search ran to its limit.
 
-    Each step's decision is read just before the input moves again. Below the
-    band every decision is one value and above it every one is the other. The
-    flip point is the middle of the span from the first decision of the upper
-    value to the last of the lower one; a clean flip has no band and puts the
-    point in the middle of its step.
+    The record holds time, clk, out and the search's node offset (delta). The
+    flip point is delta after the last step. Every decision is read at the end
+    of the strobe's high phase and must sit at a rail. The decision time is
+    clk at the cell's pin (half supply) to out (half supply) on each of the
+    toggle strobes that follow the search and change out; at least two must.
     """
     data = np.loadtxt(Path(path), ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 4:
-        raise ValueError(f"{path}: expected time, out, time, step rows, got {data.shape}")
-    t, out, step = data[:, 0], data[:, 1], data[:, 3]
+    if data.ndim != 2 or data.shape[1] != 6 or len(data) < 10:
+        raise ValueError(f"{path}: expected time, clk, out, delta columns, got {data.shape}")
+    t, clk, out, delta = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     if not np.all(np.isfinite(data)) or np.any(np.diff(t) <= 0):
         raise ValueError(f"{path}: not a finite rising time record")
-    count = int(np.floor(t[-1] / strobe + 1e-6))
-    if count < 3:
-        raise ValueError(f"{path}: fewer than three strobes")
-    late = (np.arange(count) + 0.95) * strobe
-    decisions = np.interp(late, t, out)
+    count = steps + toggles
+    if t[-1] < (count + 0.5) * strobe:
+        raise ValueError(f"{path}: the record stops before the last strobe")
+    rises = (np.arange(count) + 1) * strobe
+    decisions = np.interp(rises + strobe_high, t, out)
     if np.any((decisions > 0.2 * vdd) & (decisions < 0.8 * vdd)):
-        raise ValueError("a decision sits between the rails")
-    upper = (decisions > vdd / 2) == rising
-    if upper[0] or not upper[-1]:
-        direction = "rise" if rising else "fall"
-        raise ValueError(f"decisions do not {direction} with the input over the staircase: "
-                         f"first {int(decisions[0] > vdd / 2)}, last {int(decisions[-1] > vdd / 2)}")
-    inputs = np.interp(late, t, step)
-    first_upper = int(np.argmax(upper))
-    last_lower = int(np.flatnonzero(~upper)[-1])
-    return (float((inputs[first_upper] + inputs[last_lower]) / 2),
-            float(max(0.0, inputs[last_lower] - inputs[first_upper])))
+        raise ValueError(f"{path}: a decision sits between the rails")
+    high = decisions > vdd / 2
+    flip = float(np.interp(rises[steps - 1] + strobe / 2, t, delta))
+    limit = bool(np.all(high[:steps] == high[0])) or abs(flip) > 2 * first_step * (1 - 2.0 ** -steps)
+
+    half = vdd / 2
+    times = []
+    for k in range(steps, count):
+        window = (t >= rises[k] - 0.5 * strobe_high) & (t <= rises[k] + 2 * strobe_high)
+        tw, cw, ow = t[window], clk[window], out[window]
+        edge = np.flatnonzero((cw[:-1] < half) & (cw[1:] >= half))
+        if len(edge) != 1:
+            raise ValueError(f"{path}: no single clk rise at strobe {k}")
+        start = crossing(tw, cw, edge[0], half)
+        turns = np.flatnonzero(np.diff(np.sign(ow - half)) != 0)
+        turns = turns[tw[turns] >= start - 1e-12]
+        if len(turns):
+            times.append(crossing(tw, ow, turns[0], half) - start)
+    if len(times) < 2 and not limit:
+        raise ValueError(f"{path}: the 1 mV toggle changed out on {len(times)} of {toggles} strobes")
+    return flip, (max(times) if times else float("nan")), limit
 
 
-def comparator_model(straight, swapped):
-    """Plus-input offset and tap shift from the flip points of the two orders.
+def crossing(t, v, index, level):
+    """Time where v crosses level between samples index and index + 1."""
+    v0, v1 = v[index], v[index + 1]
+    return float(t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index]))
 
-    Straight, the node is on the plus input and its flip sits at shift - offset;
-    swapped, the tap is, and its flip sits at shift + offset. A shift that
-    follows the tap in both orders (kickback into the ladder) is not cancelled
-    by the swap, so it goes into the ladder table.
+
+def order_offsets(flip, swapped):
+    """Offset on the comparator's plus input from the flip point (node less tap) of one order.
+
+    Straight, the node is on the plus input and flips at -offset; swapped, the
+    tap is, and the node flips at +offset.
     """
-    return (swapped - straight) / 2, (swapped + straight) / 2
+    return flip if swapped else -flip
+
+
+class OffsetCalibration(calib.Calibration):
+    """The calibration model with a measured offset for each swap order against common mode.
+
+    The offset of a decision is interpolated at its node's voltage between the
+    common modes measured, and held beyond the outer two.
+    """
+
+    def __init__(self, *tables, common_modes, straight, swapped, **options):
+        super().__init__(*tables, **options)
+        self.common_modes = np.asarray(common_modes, dtype=float)
+        self.straight = np.asarray(straight, dtype=float)
+        self.swapped = np.asarray(swapped, dtype=float)
+        shape = self.common_modes.shape
+        if (len(shape) != 1 or shape[0] < 1 or self.straight.shape != shape
+                or self.swapped.shape != shape):
+            raise ValueError("need one straight and one swapped offset at each common mode")
+        if not (np.all(np.isfinite(self.common_modes)) and np.all(np.isfinite(self.straight))
+                and np.all(np.isfinite(self.swapped))):
+            raise ValueError("comparator offsets and common modes must be finite")
+        if np.any(np.diff(self.common_modes) <= 0):
+            raise ValueError("common modes must rise")
+
+    def offset(self, node, swap):
+        return float(np.interp(node, self.common_modes, self.swapped if swap else self.straight))
+
+    def decision(self, cal_sel, tap_sel, swap, zpu, zpd, code):
+        if self.comparator.stuck is not None:
+            return int(self.comparator.stuck)
+        node = self.node(cal_sel, zpu, zpd, code)
+        tap = self.ladder[tap_sel]
+        plus, minus = (tap, node) if swap else (node, tap)
+        return int(plus - minus + self.offset(node, swap) > 0)
 
 
 # PAD LEVELS

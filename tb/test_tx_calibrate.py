@@ -9,12 +9,18 @@ from cocotb.triggers import Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from model.calib import Calibration, Comparator                  # noqa: E402
 from test_tx_logic import PERIOD_PS, Bench, calibrate, flags      # noqa: E402
+from blocks_measure import OffsetCalibration                      # noqa: E402
 
 
 def model_from(path):
     tables = json.loads(Path(path).read_text())
+    if "comparator" in tables:
+        return OffsetCalibration(tables["pull_up"], tables["pull_down"], tables["ladder"],
+                                 tables["padp"], tables["padn"], vdd=tables["vdd"],
+                                 **tables["comparator"])
     return Calibration(tables["pull_up"], tables["pull_down"], tables["ladder"],
                        tables["padp"], tables["padn"], Comparator(offset=tables["offset"]),
                        vdd=tables["vdd"])

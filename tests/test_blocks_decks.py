@@ -106,9 +106,41 @@ def test_replica_deck_follows_the_cells_ports_and_needs_the_cell():
     assert line.split()[1:6] == ["vdd", "0", "zq", "rpu", "cal_en"]
 
 
-def test_ladder_count_holds_longer_after_jumps():
-    starts = decks.ladder_times()
-    holds = np.diff(starts)
-    assert len(holds) == 256
-    long = np.flatnonzero(holds > decks.LADDER_STEP * 1.5)
-    assert long.tolist() == [0, 63, 64, 127, 128, 191, 192, 255]
+def test_decode_codes_drive_every_select_line():
+    codes = decks.DECODE_CODES
+    assert {code & 7 for code in codes} == set(range(8))
+    for bit in range(3, 8):
+        assert {code >> bit & 1 for code in codes} == {0, 1}
+    assert any(code % 64 == decks.HALF_TAP for code in codes)
+
+
+def test_tap_node_of_each_code():
+    assert decks.tap_node(0) == "g0_0"
+    assert decks.tap_node(73) == "g1_9"
+    assert decks.tap_node(254) == "g3_62"
+    assert decks.tap_node(127) == decks.tap_node(255) == "mid"
+    with pytest.raises(ValueError):
+        decks.tap_node(256)
+
+
+def test_ladder_deck_holds_each_code_a_strobe_period():
+    ports = " ".join([f"tap_sel{b}" for b in range(8)] + ["cal_en", "tap", "vdd", "vss"])
+    deck = decks.ladder_deck(1.2, f".subckt tx_ladder {ports}\n.ends\n")
+    assert decks.DECODE_HOLD >= 64e-9
+    assert deck.count('echo "tap_') == 253
+    # tap_sel7 goes high only for the third, fourth and last code
+    line = next(l for l in deck.splitlines() if l.startswith("vsel7 "))
+    assert "1.280000e-07 0.0 1.280400e-07 1.2" in line
+
+
+def test_comparator_deck_runs_every_case_and_refuses_unknown_source():
+    cells = (".subckt tx_swap a b swap outp outn vdd vss\n.ends\n"
+             ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n")
+    cases = [("0_straight", 0.3, False, "pad"), ("0_swapped", 0.3, True, "pad"),
+             ("1_straight", 0.6, False, "replica")]
+    deck = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
+    assert deck.count("\ntran ") == 3
+    assert "alterparam r_node = 98" in deck and "alterparam swapped = 1" in deck
+    assert "rtap tapsrc tap 18900" in deck
+    with pytest.raises(ValueError, match="source"):
+        decks.comparator_deck(1.2, cells, [("x", 0.3, False, "ladder")], 18.9e3, 98.0)

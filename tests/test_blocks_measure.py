@@ -202,109 +202,221 @@ def test_worst_from_picks_furthest_in_either_order():
 
 # LADDER
 
-STARTS = 5e-9 * np.arange(257)
+VDD = 1.2
 
 
-def ladder_record(path, taps, tau=0.0, starts=STARTS, points=40):
-    """A count of taps with first-order settling of time constant tau."""
-    t = np.concatenate([np.linspace(a, b, points, endpoint=False)
-                        for a, b in zip(starts[:-1], starts[1:])] + [[starts[-1]]])
-    k = np.minimum(np.searchsorted(starts, t, side="right") - 1, len(taps) - 1)
-    before = np.where(k > 0, np.asarray(taps)[np.maximum(k - 1, 0)], taps[0])
-    age = t - starts[k]
-    decay = np.exp(-age / tau) if tau else np.zeros_like(t)
-    v = np.asarray(taps)[k] + (before - np.asarray(taps)[k]) * decay
+def string_figures(table):
+    figures = {f"tap_{code}": value for code, value in enumerate(table) if code % 64 != 63}
+    figures["tap_mid"] = table[63]
+    return figures
+
+
+def ideal_table():
+    code = np.arange(256)
+    group, step = code // 64, code % 64
+    return np.where(step == 63, VDD / 2, VDD * (0.25 + group / 6 + (step - 31) / 1008))
+
+
+def test_ladder_table_from_string_nodes():
+    ideal = ideal_table()
+    table = bm.ladder_table(string_figures(ideal), VDD)
+    assert table == pytest.approx(ideal)
+    assert table[63] == table[127] == pytest.approx(0.6)
+    assert table[31] == pytest.approx(0.3) and table[223] == pytest.approx(0.9)
+
+
+def test_ladder_table_refuses_missing_or_garbled_nodes():
+    figures = string_figures(ideal_table())
+    del figures["tap_200"]
+    with pytest.raises(ValueError, match="tap_200"):
+        bm.ladder_table(figures, VDD)
+    figures = string_figures(ideal_table())
+    del figures["tap_mid"]
+    with pytest.raises(ValueError, match="tap_mid"):
+        bm.ladder_table(figures, VDD)
+    swapped = ideal_table()
+    swapped[[10, 11]] = swapped[[11, 10]]
+    with pytest.raises(ValueError, match="rise"):
+        bm.ladder_table(string_figures(swapped), VDD)
+    groups = ideal_table()
+    groups[64:127], groups[128:191] = groups[128:191].copy(), groups[64:127].copy()
+    with pytest.raises(ValueError, match="rise"):
+        bm.ladder_table(string_figures(groups), VDD)
+    high = ideal_table()
+    high[254] = 1.3
+    with pytest.raises(ValueError, match="supply"):
+        bm.ladder_table(string_figures(high), VDD)
+
+
+CODES = (0, 73, 146, 219, 36, 109, 182, 255)
+HOLD = 64e-9
+
+
+def decode_record(path, values, tau=5e-9, points=200):
+    """Tap settling to each value in turn with time constant tau."""
+    t = np.linspace(0, len(values) * HOLD, len(values) * points + 1)
+    k = np.minimum((t // HOLD).astype(int), len(values) - 1)
+    before = np.asarray([values[0]] + list(values[:-1]))[k]
+    values_at = np.asarray(values)[k]
+    v = values_at + (before - values_at) * np.exp(-(t - k * HOLD) / tau)
     np.savetxt(path, np.column_stack([t, v]))
     return path
 
 
-def test_ladder_taps_known_count(tmp_path):
-    taps = 0.3 + np.arange(256) / 1000
-    got = bm.ladder_taps(ladder_record(tmp_path / "ladder.dat", taps), STARTS)
-    assert got == pytest.approx(taps, abs=1e-9)
-    assert got[100] == pytest.approx(0.4)
-    # a long hold after a jump lets a slow tap settle
-    starts = np.concatenate([[0.0], np.cumsum([40e-9 if k == 128 else 5e-9 for k in range(256)])])
-    jump = taps.copy()
-    jump[128:] += 0.2
-    got = bm.ladder_taps(ladder_record(tmp_path / "jump.dat", jump, tau=2e-9, starts=starts),
-                         starts)
-    assert got[128] == pytest.approx(jump[128], abs=1e-5)
+def test_decode_check_known_deviation(tmp_path):
+    table = ideal_table()
+    values = table[list(CODES)].copy()
+    values[3] += 0.2e-3
+    path = decode_record(tmp_path / "decode.dat", values)
+    assert bm.decode_check(path, CODES, HOLD, table, VDD) == pytest.approx(0.2e-3, abs=1e-6)
+    values = table[list(CODES)].copy()
+    values[6] -= 0.3e-3
+    path = decode_record(tmp_path / "other.dat", values)
+    assert bm.decode_check(path, CODES, HOLD, table, VDD) == pytest.approx(-0.3e-3, abs=1e-6)
 
 
-def test_ladder_taps_refuse_unsettled_and_garbled(tmp_path):
-    taps = 0.3 + np.arange(256) / 1000
-    # 10 mV steps settling with 1 ns move 0.2 mV in the last quarter of a 5 ns step
-    slow = ladder_record(tmp_path / "slow.dat", 10 * taps, tau=1e-9)
-    with pytest.raises(ValueError, match="settled"):
-        bm.ladder_taps(slow, STARTS)
-    short = tmp_path / "short.dat"
-    np.savetxt(short, np.loadtxt(ladder_record(tmp_path / "full.dat", taps))[:-30])
+def test_decode_check_fails_a_wrong_selection_or_garbled_record(tmp_path):
+    table = ideal_table()
+    values = table[list(CODES)].copy()
+    values[2] = table[147]
+    with pytest.raises(ValueError, match=r"\[146\]"):
+        bm.decode_check(decode_record(tmp_path / "wrong.dat", values), CODES, HOLD, table, VDD)
+    values = table[list(CODES)]
+    with pytest.raises(ValueError, match="select"):
+        bm.decode_check(decode_record(tmp_path / "slow.dat", values, tau=20e-9), CODES, HOLD,
+                        table, VDD)
+    short = np.loadtxt(decode_record(tmp_path / "full.dat", values))[:-300]
+    np.savetxt(tmp_path / "short.dat", short)
     with pytest.raises(ValueError, match="stops"):
-        bm.ladder_taps(short, STARTS)
-    three = tmp_path / "three.dat"
-    np.savetxt(three, np.column_stack([np.arange(300), np.arange(300), np.arange(300)]))
+        bm.decode_check(tmp_path / "short.dat", CODES, HOLD, table, VDD)
+    np.savetxt(tmp_path / "three.dat", np.ones((50, 3)))
     with pytest.raises(ValueError):
-        bm.ladder_taps(three, STARTS)
-    with pytest.raises(ValueError, match="rising start"):
-        bm.ladder_taps(ladder_record(tmp_path / "again.dat", taps), STARTS[::-1])
+        bm.decode_check(tmp_path / "three.dat", CODES, HOLD, table, VDD)
 
 
 # COMPARATOR
 
-def staircase(path, offset, strobe=4e-9, steps=81, vdd=1.2, inverted=False, points=40):
-    """Decisions of an ideal comparator with an offset on a -20..20 mV staircase."""
-    t = np.arange(steps * points) * strobe / points
-    k = np.floor(t / strobe)
-    step = -20e-3 + 0.5e-3 * k
-    high = step + offset > 0
-    out = vdd * (~high if inverted else high)
-    np.savetxt(path, np.column_stack([t, out, t, step]))
+STROBE = 64e-9
+HIGH = 3.2e-9
+STEPS = 11
+FIRST = 16e-3
+
+
+def search_record(path, offset, swapped=False, delay=0.7e-9, hysteresis=0.0, points=64):
+    """The bench's search on an ideal comparator: offset on its plus input, out after delay.
+
+    hysteresis is added to the offset against the last decision's sign.
+    """
+    count = STEPS + 3
+    t = np.linspace(0, (count + 1) * STROBE, (count + 1) * points + 1)
+    fine = np.concatenate([np.linspace(r - 0.2e-9, r + 2e-9, 45) for r in (np.arange(count) + 1) * STROBE])
+    t = np.unique(np.concatenate([t, fine]))
+    clk = np.zeros_like(t)
+    out = np.zeros_like(t)
+    delta = np.zeros_like(t)
+    position, last = 0.0, 0
+    for k in range(count):
+        rise = (k + 1) * STROBE
+        toggle = (0, 1e-3, -1e-3, 1e-3)[max(0, k - STEPS + 1)]
+        node = position + toggle
+        difference = -node if swapped else node
+        decision = int(difference + offset - hysteresis * (2 * last - 1) > 0)
+        clk[(t >= rise) & (t < rise + HIGH)] = VDD
+        out[t >= rise + delay] = VDD * decision
+        if k < STEPS:
+            step = FIRST / 2 ** k
+            position += step * (1 if decision == swapped else -1)
+            delta[t >= rise + 10e-9] = position
+        last = decision
+    np.savetxt(path, np.column_stack([t, clk, t, out, t, delta]))
     return path
 
 
-def test_flip_point_known_in_both_signs(tmp_path):
-    # an offset of +2.7 mV flips between steps at -3.0 and -2.5 mV
-    flip, band = bm.flip_point(staircase(tmp_path / "a.dat", 2.7e-3), 4e-9, 1.2)
-    assert flip == pytest.approx(-2.75e-3) and band == 0
-    flip, band = bm.flip_point(staircase(tmp_path / "b.dat", -6.2e-3), 4e-9, 1.2)
-    assert flip == pytest.approx(6.25e-3) and band == 0
-    # swapped, the decision falls as the node climbs
-    flip, band = bm.flip_point(staircase(tmp_path / "c.dat", -1.2e-3, inverted=True), 4e-9, 1.2,
-                               rising=False)
-    assert flip == pytest.approx(1.25e-3) and band == 0
+def test_search_finds_known_offsets_in_both_orders(tmp_path):
+    for offset in (2.7e-3, -6.2e-3):
+        flip, decision, limit = bm.search_result(search_record(tmp_path / "s.dat", offset),
+                                                 STROBE, STEPS, VDD, FIRST)
+        assert flip == pytest.approx(-offset, abs=0.02e-3) and not limit
+        assert bm.order_offsets(flip, False) == pytest.approx(offset, abs=0.02e-3)
+        assert decision == pytest.approx(0.7e-9, abs=0.02e-9)
+        flip, decision, limit = bm.search_result(
+            search_record(tmp_path / "w.dat", offset, swapped=True, delay=0.9e-9),
+            STROBE, STEPS, VDD, FIRST)
+        assert flip == pytest.approx(offset, abs=0.02e-3) and not limit
+        assert bm.order_offsets(flip, True) == pytest.approx(offset, abs=0.02e-3)
+        assert decision == pytest.approx(0.9e-9, abs=0.02e-9)
 
 
-def test_flip_point_of_a_mixed_band(tmp_path):
-    path = staircase(tmp_path / "mixed.dat", 0.0)
+def test_search_reports_its_limit(tmp_path):
+    flip, _, limit = bm.search_result(search_record(tmp_path / "far.dat", 40e-3), STROBE, STEPS,
+                                      VDD, FIRST)
+    assert limit and flip == pytest.approx(-32e-3, abs=0.1e-3)
+
+
+def test_search_refuses_garbled_records(tmp_path):
+    path = search_record(tmp_path / "a.dat", 1e-3)
     data = np.loadtxt(path)
-    step = data[:, 3]
-    # decisions alternate from -12 to -9 mV: first 1 at -12, last 0 at -9.5 mV
-    mixed = (step >= -12e-3 - 1e-9) & (step <= -9e-3 + 1e-9)
-    index = np.round((step + 20e-3) / 0.5e-3).astype(int)
-    data[:, 1] = np.where(step > -9e-3 + 1e-9, 1.2, np.where(mixed & (index % 2 == 0), 1.2, 0.0))
-    np.savetxt(path, data)
-    flip, band = bm.flip_point(path, 4e-9, 1.2)
-    assert flip == pytest.approx(-10.75e-3) and band == pytest.approx(2.5e-3)
-
-
-def test_comparator_model_splits_offset_from_tap_shift():
-    # offset 2 mV and a tap shift of -10 mV: straight flips at -12, swapped at -8 mV
-    offset, shift = bm.comparator_model(-12e-3, -8e-3)
-    assert offset == pytest.approx(2e-3) and shift == pytest.approx(-10e-3)
-    offset, shift = bm.comparator_model(-8e-3, -12e-3)
-    assert offset == pytest.approx(-2e-3) and shift == pytest.approx(-10e-3)
-
-
-def test_flip_point_refuses_wrong_direction_or_out_of_range(tmp_path):
-    with pytest.raises(ValueError, match="rise with the input"):
-        bm.flip_point(staircase(tmp_path / "inv.dat", 1e-3, inverted=True), 4e-9, 1.2)
-    with pytest.raises(ValueError, match="fall with the input"):
-        bm.flip_point(staircase(tmp_path / "up.dat", 1e-3), 4e-9, 1.2, rising=False)
-    with pytest.raises(ValueError, match="rise with the input"):
-        bm.flip_point(staircase(tmp_path / "far.dat", 30e-3), 4e-9, 1.2)
-    half = np.loadtxt(staircase(tmp_path / "half.dat", 1e-3))
-    half[:, 1] = 0.6
-    np.savetxt(tmp_path / "half.dat", half)
+    middle = data.copy()
+    middle[:, 3] = 0.6
+    np.savetxt(tmp_path / "middle.dat", middle)
     with pytest.raises(ValueError, match="between the rails"):
-        bm.flip_point(tmp_path / "half.dat", 4e-9, 1.2)
+        bm.search_result(tmp_path / "middle.dat", STROBE, STEPS, VDD, FIRST)
+    np.savetxt(tmp_path / "short.dat", data[data[:, 0] < 10 * STROBE])
+    with pytest.raises(ValueError, match="stops"):
+        bm.search_result(tmp_path / "short.dat", STROBE, STEPS, VDD, FIRST)
+    np.savetxt(tmp_path / "four.dat", data[:, :4])
+    with pytest.raises(ValueError):
+        bm.search_result(tmp_path / "four.dat", STROBE, STEPS, VDD, FIRST)
+    # a comparator that ignores the 1 mV toggle
+    stuck = data.copy()
+    late = stuck[:, 0] > (STEPS + 0.5) * STROBE
+    stuck[late, 3] = stuck[np.flatnonzero(late)[0] - 1, 3]
+    np.savetxt(tmp_path / "stuck.dat", stuck)
+    with pytest.raises(ValueError, match="toggle"):
+        bm.search_result(tmp_path / "stuck.dat", STROBE, STEPS, VDD, FIRST)
+
+
+def offset_model(straight, swapped):
+    from model import calib
+    model = calib.Calibration.nominal("typ")
+    return bm.OffsetCalibration(model.pull_up, model.pull_down, model.ladder, model.padp,
+                                model.padn, common_modes=[0.3, 0.6, 0.9], straight=straight,
+                                swapped=swapped)
+
+
+def test_offset_calibration_uses_each_order_and_common_mode():
+    model = offset_model([1e-3, 2e-3, 3e-3], [-4e-3, -5e-3, -6e-3])
+    assert model.offset(0.6, False) == pytest.approx(2e-3)
+    assert model.offset(0.75, False) == pytest.approx(2.5e-3)
+    assert model.offset(0.6, True) == pytest.approx(-5e-3)
+    assert model.offset(0.1, True) == pytest.approx(-4e-3)
+    # padp at code 63, against the tap just above and just below it
+    node = model.node(2, 0, 0, 63)
+    above = int(np.searchsorted(model.ladder[192:255], node)) + 192
+    straight = model.offset(node, False)
+    assert model.decision(2, above, 0, 0, 0, 63) == int(node - model.ladder[above] + straight > 0)
+    assert model.decision(2, above, 1, 0, 0, 63) == int(
+        model.ladder[above] - node + model.offset(node, True) > 0)
+    # the straight order at its flip point: 1 mV either side of tap - offset
+    shifted = offset_model([5e-3] * 3, [0.0] * 3)
+    code = 223
+    tap = shifted.ladder[code]
+    shifted.padp = shifted.padp.copy()
+    shifted.padp[10] = tap - 5e-3 + 1e-3
+    assert shifted.decision(2, code, 0, 0, 0, 10) == 1
+    shifted.padp[10] = tap - 5e-3 - 1e-3
+    assert shifted.decision(2, code, 0, 0, 0, 10) == 0
+    assert shifted.decision(2, code, 1, 0, 0, 10) == 1
+
+
+def test_offset_calibration_refuses_garbled_tables():
+    with pytest.raises(ValueError, match="each common mode"):
+        offset_model([1e-3, 2e-3], [0.0, 0.0, 0.0])
+    with pytest.raises(ValueError, match="finite"):
+        offset_model([1e-3, np.nan, 0.0], [0.0, 0.0, 0.0])
+    from model import calib
+    model = calib.Calibration.nominal("typ")
+    with pytest.raises(ValueError, match="rise"):
+        bm.OffsetCalibration(model.pull_up, model.pull_down, model.ladder, model.padp,
+                             model.padn, common_modes=[0.9, 0.6, 0.3], straight=[0.0] * 3,
+                             swapped=[0.0] * 3)
