@@ -74,57 +74,32 @@ def comparator_run(folder, vdd, cells, pad_levels):
                           swapped, source))
     spice.run(decks.comparator_deck(vdd, cells, cases, tap_ohm, calib.R_PRECISION / 2),
               folder, "comparator")
+
+    # The two flips of each order, after a prior decision below and above the
+    # tap, bound the comparator's memory; the model takes their mean.
     offsets = {False: [], True: []}
-    worst, limits = 0.0, []
+    memory = {False: [], True: []}
+    worst, lost = 0.0, []
     for name, common_mode, swapped, _ in cases:
-        flip, decision, limit = bm.search_result(folder / f"comparator_{name}.dat", decks.STROBE,
-                                                 decks.SEARCH_STEPS, vdd, decks.FIRST_STEP,
-                                                 len(decks.OVERDRIVE_SIGNS), decks.STROBE_HIGH)
-        offsets[swapped].append(bm.order_offsets(flip, swapped))
-        if limit:
-            limits.append(f"{name} at {common_mode:.3f} V")
-        elif decision > worst:
-            worst = decision
-    if limits:
-        say(f"comparator search ran to its limit, offset at least the limit: {', '.join(limits)}")
+        flips = []
+        for prior in ("low", "high"):
+            flip, decision, failed = bm.search_result(
+                folder / f"comparator_{name}_{prior}.dat", decks.STROBE, decks.SEARCH_STEPS,
+                vdd, decks.TOGGLES, decks.STROBE_HIGH)
+            flips.append(flip)
+            if failed:
+                lost.append(f"{'swapped' if swapped else 'straight'} at {common_mode:.3f} V "
+                            f"after a {prior} prior")
+            else:
+                worst = max(worst, decision)
+        offsets[swapped].append(bm.order_offsets(float(np.mean(flips)), swapped))
+        memory[swapped].append(flips[1] - flips[0])
+    if lost:
+        say("comparator did not follow its input within the search's reach, so its offset "
+            "there is the search's end point: " + "; ".join(lost))
     return dict(common_modes=[cm for cm, _ in sources], straight=offsets[False],
-                swapped=offsets[True], decision=worst, limits=len(limits))
-
-
-def levels_run(folder, trim, vdd, cells, segments):
-    name = f"levels_{trim[0]}_{trim[1]}"
-    spice.run(decks.levels_deck(*trim, vdd, cells, segments), folder, name)
-    return bm.read_levels(folder / "levels.dat")
-
-
-def impedance_run(folder, trim, codes, vdd, cells, segments):
-    """Static levels into 100 ohm and the driver's impedance at each code."""
-    figures = spice.run(decks.impedance_deck(*trim, codes, vdd, cells, segments), folder,
-                        "impedance")
-    result = {}
-    for code in codes:
-        try:
-            levels = figures[f"loadp_{code}"], figures[f"loadn_{code}"]
-        except KeyError:
-            raise BenchError(f"impedance run printed no levels for code {code}") from None
-        f, z_total = bm.read_impedance(folder / f"z_{code}.dat")
-        result[code] = (levels, f, bm.driver_impedance(z_total, decks.LOAD_OHM))
-    return result
-
-
-def pulse_runs(folder, trim, vdd):
-    """Each slice's pad difference, on a time axis whose zero is its launch."""
-    spice.run(decks.pulse_deck(*trim, vdd), folder, "pulses")
-    data = np.loadtxt(folder / "pulses.dat", ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 100:
-        raise BenchError(f"pulses.dat: unexpected shape {data.shape}")
-    t, v = data[:, 0], data[:, 1] - data[:, 3]
-    runs = {}
-    for index, name in enumerate(ffe.SLICE_NAMES):
-        launch = decks.launch_time(index)
-        keep = (t >= launch - RECORD_BEFORE * decks.UI) & (t <= launch + RECORD_AFTER * decks.UI)
-        runs[name] = (t[keep] - launch, v[keep])
-    return runs
+                swapped=offsets[True], memory_straight=memory[False],
+                memory_swapped=memory[True], decision=worst, lost=len(lost))
 
 
 def comparator_figures(comparator):
@@ -135,8 +110,10 @@ def comparator_figures(comparator):
         figures[f"comparator_cm{index}_v"] = common_mode
         figures[f"comparator_cm{index}_straight_mv"] = 1e3 * comparator["straight"][index]
         figures[f"comparator_cm{index}_swapped_mv"] = 1e3 * comparator["swapped"][index]
+        figures[f"comparator_cm{index}_memory_straight_mv"] = 1e3 * comparator["memory_straight"][index]
+        figures[f"comparator_cm{index}_memory_swapped_mv"] = 1e3 * comparator["memory_swapped"][index]
     figures["comparator_decision_ps"] = 1e12 * comparator["decision"]
-    figures["comparator_limits"] = comparator["limits"]
+    figures["comparator_lost"] = comparator["lost"]
     return figures
 
 

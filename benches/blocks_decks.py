@@ -296,12 +296,13 @@ def ladder_deck(vdd, cells_text):
 STROBE = 64e-9                # s, the logic's strobe period
 STROBE_HIGH = 3.2e-9          # s, one ck312 cycle
 STROBE_EDGE = 50e-12
-SEARCH_STEPS = 11             # successive approximation, halving from FIRST_STEP
+SEARCH_STEPS = 9              # successive approximation, halving from FIRST_STEP
 FIRST_STEP = 16e-3            # V, so the search reaches 32 mV either side
+PRIOR = 40e-3                 # V from the tap at the strobe before each search strobe
 UPDATE_AFTER = 5e-9           # s from the strobe's rise to the search's update window
 UPDATE_WIDTH = 10e-9
-OVERDRIVE = 1e-3              # V about the flip point for the decision time
-OVERDRIVE_SIGNS = (1, -1, 1)
+OVERDRIVE = 1e-3              # V past the flip point, against the prior strobe's side
+TOGGLES = 2
 # The largest Thevenin resistance that tb_ladder prints at each corner
 # (vdd/4, vdd/2 through both trees, 3vdd/4).
 TAP_OHM = {"typ": 15.8e3, "slow": 18.9e3, "fast": 13.4e3}
@@ -314,32 +315,44 @@ def strobe_rise(k):
 
 
 def strobes():
-    return SEARCH_STEPS + len(OVERDRIVE_SIGNS)
+    """A prior strobe before every search and toggle strobe."""
+    return 2 * (SEARCH_STEPS + TOGGLES)
+
+
+def input_change(k):
+    """When the input of strobe k is set: after the last strobe's update window."""
+    return strobe_rise(k - 1) + UPDATE_AFTER + UPDATE_WIDTH + EDGE
 
 
 def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
-    """A successive-approximation search for the flip point of each case, then a 1 mV toggle.
+    """Successive-approximation searches for the flip point, each search strobe after a prior strobe.
 
     cases holds (name, common mode in V, swapped, source) with source "pad" or
-    "replica". The tap sits behind the ladder's Thevenin resistance and 10 fF;
-    the node side is the pad (25 ohm) or the replica's zq node, with 200 fF.
-    After each strobe the search moves the node by the next step against the
-    decision, while the samplers track, so every decision sees a settled input.
+    "replica". Each case runs twice, with the prior strobe PRIOR below the tap
+    and above it, because the comparator's decision can depend on its last one.
+    After each search strobe the search moves the node by the next step against
+    the decision, and then 1 mV toggles past the flip point give the decision
+    time. The tap sits behind the ladder's Thevenin resistance and 10 fF; the
+    node side is the pad (25 ohm) or the replica's zq node, with 200 fF.
     """
     lines = ["* blocks: comparator flip point and decision time through the input swap",
              ".include header.spice", ".include cells.spice",
-             ".param cm=0.6 swapped=0 r_node=25"]
+             ".param cm=0.6 swapped=0 r_node=25 prior=-1"]
     gain_t, gain_v = [0.0], [0.0]
     for k in range(SEARCH_STEPS):
-        start = strobe_rise(k) + UPDATE_AFTER
+        start = strobe_rise(2 * k + 1) + UPDATE_AFTER
         size = 1e3 * FIRST_STEP / 2 ** k
         gain_t += [start, start + EDGE, start + UPDATE_WIDTH, start + UPDATE_WIDTH + EDGE]
         gain_v += [0.0, size, size, 0.0]
-    toggle_t, toggle_v = [0.0], [0.0]
-    for index, sign in enumerate(OVERDRIVE_SIGNS):
-        start = strobe_rise(SEARCH_STEPS - 1 + index) + UPDATE_AFTER + UPDATE_WIDTH + EDGE
-        toggle_t += [start, start + EDGE]
-        toggle_v += [toggle_v[-1], float(sign)]
+    # test is 1 for the search and toggle strobes (odd), 0 for the prior strobes
+    test_t, test_v, toggle_t, toggle_v = [0.0], [0.0], [0.0], [0.0]
+    for k in range(1, strobes()):
+        change = input_change(k)
+        test_t += [change, change + EDGE]
+        test_v += [test_v[-1], float(k % 2)]
+        if k == 2 * SEARCH_STEPS + 1:
+            toggle_t += [change, change + EDGE]
+            toggle_v += [0.0, 1.0]
     lines += ["vdd vdd 0 {vdd}", "vmid mid 0 {vdd/2}",
               "vtap tapsrc 0 {cm}", f"rtap tapsrc tap {tap_ohm:g}", "xctap tap 0 cparasitic C=10f",
               # the gain node is the step in mV, spread over the update window
@@ -347,8 +360,10 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
               "bsearch delta 0 I = (v(out) - v(mid)) / v(mid) * (1 - 2 * {swapped}) * v(gain) * "
               f"{1e-3 * 1e-12 / UPDATE_WIDTH:.6e}",
               f"csearch delta 0 {SEARCH_F}", "rsearch delta 0 1e12",
+              "vtest test 0 " + pwl(test_t, test_v),
               "vtoggle toggle 0 " + pwl(toggle_t, toggle_v),
-              f"bnode nodesrc 0 V = {{cm}} + v(delta) + {OVERDRIVE:g} * v(toggle)",
+              f"bnode nodesrc 0 V = {{cm}} + (1 - v(test)) * {{prior}} * {PRIOR:g} + v(test) * "
+              f"(v(delta) - {{prior}} * {OVERDRIVE:g} * v(toggle))",
               "rnode nodesrc node {r_node}", f"xcnode node 0 cparasitic C={PAD_F}",
               "vswap swapsrc 0 {vdd * swapped}", f"rswap swapsrc swap {Q_OHM}",
               f"vclk clksrc 0 pulse(0 {vdd} {STROBE:.6e} {STROBE_EDGE:.3e} {STROBE_EDGE:.3e} "
@@ -364,10 +379,12 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
         if source not in ("pad", "replica"):
             raise ValueError(f"unknown node source {source!r}")
         resistance = PAD_OHM if source == "pad" else replica_ohm
-        body += [f"alterparam cm = {common_mode:.6g}", f"alterparam swapped = {int(swapped)}",
-                 f"alterparam r_node = {resistance:g}",
-                 "reset", f"tran 10p {stop:.6e} 0 200p",
-                 f"wrdata comparator_{name}.dat v(clk) v(out) v(delta)", "destroy all"]
+        for prior in ("low", "high"):
+            body += [f"alterparam cm = {common_mode:.6g}", f"alterparam swapped = {int(swapped)}",
+                     f"alterparam r_node = {resistance:g}",
+                     f"alterparam prior = {-1 if prior == 'low' else 1}",
+                     "reset", f"tran 10p {stop:.6e} 0 200p",
+                     f"wrdata comparator_{name}_{prior}.dat v(clk) v(out) v(delta)", "destroy all"]
     return "\n".join(lines + control(body))
 
 

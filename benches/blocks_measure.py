@@ -83,14 +83,17 @@ def decode_check(path, codes, hold, table, vdd):
 
 # COMPARATOR
 
-def search_result(path, strobe, steps, vdd, first_step, toggles=3, strobe_high=3.2e-9):
-    """Flip point, worst decision time and whether the search ran to its limit.
+def search_result(path, strobe, steps, vdd, toggles=2, strobe_high=3.2e-9):
+    """Flip point, worst decision time and whether the comparator failed to follow the search.
 
-    The record holds time, clk, out and the search's node offset (delta). The
-    flip point is delta after the last step. Every decision is read at the end
-    of the strobe's high phase and must sit at a rail. The decision time is
-    clk at the cell's pin (half supply) to out (half supply) on each of the
-    toggle strobes that follow the search and change out; at least two must.
+    The record holds time, clk, out and the search's node offset (delta), with a
+    prior strobe far to one side before every search and toggle strobe. The flip
+    point is delta after the last step. Every decision is read at the end of the
+    strobe's high phase and must sit at a rail. The prior decisions must all
+    agree, and the search's must not all be the same, or the search ran to the
+    end of its reach; otherwise the comparator did not follow its input there. The decision
+    time is clk at the cell's pin (half supply) to out (half supply) on the
+    toggle strobes, each of which must change out.
     """
     data = np.loadtxt(Path(path), ndmin=2)
     if data.ndim != 2 or data.shape[1] != 6 or len(data) < 10:
@@ -98,7 +101,7 @@ def search_result(path, strobe, steps, vdd, first_step, toggles=3, strobe_high=3
     t, clk, out, delta = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     if not np.all(np.isfinite(data)) or np.any(np.diff(t) <= 0):
         raise ValueError(f"{path}: not a finite rising time record")
-    count = steps + toggles
+    count = 2 * (steps + toggles)
     if t[-1] < (count + 0.5) * strobe:
         raise ValueError(f"{path}: the record stops before the last strobe")
     rises = (np.arange(count) + 1) * strobe
@@ -106,12 +109,15 @@ def search_result(path, strobe, steps, vdd, first_step, toggles=3, strobe_high=3
     if np.any((decisions > 0.2 * vdd) & (decisions < 0.8 * vdd)):
         raise ValueError(f"{path}: a decision sits between the rails")
     high = decisions > vdd / 2
-    flip = float(np.interp(rises[steps - 1] + strobe / 2, t, delta))
-    limit = bool(np.all(high[:steps] == high[0])) or abs(flip) > 2 * first_step * (1 - 2.0 ** -steps)
+    prior, search = high[0::2], high[1:2 * steps:2]
+    flip = float(np.interp(rises[2 * steps - 1] + strobe / 2, t, delta))
+    lost = bool(np.any(prior != prior[0]) or np.all(search == search[0]))
+    if lost:
+        return flip, float("nan"), True
 
     half = vdd / 2
     times = []
-    for k in range(steps, count):
+    for k in range(2 * steps + 1, count, 2):
         window = (t >= rises[k] - 0.5 * strobe_high) & (t <= rises[k] + 2 * strobe_high)
         tw, cw, ow = t[window], clk[window], out[window]
         edge = np.flatnonzero((cw[:-1] < half) & (cw[1:] >= half))
@@ -120,11 +126,10 @@ def search_result(path, strobe, steps, vdd, first_step, toggles=3, strobe_high=3
         start = crossing(tw, cw, edge[0], half)
         turns = np.flatnonzero(np.diff(np.sign(ow - half)) != 0)
         turns = turns[tw[turns] >= start - 1e-12]
-        if len(turns):
-            times.append(crossing(tw, ow, turns[0], half) - start)
-    if len(times) < 2 and not limit:
-        raise ValueError(f"{path}: the 1 mV toggle changed out on {len(times)} of {toggles} strobes")
-    return flip, (max(times) if times else float("nan")), limit
+        if not len(turns):
+            raise ValueError(f"{path}: the 1 mV toggle at strobe {k} did not change out")
+        times.append(crossing(tw, ow, turns[0], half) - start)
+    return flip, max(times), False
 
 
 def crossing(t, v, index, level):

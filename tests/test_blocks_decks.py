@@ -139,8 +139,10 @@ def test_comparator_deck_runs_every_case_and_refuses_unknown_source():
     cases = [("0_straight", 0.3, False, "pad"), ("0_swapped", 0.3, True, "pad"),
              ("1_straight", 0.6, False, "replica")]
     deck = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
-    assert deck.count("\ntran ") == 3
+    assert deck.count("\ntran ") == 6
+    assert "comparator_0_swapped_high.dat" in deck and "comparator_1_straight_low.dat" in deck
     assert "alterparam r_node = 98" in deck and "alterparam swapped = 1" in deck
+    assert "alterparam prior = -1" in deck and "alterparam prior = 1" in deck
     assert "rtap tapsrc tap 18900" in deck
     with pytest.raises(ValueError, match="source"):
         decks.comparator_deck(1.2, cells, [("x", 0.3, False, "ladder")], 18.9e3, 98.0)

@@ -298,34 +298,41 @@ def test_decode_check_fails_a_wrong_selection_or_garbled_record(tmp_path):
 
 STROBE = 64e-9
 HIGH = 3.2e-9
-STEPS = 11
+STEPS = 9
 FIRST = 16e-3
+PRIOR = 40e-3
 
 
-def search_record(path, offset, swapped=False, delay=0.7e-9, hysteresis=0.0, points=64):
-    """The bench's search on an ideal comparator: offset on its plus input, out after delay.
+def search_record(path, offset, swapped=False, prior=-1, delay=0.7e-9, memory=0.0,
+                  alternate=False, points=64):
+    """The bench's search on a model comparator with an offset on its plus input, out after delay.
 
-    hysteresis is added to the offset against the last decision's sign.
+    memory is added to the plus input against the last decision's sign; an
+    alternating comparator answers the opposite of its last decision whatever
+    its input.
     """
-    count = STEPS + 3
+    count = 2 * (STEPS + 2)
     t = np.linspace(0, (count + 1) * STROBE, (count + 1) * points + 1)
-    fine = np.concatenate([np.linspace(r - 0.2e-9, r + 2e-9, 45) for r in (np.arange(count) + 1) * STROBE])
-    t = np.unique(np.concatenate([t, fine]))
-    clk = np.zeros_like(t)
-    out = np.zeros_like(t)
-    delta = np.zeros_like(t)
+    fine = [np.linspace(r - 0.2e-9, r + 2e-9, 221) for r in (np.arange(count) + 1) * STROBE]
+    t = np.unique(np.concatenate([t] + fine))
+    clk, out, delta = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
     position, last = 0.0, 0
     for k in range(count):
         rise = (k + 1) * STROBE
-        toggle = (0, 1e-3, -1e-3, 1e-3)[max(0, k - STEPS + 1)]
-        node = position + toggle
+        if k % 2 == 0:
+            node = prior * PRIOR
+        elif k < 2 * STEPS:
+            node = position
+        else:
+            node = position - prior * 1e-3
         difference = -node if swapped else node
-        decision = int(difference + offset - hysteresis * (2 * last - 1) > 0)
+        decision = int(difference + offset - memory * (2 * last - 1) > 0)
+        if alternate:
+            decision = 1 - last
         clk[(t >= rise) & (t < rise + HIGH)] = VDD
         out[t >= rise + delay] = VDD * decision
-        if k < STEPS:
-            step = FIRST / 2 ** k
-            position += step * (1 if decision == swapped else -1)
+        if k % 2 and k < 2 * STEPS:
+            position += FIRST / 2 ** (k // 2) * (1 if decision == swapped else -1)
             delta[t >= rise + 10e-9] = position
         last = decision
     np.savetxt(path, np.column_stack([t, clk, t, out, t, delta]))
@@ -334,23 +341,38 @@ def search_record(path, offset, swapped=False, delay=0.7e-9, hysteresis=0.0, poi
 
 def test_search_finds_known_offsets_in_both_orders(tmp_path):
     for offset in (2.7e-3, -6.2e-3):
-        flip, decision, limit = bm.search_result(search_record(tmp_path / "s.dat", offset),
-                                                 STROBE, STEPS, VDD, FIRST)
-        assert flip == pytest.approx(-offset, abs=0.02e-3) and not limit
-        assert bm.order_offsets(flip, False) == pytest.approx(offset, abs=0.02e-3)
-        assert decision == pytest.approx(0.7e-9, abs=0.02e-9)
-        flip, decision, limit = bm.search_result(
-            search_record(tmp_path / "w.dat", offset, swapped=True, delay=0.9e-9),
-            STROBE, STEPS, VDD, FIRST)
-        assert flip == pytest.approx(offset, abs=0.02e-3) and not limit
-        assert bm.order_offsets(flip, True) == pytest.approx(offset, abs=0.02e-3)
-        assert decision == pytest.approx(0.9e-9, abs=0.02e-9)
+        for prior in (-1, 1):
+            flip, decision, lost = bm.search_result(
+                search_record(tmp_path / "s.dat", offset, prior=prior), STROBE, STEPS, VDD)
+            assert flip == pytest.approx(-offset, abs=0.07e-3) and not lost
+            assert bm.order_offsets(flip, False) == pytest.approx(offset, abs=0.07e-3)
+            assert decision == pytest.approx(0.7e-9, abs=0.02e-9)
+            flip, decision, lost = bm.search_result(
+                search_record(tmp_path / "w.dat", offset, swapped=True, prior=prior, delay=0.9e-9),
+                STROBE, STEPS, VDD)
+            assert flip == pytest.approx(offset, abs=0.07e-3) and not lost
+            assert bm.order_offsets(flip, True) == pytest.approx(offset, abs=0.07e-3)
+            assert decision == pytest.approx(0.9e-9, abs=0.02e-9)
 
 
-def test_search_reports_its_limit(tmp_path):
-    flip, _, limit = bm.search_result(search_record(tmp_path / "far.dat", 40e-3), STROBE, STEPS,
-                                      VDD, FIRST)
-    assert limit and flip == pytest.approx(-32e-3, abs=0.1e-3)
+def test_search_splits_memory_by_prior(tmp_path):
+    # 1.5 mV against the last decision: after a low prior (decision 0) the flip
+    # moves down by 1.5 mV, after a high one up by 1.5 mV
+    low, _, _ = bm.search_result(search_record(tmp_path / "l.dat", 0.0, memory=1.5e-3, prior=-1),
+                                 STROBE, STEPS, VDD)
+    high, _, _ = bm.search_result(search_record(tmp_path / "h.dat", 0.0, memory=1.5e-3, prior=1),
+                                  STROBE, STEPS, VDD)
+    assert low == pytest.approx(-1.5e-3, abs=0.07e-3)
+    assert high == pytest.approx(1.5e-3, abs=0.07e-3)
+
+
+def test_search_reports_a_comparator_that_does_not_follow(tmp_path):
+    flip, _, lost = bm.search_result(search_record(tmp_path / "far.dat", 40e-3), STROBE, STEPS,
+                                     VDD)
+    assert lost and flip == pytest.approx(-31.94e-3, abs=0.1e-3)
+    _, _, lost = bm.search_result(search_record(tmp_path / "alt.dat", 0.0, alternate=True),
+                                  STROBE, STEPS, VDD)
+    assert lost
 
 
 def test_search_refuses_garbled_records(tmp_path):
@@ -360,20 +382,20 @@ def test_search_refuses_garbled_records(tmp_path):
     middle[:, 3] = 0.6
     np.savetxt(tmp_path / "middle.dat", middle)
     with pytest.raises(ValueError, match="between the rails"):
-        bm.search_result(tmp_path / "middle.dat", STROBE, STEPS, VDD, FIRST)
+        bm.search_result(tmp_path / "middle.dat", STROBE, STEPS, VDD)
     np.savetxt(tmp_path / "short.dat", data[data[:, 0] < 10 * STROBE])
     with pytest.raises(ValueError, match="stops"):
-        bm.search_result(tmp_path / "short.dat", STROBE, STEPS, VDD, FIRST)
+        bm.search_result(tmp_path / "short.dat", STROBE, STEPS, VDD)
     np.savetxt(tmp_path / "four.dat", data[:, :4])
     with pytest.raises(ValueError):
-        bm.search_result(tmp_path / "four.dat", STROBE, STEPS, VDD, FIRST)
-    # a comparator that ignores the 1 mV toggle
+        bm.search_result(tmp_path / "four.dat", STROBE, STEPS, VDD)
+    # a comparator that ignores the last 1 mV toggle
     stuck = data.copy()
-    late = stuck[:, 0] > (STEPS + 0.5) * STROBE
+    late = stuck[:, 0] > (2 * STEPS + 4 - 0.5) * STROBE
     stuck[late, 3] = stuck[np.flatnonzero(late)[0] - 1, 3]
     np.savetxt(tmp_path / "stuck.dat", stuck)
     with pytest.raises(ValueError, match="toggle"):
-        bm.search_result(tmp_path / "stuck.dat", STROBE, STEPS, VDD, FIRST)
+        bm.search_result(tmp_path / "stuck.dat", STROBE, STEPS, VDD)
 
 
 def offset_model(straight, swapped):
