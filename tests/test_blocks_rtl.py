@@ -42,3 +42,34 @@ def test_rtl_writes_no_result_for_a_short_ladder(tmp_path):
     tables = write_tables(tmp_path / "tables.json", model, ladder=model.ladder.tolist()[:255])
     done, result = calibrate(tmp_path, tables)
     assert not result.exists()
+
+
+def test_rtl_runs_on_measured_offsets_of_both_orders(tmp_path):
+    model = Calibration.nominal("slow")
+    tables = json.loads(write_tables(tmp_path / "tables.json", model).read_text())
+    del tables["offset"]
+    small = dict(common_modes=[0.3, 0.6, 0.9], straight=[1e-3, 0.5e-3, 1e-3],
+                 swapped=[-0.5e-3, 1e-3, 0.5e-3])
+    (tmp_path / "small.json").write_text(json.dumps(dict(tables, comparator=small)))
+    done, result = calibrate(tmp_path, tmp_path / "small.json")
+    assert done.returncode == 0, done.stdout[-2000:]
+    answer = json.loads(result.read_text())
+    assert answer["levels"] == [0, 21, 42, 63]
+    assert not any(answer["flags"].values()) and answer["missed"] == []
+
+    # an offset of 12 mV in both orders at the top pad level widens the band
+    # between the straight and swapped flips past the sweep's limit
+    wide = dict(small, straight=[1e-3, 0.5e-3, 12e-3], swapped=[-0.5e-3, 1e-3, 12e-3])
+    (tmp_path / "wide.json").write_text(json.dumps(dict(tables, comparator=wide)))
+    done, result = calibrate(tmp_path, tmp_path / "wide.json")
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert json.loads(result.read_text())["flags"]["ltrim_stuck"] == 1
+
+
+def test_rtl_refuses_garbled_offsets(tmp_path):
+    model = Calibration.nominal("typ")
+    tables = json.loads(write_tables(tmp_path / "tables.json", model).read_text())
+    garbled = dict(common_modes=[0.3, 0.6], straight=[1e-3], swapped=[1e-3, 1e-3])
+    (tmp_path / "garbled.json").write_text(json.dumps(dict(tables, comparator=garbled)))
+    done, result = calibrate(tmp_path, tmp_path / "garbled.json")
+    assert not result.exists()
