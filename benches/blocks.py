@@ -102,6 +102,42 @@ def comparator_run(folder, vdd, cells, pad_levels):
                 memory_swapped=memory[True], decision=worst, lost=len(lost))
 
 
+def levels_run(folder, trim, vdd, cells, segments):
+    name = f"levels_{trim[0]}_{trim[1]}"
+    spice.run(decks.levels_deck(*trim, vdd, cells, segments), folder, name)
+    return bm.read_levels(folder / "levels.dat")
+
+
+def impedance_run(folder, trim, codes, vdd, cells, segments):
+    """Static levels into 100 ohm and the driver's impedance at each code."""
+    figures = spice.run(decks.impedance_deck(*trim, codes, vdd, cells, segments), folder,
+                        "impedance")
+    result = {}
+    for code in codes:
+        try:
+            levels = figures[f"loadp_{code}"], figures[f"loadn_{code}"]
+        except KeyError:
+            raise BenchError(f"impedance run printed no levels for code {code}") from None
+        f, z_total = bm.read_impedance(folder / f"z_{code}.dat")
+        result[code] = (levels, f, bm.driver_impedance(z_total, decks.LOAD_OHM))
+    return result
+
+
+def pulse_runs(folder, trim, vdd):
+    """Each slice's pad difference, on a time axis whose zero is its launch."""
+    spice.run(decks.pulse_deck(*trim, vdd), folder, "pulses")
+    data = np.loadtxt(folder / "pulses.dat", ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 100:
+        raise BenchError(f"pulses.dat: unexpected shape {data.shape}")
+    t, v = data[:, 0], data[:, 1] - data[:, 3]
+    runs = {}
+    for index, name in enumerate(ffe.SLICE_NAMES):
+        launch = decks.launch_time(index)
+        keep = (t >= launch - RECORD_BEFORE * decks.UI) & (t <= launch + RECORD_AFTER * decks.UI)
+        runs[name] = (t[keep] - launch, v[keep])
+    return runs
+
+
 def comparator_figures(comparator):
     if comparator is None:
         return {"comparator_offset_mv": 1e3 * calib.NOMINAL_OFFSET}
