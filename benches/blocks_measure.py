@@ -89,11 +89,12 @@ def search_result(path, strobe, steps, vdd, toggles=2, strobe_high=3.2e-9):
     The record holds time, clk, out and the search's node offset (delta), with a
     prior strobe far to one side before every search and toggle strobe. The flip
     point is delta after the last step. Every decision is read at the end of the
-    strobe's high phase and must sit at a rail. The prior decisions must all
-    agree, and the search's must not all be the same, or the search ran to the
-    end of its reach; otherwise the comparator did not follow its input there. The decision
-    time is clk at the cell's pin (half supply) to out (half supply) on the
-    toggle strobes, each of which must change out.
+    strobe's high phase and must sit at a rail. The comparator did not follow
+    its input (the third value returned) where the prior decisions disagree,
+    where every search decision is the same (the search ran to the end of its
+    reach) or where a toggle strobe leaves out where the prior strobe put it.
+    The decision time is clk at the cell's pin (half supply) to out (half
+    supply) on the toggle strobes.
     """
     data = np.loadtxt(Path(path), ndmin=2)
     if data.ndim != 2 or data.shape[1] != 6 or len(data) < 10:
@@ -127,7 +128,7 @@ def search_result(path, strobe, steps, vdd, toggles=2, strobe_high=3.2e-9):
         turns = np.flatnonzero(np.diff(np.sign(ow - half)) != 0)
         turns = turns[tw[turns] >= start - 1e-12]
         if not len(turns):
-            raise ValueError(f"{path}: the 1 mV toggle at strobe {k} did not change out")
+            return flip, float("nan"), True
         times.append(crossing(tw, ow, turns[0], half) - start)
     return flip, max(times), False
 

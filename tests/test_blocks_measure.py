@@ -389,13 +389,13 @@ def test_search_refuses_garbled_records(tmp_path):
     np.savetxt(tmp_path / "four.dat", data[:, :4])
     with pytest.raises(ValueError):
         bm.search_result(tmp_path / "four.dat", STROBE, STEPS, VDD)
-    # a comparator that ignores the last 1 mV toggle
+    # a comparator that ignores the last 1 mV toggle did not follow its input
     stuck = data.copy()
     late = stuck[:, 0] > (2 * STEPS + 4 - 0.5) * STROBE
     stuck[late, 3] = stuck[np.flatnonzero(late)[0] - 1, 3]
     np.savetxt(tmp_path / "stuck.dat", stuck)
-    with pytest.raises(ValueError, match="toggle"):
-        bm.search_result(tmp_path / "stuck.dat", STROBE, STEPS, VDD)
+    flip, decision, lost = bm.search_result(tmp_path / "stuck.dat", STROBE, STEPS, VDD)
+    assert lost and np.isnan(decision) and flip == pytest.approx(-1e-3, abs=0.07e-3)
 
 
 def offset_model(straight, swapped):
