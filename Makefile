@@ -40,9 +40,9 @@ logic: venv
 
 # block runs, RTL calibration and the model at slow, through signoff
 blocks: netlists venv
-	signoff sim signoff/lane.toml blocks --corner slow
+	signoff sim signoff/lane.toml blocks --corner slow --samples 0
 
-# the lane at slow, recorded in doc/runs.rst; not a CI row yet
+# the lane at slow
 lane-slow: netlists venv
 	signoff sim signoff/lane.toml lane --corner slow
 

@@ -57,60 +57,116 @@ on the way are in doc/failures.rst, and the design review in doc/design_review.r
 Lane bench
 ----------
 
-`benches/lane.py` is the `lane` bench of signoff/lane.toml. It makes 152 PRBS7
-symbols (x^7 + x^6 + 1, all-ones seed, Gray mapped with the first bit as MSB),
-runs them through the FFE look-up of model/ffe.py with the trained taps and the
-nominal level codes 0, 21, 42 and 63, and packs the codes into the 56-bit slice
-words. The words are launched by 56 sg13g2_dfrbp_1 flops on a supply of their own,
-clocked from ck312 through a delay gate and buffers. The five clocks come from
-50 ohm sources with 40 ps edges into tx_top. The pads drive the channel ladder into
-200 fF and 100 ohm at the far end. The far-end waveform is aligned with the sent
-symbols by correlation, the eye is measured over the judged symbols, and every one
-of them is sliced at one phase per UI with thresholds at the eye centres. The first
-eight symbols are start-up and are not judged. Impedance trim is held at code 15.
+`benches/lane.py` is the `lane` bench of signoff/lane.toml. It first runs what the
+blocks bench runs at its corner (below), so the lane drives tx_top with the trim
+codes and level codes that the RTL found on this corner's block tables and the taps
+trained on this corner's slice pulses. It then makes 152 PRBS7 symbols (x^7 + x^6 + 1,
+all-ones seed, Gray mapped with the first bit as MSB), runs them through the FFE
+look-up of model/ffe.py and packs the codes into the 56-bit slice words.
+
+The words reach tx_top's d pins from PWL sources behind 1 kohm. Their edges sit at
+the launch delay and edge time of a sg13g2_dfrbp_1 on the routed clock path (a delay
+gate and two sg13g2_buf_4 levels, fanout 8), measured at the same corner by a short
+deck ahead of the lane deck. d starts low, as the flops power up. A second short
+deck times one slice from the clock pin to the pad. The five clocks come from 50 ohm
+sources with 40 ps edges, and the pads drive the channel ladder into 200 fF and
+100 ohm at the far end. The lane deck runs with KLU (rshunt 1e12).
+
+The far end is expected at a time fixed by the pipeline (13 UI from the launching
+ck312 edge to lane 0's pulse window), the slice's clock-to-pad delay and the channel
+model's main-cursor delay, and only half a UI either way is searched. The symbols are
+sliced at the eye phase of the model's far end for the same codes, with thresholds
+halfway between the median levels there. The first eight symbols are start-up and are
+not judged.
+
+latency_ns is the RTL's ck312 cycles from the clk_word edge that captures a word to
+the edge that launches it on d (a short Icarus run of rtl/), times 3.2 ns, plus one
+UI for the main-cursor delay, plus the measured delay from that ck312 edge at the
+tx_top pin to the pad crossing. The model's far end for the lane's own codes, taps and
+start-up is compared with the transistors' on the same judged symbols for
+model_height_error_pct and model_width_error_pct.
 
 `python3 benches/lane.py behavioural` runs the same stimulus, channel and decoder
 with an ideal 50 ohm DAC in place of tx_top. It is a test of the bench
 (tests/test_lane_behavioural.py) and stands in no signoff row.
 
+Blocks bench
+------------
+
+`benches/blocks.py` is the `blocks` bench. At its corner it simulates, through
+signoff's corner header and cell netlist:
+
+- tx_replica over the 32 trim codes at vdd/2 (pull-up and pull-down conductance),
+- tx_ladder at one operating point (every tap) and a decode check in transient,
+- tx_swap and tx_cmp at the logic's 64 ns strobe, at vdd/2 and at the four pad levels
+  in both swap orders, for the offsets and the decision time,
+- the legs of all seven slices held at each of the 64 DAC codes into the channel deck
+  and 100 ohm (pad levels), and at six codes in ac (swing, impedance, return loss),
+- the seven output segments with one one-UI pulse on each slice (slice pulses).
+
+The RTL's calibration then runs in Icarus on those tables (benches/blocks_rtl.py), the
+pad tables are rerun at the trim codes it found, and the driver's figures are taken
+there. model/pulse.py turns the slice pulses into far-end pulses as Thevenin sources,
+the taps are trained on them, and model/eye.py gives the deterministic eye on the
+lane's 127 judged PRBS7 symbols and the statistical eye at 1e-12.
+
+Logic
+-----
+
+rtl/ holds tx_logic and its modules; doc/logic.rst gives its ports, registers and
+calibration rules. `benches/logic.py` is the `logic` bench: the cocotb bench on
+Icarus (tb/test_tx_logic.py) closes the calibration loops around model/calib.py and
+checks the data path against model/ffe.py, and a plain Icarus test (tb/tx_reset_tb.sv)
+counts unknown output bits after reset. The bench's calibration tables are the model's
+nominal tables for the three corners (Calibration.nominal), not block runs. A pytest
+test synthesises tx_logic with Yosys and fails on any inferred latch.
+
 Blocks
 ------
 
 Leaf cells are xschem schematics in xschem/, each device with the reason for its
-size beside it. The levels above them are SPICE in spice/. Junction areas come from
-the kit's pre-layout model (the stock symbols pass w and ng, and the model derives
-the areas), and every significant net carries an estimated wire load as the kit's
-`cparasitic`.
+size beside it. The driver's cells and the calibration cells are written by
+xschem/driver_cells.py and xschem/calcells.py, which are committed with them, and each
+schematic says so. The levels above the leaves are SPICE in spice/. Junction areas
+come from the kit's pre-layout model, and every significant net carries an estimated
+wire load as the kit's `cparasitic`. The clock trunks' wire resistance is a plain
+resistor, labelled as an estimate, because the kit has no wire-resistor model for
+ngspice.
 
 | Block | Kind | Contents |
 |---|---|---|
-| tx_clkbuf | leaf | four-stage tapered clock buffer, sized for 500 fF, rise and fall delays matched |
-| tx_latch, tx_mux2, tx_clkinv, tx_retime | leaf | serialiser latches, 2:1 mux, clock inverter, retiming flip-flop with q and qb |
-| tx_ser84 | SPICE | capture on ck312, 2:1 on ck312, capture on ck180, lane k retimed by phase k |
+| tx_clkbuf | leaf | four-stage tapered clock buffer, rise and fall delays matched |
+| tx_latch, tx_mux2, tx_clkinv, tx_retime, tx_clkdummy | leaf | dynamic pass-gate latch, 2:1 mux, clock inverter, output latch with q and qb on one edge, pass-gate dummy clock load |
+| tx_ser84 | SPICE | capture on ck312, 8:4 select, lane latches on alternate phases, 150 transistors |
 | tx_pgen | leaf | 1-UI pulse generator, with the discharge pull-down on its internal node gated by the inverted earlier clock |
 | tx_merge4 | leaf | OR of the four pulses, NAND of two NORs with swapped stacks |
 | tx_mux41 | SPICE | four tx_pgen and tx_merge4 |
-| tx_predrv_l, tx_predrv_s | leaf | three-stage pre-drivers for weight 16 and for the binary slices |
-| tx_gate_load | leaf | one leg unit's gate load, so each binary pre-driver sees nine units |
-| tx_leg, tx_leg2, tx_leg4, tx_leg8 | leaf | SST leg sets of weight 1, 2, 4 and 8: base leg and five trim legs with separate pull-up and pull-down enables |
-| tx_seg_t, tx_seg_b1 to tx_seg_b8 | SPICE | two tx_mux41, two pre-drivers, legs for padp and padn |
+| tx_predrv_l, tx_predrv_s | leaf | two-stage tapers into the last stage, for weight 16 and for the binary slices |
+| tx_gates_l, tx_gates_s | leaf | matched last stage: a NAND for each pull-up and a NOR for each pull-down, base and five trim bits |
+| tx_zinv | leaf | the five inverted pull-down enables of a segment |
+| tx_gate_load | leaf | one leg unit's twelve switch gates, so each binary pre-driver sees nine units |
+| tx_leg, tx_leg2, tx_leg4, tx_leg8 | leaf | SST leg sets of weight 1, 2, 4 and 8: base leg and five trim legs, each switch with its own gate input |
+| tx_seg_t, tx_seg_b1 to tx_seg_b8 | SPICE | two tx_mux41, two pre-drivers with their last stages, legs for padp and padn |
 | tx_slice_t, tx_slice_b1 to tx_slice_b8 | SPICE | tx_ser84 and one segment |
-| tx_top | SPICE | five tx_clkbuf, clock trunks, slices B0 to B3 and T0 to T2, 200 fF pads |
+| tx_top | SPICE | five tx_clkbuf, five RC ladder trunks fed from the centre, slices in the order B0 B1 T0 T1 T2 B2 B3, 200 fF pads |
+| tx_replica | leaf | replica pull-up and pull-down legs of one T segment with their last-stage gates, zq and rpu nodes, cal_en |
+| tx_ladder | leaf | 1008-step rppd string with 256 eighth-LSB taps and vdd/2, one switch a tap, shared decode, cal_en |
+| tx_swap | leaf | transmission-gate input swap |
+| tx_cmp | leaf | double-tail StrongARM with NMOS and PMOS input stages on one latch, input samplers, SR latch |
 
-The legs are one cell per weight because a weight-1 unit repeated 63 times put
-about 2.8 pF of trim poly on each pad (doc/failures.rst). tx_top has the clock,
-slice-word, trim and pad ports of the plan. Its calibration ports (cal_sel,
-tap_sel, cmp_swap, cmp_clk, cmp_out, zq) come with the comparator, ladder and
-replica, which are not built yet.
+tx_top has the clock, slice-word, trim and pad ports. The calibration cells are built
+and benched but not yet placed in tx_top, and the comparator's input mux on cal_sel is
+not built (signoff/pending).
 
 Tools
 -----
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off tool
-installed on this machine. `signoff run signoff/lane.toml` judges the specification's
-rows. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the list in signoff/pending, which CI prints.
+The project needs ngspice 45, xschem, Icarus Verilog 13, Yosys with read_slang built
+in, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
+requirements.txt (cocotb among them), and `signoff`, the sign-off tool installed on
+this machine. `signoff run signoff/lane.toml` judges the specification's rows. Only
+its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+is on the list in signoff/pending, which CI prints.
 
 Commands
 --------
@@ -124,8 +180,9 @@ make test     # the tests
 ```
 
 `make lane` runs `signoff sim`, which prints the lane's figures and the rows they
-meet. Its exit status stays non-zero while some rows of the lane bench (latency,
-model agreement, extracted blocks) print no figure yet.
+meet. Its exit status stays non-zero while the lane bench prints no extracted block
+(prbs_extracted).
 
-`make lane-slow` runs the lane at the slow corner, and `make signoff` runs every
-configuration in signoff/ as CI does. CI runs `.ci/run`.
+`make lane-slow` runs the lane at slow, `make blocks` the blocks bench at slow,
+`make logic` the logic bench, and `make signoff` every configuration in signoff/ as
+CI does. CI runs `.ci/run`.
