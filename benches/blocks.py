@@ -132,7 +132,8 @@ def rtl_calibration(folder, tables, reuse):
 
 # BENCH
 
-def run():
+def run(keep=None):
+    """The block figures; keep, a dict, also receives the codes, taps and pulses."""
     vdd = spice.corner_vdd()
     folder = Path(os.environ.get("SIGNOFF_DIR") or
                   spice.ROOT / "build" / "runs" / f"blocks-{spice.corner_name()}").resolve()
@@ -210,6 +211,8 @@ def run():
         "eye_height_1e12_mv": 1e3 * statistical.height,
         "eye_width_1e12_ui": statistical.width,
     }
+    if keep is not None:
+        keep.update(trim=trim, levels=levels, taps=taps, pulses=pulses, source_ohm=source_ohm)
     return figures
 
 

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """PRBS7 PAM4 through the lane and the channel, decoded at the far end.
 
-python3 benches/lane.py lane          the transistor lane at $SIGNOFF_CORNER
+python3 benches/lane.py lane          the blocks, the RTL and the transistor lane at $SIGNOFF_CORNER
 python3 benches/lane.py behavioural   an ideal 50 ohm DAC in place of tx_top
 """
 
 import argparse
 import os
+import re
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,8 +19,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import blocks  # noqa: E402
+import blocks_decks  # noqa: E402
 import spice  # noqa: E402
-from model import channel, ffe, measure  # noqa: E402
+from model import channel, eye, ffe, measure, pulse  # noqa: E402
 
 UI = 400e-12
 CK312 = 8 * UI
@@ -44,6 +48,7 @@ RETIME_UI = 2                 # ck180 rise to ck0 rise
 PULSE_UI = 1                  # ck0 rise to ck90 rise
 PIPELINE_UI = CAPTURE_UI + SELECT_UI + RETIME_UI + PULSE_UI
 LATENCY_WORD = FIRST_JUDGED // ffe.SYMBOLS_PER_CYCLE
+LATENCY_MARKER = 1 << 63      # host word whose first symbol is level 3 and the rest level 0
 SPICE_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
 
 
@@ -117,7 +122,15 @@ def common_lines(vdd):
     ]
 
 
-def transistor_deck(words, flop, t_stop, vdd, solver="klu"):
+def trim_lines(trim, vdd):
+    lines = []
+    for side, code in zip(("zpu", "zpd"), trim):
+        for b in range(5):
+            lines.append(f"v{side}{b} {side}{b} 0 {vdd if (code >> b) & 1 else 0}")
+    return lines
+
+
+def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
     lines = ["* lane: PRBS7 PAM4 through tx_top and the channel"]
     lines += common_lines(vdd)
     for level in SPICE_LEVELS:
@@ -138,10 +151,7 @@ def transistor_deck(words, flop, t_stop, vdd, solver="klu"):
         lines.append(f"rd{i} dsrc{i} d{i} {DATA_OHM}")
 
     # DUT
-    trim = [(NOMINAL_TRIM >> b) & 1 for b in range(5)]
-    for side in ("zpu", "zpd"):
-        for b in range(5):
-            lines.append(f"v{side}{b} {side}{b} 0 {vdd if trim[b] else 0}")
+    lines += trim_lines(trim, vdd)
     dpins = " ".join(f"d{i}" for i in range(56))
     zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
     lines.append(f"xtop ck0 ck90 ck180 ck270 ck312 {dpins} {zpins} padp padn vdd 0 tx_top")
@@ -218,7 +228,7 @@ def measure_flop(folder, vdd):
     return flop_figures(data[:, 0], data[:, 1], data[:, 3], data[:, 5], vdd)
 
 
-def slice_deck(t_stop, vdd):
+def slice_deck(t_stop, vdd, trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
     """One T slice holding a word with only d0 high, into the far end's pads and 100 ohm.
 
     Lane 0 then pulses once a ck312 cycle, and the pulse's pad edge times the
@@ -245,10 +255,7 @@ def slice_deck(t_stop, vdd):
     for i in range(8):
         lines.append(f"vd{i} dsrc{i} 0 {vdd if i == 0 else 0}")
         lines.append(f"rd{i} dsrc{i} d{i} {DATA_OHM}")
-    trim = [(NOMINAL_TRIM >> b) & 1 for b in range(5)]
-    for side in ("zpu", "zpd"):
-        for b in range(5):
-            lines.append(f"v{side}{b} {side}{b} 0 {vdd if trim[b] else 0}")
+    lines += trim_lines(trim, vdd)
 
     dpins = " ".join(f"d{i}" for i in range(8))
     zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
@@ -280,9 +287,9 @@ def clock_to_pad(t, ck312, pad, vdd):
     return t_pad - t_lo
 
 
-def measure_clock_to_pad(folder, vdd):
+def measure_clock_to_pad(folder, vdd, trim):
     t_stop = FIRST_EDGE + LATENCY_WORD * CK312 + (PIPELINE_UI - CAPTURE_UI) * UI + CK312 + UI
-    spice.run(slice_deck(t_stop, vdd), folder, "slice")
+    spice.run(slice_deck(t_stop, vdd, trim), folder, "slice")
     data = np.loadtxt(folder / "slice.dat")
     if data.ndim != 2 or data.shape[1] != 6 or len(data) < 100:
         raise spice.SimulationError(f"{folder / 'slice.dat'}: unexpected wrdata shape {data.shape}")
@@ -392,35 +399,219 @@ def judge(t, far, sent, codes, t_launch, vdd, pulse, t_end):
                 phase=phase, delay=found.delay, correlation=found.correlation)
 
 
+# RTL LATENCY
+
+LATENCY_BENCH = """`timescale 1ps/1ps
+// Counts ck312 edges from the word-capture edge to the edge that launches the word on d.
+module lane_latency_tb;
+    logic        ck312 = 1'b0, rst_n = 1'b0, reg_write = 1'b0, cmp_out = 1'b0;
+    logic [3:0]  reg_address = 4'd0;
+    logic [31:0] reg_write_data = 32'd0;
+    logic [63:0] word_in = 64'd0;
+    wire         clk_word, cal_en, cmp_swap, cmp_clk;
+    wire [31:0]  reg_read_data;
+    wire [55:0]  d;
+    wire [4:0]   zpu, zpd;
+    wire [1:0]   cal_sel;
+    wire [7:0]   tap_sel;
+    integer      edges = 0, capture = -1, launch = -1, waited = 0;
+    logic        watching = 1'b0;
+    logic [55:0] d_last = 56'd0;
+
+    tx_logic dut (.*);
+
+    always #1600 ck312 = ~ck312;
+
+    // d is read 100 ps after each edge, once the edge's registers have settled
+    always @(posedge ck312) begin
+        edges = edges + 1;
+        #100;
+        if (watching && launch < 0 && d !== d_last)
+            launch = edges;
+        d_last = d;
+    end
+
+    always @(posedge clk_word)
+        if (watching && capture < 0 && word_in == MARKER)
+            capture = edges;
+
+    task write(input logic [3:0] address, input logic [31:0] data);
+        @(negedge ck312);
+        reg_write = 1'b1;
+        reg_address = address;
+        reg_write_data = data;
+        @(negedge ck312);
+        reg_write = 1'b0;
+    endtask
+
+    initial begin
+        repeat (4) @(negedge ck312);
+        rst_n = 1'b1;
+        repeat (4) @(negedge ck312);
+        write(4'd1, TAPS);
+        write(4'd2, LEVELS);
+        // host words, both calibration loops overridden, start
+        write(4'd0, 32'h118);
+        reg_address = 4'd9;
+        while (!reg_read_data[12] && waited < 20000) begin
+            @(negedge ck312);
+            waited = waited + 1;
+        end
+        if (!reg_read_data[12]) begin
+            $display("no data step");
+            $finish;
+        end
+        repeat (16) @(posedge clk_word);
+        watching = 1'b1;
+        @(posedge clk_word);
+        #1000 word_in = MARKER;
+        @(posedge clk_word);
+        #1000 word_in = 64'd0;
+        repeat (8) @(posedge clk_word);
+        $display("capture_edge %0d", capture);
+        $display("launch_edge %0d", launch);
+        $finish;
+    end
+endmodule
+"""
+
+
+def latency_bench(taps, levels):
+    pre, main, post = taps
+    tap_word = (pre & 0x7F) | (main & 0x7F) << 8 | (post & 0x7F) << 16
+    level_word = sum(code << (8 * k) for k, code in enumerate(levels))
+    return (LATENCY_BENCH.replace("MARKER", f"64'h{LATENCY_MARKER:016x}")
+            .replace("TAPS", f"32'h{tap_word:08x}").replace("LEVELS", f"32'h{level_word:08x}"))
+
+
+def rtl_cycles(text):
+    """ck312 cycles from the word-capture edge to the edge that launches the word on d."""
+    found = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"(capture|launch)_edge (-?\d+)", line.strip())
+        if m:
+            if m.group(1) in found:
+                raise ValueError(f"{m.group(1)}_edge printed twice")
+            found[m.group(1)] = int(m.group(2))
+    if set(found) != {"capture", "launch"}:
+        raise ValueError(f"the latency bench printed no {'launch' if 'capture' in found else 'capture'} edge")
+    if found["capture"] < 0:
+        raise ValueError("the marker word was never captured")
+    if found["launch"] <= found["capture"]:
+        raise ValueError(f"d changed on edge {found['launch']}, not after the capture on "
+                         f"edge {found['capture']}")
+    return found["launch"] - found["capture"]
+
+
+def measure_rtl_cycles(folder, taps, levels):
+    build = Path(folder) / "latency"
+    build.mkdir(parents=True, exist_ok=True)
+    bench = build / "lane_latency_tb.sv"
+    bench.write_text(latency_bench(taps, levels))
+    image = build / "lane_latency.vvp"
+    sources = sorted(str(path) for path in (spice.ROOT / "rtl").glob("*.sv"))
+    steps = (["iverilog", "-g2012", "-o", str(image), "-s", "lane_latency_tb", str(bench)]
+             + sources, ["vvp", "-n", str(image)])
+    for command in steps:
+        done = subprocess.run(command, cwd=build, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise spice.SimulationError(f"{command[0]} failed:\n{done.stdout}{done.stderr}")
+    (build / "latency.log").write_text(done.stdout)
+    return rtl_cycles(done.stdout)
+
+
+def latency_ns(cycles, launch_to_pad):
+    """Word capture to the pad crossing of the word's first symbol.
+
+    The crossing is into the first code of the launched slice word, and the
+    word's first symbol is that code's pre-cursor, so its main cursor follows
+    FFE_LAG UI later.
+    """
+    if cycles < 1 or not np.isfinite(launch_to_pad) or launch_to_pad <= 0:
+        raise ValueError(f"bad latency parts: {cycles} cycles, {launch_to_pad} s to the pad")
+    return 1e9 * (cycles * CK312 + FFE_LAG * UI + launch_to_pad)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def model_eye(pulses, sent, taps, levels, first, last):
+    """The model's far-end eye of sent[first:last], with the whole stream sent from code 0.
+
+    The lane sends every symbol of the stream, and the channel's tail carries
+    the history far, so the model sends the same stream from the same start
+    and judges exactly the lane's symbols.
+    """
+    sent = ffe.check_symbols(sent)
+    if not 0 <= first < last <= len(sent) - FFE_LAG:
+        raise ValueError(f"judged symbols {first}..{last} do not fit {len(sent)} sent")
+    codes = ffe.ffe_codes(sent, taps, levels)
+    t, far = pulse.code_waveform(pulses, codes, UI)
+    judged = sent[first:last]
+    t_first = eye.symbol_timing(pulses, first, UI)
+    rough = measure.eye_metrics(t, far, judged, t_first, UI)
+    return measure.eye_metrics(t, far, judged, t_first + rough.phase * UI, UI)
+
+
+def model_error_pct(model, transistors):
+    if not (np.isfinite(model) and np.isfinite(transistors)) or transistors <= 0:
+        raise ValueError(f"cannot compare the model's {model} with the transistors' {transistors}")
+    return 100.0 * abs(model - transistors) / transistors
+
+
 def run(mode, solver="klu", symbols=None):
     vdd = spice.corner_vdd()
     folder = Path(os.environ.get("SIGNOFF_DIR") or
                   spice.ROOT / "build" / "runs" / f"lane-{mode}-{spice.corner_name()}")
+    wall = time.time()
+
+    # CODES FROM THE BLOCKS AND THE RTL
+    # The lane first runs what the blocks bench runs at this corner: block runs,
+    # the RTL's calibration on their tables, and taps trained on the slices' pulses.
+    pulse_ideal = channel.pulse_response(ui=UI)
+    found = {}
+    trim, levels = (NOMINAL_TRIM, NOMINAL_TRIM), NOMINAL_LEVELS
+    if mode == "lane":
+        block_figures = blocks.run(found)
+        for name, value in block_figures.items():
+            print(f"{name} = {value:.6g}")
+        trim, levels, taps = found["trim"], tuple(found["levels"]), found["taps"].taps
+        cycles = measure_rtl_cycles(folder, taps, levels)
+        print(f"rtl_cycles = {cycles}")
+    else:
+        taps, predicted = trained_taps(pulse_ideal, vdd)
+
     spice.prepare(folder)
+    # a listed cell that calls others brings their definitions twice
+    cells = blocks_decks.unique_subckts((folder / "cells.spice").read_text())
+    (folder / "cells.spice").write_text(cells)
     channel.write_spice(folder / "channel.sp")
 
-    pulse = channel.pulse_response(ui=UI)
-    taps, predicted = trained_taps(pulse, vdd)
     last = symbols or FIRST_JUDGED + JUDGED + 2
-    cycles = -(-(last + 8) // 8)
-    sent = symbol_stream(8 * cycles)
-    codes = ffe.ffe_codes(sent, taps, NOMINAL_LEVELS)
+    cycles_sent = -(-(last + 8) // 8)
+    sent = symbol_stream(8 * cycles_sent)
+    codes = ffe.ffe_codes(sent, taps, levels)
     words = ffe.slice_words(codes)
     pipeline = PIPELINE_UI if mode == "lane" else 0
     # the last symbol's main cursor at the far end, with up to two UI of transistor delay
     t_stop = (FIRST_EDGE + (pipeline + 2 + last + FFE_LAG + 1) * UI
-              + pulse.time[pulse.main])
+              + pulse_ideal.time[pulse_ideal.main])
 
+    # The model's eye is taken once on the symbols the lane should judge before
+    # the long transistor run, so that a fault in it shows at once.
+    if mode == "lane":
+        model_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED,
+                  min(FIRST_JUDGED + JUDGED, len(sent) - FFE_LAG - 1))
+
+    # the lane's CPU a bit counts its two short decks and the lane deck
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wall = time.time()
     flop = {}
     if mode == "lane":
         flop = measure_flop(folder, vdd)
         flop["d_edge_ps"] = (flop["d_rise_ps"] + flop["d_fall_ps"]) / 2
-        flop["clock_to_pad_ps"] = 1e12 * measure_clock_to_pad(folder, vdd)
+        flop["clock_to_pad_ps"] = 1e12 * measure_clock_to_pad(folder, vdd, trim)
         for name, value in flop.items():
             print(f"{name} = {value:.6g}")
-        deck = transistor_deck(words, flop, t_stop, vdd, solver)
+        deck = transistor_deck(words, flop, t_stop, vdd, solver, trim)
     else:
         deck = behavioural_deck(codes, FIRST_EDGE, t_stop, vdd)
     spice.run(deck, folder, "lane")
@@ -447,34 +638,40 @@ def run(mode, solver="klu", symbols=None):
     t_pad = pad_crossing(t, waves["near"], codes, expected - UI / 2, vdd)
     t_launch = t_pad - LATENCY_WORD * CK312
 
-    result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse, t[-1] - UI)
-    eye = result["eye"]
-
-    power = None
-    if mode == "lane":
-        span = (result["t_first"], result["t_first"] + result["symbols"] * UI)
-        power = vdd * measure.time_average(t, waves["supply"], *span)
+    result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse_ideal, t[-1] - UI)
+    lane_eye = result["eye"]
 
     figures = {
         "symbol_errors": result["errors"],
         "symbols": result["symbols"],
-        "eye_height_mv": 1e3 * eye.height,
-        "eye_width_ui": eye.width,
+        "eye_height_mv": 1e3 * lane_eye.height,
+        "eye_width_ui": lane_eye.width,
         "launch_to_pad_ns": 1e9 * (t_pad - t_edge),
         "arrival_correlation": result["correlation"],
-        "model_worst_case_eye_mv": 1e3 * predicted,
-        "tap_pre": taps[0],
-        "tap_main": taps[1],
-        "tap_post": taps[2],
-        "cpu_s_per_bit": cpu / bits_simulated,
-        "bits_simulated": bits_simulated,
-        "wall_s": time.time() - wall,
     }
-    if power is not None:
-        figures["power_mw"] = 1e3 * power
+    if mode == "lane":
+        span = (result["t_first"], result["t_first"] + result["symbols"] * UI)
+        figures["power_mw"] = 1e3 * vdd * measure.time_average(t, waves["supply"], *span)
+        figures["latency_ns"] = latency_ns(cycles, t_pad - t_edge)
+
+        # MODEL AGAINST TRANSISTORS
+        # the same codes, taps and symbols, both sent from code 0 held before the stream
+        model = model_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED,
+                          FIRST_JUDGED + result["symbols"])
+        figures["model_height_mv"] = 1e3 * model.height
+        figures["model_width_ui"] = model.width
+        figures["model_height_error_pct"] = model_error_pct(model.height, lane_eye.height)
+        figures["model_width_error_pct"] = model_error_pct(model.width, lane_eye.width)
+    else:
+        figures.update(model_worst_case_eye_mv=1e3 * predicted, tap_pre=taps[0],
+                       tap_main=taps[1], tap_post=taps[2])
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures.update(cpu_s_per_bit=cpu / bits_simulated, bits_simulated=bits_simulated,
+                   cpu_s=(own.ru_utime + own.ru_stime + cpu_after.ru_utime + cpu_after.ru_stime),
+                   wall_s=time.time() - wall)
     for k in range(3):
-        figures[f"eye{k}_height_mv"] = 1e3 * eye.heights[k]
-        figures[f"eye{k}_width_ui"] = eye.widths[k]
+        figures[f"eye{k}_height_mv"] = 1e3 * lane_eye.heights[k]
+        figures[f"eye{k}_width_ui"] = lane_eye.widths[k]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     np.savez(folder / "lane_waves.npz", t=t, far=waves["far"], near=waves["near"],
@@ -491,7 +688,7 @@ def main():
     args = parser.parse_args()
     try:
         run(args.mode, args.solver, args.symbols)
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, blocks.BenchError, ValueError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     return 0

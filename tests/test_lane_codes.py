@@ -1,0 +1,158 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+import lane  # noqa: E402
+from model import eye, ffe, pulse  # noqa: E402
+
+UI = lane.UI
+SPU = pulse.SAMPLES_PER_UI
+STEP = UI / SPU
+SENT = lane.symbol_stream(48)
+
+
+def slices(amplitude=0.3, tau=UI / 3, lead=2, count=24 * SPU):
+    """A one-UI rectangle through a single pole, split over the slices by weight."""
+    t = np.arange(count) * STEP - lead * UI
+    rising = amplitude * (1 - np.exp(-np.clip(t, 0, UI) / tau))
+    falling = amplitude * (1 - np.exp(-UI / tau)) * np.exp(-np.clip(t - UI, 0, None) / tau)
+    shape = np.where(t < 0, 0.0, np.where(t <= UI, rising, falling))
+    time = np.arange(count) * STEP
+    return {name: pulse.SlicePulse(time, shape * weight / 63, 0.0)
+            for name, weight in zip(ffe.SLICE_NAMES, ffe.SLICE_WEIGHTS)}
+
+
+# RTL CYCLES
+
+def test_rtl_cycles_known_answer():
+    text = "capture_edge 424\nlaunch_edge 427\nlane_latency_tb.sv:70: $finish called\n"
+    assert lane.rtl_cycles(text) == 3
+    assert lane.rtl_cycles("launch_edge 431\ncapture_edge 424\n") == 7
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "no data step\n",
+    "capture_edge 424\n",
+    "launch_edge 427\n",
+    "capture_edge 424\nlaunch_edge x\n",
+    "capture_edge -1\nlaunch_edge 427\n",
+    "capture_edge 424\nlaunch_edge 424\n",
+    "capture_edge 424\nlaunch_edge 421\n",
+    "capture_edge 424\ncapture_edge 428\nlaunch_edge 431\n",
+])
+def test_rtl_cycles_refuses_garbled_output(text):
+    with pytest.raises(ValueError):
+        lane.rtl_cycles(text)
+
+
+def test_rtl_counts_three_cycles_from_capture_to_launch(tmp_path):
+    # the logic bench compares d three ck312 edges after each capture
+    assert lane.measure_rtl_cycles(tmp_path, (0, 48, -16), (0, 21, 42, 63)) == 3
+    assert lane.measure_rtl_cycles(tmp_path, (-4, 44, -16), (0, 20, 41, 61)) == 3
+
+
+def test_latency_adds_cycles_main_cursor_and_transistors():
+    assert lane.latency_ns(3, 5.75e-9) == pytest.approx(9.6 + 0.4 + 5.75, abs=1e-9)
+    assert lane.latency_ns(4, 5.75e-9) - lane.latency_ns(3, 5.75e-9) == pytest.approx(3.2)
+    for cycles, delay in ((0, 5.75e-9), (3, -1e-9), (3, float("nan"))):
+        with pytest.raises(ValueError):
+            lane.latency_ns(cycles, delay)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_model_eye_of_an_ideal_channel():
+    result = lane.model_eye(slices(tau=1e-15), SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 40)
+    assert result.heights == pytest.approx([0.1] * 3, abs=1e-6)
+
+
+def test_model_eye_judges_the_given_symbols_only():
+    # the last judged symbol's main cursor is the last code that deterministic_eye sends
+    whole = lane.model_eye(slices(), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
+    cut = eye.deterministic_eye(slices(), SENT[:41], (0, 48, -16), ffe.NOMINAL_LEVELS, 8)
+    assert whole.height == pytest.approx(cut.height, abs=1e-9)
+    assert whole.width == pytest.approx(cut.width, abs=1e-9)
+    doubled = lane.model_eye(slices(0.6), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
+    assert doubled.height == pytest.approx(2 * whole.height, rel=1e-6)
+
+
+def test_model_eye_depends_on_what_was_sent_before():
+    # the same judged symbols after another start give another eye on a long tail
+    other = SENT.copy()
+    other[:8] = 3
+    tail = slices(tau=3 * UI)
+    first = lane.model_eye(tail, SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
+    second = lane.model_eye(tail, other, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
+    assert abs(first.height - second.height) > 1e-3
+
+
+@pytest.mark.parametrize("first, last, sent", [
+    (8, 48, SENT),
+    (8, 8, SENT),
+    (-1, 20, SENT),
+    (8, 20, np.append(SENT, 4)),
+    (8, 20, SENT.astype(float)),
+])
+def test_model_eye_refuses_bad_ranges_and_symbols(first, last, sent):
+    with pytest.raises(ValueError):
+        lane.model_eye(slices(), sent, (0, 48, -16), ffe.NOMINAL_LEVELS, first, last)
+
+
+def test_model_error_in_both_orders():
+    assert lane.model_error_pct(0.110, 0.100) == pytest.approx(10.0)
+    assert lane.model_error_pct(0.090, 0.100) == pytest.approx(10.0)
+    assert lane.model_error_pct(0.100, 0.110) == pytest.approx(100 / 11)
+    assert lane.model_error_pct(0.55, 0.50) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    (0.1, 0.0), (0.1, -0.05), (float("nan"), 0.1), (0.1, float("inf"))])
+def test_model_error_refuses_a_closed_or_missing_eye(model, transistors):
+    with pytest.raises(ValueError):
+        lane.model_error_pct(model, transistors)
+
+
+# BLOCKS ENTRY
+
+def test_blocks_run_keeps_its_codes_taps_and_pulses(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    shapes = slices()
+    codes = np.arange(64)
+    padp, padn = 0.3 + 0.6 * codes / 63, 0.9 - 0.6 * codes / 63
+    flags = {flag: 0 for flag in blocks.FLAGS}
+
+    def impedance(folder, trim, codes, vdd, cells, segments):
+        return {code: ((padp[code], padn[code]), np.array([1e6]), np.array([100.0 + 0j]))
+                for code in codes}
+
+    monkeypatch.setattr(blocks.spice, "prepare",
+                        lambda folder: (Path(folder) / "cells.spice").write_text("* cells\n"))
+    monkeypatch.setattr(blocks.channel, "write_spice", lambda path: None)
+    monkeypatch.setattr(blocks, "replica_run", lambda *a: (np.ones(32), np.ones(32)))
+    monkeypatch.setattr(blocks, "ladder_table", lambda *a: np.zeros(256))
+    monkeypatch.setattr(blocks, "comparator_run", lambda *a: (0.002, 0.0, None))
+    monkeypatch.setattr(blocks, "levels_run", lambda *a: (padp, padn))
+    monkeypatch.setattr(blocks, "rtl_calibration", lambda *a, **k: dict(
+        zpu=15, zpd=15, levels=[0, 20, 41, 62], flags=flags, missed=[]))
+    monkeypatch.setattr(blocks, "impedance_run", impedance)
+    monkeypatch.setattr(blocks, "pulse_runs", lambda *a: {})
+    monkeypatch.setattr(blocks.pulse, "far_end_pulses", lambda *a: shapes)
+    monkeypatch.setattr(blocks.eye, "statistical_eye",
+                        lambda *a, **k: SimpleNamespace(height=0.05, width=0.4))
+
+    kept = {}
+    figures = blocks.run(kept)
+    assert kept["trim"] == (15, 15)
+    assert kept["levels"] == (0, 20, 41, 62)
+    assert kept["pulses"] is shapes
+    assert kept["source_ohm"] == pytest.approx(50.0)
+    assert kept["taps"].taps == pulse.train(shapes, (0, 20, 41, 62)).taps
+    assert figures["tap_main"] == kept["taps"].taps[1]
+    assert blocks.run() == figures
