@@ -49,6 +49,14 @@ PULSE_UI = 1                  # ck0 rise to ck90 rise
 PIPELINE_UI = CAPTURE_UI + SELECT_UI + RETIME_UI + PULSE_UI
 LATENCY_WORD = FIRST_JUDGED // ffe.SYMBOLS_PER_CYCLE
 LATENCY_MARKER = 1 << 63      # host word whose first symbol is level 3 and the rest level 0
+
+# START-UP
+# At the operating point every clock is low, so no pulse window is open and both
+# pads sit at the same level. Once the clocks run, the serialiser sends its
+# power-up state (code 63) for half a ck312 cycle and then the word held on d
+# before the first launch (code 0) for a cycle. The model sends the same, and
+# check_start_up fails a run whose near end did otherwise.
+START_UP = (63,) * 4 + (0,) * 8
 SPICE_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
 
 
@@ -534,8 +542,35 @@ def latency_ns(cycles, launch_to_pad):
 
 # MODEL AGAINST TRANSISTORS
 
+def check_start_up(t, near, t_launch, vdd):
+    """Fail unless the near end held the pads level and then sent START_UP before code 0."""
+    tolerance = vdd / 10
+    for m, code in enumerate(START_UP):
+        t_sample = t_launch + (m - len(START_UP) + 0.5) * UI
+        level = vdd * (code / ffe.CODE_MAX - 0.5)
+        got = np.interp(t_sample, t, near)
+        if abs(got - level) > tolerance:
+            raise ValueError(f"start-up code {m} read {got:.3f} V at the near end, not code {code}")
+    before = (t >= t[0]) & (t <= t_launch - (len(START_UP) + 0.5) * UI)
+    if np.count_nonzero(before) < 2 or np.max(np.abs(near[before])) > tolerance:
+        raise ValueError("the pads were not level before the start-up codes")
+
+
+def model_wave(pulses, codes):
+    """The model's far end for codes sent as the lane sends them, and the time of code 0.
+
+    The pads held at the same level are the mean of every slice on and every
+    slice off, each held for the whole pulse record.
+    """
+    history = pulse.SPAN_UI
+    lead = list(START_UP) + list(codes)
+    t, high = pulse.code_waveform(pulses, [ffe.CODE_MAX] * history + lead, UI)
+    _, low = pulse.code_waveform(pulses, [0] * history + lead, UI)
+    return t, (high + low) / 2, (history + len(START_UP)) * UI
+
+
 def model_eye(pulses, sent, taps, levels, first, last):
-    """The model's far-end eye of sent[first:last], with the whole stream sent from code 0.
+    """The model's far-end eye of sent[first:last], sent with the lane's start-up.
 
     The lane sends every symbol of the stream, and the channel's tail carries
     the history far, so the model sends the same stream from the same start
@@ -545,9 +580,9 @@ def model_eye(pulses, sent, taps, levels, first, last):
     if not 0 <= first < last <= len(sent) - FFE_LAG:
         raise ValueError(f"judged symbols {first}..{last} do not fit {len(sent)} sent")
     codes = ffe.ffe_codes(sent, taps, levels)
-    t, far = pulse.code_waveform(pulses, codes, UI)
+    t, far, t_zero = model_wave(pulses, codes)
     judged = sent[first:last]
-    t_first = eye.symbol_timing(pulses, first, UI)
+    t_first = t_zero + eye.symbol_timing(pulses, first, UI)
     rough = measure.eye_metrics(t, far, judged, t_first, UI)
     return measure.eye_metrics(t, far, judged, t_first + rough.phase * UI, UI)
 
@@ -637,6 +672,8 @@ def run(mode, solver="klu", symbols=None):
         expected = t_edge + PIPELINE_UI * UI + 1e-12 * flop["clock_to_pad_ps"]
     t_pad = pad_crossing(t, waves["near"], codes, expected - UI / 2, vdd)
     t_launch = t_pad - LATENCY_WORD * CK312
+    if mode == "lane":
+        check_start_up(t, waves["near"], t_launch, vdd)
 
     result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse_ideal, t[-1] - UI)
     lane_eye = result["eye"]

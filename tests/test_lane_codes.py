@@ -92,6 +92,50 @@ def test_model_eye_depends_on_what_was_sent_before():
     assert abs(first.height - second.height) > 1e-3
 
 
+def test_model_wave_sends_the_lane_start_up():
+    # ideal slices: code 63 holds 0.3 V two UI after its launch, code 0 holds 0
+    t, far, t_zero = lane.model_wave(slices(tau=1e-15), [63, 0, 21])
+    assert t_zero == pytest.approx((pulse.SPAN_UI + 12) * UI)
+
+    def at(m):
+        return np.interp(t_zero + (m + 2.5) * UI, t, far)
+
+    assert at(-40) == pytest.approx(0.15, abs=1e-9)
+    assert [at(m) for m in range(-12, -8)] == pytest.approx([0.3] * 4, abs=1e-9)
+    assert [at(m) for m in range(-8, 0)] == pytest.approx([0.0] * 8, abs=1e-9)
+    assert [at(m) for m in range(3)] == pytest.approx([0.3, 0.0, 0.1], abs=1e-9)
+
+
+def near_end(start_up=lane.START_UP, before=0.0, vdd=1.2, t_launch=8e-9):
+    """Near end vp - vn with the pads level, then start_up codes, then code 63, one UI each."""
+    step = UI / 20
+    t = np.arange(0, t_launch + 4 * UI, step)
+    near = np.full(len(t), before)
+    for m, code in enumerate(list(start_up) + [63] * 4):
+        inside = t >= t_launch + (m - len(start_up)) * UI
+        near[inside] = vdd * (code / 63 - 0.5)
+    return t, near
+
+
+def test_start_up_check_passes_the_lane_start_up():
+    lane.check_start_up(*near_end(), 8e-9, 1.2)
+    lane.check_start_up(*near_end(vdd=1.14), 8e-9, 1.14)
+
+
+@pytest.mark.parametrize("start_up, before, t_launch", [
+    ((0,) * 8 + (63,) * 4, 0.0, 8e-9),
+    ((0,) * 12, 0.0, 8e-9),
+    ((63,) * 12, 0.0, 8e-9),
+    (lane.START_UP, -0.6, 8e-9),
+    (lane.START_UP, 0.0, 8e-9 + UI),
+    (lane.START_UP, 0.0, 4.8e-9),
+])
+def test_start_up_check_fails_another_start(start_up, before, t_launch):
+    t, near = near_end(start_up, before, t_launch=min(t_launch, 8e-9))
+    with pytest.raises(ValueError):
+        lane.check_start_up(t, near, t_launch, 1.2)
+
+
 @pytest.mark.parametrize("first, last, sent", [
     (8, 48, SENT),
     (8, 8, SENT),
