@@ -52,11 +52,11 @@ LATENCY_MARKER = 1 << 63      # host word whose first symbol is level 3 and the 
 
 # START-UP
 # At the operating point every clock is low, so no pulse window is open and both
-# pads sit at the same level. Once the clocks run, the serialiser sends its
-# power-up state (code 63) for half a ck312 cycle and then the word held on d
-# before the first launch (code 0) for a cycle. The model sends the same, and
-# check_start_up fails a run whose near end did otherwise.
-START_UP = (63,) * 4 + (0,) * 8
+# pads sit at the same level. Once the clocks run, the serialiser sends code 0
+# for a cycle and a half (its power-up state, then the word held on d before the
+# first launch). The model sends the same, and check_start_up fails a run whose
+# near end did otherwise.
+START_UP = (0,) * 12
 SPICE_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
 
 

@@ -93,7 +93,8 @@ def test_model_eye_depends_on_what_was_sent_before():
 
 
 def test_model_wave_sends_the_lane_start_up():
-    # ideal slices: code 63 holds 0.3 V two UI after its launch, code 0 holds 0
+    # ideal slices: code 63 holds 0.3 V two UI after its launch, code 0 holds 0,
+    # and the pads held level read half of it
     t, far, t_zero = lane.model_wave(slices(tau=1e-15), [63, 0, 21])
     assert t_zero == pytest.approx((pulse.SPAN_UI + 12) * UI)
 
@@ -101,8 +102,7 @@ def test_model_wave_sends_the_lane_start_up():
         return np.interp(t_zero + (m + 2.5) * UI, t, far)
 
     assert at(-40) == pytest.approx(0.15, abs=1e-9)
-    assert [at(m) for m in range(-12, -8)] == pytest.approx([0.3] * 4, abs=1e-9)
-    assert [at(m) for m in range(-8, 0)] == pytest.approx([0.0] * 8, abs=1e-9)
+    assert [at(m) for m in range(-12, 0)] == pytest.approx([0.0] * 12, abs=1e-9)
     assert [at(m) for m in range(3)] == pytest.approx([0.3, 0.0, 0.1], abs=1e-9)
 
 
@@ -124,7 +124,7 @@ def test_start_up_check_passes_the_lane_start_up():
 
 @pytest.mark.parametrize("start_up, before, t_launch", [
     ((0,) * 8 + (63,) * 4, 0.0, 8e-9),
-    ((0,) * 12, 0.0, 8e-9),
+    ((63,) * 4 + (0,) * 8, 0.0, 8e-9),
     ((63,) * 12, 0.0, 8e-9),
     (lane.START_UP, -0.6, 8e-9),
     (lane.START_UP, 0.0, 8e-9 + UI),
