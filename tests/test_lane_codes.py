@@ -180,8 +180,8 @@ def test_blocks_run_keeps_its_codes_taps_and_pulses(tmp_path, monkeypatch):
                         lambda folder: (Path(folder) / "cells.spice").write_text("* cells\n"))
     monkeypatch.setattr(blocks.channel, "write_spice", lambda path: None)
     monkeypatch.setattr(blocks, "replica_run", lambda *a: (np.ones(32), np.ones(32)))
-    monkeypatch.setattr(blocks, "ladder_table", lambda *a: np.zeros(256))
-    monkeypatch.setattr(blocks, "comparator_run", lambda *a: (0.002, 0.0, None))
+    monkeypatch.setattr(blocks, "ladder_table", lambda *a: (np.zeros(256), None))
+    monkeypatch.setattr(blocks, "comparator_run", lambda *a: None)
     monkeypatch.setattr(blocks, "levels_run", lambda *a: (padp, padn))
     monkeypatch.setattr(blocks, "rtl_calibration", lambda *a, **k: dict(
         zpu=15, zpd=15, levels=[0, 20, 41, 62], flags=flags, missed=[]))
