@@ -335,8 +335,10 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
     time. The tap sits behind the ladder's Thevenin resistance and 10 fF; the
     node side is the pad (25 ohm) or the replica's zq node, with 200 fF.
     """
+    # Gear integration, because the trapezoidal rule stopped on "timestep too small"
+    # at the tap node in two of twenty searches at typical (once with mismatch).
     lines = ["* blocks: comparator flip point and decision time through the input swap",
-             ".include header.spice", ".include cells.spice",
+             ".include header.spice", ".include cells.spice", ".options method=gear",
              ".param cm=0.6 swapped=0 r_node=25 prior=-1"]
     gain_t, gain_v = [0.0], [0.0]
     for k in range(SEARCH_STEPS):
