@@ -244,3 +244,15 @@ Lane eye lower with the new serialiser
   same edge spread and width either way. The lighter clock load and the start-up of
   the dynamic latches are not yet separated.
 - Fix: none yet. The eye stays well above the 50 mV limit.
+
+Comparator search stopped by the simulator
+------------------------------------------
+
+- Failed: after the comparator's mismatch fix, the blocks bench's comparator deck
+  stopped with "timestep too small" at the tap node in one of twenty searches at
+  typical, and in two searches of one mismatch sample, so the bench gave no figure
+  (clean-clone CI run).
+- Cause: the trapezoidal rule on the tap's 15.8 kohm and 10 fF while the samplers
+  switch. Both failing searches passed alone with gear integration and with a 50 ps
+  maximum step.
+- Fix: the comparator deck integrates with gear.
