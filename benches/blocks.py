@@ -23,6 +23,7 @@ FIRST_JUDGED = 8              # symbols that fill the FFE history and the channe
 JUDGED = 127                  # one PRBS7 period
 RECORD_BEFORE = 1.0           # UI of each slice's pulse record before its launch
 RECORD_AFTER = 4.5            # UI after it, short of the next slice's pulse
+COMPARATOR_RETRIES = (("gear", 50e-12), ("trap", 50e-12))   # numerics for searches cut short
 FLAGS = ("pd_unfit", "pu_unfit", "zcal_stuck", "ltrim_unfit", "ltrim_stuck",
          "timed_out_zcal", "timed_out_wait", "timed_out_ltrim", "timed_out_lut")
 
@@ -72,8 +73,33 @@ def comparator_run(folder, vdd, cells, pad_levels):
         for swapped in (False, True):
             cases.append((f"{index}_{'swapped' if swapped else 'straight'}", common_mode,
                           swapped, source))
-    spice.run(decks.comparator_deck(vdd, cells, cases, tap_ohm, calib.R_PRECISION / 2),
-              folder, "comparator")
+    deck_args = (vdd, cells, cases, tap_ohm, calib.R_PRECISION / 2)
+    runs = [f"{name}_{prior}" for name, *_ in cases for prior in ("low", "high")]
+    try:
+        spice.run(decks.comparator_deck(*deck_args), folder, "comparator")
+    except spice.SimulationError:
+        # The trapezoidal rule can stop on "timestep too small" at the tap while
+        # the samplers switch. The searches it cut short run again with other
+        # numerics, and the bench fails if one of them stops too.
+        log = (folder / "comparator.log").read_text(errors="replace")
+        short = bm.unfinished_searches(folder, runs, decks.comparator_stop())
+        if "Timestep too small" not in log or not short:
+            raise
+        for attempt, (method, max_step) in enumerate(COMPARATOR_RETRIES):
+            say(f"comparator searches {', '.join(short)} stopped early; again with "
+                f"{method} and a {max_step * 1e12:g} ps step")
+            try:
+                spice.run(decks.comparator_deck(*deck_args, method=method, max_step=max_step,
+                                                only=short),
+                          folder, f"comparator_retry{attempt}")
+                short = []
+                break
+            except spice.SimulationError:
+                short = bm.unfinished_searches(folder, short, decks.comparator_stop())
+                if not short:
+                    raise
+        if short:
+            raise BenchError(f"comparator searches {', '.join(short)} did not finish")
 
     # The two flips of each order, after a prior decision below and above the
     # tap, bound the comparator's memory; the model takes their mean.

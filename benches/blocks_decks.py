@@ -324,7 +324,12 @@ def input_change(k):
     return strobe_rise(k - 1) + UPDATE_AFTER + UPDATE_WIDTH + EDGE
 
 
-def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
+def comparator_stop():
+    return strobe_rise(strobes())
+
+
+def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
+                    max_step=200e-12, only=None):
     """Successive-approximation searches for the flip point, each search strobe after a prior strobe.
 
     cases holds (name, common mode in V, swapped, source) with source "pad" or
@@ -335,10 +340,8 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
     time. The tap sits behind the ladder's Thevenin resistance and 10 fF; the
     node side is the pad (25 ohm) or the replica's zq node, with 200 fF.
     """
-    # Gear integration, because the trapezoidal rule stopped on "timestep too small"
-    # at the tap node in two of twenty searches at typical (once with mismatch).
     lines = ["* blocks: comparator flip point and decision time through the input swap",
-             ".include header.spice", ".include cells.spice", ".options method=gear",
+             ".include header.spice", ".include cells.spice", f".options method={method}",
              ".param cm=0.6 swapped=0 r_node=25 prior=-1"]
     gain_t, gain_v = [0.0], [0.0]
     for k in range(SEARCH_STEPS):
@@ -376,16 +379,18 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm):
     compare = dict(inp="inp", inn="inn", clk="clk", out="out", vdd="vdd", vss="0")
     lines.append(instance("xcmp", "tx_cmp", subckt_ports(cells_text, "tx_cmp"), compare))
     body = []
-    stop = strobe_rise(strobes())
+    stop = comparator_stop()
     for name, common_mode, swapped, source in cases:
         if source not in ("pad", "replica"):
             raise ValueError(f"unknown node source {source!r}")
         resistance = PAD_OHM if source == "pad" else replica_ohm
         for prior in ("low", "high"):
+            if only is not None and f"{name}_{prior}" not in only:
+                continue
             body += [f"alterparam cm = {common_mode:.6g}", f"alterparam swapped = {int(swapped)}",
                      f"alterparam r_node = {resistance:g}",
                      f"alterparam prior = {-1 if prior == 'low' else 1}",
-                     "reset", f"tran 10p {stop:.6e} 0 200p",
+                     "reset", f"tran 10p {stop:.6e} 0 {max_step:.3g}",
                      f"wrdata comparator_{name}_{prior}.dat v(clk) v(out) v(delta)", "destroy all"]
     return "\n".join(lines + control(body))
 

@@ -257,3 +257,18 @@ def worst_from(values, target):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("need finite values")
     return float(values[np.argmax(np.abs(values - target))])
+
+
+def unfinished_searches(folder, runs, stop):
+    """Comparator runs whose record is missing or ends before the deck's stop time."""
+    unfinished = []
+    for run in runs:
+        path = Path(folder) / f"comparator_{run}.dat"
+        try:
+            last = np.loadtxt(path, ndmin=2)[-1, 0]
+        except (OSError, ValueError, IndexError):
+            unfinished.append(run)
+            continue
+        if last < stop * (1 - 1e-6):
+            unfinished.append(run)
+    return unfinished

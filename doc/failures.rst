@@ -252,7 +252,9 @@ Comparator search stopped by the simulator
   stopped with "timestep too small" at the tap node in one of twenty searches at
   typical, and in two searches of one mismatch sample, so the bench gave no figure
   (clean-clone CI run).
-- Cause: the trapezoidal rule on the tap's 15.8 kohm and 10 fF while the samplers
-  switch. Both failing searches passed alone with gear integration and with a 50 ps
-  maximum step.
-- Fix: the comparator deck integrates with gear.
+- Cause: the simulator's time step collapsed at the tap (15.8 kohm and 10 fF) while
+  the samplers switch. Gear integration alone stopped in other searches, and so did
+  40 fF on the tap. The failing searches passed alone with gear or the trapezoidal
+  rule and a 50 ps maximum step.
+- Fix: a search that stops early runs again with gear and a 50 ps step, then with
+  the trapezoidal rule and a 50 ps step. The bench fails if it still stops.

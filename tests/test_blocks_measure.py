@@ -442,3 +442,15 @@ def test_offset_calibration_refuses_garbled_tables():
         bm.OffsetCalibration(model.pull_up, model.pull_down, model.ladder, model.padp,
                              model.padn, common_modes=[0.9, 0.6, 0.3], straight=[0.0] * 3,
                              swapped=[0.0] * 3)
+
+
+def test_unfinished_searches_are_the_short_missing_and_garbled_records(tmp_path):
+    stop = 1.472e-6
+    times = np.linspace(0, stop, 50)
+    whole = np.column_stack([times, times, times, times])
+    np.savetxt(tmp_path / "comparator_a_low.dat", whole)
+    np.savetxt(tmp_path / "comparator_a_high.dat", whole[:30])
+    (tmp_path / "comparator_b_low.dat").write_text("not a number\n")
+    runs = ["a_low", "a_high", "b_low", "b_high"]
+    assert bm.unfinished_searches(tmp_path, runs, stop) == ["a_high", "b_low", "b_high"]
+    assert bm.unfinished_searches(tmp_path, ["a_low"], stop) == []
