@@ -147,7 +147,9 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        measured at the corner in the same script (far end within 1.03 mV of the
        flops). tx_ser84 rebuilt from dynamic pass-gate latches, 150 transistors a
        slice instead of 346.
-     - cpu_s_per_bit at every corner in the lane bench. @@RV1STATE
+     - cpu_s_per_bit at every corner in the lane bench: 2.33, 2.08 and 2.69 at
+       typical, slow and fast in a clean-clone CI run (at most 5), which took
+       24 minutes on 8 cores. Met.
    * - RV2
      - The alignment accepted any arrival, so the whole stream sent one symbol early
        or late decoded with no error.
@@ -190,7 +192,8 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        leg), low nmos trim switches longer.
      - tb_leg: codes 15/14, 25/25 and 6/6 (pull-up/pull-down) at typical, slow and
        fast, 4.5 codes spare at slow and fast. The blocks bench finds its codes with
-       the RTL on the replica's tables and prints zdiff at them. @@RV6LANE
+       the RTL on the replica's tables and prints zdiff at them (98.4 to 99.1 ohm),
+       and the lane runs at those codes (16/15, 26/25 and 6/8 in the CI run).
    * - RV7
      - Lumped 60 fF trunks with no resistance, slices in order B0 to T2, 6 to 16 ps
        from the first slice to the last by an Elmore estimate.
@@ -244,3 +247,29 @@ Review of the revised plan
        code, or over more than 3 codes). The time-out is tested on the wait for the
        pads, which can really stall.
      - RTL bench cases stuck_high, stuck_low and pads_dead_timeout.
+
+Crossed corners
+---------------
+
+The specification's ranges also allow slow transistors cold and fast transistors hot
+at low supply, with the passives moving against the transistors. So far only tb_cmp
+has been run there, once, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst decision, 1 mV
+     - Worst offset, either order
+     - Worst swapped mean
+   * - ss, 1.14 V, -40 C, passives wcs
+     - 2461 ps
+     - 0.44 mV
+     - 0.19 mV
+   * - ff, 1.14 V, 125 C, passives bcs
+     - 1707 ps
+     - 0.26 mV
+     - 0.24 mV
+
+The other blocks' benches have not been run at these crossings. They stay open in
+signoff/pending (crossed_corners).

@@ -7,18 +7,21 @@ the logic to the pads through a static CMOS 8:4 serialiser, a 4:1 stage of 1-UI 
 generators and a 6-bit segmented SST DAC. It ports the DAC transmitter of "A 3.0 pJ/b
 112 Gb/s Wireline Transceiver with 5-tap DSP-Based TX and Dual-PD-Mode RX in 28-nm
 CMOS" (Lin et al.), and keeps that design's discharge-enhanced pulse generator
-(section III.A).
+(section III.A). The logic calibrates the driver's impedance and levels through a
+comparator, a replica and a tap ladder, and runs the three-tap LUT FFE.
 
 ```
              ck0 ck90 ck180 ck270 ck312
-                 |  tx_clkbuf x5
+                 |  tx_clkbuf x5, RC trunks fed from the centre
                  v
 d[55:0] --> 7 x tx_slice ------------------------------------------------> padp/padn
             tx_ser84 (8:4) -> tx_mux41 true/compl (4:1 pulse stage)
-            -> tx_predrv_l/_s -> tx_leg x weight (SST, rppd)
+            -> tx_predrv_l/_s -> tx_gates_l/_s (NAND/NOR) -> tx_leg x weight (SST, rppd)
             slices B0 B1 B2 B3 (weights 1 2 4 8), T0 T1 T2 (16 each)
 
 padp/padn (200 fF) -> package -> 50 cm stripline -> package -> 200 fF -> 100 ohm
+
+calibration: tx_replica (zq, rpu), tx_ladder -> tx_swap -> tx_cmp -> cmp_out -> tx_logic
 ```
 
 Results
@@ -26,32 +29,51 @@ Results
 
 Every figure below is from the schematic (xschem leaf cells with estimated wire
 loads, SPICE above them) or from the Python model, as its row says. Nothing is
-drawn or extracted yet. A run of 138 symbols proves no error rate: it shows that
-the lane carries a PRBS7 sequence at that corner, nothing more.
+drawn or extracted yet. The lane and blocks figures come from one run of `.ci/run`
+on a clean clone (24 minutes on 8 cores), which runs `signoff run signoff/lane.toml`.
+A run of 130 judged symbols (340.6 bits simulated a corner) proves no error rate: it
+shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 
 | Figure | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|
-| PRBS7 PAM4 symbols judged, errors | 138, 0 | 138, 0 | 139, 0 | schematic, whole lane with the channel ladder; `signoff run signoff/lane.toml` in `.ci/run` on a clean clone |
-| Smallest far-end eye, height | 122.8 mV | 108.4 mV | 146.6 mV | same run (limit 50 mV at slow) |
-| Smallest far-end eye, width | 0.548 UI | 0.517 UI | 0.582 UI | same run (limit 0.35 UI at slow) |
-| Power, PRBS with FFE on, clock buffers counted | 24.0 mW (4.8 pJ/b) | 20.0 mW | 28.7 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
-| CPU time of the lane | 6.3 to 7.5 s a bit | 6.1 to 7.2 s a bit | 8.1 to 9.5 s a bit | two such runs, 353 bits simulated a corner, one ngspice thread; the higher figures with a fourth lane running beside them (fast: 48 and 56 minutes wall) |
-| FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model: grid search on the channel's pulse response |
-| Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 7.98 dB (tests/test_channel.py) |
-| Swing at the pad into 100 ohm, FFE off, trim code 15 | 1.20 Vppd | 1.06 Vppd | 1.34 Vppd | schematic, `benches/tb_driver.sp` (limit 0.8 Vppd at slow) |
-| Untrimmed level mismatch ratio | 0.998 | 0.995 | 0.999 | schematic, `benches/tb_driver.sp` |
-| Trim code that gives 50 ohm per pad | 15 | 27 | 5 to 6 | schematic, `benches/tb_leg.sp` |
-| Pulse width of tx_pgen | 394 ps | 392 ps | 395 ps | schematic, `benches/tb_pgen.sp` |
-| Pulse fall time, with and without the discharge pull-down | 30.0 / 32.2 ps | 42.6 / 46.3 ps | 22.5 / 24.8 ps | schematic, `benches/tb_pgen.sp` |
-| 8:4 capture margin, worst side | 561 ps | 453 ps | 629 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
-| Clock buffer rise against fall delay | 0.9 ps | 0.6 ps | 0.9 ps | schematic, `benches/tb_clkbuf.sp` |
+| PRBS7 PAM4 symbols judged, errors | 130, 0 | 130, 0 | 130, 0 | schematic, whole lane on the codes the RTL found, through the channel ladder; lane bench |
+| Smallest far-end eye, height | 120.4 mV | 114.5 mV | 126.3 mV | same run (limit 50 mV at slow) |
+| Smallest far-end eye, width | 0.563 UI | 0.545 UI | 0.574 UI | same run (limit 0.35 UI at slow) |
+| Power, PRBS with FFE on, clock buffers counted | 23.5 mW (4.7 pJ/b) | 21.2 mW | 25.7 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
+| Latency, word capture to the pad | 15.77 ns | 15.99 ns | 15.62 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the schematic's launch to pad; same run (limit 38.4 ns at slow) |
+| Model eye against the transistors, height and width error | 1.7 %, 4.2 % | 3.5 %, 7.8 % | 0.7 %, 2.2 % | model on this corner's slice pulses against the schematic lane, same symbols and start-up (limit 20 %) |
+| CPU time of the lane decks | 2.33 s a bit | 2.08 s a bit | 2.69 s a bit | same run, one ngspice thread; the whole lane command took 20, 18 and 21 minutes with its block runs |
+| Trim codes found, pull-up / pull-down | 16 / 15 | 26 / 25 | 6 / 8 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches |
+| Level codes found | 0 21 42 63 | same | same | same |
+| FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model, trained on this corner's slice pulses |
+| Swing at the pad into 100 ohm, FFE off | 1.209 Vppd | 1.147 Vppd | 1.271 Vppd | schematic, blocks bench (limit 0.8 Vppd at slow) |
+| Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9971 to 0.9996 over five mismatch samples (limit 0.95) |
+| Differential output impedance, worst of four levels | 98.7 ohm | 99.1 ohm | 98.4 ohm | schematic, blocks bench; 98.6 to 98.8 ohm over five mismatch samples (limit 90 to 110) |
+| Return loss to 1.25 GHz | 19.6 dB | 20.0 dB | 19.2 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
+| Model's eye on the lane's 127 PRBS7 symbols | 103.0 mV, 0.555 UI | 96.5 mV, 0.556 UI | 109.0 mV, 0.554 UI | model on this corner's block runs, blocks bench (limits 50 mV and 0.35 UI at slow) |
+| Smallest eye at 1e-12 | 85.4 mV | 78.4 mV | 90.7 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
+| Comparator's worst decision, 1 mV | 1.65 ns | 2.39 ns | 0.86 ns | schematic, blocks bench, within the 3.2 ns strobe |
+| Comparator searches that did not follow the input, of 20 | 3 | 0 | 14 | schematic, blocks bench (open, signoff/pending) |
+| Logic bench | failures 0, checks 1293, no-fit cases flagged 6, unknown bits after reset 0 | | | RTL in Icarus around the model's nominal tables; logic bench |
+| Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
+| Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
+| Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.1 / 4.9 ps | 3.8 / 2.1 ps | schematic, `benches/tb_driver.sp` |
+| B3 against B0 at the pad, rising | -10.8 ps | -15.0 ps | -6.6 ps | schematic, `benches/tb_driver.sp` (plan 10 ps, open) |
+| 8:4 capture margin, worst side | 450 ps | 478 ps | 434 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
+| Clock window error, B-to-T clock spread | 0.13 ps, 0.90 ps | 2.41 ps, 0.92 ps | 1.52 ps, 0.90 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices (plan 10 ps each) |
+| Pulse width of tx_pgen | 394.6 ps | 390.8 ps | 394.4 ps | schematic, `benches/tb_pgen.sp` |
+| Pulse fall time, with and without the discharge pull-down | 30.3 / 32.4 ps | 43.0 / 46.5 ps | 22.8 / 24.8 ps | schematic, `benches/tb_pgen.sp` |
+| Ladder's worst tap error | -0.042 LSB | -0.023 LSB | -0.033 LSB | schematic, blocks bench (every step within 0.0003 LSB of an eighth LSB in `benches/tb_ladder.sp`) |
 
-The error counts and eyes at typical and slow agree with the earlier design runs
-(`benches/lane.py lane` at typical, `make lane-slow`) to the last digit printed.
-The rows that are not met or not built yet, with their reasons, are in signoff/pending. The failures met
-on the way are in doc/failures.rst, and the design review in doc/design_review.rst.
+The block benches in the lower rows were run once each at the three corners with
+`python3 benches/spice.py`, outside CI. The trim codes that the RTL finds differ from
+tb_leg's nearest codes by up to two, because the loop takes the middle of the band
+where the straight and swapped decisions disagree. The rows that are not met or not
+built yet, with their reasons, are in signoff/pending. The failures met on the way
+are in doc/failures.rst, and the design review in doc/design_review.rst.
 
 ![far-end eye at typical](doc/eye_typ.png)
+![far-end eye at slow](doc/eye_slow.png)
 ![channel loss](doc/channel_loss.png)
 
 Lane bench
