@@ -252,24 +252,71 @@ Crossed corners
 ---------------
 
 The specification's ranges also allow slow transistors cold and fast transistors hot
-at low supply, with the passives moving against the transistors. So far only tb_cmp
-has been run there, once, outside CI:
+at low supply, with the passives moving against the transistors. The block benches
+were run once at four crossings, outside CI, with `python3 benches/spice.py` and a
+corner header of each crossing:
+
+- slow and cold: ss, 1.14 V, -40 C, passives wcs
+- fast and hot at low supply: ff, 1.14 V, 125 C, passives bcs
+- slow transistors, fast passives: ss, 1.14 V, 125 C, passives bcs
+- fast transistors, slow passives: ff, 1.26 V, -40 C, passives wcs
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Worst decision, 1 mV
-     - Worst offset, either order
-     - Worst swapped mean
-   * - ss, 1.14 V, -40 C, passives wcs
-     - 2461 ps
-     - 0.44 mV
-     - 0.19 mV
-   * - ff, 1.14 V, 125 C, passives bcs
-     - 1707 ps
-     - 0.26 mV
-     - 0.24 mV
+   * - Bench
+     - Slow and cold
+     - Fast and hot, low supply
+     - ss, passives bcs
+     - ff, passives wcs
+   * - tb_leg, codes for 50 ohm (up / down), spare after the offset
+     - 22 / 21, 7.5
+     - 9 / 11, 7.5
+     - 12 / 12, 10.5
+     - 19 / 19, 10.5
+   * - tb_replica, zq and rpu codes
+     - 21, 22
+     - 11, 9
+     - 12, 13
+     - 20, 20
+   * - tb_pgen, pulse width, fall time with / without the pull-down
+     - 391.3 ps, 38.1 / 39.0 ps
+     - 391.0 ps, 30.9 / 35.3 ps
+     - 391.7 ps, 41.6 / 45.0 ps
+     - 394.0 ps, 23.6 / 25.6 ps
+   * - tb_mux41, wrong bits, edge spread
+     - 0, 3.4 ps
+     - 0, 7.5 ps
+     - 0, 5.3 ps
+     - 0, 4.0 ps
+   * - tb_ser84, wrong bits, capture margin
+     - no operating point
+     - 0, 446 ps
+     - 0, 472 ps
+     - 0, 438 ps
+   * - tb_clkbuf, window error
+     - no operating point
+     - 4.0 ps
+     - 2.4 ps
+     - 1.5 ps
+   * - tb_ladder, worst tap error
+     - -0.043 LSB
+     - singular matrix
+     - singular matrix
+     - not finished
+   * - tb_cmp, worst decision, worst offset
+     - 2461 ps, 0.44 mV
+     - 1707 ps, 0.26 mV
+     - not run
+     - not run
 
-The other blocks' benches have not been run at these crossings. They stay open in
-signoff/pending (crossed_corners).
+Where a block was simulated it worked, and the trim range keeps at least 7.5 codes
+spare. Three benches gave no figure, and none of these is explained yet:
+
+- tb_ser84 and tb_clkbuf at slow and cold: the operating point gave NaN node voltages on
+  the clock nets, so the transient never ran.
+- tb_ladder hot: the operating point warned of a singular matrix between open mux
+  switches, which the bench treats as a failure. The blocks bench uses rshunt there.
+- tb_ladder with slow passives: the run had not finished when this table was made.
+
+These stay open in signoff/pending (crossed_corners).
