@@ -605,15 +605,15 @@ wrdata ac.txt sdd21
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def ladder_pulse(folder, ui=400e-12, source_ohm=50.0, pad_f=200e-15, termination_ohm=50.0,
-                 rise=10e-12, stop=16e-9, step=1e-12, deck="channel.sp"):
-    """Time and far-end vp - vn for a 1-UI pulse of 1 V differential at the source."""
+def terminated_run(folder, name, title, vp, vn, tran, source_ohm, pad_f, termination_ohm,
+                   deck):
+    """Time and far-end vp - vn of the ladder between source resistors and pads and its
+    terminations, for the given source lines and tran card."""
     folder = Path(folder)
-    width = ui - rise
-    text = f"""* Channel pulse
+    text = f"""* {title}
 .include {deck}
-Vp sp 0 pulse(0 0.5 0 {rise:g} {rise:g} {width:g} 1)
-Vn sn 0 pulse(0 -0.5 0 {rise:g} {rise:g} {width:g} 1)
+Vp sp 0 {vp}
+Vn sn 0 {vn}
 Rsp sp inp {source_ohm:g}
 Rsn sn inn {source_ohm:g}
 Cnp inp 0 {pad_f:g}
@@ -625,21 +625,30 @@ Rtp outp 0 {termination_ohm:g}
 Rtn outn 0 {termination_ohm:g}
 .control
 set num_threads=1
-tran {step:g} {stop:g} 0 {step:g}
+{tran}
 let vd = v(outp) - v(outn)
-wrdata pulse.txt vd
+wrdata {name}.txt vd
 .endc
 .end
 """
-    run_ngspice(text, folder, "pulse")
-    data = read_columns(folder / "pulse.txt", 2)
+    run_ngspice(text, folder, name)
+    data = read_columns(folder / f"{name}.txt", 2)
     return data[:, 0], data[:, 1]
+
+
+def ladder_pulse(folder, ui=400e-12, source_ohm=50.0, pad_f=200e-15, termination_ohm=50.0,
+                 rise=10e-12, stop=16e-9, step=1e-12, deck="channel.sp"):
+    """Time and far-end vp - vn for a 1-UI pulse of 1 V differential at the source."""
+    width = ui - rise
+    shape = f"{rise:g} {rise:g} {width:g} 1"
+    return terminated_run(folder, "pulse", "Channel pulse", f"pulse(0 0.5 0 {shape})",
+                          f"pulse(0 -0.5 0 {shape})", f"tran {step:g} {stop:g} 0 {step:g}",
+                          source_ohm, pad_f, termination_ohm, deck)
 
 
 def ladder_codes(folder, codes, vdd, ui=400e-12, rise=40e-12, t_first=1.6e-9,
                  source_ohm=50.0, pad_f=200e-15, termination_ohm=50.0, deck="channel.sp"):
     """Time and far-end vp - vn of the ladder in folder/deck, the stimulus of network_codes."""
-    folder = Path(folder)
     source = dac_sources(codes, vdd)
     times, values = [0.0], [source[0]]
     for m in range(1, len(codes)):
@@ -649,30 +658,9 @@ def ladder_codes(folder, codes, vdd, ui=400e-12, rise=40e-12, t_first=1.6e-9,
     points = " ".join(f"{t:.6e} {v / 2:.6g}" for t, v in zip(times, values))
     negative = " ".join(f"{t:.6e} {-v / 2:.6g}" for t, v in zip(times, values))
     stop = t_first + (len(codes) + 12) * ui
-    text = f"""* Channel codes
-.include {deck}
-Vp sp 0 pwl({points})
-Vn sn 0 pwl({negative})
-Rsp sp inp {source_ohm:g}
-Rsn sn inn {source_ohm:g}
-Cnp inp 0 {pad_f:g}
-Cnn inn 0 {pad_f:g}
-X1 inp inn outp outn channel
-Cfp outp 0 {pad_f:g}
-Cfn outn 0 {pad_f:g}
-Rtp outp 0 {termination_ohm:g}
-Rtn outn 0 {termination_ohm:g}
-.control
-set num_threads=1
-tran 5p {stop:.6e} 0 20p
-let vd = v(outp) - v(outn)
-wrdata codes.txt vd
-.endc
-.end
-"""
-    run_ngspice(text, folder, "codes")
-    data = read_columns(folder / "codes.txt", 2)
-    return data[:, 0], data[:, 1]
+    return terminated_run(folder, "codes", "Channel codes", f"pwl({points})",
+                          f"pwl({negative})", f"tran 5p {stop:.6e} 0 20p",
+                          source_ohm, pad_f, termination_ohm, deck)
 
 
 # LOSS PLOT

@@ -258,15 +258,20 @@ def time_average(t, v, start, stop):
 
 # LEVEL MISMATCH
 
-def mean_levels(t, v, sent_levels, t_first, ui, phase=0.0):
-    """Mean sample of each level at one phase."""
+def level_samples(t, v, sent_levels, t_first, ui, phase=0.0):
+    """The samples of each of the four levels at one phase."""
     t, v = check_waveform(t, v)
     sent = check_symbols(sent_levels, "sent_levels")
     check_timing(t_first, ui)
     if set(sent.tolist()) != {0, 1, 2, 3}:
         raise ValueError("sent_levels must visit all four levels")
     values = sample(t, v, t_first + ui * (np.arange(len(sent)) + phase))
-    return np.array([values[sent == i].mean() for i in range(4)])
+    return [values[sent == i] for i in range(4)]
+
+
+def mean_levels(t, v, sent_levels, t_first, ui, phase=0.0):
+    """Mean sample of each level at one phase."""
+    return np.array([s.mean() for s in level_samples(t, v, sent_levels, t_first, ui, phase)])
 
 
 def rlm(levels):
@@ -361,10 +366,4 @@ def arrival(t, v, t_ref, ref, expected, ui, t_lo, t_hi, steps=32, min_correlatio
 
 def median_levels(t, v, sent_levels, t_first, ui, phase=0.0):
     """Median sample of each level at one phase, which a few wrong symbols do not move."""
-    t, v = check_waveform(t, v)
-    sent = check_symbols(sent_levels, "sent_levels")
-    check_timing(t_first, ui)
-    if set(sent.tolist()) != {0, 1, 2, 3}:
-        raise ValueError("sent_levels must visit all four levels")
-    values = sample(t, v, t_first + ui * (np.arange(len(sent)) + phase))
-    return np.array([np.median(values[sent == i]) for i in range(4)])
+    return np.array([np.median(s) for s in level_samples(t, v, sent_levels, t_first, ui, phase)])
