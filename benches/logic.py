@@ -2,18 +2,37 @@
 import json
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import blocks  # noqa: E402
+import blocks_decks as decks  # noqa: E402
+import spice  # noqa: E402
+from model import calib, channel  # noqa: E402
+
+ROOT = spice.ROOT
+CORNERS = ("typ", "slow", "fast")
+TABLE_CELLS = ("tx_replica", "tx_ladder")      # and the legs of the segments
 
 
-def run(part, build_dir, log):
+class BenchError(RuntimeError):
+    pass
+
+
+def start(part, build_dir, log, *options):
     with open(log, "w") as out:
-        done = subprocess.run([sys.executable, str(ROOT / "tb" / "run.py"), part, "--build", str(build_dir)],
-                              cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
-    return done.returncode
+        return subprocess.Popen([sys.executable, str(ROOT / "tb" / "run.py"), part, "--build", str(build_dir),
+                                 *options], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
 
 
 def reset_figure(text):
@@ -24,26 +43,124 @@ def reset_figure(text):
     return int(found[0])
 
 
+# CORNER TABLES FROM BLOCK RUNS
+
+def leaf_cells(needed=TABLE_CELLS):
+    """Leaf netlists: signoff's when they hold the cells needed, else build/xschem.
+
+    The logic bench has no corner and no cell list of its own, so signoff
+    hands it an empty netlist.
+    """
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        text = Path(given).read_text()
+        if all(decks.has_cell(text, cell) for cell in needed):
+            return decks.unique_subckts(text)
+    saved = os.environ.pop("SIGNOFF_NETLIST", None)
+    try:
+        text = spice.cells_text()
+    finally:
+        if saved is not None:
+            os.environ["SIGNOFF_NETLIST"] = saved
+    missing = [cell for cell in needed if not decks.has_cell(text, cell)]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in build/xschem; run make netlists")
+    return decks.unique_subckts(text)
+
+
+def prepare(folder, corner, cells, channel_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spice.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "header.spice").write_text(spice.header_text(corner))
+    (folder / "cells.spice").write_text(cells)
+    (folder / "channel.sp").write_text(channel_text)
+
+
+def trim_codes(pull_up, pull_down):
+    """Codes nearest the impedance targets, where the level table is taken."""
+    pull_down_code = int(np.clip(np.rint(calib.crossing(pull_down, 1 / calib.R_PRECISION)), 0, 31))
+    pull_up_code = int(np.clip(np.rint(calib.crossing(pull_up, pull_down[pull_down_code])), 0, 31))
+    return pull_up_code, pull_down_code
+
+
+def corner_tables(corner, folder, cells, segments, channel_text):
+    """Replica, ladder and pad-level tables of one corner from short block runs."""
+    vdd = spice.CORNERS[corner]["vdd"]
+    prepare(folder, corner, cells, channel_text)
+    pull_up, pull_down = blocks.replica_run(folder, vdd, cells)
+    ladder, _ = blocks.ladder_table(folder, vdd, cells)
+    trim = trim_codes(pull_up, pull_down)
+    padp, padn = blocks.levels_run(folder, trim, vdd, cells, segments)
+    return dict(vdd=vdd, trim=list(trim), pull_up=pull_up.tolist(), pull_down=pull_down.tolist(),
+                ladder=np.asarray(ladder).tolist(), padp=padp.tolist(), padn=padn.tolist())
+
+
+def build_tables(folder):
+    """The three corners side by side, one ngspice run each at a time."""
+    segments = decks.segment_text(ROOT)
+    legs = sorted({cell for cell, _ in decks.segment_legs(segments).values()})
+    cells = leaf_cells(TABLE_CELLS + tuple(legs))
+    channel.write_spice(folder / "channel.sp")
+    channel_text = (folder / "channel.sp").read_text()
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        jobs = {corner: pool.submit(corner_tables, corner, folder / corner, cells, segments, channel_text)
+                for corner in CORNERS}
+        return {corner: job.result() for corner, job in jobs.items()}
+
+
+def bench_runs(build_dir, tables_path):
+    """The cocotb bench on each corner's tables, side by side; typ also runs the datapath cases."""
+    jobs = {}
+    for corner in CORNERS:
+        results = build_dir / f"results_{corner}.json"
+        results.unlink(missing_ok=True)
+        options = ["--tables", str(tables_path), "--corner", corner] + (["--datapath"] if corner == "typ" else [])
+        jobs[corner] = start("bench", build_dir, build_dir / f"bench_{corner}.log", *options)
+    exits = {corner: job.wait() for corner, job in jobs.items()}
+    merged = {"failures": 0, "checks": 0, "unfit_flagged": 0, "cases": [], "missed": []}
+    for corner, failed in exits.items():
+        results = build_dir / f"results_{corner}.json"
+        if failed or not results.exists():
+            raise BenchError(f"the bench on the {corner} tables did not finish (exit {failed}); "
+                             f"see {build_dir / f'bench_{corner}.log'}")
+        found = json.loads(results.read_text())
+        for key in merged:
+            merged[key] += found[key]
+    return merged
+
+
 def main():
-    build_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve() / "logic"
+    wall = time.time()
+    build_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
-    results = build_dir / "results.json"
-    results.unlink(missing_ok=True)
+
+    # CORNER TABLES
+    tables_path = build_dir / "tables.json"
+    tables_path.unlink(missing_ok=True)
+    try:
+        tables = build_tables(build_dir)
+    except (spice.SimulationError, blocks.BenchError, BenchError, ValueError, OSError) as error:
+        print(f"logic bench: a block run failed: {error}", file=sys.stderr)
+        return 1
+    tables_path.write_text(json.dumps(tables))
+    for corner, table in tables.items():
+        print(f"tables {corner}: level table at zpu {table['trim'][0]} and zpd {table['trim'][1]}")
+    tables_wall = time.time() - wall
 
     # COCOTB BENCH
-    failed = run("bench", build_dir, build_dir / "bench.log")
-    if failed or not results.exists():
-        print(f"logic bench did not finish (exit {failed}); see {build_dir / 'bench.log'}", file=sys.stderr)
+    try:
+        bench = bench_runs(build_dir, tables_path)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    bench = json.loads(results.read_text())
     for name, checks, failures in bench["cases"]:
-        print(f"case {name:20s} checks {checks:5d} failures {failures}")
+        print(f"case {name:24s} checks {checks:5d} failures {failures}")
     for miss in bench["missed"]:
         print(f"missed: {miss}")
 
     # RESET TEST
     log = build_dir / "reset.log"
-    failed = run("reset", build_dir, log)
+    failed = start("reset", build_dir, log).wait()
     try:
         unknown = reset_figure(log.read_text())
     except ValueError as error:
@@ -53,6 +170,10 @@ def main():
         print(f"reset test exited {failed}; see {log}", file=sys.stderr)
         return 1
 
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"logic bench: wall {time.time() - wall:.0f} s (tables {tables_wall:.0f} s), cpu {cpu:.0f} s")
     print(f"failures = {bench['failures']}")
     print(f"checks = {bench['checks']}")
     print(f"unfit_flagged = {bench['unfit_flagged']}")

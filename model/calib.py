@@ -16,7 +16,8 @@ LEVEL_LIMIT = 0.52                  # LSB, inner level error after trim
 RPPD_SPREAD = {"typ": 0.0, "fast": -0.108, "slow": 0.123}
 
 # NOMINAL FIGURES
-# Stand-ins until the block runs of tx_replica, tx_ladder and tx_top give the tables.
+# For the model's own tests and for benches run without the blocks. The logic
+# and blocks benches close their loops on tables from block runs.
 POLY_SHARE = 0.85                   # poly part of a leg's resistance at typical
 TRIM_STEP = 0.015                   # conductance of one trim code, of the target
 CENTRE_CODE = {"pull_down": 15.5, "pull_up": 16.0}    # code at the target conductance at typical
@@ -152,6 +153,65 @@ class Calibration:
             padn[code] -= error * VDD / 126
         return cls(pull_up, pull_down, nominal_ladder(), padp, padn,
                    comparator if comparator is not None else Comparator(NOMINAL_OFFSET))
+
+    # CASES ON A PART'S TABLES
+    # Each returns a new model with one part changed, so that a case reads the
+    # same on the nominal tables and on those of a block run at any corner.
+    def changed(self, comparator=None, **tables):
+        values = dict(pull_up=self.pull_up, pull_down=self.pull_down, ladder=self.ladder,
+                      padp=self.padp, padn=self.padn)
+        unknown = set(tables) - set(values)
+        if unknown:
+            raise ValueError(f"no table named {sorted(unknown)}")
+        values.update(tables)
+        return Calibration(comparator=self.comparator if comparator is None else comparator,
+                           vdd=self.vdd, r_precision=self.r_precision, **values)
+
+    def replica_scaled(self, factor):
+        """Both replica legs scaled in conductance, as an rppd spread beyond the part's would."""
+        if not factor > 0:
+            raise ValueError(f"replica scale must be positive, got {factor!r}")
+        return self.changed(pull_up=factor * self.pull_up, pull_down=factor * self.pull_down)
+
+    def replica_placed(self, code, share=1.0):
+        """Replica scaled so that pull-down code `code` (fractional) has `share` of the target conductance."""
+        if not 0 <= code <= TRIM_CODES - 1:
+            raise ValueError(f"code must lie in 0..{TRIM_CODES - 1}, got {code!r}")
+        conductance = np.interp(code, np.arange(TRIM_CODES), self.pull_down)
+        return self.replica_scaled(share / (self.r_precision * conductance))
+
+    def lsb(self):
+        """Differential level step in V: the span of codes 0 to 63 over 63."""
+        span = (self.padp[-1] - self.padn[-1]) - (self.padp[0] - self.padn[0])
+        if not span > 0:
+            raise ValueError("code 63 does not sit above code 0")
+        return span / (DAC_CODES - 1)
+
+    def levels_moved(self, errors):
+        """{code: LSB} added to padp - padn, half on each pad, in this part's own LSB."""
+        padp, padn, step = self.padp.copy(), self.padn.copy(), self.lsb()
+        for code, error in errors.items():
+            padp[code] += error * step / 2
+            padn[code] -= error * step / 2
+        return self.changed(padp=padp, padn=padn)
+
+    def level_placed(self, code, position):
+        """padp - padn of code placed `position` LSB above that of code 0, its common mode kept."""
+        level = (self.padp - self.padn) - (self.padp[0] - self.padn[0])
+        return self.levels_moved({code: position - level[code] / self.lsb()})
+
+    def slices_changed(self, zpu, zpd, imbalance=0.0, scale=1.0, r_load=R_LOAD):
+        """Pad levels moved by what pad_levels gives for a change of the slice units.
+
+        The units are a sixteenth of the replica legs at the trim codes where the
+        level table was taken; scale multiplies both and imbalance the pull-up only.
+        """
+        unit_up = self.pull_up[zpu] / SEGMENT_UNITS
+        unit_down = self.pull_down[zpd] / SEGMENT_UNITS
+        before = pad_levels(unit_up, unit_down, self.vdd, r_load)
+        after = pad_levels(scale * (1 + imbalance) * unit_up, scale * unit_down, self.vdd, r_load)
+        return self.changed(padp=self.padp + after[0] - before[0],
+                            padn=self.padn + after[1] - before[1])
 
     # NODES
     def node(self, cal_sel, zpu, zpd, code):

@@ -8,13 +8,14 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 
 
-def cocotb_bench(build_dir, results):
+def cocotb_bench(build_dir, results, tables, corner, datapath):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="tx_logic", build_args=["-g2012"],
                  build_dir=build_dir, timescale=("1ps", "1ps"), always=True)
-    os.environ["LOGIC_RESULTS"] = str(results)
+    os.environ.update(LOGIC_RESULTS=str(results), LOGIC_TABLES=str(Path(tables).resolve()),
+                      LOGIC_CORNER=corner, LOGIC_DATAPATH="1" if datapath else "0")
     runner.test(hdl_toplevel="tx_logic", test_module="test_tx_logic", test_dir=ROOT / "tb",
                 build_dir=build_dir, results_xml=str(build_dir / "results.xml"))
 
@@ -33,10 +34,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("part", choices=["bench", "reset"])
     parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--tables", help="corner tables that benches/logic.py wrote")
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--datapath", action="store_true", help="add the cases no corner bears on")
     args = parser.parse_args()
     build_dir = Path(args.build)
     if args.part == "bench":
-        cocotb_bench(build_dir / "cocotb", build_dir / "results.json")
+        if not args.tables:
+            parser.error("the bench needs --tables")
+        cocotb_bench(build_dir / f"cocotb_{args.corner}", build_dir / f"results_{args.corner}.json",
+                     args.tables, args.corner, args.datapath)
     else:
         sys.stdout.write(reset_test(build_dir / "reset"))
 

@@ -4,14 +4,12 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from model.calib import Calibration, Comparator                  # noqa: E402
-from test_tx_logic import PERIOD_PS, Bench, calibrate, flags      # noqa: E402
+from test_tx_logic import Bench, calibrate, flags                 # noqa: E402
 from blocks_measure import OffsetCalibration                      # noqa: E402
 
 
@@ -31,18 +29,9 @@ def model_from(path):
 @cocotb.test()
 async def calibrate_on_tables(dut):
     model = model_from(os.environ["CALIBRATE_TABLES"])
-    bench = Bench(dut)
+    bench = Bench(dut, model)
     bench.case = "blocks"
-    dut.rst_n.value = 0
-    dut.reg_write.value = 0
-    dut.reg_address.value = 0
-    dut.reg_write_data.value = 0
-    dut.word_in.value = 0
-    dut.cmp_out.value = 0
-    cocotb.start_soon(Clock(dut.ck312, PERIOD_PS, unit="ps").start())
-    await Timer(5 * PERIOD_PS, "ps")
-    dut.rst_n.value = 1
-    cocotb.start_soon(bench.comparator())
+    await bench.start()
 
     status, zpu, zpd, levels = await calibrate(bench, model)
     result = {"status": status, "zpu": zpu, "zpd": zpd, "levels": list(levels),

@@ -2,6 +2,7 @@ import json
 import os
 import random
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import cocotb
@@ -11,7 +12,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import ffe                                    # noqa: E402
-from model.calib import Calibration, Comparator          # noqa: E402
+from model.calib import NOMINAL_OFFSET, Calibration, Comparator   # noqa: E402
 
 PERIOD_PS = 3200
 SEED = 20261
@@ -50,10 +51,25 @@ def held_code(d):
     return binary + 16 * sum((d >> (8 * s)) & 1 for s in range(4, 7))
 
 
+@dataclass
+class Corner:
+    """A corner's tables from the block runs, and the trim codes its level table was taken at."""
+    name: str
+    part: Calibration
+    trim: tuple
+
+
+def load_corner(path, name):
+    tables = json.loads(Path(path).read_text())[name]
+    part = Calibration(tables["pull_up"], tables["pull_down"], tables["ladder"], tables["padp"],
+                       tables["padn"], Comparator(NOMINAL_OFFSET), vdd=tables["vdd"])
+    return Corner(name, part, tuple(tables["trim"]))
+
+
 class Bench:
-    def __init__(self, dut):
+    def __init__(self, dut, model):
         self.dut = dut
-        self.model = Calibration.nominal("typ")
+        self.model = model
         self.checks = 0
         self.failures = []
         self.unfit_flagged = 0
@@ -84,6 +100,20 @@ class Bench:
         dut.reg_address.value = address
         await Timer(100, "ps")
         return int(dut.reg_read_data.value)
+
+    async def start(self):
+        """Inputs idle, ck312 running, reset released and the comparator answering."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_write.value = 0
+        dut.reg_address.value = 0
+        dut.reg_write_data.value = 0
+        dut.word_in.value = 0
+        dut.cmp_out.value = 0
+        cocotb.start_soon(Clock(dut.ck312, PERIOD_PS, unit="ps").start())
+        await Timer(5 * PERIOD_PS, "ps")
+        dut.rst_n.value = 1
+        cocotb.start_soon(self.comparator())
 
     async def bring_up(self, control, limit_cycles=400000):
         await self.write(CTRL, control | 1 << 8)
@@ -239,7 +269,7 @@ def check_impedance(bench, model, zpu, zpd):
 
 
 async def case_nominal(bench, corner):
-    model = Calibration.nominal(corner)
+    model = corner.part
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status)
     check_impedance(bench, model, zpu, zpd)
@@ -249,34 +279,37 @@ async def case_nominal(bench, corner):
 
 async def case_noisy(bench, corner):
     """A comparator with 0.5 mV rms noise beside its 2 mV offset, fixed seed."""
-    model = Calibration.nominal(corner, comparator=Comparator(offset=0.002, noise=0.0005, seed=7))
+    model = corner.part.changed(comparator=Comparator(offset=0.002, noise=0.0005, seed=7))
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status)
     check_impedance(bench, model, zpu, zpd)
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
 
 
-async def case_imbalance(bench):
+async def case_imbalance(bench, corner):
     """Pull-up units 3 % stronger than pull-down units: no code moves (DR2)."""
-    model = Calibration.nominal("typ", imbalance=0.03)
+    model = corner.part.slices_changed(*corner.trim, imbalance=0.03)
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status)
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
     bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
 
 
-async def case_off_grid(bench):
-    """Code 21 at 21.60 LSB, the others exact: top 61 with inner 20 and 41 (DR3, R2)."""
-    model = Calibration.nominal("typ", level_error={21: 0.6})
+async def case_off_grid(bench, corner):
+    """Code 21 at 21.60 LSB: top 61 with inner 20 and 41 (DR3, R2)."""
+    model = corner.part.level_placed(21, 21.6)
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status)
     bench.check(levels == (0, 20, 41, 61), f"levels {levels}")
     bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
 
 
-async def case_offset_at_end(bench):
-    """A 6 mV offset keeps the straight pull-down pass from flipping before code 31 (DR5)."""
-    model = Calibration.nominal("typ", comparator=Comparator(offset=0.006), spread=0.259)
+async def case_offset_at_end(bench, corner):
+    """A 6 mV offset keeps the straight pull-down pass from flipping before code 31 (DR5).
+
+    The replica is scaled so that its pull-down target sits at code 30.18.
+    """
+    model = corner.part.replica_placed(30.18).changed(comparator=Comparator(offset=0.006))
     status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
     bench.check(zpd == 31, f"zpd {zpd}")
     bench.check(flags(status)["pd_unfit"] == 1, "pull-down no-fit flag")
@@ -284,38 +317,38 @@ async def case_offset_at_end(bench):
     bench.unfit_flagged += flags(status)["pd_unfit"]
 
 
-async def case_zcal_unfit(bench):
-    """A replica too weak for code 31: flagged, code 31 held."""
-    model = Calibration.nominal("typ", spread=0.40)
+async def case_zcal_unfit(bench, corner):
+    """A replica too weak for code 31 (92 % of the target there): flagged, code 31 held."""
+    model = corner.part.replica_placed(31, share=0.92)
     status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
     bench.check(zpd == 31, f"zpd {zpd}")
     expect_flags(bench, status, pd_unfit=1, pu_unfit=flags(status)["pu_unfit"])
     bench.unfit_flagged += flags(status)["pd_unfit"]
 
 
-async def case_zcal_unfit_low(bench):
-    """A replica too strong for code 0: flagged, code 0 held."""
-    model = Calibration.nominal("typ", spread=-0.40)
+async def case_zcal_unfit_low(bench, corner):
+    """A replica too strong for code 0 (116 % of the target there): flagged, code 0 held."""
+    model = corner.part.replica_placed(0, share=1.16)
     status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
     bench.check(zpd == 0, f"zpd {zpd}")
     expect_flags(bench, status, pd_unfit=1, pu_unfit=flags(status)["pu_unfit"])
     bench.unfit_flagged += flags(status)["pd_unfit"]
 
 
-async def case_ltrim_unfit_levels(bench):
+async def case_ltrim_unfit_levels(bench, corner):
     """Levels of codes 16 to 47 sit 2.5 LSB high, which puts padp of code 22 past the last tap:
     no decision change on that reading, so the nominal codes are held and flagged."""
-    model = Calibration.nominal("typ", level_error={c: 2.5 for c in range(16, 48)})
+    model = corner.part.levels_moved({c: 2.5 for c in range(16, 48)})
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status, ltrim_unfit=1)
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
     bench.unfit_flagged += flags(status)["ltrim_unfit"]
 
 
-async def case_ltrim_unfit_choice(bench):
+async def case_ltrim_unfit_choice(bench, corner):
     """Levels of codes 16 to 47 sit 2 LSB high: the best choice (20, 40, top 63) is still 1 LSB off,
     so it is kept and flagged."""
-    model = Calibration.nominal("typ", level_error={c: 2.0 for c in range(16, 48)})
+    model = corner.part.levels_moved({c: 2.0 for c in range(16, 48)})
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status, ltrim_unfit=1)
     bench.check(levels == (0, 20, 40, 63), f"levels {levels}")
@@ -323,18 +356,18 @@ async def case_ltrim_unfit_choice(bench):
     bench.unfit_flagged += flags(status)["ltrim_unfit"]
 
 
-async def case_ltrim_unfit_range(bench):
+async def case_ltrim_unfit_range(bench, corner):
     """Slices 40 % weaker than the replica put the outer levels off the taps: nominal codes, flagged."""
-    model = Calibration.nominal("typ", slice_scale=0.6)
+    model = corner.part.slices_changed(*corner.trim, scale=0.6)
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status, ltrim_unfit=1)
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
     bench.unfit_flagged += flags(status)["ltrim_unfit"]
 
 
-async def case_stuck(bench, value):
+async def case_stuck(bench, corner, value):
     """A comparator stuck at one value is flagged by its own bit (RP5)."""
-    model = Calibration.nominal("typ", comparator=Comparator(stuck=value))
+    model = corner.part.changed(comparator=Comparator(stuck=value))
     status, zpu, zpd, levels = await calibrate(bench, model)
     found = flags(status)
     bench.check(found["zcal_stuck"] == 1, "impedance stuck flag")
@@ -346,11 +379,9 @@ async def case_stuck(bench, value):
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
 
 
-async def case_pads_dead(bench):
+async def case_pads_dead(bench, corner):
     """The pads stay low (no driver supply): the wait for them ends by its time-out."""
-    good = Calibration.nominal("typ")
-    model = Calibration(good.pull_up, good.pull_down, good.ladder, np.zeros(64), np.zeros(64),
-                        good.comparator)
+    model = corner.part.changed(padp=np.zeros(64), padn=np.zeros(64))
     await bench.write(TIMEOUT_WAIT, 300)
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status, timed_out_wait=1)
@@ -387,17 +418,18 @@ async def case_refused_writes(bench):
     await bench.write(TAPS, taps_word(0, 64, 0))
 
 
-CASES = [
+DATAPATH_CASES = [
     ("word_strobe", case_word_strobe),
     ("prbs7", lambda b: case_prbs(b, 1, ffe.prbs7, 16, previous=0)),
     ("prbs15", lambda b: case_prbs(b, 2, ffe.prbs15, 64, previous=1)),
     ("ffe_random", case_ffe_random),
     ("refused_writes", case_refused_writes),
-    ("nominal_typ", lambda b: case_nominal(b, "typ")),
-    ("nominal_slow", lambda b: case_nominal(b, "slow")),
-    ("nominal_fast", lambda b: case_nominal(b, "fast")),
-    ("noisy_typ", lambda b: case_noisy(b, "typ")),
-    ("noisy_slow", lambda b: case_noisy(b, "slow")),
+]
+
+# Every calibration case runs on each corner's tables.
+CALIBRATION_CASES = [
+    ("nominal", case_nominal),
+    ("noisy", case_noisy),
     ("imbalance_3pct", case_imbalance),
     ("levels_off_grid", case_off_grid),
     ("offset_at_code_31", case_offset_at_end),
@@ -406,29 +438,30 @@ CASES = [
     ("ltrim_unfit_levels", case_ltrim_unfit_levels),
     ("ltrim_unfit_choice", case_ltrim_unfit_choice),
     ("ltrim_unfit_range", case_ltrim_unfit_range),
-    ("stuck_high", lambda b: case_stuck(b, 1)),
-    ("stuck_low", lambda b: case_stuck(b, 0)),
+    ("stuck_high", lambda b, c: case_stuck(b, c, 1)),
+    ("stuck_low", lambda b, c: case_stuck(b, c, 0)),
     ("pads_dead_timeout", case_pads_dead),
 ]
 
 
+def selected_cases(corner, datapath):
+    cases = list(DATAPATH_CASES) if datapath else []
+    for name, run in CALIBRATION_CASES:
+        cases.append((f"{name}_{corner.name}", lambda bench, run=run: run(bench, corner)))
+    return cases
+
+
+# The corner's tables come from LOGIC_TABLES, which benches/logic.py writes from
+# its block runs; LOGIC_DATAPATH adds the cases that no corner bears on.
 @cocotb.test()
 async def logic_bench(dut):
-    bench = Bench(dut)
-    dut.rst_n.value = 0
-    dut.reg_write.value = 0
-    dut.reg_address.value = 0
-    dut.reg_write_data.value = 0
-    dut.word_in.value = 0
-    dut.cmp_out.value = 0
-    cocotb.start_soon(Clock(dut.ck312, PERIOD_PS, unit="ps").start())
-    await Timer(5 * PERIOD_PS, "ps")
-    dut.rst_n.value = 1
-    cocotb.start_soon(bench.comparator())
+    corner = load_corner(os.environ["LOGIC_TABLES"], os.environ["LOGIC_CORNER"])
+    bench = Bench(dut, corner.part)
+    await bench.start()
 
     only = os.environ.get("LOGIC_CASES")
     rows = []
-    for name, run in CASES:
+    for name, run in selected_cases(corner, os.environ.get("LOGIC_DATAPATH") == "1"):
         if only and name not in only.split(","):
             continue
         bench.case, bench.case_failures = name, 0
@@ -438,16 +471,9 @@ async def logic_bench(dut):
         except Exception as error:                     # a crashed case counts as a failure
             bench.check(False, f"crashed: {error!r}")
         rows.append((name, bench.checks - checks, bench.case_failures))
-        dut._log.info("case %-20s checks %5d failures %d", name, bench.checks - checks, bench.case_failures)
-        bench.use(Calibration.nominal("typ"))
+        dut._log.info("case %-24s checks %5d failures %d", name, bench.checks - checks, bench.case_failures)
+        bench.use(corner.part)
 
     result = {"failures": len(bench.failures), "checks": bench.checks,
               "unfit_flagged": bench.unfit_flagged, "cases": rows, "missed": bench.failures}
-    path = os.environ.get("LOGIC_RESULTS")
-    if path:
-        Path(path).write_text(json.dumps(result, indent=1))
-    for row in rows:
-        print(f"case {row[0]:20s} checks {row[1]:5d} failures {row[2]}")
-    print(f"failures = {len(bench.failures)}")
-    print(f"checks = {bench.checks}")
-    print(f"unfit_flagged = {bench.unfit_flagged}")
+    Path(os.environ["LOGIC_RESULTS"]).write_text(json.dumps(result, indent=1))

@@ -66,6 +66,79 @@ def test_level_error_of_an_inner_code_both_ways():
     assert high.level_error((0, 20, 41, 61)) == pytest.approx(1 / 3, abs=0.02)
 
 
+# CASES ON A PART'S TABLES
+
+def skewed_part():
+    """Nominal replica and ladder with pads 5 % wider and 12 mV low, as a block run might give."""
+    good = Calibration.nominal("typ")
+    codes = np.arange(64)
+    padp = VDD / 4 - 0.012 + 1.05 * VDD * codes / 126
+    padn = 3 * VDD / 4 - 0.012 - 1.05 * VDD * codes / 126
+    return Calibration(good.pull_up, good.pull_down, good.ladder, padp, padn, Comparator(0.002))
+
+
+def test_part_lsb_is_its_own_span():
+    assert skewed_part().lsb() == pytest.approx(1.05 * VDD / 63)
+    assert Calibration.nominal("typ").lsb() == pytest.approx(VDD / 63, rel=5e-3)
+
+
+def test_levels_moved_in_the_part_lsb_both_ways():
+    part = skewed_part()
+    up = part.levels_moved({21: 0.6})
+    down = part.levels_moved({42: -0.6})
+    assert up.level_error((0, 21, 42, 63)) == pytest.approx(0.6, abs=1e-9)
+    assert down.level_error((0, 21, 42, 63)) == pytest.approx(0.6, abs=1e-9)
+    assert (up.padp - part.padp)[21] == pytest.approx(0.3 * part.lsb())
+    assert (up.padn - part.padn)[21] == pytest.approx(-0.3 * part.lsb())
+    assert (down.padp - part.padp)[42] < 0
+    assert np.array_equal(up.padp[:21], part.padp[:21])
+
+
+def test_level_placed_on_the_part_grid():
+    part = skewed_part().levels_moved({21: -0.2})
+    placed = part.level_placed(21, 21.6)
+    level = (placed.padp - placed.padn) - (placed.padp[0] - placed.padn[0])
+    assert level[21] / placed.lsb() == pytest.approx(21.6)
+    # the common mode stays
+    assert placed.padp[21] + placed.padn[21] == pytest.approx(part.padp[21] + part.padn[21])
+
+
+def test_replica_placed_puts_the_target_where_asked():
+    part = Calibration.nominal("typ")
+    assert part.replica_placed(30.18).pull_down_target() == pytest.approx(30.18)
+    assert part.replica_placed(3.5).pull_down_target() == pytest.approx(3.5)
+    weak = part.replica_placed(31, share=0.92)
+    assert weak.pull_down[31] * calib.R_PRECISION == pytest.approx(0.92)
+    assert weak.pull_up[20] / weak.pull_down[20] == pytest.approx(part.pull_up[20] / part.pull_down[20])
+    with pytest.raises(ValueError):
+        part.replica_placed(32)
+    with pytest.raises(ValueError):
+        part.replica_scaled(0.0)
+
+
+def test_slices_changed_matches_the_nominal_cases():
+    part = Calibration.nominal("typ")
+    # nominal() takes the slice units at codes 15 and 16, the codes nearest its targets
+    for options, nominal in (({"imbalance": 0.03}, {"imbalance": 0.03}),
+                             ({"scale": 0.6}, {"slice_scale": 0.6})):
+        moved = part.slices_changed(16, 15, **options)
+        assert np.allclose(moved.padp, Calibration.nominal("typ", **nominal).padp, atol=1e-6)
+    stronger = part.slices_changed(16, 15, imbalance=0.03)
+    assert np.all(stronger.padp[1:] > part.padp[1:])
+    assert stronger.level_error((0, 21, 42, 63)) < 0.01
+
+
+def test_changed_keeps_the_rest_and_refuses_unknown_tables():
+    part = skewed_part()
+    stuck = part.changed(comparator=Comparator(stuck=1))
+    assert stuck.comparator.stuck == 1 and part.comparator.stuck is None
+    assert np.array_equal(stuck.padp, part.padp) and stuck.vdd == part.vdd
+    with pytest.raises(ValueError):
+        part.changed(pads=np.zeros(64))
+    with pytest.raises(ValueError):
+        part.changed(padp=np.zeros(63))
+
+
 # COMPARATOR
 
 def test_offset_splits_straight_and_swapped():

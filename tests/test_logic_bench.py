@@ -1,11 +1,14 @@
+import json
+import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 import test_tx_logic as bench                   # noqa: E402
-from model import ffe                           # noqa: E402
+from model import calib, ffe                    # noqa: E402
 
 
 def test_held_code_reads_every_slice_weight():
@@ -55,10 +58,75 @@ def test_record_too_short_is_a_failure():
 
 
 def test_reset_figure_read_and_refused():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-    import logic
+    logic = logic_module()
     assert logic.reset_figure("reset_unknown_bits = 3\nend\n") == 3
     with pytest.raises(ValueError):
         logic.reset_figure("reset_unknown_bits = x\n")
     with pytest.raises(ValueError):
         logic.reset_figure("reset_unknown_bits = 0\nreset_unknown_bits = 0\n")
+
+
+# CORNER TABLES AND THE BENCH'S RUNS
+
+def logic_module():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import logic
+    return logic
+
+
+def test_trim_codes_take_the_nearest_code_of_each_leg():
+    logic = logic_module()
+    codes = np.arange(32)
+    pull_down = (1 + 0.015 * (codes - 12.3)) / calib.R_PRECISION
+    pull_up = (1 + 0.015 * (codes - 14.0)) / calib.R_PRECISION
+    # the pull-up meets pull-down code 12 at code 13.7, so the order shows
+    assert logic.trim_codes(pull_up, pull_down) == (14, 12)
+    assert logic.trim_codes(pull_up * 0.5, pull_down * 0.5)[1] == 31
+    assert logic.trim_codes(pull_up * 2, pull_down * 2)[1] == 0
+
+
+def test_leaf_cells_need_the_calibration_blocks(tmp_path, monkeypatch):
+    logic = logic_module()
+    given = tmp_path / "cells.spice"
+    given.write_text(".subckt tx_replica a b\n.ends\n.subckt tx_ladder a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    monkeypatch.setattr(logic.spice, "cells_text", lambda: ".subckt tx_replica a b\n.ends\n")
+    assert "tx_ladder" in logic.leaf_cells()
+    with pytest.raises(logic.BenchError, match="tx_leg8"):
+        logic.leaf_cells(("tx_replica", "tx_leg8"))
+    given.write_text("* The cells of bench logic\n")
+    with pytest.raises(logic.BenchError, match="tx_ladder"):
+        logic.leaf_cells()
+    assert os.environ["SIGNOFF_NETLIST"] == str(given)
+
+
+class FakeJob:
+    def __init__(self, code):
+        self.code = code
+
+    def wait(self):
+        return self.code
+
+
+def test_bench_runs_add_the_corners_and_fail_on_a_missing_result(tmp_path, monkeypatch):
+    logic = logic_module()
+    figures = {"typ": (0, 600, 6), "slow": (1, 300, 5), "fast": (2, 200, 4)}
+
+    def start(part, build_dir, log, *options):
+        corner = options[options.index("--corner") + 1]
+        failures, checks, unfit = figures[corner]
+        result = {"failures": failures, "checks": checks, "unfit_flagged": unfit,
+                  "cases": [[f"nominal_{corner}", checks, failures]],
+                  "missed": [f"{corner} miss"] * failures}
+        if corner != "fast" or not missing:
+            (build_dir / f"results_{corner}.json").write_text(json.dumps(result))
+        return FakeJob(0)
+
+    missing = False
+    monkeypatch.setattr(logic, "start", start)
+    merged = logic.bench_runs(tmp_path, tmp_path / "tables.json")
+    assert (merged["failures"], merged["checks"], merged["unfit_flagged"]) == (3, 1100, 15)
+    assert merged["missed"] == ["slow miss", "fast miss", "fast miss"]
+    missing = True
+    with pytest.raises(logic.BenchError, match="fast"):
+        logic.bench_runs(tmp_path, tmp_path / "tables.json")
