@@ -32,8 +32,9 @@ or run covers the fault.
        with no flag.
      - RLM rows
      - The comparator reads padp and padn, and the trim works on padp - padn.
-     - RTL bench case imbalance_3pct (pull-up units 3 % strong, the trim keeps
-       0, 21, 42 and 63 and raises no flag). rlm_trimmed and rlm_trimmed_mismatch
+     - RTL bench case imbalance_3pct on the block tables of typ, slow and fast
+       (pull-up units 3 % strong, the trim keeps 0, 21, 42 and 63 and raises no
+       flag). rlm_trimmed and rlm_trimmed_mismatch
        from the blocks bench at every corner and over five mismatch samples.
    * - DR3
      - With half-LSB ladder taps, code 21 sitting at +0.17 LSB reads nearer code 20.
@@ -45,7 +46,7 @@ or run covers the fault.
        of 0.3 LSB carrying the row. Tightened further by R2 below.
      - RTL bench cases levels_off_grid (code 21 at 21.60 LSB, the trim takes top
        code 61 with inner codes 20 and 41, 0.34 LSB, no flag) and the three
-       ltrim_unfit cases. The blocks bench prints rlm_untrimmed beside rlm_trimmed.
+       ltrim_unfit cases, on the block tables of typ, slow and fast. The blocks bench prints rlm_untrimmed beside rlm_trimmed.
    * - DR4
      - Level 0 sits at vdd/4, about 150 mV below an NMOS pair's threshold at fast and
        -40 C, so an NMOS-only comparator decides two to three decades slower and a
@@ -74,7 +75,9 @@ or run covers the fault.
      - tb_leg prints the poly share (0.888 or more), the step (1.57 % at most) and
        the calibrated codes (25 at slow, 6 at fast, so 4.5 codes spare after a
        1.5-code offset). RTL bench cases offset_at_code_31, zcal_unfit and
-       zcal_unfit_low. zdiff and zdiff_mismatch from the blocks bench, worst of the
+       zcal_unfit_low on the block tables of typ, slow and fast. At typ and slow
+       zcal_unfit_low also raises the stuck flag (see RP5), a listed miss that keeps
+       logic_failures open. zdiff and zdiff_mismatch from the blocks bench, worst of the
        four levels.
    * - DR6
      - d leaves routed flops 0.6 ns after ck312 at fast and up to 1.6 ns at slow.
@@ -246,7 +249,11 @@ Review of the revised plan
      - A stuck comparator is flagged from its decisions (disagreement at the first
        code, or over more than 3 codes). The time-out is tested on the wait for the
        pads, which can really stall.
-     - RTL bench cases stuck_high, stuck_low and pads_dead_timeout.
+     - RTL bench cases stuck_high, stuck_low and pads_dead_timeout on the block
+       tables of typ, slow and fast. Open: the first-code rule also flags a good
+       comparator whose node sits inside its offset band at code 0. On the block
+       tables this happens in zcal_unfit_low at typ and slow, where the pull-up pass
+       starts 1.4 and 0.7 mV from vdd/2 after the pull-down pass ends at code 0.
 
 Crossed corners
 ---------------

@@ -169,3 +169,84 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   held at 63 and padp is strobed against vdd/2 until it reads above. Without a driver
   supply, or with cmp_out held low, TIMEOUT_WAIT ends it with STATUS[6], and the LUT
   is built from the register levels.
+
+Testbench
+---------
+
+The logic bench (benches/logic.py) runs tx_logic in Icarus under cocotb and closes
+the calibration loops around model/calib.py. At each strobe the comparator answers
+from the model's replica, ladder and pad-level tables, with a 2 mV offset unless a
+case sets another. The bench has no corner of its own, so it builds the tables of
+typ, slow and fast itself from short runs of the blocks bench's decks on the
+schematic leaf cells. Each corner runs in its own folder with the kit's model header
+of that corner, and the three run side by side, one ngspice thread each. A block run
+that fails fails the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Block run
+   * - replica pull-up and pull-down conductance, codes 0 to 31
+     - tx_replica with zq and rpu held at vdd/2, at every code
+   * - ladder tap voltage, tap_sel 0 to 255
+     - tx_ladder string nodes at the operating point, with the decode checked in a
+       transient
+   * - padp and padn, DAC codes 0 to 63
+     - the seven slices' legs at DC into the channel and 100 ohm, at the trim codes
+       nearest the impedance targets of the corner's replica table
+
+Every calibration case runs on each corner's tables, and each case is a change to
+those tables. The cases that no corner bears on (word_strobe, prbs7, prbs15,
+ffe_random, refused_writes) run once, beside the typ cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Change to the corner's tables
+     - Expected
+   * - nominal
+     - none
+     - no flag, codes within one code of the targets, levels 0, 21, 42, 63
+   * - noisy
+     - 0.5 mV rms comparator noise from a fixed seed
+     - as nominal
+   * - imbalance_3pct (DR2)
+     - pull-up units 3 % stronger; the pads move by what pad_levels gives for that
+     - levels 0, 21, 42, 63, no flag
+   * - levels_off_grid (DR3)
+     - code 21 placed at 21.60 LSB of the corner's own step, common mode kept
+     - levels 0, 20, 41, 61, no flag
+   * - offset_at_code_31 (DR5)
+     - replica scaled to put the pull-down target at code 30.18, 6 mV offset
+     - zpd 31 with the pull-down no-fit flag and no stuck flag
+   * - zcal_unfit, zcal_unfit_low
+     - replica scaled to 92 % of the target conductance at code 31, or 116 % at
+       code 0
+     - the end code with the pull-down no-fit flag, no other flag
+   * - ltrim_unfit_levels, ltrim_unfit_choice
+     - codes 16 to 47 moved 2.5 or 2 LSB up
+     - level no-fit flag, with the nominal codes (2.5 LSB) or 0, 20, 40, 63 (2 LSB)
+   * - ltrim_unfit_range
+     - slice units at 60 %
+     - level no-fit flag, nominal codes
+   * - stuck_high, stuck_low (RP5)
+     - comparator stuck at 1 or 0
+     - stuck flags; held low, the pads wait ends by its time-out
+   * - pads_dead_timeout
+     - pads at 0 V
+     - pads wait time-out, data step reached
+
+The reset test runs tx_logic alone in Icarus and counts output bits that are unknown
+after reset.
+
+With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
+schematic block runs) the bench printed failures 2, checks 1495, unfit_flagged 18
+and reset_unknown_bits 0, in 120 s of wall time and 193 CPU seconds, 54 s of it for
+the tables. The two misses are zcal_unfit_low at typ and slow, which also raise the
+impedance stuck flag. Once the pull-down pass ends at code 0, the pull-up pass
+compares the two replica legs at code 0, and their node sits 1.4 mV (typ) and
+0.7 mV (slow) from vdd/2, inside the comparator's 2 mV offset. The straight and
+swapped decisions then disagree at the first code, which the stuck rule above takes
+for a stuck comparator. At fast the node is 3.2 mV off and the case passes.
