@@ -27,6 +27,8 @@ impedance and levels through the comparator. The RTL is in rtl/, one module a fi
    * - tx_sweep
      - code sweep shared by both loops: a straight and a swapped decision at each code,
        band edges, no-fit and stuck flags
+   * - tx_strobe
+     - comparator strobe timer of tx_sweep and of the level trim's wait for the pads
    * - tx_zcal, tx_ltrim
      - the impedance loop and the level trim
    * - tx_logic

@@ -86,8 +86,7 @@ module tx_ltrim (
     logic [3:0]  state;
     logic [3:0]  index;
     logic [10:0] timer;
-    logic [4:0]  wait_timer;
-    logic        wait_decision;
+    logic        wait_decision, wait_change;
     logic        nominal_only;
     logic signed [11:0] measured [LEVELS];
     logic [6:0]  reading_p;
@@ -117,10 +116,22 @@ module tx_ltrim (
 
     assign reading = 7'(low + high - 7'd1);
 
+    // PADS-UP STROBE
+    logic       wait_clk;
+
+    tx_strobe #(.PERIOD(PERIOD)) wait_strobe (
+        .clk, .rst_n,
+        .restart(state == IDLE && start && !abort),
+        .run(state == WAIT_UP && !abort),
+        .cmp_out,
+        .cmp_clk(wait_clk),
+        .decision(wait_decision),
+        .change(wait_change)
+    );
+
     // OUTPUTS
     logic [5:0] code;
     logic [1:0] group;
-    logic       wait_clk;
 
     assign code      = level_code(index);
     assign group     = level_group(code);
@@ -167,9 +178,6 @@ module tx_ltrim (
             state        <= IDLE;
             index        <= '0;
             timer        <= '0;
-            wait_timer   <= '0;
-            wait_clk     <= 1'b0;
-            wait_decision <= 1'b0;
             nominal_only <= 1'b1;
             reading_p    <= '0;
             sweep_start  <= 1'b0;
@@ -194,7 +202,6 @@ module tx_ltrim (
         end else if (abort) begin
             state       <= IDLE;
             sweep_start <= 1'b0;
-            wait_clk    <= 1'b0;
             done        <= 1'b0;
         end else begin
             sweep_start <= 1'b0;
@@ -203,9 +210,6 @@ module tx_ltrim (
                 IDLE:
                     if (start) begin
                         state        <= WAIT_UP;
-                        wait_timer   <= '0;
-                        wait_clk     <= 1'b0;
-                        wait_decision <= 1'b0;
                         unfit        <= 1'b0;
                         stuck        <= 1'b0;
                         index        <= '0;
@@ -215,22 +219,13 @@ module tx_ltrim (
 
                 // PADS UP
                 // The DAC is held at 63 and padp is strobed against vdd/2 once a strobe period until
-                // it reads above, with the same strobe, read and change edges as tx_sweep. Without a
-                // driver supply the pads never come up, so this step can stall and is ended by the
-                // sequencer's time-out.
-                WAIT_UP: begin
-                    wait_timer <= (wait_timer == 5'(PERIOD - 1)) ? '0 : wait_timer + 5'd1;
-                    if (wait_timer == 5'(PERIOD - 3))
-                        wait_clk <= 1'b1;
-                    if (wait_timer == 5'(PERIOD - 2)) begin
-                        wait_clk      <= 1'b0;
-                        wait_decision <= cmp_out;
-                    end
-                    if (wait_timer == 5'(PERIOD - 1) && wait_decision) begin
+                // it reads above. Without a driver supply the pads never come up, so this step can
+                // stall and is ended by the sequencer's time-out.
+                WAIT_UP:
+                    if (wait_change && wait_decision) begin
                         state <= HOLD;
                         timer <= HOLD_SETTLE;
                     end
-                end
 
                 HOLD:
                     if (timer != 0)

@@ -22,21 +22,23 @@ module tx_sweep #(
     output logic             stuck         // decisions disagree at the first code or over the band limit
 );
 
-    // STROBE PERIOD
-    // cmp_clk is high for cycle 0, cmp_out is read at the edge that ends it, and code and swap
-    // change one edge later, so the tap and the comparator's samplers settle for PERIOD - 2 cycles.
-    localparam int TIMER_BITS = $clog2(PERIOD);
-    localparam logic [TIMER_BITS-1:0] READ = 1;
-    localparam logic [TIMER_BITS-1:0] CHANGE = 2;
-    localparam logic [TIMER_BITS-1:0] LAST_CYCLE = TIMER_BITS'(PERIOD - 1);
-
-    logic [TIMER_BITS-1:0] timer;
     logic             swapped;         // the swapped decision of this code is next or in
     logic             decision;        // cmp_out at the end of the strobe
+    logic             change;          // act on the decision
     logic             straight_past;
     logic             low_found;
     logic [WIDTH:0]   band;
     logic             past;
+
+    tx_strobe #(.PERIOD(PERIOD)) strobe (
+        .clk, .rst_n,
+        .restart(start && !abort),
+        .run(busy && !abort),
+        .cmp_out,
+        .cmp_clk,
+        .decision,
+        .change
+    );
 
     // The swapped decision is inverted, so both read "node above the reference" when true.
     assign past = cmp_swap ? (rising ? !decision : decision) : (rising ? decision : !decision);
@@ -44,7 +46,6 @@ module tx_sweep #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code          <= '0;
-            cmp_clk       <= 1'b0;
             cmp_swap      <= 1'b0;
             busy          <= 1'b0;
             done          <= 1'b0;
@@ -52,19 +53,15 @@ module tx_sweep #(
             high          <= '0;
             unfit         <= 1'b0;
             stuck         <= 1'b0;
-            timer         <= '0;
             swapped       <= 1'b0;
-            decision      <= 1'b0;
             straight_past <= 1'b0;
             low_found     <= 1'b0;
             band          <= '0;
         end else if (abort) begin
-            busy    <= 1'b0;
-            done    <= 1'b0;
-            cmp_clk <= 1'b0;
+            busy <= 1'b0;
+            done <= 1'b0;
         end else if (start) begin
             code      <= '0;
-            cmp_clk   <= 1'b0;
             cmp_swap  <= 1'b0;
             busy      <= 1'b1;
             done      <= 1'b0;
@@ -72,25 +69,18 @@ module tx_sweep #(
             high      <= '0;
             unfit     <= 1'b0;
             stuck     <= 1'b0;
-            timer     <= CHANGE + 1'b1;    // the start edge changes code and swap
             swapped   <= 1'b0;
             low_found <= 1'b0;
             band      <= '0;
         end else begin
             done <= 1'b0;
-            if (busy) begin
-                timer <= (timer == LAST_CYCLE) ? '0 : timer + 1'b1;
-                if (timer == '0) begin
-                    cmp_clk <= 1'b1;
-                end else if (timer == READ) begin
-                    cmp_clk  <= 1'b0;
-                    decision <= cmp_out;
-                end else if (timer == CHANGE && !swapped) begin
+            if (change) begin
+                if (!swapped) begin
                     // straight decision in, swap for the second
                     straight_past <= past;
                     cmp_swap      <= 1'b1;
                     swapped       <= 1'b1;
-                end else if (timer == CHANGE) begin
+                end else begin
                     // both decisions in
                     cmp_swap <= 1'b0;
                     swapped  <= 1'b0;

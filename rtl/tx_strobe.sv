@@ -1,0 +1,48 @@
+// Comparator strobe timer shared by the code sweep and the wait for the pads.
+module tx_strobe #(
+    parameter int PERIOD = 20          // cycles from one strobe to the next
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic restart,              // pulse: the first strobe comes PERIOD - 3 cycles later
+    input  logic run,                  // the timer counts while high; low holds cmp_clk low
+    input  logic cmp_out,
+    output logic cmp_clk,
+    output logic decision,             // cmp_out at the edge that ended the last strobe
+    output logic change                // the cycle after that edge: act on decision
+);
+
+    // cmp_clk is high for cycle 0, cmp_out is read at the edge that ends it, and the user
+    // changes code and swap one edge later, so the tap and the comparator's samplers settle
+    // for PERIOD - 2 cycles.
+    localparam int TIMER_BITS = $clog2(PERIOD);
+    localparam logic [TIMER_BITS-1:0] READ = 1;
+    localparam logic [TIMER_BITS-1:0] CHANGE = 2;
+    localparam logic [TIMER_BITS-1:0] LAST_CYCLE = TIMER_BITS'(PERIOD - 1);
+
+    logic [TIMER_BITS-1:0] timer;
+
+    assign change = run && (timer == CHANGE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            timer    <= '0;
+            cmp_clk  <= 1'b0;
+            decision <= 1'b0;
+        end else if (restart) begin
+            timer   <= CHANGE + 1'b1;
+            cmp_clk <= 1'b0;
+        end else if (!run) begin
+            cmp_clk <= 1'b0;
+        end else begin
+            timer <= (timer == LAST_CYCLE) ? '0 : timer + 1'b1;
+            if (timer == '0)
+                cmp_clk <= 1'b1;
+            else if (timer == READ) begin
+                cmp_clk  <= 1'b0;
+                decision <= cmp_out;
+            end
+        end
+    end
+
+endmodule
