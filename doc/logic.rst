@@ -245,8 +245,8 @@ after reset.
 
 With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
 schematic block runs) the bench printed failures 2, checks 1495, unfit_flagged 18
-and reset_unknown_bits 0, in 120 s of wall time and 193 CPU seconds, 54 s of it for
-the tables. The two misses are zcal_unfit_low at typ and slow, which also raise the
+and reset_unknown_bits 0, in 80 s of wall time and 195 CPU seconds, 27 s of it for
+the tables, on a machine shared with other runs. The two misses are zcal_unfit_low at typ and slow, which also raise the
 impedance stuck flag. Once the pull-down pass ends at code 0, the pull-up pass
 compares the two replica legs at code 0, and their node sits 1.4 mV (typ) and
 0.7 mV (slow) from vdd/2, inside the comparator's 2 mV offset. The straight and

@@ -307,7 +307,8 @@ async def case_off_grid(bench, corner):
 async def case_offset_at_end(bench, corner):
     """A 6 mV offset keeps the straight pull-down pass from flipping before code 31 (DR5).
 
-    The replica is scaled so that its pull-down target sits at code 30.18.
+    The replica is scaled so that its pull-down target sits at code 30.18, where an rppd spread
+    of +25.9 % put it on the model's nominal tables.
     """
     model = corner.part.replica_placed(30.18).changed(comparator=Comparator(offset=0.006))
     status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
@@ -336,8 +337,9 @@ async def case_zcal_unfit_low(bench, corner):
 
 
 async def case_ltrim_unfit_levels(bench, corner):
-    """Levels of codes 16 to 47 sit 2.5 LSB high, which puts padp of code 22 past the last tap:
-    no decision change on that reading, so the nominal codes are held and flagged."""
+    """Levels of codes 16 to 47 sit 2.5 LSB high, which puts padn of candidate code 43 below the
+    first tap of its group at every corner: no decision change on that reading, so the nominal
+    codes are held and flagged."""
     model = corner.part.levels_moved({c: 2.5 for c in range(16, 48)})
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status, ltrim_unfit=1)
