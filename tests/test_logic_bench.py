@@ -130,3 +130,21 @@ def test_bench_runs_add_the_corners_and_fail_on_a_missing_result(tmp_path, monke
     missing = True
     with pytest.raises(logic.BenchError, match="fast"):
         logic.bench_runs(tmp_path, tmp_path / "tables.json")
+
+
+def test_a_failed_block_run_fails_the_bench(tmp_path, monkeypatch, capsys):
+    logic = logic_module()
+
+    def corner_tables(corner, folder, cells, segments, channel_text):
+        if corner == "slow":
+            raise logic.spice.SimulationError("ngspice failed on replica.sp")
+        return {"trim": [15, 15]}
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "leaf_cells", lambda needed: "")
+    monkeypatch.setattr(logic.channel, "write_spice", lambda path: Path(path).write_text("* channel\n"))
+    monkeypatch.setattr(logic, "corner_tables", corner_tables)
+    monkeypatch.setattr(logic, "bench_runs", lambda *args: pytest.fail("the bench ran on no tables"))
+    assert logic.main() == 1
+    assert "replica.sp" in capsys.readouterr().err
+    assert not (tmp_path / "tables.json").exists()
