@@ -75,10 +75,8 @@ or run covers the fault.
      - tb_leg prints the poly share (0.888 or more), the step (1.57 % at most) and
        the calibrated codes (25 at slow, 6 at fast, so 4.5 codes spare after a
        1.5-code offset). RTL bench cases offset_at_code_31, zcal_unfit and
-       zcal_unfit_low on the block tables of typ, slow and fast. At typ and slow
-       zcal_unfit_low also raises the stuck flag (see RP5), a listed miss that keeps
-       logic_failures open. zdiff and zdiff_mismatch from the blocks bench, worst of the
-       four levels.
+       zcal_unfit_low on the block tables of typ, slow and fast. zdiff and
+       zdiff_mismatch from the blocks bench, worst of the four levels.
    * - DR6
      - d leaves routed flops 0.6 ns after ck312 at fast and up to 1.6 ns at slow.
        Capturing on the falling edge fails setup at slow, on the launch edge it races
@@ -246,14 +244,16 @@ Review of the revised plan
    * - RP5
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
        after 64 decisions, so a time-out cannot tell them apart.
-     - A stuck comparator is flagged from its decisions (disagreement at the first
-       code, or over more than 3 codes). The time-out is tested on the wait for the
-       pads, which can really stall.
+     - A stuck comparator is flagged from its decisions, when straight and swapped
+       disagree over more than 3 codes (11 ladder taps). The plan's second test,
+       disagreement at the first code, was dropped (see below). The time-out is
+       tested on the wait for the pads, which can really stall.
      - RTL bench cases stuck_high, stuck_low and pads_dead_timeout on the block
-       tables of typ, slow and fast. Open: the first-code rule also flags a good
-       comparator whose node sits inside its offset band at code 0. On the block
-       tables this happens in zcal_unfit_low at typ and slow, where the pull-up pass
-       starts 1.4 and 0.7 mV from vdd/2 after the pull-down pass ends at code 0.
+       tables of typ, slow and fast. The first-code test flagged a good comparator
+       whose node sat inside its offset band at code 0: on the block tables,
+       zcal_unfit_low at typ and slow, where the pull-up pass starts 1.4 and 0.7 mV
+       from vdd/2 after the pull-down pass ends at code 0. A stuck comparator
+       disagrees at every code, so the band test alone flags it at the fourth code.
 
 Crossed corners
 ---------------

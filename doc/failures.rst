@@ -258,3 +258,15 @@ Comparator search stopped by the simulator
   rule and a 50 ps maximum step.
 - Fix: a search that stops early runs again with gear and a 50 ps step, then with
   the trapezoidal rule and a 50 ps step. The bench fails if it still stops.
+
+Stuck flag on a good comparator
+-------------------------------
+
+- Failed: on the block tables, the logic bench's zcal_unfit_low case raised the
+  impedance stuck flag at typ and slow (2 failures).
+- Cause: once the pull-down pass ends at code 0, the pull-up pass starts 1.4 mV (typ)
+  and 0.7 mV (slow) from vdd/2, inside the comparator's offset, so straight and
+  swapped disagree at the first code, which tx_sweep took for a stuck comparator. The
+  nominal tables put the pull-up half a code higher and hid it.
+- Fix: only a band of more than BAND_LIMIT codes marks a stuck comparator, which
+  disagrees at every code and is still flagged at the fourth (logic bench, 0 failures).

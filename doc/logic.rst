@@ -165,8 +165,10 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   is raised when the chosen codes still exceed 0.52 LSB, or when a reading finds no
   decision change over its taps.
 - Stuck comparator: flagged from the decisions themselves, when straight and swapped
-  already disagree at the first code or disagree over more than 3 codes (11 taps on
-  the ladder).
+  disagree over more than 3 codes (11 taps on the ladder). A stuck comparator
+  disagrees at every code, so it is flagged at the fourth. Disagreement at the first
+  code alone is no sign of it, since a good comparator disagrees there whenever the
+  target sits at code 0.
 - The wait for the pads at the start of the level trim can really stall. The DAC is
   held at 63 and padp is strobed against vdd/2 until it reads above. Without a driver
   supply, or with cmp_out held low, TIMEOUT_WAIT ends it with STATUS[6], and the LUT
@@ -244,11 +246,7 @@ The reset test runs tx_logic alone in Icarus and counts output bits that are unk
 after reset.
 
 With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
-schematic block runs) the bench printed failures 2, checks 1495, unfit_flagged 18
-and reset_unknown_bits 0, in 80 s of wall time and 195 CPU seconds, 27 s of it for
-the tables, on a machine shared with other runs. The two misses are zcal_unfit_low at typ and slow, which also raise the
-impedance stuck flag. Once the pull-down pass ends at code 0, the pull-up pass
-compares the two replica legs at code 0, and their node sits 1.4 mV (typ) and
-0.7 mV (slow) from vdd/2, inside the comparator's 2 mV offset. The straight and
-swapped decisions then disagree at the first code, which the stuck rule above takes
-for a stuck comparator. At fast the node is 3.2 mV off and the case passes.
+schematic block runs) the bench printed failures 0, checks 1495, unfit_flagged 18
+and reset_unknown_bits 0, in 82 s of wall time and 206 CPU seconds on a machine
+shared with other runs. With tests/faults/logic_band_limit.patch applied to a copy it
+printed failures 3 (offset_at_code_31 at every corner).

@@ -19,7 +19,7 @@ module tx_sweep #(
     output logic [WIDTH:0]   low,          // first code where a decision changed
     output logic [WIDTH:0]   high,         // first code where both changed
     output logic             unfit,        // end code reached, or both changed at the first code
-    output logic             stuck         // decisions disagree at the first code or over the band limit
+    output logic             stuck         // decisions disagree over more codes than the band limit
 );
 
     logic             swapped;         // the swapped decision of this code is next or in
@@ -87,7 +87,9 @@ module tx_sweep #(
 
                     if (straight_past != past) begin
                         band <= band + 1'b1;
-                        if (code == 0 || band >= (WIDTH+1)'(BAND_LIMIT))
+                        // A good comparator can disagree at code 0 when the target sits
+                        // there, so only the band's length marks a stuck one.
+                        if (band >= (WIDTH+1)'(BAND_LIMIT))
                             stuck <= 1'b1;
                         if (!low_found) begin
                             low       <= (WIDTH+1)'(code);
