@@ -35,7 +35,7 @@ lane: netlists venv
 	signoff sim signoff/lane.toml lane --corner typ
 
 # the RTL bench and reset test, through signoff
-logic: venv
+logic: netlists venv
 	signoff sim signoff/lane.toml logic --corner typ
 
 # block runs, RTL calibration and the model at slow, through signoff

@@ -46,25 +46,13 @@ def reset_figure(text):
 # CORNER TABLES FROM BLOCK RUNS
 
 def leaf_cells(needed=TABLE_CELLS):
-    """Leaf netlists: signoff's when they hold the cells needed, else build/xschem.
-
-    The logic bench has no corner and no cell list of its own, so signoff
-    hands it an empty netlist.
-    """
+    """Leaf netlists: signoff's when it gives them, else build/xschem while designing."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        text = Path(given).read_text()
-        if all(decks.has_cell(text, cell) for cell in needed):
-            return decks.unique_subckts(text)
-    saved = os.environ.pop("SIGNOFF_NETLIST", None)
-    try:
-        text = spice.cells_text()
-    finally:
-        if saved is not None:
-            os.environ["SIGNOFF_NETLIST"] = saved
+    text = Path(given).read_text() if given else spice.cells_text()
     missing = [cell for cell in needed if not decks.has_cell(text, cell)]
     if missing:
-        raise BenchError(f"no {', '.join(missing)} in build/xschem; run make netlists")
+        source = given or "build/xschem"
+        raise BenchError(f"no {', '.join(missing)} in {source}")
     return decks.unique_subckts(text)
 
 
