@@ -307,6 +307,7 @@ TOGGLES = 2
 # (vdd/4, vdd/2 through both trees, 3vdd/4).
 TAP_OHM = {"typ": 15.8e3, "slow": 18.9e3, "fast": 13.4e3}
 PAD_OHM = 25.0                # driver half against its pad, as the pads present it
+CAL_SEL = {"replica": 0, "pad": 2}   # the logic's cal_sel for zq and padp
 SEARCH_F = "1p"
 
 
@@ -342,7 +343,7 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
     """
     lines = ["* blocks: comparator flip point and decision time through the input swap",
              ".include header.spice", ".include cells.spice", f".options method={method}",
-             ".param cm=0.6 swapped=0 r_node=25 prior=-1"]
+             ".param cm=0.6 swapped=0 r_node=25 prior=-1 select0=0 select1=0"]
     gain_t, gain_v = [0.0], [0.0]
     for k in range(SEARCH_STEPS):
         start = strobe_rise(2 * k + 1) + UPDATE_AFTER
@@ -370,11 +371,18 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
               f"bnode nodesrc 0 V = {{cm}} + (1 - v(test)) * {{prior}} * {PRIOR:g} + v(test) * "
               f"(v(delta) - {{prior}} * {OVERDRIVE:g} * v(toggle))",
               "rnode nodesrc node {r_node}", f"xcnode node 0 cparasitic C={PAD_F}",
+              "vsel0 sel0src 0 {vdd * select0}", f"rsel0 sel0src cal_sel0 {Q_OHM}",
+              "vsel1 sel1src 0 {vdd * select1}", f"rsel1 sel1src cal_sel1 {Q_OHM}",
               "vswap swapsrc 0 {vdd * swapped}", f"rswap swapsrc swap {Q_OHM}",
               f"vclk clksrc 0 pulse(0 {vdd} {STROBE:.6e} {STROBE_EDGE:.3e} {STROBE_EDGE:.3e} "
               f"{STROBE_HIGH - STROBE_EDGE:.6e} {STROBE:.6e})",
               f"rclk clksrc clk {Q_OHM}", "xcout out 0 cparasitic C=5f"]
-    swap = dict(a="node", b="tap", swap="swap", outp="inp", outn="inn", vdd="vdd", vss="0")
+    # The search node is both zq and padp, and cal_sel picks the replica's or the pad's switch.
+    mux = dict(zq="node", rpu="mid", padp="node", padn="mid", cal_sel0="cal_sel0", cal_sel1="cal_sel1",
+               out="muxout", vdd="vdd", vss="0")
+    lines.append(instance("xcalmux", "tx_calmux", subckt_ports(cells_text, "tx_calmux"), mux))
+    lines.append("xcmuxout muxout 0 cparasitic C=2f")
+    swap = dict(a="muxout", b="tap", swap="swap", outp="inp", outn="inn", vdd="vdd", vss="0")
     lines.append(instance("xswap", "tx_swap", subckt_ports(cells_text, "tx_swap"), swap))
     compare = dict(inp="inp", inn="inn", clk="clk", out="out", vdd="vdd", vss="0")
     lines.append(instance("xcmp", "tx_cmp", subckt_ports(cells_text, "tx_cmp"), compare))
@@ -384,11 +392,13 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
         if source not in ("pad", "replica"):
             raise ValueError(f"unknown node source {source!r}")
         resistance = PAD_OHM if source == "pad" else replica_ohm
+        select = CAL_SEL[source]
         for prior in ("low", "high"):
             if only is not None and f"{name}_{prior}" not in only:
                 continue
             body += [f"alterparam cm = {common_mode:.6g}", f"alterparam swapped = {int(swapped)}",
                      f"alterparam r_node = {resistance:g}",
+                     f"alterparam select0 = {select & 1}", f"alterparam select1 = {select >> 1}",
                      f"alterparam prior = {-1 if prior == 'low' else 1}",
                      "reset", f"tran 10p {stop:.6e} 0 {max_step:.3g}",
                      f"wrdata comparator_{name}_{prior}.dat v(clk) v(out) v(delta)", "destroy all"]

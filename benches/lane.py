@@ -22,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
 import blocks_decks  # noqa: E402
 import spice  # noqa: E402
-from model import channel, eye, ffe, measure, pulse  # noqa: E402
+from model import calib, channel, eye, ffe, measure, pulse  # noqa: E402
 
 UI = 400e-12
 CK312 = 8 * UI
@@ -58,6 +58,12 @@ LATENCY_MARKER = 1 << 63      # host word whose first symbol is level 3 and the 
 # near end did otherwise.
 START_UP = (0,) * 12
 SPICE_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
+
+# MISSION MODE
+# The logic holds every calibration control low outside calibration; cmp_out is
+# left as a net.
+MISSION_LOW = (["cal_en", "cal_sel0", "cal_sel1"] + [f"tap_sel{bit}" for bit in range(8)]
+               + ["cmp_swap", "cmp_clk"])
 
 
 # STIMULUS
@@ -138,6 +144,13 @@ def trim_lines(trim, vdd):
     return lines
 
 
+def mission_lines():
+    """Calibration ports as in mission mode: the logic's controls held low, the precision resistor on zq."""
+    lines = [f"v{net} {net} 0 0" for net in MISSION_LOW]
+    lines.append(f"rzq zq vdd {calib.R_PRECISION}")
+    return lines
+
+
 def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
     lines = ["* lane: PRBS7 PAM4 through tx_top and the channel"]
     lines += common_lines(vdd)
@@ -162,7 +175,9 @@ def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, 
     lines += trim_lines(trim, vdd)
     dpins = " ".join(f"d{i}" for i in range(56))
     zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
-    lines.append(f"xtop ck0 ck90 ck180 ck270 ck312 {dpins} {zpins} padp padn vdd 0 tx_top")
+    lines += mission_lines()
+    calpins = " ".join(MISSION_LOW + ["cmp_out", "zq"])
+    lines.append(f"xtop ck0 ck90 ck180 ck270 ck312 {dpins} {zpins} {calpins} padp padn vdd 0 tx_top")
     lines.append("xchan padp padn outp outn channel")
     # KLU alone finds a singular matrix at a floating serialiser node in the op;
     # rshunt ties every node to ground through 1 Tohm to avoid it.

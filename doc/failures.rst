@@ -258,3 +258,13 @@ Comparator search stopped by the simulator
   rule and a 50 ps maximum step.
 - Fix: a search that stops early runs again with gear and a 50 ps step, then with
   the trapezoidal rule and a 50 ps step. The bench fails if it still stops.
+
+Mux testbench stopped at its last time point
+--------------------------------------------
+
+- Failed: every settling transient of the first tb_calmux stopped with "timestep
+  too small" exactly at its stop time, so the deck gave no figure at typical.
+- Cause: with a 20 ps maximum step the simulator's last step before the stop time
+  collapsed. Gear integration and another stop time did not help.
+- Fix: a 10 ps maximum step, which gives the same settling times (within 3 ps) and
+  runs to the end at all three corners.

@@ -27,7 +27,9 @@ xcb3 b3 vss cparasitic C=8f
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
 + d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45
 + d46 d47 d48 d49 d50 d51 d52 d53 d54 d55
-+ zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss
++ zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4
++ cal_en cal_sel0 cal_sel1 tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7
++ cmp_swap cmp_clk cmp_out zq padp padn vdd vss
 
 * CLOCK BUFFERS
 xbuf0 ck0 c0 vdd vss tx_clkbuf
@@ -64,4 +66,25 @@ xt2 d48 d49 d50 d51 d52 d53 d54 d55 c312_t2 c0_t2 c90_t2 c180_t2 c270_t2
 * Pad and ESD capacitance, 200 fF each
 xcpadp padp vss cparasitic C=200f
 xcpadn padn vss cparasitic C=200f
+
+* CALIBRATION
+* The mux, swap and comparator sit at the pads, so the pad taps are short; the replica
+* sits at the zq pin and the ladder beside the comparator. With cal_en low the
+* replica's legs and the ladder's string are open, and with cmp_clk low the
+* comparator's tails are off.
+xreplica zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 cal_en zq rpu vdd vss tx_replica
+xladder tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 cal_en tap vdd vss
++ tx_ladder
+xcalmux zq rpu padp padn cal_sel0 cal_sel1 node vdd vss tx_calmux
+xswap node tap cmp_swap inp inn vdd vss tx_swap
+xcmp inp inn cmp_clk cmp_out vdd vss tx_cmp
+
+* CALIBRATION ROUTES
+* Capacitance only: 100 um of wire is about 10 ohm against the switches' kohms.
+xczq zq vss cparasitic C=10f  $ 100 um from the replica to the mux
+xcrpu rpu vss cparasitic C=10f  $ 100 um from the replica to the mux
+xcpadp_tap padp vss cparasitic C=1f  $ 10 um pad tap to the mux
+xcpadn_tap padn vss cparasitic C=1f  $ 10 um pad tap to the mux
+xcnode node vss cparasitic C=2f  $ 20 um from the mux to the swap
+xccmp_out cmp_out vss cparasitic C=20f  $ 200 um to the logic
 .ends tx_top

@@ -133,9 +133,29 @@ def test_ladder_deck_holds_each_code_a_strobe_period():
     assert "1.280000e-07 0.0 1.280400e-07 1.2" in line
 
 
+CALMUX = ".subckt tx_calmux zq rpu padp padn cal_sel0 cal_sel1 out vdd vss\n.ends\n"
+
+
+def test_comparator_reads_the_node_through_the_mux_on_the_logic_select():
+    cells = (".subckt tx_swap a b swap outp outn vdd vss\n.ends\n"
+             ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n" + CALMUX)
+    cases = [("0_straight", 0.3, False, "pad"), ("1_straight", 0.6, False, "replica")]
+    deck = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
+    lines = deck.splitlines()
+    assert "xcalmux node mid node mid cal_sel0 cal_sel1 muxout vdd 0 tx_calmux" in lines
+    assert "xswap muxout tap swap inp inn vdd 0 tx_swap" in lines
+    body = deck[deck.index(".control"):]
+    pad, replica = body.split("alterparam cm = 0.6")[0], body.split("alterparam cm = 0.6")[1]
+    # padp is cal_sel 2, zq is cal_sel 0
+    assert "alterparam select0 = 0\nalterparam select1 = 1" in pad
+    assert "alterparam select0 = 0\nalterparam select1 = 0" in replica
+    with pytest.raises(ValueError, match="tx_calmux"):
+        decks.comparator_deck(1.2, cells.replace(CALMUX, ""), cases, 18.9e3, 98.0)
+
+
 def test_comparator_deck_runs_every_case_and_refuses_unknown_source():
     cells = (".subckt tx_swap a b swap outp outn vdd vss\n.ends\n"
-             ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n")
+             ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n" + CALMUX)
     cases = [("0_straight", 0.3, False, "pad"), ("0_swapped", 0.3, True, "pad"),
              ("1_straight", 0.6, False, "replica")]
     deck = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
@@ -150,7 +170,7 @@ def test_comparator_deck_runs_every_case_and_refuses_unknown_source():
 
 def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
     cells = (".subckt tx_swap a b swap outp outn vdd vss\n.ends\n"
-             ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n")
+             ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n" + CALMUX)
     cases = [("0_straight", 0.3, False, "pad"), ("1_swapped", 0.6, True, "replica")]
     first = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
     assert ".options method=trap" in first and first.count(" 0 2e-10\n") == 4

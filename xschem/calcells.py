@@ -1,4 +1,4 @@
-"""Writes the calibration cells tx_cmp, tx_swap and tx_ladder as xschem schematics."""
+"""Writes the calibration cells tx_cmp, tx_swap, tx_calmux and tx_ladder as xschem schematics."""
 
 import sys
 from pathlib import Path
@@ -183,6 +183,43 @@ def swap():
     sheet.write()
 
 
+# COMPARATOR INPUT MUX
+def calmux():
+    sheet = Sheet("tx_calmux")
+    for kind, net in [("ipin", "zq"), ("ipin", "rpu"), ("ipin", "padp"), ("ipin", "padn"),
+                      ("ipin", "cal_sel0"), ("ipin", "cal_sel1"), ("opin", "out"),
+                      ("iopin", "vdd"), ("iopin", "vss")]:
+        sheet.port(kind, net)
+
+    sheet.heading("SELECT INVERTERS")
+    sheet.inverter("MS0", "cal_sel0", "sel0b", "0.5u", "1u", "two small gate pairs, static between strobes")
+    sheet.inverter("MS1", "cal_sel1", "sel1b", "0.5u", "1u", "four small gate pairs, static between strobes")
+
+    # cal_sel1 picks within each pair first, so at cal_sel = 0 in mission mode
+    # both pad switches are open and each pad sees one open switch only.
+    sheet.heading("FIRST LEVEL ON CAL_SEL1")
+    first = [("ZQ", "zq", "even", "sel1b", "cal_sel1"), ("PP", "padp", "even", "cal_sel1", "sel1b"),
+             ("RP", "rpu", "odd", "sel1b", "cal_sel1"), ("PN", "padn", "odd", "cal_sel1", "sel1b")]
+    for tag, source, node, on_high, on_low in first:
+        pad = source.startswith("pad")
+        wn, wp = ("0.5u", "1u") if pad else ("1u", "2u")
+        reason = ("half width keeps the pad load near 1.3 fF; 26 kohm worst at slow with the second level"
+                  if pad else "16 kohm worst at vdd/2 and slow with the second level, settles in 21 of 57.6 ns")
+        sheet.mos("nmos", f"MN{tag}", node, on_high, source, wn, reason)
+        sheet.mos("pmos", f"MP{tag}", node, on_low, source, wp, "twice the n width, balances vdd/4 against 3vdd/4")
+
+    sheet.heading("SECOND LEVEL ON CAL_SEL0")
+    for tag, node, on_high, on_low in [("E", "even", "sel0b", "cal_sel0"), ("O", "odd", "cal_sel0", "sel0b")]:
+        sheet.mos("nmos", f"MN{tag}", "out", on_high, node, "1u", "as the replica switches, half the series resistance")
+        sheet.mos("pmos", f"MP{tag}", "out", on_low, node, "2u", "twice the n width, balances vdd/4 against 3vdd/4")
+
+    sheet.heading("WIRE LOADS")
+    sheet.cap("Ceven", "even", "1f", "10 um between the two levels")
+    sheet.cap("Codd", "odd", "1f", "10 um between the two levels")
+    sheet.cap("Cout", "out", "1f", "10 um to the cell edge")
+    sheet.write()
+
+
 # LADDER
 # Units of the string, counted from vss: level k of the pad sits at 252 + 168 k,
 # each level has 63 taps one unit apart around it, and vdd/2 sits at 504.
@@ -308,6 +345,6 @@ def ladder():
 
 
 if __name__ == "__main__":
-    cells = {"tx_cmp": comparator, "tx_swap": swap, "tx_ladder": ladder}
+    cells = {"tx_cmp": comparator, "tx_swap": swap, "tx_calmux": calmux, "tx_ladder": ladder}
     for name in sys.argv[1:] or cells:
         cells[name]()

@@ -21,7 +21,8 @@ d[55:0] --> 7 x tx_slice ------------------------------------------------> padp/
 
 padp/padn (200 fF) -> package -> 50 cm stripline -> package -> 200 fF -> 100 ohm
 
-calibration: tx_replica (zq, rpu), tx_ladder -> tx_swap -> tx_cmp -> cmp_out -> tx_logic
+calibration: tx_replica (zq, rpu), padp, padn -> tx_calmux (cal_sel) -> tx_swap -> tx_cmp -> cmp_out
+             tx_ladder (tap_sel) ------------------------------> tx_swap
 ```
 
 Results
@@ -64,6 +65,11 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Pulse width of tx_pgen | 394.6 ps | 390.8 ps | 394.4 ps | schematic, `benches/tb_pgen.sp` |
 | Pulse fall time, with and without the discharge pull-down | 30.3 / 32.4 ps | 43.0 / 46.5 ps | 22.8 / 24.8 ps | schematic, `benches/tb_pgen.sp` |
 | Ladder's worst tap error | -0.042 LSB | -0.023 LSB | -0.033 LSB | schematic, blocks bench (every step within 0.0003 LSB of an eighth LSB in `benches/tb_ladder.sp`) |
+| Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 10.3, 16.3 kohm | 16.1, 25.7 kohm | 5.6, 8.7 kohm | schematic, `benches/tb_calmux.sp`, at vdd/2 in every case |
+| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 12.7 ns | 20.2 ns | 8.6 ns | same, into tx_swap and tx_cmp strobed every 64 ns (57.6 ns available) |
+| Error from the mux's open switches, other inputs at a rail | 1.1 uV | 16.4 uV (0.014 tap) | 0.2 uV | same, slow at 125 C |
+| Mux load on each pad at 1 GHz, mission mode | 1.20 fF | 1.25 fF | 1.17 fF | same, plus 1 fF of pad tap route in tx_top |
+| Comparator kickback at the selected pad, peak | 0.10 mV | 0.07 mV | 0.23 mV | same, pad behind 25 ohm and 200 fF |
 
 The block benches in the lower rows were run once each at the three corners with
 `python3 benches/spice.py`, outside CI. The trim codes that the RTL finds differ from
@@ -120,8 +126,9 @@ signoff's corner header and cell netlist:
 
 - tx_replica over the 32 trim codes at vdd/2 (pull-up and pull-down conductance),
 - tx_ladder at one operating point (every tap) and a decode check in transient,
-- tx_swap and tx_cmp at the logic's 64 ns strobe, at vdd/2 and at the four pad levels
-  in both swap orders, for the offsets and the decision time,
+- tx_calmux, tx_swap and tx_cmp at the logic's 64 ns strobe, at vdd/2 through the
+  replica's switch and at the four pad levels through the pad's switch, in both swap
+  orders, for the offsets and the decision time,
 - the legs of all seven slices held at each of the 64 DAC codes into the channel deck
   and 100 ohm (pad levels), and at six codes in ac (swing, impedance, return loss),
 - the seven output segments with one one-UI pulse on each slice (slice pulses).
@@ -170,15 +177,36 @@ ngspice.
 | tx_leg, tx_leg2, tx_leg4, tx_leg8 | leaf | SST leg sets of weight 1, 2, 4 and 8: base leg and five trim legs, each switch with its own gate input |
 | tx_seg_t, tx_seg_b1 to tx_seg_b8 | SPICE | two tx_mux41, two pre-drivers with their last stages, legs for padp and padn |
 | tx_slice_t, tx_slice_b1 to tx_slice_b8 | SPICE | tx_ser84 and one segment |
-| tx_top | SPICE | five tx_clkbuf, five RC ladder trunks fed from the centre, slices in the order B0 B1 T0 T1 T2 B2 B3, 200 fF pads |
+| tx_top | SPICE | five tx_clkbuf, five RC ladder trunks fed from the centre, slices in the order B0 B1 T0 T1 T2 B2 B3, 200 fF pads, tx_replica, tx_ladder, tx_calmux, tx_swap and tx_cmp |
 | tx_replica | leaf | replica pull-up and pull-down legs of one T segment with their last-stage gates, zq and rpu nodes, cal_en |
 | tx_ladder | leaf | 1008-step rppd string with 256 eighth-LSB taps and vdd/2, one switch a tap, shared decode, cal_en |
+| tx_calmux | leaf | the comparator's 4:1 input mux on cal_sel, two levels of transmission gates |
 | tx_swap | leaf | transmission-gate input swap |
 | tx_cmp | leaf | double-tail StrongARM with NMOS and PMOS input stages on one latch, input samplers, SR latch |
 
-tx_top has the clock, slice-word, trim and pad ports. The calibration cells are built
-and benched but not yet placed in tx_top, and the comparator's input mux on cal_sel is
-not built (signoff/pending).
+tx_top contains the calibration blocks beside the slices. tx_calmux, tx_swap and tx_cmp
+sit at the pads, and the replica at the zq pin. The mux passes zq, rpu, padp or padn to
+the swap's first input and the ladder's tap goes to its second, so cmp_out is high when
+the selected node is above the tap. With cal_en, cmp_clk and the other controls low
+(mission mode) the replica's legs and the ladder's string are open and the comparator's
+tails are off, so the calibration blocks draw no static current. tx_top has 4,178
+transistors, 662 of them in the calibration blocks (3,516 before they were placed).
+
+| Port | Dir | Meaning |
+|---|---|---|
+| ck0, ck90, ck180, ck270, ck312 | in | quadrature 625 MHz clocks and the 312.5 MHz clock |
+| d0 to d55 | in | slice words, 8 bits a slice in the order B0 B1 B2 B3 T0 T1 T2 |
+| zpu0 to zpu4, zpd0 to zpd4 | in | impedance trim codes, common to the slices and the replica |
+| cal_en | in | replica and ladder enable |
+| cal_sel0, cal_sel1 | in | comparator input: 0 zq, 1 rpu, 2 padp, 3 padn |
+| tap_sel0 to tap_sel7 | in | ladder tap |
+| cmp_swap, cmp_clk | in | comparator input swap and strobe |
+| cmp_out | out | comparator decision |
+| zq | inout | replica pull-down node, 196.9 ohm to vdd on the board |
+| padp, padn | out | line |
+| vdd, vss | supply | 1.2 V |
+
+The port order of the subcircuit is the order of this table.
 
 Tools
 -----
