@@ -10,8 +10,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * INPUTS
-* zq and rpu behind the replica's Thevenin resistance (196.9 ohm against the leg,
-* about half of it), the pads behind the driver half (25 ohm) with their 200 fF.
+* zq and rpu behind 98.4 ohm (196.9 ohm in parallel with a leg at its calibrated
+* code), the pads behind the driver half (25 ohm) with their 200 fF.
 Vzq zqsrc 0 {lzq*vdd}
 Rzq zqsrc zq 98.4
 Xczq zq vss cparasitic C=20f

@@ -98,7 +98,9 @@ gate and two sg13g2_buf_4 levels, fanout 8), measured at the same corner by a sh
 deck ahead of the lane deck. d starts low, as the flops power up. A second short
 deck times one slice from the clock pin to the pad. The five clocks come from 50 ohm
 sources with 40 ps edges, and the pads drive the channel ladder into 200 fF and
-100 ohm at the far end. The lane deck runs with KLU (rshunt 1e12).
+100 ohm at the far end. The calibration ports are held as in mission mode: cal_en, cal_sel,
+tap_sel, cmp_swap and cmp_clk low from sources, zq through the 196.9 ohm precision
+resistor to vdd, and cmp_out left open. The lane deck runs with KLU (rshunt 1e12).
 
 The far end is expected at a time fixed by the pipeline (13 UI from the launching
 ck312 edge to lane 0's pulse window), the slice's clock-to-pad delay and the channel
@@ -189,7 +191,10 @@ sit at the pads, and the replica at the zq pin. The mux passes zq, rpu, padp or 
 the swap's first input and the ladder's tap goes to its second, so cmp_out is high when
 the selected node is above the tap. With cal_en, cmp_clk and the other controls low
 (mission mode) the replica's legs and the ladder's string are open and the comparator's
-tails are off, so the calibration blocks draw no static current. tx_top has 4,178
+tails are off, so the calibration blocks draw no static current. Note that at typical
+the simulator's operating point leaves the comparator's output latch balanced at 0.61 V,
+where it draws 28 uA until the first strobe sets it (operating point of the five cells
+alone, run once outside CI; 0.2 uA at slow and 0.03 uA at fast). tx_top has 4,178
 transistors, 662 of them in the calibration blocks (3,516 before they were placed).
 
 | Port | Dir | Meaning |
