@@ -270,3 +270,13 @@ Stuck flag on a good comparator
   nominal tables put the pull-up half a code higher and hid it.
 - Fix: only a band of more than BAND_LIMIT codes marks a stuck comparator, which
   disagrees at every code and is still flagged at the fourth (logic bench, 0 failures).
+
+Mux testbench stopped at its last time point
+--------------------------------------------
+
+- Failed: every settling transient of the first tb_calmux stopped with "timestep
+  too small" exactly at its stop time, so the deck gave no figure at typical.
+- Cause: with a 20 ps maximum step the simulator's last step before the stop time
+  collapsed. Gear integration and another stop time did not help.
+- Fix: a 10 ps maximum step, which gives the same settling times (within 3 ps) and
+  runs to the end at all three corners.
