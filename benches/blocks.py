@@ -22,7 +22,7 @@ NOMINAL_LEVELS = ffe.NOMINAL_LEVELS
 FIRST_JUDGED = 8              # symbols that fill the FFE history and the channel
 JUDGED = 127                  # one PRBS7 period
 RECORD_BEFORE = 1.0           # UI of each slice's pulse record before its launch
-RECORD_AFTER = 4.5            # UI after it, short of the next slice's pulse
+RECORD_AFTER = 5.5            # UI after it, short of the next slice's pulse
 COMPARATOR_RETRIES = (("gear", 50e-12), ("trap", 50e-12))   # numerics for searches cut short
 FLAGS = ("pd_unfit", "pu_unfit", "zcal_stuck", "ltrim_unfit", "ltrim_stuck",
          "timed_out_zcal", "timed_out_wait", "timed_out_ltrim", "timed_out_lut")
@@ -150,8 +150,22 @@ def impedance_run(folder, trim, codes, vdd, cells, segments):
 
 
 def pulse_runs(folder, trim, vdd):
-    """Each slice's pad difference, on a time axis whose zero is its launch."""
-    spice.run(decks.pulse_deck(*trim, vdd), folder, "pulses")
+    """Each slice's pad difference through tx_top, on a time axis whose zero is its launch.
+
+    The launch is the pin time of the slice's window by the pipeline's count, the
+    same for every slice, so a slice that is late at the pad shows a late pulse.
+    """
+    top = (spice.ROOT / "spice" / "tx_top.sp").read_text()
+    try:
+        spice.run(decks.pulse_deck(*trim, vdd, top), folder, "pulses")
+    except spice.SimulationError:
+        # KLU can still report a singular matrix during the operating point's gmin
+        # steps. The run is then repeated with the default solver, which gave the
+        # same pulses to 0.001 mV where both ran.
+        if "singular matrix" not in (folder / "pulses.log").read_text(errors="replace"):
+            raise
+        say("pulse run: KLU found a singular matrix, run again with the default solver")
+        spice.run(decks.pulse_deck(*trim, vdd, top, solver="default"), folder, "pulses_default")
     data = np.loadtxt(folder / "pulses.dat", ndmin=2)
     if data.ndim != 2 or data.shape[1] != 4 or len(data) < 100:
         raise BenchError(f"pulses.dat: unexpected shape {data.shape}")

@@ -4,22 +4,18 @@ import re
 
 import numpy as np
 
-from model import ffe
+from model import calib, ffe
 
 UI = 400e-12
 CK625 = 4 * UI
 EDGE = 40e-12                 # bench clock and data edges
 CLOCK_OHM = 50.0              # clock sources
 Q_OHM = 1000.0                # 8:4 retime output stage (2.4u/1.2u inverter)
-Q_DELAY = 100e-12             # retime clock to q, from the ck0 edge
-FIRST_EDGE = 1.6e-9           # first ck0 rising edge
-FIRST_PULSE_CYCLE = 2         # ck625 cycles of start-up before the first slice pulse
-PULSE_SPACING = 1             # ck625 cycles between slice pulses
+FIRST_EDGE = 1.6e-9           # first ck0 and ck312 rising edge
 LOAD_OHM = 100.0              # across the pads
 PAD_F = "200f"
 SEGMENT = {"B0": "tx_seg_b1", "B1": "tx_seg_b2", "B2": "tx_seg_b4", "B3": "tx_seg_b8",
            "T0": "tx_seg_t", "T1": "tx_seg_t", "T2": "tx_seg_t"}
-SPICE_LEVELS = ["tx_mux41", "tx_seg_b", "tx_seg_t"]
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
 ZPINS = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
 
@@ -46,16 +42,6 @@ def trim_sources(zpu, zpd):
 
 def segment_text(root):
     return "\n".join((root / "spice" / f"{level}.sp").read_text() for level in ("tx_seg_b", "tx_seg_t"))
-
-
-def segment_lines():
-    lines = [f".include $ROOT/spice/{level}.sp" for level in SPICE_LEVELS]
-    for name in ffe.SLICE_NAMES:
-        q = " ".join(f"q{j}_{name}" for j in range(4))
-        qb = " ".join(f"qb{j}_{name}" for j in range(4))
-        lines.append(f"xseg_{name} {q} {qb} {' '.join(CLOCKS)} {ZPINS} padp padn vdd 0 "
-                     f"{SEGMENT[name]}")
-    return lines
 
 
 def segment_legs(segment_text):
@@ -439,55 +425,131 @@ def impedance_deck(zpu, zpd, codes, vdd, cells_text, segment_text):
 
 
 # SLICE PULSES
+# tx_top is driven from its pins as the lane drives it: ck312 captures the word
+# on d, and symbol j of that word leaves in window j after the pipeline. Slice k
+# sends one symbol of 1 at symbol PULSE_FIRST + PULSE_SPACING * k of the run,
+# every other symbol being code 0, so one run carries all seven pulses, apart
+# enough for each pad pulse to settle.
 
-def pulse_cycle(index):
-    return FIRST_PULSE_CYCLE + PULSE_SPACING * index
-
-
-def launch_time(index):
-    """ck90's rising edge that opens window 0 of the slice's pulse cycle."""
-    return FIRST_EDGE + pulse_cycle(index) * CK625 + UI + EDGE / 2
-
-
-def pulse_stop():
-    return launch_time(len(ffe.SLICE_NAMES) - 1) + 5 * UI
+CK312 = 8 * UI
+D_OHM = 1000.0                # launch flop output stage
+SYMBOLS_PER_WORD = ffe.SYMBOLS_PER_CYCLE
+SLICE_WIDTH = 8               # d pins of a slice, one a symbol of the word
+PIPELINE_UI = 13              # ck312 launch edge to the word's first window, as in the lane
+PULSE_FIRST = 4               # symbols after the first word's first window
+PULSE_SPACING = 6             # symbols between slice pulses
+TOP_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
+TOP_CLOCKS = CLOCKS + ("ck312",)
+CALIBRATION_INPUTS = re.compile(r"cal_en|cal_sel\d+|tap_sel\d+|cmp_swap|cmp_clk")
 
 
 def pwl(times, values):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in zip(times, values)) + ")"
 
 
-def pulse_deck(zpu, zpd, vdd):
-    """Each slice in turn sends one symbol of 1 on q0 while every other input holds code 0.
+def clock_source(name, delay, period, vdd):
+    width = period / 2 - EDGE
+    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{width:.6e} {period:.6e})\n"
+            f"r{name} {name}_src {name} {CLOCK_OHM}")
 
-    Slice k's pulse goes out in window 0 of ck625 cycle pulse_cycle(k), so one run
-    carries all seven pulses, apart enough for each pad pulse to settle.
+
+def pulse_symbol(index):
+    return PULSE_FIRST + PULSE_SPACING * index
+
+
+def launch_time(index):
+    """Pin time at which slice index's pulse window opens, by the pipeline's count.
+
+    Word w is put on d half a cycle after ck312 pin edge w - 1, so the first word
+    is held from the start and captured on the first edge.
     """
-    lines = head("* blocks: one-UI pulse of each slice, others at code 0, into 100 ohm")
-    lines += ["vdd vdd 0 {vdd}", "vqlo qlo 0 0", "vqhi qhi 0 {vdd}"]
+    word, symbol = divmod(pulse_symbol(index), SYMBOLS_PER_WORD)
+    edge = FIRST_EDGE + (word - 1) * CK312 + EDGE / 2
+    return edge + (PIPELINE_UI + symbol) * UI
+
+
+def pulse_stop():
+    return launch_time(len(ffe.SLICE_NAMES) - 1) + 6 * UI
+
+
+def pulse_words():
+    """d[55:0] of each word: one symbol of 1 for each slice in turn, code 0 elsewhere."""
+    last = pulse_symbol(len(ffe.SLICE_NAMES) - 1) // SYMBOLS_PER_WORD
+    words = [0] * (last + 1)
+    for index in range(len(ffe.SLICE_NAMES)):
+        word, symbol = divmod(pulse_symbol(index), SYMBOLS_PER_WORD)
+        words[word] |= 1 << (SLICE_WIDTH * index + symbol)
+    return words
+
+
+def d_sources(words, vdd):
+    """A source behind the flop's resistance on every d pin, each word from mid-cycle."""
+    lines = []
+    for bit in range(SLICE_WIDTH * len(ffe.SLICE_NAMES)):
+        levels = [words[w] >> bit & 1 for w in range(len(words))]
+        times, values = [0.0], [vdd * levels[0]]
+        for w in range(1, len(levels)):
+            if levels[w] != levels[w - 1]:
+                change = FIRST_EDGE + (w - 0.5) * CK312
+                times += [change, change + EDGE]
+                values += [vdd * levels[w - 1], vdd * levels[w]]
+        lines.append(f"vd{bit} dsrc{bit} 0 " + pwl(times, values))
+        lines.append(f"rd{bit} dsrc{bit} d{bit} {D_OHM:g}")
+    return lines
+
+
+def top_nets(ports):
+    """tx_top's nets on the bench, by port name; the calibration inputs are held low."""
+    needed = set(TOP_CLOCKS) | {f"d{bit}" for bit in range(SLICE_WIDTH * len(ffe.SLICE_NAMES))}
+    needed |= set(ZPINS.split()) | {"padp", "padn", "vdd", "vss"}
+    names = [port.lower() for port in ports]
+    missing = sorted(needed - set(names))
+    if missing:
+        raise ValueError(f"tx_top has no port {', '.join(missing)}")
+    nets = {}
+    for name in names:
+        if name == "vss":
+            nets[name] = "0"
+        elif CALIBRATION_INPUTS.fullmatch(name):
+            nets[name] = "0"
+        elif name in needed or name in ("zq", "cmp_out"):
+            nets[name] = name
+        else:
+            raise ValueError(f"tx_top port {name} is not one the bench can drive")
+    return nets
+
+
+def pulse_deck(zpu, zpd, vdd, top_text, solver="klu"):
+    """tx_top from its pins, the pads across 100 ohm; top_text is tx_top's SPICE level."""
+    lines = head("* blocks: one-UI pulse of each slice through tx_top, others at code 0, into 100 ohm")
+    lines += [f".include $ROOT/spice/{level}.sp" for level in TOP_LEVELS]
+    lines += ["vdd vdd 0 {vdd}"]
     lines += trim_sources(zpu, zpd)
+
+    # CLOCKS
     for k, clock in enumerate(CLOCKS):
-        delay = FIRST_EDGE + k * UI
-        width = CK625 / 2 - EDGE
-        lines.append(f"v{clock} {clock}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{width:.6e} {CK625:.6e})")
-        lines.append(f"r{clock} {clock}_src {clock} {CLOCK_OHM}")
-    for index, name in enumerate(ffe.SLICE_NAMES):
-        # q0 is retimed by ck0, so it changes just after ck0 rises and holds one cycle
-        start = FIRST_EDGE + pulse_cycle(index) * CK625 + Q_DELAY
-        times = [0.0, start, start + EDGE, start + CK625, start + CK625 + EDGE]
-        lines.append(f"vq0_{name} q0src_{name} 0 " + pwl(times, [0, 0, vdd, vdd, 0]))
-        lines.append(f"vqb0_{name} qb0src_{name} 0 " + pwl(times, [vdd, vdd, 0, 0, vdd]))
-        lines.append(f"rq0_{name} q0src_{name} q0_{name} {Q_OHM}")
-        lines.append(f"rqb0_{name} qb0src_{name} qb0_{name} {Q_OHM}")
-        for j in range(1, 4):
-            lines.append(f"rq{j}_{name} qlo q{j}_{name} {Q_OHM}")
-            lines.append(f"rqb{j}_{name} qhi qb{j}_{name} {Q_OHM}")
-    lines += segment_lines()
-    lines += [f"rload padp padn {LOAD_OHM}",
-              f"xcpadp padp 0 cparasitic C={PAD_F}", f"xcpadn padn 0 cparasitic C={PAD_F}"]
+        lines.append(clock_source(clock, FIRST_EDGE + k * UI, CK625, vdd))
+    lines.append(clock_source("ck312", FIRST_EDGE, CK312, vdd))
+
+    # WORDS AND CALIBRATION PINS
+    lines += d_sources(pulse_words(), vdd)
+    ports = subckt_ports(top_text, "tx_top")
+    nets = top_nets(ports)
+    if "zq" in nets:
+        lines.append(f"rzq vdd zq {calib.R_PRECISION:g}")
+    lines.append(instance("xtop", "tx_top", ports, nets))
+    lines.append(f"rload padp padn {LOAD_OHM}")
+    # As in the lane deck: KLU alone finds a floating serialiser node singular at
+    # the operating point, and rshunt ties every node to ground through 1 Tohm.
+    if solver == "klu":
+        lines.append(".options klu rshunt=1e12")
+    elif solver != "default":
+        raise ValueError(f"unknown solver {solver!r}")
+
     body = ["save padp padn",
             # the time-step control refines the edges, the bound only holds the flat parts
             f"tran 5p {pulse_stop():.6e} 0 20p",
             "wrdata pulses.dat v(padp) v(padn)"]
     return "\n".join(lines + control(body))
+

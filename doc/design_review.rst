@@ -238,8 +238,15 @@ Review of the revised plan
        59 to 86 mV at slow, so it would not be caught, and a patch to a leaf of the
        drawn segment would no longer reach the T slices.
      - Circuit faults are planted in tx_slice, tx_ser84 or tx_top, and each is shown
-       failing its row before it is adopted.
-     - Not built yet: both circuit faults are pending.
+       failing its row before it is adopted. The blocks bench takes the slice pulses
+       through tx_top from its pins, so these levels reach the model.
+     - Fault trunk_section_kohm writes tx_top's trunk section from T1 to T2 as 4.1k
+       instead of 4.1 ohm, and the pulses of T2, B2 and B3 leave the pads about 360 ps
+       late. Blocks bench at slow on the schematic (signoff sim, no mismatch):
+       model_eye_height -114.3 mV and model_eye_width 0 UI with the patch, 96.1 mV and
+       0.555 UI without it. The faults stage of a whole signoff run has not run it
+       yet. The second circuit fault is pending, and both are to be run again once
+       tx_seg_t's layout is in the lane.
    * - RP5
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
        after 64 decisions, so a time-out cannot tell them apart.

@@ -258,3 +258,26 @@ Comparator search stopped by the simulator
   rule and a 50 ps maximum step.
 - Fix: a search that stops early runs again with gear and a 50 ps step, then with
   the trapezoidal rule and a 50 ps step. The bench fails if it still stops.
+
+Slice pulse records too close for a late slice
+----------------------------------------------
+
+- Failed: with the slice pulses 4 UI apart in the tx_top pulse deck, a trunk fault
+  that made three slices about 350 ps late stopped a design-time run of the pulse deck
+  and the model at slow with "near-end pulse does not settle back to its level before
+  launch", instead of giving an eye.
+- Cause: each record starts 1 UI before its launch, and the pad pulse already ends
+  about 3 UI after it, so a late pulse fell into the next slice's level before launch.
+- Fix: the pulses are 6 UI apart and each record runs 5.5 UI after its launch, which
+  leaves room for a slice more than a UI late. The pulse run costs about a quarter more.
+
+KLU singular matrix in the tx_top pulse deck
+--------------------------------------------
+
+- Failed: with KLU and rshunt=1e12, the pulse deck of a faulted tx_top (a trunk section
+  of 4.1 kohm between T1 and T0) reported a singular matrix at a PSP internal node during
+  the operating point's gmin steps, and the bench counts that as a failed run.
+- Cause: not found. The intact tx_top at slow gave no such report, and both solvers gave
+  the same pulses (0.000 mV apart) on the intact deck at slow.
+- Fix: a pulse run that fails on a singular matrix runs again with the default solver,
+  and the bench fails if that run fails too.

@@ -74,12 +74,111 @@ def test_subckt_ports_and_has_cell():
         decks.subckt_ports(text, "tx_leg2")
 
 
-def test_pulse_records_do_not_overlap():
-    # each slice's record ends before the next slice's window opens
+CALIBRATION_PORTS = (["cal_en", "cal_sel0", "cal_sel1"] + [f"tap_sel{b}" for b in range(8)]
+                     + ["cmp_swap", "cmp_clk", "cmp_out", "zq"])
+
+
+def top_text(ports):
+    lines = [".subckt tx_top " + " ".join(ports[:5])]
+    lines += ["+ " + " ".join(ports[k:k + 12]) for k in range(5, len(ports), 12)]
+    return "\n".join(lines + [".ends tx_top", ""])
+
+
+def top_line(deck):
+    words = []
+    for line in deck.splitlines():
+        if line.startswith("xtop "):
+            words = line.split()
+    assert words and words[-1] == "tx_top"
+    return words[1:-1]
+
+
+def test_pulse_records_leave_room_for_a_late_slice():
+    # 6 UI apart, so a record of 1 UI before launch and 5.5 after holds a slice
+    # more than a UI late without the next slice's pulse
     ui = decks.UI
     for k in range(len(ffe.SLICE_NAMES) - 1):
-        assert decks.launch_time(k + 1) - decks.launch_time(k) >= 4 * ui - 1e-15
-    assert decks.pulse_stop() >= decks.launch_time(6) + 4.5 * ui
+        assert decks.launch_time(k + 1) - decks.launch_time(k) >= 6 * ui - 1e-15
+    assert decks.pulse_stop() >= decks.launch_time(6) + 5.5 * ui
+
+
+def test_launch_counts_the_pipeline_from_the_clock_pins():
+    # B0 at symbol 4 of the word captured on the first ck312 edge (1.6 ns):
+    # 2 + 2 + 1 UI to its window 0, then 4 UI, plus half the 40 ps pin edge
+    assert decks.launch_time(0) == pytest.approx(1.6e-9 + 9 * 400e-12 + 20e-12, abs=1e-15)
+    # B1 at symbol 2 of the second word, launched on that first edge
+    assert decks.launch_time(1) == pytest.approx(1.6e-9 + 15 * 400e-12 + 20e-12, abs=1e-15)
+    assert decks.launch_time(6) - decks.launch_time(0) == pytest.approx(36 * 400e-12, abs=1e-15)
+
+
+def test_pulse_words_send_one_symbol_of_each_slice_on_its_own_d_pin():
+    words = decks.pulse_words()
+    assert sum(bin(word).count("1") for word in words) == len(ffe.SLICE_NAMES)
+    for k, name in enumerate(ffe.SLICE_NAMES):
+        symbol = decks.pulse_symbol(k)
+        # the slice's d bit is the one that its code adds to the code below it
+        codes = [0] * (8 * len(words))
+        below = list(codes)
+        codes[symbol] = 2 ** k if k < 4 else 16 * (k - 3)
+        below[symbol] = 0 if k < 5 else 16 * (k - 4)
+        own = [a ^ b for a, b in zip(ffe.slice_words(codes), ffe.slice_words(below))]
+        assert [word & mask for word, mask in zip(words, own)] == own, name
+    assert words[0] == 1 << 4 and words[1] == 1 << 10
+
+
+def test_d_sources_change_each_word_half_a_cycle_after_its_launch_edge():
+    lines = decks.d_sources(decks.pulse_words(), 1.2)
+    source = {line.split()[0]: line for line in lines}
+    # d4 (B0, symbol 4 of the first word) is held from the start and falls for word 1
+    assert source["vd4"].endswith("pwl(0.000000e+00 1.2 3.200000e-09 1.2 3.240000e-09 0.0)")
+    # d10 (B1, symbol 2 of word 1) is high for that word alone
+    assert source["vd10"].endswith("pwl(0.000000e+00 0.0 3.200000e-09 0.0 3.240000e-09 1.2 "
+                                   "6.400000e-09 1.2 6.440000e-09 0.0)")
+    assert source["vd0"].endswith("pwl(0.000000e+00 0.0)")
+    assert "rd55 dsrc55 d55 1000" in lines
+
+
+def test_pulse_deck_drives_todays_tx_top_by_port_name():
+    ports = decks.subckt_ports((ROOT / "spice" / "tx_top.sp").read_text(), "tx_top")
+    deck = decks.pulse_deck(15, 15, 1.2, (ROOT / "spice" / "tx_top.sp").read_text())
+    nets = dict(zip(ports, top_line(deck)))
+    assert len(nets) == len(ports)
+    assert all(nets[f"d{i}"] == f"d{i}" for i in range(56))
+    assert nets["ck312"] == "ck312" and nets["ck90"] == "ck90"
+    assert nets["vss"] == "0" and nets["padn"] == "padn"
+    assert "vck312 ck312_src 0 pulse(0 1.2 1.600000e-09 4.000e-11 4.000e-11 " \
+           "1.560000e-09 3.200000e-09)" in deck
+    assert "vck90 ck90_src 0 pulse(0 1.2 2.000000e-09 " in deck
+    assert "rzq" not in deck
+
+
+def test_pulse_deck_holds_the_calibration_pins_of_tx_top():
+    ports = (["ck0", "ck90", "ck180", "ck270", "ck312"] + [f"d{i}" for i in range(56)]
+             + [f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)]
+             + CALIBRATION_PORTS + ["padp", "padn", "vdd", "vss"])
+    deck = decks.pulse_deck(15, 15, 1.2, top_text(ports))
+    nets = dict(zip(ports, top_line(deck)))
+    assert all(nets[port] == "0" for port in CALIBRATION_PORTS[:13])
+    assert nets["cmp_out"] == "cmp_out" and nets["zq"] == "zq"
+    assert "rzq vdd zq 196.9" in deck.splitlines()
+    assert nets["zpd4"] == "zpd4" and nets["padp"] == "padp" and nets["vss"] == "0"
+
+    # the same ports in another order follow the subcircuit
+    shuffled = ports[::-1]
+    nets = dict(zip(shuffled, top_line(decks.pulse_deck(15, 15, 1.2, top_text(shuffled)))))
+    assert nets["cal_sel1"] == "0" and nets["d55"] == "d55" and nets["vdd"] == "vdd"
+
+
+def test_pulse_deck_refuses_a_tx_top_it_cannot_drive():
+    ports = (["ck0", "ck90", "ck180", "ck270", "ck312"] + [f"d{i}" for i in range(56)]
+             + [f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)]
+             + ["padp", "padn", "vdd", "vss"])
+    with pytest.raises(ValueError, match="test_en"):
+        decks.pulse_deck(15, 15, 1.2, top_text(ports + ["test_en"]))
+    with pytest.raises(ValueError, match="d55"):
+        decks.pulse_deck(15, 15, 1.2, top_text([p for p in ports if p != "d55"]))
+    with pytest.raises(ValueError, match="tx_top"):
+        decks.pulse_deck(15, 15, 1.2, ".subckt tx_slice_t a b\n.ends\n")
 
 
 def test_binary_expression_counts_every_tap_sel():
@@ -160,3 +259,60 @@ def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
     assert again.count("\ntran ") == 1 and " 0 5e-11\n" in again
     assert "comparator_1_swapped_high.dat" in again
     assert "comparator_0_straight_low.dat" not in again
+
+
+def test_pulse_deck_solvers():
+    top = (ROOT / "spice" / "tx_top.sp").read_text()
+    assert ".options klu rshunt=1e12" in decks.pulse_deck(15, 15, 1.2, top)
+    assert "klu" not in decks.pulse_deck(15, 15, 1.2, top, solver="default")
+    with pytest.raises(ValueError, match="solver"):
+        decks.pulse_deck(15, 15, 1.2, top, solver="sparse")
+
+
+def pad_run(folder, late):
+    """pulses.dat with a 300 mV, one-UI pulse of each slice 800 ps after its launch, plus late."""
+    t = np.arange(0.0, decks.pulse_stop(), 5e-12)
+    padp = np.full_like(t, 0.3)
+    for k, name in enumerate(ffe.SLICE_NAMES):
+        start = decks.launch_time(k) + 800e-12 + late.get(name, 0.0)
+        padp[(t >= start) & (t < start + decks.UI)] += 0.3
+    padn = np.full_like(t, 0.9)
+    np.savetxt(folder / "pulses.dat", np.column_stack([t, padp, t, padn]))
+
+
+def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path, monkeypatch):
+    import blocks
+
+    calls = []
+
+    def run(deck, folder, name, timeout=None):
+        calls.append((name, ".options klu" in deck))
+        if name == "pulses":
+            (folder / "pulses.log").write_text("Warning: singular matrix:  check node x\n")
+            raise blocks.spice.SimulationError("singular")
+        pad_run(folder, {"T1": 300e-12})
+        return {}
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    runs = blocks.pulse_runs(tmp_path, (15, 15), 1.2)
+    assert calls == [("pulses", True), ("pulses_default", False)]
+    for name, (t, v) in runs.items():
+        rise = t[np.argmax(v > -0.45)]
+        assert rise == pytest.approx(1.1e-9 if name == "T1" else 0.8e-9, abs=6e-12), name
+        assert t[0] == pytest.approx(-decks.UI, abs=6e-12) and t[-1] > 5.4 * decks.UI
+
+
+def test_pulse_runs_fail_on_any_other_simulator_error(tmp_path, monkeypatch):
+    import blocks
+
+    calls = []
+
+    def run(deck, folder, name, timeout=None):
+        calls.append(name)
+        (folder / "pulses.log").write_text("Error: unknown subckt: tx_top\n")
+        raise blocks.spice.SimulationError("failed")
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.pulse_runs(tmp_path, (15, 15), 1.2)
+    assert calls == ["pulses"]
