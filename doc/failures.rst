@@ -280,4 +280,5 @@ KLU singular matrix in the tx_top pulse deck
 - Cause: not found. The intact tx_top at slow gave no such report, and both solvers gave
   the same pulses (0.000 mV apart) on the intact deck at slow.
 - Fix: a pulse run that fails on a singular matrix runs again with the default solver,
-  and the bench fails if that run fails too.
+  and the bench fails if that run fails too. The faulted deck then ran through on the
+  default solver (a design-time run of the pulse deck and model at slow).
