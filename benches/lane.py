@@ -57,14 +57,7 @@ LATENCY_MARKER = 1 << 63      # host word whose first symbol is level 3 and the 
 # first launch). The model sends the same, and check_start_up fails a run whose
 # near end did otherwise.
 START_UP = (0,) * 12
-SPICE_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
-
-# MISSION MODE
-# The logic holds every calibration control low outside calibration; cmp_out is
-# left as a net.
-MISSION_LOW = (["cal_en", "cal_sel0", "cal_sel1"] + [f"tap_sel{bit}" for bit in range(8)]
-               + ["cmp_swap", "cmp_clk"])
-
+SPICE_LEVELS = blocks_decks.TOP_LEVELS
 
 # STIMULUS
 
@@ -144,13 +137,6 @@ def trim_lines(trim, vdd):
     return lines
 
 
-def mission_lines():
-    """Calibration ports as in mission mode: the logic's controls held low, the precision resistor on zq."""
-    lines = [f"v{net} {net} 0 0" for net in MISSION_LOW]
-    lines.append(f"rzq zq vdd {calib.R_PRECISION}")
-    return lines
-
-
 def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
     lines = ["* lane: PRBS7 PAM4 through tx_top and the channel"]
     lines += common_lines(vdd)
@@ -173,11 +159,10 @@ def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, 
 
     # DUT
     lines += trim_lines(trim, vdd)
-    dpins = " ".join(f"d{i}" for i in range(56))
-    zpins = " ".join([f"zpu{b}" for b in range(5)] + [f"zpd{b}" for b in range(5)])
-    lines += mission_lines()
-    calpins = " ".join(MISSION_LOW + ["cmp_out", "zq"])
-    lines.append(f"xtop ck0 ck90 ck180 ck270 ck312 {dpins} {zpins} {calpins} padp padn vdd 0 tx_top")
+    # the logic holds every calibration control low outside calibration
+    ports = blocks_decks.subckt_ports((spice.ROOT / "spice" / "tx_top.sp").read_text(), "tx_top")
+    lines.append(f"rzq zq vdd {calib.R_PRECISION}")
+    lines.append(blocks_decks.instance("xtop", "tx_top", ports, blocks_decks.top_nets(ports)))
     lines.append("xchan padp padn outp outn channel")
     # KLU alone finds a singular matrix at a floating serialiser node in the op;
     # rshunt ties every node to ground through 1 Tohm to avoid it.

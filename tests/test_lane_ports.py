@@ -60,7 +60,7 @@ def test_the_transistor_lane_holds_calibration_in_mission_mode():
     port = dict(zip(top_ports(), nets))
     lines = deck.splitlines()
     for name in ["cal_en", "cal_sel0", "cal_sel1", "cmp_swap", "cmp_clk"] + [f"tap_sel{b}" for b in range(8)]:
-        assert f"v{port[name]} {port[name]} 0 0" in lines
+        assert port[name] == "0"
     assert f"rzq {port['zq']} vdd 196.9" in lines
     assert port["cmp_out"] == "cmp_out" and port["padp"] == "padp" and port["vss"] == "0"
 
