@@ -133,7 +133,9 @@ signoff's corner header and cell netlist:
   orders, for the offsets and the decision time,
 - the legs of all seven slices held at each of the 64 DAC codes into the channel deck
   and 100 ohm (pad levels), and at six codes in ac (swing, impedance, return loss),
-- the seven output segments with one one-UI pulse on each slice (slice pulses).
+- tx_top from its pins, with one one-UI symbol of 1 from each slice in turn on d and
+  code 0 elsewhere (slice pulses), so the clock buffers, trunks and serialisers are in
+  the pulses. Each record's time zero is the slice's launch time from the clock pins.
 
 The RTL's calibration then runs in Icarus on those tables (benches/blocks_rtl.py), the
 pad tables are rerun at the trim codes it found, and the driver's figures are taken
@@ -148,8 +150,10 @@ rtl/ holds tx_logic and its modules; doc/logic.rst gives its ports, registers an
 calibration rules. `benches/logic.py` is the `logic` bench: the cocotb bench on
 Icarus (tb/test_tx_logic.py) closes the calibration loops around model/calib.py and
 checks the data path against model/ffe.py, and a plain Icarus test (tb/tx_reset_tb.sv)
-counts unknown output bits after reset. The bench's calibration tables are the model's
-nominal tables for the three corners (Calibration.nominal), not block runs. A pytest
+counts unknown output bits after reset. The bench's calibration tables come from
+short block runs of tx_replica, tx_ladder and the segments' legs at typ, slow and fast,
+which it runs first with the kit's models of each corner, and every calibration case
+runs on each corner's tables. A pytest
 test synthesises tx_logic with Yosys and fails on any inferred latch.
 
 Blocks
