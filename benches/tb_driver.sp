@@ -3,7 +3,7 @@ tx_predrv, tx_gates and tx_leg, seven slices into the pads
 .include cells.spice
 
 * ONE SIDE OF A SLICE
-* The small pre-driver's gate nets carry dummy loads up to 9 units, as in tx_seg_b.
+* The small pre-driver's gate nets carry dummy loads as in tx_seg_b.
 .subckt side_t in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
 Xpredrv in drive vdd_predrv vss tx_predrv_l
 XCdrive drive vss cparasitic C=5f
@@ -14,7 +14,7 @@ Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg8 m=2
 Xpredrv in drive vdd_predrv vss tx_predrv_s
 XCdrive drive vss cparasitic C=5f
 Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
-Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=8
+Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=7
 Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg
 .ends
 .subckt side_b2 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
@@ -78,16 +78,16 @@ Xb0p in_b0p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd
 Vb0n src_b0n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd} 11.18n {vdd} 11.22n 0 11.98n 0 12.02n {vdd})
 Rb0n src_b0n in_b0n 100
 Xb0n in_b0n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b1
-Vb1p src_b1p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0)
+Vb1p src_b1p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0 15.98n 0 16.02n {vdd} 16.78n {vdd} 16.82n 0)
 Rb1p src_b1p in_b1p 100
 Xb1p in_b1p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b2
-Vb1n src_b1n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd})
+Vb1n src_b1n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 8.78n {vdd} 8.82n 0 10.38n 0 10.42n {vdd} 15.98n {vdd} 16.02n 0 16.78n 0 16.82n {vdd})
 Rb1n src_b1n in_b1n 100
 Xb1n in_b1n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b2
-Vb2p src_b2p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0)
+Vb2p src_b2p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 7.98n 0 8.02n {vdd} 8.78n {vdd} 8.82n 0 9.58n 0 9.62n {vdd} 10.38n {vdd} 10.42n 0 17.58n 0 17.62n {vdd} 18.38n {vdd} 18.42n 0)
 Rb2p src_b2p in_b2p 100
 Xb2p in_b2p padp zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b4
-Vb2n src_b2n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd})
+Vb2n src_b2n 0 DC {vdd} PWL(0 {vdd} 0.78n {vdd} 0.82n 0 1.98n 0 2.02n {vdd} 3.18n {vdd} 3.22n 0 3.58n 0 3.62n {vdd} 3.98n {vdd} 4.02n 0 4.38n 0 4.42n {vdd} 4.78n {vdd} 4.82n 0 5.18n 0 5.22n {vdd} 5.58n {vdd} 5.62n 0 5.98n 0 6.02n {vdd} 6.38n {vdd} 6.42n 0 6.78n 0 6.82n {vdd} 7.98n {vdd} 8.02n 0 8.78n 0 8.82n {vdd} 9.58n {vdd} 9.62n 0 10.38n 0 10.42n {vdd} 17.58n {vdd} 17.62n 0 18.38n 0 18.42n {vdd})
 Rb2n src_b2n in_b2n 100
 Xb2n in_b2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss side_b4
 Vb3p src_b3p 0 DC 0 PWL(0 0 0.78n 0 0.82n {vdd} 1.98n {vdd} 2.02n 0 3.18n 0 3.22n {vdd} 3.58n {vdd} 3.62n 0 3.98n 0 4.02n {vdd} 4.38n {vdd} 4.42n 0 4.78n 0 4.82n {vdd} 5.18n {vdd} 5.22n 0 5.58n 0 5.62n {vdd} 5.98n {vdd} 6.02n 0 6.38n 0 6.42n {vdd} 6.78n {vdd} 6.82n 0 8.78n 0 8.82n {vdd} 10.38n {vdd} 10.42n 0 14.38n 0 14.42n {vdd} 15.18n {vdd} 15.22n 0)
@@ -117,7 +117,7 @@ Xt2n in_t2n padn zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd
 
 .control
 set num_threads=1
-tran 0.5p 16n 0 2p
+tran 0.5p 19.2n 0 2p
 let vd = v(padp) - v(padn)
 let supply = v(vdd_leg)[0]
 let half = supply/2
@@ -270,34 +270,62 @@ alter vt1n dc = $&supply
 alter vt2p dc = 0
 alter vt2n dc = $&supply
 
-* SKEW AT THE PAD, B0, B3 AND T0 EACH TOGGLING ALONE
+* SKEW AT THE PAD, EACH SLICE TOGGLING ALONE
+* Delay from the source edge to the middle of the slice's own step, then the
+* spread over B0 to B3 and T0 for each edge.
 meas tran b0_low find vd at=11.15n
 meas tran b0_high find vd at=11.95n
 let b0_mid = (b0_low + b0_high)/2
 meas tran t_b0_rise when vd=$&b0_mid rise=1 td=11.0n
 meas tran t_b0_fall when vd=$&b0_mid fall=1 td=11.9n
+let pad_delay_rise_b0_ps = (t_b0_rise - 11.2n)*1e12
+let pad_delay_fall_b0_ps = (t_b0_fall - 12.0n)*1e12
+echo "pad_delay_rise_b0_ps = $&pad_delay_rise_b0_ps"
+echo "pad_delay_fall_b0_ps = $&pad_delay_fall_b0_ps"
 meas tran t0_low find vd at=12.75n
 meas tran t0_high find vd at=13.55n
 let t0_mid = (t0_low + t0_high)/2
 meas tran t_t0_rise when vd=$&t0_mid rise=1 td=12.6n
-meas tran t_t0_fall when vd=$&t0_mid fall=1 td=13.4n
+meas tran t_t0_fall when vd=$&t0_mid fall=1 td=13.5n
+let pad_delay_rise_t0_ps = (t_t0_rise - 12.8n)*1e12
+let pad_delay_fall_t0_ps = (t_t0_fall - 13.6n)*1e12
+echo "pad_delay_rise_t0_ps = $&pad_delay_rise_t0_ps"
+echo "pad_delay_fall_t0_ps = $&pad_delay_fall_t0_ps"
 meas tran b3_low find vd at=14.35n
 meas tran b3_high find vd at=15.15n
 let b3_mid = (b3_low + b3_high)/2
 meas tran t_b3_rise when vd=$&b3_mid rise=1 td=14.2n
-meas tran t_b3_fall when vd=$&b3_mid fall=1 td=15.0n
-let skew_rise_ps = ((t_b0_rise - 11.2n) - (t_t0_rise - 12.8n))*1e12
-let skew_fall_ps = ((t_b0_fall - 12.0n) - (t_t0_fall - 13.6n))*1e12
-let skew_b3_b0_rise_ps = ((t_b3_rise - 14.4n) - (t_b0_rise - 11.2n))*1e12
-let skew_b3_b0_fall_ps = ((t_b3_fall - 15.2n) - (t_b0_fall - 12.0n))*1e12
-let skew_b3_t0_rise_ps = ((t_b3_rise - 14.4n) - (t_t0_rise - 12.8n))*1e12
-let skew_b3_t0_fall_ps = ((t_b3_fall - 15.2n) - (t_t0_fall - 13.6n))*1e12
-echo "skew_rise_ps = $&skew_rise_ps"
-echo "skew_fall_ps = $&skew_fall_ps"
-echo "skew_b3_b0_rise_ps = $&skew_b3_b0_rise_ps"
-echo "skew_b3_b0_fall_ps = $&skew_b3_b0_fall_ps"
-echo "skew_b3_t0_rise_ps = $&skew_b3_t0_rise_ps"
-echo "skew_b3_t0_fall_ps = $&skew_b3_t0_fall_ps"
+meas tran t_b3_fall when vd=$&b3_mid fall=1 td=15.1n
+let pad_delay_rise_b3_ps = (t_b3_rise - 14.4n)*1e12
+let pad_delay_fall_b3_ps = (t_b3_fall - 15.2n)*1e12
+echo "pad_delay_rise_b3_ps = $&pad_delay_rise_b3_ps"
+echo "pad_delay_fall_b3_ps = $&pad_delay_fall_b3_ps"
+meas tran b1_low find vd at=15.95n
+meas tran b1_high find vd at=16.75n
+let b1_mid = (b1_low + b1_high)/2
+meas tran t_b1_rise when vd=$&b1_mid rise=1 td=15.8n
+meas tran t_b1_fall when vd=$&b1_mid fall=1 td=16.7n
+let pad_delay_rise_b1_ps = (t_b1_rise - 16.0n)*1e12
+let pad_delay_fall_b1_ps = (t_b1_fall - 16.8n)*1e12
+echo "pad_delay_rise_b1_ps = $&pad_delay_rise_b1_ps"
+echo "pad_delay_fall_b1_ps = $&pad_delay_fall_b1_ps"
+meas tran b2_low find vd at=17.55n
+meas tran b2_high find vd at=18.35n
+let b2_mid = (b2_low + b2_high)/2
+meas tran t_b2_rise when vd=$&b2_mid rise=1 td=17.4n
+meas tran t_b2_fall when vd=$&b2_mid fall=1 td=18.3n
+let pad_delay_rise_b2_ps = (t_b2_rise - 17.6n)*1e12
+let pad_delay_fall_b2_ps = (t_b2_fall - 18.4n)*1e12
+echo "pad_delay_rise_b2_ps = $&pad_delay_rise_b2_ps"
+echo "pad_delay_fall_b2_ps = $&pad_delay_fall_b2_ps"
+let latest = max(max(max(pad_delay_rise_b0_ps, pad_delay_rise_t0_ps), max(pad_delay_rise_b3_ps, pad_delay_rise_b1_ps)), pad_delay_rise_b2_ps)
+let earliest = min(min(min(pad_delay_rise_b0_ps, pad_delay_rise_t0_ps), min(pad_delay_rise_b3_ps, pad_delay_rise_b1_ps)), pad_delay_rise_b2_ps)
+let slice_skew_rise_ps = latest - earliest
+echo "slice_skew_rise_ps = $&slice_skew_rise_ps"
+let latest = max(max(max(pad_delay_fall_b0_ps, pad_delay_fall_t0_ps), max(pad_delay_fall_b3_ps, pad_delay_fall_b1_ps)), pad_delay_fall_b2_ps)
+let earliest = min(min(min(pad_delay_fall_b0_ps, pad_delay_fall_t0_ps), min(pad_delay_fall_b3_ps, pad_delay_fall_b1_ps)), pad_delay_fall_b2_ps)
+let slice_skew_fall_ps = latest - earliest
+echo "slice_skew_fall_ps = $&slice_skew_fall_ps"
 
 * INPUT CAPACITANCE, CHARGE OVER THE FIRST RISING INPUT EDGE
 meas tran q_small integ i(vb0p) from=0.7n to=1.2n

@@ -198,8 +198,14 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
      - Lumped 60 fF trunks with no resistance, slices in order B0 to T2, 6 to 16 ps
        from the first slice to the last by an Elmore estimate.
      - Five RC ladder trunks (31 ohm and 60 fF over 300 um), fed at T1, taps in the
-       order B0 B1 T0 T1 T2 B2 B3.
+       order B0 B1 T0 T1 T2 B2 B3. At the pad B0 still came 10.8 ps (typical) and
+       15.0 ps (slow) after B3, because a dummy gate-load unit draws more charge than
+       a leg unit while the switches turn on and B0's trim nodes lag under their long
+       poly. B0 now carries seven dummy units instead of eight.
      - tb_clkbuf: B-to-T arrival spread at most 0.92 ps at three corners (plan
+       10 ps). tb_driver on the schematic, each slice toggling alone at tb_leg's
+       codes: worst spread over B0 to B3 and T0 at the pad 6.3, 8.0 and 4.0 ps
+       rising and 3.8, 4.3 and 3.2 ps falling at typical, slow and fast (plan
        10 ps).
    * - RV8
      - Block benches loaded by fixed capacitors and fed ideal quadrature clocks. No

@@ -138,13 +138,32 @@ Trim step over 1.6 % at fast after re-centring
 Binary slices ahead of B0 at the pad
 ------------------------------------
 
-- Failed: B3 leads B0 at the pad by 10.8 ps at typical and 15.0 ps at slow on a
-  rising edge, with their switch gates within 3 ps (tb_driver).
-- Cause: trim poly scales in length, so the weight-1 leg's low trim bits are long
-  narrow rppd (about 420 um for bit 0) whose own capacitance charges through the trim
-  switch. B0's trim-0 node still moves by 80 mV 800 ps after its edge at typical.
-- Fix: none yet. It needs another resistor arrangement for the small weights, and
-  stays open as binary_slice_skew.
+- Failed: B3 led B0 at the pad by 10.8 ps at typical and 15.0 ps at slow on a rising
+  edge, with their switch gates within 3 ps (tb_driver).
+- Cause: two effects of about the same size. B0's gate nets carry eight tx_gate_load
+  units beside its one leg unit, and a dummy switch, with drain and source on its
+  rail, draws more gate charge than a leg's switch while the gate is still above
+  threshold. At code 0 that alone puts B0's base gates 3 to 8 ps behind B3's and its
+  pad 3.3 ps (rising) and 4.6 ps (falling) behind at typical. The rest is the trim:
+  trim poly scales in length, so per unit of weight the weight-1 leg has eight times
+  the poly head capacitance on each trim node, charged by the same switch. At typical
+  and code 15 the trim nodes of B0 reach half their current 20 ps (bit 3) to 250 ps
+  (bit 0) after the base node, which costs B0 4 ps at the pad against 0.5 ps for B3.
+- First attempt: no trim switch of the small legs weaker than 1.86/0.13 um (pmos) and
+  0.68/0.13 um (nmos) divided by the weight. The trim nodes of B0 settled two to three
+  times sooner, but its pad delay moved by 0.1 ps at typical: the quicker tail also
+  raises the settled level that the 50 % point is taken from, and the wider gates load
+  B0's trim nets by up to 59 %. Not kept.
+- Fix: B0 carries seven dummy units instead of eight (tx_seg_b). One unit is about
+  6 ps of pad delay, which takes out both effects. It also removes one unit of gate
+  charge a side. B1 at six units was tried as well and put B1 ahead on a falling
+  edge, 8.3 ps of spread at slow on one pad.
+- Result (tb_driver, schematic, each slice toggling alone, codes of tb_leg): worst
+  slice-to-slice spread at the pad 6.3 ps rising and 3.8 ps falling at typical,
+  8.0 and 4.3 ps at slow, 4.0 and 3.2 ps at fast (plan 10 ps).
+- Note that the kit's rppd model lumps the poly capacitance at the two heads. The
+  distributed delay of the 420 um bit-0 poly of B0 (several ns of RC) is not
+  simulated. Bit 0 is 1.4 % of B0's conductance.
 
 Comparator kickback read as offset
 ----------------------------------

@@ -10,16 +10,19 @@ XCdatan datan vss cparasitic C=4f
 Xzinv zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss tx_zinv
 
 * PRE-DRIVERS AND THEIR MATCHED LAST STAGES
-* Gate loads bring every binary pre-driver to 9 units on each of its twelve
-* gate nets, so the four weights share one delay with the T segments.
+* Gate loads bring the binary pre-drivers near 9 units on each of their twelve
+* gate nets, so the four weights share one delay with the T segments. A dummy
+* unit draws more gate charge than a leg unit while the switches turn on, and
+* the weight-1 leg's trim nodes lag under their long poly, so B0 carries 7
+* dummy units rather than 8 to land with the other slices at the pad.
 Xpredrvp datap drivep vdd vss tx_predrv_s
 XCdrivep drivep vss cparasitic C=5f
 Xgatesp drivep drivep zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gates_s
-Xloadp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gate_load m=8
+Xloadp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 vdd vss tx_gate_load m=7
 Xpredrvn datan driven vdd vss tx_predrv_s
 XCdriven driven vss cparasitic C=5f
 Xgatesn driven driven zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gates_s
-Xloadn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gate_load m=8
+Xloadn n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4 vdd vss tx_gate_load m=7
 
 * LEGS, WEIGHT 1
 Xlegp p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4 padp vdd vss tx_leg
