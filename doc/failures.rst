@@ -144,14 +144,16 @@ Binary slices ahead of B0 at the pad
   units beside its one leg unit, and a dummy switch, with drain and source on its
   rail, draws more gate charge than a leg's switch while the gate is still above
   threshold. At code 0 that alone puts B0's base gates 3 to 8 ps behind B3's and its
-  pad 3.3 ps (rising) and 4.6 ps (falling) behind at typical. The rest is the trim:
+  pad 3.3 ps (rising) and 4.6 ps (falling) behind at typical, in a one-pad deck of
+  tb_driver's slice sides. The rest is the trim:
   trim poly scales in length, so per unit of weight the weight-1 leg has eight times
   the poly head capacitance on each trim node, charged by the same switch. At typical
   and code 15 the trim nodes of B0 reach half their current 20 ps (bit 3) to 250 ps
-  (bit 0) after the base node, which costs B0 4 ps at the pad against 0.5 ps for B3.
+  (bit 0) after the base node, which delays the half-way point of B0's leg current
+  by 4 ps, against 0.5 ps for B3.
 - First attempt: no trim switch of the small legs weaker than 1.86/0.13 um (pmos) and
   0.68/0.13 um (nmos) divided by the weight. The trim nodes of B0 settled two to three
-  times sooner, but its pad delay moved by 0.1 ps at typical: the quicker tail also
+  times sooner, but its pad delay in the one-pad deck moved by 0.1 ps at typical: the quicker tail also
   raises the settled level that the 50 % point is taken from, and the wider gates load
   B0's trim nets by up to 59 %. Not kept.
 - Fix: B0 carries seven dummy units instead of eight (tx_seg_b). One unit is about
