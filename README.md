@@ -59,7 +59,7 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
 | Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
 | Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.1 / 4.9 ps | 3.8 / 2.1 ps | schematic, `benches/tb_driver.sp` |
-| B3 against B0 at the pad, rising | -10.8 ps | -15.0 ps | -6.6 ps | schematic, `benches/tb_driver.sp` (plan 10 ps, open) |
+| Worst slice-to-slice spread at the pad, rise / fall | 6.3 / 3.8 ps | 8.0 / 4.3 ps | 4.0 / 3.2 ps | schematic, `benches/tb_driver.sp` at tb_leg's codes (plan 10 ps) |
 | 8:4 capture margin, worst side | 450 ps | 478 ps | 434 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
 | Clock window error, B-to-T clock spread | 0.13 ps, 0.90 ps | 2.41 ps, 0.92 ps | 1.52 ps, 0.90 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices (plan 10 ps each) |
 | Pulse width of tx_pgen | 394.6 ps | 390.8 ps | 394.4 ps | schematic, `benches/tb_pgen.sp` |
