@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test lane lane-slow logic blocks signoff plots clean
+.PHONY: all netlists venv test lane lane-slow logic blocks crossed-corners signoff plots clean
 
 all: netlists venv
 
@@ -45,6 +45,10 @@ blocks: netlists venv
 # the lane at slow
 lane-slow: netlists venv
 	signoff sim signoff/lane.toml lane --corner slow
+
+# every block bench at the four crossed corners, two runs at a time, outside CI
+crossed-corners: netlists venv
+	$(PYTHON) benches/crossed.py
 
 signoff: netlists venv
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

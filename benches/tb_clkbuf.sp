@@ -6,6 +6,11 @@
 .include $ROOT/spice/tx_top.sp
 .include $ROOT/benches/clock_tree.sp
 
+* The serialisers' held nodes float at the operating point, and slow and cold
+* their leakage is too small for the solver to place them. rshunt ties every node
+* to ground through 1 Tohm, as the lane does.
+.options rshunt=1e12
+
 vsupply vdd 0 {vdd}
 vbuffers vddclk 0 {vdd}
 

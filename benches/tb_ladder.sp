@@ -2,6 +2,11 @@ tx_ladder tap error, settling and current
 .include header.spice
 .include cells.spice
 
+* A mux node between two open switches floats at the operating point, and hot
+* the solver finds the matrix singular there. rshunt ties every node to ground
+* through 1 Tohm, as in the blocks bench.
+.options rshunt=1e12
+
 .param code_from=31 code_to=223 cal=1
 
 * SUPPLIES, THE LADDER ON ITS OWN
