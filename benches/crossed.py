@@ -26,10 +26,9 @@ CROSSINGS = {
 # KEY FIGURES OF EACH BENCH
 FIGURES = {
     "tb_clkbuf": ["window_error", "trunk_skew", "delay_mismatch"],
-    "tb_cmp": ["decision_max_ps", "offset_cm25_mean_mv", "offset_cm50_mean_mv",
-               "offset_cm75_mean_mv"],
-    "tb_driver": ["swing_vppd", "rlm_untrimmed", "zdiff_level0", "zdiff_level3",
-                  "skew_b3_b0_rise_ps"],
+    "tb_cmp": ["decision_max_ps"] + [f"offset_cm{level}_{order}_mv" for level in (25, 50, 75)
+                                     for order in ("straight", "swapped")],
+    "tb_driver": ["swing_vppd", "rlm_untrimmed", "skew_b3_b0_rise_ps", "skew_b3_b0_fall_ps"],
     "tb_ladder": ["tap_err_high_lsb", "tap_err_low_lsb", "decode_misses", "settle_max_ns"],
     "tb_leg": ["zpu_cal", "zpd_cal", "code_spare_after_offset"],
     "tb_mux41": ["wrong_bits", "edge_spread", "glitch_pct"],
@@ -39,7 +38,7 @@ FIGURES = {
 }
 
 ERROR = re.compile(spice.FAILURE.pattern + r"|(?<![\w.])[-+]?nan(?![\w.])", re.M | re.I)
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s|$)")
 RAMP = "pwl(0 0 200p {vdd})"
 
 
@@ -122,10 +121,20 @@ def run(bench, crossing, ramp=False):
     if not log_path.exists():
         lines = proc.stderr.strip().splitlines()
         return None, lines[-1] if lines else "no log"
-    figures, error = outcome(log_path.read_text(errors="replace"))
+    figures, error = read(bench, crossing, ramp)
     if error is None and proc.returncode != 0:
         lines = proc.stderr.strip().splitlines()
-        error = lines[-1] if lines else f"exit {proc.returncode}"
+        return None, lines[-1] if lines else f"exit {proc.returncode}"
+    return figures, error
+
+
+def read(bench, crossing, ramp=False):
+    """Key figures from the log of an earlier run."""
+    name = f"{bench}_ramped" if ramp else bench
+    log_path = RUNS / f"{name}-{crossing}" / f"{name}.log"
+    if not log_path.exists():
+        return None, "no log"
+    figures, error = outcome(log_path.read_text(errors="replace"))
     if error is not None:
         return None, error
     return key_figures(bench, figures)
@@ -143,14 +152,17 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
     parser.add_argument("--ramped", action="store_true",
                         help="supplies ramped from zero, no operating point and no rshunt")
+    parser.add_argument("--report", action="store_true",
+                        help="read the logs of the last runs and simulate nothing")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     benches = args.bench or sorted(path.stem for path in (ROOT / "benches").glob("tb_*.sp"))
     crossings = args.crossing or list(CROSSINGS)
 
     jobs = [(bench, crossing) for bench in benches for crossing in crossings]
+    task = read if args.report else run
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, ramp=args.ramped), jobs))
+        results = list(pool.map(lambda job: task(*job, ramp=args.ramped), jobs))
 
     failed = 0
     for bench in benches:

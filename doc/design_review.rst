@@ -251,24 +251,57 @@ Review of the revised plan
 Crossed corners
 ---------------
 
-The specification's ranges also allow slow transistors cold and fast transistors hot
-at low supply, with the passives moving against the transistors. The block benches
-were run once at four crossings, outside CI, with `python3 benches/spice.py` and a
-corner header of each crossing:
-
-- slow and cold: ss, 1.14 V, -40 C, passives wcs
-- fast and hot at low supply: ff, 1.14 V, 125 C, passives bcs
-- slow transistors, fast passives: ss, 1.14 V, 125 C, passives bcs
-- fast transistors, slow passives: ff, 1.26 V, -40 C, passives wcs
+The specification's ranges (supply 1.2 V +-5 %, junction -40 to 125 C) also allow
+corners that the locked ones never reach: slow transistors cold, fast transistors hot
+at low supply, and passives moving against the transistors. `make crossed-corners`
+(benches/crossed.py) runs every block testbench once at four such crossings, outside
+CI. It writes each crossing's model header, runs each bench in its own folder under
+build/runs, two at a time with one thread each, and prints each bench's key figures.
+A run that failed is printed as failed with its first error line. No cell uses an
+HBT, so the headers carry no HBT corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Slow and cold
-     - Fast and hot, low supply
-     - ss, passives bcs
-     - ff, passives wcs
+   * - Crossing
+     - Transistors
+     - Supply
+     - Junction
+     - rppd and capacitors
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.14 V
+     - 125 C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.14 V
+     - 125 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.26 V
+     - -40 C
+     - wcs
+
+The figures below come from one run of `make crossed-corners` on the schematic, with
+the testbenches and cells of this revision, read back from its logs with
+`crossed.py --report`. tb_cmp ran with the present tx_cmp, which is being reworked
+for offset and memory and must be run again at these crossings once it lands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench and figures
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
    * - tb_leg, codes for 50 ohm (up / down), spare after the offset
      - 22 / 21, 7.5
      - 9 / 11, 7.5
@@ -279,7 +312,12 @@ corner header of each crossing:
      - 11, 9
      - 12, 13
      - 20, 20
-   * - tb_pgen, pulse width, fall time with / without the pull-down
+   * - tb_driver, swing, untrimmed RLM, B3 against B0 (rising)
+     - 1.167 Vppd, 0.998, -14.3 ps
+     - 1.256 Vppd, 0.998, -9.0 ps
+     - 1.241 Vppd, 0.996, -14.9 ps
+     - failed (singular matrix)
+   * - tb_pgen, window, fall time with / without the pull-down
      - 391.3 ps, 38.1 / 39.0 ps
      - 391.0 ps, 30.9 / 35.3 ps
      - 391.7 ps, 41.6 / 45.0 ps
@@ -289,34 +327,77 @@ corner header of each crossing:
      - 0, 7.5 ps
      - 0, 5.3 ps
      - 0, 4.0 ps
-   * - tb_ser84, wrong bits, capture margin
-     - no operating point
-     - 0, 446 ps
-     - 0, 472 ps
-     - 0, 438 ps
-   * - tb_clkbuf, window error
-     - no operating point
-     - 4.0 ps
-     - 2.4 ps
-     - 1.5 ps
-   * - tb_ladder, worst tap error
-     - -0.043 LSB
-     - singular matrix
-     - singular matrix
-     - not finished
-   * - tb_cmp, worst decision, worst offset
+   * - tb_ser84, wrong bits, capture margin, held-node droop
+     - 0, 474 ps, 17 mV
+     - 0, 446 ps, 25 mV
+     - 0, 472 ps, 25 mV
+     - 0, 438 ps, 11 mV
+   * - tb_clkbuf, window error, trunk skew
+     - 1.5 ps, 0.90 ps
+     - 4.0 ps, 0.89 ps
+     - 2.4 ps, 0.84 ps
+     - 1.5 ps, 0.98 ps
+   * - tb_ladder, worst tap error, decode misses, settling
+     - -0.044 LSB, 0, 43.4 ns
+     - +0.018 LSB, 0, 38.1 ns
+     - -0.034 LSB, 0, 39.2 ns
+     - -0.030 LSB, 0, 42.2 ns
+   * - tb_cmp, worst decision at 1 mV, worst offset (either order)
      - 2461 ps, 0.44 mV
      - 1707 ps, 0.26 mV
-     - not run
-     - not run
+     - 2475 ps, 0.66 mV
+     - 1205 ps, 0.49 mV
 
-Where a block was simulated it worked, and the trim range keeps at least 7.5 codes
-spare. Three benches gave no figure, and none of these is explained yet:
+Every block worked at every crossing it was simulated at, within the margins that
+the locked corners are held to:
 
-- tb_ser84 and tb_clkbuf at slow and cold: the operating point gave NaN node voltages on
-  the clock nets, so the transient never ran.
-- tb_ladder hot: the operating point warned of a singular matrix between open mux
-  switches, which the bench treats as a failure. The blocks bench uses rshunt there.
-- tb_ladder with slow passives: the run had not finished when this table was made.
+- tb_ser84 decodes every bit at each launch time it runs there, with at least 438 ps
+  between each capture edge and the edge that changes its data (1 UI planned).
+- The buffer windows are within 4.0 ps of 1 UI and the trunks within 1 ps (10 ps
+  planned for each).
+- The ladder selects every code, its taps are within 0.044 LSB, and it settles in
+  43.4 ns at most, within the 64 ns strobe. The comparator decides within 2.5 ns of
+  its 3.2 ns strobe.
+- The trim range keeps at least 7.5 codes spare, against the three planned.
+- B3 leads B0 by up to 14.9 ps on a rising edge, as at the slow corner. That stays
+  open with binary_slice_skew.
 
-These stay open in signoff/pending (crossed_corners).
+Failures met
+~~~~~~~~~~~~
+
+None of the failures was in a circuit. Each was in a testbench's operating point.
+
+- tb_ser84 and tb_clkbuf slow and cold: the operating point failed through gmin and
+  source stepping and left every node at NaN. The held nodes of tx_ser84's dynamic
+  latches float while the clocks stand still at time zero, and at ss and -40 C the
+  leakage that would place them is too small for the solver. Both benches now tie
+  every node to ground through 1 Tohm (rshunt), as the lane does. To show that the
+  circuit was fine, `crossed.py --ramped` ran both again slow and cold without
+  rshunt, with the supplies ramped from zero in 200 ps and no operating point. Every
+  timing figure of both benches came out equal to the picosecond, the held-node droop
+  within 0.09 mV and the 0 wrong bits the same. The supply power differed by 1.8 %
+  (tb_ser84) and 0.3 % (tb_clkbuf), which was not traced further. At the locked
+  corners rshunt leaves the benches' figures as they were: tb_clkbuf at typical gave
+  a window error of 0.13 ps and a trunk spread of 0.90 ps, and tb_ser84 at slow a
+  capture margin of 478 ps, the figures recorded in the README before the change.
+- tb_ladder hot: at the decode and output-resistance operating points ngspice warned
+  of a singular matrix at mux nodes between two open switches (xladder.c0_13,
+  xladder.c1_5) before gmin stepping converged, and the bench treats the warning as a
+  failure. The bench now uses rshunt, as the blocks bench does. At fast_hot_low and
+  ss_bcs the figures with and without it agree within 0.0006 LSB in every printed tap
+  error, 3 ps in settling and 0.2 nA in the disabled current. With slow passives
+  (ff_wcs) the earlier run was still going when its table was made. Here it finished
+  in about five minutes.
+- tb_driver at ff_wcs: the operating point before the impedance's ac analysis warned
+  of a singular matrix at the T0 slice's bit-4 pull-up gate (xt0n.u4) and then
+  converged by gmin stepping. The bench printed every figure (swing 1.146 Vppd,
+  untrimmed RLM 0.999, B3 against B0 -6.6 ps), but the run counts as failed. A copy
+  of tb_driver with rshunt, run once at ff_wcs, passed with all 74 printed figures
+  within 0.03 % of these, so this is numerics too. tb_driver itself has not been
+  changed yet.
+
+tb_driver picks its trim code from the supply (25 at 1.14 V, 6 at 1.26 V), so at the
+crossings it runs at the locked corners' codes and not at the codes that tb_leg finds
+there. Its impedance figures are therefore left out of the table, and the impedance at
+the crossings rests on tb_leg's codes and spare range. What is left stays open in
+signoff/pending (crossed_corners).

@@ -258,3 +258,21 @@ Comparator search stopped by the simulator
   rule and a 50 ps maximum step.
 - Fix: a search that stops early runs again with gear and a 50 ps step, then with
   the trapezoidal rule and a 50 ps step. The bench fails if it still stops.
+
+Block benches without an operating point at the crossed corners
+----------------------------------------------------------------
+
+- Failed: at ss, 1.14 V and -40 C with slow passives, tb_ser84 and tb_clkbuf found no
+  operating point (every node NaN after gmin and source stepping), and hot, tb_ladder
+  warned of a singular matrix at mux nodes between two open switches. No figure came
+  from either bench there.
+- Cause: numerics, not the circuits. The held nodes of tx_ser84's dynamic latches
+  float while the clocks stand still at time zero, and slow and cold their leakage
+  is too small for the solver to place them. The ladder's mux nodes float in the same
+  way at its decode points. Run without rshunt, with the supplies ramped from zero
+  and no operating point, tb_ser84 and tb_clkbuf gave the same timing figures to the
+  picosecond.
+- Fix: tb_ser84, tb_clkbuf and tb_ladder tie every node to ground through 1 Tohm
+  (rshunt), as the lane and the blocks bench do. The tap errors move by 0.0006 LSB
+  at most. tb_driver met the same warning at ff_wcs. A copy of it with rshunt gave
+  the same figures within 0.03 %, but the bench itself is not mended yet.

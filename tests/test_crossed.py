@@ -90,3 +90,25 @@ def test_ramped_deck_drops_rshunt_and_ramps_only_the_supplies():
     assert lines[2] == "vbuffers vddclk 0 " + crossed.RAMP
     assert lines[4] == "tran 1p 5.6n 0 2p uic"
     assert lines[5] == "let mid = 0.5*vecmax(v(vdd))"
+
+
+def test_report_reads_the_run_folder_and_fails_without_a_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "RUNS", tmp_path)
+    assert crossed.read("tb_ser84", "slow_cold") == (None, "no log")
+    folder = tmp_path / "tb_ser84-slow_cold"
+    folder.mkdir()
+    (folder / "tb_ser84.log").write_text(read("crossed_ser84.log"))
+    keys, error = crossed.read("tb_ser84", "slow_cold")
+    assert error is None and keys["capture_margin_1000ps"] == pytest.approx(4.74e-10)
+    assert crossed.read("tb_ser84", "ff_wcs") == (None, "no log")
+    assert crossed.read("tb_ser84", "slow_cold", ramp=True) == (None, "no log")
+
+
+def test_measure_lines_give_their_value_not_trig_or_targ():
+    figures, error = crossed.outcome(read("crossed_pgen.log"))
+    assert error is None
+    keys, error = crossed.key_figures("tb_pgen", figures)
+    assert error is None
+    assert keys["pd_width"] == pytest.approx(3.912933e-10, rel=1e-9)
+    assert keys["pd_tfall"] == pytest.approx(3.813452e-11, rel=1e-9)
+    assert keys["nopd_tfall"] > keys["pd_tfall"]
