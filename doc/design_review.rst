@@ -398,6 +398,38 @@ None of the failures was in a circuit. Each was in a testbench's operating point
 
 tb_driver picks its trim code from the supply (25 at 1.14 V, 6 at 1.26 V), so at the
 crossings it runs at the locked corners' codes and not at the codes that tb_leg finds
-there. Its impedance figures are therefore left out of the table, and the impedance at
-the crossings rests on tb_leg's codes and spare range. What is left stays open in
-signoff/pending (crossed_corners).
+there. Its impedance figures are therefore left out of the table above. A copy of
+tb_driver with rshunt and with tb_leg's codes of each crossing was run once at all
+four, with no warning:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of tb_driver at tb_leg's codes
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - Codes (up / down)
+     - 22 / 21
+     - 9 / 11
+     - 12 / 12
+     - 19 / 19
+   * - Zdiff, outer and inner levels
+     - 99.7, 100.2 ohm
+     - 99.4, 99.9 ohm
+     - 99.5, 100.7 ohm
+     - 99.9, 100.1 ohm
+   * - Swing, untrimmed RLM
+     - 1.143 Vppd, 0.997
+     - 1.144 Vppd, 0.998
+     - 1.145 Vppd, 0.996
+     - 1.261 Vppd, 1.000
+   * - B3 against B0, rising / falling
+     - -13.6 / -5.0 ps
+     - -7.7 / -3.7 ps
+     - -14.9 / -4.5 ps
+     - -7.2 / -4.9 ps
+
+The bench itself still needs rshunt and the crossing's own codes, so these stay open
+in signoff/pending (crossed_corners) with the rerun of tb_cmp.
