@@ -28,7 +28,8 @@ FIGURES = {
     "tb_clkbuf": ["window_error", "trunk_skew", "delay_mismatch"],
     "tb_cmp": ["decision_max_ps"] + [f"offset_cm{level}_{order}_mv" for level in (25, 50, 75)
                                      for order in ("straight", "swapped")],
-    "tb_driver": ["swing_vppd", "rlm_untrimmed", "skew_b3_b0_rise_ps", "skew_b3_b0_fall_ps"],
+    "tb_calmux": ["ron_max_ohm", "settle_sampler_max_ns", "leak_error_max_taps", "kick_pad_uv"],
+    "tb_driver": ["swing_vppd", "rlm_untrimmed", "slice_skew_rise_ps", "slice_skew_fall_ps"],
     "tb_ladder": ["tap_err_high_lsb", "tap_err_low_lsb", "decode_misses", "settle_max_ns"],
     "tb_leg": ["zpu_cal", "zpd_cal", "code_spare_after_offset"],
     "tb_mux41": ["wrong_bits", "edge_spread", "glitch_pct"],
@@ -94,14 +95,33 @@ def key_figures(bench, figures):
     return {name: figures[name] for name in wanted}, None
 
 
+def at_codes(deck, zpu, zpd):
+    """tb_driver at given trim codes in place of those it picks from the supply."""
+    for side, code in (("zpu", zpu), ("zpd", zpd)):
+        deck, count = re.subn(rf"^\.param {side}_code = .*$", f".param {side}_code = {code:d}",
+                              deck, flags=re.M)
+        if count != 1:
+            raise ValueError(f"no single .param {side}_code line in the deck")
+    return deck
+
+
 def run(bench, crossing, ramp=False):
     """One bench at one crossing in its own folder; returns (figures, first error line)."""
     name = f"{bench}_ramped" if ramp else bench
     deck = ROOT / "benches" / f"{bench}.sp"
+    text = deck.read_text()
+    if bench == "tb_driver":
+        # the driver runs at the crossing's own calibrated codes, from tb_leg's last run there
+        codes, error = read("tb_leg", crossing)
+        if error is not None:
+            return None, f"no tb_leg codes at {crossing}: {error}"
+        text = at_codes(text, int(codes["zpu_cal"]), int(codes["zpd_cal"]))
     if ramp:
-        deck = RUNS / "ramped" / f"{name}.sp"
+        text = ramped(text)
+    if ramp or bench == "tb_driver":
+        deck = RUNS / "decks" / f"{name}-{crossing}.sp"
         deck.parent.mkdir(parents=True, exist_ok=True)
-        deck.write_text(ramped((ROOT / "benches" / f"{bench}.sp").read_text()))
+        deck.write_text(text)
 
     folder = RUNS / f"{name}-{crossing}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -159,10 +179,17 @@ def main(argv=None):
     benches = args.bench or sorted(path.stem for path in (ROOT / "benches").glob("tb_*.sp"))
     crossings = args.crossing or list(CROSSINGS)
 
+    # tb_driver takes its codes from tb_leg, so it runs after the others
+    benches = sorted(benches, key=lambda bench: bench == "tb_driver")
     jobs = [(bench, crossing) for bench in benches for crossing in crossings]
     task = read if args.report else run
+    results = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: task(*job, ramp=args.ramped), jobs))
+        first = [job for job in jobs if job[0] != "tb_driver"]
+        results.update(zip(first, pool.map(lambda job: task(*job, ramp=args.ramped), first)))
+        last = [job for job in jobs if job[0] == "tb_driver"]
+        results.update(zip(last, pool.map(lambda job: task(*job, ramp=args.ramped), last)))
+    results = [results[job] for job in jobs]
 
     failed = 0
     for bench in benches:

@@ -44,6 +44,10 @@ Vleg vdd_leg 0 {vdd}
 Vpredrv vdd_predrv 0 {vdd}
 Vss vss 0 0
 
+* A held node between open switches leaves the operating point singular at some
+* corners; 1 Tohm to ground at every node avoids it.
+.options rshunt=1e12
+
 * IMPEDANCE CODES
 * The calibrated codes of tb_leg at each corner, told apart by the supply:
 * slow 1.14 V, typical 1.2 V, fast 1.26 V.

@@ -112,3 +112,13 @@ def test_measure_lines_give_their_value_not_trig_or_targ():
     assert keys["pd_width"] == pytest.approx(3.912933e-10, rel=1e-9)
     assert keys["pd_tfall"] == pytest.approx(3.813452e-11, rel=1e-9)
     assert keys["nopd_tfall"] > keys["pd_tfall"]
+
+
+def test_driver_runs_at_the_given_codes():
+    deck = (ROOT / "benches" / "tb_driver.sp").read_text()
+    changed = crossed.at_codes(deck, 22, 9)
+    assert ".param zpu_code = 22" in changed.splitlines()
+    assert ".param zpd_code = 9" in changed.splitlines()
+    assert changed.count("vdd < 1.17") == 0
+    with pytest.raises(ValueError, match="zpu_code"):
+        crossed.at_codes("* no codes\n", 22, 9)

@@ -244,4 +244,6 @@ meet. Its exit status stays non-zero while the lane bench prints no extracted bl
 
 `make lane-slow` runs the lane at slow, `make blocks` the blocks bench at slow,
 `make logic` the logic bench, and `make signoff` every configuration in signoff/ as
-CI does. CI runs `.ci/run`.
+CI does. CI runs `.ci/run`. `make crossed-corners` runs every block bench (benches/tb_*.sp)
+at the four crossed corners outside CI and prints a table of their key figures
+(doc/design_review.rst, Crossed corners); it takes about an hour on two cores.
