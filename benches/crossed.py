@@ -119,7 +119,8 @@ def run(bench, crossing, ramp=False):
     if ramp:
         text = ramped(text)
     if ramp or bench == "tb_driver":
-        deck = RUNS / "decks" / f"{name}-{crossing}.sp"
+        # the deck keeps its own name, which names the run folder and the log
+        deck = RUNS / "decks" / crossing / f"{name}.sp"
         deck.parent.mkdir(parents=True, exist_ok=True)
         deck.write_text(text)
 

@@ -332,11 +332,12 @@ for offset and memory and must be run again at these crossings once it lands.
      - 11, 9
      - 12, 13
      - 20, 20
-   * - tb_driver, swing, untrimmed RLM, B3 against B0 (rising)
-     - 1.167 Vppd, 0.998, -14.3 ps
-     - 1.256 Vppd, 0.998, -9.0 ps
-     - 1.241 Vppd, 0.996, -14.9 ps
-     - failed (singular matrix)
+   * - tb_driver at the crossing's tb_leg codes, swing, untrimmed RLM, worst
+       slice-to-slice spread rising / falling
+     - 1.143 Vppd, 0.997, 7.6 / 5.4 ps
+     - 1.144 Vppd, 0.998, 4.4 / 4.5 ps
+     - 1.145 Vppd, 0.996, 8.1 / 5.8 ps
+     - 1.261 Vppd, 1.000, 4.1 / 3.0 ps
    * - tb_pgen, window, fall time with / without the pull-down
      - 391.3 ps, 38.1 / 39.0 ps
      - 391.0 ps, 30.9 / 35.3 ps
@@ -379,8 +380,9 @@ the locked corners are held to:
   43.4 ns at most, within the 64 ns strobe. The comparator decides within 2.5 ns of
   its 3.2 ns strobe.
 - The trim range keeps at least 7.5 codes spare, against the three planned.
-- B3 leads B0 by up to 14.9 ps on a rising edge, as at the slow corner. That stays
-  open with binary_slice_skew.
+- With B0's seven dummy gate-load units the slices' pad edges lie within 8.1 ps of
+  each other (10 ps planned), and Zdiff is within 99.4 to 100.7 ohm at the
+  crossing's own codes.
 
 Failures met
 ~~~~~~~~~~~~
@@ -410,22 +412,20 @@ None of the failures was in a circuit. Each was in a testbench's operating point
   in about five minutes.
 - tb_driver at ff_wcs: the operating point before the impedance's ac analysis warned
   of a singular matrix at the T0 slice's bit-4 pull-up gate (xt0n.u4) and then
-  converged by gmin stepping. The bench printed every figure (swing 1.146 Vppd,
-  untrimmed RLM 0.999, B3 against B0 -6.6 ps), but the run counts as failed. A copy
-  of tb_driver with rshunt, run once at ff_wcs, passed with all 74 printed figures
-  within 0.03 % of these, so this is numerics too. tb_driver itself has not been
-  changed yet.
+  converged by gmin stepping, so the run counted as failed though it printed every
+  figure. A copy with rshunt gave all 74 figures within 0.03 % of these, so this was
+  numerics too, and tb_driver now uses rshunt.
 
-tb_driver picks its trim code from the supply (25 at 1.14 V, 6 at 1.26 V), so at the
-crossings it runs at the locked corners' codes and not at the codes that tb_leg finds
-there. Its impedance figures are therefore left out of the table above. A copy of
-tb_driver with rshunt and with tb_leg's codes of each crossing was run once at all
-four, with no warning:
+tb_driver picks its trim code from the supply (25 at 1.14 V, 6 at 1.26 V). At the
+crossings `make crossed-corners` now runs it at the codes that tb_leg found at the
+same crossing in the same sweep, and it passed at all four with no warning (runs of
+`benches/crossed.py --bench tb_leg --bench tb_driver`, schematic, with B0's seven
+dummy gate-load units):
 
 .. list-table::
    :header-rows: 1
 
-   * - Copy of tb_driver at tb_leg's codes
+   * - tb_driver at tb_leg's codes
      - slow_cold
      - fast_hot_low
      - ss_bcs
@@ -440,16 +440,8 @@ four, with no warning:
      - 99.4, 99.9 ohm
      - 99.5, 100.7 ohm
      - 99.9, 100.1 ohm
-   * - Swing, untrimmed RLM
-     - 1.143 Vppd, 0.997
-     - 1.144 Vppd, 0.998
-     - 1.145 Vppd, 0.996
-     - 1.261 Vppd, 1.000
-   * - B3 against B0, rising / falling
-     - -13.6 / -5.0 ps
-     - -7.7 / -3.7 ps
-     - -14.9 / -4.5 ps
-     - -7.2 / -4.9 ps
-
-The bench itself still needs rshunt and the crossing's own codes, so these stay open
-in signoff/pending (crossed_corners) with the rerun of tb_cmp.
+   * - Worst slice-to-slice spread at the pad, rising / falling (plan 10 ps)
+     - 7.6 / 5.4 ps
+     - 4.4 / 4.5 ps
+     - 8.1 / 5.8 ps
+     - 4.1 / 3.0 ps
