@@ -363,6 +363,12 @@ for offset and memory and must be run again at these crossings once it lands.
      - +0.018 LSB, 0, 38.1 ns
      - -0.034 LSB, 0, 39.2 ns
      - -0.030 LSB, 0, 42.2 ns
+   * - tb_calmux, worst on-resistance, settling at the sampler to a tenth of a tap,
+       open-switch error, kickback at the pad
+     - 88.6 kohm, 15.0 ns, 0.00001 tap, 0.05 mV
+     - 7.9 kohm, 17.2 ns, 0.18 tap, 0.16 mV
+     - 25.7 kohm, 20.2 ns, 0.014 tap, 0.07 mV
+     - 8.7 kohm, 8.6 ns, 0.0002 tap, 0.22 mV
    * - tb_cmp, worst decision at 1 mV, worst offset (either order)
      - 2461 ps, 0.44 mV
      - 1707 ps, 0.26 mV
@@ -380,6 +386,11 @@ the locked corners are held to:
   43.4 ns at most, within the 64 ns strobe. The comparator decides within 2.5 ns of
   its 3.2 ns strobe.
 - The trim range keeps at least 7.5 codes spare, against the three planned.
+- The comparator's input mux settles within 20.2 ns of the 57.6 ns it has. Its
+  on-resistance at vdd/2 rises to 88.6 kohm slow and cold, and its open switches
+  leak 0.18 of a tap (0.05 LSB) onto the selected input fast and hot, the largest
+  reading error of any crossing, within the half tap that the level trim allows for
+  each reading.
 - With B0's seven dummy gate-load units the slices' pad edges lie within 8.1 ps of
   each other (10 ps planned), and Zdiff is within 99.4 to 100.7 ohm at the
   crossing's own codes.
