@@ -308,6 +308,10 @@ TOGGLES = 2
 TAP_OHM = {"typ": 15.8e3, "slow": 18.9e3, "fast": 13.4e3}
 PAD_OHM = 25.0                # driver half against its pad, as the pads present it
 SEARCH_F = "1p"
+# The search steps the node by 0.06 mV and toggles it by 1 mV at up to 0.95 V. At the
+# default relative tolerance (1e-3) the node voltages carry about 1 mV of solver error,
+# which the latch then decides on, so the search runs ten times tighter.
+SEARCH_RELTOL = 1e-4
 
 
 def strobe_rise(k):
@@ -341,7 +345,8 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
     node side is the pad (25 ohm) or the replica's zq node, with 200 fF.
     """
     lines = ["* blocks: comparator flip point and decision time through the input swap",
-             ".include header.spice", ".include cells.spice", f".options method={method}",
+             ".include header.spice", ".include cells.spice",
+             f".options method={method} reltol={SEARCH_RELTOL:g}",
              ".param cm=0.6 swapped=0 r_node=25 prior=-1"]
     gain_t, gain_v = [0.0], [0.0]
     for k in range(SEARCH_STEPS):

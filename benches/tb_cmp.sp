@@ -2,7 +2,12 @@ tx_swap and tx_cmp offset and decision time against the ladder
 .include header.spice
 .include cells.spice
 
-.param period=12.8n high=3.2n r_tap=20k level=0.25 swapped=0 step=2m overdrive=0 base=0
+* The search resolves 0.1 mV at up to 0.95 V, below the default relative tolerance,
+* which otherwise decides the latch. Gear, because the trapezoidal rule stopped on
+* "timestep too small" at the tap in one mismatch sample while the cell was being sized.
+.options reltol=1e-4 method=gear
+
+.param period=64n high=3.2n r_tap=20k level=0.25 swapped=0 step=2m overdrive=0 base=0
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -44,7 +49,7 @@ let flip = 0
 let decision = 0
 let offsets = vector(6)*0
 let times = vector(3)*0
-let period = 12.8e-9
+let period = 64e-9
 let stop = 40*period
 let short = 6*period
 let index = 0
@@ -59,7 +64,7 @@ foreach level 0.25 0.5 0.75
     alterparam overdrive = 0
     alterparam base = 0
     reset
-    tran 5p $&stop 0 50p
+    tran 5p $&stop 0 200p
     let sum = 0
     let n = 28
     while n < 40
@@ -88,7 +93,7 @@ foreach level 0.25 0.5 0.75
   alterparam overdrive = 1m
   alterparam period = $&period
   reset
-  tran 2p $&short 0 10p
+  tran 2p $&short 0 20p
   let half = v(vdd)[0]/2
   let t3 = 3*{$keep}.period - 0.5e-9
   let t4 = 4*{$keep}.period - 0.5e-9

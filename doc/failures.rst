@@ -258,3 +258,52 @@ Comparator search stopped by the simulator
   rule and a 50 ps maximum step.
 - Fix: a search that stops early runs again with gear and a 50 ps step, then with
   the trapezoidal rule and a 50 ps step. The bench fails if it still stops.
+
+Comparator input pairs reading each other's kick
+------------------------------------------------
+
+- Failed: the own offset of tx_cmp had a sigma of 3.1 to 3.7 mV over the five seeds of
+  benches/cmp_mismatch.py, against the 2.4 mV that the trim range's spare codes assume.
+  Twelve mismatch instances a common mode, with ideal inputs and a successive
+  approximation search, gave 11.7, 9.4 and 4.4 mV at vdd/4, vdd/2 and 3vdd/4.
+- Cause: hp and hn float during the decision with only the two pairs' gates on them
+  (about 45 fF). The PMOS tail steps them up by 195 mV at vdd/4, which turns the NMOS
+  pair on where it should be off. The channel charge that each pair draws from the
+  shared gate depends on its own threshold, so one pair's mismatch becomes a
+  differential step on hp and hn that the other pair reads with the opposite sign.
+  With 5 mV in series with one gate, MN1 moved the flip point by 12.7 mV at vdd/4 and
+  MP1 by 7.8 mV of the wrong sign. Mismatch on the NMOS pair alone gave 11 mV.
+- Fix: a MOS hold capacitor of each type on hp and hn (4/4 um), samplers widened to
+  2/4 um so that hp settles through them, pairs of 40 um (NMOS) and 16 um (PMOS) at
+  0.5 um, and a 4 um latch tail. 5 mV on MN1 now moves the flip point by 5.4 mV at
+  3vdd/4, and 5 mV on MP1 by 5.2 mV at vdd/4, both with the right sign. The 4 um tail
+  cut the latch's and the release devices' share at 3vdd/4 (with the 24 um pair, 5 mV
+  on MA1 moved the flip point 2.3 mV with the 1 um tail and 1.5 mV with 4 um) and made
+  the cell faster. cmp_mismatch gives 2.5, 1.7 and 2.8 mV, so the row stays open
+  (cmp_mismatch).
+- Also tried, not kept: separate hold nodes for each pair (each gate then swings by
+  its own kick, 0.90 to 0.32 V at 3vdd/4, and the searches stop at the end of reach);
+  larger or longer release devices MA and longer latch devices, which push the
+  decision at vdd/4 and slow past 2.9 ns or past the 3.2 ns strobe; a longer NMOS tail,
+  which changed nothing but speed.
+
+Comparator searches decided by the solver's tolerance
+-----------------------------------------------------
+
+- Failed: in the blocks bench, 3 of 20 comparator searches at typical, 0 at slow and
+  14 at fast did not follow the input (comparator_lost, clean-clone CI run).
+- Cause: ngspice's default relative tolerance of 1e-3 leaves about 1 mV of error on a
+  node near 0.9 V, while the search steps by 0.06 mV and toggles by 1 mV. The latch
+  decides on that error. At fast and 0.735 V the two toggle strobes, with the same
+  input and the same prior, answered low and then high. At 0.63 V the search ran to
+  -28.9 mV after a low prior and to +16 mV after a high one, while hp and hn were
+  within 0.1 mV of the inputs before every strobe, so nothing in the cell remembered
+  the last decision. The same two searches with a tolerance of 1e-4 settle at
+  -0.06 mV and both toggles follow, for about the same run time. The count rises with
+  the highest pad level in volts (0.855 V at slow, 0.945 V at fast), as the cause
+  predicts.
+- Fix: the search deck and tb_cmp run at a relative tolerance of 1e-4. With the cell
+  of the note above, the blocks bench gives comparator_lost = 0 at typical, slow and
+  fast, and each order's flip point after a low and after a high prior agree to
+  within 0.125 mV. At fast one search stopped on "timestep too small" and its rerun
+  with Gear and a 50 ps step finished.

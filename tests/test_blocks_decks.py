@@ -148,15 +148,20 @@ def test_comparator_deck_runs_every_case_and_refuses_unknown_source():
         decks.comparator_deck(1.2, cells, [("x", 0.3, False, "ladder")], 18.9e3, 98.0)
 
 
+def test_comparator_search_tolerance_is_well_below_its_toggle():
+    # 3 vdd/4 at the fast corner's 1.26 V is the highest node the search meets
+    assert decks.SEARCH_RELTOL * 0.75 * 1.26 < decks.OVERDRIVE / 5
+
+
 def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
     cells = (".subckt tx_swap a b swap outp outn vdd vss\n.ends\n"
              ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n")
     cases = [("0_straight", 0.3, False, "pad"), ("1_swapped", 0.6, True, "replica")]
     first = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
-    assert ".options method=trap" in first and first.count(" 0 2e-10\n") == 4
+    assert ".options method=trap reltol=0.0001" in first and first.count(" 0 2e-10\n") == 4
     again = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0, method="gear",
                                   max_step=50e-12, only=["1_swapped_high"])
-    assert ".options method=gear" in again
+    assert ".options method=gear reltol=0.0001" in again
     assert again.count("\ntran ") == 1 and " 0 5e-11\n" in again
     assert "comparator_1_swapped_high.dat" in again
     assert "comparator_0_straight_low.dat" not in again

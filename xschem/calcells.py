@@ -100,16 +100,25 @@ def comparator():
     sheet.inverter("MC2", "clk1", "clk2", "1u", "2u", "fires the nmos stage one gate after the samplers open")
     sheet.inverter("MC3", "clk2", "clk3", "1u", "2u", "fires the pmos stage and the latch, about 12 fF")
 
-    sheet.heading("INPUT SAMPLERS")
-    sheet.mos("nmos", "MSN1", "hp", "clk1", "inp", "0.15u",
-              "minimum width, its charge is what the swap cannot cancel at vdd/4")
-    sheet.mos("pmos", "MSP1", "hp", "clk", "inp", "0.3u", "twice the n width, tracks 3 vdd/4 in 1 ns")
-    sheet.mos("nmos", "MSN2", "hn", "clk1", "inn", "0.15u", "matched to MSN1")
-    sheet.mos("pmos", "MSP2", "hn", "clk", "inn", "0.3u", "matched to MSP1")
+    sheet.heading("INPUT SAMPLERS AND HOLD CAPACITORS")
+    sheet.mos("nmos", "MSN1", "hp", "clk1", "inp", "2u",
+              "settles hp within 5 ns at vdd/2, fast and -40 C, where both halves are weakest")
+    sheet.mos("pmos", "MSP1", "hp", "clk", "inp", "4u", "twice the n width")
+    sheet.mos("nmos", "MSN2", "hn", "clk1", "inn", "2u", "matched to MSN1")
+    sheet.mos("pmos", "MSP2", "hn", "clk", "inn", "4u", "matched to MSP1")
+    sheet.mos("nmos", "MHN1", "vss", "hp", "vss", "4u",
+              "hold capacitor, about 200 fF above 0.45 V; without it each pair's channel charge "
+              "steps the shared gate and the other pair reads that step with the wrong sign", l="4u")
+    sheet.mos("pmos", "MHP1", "vdd", "hp", "vdd", "4u", "hold capacitor below 0.75 V, so one of the two "
+              "is inverted over 0.2 to 0.8 vdd", l="4u")
+    sheet.mos("nmos", "MHN2", "vss", "hn", "vss", "4u", "matched to MHN1", l="4u")
+    sheet.mos("pmos", "MHP2", "vdd", "hn", "vdd", "4u", "matched to MHP1", l="4u")
 
     sheet.heading("NMOS INPUT STAGE")
-    sheet.mos("nmos", "MN1", "dn1", "hp", "tn", "4u", "area sets the offset, reads 0.4 to 0.8 vdd", l="0.5u")
-    sheet.mos("nmos", "MN2", "dn2", "hn", "tn", "4u", "matched to MN1", l="0.5u")
+    sheet.mos("nmos", "MN1", "dn1", "hp", "tn", "40u",
+              "1.2 mV sigma of pair mismatch, the only stage deciding at 3 vdd/4, reads 0.4 to 0.8 vdd",
+              l="0.5u")
+    sheet.mos("nmos", "MN2", "dn2", "hn", "tn", "40u", "matched to MN1", l="0.5u")
     sheet.mos("nmos", "MNT", "tn", "clk2", "vss", "1u",
               "long tail limits the current, so dn falls slowly and the pair works at high gm/I",
               l="0.5u")
@@ -117,9 +126,9 @@ def comparator():
     sheet.mos("pmos", "MNR2", "dn2", "clk2", "vdd", "1u", "matched to MNR1")
 
     sheet.heading("PMOS INPUT STAGE")
-    sheet.mos("pmos", "MP1", "dp1", "hp", "tp", "8u", "twice the n width for equal gm, reads 0.2 to 0.6 vdd",
+    sheet.mos("pmos", "MP1", "dp1", "hp", "tp", "16u", "1.1 mV sigma of pair mismatch, reads 0.2 to 0.6 vdd",
               l="0.5u")
-    sheet.mos("pmos", "MP2", "dp2", "hn", "tp", "8u", "matched to MP1", l="0.5u")
+    sheet.mos("pmos", "MP2", "dp2", "hn", "tp", "16u", "matched to MP1", l="0.5u")
     sheet.mos("pmos", "MPT", "tp", "clk3", "vdd", "2u", "long tail, twice the n width, as MNT",
               l="0.5u")
     sheet.mos("nmos", "MPR1", "dp1", "clk3", "vss", "0.5u", "reset of dp1")
@@ -132,7 +141,8 @@ def comparator():
     sheet.mos("pmos", "ML2", "x2", "x1", "t2", "2u", "matched to ML1", l="0.26u")
     sheet.mos("nmos", "ML3", "x1", "x2", "vss", "1u", "regeneration", l="0.26u")
     sheet.mos("nmos", "ML4", "x2", "x1", "vss", "1u", "matched to ML3", l="0.26u")
-    sheet.mos("pmos", "MLT", "t2", "clk3", "vdd", "1u", "latch tail, weak so the held side stays near vss")
+    sheet.mos("pmos", "MLT", "t2", "clk3", "vdd", "4u",
+              "latch tail as wide as the hold stack; at 1u the latch and MA mismatch decided at 3 vdd/4")
     sheet.mos("nmos", "MA1", "x1", "dn1", "s1", "4u", "holds x1 low until dn1 falls, long for matching",
               l="0.39u")
     sheet.mos("nmos", "MB1", "s1", "ip2", "vss", "4u", "in series, so either stage releases x1", l="0.39u")
