@@ -56,20 +56,20 @@ or run covers the fault.
      - tx_cmp has an NMOS and a PMOS input stage, each with its own tail, on one
        latch, with MOS hold capacitors on the sampled inputs. tb_cmp, at the logic's
        64 ns strobe, prints the offset in both swap orders and the decision time at
-       0.25, 0.5 and 0.75 vdd. The worst decision at 1 mV is 2.56 ns (slow, vdd/4),
-       with 1.35 ns at fast and -40 C and 1.85 ns at typical, within the 3.2 ns that
+       0.25, 0.5 and 0.75 vdd. The worst decision at 1 mV is 2.57 ns (slow, vdd/4),
+       with 1.36 ns at fast and -40 C and 1.85 ns at typical, within the 3.2 ns that
        cmp_clk is high (one ck312 cycle in tx_sweep, read at the edge that ends it).
-       The blocks bench's searches give 1.85, 2.56 and 1.37 ns at typical, slow and
+       The blocks bench's searches give 1.86, 2.56 and 1.38 ns at typical, slow and
        fast, and every search follows its input (comparator_lost 0 at all three).
        These are schematic figures from `signoff sim signoff/lane.toml blocks
        --samples 0` and `benches/spice.py benches/tb_cmp.sp` on this cell. The logic
        strobes every 20 ck312 cycles (64 ns) against that and against 43.4 ns of
        ladder settling. With mismatch (benches/cmp_mismatch.py, five samples at
-       typical) it decides at every common mode and the two orders' mean is 0.95 to
-       1.00 mV at vdd/4 and 0.21 to 0.32 mV above, but the own offset's sigma is 2.5,
-       1.7 and 2.8 mV at the three common modes, against the 2.4 mV that DR5's spare
-       codes assume, which stays open (cmp_mismatch). The crossed-corner tb_cmp figures
-       below are from the cell before the hold capacitors and were not rerun.
+       typical) it decides at every common mode and every swapped mean is within
+       0.37 mV, but the own offset's sigma is 2.5 to 2.6, 1.7 and 2.7 mV at the three
+       common modes, against the 2.4 mV that DR5's spare codes assume, which stays
+       open (cmp_mismatch). The crossed-corner tb_cmp figures below are from the
+       cell before the hold capacitors and were not rerun.
    * - DR5
      - rppd is +12.3 % at slow and -10.8 % at fast. With switches at 1.5 times their
        share the slow leg needs +21 to +24 % of a +25 % trim, so a small offset keeps

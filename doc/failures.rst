@@ -264,28 +264,45 @@ Comparator input pairs reading each other's kick
 
 - Failed: the own offset of tx_cmp had a sigma of 3.1 to 3.7 mV over the five seeds of
   benches/cmp_mismatch.py, against the 2.4 mV that the trim range's spare codes assume.
-  Twelve mismatch instances a common mode, with ideal inputs and a successive
-  approximation search, gave 11.7, 9.4 and 4.4 mV at vdd/4, vdd/2 and 3vdd/4.
+  Twelve mismatch instances a common mode at typical, with ideal inputs and a
+  successive approximation search, gave 11.7, 9.4 and 4.4 mV at vdd/4, vdd/2 and
+  3vdd/4.
 - Cause: hp and hn float during the decision with only the two pairs' gates on them
   (about 45 fF). The PMOS tail steps them up by 195 mV at vdd/4, which turns the NMOS
   pair on where it should be off. The channel charge that each pair draws from the
   shared gate depends on its own threshold, so one pair's mismatch becomes a
   differential step on hp and hn that the other pair reads with the opposite sign.
   With 5 mV in series with one gate, MN1 moved the flip point by 12.7 mV at vdd/4 and
-  MP1 by 7.8 mV of the wrong sign. Mismatch on the NMOS pair alone gave 11 mV.
-- Fix: a MOS hold capacitor of each type on hp and hn (4/4 um), samplers widened to
-  2/4 um so that hp settles through them, pairs of 40 um (NMOS) and 16 um (PMOS) at
-  0.5 um, and a 4 um latch tail. 5 mV on MN1 now moves the flip point by 5.4 mV at
-  3vdd/4, and 5 mV on MP1 by 5.2 mV at vdd/4, both with the right sign. The 4 um tail
+  MP1 by 7.8 mV of the wrong sign. Mismatch on the NMOS pair alone gave 11 mV at vdd/4.
+- Fix: a MOS hold capacitor of each type on hp and hn (4/4 um), the NMOS samplers
+  widened to 2 um so that hp settles through them, pairs of 40 um (NMOS) and 16 um
+  (PMOS) at 0.5 um, and a 4 um latch tail. The PMOS samplers went to 1 um, not 4 um:
+  they open first, and while the NMOS sampler still conducts, their charge on the
+  tap's side (20 kohm) reaches hp or hn but is gone on the pad's side (25 ohm), so the
+  two swap orders share it. With 4 um the orders' mean at vdd/4 was 0.94 mV at
+  typical, with 1 um 0.37 mV (tb_cmp, nominal). With the 4 um samplers, 5 mV on MN1
+  moved the flip point by 5.4 mV at 3vdd/4 and 5 mV on MP1 by 5.2 mV at vdd/4, both
+  with the right sign. The 4 um tail
   cut the latch's and the release devices' share at 3vdd/4 (with the 24 um pair, 5 mV
   on MA1 moved the flip point 2.3 mV with the 1 um tail and 1.5 mV with 4 um) and made
-  the cell faster. cmp_mismatch gives 2.5, 1.7 and 2.8 mV, so the row stays open
-  (cmp_mismatch).
-- Also tried, not kept: separate hold nodes for each pair (each gate then swings by
-  its own kick, 0.90 to 0.32 V at 3vdd/4, and the searches stop at the end of reach);
-  larger or longer release devices MA and longer latch devices, which push the
-  decision at vdd/4 and slow past 2.9 ns or past the 3.2 ns strobe; a longer NMOS tail,
-  which changed nothing but speed.
+  the cell faster. cmp_mismatch gives 2.5 to 2.6, 1.7 and 2.7 mV at vdd/4, vdd/2 and
+  3vdd/4, so the row stays open (cmp_mismatch).
+- Attempts on the own offset, with twelve mismatch instances a common mode and ideal
+  inputs unless named otherwise (sigma at vdd/4, vdd/2 and 3vdd/4):
+
+  - hold capacitors with 24 um and 16 um pairs and a 1 um latch tail: 2.1, 1.2 and
+    3.4 mV, 2.74 ns at slow and vdd/4 (tb_cmp 2.73 ns). With 0.5/1 um samplers, the
+    release devices (MA, MB) alone gave 2.4 mV and the latch alone 1.6 mV at 3vdd/4.
+  - larger release devices (MA at 8/0.5, 4/0.8, 6/0.6 and 8/0.78 um) and longer latch
+    devices: the decision at slow and vdd/4 took 2.96 ns or more, or was wrong at 1 mV
+    within the 3.2 ns strobe, so none was kept. A longer NMOS tail (1/1 um) changed
+    the offset by less than 0.1 mV and slowed the cell.
+  - the kept cell, 40 um NMOS pair and 4 um latch tail: 2.0, 1.0 and 2.4 mV with the
+    4 um PMOS samplers, and in cmp_mismatch 2.5 to 2.6, 1.7 and 2.7 mV with 1 um. Release inverters at 2/4 um with 4 um latch
+    PMOS and an 8 um tail on top of it gave 1.2, 2.2 and 1.9 mV with other random draws,
+    and was not taken to the bench.
+  - separate hold nodes for each pair (before the capacitors): each gate then swings by
+    its own kick (0.90 to 0.32 V at 3vdd/4), and the searches ran to the end of reach.
 
 Comparator searches decided by the solver's tolerance
 -----------------------------------------------------
@@ -298,12 +315,13 @@ Comparator searches decided by the solver's tolerance
   input and the same prior, answered low and then high. At 0.63 V the search ran to
   -28.9 mV after a low prior and to +16 mV after a high one, while hp and hn were
   within 0.1 mV of the inputs before every strobe, so nothing in the cell remembered
-  the last decision. The same two searches with a tolerance of 1e-4 settle at
-  -0.06 mV and both toggles follow, for about the same run time. The count rises with
+  the last decision. With a tolerance of 1e-4, the search at 0.63 V and one at
+  0.945 V on a later sizing of the cell (which had settled at -0.69 mV) settle at
+  -0.06 mV and their toggles follow, in about the same run time. The count rises with
   the highest pad level in volts (0.855 V at slow, 0.945 V at fast), as the cause
   predicts.
 - Fix: the search deck and tb_cmp run at a relative tolerance of 1e-4. With the cell
   of the note above, the blocks bench gives comparator_lost = 0 at typical, slow and
   fast, and each order's flip point after a low and after a high prior agree to
-  within 0.125 mV. At fast one search stopped on "timestep too small" and its rerun
-  with Gear and a 50 ps step finished.
+  within 0.25 mV. With the 4 um PMOS samplers one search at fast stopped on
+  "timestep too small", and its rerun with Gear and a 50 ps step finished.
