@@ -277,7 +277,7 @@ Comparator input pairs reading each other's kick
 - Fix: a MOS hold capacitor of each type on hp and hn (4/4 um), the NMOS samplers
   widened to 2 um so that hp settles through them, pairs of 40 um (NMOS) and 16 um
   (PMOS) at 0.5 um, and a 4 um latch tail. The PMOS samplers went to 1 um, not 4 um:
-  they open first, and while the NMOS sampler still conducts, their charge on the
+  they turn off first, and while the NMOS sampler still conducts, their charge on the
   tap's side (20 kohm) reaches hp or hn but is gone on the pad's side (25 ohm), so the
   two swap orders share it. With 4 um the orders' mean at vdd/4 was 0.94 mV at
   typical, with 1 um 0.37 mV (tb_cmp, nominal). With the 4 um samplers, 5 mV on MN1

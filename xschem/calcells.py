@@ -104,13 +104,13 @@ def comparator():
     sheet.mos("nmos", "MSN1", "hp", "clk1", "inp", "2u",
               "charges the hold and gate capacitance between strobes at vdd/4 to vdd/2")
     sheet.mos("pmos", "MSP1", "hp", "clk", "inp", "1u",
-              "opens first, and its charge on the tap's side while MSN1 still conducts is not "
+              "turns off first, and its charge on the tap's side while MSN1 still conducts is not "
               "cancelled by the swap; 4u gave 0.94 mV at vdd/4, 1u 0.37 mV")
     sheet.mos("nmos", "MSN2", "hn", "clk1", "inn", "2u", "matched to MSN1")
     sheet.mos("pmos", "MSP2", "hn", "clk", "inn", "1u", "matched to MSP1")
     sheet.mos("nmos", "MHN1", "vss", "hp", "vss", "4u",
-              "hold capacitor, about 200 fF above 0.45 V; without it each pair's channel charge "
-              "steps the shared gate and the other pair reads that step with the wrong sign", l="4u")
+              "hold capacitor, 16 um2 of gate, inverted above 0.45 V; without it each pair's channel "
+              "charge steps the shared gate and the other pair reads that step with the wrong sign", l="4u")
     sheet.mos("pmos", "MHP1", "vdd", "hp", "vdd", "4u", "hold capacitor below 0.75 V, so one of the two "
               "is inverted over 0.2 to 0.8 vdd", l="4u")
     sheet.mos("nmos", "MHN2", "vss", "hn", "vss", "4u", "matched to MHN1", l="4u")
