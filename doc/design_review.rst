@@ -69,8 +69,8 @@ or run covers the fault.
        typical) it decides at every common mode and every swapped mean is within
        0.37 mV, but the own offset's sigma is 2.5 to 2.6, 1.7 and 2.7 mV at the three
        common modes, against the 2.4 mV that DR5's spare codes assume, which stays
-       open (cmp_mismatch). The crossed-corner tb_cmp figures below are from the
-       cell before the hold capacitors and were not rerun.
+       open (cmp_mismatch). Slow and cold it decides one strobe late at vdd/2
+       (Crossed corners below).
    * - DR5
      - rppd is +12.3 % at slow and -10.8 % at fast. With switches at 1.5 times their
        share the slow leg needs +21 to +24 % of a +25 % trim, so a small offset keeps
@@ -319,8 +319,8 @@ HBT, so the headers carry no HBT corner.
 
 The figures below come from one run of `make crossed-corners` on the schematic, with
 the testbenches and cells of this revision, read back from its logs with
-`crossed.py --report`. tb_cmp ran with the present tx_cmp, which is being reworked
-for offset and memory and must be run again at these crossings once it lands.
+`crossed.py --report`. tb_cmp, tb_calmux and tb_driver were run again at the
+crossings with the cells of this revision (`crossed.py --bench`).
 
 .. list-table::
    :header-rows: 1
@@ -378,21 +378,30 @@ for offset and memory and must be run again at these crossings once it lands.
      - 25.7 kohm, 20.2 ns, 0.014 tap, 0.07 mV
      - 8.7 kohm, 8.6 ns, 0.0002 tap, 0.22 mV
    * - tb_cmp, worst decision at 1 mV, worst offset (either order)
-     - 2461 ps, 0.44 mV
-     - 1707 ps, 0.26 mV
-     - 2475 ps, 0.66 mV
-     - 1205 ps, 0.49 mV
+     - 65.7 ns at vdd/2 (one strobe late), 0.31 mV
+     - 1917 ps, 0.34 mV
+     - 2559 ps, 0.39 mV
+     - 1360 ps, 0.37 mV
 
-Every block worked at every crossing it was simulated at, within the margins that
-the locked corners are held to:
+Every block but the comparator worked at every crossing, within the margins that the
+locked corners are held to:
 
 - tb_ser84 decodes every bit at each launch time it runs there, with at least 438 ps
   between each capture edge and the edge that changes its data (1 UI planned).
 - The buffer windows are within 4.0 ps of 1 UI and the trunks within 1 ps (10 ps
   planned for each).
 - The ladder selects every code, its taps are within 0.044 LSB, and it settles in
-  43.4 ns at most, within the 64 ns strobe. The comparator decides within 2.5 ns of
-  its 3.2 ns strobe.
+  43.4 ns at most, within the 64 ns strobe. The comparator decides within 2.6 ns of
+  its 3.2 ns strobe at three crossings.
+- Slow and cold at vdd/2 the comparator decides on the input of the strobe before:
+  after the 2 mV step of tb_cmp's decision run it stays on the old side for one
+  strobe and flips on the next (decisions at vdd/4 and 3vdd/4 in 2.3 and 1.3 ns).
+  At 0.57 V both the NMOS and the PMOS input samplers (2 and 1 um) are near
+  threshold at ss and -40 C, so the hold capacitors do not follow the input within
+  the 32 ns that the decision run gives them. The cell before the hold capacitors
+  decided there in 2.46 ns. This is open (crossed_corners); the calibration's
+  replica comparisons sit at vdd/2, so a lagging decision there moves the
+  impedance codes.
 - The trim range keeps at least 7.5 codes spare, against the three planned.
 - The comparator's input mux settles within 20.2 ns of the 57.6 ns it has. Its
   on-resistance at vdd/2 rises to 88.6 kohm slow and cold, and its open switches

@@ -410,3 +410,13 @@ Comparator searches decided by the solver's tolerance
   fast, and each order's flip point after a low and after a high prior agree to
   within 0.25 mV. With the 4 um PMOS samplers one search at fast stopped on
   "timestep too small", and its rerun with Gear and a 50 ps step finished.
+
+Comparator one strobe late slow and cold
+----------------------------------------
+
+- Failed: with the hold capacitors, tb_cmp at ss, 1.14 V and -40 C decided at vdd/2
+  one strobe after a 2 mV input step (65.7 ns; `crossed.py --bench tb_cmp`).
+- Cause: at 0.57 V both input samplers are near threshold there, so the hold
+  capacitors do not follow the input within half a strobe period.
+- Fix: none yet (crossed_corners in signoff/pending). The locked corners and the
+  other three crossings decide within 2.6 ns.
