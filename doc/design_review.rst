@@ -400,8 +400,8 @@ locked corners are held to:
   threshold at ss and -40 C, so the hold capacitors do not follow the input within
   the 32 ns that the decision run gives them. The cell before the hold capacitors
   decided there in 2.46 ns. This is open (crossed_corners); the calibration's
-  replica comparisons sit at vdd/2, so a lagging decision there moves the
-  impedance codes.
+  replica comparisons sit at vdd/2, so a lagging decision there can move the
+  impedance codes. The calibration was not simulated at this crossing.
 - The trim range keeps at least 7.5 codes spare, against the three planned.
 - The comparator's input mux settles within 20.2 ns of the 57.6 ns it has. Its
   on-resistance at vdd/2 rises to 88.6 kohm slow and cold, and its open switches
