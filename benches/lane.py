@@ -165,9 +165,12 @@ def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, 
     lines.append(blocks_decks.instance("xtop", "tx_top", ports, blocks_decks.top_nets(ports)))
     lines.append("xchan padp padn outp outn channel")
     # KLU alone finds a singular matrix at a floating serialiser node in the op;
-    # rshunt ties every node to ground through 1 Tohm to avoid it.
+    # rshunt ties every node to ground through 1 Tohm to avoid it. At slow the op's
+    # first Newton pass still warned of one at the internal noise node of an open
+    # pad switch in tx_calmux, which rshunt does not reach, so the op starts with
+    # gmin stepping, which it needed anyway (same node voltages).
     if solver == "klu":
-        lines.append(".options klu rshunt=1e12")
+        lines.append(".options klu rshunt=1e12 noopiter")
     lines += control_lines(t_stop, "v(ck312)")
     return "\n".join(lines) + "\n"
 

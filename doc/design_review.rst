@@ -319,8 +319,12 @@ HBT, so the headers carry no HBT corner.
 
 The figures below come from one run of `make crossed-corners` on the schematic, with
 the testbenches and cells of this revision, read back from its logs with
-`crossed.py --report`. tb_cmp, tb_calmux and tb_driver were run again at the
-crossings with the cells of this revision (`crossed.py --bench`).
+`crossed.py --report`. tb_cmp and tb_driver were run again at the crossings with
+the cells of this revision (`crossed.py --bench`). tb_calmux was run there with the
+comparator before its hold capacitors, which load the mux's output: at the slow
+corner the settling at the sampler went from 20.2 to 51.2 ns of the 57.6 ns
+available once they were in, so its crossing figures are not those of this
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -403,8 +407,9 @@ locked corners are held to:
   replica comparisons sit at vdd/2, so a lagging decision there can move the
   impedance codes. The calibration was not simulated at this crossing.
 - The trim range keeps at least 7.5 codes spare, against the three planned.
-- The comparator's input mux settles within 20.2 ns of the 57.6 ns it has. Its
-  on-resistance at vdd/2 rises to 88.6 kohm slow and cold, and its open switches
+- With the comparator before its hold capacitors, the input mux settled within
+  20.2 ns of the 57.6 ns it has. Its on-resistance at vdd/2 rises to 88.6 kohm slow
+  and cold, and its open switches
   leak 0.18 of a tap (0.05 LSB) onto the selected input fast and hot, the largest
   reading error of any crossing, within the half tap that the level trim allows for
   each reading.

@@ -420,3 +420,16 @@ Comparator one strobe late slow and cold
   capacitors do not follow the input within half a strobe period.
 - Fix: none yet (crossed_corners in signoff/pending). The locked corners and the
   other three crossings decide within 2.6 ns.
+
+Lane at slow stopped by a warning at the operating point
+---------------------------------------------------------
+
+- Failed: with tx_calmux in tx_top, the lane at slow finished its transient, but the
+  log held "singular matrix: check node ...xcalmux.xmmnpp...#NOI", so the bench
+  counted the run as failed (clean-clone CI run).
+- Cause: the operating point's first Newton pass found the internal noise node of the
+  open padp switch singular. rshunt reaches only the circuit's own nodes. Gmin
+  stepping then converged as it does at every corner.
+- Fix: the lane deck starts the operating point with gmin stepping (noopiter). An
+  operating point of the lane deck alone gave no warning and the same node voltages
+  at typ, slow and fast.

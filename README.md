@@ -66,10 +66,10 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Pulse fall time, with and without the discharge pull-down | 30.3 / 32.4 ps | 43.0 / 46.5 ps | 22.8 / 24.8 ps | schematic, `benches/tb_pgen.sp` |
 | Ladder's worst tap error | -0.042 LSB | -0.023 LSB | -0.033 LSB | schematic, blocks bench (every step within 0.0003 LSB of an eighth LSB in `benches/tb_ladder.sp`) |
 | Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 10.3, 16.3 kohm | 16.1, 25.7 kohm | 5.6, 8.7 kohm | schematic, `benches/tb_calmux.sp`, at vdd/2 in every case |
-| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 12.7 ns | 20.2 ns | 8.6 ns | same, into tx_swap and tx_cmp strobed every 64 ns (57.6 ns available) |
+| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 54.5 ns | 51.2 ns | 33.7 ns | same, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns (57.6 ns available) |
 | Error from the mux's open switches, other inputs at a rail | 1.1 uV | 16.4 uV (0.014 tap) | 0.2 uV | same, slow at 125 C |
 | Mux load on each pad at 1 GHz, mission mode | 1.20 fF | 1.25 fF | 1.17 fF | same, plus 1 fF of pad tap route in tx_top |
-| Comparator kickback at the selected pad, peak | 0.10 mV | 0.07 mV | 0.23 mV | same, pad behind 25 ohm and 200 fF |
+| Comparator kickback at the selected pad, peak | 0.32 mV | 0.20 mV | 0.52 mV | same, pad behind 25 ohm and 200 fF |
 
 The block benches in the lower rows were run once each at the three corners with
 `python3 benches/spice.py`, outside CI. The trim codes that the RTL finds differ from
