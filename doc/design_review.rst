@@ -259,8 +259,8 @@ Review of the revised plan
        instead of 4.1 ohm, and the pulses of T2, B2 and B3 leave the pads about 360 ps
        late. Blocks bench at slow on the schematic (signoff sim, no mismatch):
        model_eye_height -114.3 mV and model_eye_width 0 UI with the patch, 96.1 mV and
-       0.555 UI without it. The faults stage of a whole signoff run has not run it
-       yet. The second circuit fault is pending, and both are to be run again once
+       0.555 UI without it. The faults stage of the clean-clone CI run (commit
+       8af024a) caught it, with logic_band_limit. The second circuit fault is pending, and both are to be run again once
        tx_seg_t's layout is in the lane.
    * - RP5
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
