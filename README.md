@@ -201,7 +201,8 @@ the selected node is above the tap. With cal_en, cmp_clk and the other controls 
 tails are off, so the calibration blocks draw no static current. Note that at typical
 the simulator's operating point leaves the comparator's output latch balanced at 0.61 V,
 where it draws 28 uA until the first strobe sets it (operating point of the five cells
-alone, run once outside CI; 0.2 uA at slow and 0.03 uA at fast). tx_top had 4,178
+alone, with the comparator before its hold capacitors, run once outside CI; 0.2 uA at slow
+and 0.03 uA at fast). tx_top had 4,178
 transistors when the calibration blocks were placed, 662 of them in those blocks (3,516 before).
 Since then the comparator has gained four devices and B0 has lost one dummy gate-load unit.
 
