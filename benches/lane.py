@@ -28,7 +28,6 @@ UI = 400e-12
 CK312 = 8 * UI
 CK625 = 4 * UI
 EDGE = 40e-12                 # bench clock and data edges
-SOURCE_OHM = 50.0             # clock sources
 DATA_OHM = 1000.0             # slice-word sources
 FIRST_EDGE = 1.6e-9           # first ck0 and ck312 rising edge
 NOMINAL_LEVELS = (0, 21, 42, 63)
@@ -72,11 +71,6 @@ def trained_taps(pulse, vdd):
     return tuple(int(t) for t in training.taps), training.height
 
 
-def pwl(times, values):
-    points = " ".join(f"{t:.6e} {v}" for t, v in zip(times, values))
-    return f"pwl({points})"
-
-
 def bit_pwl(bits, t_change, period, high):
     """A data source that takes bits[c] at t_change + c*period with real edges."""
     times, values = [0.0], [high if bits[0] else 0.0]
@@ -85,7 +79,7 @@ def bit_pwl(bits, t_change, period, high):
             t = t_change + c * period
             times += [t, t + EDGE]
             values += [high if bits[c - 1] else 0.0, high if bits[c] else 0.0]
-    return pwl(times, values)
+    return blocks_decks.pwl(times, values)
 
 
 def launch_pwl(bits, flop, vdd):
@@ -104,14 +98,7 @@ def launch_pwl(bits, flop, vdd):
             middle = FIRST_EDGE + (c - 1) * CK312 + delay
             times += [middle - ramp / 2, middle + ramp / 2]
             values += [vdd if bits[c - 1] else 0.0, vdd if rising else 0.0]
-    return pwl(times, values)
-
-
-def clock_source(name, node, delay, period, vdd):
-    width = period / 2 - EDGE
-    return (f"v{name} {node}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{width:.6e} {period:.6e})\n"
-            f"r{name} {node}_src {node} {SOURCE_OHM}\n")
+    return blocks_decks.pwl(times, values)
 
 
 # DECKS
@@ -145,8 +132,8 @@ def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, 
 
     # CLOCKS
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        lines.append(clock_source(name, name, FIRST_EDGE + k * UI, CK625, vdd))
-    lines.append(clock_source("ck312", "ck312", FIRST_EDGE, CK312, vdd))
+        lines.append(blocks_decks.clock_source(name, FIRST_EDGE + k * UI, CK625, vdd))
+    lines.append(blocks_decks.clock_source("ck312", FIRST_EDGE, CK312, vdd))
 
     # SLICE WORDS
     # PWL sources stand in for the 56 launch flops: each d edge sits at the
@@ -182,7 +169,7 @@ def flop_deck(t_stop, vdd):
              ".include cells.spice",
              f".include {spice.STDCELLS}",
              "vdd vdd 0 {vdd}",
-             clock_source("ck312", "ck312", FIRST_EDGE, CK312, vdd)]
+             blocks_decks.clock_source("ck312", FIRST_EDGE, CK312, vdd)]
 
     # CLOCK PATH OF THE FIRST LANE'S FLOPS
     # The other six buf_4 load ckd1 through their inputs alone, which their
@@ -256,8 +243,8 @@ def slice_deck(t_stop, vdd, trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
     # The buffers see one slice instead of seven, so their edges are a little early.
     names = ["ck0", "ck90", "ck180", "ck270"]
     for k, name in enumerate(names):
-        lines.append(clock_source(name, name, FIRST_EDGE + k * UI, CK625, vdd))
-    lines.append(clock_source("ck312", "ck312", FIRST_EDGE, CK312, vdd))
+        lines.append(blocks_decks.clock_source(name, FIRST_EDGE + k * UI, CK625, vdd))
+    lines.append(blocks_decks.clock_source("ck312", FIRST_EDGE, CK312, vdd))
     for name in names + ["ck312"]:
         lines.append(f"xbuf{name} {name} c{name} vdd 0 tx_clkbuf")
         lines.append(f"xcc{name} c{name} 0 cparasitic C=60f")
@@ -318,8 +305,8 @@ def behavioural_deck(codes, t_first, t_stop, vdd):
         times += [t, t + EDGE]
         vp += [vp[-1], vdd * codes[m] / 63]
         vn += [vn[-1], vdd * (63 - codes[m]) / 63]
-    lines.append("vdacp dacp 0 " + pwl(times, vp))
-    lines.append("vdacn dacn 0 " + pwl(times, vn))
+    lines.append("vdacp dacp 0 " + blocks_decks.pwl(times, vp))
+    lines.append("vdacn dacn 0 " + blocks_decks.pwl(times, vn))
     lines.append("rdacp dacp padp 50")
     lines.append("rdacn dacn padn 50")
     lines.append("xcnp padp 0 cparasitic C=200f")
