@@ -43,18 +43,6 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s|$)")
 RAMP = "pwl(0 0 200p {vdd})"
 
 
-def header(corner):
-    return "\n".join([
-        f".lib {spice.MODELS}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {spice.MODELS}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {spice.MODELS}/cornerRES.lib res_{corner['res']}",
-        f".lib {spice.MODELS}/cornerCAP.lib cap_{corner['cap']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-        "",
-    ])
-
-
 def ramped(deck):
     """The deck without rshunt, its supplies ramped from zero and no operating point."""
     deck = re.sub(r"^\.options rshunt=\S+\n", "", deck, flags=re.M | re.I)
@@ -128,7 +116,7 @@ def run(bench, crossing, ramp=False):
     folder.mkdir(parents=True, exist_ok=True)
     corner = CROSSINGS[crossing]
     header_path = folder / "crossing.spice"
-    header_path.write_text(f"* {crossing}\n" + header(corner))
+    header_path.write_text(spice.model_header(crossing, corner))
     log_path = folder / f"{name}.log"
     log_path.unlink(missing_ok=True)
 

@@ -3,7 +3,6 @@ import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -56,14 +55,6 @@ def leaf_cells(needed=TABLE_CELLS):
     return decks.unique_subckts(text)
 
 
-def prepare(folder, corner, cells, channel_text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spice.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "header.spice").write_text(spice.header_text(corner))
-    (folder / "cells.spice").write_text(cells)
-    (folder / "channel.sp").write_text(channel_text)
-
-
 def trim_codes(pull_up, pull_down):
     """Codes nearest the impedance targets, where the level table is taken."""
     pull_down_code = int(np.clip(np.rint(calib.crossing(pull_down, 1 / calib.R_PRECISION)), 0, 31))
@@ -74,7 +65,8 @@ def trim_codes(pull_up, pull_down):
 def corner_tables(corner, folder, cells, segments, channel_text):
     """Replica, ladder and pad-level tables of one corner from short block runs."""
     vdd = spice.CORNERS[corner]["vdd"]
-    prepare(folder, corner, cells, channel_text)
+    spice.prepare(folder, corner, cells)
+    (folder / "channel.sp").write_text(channel_text)
     pull_up, pull_down = blocks.replica_run(folder, vdd, cells)
     ladder, _ = blocks.ladder_table(folder, vdd, cells)
     trim = trim_codes(pull_up, pull_down)

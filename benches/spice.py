@@ -50,10 +50,15 @@ def header_text(corner=None):
     given = os.environ.get("SIGNOFF_HEADER")
     if given and corner is None:
         return Path(given).read_text()
-    c = CORNERS[corner or corner_name()]
+    name = corner or corner_name()
+    return model_header(name, CORNERS[name])
+
+
+def model_header(name, c):
+    """The kit's model sections for process, passives, temperature and supply c."""
     mos = "mos_" + c["process"]
     return "\n".join([
-        f"* {corner or corner_name()}",
+        f"* {name}",
         f".lib {MODELS}/cornerMOSlv.lib {mos}",
         f".lib {MODELS}/cornerMOShv.lib {mos}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
@@ -87,13 +92,17 @@ def kit_calls(text):
     return text
 
 
-def prepare(folder):
-    """A run folder with the kit's .spiceinit, the header and the cells."""
+def prepare(folder, corner=None, cells=None):
+    """A run folder with the kit's .spiceinit, the header and the cells.
+
+    corner names one of CORNERS in place of signoff's header, and cells is the
+    netlist text in place of signoff's or our own.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "header.spice").write_text(header_text())
-    (folder / "cells.spice").write_text(cells_text())
+    (folder / "header.spice").write_text(header_text(corner))
+    (folder / "cells.spice").write_text(cells_text() if cells is None else cells)
     return folder
 
 

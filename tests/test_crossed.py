@@ -67,7 +67,7 @@ def test_crossings_cross_the_locked_corners():
             corners["fast_hot_low"]["temp"]) == ("ff", 1.14, 125)
     assert (corners["ss_bcs"]["process"], corners["ss_bcs"]["res"]) == ("ss", "bcs")
     assert (corners["ff_wcs"]["process"], corners["ff_wcs"]["cap"]) == ("ff", "wcs")
-    header = crossed.header(corners["ss_bcs"])
+    header = crossed.spice.model_header("ss_bcs", corners["ss_bcs"])
     assert "mos_ss" in header and "res_bcs" in header and "cap_bcs" in header
     assert ".temp 125" in header and ".param vdd=1.14" in header
 
