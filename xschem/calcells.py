@@ -216,7 +216,8 @@ def calmux():
         pad = source.startswith("pad")
         wn, wp = ("0.5u", "1u") if pad else ("1u", "2u")
         reason = ("half width keeps the pad load near 1.3 fF; 26 kohm worst at slow with the second level"
-                  if pad else "16 kohm worst at vdd/2 and slow with the second level, settles in 21 of 57.6 ns")
+                  if pad else "16 kohm worst at vdd/2 and slow with the second level; into the comparator's hold "
+                  "capacitors the sampler settles in 54.5 of 57.6 ns at typ")
         sheet.mos("nmos", f"MN{tag}", node, on_high, source, wn, reason)
         sheet.mos("pmos", f"MP{tag}", node, on_low, source, wp, "twice the n width, balances vdd/4 against 3vdd/4")
 
