@@ -65,8 +65,9 @@ proc place {cell x y} {
 }
 
 # ROW OF DEVICES UNDER A CHANNEL
-# devices: {name model w l nf d g s} for MOS, {name rppd w l top bottom} for resistors,
-# NMOS first, then PMOS, then resistors, which stand above the channel.
+# devices: {name model w l nf d g s} for MOS, {name rppd w l top bottom} for resistors.
+# Each run of one type gets its own tap, and PMOS runs their own n-well. A resistor
+# keeps its slot in the row free and stands above the channel, its top on a bus.
 proc leaf {name ports devices} {
     global pins height
 
@@ -87,34 +88,32 @@ proc leaf {name ports devices} {
     set x 0.0
     set low 0.0
     set high 0.0
-    set nwell {}
-    set nmos {}
+    set groups {}
     set resistors {}
-    set uppers {}
     set kind ""
     foreach dev $built {
         lassign $dev model made nets nf
         lassign $made cell bbox points
         lassign $bbox bx1 by1 bx2 by2
 
-        # a new group starts with its tap riser
-        if {$model ne $kind && $model ne "rppd"} {
-            if {$kind eq "sg13_lv_nmos"} {lappend nmos $x}
-            if {$kind ne ""} {set x [expr {$x + 0.6}]}
-            if {$model eq "sg13_lv_pmos"} {
-                set nwell [list [expr {$x - 0.4}]]
-                lappend terminals [list vdd [expr {$x + 0.13}] tap_n]
-            } else {
-                set nmos [list $x]
-                lappend terminals [list vss [expr {$x + 0.13}] tap_p]
-            }
-            set x [expr {$x + 0.46}]
-        }
         if {$model eq "rppd"} {
-            lappend resistors [list $cell $bbox $points $nets]
+            lappend resistors [list $cell $bbox $points $nets [expr {$x - $bx1}]]
+            set x [expr {$x + $bx2 - $bx1 + 0.6}]
             continue
         }
-        set kind $model
+
+        # a new run starts with its tap riser
+        if {$model ne $kind} {
+            if {$kind ne ""} {
+                lappend groups [list $kind $start $x]
+                set x [expr {$x + 0.6}]
+            }
+            set start $x
+            set kind $model
+            set supply [expr {$model eq "sg13_lv_pmos" ? "vdd" : "vss"}]
+            lappend terminals [list $supply [expr {$x + 0.13}] tap]
+            set x [expr {$x + 0.46}]
+        }
 
         # gate riser, then the device
         set gx [expr {$x + 0.13}]
@@ -140,71 +139,65 @@ proc leaf {name ports devices} {
         }
         set x [expr {$ox + $bx2 + 0.3}]
     }
-    if {$kind eq "sg13_lv_pmos"} {lappend nwell $x} elseif {[llength $nmos] == 1} {lappend nmos $x}
+    lappend groups [list $kind $start $x]
+    set width $x
 
-    # taps under each group
+    # taps under each run
     set tap [expr {$low - 0.6}]
-    foreach {group diff cont} [list $nmos psubdiff psubdiffcont $nwell nsubdiff nsubdiffcont] {
-        if {[llength $group] < 2} continue
-        lassign $group x1 x2
-        if {$diff eq "nsubdiff"} {
-            rect nwell $x1 [expr {$tap - 0.7}] $x2 [expr {$high + 0.1}]
-            set x1 [expr {$x1 + 0.4}]
+    foreach group $groups {
+        lassign $group model x1 x2
+        if {$model eq "sg13_lv_pmos"} {
+            rect nwell [expr {$x1 - 0.4}] [expr {$tap - 0.7}] $x2 [expr {$high + 0.1}]
+            set diff nsubdiff
+            set cont nsubdiffcont
+        } else {
+            set diff psubdiff
+            set cont psubdiffcont
         }
         rect $diff $x1 [expr {$tap - 0.3}] [expr {$x2 - 0.3}] $tap
         rect $cont [expr {$x1 + 0.07}] [expr {$tap - 0.23}] [expr {$x2 - 0.37}] [expr {$tap - 0.07}]
         rect metal1 $x1 [expr {$tap - 0.26}] [expr {$x2 - 0.3}] [expr {$tap - 0.04}]
     }
-    set fixed {}
-    foreach t $terminals {
+    set terminals [lmap t $terminals {
         lassign $t net tx ty
-        if {$ty eq "tap_n" || $ty eq "tap_p"} {set ty [expr {$tap - 0.15}]}
-        lappend fixed [list $net $tx $ty]
-    }
-    set terminals $fixed
-    set width $x
+        list $net $tx [expr {$ty eq "tap" ? $tap - 0.15 : $ty}]
+    }]
 
     # channel, one metal2 track a net
     set base [expr {$high + 0.8}]
     set nets {}
-    foreach t $terminals {if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}}
-    foreach r $resistors {foreach n [lindex $r 3] {if {[lsearch $nets $n] < 0} {lappend nets $n}}}
-    foreach p $ports {if {[lsearch $nets $p] < 0} {lappend nets $p}}
+    foreach t $terminals {lappend nets [lindex $t 0]}
+    foreach r $resistors {lappend nets [lindex $r 3 1]}
+    set nets [lsort -unique [concat $nets $ports]]
     set track {}
     set i 0
     foreach n $nets {dict set track $n [expr {$base + $i * 0.5}]; incr i}
     set top [expr {$base + $i * 0.5}]
 
-    # resistors stand above the channel, the upper ends joined on metal2
-    set rx [expr {$width + 0.5}]
+    # resistors above the channel, their upper ends on one metal2 bus
     set rtop $top
+    set uppers {}
     foreach r $resistors {
-        lassign $r cell bbox points nets
-        lassign $bbox bx1 by1 bx2 by2
-        set ox [expr {$rx - $bx1}]
-        set oy [expr {$top + 0.5 - $by1}]
+        lassign $r cell bbox points nets ox
+        set oy [expr {$top + 0.5 - [lindex $bbox 1]}]
         place $cell $ox $oy
         lassign $nets upper lower
         lassign [dict get $points R2] px py
         lappend terminals [list $lower [expr {$ox + $px}] [expr {$oy + $py}] down]
         lassign [dict get $points R1] px py
         lappend uppers [list $upper [expr {$ox + $px}] [expr {$oy + $py}]]
-        set rtop [expr {max($rtop, $oy + $by2)}]
-        set rx [expr {$ox + $bx2 + 0.6}]
+        set rtop [expr {max($rtop, $oy + [lindex $bbox 3])}]
     }
-    if {[llength $resistors]} {
+    if {[llength $uppers]} {
         set bus [expr {$rtop + 0.5}]
-        set xs {}
         foreach u $uppers {
             lassign $u net ux uy
             rect metal1 [expr {$ux - 0.13}] $uy [expr {$ux + 0.13}] [expr {$bus + 0.15}]
             via via1 $ux $bus
-            lappend xs $ux
+            lappend terminals [list $net $ux $bus]
         }
-        dict set track [lindex [lindex $uppers 0] 0] $bus
-        lappend terminals {*}[lmap u $uppers {list [lindex $u 0] [lindex $u 1] $bus}]
+        dict set track [lindex $uppers 0 0] $bus
         set top [expr {$bus + 0.5}]
-        set width $rx
     }
 
     # risers and tracks
@@ -221,26 +214,33 @@ proc leaf {name ports devices} {
         dict lappend span $net $tx
     }
 
-    # ports leave on metal3 at the top edge
-    set px 0.5
-    set pins($name) {}
+    # ports leave on metal3 at the top edge, each near the middle of its net
+    set wanted {}
     foreach p $ports {
+        set xs [dict get $span $p]
+        lappend wanted [list $p [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+    }
+    set px -1.0
+    set pins($name) {}
+    foreach w [lsort -real -index 1 $wanted] {
+        lassign $w p want
+        set px [grid [expr {max($want, $px + 0.6, 0.5)}]]
         dict lappend span $p $px
         set y [dict get $track $p]
         via via2 $px $y
         rect metal3 [expr {$px - 0.13}] [expr {$y - 0.15}] [expr {$px + 0.13}] $top
         box values [grid [expr {$px - 0.13}]] [grid [expr {$top - 0.26}]] [grid [expr {$px + 0.13}]] [grid $top]
         label $p c metal3
-        lappend pins($name) [list $p $px]
-        set px [expr {$px + 0.6}]
+        dict set pinx $p $px
     }
+    set pins($name) [lmap p $ports {list $p [dict get $pinx $p]}]
     dict for {net xs} $span {
         set y [dict get $track $net]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]
         rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     }
-    set height($name) [list $tap $top [expr {max($width, $px)}]]
+    set height($name) [list $tap $top [expr {max($width, $px + 0.5)}]]
     save $name
 }
 
@@ -248,19 +248,24 @@ proc leaf {name ports devices} {
 proc segment {name ports instances} {
     global pins height
     load $name -silent
+
+    # leaves hang from one line, so that every pin meets the channel at once
+    set ceiling 0.0
+    foreach inst $instances {
+        lassign $height([lindex $inst 1]) bottom top
+        set ceiling [expr {max($ceiling, $top - $bottom + 1.0)}]
+    }
     set x 0.0
     set ends {}
-    set ceiling 0.0
     foreach inst $instances {
         lassign $inst ref cell nets
         lassign $height($cell) bottom top width
-        set oy [expr {1.0 - $bottom}]
+        set oy [expr {$ceiling - $top}]
         place $cell $x $oy
         identify $ref
         foreach pin $pins($cell) net $nets {
-            lappend ends [list $net [expr {$x + [lindex $pin 1]}] [expr {$oy + $top}]]
+            lappend ends [list $net [expr {$x + [lindex $pin 1]}] $ceiling]
         }
-        set ceiling [expr {max($ceiling, $oy + $top)}]
         set x [expr {$x + $width + 1.5}]
     }
 
@@ -342,114 +347,75 @@ leaf tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vs
     {MP4 sg13_lv_pmos 0.3 0.13 1 zpd4_n zpd4 vdd}
 }
 
-leaf tx_predrv_l {in out vdd vss} {
-    {MN1 sg13_lv_nmos 1 0.13 1 mid in vss}
-    {MN2 sg13_lv_nmos 4.56 0.13 3 out mid vss}
-    {MP1 sg13_lv_pmos 2 0.13 1 mid in vdd}
-    {MP2 sg13_lv_pmos 9.13 0.13 5 out mid vdd}
+# ONE SIDE: PRE-DRIVER, LAST-STAGE GATES AND BOTH LEGS, BIT BY BIT
+# tx_predrv_l, tx_gates_l and the two tx_leg8 of a pad, drawn as one row so that
+# each leg gate sits beside the gates that drive it. Sizes {w l nf} as in the
+# schematics: NAND pair, NOR pair, their held and enable devices, leg transistors,
+# then the leg resistor {w l}.
+set bits {
+    base vdd vss {6.65 0.13 4} {6.65 0.13 4} {2.59 0.13 2} {0.65 0.13 1}
+        {11.7 0.13 6} {2.92 0.13 2} {7.52 0.13 4} {7.52 0.13 4} {16 0.13 8} {44.8 0.13 23} {8 13.5}
+    0 zpu0 zpd0_n {0.47 0.13 1} {0.47 0.13 1} {0.8 0.13 1} {0.2 0.13 1}
+        {0.67 0.13 1} {0.17 0.13 1} {1.99 0.13 1} {1.99 0.13 1} {1.2 0.58 1} {1.2 0.16 1} {0.5 52.52}
+    1 zpu1 zpd1_n {0.57 0.13 1} {0.57 0.13 1} {0.52 0.13 1} {0.15 0.13 1}
+        {0.82 0.13 1} {0.2 0.13 1} {1.39 0.13 1} {1.39 0.13 1} {1.2 0.27 1} {1.92 0.13 1} {0.5 26.12}
+    2 zpu2 zpd2_n {0.82 0.13 1} {0.82 0.13 1} {0.41 0.13 1} {0.15 0.13 1}
+        {1.24 0.13 1} {0.31 0.13 1} {1.21 0.13 1} {1.21 0.13 1} {1.36 0.13 1} {3.68 0.13 2} {0.5 12.92}
+    3 zpu3 zpd3_n {1.3 0.13 1} {1.3 0.13 1} {0.6 0.13 1} {0.15 0.13 1}
+        {2.14 0.13 2} {0.54 0.13 1} {1.68 0.13 1} {1.68 0.13 1} {2.72 0.13 2} {7.52 0.13 4} {0.5 6.325}
+    4 zpu4 zpd4_n {2.32 0.13 2} {2.32 0.13 2} {0.93 0.13 1} {0.23 0.13 1}
+        {3.89 0.13 2} {0.97 0.13 1} {2.53 0.13 2} {2.53 0.13 2} {5.44 0.13 3} {14.88 0.13 8} {0.5 3.025}
 }
 
-# The enables and their held devices sit beside the device they gate.
-leaf tx_gates_l {in_up in_down zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n
-                 up_base up0 up1 up2 up3 up4 down_base down0 down1 down2 down3 down4 vdd vss} {
-    {MNUB sg13_lv_nmos 6.65 0.13 4 up_base in_up s_up_base}
-    {MEUB sg13_lv_nmos 6.65 0.13 4 s_up_base vdd vss}
-    {MNU0 sg13_lv_nmos 0.47 0.13 1 up0 in_up s_up0}
-    {MEU0 sg13_lv_nmos 0.47 0.13 1 s_up0 zpu0 vss}
-    {MNU1 sg13_lv_nmos 0.57 0.13 1 up1 in_up s_up1}
-    {MEU1 sg13_lv_nmos 0.57 0.13 1 s_up1 zpu1 vss}
-    {MNU2 sg13_lv_nmos 0.82 0.13 1 up2 in_up s_up2}
-    {MEU2 sg13_lv_nmos 0.82 0.13 1 s_up2 zpu2 vss}
-    {MNU3 sg13_lv_nmos 1.3 0.13 1 up3 in_up s_up3}
-    {MEU3 sg13_lv_nmos 1.3 0.13 1 s_up3 zpu3 vss}
-    {MNU4 sg13_lv_nmos 2.32 0.13 2 up4 in_up s_up4}
-    {MEU4 sg13_lv_nmos 2.32 0.13 2 s_up4 zpu4 vss}
-    {MNDB sg13_lv_nmos 2.59 0.13 2 down_base in_down vss}
-    {MHDB sg13_lv_nmos 0.65 0.13 1 down_base vss vss}
-    {MND0 sg13_lv_nmos 0.8 0.13 1 down0 in_down vss}
-    {MHD0 sg13_lv_nmos 0.2 0.13 1 down0 zpd0_n vss}
-    {MND1 sg13_lv_nmos 0.52 0.13 1 down1 in_down vss}
-    {MHD1 sg13_lv_nmos 0.15 0.13 1 down1 zpd1_n vss}
-    {MND2 sg13_lv_nmos 0.41 0.13 1 down2 in_down vss}
-    {MHD2 sg13_lv_nmos 0.15 0.13 1 down2 zpd2_n vss}
-    {MND3 sg13_lv_nmos 0.6 0.13 1 down3 in_down vss}
-    {MHD3 sg13_lv_nmos 0.15 0.13 1 down3 zpd3_n vss}
-    {MND4 sg13_lv_nmos 0.93 0.13 1 down4 in_down vss}
-    {MHD4 sg13_lv_nmos 0.23 0.13 1 down4 zpd4_n vss}
-    {MPUB sg13_lv_pmos 11.7 0.13 6 up_base in_up vdd}
-    {MHUB sg13_lv_pmos 2.92 0.13 2 up_base vdd vdd}
-    {MPU0 sg13_lv_pmos 0.67 0.13 1 up0 in_up vdd}
-    {MHU0 sg13_lv_pmos 0.17 0.13 1 up0 zpu0 vdd}
-    {MPU1 sg13_lv_pmos 0.82 0.13 1 up1 in_up vdd}
-    {MHU1 sg13_lv_pmos 0.2 0.13 1 up1 zpu1 vdd}
-    {MPU2 sg13_lv_pmos 1.24 0.13 1 up2 in_up vdd}
-    {MHU2 sg13_lv_pmos 0.31 0.13 1 up2 zpu2 vdd}
-    {MPU3 sg13_lv_pmos 2.14 0.13 2 up3 in_up vdd}
-    {MHU3 sg13_lv_pmos 0.54 0.13 1 up3 zpu3 vdd}
-    {MPU4 sg13_lv_pmos 3.89 0.13 2 up4 in_up vdd}
-    {MHU4 sg13_lv_pmos 0.97 0.13 1 up4 zpu4 vdd}
-    {MEDB sg13_lv_pmos 7.52 0.13 4 s_down_base vss vdd}
-    {MPDB sg13_lv_pmos 7.52 0.13 4 down_base in_down s_down_base}
-    {MED0 sg13_lv_pmos 1.99 0.13 1 s_down0 zpd0_n vdd}
-    {MPD0 sg13_lv_pmos 1.99 0.13 1 down0 in_down s_down0}
-    {MED1 sg13_lv_pmos 1.39 0.13 1 s_down1 zpd1_n vdd}
-    {MPD1 sg13_lv_pmos 1.39 0.13 1 down1 in_down s_down1}
-    {MED2 sg13_lv_pmos 1.21 0.13 1 s_down2 zpd2_n vdd}
-    {MPD2 sg13_lv_pmos 1.21 0.13 1 down2 in_down s_down2}
-    {MED3 sg13_lv_pmos 1.68 0.13 1 s_down3 zpd3_n vdd}
-    {MPD3 sg13_lv_pmos 1.68 0.13 1 down3 in_down s_down3}
-    {MED4 sg13_lv_pmos 2.53 0.13 2 s_down4 zpd4_n vdd}
-    {MPD4 sg13_lv_pmos 2.53 0.13 2 down4 in_down s_down4}
+# The pre-driver stands at the end nearer the 4:1 stage.
+proc side {name mirror} {
+    global bits
+    set n sg13_lv_nmos
+    set p sg13_lv_pmos
+    set predriver [list \
+        [list MN1 $n 1 0.13 1 mid data vss] [list MN2 $n 4.56 0.13 3 drive mid vss] \
+        [list MP1 $p 2 0.13 1 mid data vdd] [list MP2 $p 9.13 0.13 5 drive mid vdd]]
+    set devices {}
+    foreach {b up down nu eu nd hd pu hu ed pd ln lp r} $bits {
+        lappend devices \
+            [list MND$b $n {*}$nd down$b drive vss] [list MHD$b $n {*}$hd down$b $down vss] \
+            [list MNU$b $n {*}$nu up$b drive su$b] [list MEU$b $n {*}$eu su$b $up vss] \
+            [list MNA$b $n {*}$ln ta$b down$b vss] [list MNB$b $n {*}$ln tb$b down$b vss] \
+            [list MPU$b $p {*}$pu up$b drive vdd] [list MHU$b $p {*}$hu up$b $up vdd] \
+            [list MPA$b $p {*}$lp ta$b up$b vdd] [list MPB$b $p {*}$lp tb$b up$b vdd] \
+            [list MED$b $p {*}$ed sd$b $down vdd] [list MPD$b $p {*}$pd down$b drive sd$b] \
+            [list RA$b rppd {*}$r pad ta$b] [list RB$b rppd {*}$r pad tb$b]
+    }
+    if {$mirror} {
+        set devices [concat $devices $predriver]
+    } else {
+        set devices [concat $predriver $devices]
+    }
+    leaf $name {data zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n pad vdd vss} $devices
 }
 
-# The resistors stand above the channel with their pad ends on one bus.
-leaf tx_leg8 {up_base up0 up1 up2 up3 up4 down_base down0 down1 down2 down3 down4 pad vdd vss} {
-    {MN0 sg13_lv_nmos 16 0.13 8 base down_base vss}
-    {MN1 sg13_lv_nmos 1.2 0.58 1 trim0 down0 vss}
-    {MN2 sg13_lv_nmos 1.2 0.27 1 trim1 down1 vss}
-    {MN3 sg13_lv_nmos 1.36 0.13 1 trim2 down2 vss}
-    {MN4 sg13_lv_nmos 2.72 0.13 2 trim3 down3 vss}
-    {MN5 sg13_lv_nmos 5.44 0.13 3 trim4 down4 vss}
-    {MP0 sg13_lv_pmos 44.8 0.13 23 base up_base vdd}
-    {MP1 sg13_lv_pmos 1.2 0.16 1 trim0 up0 vdd}
-    {MP2 sg13_lv_pmos 1.92 0.13 1 trim1 up1 vdd}
-    {MP3 sg13_lv_pmos 3.68 0.13 2 trim2 up2 vdd}
-    {MP4 sg13_lv_pmos 7.52 0.13 4 trim3 up3 vdd}
-    {MP5 sg13_lv_pmos 14.88 0.13 8 trim4 up4 vdd}
-    {R0 rppd 8 13.5 pad base}
-    {R1 rppd 0.5 52.52 pad trim0}
-    {R2 rppd 0.5 26.12 pad trim1}
-    {R3 rppd 0.5 12.92 pad trim2}
-    {R4 rppd 0.5 6.325 pad trim3}
-    {R5 rppd 0.5 3.025 pad trim4}
-}
+side tx_side_p 1
+side tx_side_n 0
 
 # TOP
-set gates {zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n}
-set p_legs {p_up_base p_up0 p_up1 p_up2 p_up3 p_up4 p_down_base p_down0 p_down1 p_down2 p_down3 p_down4}
-set n_legs {n_up_base n_up0 n_up1 n_up2 n_up3 n_up4 n_down_base n_down0 n_down1 n_down2 n_down3 n_down4}
-# Legs outside, the two 4:1 stages side by side in the middle, so the clock phases stay short.
+# The two sides outside, the two 4:1 stages and the enable inverters in the middle,
+# so that the clock phases stay short.
 segment tx_seg_t {q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4
-                  zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss} [list \
-    [list legp0 tx_leg8 [list {*}$p_legs padp vdd vss]] \
-    [list legp1 tx_leg8 [list {*}$p_legs padp vdd vss]] \
-    [list gatesp tx_gates_l [list drivep drivep {*}$gates {*}$p_legs vdd vss]] \
-    {predrvp tx_predrv_l {datap drivep vdd vss}} \
-    {mergep tx_merge4 {pp0 pp1 pp2 pp3 datap vdd vss}} \
-    {pgenp3 tx_pgen {q3 ck270 ck0 pp3 vdd vss}} \
-    {pgenp2 tx_pgen {q2 ck180 ck270 pp2 vdd vss}} \
-    {pgenp1 tx_pgen {q1 ck90 ck180 pp1 vdd vss}} \
-    {pgenp0 tx_pgen {q0 ck0 ck90 pp0 vdd vss}} \
-    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss}} \
-    {pgenn0 tx_pgen {qb0 ck0 ck90 pn0 vdd vss}} \
-    {pgenn1 tx_pgen {qb1 ck90 ck180 pn1 vdd vss}} \
-    {pgenn2 tx_pgen {qb2 ck180 ck270 pn2 vdd vss}} \
-    {pgenn3 tx_pgen {qb3 ck270 ck0 pn3 vdd vss}} \
-    {mergen tx_merge4 {pn0 pn1 pn2 pn3 datan vdd vss}} \
-    {predrvn tx_predrv_l {datan driven vdd vss}} \
-    [list gatesn tx_gates_l [list driven driven {*}$gates {*}$n_legs vdd vss]] \
-    [list legn1 tx_leg8 [list {*}$n_legs padn vdd vss]] \
-    [list legn0 tx_leg8 [list {*}$n_legs padn vdd vss]]]
+                  zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss} {
+    {sidep tx_side_p {datap zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss}}
+    {pgenp3 tx_pgen {q3 ck270 ck0 pp3 vdd vss}}
+    {pgenp2 tx_pgen {q2 ck180 ck270 pp2 vdd vss}}
+    {mergep tx_merge4 {pp0 pp1 pp2 pp3 datap vdd vss}}
+    {pgenp1 tx_pgen {q1 ck90 ck180 pp1 vdd vss}}
+    {pgenp0 tx_pgen {q0 ck0 ck90 pp0 vdd vss}}
+    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss}}
+    {pgenn0 tx_pgen {qb0 ck0 ck90 pn0 vdd vss}}
+    {pgenn1 tx_pgen {qb1 ck90 ck180 pn1 vdd vss}}
+    {mergen tx_merge4 {pn0 pn1 pn2 pn3 datan vdd vss}}
+    {pgenn2 tx_pgen {qb2 ck180 ck270 pn2 vdd vss}}
+    {pgenn3 tx_pgen {qb3 ck270 ck0 pn3 vdd vss}}
+    {siden tx_side_n {datan zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss}}
+}
 
 writeall force
 gds write tx_seg_t.gds
