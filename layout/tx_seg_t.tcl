@@ -303,7 +303,7 @@ leaf tx_pgen {d cka ckb out vdd vss} {
     {M6 sg13_lv_nmos 1 0.13 1 ckn cka vss}
     {M9 sg13_lv_nmos 2 0.13 1 x ckb nx}
     {M10 sg13_lv_nmos 2 0.13 1 nx d vss}
-    {M3 sg13_lv_nmos 1.5 0.13 1 out ckn vss}
+    {M3 sg13_lv_nmos 1 0.13 1 out ckn vss}
     {M4 sg13_lv_nmos 0.5 0.13 1 out x vss}
     {Mdis sg13_lv_nmos 1 0.13 1 a ckn vss}
     {M5 sg13_lv_pmos 2 0.13 1 ckn cka vdd}
