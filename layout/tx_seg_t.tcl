@@ -163,16 +163,38 @@ proc leaf {name ports devices} {
         list $net $tx [expr {$ty eq "tap" ? $tap - 0.15 : $ty}]
     }]
 
-    # channel, one metal2 track a net
+    # ports leave at the top edge, each above the middle of its net
+    set bus ""
+    set span {}
+    foreach t $terminals {dict lappend span [lindex $t 0] [lindex $t 1]}
+    foreach r $resistors {
+        lassign $r cell bbox points nets ox
+        lassign $nets bus lower
+        dict lappend span $lower [expr {$ox + [lindex [dict get $points R2] 0]}]
+        dict lappend ends $bus [expr {$ox + [lindex [dict get $points R1] 0]}]
+    }
+    set wanted {}
+    foreach p $ports {
+        set xs [expr {$p eq $bus ? [dict get $ends $p] : [dict get $span $p]}]
+        lappend wanted [list $p [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+    }
+    set px -1.0
+    foreach w [lsort -real -index 1 $wanted] {
+        lassign $w p want
+        set px [grid [expr {max($want, $px + 0.6, 0.5)}]]
+        dict set pinx $p $px
+        if {$p eq $bus} {dict lappend ends $p $px} else {dict lappend span $p $px}
+    }
+
+    # channel of metal2 tracks, nets that do not overlap sharing one
+    set track [pack $span]
     set base [expr {$high + 0.8}]
-    set nets {}
-    foreach t $terminals {lappend nets [lindex $t 0]}
-    foreach r $resistors {lappend nets [lindex $r 3 1]}
-    set nets [lsort -unique [concat $nets $ports]]
-    set track {}
-    set i 0
-    foreach n $nets {dict set track $n [expr {$base + $i * 0.5}]; incr i}
-    set top [expr {$base + $i * 0.5}]
+    set count 0
+    dict for {net i} $track {
+        dict set track $net [expr {$base + $i * 0.5}]
+        set count [expr {max($count, $i + 1)}]
+    }
+    set top [expr {$base + $count * 0.5}]
 
     # resistors above the channel, their upper ends on one metal2 bus
     set rtop $top
@@ -181,67 +203,75 @@ proc leaf {name ports devices} {
         lassign $r cell bbox points nets ox
         set oy [expr {$top + 0.5 - [lindex $bbox 1]}]
         place $cell $ox $oy
-        lassign $nets upper lower
-        lassign [dict get $points R2] px py
-        lappend terminals [list $lower [expr {$ox + $px}] [expr {$oy + $py}] down]
-        lassign [dict get $points R1] px py
-        lappend uppers [list $upper [expr {$ox + $px}] [expr {$oy + $py}]]
+        lassign [dict get $points R2] rx ry
+        lappend terminals [list [lindex $nets 1] [expr {$ox + $rx}] [expr {$oy + $ry}] down]
+        lassign [dict get $points R1] rx ry
+        lappend uppers [list [expr {$ox + $rx}] [expr {$oy + $ry}]]
         set rtop [expr {max($rtop, $oy + [lindex $bbox 3])}]
     }
-    if {[llength $uppers]} {
-        set bus [expr {$rtop + 0.5}]
+    if {$bus ne ""} {
+        set y [expr {$rtop + 0.5}]
         foreach u $uppers {
-            lassign $u net ux uy
-            rect metal1 [expr {$ux - 0.13}] $uy [expr {$ux + 0.13}] [expr {$bus + 0.15}]
-            via via1 $ux $bus
-            lappend terminals [list $net $ux $bus]
+            lassign $u ux uy
+            rect metal1 [expr {$ux - 0.13}] $uy [expr {$ux + 0.13}] [expr {$y + 0.15}]
+            via via1 $ux $y
         }
-        dict set track [lindex $uppers 0 0] $bus
-        set top [expr {$bus + 0.5}]
+        set x1 [expr {[tcl::mathfunc::min {*}[dict get $ends $bus]] - 0.15}]
+        rect metal2 $x1 [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}[dict get $ends $bus]] + 0.15}] [expr {$y + 0.1}]
+        dict set track $bus $y
+        set top [expr {$y + 0.5}]
     }
 
-    # risers and tracks
-    set span {}
+    # risers, tracks and pins
     foreach t $terminals {
         lassign $t net tx ty dir
-        set ty0 [dict get $track $net]
+        set y [dict get $track $net]
         if {$dir eq "down"} {
-            rect metal1 [expr {$tx - 0.13}] [expr {$ty0 - 0.15}] [expr {$tx + 0.13}] $ty
-        } elseif {$ty != $ty0} {
-            rect metal1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty0 + 0.15}]
+            rect metal1 [expr {$tx - 0.13}] [expr {$y - 0.15}] [expr {$tx + 0.13}] $ty
+        } else {
+            rect metal1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$y + 0.15}]
         }
-        if {$ty != $ty0} {via via1 $tx $ty0}
-        dict lappend span $net $tx
+        via via1 $tx $y
     }
-
-    # ports leave on metal3 at the top edge, each near the middle of its net
-    set wanted {}
+    dict for {net xs} $span {
+        lassign [reach $xs] x1 x2
+        set y [dict get $track $net]
+        rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+        if {[lsearch $ports $net] < 0} {label $net c metal2}
+    }
     foreach p $ports {
-        set xs [dict get $span $p]
-        lappend wanted [list $p [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
-    }
-    set px -1.0
-    set pins($name) {}
-    foreach w [lsort -real -index 1 $wanted] {
-        lassign $w p want
-        set px [grid [expr {max($want, $px + 0.6, 0.5)}]]
-        dict lappend span $p $px
+        set px [dict get $pinx $p]
         set y [dict get $track $p]
         via via2 $px $y
         rect metal3 [expr {$px - 0.13}] [expr {$y - 0.15}] [expr {$px + 0.13}] $top
         box values [grid [expr {$px - 0.13}]] [grid [expr {$top - 0.26}]] [grid [expr {$px + 0.13}]] [grid $top]
         label $p c metal3
-        dict set pinx $p $px
     }
     set pins($name) [lmap p $ports {list $p [dict get $pinx $p]}]
-    dict for {net xs} $span {
-        set y [dict get $track $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]
-        rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-    }
     set height($name) [list $tap $top [expr {max($width, $px + 0.5)}]]
     save $name
+}
+
+# the metal a track needs for its points, at least the minimum area
+proc reach {xs} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    return [list $x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]]
+}
+
+# track numbers by the left-edge rule: a net takes the lowest track free at its left end
+proc pack {span} {
+    set order {}
+    dict for {net xs} $span {lappend order [list $net {*}[reach $xs]]}
+    set ends {}
+    set track {}
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net x1 x2
+        set i 0
+        while {$i < [llength $ends] && [lindex $ends $i] + 0.3 > $x1} {incr i}
+        if {$i == [llength $ends]} {lappend ends $x2} else {lset ends $i $x2}
+        dict set track $net $i
+    }
+    return $track
 }
 
 # SEGMENT, LEAVES SIDE BY SIDE UNDER ONE METAL4 CHANNEL
@@ -269,25 +299,19 @@ proc segment {name ports instances} {
         set x [expr {$x + $width + 1.5}]
     }
 
-    set base [expr {$ceiling + 1.0}]
-    set track {}
-    set i 0
-    foreach end $ends {
-        set net [lindex $end 0]
-        if {![dict exists $track $net]} {dict set track $net [expr {$base + $i * 0.5}]; incr i}
-    }
     set span {}
+    foreach end $ends {dict lappend span [lindex $end 0] [lindex $end 1]}
+    set track [pack $span]
+    set base [expr {$ceiling + 1.0}]
     foreach end $ends {
         lassign $end net ex ey
-        set y [dict get $track $net]
+        set y [expr {$base + [dict get $track $net] * 0.5}]
         rect metal3 [expr {$ex - 0.13}] [expr {$ey - 0.26}] [expr {$ex + 0.13}] [expr {$y + 0.15}]
         via via3 $ex $y
-        dict lappend span $net $ex
     }
     dict for {net xs} $span {
-        set y [dict get $track $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]
+        lassign [reach $xs] x1 x2
+        set y [expr {$base + [dict get $track $net] * 0.5}]
         rect metal4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
         if {[lsearch $ports $net] >= 0} {
             box values [grid $x1] [grid [expr {$y - 0.1}]] [grid [expr {$x1 + 0.3}]] [grid [expr {$y + 0.1}]]
