@@ -274,40 +274,66 @@ proc pack {span} {
     return $track
 }
 
-# SEGMENT, LEAVES SIDE BY SIDE UNDER ONE METAL4 CHANNEL
+# SEGMENT, TWO ROWS OF LEAVES ON ONE METAL4 CHANNEL
+# instances: {name cell nets row}. Row 0 hangs below the channel and rises to it
+# on metal3; row 1 stands above it upside down and comes down on metal5.
 proc segment {name ports instances} {
     global pins height
     load $name -silent
 
-    # leaves hang from one line, so that every pin meets the channel at once
+    # the lower row hangs from one line, so that every pin meets the channel at once
     set ceiling 0.0
     foreach inst $instances {
         lassign $height([lindex $inst 1]) bottom top
         set ceiling [expr {max($ceiling, $top - $bottom + 1.0)}]
     }
-    set x 0.0
+    set cursor {0 0.0 1 0.0}
     set ends {}
     foreach inst $instances {
-        lassign $inst ref cell nets
-        lassign $height($cell) bottom top width
-        set oy [expr {$ceiling - $top}]
-        place $cell $x $oy
-        identify $ref
+        lassign $inst ref cell nets row
+        set x [dict get $cursor $row]
         foreach pin $pins($cell) net $nets {
-            lappend ends [list $net [expr {$x + [lindex $pin 1]}] $ceiling]
+            lappend ends [list $net [expr {$x + [lindex $pin 1]}] $row]
         }
-        set x [expr {$x + $width + 1.5}]
+        dict set cursor $row [expr {$x + [lindex $height($cell) 2] + 1.5}]
     }
 
     set span {}
     foreach end $ends {dict lappend span [lindex $end 0] [lindex $end 1]}
     set track [pack $span]
     set base [expr {$ceiling + 1.0}]
+    set count [expr {[tcl::mathfunc::max {*}[dict values $track]] + 1}]
+    set floor [expr {$base + $count * 0.5 + 0.5}]
+
+    set cursor {0 0.0 1 0.0}
+    foreach inst $instances {
+        lassign $inst ref cell nets row
+        lassign $height($cell) bottom top width
+        set x [dict get $cursor $row]
+        if {$row} {
+            box values $x [grid [expr {$floor + $top}]] $x [grid [expr {$floor + $top}]]
+            getcell $cell v child 0 0
+        } else {
+            place $cell $x [expr {$ceiling - $top}]
+        }
+        identify $ref
+        dict set cursor $row [expr {$x + $width + 1.5}]
+    }
+
     foreach end $ends {
-        lassign $end net ex ey
+        lassign $end net ex row
         set y [expr {$base + [dict get $track $net] * 0.5}]
-        rect metal3 [expr {$ex - 0.13}] [expr {$ey - 0.26}] [expr {$ex + 0.13}] [expr {$y + 0.15}]
-        via via3 $ex $y
+        if {$row} {
+            set ey [expr {$floor + 0.2}]
+            via via3 $ex $ey
+            rect metal4 [expr {$ex - 0.15}] [expr {$ey - 0.15}] [expr {$ex + 0.15}] [expr {$ey + 0.35}]
+            via via4 $ex $ey
+            rect metal5 [expr {$ex - 0.13}] [expr {$y - 0.15}] [expr {$ex + 0.13}] [expr {$ey + 0.15}]
+            via via4 $ex $y
+        } else {
+            rect metal3 [expr {$ex - 0.13}] [expr {$ceiling - 0.26}] [expr {$ex + 0.13}] [expr {$y + 0.15}]
+            via via3 $ex $y
+        }
     }
     dict for {net xs} $span {
         lassign [reach $xs] x1 x2
@@ -419,26 +445,26 @@ proc side {name mirror} {
 }
 
 side tx_side_p 1
-side tx_side_n 0
+side tx_side_n 1
 
 # TOP
-# The two sides outside, the two 4:1 stages and the enable inverters in the middle,
-# so that the clock phases stay short.
+# Each side below its own 4:1 stage, the n side upside down above the channel, so
+# that the clock phases and the enables stay short.
 segment tx_seg_t {q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4
                   zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss} {
-    {sidep tx_side_p {datap zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss}}
-    {pgenp3 tx_pgen {q3 ck270 ck0 pp3 vdd vss}}
-    {pgenp2 tx_pgen {q2 ck180 ck270 pp2 vdd vss}}
-    {mergep tx_merge4 {pp0 pp1 pp2 pp3 datap vdd vss}}
-    {pgenp1 tx_pgen {q1 ck90 ck180 pp1 vdd vss}}
-    {pgenp0 tx_pgen {q0 ck0 ck90 pp0 vdd vss}}
-    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss}}
-    {pgenn0 tx_pgen {qb0 ck0 ck90 pn0 vdd vss}}
-    {pgenn1 tx_pgen {qb1 ck90 ck180 pn1 vdd vss}}
-    {mergen tx_merge4 {pn0 pn1 pn2 pn3 datan vdd vss}}
-    {pgenn2 tx_pgen {qb2 ck180 ck270 pn2 vdd vss}}
-    {pgenn3 tx_pgen {qb3 ck270 ck0 pn3 vdd vss}}
-    {siden tx_side_n {datan zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss}}
+    {sidep tx_side_p {datap zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss} 0}
+    {pgenp3 tx_pgen {q3 ck270 ck0 pp3 vdd vss} 0}
+    {pgenp2 tx_pgen {q2 ck180 ck270 pp2 vdd vss} 0}
+    {mergep tx_merge4 {pp0 pp1 pp2 pp3 datap vdd vss} 0}
+    {pgenp1 tx_pgen {q1 ck90 ck180 pp1 vdd vss} 0}
+    {pgenp0 tx_pgen {q0 ck0 ck90 pp0 vdd vss} 0}
+    {siden tx_side_n {datan zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss} 1}
+    {pgenn3 tx_pgen {qb3 ck270 ck0 pn3 vdd vss} 1}
+    {pgenn2 tx_pgen {qb2 ck180 ck270 pn2 vdd vss} 1}
+    {mergen tx_merge4 {pn0 pn1 pn2 pn3 datan vdd vss} 1}
+    {pgenn1 tx_pgen {qb1 ck90 ck180 pn1 vdd vss} 1}
+    {pgenn0 tx_pgen {qb0 ck0 ck90 pn0 vdd vss} 1}
+    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} 1}
 }
 
 writeall force
