@@ -1,11 +1,14 @@
 """ngspice decks of the blocks bench: replica, pad levels, output impedance, slice pulses."""
 
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 
 from model import calib, ffe
 
+ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
 CK625 = 4 * UI
 EDGE = 40e-12                 # bench clock and data edges
@@ -61,12 +64,14 @@ def segment_legs(segment_text):
 
 
 def unique_subckts(cells_text):
-    """The cell netlist with repeated, identical subcircuit definitions dropped.
+    """The cell netlist with repeated subcircuit definitions dropped.
 
     A cell that calls other cells arrives with their definitions beside the
     listed cells' own. ngspice ignores the second copy but then refuses the
-    m= of every call to it, so only the first copy is kept. Copies that differ
-    are an error.
+    m= of every call to it, so only one copy is kept. A parent listed by its
+    LVS schematic brings its children without their estimated wire loads; of
+    two copies that differ only in cparasitic lines, the one with the loads is
+    kept, since the rest of the lane calls it too. Other differences are an error.
     """
     text = re.sub(r"\n\+", " ", cells_text)
     seen = {}
@@ -83,13 +88,54 @@ def unique_subckts(cells_text):
         name = found.group(1).lower()
         lines = [line for line in definition.splitlines() if not line.startswith("*")]
         if name in seen:
-            if seen[name] != lines:
-                raise ValueError(f"two different definitions of {name} in the cell netlist")
+            index, earlier = seen[name]
+            if earlier != lines:
+                if without_loads(earlier) != without_loads(lines):
+                    raise ValueError(f"two different definitions of {name} in the cell netlist")
+                if len(lines) > len(earlier):
+                    kept[index] = definition
+                    seen[name] = (index, lines)
             kept.append(rest)
             continue
-        seen[name] = lines
-        kept.append(block)
+        seen[name] = (len(kept), lines)
+        kept += [definition, rest]
     return "".join(kept)
+
+
+def without_loads(lines):
+    return [line for line in lines if " cparasitic " not in f" {line.lower()} "]
+
+
+def defined_subckts(text):
+    text = re.sub(r"\n\+", " ", text)
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def given_netlist():
+    """signoff's cell netlist, or nothing while designing on our own leaf netlists."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    return Path(path).read_text() if path else ""
+
+
+def level_includes(cells_text, levels, root=ROOT):
+    """.include lines for the SPICE levels above the leaves, but those that the cell netlist defines.
+
+    A level listed as a cell (the drawn segment's extraction, or its LVS
+    schematic) comes in the netlist, and its own file is then left out.
+    cells_text None reads signoff's netlist.
+    """
+    given = defined_subckts(given_netlist() if cells_text is None else cells_text)
+    lines = []
+    for level in levels:
+        own = defined_subckts((root / "spice" / f"{level}.sp").read_text())
+        if not own:
+            raise ValueError(f"spice/{level}.sp defines no subcircuit")
+        if own <= given:
+            continue
+        if own & given:
+            raise ValueError(f"the cell netlist defines only {sorted(own & given)} of spice/{level}.sp")
+        lines.append(f".include $ROOT/spice/{level}.sp")
+    return lines
 
 
 def subckt_ports(cells_text, cell):
@@ -535,10 +581,10 @@ def top_nets(ports):
     return nets
 
 
-def pulse_deck(zpu, zpd, vdd, top_text, solver="klu"):
+def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None):
     """tx_top from its pins, the pads across 100 ohm; top_text is tx_top's SPICE level."""
     lines = head("* blocks: one-UI pulse of each slice through tx_top, others at code 0, into 100 ohm")
-    lines += [f".include $ROOT/spice/{level}.sp" for level in TOP_LEVELS]
+    lines += level_includes(cells_text, TOP_LEVELS)
     lines += ["vdd vdd 0 {vdd}"]
     lines += trim_sources(zpu, zpd)
 

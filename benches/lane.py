@@ -124,11 +124,11 @@ def trim_lines(trim, vdd):
     return lines
 
 
-def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
+def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, NOMINAL_TRIM),
+                    cells_text=None):
     lines = ["* lane: PRBS7 PAM4 through tx_top and the channel"]
     lines += common_lines(vdd)
-    for level in SPICE_LEVELS:
-        lines.append(f".include $ROOT/spice/{level}.sp")
+    lines += blocks_decks.level_includes(cells_text, SPICE_LEVELS)
 
     # CLOCKS
     for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
@@ -226,7 +226,7 @@ def measure_flop(folder, vdd):
     return flop_figures(data[:, 0], data[:, 1], data[:, 3], data[:, 5], vdd)
 
 
-def slice_deck(t_stop, vdd, trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
+def slice_deck(t_stop, vdd, trim=(NOMINAL_TRIM, NOMINAL_TRIM), cells_text=None):
     """One T slice holding a word with only d0 high, into the far end's pads and 100 ohm.
 
     Lane 0 then pulses once a ck312 cycle, and the pulse's pad edge times the
@@ -235,8 +235,7 @@ def slice_deck(t_stop, vdd, trim=(NOMINAL_TRIM, NOMINAL_TRIM)):
     lines = ["* lane: clock pin to pad delay of one slice",
              ".include header.spice",
              ".include cells.spice"]
-    for level in SPICE_LEVELS[:-1]:
-        lines.append(f".include $ROOT/spice/{level}.sp")
+    lines += blocks_decks.level_includes(cells_text, SPICE_LEVELS[:-1])
     lines.append("vdd vdd 0 {vdd}")
 
     # CLOCKS
@@ -287,7 +286,8 @@ def clock_to_pad(t, ck312, pad, vdd):
 
 def measure_clock_to_pad(folder, vdd, trim):
     t_stop = FIRST_EDGE + LATENCY_WORD * CK312 + (PIPELINE_UI - CAPTURE_UI) * UI + CK312 + UI
-    spice.run(slice_deck(t_stop, vdd, trim), folder, "slice")
+    cells = (Path(folder) / "cells.spice").read_text()
+    spice.run(slice_deck(t_stop, vdd, trim, cells), folder, "slice")
     data = np.loadtxt(folder / "slice.dat")
     if data.ndim != 2 or data.shape[1] != 6 or len(data) < 100:
         raise spice.SimulationError(f"{folder / 'slice.dat'}: unexpected wrdata shape {data.shape}")
@@ -577,6 +577,27 @@ def model_eye(pulses, sent, taps, levels, first, last):
     return measure.eye_metrics(t, far, judged, t_first + rough.phase * UI, UI)
 
 
+# EXTRACTED BLOCKS
+# Magic writes a drawn block flat, its wiring as C elements. A schematic calls
+# the cells below it, and its estimated wire loads are cparasitic calls.
+
+def extracted_blocks(cells_text):
+    """Subcircuits of the cell netlist that hold C elements and call no subcircuit it defines."""
+    text = re.sub(r"\n\+", " ", cells_text)
+    defined = blocks_decks.defined_subckts(text)
+    found = set()
+    for body in re.finditer(r"^[ \t]*\.subckt[ \t]+(\S+)[^\n]*\n(.*?)^[ \t]*\.ends\b", text,
+                            re.M | re.S | re.I):
+        words = [line.split() for line in body.group(2).splitlines()]
+        words = [w for w in words if w and not w[0].startswith("*")]
+        calls = [[n for n in w[1:] if "=" not in n][-1].lower() for w in words
+                 if w[0][0] in "xX" and len(w) > 1]
+        capacitors = [w for w in words if w[0][0] in "cC"]
+        if capacitors and not set(calls) & defined:
+            found.add(body.group(1).lower())
+    return len(found)
+
+
 def model_error_pct(model, transistors):
     if not (np.isfinite(model) and np.isfinite(transistors)) or transistors <= 0:
         raise ValueError(f"cannot compare the model's {model} with the transistors' {transistors}")
@@ -610,6 +631,8 @@ def run(mode, solver="klu", symbols=None):
     cells = blocks_decks.unique_subckts((folder / "cells.spice").read_text())
     (folder / "cells.spice").write_text(cells)
     channel.write_spice(folder / "channel.sp")
+    if mode == "lane":
+        print(f"extracted_blocks = {extracted_blocks(cells)}")
 
     last = symbols or FIRST_JUDGED + JUDGED + 2
     cycles_sent = -(-(last + 8) // 8)
@@ -636,7 +659,7 @@ def run(mode, solver="klu", symbols=None):
         flop["clock_to_pad_ps"] = 1e12 * measure_clock_to_pad(folder, vdd, trim)
         for name, value in flop.items():
             print(f"{name} = {value:.6g}")
-        deck = transistor_deck(words, flop, t_stop, vdd, solver, trim)
+        deck = transistor_deck(words, flop, t_stop, vdd, solver, trim, cells)
     else:
         deck = behavioural_deck(codes, FIRST_EDGE, t_stop, vdd)
     spice.run(deck, folder, "lane")

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import blocks_decks  # noqa: E402
 import spice  # noqa: E402
 import trim  # noqa: E402
 from model import channel  # noqa: E402
@@ -71,14 +72,12 @@ def load_lines():
             "rterm outp outn 100"]
 
 
-def driver_deck(zpu, zpd, t_stop, vdd):
+def driver_deck(zpu, zpd, t_stop, vdd, cells_text=None):
     lines = ["* settle: held DAC codes through the segments into the channel",
              ".include header.spice",
-             ".include cells.spice",
-             ".include $ROOT/spice/tx_mux41.sp",
-             ".include $ROOT/spice/tx_seg_t.sp",
-             ".include $ROOT/spice/tx_seg_b.sp",
-             "vdd vdd 0 {vdd}"]
+             ".include cells.spice"]
+    lines += blocks_decks.level_includes(cells_text, ["tx_mux41", "tx_seg_t", "tx_seg_b"])
+    lines.append("vdd vdd 0 {vdd}")
 
     # CLOCKS
     # Buffered and loaded as tx_top buffers and loads them.
@@ -266,7 +265,7 @@ def run(mode, window, codes, settled, dead_start=False):
     # Thevenin deck started the same way.
     if mode == "driver":
         levels = None
-        deck = driver_deck(zpu, zpd, t_stop, vdd)
+        deck = driver_deck(zpu, zpd, t_stop, vdd, (folder / "cells.spice").read_text())
     else:
         def make_deck(stop, dead_start=False):
             return ideal_deck(stop, vdd, pull_up[zpu], pull_down[zpd], dead_start)

@@ -341,3 +341,66 @@ def test_pulse_runs_fail_on_any_other_simulator_error(tmp_path, monkeypatch):
     with pytest.raises(blocks.spice.SimulationError):
         blocks.pulse_runs(tmp_path, (15, 15), 1.2)
     assert calls == ["pulses"]
+
+
+# LEVELS FROM THE CELL NETLIST
+
+def included(lines):
+    return [line.split("/")[-1] for line in lines]
+
+
+def test_every_level_included_without_a_netlist(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert included(decks.level_includes(None, decks.TOP_LEVELS)) == [
+        f"{level}.sp" for level in decks.TOP_LEVELS]
+
+
+def test_segment_from_the_netlist_is_not_included(tmp_path, monkeypatch):
+    extracted = (ROOT / "tests" / "cases" / "netlist_extracted.spice").read_text()
+    lines = included(decks.level_includes(extracted, decks.TOP_LEVELS))
+    assert "tx_seg_t.sp" not in lines and "tx_mux41.sp" in lines and "tx_seg_b.sp" in lines
+    # the LVS schematic also brings tx_mux41
+    schematic = (ROOT / "tests" / "cases" / "netlist_schematic.spice").read_text()
+    lines = included(decks.level_includes(schematic, decks.TOP_LEVELS))
+    assert "tx_seg_t.sp" not in lines and "tx_mux41.sp" not in lines and "tx_top.sp" in lines
+    # None reads signoff's netlist
+    given = tmp_path / "cells.spice"
+    given.write_text(extracted)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    assert "tx_seg_t.sp" not in included(decks.level_includes(None, decks.TOP_LEVELS))
+    assert ".include $ROOT/spice/tx_seg_t.sp" not in decks.pulse_deck(
+        15, 15, 1.2, (ROOT / "spice" / "tx_top.sp").read_text())
+
+
+def test_pulse_deck_includes_the_segment_without_it_in_the_netlist():
+    deck = decks.pulse_deck(15, 15, 1.2, (ROOT / "spice" / "tx_top.sp").read_text(), cells_text="")
+    assert ".include $ROOT/spice/tx_seg_t.sp" in deck
+
+
+def test_part_of_a_level_in_the_netlist_fails():
+    text = ".subckt tx_seg_b1 a b\n.ends\n"
+    with pytest.raises(ValueError, match="tx_seg_b1"):
+        decks.level_includes(text, decks.TOP_LEVELS)
+
+
+LOADED = ".subckt leaf a b\nr1 a b 1k\nXC1 a b cparasitic C=1f\n.ends\n"
+BARE = ".subckt leaf a b\nr1 a b 1k\n.ends\n"
+
+
+def test_unique_subckts_keeps_the_copy_with_wire_loads_in_both_orders():
+    for text in (BARE + LOADED, LOADED + BARE):
+        kept = decks.unique_subckts(text)
+        assert kept.count(".subckt leaf") == 1 and "cparasitic" in kept
+
+
+def test_unique_subckts_drops_an_equal_copy_and_refuses_a_different_one():
+    assert decks.unique_subckts(LOADED + LOADED).count(".subckt leaf") == 1
+    with pytest.raises(ValueError, match="two different"):
+        decks.unique_subckts(LOADED + LOADED.replace("1k", "2k"))
+
+
+def test_unique_subckts_on_the_segment_schematic():
+    text = decks.unique_subckts((ROOT / "tests" / "cases" / "netlist_schematic.spice").read_text())
+    assert text.count(".subckt tx_pgen") == 1 and "XCck ckn vss cparasitic" in text
+    # the loaded copy takes the place of the first, ahead of the cells that call it
+    assert text.index(".subckt tx_pgen") < text.index(".subckt tx_mux41")

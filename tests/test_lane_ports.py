@@ -69,3 +69,13 @@ def test_a_missing_net_is_caught():
     deck = lane_decks()["transistor"].replace(" cmp_out zq ", " zq ")
     (nets,) = top_instances(deck)
     assert len(nets) == len(top_ports()) - 1
+
+
+def test_lane_decks_take_the_segment_from_the_netlist():
+    words = [0] * 4
+    given = (ROOT / "tests" / "cases" / "netlist_extracted.spice").read_text()
+    for deck in (lane.transistor_deck(words, FLOP, 20e-9, 1.2, cells_text=given),
+                 lane.slice_deck(20e-9, 1.2, cells_text=given)):
+        assert ".include $ROOT/spice/tx_seg_t.sp" not in deck
+        assert ".include $ROOT/spice/tx_seg_b.sp" in deck
+    assert ".include $ROOT/spice/tx_seg_t.sp" in lane.slice_deck(20e-9, 1.2, cells_text="")

@@ -78,3 +78,12 @@ def test_residual_known_answer_on_uneven_steps():
         settle.residual(t, v, 20e-9, 0.0)
     with pytest.raises(ValueError):
         settle.residual(t, v[:-1], 12e-9, 0.0)
+
+
+def test_driver_deck_takes_the_segment_from_the_netlist():
+    own = settle.driver_deck(15, 15, 10e-9, 1.2, cells_text="")
+    assert ".include $ROOT/spice/tx_seg_t.sp" in own and ".include $ROOT/spice/tx_seg_b.sp" in own
+    given = ".subckt tx_seg_t q0 padp padn vdd vss\nC1 padp vss 1f\n.ends\n"
+    deck = settle.driver_deck(15, 15, 10e-9, 1.2, cells_text=given)
+    assert ".include $ROOT/spice/tx_seg_t.sp" not in deck
+    assert ".include $ROOT/spice/tx_mux41.sp" in deck and ".include $ROOT/spice/tx_seg_b.sp" in deck
