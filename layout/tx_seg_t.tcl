@@ -349,40 +349,46 @@ proc segment {name ports instances} {
 }
 
 # LEAVES
-leaf tx_pgen {d cka ckb out vdd vss} {
-    {M6 sg13_lv_nmos 1 0.13 1 ckn cka vss}
-    {M9 sg13_lv_nmos 2 0.13 1 x ckb nx}
-    {M10 sg13_lv_nmos 2 0.13 1 nx d vss}
-    {M3 sg13_lv_nmos 1 0.13 1 out ckn vss}
-    {M4 sg13_lv_nmos 0.5 0.13 1 out x vss}
-    {Mdis sg13_lv_nmos 1 0.13 1 a ckn vss}
-    {M5 sg13_lv_pmos 2 0.13 1 ckn cka vdd}
-    {M7 sg13_lv_pmos 0.7 0.13 1 x d vdd}
-    {M8 sg13_lv_pmos 0.7 0.13 1 x ckb vdd}
-    {M1 sg13_lv_pmos 3 0.13 2 a ckn vdd}
-    {M2 sg13_lv_pmos 3 0.13 2 out x a}
+# 4:1 STAGE: FOUR PULSE GENERATORS AND THE MERGE IN ONE ROW
+# Each NOR half of tx_merge4 sits between the two generators it takes, so the pulse
+# lines stay inside a few devices. A generator's output devices face its NOR.
+proc pgen {k d cka ckb out flip} {
+    set n sg13_lv_nmos
+    set p sg13_lv_pmos
+    set devices [list \
+        [list M6$k $n 1 0.13 1 ckn$k $cka vss] [list M9$k $n 2 0.13 1 x$k $ckb nx$k] \
+        [list M10$k $n 2 0.13 1 nx$k $d vss] [list Mdis$k $n 1 0.13 1 a$k ckn$k vss] \
+        [list M4$k $n 0.5 0.13 1 $out x$k vss] [list M3$k $n 1 0.13 1 $out ckn$k vss] \
+        [list M2$k $p 3 0.13 2 $out x$k a$k] [list M1$k $p 3 0.13 2 a$k ckn$k vdd] \
+        [list M5$k $p 2 0.13 1 ckn$k $cka vdd] [list M7$k $p 0.7 0.13 1 x$k $d vdd] \
+        [list M8$k $p 0.7 0.13 1 x$k $ckb vdd]]
+    return [expr {$flip ? [lreverse $devices] : $devices}]
 }
 
-leaf tx_merge4 {p0 p1 p2 p3 out vdd vss} {
-    {M5 sg13_lv_nmos 1.8 0.13 1 n01 p0 vss}
-    {M6 sg13_lv_nmos 1.8 0.13 1 n01 p1 vss}
-    {M11 sg13_lv_nmos 1.8 0.13 1 n23 p2 vss}
-    {M12 sg13_lv_nmos 1.8 0.13 1 n23 p3 vss}
-    {M15 sg13_lv_nmos 2 0.13 1 out n01 s0}
-    {M16 sg13_lv_nmos 2 0.13 1 s0 n23 vss}
-    {M17 sg13_lv_nmos 2 0.13 1 out n23 s1}
-    {M18 sg13_lv_nmos 2 0.13 1 s1 n01 vss}
-    {M1 sg13_lv_pmos 2 0.13 1 s01t p0 vdd}
-    {M2 sg13_lv_pmos 2 0.13 1 n01 p1 s01t}
-    {M3 sg13_lv_pmos 2 0.13 1 s01u p1 vdd}
-    {M4 sg13_lv_pmos 2 0.13 1 n01 p0 s01u}
-    {M7 sg13_lv_pmos 2 0.13 1 s23t p2 vdd}
-    {M8 sg13_lv_pmos 2 0.13 1 n23 p3 s23t}
-    {M9 sg13_lv_pmos 2 0.13 1 s23u p3 vdd}
-    {M10 sg13_lv_pmos 2 0.13 1 n23 p2 s23u}
-    {M13 sg13_lv_pmos 4 0.13 2 out n01 vdd}
-    {M14 sg13_lv_pmos 4 0.13 2 out n23 vdd}
+proc nor2 {a b out top bottom} {
+    set n sg13_lv_nmos
+    set p sg13_lv_pmos
+    return [list \
+        [list M$a$top $p 2 0.13 1 $top $a vdd] [list M$b$top $p 2 0.13 1 $out $b $top] \
+        [list M$b$bottom $p 2 0.13 1 $bottom $b vdd] [list M$a$bottom $p 2 0.13 1 $out $a $bottom] \
+        [list M${a}n $n 1.8 0.13 1 $out $a vss] [list M${b}n $n 1.8 0.13 1 $out $b vss]]
 }
+
+proc mux {name} {
+    set n sg13_lv_nmos
+    set p sg13_lv_pmos
+    set nand [list \
+        [list M15 $n 2 0.13 1 out n01 s0] [list M16 $n 2 0.13 1 s0 n23 vss] \
+        [list M17 $n 2 0.13 1 out n23 s1] [list M18 $n 2 0.13 1 s1 n01 vss] \
+        [list M13 $p 4 0.13 2 out n01 vdd] [list M14 $p 4 0.13 2 out n23 vdd]]
+    set devices [concat \
+        [pgen 0 d0 ck0 ck90 p0 0] [nor2 p0 p1 n01 s01t s01u] [pgen 1 d1 ck90 ck180 p1 1] \
+        $nand \
+        [pgen 2 d2 ck180 ck270 p2 0] [nor2 p2 p3 n23 s23t s23u] [pgen 3 d3 ck270 ck0 p3 1]]
+    leaf $name {d0 d1 d2 d3 ck0 ck90 ck180 ck270 out vdd vss} $devices
+}
+
+mux tx_mux
 
 leaf tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} {
     {MN0 sg13_lv_nmos 0.15 0.13 1 zpd0_n zpd0 vss}
@@ -453,18 +459,10 @@ side tx_side_n 1
 segment tx_seg_t {q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4
                   zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss} {
     {sidep tx_side_p {datap zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss} 0}
-    {pgenp3 tx_pgen {q3 ck270 ck0 pp3 vdd vss} 0}
-    {pgenp2 tx_pgen {q2 ck180 ck270 pp2 vdd vss} 0}
-    {mergep tx_merge4 {pp0 pp1 pp2 pp3 datap vdd vss} 0}
-    {pgenp1 tx_pgen {q1 ck90 ck180 pp1 vdd vss} 0}
-    {pgenp0 tx_pgen {q0 ck0 ck90 pp0 vdd vss} 0}
+    {muxp tx_mux {q0 q1 q2 q3 ck0 ck90 ck180 ck270 datap vdd vss} 0}
     {siden tx_side_n {datan zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss} 1}
-    {pgenn3 tx_pgen {qb3 ck270 ck0 pn3 vdd vss} 1}
-    {pgenn2 tx_pgen {qb2 ck180 ck270 pn2 vdd vss} 1}
-    {mergen tx_merge4 {pn0 pn1 pn2 pn3 datan vdd vss} 1}
-    {pgenn1 tx_pgen {qb1 ck90 ck180 pn1 vdd vss} 1}
-    {pgenn0 tx_pgen {qb0 ck0 ck90 pn0 vdd vss} 1}
-    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} 1}
+    {muxn tx_mux {qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss} 1}
+    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} 0}
 }
 
 writeall force
