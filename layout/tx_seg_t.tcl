@@ -64,174 +64,198 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-# ROW OF DEVICES UNDER A CHANNEL
-# devices: {name model w l nf d g s} for MOS, {name rppd w l top bottom} for resistors.
-# Each run of one type gets its own tap, and PMOS runs their own n-well. A resistor
-# keeps its slot in the row free and stands above the channel, its top on a bus.
+# LEAF: NMOS BELOW A CHANNEL, PMOS AND RESISTORS ABOVE IT
+# devices: {name model w l nf d g s} for MOS, {name rppd w l top bottom} for
+# resistors, and "|" between clusters, whose two rows start at one x. NMOS
+# terminals rise to their metal2 track on metal1, PMOS (upside down) and resistor
+# terminals come down on metal3, and ports leave on metal4 at the top edge.
 proc leaf {name ports devices} {
     global pins height
 
     set built {}
-    foreach dev $devices {
+    foreach dev [concat $devices "|"] {
+        if {$dev eq "|"} {lappend built "|"; continue}
         lassign $dev ref model
         if {$model eq "rppd"} {
             lassign $dev ref model w l top bottom
-            lappend built [list rppd [rppd $w $l] [list $top $bottom]]
+            lappend built [list rppd [rppd $w $l] [list $top $bottom] 0]
         } else {
             lassign $dev ref model w l nf d g s
             lappend built [list $model [mos $model $w $l $nf] [list $d $g $s] $nf]
         }
     }
-
     load $name -silent
+
+    # x of every device, cluster by cluster; PMOS runs get an n-well and tap each
+    set nx 0.46
+    set px 0.0
+    set runs {}
+    set run ""
+    set lower {}
+    set upper {}
+    set cluster {}
+    foreach dev $built {
+        if {$dev ne "|"} {lappend cluster $dev; continue}
+        set nx [set px [expr {max($nx, $px)}]]
+        foreach d $cluster {
+            lassign $d model made nets nf
+            lassign [lindex $made 1] bx1 by1 bx2 by2
+            if {$model eq "sg13_lv_nmos"} {
+                set ox [expr {$nx + 0.46 - $bx1}]
+                lappend lower [list $made $nets $nf $ox [expr {$nx + 0.13}]]
+                set nx [expr {$ox + $bx2 + 0.3}]
+                continue
+            }
+            if {$model eq "sg13_lv_pmos" && $run eq ""} {
+                set run $px
+                set px [expr {$px + 0.5}]
+            } elseif {$model eq "rppd" && $run ne ""} {
+                lappend runs [list $run $px]
+                set run ""
+                set px [expr {$px + 0.6}]
+            }
+            set ox [expr {$px + 0.46 - $bx1}]
+            lappend upper [list $model $made $nets $nf $ox [expr {$px + 0.13}]]
+            set px [expr {$ox + $bx2 + ($model eq "rppd" ? 0.9 : 0.3)}]
+        }
+        set cluster {}
+    }
+    if {$run ne ""} {lappend runs [list $run $px]}
+
+    # NMOS row, gates at the bottom
     set terminals {}
-    set x 0.0
     set low 0.0
     set high 0.0
-    set groups {}
-    set resistors {}
-    set kind ""
-    foreach dev $built {
-        lassign $dev model made nets nf
+    foreach d $lower {
+        lassign $d made nets nf ox gx
         lassign $made cell bbox points
-        lassign $bbox bx1 by1 bx2 by2
-
-        if {$model eq "rppd"} {
-            lappend resistors [list $cell $bbox $points $nets [expr {$x - $bx1}]]
-            set x [expr {$x + $bx2 - $bx1 + 0.6}]
-            continue
-        }
-
-        # a new run starts with its tap riser
-        if {$model ne $kind} {
-            if {$kind ne ""} {
-                lappend groups [list $kind $start $x]
-                set x [expr {$x + 0.6}]
-            }
-            set start $x
-            set kind $model
-            set supply [expr {$model eq "sg13_lv_pmos" ? "vdd" : "vss"}]
-            lappend terminals [list $supply [expr {$x + 0.13}] tap]
-            set x [expr {$x + 0.46}]
-        }
-
-        # gate riser, then the device
-        set gx [expr {$x + 0.13}]
-        set ox [expr {$x + 0.46 - $bx1}]
         place $cell $ox 0
-        set low [expr {min($low, $by1)}]
-        set high [expr {max($high, $by2)}]
-        lassign $nets d g s
-        lassign [dict get $points G] gxl gy
-        rect metal1 $x [expr {$gy - 0.08}] [expr {$ox + $gxl}] [expr {$gy + 0.08}]
-        lappend terminals [list $g $gx $gy]
-
-        if {[dict exists $points D0]} {
-            lassign [dict get $points D0] cx cy
-            set pitch [expr {[lindex [dict get $points S1] 0] - $cx}]
-        } else {
-            lassign [dict get $points D] cx cy
-            set pitch [expr {[lindex [dict get $points S] 0] - $cx}]
-        }
-        for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 ? $s : $d}]
-            lappend terminals [list $net [expr {$ox + $cx + $k * $pitch}] $cy]
-        }
-        set x [expr {$ox + $bx2 + 0.3}]
+        set low [expr {min($low, [lindex $bbox 1])}]
+        set high [expr {max($high, [lindex $bbox 3])}]
+        foreach t [pins_of $points $nets $nf $ox 0 1 $gx] {lappend terminals [list {*}$t up]}
     }
-    lappend groups [list $kind $start $x]
-    set width $x
-
-    # taps under each run
     set tap [expr {$low - 0.6}]
-    foreach group $groups {
-        lassign $group model x1 x2
-        if {$model eq "sg13_lv_pmos"} {
-            rect nwell [expr {$x1 - 0.4}] [expr {$tap - 0.7}] $x2 [expr {$high + 0.1}]
-            set diff nsubdiff
-            set cont nsubdiffcont
-        } else {
-            set diff psubdiff
-            set cont psubdiffcont
-        }
-        rect $diff $x1 [expr {$tap - 0.3}] [expr {$x2 - 0.3}] $tap
-        rect $cont [expr {$x1 + 0.07}] [expr {$tap - 0.23}] [expr {$x2 - 0.37}] [expr {$tap - 0.07}]
-        rect metal1 $x1 [expr {$tap - 0.26}] [expr {$x2 - 0.3}] [expr {$tap - 0.04}]
-    }
-    set terminals [lmap t $terminals {
-        lassign $t net tx ty
-        list $net $tx [expr {$ty eq "tap" ? $tap - 0.15 : $ty}]
-    }]
+    rect psubdiff 0 [expr {$tap - 0.3}] [expr {$nx - 0.3}] $tap
+    rect psubdiffcont 0.07 [expr {$tap - 0.23}] [expr {$nx - 0.37}] [expr {$tap - 0.07}]
+    rect metal1 0 [expr {$tap - 0.26}] [expr {$nx - 0.3}] [expr {$tap - 0.04}]
+    lappend terminals [list vss 0.13 [expr {$tap - 0.15}] up]
 
-    # ports leave at the top edge, each above the middle of its net
-    set bus ""
+    # x of every terminal above the channel, before its height is known
+    set above {}
+    foreach d $upper {
+        lassign $d model made nets nf ox gx
+        lassign $made cell bbox points
+        if {$model eq "rppd"} {
+            lappend above [list [lindex $nets 1] [expr {$ox + [lindex [dict get $points R2] 0]}]]
+        } else {
+            foreach t [pins_of $points $nets $nf $ox 0 -1 $gx 0] {lappend above [lrange $t 0 1]}
+        }
+    }
+    foreach r $runs {lappend above [list vdd [expr {[lindex $r 0] + 0.13}]]}
+
+    # ports above the middle of their nets, clear of the metal3 drops
     set span {}
-    foreach t $terminals {dict lappend span [lindex $t 0] [lindex $t 1]}
-    foreach r $resistors {
-        lassign $r cell bbox points nets ox
-        lassign $nets bus lower
-        dict lappend span $lower [expr {$ox + [lindex [dict get $points R2] 0]}]
-        dict lappend ends $bus [expr {$ox + [lindex [dict get $points R1] 0]}]
+    foreach t [concat $terminals $above] {dict lappend span [lindex $t 0] [lindex $t 1]}
+    set drops [lmap t $above {lindex $t 1}]
+    set bus ""
+    set ends {}
+    foreach d $upper {
+        if {[lindex $d 0] eq "rppd"} {
+            set bus [lindex $d 2 0]
+            lassign [lindex $d 1] cell bbox points
+            dict lappend ends $bus [expr {[lindex $d 4] + [lindex [dict get $points R1] 0]}]
+        }
     }
     set wanted {}
     foreach p $ports {
         set xs [expr {$p eq $bus ? [dict get $ends $p] : [dict get $span $p]}]
         lappend wanted [list $p [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
     }
-    set px -1.0
+    set pin -1.0
     foreach w [lsort -real -index 1 $wanted] {
         lassign $w p want
-        set px [grid [expr {max($want, $px + 0.6, 0.5)}]]
-        dict set pinx $p $px
-        if {$p eq $bus} {dict lappend ends $p $px} else {dict lappend span $p $px}
+        set pin [grid [expr {max($want, $pin + 0.6, 0.5)}]]
+        while {![clear $pin $drops]} {set pin [grid [expr {$pin + 0.1}]]}
+        dict set pinx $p $pin
+        if {$p ne $bus} {dict lappend span $p $pin}
     }
 
     # channel of metal2 tracks, nets that do not overlap sharing one
     set track [pack $span]
     set base [expr {$high + 0.8}]
-    set count 0
-    dict for {net i} $track {
-        dict set track $net [expr {$base + $i * 0.5}]
-        set count [expr {max($count, $i + 1)}]
-    }
-    set top [expr {$base + $count * 0.5}]
+    set count [expr {[tcl::mathfunc::max {*}[dict values $track]] + 1}]
+    dict for {net i} $track {dict set track $net [expr {$base + $i * 0.5}]}
+    set drop [expr {$base + $count * 0.5 + 0.3}]
+    set floor [expr {$drop + 0.6}]
 
-    # resistors above the channel, their upper ends on one metal2 bus
-    set rtop $top
+    # PMOS upside down and resistors upright above the drop line
+    set top $floor
     set uppers {}
-    foreach r $resistors {
-        lassign $r cell bbox points nets ox
-        set oy [expr {$top + 0.5 - [lindex $bbox 1]}]
-        place $cell $ox $oy
-        lassign [dict get $points R2] rx ry
-        lappend terminals [list [lindex $nets 1] [expr {$ox + $rx}] [expr {$oy + $ry}] down]
-        lassign [dict get $points R1] rx ry
-        lappend uppers [list [expr {$ox + $rx}] [expr {$oy + $ry}]]
-        set rtop [expr {max($rtop, $oy + [lindex $bbox 3])}]
+    set runtop {}
+    foreach r $runs {dict set runtop [lindex $r 0] $floor}
+    foreach d $upper {
+        lassign $d model made nets nf ox gx
+        lassign $made cell bbox points
+        lassign $bbox bx1 by1 bx2 by2
+        if {$model eq "rppd"} {
+            set oy [expr {$floor - $by1}]
+            place $cell $ox $oy
+            lassign [dict get $points R2] rx ry
+            lappend terminals [list [lindex $nets 1] [expr {$ox + $rx}] [expr {$oy + $ry}] down]
+            lassign [dict get $points R1] rx ry
+            lappend uppers [list [expr {$ox + $rx}] [expr {$oy + $ry}]]
+            set top [expr {max($top, $oy + $by2)}]
+        } else {
+            set oy [expr {$floor + $by2}]
+            box values $ox $oy $ox $oy
+            getcell $cell v child 0 0
+            foreach t [pins_of $points $nets $nf $ox $oy -1 $gx] {lappend terminals [list {*}$t down]}
+            set top [expr {max($top, $oy - $by1)}]
+            foreach r $runs {
+                lassign $r x1 x2
+                if {$ox > $x1 && $ox < $x2} {dict set runtop $x1 [expr {max([dict get $runtop $x1], $oy - $by1)}]}
+            }
+        }
     }
+    foreach r $runs {
+        lassign $r x1 x2
+        set ntap [expr {[dict get $runtop $x1] + 0.6}]
+        rect nwell [expr {$x1 - 0.4}] [expr {$floor - 0.3}] $x2 [expr {$ntap + 0.7}]
+        rect nsubdiff $x1 $ntap [expr {$x2 - 0.3}] [expr {$ntap + 0.3}]
+        rect nsubdiffcont [expr {$x1 + 0.07}] [expr {$ntap + 0.07}] [expr {$x2 - 0.37}] [expr {$ntap + 0.23}]
+        rect metal1 $x1 [expr {$ntap + 0.04}] [expr {$x2 - 0.3}] [expr {$ntap + 0.26}]
+        lappend terminals [list vdd [expr {$x1 + 0.13}] [expr {$ntap + 0.15}] down]
+        set top [expr {max($top, $ntap + 0.6)}]
+    }
+    set top [expr {$top + 0.6}]
     if {$bus ne ""} {
-        set y [expr {$rtop + 0.5}]
+        set y [expr {$top + 0.3}]
         foreach u $uppers {
             lassign $u ux uy
             rect metal1 [expr {$ux - 0.13}] $uy [expr {$ux + 0.13}] [expr {$y + 0.15}]
             via via1 $ux $y
         }
-        set x1 [expr {[tcl::mathfunc::min {*}[dict get $ends $bus]] - 0.15}]
-        rect metal2 $x1 [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}[dict get $ends $bus]] + 0.15}] [expr {$y + 0.1}]
+        lassign [reach [dict get $ends $bus]] x1 x2
+        rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
         dict set track $bus $y
-        set top [expr {$y + 0.5}]
+        set top [expr {$y + 0.8}]
     }
 
-    # risers, tracks and pins
+    # risers, drops and tracks
     foreach t $terminals {
         lassign $t net tx ty dir
         set y [dict get $track $net]
-        if {$dir eq "down"} {
-            rect metal1 [expr {$tx - 0.13}] [expr {$y - 0.15}] [expr {$tx + 0.13}] $ty
-        } else {
+        if {$dir eq "up"} {
             rect metal1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$y + 0.15}]
+            via via1 $tx $y
+        } else {
+            rect metal1 [expr {$tx - 0.13}] [expr {$drop - 0.15}] [expr {$tx + 0.13}] $ty
+            via via1 $tx $drop
+            rect metal2 [expr {$tx - 0.13}] [expr {$drop - 0.28}] [expr {$tx + 0.13}] [expr {$drop + 0.28}]
+            via via2 $tx $drop
+            rect metal3 [expr {$tx - 0.13}] [expr {$y - 0.15}] [expr {$tx + 0.13}] [expr {$drop + 0.15}]
+            via via2 $tx $y
         }
-        via via1 $tx $y
     }
     dict for {net xs} $span {
         lassign [reach $xs] x1 x2
@@ -240,16 +264,44 @@ proc leaf {name ports devices} {
         if {[lsearch $ports $net] < 0} {label $net c metal2}
     }
     foreach p $ports {
-        set px [dict get $pinx $p]
+        set x [dict get $pinx $p]
         set y [dict get $track $p]
-        via via2 $px $y
-        rect metal3 [expr {$px - 0.13}] [expr {$y - 0.15}] [expr {$px + 0.13}] $top
-        box values [grid [expr {$px - 0.13}]] [grid [expr {$top - 0.26}]] [grid [expr {$px + 0.13}]] [grid $top]
-        label $p c metal3
+        via via2 $x $y
+        rect metal3 [expr {$x - 0.13}] [expr {$y - 0.28}] [expr {$x + 0.13}] [expr {$y + 0.28}]
+        via via3 $x $y
+        rect metal4 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] $top
+        box values [grid [expr {$x - 0.13}]] [grid [expr {$top - 0.26}]] [grid [expr {$x + 0.13}]] [grid $top]
+        label $p c metal4
     }
     set pins($name) [lmap p $ports {list $p [dict get $pinx $p]}]
-    set height($name) [list $tap $top [expr {max($width, $px + 0.5)}]]
+    set height($name) [list [expr {$tap - 0.3}] $top [expr {max($nx, $px, $pin + 0.5)}]]
     save $name
+}
+
+# the gate and every source and drain column of a device placed at ox, oy
+# (flip -1 for a device drawn upside down), the gate on its riser at gx
+proc pins_of {points nets nf ox oy flip gx {paint 1}} {
+    lassign $nets d g s
+    lassign [dict get $points G] gxl gy
+    set y [expr {$oy + $flip * $gy}]
+    if {$paint} {rect metal1 [expr {$gx - 0.13}] [expr {$y - 0.08}] [expr {$ox + $gxl}] [expr {$y + 0.08}]}
+    set out [list [list $g $gx $y]]
+    if {[dict exists $points D0]} {
+        lassign [dict get $points D0] cx cy
+        set pitch [expr {[lindex [dict get $points S1] 0] - $cx}]
+    } else {
+        lassign [dict get $points D] cx cy
+        set pitch [expr {[lindex [dict get $points S] 0] - $cx}]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend out [list [expr {$k % 2 ? $s : $d}] [expr {$ox + $cx + $k * $pitch}] [expr {$oy + $flip * $cy}]]
+    }
+    return $out
+}
+
+proc clear {x xs} {
+    foreach other $xs {if {abs($other - $x) < 0.55} {return 0}}
+    return 1
 }
 
 # the metal a track needs for its points, at least the minimum area
@@ -274,74 +326,45 @@ proc pack {span} {
     return $track
 }
 
-# SEGMENT, TWO ROWS OF LEAVES ON ONE METAL4 CHANNEL
-# instances: {name cell nets row}. Row 0 hangs below the channel and rises to it
-# on metal3; row 1 stands above it upside down and comes down on metal5.
+# SEGMENT, LEAVES SIDE BY SIDE UNDER ONE METAL5 CHANNEL
+# The leaves hang from one line, so that every metal4 port meets the channel at once.
 proc segment {name ports instances} {
     global pins height
     load $name -silent
 
-    # the lower row hangs from one line, so that every pin meets the channel at once
     set ceiling 0.0
     foreach inst $instances {
         lassign $height([lindex $inst 1]) bottom top
         set ceiling [expr {max($ceiling, $top - $bottom + 1.0)}]
     }
-    set cursor {0 0.0 1 0.0}
+    set x 0.0
     set ends {}
     foreach inst $instances {
-        lassign $inst ref cell nets row
-        set x [dict get $cursor $row]
-        foreach pin $pins($cell) net $nets {
-            lappend ends [list $net [expr {$x + [lindex $pin 1]}] $row]
-        }
-        dict set cursor $row [expr {$x + [lindex $height($cell) 2] + 1.5}]
+        lassign $inst ref cell nets
+        lassign $height($cell) bottom top width
+        place $cell $x [expr {$ceiling - $top}]
+        identify $ref
+        foreach pin $pins($cell) net $nets {lappend ends [list $net [expr {$x + [lindex $pin 1]}]]}
+        set x [expr {$x + $width + 1.5}]
     }
 
     set span {}
-    foreach end $ends {dict lappend span [lindex $end 0] [lindex $end 1]}
+    foreach end $ends {dict lappend span {*}$end}
     set track [pack $span]
     set base [expr {$ceiling + 1.0}]
-    set count [expr {[tcl::mathfunc::max {*}[dict values $track]] + 1}]
-    set floor [expr {$base + $count * 0.5 + 0.5}]
-
-    set cursor {0 0.0 1 0.0}
-    foreach inst $instances {
-        lassign $inst ref cell nets row
-        lassign $height($cell) bottom top width
-        set x [dict get $cursor $row]
-        if {$row} {
-            box values $x [grid [expr {$floor + $top}]] $x [grid [expr {$floor + $top}]]
-            getcell $cell v child 0 0
-        } else {
-            place $cell $x [expr {$ceiling - $top}]
-        }
-        identify $ref
-        dict set cursor $row [expr {$x + $width + 1.5}]
-    }
-
     foreach end $ends {
-        lassign $end net ex row
+        lassign $end net ex
         set y [expr {$base + [dict get $track $net] * 0.5}]
-        if {$row} {
-            set ey [expr {$floor + 0.2}]
-            via via3 $ex $ey
-            rect metal4 [expr {$ex - 0.15}] [expr {$ey - 0.15}] [expr {$ex + 0.15}] [expr {$ey + 0.35}]
-            via via4 $ex $ey
-            rect metal5 [expr {$ex - 0.13}] [expr {$y - 0.15}] [expr {$ex + 0.13}] [expr {$ey + 0.15}]
-            via via4 $ex $y
-        } else {
-            rect metal3 [expr {$ex - 0.13}] [expr {$ceiling - 0.26}] [expr {$ex + 0.13}] [expr {$y + 0.15}]
-            via via3 $ex $y
-        }
+        rect metal4 [expr {$ex - 0.13}] [expr {$ceiling - 0.26}] [expr {$ex + 0.13}] [expr {$y + 0.15}]
+        via via4 $ex $y
     }
     dict for {net xs} $span {
         lassign [reach $xs] x1 x2
         set y [expr {$base + [dict get $track $net] * 0.5}]
-        rect metal4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+        rect metal5 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
         if {[lsearch $ports $net] >= 0} {
             box values [grid $x1] [grid [expr {$y - 0.1}]] [grid [expr {$x1 + 0.3}]] [grid [expr {$y + 0.1}]]
-            label $net c metal4
+            label $net c metal5
             port make [expr {[lsearch $ports $net] + 1}]
         }
     }
@@ -359,10 +382,10 @@ proc pgen {k d cka ckb out flip} {
         [list M6$k $n 1 0.13 1 ckn$k $cka vss] [list M9$k $n 2 0.13 1 x$k $ckb nx$k] \
         [list M10$k $n 2 0.13 1 nx$k $d vss] [list Mdis$k $n 1 0.13 1 a$k ckn$k vss] \
         [list M4$k $n 0.5 0.13 1 $out x$k vss] [list M3$k $n 1 0.13 1 $out ckn$k vss] \
-        [list M2$k $p 3 0.13 2 $out x$k a$k] [list M1$k $p 3 0.13 2 a$k ckn$k vdd] \
-        [list M5$k $p 2 0.13 1 ckn$k $cka vdd] [list M7$k $p 0.7 0.13 1 x$k $d vdd] \
-        [list M8$k $p 0.7 0.13 1 x$k $ckb vdd]]
-    return [expr {$flip ? [lreverse $devices] : $devices}]
+        [list M8$k $p 0.7 0.13 1 x$k $ckb vdd] [list M7$k $p 0.7 0.13 1 x$k $d vdd] \
+        [list M5$k $p 2 0.13 1 ckn$k $cka vdd] [list M1$k $p 3 0.13 2 a$k ckn$k vdd] \
+        [list M2$k $p 3 0.13 2 $out x$k a$k] "|"]
+    return [expr {$flip ? [concat [lrange [lreverse $devices] 1 end] "|"] : $devices}]
 }
 
 proc nor2 {a b out top bottom} {
@@ -371,7 +394,7 @@ proc nor2 {a b out top bottom} {
     return [list \
         [list M$a$top $p 2 0.13 1 $top $a vdd] [list M$b$top $p 2 0.13 1 $out $b $top] \
         [list M$b$bottom $p 2 0.13 1 $bottom $b vdd] [list M$a$bottom $p 2 0.13 1 $out $a $bottom] \
-        [list M${a}n $n 1.8 0.13 1 $out $a vss] [list M${b}n $n 1.8 0.13 1 $out $b vss]]
+        [list M${a}n $n 1.8 0.13 1 $out $a vss] [list M${b}n $n 1.8 0.13 1 $out $b vss] "|"]
 }
 
 proc mux {name} {
@@ -380,7 +403,7 @@ proc mux {name} {
     set nand [list \
         [list M15 $n 2 0.13 1 out n01 s0] [list M16 $n 2 0.13 1 s0 n23 vss] \
         [list M17 $n 2 0.13 1 out n23 s1] [list M18 $n 2 0.13 1 s1 n01 vss] \
-        [list M13 $p 4 0.13 2 out n01 vdd] [list M14 $p 4 0.13 2 out n23 vdd]]
+        [list M13 $p 4 0.13 2 out n01 vdd] [list M14 $p 4 0.13 2 out n23 vdd] "|"]
     set devices [concat \
         [pgen 0 d0 ck0 ck90 p0 0] [nor2 p0 p1 n01 s01t s01u] [pgen 1 d1 ck90 ck180 p1 1] \
         $nand \
@@ -390,18 +413,12 @@ proc mux {name} {
 
 mux tx_mux
 
-leaf tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} {
-    {MN0 sg13_lv_nmos 0.15 0.13 1 zpd0_n zpd0 vss}
-    {MN1 sg13_lv_nmos 0.15 0.13 1 zpd1_n zpd1 vss}
-    {MN2 sg13_lv_nmos 0.15 0.13 1 zpd2_n zpd2 vss}
-    {MN3 sg13_lv_nmos 0.15 0.13 1 zpd3_n zpd3 vss}
-    {MN4 sg13_lv_nmos 0.15 0.13 1 zpd4_n zpd4 vss}
-    {MP0 sg13_lv_pmos 0.3 0.13 1 zpd0_n zpd0 vdd}
-    {MP1 sg13_lv_pmos 0.3 0.13 1 zpd1_n zpd1 vdd}
-    {MP2 sg13_lv_pmos 0.3 0.13 1 zpd2_n zpd2 vdd}
-    {MP3 sg13_lv_pmos 0.3 0.13 1 zpd3_n zpd3 vdd}
-    {MP4 sg13_lv_pmos 0.3 0.13 1 zpd4_n zpd4 vdd}
+set inverters {}
+foreach k {0 1 2 3 4} {
+    lappend inverters [list MN$k sg13_lv_nmos 0.15 0.13 1 zpd${k}_n zpd$k vss] \
+        [list MP$k sg13_lv_pmos 0.3 0.13 1 zpd${k}_n zpd$k vdd] "|"
 }
+leaf tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} $inverters
 
 # ONE SIDE: PRE-DRIVER, LAST-STAGE GATES AND BOTH LEGS, BIT BY BIT
 # tx_predrv_l, tx_gates_l and the two tx_leg8 of a pad, drawn as one row so that
@@ -430,7 +447,7 @@ proc side {name mirror} {
     set p sg13_lv_pmos
     set predriver [list \
         [list MN1 $n 1 0.13 1 mid data vss] [list MN2 $n 4.56 0.13 3 drive mid vss] \
-        [list MP1 $p 2 0.13 1 mid data vdd] [list MP2 $p 9.13 0.13 5 drive mid vdd]]
+        [list MP1 $p 2 0.13 1 mid data vdd] [list MP2 $p 9.13 0.13 5 drive mid vdd] "|"]
     set devices {}
     foreach {b up down nu eu nd hd pu hu ed pd ln lp r} $bits {
         lappend devices \
@@ -440,7 +457,7 @@ proc side {name mirror} {
             [list MPU$b $p {*}$pu up$b drive vdd] [list MHU$b $p {*}$hu up$b $up vdd] \
             [list MPA$b $p {*}$lp ta$b up$b vdd] [list MPB$b $p {*}$lp tb$b up$b vdd] \
             [list MED$b $p {*}$ed sd$b $down vdd] [list MPD$b $p {*}$pd down$b drive sd$b] \
-            [list RA$b rppd {*}$r pad ta$b] [list RB$b rppd {*}$r pad tb$b]
+            [list RA$b rppd {*}$r pad ta$b] [list RB$b rppd {*}$r pad tb$b] "|"
     }
     if {$mirror} {
         set devices [concat $devices $predriver]
@@ -451,18 +468,18 @@ proc side {name mirror} {
 }
 
 side tx_side_p 1
-side tx_side_n 1
+side tx_side_n 0
 
 # TOP
-# Each side below its own 4:1 stage, the n side upside down above the channel, so
-# that the clock phases and the enables stay short.
+# The 4:1 stages and the enable inverters in the middle, so that the clock phases
+# stay short, each side beside its own stage.
 segment tx_seg_t {q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4
                   zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss} {
-    {sidep tx_side_p {datap zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss} 0}
-    {muxp tx_mux {q0 q1 q2 q3 ck0 ck90 ck180 ck270 datap vdd vss} 0}
-    {siden tx_side_n {datan zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss} 1}
-    {muxn tx_mux {qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss} 1}
-    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} 0}
+    {sidep tx_side_p {datap zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss}}
+    {muxp tx_mux {q0 q1 q2 q3 ck0 ck90 ck180 ck270 datap vdd vss}}
+    {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss}}
+    {muxn tx_mux {qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss}}
+    {siden tx_side_n {datan zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss}}
 }
 
 writeall force
