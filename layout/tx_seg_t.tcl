@@ -372,6 +372,11 @@ proc segment {name ports instances} {
 }
 
 # LEAVES
+# tx_predrv_l, drawn in the 4:1 stage's row beside the merge that feeds it
+set predriver [list \
+    {MN1 sg13_lv_nmos 2.5 0.13 2 mid out vss} {MN2 sg13_lv_nmos 11.4 0.13 6 drive mid vss} \
+    {MP1 sg13_lv_pmos 5 0.13 3 mid out vdd} {MP2 sg13_lv_pmos 22.83 0.13 12 drive mid vdd} "|"]
+
 # 4:1 STAGE: FOUR PULSE GENERATORS AND THE MERGE IN ONE ROW
 # Each NOR half of tx_merge4 sits between the two generators it takes, so the pulse
 # lines stay inside a few devices. A generator's output devices face its NOR.
@@ -398,6 +403,7 @@ proc nor2 {a b out top bottom} {
 }
 
 proc mux {name} {
+    global predriver
     set n sg13_lv_nmos
     set p sg13_lv_pmos
     set nand [list \
@@ -405,10 +411,10 @@ proc mux {name} {
         [list M17 $n 2 0.13 1 out n23 s1] [list M18 $n 2 0.13 1 s1 n01 vss] \
         [list M13 $p 4 0.13 2 out n01 vdd] [list M14 $p 4 0.13 2 out n23 vdd] "|"]
     set devices [concat \
-        [pgen 0 d0 ck0 ck90 p0 0] [nor2 p0 p1 n01 s01t s01u] [pgen 1 d1 ck90 ck180 p1 1] \
-        $nand \
-        [pgen 2 d2 ck180 ck270 p2 0] [nor2 p2 p3 n23 s23t s23u] [pgen 3 d3 ck270 ck0 p3 1]]
-    leaf $name {d0 d1 d2 d3 ck0 ck90 ck180 ck270 out vdd vss} $devices
+        [pgen 0 d0 ck0 ck90 p0 0] [pgen 1 d1 ck90 ck180 p1 0] [nor2 p0 p1 n01 s01t s01u] \
+        $nand $predriver [nor2 p2 p3 n23 s23t s23u] \
+        [pgen 2 d2 ck180 ck270 p2 1] [pgen 3 d3 ck270 ck0 p3 1]]
+    leaf $name {d0 d1 d2 d3 ck0 ck90 ck180 ck270 drive vdd vss} $devices
 }
 
 mux tx_mux
@@ -440,14 +446,10 @@ set bits {
         {3.89 0.13 2} {0.97 0.13 1} {2.53 0.13 2} {2.53 0.13 2} {5.44 0.13 3} {14.88 0.13 8} {0.5 3.025}
 }
 
-# The pre-driver stands at the end nearer the 4:1 stage.
-proc side {name mirror} {
+proc side {name} {
     global bits
     set n sg13_lv_nmos
     set p sg13_lv_pmos
-    set predriver [list \
-        [list MN1 $n 1 0.13 1 mid data vss] [list MN2 $n 4.56 0.13 3 drive mid vss] \
-        [list MP1 $p 2 0.13 1 mid data vdd] [list MP2 $p 9.13 0.13 5 drive mid vdd] "|"]
     set devices {}
     foreach {b up down nu eu nd hd pu hu ed pd ln lp r} $bits {
         lappend devices \
@@ -459,27 +461,21 @@ proc side {name mirror} {
             [list MED$b $p {*}$ed sd$b $down vdd] [list MPD$b $p {*}$pd down$b drive sd$b] \
             [list RA$b rppd {*}$r pad ta$b] [list RB$b rppd {*}$r pad tb$b] "|"
     }
-    if {$mirror} {
-        set devices [concat $devices $predriver]
-    } else {
-        set devices [concat $predriver $devices]
-    }
-    leaf $name {data zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n pad vdd vss} $devices
+    leaf $name {drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n pad vdd vss} $devices
 }
 
-side tx_side_p 1
-side tx_side_n 0
+side tx_side
 
 # TOP
 # The 4:1 stages and the enable inverters in the middle, so that the clock phases
 # stay short, each side beside its own stage.
 segment tx_seg_t {q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 zpu0 zpu1 zpu2 zpu3 zpu4
                   zpd0 zpd1 zpd2 zpd3 zpd4 padp padn vdd vss} {
-    {sidep tx_side_p {datap zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss}}
-    {muxp tx_mux {q0 q1 q2 q3 ck0 ck90 ck180 ck270 datap vdd vss}}
+    {sidep tx_side {drivep zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padp vdd vss}}
+    {muxp tx_mux {q0 q1 q2 q3 ck0 ck90 ck180 ck270 drivep vdd vss}}
     {zinv tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss}}
-    {muxn tx_mux {qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vdd vss}}
-    {siden tx_side_n {datan zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss}}
+    {muxn tx_mux {qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 driven vdd vss}}
+    {siden tx_side {driven zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n padn vdd vss}}
 }
 
 writeall force

@@ -293,26 +293,32 @@ def second_stage(units):
     return floor_width(total * 2 / 3), floor_width(total / 3)
 
 
-def predriver(units, cell):
+def predriver(units, cell, scale=1.0):
     s = Sheet()
+    first_p, first_n = (floor_width(width * scale) for width in LARGE_FIRST)
+    reason = "input of about 6 fF for the 4:1 stage"
+    if scale != 1.0:
+        reason = (f"{scale:g} times the binary slices' stage, for the drawn segment's wires "
+                  "(about 190 fF on the output and 16 fF on the input)")
     s.column("FIRST STAGE")
-    s.mos("pmos", "MP1", "mid", "in", "vdd", "vdd", LARGE_FIRST[0], 0.13,
-          "input of about 6 fF for the 4:1 stage, the same in both sizes")
-    s.mos("nmos", "MN1", "mid", "in", "vss", "vss", LARGE_FIRST[1], 0.13, "half the pmos")
+    s.mos("pmos", "MP1", "mid", "in", "vdd", "vdd", first_p, 0.13, reason)
+    s.mos("nmos", "MN1", "mid", "in", "vss", "vss", first_n, 0.13, "half the pmos")
     s.column("SECOND STAGE")
     p, n = second_stage(units)
     big_p, big_n = second_stage(16)
+    p, n = floor_width(p * scale), floor_width(n * scale)
     s.mos("pmos", "MP2", "out", "mid", "vdd", "vdd", p, 0.13,
-          f"fanout 4 into the last-stage gates of {units} units")
+          f"fanout 4 into the last-stage gates of {units} units" if scale == 1.0 else
+          f"{scale:g} times fanout 4 into the last-stage gates of {units} units, for the drawn wires")
     s.mos("nmos", "MN2", "out", "mid", "vss", "vss", n, 0.13, "half the pmos")
     s.cap("C1", "mid", 1, "short local strap")
     s.cap("C2", "out", 4, "strap along the twelve last-stage gates")
     if units != 16:
         s.column("DUMMY LOAD")
         s.mos("pmos", "MDP", "vdd", "mid", "vdd", "vdd", floor_width(big_p - p), 0.13,
-              "the rest of the large cell's second stage, so the first stage sees the same load")
+              "the rest of the large cell's unscaled second stage, so the first stage sees its load")
         s.mos("nmos", "MDN", "vss", "mid", "vss", "vss", floor_width(big_n - n), 0.13,
-              "the rest of the large cell's second stage")
+              "the rest of the large cell's unscaled second stage")
     s.pins(["in"], ["out"], SUPPLIES)
     s.write(cell)
 
@@ -422,7 +428,7 @@ if __name__ == "__main__":
         leg(weight, cell)
     gates(16, "tx_gates_l")
     gates(9, "tx_gates_s")
-    predriver(16, "tx_predrv_l")
+    predriver(16, "tx_predrv_l", 2.5)
     predriver(9, "tx_predrv_s")
     gate_load("tx_gate_load")
     enable_inverters("tx_zinv")

@@ -5,26 +5,26 @@ V {}
 S {}
 E {}
 T {FIRST STAGE} 860 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP1 l=0.13u w=5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 920 30 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 920 0 0 1 {name=l4 lab=vdd}
-T {input of about 6 fF for the 4:1 stage, the same in both sizes} 960 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 times the binary slices' stage, for the drawn segment's wires (about 190 fF on the output and 16 fF on the input)} 960 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=MN1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 880 160 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 920 190 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 920 160 0 1 {name=l8 lab=vss}
 T {half the pmos} 960 140 0 0 0.15 0.15 {}
 T {SECOND STAGE} 1760 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP2 l=0.13u w=9.13u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP2 l=0.13u w=22.83u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=out}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=vdd}
-T {fanout 4 into the last-stage gates of 16 units} 1860 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MN2 l=0.13u w=4.56u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 times fanout 4 into the last-stage gates of 16 units, for the drawn wires} 1860 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MN2 l=0.13u w=11.4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 1780 160 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 1820 190 0 1 {name=l15 lab=vss}

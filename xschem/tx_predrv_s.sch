@@ -10,7 +10,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 920 30 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 920 0 0 1 {name=l4 lab=vdd}
-T {input of about 6 fF for the 4:1 stage, the same in both sizes} 960 -20 0 0 0.15 0.15 {}
+T {input of about 6 fF for the 4:1 stage} 960 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 880 160 0 0 {name=l6 lab=in}
@@ -44,13 +44,13 @@ C {lab_pin.sym} 2720 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 2680 0 0 0 {name=l22 lab=mid}
 C {lab_pin.sym} 2720 30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 2720 0 0 1 {name=l24 lab=vdd}
-T {the rest of the large cell's second stage, so the first stage sees the same load} 2760 -20 0 0 0.15 0.15 {}
+T {the rest of the large cell's unscaled second stage, so the first stage sees its load} 2760 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 160 0 0 {name=MDN l=0.13u w=1.53u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 130 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 2680 160 0 0 {name=l26 lab=mid}
 C {lab_pin.sym} 2720 190 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2720 160 0 1 {name=l28 lab=vss}
-T {the rest of the large cell's second stage} 2760 140 0 0 0.15 0.15 {}
+T {the rest of the large cell's unscaled second stage} 2760 140 0 0 0.15 0.15 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -600 -380 0 0 {name=p2 lab=out}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=vdd}
