@@ -69,7 +69,7 @@ proc place {cell x y} {
 # resistors, and "|" between clusters, whose two rows start at one x. NMOS
 # terminals rise to their metal2 track on metal1, PMOS (upside down) and resistor
 # terminals come down on metal3, and ports leave on metal4 at the top edge.
-proc leaf {name ports devices} {
+proc leaf {name ports devices {spread {}}} {
     global pins height
 
     set built {}
@@ -156,6 +156,7 @@ proc leaf {name ports devices} {
     # ports above the middle of their nets, clear of the metal3 drops
     set span {}
     foreach t [concat $terminals $above] {dict lappend span [lindex $t 0] [lindex $t 1]}
+    foreach net $spread {dict lappend span $net 0.5 [expr {max($nx, $px) - 0.5}]}
     set drops [lmap t $above {lindex $t 1}]
     set bus ""
     set ends {}
@@ -372,10 +373,6 @@ proc segment {name ports instances} {
 }
 
 # LEAVES
-# tx_predrv_l, drawn in the 4:1 stage's row beside the merge that feeds it
-set predriver [list \
-    {MN1 sg13_lv_nmos 2.5 0.13 2 mid out vss} {MN2 sg13_lv_nmos 11.4 0.13 6 drive mid vss} \
-    {MP1 sg13_lv_pmos 5 0.13 3 mid out vdd} {MP2 sg13_lv_pmos 22.83 0.13 12 drive mid vdd} "|"]
 
 # 4:1 STAGE: FOUR PULSE GENERATORS AND THE MERGE IN ONE ROW
 # Each NOR half of tx_merge4 sits between the two generators it takes, so the pulse
@@ -402,19 +399,25 @@ proc nor2 {a b out top bottom} {
         [list M${a}n $n 1.8 0.13 1 $out $a vss] [list M${b}n $n 1.8 0.13 1 $out $b vss] "|"]
 }
 
+# The merge's NAND sits in the middle of the pre-driver's cluster, and the four
+# clock phases run the whole row, so every pulse line, NOR output and phase sees
+# the same wire.
 proc mux {name} {
-    global predriver
     set n sg13_lv_nmos
     set p sg13_lv_pmos
-    set nand [list \
+    set middle [list \
+        [list MN1 $n 2.5 0.13 2 mid out vss] \
         [list M15 $n 2 0.13 1 out n01 s0] [list M16 $n 2 0.13 1 s0 n23 vss] \
         [list M17 $n 2 0.13 1 out n23 s1] [list M18 $n 2 0.13 1 s1 n01 vss] \
-        [list M13 $p 4 0.13 2 out n01 vdd] [list M14 $p 4 0.13 2 out n23 vdd] "|"]
+        [list MN2 $n 11.4 0.13 6 drive mid vss] \
+        [list MP1 $p 5 0.13 3 mid out vdd] \
+        [list M13 $p 4 0.13 2 out n01 vdd] [list M14 $p 4 0.13 2 out n23 vdd] \
+        [list MP2 $p 22.83 0.13 12 drive mid vdd] "|"]
     set devices [concat \
-        [pgen 0 d0 ck0 ck90 p0 0] [pgen 1 d1 ck90 ck180 p1 0] [nor2 p0 p1 n01 s01t s01u] \
-        $nand $predriver [nor2 p2 p3 n23 s23t s23u] \
-        [pgen 2 d2 ck180 ck270 p2 1] [pgen 3 d3 ck270 ck0 p3 1]]
-    leaf $name {d0 d1 d2 d3 ck0 ck90 ck180 ck270 drive vdd vss} $devices
+        [pgen 0 d0 ck0 ck90 p0 0] [nor2 p0 p1 n01 s01t s01u] [pgen 1 d1 ck90 ck180 p1 1] \
+        $middle \
+        [pgen 2 d2 ck180 ck270 p2 0] [nor2 p2 p3 n23 s23t s23u] [pgen 3 d3 ck270 ck0 p3 1]]
+    leaf $name {d0 d1 d2 d3 ck0 ck90 ck180 ck270 drive vdd vss} $devices {ck0 ck90 ck180 ck270}
 }
 
 mux tx_mux
