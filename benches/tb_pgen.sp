@@ -48,7 +48,9 @@ set num_threads=1
 * WITH PULL-DOWN
 * vres is read 200 ps after the window closes at the pins, when the edge through the
 * buffers has ended at slow, and vtail 50 ps after out itself crosses 50 %.
-* The delays are from the clock edges at the generator's pins.
+* The delays are from the clock edges at the generator's pins. The gap is from lane 0's
+* fall to lane 1's rise at 5.4 ns, where the merge hands one pulse to the next, and is
+* negative where the two overlap.
 tran 1p 9n 0 5p
 meas tran vsup find v(vdd) at=1n
 let v50 = 0.5*vsup
@@ -56,6 +58,7 @@ let v80 = 0.8*vsup
 let v20 = 0.2*vsup
 meas tran pd_width trig v(out0) val=$&v50 rise=1 targ v(out0) val=$&v50 fall=1
 meas tran pd_tfall trig v(out0) val=$&v80 fall=1 targ v(out0) val=$&v20 fall=1
+meas tran pd_trise trig v(out0) val=$&v20 rise=1 targ v(out0) val=$&v80 rise=1
 meas tran open_edge when v(ck90)=$&v50 rise=2
 meas tran close_edge when v(ck0)=$&v50 fall=2
 let t_res = close_edge + 200p
@@ -67,9 +70,12 @@ meas tran t_open when v(out0)=$&v50 rise=1
 meas tran t_close when v(out0)=$&v50 fall=1
 let pd_delay_open = t_open - open_edge
 let pd_delay_close = t_close - close_edge
+meas tran t_handover when v(out0)=$&v50 fall=2
+meas tran t_next when v(out1)=$&v50 rise=1
+let pd_gap = t_next - t_handover
 let t_tail = t_close + 50p
 meas tran pd_vtail find v(out0) at=$&t_tail
-print pd_delay_open pd_delay_close
+print pd_delay_open pd_delay_close pd_gap
 wrdata pgen_pd.txt v(out0) v(x0.a) v(ck0) v(ck90)
 
 * WITHOUT PULL-DOWN
@@ -87,6 +93,7 @@ let v80 = 0.8*vsup
 let v20 = 0.2*vsup
 meas tran nopd_width trig v(out0) val=$&v50 rise=1 targ v(out0) val=$&v50 fall=1
 meas tran nopd_tfall trig v(out0) val=$&v80 fall=1 targ v(out0) val=$&v20 fall=1
+meas tran nopd_trise trig v(out0) val=$&v20 rise=1 targ v(out0) val=$&v80 rise=1
 meas tran open_edge when v(ck90)=$&v50 rise=2
 meas tran close_edge when v(ck0)=$&v50 fall=2
 let t_res = close_edge + 200p
@@ -98,9 +105,12 @@ meas tran t_open when v(out0)=$&v50 rise=1
 meas tran t_close when v(out0)=$&v50 fall=1
 let nopd_delay_open = t_open - open_edge
 let nopd_delay_close = t_close - close_edge
+meas tran t_handover when v(out0)=$&v50 fall=2
+meas tran t_next when v(out1)=$&v50 rise=1
+let nopd_gap = t_next - t_handover
 let t_tail = t_close + 50p
 meas tran nopd_vtail find v(out0) at=$&t_tail
-print nopd_delay_open nopd_delay_close
+print nopd_delay_open nopd_delay_close nopd_gap
 wrdata pgen_nopd.txt v(out0) v(x0.a) v(ck0) v(ck90)
 .endc
 

@@ -10,7 +10,7 @@ C {lab_pin.sym} 20 -490 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 -460 0 0 {name=p2 lab=cka}
 C {lab_pin.sym} 20 -430 0 1 {name=p3 lab=ckn}
 C {lab_pin.sym} 20 -460 0 1 {name=p4 lab=vdd}
-T {sized with M3 so the pulse closes as fast as it opens} 90 -470 0 0 0.15 0.15 {}
+T {drives ckn into M1, M3 and Mdis for the closing edge} 90 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=p5 lab=ckn}
 C {lab_pin.sym} -20 -340 0 0 {name=p6 lab=cka}
@@ -48,18 +48,18 @@ C {lab_pin.sym} 20 -30 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=p26 lab=ckn}
 C {lab_pin.sym} 20 30 0 1 {name=p27 lab=a}
 C {lab_pin.sym} 20 0 0 1 {name=p28 lab=vdd}
-T {series pair, twice M3 for equal edges into the merge input} 90 -10 0 0 0.15 0.15 {}
+T {series pair, 3u each to open within 1 ps of the close by M3 and Mdis} 90 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=p29 lab=a}
 C {lab_pin.sym} -20 120 0 0 {name=p30 lab=x}
 C {lab_pin.sym} 20 150 0 1 {name=p31 lab=out}
 C {lab_pin.sym} 20 120 0 1 {name=p32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p33 lab=out}
 C {lab_pin.sym} -20 240 0 0 {name=p34 lab=ckn}
 C {lab_pin.sym} 20 270 0 1 {name=p35 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=p36 lab=vss}
-T {closing edge, 400 ps pulse with M1 and M2} 90 230 0 0 0.15 0.15 {}
+T {closing edge with Mdis through M2, 1u closes as late as M2 opens, so the pulse is 1 UI} 90 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=p37 lab=out}
 C {lab_pin.sym} -20 360 0 0 {name=p38 lab=x}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 780 0 0 0 {name=p42 lab=ckn}
 C {lab_pin.sym} 820 30 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=p44 lab=vss}
 T {clears a when the window closes, so a cannot feed out through M2} 890 -10 0 0 0.15 0.15 {}
-T {1u empties a within the fall of out} 890 10 0 0 0.15 0.15 {}
+T {1u empties a within the fall of out and takes a third of the close off M3} 890 10 0 0 0.15 0.15 {}
 T {WIRE LOADS} 1540 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=p45 lab=out}
