@@ -10,7 +10,7 @@ C {lab_pin.sym} 20 -490 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 -460 0 0 {name=p2 lab=cka}
 C {lab_pin.sym} 20 -430 0 1 {name=p3 lab=ckn}
 C {lab_pin.sym} 20 -460 0 1 {name=p4 lab=vdd}
-T {drives ckn into M1, M3 and Mdis for the closing edge} 90 -470 0 0 0.15 0.15 {}
+T {sized with M3 so the pulse closes as fast as it opens} 90 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=p5 lab=ckn}
 C {lab_pin.sym} -20 -340 0 0 {name=p6 lab=cka}
@@ -36,30 +36,31 @@ C {lab_pin.sym} 780 -360 0 0 {name=p18 lab=ckb}
 C {lab_pin.sym} 820 -330 0 1 {name=p19 lab=nx}
 C {lab_pin.sym} 820 -360 0 1 {name=p20 lab=vss}
 T {ckb next to x, the late input, 2u sets the opening delay} 890 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -240 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -240 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=p21 lab=nx}
 C {lab_pin.sym} 780 -240 0 0 {name=p22 lab=d}
 C {lab_pin.sym} 820 -210 0 1 {name=p23 lab=vss}
 C {lab_pin.sym} 820 -240 0 1 {name=p24 lab=vss}
 T {d settles at least 150 ps before ckb rises} 890 -250 0 0 0.15 0.15 {}
+T {3u opens the window 3 to 4 ps sooner, so the bit after the merge stays 1 UI with Mdis} 890 -230 0 0 0.15 0.15 {}
 T {OUTPUT STAGE} -60 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=p26 lab=ckn}
 C {lab_pin.sym} 20 30 0 1 {name=p27 lab=a}
 C {lab_pin.sym} 20 0 0 1 {name=p28 lab=vdd}
-T {series pair, 3u each sets the opening edge into the merge input} 90 -10 0 0 0.15 0.15 {}
+T {series pair, twice M3 for equal edges into the merge input} 90 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=p29 lab=a}
 C {lab_pin.sym} -20 120 0 0 {name=p30 lab=x}
 C {lab_pin.sym} 20 150 0 1 {name=p31 lab=out}
 C {lab_pin.sym} 20 120 0 1 {name=p32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p33 lab=out}
 C {lab_pin.sym} -20 240 0 0 {name=p34 lab=ckn}
 C {lab_pin.sym} 20 270 0 1 {name=p35 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=p36 lab=vss}
-T {closing edge with Mdis through M2, 1.25u puts the bit after the merge within 3 ps of 1 UI} 90 230 0 0 0.15 0.15 {}
+T {closing edge, 1.5u keeps the tail short where the merge switches} 90 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=p37 lab=out}
 C {lab_pin.sym} -20 360 0 0 {name=p38 lab=x}
@@ -67,13 +68,13 @@ C {lab_pin.sym} 20 390 0 1 {name=p39 lab=vss}
 C {lab_pin.sym} 20 360 0 1 {name=p40 lab=vss}
 T {holds out low while d is low} 90 350 0 0 0.15 0.15 {}
 T {DISCHARGE PULL-DOWN} 740 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mdis l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mdis l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=p41 lab=a}
 C {lab_pin.sym} 780 0 0 0 {name=p42 lab=ckn}
 C {lab_pin.sym} 820 30 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=p44 lab=vss}
 T {clears a when the window closes, so a cannot feed out through M2} 890 -10 0 0 0.15 0.15 {}
-T {0.5u empties a within 50 ps and keeps the hand-over gap under that without it} 890 10 0 0 0.15 0.15 {}
+T {1u empties a within the fall of out} 890 10 0 0 0.15 0.15 {}
 T {WIRE LOADS} 1540 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=p45 lab=out}
