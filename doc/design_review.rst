@@ -230,6 +230,28 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
      - The enable devices are gone with RV5, and the keepers with the new latch.
        Every device of the cells touched carries its reason, and M8 has one.
      - Reading.
+   * - RV10
+     - The discharge pull-down emptied node a (4 mV against 563 mV 50 ps after the
+       window closed, at slow) but the tail never reached the pad, because the pulse
+       feeds a regenerating merge and three pre-driver stages. Its only pad effect was
+       to end every pulse about 4 ps early (390.8 against 394.4 ps at slow), which
+       widened the hand-over gap between adjacent pulses.
+     - The merge stays at the internal node (RP1). Mdis and M3 keep 1 and 1.5 um, and
+       M10 goes to 3 um so the window opens 3 to 4 ps sooner and the bit after the
+       merge is 1 UI again. A weaker M3 was tried first and failed at the pad (Design
+       failures, "Pulse re-centred where the merge does not look").
+     - benches/padpd.py at three corners on the schematic: two T segment sides with
+       and two without the pull-down (the same cell with Mdis's gate on vss), each
+       through tx_predrv_l, tx_gates_l and two tx_leg8 into 200 fF and 50 ohm, on the
+       T0 bit of 64 PRBS7 PAM4 symbols and its complement. Pad edge spread with and
+       without: 5.11 / 7.15 ps (typical), 5.40 / 6.92 ps (slow), 2.68 / 1.28 ps
+       (fast). Data-dependent jitter 1.91 / 1.89, 5.40 / 5.22 and 1.28 / 1.28 ps.
+       Hand-over gaps 0.6 to 2.0, 2.6 to 4.6 and 1.7 to 2.7 ps with it. Against the
+       cell before this change without its pull-down (5.90, 3.62 and 3.59 ps spread,
+       gaps 3.1 to 5.3, 1.9 to 3.5 and 2.7 to 3.9 ps at slow, typical and fast, from
+       the same bench with M10 at its former 2 um), slow and fast are better, and
+       typical's spread is 1.5 ps worse because its falling edges sit 4 ps late there
+       against 2.5 ps. Open at typical.
 
 Review of the revised plan
 --------------------------

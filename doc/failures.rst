@@ -14,6 +14,24 @@ Pulse generator too slow to close its window
 - Fix: inverter 2/1 um, M3 1.5 um, series pull-ups 3 um. Larger devices gained only
   9 ps at slow and pushed the 4:1 stage over its power budget.
 
+Pulse re-centred where the merge does not look
+-----------------------------------------------
+
+- Failed: the discharge pull-down ends tx_pgen's pulse 4 ps early at slow (390.8 ps
+  against 394.4 ps without it in tb_pgen). A clock pull-down M3 of 1 um instead of
+  1.5 um put the pulse at 398.8 ps at its 50 % points, but the pad bench
+  (benches/padpd.py, slow) showed the falling edges 12.3 ps late and an edge spread of
+  15.4 ps, against 5.9 ps for the cell before, without the pull-down. M3 at 1.25 um with
+  Mdis at 0.5 um held slow to 5.8 ps but left typical at 6.3 ps against 3.6 ps.
+- Cause: the merge's NORs switch near the foot of the pulse's fall, which a weaker M3
+  stretches, so the bit after the merge grows more than the 50 % width. At typical,
+  M3 at 1.25 um and Mdis at 0.5 um lengthened the pulse by 2.9 ps at its 50 % points
+  and the merged bit by 5.1 ps.
+- Fix: M3 and Mdis stay at 1.5 and 1 um, and M10 is 3 um, which opens the window 3 to
+  4 ps sooner. The pad's edge spread is then 5.4 ps at slow and 2.7 ps at fast, below
+  the cell without the pull-down, and 5.1 ps at typical, which stays above it (design
+  review, RV10).
+
 Duty-cycle error in the 4:1 merge
 ---------------------------------
 
