@@ -195,3 +195,16 @@ def test_segment_bits_are_t0_of_prbs7_symbols():
     assert list(sides[:padpd.PREAMBLE]) == [0] * padpd.PREAMBLE
     assert list(sides[padpd.PREAMBLE:-padpd.POSTAMBLE]) == [1 - b for b in bits]
     assert list(sides[-padpd.POSTAMBLE:]) == [0] * padpd.POSTAMBLE
+
+
+def test_columns_read_by_name_and_refused_otherwise(tmp_path):
+    path = tmp_path / "pads.dat"
+    rows = "\n".join(f"{k * 1e-12:.3e} {0.1 * k:.3f} {0.2 * k:.3f}" for k in range(1200))
+    path.write_text(" time v(a) v(b)\n" + rows + "\n")
+    t, columns = padpd.read_columns(path, ["v(a)", "v(b)"])
+    assert len(t) == 1200 and columns[10, 1] == pytest.approx(2.0)
+    with pytest.raises(padpd.spice.SimulationError):
+        padpd.read_columns(path, ["v(b)", "v(a)"])
+    path.write_text(" time v(a) v(b)\n" + "\n".join(rows.splitlines()[:50]) + "\n")
+    with pytest.raises(padpd.spice.SimulationError):
+        padpd.read_columns(path, ["v(a)", "v(b)"])
