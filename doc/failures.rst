@@ -22,7 +22,9 @@ Pulse re-centred where the merge does not look
   1.5 um put the pulse at 398.8 ps at its 50 % points, but the pad bench
   (benches/padpd.py, slow) showed the falling edges 12.3 ps late and an edge spread of
   15.4 ps, against 5.9 ps for the cell before, without the pull-down. M3 at 1.25 um with
-  Mdis at 0.5 um held slow to 5.8 ps but left typical at 6.3 ps against 3.6 ps.
+  Mdis at 0.5 um held slow to 5.8 ps but left typical at 6.3 ps against 3.6 ps. M3 at
+  1.37 um with Mdis at 0.77 um matched typical (3.66 ps) but gave 6.8 ps at slow and
+  hand-over gaps of 5.1 to 7.2 ps there, against 3.1 to 5.3 ps.
 - Cause: the merge's NORs switch near the foot of the pulse's fall, which a weaker M3
   stretches, so the bit after the merge grows more than the 50 % width. At typical,
   M3 at 1.25 um and Mdis at 0.5 um lengthened the pulse by 2.9 ps at its 50 % points
