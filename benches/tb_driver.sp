@@ -6,34 +6,34 @@ tx_predrv, tx_gates and tx_leg, seven slices into the pads
 * The small pre-driver's gate nets carry dummy loads as in tx_seg_b.
 .subckt side_t in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
 Xpredrv in drive vdd_predrv vss tx_predrv_l
-XCdrive drive vss cparasitic C=5f
+XCdrive drive vss cparasitic C=190f
 Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_l
 Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg8 m=2
 .ends
 .subckt side_b1 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
 Xpredrv in drive vdd_predrv vss tx_predrv_s
-XCdrive drive vss cparasitic C=5f
+XCdrive drive vss cparasitic C=190f
 Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
 Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=7
 Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg
 .ends
 .subckt side_b2 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
 Xpredrv in drive vdd_predrv vss tx_predrv_s
-XCdrive drive vss cparasitic C=5f
+XCdrive drive vss cparasitic C=190f
 Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
 Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=7
 Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg2
 .ends
 .subckt side_b4 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
 Xpredrv in drive vdd_predrv vss tx_predrv_s
-XCdrive drive vss cparasitic C=5f
+XCdrive drive vss cparasitic C=190f
 Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
 Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=5
 Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg4
 .ends
 .subckt side_b8 in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd_predrv vdd_leg vss
 Xpredrv in drive vdd_predrv vss tx_predrv_s
-XCdrive drive vss cparasitic C=5f
+XCdrive drive vss cparasitic C=190f
 Xgates drive drive zpu0 zpu1 zpu2 zpu3 zpu4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gates_s
 Xload ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 vdd_predrv vss tx_gate_load m=1
 Xleg ub u0 u1 u2 u3 u4 db d0 d1 d2 d3 d4 pad vdd_leg vss tx_leg8

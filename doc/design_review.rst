@@ -264,6 +264,16 @@ Review of the revised plan
      - Failing case
      - Fix
      - Test or run, and its state
+   * - RP1
+     - The four pulse stacks merged on the leg-gate node: a closed generator's data
+       device ties that node to node a, which the pull-down holds at ground, so in
+       runs of ones the node sags to 0.82 V at slow (pad current -14 %), and each side
+       draws 3.7 mW.
+     - The merge stays at tx_merge4's internal node, and the pull-down is sized to
+       cost nothing at the pad (RV10).
+     - The schematic keeps tx_mux41 with tx_merge4; the drawn segment merges the same
+       way (layout/tx_seg_t.tcl, LVS against the schematic in signoff/tx_seg_t.toml).
+       The pad figures are under RV10.
    * - RP2
      - A NAND after the base path switched the bit-4 gates 52 to 63 ps late at slow,
        which is RV5 again.
@@ -284,6 +294,17 @@ Review of the revised plan
        0.555 UI without it. The faults stage of the clean-clone CI run (commit
        8af024a) caught it, with logic_band_limit. The second circuit fault is pending, and both are to be run again once
        tx_seg_t's layout is in the lane.
+   * - RP4
+     - The segment's own trim search absorbs 18.5 % (typical), 29.6 % (slow) and 8 %
+       (fast) of a pad's conductance, so one short trim rppd is never caught and one
+       short base rppd only at fast.
+     - The layout fault draws the base rppd at half its length in the leg layout that
+       every instance uses.
+     - Fault base_rppd_half in signoff/tx_seg_t.toml (tests/faults/base_rppd_half.patch,
+       rebuilt with `make layout`): segment_zdiff falls to 239.3 to 318.8 ohm, outside
+       354.4 to 433.1 at all three corners, on the extracted segment (signoff run
+       signoff/tx_seg_t.toml). LVS passes with the fault, as resistor bodies are not
+       compared. Without it the row gives 390.3 to 399.9 ohm.
    * - RP5
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
        after 64 decisions, so a time-out cannot tell them apart.

@@ -453,3 +453,34 @@ Lane at slow stopped by a warning at the operating point
 - Fix: the lane deck starts the operating point with gmin stepping (noopiter). An
   operating point of the lane deck alone gave no warning and the same node voltages
   at typ, slow and fast.
+
+Drawn MSB segment late at the pad
+---------------------------------
+
+- Failed: the first drawn tx_seg_t (each leaf one row of devices under a channel of
+  one metal2 track a net, the leaves in one row under a metal4 channel, 789 um wide)
+  gave 5,652 fF of wiring. In the blocks bench at slow the p side's pulses never
+  reached padp, and the model eye was -100.6 mV. A transient of the extracted segment
+  beside its schematic, with ideal quadrature clocks, showed why: each stage was late
+  and slow, and the data into the pre-driver rose only as its window closed.
+- Cause: the schematics were sized against wire estimates of 0.5 to 5 fF a net, while
+  the drawn nets came out 10 to 40 times larger: 43 fF on a pulse line, 111 fF on the
+  pre-driver's output and 130 to 150 fF on a clock phase. tx_pgen's output is a
+  series pmos stack and tx_merge4's NOR is another, so the pulse stage lost most.
+- Attempts, each DRC and LVS clean (the segment's extraction against the schematic
+  with its estimates, same deck, ideal clocks, pad crossing at slow):
+  1. Nets that do not overlap share a track (left-edge rule), each side drawn as one
+     row bit by bit, the leaves in two rows on one channel: 2,209 fF, the pad 450 ps
+     late against the schematic without wire loads.
+  2. Each 4:1 stage in one row with its NOR halves beside their generators, NMOS
+     below each leaf's channel and PMOS upside down above it, the pre-driver in the
+     4:1 row: 2,700 fF, pads 324 ps late rising and 257 ps falling.
+  3. tx_predrv_l at 2.5 times its stages: 204 and 202 ps late at slow, 139 and 141 ps
+     at typical. The blocks bench on this extraction gave a model eye of 97.1 mV and
+     0.530 UI at typical and 106.2 mV and 0.566 UI at fast, but 51.3 mV and 0.254 UI
+     at slow, where the T slices' pulses were about 210 ps behind the binary ones.
+- Fix: the binary slices share tx_pgen, tx_merge4 and tx_mux41 with the T segment
+  and would be drawn the same way, so their wire estimates now come from this
+  extraction (pulse lines 12 fF, tx_pgen's internal nodes 9.5 to 12 fF, the NOR
+  outputs 22 fF, the pre-driver's input 18 fF and output 190 fF), and tx_predrv_s
+  takes the same 2.5 times scaling as tx_predrv_l.

@@ -10,11 +10,12 @@ XP3 q3 ck270 ck0 p3 vdd vss tx_pgen
 XM p0 p1 p2 p3 out vdd vss tx_merge4
 
 * WIRE LOADS
-* Pulse lines 20 um and clock branches 15 um, at 0.1 fF/um.
-XCP0 p0 vss cparasitic C=2f
-XCP1 p1 vss cparasitic C=2f
-XCP2 p2 vss cparasitic C=2f
-XCP3 p3 vss cparasitic C=2f
+* Pulse lines as drawn in tx_seg_t's 4:1 row (12.8 to 15.3 fF with the generator's
+* own 1.5 fF); clock branches 15 um at 0.1 fF/um.
+XCP0 p0 vss cparasitic C=12f
+XCP1 p1 vss cparasitic C=12f
+XCP2 p2 vss cparasitic C=12f
+XCP3 p3 vss cparasitic C=12f
 XCK0 ck0 vss cparasitic C=1.5f
 XCK90 ck90 vss cparasitic C=1.5f
 XCK180 ck180 vss cparasitic C=1.5f

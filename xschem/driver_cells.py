@@ -298,15 +298,14 @@ def predriver(units, cell, scale=1.0):
     first_p, first_n = (floor_width(width * scale) for width in LARGE_FIRST)
     reason = "input of about 6 fF for the 4:1 stage"
     if scale != 1.0:
-        reason = (f"{scale:g} times the binary slices' stage, for the drawn segment's wires "
-                  "(about 190 fF on the output and 16 fF on the input)")
+        reason = (f"{scale:g} times the first sizing, for the drawn segment's wires "
+                  "(about 190 fF on the output and 19 fF on the input), the same in both sizes")
     s.column("FIRST STAGE")
     s.mos("pmos", "MP1", "mid", "in", "vdd", "vdd", first_p, 0.13, reason)
     s.mos("nmos", "MN1", "mid", "in", "vss", "vss", first_n, 0.13, "half the pmos")
     s.column("SECOND STAGE")
-    p, n = second_stage(units)
-    big_p, big_n = second_stage(16)
-    p, n = floor_width(p * scale), floor_width(n * scale)
+    p, n = (floor_width(width * scale) for width in second_stage(units))
+    big_p, big_n = (floor_width(width * scale) for width in second_stage(16))
     s.mos("pmos", "MP2", "out", "mid", "vdd", "vdd", p, 0.13,
           f"fanout 4 into the last-stage gates of {units} units" if scale == 1.0 else
           f"{scale:g} times fanout 4 into the last-stage gates of {units} units, for the drawn wires")
@@ -316,9 +315,9 @@ def predriver(units, cell, scale=1.0):
     if units != 16:
         s.column("DUMMY LOAD")
         s.mos("pmos", "MDP", "vdd", "mid", "vdd", "vdd", floor_width(big_p - p), 0.13,
-              "the rest of the large cell's unscaled second stage, so the first stage sees its load")
+              "the rest of the large cell's second stage, so the first stage sees the same load")
         s.mos("nmos", "MDN", "vss", "mid", "vss", "vss", floor_width(big_n - n), 0.13,
-              "the rest of the large cell's unscaled second stage")
+              "the rest of the large cell's second stage")
     s.pins(["in"], ["out"], SUPPLIES)
     s.write(cell)
 
@@ -429,7 +428,7 @@ if __name__ == "__main__":
     gates(16, "tx_gates_l")
     gates(9, "tx_gates_s")
     predriver(16, "tx_predrv_l", 2.5)
-    predriver(9, "tx_predrv_s")
+    predriver(9, "tx_predrv_s", 2.5)
     gate_load("tx_gate_load")
     enable_inverters("tx_zinv")
     for cell in SYMBOL_PINS:

@@ -104,14 +104,14 @@ C {lab_pin.sym} 1580 360 0 0 {name=p70 lab=n01}
 C {lab_pin.sym} 1620 390 0 1 {name=p71 lab=vss}
 C {lab_pin.sym} 1620 360 0 1 {name=p72 lab=vss}
 T {WIRE LOADS} 2340 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -240 0 0 {name=C1 model=cparasitic C=1.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2400 -240 0 0 {name=C1 model=cparasitic C=22f spiceprefix=X}
 C {lab_pin.sym} 2400 -270 0 0 {name=p73 lab=n01}
 C {lab_pin.sym} 2400 -210 0 0 {name=p74 lab=vss}
-T {NOR to NAND, 10 um at 0.1 fF/um} 2460 -250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -120 0 0 {name=C2 model=cparasitic C=1.0f spiceprefix=X}
+T {NOR to NAND across a generator, 22 fF in the drawn 4:1 row} 2460 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 -120 0 0 {name=C2 model=cparasitic C=22f spiceprefix=X}
 C {lab_pin.sym} 2400 -150 0 0 {name=p75 lab=n23}
 C {lab_pin.sym} 2400 -90 0 0 {name=p76 lab=vss}
-T {NOR to NAND, 10 um at 0.1 fF/um} 2460 -130 0 0 0.15 0.15 {}
+T {NOR to NAND across a generator, 22 fF in the drawn 4:1 row} 2460 -130 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=C3 model=cparasitic C=1.0f spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 0 {name=p77 lab=out}
 C {lab_pin.sym} 2400 30 0 0 {name=p78 lab=vss}

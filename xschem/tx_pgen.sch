@@ -80,18 +80,18 @@ C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=1.5f spicepre
 C {lab_pin.sym} 1600 -30 0 0 {name=p45 lab=out}
 C {lab_pin.sym} 1600 30 0 0 {name=p46 lab=vss}
 T {local wire to the cell edge, 15 um at 0.1 fF/um} 1660 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 120 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 120 0 0 {name=C2 model=cparasitic C=9.5f spiceprefix=X}
 C {lab_pin.sym} 1600 90 0 0 {name=p47 lab=a}
 C {lab_pin.sym} 1600 150 0 0 {name=p48 lab=vss}
-T {M1 to M2 and Mdis, 5 um at 0.1 fF/um} 1660 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 240 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
+T {M1 to M2 and Mdis, 9.1 to 9.6 fF in the drawn 4:1 row} 1660 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 240 0 0 {name=C3 model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 1600 210 0 0 {name=p49 lab=x}
 C {lab_pin.sym} 1600 270 0 0 {name=p50 lab=vss}
-T {NAND to M2 and M4, 5 um at 0.1 fF/um} 1660 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 360 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
+T {NAND to M2 and M4, 11.6 to 11.9 fF in the drawn 4:1 row} 1660 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 360 0 0 {name=C4 model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 1600 330 0 0 {name=p51 lab=ckn}
 C {lab_pin.sym} 1600 390 0 0 {name=p52 lab=vss}
-T {inverter to three gates, 5 um at 0.1 fF/um} 1660 350 0 0 0.15 0.15 {}
+T {inverter to three gates, 11.2 to 14 fF in the drawn 4:1 row} 1660 350 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -560 0 0 {name=p53 lab=d}
 C {ipin.sym} -400 -540 0 0 {name=p54 lab=cka}
 C {ipin.sym} -400 -520 0 0 {name=p55 lab=ckb}

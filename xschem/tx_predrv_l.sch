@@ -10,7 +10,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 920 30 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 920 0 0 1 {name=l4 lab=vdd}
-T {2.5 times the binary slices' stage, for the drawn segment's wires (about 190 fF on the output and 16 fF on the input)} 960 -20 0 0 0.15 0.15 {}
+T {2.5 times the first sizing, for the drawn segment's wires (about 190 fF on the output and 19 fF on the input), the same in both sizes} 960 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=MN1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 880 160 0 0 {name=l6 lab=in}
