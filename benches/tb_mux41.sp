@@ -41,7 +41,7 @@ xlegs lu_base lu0 lu1 lu2 lu3 lu4 ld_base ld0 ld1 ld2 ld3 ld4 vddload 0 tx_gate_
 
 .control
 set num_threads=1
-tran 1p 20.2n 0 5p
+tran 1p 21n 0 5p
 meas tran vsup find v(vdd) at=1n
 let v50 = 0.5*vsup
 let ui = 400p
