@@ -193,7 +193,7 @@ ngspice.
 | tx_zinv | leaf | the five inverted pull-down enables of a segment |
 | tx_gate_load | leaf | one leg unit's twelve switch gates, so each binary pre-driver sees nine units |
 | tx_leg, tx_leg2, tx_leg4, tx_leg8 | leaf | SST leg sets of weight 1, 2, 4 and 8: base leg and five trim legs, each switch with its own gate input |
-| tx_seg_t, tx_seg_b1 to tx_seg_b8 | SPICE | two tx_mux41, two pre-drivers with their last stages, legs for padp and padn |
+| tx_seg_t, tx_seg_b1 to tx_seg_b8 | SPICE | two tx_mux41, two pre-drivers with their last stages, legs for padp and padn; tx_seg_t is drawn (layout/tx_seg_t.tcl) and simulated from its extraction |
 | tx_slice_t, tx_slice_b1 to tx_slice_b8 | SPICE | tx_ser84 and one segment |
 | tx_top | SPICE | five tx_clkbuf, five RC ladder trunks fed from the centre, slices in the order B0 B1 T0 T1 T2 B2 B3, 200 fF pads, tx_replica, tx_ladder, tx_calmux, tx_swap and tx_cmp |
 | tx_replica | leaf | replica pull-up and pull-down legs of one T segment with their last-stage gates, zq and rpu nodes, cal_en |
@@ -230,6 +230,53 @@ Since then the comparator has gained four devices and B0 has lost one dummy gate
 | vdd, vss | supply | 1.2 V |
 
 The port order of the subcircuit is the order of this table.
+
+MSB segment layout
+------------------
+
+tx_seg_t, the MSB segment (16 units a pad with its eight pulse generators, two
+merges, two pre-drivers, the last-stage gates and the legs of both pads), is drawn by
+one Magic Tcl script, layout/tx_seg_t.tcl, from the kit's own device generators. Each
+leaf is a row of NMOS under a channel and a row of PMOS, upside down, over it. Each net
+has a metal2 track in the channel, and nets that do not overlap share one. NMOS
+terminals rise to their track on metal1, PMOS and resistor terminals come down on
+metal3, and ports leave on metal4. Three leaves (a 4:1 stage with its pre-driver in one
+row, one side's last-stage gates and legs bit by bit, and the enable inverters) are
+joined on metal5. Magic writes rppd without its EXTBlock layer, which
+layout/extblock.py adds to the GDS. `make layout` builds build/layout/tx_seg_t.gds,
+and layout/plot.py draws the picture below.
+
+![MSB segment](doc/layout_tx_seg_t.png)
+
+signoff/tx_seg_t.toml signs the drawn segment off on its own. It holds the kit's
+KLayout DRC, LVS against the schematic (spice/tx_seg_t.sp with its leaves, wire loads
+taken out), capacitance-only extraction, and the row segment_zdiff. Its bench
+benches/segment.py finds the segment's own trim codes against the 196.9 ohm precision
+resistor and measures the differential impedance in both output states at the pad
+voltages of the lane's four levels, with dc operating points. These figures come from
+`signoff run signoff/tx_seg_t.toml`, on the extracted segment:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Area (area_um2) | 39,679 um2 | | |
+| Wiring capacitance (wiring_fF) | 2,884 fF | | |
+| Segment zdiff, worst of both states and four levels (354.4 to 433.1 ohm) | 390.25 to 399.93 ohm over the three corners | | |
+| Planted fault base_rppd_half, segment zdiff | 239.3 to 318.8 ohm, caught at every corner | | |
+
+The layout fault draws the base rppd of every leg at half its length. LVS passes
+with it, since resistor bodies are not compared, so segment_zdiff is the check that
+catches it. The segment's trim search takes back up to 18.5 % of a pad's conductance
+at typical, 29.6 % at slow and 8 % at fast, so a slip in one trim leg or one leg
+instance would not be caught there.
+
+The first drawing came out late at the pad, because the schematics had been sized
+against wire estimates ten to forty times below what was drawn (doc/failures.rst,
+"Drawn MSB segment late at the pad"). tx_predrv_l and tx_predrv_s now have 2.5 times
+their first stages, and the binary slices, which share tx_pgen, tx_merge4 and
+tx_mux41 with the segment and would be drawn the same way, carry wire estimates taken
+from this extraction. signoff/lane.toml lists tx_seg_t with its layout, so the lane
+and blocks benches simulate the three T segments from the extraction, and the lane
+prints extracted_blocks, counted from the netlist it is given.
 
 Tools
 -----
