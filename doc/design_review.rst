@@ -182,7 +182,7 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
      - The new serialiser puts 3.0 um of gate on every phase, with two tx_clkdummy
        cells a slice on ck90 and ck270. tb_clkbuf loads the buffers with seven real
        slices through the trunks.
-     - tb_clkbuf at three corners: window error 0.13, 2.41 and 1.52 ps at typical,
+     - tb_clkbuf at three corners: window error 0.13, 2.41 and 1.54 ps at typical,
        slow and fast (plan 10 ps).
    * - RV5
      - Trim switches gated through transmission gates switched 26 to 66 ps after the
@@ -191,9 +191,9 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
      - The pre-driver's last stage (tx_gates_l, tx_gates_s) is a NAND for each
        pull-up and a NOR for each pull-down, base and trim alike, fed from one node.
        The legs carry no enable device.
-     - tb_driver at three corners: base-to-trim gate skew at code 31 at most 10.1 ps
+     - tb_driver at three corners: base-to-trim gate skew at code 31 at most 10.4 ps
        (T0, slow, rising). At code 0 no trim gate moves, and the base delay moves by
-       about 6 ps in every slice alike.
+       1.4 to 3.0 ps in T0 and B0 alike.
    * - RV6
      - Slow calibrated at code 27 of 31, 4 codes spare, and code 15 at slow was
        115.7 ohm differential.
@@ -213,9 +213,9 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        poly. B0 now carries seven dummy units instead of eight.
      - tb_clkbuf: B-to-T arrival spread at most 0.92 ps at three corners (plan
        10 ps). tb_driver on the schematic, each slice toggling alone at tb_leg's
-       codes: worst spread over B0 to B3 and T0 at the pad 6.3, 8.0 and 4.0 ps
-       rising and 3.8, 4.3 and 3.2 ps falling at typical, slow and fast (plan
-       10 ps).
+       codes: worst spread over B0 to B3 and T0 at the pad 20.4, 31.7 and 12.2 ps
+       rising and 16.8, 26.2 and 10.0 ps falling at typical, slow and fast, with T0
+       ahead of every B slice, which misses the plan's 10 ps at every corner.
    * - RV8
      - Block benches loaded by fixed capacitors and fed ideal quadrature clocks. No
        wire load on q and qb or on the serialiser's clock branches.
@@ -223,7 +223,9 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        the trunks and loaded by their next stage (the 4:1 stages, the pre-driver with
        its last-stage gates and 16 leg gate loads, seven slices). Wire loads added.
      - The four block benches at three corners: tb_ser84 0 wrong bits with a capture
-       margin of 434 ps or more, tb_mux41 0 wrong bits.
+       margin of 434 ps or more, tb_mux41 0 wrong bits at typical and fast. At slow
+       tb_mux41 fails, because its last bit is sampled after the deck's stop once
+       the delay reaches 630 ps.
    * - RV9
      - 160 leg enable devices, tx_pgen's M8 and tx_latch's keepers had no size
        reason.
@@ -244,14 +246,18 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        and two without the pull-down (the same cell with Mdis's gate on vss), each
        through tx_predrv_l, tx_gates_l and two tx_leg8 into 200 fF and 50 ohm, on the
        T0 bit of 64 PRBS7 PAM4 symbols and its complement. Pad edge spread with and
-       without: 5.11 / 7.15 ps (typical), 5.40 / 6.92 ps (slow), 2.68 / 1.28 ps
-       (fast). Data-dependent jitter 1.91 / 1.89, 5.40 / 5.22 and 1.28 / 1.28 ps.
-       Hand-over gaps 0.6 to 2.0, 2.6 to 4.6 and 1.7 to 2.7 ps with it. Against the
-       cell before this change without its pull-down (5.90, 3.62 and 3.59 ps spread,
-       gaps 3.1 to 5.3, 1.9 to 3.5 and 2.7 to 3.9 ps at slow, typical and fast, from
-       the same bench with M10 at its former 2 um), slow and fast are better, and
-       typical's spread is 1.5 ps worse because its falling edges sit 4 ps late there
-       against 2.5 ps. Open at typical.
+       without: 14.46 / 24.07 ps (typical), 12.65 / 28.59 ps (slow), 2.32 / 9.37 ps
+       (fast). Data-dependent jitter 1.90 / 1.88, 3.17 / 3.07 and 1.36 / 1.36 ps.
+       Hand-over gaps -1.6 to 0.4, 1.7 to 3.3 and 1.3 to 2.7 ps with it. These runs
+       carry the drawn segment's wire estimates inside tx_pgen, tx_mux41 and
+       tx_merge4 and the pre-driver at 2.5 times, but the bench still puts 4 and
+       5 fF on the pre-driver's input and output. The cell before this change was
+       measured only with the earlier wire estimates (5.90, 3.62 and 3.59 ps spread
+       without its pull-down at slow, typical and fast, with M10 at its former
+       2 um), so it is not compared here. With the new estimates the pull-down
+       lowers the spread at every corner, and the falling edges sit 13.3, 10.6 and
+       1.5 ps late at typical, slow and fast (22.9, 26.4 and 8.5 ps without it).
+       Open at typical and slow, where the bit at the pad is 10 to 13 ps long.
 
 Review of the revised plan
 --------------------------
