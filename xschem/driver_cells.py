@@ -293,7 +293,7 @@ def second_stage(units):
     return floor_width(total * 2 / 3), floor_width(total / 3)
 
 
-def predriver(units, cell, scale=1.0):
+def predriver(units, cell, scale=1.0, last_units=None):
     s = Sheet()
     first_p, first_n = (floor_width(width * scale) for width in LARGE_FIRST)
     reason = "input of about 6 fF for the 4:1 stage"
@@ -304,15 +304,17 @@ def predriver(units, cell, scale=1.0):
     s.mos("pmos", "MP1", "mid", "in", "vdd", "vdd", first_p, 0.13, reason)
     s.mos("nmos", "MN1", "mid", "in", "vss", "vss", first_n, 0.13, "half the pmos")
     s.column("SECOND STAGE")
-    p, n = (floor_width(width * scale) for width in second_stage(units))
+    last_units = last_units or units
+    p, n = (floor_width(width * scale) for width in second_stage(last_units))
     big_p, big_n = (floor_width(width * scale) for width in second_stage(16))
     s.mos("pmos", "MP2", "out", "mid", "vdd", "vdd", p, 0.13,
           f"fanout 4 into the last-stage gates of {units} units" if scale == 1.0 else
-          f"{scale:g} times fanout 4 into the last-stage gates of {units} units, for the drawn wires")
+          f"{scale:g} times fanout 4 into the last-stage gates of {last_units} units, for the drawn wires"
+          + ("" if last_units == units else f"; the 190 fF wire sets this {units}-unit stage's load"))
     s.mos("nmos", "MN2", "out", "mid", "vss", "vss", n, 0.13, "half the pmos")
     s.cap("C1", "mid", 1, "short local strap")
     s.cap("C2", "out", 4, "strap along the twelve last-stage gates")
-    if units != 16:
+    if last_units != 16:
         s.column("DUMMY LOAD")
         s.mos("pmos", "MDP", "vdd", "mid", "vdd", "vdd", floor_width(big_p - p), 0.13,
               "the rest of the large cell's second stage, so the first stage sees the same load")
@@ -428,7 +430,7 @@ if __name__ == "__main__":
     gates(16, "tx_gates_l")
     gates(9, "tx_gates_s")
     predriver(16, "tx_predrv_l", 2.5)
-    predriver(9, "tx_predrv_s", 2.5)
+    predriver(9, "tx_predrv_s", 2.5, last_units=11)
     gate_load("tx_gate_load")
     enable_inverters("tx_zinv")
     for cell in SYMBOL_PINS:
