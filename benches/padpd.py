@@ -112,9 +112,9 @@ def chain_lines(variant, side):
         lines.append(f"rq{side}{k}_{variant} q{side}{k}s q{side}{k}_{variant} {DATA_OHM}")
         lines.append(f"XCq{side}{k}_{variant} q{side}{k}_{variant} 0 cparasitic C=4f")
     lines += [f"xmux{tag} {q} ck0 ck90 ck180 ck270 data_{tag} vmux_{variant} 0 {mux}",
-              f"XCdata_{tag} data_{tag} 0 cparasitic C=4f",
+              f"XCdata_{tag} data_{tag} 0 cparasitic C=18f",
               f"xpredrv_{tag} data_{tag} drive_{tag} vdd 0 tx_predrv_l",
-              f"XCdrive_{tag} drive_{tag} 0 cparasitic C=5f",
+              f"XCdrive_{tag} drive_{tag} 0 cparasitic C=190f",
               f"xgates_{tag} drive_{tag} drive_{tag} {zpins} {gates} vdd 0 tx_gates_l",
               f"xleg_{tag} {gates} pad{tag} vdd 0 tx_leg8 m=2",
               f"XCpad{tag} pad{tag} 0 cparasitic C=200f",

@@ -33,9 +33,9 @@ XDUT q0 q1 q2 q3 ck0 ck90 ck180 ck270 out vdd 0 tx_mux41
 
 * LOAD
 * The pre-driver of a T segment, its last-stage gates at code 31 and the gates of its 16 leg units.
-XCW out 0 cparasitic C=4f
+XCW out 0 cparasitic C=18f
 xpredrv out gate vddload 0 tx_predrv_l
-XCgate gate 0 cparasitic C=5f
+XCgate gate 0 cparasitic C=190f
 xgates gate gate vddload vddload vddload vddload vddload 0 0 0 0 0 lu_base lu0 lu1 lu2 lu3 lu4 ld_base ld0 ld1 ld2 ld3 ld4 vddload 0 tx_gates_l
 xlegs lu_base lu0 lu1 lu2 lu3 lu4 ld_base ld0 ld1 ld2 ld3 ld4 vddload 0 tx_gate_load m=16
 

@@ -32,13 +32,13 @@ X3 0 ck270 ck0 out3 vddload 0 tx_pgen
 
 * LOAD
 XM out0 out1 out2 out3 merged vddload 0 tx_merge4
-XCW0 out0 0 cparasitic C=2f
-XCW1 out1 0 cparasitic C=2f
-XCW2 out2 0 cparasitic C=2f
-XCW3 out3 0 cparasitic C=2f
-XCWM merged 0 cparasitic C=4f
+XCW0 out0 0 cparasitic C=12f
+XCW1 out1 0 cparasitic C=12f
+XCW2 out2 0 cparasitic C=12f
+XCW3 out3 0 cparasitic C=12f
+XCWM merged 0 cparasitic C=18f
 xpredrv merged gate vddload 0 tx_predrv_l
-XCgate gate 0 cparasitic C=5f
+XCgate gate 0 cparasitic C=190f
 xgates gate gate vddload vddload vddload vddload vddload 0 0 0 0 0 lu_base lu0 lu1 lu2 lu3 lu4 ld_base ld0 ld1 ld2 ld3 ld4 vddload 0 tx_gates_l
 xlegs lu_base lu0 lu1 lu2 lu3 lu4 ld_base ld0 ld1 ld2 ld3 ld4 vddload 0 tx_gate_load m=16
 

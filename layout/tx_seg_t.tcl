@@ -383,7 +383,7 @@ proc pgen {k d cka ckb out flip} {
     set devices [list \
         [list M6$k $n 1 0.13 1 ckn$k $cka vss] [list M9$k $n 2 0.13 1 x$k $ckb nx$k] \
         [list M10$k $n 3 0.13 2 nx$k $d vss] [list Mdis$k $n 1 0.13 1 a$k ckn$k vss] \
-        [list M4$k $n 0.5 0.13 1 $out x$k vss] [list M3$k $n 2.5 0.13 1 $out ckn$k vss] \
+        [list M4$k $n 0.5 0.13 1 $out x$k vss] [list M3$k $n 1.5 0.13 1 $out ckn$k vss] \
         [list M8$k $p 0.7 0.13 1 x$k $ckb vdd] [list M7$k $p 0.7 0.13 1 x$k $d vdd] \
         [list M5$k $p 2 0.13 1 ckn$k $cka vdd] [list M1$k $p 3 0.13 2 a$k ckn$k vdd] \
         [list M2$k $p 3 0.13 2 $out x$k a$k] "|"]

@@ -55,12 +55,12 @@ C {lab_pin.sym} 20 90 0 1 {name=p29 lab=a}
 C {lab_pin.sym} -20 120 0 0 {name=p30 lab=x}
 C {lab_pin.sym} 20 150 0 1 {name=p31 lab=out}
 C {lab_pin.sym} 20 120 0 1 {name=p32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p33 lab=out}
 C {lab_pin.sym} -20 240 0 0 {name=p34 lab=ckn}
 C {lab_pin.sym} 20 270 0 1 {name=p35 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=p36 lab=vss}
-T {closing edge, 2.5u closes the window as fast as it opens against the drawn row's wires} 90 230 0 0 0.15 0.15 {}
+T {closing edge, 1.5u closes the window as fast as it opens against the drawn row's wires} 90 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=p37 lab=out}
 C {lab_pin.sym} -20 360 0 0 {name=p38 lab=x}
