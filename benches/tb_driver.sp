@@ -45,8 +45,10 @@ Vpredrv vdd_predrv 0 {vdd}
 Vss vss 0 0
 
 * A held node between open switches leaves the operating point singular at some
-* corners; 1 Tohm to ground at every node avoids it.
-.options rshunt=1e12
+* corners; 1 Tohm to ground at every node avoids it. One code's operating point at
+* typical still found a trim node singular on its first Newton pass, so every
+* operating point starts with gmin stepping.
+.options rshunt=1e12 noopiter
 
 * IMPEDANCE CODES
 * The calibrated codes of tb_leg at each corner, told apart by the supply:

@@ -239,25 +239,26 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        to end every pulse about 4 ps early (390.8 against 394.4 ps at slow), which
        widened the hand-over gap between adjacent pulses.
      - The merge stays at the internal node (RP1). Mdis and M3 keep 1 and 1.5 um, and
-       M10 goes to 3 um so the window opens 3 to 4 ps sooner and the bit after the
-       merge is 1 UI again. A weaker M3 was tried first and failed at the pad (Design
-       failures, "Pulse re-centred where the merge does not look").
-     - benches/padpd.py at three corners on the schematic: two T segment sides with
-       and two without the pull-down (the same cell with Mdis's gate on vss), each
-       through tx_predrv_l, tx_gates_l and two tx_leg8 into 200 fF and 50 ohm, on the
-       T0 bit of 64 PRBS7 PAM4 symbols and its complement. Pad edge spread with and
-       without: 14.46 / 24.07 ps (typical), 12.65 / 28.59 ps (slow), 2.32 / 9.37 ps
-       (fast). Data-dependent jitter 1.90 / 1.88, 3.17 / 3.07 and 1.36 / 1.36 ps.
-       Hand-over gaps -1.6 to 0.4, 1.7 to 3.3 and 1.3 to 2.7 ps with it. These runs
-       carry the drawn segment's wire estimates inside tx_pgen, tx_mux41 and
-       tx_merge4 and the pre-driver at 2.5 times, but the bench still puts 4 and
-       5 fF on the pre-driver's input and output. The cell before this change was
-       measured only with the earlier wire estimates (5.90, 3.62 and 3.59 ps spread
-       without its pull-down at slow, typical and fast, with M10 at its former
-       2 um), so it is not compared here. With the new estimates the pull-down
-       lowers the spread at every corner, and the falling edges sit 13.3, 10.6 and
-       1.5 ps late at typical, slow and fast (22.9, 26.4 and 8.5 ps without it).
-       Open at typical and slow, where the bit at the pad is 10 to 13 ps long.
+       M10 goes to 3 um so the window opens 3 to 4 ps sooner. A weaker M3 was tried
+       first and failed at the pad (Design failures, "Pulse re-centred where the merge
+       does not look"). With the drawn segment's wires on node a (9.5 fF), x and ckn
+       (12 fF) and the pulse lines (12 fF), an M3 of 2.5 um closed the pulse 3 to
+       20 ps early, and 1.5 um keeps it at 397 to 400 ps.
+     - tb_pgen, with and without the pull-down: 399.6 / 406.9, 396.9 / 408.7 and
+       397.1 / 402.4 ps at typical, slow and fast, hand-over gaps -1.3 / -8.9,
+       2.8 / -9.3 and 1.6 / -3.9 ps. benches/padpd.py at three corners on the
+       schematic: two T segment sides with and two without the pull-down (the same
+       cell with Mdis's gate on vss), each through tx_predrv_l, tx_gates_l and two
+       tx_leg8 into 200 fF and 50 ohm, on the T0 bit of 64 PRBS7 PAM4 symbols and
+       its complement, with the drawn segment's wire estimates. Pad edge spread with
+       and without: 11.09 / 20.73 ps (typical), 13.32 / 29.94 ps (slow),
+       2.25 / 9.28 ps (fast). Data-dependent jitter 2.05 / 2.00, 5.93 / 6.36 and
+       1.42 / 1.39 ps. Eye width 388.9 / 379.3, 386.7 / 370.1 and 397.7 / 390.7 ps.
+       With drawn wires on node a, the pull-down now removes a tail that reaches the
+       pad, and it costs about 50 uW a 4:1 stage. Open at typical and slow for
+       another cause: the falling edges at the pad still sit 9.8 and 9.6 ps late
+       (19.5 and 26.2 ps without the pull-down), about the 10 ps duty-cycle error
+       that tb_mux41 shows at the merge's output with its 22 fF NOR outputs.
 
 Review of the revised plan
 --------------------------

@@ -65,15 +65,16 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Worst slice-to-slice spread at the pad, rise / fall | 20.4 / 16.8 ps | 31.7 / 26.2 ps | 12.2 / 10.0 ps | schematic, `benches/tb_driver.sp` at tb_leg's codes; misses the plan's 10 ps at every corner, with T0 10 to 32 ps ahead of the latest B slice |
 | 8:4 capture margin, worst side | 450 ps | 478 ps | 434 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
 | Clock window error, B-to-T clock spread | 0.13 ps, 0.91 ps | 2.41 ps, 0.92 ps | 1.54 ps, 0.90 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices (plan 10 ps each) |
-| Pulse width of tx_pgen, with and without the discharge pull-down | 411.4 / 416.4 ps | 415.6 / 423.9 ps | 404.2 / 407.9 ps | schematic, `benches/tb_pgen.sp` |
-| Pulse fall time, with and without the discharge pull-down | 36.3 / 42.1 ps | 52.8 / 61.6 ps | 26.6 / 31.3 ps | schematic, `benches/tb_pgen.sp` |
-| Hand-over gap from lane 0's fall to lane 1's rise, with and without the pull-down | -13.7 / -18.9 ps | -18.4 / -27.0 ps | -5.6 / -9.6 ps | schematic, `benches/tb_pgen.sp` (negative where the pulses overlap) |
-| T segment side at the pad, edge spread with and without tx_pgen's pull-down | 14.46 / 24.07 ps | 12.65 / 28.59 ps | 2.32 / 9.37 ps | schematic, `benches/padpd.py`, worst of padp and padn on 72 UI (T0's bit of 64 PRBS7 PAM4 symbols and its complement) |
-| Same, data-dependent jitter (spread of the rising or of the falling edges) | 1.90 / 1.88 ps | 3.17 / 3.07 ps | 1.36 / 1.36 ps | same run |
-| Same, falling edges late against rising, padp | 13.3 / 22.9 ps | 10.6 / 26.4 ps | 1.5 / 8.5 ps | same run |
-| Same, hand-over gaps at every run of ones, with and without | -1.6 to 0.4 / -9.3 to -6.9 ps | 1.7 to 3.3 / -10.4 to -8.4 ps | 1.3 to 2.7 / -4.2 to -2.6 ps | same run, at the pulse lines' 50 % points |
-| Same, eye width and height at mid-UI, with and without | 385.5 / 375.9 ps, 242.3 mV both | 387.3 / 371.4 ps, 230.4 mV both | 397.7 / 390.6 ps, 255.0 mV both | same run, one 16-unit segment into 50 ohm to vdd/2 |
-| Power of the two tx_mux41 of a segment, with and without the pull-down | 636 / 529 uW | 593 / 492 uW | 676 / 566 uW | same run |
+| Pulse width of tx_pgen, with and without the discharge pull-down | 399.6 / 406.9 ps | 396.9 / 408.7 ps | 397.1 / 402.4 ps | schematic, `benches/tb_pgen.sp` |
+| Pulse fall time, with and without the discharge pull-down | 48.3 / 55.4 ps | 72.6 / 83.7 ps | 34.7 / 40.1 ps | schematic, `benches/tb_pgen.sp` |
+| Hand-over gap from lane 0's fall to lane 1's rise, with and without the pull-down | -1.3 / -8.9 ps | 2.8 / -9.3 ps | 1.6 / -3.9 ps | schematic, `benches/tb_pgen.sp` (negative where the pulses overlap) |
+| T segment side at the pad, edge spread with and without tx_pgen's pull-down | 11.09 / 20.73 ps | 13.32 / 29.94 ps | 2.25 / 9.28 ps | schematic, `benches/padpd.py`, worst of padp and padn on 72 UI (T0's bit of 64 PRBS7 PAM4 symbols and its complement) |
+| Same, data-dependent jitter (spread of the rising or of the falling edges) | 2.05 / 2.00 ps | 5.93 / 6.36 ps | 1.42 / 1.39 ps | same run |
+| Same, falling edges late against rising, padp | 9.8 / 19.5 ps | 9.6 / 26.2 ps | 1.4 / 8.4 ps | same run |
+| Same, hand-over gaps at every run of ones, with and without | -1.6 to 0.4 / -9.3 to -6.9 ps | 1.7 to 3.1 / -10.4 to -8.6 ps | 1.3 to 2.7 / -4.2 to -2.6 ps | same run, at the pulse lines' 50 % points |
+| Same, eye width and height at mid-UI, with and without | 388.9 / 379.3 ps, 242.3 mV both | 386.7 / 370.1 ps, 230.4 mV both | 397.7 / 390.7 ps, 255.0 mV both | same run, one 16-unit segment into 50 ohm to vdd/2 |
+| Power of the two tx_mux41 of a segment, with and without the pull-down | 655 / 549 uW | 612 / 511 uW | 696 / 586 uW | same run |
+| 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 11.2 ps, 10.1 ps | 0, 12.7 ps, 9.7 ps | 0, 4.5 ps, 3.7 ps | schematic, `benches/tb_mux41.sp` |
 | Ladder's worst tap error | -0.042 LSB | -0.023 LSB | -0.033 LSB | schematic, blocks bench (every step within 0.0003 LSB of an eighth LSB in `benches/tb_ladder.sp`) |
 | Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 10.3, 16.3 kohm | 16.1, 25.7 kohm | 5.6, 8.7 kohm | schematic, `benches/tb_calmux.sp`, at vdd/2 in every case |
 | Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 54.5 ns | 51.2 ns | 33.7 ns | same, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns (57.6 ns available) |
@@ -84,14 +85,11 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 The block benches in the lower rows were run once each at the three corners with
 `python3 benches/spice.py`, outside CI, and `benches/padpd.py` with
 `python3 benches/padpd.py typ|slow|fast`. Its chains without the pull-down are the same
-tx_pgen with Mdis's gate on vss, made from the netlist inside the bench. The rows of
-tb_driver, tb_ser84, tb_clkbuf, tb_pgen and padpd come from runs with the wire
-estimates of the drawn MSB segment's extraction and both pre-drivers at 2.5 times.
-All of these benches but tb_driver, and tb_mux41 too, still put their own 4 fF on the
-4:1 stage's output, and tb_pgen, tb_mux41 and padpd 5 fF on the pre-driver's output,
-against 18 and 190 fF in tx_seg_b, tx_seg_t and tb_driver. tb_mux41 failed at slow,
-because its last bit is sampled after the deck's 20.2 ns stop once the delay reaches
-630 ps. The trim codes that the RTL finds differ from
+tx_pgen with Mdis's gate on vss, made from the netlist inside the bench. These rows come
+from runs with the wire estimates of the drawn MSB segment's extraction (18 fF into
+each pre-driver and 190 fF out of it, 12 fF pulse lines) and both pre-drivers at 2.5
+times. tb_ser84 and tb_clkbuf still put 4 fF on the 4:1 stage's output, which neither
+of their figures depends on. The trim codes that the RTL finds differ from
 tb_leg's nearest codes by up to two, because the loop takes the middle of the band
 where the straight and swapped decisions disagree. The rows that are not met or not
 built yet, with their reasons, are in signoff/pending. The failures met on the way
