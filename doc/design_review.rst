@@ -213,9 +213,11 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        poly. B0 now carries seven dummy units instead of eight.
      - tb_clkbuf: B-to-T arrival spread at most 0.92 ps at three corners (plan
        10 ps). tb_driver on the schematic, each slice toggling alone at tb_leg's
-       codes: worst spread over B0 to B3 and T0 at the pad 20.4, 31.7 and 12.2 ps
-       rising and 16.8, 26.2 and 10.0 ps falling at typical, slow and fast, with T0
-       ahead of every B slice, which misses the plan's 10 ps at every corner.
+       codes: worst spread over B0 to B3 and T0 at the pad 6.4, 9.1 and 4.1 ps
+       rising and 3.0, 4.0 and 2.0 ps falling at typical, slow and fast (plan
+       10 ps), with the drawn segment's wire estimates. With those estimates
+       tx_predrv_s's last stage is sized for 11 units at 2.5 times: sized for its own
+       9 units it put T0 27 ps ahead at slow, and for 16 units 19 ps behind.
    * - RV8
      - Block benches loaded by fixed capacitors and fed ideal quadrature clocks. No
        wire load on q and qb or on the serialiser's clock branches.

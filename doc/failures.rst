@@ -484,3 +484,27 @@ Drawn MSB segment late at the pad
   extraction (pulse lines 12 fF, tx_pgen's internal nodes 9.5 to 12 fF, the NOR
   outputs 22 fF, the pre-driver's input 18 fF and output 190 fF), and tx_predrv_s
   takes the same 2.5 times scaling as tx_predrv_l.
+
+Binary slices behind T0 with the drawn wires
+--------------------------------------------
+
+- Failed: with the drawn segment's 190 fF on every pre-driver's output and both
+  pre-drivers at 2.5 times, tb_driver put the binary slices 20.4, 31.7 and 12.2 ps
+  behind T0 at typical, slow and fast (plan 10 ps).
+- Cause: tx_predrv_s's last stage was sized for its 9 units of gate load, so the
+  fixed wire weighed more on it than on tx_predrv_l's.
+- Fix: tx_predrv_s's last stage is sized for 11 units at 2.5 times. Sized for 16 units
+  it put the binary slices 19 ps ahead at slow. At 11 units the spread is 6.4, 9.1
+  and 4.1 ps rising.
+
+Pulse closed early with the drawn wires on its bench
+----------------------------------------------------
+
+- Failed: with the drawn wire estimates inside tx_pgen but tb_pgen's own pulse lines
+  still at 2 fF, the pulse ran 411 to 416 ps, and an M3 of 2.5 um brought it to 398 to
+  403 ps. Once tb_pgen's pulse lines carried the same 12 fF, that M3 closed the pulse at
+  380 to 390 ps.
+- Cause: the bench's pulse lines were lighter than the segment's, so the close looked
+  slow.
+- Fix: tb_pgen, tb_mux41 and padpd carry the drawn segment's estimates, and M3 stays at
+  1.5 um, which gives 397 to 400 ps.

@@ -61,8 +61,8 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Logic bench | failures 0, checks 1495, no-fit cases flagged 18, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow and fast; logic bench |
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
 | Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
-| Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 2.0 ps | 10.4 / 4.9 ps | 3.6 / 2.1 ps | schematic, `benches/tb_driver.sp` |
-| Worst slice-to-slice spread at the pad, rise / fall | 20.4 / 16.8 ps | 31.7 / 26.2 ps | 12.2 / 10.0 ps | schematic, `benches/tb_driver.sp` at tb_leg's codes; misses the plan's 10 ps at every corner, with T0 10 to 32 ps ahead of the latest B slice |
+| Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.3 / 4.9 ps | 3.6 / 2.0 ps | schematic, `benches/tb_driver.sp` |
+| Worst slice-to-slice spread at the pad, rise / fall | 6.4 / 3.0 ps | 9.1 / 4.0 ps | 4.1 / 2.0 ps | schematic, `benches/tb_driver.sp` at tb_leg's codes (plan 10 ps) |
 | 8:4 capture margin, worst side | 450 ps | 478 ps | 434 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
 | Clock window error, B-to-T clock spread | 0.13 ps, 0.91 ps | 2.41 ps, 0.92 ps | 1.54 ps, 0.90 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices (plan 10 ps each) |
 | Pulse width of tx_pgen, with and without the discharge pull-down | 399.6 / 406.9 ps | 396.9 / 408.7 ps | 397.1 / 402.4 ps | schematic, `benches/tb_pgen.sp` |
