@@ -28,24 +28,25 @@ calibration: tx_replica (zq, rpu), padp, padn -> tx_calmux (cal_sel) -> tx_swap 
 Results
 -------
 
-Every figure below is from the schematic (xschem leaf cells with estimated wire
-loads, SPICE above them) or from the Python model, as its row says. Nothing is
-drawn or extracted yet. The lane, blocks and logic figures come from one run of
-`.ci/run` on a clean clone of commit 8af024a (36 minutes on 8 cores, SIGNOFF OPEN with
-21 of 28 spec items and both planted faults caught), which runs
-`signoff run signoff/lane.toml`.
+Every figure below is from the Python model, from the schematic (xschem leaf cells
+with estimated wire loads, SPICE above them) or, for the three T segments in the lane
+and blocks benches, from the extracted layout of tx_seg_t, as its row says. The lane
+and blocks rows come from `signoff sim signoff/lane.toml lane` at each corner on
+commit 4670e35 (one run a corner, three at a time, beside other runs). The logic row
+comes from the clean-clone CI run of commit 8af024a, and the logic and its tables have
+not changed since.
 A run of 130 judged symbols (340.6 bits simulated a corner) proves no error rate: it
 shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 
 | Figure | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|
-| PRBS7 PAM4 symbols judged, errors | 130, 0 | 130, 0 | 130, 0 | schematic, whole lane on the codes the RTL found, through the channel ladder; lane bench |
-| Smallest far-end eye, height | 120.4 mV | 114.5 mV | 126.7 mV | same run (limit 50 mV at slow) |
-| Smallest far-end eye, width | 0.564 UI | 0.545 UI | 0.576 UI | same run (limit 0.35 UI at slow) |
-| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 23.5 mW (4.7 pJ/b) | 21.1 mW | 26.3 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
-| Latency, word capture to the pad | 15.77 ns | 15.99 ns | 15.62 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the schematic's launch to pad; same run (limit 38.4 ns at slow) |
-| Model eye against the transistors, height and width error | 1.7 %, 4.1 % | 3.8 %, 7.8 % | 1.1 %, 2.6 % | model on this corner's slice pulses through tx_top against the schematic lane, same symbols and start-up (limit 20 %) |
-| CPU time of the lane decks | 2.31 s a bit | 2.17 s a bit | 2.62 s a bit | same run, one ngspice thread; the whole lane command took 23, 21 and 25 minutes with its block runs |
+| PRBS7 PAM4 symbols judged, errors | 130, 0 | 130, 0 | 130, 0 | T segments from the extracted layout, the rest schematic; whole lane on the codes the RTL found, through the channel ladder; lane bench |
+| Smallest far-end eye, height | 121.7 mV | 114.0 mV | 128.9 mV | same run (limit 50 mV at slow) |
+| Smallest far-end eye, width | 0.538 UI | 0.515 UI | 0.563 UI | same run (limit 0.35 UI at slow) |
+| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 30.5 mW (6.1 pJ/b) | 27.6 mW | 33.8 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
+| Latency, word capture to the pad | 15.94 ns | 16.23 ns | 15.73 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad; same run (limit 38.4 ns at slow) |
+| Model eye against the transistors, height and width error | 1.2 %, 7.0 % | 2.6 %, 11.9 % | 1.4 %, 3.7 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
+| CPU time of the lane decks | 2.66 s a bit | 2.42 s a bit | 3.28 s a bit | same run, one ngspice thread; the extracted T segments carry each finger as a device |
 | Trim codes found, pull-up / pull-down | 16 / 15 | 26 / 25 | 7 / 7 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches |
 | Level codes found | 0 21 42 63 | same | same | same |
 | FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model, trained on this corner's slice pulses |
@@ -53,8 +54,8 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9971 to 0.9996 over five mismatch samples (limit 0.95) |
 | Differential output impedance, worst of four levels | 98.7 ohm | 99.1 ohm | 98.3 ohm | schematic, blocks bench; 98.6 to 98.8 ohm over five mismatch samples (limit 90 to 110) |
 | Return loss to 1.25 GHz | 19.6 dB | 20.0 dB | 19.6 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
-| Model's eye on the lane's 127 PRBS7 symbols | 103.0 mV, 0.555 UI | 96.1 mV, 0.556 UI | 108.8 mV, 0.560 UI | model on this corner's slice pulses through tx_top, blocks bench (limits 50 mV and 0.35 UI at slow) |
-| Smallest eye at 1e-12 | 85.4 mV | 77.1 mV | 90.4 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
+| Model's eye on the lane's 127 PRBS7 symbols | 104.6 mV, 0.542 UI | 97.3 mV, 0.543 UI | 110.6 mV, 0.551 UI | model on this corner's slice pulses through tx_top, blocks bench (limits 50 mV and 0.35 UI at slow) |
+| Smallest eye at 1e-12 | 85.6 mV | 77.6 mV | 91.0 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
 | Comparator's worst decision, 1 mV | 1.86 ns | 2.56 ns | 1.38 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe |
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
 | Comparator's own offset, sigma over five mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 2.5, 1.7, 2.7 mV | | | schematic, `benches/cmp_mismatch.py` at typical, outside CI (2.4 mV assumed by the trim's spare codes; open after three attempts) |
