@@ -38,7 +38,7 @@ build/layout/tx_seg_t.spice: spice/tx_seg_t.sp spice/tx_mux41.sp $(SEG_T_CELLS:%
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/tx_seg_t.gds build/layout/tx_seg_t.spice
 
-build/layout/tx_seg_t.gds: layout/tx_seg_t.tcl layout/extblock.py
+build/layout/tx_seg_t.gds: layout/tx_seg_t.tcl layout/extblock.py | $(VENV)/.installed
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tx_seg_t.tcl > build/layout/magic.log 2>&1
@@ -49,7 +49,7 @@ test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
 # the lane at typical, through signoff's corner header and cell netlist
-lane: netlists venv
+lane: netlists venv layout
 	signoff sim signoff/lane.toml lane --corner typ
 
 # the RTL bench and reset test, through signoff
@@ -57,18 +57,18 @@ logic: netlists venv
 	signoff sim signoff/lane.toml logic --corner typ
 
 # block runs, RTL calibration and the model at slow, through signoff
-blocks: netlists venv
+blocks: netlists venv layout
 	signoff sim signoff/lane.toml blocks --corner slow --samples 0
 
 # the lane at slow
-lane-slow: netlists venv
+lane-slow: netlists venv layout
 	signoff sim signoff/lane.toml lane --corner slow
 
 # every block bench at the four crossed corners, two runs at a time, outside CI
 crossed-corners: netlists venv
 	$(PYTHON) benches/crossed.py
 
-signoff: netlists venv
+signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || exit 1; done
 

@@ -287,10 +287,11 @@ prints extracted_blocks, counted from the netlist it is given.
 Tools
 -----
 
-The project needs ngspice 45, xschem, Icarus Verilog 13, Yosys with read_slang built
-in, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
-requirements.txt (cocotb among them), and `signoff`, the sign-off tool installed on
-this machine. `signoff run signoff/lane.toml` judges the specification's rows. Only
+The project needs ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys with read_slang
+built in, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
+requirements.txt (cocotb and KLayout's module among them), and `signoff`, the sign-off
+tool installed on this machine. `signoff run signoff/lane.toml` judges the
+specification's rows, and `signoff run signoff/tx_seg_t.toml` the drawn segment's. Only
 its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 is on the list in signoff/pending, which CI prints.
 
@@ -298,7 +299,7 @@ Commands
 --------
 
 Each command sets up what it needs (a venv under build/ with the packages of
-requirements.txt, and the xschem netlists).
+requirements.txt, the xschem netlists and the MSB segment's GDS).
 
 ```
 make lane     # the lane at typical, through signoff's corner header and netlists
@@ -306,8 +307,8 @@ make test     # the tests
 ```
 
 `make lane` runs `signoff sim`, which prints the lane's figures and the rows they
-meet. Its exit status stays non-zero while the lane bench prints no extracted block
-(prbs_extracted).
+meet. It builds the MSB segment's layout first (`make layout`, Magic and KLayout's
+Python module), since the lane simulates its extraction.
 
 `make lane-slow` runs the lane at slow, `make blocks` the blocks bench at slow,
 `make logic` the logic bench, and `make signoff` every configuration in signoff/ as
