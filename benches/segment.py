@@ -159,7 +159,7 @@ def search_codes(figures):
 
 
 def pad_figures(figures, pad, key, voltage, sign, high):
-    """Small-signal conductance and open-circuit voltage of one pad.
+    """Small-signal conductance of one pad, whose open-circuit voltage must lie on its data's side.
 
     The source's current is the current out of the pad, so it falls as the pad
     voltage rises; sign is the direction in which this pad moved from minus to plus.
