@@ -296,13 +296,17 @@ Review of the revised plan
      - Circuit faults are planted in tx_slice, tx_ser84 or tx_top, and each is shown
        failing its row before it is adopted. The blocks bench takes the slice pulses
        through tx_top from its pins, so these levels reach the model.
-     - Fault trunk_section_kohm writes tx_top's trunk section from T1 to T2 as 4.1k
-       instead of 4.1 ohm, and the pulses of T2, B2 and B3 leave the pads about 360 ps
-       late. Blocks bench at slow on the schematic (signoff sim, no mismatch):
-       model_eye_height -114.3 mV and model_eye_width 0 UI with the patch, 96.1 mV and
-       0.555 UI without it. The faults stage of the clean-clone CI run (commit
-       8af024a) caught it, with logic_band_limit. The second circuit fault is pending, and both are to be run again once
-       tx_seg_t's layout is in the lane.
+     - Fault trunk_section_kohm first wrote tx_top's trunk section from T1 to T2 as
+       4.1k instead of 4.1 ohm, and the clean-clone CI run of commit 8af024a caught
+       it. Once the lane simulated the drawn segment, whose clock wires add about
+       110 fF a phase to each T segment, the faults stage of a clean-clone CI run
+       found that fault no catch: the clocks behind 4.1k no longer switched, the slice
+       pulses never settled in their records, and the blocks bench stopped with an
+       error. The section is now written 1k. Blocks bench at slow with the T segments
+       extracted (signoff sim, no mismatch): model_eye_height -7.0 mV and
+       model_eye_width 0 UI with the patch, 97.3 mV and 0.543 UI without it. At 410
+       ohm it gave 89.8 mV and 0.367 UI, not caught. The second circuit fault is
+       pending.
    * - RP4
      - The segment's own trim search absorbs 18.5 % (typical), 29.6 % (slow) and 8 %
        (fast) of a pad's conductance, so one short trim rppd is never caught and one

@@ -508,3 +508,16 @@ Pulse closed early with the drawn wires on its bench
   slow.
 - Fix: tb_pgen, tb_mux41 and padpd carry the drawn segment's estimates, and M3 stays at
   1.5 um, which gives 397 to 400 ps.
+
+Trunk fault no longer caught with the drawn segment
+---------------------------------------------------
+
+- Failed: with the T segments extracted, the faults stage of a clean-clone CI run
+  reported trunk_section_kohm (the trunk section from T1 to T2 written 4.1k) as no
+  catch. The blocks bench under the patch stopped with "near-end pulse does not settle
+  back to its level before launch", so model_eye_height had no value.
+- Cause: the drawn segment adds about 110 fF of clock wire a phase to each T segment.
+  Behind 4.1 kohm the clocks of T2, B2 and B3 no longer switched within a cycle, and
+  their pads never returned to a level.
+- Fix: the planted section is now 1k. The bench runs, and model_eye_height at slow is
+  -7.0 mV with the patch.
