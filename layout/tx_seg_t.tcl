@@ -1,8 +1,8 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tx_seg_t.tcl
-# Every leaf is one row of kit devices under a channel that gives each net one
-# metal2 track. Sources, drains and gates rise on metal1 to their track, ports
-# leave the channel on metal3, and the segment joins its leaves on metal4.
+# Every leaf is a row of NMOS under a channel of metal2 tracks and a row of PMOS
+# over it, ports leave each leaf on metal4, and the segment joins its leaves on
+# metal5.
 
 file mkdir build/layout
 cd build/layout
@@ -429,9 +429,9 @@ foreach k {0 1 2 3 4} {
 }
 leaf tx_zinv {zpd0 zpd1 zpd2 zpd3 zpd4 zpd0_n zpd1_n zpd2_n zpd3_n zpd4_n vdd vss} $inverters
 
-# ONE SIDE: PRE-DRIVER, LAST-STAGE GATES AND BOTH LEGS, BIT BY BIT
-# tx_predrv_l, tx_gates_l and the two tx_leg8 of a pad, drawn as one row so that
-# each leg gate sits beside the gates that drive it. Sizes {w l nf} as in the
+# ONE SIDE: LAST-STAGE GATES AND BOTH LEGS, BIT BY BIT
+# tx_gates_l and the two tx_leg8 of a pad, drawn as one leaf so that each leg gate
+# sits beside the gates that drive it. Sizes {w l nf} as in the
 # schematics: NAND pair, NOR pair, their held and enable devices, leg transistors,
 # then the leg resistor {w l}.
 set bits {
