@@ -293,13 +293,11 @@ def second_stage(units):
     return floor_width(total * 2 / 3), floor_width(total / 3)
 
 
-def predriver(units, cell, scale=1.0, last_units=None):
+def predriver(units, cell, scale, last_units=None):
     s = Sheet()
     first_p, first_n = (floor_width(width * scale) for width in LARGE_FIRST)
-    reason = "input of about 6 fF for the 4:1 stage"
-    if scale != 1.0:
-        reason = (f"{scale:g} times the first sizing, for the drawn segment's wires "
-                  "(about 190 fF on the output and 19 fF on the input), the same in both sizes")
+    reason = (f"{scale:g} times the first sizing, for the drawn segment's wires "
+              "(about 190 fF on the output and 19 fF on the input), the same in both sizes")
     s.column("FIRST STAGE")
     s.mos("pmos", "MP1", "mid", "in", "vdd", "vdd", first_p, 0.13, reason)
     s.mos("nmos", "MN1", "mid", "in", "vss", "vss", first_n, 0.13, "half the pmos")
@@ -308,7 +306,6 @@ def predriver(units, cell, scale=1.0, last_units=None):
     p, n = (floor_width(width * scale) for width in second_stage(last_units))
     big_p, big_n = (floor_width(width * scale) for width in second_stage(16))
     s.mos("pmos", "MP2", "out", "mid", "vdd", "vdd", p, 0.13,
-          f"fanout 4 into the last-stage gates of {units} units" if scale == 1.0 else
           f"{scale:g} times fanout 4 into the last-stage gates of {last_units} units, for the drawn wires"
           + ("" if last_units == units else f"; the 190 fF wire sets this {units}-unit stage's load"))
     s.mos("nmos", "MN2", "out", "mid", "vss", "vss", n, 0.13, "half the pmos")
