@@ -180,6 +180,13 @@ class Calibration:
         conductance = np.interp(code, np.arange(TRIM_CODES), self.pull_down)
         return self.replica_scaled(share / (self.r_precision * conductance))
 
+    def pull_up_placed(self, code, zpd):
+        """Replica pull-up scaled so that it meets pull-down code zpd at pull-up code `code` (fractional)."""
+        if not 0 <= code <= TRIM_CODES - 1:
+            raise ValueError(f"code must lie in 0..{TRIM_CODES - 1}, got {code!r}")
+        conductance = np.interp(code, np.arange(TRIM_CODES), self.pull_up)
+        return self.changed(pull_up=self.pull_up * self.pull_down[zpd] / conductance)
+
     def lsb(self):
         """Differential level step in V: the span of codes 0 to 63 over 63."""
         span = (self.padp[-1] - self.padn[-1]) - (self.padp[0] - self.padn[0])

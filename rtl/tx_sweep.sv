@@ -2,7 +2,7 @@
 module tx_sweep #(
     parameter int WIDTH      = 5,
     parameter int LAST       = 31,
-    parameter int BAND_LIMIT = 3,      // more codes than this in the offset band means a stuck comparator
+    parameter int BAND_LIMIT = 6,      // more codes than this in the offset band means a stuck comparator
     parameter int PERIOD     = 20      // cycles from one strobe to the next
 ) (
     input  logic             clk,

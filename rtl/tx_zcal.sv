@@ -35,7 +35,10 @@ module tx_zcal (
     logic [4:0] result;
 
     // The zq node falls as the pull-down code rises, and rpu rises with the pull-up code.
-    tx_sweep #(.WIDTH(5), .LAST(31), .BAND_LIMIT(3)) sweep (
+    // BAND_LIMIT is set by a good comparator at 3 sigma of its own offset (8.1 mV), whose band
+    // spans 16.2 mV. The smallest step of zq or rpu on the corner tables is 3.06 mV (slow, at an
+    // end code), and 16.2 mV covers at most 6 codes of that step.
+    tx_sweep #(.WIDTH(5), .LAST(31), .BAND_LIMIT(6)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(state == PULL_UP),
@@ -49,12 +52,14 @@ module tx_zcal (
         .stuck(sweep_stuck)
     );
 
-    // BAND MIDDLE
-    // The code is the middle of the band where the decisions disagree, which cancels the offset.
+    // NEAREST CODE
+    // Each order flips just below its first past code, so the crossing, with the offset
+    // cancelled, sits at (low + high - 1) / 2. An empty or even band puts it on a half code that
+    // the decisions cannot split, and the lower code is taken, never the first code past.
     // A pass that reaches an end code leaves that code.
     always_comb begin
         logic [6:0] total;
-        total = 7'(low) + 7'(high);
+        total = 7'(low) + 7'(high) - 7'd1;
         if (sweep_unfit)
             result = (high == 6'd0) ? 5'd0 : 5'd31;
         else

@@ -286,6 +286,41 @@ async def case_noisy(bench, corner):
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
 
 
+async def case_offset_8mv(bench, corner):
+    """A good comparator at 8 mV of offset, about 3 sigma of its own: no flag, offset cancelled (RS2)."""
+    model = corner.part.changed(comparator=Comparator(offset=0.008))
+    status, zpu, zpd, levels = await calibrate(bench, model)
+    expect_flags(bench, status)
+    check_impedance(bench, model, zpu, zpd)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+    bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
+
+
+async def case_zcal_fraction(bench, corner):
+    """Replica targets placed at known fractions of a code (RS3).
+
+    With 2 mV of offset either way the band is one code long on every corner's tables, so the
+    decisions fix the nearest code. With no offset the band is empty: the crossing lies within
+    the code below the first code past, the loop takes the lower code, and a target at .70 comes
+    out 0.70 of a code weak, never the first code past it.
+    """
+    runs = [(0.002, 15.3, 16.3, None), (-0.002, 15.7, 16.7, None),
+            (0.0, 15.3, 16.3, None), (0.0, 15.7, 16.7, (15, 16))]
+    for offset, pull_down, pull_up, lower in runs:
+        zpd_expected = lower[0] if lower else round(pull_down)
+        model = (corner.part.replica_placed(pull_down).pull_up_placed(pull_up, zpd_expected)
+                 .changed(comparator=Comparator(offset=offset)))
+        status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
+        expect_flags(bench, status)
+        targets = model.pull_down_target(), model.pull_up_target(zpd)
+        where = f"{1e3 * offset:g} mV, targets {targets[0]:.2f} and {targets[1]:.2f}"
+        if lower:
+            bench.check((zpd, zpu) == lower, f"{where}: codes {zpd} and {zpu}, not the lower ones")
+        else:
+            bench.check(abs(zpd - targets[0]) <= 0.5, f"{where}: zpd {zpd}")
+            bench.check(abs(zpu - targets[1]) <= 0.5, f"{where}: zpu {zpu}")
+
+
 async def case_imbalance(bench, corner):
     """Pull-up units 3 % stronger than pull-down units: no code moves (DR2)."""
     model = corner.part.slices_changed(*corner.trim, imbalance=0.03)
@@ -434,6 +469,8 @@ CALIBRATION_CASES = [
     ("noisy", case_noisy),
     ("imbalance_3pct", case_imbalance),
     ("levels_off_grid", case_off_grid),
+    ("offset_8mv", case_offset_8mv),
+    ("zcal_fraction", case_zcal_fraction),
     ("offset_at_code_31", case_offset_at_end),
     ("zcal_unfit", case_zcal_unfit),
     ("zcal_unfit_low", case_zcal_unfit_low),

@@ -116,6 +116,17 @@ def test_replica_placed_puts_the_target_where_asked():
         part.replica_scaled(0.0)
 
 
+def test_pull_up_placed_meets_the_given_pull_down_code():
+    part = Calibration.nominal("slow").replica_placed(15.3)
+    placed = part.pull_up_placed(16.3, 15)
+    assert placed.pull_up_target(15) == pytest.approx(16.3)
+    assert placed.pull_up_target(16) > 16.3
+    assert np.array_equal(placed.pull_down, part.pull_down)
+    assert part.pull_up_placed(4.7, 20).pull_up_target(20) == pytest.approx(4.7)
+    with pytest.raises(ValueError):
+        part.pull_up_placed(-0.5, 15)
+
+
 def test_slices_changed_matches_the_nominal_cases():
     part = Calibration.nominal("typ")
     # nominal() takes the slice units at codes 15 and 16, the codes nearest its targets
