@@ -240,6 +240,27 @@ class Calibration:
         tap = self.ladder[tap_sel]
         return self.comparator.decide(tap, node) if swap else self.comparator.decide(node, tap)
 
+    def band(self, cal_sel, zpu=0, zpd=0):
+        """One pass of the impedance loop against the vdd/2 tap, zq (0) or rpu (1).
+
+        Returns the codes where the straight and swapped decisions disagree, up to the
+        first code where both are past, and that code (None when no code gets there).
+        Past is zq below the tap and rpu above it.
+        """
+        if cal_sel not in (0, 1):
+            raise ValueError(f"the impedance loop reads cal_sel 0 or 1, got {cal_sel!r}")
+        disagree = []
+        for code in range(TRIM_CODES):
+            up, down = (code, zpd) if cal_sel == 1 else (zpu, code)
+            straight = self.decision(cal_sel, TAP_HALF, 0, up, down, 0)
+            swapped = self.decision(cal_sel, TAP_HALF, 1, up, down, 0)
+            straight_past, swapped_past = (straight, 1 - swapped) if cal_sel == 1 else (1 - straight, swapped)
+            if straight_past != swapped_past:
+                disagree.append(code)
+            if straight_past and swapped_past:
+                return disagree, code
+        return disagree, None
+
     # TARGETS
     def pull_down_target(self):
         """Fractional pull-down code that sits zq at vdd/2."""

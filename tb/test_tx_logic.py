@@ -321,6 +321,45 @@ async def case_zcal_fraction(bench, corner):
             bench.check(abs(zpu - targets[1]) <= 0.5, f"{where}: zpu {zpu}")
 
 
+def band_offset(part, length):
+    """Comparator offset whose longer impedance band, of the pull-down pass and of the pull-up
+    pass at the code the loop takes, is `length` codes: the middle of the offsets that give it,
+    searched in 0.1 mV steps up to 30 mV."""
+    fitting = []
+    for step in range(1, 301):
+        model = part.changed(comparator=Comparator(offset=step * 1e-4))
+        down, high = model.band(0)
+        if high is None:
+            continue
+        low = down[0] if down else high
+        up, _ = model.band(1, zpd=(low + high - 1) // 2)
+        if max(len(down), len(up)) == length:
+            fitting.append(step)
+    if not fitting:
+        raise ValueError(f"no offset gives a {length}-code band")
+    runs, start = [], 0
+    for i in range(1, len(fitting) + 1):
+        if i == len(fitting) or fitting[i] != fitting[i - 1] + 1:
+            runs.append(fitting[start:i])
+            start = i
+    longest = max(runs, key=len)
+    return longest[len(longest) // 2] * 1e-4
+
+
+async def case_band_limit(bench, corner):
+    """Impedance bands exactly at the stuck limit of 6 codes and one code over it (RS2)."""
+    for length, stuck in ((6, 0), (7, 1)):
+        offset = band_offset(corner.part, length)
+        model = corner.part.changed(comparator=Comparator(offset=offset))
+        status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
+        found = flags(status)
+        where = f"{length}-code band at {1e3 * offset:.1f} mV"
+        bench.check(found["zcal_stuck"] == stuck, f"{where}: stuck flag {found['zcal_stuck']}")
+        bench.check(found["pd_unfit"] == 0 and found["pu_unfit"] == 0, f"{where}: no-fit flag")
+        if not stuck:
+            check_impedance(bench, model, zpu, zpd)
+
+
 async def case_imbalance(bench, corner):
     """Pull-up units 3 % stronger than pull-down units: no code moves (DR2)."""
     model = corner.part.slices_changed(*corner.trim, imbalance=0.03)
@@ -471,6 +510,7 @@ CALIBRATION_CASES = [
     ("levels_off_grid", case_off_grid),
     ("offset_8mv", case_offset_8mv),
     ("zcal_fraction", case_zcal_fraction),
+    ("band_limit", case_band_limit),
     ("offset_at_code_31", case_offset_at_end),
     ("zcal_unfit", case_zcal_unfit),
     ("zcal_unfit_low", case_zcal_unfit_low),

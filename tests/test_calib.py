@@ -166,6 +166,22 @@ def test_offset_splits_straight_and_swapped():
     assert model.decision(2, above, 1, 0, 0, 21) == 1
 
 
+def test_band_spans_twice_the_offset_in_codes():
+    # 1.5 % a code moves zq 4.5 mV at vdd/2, so 6 mV either side of 15.5 spans 14.17 to 16.83
+    part = Calibration.nominal("typ").replica_placed(15.5)
+    assert part.changed(comparator=Comparator()).band(0) == ([], 16)
+    down, past = part.changed(comparator=Comparator(offset=0.006)).band(0)
+    assert down == [15, 16] and past == 17
+    # the other sign of offset flips the other order first, over the same codes
+    assert part.changed(comparator=Comparator(offset=-0.006)).band(0) == (down, past)
+    up, past = part.changed(comparator=Comparator(offset=0.006)).band(1, zpd=15)
+    assert len(up) in (2, 3) and past == up[-1] + 1
+    stuck = part.changed(comparator=Comparator(stuck=1)).band(0)
+    assert stuck == (list(range(32)), None)
+    with pytest.raises(ValueError):
+        part.band(2)
+
+
 def test_stuck_comparator_ignores_its_inputs():
     comparator = Comparator(stuck=1)
     assert comparator.decide(0.0, 1.0) == 1 and comparator.decide(1.0, 0.0) == 1

@@ -148,3 +148,16 @@ def test_a_failed_block_run_fails_the_bench(tmp_path, monkeypatch, capsys):
     assert logic.main() == 1
     assert "replica.sp" in capsys.readouterr().err
     assert not (tmp_path / "tables.json").exists()
+
+
+def test_band_offset_gives_the_asked_band_and_fails_when_none_does():
+    part = calib.Calibration.nominal("typ")
+    for length in (6, 7):
+        offset = bench.band_offset(part, length)
+        model = part.changed(comparator=calib.Comparator(offset=offset))
+        down, high = model.band(0)
+        up, _ = model.band(1, zpd=((down[0] if down else high) + high - 1) // 2)
+        assert max(len(down), len(up)) == length
+    assert bench.band_offset(part, 7) > bench.band_offset(part, 6)
+    with pytest.raises(ValueError):
+        bench.band_offset(part, 40)
