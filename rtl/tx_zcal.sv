@@ -36,8 +36,8 @@ module tx_zcal (
 
     // The zq node falls as the pull-down code rises, and rpu rises with the pull-up code.
     // BAND_LIMIT is set by a good comparator at 3 sigma of its own offset (8.1 mV), whose band
-    // spans 16.2 mV. The smallest step of zq or rpu on the corner tables is 3.06 mV (slow, at an
-    // end code), and 16.2 mV covers at most 6 codes of that step.
+    // spans 16.2 mV. The smallest step of zq or rpu on the corner tables is 3.06 mV (slow, rpu
+    // from code 30 to 31), and 16.2 mV covers at most 6 codes of that step.
     tx_sweep #(.WIDTH(5), .LAST(31), .BAND_LIMIT(6)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
