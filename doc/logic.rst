@@ -153,8 +153,10 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
 
 - Impedance: the pull-down code steps from 0 to 31 against zq at the vdd/2 tap, then
   the pull-up code against rpu with the found pull-down code. At each code the
-  comparator decides straight and swapped. The code is the middle of the band where
-  the two disagree, which cancels the offset. A pass that reaches 31 with no change,
+  comparator decides straight and swapped. The code is the one nearest the crossing,
+  which sits midway between the straight and swapped flips, so the offset cancels. An
+  empty or even band puts the crossing on a half code, which one decision a code
+  cannot split, and the lower code is taken. A pass that reaches 31 with no change,
   or starts past the crossing at 0, raises its no-fit bit and keeps the end code.
 - Levels: with the FFE off and the DAC held at one code, padp and padn are read
   against the ladder in the group of their level, and the logic works on padp - padn.
@@ -165,8 +167,11 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   is raised when the chosen codes still exceed 0.52 LSB, or when a reading finds no
   decision change over its taps.
 - Stuck comparator: flagged from the decisions themselves, when straight and swapped
-  disagree over more than 3 codes (11 taps on the ladder). A stuck comparator
-  disagrees at every code, so it is flagged at the fourth. Disagreement at the first
+  disagree over more than 6 codes (15 taps on the ladder). A good comparator at 3
+  sigma of its own offset (8.1 mV) disagrees over 16.2 mV, which is at most 6 codes of
+  the smallest zq or rpu step on the corner tables (3.06 mV at slow) and 15 taps of
+  vdd/1008 at 1.14 V. A stuck comparator disagrees at every code, so it is flagged at
+  the seventh code or the sixteenth tap. Disagreement at the first
   code alone is no sign of it, since a good comparator disagrees there whenever the
   target sits at code 0.
 - The wait for the pads at the start of the level trim can really stall. The DAC is
@@ -235,6 +240,16 @@ ffe_random, refused_writes) run once, beside the typ cases.
    * - ltrim_unfit_range
      - slice units at 60 %
      - level no-fit flag, nominal codes
+   * - offset_8mv (RS2)
+     - 8 mV comparator offset
+     - no flag, levels 0, 21, 42, 63
+   * - band_limit (RS2)
+     - offsets that give an impedance band of exactly 6 codes, then 7
+     - no flag at 6 codes, the stuck flag at 7
+   * - zcal_fraction (RS3)
+     - replica targets at x.30 and x.70 of a code, with +-2 mV of offset and none
+     - codes within half a code of the target; with no offset a target at x.70 gives
+       the lower code (an empty band, which one decision a code cannot split)
    * - stuck_high, stuck_low (RP5)
      - comparator stuck at 1 or 0
      - stuck flags; held low, the pads wait ends by its time-out
@@ -246,7 +261,9 @@ The reset test runs tx_logic alone in Icarus and counts output bits that are unk
 after reset.
 
 With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
-schematic block runs) the bench printed failures 0, checks 1495, unfit_flagged 18
-and reset_unknown_bits 0, in 82 s of wall time and 206 CPU seconds on a machine
-shared with other runs. With tests/faults/logic_band_limit.patch applied to a copy it
-printed failures 3 (offset_at_code_31 at every corner).
+schematic block runs) the bench printed failures 0, checks 1681, unfit_flagged 18
+and reset_unknown_bits 0, in 197 s of wall time and 362 CPU seconds on a machine
+loaded with other runs (commit c411055). With tests/faults/logic_band_limit.patch
+applied to a copy, per-corner runs of the cocotb bench on the same tables gave 17
+failures (band_limit at every corner, offset_8mv at slow, and later cases at slow
+that start from the level flags the failing trim left in STATUS).

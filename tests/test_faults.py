@@ -35,3 +35,20 @@ def test_model_row_fault_is_planted_above_the_drawn_segment():
     # a patch to a leaf of the drawn segment would no longer reach the lane's slices
     patch = ROOT / "tests" / "faults" / "trunk_section_kohm.patch"
     assert set(touched(patch)) <= SCHEMATIC_LEVELS
+
+
+def drawn_cells():
+    netlist = ROOT / "build" / "layout" / "tx_seg_t.spice"
+    assert netlist.exists(), "make layout writes the drawn segment's schematic netlist"
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
+
+
+@pytest.mark.parametrize("name", ["trunk_section_kohm", "replica_zq_half"])
+def test_circuit_faults_stay_off_the_drawn_segment(name):
+    drawn = drawn_cells()
+    assert "tx_seg_t" in drawn and "tx_pgen" in drawn
+    for path in touched(ROOT / "tests" / "faults" / f"{name}.patch"):
+        cells = {Path(path).stem.lower()}
+        if path.endswith(".sp"):
+            cells = {c.lower() for c in re.findall(r"^\.subckt\s+(\S+)", (ROOT / path).read_text(), re.M | re.I)}
+        assert cells and not cells & drawn, f"{path} reaches the drawn segment"
