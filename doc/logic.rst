@@ -126,7 +126,8 @@ Registers
      - [0] pull-down no-fit, [1] pull-up no-fit, [2] impedance stuck comparator,
        [3] level no-fit, [4] level stuck comparator, [5] to [8] time-outs of
        impedance, pads wait, level trim and LUT, [11:9] step, [12] data,
-       [16] last write refused
+       [16] last write refused. Bits 0 to 4 hold the result of each loop's last
+       pass, so a bring-up with that loop's override keeps them.
      - any write
    * - 10
      - ZCODES_USED (read only)
