@@ -26,11 +26,13 @@ CROSSINGS = {
 # KEY FIGURES OF EACH BENCH
 FIGURES = {
     "tb_clkbuf": ["window_error", "trunk_skew", "delay_mismatch"],
-    "tb_cmp": ["decision_max_ps"] + [f"offset_cm{level}_{order}_mv" for level in (25, 50, 75)
-                                     for order in ("straight", "swapped")],
-    "tb_calmux": ["ron_max_ohm", "settle_sampler_max_ns", "leak_error_max_taps", "kick_pad_uv"],
+    "tb_cmp": ["decision_max_ps", "held_min_fraction"] + [f"offset_cm{level}_{order}_mv" for level in (25, 50, 75)
+                                                          for order in ("straight", "swapped")],
+    "tb_calmux": ["ron_max_ohm", "settle_sampler_max_ns", "step_residue_max_uv", "leak_error_max_taps",
+                  "kick_pad_uv"],
     "tb_driver": ["swing_vppd", "rlm_untrimmed", "slice_skew_rise_ps", "slice_skew_fall_ps"],
-    "tb_ladder": ["tap_err_high_lsb", "tap_err_low_lsb", "decode_misses", "settle_max_ns"],
+    "tb_ladder": ["tap_err_high_lsb", "tap_err_low_lsb", "decode_misses", "decode_mid_err_max_mv",
+                  "settle_max_ns"],
     "tb_leg": ["zpu_cal", "zpd_cal", "code_spare_after_offset"],
     "tb_mux41": ["wrong_bits", "edge_spread", "glitch_pct"],
     "tb_pgen": ["pd_width", "pd_tfall", "nopd_tfall"],

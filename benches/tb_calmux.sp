@@ -3,7 +3,7 @@ tx_calmux on-resistance, settling, off-leakage and pad load into tx_swap and tx_
 .include cells.spice
 
 .param s0a=0 s1a=0 s0b=0 s1b=0 lzq=0.5 lrpu=0.5 lpadp=0.5 lpadn=0.5 iprobe=0 target=0.6
-.param change=70.4n
+.param change=70.4n dzq=0 dpadp=0
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -12,13 +12,14 @@ Vss vss 0 0
 * INPUTS
 * zq and rpu behind 98.4 ohm (196.9 ohm in parallel with a leg at its calibrated
 * code), the pads behind the driver half (25 ohm) with their 200 fF.
-Vzq zqsrc 0 {lzq*vdd}
+* dzq and dpadp set a code step: the source sits that far off its level until the change.
+Vzq zqsrc 0 PWL(0 {lzq*vdd + dzq} {change} {lzq*vdd + dzq} {change + 50p} {lzq*vdd})
 Rzq zqsrc zq 98.4
 Xczq zq vss cparasitic C=20f
 Vrpu rpusrc 0 {lrpu*vdd}
 Rrpu rpusrc rpu 98.4
 Xcrpu rpu vss cparasitic C=5f
-Vpadp padpsrc 0 {lpadp*vdd}
+Vpadp padpsrc 0 PWL(0 {lpadp*vdd + dpadp} {change} {lpadp*vdd + dpadp} {change + 50p} {lpadp*vdd})
 Rpadp padpsrc padp 25
 Xcpadp padp vss cparasitic C=200f
 Vpadn padnsrc 0 {lpadn*vdd}
@@ -52,6 +53,7 @@ Vtarget tgt 0 {target}
 Bnode enode 0 V=abs(v(node) - v(tgt))
 Bheld eheld 0 V=abs(v(xcmp.hp) - v(tgt))
 Bpad epad 0 V=abs(v(padp) - v(padpsrc))
+Bdiff ediff 0 V=abs(v(xcmp.hp) - v(xcmp.hn) - v(tgt) + v(tapsrc))
 
 * PAD LOAD: A SECOND MUX WITH ITS PADS ON AC SOURCES, cal_sel = 0 AS IN MISSION MODE
 Vcp cpadp 0 DC {vdd/2} AC 1
@@ -74,6 +76,8 @@ let two = 0
 let three = 0
 let four = 0
 let kick_pad = 0
+let step_residue = vector(4)*0
+let step_single = vector(4)*0
 op
 let {$keep}.supply = v(vdd)
 setplot $keep
@@ -172,12 +176,12 @@ let pad_p_ff = one*1e15
 let pad_n_ff = two*1e15
 
 * SETTLING: A STROBE AT 64 NS, A NEW cal_sel AT 70.4 NS, RUN TO 1 NS BEFORE THE NEXT STROBE
-* From padp (3vdd/4) to zq, zq to rpu, rpu to padn, padn to padp, half vdd each.
+* From padp (3vdd/4) to zq, zq to rpu, zq to padp, padp to padn, half vdd each.
 let start_sel = vector(4)
 let start_sel[0] = 2
 let start_sel[1] = 0
-let start_sel[2] = 1
-let start_sel[3] = 3
+let start_sel[2] = 0
+let start_sel[3] = 2
 let levels = vector(4)
 let levels[0] = 0.25
 let levels[1] = 0.75
@@ -221,6 +225,48 @@ foreach input zq rpu padp padn
   let index = index + 1
 end
 
+* ONE CODE STEP ONTO VDD/2: 4 MV UP AND DOWN AT ZQ AND AT PADP, NO cal_sel CHANGE
+* At slow and cold both devices of every switch are near threshold here, so these
+* cases, not the half-vdd changes above, set the switch and sampler sizes. The
+* strobe pulls both hold nodes down together (about 170 mV at slow and cold) and
+* they recover over the whole period, which the comparator rejects, so the error
+* judged is the held difference against the sources' difference. The single-ended
+* error at the sampler is printed beside it.
+alterparam lzq = 0.5
+alterparam lrpu = 0.5
+alterparam lpadp = 0.5
+alterparam lpadn = 0.5
+let half = supply/2
+alterparam target = $&half
+let index = 0
+foreach case 0 1 2 3
+  let sel1 = floor(index/2)
+  let offset = 4e-3*(2*(index - 2*floor(index/2)) - 1)
+  alterparam s0a = 0
+  alterparam s1a = $&sel1
+  alterparam s0b = 0
+  alterparam s1b = $&sel1
+  alterparam dzq = 0
+  alterparam dpadp = 0
+  if index < 2
+    alterparam dzq = $&offset
+  else
+    alterparam dpadp = $&offset
+  end
+  reset
+  tran 5p 127n 0 10p
+  meas tran end_diff find v(ediff) at=126.9n
+  meas tran end_held find v(eheld) at=126.9n
+  let {$keep}.one = end_diff
+  let {$keep}.two = end_held
+  setplot $keep
+  let step_residue[index] = one
+  let step_single[index] = two
+  let index = index + 1
+end
+alterparam dzq = 0
+alterparam dpadp = 0
+
 * FIGURES
 setplot $keep
 let index = 0
@@ -249,6 +295,20 @@ let worst = vecmax(settle)*1e9
 echo "settle_max_ns = $&worst"
 let worst = vecmax(settle_held)*1e9
 echo "settle_sampler_max_ns = $&worst"
+let index = 0
+foreach case zq_up zq_down padp_up padp_down
+  let left = step_residue[index]*1e6
+  let single = step_single[index]*1e6
+  echo "step_{$case}_residue_uv = $&left"
+  echo "step_{$case}_single_uv = $&single"
+  let index = index + 1
+end
+let worst = vecmax(step_residue)*1e6
+echo "step_residue_max_uv = $&worst"
+let worst = vecmax(step_single)*1e6
+echo "step_single_max_uv = $&worst"
+let limit = tenth*1e6
+echo "step_residue_limit_uv = $&limit"
 let worst = vecmax(leak)*1e6
 let taps = vecmax(leak)/tap
 echo "leak_error_max_uv = $&worst"

@@ -8,6 +8,7 @@ tx_swap and tx_cmp offset and decision time against the ladder
 .options reltol=1e-4 method=gear
 
 .param period=64n high=3.2n r_tap=20k level=0.25 swapped=0 step=2m overdrive=0 base=0
+.param change=6.4n update=200p
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -22,13 +23,16 @@ Ctap tap 0 10f
 
 * PAD SIDE: 25 OHM SOURCE AND 200 FF PAD, MOVED BY THE SEARCH OR THE OVERDRIVE
 * The search integrates the decision into delta, a bang-bang loop that moves 2 mV
-* a strobe for the first 12 strobes and 0.1 mV after them.
+* a strobe for the first 12 strobes and 0.1 mV after them. Both the search step and
+* the overdrive toggle land in the window one ck312 cycle after the read edge, where
+* the logic changes its code, swap and cal_sel (57.6 ns before the next strobe).
 Vmid mid 0 {vdd/2}
-Bsearch delta 0 I=(v(out) - v(mid))/v(mid)*{(1 - 2*swapped)*step*1e-12/period}*u(time - {period/2})*(0.05 + 0.95*u({12.5*period} - time))
+Vwindow window 0 PULSE(0 1 {period + change} 20p 20p {update - 20p} {period})
+Bsearch delta 0 I=(v(out) - v(mid))/v(mid)*{(1 - 2*swapped)*step*1e-12/update}*v(window)*(0.05 + 0.95*u({12.5*period} - time))
 Csearch delta 0 1p
 Rsearch delta 0 1e12
 Bpad padsrc 0 V={level*vdd + base} + {overdrive}*v(toggle) + v(delta)
-Vtoggle toggle 0 PULSE(-1 1 {period/2} 20p 20p {period - 20p} {2*period})
+Vtoggle toggle 0 PULSE(-1 1 {period + change} 20p 20p {period - 20p} {2*period})
 Rpad padsrc pad 25
 Cpad pad 0 200f
 
@@ -49,6 +53,8 @@ let flip = 0
 let decision = 0
 let offsets = vector(6)*0
 let times = vector(3)*0
+let held = 0
+let fractions = vector(3)*0
 let period = 64e-9
 let stop = 40*period
 let short = 6*period
@@ -109,8 +115,26 @@ foreach level 0.25 0.5 0.75
     let slowest = late_time
   end
   let {$keep}.decision[0] = slowest*1e12
+
+  * HELD DIFFERENCE AT THE STROBE, AS A SHARE OF THE 2 MV TOGGLE, SMALLER EDGE
+  let s3 = 3*{$keep}.period
+  let s4 = 4*{$keep}.period
+  let s5 = 5*{$keep}.period
+  meas tran p3 find v(xcmp.hp) at=$&s3
+  meas tran n3 find v(xcmp.hn) at=$&s3
+  meas tran p4 find v(xcmp.hp) at=$&s4
+  meas tran n4 find v(xcmp.hn) at=$&s4
+  meas tran p5 find v(xcmp.hp) at=$&s5
+  meas tran n5 find v(xcmp.hn) at=$&s5
+  let rising = (p4 - n4 - p3 + n3)/2e-3
+  let falling = (p4 - n4 - p5 + n5)/2e-3
+  let {$keep}.held[0] = rising
+  if falling < rising
+    let {$keep}.held[0] = falling
+  end
   setplot $keep
   let times[index] = decision
+  let fractions[index] = held
   let index = index + 1
 end
 
@@ -123,6 +147,8 @@ echo "offset_cm25_straight_mv = $&straight"
 echo "offset_cm25_swapped_mv = $&swapped"
 echo "offset_cm25_mean_mv = $&mean"
 echo "decision_cm25_ps = $&decision"
+let share = fractions[0]
+echo "held_cm25_fraction = $&share"
 let straight = offsets[2]
 let swapped = offsets[3]
 let mean = (straight + swapped)/2
@@ -131,6 +157,8 @@ echo "offset_cm50_straight_mv = $&straight"
 echo "offset_cm50_swapped_mv = $&swapped"
 echo "offset_cm50_mean_mv = $&mean"
 echo "decision_cm50_ps = $&decision"
+let share = fractions[1]
+echo "held_cm50_fraction = $&share"
 let straight = offsets[4]
 let swapped = offsets[5]
 let mean = (straight + swapped)/2
@@ -139,6 +167,8 @@ echo "offset_cm75_straight_mv = $&straight"
 echo "offset_cm75_swapped_mv = $&swapped"
 echo "offset_cm75_mean_mv = $&mean"
 echo "decision_cm75_ps = $&decision"
+let share = fractions[2]
+echo "held_cm75_fraction = $&share"
 let worst = times[0]
 if times[1] > worst
   let worst = times[1]
@@ -147,5 +177,7 @@ if times[2] > worst
   let worst = times[2]
 end
 echo "decision_max_ps = $&worst"
+let share = vecmin(fractions)
+echo "held_min_fraction = $&share"
 .endc
 .end

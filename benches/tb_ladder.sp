@@ -37,6 +37,8 @@ Rcal cals cal_en 1k
 
 * LADDER, LOADED BY THE SWAP AND AN IDLE COMPARATOR
 Xladder sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal_en tap vdd_ladder vss tx_ladder
+* a second ladder, unloaded as in the blocks bench's decode check, for the mid-rail steps
+Xalone sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal_en alone vdd vss tx_ladder
 Vpad pad 0 {vdd/2}
 Rpad pad a 25
 Vswap swap 0 0
@@ -278,6 +280,81 @@ let settle = settles[4]
 echo "settle_3_to_mid_ns = $&settle"
 let settle = vecmax(settles)
 echo "settle_max_ns = $&settle"
+
+* DECODE AT MID-RAIL: THE TAP AGAINST ITS STRING NODE 62.72 NS AFTER THE EDGE
+* This is 0.98 of the logic's 64 ns strobe period, as the blocks bench reads it, and
+* the tap must be within half a step (vdd/2016). Levels 1 and 2 end near vdd/2, where
+* a single-device switch is weakest at ss and -40 C; 63 and 191 take the direct gate.
+* Steps across the levels are judged on the unloaded ladder, as in the blocks bench.
+* One-step moves are judged on the loaded ladder, because the sweep reaches the flip
+* point in single steps and the comparator's input has to settle with it.
+setplot $keep
+let pairs = vector(18)
+let pairs[0] = 73
+let pairs[1] = 146
+let pairs[2] = 31
+let pairs[3] = 128
+let pairs[4] = 223
+let pairs[5] = 126
+let pairs[6] = 0
+let pairs[7] = 63
+let pairs[8] = 223
+let pairs[9] = 191
+let pairs[10] = 145
+let pairs[11] = 146
+let pairs[12] = 129
+let pairs[13] = 128
+let pairs[14] = 125
+let pairs[15] = 126
+let pairs[16] = 62
+let pairs[17] = 63
+let errors_mid = vector(9)*0
+let mid_err = 0
+let half_step = supply/2016
+let index = 0
+while index < 9
+  let from = pairs[2*index]
+  let to = pairs[2*index + 1]
+  alterparam code_from = $&from
+  alterparam code_to = $&to
+  reset
+  tran 2p 63.8n 0 20p
+  meas tran late_alone find v(alone) at=63.72n
+  meas tran late_loaded find v(tap) at=63.72n
+  let {$keep}.vtap = late_alone
+  if index > 4
+    let {$keep}.vtap = late_loaded
+  end
+  setplot $keep
+  let deviation = vtap - nodes[to]
+  let errors_mid[index] = deviation*1e3
+  if abs(deviation) > abs(mid_err)
+    let mid_err = deviation
+  end
+  let index = index + 1
+end
+let value = errors_mid[0]
+echo "decode_mid_73_146_mv = $&value"
+let value = errors_mid[1]
+echo "decode_mid_31_128_mv = $&value"
+let value = errors_mid[2]
+echo "decode_mid_223_126_mv = $&value"
+let value = errors_mid[3]
+echo "decode_mid_0_63_mv = $&value"
+let value = errors_mid[4]
+echo "decode_mid_223_191_mv = $&value"
+let value = errors_mid[5]
+echo "decode_mid_145_146_loaded_mv = $&value"
+let value = errors_mid[6]
+echo "decode_mid_129_128_loaded_mv = $&value"
+let value = errors_mid[7]
+echo "decode_mid_125_126_loaded_mv = $&value"
+let value = errors_mid[8]
+echo "decode_mid_62_63_loaded_mv = $&value"
+let value = mid_err*1e3
+let limit = half_step*1e3
+echo "decode_mid_err_max_mv = $&value"
+echo "decode_mid_limit_mv = $&limit"
 
 * DISABLED, FROM A FRESH OPERATING POINT AS IN THE LANE
 alterparam cal = 0

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -122,3 +123,11 @@ def test_driver_runs_at_the_given_codes():
     assert changed.count("vdd < 1.17") == 0
     with pytest.raises(ValueError, match="zpu_code"):
         crossed.at_codes("* no codes\n", 22, 9)
+
+
+@pytest.mark.parametrize("bench", ["tb_cmp", "tb_calmux", "tb_ladder"])
+def test_calibration_benches_print_their_key_figures(bench):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    printed = set(re.findall(r'^echo "(\w+) = ', deck, flags=re.M))
+    missing = [name for name in crossed.FIGURES[bench] if name not in printed]
+    assert not missing
