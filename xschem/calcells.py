@@ -42,9 +42,9 @@ class Sheet:
             self.row += 200
         return x, y
 
-    def mos(self, kind, name, d, g, s, w, reason, l="0.13u", ng=1):
+    def mos(self, kind, name, d, g, s, w, reason, l="0.13u", ng=1, body=None):
         x, y = self.place()
-        body = "vss" if kind == "nmos" else "vdd"
+        body = body or ("vss" if kind == "nmos" else "vdd")
         self.lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} "
                           f"ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X}}")
         top, bottom = (d, s) if kind == "nmos" else (s, d)
@@ -101,20 +101,23 @@ def comparator():
     sheet.inverter("MC3", "clk2", "clk3", "1u", "2u", "fires the pmos stage and the latch, about 12 fF")
 
     sheet.heading("INPUT SAMPLERS AND HOLD CAPACITORS")
-    sheet.mos("nmos", "MSN1", "hp", "clk1", "inp", "2u",
-              "charges the hold and gate capacitance between strobes at vdd/4 to vdd/2")
+    sheet.mos("nmos", "MSN1", "hp", "clk1", "inp", "4u",
+              "the only sampler device that conducts at vdd/2 at ss, 1.14 V and -40 C (about 25 kohm); "
+              "6u injected more of the strobe's kick into the mux than it saved")
     sheet.mos("pmos", "MSP1", "hp", "clk", "inp", "1u",
               "turns off first, and its charge on the tap's side while MSN1 still conducts is not "
               "cancelled by the swap; 4u gave 0.94 mV at vdd/4, 1u 0.37 mV")
-    sheet.mos("nmos", "MSN2", "hn", "clk1", "inn", "2u", "matched to MSN1")
+    sheet.mos("nmos", "MSN2", "hn", "clk1", "inn", "4u", "matched to MSN1")
     sheet.mos("pmos", "MSP2", "hn", "clk", "inn", "1u", "matched to MSP1")
-    sheet.mos("nmos", "MHN1", "vss", "hp", "vss", "4u",
-              "hold capacitor, 16 um2 of gate, inverted above 0.45 V; without it each pair's channel "
-              "charge steps the shared gate and the other pair reads that step with the wrong sign", l="4u")
-    sheet.mos("pmos", "MHP1", "vdd", "hp", "vdd", "4u", "hold capacitor below 0.75 V, so one of the two "
-              "is inverted over 0.2 to 0.8 vdd", l="4u")
-    sheet.mos("nmos", "MHN2", "vss", "hn", "vss", "4u", "matched to MHN1", l="4u")
-    sheet.mos("pmos", "MHP2", "vdd", "hn", "vdd", "4u", "matched to MHP1", l="4u")
+    sheet.mos("nmos", "MHN1", "vss", "hp", "vss", "2u",
+              "hold capacitor, 4 um2 of gate, inverted above 0.45 V; without it each pair's channel "
+              "charge steps the shared gate and the other pair reads that step with the wrong sign. "
+              "At 16 um2 the hold node took 13.3 ns at vdd/2, slow and cold, and decided a strobe late",
+              l="2u")
+    sheet.mos("pmos", "MHP1", "vdd", "hp", "vdd", "2u", "hold capacitor below 0.75 V, so one of the two "
+              "is inverted over 0.2 to 0.8 vdd", l="2u")
+    sheet.mos("nmos", "MHN2", "vss", "hn", "vss", "2u", "matched to MHN1", l="2u")
+    sheet.mos("pmos", "MHP2", "vdd", "hn", "vdd", "2u", "matched to MHP1", l="2u")
 
     sheet.heading("NMOS INPUT STAGE")
     sheet.mos("nmos", "MN1", "dn1", "hp", "tn", "40u",
@@ -180,14 +183,15 @@ def swap():
         sheet.port(kind, net)
 
     sheet.heading("SELECT INVERTER")
-    sheet.inverter("MS", "swap", "swapb", "0.5u", "1u", "drives eight small gates")
+    sheet.inverter("MS", "swap", "swapb", "0.5u", "1u", "drives eight gates, static between strobes")
 
     sheet.heading("TRANSMISSION GATES")
     gates = [("A", "a", "outp", "swapb", "swap"), ("B", "b", "outn", "swapb", "swap"),
              ("C", "a", "outn", "swap", "swapb"), ("D", "b", "outp", "swap", "swapb")]
     for tag, source, drain, on_high, on_low in gates:
-        sheet.mos("nmos", f"MN{tag}", drain, on_high, source, "1u", "about 2 kohm with its pmos over 0.2 to 0.8 vdd")
-        sheet.mos("pmos", f"MP{tag}", drain, on_low, source, "2u", "twice the n width for a flat on-resistance")
+        sheet.mos("nmos", f"MN{tag}", drain, on_high, source, "6u",
+                  "alone at vdd/2 at ss and -40 C, about 16 kohm; sized with the mux for a 4 mV step there")
+        sheet.mos("pmos", f"MP{tag}", drain, on_low, source, "2u", "carries 3vdd/4, where the nmos is off")
 
     sheet.heading("WIRE LOADS")
     sheet.cap("Coutp", "outp", "1f", "10 um to the comparator, equal on both sides")
@@ -214,17 +218,19 @@ def calmux():
              ("RP", "rpu", "odd", "sel1b", "cal_sel1"), ("PN", "padn", "odd", "cal_sel1", "sel1b")]
     for tag, source, node, on_high, on_low in first:
         pad = source.startswith("pad")
-        wn, wp = ("0.5u", "1u") if pad else ("1u", "2u")
-        reason = ("half width keeps the pad load near 1.3 fF; 26 kohm worst at slow with the second level"
-                  if pad else "16 kohm worst at vdd/2 and slow with the second level; into the comparator's hold "
-                  "capacitors the sampler settles in 54.5 of 57.6 ns at typ")
-        sheet.mos("nmos", f"MN{tag}", node, on_high, source, wn, reason)
-        sheet.mos("pmos", f"MP{tag}", node, on_low, source, wp, "twice the n width, balances vdd/4 against 3vdd/4")
+        wp = "1u" if pad else "2u"
+        reason = ("alone at vdd/2 at ss, 1.14 V and -40 C, about 33 kohm; with the second level, the swap and "
+                  "the sampler a 4 mV step onto vdd/2 is within a tenth of a tap by the next strobe")
+        sheet.mos("nmos", f"MN{tag}", node, on_high, source, "3u", reason)
+        sheet.mos("pmos", f"MP{tag}", node, on_low, source, wp,
+                  "carries 3vdd/4; at the pads half width keeps the pad load down" if pad else
+                  "carries 3vdd/4, where the nmos is off")
 
     sheet.heading("SECOND LEVEL ON CAL_SEL0")
     for tag, node, on_high, on_low in [("E", "even", "sel0b", "cal_sel0"), ("O", "odd", "cal_sel0", "sel0b")]:
-        sheet.mos("nmos", f"MN{tag}", "out", on_high, node, "1u", "as the replica switches, half the series resistance")
-        sheet.mos("pmos", f"MP{tag}", "out", on_low, node, "2u", "twice the n width, balances vdd/4 against 3vdd/4")
+        sheet.mos("nmos", f"MN{tag}", "out", on_high, node, "6u", "twice the first level, about 16 kohm at vdd/2 "
+                  "at ss and -40 C, since every input goes through it")
+        sheet.mos("pmos", f"MP{tag}", "out", on_low, node, "2u", "carries 3vdd/4, where the nmos is off")
 
     sheet.heading("WIRE LOADS")
     sheet.cap("Ceven", "even", "1f", "10 um between the two levels")
@@ -245,6 +251,7 @@ FINE_W, FINE_L = "6e-6", "1e-6"
 # unit, so the ratio holds over the corners. The 15 nm of extra length cancels the
 # kit's 6 nm width offset at typical.
 COARSE_W, COARSE_L = "0.75e-6", "1.015e-6"
+LEVEL2_WELL = f"g2_{SPAN}"
 
 
 def segments():
@@ -300,21 +307,29 @@ def ladder():
     for bit in range(3, 8):
         sheet.inverter(f"MJ{bit}", f"tap_sel{bit}", f"j{bit}b", "0.5u", "1u", "static select")
 
+    # Level 2 sits just above vdd/2, where a pmos with its n-well on vdd is near
+    # threshold at ss and -40 C (tap_sel 146 missed half a step after 62.7 ns).
+    # Its tap and group switches share an n-well on the level's top string node,
+    # which no node of that tree can exceed, so the body effect is gone and no
+    # junction is forward biased.
     sheet.heading("TAP SWITCHES")
     for k in range(4):
         kind = "nmos" if k < 2 else "pmos"
+        well = LEVEL2_WELL if k == 2 else None
         for a in range(8):
             for b in range(8):
                 j = 8 * a + b
                 source = f"g{k}_{j}" if j < 63 else "mid"
                 gate = f"bh{b}" if kind == "nmos" else f"bl{b}"
                 width = "1u" if kind == "nmos" else "2u"
-                sheet.mos(kind, f"MT{k}_{j}", f"s{k}_{a}", gate, source, width,
-                          "about 3 kohm, sets half the mux resistance; p twice the n")
+                reason = ("about 3 kohm, sets half the mux resistance; p twice the n" if well is None else
+                          "n-well on the level's top node, 17 kohm at vdd/2 at ss and -40 C against 109 kohm on vdd")
+                sheet.mos(kind, f"MT{k}_{j}", f"s{k}_{a}", gate, source, width, reason, body=well)
 
     sheet.heading("GROUP TREES")
     for k in range(4):
         kind = "nmos" if k < 2 else "pmos"
+        well = LEVEL2_WELL if k == 2 else None
         level = [f"s{k}_{a}" for a in range(8)]
         for bit in (3, 4, 5):
             upper = [f"u{k}_{bit}_{i}" for i in range(len(level) // 2)] if bit < 5 else [f"grp{k}"]
@@ -322,18 +337,20 @@ def ladder():
                 zero, one = (f"j{bit}b", f"tap_sel{bit}") if kind == "nmos" else (f"tap_sel{bit}", f"j{bit}b")
                 width = "2u" if kind == "nmos" else "4u"
                 sheet.mos(kind, f"MG{k}_{bit}_{2 * i}", node, zero, level[2 * i], width,
-                          "about 1 kohm, shared by eight or more taps")
+                          "about 1 kohm, shared by eight or more taps", body=well)
                 sheet.mos(kind, f"MG{k}_{bit}_{2 * i + 1}", node, one, level[2 * i + 1], width,
-                          "about 1 kohm, shared by eight or more taps")
+                          "about 1 kohm, shared by eight or more taps", body=well)
             level = upper
 
     sheet.heading("LEVEL SELECT")
     sheet.mos("nmos", "MK0", "h0", "j6b", "grp0", "4u", "level 0, about 500 ohm")
     sheet.mos("nmos", "MK1", "h0", "tap_sel6", "grp1", "4u", "level 1")
-    sheet.mos("pmos", "MK2", "h1", "tap_sel6", "grp2", "8u", "level 2, twice the n width")
+    sheet.mos("pmos", "MK2", "h1", "tap_sel6", "grp2", "8u",
+              "level 2, twice the n width; n-well on h1, which never falls below grp2", body="h1")
     sheet.mos("pmos", "MK3", "h1", "j6b", "grp3", "8u", "level 3")
     sheet.mos("nmos", "MK4", "tap", "j7b", "h0", "4u", "levels 0 and 1")
-    sheet.mos("pmos", "MK5", "tap", "j7b", "h1", "8u", "levels 2 and 3")
+    sheet.mos("pmos", "MK5", "tap", "j7b", "h1", "8u",
+              "levels 2 and 3; n-well on h1, above the tap whenever level 0 or 1 drives it", body="h1")
 
     sheet.heading("DIRECT PATH FOR VDD/2")
     sheet.mos("nmos", "MM1", "m63b", "tap_sel3", "m1", "1u", "four in series, twice the pull-up width")
@@ -349,6 +366,8 @@ def ladder():
 
     sheet.heading("WIRE LOADS")
     sheet.cap("Ctap", "tap", "10f", "100 um to the swap")
+    sheet.cap("Cwell2", LEVEL2_WELL, "30f", "level 2's n-well, about 300 um2 to the substrate")
+    sheet.cap("Cwellh1", "h1", "3f", "n-well of MK2 and MK5")
     for k in range(4):
         sheet.cap(f"Cgrp{k}", f"grp{k}", "2f", "20 um from the group to the level select")
     for b in range(8):
