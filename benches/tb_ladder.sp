@@ -318,7 +318,7 @@ while index < 9
   alterparam code_from = $&from
   alterparam code_to = $&to
   reset
-  tran 2p 63.8n 0 20p
+  tran 20p 63.8n 0 200p
   meas tran late_alone find v(alone) at=63.72n
   meas tran late_loaded find v(tap) at=63.72n
   let {$keep}.vtap = late_alone

@@ -223,8 +223,8 @@ def calmux():
                   "the sampler a 4 mV step onto vdd/2 is within a tenth of a tap by the next strobe")
         sheet.mos("nmos", f"MN{tag}", node, on_high, source, "3u", reason)
         sheet.mos("pmos", f"MP{tag}", node, on_low, source, wp,
-                  "carries 3vdd/4; at the pads half width keeps the pad load down" if pad else
-                  "carries 3vdd/4, where the nmos is off")
+                  "carries 3vdd/4; half width at the pads, which see 3.5 fF of the open pair in mission mode"
+                  if pad else "carries 3vdd/4, where the nmos is off")
 
     sheet.heading("SECOND LEVEL ON CAL_SEL0")
     for tag, node, on_high, on_low in [("E", "even", "sel0b", "cal_sel0"), ("O", "odd", "cal_sel0", "sel0b")]:
