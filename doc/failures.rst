@@ -521,3 +521,99 @@ Trunk fault no longer caught with the drawn segment
   their pads never returned to a level.
 - Fix: the planted section is now 1k. The bench runs, and model_eye_height at slow is
   -7.0 mV with the patch.
+
+Comparator a strobe late at vdd/2, slow and cold
+------------------------------------------------
+
+- Failed: at ss, 1.14 V and -40 C tx_cmp decided at vdd/2 in 65.7 ns, one strobe
+  late (tb_cmp, crossed corners). With the input changed where the logic changes it,
+  one ck312 cycle after the read edge, the sampler held 0.54 of a 1 mV toggle at the
+  next strobe (tb_cmp at the logic's timing, cells before the fix).
+- Cause: at that crossing only the NMOS of every switch conducts at vdd/2 (about
+  98 kohm for 1 um, against 109 kohm for a 2 um PMOS with its well on vdd, small
+  signal). The samplers (2 um) fed 441 fF, 356 fF of it the 4 by 4 um hold
+  capacitors, and the mux and the swap (1 um NMOS) sat in series with them.
+- Fix: hold capacitors 2 by 2 um, samplers 4 um, swap NMOS 6 um, mux first level
+  NMOS 3 um and second level 6 um. tb_cmp now holds 0.9996 of the toggle and decides
+  in 2.35 ns at slow and cold.
+
+Strobe kick handed back to the mux
+----------------------------------
+
+- Failed: with 2 by 2 um hold capacitors, 2 um samplers and 2 um NMOS in the mux
+  and swap (pads 1 um), a 4 mV step onto vdd/2 at padp left 940 uV of held
+  difference 56.5 ns later at slow and cold, against 113 uV (a tenth of a tap).
+- Cause: the strobe pulls both hold nodes down by about 166 mV while the tails fire,
+  and the samplers hand that charge to the mux output and the tap when they reopen
+  (31 mV and 18 mV at 66 ns). The pad path, with about four times the tap's
+  resistance, recovers last. The 4 mV step itself is the smaller part.
+- Tried: a reset of each stage's tail node between strobes (PMOS on tn, NMOS on tp),
+  and NMOS samplers that open only after that reset (NOR of clk and clk2). Both made
+  it worse (up to 1.7 mV), because the reset overshoots the hold nodes by about
+  +11 mV. Samplers of 6 um injected more charge and gave 225 uV at padp.
+- Fix: the wider NMOS above. The held difference is 19 to 38 uV in the four step
+  cases of tb_calmux. The single-ended error at the sampler is still 270 to 283 uV,
+  the slow common-mode tail of the kick, which both inputs carry.
+
+Ladder level 2 short of its node near vdd/2
+-------------------------------------------
+
+- Failed: the blocks bench at slow and -40 C found tap_sel 146 0.593 mV from its
+  string node after 62.7 ns of the 64 ns hold (half a step is 0.565 mV). The same
+  check on the ladder alone left tap_sel 128 3.2 mV short after a step from 31.
+- Cause: level 2 (0.553 to 0.614 vdd) goes through PMOS tap and group switches with
+  their n-well on vdd, where the body effect leaves them near threshold at ss and
+  -40 C. Twice the PMOS width made it worse (146 at 1.96 mV, 126 at 0.63 mV), since
+  the junction load grows with the width.
+- Fix: level 2's tap and group switches share an n-well on g2_62, the level's top
+  string node, and MK2 and MK5 sit on h1. No node of that tree can rise above its
+  well. The ladder alone settles within 0.35 mV in every mid-rail case of tb_ladder,
+  with no device added.
+
+Mux settling cases that did not step
+------------------------------------
+
+- Failed: tb_calmux's half-vdd settling cases for padp and padn started at the same
+  level (padp from rpu, both at 3vdd/4, and padn from padn), so two of the four
+  settling figures measured no step. With the faster mux the padn case failed its
+  measure, because the node never left the band after the change.
+- Cause: a wrong start index in the bench.
+- Fix: padp now starts from zq and padn from padp, half vdd away.
+
+Comparator bench off the logic's timing
+---------------------------------------
+
+- Failed: tb_cmp changed its input 32 ns before the strobe and ramped its search
+  over the whole period, which hid that the hold node lagged at slow and cold.
+- Cause: the bench did not follow tx_strobe, which reads at the edge that ends the
+  3.2 ns strobe and changes code, swap and cal_sel one ck312 cycle later (57.6 ns
+  before the next strobe).
+- Fix: the search and the 1 mV toggle land in that cycle, and the bench prints the
+  share of the toggle held at the strobe.
+
+Stuck limit tighter than a good comparator's band
+-------------------------------------------------
+
+- Failed: with the 3-code and 11-tap limits, an 8 mV comparator was flagged stuck in
+  both loops at typ, slow and fast on the logic bench's block tables. It got the level
+  no-fit flag and the reset levels.
+- Cause: the limits were set from 3 impedance codes, about 13.5 mV, not from the
+  comparator's own offset at the smallest step.
+- Fix: 6 codes and 15 taps, from 3 sigma (8.1 mV) at 3.06 mV a code and 1.128 mV a tap.
+
+ZQ code one step strong on an empty band
+----------------------------------------
+
+- Failed: with no offset, targets 15.30 and 16.30 gave codes 16 and 18.
+- Cause: `(low + high) >> 1` rounds a half-code crossing up, to the first code past it.
+- Fix: `(low + high - 1) >> 1`. A tie now goes to the lower code, which is up to 0.7 of
+  a code weak (a target at 15.70 gives 15).
+
+Band-limit fault caught by one reading only
+-------------------------------------------
+
+- Failed: with the new limits, the planted band-limit fault was caught only at slow, by
+  two 15-tap level readings in offset_8mv.
+- Cause: an 8 mV band reaches the limit only at the smallest steps.
+- Fix: case band_limit sets the offset from the model so that the longer band is
+  exactly 6 and 7 codes. The fault then fails at every corner.
