@@ -390,13 +390,17 @@ proc pgen {k d cka ckb out flip} {
     return [expr {$flip ? [concat [lrange [lreverse $devices] 1 end] "|"] : $devices}]
 }
 
+# Each stack's inner node, and the output of both stacks, sit on neighbouring columns
+# so that the pull-up charges as little wire as it can.
 proc nor2 {a b out top bottom} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
+    set up {2.4 0.13 1}
+    set down {2.16 0.13 1}
     return [list \
-        [list M$a$top $p 2 0.13 1 $top $a vdd] [list M$b$top $p 2 0.13 1 $out $b $top] \
-        [list M$b$bottom $p 2 0.13 1 $bottom $b vdd] [list M$a$bottom $p 2 0.13 1 $out $a $bottom] \
-        [list M${a}n $n 1.8 0.13 1 $out $a vss] [list M${b}n $n 1.8 0.13 1 $out $b vss] "|"]
+        [list M$a$top $p {*}$up vdd $a $top] [list M$b$top $p {*}$up $top $b $out] \
+        [list M$a$bottom $p {*}$up $out $a $bottom] [list M$b$bottom $p {*}$up $bottom $b vdd] \
+        [list M${a}n $n {*}$down vss $a $out] [list M${b}n $n {*}$down $out $b vss] "|"]
 }
 
 # The merge's NAND sits in the middle of the pre-driver's cluster, and the four
