@@ -29,10 +29,18 @@ xpulse0 vdd ck0 ck90 out0 vdd vss tx_pgen m=2
 xpulse1 vdd ck90 ck180 out1 vdd vss tx_pgen m=2
 xpulse2 vdd ck180 ck270 out2 vdd vss tx_pgen m=2
 xpulse3 vdd ck270 ck0 out3 vdd vss tx_pgen m=2
-XCK0 ck0 vss cparasitic C=3f
-XCK90 ck90 vss cparasitic C=3f
-XCK180 ck180 vss cparasitic C=3f
-XCK270 ck270 vss cparasitic C=3f
+
+* SEGMENT CLOCK WIRE
+* As extracted from the drawn tx_seg_t (116, 120, 118 and 103 fF a phase, half of
+* it to the next phase). The binary segments use the same cells and carry the same
+* wire, so every tap gets it.
+XCK0 ck0 vss cparasitic C=66f
+XCK90 ck90 vss cparasitic C=19f
+XCK180 ck180 vss cparasitic C=18f
+XCK270 ck270 vss cparasitic C=52f
+XCK0K90 ck0 ck90 cparasitic C=50f
+XCK90K180 ck90 ck180 cparasitic C=50f
+XCK180K270 ck180 ck270 cparasitic C=50f
 .ends slice_clock_load
 
 * BENCH CLOCKS
