@@ -145,7 +145,7 @@ xmodelb0 m312 m0 m90 m180 m270 vdd 0 slice_clock_load
 
 .control
 set num_threads=1
-tran 1p 5.6n 0 2p
+tran 1p 5.8n 0 2p
 let mid = 0.5*v(vdd)[0]
 let ui = 400p
 
@@ -196,6 +196,34 @@ foreach clock 0 90 180 270 312
   end
 end
 print trunk_skew
+
+* EDGES AT THE SLICES
+* 20 to 80 % at every tap, slowest rising and falling edge of the quadrature
+* phases, and of ck312 apart. Each edge is timed from 150 ps before its own mid-rail
+* crossing, so trigger and target never fall on two different edges.
+let low = 0.2*v(vdd)[0]
+let high = 0.8*v(vdd)[0]
+let edge_rise = 0
+let edge_fall = 0
+let edge_312 = 0
+foreach clock 0 90 180 270 312
+  foreach tap b0 b1 t0 t1 t2 b2 b3
+    meas tran at_rise when v(c{$clock}_$tap)=$&mid rise=1 td=3.4n
+    let from = at_rise - 150p
+    meas tran rise trig v(c{$clock}_$tap) val=$&low rise=1 td=$&from targ v(c{$clock}_$tap) val=$&high rise=1 td=$&from
+    meas tran at_fall when v(c{$clock}_$tap)=$&mid fall=1 td=3.4n
+    let from = at_fall - 150p
+    meas tran fall trig v(c{$clock}_$tap) val=$&high fall=1 td=$&from targ v(c{$clock}_$tap) val=$&low fall=1 td=$&from
+    if $clock eq 312
+      let edge_312 = edge_312*(edge_312 ge rise) + rise*(rise gt edge_312)
+      let edge_312 = edge_312*(edge_312 ge fall) + fall*(fall gt edge_312)
+    else
+      let edge_rise = edge_rise*(edge_rise ge rise) + rise*(rise gt edge_rise)
+      let edge_fall = edge_fall*(edge_fall ge fall) + fall*(fall gt edge_fall)
+    end
+  end
+end
+print edge_rise edge_fall edge_312
 
 * BUFFER DELAY MATCH
 * Input pin to the T1 tap, rising against falling.
