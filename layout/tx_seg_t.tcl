@@ -395,8 +395,8 @@ proc pgen {k d cka ckb out flip} {
 proc nor2 {a b out top bottom} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
-    set up {2.4 0.13 1}
-    set down {2.16 0.13 1}
+    set up {2.2 0.13 1}
+    set down {1.98 0.13 1}
     return [list \
         [list M$a$top $p {*}$up vdd $a $top] [list M$b$top $p {*}$up $top $b $out] \
         [list M$a$bottom $p {*}$up $out $a $bottom] [list M$b$bottom $p {*}$up $bottom $b vdd] \
