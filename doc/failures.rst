@@ -617,3 +617,25 @@ Band-limit fault caught by one reading only
 - Cause: an 8 mV band reaches the limit only at the smallest steps.
 - Fix: case band_limit sets the offset from the model so that the longer band is
   exactly 6 and 7 codes. The fault then fails at every corner.
+
+Merged bit long with the drawn NOR wires
+----------------------------------------
+
+- Failed: with the drawn segment's wire estimates, tb_mux41 gave duty-cycle errors of
+  10.1, 9.7 and 3.7 ps at typical, slow and fast, and padpd put padp's falling edges
+  9.8 and 9.6 ps late at typical and slow.
+- Cause: each NOR output of tx_merge4 crosses a pulse generator to reach the NAND
+  (about 22 fF drawn), and its series pull-up of 2 um devices raised it in 105 ps
+  (20 to 80 %) against 68 ps falling at typical. The drawing also put 4.5 to 5.3 fF on
+  the stacks' inner nodes, which the schematic did not carry.
+- Tried: the NOR output at 8 fF, as if the NOR sat beside the NAND, gave 0.6, -3.5 and
+  -1.3 ps, which confirms the wire as the cause, but the one-row 4:1 stage cannot place
+  the NOR there without a 26 fF pulse line (46 ps of edge spread at typical). A wider
+  pull-up alone moved the NOR's switching point against the generator's slow rising
+  edge and gave -7.2, -16.6 and -7.5 ps at 2.3 um. Pull-up and pull-down together at
+  1.2 times centred the merge (3.3, -0.5, -0.6 ps) but left the pad bit 6.5 ps short
+  at slow.
+- Fix: the NOR's pull-up and pull-down both at 1.1 times (2.2 and 1.98 um), the NOR
+  redrawn with its inner nodes and outputs on neighbouring columns (outputs 20.6 to
+  22.1 fF extracted), and the inner nodes' 5 fF on the schematic. The bit at the pad is
+  within -2.3 to +4.6 ps at the three corners (padpd).
