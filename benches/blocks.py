@@ -37,6 +37,29 @@ def say(text):
     print(text.replace("=", ":"))
 
 
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for (ngspice, the RTL)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class StageClock:
+    """CPU seconds spent in each named stage of the bench, summed over its calls."""
+
+    def __init__(self):
+        self.seconds = {}
+        self.last = cpu_seconds()
+
+    def lap(self, stage):
+        now = cpu_seconds()
+        self.seconds[stage] = self.seconds.get(stage, 0.0) + now - self.last
+        self.last = now
+
+    def figures(self):
+        return {f"cpu_{stage}_s": value for stage, value in self.seconds.items()}
+
+
 # BLOCK RUNS
 
 def replica_run(folder, vdd, cells):
@@ -225,13 +248,18 @@ def run(keep=None):
     cells = decks.unique_subckts((folder / "cells.spice").read_text())
     (folder / "cells.spice").write_text(cells)
     segments = decks.segment_text(spice.ROOT)
+    clock = StageClock()
 
     # TABLES FROM BLOCK RUNS
     pull_up, pull_down = replica_run(folder, vdd, cells)
+    clock.lap("replica")
     ladder, decode_deviation = ladder_table(folder, vdd, cells)
+    clock.lap("ladder")
     trim = (NOMINAL_TRIM, NOMINAL_TRIM)
     padp, padn = levels_run(folder, trim, vdd, cells, segments)
+    clock.lap("levels")
     comparator = comparator_run(folder, vdd, cells, padp[list(NOMINAL_LEVELS)])
+    clock.lap("comparator")
 
     # The pad tables must be those at the trim code in use, so they are rerun
     # at the codes the impedance loop finds. That loop reads only the replica,
@@ -240,6 +268,7 @@ def run(keep=None):
     for attempt in range(2):
         if attempt:
             padp, padn = levels_run(folder, trim, vdd, cells, segments)
+            clock.lap("levels")
         tables = dict(pull_up=pull_up, pull_down=pull_down, ladder=ladder, padp=padp,
                       padn=padn, vdd=vdd)
         if comparator is None:
@@ -248,6 +277,7 @@ def run(keep=None):
             tables["comparator"] = {key: comparator[key]
                                     for key in ("common_modes", "straight", "swapped")}
         answer = rtl_calibration(folder, tables, reuse=attempt > 0)
+        clock.lap("rtl")
         found = (answer["zpu"], answer["zpd"])
         if found == trim:
             break
@@ -259,6 +289,7 @@ def run(keep=None):
     # TRANSISTORS AT THE CODES FOUND
     codes = sorted(set((0, 63) + levels))
     impedance = impedance_run(folder, trim, codes, vdd, cells, segments)
+    clock.lap("impedance")
     (low_p, low_n), _, _ = impedance[0]
     (high_p, high_n), _, _ = impedance[63]
     swing = (high_p - high_n) - (low_p - low_n)
@@ -270,6 +301,7 @@ def run(keep=None):
     # other slices hold while one pulses.
     source_ohm = impedance[0][2][0].real / 2
     runs = pulse_runs(folder, trim, vdd)
+    clock.lap("pulses")
     pulses = pulse.far_end_pulses(runs, source_ohm, pulse.Load.differential(decks.LOAD_OHM,
                                                                                200e-15), 0.0)
     taps = pulse.train(pulses, levels)
@@ -277,6 +309,7 @@ def run(keep=None):
     model_eye = eye.deterministic_eye(pulses, symbols, taps.taps, levels, FIRST_JUDGED)
     # a model estimate: 1.5 ps rms jitter, 2 mV rms noise, symbols independent
     statistical = eye.statistical_eye(pulses, taps.taps, levels)
+    clock.lap("model")
 
     figures = {
         "zpu_code": trim[0],
@@ -299,6 +332,7 @@ def run(keep=None):
         "model_eye_width_ui": model_eye.width,
         "eye_height_1e12_mv": 1e3 * statistical.height,
         "eye_width_1e12_ui": statistical.width,
+        **clock.figures(),
     }
     if keep is not None:
         keep.update(trim=trim, levels=levels, taps=taps, pulses=pulses, source_ohm=source_ohm)
@@ -312,9 +346,7 @@ def main():
     except (spice.SimulationError, BenchError, ValueError, OSError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         return 1
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    figures["cpu_s"] = cpu_seconds()
     figures["wall_s"] = time.time() - wall
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
