@@ -158,6 +158,7 @@ def main():
     print(f"checks = {bench['checks']}")
     print(f"unfit_flagged = {bench['unfit_flagged']}")
     print(f"reset_unknown_bits = {unknown}")
+    print(f"cpu_s = {cpu:.6g}")
     return 0
 
 
