@@ -23,7 +23,7 @@ FIRST_JUDGED = 8              # symbols that fill the FFE history and the channe
 JUDGED = 127                  # one PRBS7 period
 RECORD_BEFORE = 1.0           # UI of each slice's pulse record before its launch
 RECORD_AFTER = 5.5            # UI after it, short of the next slice's pulse
-COMPARATOR_RETRIES = (("gear", 50e-12), ("trap", 50e-12))   # numerics for searches cut short
+COMPARATOR_RETRIES = (("trap", 200e-12), ("gear", 50e-12), ("trap", 50e-12))   # numerics for searches cut short
 FLAGS = ("pd_unfit", "pu_unfit", "zcal_stuck", "ltrim_unfit", "ltrim_stuck",
          "timed_out_zcal", "timed_out_wait", "timed_out_ltrim", "timed_out_lut")
 
@@ -80,6 +80,37 @@ def ladder_table(folder, vdd, cells):
     return table, deviation
 
 
+def comparator_searches(folder, deck_args, runs, steps, starts, name):
+    """Run the comparator searches named in runs; return each run's number of steps."""
+    try:
+        spice.run(decks.comparator_deck(*deck_args, only=runs, steps=steps, starts=starts),
+                  folder, name)
+    except spice.SimulationError:
+        # The trapezoidal rule can stop on "timestep too small" at the tap while
+        # the samplers switch. The searches it cut short run again with other
+        # numerics, and the bench fails if one of them stops too.
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        short = bm.unfinished_searches(folder, runs, decks.comparator_stop(steps))
+        if "Timestep too small" not in log or not short:
+            raise
+        for attempt, (method, max_step) in enumerate(COMPARATOR_RETRIES):
+            say(f"comparator searches {', '.join(short)} stopped early; again with "
+                f"{method} and a {max_step * 1e12:g} ps step")
+            try:
+                spice.run(decks.comparator_deck(*deck_args, method=method, max_step=max_step,
+                                                only=short, steps=steps, starts=starts),
+                          folder, f"{name}_retry{attempt}")
+                short = []
+                break
+            except spice.SimulationError:
+                short = bm.unfinished_searches(folder, short, decks.comparator_stop(steps))
+                if not short:
+                    raise
+        if short:
+            raise BenchError(f"comparator searches {', '.join(short)} did not finish")
+    return {run: steps for run in runs}
+
+
 def comparator_run(folder, vdd, cells, pad_levels):
     """Offsets of both swap orders at vdd/2 (replica) and at the pad levels, and the worst decision time."""
     if not decks.has_cell(cells, "tx_cmp"):
@@ -97,32 +128,36 @@ def comparator_run(folder, vdd, cells, pad_levels):
             cases.append((f"{index}_{'swapped' if swapped else 'straight'}", common_mode,
                           swapped, source))
     deck_args = (vdd, cells, cases, tap_ohm, calib.R_PRECISION / 2)
-    runs = [f"{name}_{prior}" for name, *_ in cases for prior in ("low", "high")]
-    try:
-        spice.run(decks.comparator_deck(*deck_args), folder, "comparator")
-    except spice.SimulationError:
-        # The trapezoidal rule can stop on "timestep too small" at the tap while
-        # the samplers switch. The searches it cut short run again with other
-        # numerics, and the bench fails if one of them stops too.
-        log = (folder / "comparator.log").read_text(errors="replace")
-        short = bm.unfinished_searches(folder, runs, decks.comparator_stop())
-        if "Timestep too small" not in log or not short:
-            raise
-        for attempt, (method, max_step) in enumerate(COMPARATOR_RETRIES):
-            say(f"comparator searches {', '.join(short)} stopped early; again with "
-                f"{method} and a {max_step * 1e12:g} ps step")
-            try:
-                spice.run(decks.comparator_deck(*deck_args, method=method, max_step=max_step,
-                                                only=short),
-                          folder, f"comparator_retry{attempt}")
-                short = []
-                break
-            except spice.SimulationError:
-                short = bm.unfinished_searches(folder, short, decks.comparator_stop())
-                if not short:
-                    raise
-        if short:
-            raise BenchError(f"comparator searches {', '.join(short)} did not finish")
+
+    def result(run, steps):
+        return bm.search_result(folder / f"comparator_{run}.dat", decks.STROBE, steps, vdd,
+                                decks.TOGGLES, decks.STROBE_HIGH)
+
+    # The straight order after a low prior is searched over the whole reach at
+    # each common mode. The other three searches there start from its flip
+    # (negated for the swapped order) and take only the last steps. Any of them
+    # that ends at the edge of its reach, or loses the input, is searched again
+    # over the whole reach, so the figures are those of full searches.
+    anchors = [f"{name}_low" for name, _, swapped, _ in cases if not swapped]
+    steps = comparator_searches(folder, deck_args, anchors, decks.SEARCH_STEPS, None, "comparator")
+    starts = {}
+    for name, _, swapped, _ in cases:
+        anchor = f"{name.split('_')[0]}_straight_low"
+        flip, _, lost = result(anchor, decks.SEARCH_STEPS)
+        for prior in ("low", "high"):
+            run = f"{name}_{prior}"
+            if run != anchor and not lost:
+                starts[run] = decks.search_start(-flip if swapped else flip)
+    if starts:
+        steps.update(comparator_searches(folder, deck_args, list(starts), decks.NARROW_STEPS,
+                                         starts, "comparator_narrow"))
+    wide = [run for run in starts if result(run, decks.NARROW_STEPS)[2]]
+    wide += [f"{name}_{prior}" for name, *_ in cases for prior in ("low", "high")
+             if f"{name}_{prior}" not in steps]
+    if wide:
+        say(f"comparator searches {', '.join(wide)} again over the whole reach")
+        steps.update(comparator_searches(folder, deck_args, wide, decks.SEARCH_STEPS, None,
+                                         "comparator_wide"))
 
     # The two flips of each order, after a prior decision below and above the
     # tap, bound the comparator's memory; the model takes their mean.
@@ -132,9 +167,7 @@ def comparator_run(folder, vdd, cells, pad_levels):
     for name, common_mode, swapped, _ in cases:
         flips = []
         for prior in ("low", "high"):
-            flip, decision, failed = bm.search_result(
-                folder / f"comparator_{name}_{prior}.dat", decks.STROBE, decks.SEARCH_STEPS,
-                vdd, decks.TOGGLES, decks.STROBE_HIGH)
+            flip, decision, failed = result(f"{name}_{prior}", steps[f"{name}_{prior}"])
             flips.append(flip)
             if failed:
                 lost.append(f"{'swapped' if swapped else 'straight'} at {common_mode:.3f} V "
@@ -148,7 +181,8 @@ def comparator_run(folder, vdd, cells, pad_levels):
             "there is the search's end point: " + "; ".join(lost))
     return dict(common_modes=[cm for cm, _ in sources], straight=offsets[False],
                 swapped=offsets[True], memory_straight=memory[False],
-                memory_swapped=memory[True], decision=worst, lost=len(lost))
+                memory_swapped=memory[True], decision=worst, lost=len(lost),
+                strobes=sum(decks.strobes(count) for count in steps.values()))
 
 
 def levels_run(folder, trim, vdd, cells, segments):
@@ -213,6 +247,7 @@ def comparator_figures(comparator):
         figures[f"comparator_cm{index}_memory_swapped_mv"] = 1e3 * comparator["memory_swapped"][index]
     figures["comparator_decision_ps"] = 1e12 * comparator["decision"]
     figures["comparator_lost"] = comparator["lost"]
+    figures["comparator_strobes"] = comparator["strobes"]
     return figures
 
 

@@ -330,6 +330,7 @@ STROBE_HIGH = 3.2e-9          # s, one ck312 cycle
 STROBE_EDGE = 50e-12
 SEARCH_STEPS = 9              # successive approximation, halving from FIRST_STEP
 FIRST_STEP = 16e-3            # V, so the search reaches 32 mV either side
+NARROW_STEPS = 6              # the same last steps from a start near the flip, 3.9 mV either side
 PRIOR = 40e-3                 # V from the tap at the strobe before each search strobe
 UPDATE_AFTER = 5e-9           # s from the strobe's rise to the search's update window
 UPDATE_WIDTH = 10e-9
@@ -345,15 +346,36 @@ SEARCH_F = "1p"
 # default relative tolerance (1e-3) the node voltages carry about 1 mV of solver error,
 # which the latch then decides on, so the search runs ten times tighter.
 SEARCH_RELTOL = 1e-4
+# Between the strobe edges, the update window and the latch's decision the circuit
+# only settles, which the time-step control follows without a tighter bound.
+SEARCH_MAX_STEP = 1e-9
 
 
 def strobe_rise(k):
     return (k + 1) * STROBE
 
 
-def strobes():
+def strobes(steps=SEARCH_STEPS):
     """A prior strobe before every search and toggle strobe."""
-    return 2 * (SEARCH_STEPS + TOGGLES)
+    return 2 * (steps + TOGGLES)
+
+
+def first_step(steps=SEARCH_STEPS):
+    """The first step of a search of this many steps, which ends on the full search's last step."""
+    if not 1 <= steps <= SEARCH_STEPS:
+        raise ValueError(f"a search takes 1 to {SEARCH_STEPS} steps, not {steps}")
+    return FIRST_STEP / 2 ** (SEARCH_STEPS - steps)
+
+
+def search_start(flip):
+    """A start for a shorter search near flip, on the grid of the full search's decisions.
+
+    Every decision of a search from a multiple of twice the last step lands on the
+    full search's grid, so within its reach the shorter search ends where the full
+    one would.
+    """
+    grid = 2 * first_step(1)
+    return grid * round(flip / grid)
 
 
 def input_change(k):
@@ -361,12 +383,12 @@ def input_change(k):
     return strobe_rise(k - 1) + UPDATE_AFTER + UPDATE_WIDTH + EDGE
 
 
-def comparator_stop():
-    return strobe_rise(strobes())
+def comparator_stop(steps=SEARCH_STEPS):
+    return strobe_rise(strobes(steps))
 
 
 def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
-                    max_step=200e-12, only=None):
+                    max_step=SEARCH_MAX_STEP, only=None, steps=SEARCH_STEPS, starts=None):
     """Successive-approximation searches for the flip point, each search strobe after a prior strobe.
 
     cases holds (name, common mode in V, swapped, source) with source "pad" or
@@ -376,24 +398,27 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
     the decision, and then 1 mV toggles past the flip point give the decision
     time. The tap sits behind the ladder's Thevenin resistance and 10 fF; the
     node side is the pad (25 ohm) or the replica's zq node, with 200 fF.
+    steps sets the number of search steps, and starts, by run name, the node's
+    offset from the tap at which a search begins (0 V where not given).
     """
+    starts = starts or {}
     lines = ["* blocks: comparator flip point and decision time through the input swap",
              ".include header.spice", ".include cells.spice",
              f".options method={method} reltol={SEARCH_RELTOL:g}",
-             ".param cm=0.6 swapped=0 r_node=25 prior=-1 select0=0 select1=0"]
+             ".param cm=0.6 swapped=0 r_node=25 prior=-1 select0=0 select1=0 start=0"]
     gain_t, gain_v = [0.0], [0.0]
-    for k in range(SEARCH_STEPS):
+    for k in range(steps):
         start = strobe_rise(2 * k + 1) + UPDATE_AFTER
-        size = 1e3 * FIRST_STEP / 2 ** k
+        size = 1e3 * first_step(steps) / 2 ** k
         gain_t += [start, start + EDGE, start + UPDATE_WIDTH, start + UPDATE_WIDTH + EDGE]
         gain_v += [0.0, size, size, 0.0]
     # test is 1 for the search and toggle strobes (odd), 0 for the prior strobes
     test_t, test_v, toggle_t, toggle_v = [0.0], [0.0], [0.0], [0.0]
-    for k in range(1, strobes()):
+    for k in range(1, strobes(steps)):
         change = input_change(k)
         test_t += [change, change + EDGE]
         test_v += [test_v[-1], float(k % 2)]
-        if k == 2 * SEARCH_STEPS + 1:
+        if k == 2 * steps + 1:
             toggle_t += [change, change + EDGE]
             toggle_v += [0.0, 1.0]
     lines += ["vdd vdd 0 {vdd}", "vmid mid 0 {vdd/2}",
@@ -403,10 +428,11 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
               "bsearch delta 0 I = (v(out) - v(mid)) / v(mid) * (1 - 2 * {swapped}) * v(gain) * "
               f"{1e-3 * 1e-12 / UPDATE_WIDTH:.6e}",
               f"csearch delta 0 {SEARCH_F}", "rsearch delta 0 1e12",
+              "bsearched searched 0 V = {start} + v(delta)",
               "vtest test 0 " + pwl(test_t, test_v),
               "vtoggle toggle 0 " + pwl(toggle_t, toggle_v),
               f"bnode nodesrc 0 V = {{cm}} + (1 - v(test)) * {{prior}} * {PRIOR:g} + v(test) * "
-              f"(v(delta) - {{prior}} * {OVERDRIVE:g} * v(toggle))",
+              f"(v(searched) - {{prior}} * {OVERDRIVE:g} * v(toggle))",
               "rnode nodesrc node {r_node}", f"xcnode node 0 cparasitic C={PAD_F}",
               "vsel0 sel0src 0 {vdd * select0}", f"rsel0 sel0src cal_sel0 {Q_OHM}",
               "vsel1 sel1src 0 {vdd * select1}", f"rsel1 sel1src cal_sel1 {Q_OHM}",
@@ -424,21 +450,23 @@ def comparator_deck(vdd, cells_text, cases, tap_ohm, replica_ohm, method="trap",
     compare = dict(inp="inp", inn="inn", clk="clk", out="out", vdd="vdd", vss="0")
     lines.append(instance("xcmp", "tx_cmp", subckt_ports(cells_text, "tx_cmp"), compare))
     body = []
-    stop = comparator_stop()
+    stop = comparator_stop(steps)
     for name, common_mode, swapped, source in cases:
         if source not in ("pad", "replica"):
             raise ValueError(f"unknown node source {source!r}")
         resistance = PAD_OHM if source == "pad" else replica_ohm
         select = CAL_SEL[source]
         for prior in ("low", "high"):
-            if only is not None and f"{name}_{prior}" not in only:
+            run = f"{name}_{prior}"
+            if only is not None and run not in only:
                 continue
             body += [f"alterparam cm = {common_mode:.6g}", f"alterparam swapped = {int(swapped)}",
                      f"alterparam r_node = {resistance:g}",
                      f"alterparam select0 = {select & 1}", f"alterparam select1 = {select >> 1}",
                      f"alterparam prior = {-1 if prior == 'low' else 1}",
+                     f"alterparam start = {starts.get(run, 0.0):.6e}",
                      "reset", f"tran 10p {stop:.6e} 0 {max_step:.3g}",
-                     f"wrdata comparator_{name}_{prior}.dat v(clk) v(out) v(delta)", "destroy all"]
+                     f"wrdata comparator_{run}.dat v(clk) v(out) v(searched)", "destroy all"]
     return "\n".join(lines + control(body))
 
 

@@ -277,7 +277,7 @@ def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
              ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n" + CALMUX)
     cases = [("0_straight", 0.3, False, "pad"), ("1_swapped", 0.6, True, "replica")]
     first = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
-    assert ".options method=trap reltol=0.0001" in first and first.count(" 0 2e-10\n") == 4
+    assert ".options method=trap reltol=0.0001" in first and first.count(" 0 1e-09\n") == 4
     again = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0, method="gear",
                                   max_step=50e-12, only=["1_swapped_high"])
     assert ".options method=gear reltol=0.0001" in again

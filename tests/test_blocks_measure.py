@@ -304,24 +304,25 @@ PRIOR = 40e-3
 
 
 def search_record(path, offset, swapped=False, prior=-1, delay=0.7e-9, memory=0.0,
-                  alternate=False, points=64):
+                  alternate=False, points=64, steps=STEPS, start=0.0):
     """The bench's search on a model comparator with an offset on its plus input, out after delay.
 
     memory is added to the plus input against the last decision's sign; an
     alternating comparator answers the opposite of its last decision whatever
-    its input.
+    its input. A search of fewer steps begins at start and ends on the same last step.
     """
-    count = 2 * (STEPS + 2)
+    first = FIRST / 2 ** (STEPS - steps)
+    count = 2 * (steps + 2)
     t = np.linspace(0, (count + 1) * STROBE, (count + 1) * points + 1)
     fine = [np.linspace(r - 0.2e-9, r + 2e-9, 221) for r in (np.arange(count) + 1) * STROBE]
     t = np.unique(np.concatenate([t] + fine))
-    clk, out, delta = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
-    position, last = 0.0, 0
+    clk, out, delta = np.zeros_like(t), np.zeros_like(t), np.full_like(t, start)
+    position, last = start, 0
     for k in range(count):
         rise = (k + 1) * STROBE
         if k % 2 == 0:
             node = prior * PRIOR
-        elif k < 2 * STEPS:
+        elif k < 2 * steps:
             node = position
         else:
             node = position - prior * 1e-3
@@ -331,8 +332,8 @@ def search_record(path, offset, swapped=False, prior=-1, delay=0.7e-9, memory=0.
             decision = 1 - last
         clk[(t >= rise) & (t < rise + HIGH)] = VDD
         out[t >= rise + delay] = VDD * decision
-        if k % 2 and k < 2 * STEPS:
-            position += FIRST / 2 ** (k // 2) * (1 if decision == swapped else -1)
+        if k % 2 and k < 2 * steps:
+            position += first / 2 ** (k // 2) * (1 if decision == swapped else -1)
             delta[t >= rise + 10e-9] = position
         last = decision
     np.savetxt(path, np.column_stack([t, clk, t, out, t, delta]))
@@ -373,6 +374,87 @@ def test_search_reports_a_comparator_that_does_not_follow(tmp_path):
     _, _, lost = bm.search_result(search_record(tmp_path / "alt.dat", 0.0, alternate=True),
                                   STROBE, STEPS, VDD)
     assert lost
+
+
+def test_short_search_from_near_the_flip_ends_where_the_full_search_does(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    import blocks_decks as decks
+
+    for offset in (2.71e-3, -0.02e-3, -6.2e-3):
+        for swapped in (False, True):
+            path = search_record(tmp_path / "full.dat", offset, swapped=swapped)
+            full, _, _ = bm.search_result(path, STROBE, STEPS, VDD)
+            # started 3.5 mV off: still within the short search's reach
+            start = decks.search_start(full + 3.5e-3)
+            path = search_record(tmp_path / "short.dat", offset, swapped=swapped,
+                                 steps=decks.NARROW_STEPS, start=start)
+            short, _, lost = bm.search_result(path, STROBE, decks.NARROW_STEPS, VDD)
+            assert short == pytest.approx(full, abs=1e-9) and not lost
+    # 5 mV off is out of reach, and the search says so
+    start = decks.search_start(5e-3 - 2.71e-3)
+    path = search_record(tmp_path / "far.dat", 2.71e-3, steps=decks.NARROW_STEPS, start=start)
+    assert bm.search_result(path, STROBE, decks.NARROW_STEPS, VDD)[2]
+
+
+def comparator_bench(tmp_path, monkeypatch, offsets, memory):
+    """blocks.comparator_run on model comparators, one offset by common mode; the records it asked for."""
+    import re
+
+    import blocks
+
+    runs = []
+
+    def run(deck, folder, name, timeout=None):
+        stop = float(re.search(r"tran 10p (\S+)", deck).group(1))
+        steps = round(stop / STROBE - 1) // 2 - 2
+        for block in deck.split("alterparam cm = ")[1:]:
+            common_mode = float(block.split()[0])
+            swapped = "alterparam swapped = 1" in block
+            prior = -1 if "alterparam prior = -1" in block else 1
+            start = float(re.search(r"alterparam start = (\S+)", block).group(1))
+            record = re.search(r"wrdata (\S+)", block).group(1)
+            runs.append((record, steps))
+            search_record(Path(folder) / record, offsets[round(common_mode, 3)], swapped=swapped,
+                          prior=prior, memory=memory, steps=steps, start=start)
+        return {}
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "corner_name", lambda: "typ")
+    cells = "".join(f".subckt {cell} a\n.ends\n" for cell in ("tx_cmp", "tx_swap", "tx_calmux"))
+    monkeypatch.setattr(blocks.decks, "subckt_ports", lambda text, cell: [])
+    monkeypatch.setattr(blocks.decks, "instance", lambda *args: "")
+    result = blocks.comparator_run(tmp_path, VDD, cells, [0.3, 0.5, 0.7, 0.9])
+    return result, runs
+
+
+def test_comparator_run_finds_known_offsets_with_short_searches(tmp_path, monkeypatch):
+    offsets = {0.3: 2.3e-3, 0.5: -1.1e-3, 0.6: 0.4e-3, 0.7: -7.9e-3, 0.9: 5.0e-3}
+    result, runs = comparator_bench(tmp_path, monkeypatch, offsets, memory=0.4e-3)
+    assert result["common_modes"] == pytest.approx([0.3, 0.5, 0.6, 0.7, 0.9])
+    for index, common_mode in enumerate(result["common_modes"]):
+        expected = offsets[round(common_mode, 3)]
+        assert result["straight"][index] == pytest.approx(expected, abs=0.07e-3)
+        assert result["swapped"][index] == pytest.approx(expected, abs=0.07e-3)
+        assert result["memory_straight"][index] == pytest.approx(0.8e-3, abs=0.13e-3)
+    assert result["lost"] == 0 and result["decision"] == pytest.approx(0.7e-9, abs=0.02e-9)
+    # five full searches, then fifteen short ones
+    assert sorted(steps for _, steps in runs) == [6] * 15 + [9] * 5
+    assert result["strobes"] == 5 * 22 + 15 * 16
+
+
+def test_comparator_run_searches_again_beyond_the_short_reach(tmp_path, monkeypatch):
+    # 3 mV of memory puts the high prior's flip 6 mV from the low one's
+    offsets = {0.3: 2.3e-3, 0.5: -1.1e-3, 0.6: 0.4e-3, 0.7: -7.9e-3, 0.9: 5.0e-3}
+    result, runs = comparator_bench(tmp_path, monkeypatch, offsets, memory=3e-3)
+    for index, common_mode in enumerate(result["common_modes"]):
+        expected = offsets[round(common_mode, 3)]
+        assert result["straight"][index] == pytest.approx(expected, abs=0.07e-3)
+        assert result["swapped"][index] == pytest.approx(expected, abs=0.07e-3)
+        assert result["memory_swapped"][index] == pytest.approx(6e-3, abs=0.13e-3)
+    again = sorted(record for record, steps in runs if steps == 9 and "straight_low" not in record)
+    assert again == sorted(f"comparator_{index}_{run}.dat" for index in range(5)
+                           for run in ("straight_high", "swapped_low"))
+    assert result["lost"] == 0
 
 
 def test_search_refuses_garbled_records(tmp_path):
