@@ -631,8 +631,11 @@ def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None):
     lines.append(f"rload padp padn {LOAD_OHM}")
     # As in the lane deck: KLU alone finds a floating serialiser node singular at
     # the operating point, and rshunt ties every node to ground through 1 Tohm.
+    # The op's first Newton pass can still find the internal noise node of an open
+    # pad switch in tx_calmux singular, which rshunt does not reach, so the op
+    # starts with gmin stepping.
     if solver == "klu":
-        lines.append(".options klu rshunt=1e12")
+        lines.append(".options klu rshunt=1e12 noopiter")
     elif solver != "default":
         raise ValueError(f"unknown solver {solver!r}")
 

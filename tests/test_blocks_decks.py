@@ -288,7 +288,7 @@ def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
 
 def test_pulse_deck_solvers():
     top = (ROOT / "spice" / "tx_top.sp").read_text()
-    assert ".options klu rshunt=1e12" in decks.pulse_deck(15, 15, 1.2, top)
+    assert ".options klu rshunt=1e12 noopiter" in decks.pulse_deck(15, 15, 1.2, top)
     assert "klu" not in decks.pulse_deck(15, 15, 1.2, top, solver="default")
     with pytest.raises(ValueError, match="solver"):
         decks.pulse_deck(15, 15, 1.2, top, solver="sparse")
