@@ -404,3 +404,18 @@ def test_unique_subckts_on_the_segment_schematic():
     assert text.count(".subckt tx_pgen") == 1 and "XCck ckn vss cparasitic" in text
     # the loaded copy takes the place of the first, ahead of the cells that call it
     assert text.index(".subckt tx_pgen") < text.index(".subckt tx_mux41")
+
+
+def test_stage_clock_sums_each_stage_over_its_calls(monkeypatch):
+    import blocks
+
+    readings = iter([10.0, 12.5, 20.0, 21.0, 30.0])
+    monkeypatch.setattr(blocks, "cpu_seconds", lambda: next(readings))
+    clock = blocks.StageClock()
+    clock.lap("levels")
+    clock.lap("comparator")
+    clock.lap("levels")
+    clock.lap("pulses")
+    assert clock.figures() == {"cpu_levels_s": pytest.approx(3.5),
+                               "cpu_comparator_s": pytest.approx(7.5),
+                               "cpu_pulses_s": pytest.approx(9.0)}

@@ -199,4 +199,12 @@ def test_blocks_run_keeps_its_codes_taps_and_pulses(tmp_path, monkeypatch):
     assert kept["source_ohm"] == pytest.approx(50.0)
     assert kept["taps"].taps == pulse.train(shapes, (0, 20, 41, 62)).taps
     assert figures["tap_main"] == kept["taps"].taps[1]
-    assert blocks.run() == figures
+    # every figure but the CPU seconds of the stages repeats exactly
+    def steady(found):
+        return {name: value for name, value in found.items() if not name.startswith("cpu_")}
+
+    again = blocks.run()
+    assert steady(again) == steady(figures)
+    assert {name for name in again if name.startswith("cpu_")} == {
+        f"cpu_{stage}_s" for stage in ("replica", "ladder", "levels", "comparator", "rtl",
+                                       "impedance", "pulses", "model")}
