@@ -347,7 +347,8 @@ SEARCH_F = "1p"
 # which the latch then decides on, so the search runs ten times tighter.
 SEARCH_RELTOL = 1e-4
 # Between the strobe edges, the update window and the latch's decision the circuit
-# only settles, which the time-step control follows without a tighter bound.
+# only settles, and the time-step control follows it there. A 4 ns bound saved
+# little more and cut one search short on a too-small step at typical.
 SEARCH_MAX_STEP = 1e-9
 
 
