@@ -520,13 +520,17 @@ def impedance_deck(zpu, zpd, codes, vdd, cells_text, segment_text):
 # sends one symbol of 1 at symbol PULSE_FIRST + PULSE_SPACING * k of the run,
 # every other symbol being code 0, so one run carries all seven pulses, apart
 # enough for each pad pulse to settle.
+# The first word is all code 0. The serialisers' dynamic latches hold whatever the
+# operating point left in them until the clocks have run through the pipeline, and
+# at tt and -40 C that was a burst of code 63 whose tail still moved the pads by
+# 0.6 mV in B0's record when B0 pulsed in the first word.
 
 CK312 = 8 * UI
 D_OHM = 1000.0                # launch flop output stage
 SYMBOLS_PER_WORD = ffe.SYMBOLS_PER_CYCLE
 SLICE_WIDTH = 8               # d pins of a slice, one a symbol of the word
 PIPELINE_UI = 13              # ck312 launch edge to the word's first window, as in the lane
-PULSE_FIRST = 4               # symbols after the first word's first window
+PULSE_FIRST = 8               # symbols after the first word's first window
 PULSE_SPACING = 6             # symbols between slice pulses
 TOP_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
 TOP_CLOCKS = CLOCKS + ("ck312",)

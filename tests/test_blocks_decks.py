@@ -103,11 +103,11 @@ def test_pulse_records_leave_room_for_a_late_slice():
 
 
 def test_launch_counts_the_pipeline_from_the_clock_pins():
-    # B0 at symbol 4 of the word captured on the first ck312 edge (1.6 ns):
-    # 2 + 2 + 1 UI to its window 0, then 4 UI, plus half the 40 ps pin edge
-    assert decks.launch_time(0) == pytest.approx(1.6e-9 + 9 * 400e-12 + 20e-12, abs=1e-15)
-    # B1 at symbol 2 of the second word, launched on that first edge
-    assert decks.launch_time(1) == pytest.approx(1.6e-9 + 15 * 400e-12 + 20e-12, abs=1e-15)
+    # B0 at symbol 0 of the second word, captured on the second ck312 edge (4.8 ns):
+    # 5 UI to its window 0, plus half the 40 ps pin edge
+    assert decks.launch_time(0) == pytest.approx(1.6e-9 + 13 * 400e-12 + 20e-12, abs=1e-15)
+    # B1 at symbol 6 of that word
+    assert decks.launch_time(1) == pytest.approx(1.6e-9 + 19 * 400e-12 + 20e-12, abs=1e-15)
     assert decks.launch_time(6) - decks.launch_time(0) == pytest.approx(36 * 400e-12, abs=1e-15)
 
 
@@ -123,18 +123,19 @@ def test_pulse_words_send_one_symbol_of_each_slice_on_its_own_d_pin():
         below[symbol] = 0 if k < 5 else 16 * (k - 4)
         own = [a ^ b for a, b in zip(ffe.slice_words(codes), ffe.slice_words(below))]
         assert [word & mask for word, mask in zip(words, own)] == own, name
-    assert words[0] == 1 << 4 and words[1] == 1 << 10
+    # the first word carries no pulse
+    assert words[0] == 0 and words[1] == 1 << 0 | 1 << 14
 
 
 def test_d_sources_change_each_word_half_a_cycle_after_its_launch_edge():
     lines = decks.d_sources(decks.pulse_words(), 1.2)
     source = {line.split()[0]: line for line in lines}
-    # d4 (B0, symbol 4 of the first word) is held from the start and falls for word 1
-    assert source["vd4"].endswith("pwl(0.000000e+00 1.2 3.200000e-09 1.2 3.240000e-09 0.0)")
-    # d10 (B1, symbol 2 of word 1) is high for that word alone
-    assert source["vd10"].endswith("pwl(0.000000e+00 0.0 3.200000e-09 0.0 3.240000e-09 1.2 "
-                                   "6.400000e-09 1.2 6.440000e-09 0.0)")
-    assert source["vd0"].endswith("pwl(0.000000e+00 0.0)")
+    # d0 (B0, symbol 0 of word 1) is high for that word alone, from half a cycle after
+    # the first edge, and so is d14 (B1, symbol 6 of word 1)
+    for pin in ("vd0", "vd14"):
+        assert source[pin].endswith("pwl(0.000000e+00 0.0 3.200000e-09 0.0 3.240000e-09 1.2 "
+                                    "6.400000e-09 1.2 6.440000e-09 0.0)")
+    assert source["vd4"].endswith("pwl(0.000000e+00 0.0)")
     assert "rd55 dsrc55 d55 1000" in lines
 
 
