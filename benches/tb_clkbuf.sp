@@ -1,4 +1,4 @@
-* tx_clkbuf windows, trunk skew and delay match with the loads of seven slices
+* tx_clkbuf windows, edges, trunk skew and delay match with the loads of seven slices
 .include header.spice
 .include cells.spice
 .include $ROOT/spice/tx_ser84.sp
