@@ -322,7 +322,7 @@ Review of the revised plan
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
        after 64 decisions, so a time-out cannot tell them apart.
      - A stuck comparator is flagged from its decisions, when straight and swapped
-       disagree over more than 6 codes (15 ladder taps, RS2). The plan's second test,
+       disagree over more than 6 codes (19 ladder taps, RS2). The plan's second test,
        disagreement at the first code, was dropped (see below). The time-out is
        tested on the wait for the pads, which can really stall.
      - RTL bench cases stuck_high, stuck_low and pads_dead_timeout on the block
@@ -331,6 +331,86 @@ Review of the revised plan
        zcal_unfit_low at typ and slow, where the pull-up pass starts 1.4 and 0.7 mV
        from vdd/2 after the pull-down pass ends at code 0. A stuck comparator
        disagrees at every code, so the band test alone flags it at the seventh code.
+
+Review of the drawn segment
+---------------------------
+
+The lane with the drawn MSB segment was read again with its block benches, at the
+crossed corners too. The cases below were shown, and those that concern calibration
+and the pulse path were mended. RS4 (the level trim's timing in the flow), RS7 (the
+energy split) and RS8 (PRBS15 on transistors) are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - RS1
+     - At ss, 1.14 V and -40 C tx_cmp decided at vdd/2 one strobe late: its samplers
+       were 30 kohm into 441 fF, 356 fF of it the 4 by 4 um hold capacitors, and every
+       ZQ decision is at vdd/2. The mux switches were 64 to 89 kohm at vdd/2 there.
+       tb_cmp changed its input 32 ns before the strobe, not at the logic's timing.
+       The blocks bench stopped at slow and -40 C because tap_sel 146 sat 0.593 mV from
+       its string node after 62.7 ns, over half a step.
+     - Hold capacitors 2 by 2 um, samplers 4 um, swap NMOS 6 um, mux NMOS 3 um (first
+       level) and 6 um (second level). Level 2's PMOS tap and group switches sit in an
+       n-well on the level's top string node, so no node of that tree rises above its
+       well. No device was added.
+     - tb_cmp at the logic's timing decides at 1 mV in 1.91, 2.65, 1.40 and 2.35 ns
+       (typ, slow, fast, slow and cold) and holds at least 0.9996 of a toggle.
+       tb_calmux: on-resistance at vdd/2 slow and cold 17.5 kohm (zq) and 18.1 kohm
+       (pads), a 4 mV step onto vdd/2 leaves 19 to 38 uV of held difference there. At
+       typ, slow and fast the same figure is 117 to 149 uV, equal in every step
+       direction, so it is a static difference, not yet separated from settling.
+       tb_ladder: every mid-rail step within 0.35 mV of its node (half a step is
+       0.565 mV). The offset sigma rose (cmp_mismatch, open). Locked rows zdiff_cold,
+       rlm_cold, zdiff_hot and rlm_hot on the blocks bench.
+   * - RS2
+     - The stuck limits (3 codes in tx_zcal, 11 taps in tx_ltrim) flagged a good
+       comparator with 6 mV of offset at slow, and at 6.5 mV the level trim stopped at
+       its reset levels, about 1.6 % of good parts.
+     - Limits from a good comparator at 3 sigma of its own offset: 6 codes of the
+       smallest zq or rpu step (3.06 mV at slow) for 8.1 mV at vdd/2, and 19 taps of
+       vdd/1008 for 10.7 mV at vdd/4, where the resized comparator's sigma is 3.6 mV.
+     - Logic-bench cases offset_8mv (no flag, levels 0 21 42 63) and band_limit (6
+       codes no flag, 7 codes stuck) on the typ, slow and fast tables; stuck_high and
+       stuck_low still flag. Fault logic_band_limit is caught at every corner.
+   * - RS3
+     - tx_zcal's (low + high) >> 1 returned the first code past the crossing on an empty
+       or even band, so the code was one step strong at every corner and Zdiff always
+       under 100 ohm (98.3 to 99.1).
+     - The crossing is taken at (low + high - 1)/2 and the nearest code is returned. A
+       half-code tie, which one decision a code cannot split, goes to the lower code.
+     - Logic-bench case zcal_fraction: targets at x.30 and x.70 with +-2 mV of offset,
+       and x.30 with none, are found within half a code; x.70 with no offset gives the
+       lower code, 0.7 of a code weak, a stated limit. Codes on the block tables are now
+       14/14, 24/24 and 5/6 (typ, slow, fast).
+   * - RS5
+     - The pad's 10 ps duty-cycle error was made in tx_merge4, whose NOR output rose
+       through 22 fF in 153 ps against 101 ps falling.
+     - The NOR's pull-up and pull-down both at 1.1 times (2.2 and 1.98 um), which keeps
+       its switching point, and the NOR redrawn with its inner nodes and outputs on
+       neighbouring columns. Moving it beside the NAND would lengthen a pulse line in
+       the one-row 4:1 stage (46 ps of edge spread at typical in a trial).
+     - tb_mux41: 0 wrong bits, duty-cycle error 6.5, 3.6 and 1.4 ps (typ, slow, fast),
+       -0.8 to 6.9 ps over five mismatch seeds at slow. padpd: the bit at the pad
+       within -2.3 to +4.6 ps at the three corners. tx_seg_t's own configuration passes
+       with the redrawn NOR.
+   * - RS6
+     - The bench clock model carried schematic loads only, so tb_pgen, tb_mux41 and
+       padpd.py ran on 36 ps clock edges. The drawn segment carries 103 to 120 fF of
+       clock wire a phase, and with that on all seven slices the old tx_clkbuf gave 98
+       ps edges at slow.
+     - tx_mux41 carries half of the segment's extracted clock wire a phase, for the
+       binary slices too, and the bench clock model carries a whole segment's at every
+       tap. tx_clkbuf's last three stages are 1.5, 2.2 and 2.6 times wider.
+     - tb_clkbuf: edges 37.6, 53.2 and 27.2 ps (aim 54 ps at slow), windows 1.9, 5.8 and
+       3.5 ps, B-to-T 3.7, 4.0 and 3.4 ps; windows 3.8 and 7.4 ps at slow and cold and at
+       fast, hot and low supply. tb_pgen moved by at most 0.9 ps. The buffers' supply at
+       typical rose from 6.05 to 8.72 mW on the same loads.
 
 Crossed corners
 ---------------

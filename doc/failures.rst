@@ -340,8 +340,11 @@ KLU singular matrix in the tx_top pulse deck
 - Failed: with KLU and rshunt=1e12, the pulse deck of a faulted tx_top (a trunk section
   of 4.1 kohm between T1 and T0) reported a singular matrix at a PSP internal node during
   the operating point's gmin steps, and the bench counts that as a failed run.
-- Cause: not found. The intact tx_top at slow gave no such report, and both solvers gave
-  the same pulses (0.000 mV apart) on the intact deck at slow.
+- Cause: not found at first. The intact tx_top at slow gave no such report, and both
+  solvers gave the same pulses (0.000 mV apart) on the intact deck at slow. Later the
+  same report came from the intact deck at fast, 1.14 V and 125 C, at the internal
+  noise node of tx_calmux's open padn switch, which rshunt does not reach (see the note
+  on the slice-pulse deck's rerun below).
 - Fix: a pulse run that fails on a singular matrix runs again with the default solver,
   and the bench fails if that run fails too. The faulted deck then ran through on the
   default solver (a design-time run of the pulse deck and model at slow).
@@ -600,6 +603,8 @@ Stuck limit tighter than a good comparator's band
 - Cause: the limits were set from 3 impedance codes, about 13.5 mV, not from the
   comparator's own offset at the smallest step.
 - Fix: 6 codes and 15 taps, from 3 sigma (8.1 mV) at 3.06 mV a code and 1.128 mV a tap.
+  Once the comparator's hold capacitors were resized, its sigma at vdd/4 rose to 3.6 mV
+  (benches/cmp_mismatch.py), and the level trim's limit went to 19 taps (21.4 mV).
 
 ZQ code one step strong on an empty band
 ----------------------------------------
@@ -639,3 +644,64 @@ Merged bit long with the drawn NOR wires
   redrawn with its inner nodes and outputs on neighbouring columns (outputs 20.6 to
   22.1 fF extracted), and the inner nodes' 5 fF on the schematic. The bit at the pad is
   within -2.3 to +4.6 ps at the three corners (padpd).
+
+Slice-pulse deck rerun on the default solver at fast, 1.14 V, 125 C
+-------------------------------------------------------------------
+
+- Failed: the blocks run at fast, 1.14 V and 125 C spent 1,113 of its 1,639 CPU s in
+  the pulse stage, because the KLU run reported "singular matrix" at
+  n.xtop.xcalmux.xmmnpn.nsg13_lv_nmos#NOI and the whole deck ran again on the default
+  solver.
+- Cause: the operating point's first Newton pass finds the internal noise node of
+  tx_calmux's open padn switch singular, which rshunt does not reach. The lane deck met
+  the same at slow on the padp switch.
+- Fix: the pulse deck starts its operating point with gmin stepping (noopiter), as the
+  lane deck does. At the same corner there was no report and no rerun (404 s for the
+  pulses, 680 s for the run), with the same pulses. The default-solver rerun stays for
+  any other singular report.
+
+Slice B0's record disturbed by the serialisers' start-up state
+--------------------------------------------------------------
+
+- Failed: the blocks bench at tt, 1.2 V and -40 C, and at ss, 1.14 V and -40 C, stopped
+  with "near-end pulse does not settle back to its level before launch". B0's record
+  ended 0.6 mV (tt) and 2.8 mV (ss) from its level before launch, against peaks of 18.6
+  and 15.2 mV.
+- Cause: the dynamic latches of tx_ser84 float at the operating point, and what they
+  hold reaches the pads before the first word's symbols, here a burst of code 63 until
+  about 4.6 ns. Its tail still moved the pads when B0 pulsed at symbol 4 of the first
+  word, 0.5 ns later.
+- Fix: the pulse deck's first word is all code 0 and B0 pulses at symbol 0 of the
+  second word. At tt and -40 C B0's record then ends 0.025 mV from its level, against a
+  19.2 mV peak. The pulse run costs 8 to 16 % more.
+
+Blocks run above its CPU aim
+----------------------------
+
+- Failed: a blocks run costs 686 to 810 CPU s at the three corners and 680 s at fast,
+  1.14 V and 125 C, against an aim of about 300 s. The comparator searches went from
+  436 to 469 s down to 191 to 232 s, by a 1 ns step bound and by starting three of the
+  four searches at each common mode from the first one's flip, with a full search
+  again wherever a short one reaches its end.
+- Cause: the slice-pulse deck simulates tx_top (4,602 transistors with the T segments
+  extracted) over 22 to 24 ns in about 1,500 to 1,600 time points at about 0.26 s each.
+  About 30 % of the points follow the bench clocks' corners and most of the rest the
+  circuit's own edges, so the step bound is not the limit. A 40 ps step bound gave
+  fewer points but more CPU.
+- Fix: none yet that keeps the pulse records. The levers left are fewer transistors in
+  tx_top, shorter records, and the model's statistical eye (about 30 s of Python).
+
+Clock edges slow with the drawn clock wire
+------------------------------------------
+
+- Failed: with tx_seg_t's extracted clock wire on all seven slices, tb_clkbuf gave
+  98.0 ps edges at the slice taps at slow (66.3 ps at typical), against tx_clkbuf's
+  54 ps aim.
+- Cause: the drawn segment carries 103 to 120 fF a phase, about half of it coupling
+  between neighbouring phases that run side by side along each 4:1 row. The binary
+  slices had 1.5 fF a stage and the bench model 3 fF a slice, so each buffer had been
+  sized for about 0.3 pF but drives about 1.1 pF.
+- Fix: tx_mux41 carries half of the segment's extracted wire a phase, and tx_clkbuf's
+  last three stages are 1.5, 2.2 and 2.6 times wider, the smallest last stage that
+  meets 54 ps in a taper sweep on the bench clock tree. The buffers' supply at typical
+  rose from 6.05 to 8.72 mW on the same loads.

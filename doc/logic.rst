@@ -168,11 +168,14 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   is raised when the chosen codes still exceed 0.52 LSB, or when a reading finds no
   decision change over its taps.
 - Stuck comparator: flagged from the decisions themselves, when straight and swapped
-  disagree over more than 6 codes (15 taps on the ladder). A good comparator at 3
-  sigma of its own offset (8.1 mV) disagrees over 16.2 mV, which is at most 6 codes of
-  the smallest zq or rpu step on the corner tables (3.06 mV at slow) and 15 taps of
-  vdd/1008 at 1.14 V. A stuck comparator disagrees at every code, so it is flagged at
-  the seventh code or the sixteenth tap. Disagreement at the first
+  disagree over more than 6 codes (19 taps on the ladder). A good comparator at 3
+  sigma of its own offset at vdd/2 (8.1 mV, the largest sigma measured there before
+  the hold capacitors were resized) disagrees over 16.2 mV, which is at most 6 codes of
+  the smallest zq or rpu step on the corner tables (3.06 mV at slow). The level trim
+  reads the outer levels near vdd/4 and 3vdd/4, where the sigma is 3.6 mV
+  (benches/cmp_mismatch.py, five seeds), so its band is 21.4 mV, or 19 taps of vdd/1008
+  at 1.14 V. A stuck comparator disagrees at every code, so it is flagged at the
+  seventh code or the twentieth tap. Disagreement at the first
   code alone is no sign of it, since a good comparator disagrees there whenever the
   target sits at code 0.
 - The wait for the pads at the start of the level trim can really stall. The DAC is

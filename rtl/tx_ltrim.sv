@@ -98,9 +98,10 @@ module tx_ltrim (
     logic        sweep_clk, sweep_swap;
     logic [6:0]  reading;
 
-    // A good comparator at 3 sigma of its own offset (8.1 mV) disagrees over 16.2 mV, which is
-    // at most 15 taps of vdd/1008 at 1.14 V (1.128 mV).
-    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(15), .PERIOD(PERIOD)) sweep (
+    // A good comparator at 3 sigma of its own offset at vdd/4 (3.6 mV sigma over the mismatch
+    // seeds, 10.7 mV) disagrees over 21.4 mV, which is at most 19 taps of vdd/1008 at 1.14 V
+    // (1.128 mV).
+    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(19), .PERIOD(PERIOD)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(1'b0),
