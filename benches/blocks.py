@@ -213,16 +213,19 @@ def pulse_runs(folder, trim, vdd):
     same for every slice, so a slice that is late at the pad shows a late pulse.
     """
     top = (spice.ROOT / "spice" / "tx_top.sp").read_text()
-    try:
-        spice.run(decks.pulse_deck(*trim, vdd, top), folder, "pulses")
-    except spice.SimulationError:
-        # KLU can still report a singular matrix during the operating point's gmin
-        # steps. The run is then repeated with the default solver, which gave the
-        # same pulses to 0.001 mV where both ran.
-        if "singular matrix" not in (folder / "pulses.log").read_text(errors="replace"):
-            raise
-        say("pulse run: KLU found a singular matrix, run again with the default solver")
-        spice.run(decks.pulse_deck(*trim, vdd, top, solver="default"), folder, "pulses_default")
+    # KLU can still report a singular matrix at a PSP noise node during the
+    # operating point. The run is then repeated with a Newton start, and then with
+    # the default solver, which gave the same pulses to 0.001 mV where both ran.
+    attempts = (("klu", "pulses"), ("klu_newton", "pulses_newton"), ("default", "pulses_default"))
+    for index, (solver, name) in enumerate(attempts):
+        try:
+            spice.run(decks.pulse_deck(*trim, vdd, top, solver=solver), folder, name)
+            break
+        except spice.SimulationError:
+            log = (folder / f"{name}.log").read_text(errors="replace")
+            if "singular matrix" not in log or index == len(attempts) - 1:
+                raise
+            say(f"pulse run: {solver} found a singular matrix, run again with {attempts[index + 1][0]}")
     data = np.loadtxt(folder / "pulses.dat", ndmin=2)
     if data.ndim != 2 or data.shape[1] != 4 or len(data) < 100:
         raise BenchError(f"pulses.dat: unexpected shape {data.shape}")

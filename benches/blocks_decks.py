@@ -638,11 +638,16 @@ def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None):
     # the operating point, and rshunt ties every node to ground through 1 Tohm.
     # The op's first Newton pass can still find the internal noise node of an open
     # pad switch in tx_calmux singular, which rshunt does not reach, so the op
-    # starts with gmin stepping.
-    if solver == "klu":
-        lines.append(".options klu rshunt=1e12 noopiter")
-    elif solver != "default":
+    # starts with gmin stepping. At ss and -40 C gmin stepping can meet the same at
+    # an open ladder switch, where a plain Newton start converges, so that is the
+    # second choice ("klu_newton"). The default solver keeps rshunt, since the
+    # latches' held nodes float at cold.
+    options = {"klu": ".options klu rshunt=1e12 noopiter",
+               "klu_newton": ".options klu rshunt=1e12",
+               "default": ".options rshunt=1e12 noopiter"}
+    if solver not in options:
         raise ValueError(f"unknown solver {solver!r}")
+    lines.append(options[solver])
 
     body = ["save padp padn",
             # the time-step control refines the edges, the bound only holds the flat parts

@@ -290,7 +290,10 @@ def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
 def test_pulse_deck_solvers():
     top = (ROOT / "spice" / "tx_top.sp").read_text()
     assert ".options klu rshunt=1e12 noopiter" in decks.pulse_deck(15, 15, 1.2, top)
-    assert "klu" not in decks.pulse_deck(15, 15, 1.2, top, solver="default")
+    newton = decks.pulse_deck(15, 15, 1.2, top, solver="klu_newton")
+    assert ".options klu rshunt=1e12\n" in newton and "noopiter" not in newton
+    default = decks.pulse_deck(15, 15, 1.2, top, solver="default")
+    assert "klu" not in default and "rshunt=1e12" in default
     with pytest.raises(ValueError, match="solver"):
         decks.pulse_deck(15, 15, 1.2, top, solver="sparse")
 
@@ -313,15 +316,15 @@ def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path
 
     def run(deck, folder, name, timeout=None):
         calls.append((name, ".options klu" in deck))
-        if name == "pulses":
-            (folder / "pulses.log").write_text("Warning: singular matrix:  check node x\n")
+        if name in ("pulses", "pulses_newton"):
+            (folder / f"{name}.log").write_text("Warning: singular matrix:  check node x\n")
             raise blocks.spice.SimulationError("singular")
         pad_run(folder, {"T1": 300e-12})
         return {}
 
     monkeypatch.setattr(blocks.spice, "run", run)
     runs = blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == [("pulses", True), ("pulses_default", False)]
+    assert calls == [("pulses", True), ("pulses_newton", True), ("pulses_default", False)]
     for name, (t, v) in runs.items():
         rise = t[np.argmax(v > -0.45)]
         assert rise == pytest.approx(1.1e-9 if name == "T1" else 0.8e-9, abs=6e-12), name
@@ -420,3 +423,19 @@ def test_stage_clock_sums_each_stage_over_its_calls(monkeypatch):
     assert clock.figures() == {"cpu_levels_s": pytest.approx(3.5),
                                "cpu_comparator_s": pytest.approx(7.5),
                                "cpu_pulses_s": pytest.approx(9.0)}
+
+
+def test_pulse_runs_stop_when_the_default_solver_is_singular_too(tmp_path, monkeypatch):
+    import blocks
+
+    calls = []
+
+    def run(deck, folder, name, timeout=None):
+        calls.append(name)
+        (folder / f"{name}.log").write_text("Warning: singular matrix:  check node x\n")
+        raise blocks.spice.SimulationError("singular")
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.pulse_runs(tmp_path, (15, 15), 1.2)
+    assert calls == ["pulses", "pulses_newton", "pulses_default"]
