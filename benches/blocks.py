@@ -214,15 +214,20 @@ def pulse_runs(folder, trim, vdd):
     """
     top = (spice.ROOT / "spice" / "tx_top.sp").read_text()
     # KLU can still report a singular matrix at a PSP noise node during the
-    # operating point. The run is then repeated with a Newton start, and then with
-    # the default solver, which gave the same pulses to 0.001 mV where both ran.
-    attempts = (("klu", "pulses"), ("klu_newton", "pulses_newton"), ("default", "pulses_default"))
+    # operating point. The run is then made with the default solver, which gave
+    # the same pulses to 0.001 mV where both ran. A short run of the operating point
+    # alone tells it first, so a long KLU transient is not spent on it.
+    attempts = (("klu", "pulses"), ("default", "pulses_default"))
     for index, (solver, name) in enumerate(attempts):
         try:
+            if solver == "klu":
+                spice.run(decks.pulse_deck(*trim, vdd, top, solver=solver, op_only=True), folder,
+                          f"{name}_op")
             spice.run(decks.pulse_deck(*trim, vdd, top, solver=solver), folder, name)
             break
         except spice.SimulationError:
-            log = (folder / f"{name}.log").read_text(errors="replace")
+            logs = [folder / f"{name}_op.log", folder / f"{name}.log"]
+            log = "".join(path.read_text(errors="replace") for path in logs if path.exists())
             if "singular matrix" not in log or index == len(attempts) - 1:
                 raise
             say(f"pulse run: {solver} found a singular matrix, run again with {attempts[index + 1][0]}")

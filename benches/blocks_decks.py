@@ -614,7 +614,7 @@ def top_nets(ports):
     return nets
 
 
-def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None):
+def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None, op_only=False):
     """tx_top from its pins, the pads across 100 ohm; top_text is tx_top's SPICE level."""
     lines = head("* blocks: one-UI pulse of each slice through tx_top, others at code 0, into 100 ohm")
     lines += level_includes(cells_text, TOP_LEVELS)
@@ -638,17 +638,17 @@ def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None):
     # the operating point, and rshunt ties every node to ground through 1 Tohm.
     # The op's first Newton pass can still find the internal noise node of an open
     # pad switch in tx_calmux singular, which rshunt does not reach, so the op
-    # starts with gmin stepping. At ss and -40 C gmin stepping can meet the same at
-    # an open ladder switch, where a plain Newton start converges, so that is the
-    # second choice ("klu_newton"). The default solver keeps rshunt, since the
-    # latches' held nodes float at cold.
+    # starts with gmin stepping. At ss and -40 C KLU meets the same at an open ladder
+    # switch with either start, so the bench falls back on the default solver, which
+    # keeps rshunt, since the latches' held nodes float at cold.
     options = {"klu": ".options klu rshunt=1e12 noopiter",
-               "klu_newton": ".options klu rshunt=1e12",
                "default": ".options rshunt=1e12 noopiter"}
     if solver not in options:
         raise ValueError(f"unknown solver {solver!r}")
     lines.append(options[solver])
 
+    if op_only:
+        return "\n".join(lines + control(["op"]))
     body = ["save padp padn",
             # the time-step control refines the edges, the bound only holds the flat parts
             f"tran 5p {pulse_stop():.6e} 0 20p",

@@ -290,8 +290,8 @@ def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
 def test_pulse_deck_solvers():
     top = (ROOT / "spice" / "tx_top.sp").read_text()
     assert ".options klu rshunt=1e12 noopiter" in decks.pulse_deck(15, 15, 1.2, top)
-    newton = decks.pulse_deck(15, 15, 1.2, top, solver="klu_newton")
-    assert ".options klu rshunt=1e12\n" in newton and "noopiter" not in newton
+    op = decks.pulse_deck(15, 15, 1.2, top, op_only=True)
+    assert "\nop\n" in op and "tran " not in op and ".options klu rshunt=1e12 noopiter" in op
     default = decks.pulse_deck(15, 15, 1.2, top, solver="default")
     assert "klu" not in default and "rshunt=1e12" in default
     with pytest.raises(ValueError, match="solver"):
@@ -316,7 +316,7 @@ def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path
 
     def run(deck, folder, name, timeout=None):
         calls.append((name, ".options klu" in deck))
-        if name in ("pulses", "pulses_newton"):
+        if name == "pulses":
             (folder / f"{name}.log").write_text("Warning: singular matrix:  check node x\n")
             raise blocks.spice.SimulationError("singular")
         pad_run(folder, {"T1": 300e-12})
@@ -324,7 +324,7 @@ def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path
 
     monkeypatch.setattr(blocks.spice, "run", run)
     runs = blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == [("pulses", True), ("pulses_newton", True), ("pulses_default", False)]
+    assert calls == [("pulses_op", True), ("pulses", True), ("pulses_default", False)]
     for name, (t, v) in runs.items():
         rise = t[np.argmax(v > -0.45)]
         assert rise == pytest.approx(1.1e-9 if name == "T1" else 0.8e-9, abs=6e-12), name
@@ -338,13 +338,13 @@ def test_pulse_runs_fail_on_any_other_simulator_error(tmp_path, monkeypatch):
 
     def run(deck, folder, name, timeout=None):
         calls.append(name)
-        (folder / "pulses.log").write_text("Error: unknown subckt: tx_top\n")
+        (folder / f"{name}.log").write_text("Error: unknown subckt: tx_top\n")
         raise blocks.spice.SimulationError("failed")
 
     monkeypatch.setattr(blocks.spice, "run", run)
     with pytest.raises(blocks.spice.SimulationError):
         blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == ["pulses"]
+    assert calls == ["pulses_op"]
 
 
 # LEVELS FROM THE CELL NETLIST
@@ -438,4 +438,22 @@ def test_pulse_runs_stop_when_the_default_solver_is_singular_too(tmp_path, monke
     monkeypatch.setattr(blocks.spice, "run", run)
     with pytest.raises(blocks.spice.SimulationError):
         blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == ["pulses", "pulses_newton", "pulses_default"]
+    assert calls == ["pulses_op", "pulses_default"]
+
+
+def test_pulse_runs_skip_the_klu_transient_when_its_operating_point_is_singular(tmp_path, monkeypatch):
+    import blocks
+
+    calls = []
+
+    def run(deck, folder, name, timeout=None):
+        calls.append(name)
+        if name == "pulses_op":
+            (folder / f"{name}.log").write_text("Warning: singular matrix:  check node x\n")
+            raise blocks.spice.SimulationError("singular")
+        pad_run(folder, {})
+        return {}
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    blocks.pulse_runs(tmp_path, (15, 15), 1.2)
+    assert calls == ["pulses_op", "pulses_default"]
