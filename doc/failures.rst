@@ -705,3 +705,19 @@ Clock edges slow with the drawn clock wire
   last three stages are 1.5, 2.2 and 2.6 times wider, the smallest last stage that
   meets 54 ps in a taper sweep on the bench clock tree. The buffers' supply at typical
   rose from 6.05 to 8.72 mW on the same loads.
+
+Slice-pulse deck without an operating point at slow and cold
+-------------------------------------------------------------
+
+- Failed: the blocks bench at ss, 1.14 V and -40 C stopped in the slice-pulse stage.
+  KLU reported a singular matrix at the noise node of an open ladder tap switch
+  (n.xtop.xladder.xmmt1_8), and the default solver, then run without rshunt, lost the
+  operating point (every node NaN, "Timestep too small" at the first point).
+- Cause: in mission mode the ladder's group nodes float between open switches, and at
+  -40 C their leakage is too small for KLU's pivoting. KLU with a Newton start met the
+  same node. Without rshunt the latches' held nodes float too.
+- Fix: the default solver keeps rshunt=1e12, and the bench runs the operating point
+  alone with KLU first (28 s at slow and cold), so a singular report sends the run to
+  the default solver before a long KLU transient is spent. At slow and cold the
+  default solver took 8 minutes against KLU's 6.5, and both gave the same pulses to
+  2e-6 mV.
