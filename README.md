@@ -58,41 +58,50 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Smallest eye at 1e-12 | 85.6 mV | 77.6 mV | 91.0 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
 | Comparator's worst decision, 1 mV | 1.86 ns | 2.56 ns | 1.38 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe |
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
-| Comparator's own offset, sigma over five mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 2.5, 1.7, 2.7 mV | | | schematic, `benches/cmp_mismatch.py` at typical, outside CI (2.4 mV assumed by the trim's spare codes; open after three attempts) |
-| Logic bench | failures 0, checks 1495, no-fit cases flagged 18, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow and fast; logic bench |
+| Comparator's own offset, sigma over five mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.6, 2.1, 3.0 mV | | | schematic, `benches/cmp_mismatch.py` at typical and the logic's strobe timing, outside CI (2.4 mV assumed by the impedance trim's spare codes at vdd/2; open, see signoff/pending) |
+| Logic bench | failures 0, checks 1681, no-fit cases flagged 18, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow and fast; `signoff sim signoff/lane.toml logic --corner typ` on commit 45fa6cf |
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
 | Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
 | Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.3 / 4.9 ps | 3.6 / 2.0 ps | schematic, `benches/tb_driver.sp` |
 | Worst slice-to-slice spread at the pad, rise / fall | 6.4 / 3.0 ps | 9.1 / 4.0 ps | 4.1 / 2.0 ps | schematic, `benches/tb_driver.sp` at tb_leg's codes (plan 10 ps) |
 | 8:4 capture margin, worst side | 450 ps | 478 ps | 434 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
-| Clock window error, B-to-T clock spread | 0.13 ps, 0.91 ps | 2.41 ps, 0.92 ps | 1.54 ps, 0.90 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices (plan 10 ps each) |
-| Pulse width of tx_pgen, with and without the discharge pull-down | 399.6 / 406.9 ps | 396.9 / 408.7 ps | 397.1 / 402.4 ps | schematic, `benches/tb_pgen.sp` |
-| Pulse fall time, with and without the discharge pull-down | 48.3 / 55.4 ps | 72.6 / 83.7 ps | 34.7 / 40.1 ps | schematic, `benches/tb_pgen.sp` |
-| Hand-over gap from lane 0's fall to lane 1's rise, with and without the pull-down | -1.3 / -8.9 ps | 2.8 / -9.3 ps | 1.6 / -3.9 ps | schematic, `benches/tb_pgen.sp` (negative where the pulses overlap) |
-| T segment side at the pad, edge spread with and without tx_pgen's pull-down | 11.09 / 20.73 ps | 13.32 / 29.94 ps | 2.25 / 9.28 ps | schematic, `benches/padpd.py`, worst of padp and padn on 72 UI (T0's bit of 64 PRBS7 PAM4 symbols and its complement) |
-| Same, data-dependent jitter (spread of the rising or of the falling edges) | 2.05 / 2.00 ps | 5.93 / 6.36 ps | 1.42 / 1.39 ps | same run |
-| Same, falling edges late against rising, padp | 9.8 / 19.5 ps | 9.6 / 26.2 ps | 1.4 / 8.4 ps | same run |
-| Same, hand-over gaps at every run of ones, with and without | -1.6 to 0.4 / -9.3 to -6.9 ps | 1.7 to 3.1 / -10.4 to -8.6 ps | 1.3 to 2.7 / -4.2 to -2.6 ps | same run, at the pulse lines' 50 % points |
-| Same, eye width and height at mid-UI, with and without | 388.9 / 379.3 ps, 242.3 mV both | 386.7 / 370.1 ps, 230.4 mV both | 397.7 / 390.7 ps, 255.0 mV both | same run, one 16-unit segment into 50 ohm to vdd/2 |
-| Power of the two tx_mux41 of a segment, with and without the pull-down | 655 / 549 uW | 612 / 511 uW | 696 / 586 uW | same run |
-| 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 11.2 ps, 10.1 ps | 0, 12.7 ps, 9.7 ps | 0, 4.5 ps, 3.7 ps | schematic, `benches/tb_mux41.sp` |
+| Clock window error, B-to-T clock spread | 1.90 ps, 3.72 ps | 5.81 ps, 4.05 ps | 3.53 ps, 3.43 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices carrying the drawn clock wire, commit 0d8ce77 (plan 10 ps each) |
+| Slowest clock edge at the slice taps, 20-80 %, rising / falling | 37.6 / 35.8 ps | 53.2 / 52.4 ps | 27.2 / 26.6 ps | same run (tx_clkbuf aims at 54 ps at slow) |
+| Supply of the five clock buffers | 8.72 mW | 7.99 mW | 9.54 mW | same run |
+| Pulse width of tx_pgen, with and without the discharge pull-down | 398.3 / 405.8 ps | 394.5 / 406.4 ps | 395.9 / 401.3 ps | schematic, `benches/tb_pgen.sp`, commit fa94dc8 |
+| Pulse fall time, with and without the discharge pull-down | 48.8 / 56.0 ps | 73.4 / 84.6 ps | 35.0 / 40.7 ps | same run |
+| Hand-over gap from lane 0's fall to lane 1's rise, with and without the pull-down | 0.0 / -7.7 ps | 5.8 / -6.4 ps | 2.9 / -2.7 ps | same run (negative where the pulses overlap) |
+| T segment side at the pad, edge spread with and without tx_pgen's pull-down | 9.48 / 19.34 ps | 13.44 / 27.52 ps | 5.29 / 8.76 ps | schematic, `benches/padpd.py` on commit fa94dc8, worst of padp and padn on 72 UI (T0's bit of 64 PRBS7 PAM4 symbols and its complement) |
+| Same, data-dependent jitter (spread of the rising or of the falling edges) | 5.89 / 5.82 ps | 13.44 / 12.80 ps | 4.17 / 4.14 ps | same run |
+| Same, falling edges late against rising, padp (padn with the pull-down) | 4.1 / 13.9 ps (4.6) | 0.0 / 16.8 ps (-1.9) | -2.3 / 5.0 ps (-1.8) | same run |
+| Same, hand-over gaps at every run of ones, with and without | -3.2 to 5.1 / -10.7 to -2.4 ps | -2.6 to 10.5 / -14.9 to -1.3 ps | 0.6 to 6.3 / -4.8 to 0.8 ps | same run, at the pulse lines' 50 % points |
+| Same, eye width and height at mid-UI, with and without | 390.5 / 380.7 ps, 242.3 mV both | 386.6 / 372.5 ps, 230.4 / 230.3 mV | 394.7 / 391.2 ps, 255.0 mV both | same run, one 16-unit segment into 50 ohm to vdd/2 |
+| Power of the two tx_mux41 of a segment, with and without the pull-down | 677 / 570 uW | 631 / 531 uW | 721 / 610 uW | same run |
+| 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 10.0 ps, 6.5 ps | 0, 10.7 ps, 3.6 ps | 0, 3.7 ps, 1.4 ps | schematic, `benches/tb_mux41.sp`, commit fa94dc8 |
+| Same at slow over five mismatch samples | | wrong bits 0 in every sample, edge spread 12.8 to 22.1 ps, duty-cycle error -0.8 to 6.9 ps | | schematic, tb_mux41 with the kit's mismatch sections, seeds 1 to 5, a design-time script outside the repository |
 | Ladder's worst tap error | -0.042 LSB | -0.023 LSB | -0.033 LSB | schematic, blocks bench (every step within 0.0003 LSB of an eighth LSB in `benches/tb_ladder.sp`) |
-| Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 10.3, 16.3 kohm | 16.1, 25.7 kohm | 5.6, 8.7 kohm | schematic, `benches/tb_calmux.sp`, at vdd/2 in every case |
-| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 54.5 ns | 51.2 ns | 33.7 ns | same, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns (57.6 ns available) |
-| Error from the mux's open switches, other inputs at a rail | 1.1 uV | 16.4 uV (0.014 tap) | 0.2 uV | same, slow at 125 C |
-| Mux load on each pad at 1 GHz, mission mode | 1.20 fF | 1.25 fF | 1.17 fF | same, plus 1 fF of pad tap route in tx_top |
-| Comparator kickback at the selected pad, peak | 0.32 mV | 0.20 mV | 0.52 mV | same, pad behind 25 ohm and 200 fF |
+| Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 3.45, 5.12 kohm | 4.87, 7.25 kohm | 2.35, 3.49 kohm | schematic, `benches/tb_calmux.sp` on commit ead92ad; 17.5 and 18.1 kohm at ss, 1.14 V, -40 C (`benches/crossed.py`) |
+| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 54.2 ns | 16.7 ns | 33.9 ns | same, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns (57.6 ns available); 19.1 ns slow and cold |
+| Held difference at the sampler 57.6 ns after a 4 mV step onto vdd/2, worst of four steps | 131 uV | 149 uV | 118 uV | same; equal within 2 uV in every step direction, so mostly a static difference between the selected input and the tap, not separated from settling (a tenth of a tap is 113 to 125 uV); 38 uV slow and cold |
+| Error from the mux's open switches, other inputs at a rail | 1.3 uV | 15.6 uV (0.014 tap) | 0.2 uV | same; 0.24 tap at ff, 1.14 V, 125 C (`benches/crossed.py`) |
+| Comparator's worst decision at 1 mV, at the logic's strobe timing | 1.91 ns | 2.65 ns | 1.40 ns | schematic, `benches/tb_cmp.sp` on commit ead92ad, input changed one ck312 cycle after the read edge; 2.35 ns at ss, 1.14 V, -40 C, with at least 0.9996 of a 1 mV toggle held at every corner |
+| Mux load on each pad at 1 GHz, mission mode | 3.43 fF | 3.55 fF | 3.33 fF | same, plus 1 fF of pad tap route in tx_top |
+| Comparator kickback at the selected pad, peak | 0.35 mV | 0.23 mV | 0.59 mV | same, pad behind 25 ohm and 200 fF |
 
 The block benches in the lower rows were run once each at the three corners with
 `python3 benches/spice.py`, outside CI, and `benches/padpd.py` with
 `python3 benches/padpd.py typ|slow|fast`. Its chains without the pull-down are the same
 tx_pgen with Mdis's gate on vss, made from the netlist inside the bench. These rows come
 from runs with the wire estimates of the drawn MSB segment's extraction (18 fF into
-each pre-driver and 190 fF out of it, 12 fF pulse lines) and both pre-drivers at 2.5
-times. tb_ser84 and tb_clkbuf still put 4 fF on the 4:1 stage's output, which neither
-of their figures depends on. The trim codes that the RTL finds differ from
-tb_leg's nearest codes by up to two, because the loop takes the middle of the band
-where the straight and swapped decisions disagree. The rows that are not met or not
+each pre-driver and 190 fF out of it, 12 fF pulse lines, 22 fF on each NOR output of
+tx_merge4 and 5 fF on its stacks' inner nodes, and half of the segment's 103 to 120 fF
+of clock wire a phase on each 4:1 stage) and both pre-drivers at 2.5 times. tb_leg,
+tb_driver and tb_ser84 were not run again after the clock buffers were resized and the
+merge's NOR widened, so their rows are from the runs before. tb_ser84 and tb_clkbuf
+still put 4 fF on the 4:1 stage's output, which neither of their figures depends on.
+The trim codes that the RTL finds can differ from tb_leg's nearest codes by one,
+because one decision a code cannot split a half-code crossing, and the loop then takes
+the lower code. The rows that are not met or not
 built yet, with their reasons, are in signoff/pending. The failures met on the way
 are in doc/failures.rst, and the design review in doc/design_review.rst.
 
@@ -148,12 +157,23 @@ signoff's corner header and cell netlist:
 - tx_ladder at one operating point (every tap) and a decode check in transient,
 - tx_calmux, tx_swap and tx_cmp at the logic's 64 ns strobe, at vdd/2 through the
   replica's switch and at the four pad levels through the pad's switch, in both swap
-  orders, for the offsets and the decision time,
+  orders, for the offsets and the decision time. At each common mode the straight
+  order after a low prior is searched over its whole +-32 mV reach, and the other three
+  searches start from its flip and take the last six steps (+-3.9 mV); one that ends at
+  the edge of that reach is searched again in full,
 - the legs of all seven slices held at each of the 64 DAC codes into the channel deck
   and 100 ohm (pad levels), and at six codes in ac (swing, impedance, return loss),
 - tx_top from its pins, with one one-UI symbol of 1 from each slice in turn on d and
-  code 0 elsewhere (slice pulses), so the clock buffers, trunks and serialisers are in
-  the pulses. Each record's time zero is the slice's launch time from the clock pins.
+  code 0 elsewhere (slice pulses), after a first word of code 0 that flushes what the
+  serialisers' latches held at the operating point, so the clock buffers, trunks and
+  serialisers are in the pulses. Each record's time zero is the slice's launch time
+  from the clock pins. The deck runs with KLU, and its operating point is run alone
+  first, because KLU can find a PSP noise node of an open switch singular there (at
+  slow and cold, an open ladder tap); the deck then runs with the default solver.
+
+Every bench prints its CPU seconds as cpu_s, and the blocks bench each stage's as
+cpu_replica_s, cpu_ladder_s, cpu_levels_s, cpu_comparator_s, cpu_rtl_s,
+cpu_impedance_s, cpu_pulses_s and cpu_model_s.
 
 The RTL's calibration then runs in Icarus on those tables (benches/blocks_rtl.py), the
 pad tables are rerun at the trim codes it found, and the driver's figures are taken
