@@ -523,6 +523,50 @@ revision.
      - 2559 ps, 0.39 mV
      - 1360 ps, 0.37 mV
 
+After the calibration front end was resized (RS1) and the clock buffers with it
+(RS6), the sweep ran again with 3 runs at a time and was stopped part way to free the
+cores for a CI run. The rows below come from that run (`crossed.py --report`); tb_leg
+gave the same codes as above. tb_driver, tb_mux41, tb_pgen, tb_replica and tb_ser84
+were not run again, nor tb_ladder at ss_bcs and ff_wcs, so their rows above are from
+the cells before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench and figures, resized cells
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - tb_cmp at the logic's timing, worst decision at 1 mV, least share of a
+       toggle held
+     - 2349 ps, 0.9996
+     - 1989 ps, 0.9999
+     - 2639 ps, 0.9997
+     - 1405 ps, 0.9998
+   * - tb_calmux, worst on-resistance, settling at the sampler, held difference after
+       a 4 mV step onto vdd/2, open-switch error, kickback at the pad
+     - 18.1 kohm, 19.1 ns, 38 uV, 0.000002 tap, 0.16 mV
+     - 4.3 kohm, 38.5 ns, 113 uV, 0.24 tap, 0.60 mV
+     - 7.3 kohm, 16.6 ns, 148 uV, 0.014 tap, 0.24 mV
+     - 3.5 kohm, 33.9 ns, 119 uV, 0.0002 tap, 0.59 mV
+   * - tb_clkbuf with the drawn clock wire, window error, trunk skew
+     - 3.8 ps, 4.0 ps
+     - 7.4 ps, 3.5 ps
+     - 5.5 ps, 3.4 ps
+     - 3.7 ps, 4.1 ps
+   * - tb_ladder, worst tap error, decode misses, worst mid-rail step, settling
+     - -0.044 LSB, 0, -0.34 mV, 54.4 ns
+     - +0.004 / -0.029 LSB, 0, -0.10 mV, 50.4 ns
+     - not run again
+     - not run again
+
+The resized comparator decides within its strobe at every crossing. The wider mux
+switches leak more at fast, hot and low supply: 0.24 of a tap on the selected input,
+within the half tap that the level trim allows for each reading. The blocks bench
+calibrates at slow and cold (zpu 20, zpd 20, Zdiff 102.2 ohm, RLM 0.9988) and at fast,
+hot and low supply (8 / 10, 101.4 ohm, 0.9993), runs outside CI on this revision.
+
 Every block but the comparator worked at every crossing, within the margins that the
 locked corners are held to:
 
@@ -533,15 +577,13 @@ locked corners are held to:
 - The ladder selects every code, its taps are within 0.044 LSB, and it settles in
   43.4 ns at most, within the 64 ns strobe. The comparator decides within 2.6 ns of
   its 3.2 ns strobe at three crossings.
-- Slow and cold at vdd/2 the comparator decides on the input of the strobe before:
+- Before RS1, slow and cold at vdd/2 the comparator decided on the input of the strobe before:
   after the 2 mV step of tb_cmp's decision run it stays on the old side for one
   strobe and flips on the next (decisions at vdd/4 and 3vdd/4 in 2.3 and 1.3 ns).
   At 0.57 V both the NMOS and the PMOS input samplers (2 and 1 um) are near
   threshold at ss and -40 C, so the hold capacitors do not follow the input within
   the 32 ns that the decision run gives them. The cell before the hold capacitors
-  decided there in 2.46 ns. This is open (crossed_corners); the calibration's
-  replica comparisons sit at vdd/2, so a lagging decision there can move the
-  impedance codes. The calibration was not simulated at this crossing.
+  decided there in 2.46 ns. RS1 mended it (table above).
 - The trim range keeps at least 7.5 codes spare, against the three planned.
 - With the comparator before its hold capacitors, the input mux settled within
   20.2 ns of the 57.6 ns it has. Its on-resistance at vdd/2 rises to 88.6 kohm slow
