@@ -331,20 +331,25 @@ def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path
         assert t[0] == pytest.approx(-decks.UI, abs=6e-12) and t[-1] > 5.4 * decks.UI
 
 
-def test_pulse_runs_fail_on_any_other_simulator_error(tmp_path, monkeypatch):
+@pytest.mark.parametrize("message, tried", [
+    ("Error: unknown subckt: tx_top", ["pulses_op"]),
+    ("Warning: singular matrix:  check node x", ["pulses_op", "pulses_default"]),
+], ids=["other error", "singular on both solvers"])
+def test_pulse_runs_fail_on_another_error_or_a_second_singular_run(tmp_path, monkeypatch, message,
+                                                                      tried):
     import blocks
 
     calls = []
 
     def run(deck, folder, name, timeout=None):
         calls.append(name)
-        (folder / f"{name}.log").write_text("Error: unknown subckt: tx_top\n")
+        (folder / f"{name}.log").write_text(message + "\n")
         raise blocks.spice.SimulationError("failed")
 
     monkeypatch.setattr(blocks.spice, "run", run)
     with pytest.raises(blocks.spice.SimulationError):
         blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == ["pulses_op"]
+    assert calls == tried
 
 
 # LEVELS FROM THE CELL NETLIST
@@ -423,22 +428,6 @@ def test_stage_clock_sums_each_stage_over_its_calls(monkeypatch):
     assert clock.figures() == {"cpu_levels_s": pytest.approx(3.5),
                                "cpu_comparator_s": pytest.approx(7.5),
                                "cpu_pulses_s": pytest.approx(9.0)}
-
-
-def test_pulse_runs_stop_when_the_default_solver_is_singular_too(tmp_path, monkeypatch):
-    import blocks
-
-    calls = []
-
-    def run(deck, folder, name, timeout=None):
-        calls.append(name)
-        (folder / f"{name}.log").write_text("Warning: singular matrix:  check node x\n")
-        raise blocks.spice.SimulationError("singular")
-
-    monkeypatch.setattr(blocks.spice, "run", run)
-    with pytest.raises(blocks.spice.SimulationError):
-        blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == ["pulses_op", "pulses_default"]
 
 
 def test_pulse_runs_skip_the_klu_transient_when_its_operating_point_is_singular(tmp_path, monkeypatch):
