@@ -268,13 +268,16 @@ def check_impedance(bench, model, zpu, zpd):
     bench.check(abs(zpu - target) < 1, f"zpu {zpu} against {target:.2f}")
 
 
-async def case_nominal(bench, corner):
-    model = corner.part
+async def expect_good_part(bench, model):
     status, zpu, zpd, levels = await calibrate(bench, model)
     expect_flags(bench, status)
     check_impedance(bench, model, zpu, zpd)
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
     bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
+
+
+async def case_nominal(bench, corner):
+    await expect_good_part(bench, corner.part)
 
 
 async def case_noisy(bench, corner):
@@ -288,12 +291,7 @@ async def case_noisy(bench, corner):
 
 async def case_offset_8mv(bench, corner):
     """A good comparator at 8 mV of offset, about 3 sigma of its own: no flag, offset cancelled (RS2)."""
-    model = corner.part.changed(comparator=Comparator(offset=0.008))
-    status, zpu, zpd, levels = await calibrate(bench, model)
-    expect_flags(bench, status)
-    check_impedance(bench, model, zpu, zpd)
-    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
-    bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
+    await expect_good_part(bench, corner.part.changed(comparator=Comparator(offset=0.008)))
 
 
 async def case_zcal_fraction(bench, corner):
