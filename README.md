@@ -31,33 +31,32 @@ Results
 Every figure below is from the Python model, from the schematic (xschem leaf cells
 with estimated wire loads, SPICE above them) or, for the three T segments in the lane
 and blocks benches, from the extracted layout of tx_seg_t, as its row says. The lane
-and blocks rows come from `signoff sim signoff/lane.toml lane` at each corner on
-commit 4670e35 (one run a corner, three at a time, beside other runs). The logic row
-comes from the clean-clone CI run of commit 8af024a, and the logic and its tables have
-not changed since.
+and blocks rows come from the clean-clone run of `.ci/run` on commit d682165 (every
+bench of signoff/lane.toml at its corners, eight at a time on 8 cores).
 A run of 130 judged symbols (340.6 bits simulated a corner) proves no error rate: it
 shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 
 | Figure | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|
 | PRBS7 PAM4 symbols judged, errors | 130, 0 | 130, 0 | 130, 0 | T segments from the extracted layout, the rest schematic; whole lane on the codes the RTL found, through the channel ladder; lane bench |
-| Smallest far-end eye, height | 121.7 mV | 114.0 mV | 128.9 mV | same run (limit 50 mV at slow) |
-| Smallest far-end eye, width | 0.538 UI | 0.515 UI | 0.563 UI | same run (limit 0.35 UI at slow) |
-| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 30.5 mW (6.1 pJ/b) | 27.6 mW | 33.8 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
-| Latency, word capture to the pad | 15.94 ns | 16.23 ns | 15.73 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad; same run (limit 38.4 ns at slow) |
-| Model eye against the transistors, height and width error | 1.2 %, 7.0 % | 2.6 %, 11.9 % | 1.4 %, 3.7 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
-| CPU time of the lane decks | 2.66 s a bit | 2.42 s a bit | 3.28 s a bit | same run, one ngspice thread; the extracted T segments carry each finger as a device |
-| Trim codes found, pull-up / pull-down | 16 / 15 | 26 / 25 | 7 / 7 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches |
+| Smallest far-end eye, height | 119.4 mV | 111.7 mV | 126.1 mV | same run (limit 50 mV at slow) |
+| Smallest far-end eye, width | 0.534 UI | 0.503 UI | 0.554 UI | same run (limit 0.35 UI at slow) |
+| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 34.6 mW (6.9 pJ/b) | 31.1 mW | 37.8 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
+| Latency, word capture to the pad | 15.96 ns | 16.27 ns | 15.75 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad; same run (limit 38.4 ns at slow) |
+| Model eye against the transistors, height and width error | 1.7 %, 7.5 % | 3.0 %, 11.9 % | 1.2 %, 3.9 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
+| CPU time of the lane decks | 4.31 s a bit | 3.84 s a bit | 4.73 s a bit | same run, one ngspice thread; the extracted T segments carry each finger as a device, and every 4:1 stage now carries the drawn clock wire with its coupling between phases (2.66, 2.42 and 3.28 s a bit before) |
+| Trim codes found, pull-up / pull-down | 14 / 14 | 24 / 24 | 5 / 6 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches; 20 / 20 at ss, 1.14 V, -40 C and 8 / 10 at ff, 1.14 V, 125 C |
 | Level codes found | 0 21 42 63 | same | same | same |
 | FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model, trained on this corner's slice pulses |
-| Swing at the pad into 100 ohm, FFE off | 1.209 Vppd | 1.147 Vppd | 1.271 Vppd | schematic, blocks bench (limit 0.8 Vppd at slow) |
-| Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9971 to 0.9996 over five mismatch samples (limit 0.95) |
-| Differential output impedance, worst of four levels | 98.7 ohm | 99.1 ohm | 98.3 ohm | schematic, blocks bench; 98.6 to 98.8 ohm over five mismatch samples (limit 90 to 110) |
-| Return loss to 1.25 GHz | 19.6 dB | 20.0 dB | 19.6 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
-| Model's eye on the lane's 127 PRBS7 symbols | 104.6 mV, 0.542 UI | 97.3 mV, 0.543 UI | 110.6 mV, 0.551 UI | model on this corner's slice pulses through tx_top, blocks bench (limits 50 mV and 0.35 UI at slow) |
-| Smallest eye at 1e-12 | 85.6 mV | 77.6 mV | 91.0 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
-| Comparator's worst decision, 1 mV | 1.86 ns | 2.56 ns | 1.38 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe |
+| Swing at the pad into 100 ohm, FFE off | 1.197 Vppd | 1.137 Vppd | 1.257 Vppd | schematic, blocks bench (limit 0.8 Vppd at slow) |
+| Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9976 to 0.9995 over five mismatch samples, 0.9988 at ss, 1.14 V, -40 C and 0.9993 at ff, 1.14 V, 125 C (limit 0.95) |
+| Differential output impedance, worst of four levels | 101.1 ohm | 101.6 ohm | 100.9 ohm | schematic, blocks bench; 101.1 to 101.3 ohm over five mismatch samples, 102.2 ohm at ss, 1.14 V, -40 C and 101.4 ohm at ff, 1.14 V, 125 C (limit 90 to 110) |
+| Return loss to 1.25 GHz | 19.6 dB | 19.6 dB | 19.2 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
+| Model's eye on the lane's 127 PRBS7 symbols | 102.4 mV, 0.542 UI | 94.6 mV, 0.530 UI | 108.5 mV, 0.542 UI | model on this corner's slice pulses through tx_top, blocks bench (limits 50 mV and 0.35 UI at slow) |
+| Smallest eye at 1e-12 | 84.1 mV | 76.9 mV | 90.2 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
+| Comparator's worst decision, 1 mV | 1.92 ns | 2.64 ns | 1.42 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe; 2.37 ns at ss, 1.14 V, -40 C |
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
+| CPU time of a blocks run | 731 s | 717 s | 773 s | same run, one ngspice thread; comparator 230, 224, 247 s and slice pulses 412, 413, 444 s; 871 s at ss, 1.14 V, -40 C, where the pulses run on the default solver (aim about 300 s, open) |
 | Comparator's own offset, sigma over five mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.6, 2.1, 3.0 mV | | | schematic, `benches/cmp_mismatch.py` at typical and the logic's strobe timing, outside CI (2.4 mV assumed by the impedance trim's spare codes at vdd/2; open, see signoff/pending) |
 | Logic bench | failures 0, checks 1681, no-fit cases flagged 18, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow and fast; `signoff sim signoff/lane.toml logic --corner typ` on commit 45fa6cf |
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
@@ -79,7 +78,7 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Power of the two tx_mux41 of a segment, with and without the pull-down | 677 / 570 uW | 631 / 531 uW | 721 / 610 uW | same run |
 | 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 10.0 ps, 6.5 ps | 0, 10.7 ps, 3.6 ps | 0, 3.7 ps, 1.4 ps | schematic, `benches/tb_mux41.sp`, commit fa94dc8 |
 | Same at slow over five mismatch samples | | wrong bits 0 in every sample, edge spread 12.8 to 22.1 ps, duty-cycle error -0.8 to 6.9 ps | | schematic, tb_mux41 with the kit's mismatch sections, seeds 1 to 5, a design-time script outside the repository |
-| Ladder's worst tap error | -0.042 LSB | -0.023 LSB | -0.033 LSB | schematic, blocks bench (every step within 0.0003 LSB of an eighth LSB in `benches/tb_ladder.sp`) |
+| Ladder decode, settled tap against its string node at the end of the 64 ns hold | -0.12 mV | 0.33 mV | 0.25 mV | schematic, blocks bench (half a step is 0.565 to 0.625 mV); 0.38 mV at ss, 1.14 V, -40 C |
 | Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 3.45, 5.12 kohm | 4.87, 7.25 kohm | 2.35, 3.49 kohm | schematic, `benches/tb_calmux.sp` on commit ead92ad; 17.5 and 18.1 kohm at ss, 1.14 V, -40 C (`benches/crossed.py`) |
 | Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 54.2 ns | 16.7 ns | 33.9 ns | same, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns (57.6 ns available); 19.1 ns slow and cold |
 | Held difference at the sampler 57.6 ns after a 4 mV step onto vdd/2, worst of four steps | 131 uV | 149 uV | 118 uV | same; equal within 2 uV in every step direction, so mostly a static difference between the selected input and the tap, not separated from settling (a tenth of a tap is 113 to 125 uV); 38 uV slow and cold |
