@@ -279,13 +279,14 @@ taken out), capacitance-only extraction, and the row segment_zdiff. Its bench
 benches/segment.py finds the segment's own trim codes against the 196.9 ohm precision
 resistor and measures the differential impedance in both output states at the pad
 voltages of the lane's four levels, with dc operating points. These figures come from
-`signoff run signoff/tx_seg_t.toml`, on the extracted segment:
+`signoff run signoff/tx_seg_t.toml` in the clean-clone CI run of d682165, on the
+extracted segment with the redrawn merge:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Area (area_um2) | 39,679 um2 | | |
-| Wiring capacitance (wiring_fF) | 2,884 fF | | |
-| Segment zdiff, worst of both states and four levels (354.4 to 433.1 ohm) | 390.25 to 399.93 ohm over the three corners | | |
+| Wiring capacitance (wiring_fF) | 2,880 fF | | |
+| Segment zdiff, worst of both states and four levels (354.4 to 433.1 ohm) | 391.16 ohm | 399.93 ohm | 390.25 ohm |
 | Planted fault base_rppd_half, segment zdiff | 239.3 to 318.8 ohm, caught at every corner | | |
 
 The layout fault draws the base rppd of every leg at half its length. LVS passes
