@@ -366,8 +366,9 @@ energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        typ, slow and fast the same figure is 117 to 149 uV, equal in every step
        direction, so it is a static difference, not yet separated from settling.
        tb_ladder: every mid-rail step within 0.35 mV of its node (half a step is
-       0.565 mV). The offset sigma rose (cmp_mismatch, open). Locked rows zdiff_cold,
-       rlm_cold, zdiff_hot and rlm_hot on the blocks bench.
+       0.565 mV). The offset sigma rose (cmp_mismatch, open). Locked rows on the
+       blocks bench in the CI run of d682165: zdiff_cold 102.2 ohm and rlm_cold 0.9988
+       (codes 20/20), zdiff_hot 101.4 ohm and rlm_hot 0.9993 (codes 8/10).
    * - RS2
      - The stuck limits (3 codes in tx_zcal, 11 taps in tx_ltrim) flagged a good
        comparator with 6 mV of offset at slow, and at 6.5 mV the level trim stopped at
@@ -387,7 +388,8 @@ energy split) and RS8 (PRBS15 on transistors) are not covered yet.
      - Logic-bench case zcal_fraction: targets at x.30 and x.70 with +-2 mV of offset,
        and x.30 with none, are found within half a code; x.70 with no offset gives the
        lower code, 0.7 of a code weak, a stated limit. Codes on the block tables are now
-       14/14, 24/24 and 5/6 (typ, slow, fast).
+       14/14, 24/24 and 5/6 (typ, slow, fast), and Zdiff 101.1, 101.6 and 100.9 ohm
+       (blocks bench, CI run of d682165).
    * - RS5
      - The pad's 10 ps duty-cycle error was made in tx_merge4, whose NOR output rose
        through 22 fF in 153 ps against 101 ps falling.
@@ -410,7 +412,8 @@ energy split) and RS8 (PRBS15 on transistors) are not covered yet.
      - tb_clkbuf: edges 37.6, 53.2 and 27.2 ps (aim 54 ps at slow), windows 1.9, 5.8 and
        3.5 ps, B-to-T 3.7, 4.0 and 3.4 ps; windows 3.8 and 7.4 ps at slow and cold and at
        fast, hot and low supply. tb_pgen moved by at most 0.9 ps. The buffers' supply at
-       typical rose from 6.05 to 8.72 mW on the same loads.
+       typical rose from 6.05 to 8.72 mW on the same loads, and the lane's power at
+       typical from 30.5 to 34.6 mW (CI run of d682165).
 
 Crossed corners
 ---------------
