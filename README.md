@@ -44,7 +44,7 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 34.6 mW (6.9 pJ/b) | 31.1 mW | 37.8 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
 | Latency, word capture to the pad | 15.96 ns | 16.27 ns | 15.75 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad; same run (limit 38.4 ns at slow) |
 | Model eye against the transistors, height and width error | 1.7 %, 7.5 % | 3.0 %, 11.9 % | 1.2 %, 3.9 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
-| CPU time of the lane decks | 4.31 s a bit | 3.84 s a bit | 4.73 s a bit | same run, one ngspice thread; the extracted T segments carry each finger as a device, and every 4:1 stage now carries the drawn clock wire with its coupling between phases (2.66, 2.42 and 3.28 s a bit before) |
+| CPU time of the lane decks | 4.31 s a bit | 3.84 s a bit | 4.73 s a bit | same run, one ngspice thread; 3.36, 2.99 and 3.89 s a bit in the clean-clone CI run of 530dcfd, with the same figures in every other row, so CPU time moves with the machine's load by up to a third. The extracted T segments carry each finger as a device, and every 4:1 stage now carries the drawn clock wire with its coupling between phases (2.66, 2.42 and 3.28 s a bit before) |
 | Trim codes found, pull-up / pull-down | 14 / 14 | 24 / 24 | 5 / 6 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches; 20 / 20 at ss, 1.14 V, -40 C and 8 / 10 at ff, 1.14 V, 125 C |
 | Level codes found | 0 21 42 63 | same | same | same |
 | FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model, trained on this corner's slice pulses |
