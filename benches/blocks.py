@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -37,22 +36,15 @@ def say(text):
     print(text.replace("=", ":"))
 
 
-def cpu_seconds():
-    """CPU of this process and of every child it has waited for (ngspice, the RTL)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 class StageClock:
     """CPU seconds spent in each named stage of the bench, summed over its calls."""
 
     def __init__(self):
         self.seconds = {}
-        self.last = cpu_seconds()
+        self.last = spice.cpu_seconds()
 
     def lap(self, stage):
-        now = cpu_seconds()
+        now = spice.cpu_seconds()
         self.seconds[stage] = self.seconds.get(stage, 0.0) + now - self.last
         self.last = now
 
@@ -389,7 +381,7 @@ def main():
     except (spice.SimulationError, BenchError, ValueError, OSError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     figures["wall_s"] = time.time() - wall
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

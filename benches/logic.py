@@ -2,7 +2,6 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -150,9 +149,7 @@ def main():
         print(f"reset test exited {failed}; see {log}", file=sys.stderr)
         return 1
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    cpu = spice.cpu_seconds()
     print(f"logic bench: wall {time.time() - wall:.0f} s (tables {tables_wall:.0f} s), cpu {cpu:.0f} s")
     print(f"failures = {bench['failures']}")
     print(f"checks = {bench['checks']}")

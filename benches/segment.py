@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -236,9 +235,7 @@ def main():
     except (spice.SimulationError, BenchError, ValueError, OSError) as error:
         print(f"segment bench failed: {error}", file=sys.stderr)
         return 1
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    result["cpu_s"] = spice.cpu_seconds()
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -108,6 +109,13 @@ def prepare(folder, corner=None, cells=None):
 
 FAILURE = re.compile(r"^\s*Error|ignored!|simulation\(s\) aborted|Timestep too small|"
                      r"singular matrix|^\s*meas.* failed!", re.M | re.I)
+
+
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for (ngspice, the RTL)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run(deck, folder, name="deck", timeout=None):

@@ -419,7 +419,7 @@ def test_stage_clock_sums_each_stage_over_its_calls(monkeypatch):
     import blocks
 
     readings = iter([10.0, 12.5, 20.0, 21.0, 30.0])
-    monkeypatch.setattr(blocks, "cpu_seconds", lambda: next(readings))
+    monkeypatch.setattr(blocks.spice, "cpu_seconds", lambda: next(readings))
     clock = blocks.StageClock()
     clock.lap("levels")
     clock.lap("comparator")
