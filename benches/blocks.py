@@ -280,7 +280,7 @@ def run(keep=None):
                   spice.ROOT / "build" / "runs" / f"blocks-{spice.corner_name()}").resolve()
     spice.prepare(folder)
     channel.write_spice(folder / "channel.sp")
-    cells = decks.unique_subckts((folder / "cells.spice").read_text())
+    cells = decks.merge_parallel(decks.unique_subckts((folder / "cells.spice").read_text()))
     (folder / "cells.spice").write_text(cells)
     segments = decks.segment_text(spice.ROOT)
     clock = StageClock()

@@ -102,6 +102,111 @@ def unique_subckts(cells_text):
     return "".join(kept)
 
 
+# PARALLEL FINGERS
+# The extraction lists every finger of a wide transistor as its own device: 574
+# in tx_seg_t for 286 distinct ones. Fingers on the same four nets with the same
+# model, w, l and other parameters are one call with m fingers. The kit scales a
+# device's threshold mismatch by its whole area, and its junctions are linear in
+# area and perimeter, so the call takes the fingers' mean junction geometry.
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+JUNCTION = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    """A plain SPICE number such as 0.13u or 2.26e-6; ValueError for an expression."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
+    if not found or (found.group(2) and found.group(2)[0] not in SCALE):
+        raise ValueError(f"not a plain number: {text!r}")
+    return float(found.group(1)) * (SCALE[found.group(2)[0]] if found.group(2) else 1.0)
+
+
+def transistor_call(line):
+    """(name, [d, g, s, b], model, {parameter: text}) of a kit transistor call, else None."""
+    words = line.split()
+    if len(words) < 6 or words[0][0] not in "xX" or words[5].lower() not in MOS_MODELS:
+        return None
+    params = {}
+    for word in words[6:]:
+        key, equal, value = word.partition("=")
+        if not equal or not value:
+            return None
+        params[key.lower()] = value
+    try:
+        for value in params.values():
+            spice_number(value)
+    except ValueError:
+        return None
+    return words[0], words[1:5], words[5].lower(), params
+
+
+def merge_parallel(cells_text):
+    """The cell netlist with parallel fingers of each subcircuit called once, m times."""
+    text = re.sub(r"\n\+", " ", cells_text)
+    out = []
+    body = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            out.append(line)
+            body = []
+            continue
+        if body is not None and words and words[0].lower().startswith(".ends"):
+            out += merged_fingers(body)
+            out.append(line)
+            body = None
+            continue
+        (out if body is None else body).append(line)
+    if body is not None:
+        raise ValueError("subcircuit without .ends")
+    return "\n".join(out) + "\n"
+
+
+def merged_fingers(lines):
+    groups, order = {}, []
+    for line in lines:
+        call = transistor_call(line)
+        if call is None:
+            order.append(line)
+            continue
+        name, (drain, gate, source, bulk), model, params = call
+        params = dict(params)
+        if source < drain:
+            drain, source = source, drain
+            params.update({key: params[other] for key, other in JUNCTION.items() if other in params})
+            for key, other in JUNCTION.items():
+                if other not in call[3]:
+                    params.pop(key, None)
+        count = spice_number(params.pop("m", "1"))
+        junction = {key: spice_number(params.pop(key)) for key in list(params) if key in JUNCTION}
+        key = (drain, gate, source, bulk, model, tuple(sorted(params.items())), tuple(sorted(junction)))
+        if key not in groups:
+            groups[key] = [name, 0.0, dict.fromkeys(junction, 0.0), line, 0]
+            order.append(key)
+        group = groups[key]
+        group[4] += 1
+        group[1] += count
+        for parameter, value in junction.items():
+            group[2][parameter] += count * value
+    merged = []
+    for item in order:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        drain, gate, source, bulk, model, params, _ = item
+        name, count, junction, first, fingers = groups[item]
+        if fingers == 1:
+            merged.append(first)
+            continue
+        words = [name, drain, gate, source, bulk, model]
+        words += [f"{key}={total / count:.6g}" for key, total in junction.items()]
+        words += [f"{key}={value}" for key, value in params]
+        words.append(f"m={count:g}")
+        merged.append(" ".join(words))
+    return merged
+
+
 def without_loads(lines):
     return [line for line in lines if " cparasitic " not in f" {line.lower()} "]
 
@@ -328,9 +433,11 @@ def ladder_deck(vdd, cells_text):
 STROBE = 64e-9                # s, the logic's strobe period
 STROBE_HIGH = 3.2e-9          # s, one ck312 cycle
 STROBE_EDGE = 50e-12
-SEARCH_STEPS = 9              # successive approximation, halving from FIRST_STEP
+# Seven steps end on 0.25 mV, a fifth of the level trim's 1.19 mV step and well
+# under the offset's 2 to 3.6 mV sigma; nine (0.06 mV) cost a third more strobes.
+SEARCH_STEPS = 7              # successive approximation, halving from FIRST_STEP
 FIRST_STEP = 16e-3            # V, so the search reaches 32 mV either side
-NARROW_STEPS = 6              # the same last steps from a start near the flip, 3.9 mV either side
+NARROW_STEPS = 4              # the same last steps from a start near the flip, 3.75 mV either side
 PRIOR = 40e-3                 # V from the tap at the strobe before each search strobe
 UPDATE_AFTER = 5e-9           # s from the strobe's rise to the search's update window
 UPDATE_WIDTH = 10e-9
@@ -342,7 +449,7 @@ TAP_OHM = {"typ": 15.8e3, "slow": 18.9e3, "fast": 13.4e3}
 PAD_OHM = 25.0                # driver half against its pad, as the pads present it
 CAL_SEL = {"replica": 0, "pad": 2}   # the logic's cal_sel for zq and padp
 SEARCH_F = "1p"
-# The search steps the node by 0.06 mV and toggles it by 1 mV at up to 0.95 V. At the
+# The search steps the node by 0.25 mV and toggles it by 1 mV at up to 0.95 V. At the
 # default relative tolerance (1e-3) the node voltages carry about 1 mV of solver error,
 # which the latch then decides on, so the search runs ten times tighter.
 SEARCH_RELTOL = 1e-4
@@ -533,6 +640,13 @@ PIPELINE_UI = 13              # ck312 launch edge to the word's first window, as
 PULSE_FIRST = 8               # symbols after the first word's first window
 PULSE_SPACING = 6             # symbols between slice pulses
 TOP_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_top"]
+# The replica, the ladder, the swap and the comparator reach the pads only through
+# tx_calmux's open switches, and nothing in them moves while the slices pulse. The
+# pulse deck leaves their 614 transistors out of tx_top and keeps the mux.
+IDLE_IN_PULSES = ("tx_replica", "tx_ladder", "tx_swap", "tx_cmp")
+# At typical, 2e-3 against the default 1e-3 moved the model's eye by 0.02 mV and
+# 0.0001 UI and the pulse edges by 0.3 ps, and cut the deck's Newton iterations by a tenth.
+PULSE_RELTOL = 2e-3
 TOP_CLOCKS = CLOCKS + ("ck312",)
 CALIBRATION_INPUTS = re.compile(r"cal_en|cal_sel\d+|tap_sel\d+|cmp_swap|cmp_clk")
 
@@ -614,10 +728,35 @@ def top_nets(ports):
     return nets
 
 
+def without_calls(text, subckt, cells):
+    """text with subckt's calls to cells dropped; each of cells must be called there."""
+    text = re.sub(r"\n\+", " ", text)
+    out, inside, dropped = [], False, set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() == subckt
+        elif words and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words and words[0][0] in "xX":
+            cell = [word for word in words[1:] if "=" not in word][-1].lower()
+            if cell in cells:
+                dropped.add(cell)
+                continue
+        out.append(line)
+    missing = sorted(set(cells) - dropped)
+    if missing:
+        raise ValueError(f"{subckt} calls no {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
 def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None, op_only=False):
     """tx_top from its pins, the pads across 100 ohm; top_text is tx_top's SPICE level."""
     lines = head("* blocks: one-UI pulse of each slice through tx_top, others at code 0, into 100 ohm")
-    lines += level_includes(cells_text, TOP_LEVELS)
+    if not level_includes(cells_text, ["tx_top"]):
+        raise ValueError("the pulse deck needs tx_top's own SPICE level, not one in the cell netlist")
+    lines += level_includes(cells_text, TOP_LEVELS[:-1])
+    lines += [without_calls(top_text, "tx_top", IDLE_IN_PULSES).rstrip()]
     lines += ["vdd vdd 0 {vdd}"]
     lines += trim_sources(zpu, zpd)
 
@@ -645,7 +784,7 @@ def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None, op_only=F
                "default": ".options rshunt=1e12 noopiter"}
     if solver not in options:
         raise ValueError(f"unknown solver {solver!r}")
-    lines.append(options[solver])
+    lines.append(f"{options[solver]} reltol={PULSE_RELTOL:g}")
 
     if op_only:
         return "\n".join(lines + control(["op"]))

@@ -628,7 +628,8 @@ def run(mode, solver="klu", symbols=None):
 
     spice.prepare(folder)
     # a listed cell that calls others brings their definitions twice
-    cells = blocks_decks.unique_subckts((folder / "cells.spice").read_text())
+    cells = blocks_decks.merge_parallel(
+        blocks_decks.unique_subckts((folder / "cells.spice").read_text()))
     (folder / "cells.spice").write_text(cells)
     channel.write_spice(folder / "channel.sp")
     if mode == "lane":

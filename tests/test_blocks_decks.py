@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import blocks_decks as decks  # noqa: E402
+import spice  # noqa: E402
 from model import ffe  # noqa: E402
 
 ONE_INPUT = ("in pad zpu0 zpu1 zpu2 zpu3 zpu4 zpd0 zpd1 zpd2 zpd3 zpd4 vdd vss").split()
@@ -81,6 +82,7 @@ CALIBRATION_PORTS = (["cal_en", "cal_sel0", "cal_sel1"] + [f"tap_sel{b}" for b i
 def top_text(ports):
     lines = [".subckt tx_top " + " ".join(ports[:5])]
     lines += ["+ " + " ".join(ports[k:k + 12]) for k in range(5, len(ports), 12)]
+    lines += [f"x{k} zq vdd vss {cell}" for k, cell in enumerate(decks.IDLE_IN_PULSES)]
     return "\n".join(lines + [".ends tx_top", ""])
 
 
@@ -168,6 +170,89 @@ def test_pulse_deck_holds_the_calibration_pins_of_tx_top():
     shuffled = ports[::-1]
     nets = dict(zip(shuffled, top_line(decks.pulse_deck(15, 15, 1.2, top_text(shuffled)))))
     assert nets["cal_sel1"] == "0" and nets["d55"] == "d55" and nets["vdd"] == "vdd"
+
+
+def test_pulse_deck_leaves_out_the_idle_calibration_cells_and_keeps_the_mux():
+    deck = decks.pulse_deck(15, 15, 1.2, (ROOT / "spice" / "tx_top.sp").read_text())
+    calls = [line.split()[-1] for line in deck.splitlines() if line[:1] in "xX" and line.split()]
+    assert "tx_calmux" in calls and calls.count("tx_clkbuf") == 5
+    assert not set(decks.IDLE_IN_PULSES) & set(calls)
+    assert ".include $ROOT/spice/tx_top.sp" not in deck and ".subckt tx_top " in deck
+    assert "xcalmux zq rpu padp padn cal_sel0 cal_sel1 node vdd vss tx_calmux" in deck
+    assert "reltol=0.002" in deck
+
+
+def test_without_calls_drops_only_the_named_cells_of_the_named_subcircuit():
+    text = (".subckt top a b\nx1 a b tx_ladder\nx2 a\n+ b tx_cmp\nx3 a b tx_calmux\nc1 a 0 1f\n.ends\n"
+            ".subckt other a\nx4 a tx_ladder\n.ends\n")
+    kept = decks.without_calls(text, "top", ("tx_ladder", "tx_cmp"))
+    assert "x1 " not in kept and "x2 " not in kept
+    assert "x3 a b tx_calmux" in kept and "c1 a 0 1f" in kept and "x4 a tx_ladder" in kept
+    with pytest.raises(ValueError, match="tx_swap"):
+        decks.without_calls(text, "top", ("tx_ladder", "tx_swap"))
+    with pytest.raises(ValueError, match="tx_ladder"):
+        decks.without_calls(text, "missing", ("tx_ladder",))
+
+
+FINGERS = """.subckt seg a b vdd vss
+X0 a g vdd vdd sg13_lv_pmos ad=0.3p pd=2u as=0.5p ps=3u w=1.5u l=0.13u pre_layout=0
+X1 vdd g a vdd sg13_lv_pmos ad=0.2p pd=1u as=0.4p ps=2.5u w=1.5u l=0.13u pre_layout=0
+X2 a g vdd vdd sg13_lv_pmos ad=0.3p pd=2u as=0.5p ps=3u w=1.5u l=0.13u pre_layout=0 m=2
+X3 a g vdd vdd sg13_lv_pmos ad=0.3p pd=2u as=0.5p ps=3u w=1u l=0.13u pre_layout=0
+X4 b g vss vss sg13_lv_nmos w=1u l={lmin} ng=1 m=1
+X5 b g vss vss sg13_lv_nmos w=1u l={lmin} ng=1 m=1
+C0 a vss 1f
+.ends
+"""
+
+
+def finger_calls(text):
+    return [decks.transistor_call(line) for line in text.splitlines() if decks.transistor_call(line)]
+
+
+def test_parallel_fingers_become_one_call_that_keeps_their_junctions():
+    merged = decks.merge_parallel(FINGERS)
+    calls = {call[0]: call for call in finger_calls(merged)}
+    # X1 is X0 with drain and source swapped, so its ad and as swap too
+    name, nets, model, params = calls["X0"]
+    assert sorted(calls) == ["X0", "X3"] and nets == ["a", "g", "vdd", "vdd"]
+    assert float(params["m"]) == 4
+    assert decks.spice_number(params["ad"]) * 4 == pytest.approx((0.3 + 0.4 + 2 * 0.3) * 1e-12)
+    assert decks.spice_number(params["as"]) * 4 == pytest.approx((0.5 + 0.2 + 2 * 0.5) * 1e-12)
+    assert decks.spice_number(params["ps"]) * 4 == pytest.approx((3 + 1 + 2 * 3) * 1e-6)
+    assert params["w"] == "1.5u" and params["pre_layout"] == "0"
+    # another width stays apart, written as it came; expressions are left alone
+    assert "X3 a g vdd vdd sg13_lv_pmos ad=0.3p pd=2u as=0.5p ps=3u w=1u l=0.13u pre_layout=0" in merged
+    assert "X4 b g vss vss sg13_lv_nmos w=1u l={lmin} ng=1 m=1" in merged
+    assert "X5 b g vss vss sg13_lv_nmos w=1u l={lmin} ng=1 m=1" in merged
+    assert "C0 a vss 1f" in merged and merged.index("X0") < merged.index("X3") < merged.index("C0")
+    with pytest.raises(ValueError, match="ends"):
+        decks.merge_parallel(".subckt seg a\nX0 a g vdd vdd sg13_lv_pmos w=1u l=0.13u\n")
+
+
+SPLIT = """.subckt pair d g vdd
+X0 d g vdd vdd sg13_lv_pmos ad=0.3p pd=2u as=0.5p ps=3u w=1.5u l=0.13u
+X1 vdd g d vdd sg13_lv_pmos ad=0.2p pd=1u as=0.6p ps=3.5u w=1.5u l=0.13u
+X2 d g vdd vdd sg13_lv_pmos ad=0.4p pd=2.5u as=0.5p ps=3u w=1.5u l=0.13u
+.ends
+"""
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_merged_fingers_draw_the_same_current_and_charge(tmp_path, corner):
+    # three fingers with unequal junctions, one of them turned round, against their one call
+    # the first copy conducts into 0 V, the second is off and charges through 20 kohm
+    deck = ("* fingers\n.include header.spice\n.include cells.spice\nvdd vdd 0 1.2\nvg g 0 0.4\n"
+            "vd d 0 0\nx1 d g vdd pair\nvs src 0 pulse(0 1.2 1n 50p 50p 1 2)\nrs src s 20k\n"
+            "x2 s vdd vdd pair\n.control\nop\nlet idc = i(vd)\necho \"idc = $&idc\"\n"
+            "tran 2p 1.6n\nmeas tran vmid find v(s) at=1.08n\n.endc\n.end\n")
+    figures = {}
+    for name, cells in (("split", SPLIT), ("merged", decks.merge_parallel(SPLIT))):
+        folder = spice.prepare(tmp_path / name, corner=corner, cells=cells)
+        figures[name] = spice.run(deck, folder, "fingers")
+    assert figures["merged"]["idc"] == pytest.approx(figures["split"]["idc"], rel=1e-6)
+    assert figures["merged"]["vmid"] == pytest.approx(figures["split"]["vmid"], rel=1e-5)
+    assert 1e-4 < figures["split"]["idc"] and 0.05 < figures["split"]["vmid"] < 1.15
 
 
 def test_pulse_deck_refuses_a_tx_top_it_cannot_drive():

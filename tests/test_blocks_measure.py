@@ -298,7 +298,7 @@ def test_decode_check_fails_a_wrong_selection_or_garbled_record(tmp_path):
 
 STROBE = 64e-9
 HIGH = 3.2e-9
-STEPS = 9
+STEPS = 7
 FIRST = 16e-3
 PRIOR = 40e-3
 
@@ -345,14 +345,14 @@ def test_search_finds_known_offsets_in_both_orders(tmp_path):
         for prior in (-1, 1):
             flip, decision, lost = bm.search_result(
                 search_record(tmp_path / "s.dat", offset, prior=prior), STROBE, STEPS, VDD)
-            assert flip == pytest.approx(-offset, abs=0.07e-3) and not lost
-            assert bm.order_offsets(flip, False) == pytest.approx(offset, abs=0.07e-3)
+            assert flip == pytest.approx(-offset, abs=0.26e-3) and not lost
+            assert bm.order_offsets(flip, False) == pytest.approx(offset, abs=0.26e-3)
             assert decision == pytest.approx(0.7e-9, abs=0.02e-9)
             flip, decision, lost = bm.search_result(
                 search_record(tmp_path / "w.dat", offset, swapped=True, prior=prior, delay=0.9e-9),
                 STROBE, STEPS, VDD)
-            assert flip == pytest.approx(offset, abs=0.07e-3) and not lost
-            assert bm.order_offsets(flip, True) == pytest.approx(offset, abs=0.07e-3)
+            assert flip == pytest.approx(offset, abs=0.26e-3) and not lost
+            assert bm.order_offsets(flip, True) == pytest.approx(offset, abs=0.26e-3)
             assert decision == pytest.approx(0.9e-9, abs=0.02e-9)
 
 
@@ -363,14 +363,14 @@ def test_search_splits_memory_by_prior(tmp_path):
                                  STROBE, STEPS, VDD)
     high, _, _ = bm.search_result(search_record(tmp_path / "h.dat", 0.0, memory=1.5e-3, prior=1),
                                   STROBE, STEPS, VDD)
-    assert low == pytest.approx(-1.5e-3, abs=0.07e-3)
-    assert high == pytest.approx(1.5e-3, abs=0.07e-3)
+    assert low == pytest.approx(-1.5e-3, abs=0.26e-3)
+    assert high == pytest.approx(1.5e-3, abs=0.26e-3)
 
 
 def test_search_reports_a_comparator_that_does_not_follow(tmp_path):
     flip, _, lost = bm.search_result(search_record(tmp_path / "far.dat", 40e-3), STROBE, STEPS,
                                      VDD)
-    assert lost and flip == pytest.approx(-31.94e-3, abs=0.1e-3)
+    assert lost and flip == pytest.approx(-31.75e-3, abs=0.1e-3)
     _, _, lost = bm.search_result(search_record(tmp_path / "alt.dat", 0.0, alternate=True),
                                   STROBE, STEPS, VDD)
     assert lost
@@ -384,8 +384,8 @@ def test_short_search_from_near_the_flip_ends_where_the_full_search_does(tmp_pat
         for swapped in (False, True):
             path = search_record(tmp_path / "full.dat", offset, swapped=swapped)
             full, _, _ = bm.search_result(path, STROBE, STEPS, VDD)
-            # started 3.5 mV off: still within the short search's reach
-            start = decks.search_start(full + 3.5e-3)
+            # started 3.2 mV off: still within the short search's reach
+            start = decks.search_start(full + 3.2e-3)
             path = search_record(tmp_path / "short.dat", offset, swapped=swapped,
                                  steps=decks.NARROW_STEPS, start=start)
             short, _, lost = bm.search_result(path, STROBE, decks.NARROW_STEPS, VDD)
@@ -429,17 +429,17 @@ def comparator_bench(tmp_path, monkeypatch, offsets, memory):
 
 def test_comparator_run_finds_known_offsets_with_short_searches(tmp_path, monkeypatch):
     offsets = {0.3: 2.3e-3, 0.5: -1.1e-3, 0.6: 0.4e-3, 0.7: -7.9e-3, 0.9: 5.0e-3}
-    result, runs = comparator_bench(tmp_path, monkeypatch, offsets, memory=0.4e-3)
+    result, runs = comparator_bench(tmp_path, monkeypatch, offsets, memory=1e-3)
     assert result["common_modes"] == pytest.approx([0.3, 0.5, 0.6, 0.7, 0.9])
     for index, common_mode in enumerate(result["common_modes"]):
         expected = offsets[round(common_mode, 3)]
-        assert result["straight"][index] == pytest.approx(expected, abs=0.07e-3)
-        assert result["swapped"][index] == pytest.approx(expected, abs=0.07e-3)
-        assert result["memory_straight"][index] == pytest.approx(0.8e-3, abs=0.13e-3)
+        assert result["straight"][index] == pytest.approx(expected, abs=0.26e-3)
+        assert result["swapped"][index] == pytest.approx(expected, abs=0.26e-3)
+        assert result["memory_straight"][index] == pytest.approx(2e-3, abs=0.5e-3)
     assert result["lost"] == 0 and result["decision"] == pytest.approx(0.7e-9, abs=0.02e-9)
     # five full searches, then fifteen short ones
-    assert sorted(steps for _, steps in runs) == [6] * 15 + [9] * 5
-    assert result["strobes"] == 5 * 22 + 15 * 16
+    assert sorted(steps for _, steps in runs) == [4] * 15 + [7] * 5
+    assert result["strobes"] == 5 * 18 + 15 * 12
 
 
 def test_comparator_run_searches_again_beyond_the_short_reach(tmp_path, monkeypatch):
@@ -448,10 +448,10 @@ def test_comparator_run_searches_again_beyond_the_short_reach(tmp_path, monkeypa
     result, runs = comparator_bench(tmp_path, monkeypatch, offsets, memory=3e-3)
     for index, common_mode in enumerate(result["common_modes"]):
         expected = offsets[round(common_mode, 3)]
-        assert result["straight"][index] == pytest.approx(expected, abs=0.07e-3)
-        assert result["swapped"][index] == pytest.approx(expected, abs=0.07e-3)
-        assert result["memory_swapped"][index] == pytest.approx(6e-3, abs=0.13e-3)
-    again = sorted(record for record, steps in runs if steps == 9 and "straight_low" not in record)
+        assert result["straight"][index] == pytest.approx(expected, abs=0.26e-3)
+        assert result["swapped"][index] == pytest.approx(expected, abs=0.26e-3)
+        assert result["memory_swapped"][index] == pytest.approx(6e-3, abs=0.5e-3)
+    again = sorted(record for record, steps in runs if steps == 7 and "straight_low" not in record)
     assert again == sorted(f"comparator_{index}_{run}.dat" for index in range(5)
                            for run in ("straight_high", "swapped_low"))
     assert result["lost"] == 0
@@ -477,7 +477,7 @@ def test_search_refuses_garbled_records(tmp_path):
     stuck[late, 3] = stuck[np.flatnonzero(late)[0] - 1, 3]
     np.savetxt(tmp_path / "stuck.dat", stuck)
     flip, decision, lost = bm.search_result(tmp_path / "stuck.dat", STROBE, STEPS, VDD)
-    assert lost and np.isnan(decision) and flip == pytest.approx(-1e-3, abs=0.07e-3)
+    assert lost and np.isnan(decision) and flip == pytest.approx(-1e-3, abs=0.26e-3)
 
 
 def offset_model(straight, swapped):
