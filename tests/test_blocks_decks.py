@@ -230,7 +230,7 @@ def test_parallel_fingers_become_one_call_that_keeps_their_junctions():
         decks.merge_parallel(".subckt seg a\nX0 a g vdd vdd sg13_lv_pmos w=1u l=0.13u\n")
 
 
-SPLIT = """.subckt pair d g vdd
+FINGER_PAIR = """.subckt pair d g vdd
 X0 d g vdd vdd sg13_lv_pmos ad=0.3p pd=2u as=0.5p ps=3u w=1.5u l=0.13u
 X1 vdd g d vdd sg13_lv_pmos ad=0.2p pd=1u as=0.6p ps=3.5u w=1.5u l=0.13u
 X2 d g vdd vdd sg13_lv_pmos ad=0.4p pd=2.5u as=0.5p ps=3u w=1.5u l=0.13u
@@ -247,7 +247,7 @@ def test_merged_fingers_draw_the_same_current_and_charge(tmp_path, corner):
             "x2 s vdd vdd pair\n.control\nop\nlet idc = i(vd)\necho \"idc = $&idc\"\n"
             "tran 2p 1.6n\nmeas tran vmid find v(s) at=1.08n\n.endc\n.end\n")
     figures = {}
-    for name, cells in (("split", SPLIT), ("merged", decks.merge_parallel(SPLIT))):
+    for name, cells in (("split", FINGER_PAIR), ("merged", decks.merge_parallel(FINGER_PAIR))):
         folder = spice.prepare(tmp_path / name, corner=corner, cells=cells)
         figures[name] = spice.run(deck, folder, "fingers")
     assert figures["merged"]["idc"] == pytest.approx(figures["split"]["idc"], rel=1e-6)
