@@ -99,19 +99,46 @@ def worst_case_centre(time, response, t_main, ui, values, steps=64):
 
 def isi_histogram(cursors, values, grid):
     """Probability of each ISI sum on grid, symbols independent and equally likely."""
-    bin_width = grid[1] - grid[0]
-    zero = int(np.argmin(np.abs(grid)))
+    first, span = isi_span(cursors, values, grid[1] - grid[0])
+    start = int(np.argmin(np.abs(grid))) + first
+    if start < 0 or start + len(span) > len(grid):
+        raise ValueError("ISI sums reach beyond the grid; widen it")
     histogram = np.zeros(len(grid))
-    histogram[zero] = 1.0
-    for c in cursors:
-        shifts = np.round(c * values / bin_width).astype(int)
-        if np.all(shifts == 0):
-            continue
-        spread = np.zeros_like(histogram)
-        for shift in shifts:
-            add_shifted(spread, histogram, shift)
-        histogram = spread / len(values)
+    histogram[start:start + len(span)] = span
     return histogram
+
+
+def isi_span(cursors, values, bin_width):
+    """First bin from zero and the probabilities of the ISI sums from there to the largest.
+
+    Each cursor moves the sum by round(c * value / bin_width) bins. The smallest
+    cursors go in first, so the array stays short until the few large ones.
+    """
+    order = np.argsort(np.abs(cursors), kind="stable")
+    shifts = np.round(np.outer(np.asarray(cursors)[order], values) / bin_width).astype(int)
+    shifts = shifts[np.any(shifts != 0, axis=1)]
+    low = shifts.min(axis=1)
+    shifts = shifts - low[:, None]
+    widths = shifts.max(axis=1)
+
+    # A kernel much wider than the number of levels is mostly zeros, so those
+    # cursors add shifted copies instead of convolving.
+    narrow = widths < 2 * len(values)
+    kernels = np.zeros((np.count_nonzero(narrow), 2 * len(values)))
+    np.add.at(kernels, (np.arange(len(kernels))[:, None], shifts[narrow]), 1 / len(values))
+
+    # NARROW CURSORS
+    span = np.ones(1)
+    for kernel, width in zip(kernels, widths[narrow].tolist()):
+        span = np.convolve(span, kernel[:width + 1])
+
+    # WIDE CURSORS
+    for row, width in zip(shifts[~narrow].tolist(), widths[~narrow].tolist()):
+        spread = np.zeros(len(span) + width)
+        for shift in row:
+            spread[shift:shift + len(span)] += span
+        span = spread / len(values)
+    return int(low.sum()), span
 
 
 def add_shifted(total, histogram, shift):

@@ -108,6 +108,47 @@ def test_q_of_1e12():
     assert eye.q_inverse(1e-12) == pytest.approx(7.034, abs=0.001)
 
 
+# 0.008 and 0.028 round to uneven steps of 0 1 2 2 and 0 3 6 8 bins
+ISI_CURSORS = (0.3, -0.1, 0.05, 0.0, 0.008, -0.02, 0.028)
+FOUR_LEVELS = np.array([0, 1, 2, 3]) / 3
+FINE_BIN = 1 / 300
+
+
+def full_grid_histogram(cursors, values, grid):
+    """Each cursor's own distribution convolved in across the whole grid."""
+    bin_width = grid[1] - grid[0]
+    zero = int(np.argmin(np.abs(grid)))
+    histogram = np.zeros(len(grid))
+    histogram[zero] = 1.0
+    for c in cursors:
+        step = np.zeros(len(grid))
+        for value in values:
+            step[zero + int(np.round(c * value / bin_width))] += 1 / len(values)
+        histogram = np.convolve(histogram, step)[zero:zero + len(grid)]
+    return histogram
+
+
+def test_isi_histogram_matches_full_grid_convolution():
+    grid = FINE_BIN * np.arange(-50, 121)
+    direct = full_grid_histogram(ISI_CURSORS, FOUR_LEVELS, grid)
+    for cursors in [ISI_CURSORS, ISI_CURSORS[::-1]]:
+        result = eye.isi_histogram(np.array(cursors), FOUR_LEVELS, grid)
+        assert result == pytest.approx(direct, abs=1e-15)
+
+        # the lowest sum has one combination of the live cursors, the highest two
+        reached = np.flatnonzero(result)
+        assert grid[reached[[0, -1]]] == pytest.approx([-36 * FINE_BIN, 115 * FINE_BIN])
+        assert result[reached[[0, -1]]] == pytest.approx([1 / 4096, 2 / 4096], rel=1e-12)
+        assert np.sum(result) == pytest.approx(1.0, abs=1e-12)
+        assert np.sum(grid * result) == pytest.approx(40 * FINE_BIN, abs=1e-12)
+
+
+def test_isi_histogram_refuses_a_narrow_grid():
+    for grid in [FINE_BIN * np.arange(-50, 100), FINE_BIN * np.arange(-30, 121)]:
+        with pytest.raises(ValueError, match="beyond the grid"):
+            eye.isi_histogram(np.array(ISI_CURSORS), FOUR_LEVELS, grid)
+
+
 def test_statistical_ideal_channel():
     result = eye.statistical_eye(slices_of(rectangle()), (0, 64, 0), jitter_rms=0.0,
                                  noise_rms=0.0)
