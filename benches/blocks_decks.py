@@ -14,7 +14,7 @@ CK625 = 4 * UI
 EDGE = 40e-12                 # bench clock and data edges
 CLOCK_OHM = 50.0              # clock sources
 Q_OHM = 1000.0                # 8:4 retime output stage (2.4u/1.2u inverter)
-FIRST_EDGE = 1.6e-9           # first ck0 and ck312 rising edge
+FIRST_EDGE = 0.4e-9           # first ck0 and ck312 rising edge, one UI after the operating point
 LOAD_OHM = 100.0              # across the pads
 PAD_F = "200f"
 SEGMENT = {"B0": "tx_seg_b1", "B1": "tx_seg_b2", "B2": "tx_seg_b4", "B3": "tx_seg_b8",
@@ -454,9 +454,10 @@ SEARCH_F = "1p"
 # which the latch then decides on, so the search runs ten times tighter.
 SEARCH_RELTOL = 1e-4
 # Between the strobe edges, the update window and the latch's decision the circuit
-# only settles, and the time-step control follows it there. A 4 ns bound saved
-# little more and cut one search short on a too-small step at typical.
-SEARCH_MAX_STEP = 1e-9
+# only settles, and the time-step control follows it there. At typical a 2 ns bound
+# took a tenth less CPU than 1 ns with the same flips; 4 ns once cut a nine-step
+# search short on a too-small step.
+SEARCH_MAX_STEP = 2e-9
 
 
 def strobe_rise(k):

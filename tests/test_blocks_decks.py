@@ -105,11 +105,11 @@ def test_pulse_records_leave_room_for_a_late_slice():
 
 
 def test_launch_counts_the_pipeline_from_the_clock_pins():
-    # B0 at symbol 0 of the second word, captured on the second ck312 edge (4.8 ns):
+    # B0 at symbol 0 of the second word, captured on the second ck312 edge (3.6 ns):
     # 5 UI to its window 0, plus half the 40 ps pin edge
-    assert decks.launch_time(0) == pytest.approx(1.6e-9 + 13 * 400e-12 + 20e-12, abs=1e-15)
+    assert decks.launch_time(0) == pytest.approx(0.4e-9 + 13 * 400e-12 + 20e-12, abs=1e-15)
     # B1 at symbol 6 of that word
-    assert decks.launch_time(1) == pytest.approx(1.6e-9 + 19 * 400e-12 + 20e-12, abs=1e-15)
+    assert decks.launch_time(1) == pytest.approx(0.4e-9 + 19 * 400e-12 + 20e-12, abs=1e-15)
     assert decks.launch_time(6) - decks.launch_time(0) == pytest.approx(36 * 400e-12, abs=1e-15)
 
 
@@ -135,8 +135,8 @@ def test_d_sources_change_each_word_half_a_cycle_after_its_launch_edge():
     # d0 (B0, symbol 0 of word 1) is high for that word alone, from half a cycle after
     # the first edge, and so is d14 (B1, symbol 6 of word 1)
     for pin in ("vd0", "vd14"):
-        assert source[pin].endswith("pwl(0.000000e+00 0.0 3.200000e-09 0.0 3.240000e-09 1.2 "
-                                    "6.400000e-09 1.2 6.440000e-09 0.0)")
+        assert source[pin].endswith("pwl(0.000000e+00 0.0 2.000000e-09 0.0 2.040000e-09 1.2 "
+                                    "5.200000e-09 1.2 5.240000e-09 0.0)")
     assert source["vd4"].endswith("pwl(0.000000e+00 0.0)")
     assert "rd55 dsrc55 d55 1000" in lines
 
@@ -149,9 +149,9 @@ def test_pulse_deck_drives_tx_top_by_port_name():
     assert all(nets[f"d{i}"] == f"d{i}" for i in range(56))
     assert nets["ck312"] == "ck312" and nets["ck90"] == "ck90"
     assert nets["vss"] == "0" and nets["padn"] == "padn"
-    assert "vck312 ck312_src 0 pulse(0 1.2 1.600000e-09 4.000e-11 4.000e-11 " \
+    assert "vck312 ck312_src 0 pulse(0 1.2 4.000000e-10 4.000e-11 4.000e-11 " \
            "1.560000e-09 3.200000e-09)" in deck
-    assert "vck90 ck90_src 0 pulse(0 1.2 2.000000e-09 " in deck
+    assert "vck90 ck90_src 0 pulse(0 1.2 8.000000e-10 " in deck
     assert nets["cal_en"] == "0" and nets["zq"] == "zq"
 
 
@@ -363,7 +363,7 @@ def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
              ".subckt tx_cmp inp inn clk out vdd vss\n.ends\n" + CALMUX)
     cases = [("0_straight", 0.3, False, "pad"), ("1_swapped", 0.6, True, "replica")]
     first = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0)
-    assert ".options method=trap reltol=0.0001" in first and first.count(" 0 1e-09\n") == 4
+    assert ".options method=trap reltol=0.0001" in first and first.count(" 0 2e-09\n") == 4
     again = decks.comparator_deck(1.2, cells, cases, 18.9e3, 98.0, method="gear",
                                   max_step=50e-12, only=["1_swapped_high"])
     assert ".options method=gear reltol=0.0001" in again
