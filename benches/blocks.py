@@ -205,21 +205,15 @@ def pulse_runs(folder, trim, vdd):
     same for every slice, so a slice that is late at the pad shows a late pulse.
     """
     top = (spice.ROOT / "spice" / "tx_top.sp").read_text()
-    # KLU can still report a singular matrix at a PSP noise node during the
-    # operating point. The run is then made with the default solver, which gave
-    # the same pulses to 0.001 mV where both ran. A short run of the operating point
-    # alone tells it first, so a long KLU transient is not spent on it.
+    # Any other singular matrix under KLU sends the run to the default solver.
     attempts = (("klu", "pulses"), ("default", "pulses_default"))
     for index, (solver, name) in enumerate(attempts):
         try:
-            if solver == "klu":
-                spice.run(decks.pulse_deck(*trim, vdd, top, solver=solver, op_only=True), folder,
-                          f"{name}_op")
-            spice.run(decks.pulse_deck(*trim, vdd, top, solver=solver), folder, name)
+            spice.run(decks.pulse_deck(*trim, vdd, top, solver=solver), folder, name,
+                      tolerated=decks.NOISE_NODE_SINGULAR)
             break
         except spice.SimulationError:
-            logs = [folder / f"{name}_op.log", folder / f"{name}.log"]
-            log = "".join(path.read_text(errors="replace") for path in logs if path.exists())
+            log = (folder / f"{name}.log").read_text(errors="replace")
             if "singular matrix" not in log or index == len(attempts) - 1:
                 raise
             say(f"pulse run: {solver} found a singular matrix, run again with {attempts[index + 1][0]}")

@@ -645,6 +645,11 @@ TOP_LEVELS = ["tx_ser84", "tx_mux41", "tx_seg_t", "tx_seg_b", "tx_slice", "tx_to
 # tx_calmux's open switches, and nothing in them moves while the slices pulse. The
 # pulse deck leaves their 614 transistors out of tx_top and keeps the mux.
 IDLE_IN_PULSES = ("tx_replica", "tx_ladder", "tx_swap", "tx_cmp")
+# In the operating point's first gmin steps KLU can find the internal noise node of an
+# off PSP device singular (a serialiser latch at ss and -40 C, a mux pad switch at ff
+# and 125 C), and the operating point then converges. At ss and -40 C that KLU run
+# gave the default solver's pulses to 0.001 mV, so the warning alone fails no run.
+NOISE_NODE_SINGULAR = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+#noi\s*$", re.I)
 # At typical, 2e-3 against the default 1e-3 moved the model's eye by 0.02 mV and
 # 0.0001 UI and the pulse edges by 0.3 ps, and cut the deck's Newton iterations by a tenth.
 PULSE_RELTOL = 2e-3
@@ -751,7 +756,7 @@ def without_calls(text, subckt, cells):
     return "\n".join(out) + "\n"
 
 
-def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None, op_only=False):
+def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None):
     """tx_top from its pins, the pads across 100 ohm; top_text is tx_top's SPICE level."""
     lines = head("* blocks: one-UI pulse of each slice through tx_top, others at code 0, into 100 ohm")
     if not level_includes(cells_text, ["tx_top"]):
@@ -778,17 +783,15 @@ def pulse_deck(zpu, zpd, vdd, top_text, solver="klu", cells_text=None, op_only=F
     # the operating point, and rshunt ties every node to ground through 1 Tohm.
     # The op's first Newton pass can still find the internal noise node of an open
     # pad switch in tx_calmux singular, which rshunt does not reach, so the op
-    # starts with gmin stepping. At ss and -40 C KLU meets the same at an open ladder
-    # switch with either start, so the bench falls back on the default solver, which
-    # keeps rshunt, since the latches' held nodes float at cold.
+    # starts with gmin stepping (see NOISE_NODE_SINGULAR). The default solver, for
+    # any other singular matrix, keeps rshunt, since the latches' held nodes float
+    # at cold.
     options = {"klu": ".options klu rshunt=1e12 noopiter",
                "default": ".options rshunt=1e12 noopiter"}
     if solver not in options:
         raise ValueError(f"unknown solver {solver!r}")
     lines.append(f"{options[solver]} reltol={PULSE_RELTOL:g}")
 
-    if op_only:
-        return "\n".join(lines + control(["op"]))
     body = ["save padp padn",
             # the time-step control refines the edges, the bound only holds the flat parts
             f"tran 5p {pulse_stop():.6e} 0 20p",

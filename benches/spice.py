@@ -118,7 +118,20 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(deck, folder, name="deck", timeout=None):
+def failure(log, tolerated=None):
+    """The first line of an ngspice log that marks a failed run, or None.
+
+    tolerated, a compiled pattern, matches warning lines that a deck has shown to be harmless.
+    """
+    for line in log.splitlines():
+        if tolerated is not None and tolerated.search(line):
+            continue
+        if FAILURE.search(line):
+            return line
+    return None
+
+
+def run(deck, folder, name="deck", timeout=None, tolerated=None):
     """Run one deck in folder; return the figures it printed as 'name = value'."""
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
@@ -130,7 +143,7 @@ def run(deck, folder, name="deck", timeout=None):
         proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
                               stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     log = log_path.read_text(errors="replace")
-    if proc.returncode != 0 or FAILURE.search(log):
+    if proc.returncode != 0 or failure(log, tolerated) is not None:
         tail = "\n".join(log.splitlines()[-30:])
         raise SimulationError(f"ngspice failed on {deck_path}:\n{tail}")
     figures = {}

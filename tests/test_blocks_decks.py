@@ -375,8 +375,6 @@ def test_comparator_deck_reruns_only_the_searches_asked_with_other_numerics():
 def test_pulse_deck_solvers():
     top = (ROOT / "spice" / "tx_top.sp").read_text()
     assert ".options klu rshunt=1e12 noopiter" in decks.pulse_deck(15, 15, 1.2, top)
-    op = decks.pulse_deck(15, 15, 1.2, top, op_only=True)
-    assert "\nop\n" in op and "tran " not in op and ".options klu rshunt=1e12 noopiter" in op
     default = decks.pulse_deck(15, 15, 1.2, top, solver="default")
     assert "klu" not in default and "rshunt=1e12" in default
     with pytest.raises(ValueError, match="solver"):
@@ -399,8 +397,8 @@ def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path
 
     calls = []
 
-    def run(deck, folder, name, timeout=None):
-        calls.append((name, ".options klu" in deck))
+    def run(deck, folder, name, timeout=None, tolerated=None):
+        calls.append((name, ".options klu" in deck, tolerated is decks.NOISE_NODE_SINGULAR))
         if name == "pulses":
             (folder / f"{name}.log").write_text("Warning: singular matrix:  check node x\n")
             raise blocks.spice.SimulationError("singular")
@@ -409,7 +407,7 @@ def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path
 
     monkeypatch.setattr(blocks.spice, "run", run)
     runs = blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == [("pulses_op", True), ("pulses", True), ("pulses_default", False)]
+    assert calls == [("pulses", True, True), ("pulses_default", False, True)]
     for name, (t, v) in runs.items():
         rise = t[np.argmax(v > -0.45)]
         assert rise == pytest.approx(1.1e-9 if name == "T1" else 0.8e-9, abs=6e-12), name
@@ -417,8 +415,8 @@ def test_pulse_runs_keep_a_late_slice_late_and_retry_a_singular_klu_run(tmp_path
 
 
 @pytest.mark.parametrize("message, tried", [
-    ("Error: unknown subckt: tx_top", ["pulses_op"]),
-    ("Warning: singular matrix:  check node x", ["pulses_op", "pulses_default"]),
+    ("Error: unknown subckt: tx_top", ["pulses"]),
+    ("Warning: singular matrix:  check node x", ["pulses", "pulses_default"]),
 ], ids=["other error", "singular on both solvers"])
 def test_pulse_runs_fail_on_another_error_or_a_second_singular_run(tmp_path, monkeypatch, message,
                                                                       tried):
@@ -426,7 +424,7 @@ def test_pulse_runs_fail_on_another_error_or_a_second_singular_run(tmp_path, mon
 
     calls = []
 
-    def run(deck, folder, name, timeout=None):
+    def run(deck, folder, name, timeout=None, tolerated=None):
         calls.append(name)
         (folder / f"{name}.log").write_text(message + "\n")
         raise blocks.spice.SimulationError("failed")
@@ -515,19 +513,15 @@ def test_stage_clock_sums_each_stage_over_its_calls(monkeypatch):
                                "cpu_pulses_s": pytest.approx(9.0)}
 
 
-def test_pulse_runs_skip_the_klu_transient_when_its_operating_point_is_singular(tmp_path, monkeypatch):
-    import blocks
-
-    calls = []
-
-    def run(deck, folder, name, timeout=None):
-        calls.append(name)
-        if name == "pulses_op":
-            (folder / f"{name}.log").write_text("Warning: singular matrix:  check node x\n")
-            raise blocks.spice.SimulationError("singular")
-        pad_run(folder, {})
-        return {}
-
-    monkeypatch.setattr(blocks.spice, "run", run)
-    blocks.pulse_runs(tmp_path, (15, 15), 1.2)
-    assert calls == ["pulses_op", "pulses_default"]
+def test_a_singular_noise_node_alone_fails_no_pulse_run():
+    noise = ("Note: Starting dynamic gmin stepping\n"
+             "Warning: singular matrix:  check node n.xtop.xt0.xser.xfirst7.xmm2.nsg13_lv_pmos#NOI\n"
+             "Note: Dynamic gmin stepping completed\n")
+    assert spice.failure(noise, decks.NOISE_NODE_SINGULAR) is None
+    assert "#NOI" in spice.failure(noise)
+    # a singular circuit node, or another failure beside the noise node, still fails
+    other = "Warning: singular matrix:  check node xtop.xt0.xser.held3\n"
+    assert spice.failure(other, decks.NOISE_NODE_SINGULAR) == other.strip()
+    late = noise + "Error: timestep too small; trouble with node xtop.padp\n"
+    assert spice.failure(late, decks.NOISE_NODE_SINGULAR).startswith("Error: timestep")
+    assert spice.failure("Note: Simulation executed from .control section\n") is None

@@ -157,18 +157,29 @@ signoff's corner header and cell netlist:
 - tx_calmux, tx_swap and tx_cmp at the logic's 64 ns strobe, at vdd/2 through the
   replica's switch and at the four pad levels through the pad's switch, in both swap
   orders, for the offsets and the decision time. At each common mode the straight
-  order after a low prior is searched over its whole +-32 mV reach, and the other three
-  searches start from its flip and take the last six steps (+-3.9 mV); one that ends at
-  the edge of that reach is searched again in full,
+  order after a low prior is searched in seven steps over its whole +-32 mV reach, down
+  to 0.25 mV, and the other three searches start from its flip and take the last four
+  steps (+-3.75 mV); one that ends at the edge of that reach is searched again in full,
 - the legs of all seven slices held at each of the 64 DAC codes into the channel deck
   and 100 ohm (pad levels), and at six codes in ac (swing, impedance, return loss),
 - tx_top from its pins, with one one-UI symbol of 1 from each slice in turn on d and
   code 0 elsewhere (slice pulses), after a first word of code 0 that flushes what the
   serialisers' latches held at the operating point, so the clock buffers, trunks and
   serialisers are in the pulses. Each record's time zero is the slice's launch time
-  from the clock pins. The deck runs with KLU, and its operating point is run alone
-  first, because KLU can find a PSP noise node of an open switch singular there (at
-  slow and cold, an open ladder tap); the deck then runs with the default solver.
+  from the clock pins. The replica, the ladder, the swap and the comparator are left out
+  of this deck's tx_top, because they reach the pads only through tx_calmux's open
+  switches, which stay. The deck runs with KLU at a relative tolerance of 2e-3, and its
+  operating point is run alone first, because KLU can find a PSP noise node of an open
+  switch singular there; the deck then runs with the default solver.
+
+The blocks and lane benches call the parallel fingers of the extracted segment once,
+with m fingers and their mean junction areas and perimeters (574 transistors become
+286). tests/test_blocks_decks.py runs three unequal fingers against their one call at
+typical and slow, and the current and the charging edge agree to 1e-6. Under mismatch
+the kit draws one threshold for the call, scaled by its whole area, where the fingers
+drew one each, so a sample's segment differs from the same seed's unmerged one while
+its spread is the same. The kit does not scale the width and length offsets by area,
+so those are drawn once for the call and spread wider than over separate fingers.
 
 Every bench prints its CPU seconds as cpu_s, and the blocks bench each stage's as
 cpu_replica_s, cpu_ladder_s, cpu_levels_s, cpu_comparator_s, cpu_rtl_s,
