@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """tx_pgen's discharge pull-down seen at the pad: two T segment sides with and without it.
 
-python3 benches/padpd.py typ|slow|fast
+python3 benches/padpd.py typ|slow|fast|slow_cold|fast_hot_low|ss_bcs|ff_wcs
 """
 
 import re
@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spice  # noqa: E402
+from crossed import CROSSINGS  # noqa: E402
 from model import ffe  # noqa: E402
 
 UI = 400e-12
@@ -30,8 +31,11 @@ LANES = 4
 VARIANTS = ("pd", "nopd")
 SIDES = ("p", "n")
 
-# tb_leg's codes for 50 ohm a pad (pull-up, pull-down)
-TRIM = {"typ": (15, 14), "slow": (25, 25), "fast": (6, 6)}
+# tb_leg's codes for 50 ohm a pad (pull-up, pull-down), at the crossings from its
+# runs there (design review, Crossed corners)
+TRIM = {"typ": (15, 14), "slow": (25, 25), "fast": (6, 6),
+        "slow_cold": (22, 21), "fast_hot_low": (9, 11), "ss_bcs": (12, 12), "ff_wcs": (19, 19)}
+SETTINGS = {**spice.CORNERS, **CROSSINGS}
 
 
 # PATTERN
@@ -363,8 +367,9 @@ def main(argv):
     corner = argv[1] if len(argv) > 1 else "typ"
     if corner not in TRIM:
         raise SystemExit(f"corner must be one of {', '.join(TRIM)}")
-    vdd = spice.CORNERS[corner]["vdd"]
-    folder = spice.prepare(spice.ROOT / "build" / "runs" / f"padpd-{corner}", corner=corner)
+    vdd = SETTINGS[corner]["vdd"]
+    folder = spice.prepare(spice.ROOT / "build" / "runs" / f"padpd-{corner}",
+                           header=spice.model_header(corner, SETTINGS[corner]))
     bits = segment_bits()
     cells = (folder / "cells.spice").read_text()
     mux_text = (spice.ROOT / "spice" / "tx_mux41.sp").read_text()

@@ -93,16 +93,17 @@ def kit_calls(text):
     return text
 
 
-def prepare(folder, corner=None, cells=None):
+def prepare(folder, corner=None, cells=None, header=None):
     """A run folder with the kit's .spiceinit, the header and the cells.
 
-    corner names one of CORNERS in place of signoff's header, and cells is the
-    netlist text in place of signoff's or our own.
+    corner names one of CORNERS in place of signoff's header, header is the
+    header's text for any other, and cells is the netlist text in place of
+    signoff's or our own.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "header.spice").write_text(header_text(corner))
+    (folder / "header.spice").write_text(header_text(corner) if header is None else header)
     (folder / "cells.spice").write_text(cells_text() if cells is None else cells)
     return folder
 

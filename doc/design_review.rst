@@ -526,12 +526,11 @@ revision.
      - 2559 ps, 0.39 mV
      - 1360 ps, 0.37 mV
 
-After the calibration front end was resized (RS1) and the clock buffers with it
-(RS6), the sweep ran again with 3 runs at a time and was stopped part way to free the
-cores for a CI run. The rows below come from that run (`crossed.py --report`); tb_leg
-gave the same codes as above. tb_driver, tb_mux41, tb_pgen, tb_replica and tb_ser84
-were not run again, nor tb_ladder at ss_bcs and ff_wcs, so their rows above are from
-the cells before.
+After the calibration front end was resized (RS1), the merge NOR widened (RS5) and the
+clock loads put on the block benches (RS6), every testbench ran again at the
+crossings, three at a time (`crossed.py --bench`), and the rows below come from those
+runs (`crossed.py --report`). tb_leg gave the same codes as above, and tb_replica the
+same zq and rpu codes.
 
 .. list-table::
    :header-rows: 1
@@ -561,8 +560,39 @@ the cells before.
    * - tb_ladder, worst tap error, decode misses, worst mid-rail step, settling
      - -0.044 LSB, 0, -0.34 mV, 54.4 ns
      - +0.004 / -0.029 LSB, 0, -0.10 mV, 50.4 ns
-     - not run again
-     - not run again
+     - -0.048 LSB, 0, -0.09 mV, 52.0 ns
+     - -0.029 LSB, 0, -0.24 mV, 52.9 ns
+   * - tb_driver at the crossing's tb_leg codes, swing, untrimmed RLM, worst
+       slice-to-slice spread rising / falling, Zdiff over the four levels
+     - 1.143 Vppd, 0.997, 7.7 / 2.9 ps, 99.7 to 100.2 ohm
+     - 1.144 Vppd, 0.998, 4.4 / 2.5 ps, 99.4 to 99.9 ohm
+     - 1.145 Vppd, 0.996, 8.1 / 3.5 ps, 99.5 to 100.7 ohm
+     - 1.261 Vppd, 1.000, 4.1 / 2.4 ps, 99.9 to 100.1 ohm
+   * - tb_pgen with the drawn clock load, window, fall time with / without the
+       pull-down
+     - 395.6 ps, 63.7 / 70.7 ps
+     - 391.8 ps, 48.2 / 58.0 ps
+     - 395.3 ps, 66.4 / 76.2 ps
+     - 395.7 ps, 38.4 / 44.9 ps
+   * - tb_mux41 with the widened NOR and the drawn clock load, wrong bits, edge
+       spread, duty-cycle error
+     - 0, 17.2 ps, 11.2 ps
+     - 0, 7.8 ps, -3.4 ps
+     - 0, 9.3 ps, 4.1 ps
+     - 0, 4.3 ps, 1.7 ps
+   * - tb_ser84, wrong bits, capture margin, held-node droop
+     - 0, 452 ps, 11 mV
+     - 0, 430 ps, 22 mV
+     - 0, 452 ps, 22 mV
+     - 0, 424 ps, 7.5 mV
+   * - padpd at the crossing's tb_leg codes, the bit at the pad (padp / padn), edge
+       spread, eye width of a segment side
+     - +7.4 / +7.0 ps, 16.8 ps, 383.2 ps
+     - -10.1 / -9.6 ps, 14.0 ps, 386.0 ps
+     - +0.0 / -0.6 ps, 9.8 ps, 390.2 ps
+     - -2.0 / -1.5 ps, 5.5 ps, 394.5 ps
+
+padpd ran at the crossings with `python3 benches/padpd.py CROSSING`, once each.
 
 The resized comparator decides within its strobe at every crossing. The wider mux
 switches leak more at fast, hot and low supply: 0.24 of a tap on the selected input,
@@ -570,33 +600,36 @@ within the half tap that the level trim allows for each reading. The blocks benc
 calibrates at slow and cold (zpu 20, zpd 20, Zdiff 102.2 ohm, RLM 0.9988) and at fast,
 hot and low supply (8 / 10, 101.4 ohm, 0.9993), runs outside CI on this revision.
 
-Every block but the comparator worked at every crossing, within the margins that the
-locked corners are held to:
+With the resized cells every block works at every crossing, within the margins that
+the locked corners are held to, but for the duty cycle at the 4:1 stage and the pad:
 
-- tb_ser84 decodes every bit at each launch time it runs there, with at least 438 ps
+- tb_ser84 decodes every bit at each launch time it runs there, with at least 424 ps
   between each capture edge and the edge that changes its data (1 UI planned).
-- The buffer windows are within 4.0 ps of 1 UI and the trunks within 1 ps (10 ps
+- The buffer windows are within 7.4 ps of 1 UI and the trunks within 4.1 ps (10 ps
   planned for each).
-- The ladder selects every code, its taps are within 0.044 LSB, and it settles in
-  43.4 ns at most, within the 64 ns strobe. The comparator decides within 2.6 ns of
-  its 3.2 ns strobe at three crossings.
-- Before RS1, slow and cold at vdd/2 the comparator decided on the input of the strobe before:
-  after the 2 mV step of tb_cmp's decision run it stays on the old side for one
-  strobe and flips on the next (decisions at vdd/4 and 3vdd/4 in 2.3 and 1.3 ns).
-  At 0.57 V both the NMOS and the PMOS input samplers (2 and 1 um) are near
-  threshold at ss and -40 C, so the hold capacitors do not follow the input within
-  the 32 ns that the decision run gives them. The cell before the hold capacitors
-  decided there in 2.46 ns. RS1 mended it (table above).
+- The ladder selects every code, its taps are within 0.048 LSB, every mid-rail step
+  is within 0.34 mV of its node (half a step is 0.565 mV), and it settles in 54.4 ns
+  at most, within the 64 ns strobe.
+- The comparator decides within 2.64 ns of its 3.2 ns strobe at every crossing.
+  Before RS1 it decided slow and cold at vdd/2 on the input of the strobe before,
+  because at 0.57 V both its input samplers were near threshold and its hold
+  capacitors did not follow the input.
 - The trim range keeps at least 7.5 codes spare, against the three planned.
-- With the comparator before its hold capacitors, the input mux settled within
-  20.2 ns of the 57.6 ns it has. Its on-resistance at vdd/2 rises to 88.6 kohm slow
-  and cold, and its open switches
-  leak 0.18 of a tap (0.05 LSB) onto the selected input fast and hot, the largest
-  reading error of any crossing, within the half tap that the level trim allows for
-  each reading.
-- With B0's seven dummy gate-load units the slices' pad edges lie within 8.1 ps of
-  each other (10 ps planned), and Zdiff is within 99.4 to 100.7 ohm at the
-  crossing's own codes.
+- The mux's open switches leak 0.24 of a tap onto the selected input fast, hot and
+  at low supply, the largest reading error of any crossing, within the half tap that
+  the level trim allows for each reading.
+- The slices' pad edges lie within 8.1 ps of each other (10 ps planned), and Zdiff is
+  within 99.4 to 100.7 ohm at the crossing's own codes.
+- The 4:1 stage keeps every bit, but slow and cold its output into the pre-driver has
+  a duty-cycle error of 11.2 ps and an edge spread of 17.2 ps, against 3.6 and
+  10.7 ps at the slow corner in the README.
+- The bit at the pad moves from +7.4 ps slow and cold to -10.1 ps fast, hot and at
+  low supply, against -2.3 to +4.6 ps at the locked corners after RS5. Without
+  tx_pgen's pull-down the same chains give +18.9 and +1.8 ps there, so the pull-down's
+  share of the falling edge moves with the crossing. The lane has no duty-cycle
+  correction (a specified omission of the port), the eye width of a segment side
+  stays at 383 ps or more, and this is not mended (signoff/pending,
+  pad_duty_cycle_crossings).
 
 Failures met
 ~~~~~~~~~~~~

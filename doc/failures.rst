@@ -348,6 +348,11 @@ KLU singular matrix in the tx_top pulse deck
 - Fix: a pulse run that fails on a singular matrix runs again with the default solver,
   and the bench fails if that run fails too. The faulted deck then ran through on the
   default solver (a design-time run of the pulse deck and model at slow).
+- Later: at ss, 1.14 V and -40 C, with the ladder out of the pulse deck, KLU warned at
+  the noise node of a serialiser latch's PMOS, and its operating point then converged.
+  Run on KLU through the warning by hand, the deck gave the default solver's pulses to
+  0.000 mV in 233 CPU s. Such a warning at a PSP noise node now fails no pulse run;
+  any other singular matrix still sends the deck to the default solver.
 
 Block benches without an operating point at the crossed corners
 ----------------------------------------------------------------
@@ -720,4 +725,28 @@ Slice-pulse deck without an operating point at slow and cold
   alone with KLU first (28 s at slow and cold), so a singular report sends the run to
   the default solver before a long KLU transient is spent. At slow and cold the
   default solver took 8 minutes against KLU's 6.5, and both gave the same pulses to
-  2e-6 mV.
+  2e-6 mV. The ladder has since left the pulse deck, and the separate operating point
+  with it (see the KLU note above).
+
+Blocks run over its CPU aim
+---------------------------
+
+- Failed: a blocks run cost 717 to 871 CPU s at the corners, the mismatch samples and
+  the two crossings (clean-clone CI run of d682165), against an aim of about 300 s, and
+  CI runs it ten times besides the three lanes.
+- Cause: two stages. The slice-pulse deck simulates tx_top, 4,602 transistors, for
+  23.6 ns; at typical it took 1,592 time points and 6,342 Newton iterations, and 90 %
+  of its time went to loading the PSP devices. The extracted segment carries 574
+  finger devices for 286 distinct ones, and the replica, the ladder, the swap and the
+  comparator sat idle in it. The comparator's twenty searches ran nine steps of two
+  64 ns strobes each, 350 strobes, at a 1 ns step bound and a relative tolerance of
+  1e-4. The model's statistical eye took 24 s in Python loops.
+- Fix, in part: parallel fingers are called once with m, the idle calibration cells
+  are left out of the pulse deck's tx_top, the pulse deck runs at a relative tolerance
+  of 2e-3 with its clocks from 0.4 ns and without a separate operating point, a
+  singular-matrix warning at a PSP noise node alone fails no pulse run, the searches
+  take seven and four steps (270 strobes) at a 2 ns bound, and the eye's histograms
+  keep only their support. Design-time runs gave 551 s at typical (before the eye's
+  change) and 618 s at ss, 1.14 V, -40 C, with every figure the same but the model's
+  eye (0.02 mV) and the comparator's decision time (3 to 8 ps). The aim is still
+  missed, so blocks_cpu stays in signoff/pending.

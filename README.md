@@ -89,7 +89,8 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 
 The block benches in the lower rows were run once each at the three corners with
 `python3 benches/spice.py`, outside CI, and `benches/padpd.py` with
-`python3 benches/padpd.py typ|slow|fast`. Its chains without the pull-down are the same
+`python3 benches/padpd.py typ|slow|fast` (or one of the four crossings of the design
+review's Crossed corners). Its chains without the pull-down are the same
 tx_pgen with Mdis's gate on vss, made from the netlist inside the bench. These rows come
 from runs with the wire estimates of the drawn MSB segment's extraction (18 fF into
 each pre-driver and 190 fF out of it, 12 fF pulse lines, 22 fF on each NOR output of
@@ -168,9 +169,11 @@ signoff's corner header and cell netlist:
   serialisers are in the pulses. Each record's time zero is the slice's launch time
   from the clock pins. The replica, the ladder, the swap and the comparator are left out
   of this deck's tx_top, because they reach the pads only through tx_calmux's open
-  switches, which stay. The deck runs with KLU at a relative tolerance of 2e-3, and its
-  operating point is run alone first, because KLU can find a PSP noise node of an open
-  switch singular there; the deck then runs with the default solver.
+  switches, which stay. The deck runs with KLU at a relative tolerance of 2e-3. KLU can
+  find the internal noise node of an off PSP device singular in the operating point's
+  first gmin steps, and the operating point then converges; that warning alone fails
+  no run, since slow and cold such a run gave the default solver's pulses to 0.001 mV.
+  Any other singular matrix sends the deck to the default solver.
 
 The blocks and lane benches call the parallel fingers of the extracted segment once,
 with m fingers and their mean junction areas and perimeters (574 transistors become
