@@ -598,7 +598,7 @@ The resized comparator decides within its strobe at every crossing. The wider mu
 switches leak more at fast, hot and low supply: 0.24 of a tap on the selected input,
 within the half tap that the level trim allows for each reading. The blocks bench
 calibrates at slow and cold (zpu 20, zpd 20, Zdiff 102.2 ohm, RLM 0.9988) and at fast,
-hot and low supply (8 / 10, 101.4 ohm, 0.9993), runs outside CI on this revision.
+hot and low supply (8 / 10, 101.4 ohm, 0.9993), in the clean-clone CI run of a146f0c.
 
 With the resized cells every block works at every crossing, within the margins that
 the locked corners are held to, but for the duty cycle at the 4:1 stage and the pad:

@@ -746,7 +746,8 @@ Blocks run over its CPU aim
   of 2e-3 with its clocks from 0.4 ns and without a separate operating point, a
   singular-matrix warning at a PSP noise node alone fails no pulse run, the searches
   take seven and four steps (270 strobes) at a 2 ns bound, and the eye's histograms
-  keep only their support. Design-time runs gave 551 s at typical (before the eye's
-  change) and 618 s at ss, 1.14 V, -40 C, with every figure the same but the model's
-  eye (0.02 mV) and the comparator's decision time (3 to 8 ps). The aim is still
-  missed, so blocks_cpu stays in signoff/pending.
+  keep only their support. In the clean-clone CI run of a146f0c a blocks run cost
+  452 to 548 CPU s (812 s for one mismatch sample whose pulses fell back to the default
+  solver), with every figure the same as on d682165 but the model's eye (0.1 mV at
+  most, its 1e-12 estimate 0.5 mV) and the comparator's decision time (up to 20 ps). The aim is still missed, so
+  blocks_cpu stays in signoff/pending.
