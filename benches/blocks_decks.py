@@ -47,6 +47,11 @@ def segment_text(root):
     return "\n".join((root / "spice" / f"{level}.sp").read_text() for level in ("tx_seg_b", "tx_seg_t"))
 
 
+def called_cell(words):
+    """The subcircuit that an X line, split into words, calls."""
+    return [word for word in words[1:] if "=" not in word][-1]
+
+
 def segment_legs(segment_text):
     """{segment subckt: (leg cell, multiplier)} of the legs on padp in each segment."""
     legs = {}
@@ -54,7 +59,7 @@ def segment_legs(segment_text):
         for line in body.group(2).splitlines():
             words = line.split()
             if words and words[0].lower().startswith("x") and "padp" in words[1:]:
-                cell = [w for w in words[1:] if "=" not in w][-1]
+                cell = called_cell(words)
                 m = [float(w.split("=")[1]) for w in words if w.lower().startswith("m=")]
                 legs[body.group(1)] = (cell, m[0] if m else 1)
     missing = sorted(set(SEGMENT.values()) - set(legs))
@@ -110,7 +115,7 @@ def unique_subckts(cells_text):
 # area and perimeter, so the call takes the fingers' mean junction geometry.
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-JUNCTION = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+JUNCTION = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}   # in the extraction's order
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -171,36 +176,35 @@ def merged_fingers(lines):
             order.append(line)
             continue
         name, (drain, gate, source, bulk), model, params = call
-        params = dict(params)
         if source < drain:
             drain, source = source, drain
-            params.update({key: params[other] for key, other in JUNCTION.items() if other in params})
-            for key, other in JUNCTION.items():
-                if other not in call[3]:
-                    params.pop(key, None)
+            params = {JUNCTION.get(key, key): value for key, value in params.items()}
         count = spice_number(params.pop("m", "1"))
         junction = {key: spice_number(params.pop(key)) for key in list(params) if key in JUNCTION}
         key = (drain, gate, source, bulk, model, tuple(sorted(params.items())), tuple(sorted(junction)))
         if key not in groups:
-            groups[key] = [name, 0.0, dict.fromkeys(junction, 0.0), line, 0]
+            groups[key] = dict(name=name, line=line, fingers=0, count=0.0,
+                               junction=dict.fromkeys(junction, 0.0))
             order.append(key)
         group = groups[key]
-        group[4] += 1
-        group[1] += count
+        group["fingers"] += 1
+        group["count"] += count
         for parameter, value in junction.items():
-            group[2][parameter] += count * value
+            group["junction"][parameter] += count * value
     merged = []
     for item in order:
         if isinstance(item, str):
             merged.append(item)
             continue
-        drain, gate, source, bulk, model, params, _ = item
-        name, count, junction, first, fingers = groups[item]
-        if fingers == 1:
-            merged.append(first)
+        group = groups[item]
+        if group["fingers"] == 1:
+            merged.append(group["line"])
             continue
-        words = [name, drain, gate, source, bulk, model]
-        words += [f"{key}={total / count:.6g}" for key, total in junction.items()]
+        drain, gate, source, bulk, model, params, _ = item
+        count = group["count"]
+        words = [group["name"], drain, gate, source, bulk, model]
+        words += [f"{key}={group['junction'][key] / count:.6g}" for key in JUNCTION
+                  if key in group["junction"]]
         words += [f"{key}={value}" for key, value in params]
         words.append(f"m={count:g}")
         merged.append(" ".join(words))
@@ -745,7 +749,7 @@ def without_calls(text, subckt, cells):
         elif words and words[0].lower().startswith(".ends"):
             inside = False
         elif inside and words and words[0][0] in "xX":
-            cell = [word for word in words[1:] if "=" not in word][-1].lower()
+            cell = called_cell(words).lower()
             if cell in cells:
                 dropped.add(cell)
                 continue

@@ -590,7 +590,7 @@ def extracted_blocks(cells_text):
                             re.M | re.S | re.I):
         words = [line.split() for line in body.group(2).splitlines()]
         words = [w for w in words if w and not w[0].startswith("*")]
-        calls = [[n for n in w[1:] if "=" not in n][-1].lower() for w in words
+        calls = [blocks_decks.called_cell(w).lower() for w in words
                  if w[0][0] in "xX" and len(w) > 1]
         capacitors = [w for w in words if w[0][0] in "cC"]
         if capacitors and not set(calls) & defined:
