@@ -528,8 +528,8 @@ revision.
 
 After the calibration front end was resized (RS1), the merge NOR widened (RS5) and the
 clock loads put on the block benches (RS6), every testbench ran again at the
-crossings, three at a time (`crossed.py --bench`), and the rows below come from those
-runs (`crossed.py --report`). tb_leg gave the same codes as above, and tb_replica the
+crossings on the schematic, three at a time (`crossed.py --bench`), and the rows below
+come from those runs (`crossed.py --report`). tb_leg gave the same codes as above, and tb_replica the
 same zq and rpu codes.
 
 .. list-table::
@@ -592,7 +592,8 @@ same zq and rpu codes.
      - +0.0 / -0.6 ps, 9.8 ps, 390.2 ps
      - -2.0 / -1.5 ps, 5.5 ps, 394.5 ps
 
-padpd ran at the crossings with `python3 benches/padpd.py CROSSING`, once each.
+padpd ran at the crossings on the schematic with `python3 benches/padpd.py CROSSING`,
+once each, on commit a146f0c's cells.
 
 The resized comparator decides within its strobe at every crossing. The wider mux
 switches leak more at fast, hot and low supply: 0.24 of a tap on the selected input,
