@@ -66,6 +66,16 @@ module tx_ltrim (
         else                   level_group = 2'd3;
     endfunction
 
+    // Offset of a ladder group, 336 (2 group - 3) in 1/32 LSB
+    function automatic logic signed [11:0] group_offset(input logic [1:0] g);
+        case (g)
+            2'd0:    group_offset = -12'sd1008;
+            2'd1:    group_offset = -12'sd336;
+            2'd2:    group_offset = 12'sd336;
+            default: group_offset = 12'sd1008;
+        endcase
+    endfunction
+
     // SEARCH ORDER
     // Seven entries for each top code (63, 61, 62): inner level 1 with 21, 20, 22, then level 2 with
     // 42, 40, 41, 43, so each level starts from its nominal code.
@@ -149,31 +159,34 @@ module tx_ltrim (
     assign pads_up   = (state != IDLE) && (state != WAIT_UP);
 
     // LEVEL ERRORS
-    // E = 3 M(inner) - 2 M(0) - M(top) for level 1 and 3 M(inner) - M(0) - 2 M(top) for level 2,
-    // over three cycles an entry: the part without the top, then the size, then the choice.
+    // E = 3 M(inner) - 2 M(0) - M(top) for level 1 and 3 M(inner) - M(0) - 2 M(top) for level 2.
+    // Every sum and compare goes through one 16-bit adder on registers, a byte a cycle with the
+    // carry held between, so no carry chain in a ck312 cycle is longer than eight bits. An entry
+    // takes 17 cycles, CLOSE 9 and STORE 5.
     logic [4:0]  entry;
-    logic [1:0]  search_phase;
+    logic [4:0]  phase;
     logic [3:0]  top, candidate;
     logic        first_of_level;
     logic        level_one;
-    logic signed [15:0] partial;
-    logic signed [15:0] error_value;
+    logic [15:0] accumulator;
+    logic [15:0] operand;
+    logic        subtract;
+    logic        carry;             // into the high byte, then out of it
     logic [15:0] error_size;
+    logic [8:0]  low_sum, high_sum;
 
-    always_comb begin
-        top       = entry_top(entry);
-        candidate = entry_level(entry);
-        level_one = (candidate == 4'd1) || (candidate == 4'd4) || (candidate == 4'd5);
-        first_of_level = (candidate == 4'd1) || (candidate == 4'd2);
-        error_value = level_one ? partial - 16'(measured[top]) : partial - 16'(2 * measured[top]);
-    end
+    assign level_one      = (candidate == 4'd1) || (candidate == 4'd4) || (candidate == 4'd5);
+    assign first_of_level = (candidate == 4'd1) || (candidate == 4'd2);
 
-    logic [15:0] best_one, best_two, cost;
+    // The carry in rides as a bit below the byte, so synthesis makes one two-input adder of each
+    // sum and not a ripple of full adders.
+    assign low_sum  = 9'(({1'b0, accumulator[7:0], 1'b1} + {1'b0, operand[7:0] ^ {8{subtract}}, subtract}) >> 1);
+    assign high_sum = 9'(({1'b0, accumulator[15:8], 1'b1} + {1'b0, operand[15:8] ^ {8{subtract}}, carry}) >> 1);
+
+    logic [15:0] best_one, best_two;
     logic [5:0]  code_one, code_two;
     logic [15:0] chosen_cost;
     logic [5:0]  chosen_top, chosen_one, chosen_two;
-
-    assign cost = (best_one > best_two) ? best_one : best_two;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -188,8 +201,13 @@ module tx_ltrim (
             stuck        <= 1'b0;
             levels_found <= {6'd63, 6'd42, 6'd21, 6'd0};
             entry        <= '0;
-            search_phase <= '0;
-            partial      <= '0;
+            phase        <= '0;
+            top          <= '0;
+            candidate    <= '0;
+            accumulator  <= '0;
+            operand      <= '0;
+            subtract     <= 1'b0;
+            carry        <= 1'b0;
             error_size   <= '0;
             best_one     <= '0;
             best_two     <= '0;
@@ -253,9 +271,11 @@ module tx_ltrim (
 
                 READ_N:
                     if (sweep_done) begin
-                        state <= STORE;
-                        measured[index] <= 12'sd336 * (2 * $signed({2'b0, group}) - 12'sd3)
-                                           + $signed({5'd0, reading_p}) - $signed({5'd0, reading});
+                        state       <= STORE;
+                        phase       <= '0;
+                        accumulator <= 16'(reading_p);
+                        operand     <= 16'(reading);
+                        subtract    <= 1'b1;
                         if (sweep_unfit || sweep_stuck) begin
                             unfit <= 1'b1;
                             stuck <= sweep_stuck;
@@ -264,69 +284,147 @@ module tx_ltrim (
                         end
                     end
 
-                STORE:
-                    if (index == 4'd3 && nominal_only) begin
-                        state        <= SEARCH;
-                        entry        <= '0;
-                        search_phase <= '0;
-                    end else if (index == 4'(LEVELS - 1)) begin
-                        state        <= SEARCH;
-                        entry        <= '0;
-                        search_phase <= '0;
-                    end else begin
-                        index <= index + 4'd1;
-                        state <= HOLD;
-                        timer <= HOLD_SETTLE;
-                    end
-
-                // BEST CHOICE
-                // A candidate replaces the level's code only when it gains more than the reading error.
-                SEARCH: begin
-                    search_phase <= search_phase + 2'd1;
-                    if (search_phase == 2'd0) begin
-                        if (level_one)
-                            partial <= 16'(3 * measured[candidate]) - 16'(2 * measured[0]);
-                        else
-                            partial <= 16'(3 * measured[candidate]) - 16'(measured[0]);
-                    end else if (search_phase == 2'd1) begin
-                        error_size <= error_value[15] ? 16'(-error_value) : 16'(error_value);
-                    end else begin
-                        search_phase <= 2'd0;
-                        if (!nominal_only || first_of_level) begin
-                            if (level_one) begin
-                                if (first_of_level || best_one > error_size + 16'(ERROR)) begin
-                                    best_one <= error_size;
-                                    code_one <= level_code(candidate);
-                                end
+                // M = padp reading - padn reading + 336 (2 group - 3)
+                STORE: begin
+                    phase <= phase + 5'd1;
+                    case (phase)
+                        5'd0: {carry, accumulator[7:0]} <= low_sum;
+                        5'd1: begin
+                            {carry, accumulator[15:8]} <= high_sum;
+                            operand  <= 16'(group_offset(group));
+                            subtract <= 1'b0;
+                        end
+                        5'd2: {carry, accumulator[7:0]} <= low_sum;
+                        5'd3: {carry, accumulator[15:8]} <= high_sum;
+                        default: begin
+                            measured[index] <= accumulator[11:0];
+                            phase           <= '0;
+                            if (index == 4'd3 && nominal_only) begin
+                                state <= SEARCH;
+                                entry <= '0;
+                            end else if (index == 4'(LEVELS - 1)) begin
+                                state <= SEARCH;
+                                entry <= '0;
                             end else begin
-                                if (first_of_level || best_two > error_size + 16'(ERROR)) begin
-                                    best_two <= error_size;
-                                    code_two <= level_code(candidate);
-                                end
+                                index <= index + 4'd1;
+                                state <= HOLD;
+                                timer <= HOLD_SETTLE;
                             end
                         end
-                        if (entry % 5'd7 == 5'd6)
-                            state <= CLOSE;
-                        else
-                            entry <= entry + 5'd1;
-                    end
+                    endcase
                 end
 
-                // A top code other than 63 is taken only on the same clear gain.
+                // BEST CHOICE
+                // A candidate replaces the level's code only when it gains more than the reading
+                // error, which leaves no carry out of size + ERROR - best.
+                SEARCH: begin
+                    phase <= phase + 5'd1;
+                    case (phase)
+                        5'd0: begin
+                            candidate <= entry_level(entry);
+                            top       <= entry_top(entry);
+                        end
+                        5'd1: begin
+                            accumulator <= 16'(measured[candidate]);
+                            operand     <= 16'(measured[candidate]) << 1;
+                            subtract    <= 1'b0;
+                        end
+                        5'd2, 5'd4, 5'd6, 5'd9, 5'd12, 5'd14:
+                            {carry, accumulator[7:0]} <= low_sum;
+                        5'd3: begin
+                            {carry, accumulator[15:8]} <= high_sum;
+                            operand  <= level_one ? 16'(measured[0]) << 1 : 16'(measured[0]);
+                            subtract <= 1'b1;
+                        end
+                        5'd5: begin
+                            {carry, accumulator[15:8]} <= high_sum;
+                            operand <= level_one ? 16'(measured[top]) : 16'(measured[top]) << 1;
+                        end
+                        5'd7: {carry, accumulator[15:8]} <= high_sum;
+
+                        // size as 0 - E or E + 0
+                        5'd8: begin
+                            operand     <= accumulator[15] ? accumulator : 16'd0;
+                            subtract    <= accumulator[15];
+                            if (accumulator[15])
+                                accumulator <= '0;
+                        end
+                        5'd10: {carry, accumulator[15:8]} <= high_sum;
+                        5'd11: begin
+                            error_size <= accumulator;
+                            operand    <= 16'(ERROR);
+                            subtract   <= 1'b0;
+                        end
+                        5'd13: begin
+                            {carry, accumulator[15:8]} <= high_sum;
+                            operand  <= level_one ? best_one : best_two;
+                            subtract <= 1'b1;
+                        end
+                        5'd15: {carry, accumulator[15:8]} <= high_sum;
+                        default: begin
+                            phase <= '0;
+                            if (!nominal_only || first_of_level) begin
+                                if (level_one) begin
+                                    if (first_of_level || !carry) begin
+                                        best_one <= error_size;
+                                        code_one <= level_code(candidate);
+                                    end
+                                end else begin
+                                    if (first_of_level || !carry) begin
+                                        best_two <= error_size;
+                                        code_two <= level_code(candidate);
+                                    end
+                                end
+                            end
+                            if (entry % 5'd7 == 5'd6)
+                                state <= CLOSE;
+                            else
+                                entry <= entry + 5'd1;
+                        end
+                    endcase
+                end
+
+                // A top code other than 63 is taken only on the same clear gain. The larger cost is
+                // found from the carry of best_two - best_one.
                 CLOSE: begin
-                    if (entry == 5'd6 || chosen_cost > cost + 16'(ERROR)) begin
-                        chosen_cost <= cost;
-                        chosen_top  <= level_code(top);
-                        chosen_one  <= code_one;
-                        chosen_two  <= code_two;
-                    end
-                    if (nominal_only || entry == 5'd20)
-                        state <= DECIDE;
-                    else begin
-                        entry        <= entry + 5'd1;
-                        search_phase <= '0;
-                        state        <= SEARCH;
-                    end
+                    phase <= phase + 5'd1;
+                    case (phase)
+                        5'd0: begin
+                            accumulator <= best_two;
+                            operand     <= best_one;
+                            subtract    <= 1'b1;
+                        end
+                        5'd1, 5'd4, 5'd6:
+                            {carry, accumulator[7:0]} <= low_sum;
+                        5'd2, 5'd7:
+                            {carry, accumulator[15:8]} <= high_sum;
+                        5'd3: begin
+                            error_size  <= carry ? best_two : best_one;
+                            accumulator <= carry ? best_two : best_one;
+                            operand     <= 16'(ERROR);
+                            subtract    <= 1'b0;
+                        end
+                        5'd5: begin
+                            {carry, accumulator[15:8]} <= high_sum;
+                            operand  <= chosen_cost;
+                            subtract <= 1'b1;
+                        end
+                        default: begin
+                            phase <= '0;
+                            if (entry == 5'd6 || !carry) begin
+                                chosen_cost <= error_size;
+                                chosen_top  <= level_code(top);
+                                chosen_one  <= code_one;
+                                chosen_two  <= code_two;
+                            end
+                            if (nominal_only || entry == 5'd20)
+                                state <= DECIDE;
+                            else begin
+                                entry <= entry + 5'd1;
+                                state <= SEARCH;
+                            end
+                        end
+                    endcase
                 end
 
                 DECIDE:
