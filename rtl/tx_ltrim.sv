@@ -169,8 +169,8 @@ module tx_ltrim (
     logic        first_of_level;
     logic        level_one;
     logic [15:0] accumulator;
-    logic [15:0] operand;
-    logic        subtract;
+    logic [15:0] operand;           // complemented for a subtract
+    logic        subtract;          // carry into the low byte
     logic        carry;             // into the high byte, then out of it
     logic [15:0] error_size;
     logic [8:0]  low_sum, high_sum;
@@ -180,8 +180,8 @@ module tx_ltrim (
 
     // The carry in rides as a bit below the byte, so synthesis makes one two-input adder of each
     // sum and not a ripple of full adders.
-    assign low_sum  = 9'(({1'b0, accumulator[7:0], 1'b1} + {1'b0, operand[7:0] ^ {8{subtract}}, subtract}) >> 1);
-    assign high_sum = 9'(({1'b0, accumulator[15:8], 1'b1} + {1'b0, operand[15:8] ^ {8{subtract}}, carry}) >> 1);
+    assign low_sum  = 9'(({1'b0, accumulator[7:0], 1'b1} + {1'b0, operand[7:0], subtract}) >> 1);
+    assign high_sum = 9'(({1'b0, accumulator[15:8], 1'b1} + {1'b0, operand[15:8], carry}) >> 1);
 
     logic [15:0] best_one, best_two;
     logic [5:0]  code_one, code_two;
@@ -274,7 +274,7 @@ module tx_ltrim (
                         state       <= STORE;
                         phase       <= '0;
                         accumulator <= 16'(reading_p);
-                        operand     <= 16'(reading);
+                        operand     <= ~16'(reading);
                         subtract    <= 1'b1;
                         if (sweep_unfit || sweep_stuck) begin
                             unfit <= 1'b1;
@@ -333,18 +333,18 @@ module tx_ltrim (
                             {carry, accumulator[7:0]} <= low_sum;
                         5'd3: begin
                             {carry, accumulator[15:8]} <= high_sum;
-                            operand  <= level_one ? 16'(measured[0]) << 1 : 16'(measured[0]);
+                            operand  <= ~(level_one ? 16'(measured[0]) << 1 : 16'(measured[0]));
                             subtract <= 1'b1;
                         end
                         5'd5: begin
                             {carry, accumulator[15:8]} <= high_sum;
-                            operand <= level_one ? 16'(measured[top]) : 16'(measured[top]) << 1;
+                            operand <= ~(level_one ? 16'(measured[top]) : 16'(measured[top]) << 1);
                         end
                         5'd7: {carry, accumulator[15:8]} <= high_sum;
 
                         // size as 0 - E or E + 0
                         5'd8: begin
-                            operand     <= accumulator[15] ? accumulator : 16'd0;
+                            operand     <= accumulator[15] ? ~accumulator : 16'd0;
                             subtract    <= accumulator[15];
                             if (accumulator[15])
                                 accumulator <= '0;
@@ -357,7 +357,7 @@ module tx_ltrim (
                         end
                         5'd13: begin
                             {carry, accumulator[15:8]} <= high_sum;
-                            operand  <= level_one ? best_one : best_two;
+                            operand  <= ~(level_one ? best_one : best_two);
                             subtract <= 1'b1;
                         end
                         5'd15: {carry, accumulator[15:8]} <= high_sum;
@@ -391,7 +391,7 @@ module tx_ltrim (
                     case (phase)
                         5'd0: begin
                             accumulator <= best_two;
-                            operand     <= best_one;
+                            operand     <= ~best_one;
                             subtract    <= 1'b1;
                         end
                         5'd1, 5'd4, 5'd6:
@@ -406,7 +406,7 @@ module tx_ltrim (
                         end
                         5'd5: begin
                             {carry, accumulator[15:8]} <= high_sum;
-                            operand  <= chosen_cost;
+                            operand  <= ~chosen_cost;
                             subtract <= 1'b1;
                         end
                         default: begin
