@@ -167,6 +167,11 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   is taken. A code moves only on a gain larger than the reading error. The no-fit flag
   is raised when the chosen codes still exceed 0.52 LSB, or when a reading finds no
   decision change over its taps.
+- Level arithmetic: every sum and compare of the level trim goes through one 16-bit
+  adder whose inputs are registers, a byte a ck312 cycle with the carry held between,
+  so no cycle carries more than eight bits of carry. A search entry takes 17 cycles,
+  the close of each top code 9 and the store of each reading 5, which adds about 470
+  cycles (1.5 us) to a trim that reads all eleven codes.
 - Stuck comparator: flagged from the decisions themselves, when straight and swapped
   disagree over more than 6 codes (19 taps on the ladder). A good comparator at 3
   sigma of its own offset at vdd/2 (8.1 mV, the largest sigma measured there before
