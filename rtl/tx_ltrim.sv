@@ -177,11 +177,8 @@ module tx_ltrim (
 
     assign level_one      = (candidate == 4'd1) || (candidate == 4'd4) || (candidate == 4'd5);
     assign first_of_level = (candidate == 4'd1) || (candidate == 4'd2);
-
-    // The carry in rides as a bit below the byte, so synthesis makes one two-input adder of each
-    // sum and not a ripple of full adders.
-    assign low_sum  = 9'(({1'b0, accumulator[7:0], 1'b1} + {1'b0, operand[7:0], subtract}) >> 1);
-    assign high_sum = 9'(({1'b0, accumulator[15:8], 1'b1} + {1'b0, operand[15:8], carry}) >> 1);
+    assign low_sum        = {1'b0, accumulator[7:0]} + {1'b0, operand[7:0]} + 9'(subtract);
+    assign high_sum       = {1'b0, accumulator[15:8]} + {1'b0, operand[15:8]} + 9'(carry);
 
     logic [15:0] best_one, best_two;
     logic [5:0]  code_one, code_two;
