@@ -751,3 +751,15 @@ Blocks run over its CPU aim
   solver), with every figure the same as on d682165 but the model's eye (0.1 mV at
   most, its 1e-12 estimate 0.5 mV) and the comparator's decision time (up to 20 ps). The aim is still missed, so
   blocks_cpu stays in signoff/pending.
+
+Level search at one 16-bit add a cycle
+--------------------------------------
+
+- Failed: with one 16-bit add or subtract a cycle (eight cycles a search entry),
+  tx_ltrim in a pre-layout OpenSTA run of tx_logic (slow Liberty, 3.2 ns, 5 % derate)
+  still missed by 1.10 ns into the level error and 0.78 ns into the chosen cost.
+- Cause: the path ran from the step counter through an operand mux into a shared
+  adder. A bare 16-bit add or subtract between registers left only 0.48 ns in a
+  trial of the module alone, too little for the operand and result muxes.
+- Fix: one adder a byte a cycle with the carry held, the indices and operands
+  registered, and the operand stored complemented for a subtract.
