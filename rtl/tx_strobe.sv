@@ -4,20 +4,23 @@ module tx_strobe #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic restart,              // pulse: the first strobe comes PERIOD - 3 cycles later
+    input  logic restart,              // pulse: the first strobe comes PERIOD - 3 cycles later, as after a change
     input  logic run,                  // the timer counts while high; low holds cmp_clk low
     input  logic cmp_out,
     output logic cmp_clk,
-    output logic decision,             // cmp_out at the edge that ended the last strobe
+    output logic decision,             // cmp_out one edge after the last strobe ended
     output logic change                // the cycle after that edge: act on decision
 );
 
-    // cmp_clk is high for cycle 0, cmp_out is read at the edge that ends it, and the user
-    // changes code and swap one edge later, so the tap and the comparator's samplers settle
-    // for PERIOD - 2 cycles.
+    // cmp_clk is high for cycle 0 and cmp_out is read one edge after the edge that ends it. At
+    // slow a decision near the flip point can come after that first edge, which reaches the
+    // comparator's pin a routed delay late, and the SR latch holds the decision while cmp_clk is
+    // low. The user changes code and swap one edge after the read, so the tap and the
+    // comparator's samplers settle for PERIOD - 3 cycles.
     localparam int TIMER_BITS = $clog2(PERIOD);
-    localparam logic [TIMER_BITS-1:0] READ = 1;
-    localparam logic [TIMER_BITS-1:0] CHANGE = 2;
+    localparam logic [TIMER_BITS-1:0] FALL = 1;
+    localparam logic [TIMER_BITS-1:0] READ = 2;
+    localparam logic [TIMER_BITS-1:0] CHANGE = 3;
     localparam logic [TIMER_BITS-1:0] LAST_CYCLE = TIMER_BITS'(PERIOD - 1);
 
     logic [TIMER_BITS-1:0] timer;
@@ -38,10 +41,10 @@ module tx_strobe #(
             timer <= (timer == LAST_CYCLE) ? '0 : timer + 1'b1;
             if (timer == '0)
                 cmp_clk <= 1'b1;
-            else if (timer == READ) begin
-                cmp_clk  <= 1'b0;
+            else if (timer == FALL)
+                cmp_clk <= 1'b0;
+            if (timer == READ)
                 decision <= cmp_out;
-            end
         end
     end
 
