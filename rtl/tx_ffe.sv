@@ -40,17 +40,20 @@ module tx_ffe (
     end
 
     // TABLE BUILDER
-    // Five cycles an entry: the three tap products are registered before they are added, which
-    // keeps the multiplier and the adder in separate cycles. A negative tap works on the complement
-    // code so that no sum goes below zero.
+    // Seven cycles an entry. A term's level and tap magnitude are registered, the 7 x 6 multiply is
+    // split into two registered 7 x 3 halves that one add joins, and the three products are summed
+    // one a cycle, so no multiply or add shares a cycle with the level select. A negative tap works
+    // on the complement code so that no sum goes below zero.
     logic [5:0]  entry;
     logic [2:0]  term;
     logic [12:0] sum;
     logic [12:0] product;
+    logic [9:0]  product_low, product_high;
     logic [5:0]  level;
     logic [6:0]  magnitude;
     logic        negative;
-    logic [5:0]  operand;
+    logic [5:0]  operand_held;
+    logic [6:0]  magnitude_held;
 
     always_comb begin
         case (term)
@@ -70,16 +73,21 @@ module tx_ffe (
                 level     = levels[6*entry[1:0] +: 6];
             end
         endcase
-        operand = negative ? 6'd63 - level : level;
     end
 
+    // Term k is selected at term k, split at k + 1, joined at k + 2 and summed at k + 3. The sum
+    // starts from the rounding half at term 2.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy    <= 1'b0;
-            entry   <= '0;
-            term    <= '0;
-            sum     <= '0;
-            product <= '0;
+            busy           <= 1'b0;
+            entry          <= '0;
+            term           <= '0;
+            sum            <= '0;
+            product        <= '0;
+            product_low    <= '0;
+            product_high   <= '0;
+            operand_held   <= '0;
+            magnitude_held <= '0;
             for (int i = 0; i < 64; i++)
                 table_codes[i] <= '0;
         end else if (build) begin
@@ -87,19 +95,23 @@ module tx_ffe (
             entry <= '0;
             term  <= '0;
         end else if (busy) begin
-            product <= 13'(magnitude * operand);
+            operand_held   <= negative ? ~level : level;
+            magnitude_held <= magnitude;
+            product_low    <= 10'(magnitude_held * operand_held[2:0]);
+            product_high   <= 10'(magnitude_held * operand_held[5:3]);
+            product        <= 13'(product_low) + {product_high, 3'd0};
+            term           <= term + 3'd1;
             case (term)
-                3'd0: term <= 3'd1;
-                3'd1: begin sum <= 13'd32 + product; term <= 3'd2; end
-                3'd2: begin sum <= sum + product;    term <= 3'd3; end
-                3'd3: begin sum <= sum + product;    term <= 3'd4; end
-                default: begin
+                3'd2: sum <= 13'd32;
+                3'd3, 3'd4, 3'd5: sum <= sum + product;
+                3'd6: begin
                     table_codes[entry] <= sum[11:6];
                     term  <= '0;
                     entry <= entry + 6'd1;
                     if (entry == 6'd63)
                         busy <= 1'b0;
                 end
+                default: ;
             endcase
         end
     end
