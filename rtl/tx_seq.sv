@@ -38,11 +38,31 @@ module tx_seq (
     localparam int RESET_CYCLES = 16;
 
     logic [19:0] count;
+    logic [19:0] limit;                 // time-out of the step, registered a cycle after the step
+    logic        at_limit;
     logic        launched;
 
     assign cal_en = (step == ZCAL) || (step == WAIT_UP) || (step == LTRIM);
     assign hold   = (step == WAIT_UP) || (step == LTRIM);
 
+    // TIME-OUT SELECT
+    // The limit lags the step by one cycle, which is safe because every count starts again at 0 on
+    // a step's entry and no time-out is 0.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            limit <= '0;
+        else
+            case (step)
+                WAIT_UP: limit <= timeout_wait;
+                LTRIM:   limit <= timeout_ltrim;
+                LUT:     limit <= timeout_lut;
+                default: limit <= timeout_zcal;
+            endcase
+    end
+
+    assign at_limit = (count == limit);
+
+    // STEPS
     // Each step's counter starts again at its entry; reaching its time-out ends the step.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -75,8 +95,12 @@ module tx_seq (
             ltrim_start <= 1'b0;
             ltrim_abort <= 1'b0;
             lut_build   <= 1'b0;
-            if (step != DATA)
-                count <= count + 20'd1;
+            // The count is two halves so the step decode and one 20-bit carry share no cycle.
+            if (step != DATA) begin
+                count[9:0] <= count[9:0] + 10'd1;
+                if (&count[9:0])
+                    count[19:10] <= count[19:10] + 10'd1;
+            end
             case (step)
                 RESET:
                     if (count == 20'(RESET_CYCLES - 1)) begin
@@ -93,7 +117,7 @@ module tx_seq (
                     end
 
                 ZCAL:
-                    if (zcal_done || count == timeout_zcal) begin
+                    if (zcal_done || at_limit) begin
                         count <= '0;
                         if (zcal_done)
                             zcal_valid <= 1'b1;
@@ -112,7 +136,7 @@ module tx_seq (
                     if (ltrim_pads_up) begin
                         count <= '0;
                         step  <= LTRIM;
-                    end else if (count == timeout_wait) begin
+                    end else if (at_limit) begin
                         count        <= '0;
                         ltrim_abort  <= 1'b1;
                         timed_out[1] <= 1'b1;
@@ -120,7 +144,7 @@ module tx_seq (
                     end
 
                 LTRIM:
-                    if (ltrim_done || count == timeout_ltrim) begin
+                    if (ltrim_done || at_limit) begin
                         count <= '0;
                         if (ltrim_done)
                             ltrim_valid <= 1'b1;
@@ -136,7 +160,7 @@ module tx_seq (
                     if (!launched) begin
                         lut_build <= 1'b1;
                         launched  <= 1'b1;
-                    end else if ((count > 20'd1 && !lut_busy) || count == timeout_lut) begin
+                    end else if ((count > 20'd1 && !lut_busy) || at_limit) begin
                         if (lut_busy)
                             timed_out[3] <= 1'b1;
                         step <= DATA;
