@@ -46,34 +46,66 @@ module tx_regs (
     logic        refused;
     logic        accept;
 
+    // WRITE PORT
+    // A write is registered at the port and checked and stored one edge later, so the range checks
+    // and the write enables do not share a cycle with the host's input delay. Reads stay
+    // combinational from the port address.
+    logic        write_held;
+    logic [3:0]  address_held;
+    logic [31:0] data_held;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            write_held   <= 1'b0;
+            address_held <= '0;
+            data_held    <= '0;
+        end else begin
+            write_held   <= write;
+            address_held <= address;
+            data_held    <= write_data;
+        end
+    end
+
     // RANGE CHECKS
+    // |pre| + main + |post| = 64 is tested without a carry chain: the magnitudes are taken as
+    // one's complements whose +1 goes in as carries, one carry-save step leaves two vectors, and
+    // each bit of their sum against 64 is checked with the carry that 64 itself implies.
     logic signed [6:0] new_pre, new_post;
     logic [6:0]  new_main;
-    logic [8:0]  tap_sum;
+    logic [8:0]  pre_ones, post_ones, main_wide;
+    logic [8:0]  save_sum, save_carry, implied_carry;
     logic [5:0]  level [4];
     logic        taps_valid, levels_valid;
 
+    localparam logic [8:0] TAP_TOTAL = 9'd64;
+
     always_comb begin
-        new_pre  = write_data[6:0];
-        new_main = write_data[14:8];
-        new_post = write_data[22:16];
-        tap_sum  = 9'(new_pre[6] ? -new_pre : new_pre) + 9'(new_main)
-                 + 9'(new_post[6] ? -new_post : new_post);
-        taps_valid = (tap_sum == 9'd64) && (new_main != 7'd0);
+        new_pre  = data_held[6:0];
+        new_main = data_held[14:8];
+        new_post = data_held[22:16];
+        pre_ones   = {2'd0, new_pre ^ {7{new_pre[6]}}};
+        post_ones  = {2'd0, new_post ^ {7{new_post[6]}}};
+        main_wide  = {2'd0, new_main};
+        save_sum   = pre_ones ^ post_ones ^ main_wide;
+        save_carry = {(pre_ones[7:0] & post_ones[7:0]) | (pre_ones[7:0] & main_wide[7:0])
+                      | (post_ones[7:0] & main_wide[7:0]), new_pre[6]};
+        implied_carry = {(save_sum[7:0] & save_carry[7:0])
+                         | ((save_sum[7:0] | save_carry[7:0]) & ~TAP_TOTAL[7:0]), new_post[6]};
+        taps_valid = ((save_sum ^ save_carry ^ TAP_TOTAL) == implied_carry) && (new_main != 7'd0);
         for (int k = 0; k < 4; k++)
-            level[k] = write_data[8*k +: 6];
+            level[k] = data_held[8*k +: 6];
         levels_valid = (level[0] < level[1]) && (level[1] < level[2]) && (level[2] < level[3]);
     end
 
     always_comb begin
-        case (address)
-            CTRL:          accept = (write_data[1:0] != 2'd3);
+        case (address_held)
+            CTRL:          accept = (data_held[1:0] != 2'd3);
             TAPS:          accept = taps_valid;
             LEVELS:        accept = levels_valid;
             ZCODES, HOLD_CODE:
                            accept = 1'b1;
             TIMEOUT_ZCAL, TIMEOUT_WAIT, TIMEOUT_LTRIM, TIMEOUT_LUT:
-                           accept = (write_data[19:0] != 20'd0);
+                           accept = (data_held[19:0] != 20'd0);
             default:       accept = 1'b0;
         endcase
     end
@@ -100,16 +132,16 @@ module tx_regs (
             refused        <= 1'b0;
         end else begin
             start <= 1'b0;
-            if (write) begin
+            if (write_held) begin
                 refused <= !accept;
                 if (accept) begin
-                    case (address)
+                    case (address_held)
                         CTRL: begin
-                            mode           <= write_data[1:0];
-                            hold           <= write_data[2];
-                            zcal_override  <= write_data[3];
-                            ltrim_override <= write_data[4];
-                            start          <= write_data[8];
+                            mode           <= data_held[1:0];
+                            hold           <= data_held[2];
+                            zcal_override  <= data_held[3];
+                            ltrim_override <= data_held[4];
+                            start          <= data_held[8];
                         end
                         TAPS: begin
                             tap_pre  <= new_pre;
@@ -118,14 +150,14 @@ module tx_regs (
                         end
                         LEVELS:        levels <= {level[3], level[2], level[1], level[0]};
                         ZCODES: begin
-                            zpu_code <= write_data[4:0];
-                            zpd_code <= write_data[12:8];
+                            zpu_code <= data_held[4:0];
+                            zpd_code <= data_held[12:8];
                         end
-                        HOLD_CODE:     hold_code     <= write_data[5:0];
-                        TIMEOUT_ZCAL:  timeout_zcal  <= write_data[19:0];
-                        TIMEOUT_WAIT:  timeout_wait  <= write_data[19:0];
-                        TIMEOUT_LTRIM: timeout_ltrim <= write_data[19:0];
-                        TIMEOUT_LUT:   timeout_lut   <= write_data[19:0];
+                        HOLD_CODE:     hold_code     <= data_held[5:0];
+                        TIMEOUT_ZCAL:  timeout_zcal  <= data_held[19:0];
+                        TIMEOUT_WAIT:  timeout_wait  <= data_held[19:0];
+                        TIMEOUT_LTRIM: timeout_ltrim <= data_held[19:0];
+                        TIMEOUT_LUT:   timeout_lut   <= data_held[19:0];
                         default: ;
                     endcase
                 end
