@@ -47,48 +47,52 @@ module tx_regs (
     logic        accept;
 
     // WRITE PORT
-    // A write is registered at the port and checked and stored one edge later, so the range checks
-    // and the write enables do not share a cycle with the host's input delay. Reads stay
-    // combinational from the port address.
+    // A write is registered at the port and checked and stored one edge later, so the host's input
+    // delay, the range checks and the write enables do not share a cycle. Reads stay combinational
+    // from the port address.
+    //
+    // |pre| + main + |post| = 64 is tested without a carry chain. The magnitudes are taken as one's
+    // complements whose +1 goes in as carries, and one carry-save step at the port leaves two
+    // vectors. Each bit of their sum is then checked against 64 with the carry that 64 implies.
+    localparam logic [8:0] TAP_TOTAL = 9'd64;
+
     logic        write_held;
-    logic [3:0]  address_held;
+    logic [15:0] select_held;       // one-hot address of the held write
     logic [31:0] data_held;
+    logic [8:0]  pre_ones, post_ones, main_wide;
+    logic [8:0]  save_sum, save_carry, implied_carry;
+
+    assign pre_ones  = {2'd0, write_data[6:0] ^ {7{write_data[6]}}};
+    assign post_ones = {2'd0, write_data[22:16] ^ {7{write_data[22]}}};
+    assign main_wide = {2'd0, write_data[14:8]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            write_held   <= 1'b0;
-            address_held <= '0;
-            data_held    <= '0;
+            write_held  <= 1'b0;
+            select_held <= '0;
+            data_held   <= '0;
+            save_sum    <= '0;
+            save_carry  <= '0;
         end else begin
-            write_held   <= write;
-            address_held <= address;
-            data_held    <= write_data;
+            write_held  <= write;
+            select_held <= write ? 16'(1) << address : '0;
+            data_held   <= write_data;
+            save_sum    <= pre_ones ^ post_ones ^ main_wide;
+            save_carry  <= {(pre_ones[7:0] & post_ones[7:0]) | (pre_ones[7:0] & main_wide[7:0])
+                            | (post_ones[7:0] & main_wide[7:0]), write_data[6]};
         end
     end
 
     // RANGE CHECKS
-    // |pre| + main + |post| = 64 is tested without a carry chain: the magnitudes are taken as
-    // one's complements whose +1 goes in as carries, one carry-save step leaves two vectors, and
-    // each bit of their sum against 64 is checked with the carry that 64 itself implies.
     logic signed [6:0] new_pre, new_post;
     logic [6:0]  new_main;
-    logic [8:0]  pre_ones, post_ones, main_wide;
-    logic [8:0]  save_sum, save_carry, implied_carry;
     logic [5:0]  level [4];
     logic        taps_valid, levels_valid;
-
-    localparam logic [8:0] TAP_TOTAL = 9'd64;
 
     always_comb begin
         new_pre  = data_held[6:0];
         new_main = data_held[14:8];
         new_post = data_held[22:16];
-        pre_ones   = {2'd0, new_pre ^ {7{new_pre[6]}}};
-        post_ones  = {2'd0, new_post ^ {7{new_post[6]}}};
-        main_wide  = {2'd0, new_main};
-        save_sum   = pre_ones ^ post_ones ^ main_wide;
-        save_carry = {(pre_ones[7:0] & post_ones[7:0]) | (pre_ones[7:0] & main_wide[7:0])
-                      | (post_ones[7:0] & main_wide[7:0]), new_pre[6]};
         implied_carry = {(save_sum[7:0] & save_carry[7:0])
                          | ((save_sum[7:0] | save_carry[7:0]) & ~TAP_TOTAL[7:0]), new_post[6]};
         taps_valid = ((save_sum ^ save_carry ^ TAP_TOTAL) == implied_carry) && (new_main != 7'd0);
@@ -97,18 +101,24 @@ module tx_regs (
         levels_valid = (level[0] < level[1]) && (level[1] < level[2]) && (level[2] < level[3]);
     end
 
-    always_comb begin
-        case (address_held)
-            CTRL:          accept = (data_held[1:0] != 2'd3);
-            TAPS:          accept = taps_valid;
-            LEVELS:        accept = levels_valid;
-            ZCODES, HOLD_CODE:
-                           accept = 1'b1;
-            TIMEOUT_ZCAL, TIMEOUT_WAIT, TIMEOUT_LTRIM, TIMEOUT_LUT:
-                           accept = (data_held[19:0] != 20'd0);
-            default:       accept = 1'b0;
-        endcase
-    end
+    // WRITE ENABLES
+    // Each register has its own enable, so only the taps and levels wait for their range checks.
+    logic write_ctrl, write_taps, write_levels, write_zcodes, write_hold_code;
+    logic write_timeout_zcal, write_timeout_wait, write_timeout_ltrim, write_timeout_lut;
+    logic timeout_valid;
+
+    assign timeout_valid       = (data_held[19:0] != 20'd0);
+    assign write_ctrl          = select_held[CTRL] && (data_held[1:0] != 2'd3);
+    assign write_taps          = select_held[TAPS] && taps_valid;
+    assign write_levels        = select_held[LEVELS] && levels_valid;
+    assign write_zcodes        = select_held[ZCODES];
+    assign write_hold_code     = select_held[HOLD_CODE];
+    assign write_timeout_zcal  = select_held[TIMEOUT_ZCAL] && timeout_valid;
+    assign write_timeout_wait  = select_held[TIMEOUT_WAIT] && timeout_valid;
+    assign write_timeout_ltrim = select_held[TIMEOUT_LTRIM] && timeout_valid;
+    assign write_timeout_lut   = select_held[TIMEOUT_LUT] && timeout_valid;
+    assign accept = write_ctrl || write_taps || write_levels || write_zcodes || write_hold_code
+                 || write_timeout_zcal || write_timeout_wait || write_timeout_ltrim || write_timeout_lut;
 
     // REGISTERS
     always_ff @(posedge clk or negedge rst_n) begin
@@ -131,37 +141,31 @@ module tx_regs (
             timeout_lut    <= 20'd1024;
             refused        <= 1'b0;
         end else begin
-            start <= 1'b0;
-            if (write_held) begin
+            start <= write_ctrl && data_held[8];
+            if (write_held)
                 refused <= !accept;
-                if (accept) begin
-                    case (address_held)
-                        CTRL: begin
-                            mode           <= data_held[1:0];
-                            hold           <= data_held[2];
-                            zcal_override  <= data_held[3];
-                            ltrim_override <= data_held[4];
-                            start          <= data_held[8];
-                        end
-                        TAPS: begin
-                            tap_pre  <= new_pre;
-                            tap_main <= new_main;
-                            tap_post <= new_post;
-                        end
-                        LEVELS:        levels <= {level[3], level[2], level[1], level[0]};
-                        ZCODES: begin
-                            zpu_code <= data_held[4:0];
-                            zpd_code <= data_held[12:8];
-                        end
-                        HOLD_CODE:     hold_code     <= data_held[5:0];
-                        TIMEOUT_ZCAL:  timeout_zcal  <= data_held[19:0];
-                        TIMEOUT_WAIT:  timeout_wait  <= data_held[19:0];
-                        TIMEOUT_LTRIM: timeout_ltrim <= data_held[19:0];
-                        TIMEOUT_LUT:   timeout_lut   <= data_held[19:0];
-                        default: ;
-                    endcase
-                end
+            if (write_ctrl) begin
+                mode           <= data_held[1:0];
+                hold           <= data_held[2];
+                zcal_override  <= data_held[3];
+                ltrim_override <= data_held[4];
             end
+            if (write_taps) begin
+                tap_pre  <= new_pre;
+                tap_main <= new_main;
+                tap_post <= new_post;
+            end
+            if (write_levels)
+                levels <= {level[3], level[2], level[1], level[0]};
+            if (write_zcodes) begin
+                zpu_code <= data_held[4:0];
+                zpd_code <= data_held[12:8];
+            end
+            if (write_hold_code)     hold_code     <= data_held[5:0];
+            if (write_timeout_zcal)  timeout_zcal  <= data_held[19:0];
+            if (write_timeout_wait)  timeout_wait  <= data_held[19:0];
+            if (write_timeout_ltrim) timeout_ltrim <= data_held[19:0];
+            if (write_timeout_lut)   timeout_lut   <= data_held[19:0];
         end
     end
 
