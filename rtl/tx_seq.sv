@@ -38,6 +38,7 @@ module tx_seq (
     localparam int RESET_CYCLES = 16;
 
     logic [19:0] count;
+    logic        low_full;              // count[9:0] is all ones
     logic [19:0] limit;                 // time-out of the step, registered a cycle after the step
     logic        at_limit;
     logic        launched;
@@ -68,6 +69,7 @@ module tx_seq (
         if (!rst_n) begin
             step        <= RESET;
             count       <= '0;
+            low_full    <= 1'b0;
             launched    <= 1'b0;
             zcal_start  <= 1'b0;
             zcal_abort  <= 1'b0;
@@ -80,6 +82,7 @@ module tx_seq (
         end else if (start) begin
             step        <= RESET;
             count       <= '0;
+            low_full    <= 1'b0;
             launched    <= 1'b0;
             zcal_start  <= 1'b0;
             zcal_abort  <= 1'b1;
@@ -95,16 +98,19 @@ module tx_seq (
             ltrim_start <= 1'b0;
             ltrim_abort <= 1'b0;
             lut_build   <= 1'b0;
-            // The count is two halves so the step decode and one 20-bit carry share no cycle.
+            // The upper half counts on a registered carry from the lower, so no carry chain is longer
+            // than ten bits. low_full is cleared wherever the count is.
             if (step != DATA) begin
                 count[9:0] <= count[9:0] + 10'd1;
-                if (&count[9:0])
+                low_full   <= (count[9:0] == 10'h3FE);
+                if (low_full)
                     count[19:10] <= count[19:10] + 10'd1;
             end
             case (step)
                 RESET:
                     if (count == 20'(RESET_CYCLES - 1)) begin
-                        count <= '0;
+                        count    <= '0;
+                        low_full <= 1'b0;
                         if (!zcal_override) begin
                             step       <= ZCAL;
                             zcal_start <= 1'b1;
@@ -118,7 +124,8 @@ module tx_seq (
 
                 ZCAL:
                     if (zcal_done || at_limit) begin
-                        count <= '0;
+                        count    <= '0;
+                        low_full <= 1'b0;
                         if (zcal_done)
                             zcal_valid <= 1'b1;
                         else begin
@@ -134,10 +141,12 @@ module tx_seq (
 
                 WAIT_UP:
                     if (ltrim_pads_up) begin
-                        count <= '0;
-                        step  <= LTRIM;
+                        count    <= '0;
+                        low_full <= 1'b0;
+                        step     <= LTRIM;
                     end else if (at_limit) begin
                         count        <= '0;
+                        low_full     <= 1'b0;
                         ltrim_abort  <= 1'b1;
                         timed_out[1] <= 1'b1;
                         step         <= LUT;
@@ -145,7 +154,8 @@ module tx_seq (
 
                 LTRIM:
                     if (ltrim_done || at_limit) begin
-                        count <= '0;
+                        count    <= '0;
+                        low_full <= 1'b0;
                         if (ltrim_done)
                             ltrim_valid <= 1'b1;
                         else begin
