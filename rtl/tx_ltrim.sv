@@ -99,6 +99,7 @@ module tx_ltrim (
     logic        wait_decision, wait_change;
     logic        nominal_only;
     logic signed [11:0] measured [LEVELS];
+    logic [LEVELS-1:0] store_select;    // one-hot index, decoded a cycle before the store
     logic [6:0]  reading_p;
 
     // SWEEP
@@ -214,15 +215,21 @@ module tx_ltrim (
             chosen_top   <= 6'd63;
             chosen_one   <= 6'd21;
             chosen_two   <= 6'd42;
+            store_select <= '0;
             for (int i = 0; i < LEVELS; i++)
                 measured[i] <= '0;
         end else if (abort) begin
-            state       <= IDLE;
-            sweep_start <= 1'b0;
-            done        <= 1'b0;
+            state        <= IDLE;
+            sweep_start  <= 1'b0;
+            done         <= 1'b0;
+            store_select <= '0;
         end else begin
-            sweep_start <= 1'b0;
-            done        <= 1'b0;
+            sweep_start  <= 1'b0;
+            done         <= 1'b0;
+            store_select <= '0;
+            for (int i = 0; i < LEVELS; i++)
+                if (store_select[i])
+                    measured[i] <= accumulator[11:0];
             case (state)
                 IDLE:
                     if (start) begin
@@ -292,10 +299,12 @@ module tx_ltrim (
                             subtract <= 1'b0;
                         end
                         5'd2: {carry, accumulator[7:0]} <= low_sum;
-                        5'd3: {carry, accumulator[15:8]} <= high_sum;
+                        5'd3: begin
+                            {carry, accumulator[15:8]} <= high_sum;
+                            store_select <= LEVELS'(1) << index;
+                        end
                         default: begin
-                            measured[index] <= accumulator[11:0];
-                            phase           <= '0;
+                            phase <= '0;
                             if (index == 4'd3 && nominal_only) begin
                                 state <= SEARCH;
                                 entry <= '0;
