@@ -149,11 +149,13 @@ module tx_logic (
     assign levels_used = (ltrim_valid && !ltrim_override) ? levels_found : reg_levels;
 
     // COMPARATOR CONTROLS
-    // The impedance loop keeps the vdd/2 tap selected as the replica's reference.
+    // The impedance loop keeps the vdd/2 tap selected as the replica's reference. Only one strobe
+    // timer runs at a time and an idle one holds its cmp_clk low, so the strobes are ORed and
+    // cmp_clk leaves one gate after its flop.
     assign cal_sel  = zcal_busy ? zcal_sel : ltrim_busy ? ltrim_sel : 2'd0;
     assign tap_sel  = ltrim_busy ? ltrim_tap : 8'd63;
     assign cmp_swap = zcal_busy ? zcal_swap : ltrim_busy ? ltrim_swap : 1'b0;
-    assign cmp_clk  = zcal_busy ? zcal_clk : ltrim_busy ? ltrim_clk : 1'b0;
+    assign cmp_clk  = zcal_clk | ltrim_clk;
 
     // DATA PATH
     logic [63:0] word_symbols;

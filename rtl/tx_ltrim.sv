@@ -152,7 +152,7 @@ module tx_ltrim (
     assign cal_sel   = (state == READ_N) ? SELECT_PADN : SELECT_PADP;
     assign tap_sel   = (state == WAIT_UP) ? {2'd0, TAP_HALF}
                      : (state == READ_N) ? {2'd3 - group, sweep_code} : {group, sweep_code};
-    assign cmp_clk   = (state == WAIT_UP) ? wait_clk : sweep_clk;
+    assign cmp_clk   = wait_clk | sweep_clk;     // an idle strobe timer holds its own low
     assign cmp_swap  = (state == WAIT_UP) ? 1'b0 : sweep_swap;
     assign busy      = (state != IDLE);
 
