@@ -40,12 +40,14 @@ module tx_ffe (
     end
 
     // TABLE BUILDER
-    // Seven cycles an entry. A term's level and tap magnitude are registered, the 7 x 6 multiply is
-    // split into two registered 7 x 3 halves that one add joins, and the three products are summed
-    // one a cycle, so no multiply or add shares a cycle with the level select. A negative tap works
-    // on the complement code so that no sum goes below zero.
+    // Eight cycles an entry. A term's level and tap magnitude are registered, the 7 x 6 multiply is
+    // split into two registered 7 x 3 halves that one add joins, the three products are gathered
+    // in carry-save form one a cycle, and one add resolves the sum before the table is written, so
+    // no multiply or add shares a cycle with a select. A negative tap works on the complement code
+    // so that no sum goes below zero.
     logic [5:0]  entry;
     logic [2:0]  term;
+    logic [12:0] save_sum, save_carry;
     logic [12:0] sum;
     logic [12:0] product;
     logic [9:0]  product_low, product_high;
@@ -75,13 +77,15 @@ module tx_ffe (
         endcase
     end
 
-    // Term k is selected at term k, split at k + 1, joined at k + 2 and summed at k + 3. The sum
-    // starts from the rounding half at term 2.
+    // Term k is selected at term k, split at k + 1, joined at k + 2 and gathered at k + 3. The sum
+    // starts from the rounding half at term 2 and is resolved at term 6.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy           <= 1'b0;
             entry          <= '0;
             term           <= '0;
+            save_sum       <= '0;
+            save_carry     <= '0;
             sum            <= '0;
             product        <= '0;
             product_low    <= '0;
@@ -102,9 +106,17 @@ module tx_ffe (
             product        <= 13'(product_low) + {product_high, 3'd0};
             term           <= term + 3'd1;
             case (term)
-                3'd2: sum <= 13'd32;
-                3'd3, 3'd4, 3'd5: sum <= sum + product;
-                3'd6: begin
+                3'd2: begin
+                    save_sum   <= 13'd32;
+                    save_carry <= '0;
+                end
+                3'd3, 3'd4, 3'd5: begin
+                    save_sum   <= save_sum ^ save_carry ^ product;
+                    save_carry <= {(save_sum[11:0] & save_carry[11:0]) | (save_sum[11:0] & product[11:0])
+                                   | (save_carry[11:0] & product[11:0]), 1'b0};
+                end
+                3'd6: sum <= save_sum + save_carry;
+                3'd7: begin
                     table_codes[entry] <= sum[11:6];
                     term  <= '0;
                     entry <= entry + 6'd1;
