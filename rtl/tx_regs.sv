@@ -53,7 +53,8 @@ module tx_regs (
     //
     // |pre| + main + |post| = 64 is tested without a carry chain. The magnitudes are taken as one's
     // complements whose +1 goes in as carries, and one carry-save step at the port leaves two
-    // vectors. Each bit of their sum is then checked against 64 with the carry that 64 implies.
+    // vectors. Each bit of their sum is then checked against 64 with the carry that 64 implies. The
+    // level order is compared at the port too.
     localparam logic [8:0] TAP_TOTAL = 9'd64;
 
     logic        write_held;
@@ -61,6 +62,7 @@ module tx_regs (
     logic [31:0] data_held;
     logic [8:0]  pre_ones, post_ones, main_wide;
     logic [8:0]  save_sum, save_carry, implied_carry;
+    logic [2:0]  levels_rising;     // level k + 1 above level k, from the port
 
     assign pre_ones  = {2'd0, write_data[6:0] ^ {7{write_data[6]}}};
     assign post_ones = {2'd0, write_data[22:16] ^ {7{write_data[22]}}};
@@ -68,18 +70,21 @@ module tx_regs (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            write_held  <= 1'b0;
-            select_held <= '0;
-            data_held   <= '0;
-            save_sum    <= '0;
-            save_carry  <= '0;
+            write_held    <= 1'b0;
+            select_held   <= '0;
+            data_held     <= '0;
+            save_sum      <= '0;
+            save_carry    <= '0;
+            levels_rising <= '0;
         end else begin
-            write_held  <= write;
-            select_held <= write ? 16'(1) << address : '0;
-            data_held   <= write_data;
-            save_sum    <= pre_ones ^ post_ones ^ main_wide;
-            save_carry  <= {(pre_ones[7:0] & post_ones[7:0]) | (pre_ones[7:0] & main_wide[7:0])
-                            | (post_ones[7:0] & main_wide[7:0]), write_data[6]};
+            write_held    <= write;
+            select_held   <= write ? 16'(1) << address : '0;
+            data_held     <= write_data;
+            save_sum      <= pre_ones ^ post_ones ^ main_wide;
+            save_carry    <= {(pre_ones[7:0] & post_ones[7:0]) | (pre_ones[7:0] & main_wide[7:0])
+                              | (post_ones[7:0] & main_wide[7:0]), write_data[6]};
+            for (int k = 0; k < 3; k++)
+                levels_rising[k] <= (write_data[8*k +: 6] < write_data[8*(k + 1) +: 6]);
         end
     end
 
@@ -98,7 +103,7 @@ module tx_regs (
         taps_valid = ((save_sum ^ save_carry ^ TAP_TOTAL) == implied_carry) && (new_main != 7'd0);
         for (int k = 0; k < 4; k++)
             level[k] = data_held[8*k +: 6];
-        levels_valid = (level[0] < level[1]) && (level[1] < level[2]) && (level[2] < level[3]);
+        levels_valid = &levels_rising;
     end
 
     // WRITE ENABLES
