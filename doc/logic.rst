@@ -139,7 +139,10 @@ Registers
      - any write
 
 Any other address is refused. A refused write sets STATUS[16] and changes nothing
-else. The next accepted write clears it.
+else. The next accepted write clears it. A write is sampled on one ck312 edge and
+checked and stored on the next, so the register and STATUS[16] show it from that
+second edge on. Reads are combinational from reg_address. The LUT build takes 512
+ck312 cycles (eight an entry), and TIMEOUT_LUT must leave room for it.
 
 Calibration
 -----------
