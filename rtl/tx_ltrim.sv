@@ -96,6 +96,7 @@ module tx_ltrim (
     logic [3:0]  state;
     logic [3:0]  index;
     logic [10:0] timer;
+    logic        settled;           // timer has run down, registered a cycle ahead
     logic        wait_decision, wait_change;
     logic        nominal_only;
     logic signed [11:0] measured [LEVELS];
@@ -191,6 +192,7 @@ module tx_ltrim (
             state        <= IDLE;
             index        <= '0;
             timer        <= '0;
+            settled      <= 1'b0;
             nominal_only <= 1'b1;
             reading_p    <= '0;
             sweep_start  <= 1'b0;
@@ -247,14 +249,16 @@ module tx_ltrim (
                 // stall and is ended by the sequencer's time-out.
                 WAIT_UP:
                     if (wait_change && wait_decision) begin
-                        state <= HOLD;
-                        timer <= HOLD_SETTLE;
+                        state   <= HOLD;
+                        timer   <= HOLD_SETTLE;
+                        settled <= 1'b0;
                     end
 
                 HOLD:
-                    if (timer != 0)
-                        timer <= timer - 11'd1;
-                    else begin
+                    if (!settled) begin
+                        timer   <= timer - 11'd1;
+                        settled <= (timer == 11'd1);
+                    end else begin
                         state       <= READ_P;
                         sweep_start <= 1'b1;
                     end
@@ -312,9 +316,10 @@ module tx_ltrim (
                                 state <= SEARCH;
                                 entry <= '0;
                             end else begin
-                                index <= index + 4'd1;
-                                state <= HOLD;
-                                timer <= HOLD_SETTLE;
+                                index   <= index + 4'd1;
+                                state   <= HOLD;
+                                timer   <= HOLD_SETTLE;
+                                settled <= 1'b0;
                             end
                         end
                     endcase
@@ -434,15 +439,16 @@ module tx_ltrim (
                 end
 
                 DECIDE:
-                    if (nominal_only && chosen_cost + 16'(ERROR) >= 16'(LIMIT)) begin
+                    if (nominal_only && chosen_cost >= 16'(LIMIT - ERROR)) begin
                         // nominal codes are off: measure the candidates
                         nominal_only <= 1'b0;
                         index        <= 4'd4;
                         state        <= HOLD;
                         timer        <= HOLD_SETTLE;
+                        settled      <= 1'b0;
                     end else begin
                         levels_found <= {chosen_top, chosen_two, chosen_one, 6'd0};
-                        unfit        <= (chosen_cost + 16'(ERROR) >= 16'(LIMIT));
+                        unfit        <= (chosen_cost >= 16'(LIMIT - ERROR));
                         state        <= IDLE;
                         done         <= 1'b1;
                     end
