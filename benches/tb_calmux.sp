@@ -3,7 +3,7 @@ tx_calmux on-resistance, settling, off-leakage and pad load into tx_swap and tx_
 .include cells.spice
 
 .param s0a=0 s1a=0 s0b=0 s1b=0 lzq=0.5 lrpu=0.5 lpadp=0.5 lpadn=0.5 iprobe=0 target=0.6
-.param change=70.4n dzq=0 dpadp=0
+.param change=73.6n dzq=0 dpadp=0
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -34,7 +34,9 @@ Rsel1 sel1src cal_sel1 1k
 
 * MUX, ITS ROUTE TO THE SWAP, SWAP AND COMPARATOR
 * The tap sits behind the ladder's largest Thevenin resistance; the strobe is
-* the logic's, high for one ck312 cycle every 64 ns.
+* the logic's, high for one ck312 cycle every 64 ns. The logic reads cmp_out one
+* ck312 edge after the strobe falls and changes cal_sel and the codes one edge
+* later, 9.6 ns after the strobe rises.
 Xmux zq rpu padp padn cal_sel0 cal_sel1 node vdd vss tx_calmux
 Xcroute node vss cparasitic C=10f
 Iprobe node 0 {iprobe}
@@ -175,7 +177,7 @@ setplot $keep
 let pad_p_ff = one*1e15
 let pad_n_ff = two*1e15
 
-* SETTLING: A STROBE AT 64 NS, A NEW cal_sel AT 70.4 NS, RUN TO 1 NS BEFORE THE NEXT STROBE
+* SETTLING: A STROBE AT 64 NS, A NEW cal_sel AT 73.6 NS, RUN TO 1 NS BEFORE THE NEXT STROBE
 * From padp (3vdd/4) to zq, zq to rpu, zq to padp, padp to padn, half vdd each.
 let start_sel = vector(4)
 let start_sel[0] = 2
@@ -207,12 +209,12 @@ foreach input zq rpu padp padn
   set threshold = "$&tenth"
   reset
   tran 5p 127n 0 10p
-  meas tran cross_node when v(enode)=$threshold cross=LAST td=70.4n
-  meas tran cross_held when v(eheld)=$threshold cross=LAST td=70.4n
+  meas tran cross_node when v(enode)=$threshold cross=LAST td=73.6n
+  meas tran cross_held when v(eheld)=$threshold cross=LAST td=73.6n
   meas tran end_node find v(enode) at=126.9n
-  meas tran kick max v(epad) from=64n to=70.4n
-  let {$keep}.one = cross_node - 70.4e-9
-  let {$keep}.two = cross_held - 70.4e-9
+  meas tran kick max v(epad) from=64n to=73.6n
+  let {$keep}.one = cross_node - 73.6e-9
+  let {$keep}.two = cross_held - 73.6e-9
   let {$keep}.three = end_node
   let {$keep}.four = kick
   setplot $keep
