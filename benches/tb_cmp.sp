@@ -8,7 +8,7 @@ tx_swap and tx_cmp offset and decision time against the ladder
 .options reltol=1e-4 method=gear
 
 .param period=64n high=3.2n r_tap=20k level=0.25 swapped=0 step=2m overdrive=0 base=0
-.param change=6.4n update=200p
+.param change=9.6n update=200p
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -25,7 +25,8 @@ Ctap tap 0 10f
 * The search integrates the decision into delta, a bang-bang loop that moves 2 mV
 * a strobe for the first 12 strobes and 0.1 mV after them. Both the search step and
 * the overdrive toggle land in the window one ck312 cycle after the read edge, where
-* the logic changes its code, swap and cal_sel (57.6 ns before the next strobe).
+* the logic changes its code, swap and cal_sel (54.4 ns before the next strobe). The
+* logic reads cmp_out one edge after the strobe falls, 6.4 ns after it rises.
 Vmid mid 0 {vdd/2}
 Vwindow window 0 PULSE(0 1 {period + change} 20p 20p {update - 20p} {period})
 Bsearch delta 0 I=(v(out) - v(mid))/v(mid)*{(1 - 2*swapped)*step*1e-12/update}*v(window)*(0.05 + 0.95*u({12.5*period} - time))
