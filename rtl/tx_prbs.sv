@@ -19,10 +19,9 @@ module tx_prbs (
     logic [63:0] word;
 
     // 64 LFSR STEPS
-    // Each output bit and each bit of the next state is a parity of state bits, so the steps are
-    // run on masks and not on data: the mode then picks between two shallow parity sets once,
-    // where a mode test at every step chained 64 feedback muxes. The first bit generated is
-    // bit 63, so the word reads like the model's sequence.
+    // Each output bit and each bit of the next state is a parity of state bits. The steps are run
+    // on constant masks, so the mode picks between two shallow parity sets once and not at every
+    // step. The first bit generated is bit 63, so the word reads like the model's sequence.
     logic [14:0] bit_mask_7 [64];
     logic [14:0] bit_mask_15 [64];
     logic [14:0] next_mask_7 [15];
