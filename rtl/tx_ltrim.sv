@@ -96,9 +96,11 @@ module tx_ltrim (
     logic [3:0]  state;
     logic [3:0]  index;
     logic [10:0] timer;
+    logic        settled;           // timer has run down, registered a cycle ahead
     logic        wait_decision, wait_change;
     logic        nominal_only;
     logic signed [11:0] measured [LEVELS];
+    logic [LEVELS-1:0] store_select;    // one-hot index, decoded a cycle before the store
     logic [6:0]  reading_p;
 
     // SWEEP
@@ -151,7 +153,7 @@ module tx_ltrim (
     assign cal_sel   = (state == READ_N) ? SELECT_PADN : SELECT_PADP;
     assign tap_sel   = (state == WAIT_UP) ? {2'd0, TAP_HALF}
                      : (state == READ_N) ? {2'd3 - group, sweep_code} : {group, sweep_code};
-    assign cmp_clk   = (state == WAIT_UP) ? wait_clk : sweep_clk;
+    assign cmp_clk   = wait_clk | sweep_clk;     // an idle strobe timer holds its own low
     assign cmp_swap  = (state == WAIT_UP) ? 1'b0 : sweep_swap;
     assign busy      = (state != IDLE);
 
@@ -190,6 +192,7 @@ module tx_ltrim (
             state        <= IDLE;
             index        <= '0;
             timer        <= '0;
+            settled      <= 1'b0;
             nominal_only <= 1'b1;
             reading_p    <= '0;
             sweep_start  <= 1'b0;
@@ -214,15 +217,21 @@ module tx_ltrim (
             chosen_top   <= 6'd63;
             chosen_one   <= 6'd21;
             chosen_two   <= 6'd42;
+            store_select <= '0;
             for (int i = 0; i < LEVELS; i++)
                 measured[i] <= '0;
         end else if (abort) begin
-            state       <= IDLE;
-            sweep_start <= 1'b0;
-            done        <= 1'b0;
+            state        <= IDLE;
+            sweep_start  <= 1'b0;
+            done         <= 1'b0;
+            store_select <= '0;
         end else begin
-            sweep_start <= 1'b0;
-            done        <= 1'b0;
+            sweep_start  <= 1'b0;
+            done         <= 1'b0;
+            store_select <= '0;
+            for (int i = 0; i < LEVELS; i++)
+                if (store_select[i])
+                    measured[i] <= accumulator[11:0];
             case (state)
                 IDLE:
                     if (start) begin
@@ -240,14 +249,16 @@ module tx_ltrim (
                 // stall and is ended by the sequencer's time-out.
                 WAIT_UP:
                     if (wait_change && wait_decision) begin
-                        state <= HOLD;
-                        timer <= HOLD_SETTLE;
+                        state   <= HOLD;
+                        timer   <= HOLD_SETTLE;
+                        settled <= 1'b0;
                     end
 
                 HOLD:
-                    if (timer != 0)
-                        timer <= timer - 11'd1;
-                    else begin
+                    if (!settled) begin
+                        timer   <= timer - 11'd1;
+                        settled <= (timer == 11'd1);
+                    end else begin
                         state       <= READ_P;
                         sweep_start <= 1'b1;
                     end
@@ -292,10 +303,12 @@ module tx_ltrim (
                             subtract <= 1'b0;
                         end
                         5'd2: {carry, accumulator[7:0]} <= low_sum;
-                        5'd3: {carry, accumulator[15:8]} <= high_sum;
+                        5'd3: begin
+                            {carry, accumulator[15:8]} <= high_sum;
+                            store_select <= LEVELS'(1) << index;
+                        end
                         default: begin
-                            measured[index] <= accumulator[11:0];
-                            phase           <= '0;
+                            phase <= '0;
                             if (index == 4'd3 && nominal_only) begin
                                 state <= SEARCH;
                                 entry <= '0;
@@ -303,9 +316,10 @@ module tx_ltrim (
                                 state <= SEARCH;
                                 entry <= '0;
                             end else begin
-                                index <= index + 4'd1;
-                                state <= HOLD;
-                                timer <= HOLD_SETTLE;
+                                index   <= index + 4'd1;
+                                state   <= HOLD;
+                                timer   <= HOLD_SETTLE;
+                                settled <= 1'b0;
                             end
                         end
                     endcase
@@ -425,15 +439,16 @@ module tx_ltrim (
                 end
 
                 DECIDE:
-                    if (nominal_only && chosen_cost + 16'(ERROR) >= 16'(LIMIT)) begin
+                    if (nominal_only && chosen_cost >= 16'(LIMIT - ERROR)) begin
                         // nominal codes are off: measure the candidates
                         nominal_only <= 1'b0;
                         index        <= 4'd4;
                         state        <= HOLD;
                         timer        <= HOLD_SETTLE;
+                        settled      <= 1'b0;
                     end else begin
                         levels_found <= {chosen_top, chosen_two, chosen_one, 6'd0};
-                        unfit        <= (chosen_cost + 16'(ERROR) >= 16'(LIMIT));
+                        unfit        <= (chosen_cost >= 16'(LIMIT - ERROR));
                         state        <= IDLE;
                         done         <= 1'b1;
                     end
