@@ -59,7 +59,8 @@ or run covers the fault.
        64 ns strobe, prints the offset in both swap orders and the decision time at
        0.25, 0.5 and 0.75 vdd. The worst decision at 1 mV is 2.57 ns (slow, vdd/4),
        with 1.36 ns at fast and -40 C and 1.85 ns at typical, within the 3.2 ns that
-       cmp_clk is high (one ck312 cycle in tx_sweep, read at the edge that ends it).
+       cmp_clk is high (one ck312 cycle in tx_sweep). The logic first read cmp_out at the
+       edge that ends the strobe and now reads it one edge later (RS4).
        The blocks bench's searches give 1.86, 2.56 and 1.38 ns at typical, slow and
        fast, and every search follows its input (comparator_lost 0 at all three).
        These are schematic figures from `signoff sim signoff/lane.toml blocks

@@ -82,10 +82,10 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Same at slow over five mismatch samples | | wrong bits 0 in every sample, edge spread 12.8 to 22.1 ps, duty-cycle error -0.8 to 6.9 ps | | schematic, tb_mux41 with the kit's mismatch sections, seeds 1 to 5, a design-time script outside the repository |
 | Ladder decode, settled tap against its string node at the end of the 64 ns hold | -0.12 mV | 0.33 mV | 0.25 mV | schematic, blocks bench (half a step is 0.565 to 0.625 mV); 0.38 mV at ss, 1.14 V, -40 C |
 | Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 3.45, 5.12 kohm | 4.87, 7.25 kohm | 2.35, 3.49 kohm | schematic, `benches/tb_calmux.sp` on commit ead92ad; 17.5 and 18.1 kohm at ss, 1.14 V, -40 C (`benches/crossed.py`) |
-| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 54.2 ns | 16.7 ns | 33.9 ns | same, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns (57.6 ns available); 19.1 ns slow and cold |
-| Held difference at the sampler 57.6 ns after a 4 mV step onto vdd/2, worst of four steps | 131 uV | 149 uV | 118 uV | same; equal within 2 uV in every step direction, so mostly a static difference between the selected input and the tap, not separated from settling (a tenth of a tap is 113 to 125 uV); 38 uV slow and cold |
-| Error from the mux's open switches, other inputs at a rail | 1.3 uV | 15.6 uV (0.014 tap) | 0.2 uV | same; 0.24 tap at ff, 1.14 V, 125 C (`benches/crossed.py`) |
-| Comparator's worst decision at 1 mV, at the logic's strobe timing | 1.91 ns | 2.65 ns | 1.40 ns | schematic, `benches/tb_cmp.sp` on commit ead92ad, input changed one ck312 cycle after the read edge; 2.35 ns at ss, 1.14 V, -40 C, with at least 0.9996 of a 1 mV toggle held at every corner |
+| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 49.9 ns | 16.9 ns | 35.4 ns | schematic, `benches/tb_calmux.sp` on commit 7a05253, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns, cal_sel changed 9.6 ns after the strobe rises (54.4 ns available); 19.2 ns slow and cold |
+| Held difference at the sampler 54.4 ns after a 4 mV step onto vdd/2, worst of four steps | 132 uV | 149 uV | 119 uV | same run; equal within 2 uV in every step direction, so mostly a static difference between the selected input and the tap, not separated from settling (a tenth of a tap is 113 to 125 uV); 41 uV slow and cold |
+| Error from the mux's open switches, other inputs at a rail | 1.3 uV | 15.6 uV (0.014 tap) | 0.2 uV | schematic, `benches/tb_calmux.sp` on commit ead92ad; 0.24 tap at ff, 1.14 V, 125 C (`benches/crossed.py`) |
+| Comparator's worst decision at 1 mV, at the logic's strobe timing | 1.91 ns | 2.65 ns | 1.40 ns | schematic, `benches/tb_cmp.sp` on commit f07861c, input changed one ck312 cycle after the read edge (9.6 ns after the strobe rises); 2.36 ns at ss, 1.14 V, -40 C, with at least 0.9994 of a 1 mV toggle held at every corner. The logic reads cmp_out 6.4 ns after the edge that raises cmp_clk |
 | Mux load on each pad at 1 GHz, mission mode | 3.43 fF | 3.55 fF | 3.33 fF | same, plus 1 fF of pad tap route in tx_top |
 | Comparator kickback at the selected pad, peak | 0.35 mV | 0.23 mV | 0.59 mV | same, pad behind 25 ohm and 200 fF |
 
