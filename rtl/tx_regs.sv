@@ -175,22 +175,28 @@ module tx_regs (
     end
 
     // READ
-    always_comb begin
-        case (address)
-            CTRL:          read_data = {27'd0, ltrim_override, zcal_override, hold, mode};
-            TAPS:          read_data = {9'd0, tap_post, 1'b0, tap_main, 1'b0, tap_pre};
-            LEVELS:        read_data = {2'd0, levels[23:18], 2'd0, levels[17:12], 2'd0, levels[11:6], 2'd0, levels[5:0]};
-            ZCODES:        read_data = {19'd0, zpd_code, 3'd0, zpu_code};
-            HOLD_CODE:     read_data = {26'd0, hold_code};
-            TIMEOUT_ZCAL:  read_data = {12'd0, timeout_zcal};
-            TIMEOUT_WAIT:  read_data = {12'd0, timeout_wait};
-            TIMEOUT_LTRIM: read_data = {12'd0, timeout_ltrim};
-            TIMEOUT_LUT:   read_data = {12'd0, timeout_lut};
-            STATUS:        read_data = {15'd0, refused, status};
-            ZCODES_USED:   read_data = {19'd0, codes_used[9:5], 3'd0, codes_used[4:0]};
-            LEVELS_USED:   read_data = {2'd0, levels_used[23:18], 2'd0, levels_used[17:12], 2'd0, levels_used[11:6], 2'd0, levels_used[5:0]};
-            default:       read_data = '0;
-        endcase
+    // The read mux is registered, so read_data is valid one ck312 edge after the address. A
+    // combinational read from the address port to read_data took 1.8 ns of the 1.2 ns that
+    // the register port's budgets leave at slow.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            read_data <= '0;
+        else
+            case (address)
+                CTRL:          read_data <= {27'd0, ltrim_override, zcal_override, hold, mode};
+                TAPS:          read_data <= {9'd0, tap_post, 1'b0, tap_main, 1'b0, tap_pre};
+                LEVELS:        read_data <= {2'd0, levels[23:18], 2'd0, levels[17:12], 2'd0, levels[11:6], 2'd0, levels[5:0]};
+                ZCODES:        read_data <= {19'd0, zpd_code, 3'd0, zpu_code};
+                HOLD_CODE:     read_data <= {26'd0, hold_code};
+                TIMEOUT_ZCAL:  read_data <= {12'd0, timeout_zcal};
+                TIMEOUT_WAIT:  read_data <= {12'd0, timeout_wait};
+                TIMEOUT_LTRIM: read_data <= {12'd0, timeout_ltrim};
+                TIMEOUT_LUT:   read_data <= {12'd0, timeout_lut};
+                STATUS:        read_data <= {15'd0, refused, status};
+                ZCODES_USED:   read_data <= {19'd0, codes_used[9:5], 3'd0, codes_used[4:0]};
+                LEVELS_USED:   read_data <= {2'd0, levels_used[23:18], 2'd0, levels_used[17:12], 2'd0, levels_used[11:6], 2'd0, levels_used[5:0]};
+                default:       read_data <= '0;
+            endcase
     end
 
 endmodule
