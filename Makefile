@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks crossed-corners signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners signoff plots clean
 
 all: netlists venv
 
@@ -63,6 +63,10 @@ blocks: netlists venv layout
 # the lane at slow
 lane-slow: netlists venv layout
 	signoff sim signoff/lane.toml lane --corner slow
+
+# tx_logic through the kit's OpenROAD flow to detailed routing, timed at slow and fast, through signoff
+flow: venv
+	signoff sim signoff/lane.toml flow
 
 # every block bench at the four crossed corners, two runs at a time, outside CI
 crossed-corners: netlists venv

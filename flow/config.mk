@@ -1,0 +1,33 @@
+export DESIGN_NAME = tx_logic
+export DESIGN_NICKNAME = tx_logic
+export PLATFORM = ihp-sg13g2
+
+export FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/tx_logic.sdc
+export TX_LOGIC_SDC = $(SDC_FILE)
+
+# FLOORPLAN
+export CORE_UTILIZATION ?= 45
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY ?= 0.60
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
+
+# TIMING CORNERS
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# CLOCK TREE
+# The Liberty fanout limit of 8 binds the tree, so leaf clusters stay at 8 sinks.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+# The stock repair after the tree would run without the clk_word port clock (see pre_cts.tcl)
+export SKIP_CTS_REPAIR_TIMING = 1
+
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export SKIP_REPORT_METRICS ?= 0

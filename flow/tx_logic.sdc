@@ -1,0 +1,67 @@
+# CLOCKS
+create_clock -name ck312 -period 3.2 [get_ports ck312]
+
+# Synthesis merges the word-clock register into the divider and renames the AND gate after
+# it, so the gate is found from the enable register's kept net. The divided clock lives on the
+# gate, because the tree builder crashes on one created at a register's own output.
+set word_gate_output [get_pins -of_objects [get_cells -of_objects [get_pins -of_objects [get_nets word_clock_enable] -filter "direction == input"]] -filter "direction == output"]
+create_generated_clock -name clk_word -source [get_ports ck312] -divide_by 4 $word_gate_output
+create_generated_clock -name clk_word_port -source $word_gate_output -combinational [get_ports clk_word]
+
+# ON-CHIP VARIATION
+set_timing_derate -early 0.95 -cell_delay -net_delay
+set_timing_derate -late 1.05 -cell_delay -net_delay
+
+# PORT ENVIRONMENT
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
+set_load 0.02 [all_outputs]
+
+# HOST WORD
+# The host launches word_in from the clk_word it receives and it is captured one word period
+# later. Its clock-to-out and the board flight both ways take at most half of the 12.8 ns period
+# and at least 1 ns.
+set_input_delay -clock clk_word_port -max 6.4 [get_ports {word_in[*]}]
+set_input_delay -clock clk_word_port -min 1.0 [get_ports {word_in[*]}]
+
+# SLICE WORDS
+# tx_ser84 captures d on the next ck312 rising edge. tb_ser84 decodes every bit with d launched
+# 0.6 ns (fast) to 1.6 ns (slow) after ck312, so d must settle by 1.6 ns and hold until 0.6 ns
+# after the port edge. The Liberty corners (1.08 V slow, 1.32 V fast) lie outside the lane's
+# own (1.14 V, 1.26 V), so a routed delay that meets these bounds is on the safe side.
+set_output_delay -clock ck312 -max 1.6 [get_ports {d[*]}]
+set_output_delay -clock ck312 -min -0.6 [get_ports {d[*]}]
+
+# REGISTER PORT
+# The host drives the register port on ck312 and reads reg_read_data, which the address selects
+# through a mux, at the next edge. A third of the cycle each side leaves the mux 1.1 ns.
+set register_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
+set_input_delay -clock ck312 -max 1.0 $register_inputs
+set_input_delay -clock ck312 -min 0.3 $register_inputs
+set_output_delay -clock ck312 -max 1.0 [get_ports {reg_read_data[*]}]
+set_output_delay -clock ck312 -min 0.0 [get_ports {reg_read_data[*]}]
+
+# CALIBRATION
+# The trim codes and comparator controls feed analog blocks that no clock samples. The logic
+# changes them at least 18 cycles before the comparator's next strobe, so one ck312 cycle
+# from the port edge bounds their skew.
+set analog_controls [get_ports {zpu[*] zpd[*] cal_en cal_sel[*] tap_sel[*] cmp_swap cmp_clk}]
+set_output_delay -clock ck312 -max 0.0 $analog_controls
+set_output_delay -clock ck312 -min 0.0 $analog_controls
+
+# cmp_out is read at the ck312 edge that ends the one-cycle strobe. The comparator's decision
+# time from its strobe is held by the block bench, and the logic gets 0.8 ns from the port.
+set_input_delay -clock ck312 -max 2.4 [get_ports cmp_out]
+set_input_delay -clock ck312 -min 0.0 [get_ports cmp_out]
+
+# RESET
+# rst_n is asynchronous: it clears the two-flop synchroniser at once and is released through
+# it, so only a bound of one cycle is kept and its removal is not timed.
+set_max_delay 3.2 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# The synchronised reset also clears the 64 host-word registers on clk_word. clk_word is held
+# low by the same reset and first rises two ck312 cycles after the release, so the removal
+# check against a coincident clk_word edge is false. Timed with both Liberty corners loaded it
+# showed an invented miss, and its repair put a delay gate into the reset net that broke
+# recovery at slow.
+set_false_path -hold -from [get_clocks ck312] -to [all_registers -clock clk_word -async_pins]
