@@ -65,7 +65,7 @@ def endpoints(text, allow_empty=False):
         raise ReportError("no endpoint table in the report")
     rows = []
     for line in text.splitlines():
-        if not line.strip() or re.match(r"^(\S+ group \S+|\s+Required\s+Actual|Endpoint\s+Delay|-+)\s*$", line):
+        if not line.strip() or re.match(r"^(\S+ group \S+|\s+Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+)\s*$", line):
             continue
         match = re.match(rf"^(\S+) \([^)]*\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})(?: \((MET|VIOLATED)\))?\s*$",
                          line)

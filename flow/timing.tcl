@@ -31,3 +31,17 @@ report_checks -path_delay max -to [get_ports cmp_clk] -format full_clock_expande
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/electrical.rpt
 check_setup -verbose > $out/check_setup.rpt
 report_tns > $out/tns.rpt
+
+# CELL COUNT
+# Fill, decap and antenna cells carry no logic and are left out.
+set cells 0
+foreach instance [[ord::get_db_block] getInsts] {
+  set master [$instance getMaster]
+  if { ![$master isFiller] && ![string match sg13g2_decap_* [$master getName]] && ![string match sg13g2_antenna* [$master getName]] } {
+    incr cells
+  }
+}
+set report [open $out/counts.rpt w]
+puts $report "cells = $cells"
+puts $report "flops = [llength [all_registers -edge_triggered]]"
+close $report

@@ -48,10 +48,12 @@ set analog_controls [get_ports {zpu[*] zpd[*] cal_en cal_sel[*] tap_sel[*] cmp_s
 set_output_delay -clock ck312 -max 0.0 $analog_controls
 set_output_delay -clock ck312 -min 0.0 $analog_controls
 
-# cmp_out is read at the ck312 edge that ends the one-cycle strobe. The comparator's decision
-# time from its strobe is held by the block bench, and the logic gets 0.8 ns from the port.
+# cmp_out is read at the ck312 edge that ends the one-cycle strobe. The comparator must decide
+# within 2.4 ns of the edge that raises cmp_clk, the strobe's own routed delay included, which
+# leaves the logic 0.8 ns from the port. It changes no earlier than the strobe leaves the logic
+# (0.6 ns at fast, as d).
 set_input_delay -clock ck312 -max 2.4 [get_ports cmp_out]
-set_input_delay -clock ck312 -min 0.0 [get_ports cmp_out]
+set_input_delay -clock ck312 -min 0.6 [get_ports cmp_out]
 
 # RESET
 # rst_n is asynchronous: it clears the two-flop synchroniser at once and is released through
