@@ -92,13 +92,17 @@ def port_delays(text, ports):
 # FLOW RESULTS
 
 def route_violations(log):
-    """Violations that the detailed router reported after its last iteration."""
-    if not re.search(r"DRT-0198\]? Complete detail routing", log):
-        raise ReportError("detailed routing did not complete")
-    counts = re.findall(r"Number of violations = (\d+)", log)
+    """Violations that the detailed router reported after its last iteration.
+
+    The flow routes again after antenna repair, so the count is the last one, and that run
+    must have completed.
+    """
+    counts = list(re.finditer(r"Number of violations = (\d+)", log))
     if not counts:
         raise ReportError("no violation count in the routing log")
-    return int(counts[-1])
+    if not re.search(r"Complete detail routing", log[counts[-1].end():]):
+        raise ReportError("detailed routing did not complete after its last count")
+    return int(counts[-1].group(1))
 
 
 def derate_pct(sdc):

@@ -9,15 +9,23 @@ export SDC_FILE = $(FLOW_DIR)/tx_logic.sdc
 export TX_LOGIC_SDC = $(SDC_FILE)
 
 # FLOORPLAN
-export CORE_UTILIZATION ?= 45
+# Routing uses a fifth of the tracks, and the detailed router's violations sit on Metal2 by
+# the cells' pins. With one site of padding either side and a spread placement, pin access
+# took 19 s instead of 164 s and detailed routing ended clean in 16 minutes.
+export CORE_UTILIZATION ?= 40
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY ?= 0.60
+export PLACE_DENSITY ?= 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # TIMING CORNERS
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
+# Setup repair works on the worst 5 % of failing endpoints. Repairing them all took four
+# minutes at each of two steps without moving the worst slack.
+export TNS_END_PERCENT = 5
 
 # CLOCK TREE
 # The Liberty fanout limit of 8 binds the tree, so leaf clusters stay at 8 sinks.
@@ -28,6 +36,8 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # The stock repair after the tree would run without the clk_word port clock (see pre_cts.tcl)
 export SKIP_CTS_REPAIR_TIMING = 1
 
+# PARASITIC ESTIMATES
+export LAYER_PARASITICS_FILE = $(FLOW_DIR)/layer_rc.tcl
+
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-export SKIP_REPORT_METRICS ?= 0

@@ -138,3 +138,11 @@ def test_counts():
     assert flow.counts("cells = 10134\nflops = 1239\n") == {"cells": 10134, "flops": 1239}
     with pytest.raises(flow.ReportError):
         flow.counts("cells = 10134\n")
+
+
+def test_second_routing_after_antenna_repair_counts():
+    rerouted = ROUTE_LOG + "[INFO DRT-0195] Start 0th optimization iteration.\n" \
+        "[INFO DRT-0199]   Number of violations = 8.\n"
+    with pytest.raises(flow.ReportError):
+        flow.route_violations(rerouted)
+    assert flow.route_violations(rerouted + "[INFO DRT-0198] Complete detail routing.\n") == 8
