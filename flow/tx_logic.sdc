@@ -33,7 +33,7 @@ set_output_delay -clock ck312 -min -0.6 [get_ports {d[*]}]
 
 # REGISTER PORT
 # The host drives the register port on ck312 and reads reg_read_data, which the address selects
-# through a mux, at the next edge. A third of the cycle each side leaves the mux 1.1 ns.
+# through a mux, at the next edge. A third of the cycle each side leaves the mux 1.2 ns.
 set register_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set_input_delay -clock ck312 -max 1.0 $register_inputs
 set_input_delay -clock ck312 -min 0.3 $register_inputs
@@ -41,9 +41,10 @@ set_output_delay -clock ck312 -max 1.0 [get_ports {reg_read_data[*]}]
 set_output_delay -clock ck312 -min 0.0 [get_ports {reg_read_data[*]}]
 
 # CALIBRATION
-# The trim codes and comparator controls feed analog blocks that no clock samples. The logic
-# changes them at least 18 cycles before the comparator's next strobe, so one ck312 cycle
-# from the port edge bounds their skew.
+# The trim codes and comparator selects feed analog blocks that no clock samples. The logic
+# changes them 18 cycles before the comparator's next strobe, so one ck312 cycle from the port
+# edge bounds their skew. cmp_clk, the strobe itself, gets the same bound, and its delay counts
+# against the comparator's decision time below.
 set analog_controls [get_ports {zpu[*] zpd[*] cal_en cal_sel[*] tap_sel[*] cmp_swap cmp_clk}]
 set_output_delay -clock ck312 -max 0.0 $analog_controls
 set_output_delay -clock ck312 -min 0.0 $analog_controls
