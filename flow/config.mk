@@ -21,7 +21,9 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # TIMING CORNERS
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+# d has about 50 ps of window at fast, and the routed clock reaches its registers 0.06 to
+# 0.11 ns sooner than the flow's estimate there, so hold is repaired with room to spare.
+export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.05
 # Setup repair works on the worst 5 % of failing endpoints. Repairing them all took four
 # minutes at each of two steps without moving the worst slack.
@@ -35,9 +37,6 @@ export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # The stock repair after the tree would run without the clk_word port clock (see pre_cts.tcl)
 export SKIP_CTS_REPAIR_TIMING = 1
-
-# PARASITIC ESTIMATES
-export LAYER_PARASITICS_FILE = $(FLOW_DIR)/layer_rc.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
