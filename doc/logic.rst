@@ -141,8 +141,9 @@ Registers
 Any other address is refused. A refused write sets STATUS[16] and changes nothing
 else. The next accepted write clears it. A write is sampled on one ck312 edge and
 checked and stored on the next, so the register and STATUS[16] show it from that
-second edge on. A read is registered: reg_read_data holds the addressed register
-from the ck312 edge after reg_address is set, as it stood before that edge. The LUT
+second edge on. A read is registered twice: reg_address is sampled on one ck312
+edge, and reg_read_data holds the addressed register from the next, as it stood
+before that edge. The LUT
 build takes 512 ck312 cycles (eight an entry), and TIMEOUT_LUT must leave room for it.
 
 Calibration

@@ -25,9 +25,6 @@ export CORNERS = slow fast
 # 0.11 ns sooner than the flow's estimate there, so hold is repaired with room to spare.
 export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.05
-# Setup repair works on the worst 5 % of failing endpoints. Repairing them all took four
-# minutes at each of two steps without moving the worst slack.
-export TNS_END_PERCENT = 5
 
 # CLOCK TREE
 # The Liberty fanout limit of 8 binds the tree, so leaf clusters stay at 8 sinks.

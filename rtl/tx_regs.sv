@@ -175,14 +175,18 @@ module tx_regs (
     end
 
     // READ
-    // The read mux is registered, so read_data is valid one ck312 edge after the address. A
-    // combinational read from the address port to read_data took 1.8 ns of the 1.2 ns that
-    // the register port's budgets leave at slow.
+    // The address is registered at the port and the read mux after it, so read_data is valid
+    // two ck312 edges after the address. A read from the address port into one register
+    // still missed setup at slow by 0.12 ns after routing.
+    logic [3:0] read_address;
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            read_data <= '0;
-        else
-            case (address)
+        if (!rst_n) begin
+            read_address <= '0;
+            read_data    <= '0;
+        end else begin
+            read_address <= address;
+            case (read_address)
                 CTRL:          read_data <= {27'd0, ltrim_override, zcal_override, hold, mode};
                 TAPS:          read_data <= {9'd0, tap_post, 1'b0, tap_main, 1'b0, tap_pre};
                 LEVELS:        read_data <= {2'd0, levels[23:18], 2'd0, levels[17:12], 2'd0, levels[11:6], 2'd0, levels[5:0]};
@@ -197,6 +201,7 @@ module tx_regs (
                 LEVELS_USED:   read_data <= {2'd0, levels_used[23:18], 2'd0, levels_used[17:12], 2'd0, levels_used[11:6], 2'd0, levels_used[5:0]};
                 default:       read_data <= '0;
             endcase
+        end
     end
 
 endmodule

@@ -95,16 +95,18 @@ class Bench:
         dut.reg_write.value = 0
 
     async def read(self, address):
-        """Registered read, five ck312 cycles a call. A poll then moves the phase to clk_word by
-        one cycle, as a one-cycle read would, and the recordings after bring-up rely on that
-        phase (with a two-cycle call, 6 of the 24 ffe_random sets recorded one word late)."""
+        """Read two edges after the address, five ck312 cycles a call. A poll then moves the
+        phase to clk_word by one cycle, as a one-cycle read would, and the recordings after
+        bring-up rely on that phase (with a two-cycle call, 6 of the 24 ffe_random sets
+        recorded one word late)."""
         dut = self.dut
         await FallingEdge(dut.ck312)
         dut.reg_address.value = address
         await RisingEdge(dut.ck312)
+        await RisingEdge(dut.ck312)
         await Timer(100, "ps")
         value = int(dut.reg_read_data.value)
-        for _ in range(4):
+        for _ in range(3):
             await FallingEdge(dut.ck312)
         await Timer(100, "ps")
         return value
