@@ -80,4 +80,4 @@ plots: venv
 	$(PYTHON) -m model.channel plot doc/channel_loss.png
 
 clean:
-	rm -rf build/xschem build/runs build/signoff
+	rm -rf build/xschem build/runs build/signoff build/flow

@@ -763,3 +763,67 @@ Level search at one 16-bit add a cycle
   trial of the module alone, too little for the operand and result muxes.
 - Fix: one adder a byte a cycle with the carry held, the indices and operands
   registered, and the operand stored complemented for a subtract.
+
+Clock tree stopped on the word clock's port
+-------------------------------------------
+
+- Failed: with the clk_word port buffer removed before clock-tree synthesis, the tree
+  builder stopped with CTS-0114.
+- Cause: the port's generated clock and the gate's generated clock then sat on one
+  net.
+- Fix: flow/pre_cts.tcl deletes the port's clock with the buffer, and
+  flow/post_cts.tcl puts a buffer back after the tree and reads the SDC again before
+  the timing repair, which runs there instead of in the stock step.
+
+Detailed routing of the logic too slow
+--------------------------------------
+
+- Failed: at 45 % utilisation and a placement density of 0.60, pin access took 164 s,
+  and the first detailed-routing pass took 8.4 minutes on three threads with 4,174
+  violations (1,414 Metal2 shorts, 1,224 spacing); the second pass was as slow. At
+  60 % and 0.72, pin access took 236 s. Both runs were stopped.
+- Cause: violations on Metal2 beside the cells' pins, with only about a fifth of the
+  routing tracks in use.
+- Fix: 40 % utilisation, density 0.45 and one site of padding either side of every
+  cell. Pin access then took 19 s and detailed routing ended with no violation in
+  16 to 19 minutes.
+
+Setup repair with hundreds of failing endpoints
+------------------------------------------------
+
+- Failed: repairing every failing endpoint took about four minutes after the clock
+  tree and again after global routing, with 851 and 982 endpoints failing, and the
+  worst slack did not move.
+- Cause: the RTL's paths missed by up to 2.6 ns, more than sizing and buffering can
+  recover.
+- Fix: the RTL was pipelined (RS4 in the design review). With a handful of endpoints
+  left the flow repairs all of them again.
+
+Register read over the port's budget
+------------------------------------
+
+- Failed: a combinational read from reg_address to reg_read_data took about 1.8 ns at
+  slow against the 1.2 ns that the register port's input and output budgets leave
+  (-0.60 ns routed), and a read registered straight from the address port still
+  missed by 0.12 ns after routing.
+- Cause: the 12-word read mux behind the port's input buffer, with the output buffer
+  and the port's load after it.
+- Fix: the address is registered at the port and the read mux after it, so a read
+  returns two ck312 edges after its address. The logic bench's read waits for it.
+
+Hold on the slice words at fast
+-------------------------------
+
+- Failed: after routing, d changes 0.57 ns after ck312 at the fast Liberty corner,
+  against the 0.6 ns from which tb_ser84 shows its captures, by 19 to 38 ps on most
+  bits. A hold margin of 0.1 ns in the flow gave -0.018 ns, wire estimates scaled to
+  the extraction gave -0.061 ns (with d at 1.623 ns at slow), and a margin of 0.15 ns
+  gave -0.019 ns.
+- Cause: the routed clock reaches the d registers 0.06 to 0.11 ns sooner than the
+  flow's estimate, mostly on the net from the ck312 port to the tree's root. The
+  window itself is narrow: the Liberty corners' delays differ by a factor of about
+  2.45, while the 0.6 to 1.6 ns window allows 2.67, so the spread of d across its 56
+  bits leaves about 50 ps at fast, and the repair stops at the slow bound it
+  estimates.
+- Fix: none yet. A hold repair on the extracted routing, or d registers on a short
+  clock branch of their own, is the next step.

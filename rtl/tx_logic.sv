@@ -127,8 +127,17 @@ module tx_logic (
 
     assign zpu_used = (zcal_valid && !zcal_override) ? zpu_found : reg_zpu;
     assign zpd_used = (zcal_valid && !zcal_override) ? zpd_found : reg_zpd;
-    assign zpu = (step == 3'd1) ? zcal_zpu : zpu_used;
-    assign zpd = (step == 3'd1) ? zcal_zpd : zpd_used;
+
+    // The trim codes leave from flops, a cycle after the loop or the registers change them,
+    // since the select on the sequencer's step reached the ports 0.05 ns late at slow.
+    always_ff @(posedge ck312 or negedge reset_n)
+        if (!reset_n) begin
+            zpu <= 5'd15;
+            zpd <= 5'd15;
+        end else begin
+            zpu <= (step == 3'd1) ? zcal_zpu : zpu_used;
+            zpd <= (step == 3'd1) ? zcal_zpd : zpd_used;
+        end
 
     // LEVEL TRIM
     logic [5:0]  ltrim_code;
