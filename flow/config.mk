@@ -24,7 +24,9 @@ export CORNERS = slow fast
 # d has about 50 ps of window at fast, and the routed clock reaches its registers 0.06 to
 # 0.11 ns sooner than the flow's estimate there, so hold is repaired with room to spare.
 export HOLD_SLACK_MARGIN = 0.15
-export SETUP_SLACK_MARGIN = 0.05
+# The extracted routing moves a path by up to about 0.1 ns from the flow's estimate, so
+# setup is repaired to 0.2 ns.
+export SETUP_SLACK_MARGIN = 0.2
 
 # CLOCK TREE
 # The Liberty fanout limit of 8 binds the tree, so leaf clusters stay at 8 sinks.
