@@ -406,7 +406,10 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        unknown bits 0, as before. Pre-layout OpenSTA on a Yosys netlist (slow Liberty,
        ck312 3.2 ns, ideal clock, 5 % late derate, no wire load): tx_ltrim's worst register
        path in tx_logic went from -2.23 to -0.28 ns, and tx_ltrim synthesised alone from
-       -2.35 to +0.64 ns. FLOWFIGURES
+       -2.35 to +0.64 ns. The routed flow (rows setup_slack_slow and
+       setup_slack_fast) found the rest of tx_logic short too, and it was pipelined the
+       same way (see Review of the routed logic). On commit 7899bb3 the routed logic
+       has +0.054 ns of setup slack at slow, on d[2], and +0.681 ns at fast.
    * - RS5
      - The pad's 10 ps duty-cycle error was made in tx_merge4, whose NOR output rose
        through 22 fF in 153 ps against 101 ps falling.
@@ -431,6 +434,87 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        fast, hot and low supply. tb_pgen moved by at most 0.9 ps. The buffers' supply at
        typical rose from 6.05 to 8.72 mW on the same loads, and the lane's power at
        typical from 30.5 to 34.6 mW (CI run of d682165).
+
+Review of the routed logic
+--------------------------
+
+The first routed run of tx_logic (flow bench, slow Liberty corner, RCX extraction,
+5 % derate) missed setup by 2.64 ns on 437 endpoints, with the RS4 path worst. The
+cases below were found there, in pre-layout OpenSTA runs of a Yosys netlist, and by
+reading the SDC against the block benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - RL1
+     - Besides the level search, the routed run missed setup at slow in the FFE table
+       builder (the level and levels_used muxes, the negate and the 7 x 6 multiply in
+       one cycle, -2.61 ns), the PRBS next state and the 32:8 words behind the mode
+       decode (-2.13 and -2.10 ns), the register writes (-1.76 ns), the FFE sum
+       (-1.29 ns), the sequencer's count (-0.50 ns) and the LUT read (-0.30 ns).
+     - The table builder registers its operands and multiplies in two registered
+       7 x 3 halves, an entry in eight cycles (512 for the table). tx_prbs runs its 64
+       steps as fixed parity masks with registered mode decodes. A register write is
+       sampled at the port and checked and stored on the next edge, with a one-hot
+       enable for each register. The sequencer's count advances in two ten-bit halves.
+       The trim codes leave from flops. No multicycle or false-path exception was added.
+     - Logic bench at typ on commit 17ada42: failures 0, checks 1681, no-fit flags 18,
+       reset unknown bits 0, with the data path's 3 ck312 cycles from capture to d.
+       Routed figures in RS4's row and the README.
+   * - RL2
+     - tx_strobe read cmp_out at the edge that ends the one-cycle strobe, 3.2 ns after
+       the flop that raises cmp_clk. tb_cmp gives a decision at 1 mV in 2.65 ns at slow
+       from the comparator's own clock pin, and the routed cmp_clk reaches the port 1.81
+       ns after ck312 at the slow Liberty corner, so a decision near the flip point came after the read and
+       tx_cmp's SR latch still held the strobe before.
+     - cmp_out is read one edge later, 6.4 ns after the strobe rises, and code, swap
+       and cal_sel change one edge after that. The taps and samplers settle for 17
+       cycles (54.4 ns) before the next strobe, 18 before.
+     - tb_calmux with cal_sel changed 9.6 ns after the strobe: settling 49.9, 16.9 and
+       35.4 ns (typ, slow, fast) and 19.2 ns slow and cold, of 54.4 ns. tb_cmp: decision
+       times unchanged, at least 0.9994 of a 1 mV toggle held (0.9996 before). The
+       blocks bench still updates its search input 5 ns after the strobe and reads
+       before the logic does, which is the harder case for the comparator.
+   * - RL3
+     - A combinational read from reg_address to reg_read_data took about 1.8 ns at
+       slow against the 1.2 ns that the register port's budgets leave.
+     - The address is registered at the port and the read mux after it, so a read
+       returns two ck312 edges after its address (doc/logic.rst). The logic bench's
+       read waits for it, and keeps the phase to clk_word at which bring-up returns.
+     - Routed setup slack of the register port in the flow run of RS4's row.
+   * - RL4
+     - d must change between 0.6 and 1.6 ns after the ck312 port edge, a delay ratio
+       of 2.67, while the Liberty corners' delays differ by about 2.45. The routed d
+       spreads over 56 bits, so its window at fast is about 50 ps, and the routed clock
+       reaches the d registers 0.06 to 0.11 ns sooner than the flow's estimate.
+     - Not mended. Three attempts in the flow (hold margins of 0.1 and 0.15 ns, wire
+       estimates scaled to the extraction) left -0.018 to -0.061 ns. A hold repair on
+       the extracted routing or d registers on a short clock branch of their own are
+       the next steps.
+     - Row hold_slack_fast, in signoff/pending with its best figure.
+   * - RL5
+     - The lane drives d at the launch delay of a sg13g2_dfrbp_1 behind a delay gate
+       and two buffer levels at its analog corner: 1.01 to 1.04 ns at slow and 0.53 to
+       0.54 ns at fast. The routed logic launches d later at both (README).
+     - Not changed. The lane decodes every symbol at fast with d launched earlier than
+       tb_ser84's 0.6 ns bound.
+     - Open. Driving the lane's d at the routed delays needs the flow's figures at the
+       analog corners, which the flow does not time.
+
+In one trial run the clk_word tree's root buffer drove 16 loads, against the Liberty
+fanout limit of 8. In the run of commit 7899bb3 no clock net drives more than 8, read
+from the routed database, but the SDC sets no fanout limit, so no check holds it.
+
+The strobe and trim outputs (cmp_clk, cal_sel, tap_sel, cmp_swap) still pass through
+selects on the loops' busy flags. cmp_clk is the OR of the strobe timers' own flops,
+and only one timer runs at a time while an idle one holds its strobe low, so it
+cannot glitch. The others change one edge after a read, 54.4 ns before the next
+strobe.
 
 Crossed corners
 ---------------

@@ -827,3 +827,17 @@ Hold on the slice words at fast
   estimates.
 - Fix: none yet. A hold repair on the extracted routing, or d registers on a short
   clock branch of their own, is the next step.
+
+Setup slack at slow moving about zero between runs
+--------------------------------------------------
+
+- Failed: with the RTL pipelined, successive routed runs missed setup at slow by
+  0.115 ns (the register read), 0.053 ns (the sequencer's step select into zpd) and
+  0.095 ns (a write's level-order compare at the register port), each on a path that
+  the run before had passed.
+- Cause: the flow repaired setup to 0.05 ns on its own wire estimates, and the RCX
+  extraction moved paths by up to about 0.1 ns from them. Each RTL change also moved
+  the synthesis and placement of unrelated paths.
+- Fix: the read and the trim codes were registered, and the flow repairs setup to
+  0.2 ns. The next run gave +0.054 ns at slow, limited by d's 1.6 ns bound, with
+  every path inside the logic above that.

@@ -60,7 +60,11 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
 | CPU time of a blocks run | 503 s | 481 s | 523 s | same run, one ngspice thread; comparator 170, 159, 180 s and slice pulses 263, 258, 284 s; 481 to 548 s over four mismatch samples and 812 s over the fifth, where KLU found a node of T0's 4:1 stage singular and the pulses ran on the default solver; 488 s at ss, 1.14 V, -40 C and 452 s at ff, 1.14 V, 125 C (731, 717, 773 and 871 s on d682165; aim about 300 s, open) |
 | Comparator's own offset, sigma over five mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.6, 2.1, 3.0 mV | | | schematic, `benches/cmp_mismatch.py` at typical and the logic's strobe timing, outside CI (2.4 mV assumed by the impedance trim's spare codes at vdd/2; open, see signoff/pending) |
-| Logic bench | failures 0, checks 1681, no-fit cases flagged 18, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow and fast; `signoff sim signoff/lane.toml logic --corner typ` on commit 45fa6cf |
+| Logic bench | failures 0, checks 1681, no-fit cases flagged 18, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow and fast; `signoff sim signoff/lane.toml logic --corner typ` on commit 17ada42 |
+| Routed logic, worst setup slack, 5 % derate | | +0.054 ns | +0.681 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `flow/run.sh` on seven threads on commit 7899bb3, figures as the flow bench prints them; the worst setup path at slow is d[2] |
+| Routed logic, worst hold slack, 5 % derate | | +0.356 ns | -0.026 ns | same run; d at fast is open (signoff/pending) |
+| Routed logic, ck312 to d | | 1.258 to 1.546 ns | 0.574 to 0.698 ns | same run (bounds 0.6 and 1.6 ns from tb_ser84); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
+| Routed logic, detailed-routing violations, cells | 0 | | | same run, 10,950 cells with 1,451 flops |
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
 | Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
 | Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.3 / 4.9 ps | 3.6 / 2.0 ps | schematic, `benches/tb_driver.sp` |
@@ -209,6 +213,19 @@ which it runs first with the kit's models of each corner, and every calibration 
 runs on each corner's tables. A pytest
 test synthesises tx_logic with Yosys and fails on any inferred latch.
 
+The `flow` bench runs flow/run.sh, which takes tx_logic through the kit's stock
+OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) to detailed routing, with the flow's
+`make lvs` left out because it fails as installed. It then times the routed design on
+its RCX extraction at the slow and fast Liberty corners (1.08 V and 125 C, 1.32 V and
+-40 C), each in an OpenROAD session of its own, with the 5 % derate of
+flow/tx_logic.sdc. The SDC makes ck312 the master clock and clk_word the generated clock
+on the AND gate after the divider, which leaves on its own port. word_in counts
+against clk_word, and d must change no earlier than 0.6 ns and settle by 1.6 ns after
+the ck312 port edge, the launch times at which tb_ser84 decodes every bit. The bench
+prints setup and hold slack at both corners, route violations, the derate, the
+routed ck312-to-d delays and the cell count. It takes about 23 minutes on three
+threads, most of it in detailed routing.
+
 Blocks
 ------
 
@@ -324,7 +341,8 @@ Tools
 -----
 
 The project needs ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys with read_slang
-built in, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
+built in, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow), GNU
+time, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
 requirements.txt (cocotb and KLayout's module among them), and `signoff`, the sign-off
 tool installed on this machine. `signoff run signoff/lane.toml` judges the
 specification's rows, and `signoff run signoff/tx_seg_t.toml` the drawn segment's. Only
@@ -347,7 +365,8 @@ meet. It builds the MSB segment's layout first (`make layout`, Magic and KLayout
 Python module), since the lane simulates its extraction.
 
 `make lane-slow` runs the lane at slow, `make blocks` the blocks bench at slow,
-`make logic` the logic bench, and `make signoff` every configuration in signoff/ as
+`make logic` the logic bench, `make flow` the logic through OpenROAD, and
+`make signoff` every configuration in signoff/ as
 CI does. CI runs `.ci/run`. `make crossed-corners` runs every block bench (benches/tb_*.sp)
 at the four crossed corners outside CI and prints a table of their key figures
 (doc/design_review.rst, Crossed corners); it takes about an hour on two cores.
