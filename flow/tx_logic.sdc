@@ -42,17 +42,19 @@ set_output_delay -clock ck312 -min 0.0 [get_ports {reg_read_data[*]}]
 
 # CALIBRATION
 # The trim codes and comparator selects feed analog blocks that no clock samples. The logic
-# changes them 18 cycles before the comparator's next strobe, so one ck312 cycle from the port
-# edge bounds their skew. cmp_clk, the strobe itself, gets the same bound, and its delay counts
-# against the comparator's decision time below.
+# changes them at least 16 cycles before the comparator's next strobe, so one ck312 cycle from
+# the port edge bounds their skew. cmp_clk, the strobe itself, gets the same bound, and its
+# delay counts against the comparator's decision time below.
 set analog_controls [get_ports {zpu[*] zpd[*] cal_en cal_sel[*] tap_sel[*] cmp_swap cmp_clk}]
 set_output_delay -clock ck312 -max 0.0 $analog_controls
 set_output_delay -clock ck312 -min 0.0 $analog_controls
 
-# cmp_out is read at the ck312 edge that ends the one-cycle strobe. The comparator must decide
-# within 2.4 ns of the edge that raises cmp_clk, the strobe's own routed delay included, which
-# leaves the logic 0.8 ns from the port. It changes no earlier than the strobe leaves the logic
-# (0.6 ns at fast, as d).
+# cmp_out is read two ck312 edges after the edge that raises cmp_clk. The routed strobe leaves
+# the logic by about 1.8 ns at slow and tx_cmp decides within 2.65 ns at 1 mV there (tb_cmp),
+# so cmp_out settles about 1.3 ns after the edge before the read, and 2.4 ns against that edge
+# leaves room. cmp_out changes only after a strobe, 20 cycles apart, and the decision flops load
+# it on the read edge alone, so the -min figure only keeps a hold check on the port (0.6 ns,
+# the strobe's earliest routed delay at fast).
 set_input_delay -clock ck312 -max 2.4 [get_ports cmp_out]
 set_input_delay -clock ck312 -min 0.6 [get_ports cmp_out]
 
