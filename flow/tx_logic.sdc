@@ -54,7 +54,7 @@ set_output_delay -clock ck312 -min 0.0 $analog_controls
 # so cmp_out settles about 1.3 ns after the edge before the read, and 2.4 ns against that edge
 # leaves room. cmp_out changes only after a strobe, 20 cycles apart, and the decision flops load
 # it on the read edge alone, so the -min figure only keeps a hold check on the port (0.6 ns,
-# the strobe's earliest routed delay at fast).
+# under the strobe's routed delay of 0.79 ns at fast).
 set_input_delay -clock ck312 -max 2.4 [get_ports cmp_out]
 set_input_delay -clock ck312 -min 0.6 [get_ports cmp_out]
 
