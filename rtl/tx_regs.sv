@@ -48,8 +48,7 @@ module tx_regs (
 
     // WRITE PORT
     // A write is registered at the port and checked and stored one edge later, so the host's input
-    // delay, the range checks and the write enables do not share a cycle. Reads stay combinational
-    // from the port address.
+    // delay, the range checks and the write enables do not share a cycle.
     //
     // |pre| + main + |post| = 64 is tested without a carry chain. The magnitudes are taken as one's
     // complements whose +1 goes in as carries, and one carry-save step at the port leaves two
