@@ -40,28 +40,56 @@ module tx_seq (
     logic [19:0] count;
     logic        low_full;              // count[9:0] is all ones
     logic [19:0] limit;                 // time-out of the step, registered a cycle after the step
+    logic [2:0]  last_step;
+    logic        entered;               // first cycle of a step
+    logic        high_above, high_equal, low_reached;
     logic        at_limit;
-    logic        launched;
 
     assign cal_en = (step == ZCAL) || (step == WAIT_UP) || (step == LTRIM);
     assign hold   = (step == WAIT_UP) || (step == LTRIM);
 
     // TIME-OUT SELECT
-    // The limit lags the step by one cycle, which is safe because every count starts again at 0 on
-    // a step's entry and no time-out is 0.
+    // The limit follows its register every cycle, so a time-out written below the running count
+    // ends the step too. It lags the step by one cycle.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            limit <= '0;
-        else
+        if (!rst_n) begin
+            limit     <= '0;
+            last_step <= RESET;
+        end else begin
+            last_step <= step;
             case (step)
                 WAIT_UP: limit <= timeout_wait;
                 LTRIM:   limit <= timeout_ltrim;
                 LUT:     limit <= timeout_lut;
                 default: limit <= timeout_zcal;
             endcase
+        end
     end
 
-    assign at_limit = (count == limit);
+    assign entered = (step != last_step);
+
+    // TIME-OUT COMPARE
+    // count >= limit is registered in its two ten-bit halves and joined a cycle later, so a step
+    // with a time-out of N ends on the edge N + 2 after its entry. The halves are ignored in a
+    // step's first cycle and cleared on its edge, while they still hold the last step's count or
+    // limit.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            high_above  <= 1'b0;
+            high_equal  <= 1'b0;
+            low_reached <= 1'b0;
+        end else if (entered) begin
+            high_above  <= 1'b0;
+            high_equal  <= 1'b0;
+            low_reached <= 1'b0;
+        end else begin
+            high_above  <= (count[19:10] > limit[19:10]);
+            high_equal  <= (count[19:10] == limit[19:10]);
+            low_reached <= (count[9:0] >= limit[9:0]);
+        end
+    end
+
+    assign at_limit = !entered && (high_above || (high_equal && low_reached));
 
     // STEPS
     // Each step's counter starts again at its entry; reaching its time-out ends the step.
@@ -70,7 +98,6 @@ module tx_seq (
             step        <= RESET;
             count       <= '0;
             low_full    <= 1'b0;
-            launched    <= 1'b0;
             zcal_start  <= 1'b0;
             zcal_abort  <= 1'b0;
             ltrim_start <= 1'b0;
@@ -83,7 +110,6 @@ module tx_seq (
             step        <= RESET;
             count       <= '0;
             low_full    <= 1'b0;
-            launched    <= 1'b0;
             zcal_start  <= 1'b0;
             zcal_abort  <= 1'b1;
             ltrim_start <= 1'b0;
@@ -118,7 +144,8 @@ module tx_seq (
                             step        <= WAIT_UP;
                             ltrim_start <= 1'b1;
                         end else begin
-                            step <= LUT;
+                            step      <= LUT;
+                            lut_build <= 1'b1;
                         end
                     end
 
@@ -135,8 +162,10 @@ module tx_seq (
                         if (!ltrim_override) begin
                             step        <= WAIT_UP;
                             ltrim_start <= 1'b1;
-                        end else
-                            step <= LUT;
+                        end else begin
+                            step      <= LUT;
+                            lut_build <= 1'b1;
+                        end
                     end
 
                 WAIT_UP:
@@ -150,6 +179,7 @@ module tx_seq (
                         ltrim_abort  <= 1'b1;
                         timed_out[1] <= 1'b1;
                         step         <= LUT;
+                        lut_build    <= 1'b1;
                     end
 
                 LTRIM:
@@ -162,15 +192,13 @@ module tx_seq (
                             ltrim_abort  <= 1'b1;
                             timed_out[2] <= 1'b1;
                         end
-                        step <= LUT;
+                        step      <= LUT;
+                        lut_build <= 1'b1;
                     end
 
-                // The build starts on entry and is watched one cycle later, once its busy is up.
+                // The build is started on entry, and its busy is watched from the next cycle, once it is up.
                 LUT:
-                    if (!launched) begin
-                        lut_build <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if ((count > 20'd1 && !lut_busy) || at_limit) begin
+                    if (!entered && (!lut_busy || at_limit)) begin
                         if (lut_busy)
                             timed_out[3] <= 1'b1;
                         step <= DATA;
