@@ -841,3 +841,19 @@ Setup slack at slow moving about zero between runs
 - Fix: the read and the trim codes were registered, and the flow repairs setup to
   0.2 ns. The next run gave +0.054 ns at slow, limited by d's 1.6 ns bound, with
   every path inside the logic above that.
+
+Sequencer time-outs that ended late or too early
+------------------------------------------------
+
+- Failed: a time-out written below the count of its running step (TIMEOUT_WAIT
+  lowered to 300 at count 600, pads never up) ended the step only when the 20-bit
+  count wrapped, 3.35 ms later. TIMEOUT_LUT at 512, the build's length, flagged a
+  normal build, since the build was issued a cycle after the step's entry and its
+  busy fell at count 514.
+- Cause: the step ended on count == limit, with the limit read from its register
+  every cycle, and the LUT step spent its first cycle issuing the build.
+- Fix: the count is compared as count >= limit, in two registered ten-bit halves, and
+  the build is issued on the step's entry like the other loops' starts. A time-out of N
+  now ends a step on the edge N + 2 after its entry, and each loop has exactly N
+  cycles from its start. The old RTL failed 20 of the 88 checks of the time-out cases
+  on the typ tables, the new one none.

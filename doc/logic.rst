@@ -143,8 +143,62 @@ else. The next accepted write clears it. A write is sampled on one ck312 edge an
 checked and stored on the next, so the register and STATUS[16] show it from that
 second edge on. A read is registered twice: reg_address is sampled on one ck312
 edge, and reg_read_data holds the addressed register from the next, as it stood
-before that edge. The LUT
-build takes 512 ck312 cycles (eight an entry), and TIMEOUT_LUT must leave room for it.
+before that edge.
+
+Bring-up
+--------
+
+tx_seq runs the bring-up on ck312 after reset and after every write of CTRL with the
+start bit. It holds the loops in reset for 16 cycles, then runs the impedance loop,
+waits for the pads, runs the level trim, builds the LUT and sends data. An override
+skips its loop and its register codes or levels are used. Each of the four timed steps
+counts ck312 cycles from its entry and is ended by its time-out register.
+
+- A step entered on edge E that has not seen its loop report by edge E + N + 1 is
+  ended on edge E + N + 2 with its time-out flag, where N is the register's value. A
+  report seen on edge E + N + 2 still counts.
+- The impedance loop, the wait for the pads and the LUT build take their start on edge
+  E + 1, so N is the number of cycles each is given to report (done, the pads up, busy
+  low). The level trim goes on from the wait without a new start, so its N counts from
+  the second edge after the wait ended.
+- The count is compared as count >= N, so a time-out written below the count of the
+  running step ends that step, with its flag, on the fourth edge after the edge that
+  samples the write (12.8 ns). A value above the count moves the end of the step.
+- The bring-up goes on after a time-out. The impedance loop is aborted and the ZCODES
+  codes are used. The wait for the pads is aborted, the level trim is skipped and the
+  LUT is built from LEVELS. The level trim is aborted and LEVELS is used. The LUT step
+  goes to data, and the build runs on to its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Longest run of the loop, cycles from its start
+     - Smallest N that never ends it
+     - Reset value
+   * - TIMEOUT_ZCAL
+     - 2564, both passes to code 31 (32 codes of 40 cycles and 2 cycles to hand over)
+     - 2564 (8.20 us)
+     - 8192 (26.2 us)
+   * - TIMEOUT_WAIT
+     - 20 with the pads already up, the first strobe
+     - 20 (64 ns), plus the time the pads take to come up
+     - 1024 (3.28 us)
+   * - TIMEOUT_LTRIM
+     - 67,328 from the end of the wait, with all eleven codes read and every sweep to tap
+       62: eleven readings of 6074 (a 1025-cycle hold, two sweeps of 2522, a 5-cycle
+       store), 28 search entries of 17, 4 closes of 9 and 2 decisions
+     - 67,326 (215.4 us)
+     - 262,144 (838.9 us)
+   * - TIMEOUT_LUT
+     - 512, eight cycles an entry
+     - 512 (1.64 us)
+     - 1024 (3.28 us)
+
+The loop lengths are counted from the RTL's states. A stuck comparator gives the
+longest impedance loop, and the logic bench checks it and the LUT build at N and at
+N - 1. The level trim's figure is an upper bound, since it needs every one of its 22
+readings to cross at the last tap of its group.
 
 Calibration
 -----------
@@ -272,6 +326,33 @@ ffe_random, refused_writes) run once, beside the typ cases.
    * - pads_dead_timeout
      - pads at 0 V
      - pads wait time-out, data step reached
+
+The time-out cases run once as well, beside the typ cases. They read the sequencer's
+step and count inside tx_logic at every edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Setting
+     - Expected
+   * - timeout_lowered_zcal, _wait, _ltrim, _lut (RT2)
+     - the step's time-out written at 100, 300, 300 or 100 once its count has passed
+       200, 600, 600 or 300, with the pads at 0 V for the wait and ZCODES and LEVELS
+       set away from the loops' results
+     - the step ends within four edges of the write with its flag, the later steps
+       follow as in Bring-up, the register codes or levels are in use, and a cut LUT
+       build still ends
+   * - timeout_edges
+     - time-outs of 100 (impedance), 150 (wait, pads at 0 V) and 200 (LUT), then 120
+       (level trim)
+     - each of those steps runs N + 2 edges and ends flagged, no other step is flagged
+   * - lut_timeout_minimum (RT3)
+     - TIMEOUT_LUT 512, then 511, taps -8, 40, -16
+     - no flag and slice words equal to the model's FFE, then the LUT flag
+   * - zcal_timeout_minimum
+     - comparator stuck high, TIMEOUT_ZCAL 2564, then 2563
+     - stuck and both no-fit flags with no time-out, then the impedance time-out flag
 
 The reset test runs tx_logic alone in Icarus and counts output bits that are unknown
 after reset.

@@ -502,12 +502,220 @@ async def case_refused_writes(bench):
     await bench.write(TAPS, taps_word(0, 64, 0))
 
 
+# SEQUENCER TIME-OUTS
+STEP_RESET, STEP_ZCAL, STEP_WAIT, STEP_LTRIM, STEP_LUT, STEP_DATA = range(6)
+TIMEOUT_RESET = {TIMEOUT_ZCAL: 8192, TIMEOUT_WAIT: 1024, TIMEOUT_LTRIM: 262144, TIMEOUT_LUT: 1024}
+STEP_TIMEOUT = {STEP_ZCAL: (TIMEOUT_ZCAL, "timed_out_zcal"), STEP_WAIT: (TIMEOUT_WAIT, "timed_out_wait"),
+                STEP_LTRIM: (TIMEOUT_LTRIM, "timed_out_ltrim"), STEP_LUT: (TIMEOUT_LUT, "timed_out_lut")}
+TIMEOUT_FLAGS = ("timed_out_zcal", "timed_out_wait", "timed_out_ltrim", "timed_out_lut")
+
+# A step with a time-out of N ends on the edge N + 2 after its entry, and a time-out written below
+# the running count ends it on the fourth edge after the edge that samples the write.
+TIMEOUT_EXTRA_EDGES = 2
+LOWERED_EDGES = 4
+LUT_TIMEOUT_MINIMUM = 512
+ZCAL_TIMEOUT_MINIMUM = 2564                     # both passes to code 31
+
+REGISTER_ZCODES = (12, 19)                      # zpu, zpd, away from every corner's targets
+REGISTER_LEVELS = (1, 22, 43, 62)
+
+
+def zcodes_word(zpu, zpd):
+    return zpu | zpd << 8
+
+
+async def released(bench):
+    """A write is lost until the reset synchroniser releases the logic, two edges after rst_n."""
+    while not int(bench.dut.reset_n.value):
+        await RisingEdge(bench.dut.ck312)
+    await FallingEdge(bench.dut.ck312)
+
+
+async def restore_timeouts(bench):
+    for address, value in TIMEOUT_RESET.items():
+        await bench.write(address, value)
+
+
+async def step_changes(bench, cycles):
+    """(edge, step, timed_out) on the first edge after the call (edge 1) and at each change of the
+    sequencer's step after it, until the data step is entered."""
+    dut = bench.dut
+    changes, last = [], None
+    for edge in range(1, cycles + 1):
+        await RisingEdge(dut.ck312)
+        await ReadOnly()
+        step = int(dut.seq.step.value)
+        if step != last:
+            changes.append((edge, step, int(dut.seq.timed_out.value)))
+            last = step
+        if step == STEP_DATA and len(changes) > 1:
+            break
+    await FallingEdge(dut.ck312)
+    return changes
+
+
+async def reach_count(bench, step, count, cycles=100000):
+    dut = bench.dut
+    for _ in range(cycles):
+        await RisingEdge(dut.ck312)
+        await ReadOnly()
+        if int(dut.seq.step.value) == step and int(dut.seq.count.value) >= count:
+            return True
+    return False
+
+
+def step_sequence(changes):
+    return [step for _, step, _ in changes]
+
+
+def step_runs(changes):
+    """(step, edges from its entry to the next step's entry, time-out flags as it ended) of every
+    step in a list from step_changes that ended."""
+    if not changes:
+        raise ValueError("no step seen")
+    runs = []
+    for (entry, step, _), (end, _, timed_out) in zip(changes, changes[1:]):
+        if end <= entry:
+            raise ValueError(f"step {step} entered on edge {entry} and ended on edge {end}")
+        runs.append((step, end - entry, timed_out))
+    return runs
+
+
+async def case_timeout_lowered(bench, step, running, lowered):
+    """A time-out written below the running count ends the step at once with its flag, and the
+    bring-up goes on as after any time-out of that step (RT2)."""
+    register, flag = STEP_TIMEOUT[step]
+    model = bench.model
+    if step == STEP_WAIT:
+        model = model.changed(padp=np.zeros(64), padn=np.zeros(64))
+    bench.use(model)
+    overridden = step == STEP_LUT
+    await released(bench)
+    await bench.write(ZCODES, zcodes_word(*REGISTER_ZCODES))
+    await bench.write(LEVELS, levels_word(REGISTER_LEVELS))
+    await bench.write(CTRL, ctrl(mode=1, zcal_override=overridden, ltrim_override=overridden, start=True))
+
+    following = {STEP_ZCAL: [STEP_WAIT, STEP_LTRIM, STEP_LUT, STEP_DATA], STEP_WAIT: [STEP_LUT, STEP_DATA],
+                 STEP_LTRIM: [STEP_LUT, STEP_DATA], STEP_LUT: [STEP_DATA]}[step]
+    if bench.check(await reach_count(bench, step, running), f"step {step} never reached count {running}"):
+        await bench.write(register, lowered)
+        changes = await step_changes(bench, 100000)
+        if bench.check(len(changes) > 1, f"time-out {lowered} at count {running}: step still running"):
+            edge, _, timed_out = changes[1]
+            bench.check(edge <= LOWERED_EDGES,
+                        f"time-out {lowered} at count {running}: step ended {edge} edges after the write")
+            bench.check(timed_out >> (step - 1) & 1, "flag not raised as the step ended")
+            steps = step_sequence(changes[1:])
+            bench.check(steps == following, f"steps after the time-out {steps}")
+
+    status = await bench.read(STATUS)
+    found = flags(status)
+    for name in TIMEOUT_FLAGS:
+        bench.check(found[name] == (name == flag), f"{name} = {found[name]}")
+    bench.check(status >> DATA & 1, "data step not reached")
+    codes = await bench.read(ZCODES_USED)
+    levels = unpack_levels(await bench.read(LEVELS_USED))
+    if step == STEP_ZCAL:
+        used = (codes & 31, codes >> 8 & 31)
+        bench.check(used == REGISTER_ZCODES, f"codes used {used}, not the register's")
+    if step in (STEP_WAIT, STEP_LTRIM):
+        bench.check(levels == REGISTER_LEVELS, f"levels used {levels}, not the register's")
+    if step == STEP_LUT:
+        for _ in range(LUT_TIMEOUT_MINIMUM):
+            await RisingEdge(bench.dut.ck312)
+        await ReadOnly()
+        bench.check(int(bench.dut.ffe.busy.value) == 0, "the build did not run to its end")
+        await FallingEdge(bench.dut.ck312)
+
+    await restore_timeouts(bench)
+    await bench.write(ZCODES, zcodes_word(15, 15))
+    await bench.write(LEVELS, levels_word(ffe.NOMINAL_LEVELS))
+
+
+async def case_timeout_edges(bench):
+    """Each step that reaches its time-out N ends on the edge N + 2 after its entry, with its flag.
+    The four time-outs differ, so a swapped register shows too."""
+    model = bench.model
+    runs = [
+        (model.changed(padp=np.zeros(64), padn=np.zeros(64)), ctrl(mode=1),
+         {TIMEOUT_ZCAL: 100, TIMEOUT_WAIT: 150, TIMEOUT_LUT: 200}),
+        (model, ctrl(mode=1, zcal_override=True), {TIMEOUT_LTRIM: 120}),
+    ]
+    await released(bench)
+    for part, control, timeouts in runs:
+        bench.use(part)
+        for address, value in timeouts.items():
+            await bench.write(address, value)
+        await bench.write(CTRL, control | 1 << 8)
+        changes = await step_changes(bench, 100000)
+        bench.check(changes[-1][1] == STEP_DATA and len(changes) > 1, "data step not reached")
+        for step, edges, timed_out in step_runs(changes):
+            if step not in STEP_TIMEOUT:
+                continue
+            register, flag = STEP_TIMEOUT[step]
+            flagged = timed_out >> (step - 1) & 1
+            if register in timeouts:
+                expected = timeouts[register] + TIMEOUT_EXTRA_EDGES
+                bench.check(edges == expected and flagged,
+                            f"{flag}: step ran {edges} edges with flag {flagged}, not {expected} with it")
+            else:
+                bench.check(not flagged, f"{flag} raised after {edges} edges")
+        await restore_timeouts(bench)
+
+
+async def case_lut_timeout_minimum(bench):
+    """TIMEOUT_LUT at the build length lets a build finish, one cycle less flags it (RT3)."""
+    rng = random.Random(SEED + 2)
+    taps, levels = (-8, 40, -16), (2, 20, 45, 61)
+    await released(bench)
+    await bench.write(TAPS, taps_word(*taps))
+    await bench.write(LEVELS, levels_word(levels))
+    for timeout, flagged in ((LUT_TIMEOUT_MINIMUM, 0), (LUT_TIMEOUT_MINIMUM - 1, 1)):
+        await bench.write(TIMEOUT_LUT, timeout)
+        status = await bench.bring_up(ctrl(mode=0, zcal_override=True, ltrim_override=True))
+        found = flags(status)["timed_out_lut"]
+        bench.check(found == flagged, f"TIMEOUT_LUT {timeout}: flag {found}")
+        if not flagged:
+            host = [rng.getrandbits(64) for _ in range(10)]
+            driver = cocotb.start_soon(bench.drive_words(host))
+            samples = await bench.record(4 * len(host) + 12)
+            driver.cancel()
+            compare_words(bench, samples, capture_edges(samples)[1], word_symbols(host[:8]), taps, levels)
+    await restore_timeouts(bench)
+    await bench.write(TAPS, taps_word(0, 64, 0))
+    await bench.write(LEVELS, levels_word(ffe.NOMINAL_LEVELS))
+
+
+async def case_zcal_timeout_minimum(bench):
+    """A stuck comparator takes both impedance passes to code 31, the longest loop: it finishes
+    within the stated minimum TIMEOUT_ZCAL and is flagged at one cycle less."""
+    bench.use(bench.model.changed(comparator=Comparator(stuck=1)))
+    await released(bench)
+    for timeout, flagged in ((ZCAL_TIMEOUT_MINIMUM, 0), (ZCAL_TIMEOUT_MINIMUM - 1, 1)):
+        await bench.write(TIMEOUT_ZCAL, timeout)
+        status = await bench.bring_up(ctrl(mode=1, ltrim_override=True))
+        found = flags(status)
+        bench.check(found["timed_out_zcal"] == flagged,
+                    f"TIMEOUT_ZCAL {timeout}: flag {found['timed_out_zcal']}")
+        if not flagged:
+            bench.check(found["zcal_stuck"] == 1 and found["pd_unfit"] == 1 and found["pu_unfit"] == 1,
+                        f"TIMEOUT_ZCAL {timeout}: the loop did not finish both passes")
+    await restore_timeouts(bench)
+
+
 DATAPATH_CASES = [
     ("word_strobe", case_word_strobe),
     ("prbs7", lambda b: case_prbs(b, 1, ffe.prbs7, 16, previous=0)),
     ("prbs15", lambda b: case_prbs(b, 2, ffe.prbs15, 64, previous=1)),
     ("ffe_random", case_ffe_random),
     ("refused_writes", case_refused_writes),
+    ("timeout_lowered_zcal", lambda b: case_timeout_lowered(b, STEP_ZCAL, 200, 100)),
+    ("timeout_lowered_wait", lambda b: case_timeout_lowered(b, STEP_WAIT, 600, 300)),
+    ("timeout_lowered_ltrim", lambda b: case_timeout_lowered(b, STEP_LTRIM, 600, 300)),
+    ("timeout_lowered_lut", lambda b: case_timeout_lowered(b, STEP_LUT, 300, 100)),
+    ("timeout_edges", case_timeout_edges),
+    ("lut_timeout_minimum", case_lut_timeout_minimum),
+    ("zcal_timeout_minimum", case_zcal_timeout_minimum),
 ]
 
 # Every calibration case runs on each corner's tables.

@@ -161,3 +161,27 @@ def test_band_offset_gives_the_asked_band_and_fails_when_none_does():
     assert bench.band_offset(part, 7) > bench.band_offset(part, 6)
     with pytest.raises(ValueError):
         bench.band_offset(part, 40)
+
+
+# SEQUENCER STEPS
+
+def test_step_runs_give_each_ended_step_its_edges():
+    changes = [(1, bench.STEP_DATA, 0), (3, bench.STEP_RESET, 0), (19, bench.STEP_ZCAL, 0),
+               (121, bench.STEP_WAIT, 1), (273, bench.STEP_LUT, 3), (787, bench.STEP_DATA, 3)]
+    runs = bench.step_runs(changes)
+    assert runs[2] == (bench.STEP_ZCAL, 102, 1)
+    assert runs[3] == (bench.STEP_WAIT, 152, 3)
+    assert runs[4] == (bench.STEP_LUT, 514, 3)
+    assert len(runs) == 5
+
+
+def test_step_runs_refuse_an_empty_or_garbled_list():
+    with pytest.raises(ValueError):
+        bench.step_runs([])
+    with pytest.raises(ValueError):
+        bench.step_runs([(120, bench.STEP_WAIT, 0), (19, bench.STEP_ZCAL, 0)])
+
+
+def test_zcodes_word_puts_zpd_in_the_second_byte():
+    assert bench.zcodes_word(12, 19) == 12 | 19 << 8
+    assert bench.zcodes_word(19, 12) != bench.zcodes_word(12, 19)
