@@ -854,6 +854,7 @@ Sequencer time-outs that ended late or too early
   every cycle, and the LUT step spent its first cycle issuing the build.
 - Fix: the count is compared as count >= limit, in two registered ten-bit halves, and
   the build is issued on the step's entry like the other loops' starts. A time-out of N
-  now ends a step on the edge N + 2 after its entry, and each loop has exactly N
-  cycles from its start. The old RTL failed 20 of the 88 checks of the time-out cases
-  on the typ tables, the new one none.
+  now ends a step on the edge N + 2 after its entry, which gives the impedance loop,
+  the wait for the pads and the build exactly N cycles from their start. On the typ
+  tables the time-out cases gave 20 failures in 85 checks with the old sequencer and
+  none in 88 with the new one (tb/run.py with only those cases selected).

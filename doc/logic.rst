@@ -358,9 +358,10 @@ The reset test runs tx_logic alone in Icarus and counts output bits that are unk
 after reset.
 
 With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
-schematic block runs) the bench printed failures 0, checks 1681, unfit_flagged 18
-and reset_unknown_bits 0, in 197 s of wall time and 362 CPU seconds on a machine
-loaded with other runs (commit c411055). With tests/faults/logic_band_limit.patch
-applied to a copy, per-corner runs of the cocotb bench on the same tables gave 17
+schematic block runs) the bench printed failures 0, checks 1769, unfit_flagged 18
+and reset_unknown_bits 0, in 249 s of wall time and 376 CPU seconds, held to two
+cores on a machine loaded with other runs (commit 988803c). With
+tests/faults/logic_band_limit.patch applied to a copy of commit c411055, per-corner
+runs of the cocotb bench on the tables of its own logic bench run gave 17
 failures (band_limit at every corner, offset_8mv at slow, and later cases at slow
 that start from the level flags the failing trim left in STATUS).
