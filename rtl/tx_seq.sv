@@ -70,9 +70,9 @@ module tx_seq (
 
     // TIME-OUT COMPARE
     // count >= limit is registered in its two ten-bit halves and joined a cycle later, so a step
-    // with a time-out of N ends on the edge N + 2 after its entry. The halves are ignored in a
-    // step's first cycle and cleared on its edge, while they still hold the last step's count or
-    // limit.
+    // with a time-out of N ends on the edge N + 2 after its entry. In a step's first cycle the
+    // halves come from the last step's count and the limit is still the last step's, so they are
+    // ignored in that cycle and cleared at its end.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             high_above  <= 1'b0;
@@ -92,7 +92,7 @@ module tx_seq (
     assign at_limit = !entered && (high_above || (high_equal && low_reached));
 
     // STEPS
-    // Each step's counter starts again at its entry; reaching its time-out ends the step.
+    // Each step's count starts again at its entry, and a count at or past its time-out ends the step.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step        <= RESET;
