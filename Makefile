@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error signoff plots clean
 
 all: netlists venv
 
@@ -71,6 +71,10 @@ flow: venv
 # every block bench at the four crossed corners, two runs at a time, outside CI
 crossed-corners: netlists venv
 	$(PYTHON) benches/crossed.py
+
+# the impedance loop's worst code and Zdiff error over placed crossings and offsets, outside CI
+zcal-error: netlists venv
+	$(PYTHON) benches/zcal_error.py
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -841,3 +841,19 @@ Setup slack at slow moving about zero between runs
 - Fix: the read and the trim codes were registered, and the flow repairs setup to
   0.2 ns. The next run gave +0.054 ns at slow, limited by d's 1.6 ns bound, with
   every path inside the logic above that.
+
+Pull-up code two steps weak at slow-cold
+----------------------------------------
+
+- Failed: on the slow_cold tables with no comparator offset the impedance loop
+  returned zpu / zpd 20 / 20, where the pull-down's crossing sits at 20.81 and the
+  pull-up's crossing of the precision resistor at 21.72. On the fast_hot_low tables
+  it returned 7 / 10 against 8.64 and 10.66.
+- Cause: with no offset both bands are empty, so each crossing lies on a half code
+  and each loop kept the lower code. The pull-down lost 0.81 of a code. The pull-up,
+  trimmed against the weaker pull-down at code 20, met it at 20.88 and lost another
+  0.88 in its own rounding, 1.72 codes in all.
+- Fix: the pull-down's lost half code is added to the pull-up's crossing before it is
+  rounded, so the pull-up aims at the precision resistor (21 / 20 at slow_cold, 8 / 10
+  at fast_hot_low). The half code itself cannot be split with the ladder's taps, so
+  its error is a stated bound, which case zcal_crossings checks.

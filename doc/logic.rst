@@ -161,11 +161,23 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
 
 - Impedance: the pull-down code steps from 0 to 31 against zq at the vdd/2 tap, then
   the pull-up code against rpu with the found pull-down code. At each code the
-  comparator decides straight and swapped. The code is the one nearest the crossing,
-  which sits midway between the straight and swapped flips, so the offset cancels. An
-  empty or even band puts the crossing on a half code, which one decision a code
-  cannot split, and the lower code is taken. A pass that reaches 31 with no change,
-  or starts past the crossing at 0, raises its no-fit bit and keeps the end code.
+  comparator decides straight and swapped. The crossing sits midway between the
+  straight and swapped flips, at (low + high - 1) / 2, so the offset cancels, and the
+  code nearest it is taken. A pass that reaches 31 with no change, or starts past the
+  crossing at 0, raises its no-fit bit and keeps the end code.
+- Half codes: an empty or even band puts the crossing on a half code. Decisions at
+  whole codes cannot split it, because the ladder's nearest taps to vdd/2 are about
+  60 mV away (0.447 and 0.553 of vdd), some 15 zq steps. The pull-down keeps the
+  lower code. The pull-up's real target is the precision resistor, which it meets
+  only through the pull-down, so it is aimed at the pull-down's crossing rather than
+  at the code kept: the lost half code is added to the pull-up's own crossing before
+  that is rounded down. With no offset both bands are empty, so the pull-down takes
+  the code below its crossing and the pull-up the code above its own.
+- Impedance error: zpd lies between one code below its crossing and 0.6 of a code
+  above it, and zpu within 1.1 codes of its crossing of the precision resistor, for
+  any comparator offset up to 8.1 mV. The excess over half a code above comes from
+  the vdd/2 tap's own error (up to 0.23 mV, about 0.06 of a step) and from unequal
+  steps at the two ends of a long band. The legs then differ by less than a code.
 - Levels: with the FFE off and the DAC held at one code, padp and padn are read
   against the ladder in the group of their level, and the logic works on padp - padn.
   The nominal codes (0, 21, 42, 63) are read first. When the worst inner-level error
@@ -268,16 +280,23 @@ cases.
    * - band_limit (RS2)
      - offsets that give an impedance band of exactly 6 codes, then 7
      - no flag at 6 codes, the stuck flag at 7
-   * - zcal_fraction (RS3)
+   * - zcal_fraction (RS3, RT7)
      - replica targets at x.30 and x.70 of a code, with +-2 mV of offset and none
-     - codes within half a code of the target; with no offset a target at x.70 gives
-       the lower code (an empty band, which one decision a code cannot split)
+     - codes within half a code of the target; with no offset, targets 15.30 and
+       16.30 or 15.70 and 16.70 (the pull-up's against pull-down code 15) give 15
+       and 17
    * - stuck_high, stuck_low (RP5)
      - comparator stuck at 1 or 0
      - stuck flags; held low, the pads wait ends by its time-out
    * - pads_dead_timeout
      - pads at 0 V
      - pads wait time-out, data step reached
+   * - zcal_crossings (RT7)
+     - four pairs of crossings (pull-down at 11.15, 14.40, 17.60, 20.85, pull-up
+       against the precision resistor at 12.80, 13.30, 18.25, 19.60), each with 0 and
+       +-2 mV of offset, and two of them at +6 and -6 mV
+     - the codes of model.calib's rule on the same decisions, zpd within -1 to +0.6
+       of its crossing, zpu within 1.1, no flag
 
 The reset test runs tx_logic alone in Icarus and counts output bits that are unknown
 after reset.

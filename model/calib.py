@@ -180,12 +180,13 @@ class Calibration:
         conductance = np.interp(code, np.arange(TRIM_CODES), self.pull_down)
         return self.replica_scaled(share / (self.r_precision * conductance))
 
-    def pull_up_placed(self, code, zpd):
-        """Replica pull-up scaled so that it meets pull-down code zpd at pull-up code `code` (fractional)."""
+    def pull_up_placed(self, code, zpd=None):
+        """Replica pull-up scaled so that it meets pull-down code zpd, or the precision resistor
+        when zpd is None, at pull-up code `code` (fractional)."""
         if not 0 <= code <= TRIM_CODES - 1:
             raise ValueError(f"code must lie in 0..{TRIM_CODES - 1}, got {code!r}")
         conductance = np.interp(code, np.arange(TRIM_CODES), self.pull_up)
-        return self.changed(pull_up=self.pull_up * self.pull_down[zpd] / conductance)
+        return self.changed(pull_up=self.pull_up * self._pull_up_goal(zpd) / conductance)
 
     def lsb(self):
         """Differential level step in V: the span of codes 0 to 63 over 63."""
@@ -261,14 +262,41 @@ class Calibration:
                 return disagree, code
         return disagree, None
 
+    # IMPEDANCE LOOP
+    def impedance_codes(self):
+        """(zpu, zpd) by tx_zcal's rule on this part's decisions.
+
+        Each pass puts the crossing at (low + high - 1) / 2, low the first code where the two
+        orders disagree and high the first where both are past. The pull-down keeps the lower
+        code of a half code, and the pull-up adds that half code to its own crossing before
+        rounding down. A pass with no crossing keeps its end code.
+        """
+        zpd, half = self._loop_pass(0)
+        zpu, _ = self._loop_pass(1, zpd, half)
+        return zpu, zpd
+
+    def _loop_pass(self, cal_sel, zpd=0, half=0):
+        disagree, high = self.band(cal_sel, zpd=zpd)
+        if high is None:
+            return TRIM_CODES - 1, 0
+        if high == 0:
+            return 0, 0
+        low = disagree[0] if disagree else high
+        total = low + high - 1 + half
+        return total >> 1, total & 1
+
     # TARGETS
     def pull_down_target(self):
         """Fractional pull-down code that sits zq at vdd/2."""
         return crossing(self.pull_down, 1 / self.r_precision)
 
-    def pull_up_target(self, zpd):
-        """Fractional pull-up code that matches the replica pull-down at code zpd."""
-        return crossing(self.pull_up, self.pull_down[zpd])
+    def pull_up_target(self, zpd=None):
+        """Fractional pull-up code that matches the replica pull-down at code zpd, or the
+        precision resistor when zpd is None."""
+        return crossing(self.pull_up, self._pull_up_goal(zpd))
+
+    def _pull_up_goal(self, zpd):
+        return 1 / self.r_precision if zpd is None else self.pull_down[zpd]
 
     def differential_levels(self):
         """padp - padn in LSB (vdd/63), offset so that an ideal code c reads c."""

@@ -33,6 +33,8 @@ module tx_zcal (
     logic [5:0] low, high;
     logic       sweep_unfit, sweep_stuck;
     logic [4:0] result;
+    logic       half;
+    logic       pd_half;        // pull-down crossing on a half code, the lower code kept
 
     // The zq node falls as the pull-down code rises, and rpu rises with the pull-up code.
     // BAND_LIMIT is set by a good comparator at 3 sigma of its own offset (8.1 mV), whose band
@@ -54,12 +56,15 @@ module tx_zcal (
 
     // NEAREST CODE
     // Each order flips just below its first past code, so the crossing, with the offset
-    // cancelled, sits at (low + high - 1) / 2. An empty or even band puts it on a half code that
-    // the decisions cannot split, and the lower code is taken, never the first code past.
-    // A pass that reaches an end code leaves that code.
+    // cancelled, sits at (low + high - 1) / 2. An empty or even band puts it on a half code
+    // that decisions at whole codes cannot split, since the ladder has no tap near vdd/2.
+    // The pull-down then keeps the lower code. The pull-up is aimed at the pull-down's
+    // crossing, not at the code kept, so that lost half code is added to its own crossing
+    // before it is rounded down. A pass that reaches an end code leaves that code.
     always_comb begin
         logic [6:0] total;
-        total = 7'(low) + 7'(high) - 7'd1;
+        total = 7'(low) + 7'(high) - 7'd1 + 7'(pd_half);
+        half = total[0] && !sweep_unfit;
         if (sweep_unfit)
             result = (high == 6'd0) ? 5'd0 : 5'd31;
         else
@@ -78,6 +83,7 @@ module tx_zcal (
             done        <= 1'b0;
             zpu_found   <= 5'd15;
             zpd_found   <= 5'd15;
+            pd_half     <= 1'b0;
             pd_unfit    <= 1'b0;
             pu_unfit    <= 1'b0;
             stuck       <= 1'b0;
@@ -93,6 +99,7 @@ module tx_zcal (
                     if (start) begin
                         state       <= PULL_DOWN;
                         sweep_start <= 1'b1;
+                        pd_half     <= 1'b0;
                         pd_unfit    <= 1'b0;
                         pu_unfit    <= 1'b0;
                         stuck       <= 1'b0;
@@ -100,6 +107,7 @@ module tx_zcal (
                 PULL_DOWN:
                     if (sweep_done) begin
                         zpd_found   <= result;
+                        pd_half     <= half;
                         pd_unfit    <= sweep_unfit;
                         stuck       <= sweep_stuck;
                         state       <= PULL_UP;

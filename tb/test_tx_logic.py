@@ -306,25 +306,26 @@ async def case_offset_8mv(bench, corner):
 
 
 async def case_zcal_fraction(bench, corner):
-    """Replica targets placed at known fractions of a code (RS3).
+    """Replica targets placed at known fractions of a code (RS3, RT7).
 
     With 2 mV of offset either way the band is one code long on every corner's tables, so the
-    decisions fix the nearest code. With no offset the band is empty: the crossing lies within
-    the code below the first code past, the loop takes the lower code, and a target at .70 comes
-    out 0.70 of a code weak, never the first code past it.
+    decisions fix the nearest code. With no offset the band is empty and the crossing sits on a
+    half code. The pull-down keeps the lower code, and the pull-up, aimed at the pull-down's
+    crossing, takes the code above its own. With the pull-up placed against pull-down code 15,
+    targets 15.30 and 16.30 and targets 15.70 and 16.70 both give 15 and 17.
     """
     runs = [(0.002, 15.3, 16.3, None), (-0.002, 15.7, 16.7, None),
-            (0.0, 15.3, 16.3, None), (0.0, 15.7, 16.7, (15, 16))]
-    for offset, pull_down, pull_up, lower in runs:
-        zpd_expected = lower[0] if lower else round(pull_down)
-        model = (corner.part.replica_placed(pull_down).pull_up_placed(pull_up, zpd_expected)
+            (0.0, 15.3, 16.3, (15, 17)), (0.0, 15.7, 16.7, (15, 17))]
+    for offset, pull_down, pull_up, exact in runs:
+        zpd_placed = exact[0] if exact else round(pull_down)
+        model = (corner.part.replica_placed(pull_down).pull_up_placed(pull_up, zpd_placed)
                  .changed(comparator=Comparator(offset=offset)))
         status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
         expect_flags(bench, status)
         targets = model.pull_down_target(), model.pull_up_target(zpd)
         where = f"{1e3 * offset:g} mV, targets {targets[0]:.2f} and {targets[1]:.2f}"
-        if lower:
-            bench.check((zpd, zpu) == lower, f"{where}: codes {zpd} and {zpu}, not the lower ones")
+        if exact:
+            bench.check((zpd, zpu) == exact, f"{where}: codes {zpd} and {zpu}, not {exact}")
         else:
             bench.check(abs(zpd - targets[0]) <= 0.5, f"{where}: zpd {zpd}")
             bench.check(abs(zpu - targets[1]) <= 0.5, f"{where}: zpu {zpu}")
@@ -450,6 +451,33 @@ async def case_ltrim_unfit_range(bench, corner):
     bench.unfit_flagged += flags(status)["ltrim_unfit"]
 
 
+async def case_zcal_crossings(bench, corner):
+    """Pull-down and pull-up crossings at known fractions of a code, with offsets of each sign and
+    none (RT7). The pull-up is placed against the precision resistor, its target in the loop.
+
+    Decisions at whole codes cannot split a half code, so zpd is the nearest code or the one below
+    it, and zpu is within a code of its crossing. The bound checked is the one that
+    benches/zcal_error.py found for offsets up to 8.1 mV on the corner tables, which the vdd/2
+    tap's own error and the steps' spread over a long band widen a little: zpd - target in
+    (-1, +0.6] and zpu within 1.1 codes. The codes must also be those of model.calib's rule on
+    the same decisions.
+    """
+    crossings = [(11.15, 12.8), (14.4, 13.3), (17.6, 18.25), (20.85, 19.6)]
+    runs = [(pair, offset) for pair in crossings for offset in (0.0, 0.002, -0.002)]
+    runs += [(crossings[1], 0.006), (crossings[2], -0.006)]
+    for (pull_down, pull_up), offset in runs:
+        model = (corner.part.replica_placed(pull_down).pull_up_placed(pull_up)
+                 .changed(comparator=Comparator(offset=offset)))
+        status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
+        expect_flags(bench, status)
+        where = f"{1e3 * offset:g} mV, crossings {pull_down:.2f} and {pull_up:.2f}"
+        rule_up, rule_down = model.impedance_codes()
+        bench.check((zpd, zpu) == (rule_down, rule_up),
+                    f"{where}: codes {zpd} and {zpu}, the model's rule {rule_down} and {rule_up}")
+        bench.check(-1 < zpd - pull_down <= 0.6, f"{where}: zpd {zpd}")
+        bench.check(abs(zpu - pull_up) <= 1.1, f"{where}: zpu {zpu}")
+
+
 async def case_stuck(bench, corner, value):
     """A comparator stuck at one value is flagged by its own bit (RP5)."""
     model = corner.part.changed(comparator=Comparator(stuck=value))
@@ -530,11 +558,12 @@ CALIBRATION_CASES = [
     ("stuck_high", lambda b, c: case_stuck(b, c, 1)),
     ("stuck_low", lambda b, c: case_stuck(b, c, 0)),
     ("pads_dead_timeout", case_pads_dead),
+    ("zcal_crossings", case_zcal_crossings),
 ]
 
 
 CROSSING_CASES = {"nominal", "offset_8mv", "zcal_fraction", "band_limit", "offset_at_code_31",
-                  "zcal_unfit", "zcal_unfit_low"}
+                  "zcal_unfit", "zcal_unfit_low", "zcal_crossings"}
 
 
 def selected_cases(corner, datapath):

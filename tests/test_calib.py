@@ -127,6 +127,34 @@ def test_pull_up_placed_meets_the_given_pull_down_code():
         part.pull_up_placed(-0.5, 15)
 
 
+def test_pull_up_placed_on_the_precision_resistor():
+    part = Calibration.nominal("fast").replica_placed(9.8)
+    placed = part.pull_up_placed(12.6)
+    assert placed.pull_up_target() == pytest.approx(12.6)
+    conductance = np.interp(12.6, np.arange(32), placed.pull_up)
+    assert conductance * calib.R_PRECISION == pytest.approx(1.0)
+    # pull-down code 9 is weaker than the resistor, so the pull-up meets it lower
+    assert placed.pull_up_target(9) < 12.6 < placed.pull_up_target(10)
+    assert np.array_equal(placed.pull_down, part.pull_down)
+
+
+def test_impedance_codes_keep_the_lower_pull_down_code_and_add_its_half_code():
+    part = Calibration.nominal("typ")
+    # no offset: both bands empty, so each crossing sits on a half code
+    model = part.replica_placed(15.3).pull_up_placed(16.3, 15).changed(comparator=Comparator(0.0))
+    assert model.impedance_codes() == (17, 15)
+    model = part.replica_placed(15.7).pull_up_placed(16.2, 15).changed(comparator=Comparator(0.0))
+    assert model.impedance_codes() == (17, 15)
+    # a one-code band splits the pull-down, and the pull-up keeps its own nearest code
+    for offset in (0.003, -0.003):
+        model = part.replica_placed(15.7).pull_up_placed(16.2, 16).changed(comparator=Comparator(offset))
+        assert model.band(0) == ([16], 17)
+        assert model.impedance_codes() == (16, 16)
+    # no crossing keeps the end code
+    assert part.replica_placed(31, share=0.9).impedance_codes()[1] == 31
+    assert part.replica_placed(0, share=1.2).impedance_codes()[1] == 0
+
+
 def test_slices_changed_matches_the_nominal_cases():
     part = Calibration.nominal("typ")
     # nominal() takes the slice units at codes 15 and 16, the codes nearest its targets
