@@ -3,6 +3,7 @@ import argparse
 import json
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import calib, ffe  # noqa: E402
 
 OFFSET_LIMIT = 8.1e-3          # V, a good comparator at 3 sigma, as tx_zcal's band limit assumes
-OFFSET_STEP = 0.3e-3
-PULL_DOWN_STEP = 0.05          # codes
-PULL_UP_STEP = 0.1
+OFFSET_STEP = 0.2e-3
+PULL_DOWN_STEP = 0.02          # codes, over two codes
+PULL_UP_STEP = 0.05            # codes, over one code
 
 
 def part_of(table):
@@ -53,7 +54,8 @@ def errors(model):
                 zdiff_low=float(change.min()), zdiff_high=float(change.max()))
 
 
-def search(part, offsets, pull_down_steps=40, pull_up_steps=10):
+def search(part, offsets, pull_down_steps=round(2 / PULL_DOWN_STEP),
+           pull_up_steps=round(1 / PULL_UP_STEP)):
     """Worst errors over crossings placed across two pull-down codes and one pull-up code
     around the part's own, at every offset; returns {name: (lowest, highest)}."""
     centre_down = round(part.pull_down_target())
@@ -86,6 +88,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--tables", help="tables.json from benches/logic.py; default: build them")
     parser.add_argument("--corner", action="append", help="a corner of the tables, repeatable; default all")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     wall = time.time()
 
@@ -107,14 +110,18 @@ def main(argv=None):
     offsets = [step * OFFSET_STEP for step in range(-steps, steps + 1)]
 
     # WORST ERRORS OF EACH TABLE
+    parts = {}
     for corner in corners:
         try:
-            part = part_of(tables[corner])
+            parts[corner] = part_of(tables[corner])
         except (KeyError, ValueError) as error:
             print(f"zcal_error: corner {corner}: {error}", file=sys.stderr)
             return 1
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        found = dict(zip(parts, pool.map(search, parts.values(), [offsets] * len(parts))))
+    for corner, worst in found.items():
         print(corner)
-        for line in figures(search(part, offsets)):
+        for line in figures(worst):
             print(f"  {line}")
     print(f"zcal_error: {len(corners)} corners, offsets to {1e3 * OFFSET_LIMIT:g} mV, "
           f"wall {time.time() - wall:.0f} s")
