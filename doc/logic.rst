@@ -172,12 +172,15 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   only through the pull-down, so it is aimed at the pull-down's crossing rather than
   at the code kept: the lost half code is added to the pull-up's own crossing before
   that is rounded down. With no offset both bands are empty, so the pull-down takes
-  the code below its crossing and the pull-up the code above its own.
-- Impedance error: zpd lies between one code below its crossing and 0.6 of a code
+  the code below its crossing and the pull-up the code above its crossing of the
+  pull-down at that code.
+- Impedance error: zpd lies between one code below its crossing and 0.65 of a code
   above it, and zpu within 1.1 codes of its crossing of the precision resistor, for
   any comparator offset up to 8.1 mV. The excess over half a code above comes from
   the vdd/2 tap's own error (up to 0.23 mV, about 0.06 of a step) and from unequal
-  steps at the two ends of a long band. The legs then differ by less than a code.
+  steps at the two ends of a long band. The model puts the resulting change of Zdiff
+  within -1.3 and +1.6 ohm, and the two legs can differ by about a code either way.
+  The search behind these figures is given under Testbench.
 - Levels: with the FFE off and the DAC held at one code, padp and padn are read
   against the ladder in the group of their level, and the logic works on padp - padn.
   The nominal codes (0, 21, 42, 63) are read first. When the worst inner-level error
@@ -295,16 +298,65 @@ cases.
      - four pairs of crossings (pull-down at 11.15, 14.40, 17.60, 20.85, pull-up
        against the precision resistor at 12.80, 13.30, 18.25, 19.60), each with 0 and
        +-2 mV of offset, and two of them at +6 and -6 mV
-     - the codes of model.calib's rule on the same decisions, zpd within -1 to +0.6
+     - the codes of model.calib's rule on the same decisions, zpd within -1 to +0.65
        of its crossing, zpu within 1.1, no flag
 
 The reset test runs tx_logic alone in Icarus and counts output bits that are unknown
 after reset.
 
+benches/zcal_error.py (`make zcal-error`, outside CI) bounds the impedance loop's
+error. It builds the five tables as the bench does, places the pull-down's crossing
+at 100 points across two codes and the pull-up's crossing of the precision resistor
+at 20 points across one, and runs model.calib's copy of the loop's rule at
+comparator offsets from -8.1 to +8.1 mV in 0.2 mV steps. The Zdiff change is the
+model's, at DC, with slice units a sixteenth of the replica legs at the codes taken,
+against both legs at the resistor's conductance, worst of the levels 0, 21, 42 and
+63. The run on commit 1ab33ab took 721 CPU seconds and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tables
+     - zpd - crossing (codes)
+     - zpu - crossing of the resistor
+     - zpu - crossing of the pull-down at zpd
+     - Zdiff change (ohm)
+   * - typ
+     - -0.93 to +0.55
+     - -0.98 to +1.03
+     - -1.03 to +0.96
+     - -1.05 to +1.32
+   * - slow
+     - -0.95 to +0.55
+     - -0.98 to +1.03
+     - -1.02 to +0.98
+     - -0.90 to +1.17
+   * - fast
+     - -0.95 to +0.59
+     - -0.98 to +1.03
+     - -1.02 to +0.96
+     - -1.24 to +1.51
+   * - slow_cold
+     - -0.93 to +0.55
+     - -1.03 to +1.03
+     - -1.02 to +0.94
+     - -0.96 to +1.25
+   * - fast_hot_low
+     - -0.97 to +0.53
+     - -0.98 to +0.98
+     - -1.00 to +0.98
+     - -1.10 to +1.44
+
+The grids are 0.02 code for the pull-down and 0.05 code for the pull-up, so an edge
+can lie up to one step beyond its figure, which the bound of the calibration rules
+allows for.
+
 With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
-schematic block runs) the bench printed failures 0, checks 1681, unfit_flagged 18
-and reset_unknown_bits 0, in 197 s of wall time and 362 CPU seconds on a machine
-loaded with other runs (commit c411055). With tests/faults/logic_band_limit.patch
-applied to a copy, per-corner runs of the cocotb bench on the same tables gave 17
-failures (band_limit at every corner, offset_8mv at slow, and later cases at slow
+schematic block runs) the bench printed failures 0, checks 2712, unfit_flagged 24
+and reset_unknown_bits 0, in 325 s of wall time and 611 CPU seconds, held to two
+cores of a machine loaded with other runs (commit bbe88e7). In separate runs the
+five corners' block runs took 179 CPU seconds together, and the cocotb runs on the
+crossings' tables 27 and 32 s before zcal_crossings was added. With tests/faults/logic_band_limit.patch applied to a copy, per-corner
+runs of the cocotb bench on the typ, slow and fast tables, before the crossings
+were added, gave 17 failures (band_limit at every corner, offset_8mv at slow, and later cases at slow
 that start from the level flags the failing trim left in STATUS).

@@ -456,11 +456,11 @@ async def case_zcal_crossings(bench, corner):
     none (RT7). The pull-up is placed against the precision resistor, its target in the loop.
 
     Decisions at whole codes cannot split a half code, so zpd is the nearest code or the one below
-    it, and zpu is within a code of its crossing. The bound checked is the one that
-    benches/zcal_error.py found for offsets up to 8.1 mV on the corner tables, which the vdd/2
-    tap's own error and the steps' spread over a long band widen a little: zpd - target in
-    (-1, +0.6] and zpu within 1.1 codes. The codes must also be those of model.calib's rule on
-    the same decisions.
+    it, and zpu is within a code of its crossing. The vdd/2 tap's own error and unequal steps at
+    the ends of a long band widen that a little: benches/zcal_error.py found zpd - target from
+    -0.97 to +0.60 and zpu - target within 1.03 over offsets up to 8.1 mV on the five tables, on
+    grids of 0.02 and 0.05 code. The bound checked is zpd - target in (-1, +0.65) and zpu within
+    1.1 codes. The codes must also be those of model.calib's rule on the same decisions.
     """
     crossings = [(11.15, 12.8), (14.4, 13.3), (17.6, 18.25), (20.85, 19.6)]
     runs = [(pair, offset) for pair in crossings for offset in (0.0, 0.002, -0.002)]
@@ -474,7 +474,7 @@ async def case_zcal_crossings(bench, corner):
         rule_up, rule_down = model.impedance_codes()
         bench.check((zpd, zpu) == (rule_down, rule_up),
                     f"{where}: codes {zpd} and {zpu}, the model's rule {rule_down} and {rule_up}")
-        bench.check(-1 < zpd - pull_down <= 0.6, f"{where}: zpd {zpd}")
+        bench.check(-1 < zpd - pull_down < 0.65, f"{where}: zpd {zpd}")
         bench.check(abs(zpu - pull_up) <= 1.1, f"{where}: zpu {zpu}")
 
 

@@ -44,7 +44,7 @@ def test_errors_at_a_known_crossing():
 def test_search_keeps_the_stated_bound_on_the_nominal_tables():
     part = Calibration.nominal("slow")
     worst = zcal_error.search(part, [0.0, 0.002, -0.002], pull_down_steps=8, pull_up_steps=3)
-    assert -1 < worst["pull_down"][0] <= worst["pull_down"][1] <= 0.6
+    assert -1 < worst["pull_down"][0] <= worst["pull_down"][1] < 0.65
     assert -1.1 <= worst["pull_up"][0] and worst["pull_up"][1] <= 1.1
     lines = zcal_error.figures(worst)
     assert len(lines) == 8 and all(" = " in line for line in lines)
