@@ -215,11 +215,26 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
 
 - Impedance: the pull-down code steps from 0 to 31 against zq at the vdd/2 tap, then
   the pull-up code against rpu with the found pull-down code. At each code the
-  comparator decides straight and swapped. The code is the one nearest the crossing,
-  which sits midway between the straight and swapped flips, so the offset cancels. An
-  empty or even band puts the crossing on a half code, which one decision a code
-  cannot split, and the lower code is taken. A pass that reaches 31 with no change,
-  or starts past the crossing at 0, raises its no-fit bit and keeps the end code.
+  comparator decides straight and swapped. The crossing sits midway between the
+  straight and swapped flips, at (low + high - 1) / 2, so the offset cancels, and the
+  code nearest it is taken. A pass that reaches 31 with no change, or starts past the
+  crossing at 0, raises its no-fit bit and keeps the end code.
+- Half codes: an empty or even band puts the crossing on a half code. Decisions at
+  whole codes cannot split it, because the ladder's nearest taps to vdd/2 are about
+  60 mV away (0.447 and 0.553 of vdd), some 15 zq steps. The pull-down keeps the
+  lower code. The pull-up's real target is the precision resistor, which it meets
+  only through the pull-down, so it is aimed at the pull-down's crossing rather than
+  at the code kept: the lost half code is added to the pull-up's own crossing before
+  that is rounded down. With no offset both bands are empty, so the pull-down takes
+  the code below its crossing and the pull-up the code above its crossing of the
+  pull-down at that code.
+- Impedance error: zpd lies between one code below its crossing and 0.65 of a code
+  above it, and zpu within 1.1 codes of its crossing of the precision resistor, for
+  any comparator offset up to 8.1 mV. The excess over half a code above comes from
+  the vdd/2 tap's own error (up to 0.23 mV, about 0.06 of a step) and from unequal
+  steps at the two ends of a long band. The model puts the resulting change of Zdiff
+  within -1.3 and +1.6 ohm, and the two legs can differ by about a code either way.
+  The search behind these figures is given under Testbench.
 - Levels: with the FFE off and the DAC held at one code, padp and padn are read
   against the ladder in the group of their level, and the logic works on padp - padn.
   The nominal codes (0, 21, 42, 63) are read first. When the worst inner-level error
@@ -255,11 +270,14 @@ Testbench
 The logic bench (benches/logic.py) runs tx_logic in Icarus under cocotb and closes
 the calibration loops around model/calib.py. At each strobe the comparator answers
 from the model's replica, ladder and pad-level tables, with a 2 mV offset unless a
-case sets another. The bench has no corner of its own, so it builds the tables of
-typ, slow and fast itself from short runs of the blocks bench's decks on the
-schematic leaf cells. Each corner runs in its own folder with the kit's model header
-of that corner, and the three run side by side, one ngspice thread each. A block run
-that fails fails the bench.
+case sets another. The bench has no corner of its own, so it builds its tables
+itself from short runs of the blocks bench's decks on the schematic leaf cells, at
+typ, slow and fast and at two crossings of the design review: slow_cold (ss, 1.14 V,
+-40 °C, wcs) and fast_hot_low (ff, 1.14 V, 125 °C, bcs). The crossings' supply and
+temperature are taken from benches/crossed.py. Each corner runs in its own folder
+with the kit's model header of its process, passives, temperature and supply, and
+the five run side by side, one ngspice thread each. A block run that fails fails the
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +293,12 @@ that fails fails the bench.
      - the seven slices' legs at DC into the channel and 100 ohm, at the trim codes
        nearest the impedance targets of the corner's replica table
 
-Every calibration case runs on each corner's tables, and each case is a change to
-those tables. The cases that no corner bears on (word_strobe, prbs7, prbs15,
-ffe_random, refused_writes) run once, beside the typ cases.
+Every calibration case runs on the tables of typ, slow and fast, and each case is a
+change to those tables. On the crossings' tables only the impedance cases run
+(nominal, offset_8mv, zcal_fraction, band_limit, offset_at_code_31, zcal_unfit and
+zcal_unfit_low), which keeps the bench's CPU small. The cases that no corner bears
+on (word_strobe, prbs7, prbs15, ffe_random, refused_writes) run once, beside the typ
+cases.
 
 .. list-table::
    :header-rows: 1
@@ -316,16 +337,23 @@ ffe_random, refused_writes) run once, beside the typ cases.
    * - band_limit (RS2)
      - offsets that give an impedance band of exactly 6 codes, then 7
      - no flag at 6 codes, the stuck flag at 7
-   * - zcal_fraction (RS3)
+   * - zcal_fraction (RS3, RT7)
      - replica targets at x.30 and x.70 of a code, with +-2 mV of offset and none
-     - codes within half a code of the target; with no offset a target at x.70 gives
-       the lower code (an empty band, which one decision a code cannot split)
+     - codes within half a code of the target; with no offset, targets 15.30 and
+       16.30 or 15.70 and 16.70 (the pull-up's against pull-down code 15) give 15
+       and 17
    * - stuck_high, stuck_low (RP5)
      - comparator stuck at 1 or 0
      - stuck flags; held low, the pads wait ends by its time-out
    * - pads_dead_timeout
      - pads at 0 V
      - pads wait time-out, data step reached
+   * - zcal_crossings (RT7)
+     - four pairs of crossings (pull-down at 11.15, 14.40, 17.60, 20.85, pull-up
+       against the precision resistor at 12.80, 13.30, 18.25, 19.60), each with 0 and
+       +-2 mV of offset, and two of them at +6 and -6 mV
+     - the codes of model.calib's rule on the same decisions, zpd within -1 to +0.65
+       of its crossing, zpu within 1.1, no flag
 
 The time-out cases run once as well, beside the typ cases. They read the sequencer's
 step and count inside tx_logic at every edge.
@@ -357,11 +385,61 @@ step and count inside tx_logic at every edge.
 The reset test runs tx_logic alone in Icarus and counts output bits that are unknown
 after reset.
 
+benches/zcal_error.py (`make zcal-error`, outside CI) bounds the impedance loop's
+error. It builds the five tables as the bench does, places the pull-down's crossing
+at 100 points across two codes and the pull-up's crossing of the precision resistor
+at 20 points across one, and runs model.calib's copy of the loop's rule at
+comparator offsets from -8.1 to +8.1 mV in 0.2 mV steps. The Zdiff change is the
+model's, at DC, with slice units a sixteenth of the replica legs at the codes taken,
+against both legs at the resistor's conductance, worst of the levels 0, 21, 42 and
+63. The run on commit 1ab33ab took 721 CPU seconds and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tables
+     - zpd - crossing (codes)
+     - zpu - crossing of the resistor
+     - zpu - crossing of the pull-down at zpd
+     - Zdiff change (ohm)
+   * - typ
+     - -0.93 to +0.55
+     - -0.98 to +1.03
+     - -1.03 to +0.96
+     - -1.05 to +1.32
+   * - slow
+     - -0.95 to +0.55
+     - -0.98 to +1.03
+     - -1.02 to +0.98
+     - -0.90 to +1.17
+   * - fast
+     - -0.95 to +0.59
+     - -0.98 to +1.03
+     - -1.02 to +0.96
+     - -1.24 to +1.51
+   * - slow_cold
+     - -0.93 to +0.55
+     - -1.03 to +1.03
+     - -1.02 to +0.94
+     - -0.96 to +1.25
+   * - fast_hot_low
+     - -0.97 to +0.53
+     - -0.98 to +0.98
+     - -1.00 to +0.98
+     - -1.10 to +1.44
+
+The grids are 0.02 code for the pull-down and 0.05 code for the pull-up, so an edge
+can lie up to one step beyond its figure, which the bound of the calibration rules
+allows for.
+
 With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
-schematic block runs) the bench printed failures 0, checks 1769, unfit_flagged 18
-and reset_unknown_bits 0, in 249 s of wall time and 376 CPU seconds, held to two
-cores on a machine loaded with other runs (commit 988803c). With
-tests/faults/logic_band_limit.patch applied to a copy of commit c411055, per-corner
-runs of the cocotb bench on the tables of its own logic bench run gave 17
-failures (band_limit at every corner, offset_8mv at slow, and later cases at slow
+schematic block runs at the five corners) the bench printed failures 0, checks 2712,
+unfit_flagged 24 and reset_unknown_bits 0, in 325 s of wall time and 611 CPU seconds,
+held to two cores of a machine loaded with other runs (commit bbe88e7, before the
+time-out cases were merged). In separate runs the five corners' block runs took 179
+CPU seconds together, and the cocotb runs on the crossings' tables 27 and 32 s before
+zcal_crossings was added. With tests/faults/logic_band_limit.patch applied to a copy
+of commit c411055, per-corner runs of the cocotb bench on the typ, slow and fast
+tables of its own logic bench run gave 17 failures (band_limit at every corner,
+offset_8mv at slow, and later cases at slow
 that start from the level flags the failing trim left in STATUS).
