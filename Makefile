@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners cmp-mismatch signoff plots clean
 
 all: netlists venv
 
@@ -71,6 +71,11 @@ flow: venv
 # every block bench at the four crossed corners, two runs at a time, outside CI
 crossed-corners: netlists venv
 	$(PYTHON) benches/crossed.py
+
+# the comparator's own offset over 30 mismatch seeds at typical, outside CI
+CMP_WORKERS ?= 3
+cmp-mismatch: netlists venv
+	$(PYTHON) benches/cmp_mismatch.py --workers $(CMP_WORKERS)
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
