@@ -2,15 +2,22 @@
 
 import argparse
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from scipy import stats
+from scipy import optimize, stats
 
 import spice
 
 SEEDS = tuple(range(1, 31))
+COMMON_MODES = (25, 50, 75)         # tb_cmp's levels, percent of vdd
 CONFIDENCE = 0.95                   # one-sided, for the upper bound of a sigma
+FLAG_SHARE = 0.001                  # good parts that a stuck limit may flag
+LADDER_GROUPS = 4
+
+SEED_LINE = re.compile(r"^seed(\d+)_([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def mismatch_header(seed):
@@ -51,6 +58,81 @@ def sigma_upper(sigma, count, confidence=CONFIDENCE):
     return sigma * math.sqrt(freedom / stats.chi2.ppf(1 - confidence, freedom))
 
 
+def flag_offset(mean, sigma, share=FLAG_SHARE):
+    """Size of offset that a normal of this mean and sigma exceeds, either sign, in `share` of draws."""
+    mean, sigma = float(mean), float(sigma)
+    if not (math.isfinite(mean) and math.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"need a finite mean and a positive sigma, got {mean!r} and {sigma!r}")
+    if not (0 < share < 1):
+        raise ValueError(f"share must lie between 0 and 1, got {share!r}")
+
+    def excess(size):
+        return stats.norm.sf((size - mean) / sigma) + stats.norm.cdf((-size - mean) / sigma) - share
+
+    return optimize.brentq(excess, abs(mean), abs(mean) + 40 * sigma, xtol=1e-9 * sigma)
+
+
+def with_own_offsets(figures):
+    """The seed's figures and, at each common mode, the own offset: half the difference of the
+    two orders' flip points. The orders' mean moves the code a loop chooses, but the band of
+    codes where the orders disagree is twice the own offset long."""
+    figures = dict(figures)
+    for level in COMMON_MODES:
+        straight = figures[f"offset_cm{level}_straight_mv"]
+        swapped = figures[f"offset_cm{level}_swapped_mv"]
+        figures[f"offset_cm{level}_own_mv"] = (straight - swapped) / 2
+    return figures
+
+
+def parse(text):
+    """{seed: {figure: value}} from the seed lines of an earlier run's output."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        seed_line = SEED_LINE.match(line.strip())
+        if seed_line:
+            seed, key, value = int(seed_line[1]), seed_line[2], float(seed_line[3])
+            if key in found.setdefault(seed, {}):
+                raise ValueError(f"seed {seed} gives {key} twice")
+            found[seed][key] = value
+        elif not spice.FIGURE.match(line):
+            raise ValueError(f"unparsed line: {line!r}")
+    if not found:
+        raise ValueError("no seed lines")
+    return found
+
+
+def summary(by_seed):
+    """Lines of mean, sigma and its upper bound for every offset figure, and the offsets that
+    each loop's stuck limit must pass."""
+    keys = sorted({key for figures in by_seed.values() for key in figures if key.startswith("offset_")})
+    lines, spreads = [], {}
+    for key in keys:
+        missing = [seed for seed, figures in by_seed.items() if key not in figures]
+        if missing:
+            raise ValueError(f"seeds {missing} give no {key}")
+        values = [figures[key] for figures in by_seed.values()]
+        mean, sigma = spread(values)
+        upper = sigma_upper(sigma, len(values))
+        spreads[key] = mean, upper
+        lines += [f"{key}_mean = {mean:.6g}", f"{key}_sigma = {sigma:.6g}",
+                  f"{key}_sigma_upper = {upper:.6g}"]
+
+    # STUCK-LIMIT OFFSETS
+    # The impedance loop decides at vdd/2 only. The level trim reads at the four ladder groups'
+    # common modes, so each read gets a quarter of the share, at the largest of the three
+    # measured bounds.
+    own = {level: spreads.get(f"offset_cm{level}_own_mv") for level in COMMON_MODES}
+    if None in own.values():
+        raise ValueError("no own offset at every common mode")
+    zcal = flag_offset(*own[50])
+    ltrim = max(flag_offset(*own[level], share=FLAG_SHARE / LADDER_GROUPS) for level in COMMON_MODES)
+    lines += [f"seeds = {len(by_seed)}", f"zcal_flag_offset_mv = {zcal:.6g}",
+              f"ltrim_flag_offset_mv = {ltrim:.6g}"]
+    return lines
+
+
 def run_seed(deck, seed):
     folder = spice.ROOT / "build" / "runs" / f"tb_cmp-mismatch{seed}"
     spice.prepare(folder)
@@ -68,34 +150,33 @@ def main(seeds=SEEDS, workers=1):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {seed: pool.submit(run_seed, deck, seed) for seed in seeds}
     failed = []
-    samples = {}
+    by_seed = {}
     for seed in seeds:
         try:
-            figures = futures[seed].result()
+            by_seed[seed] = with_own_offsets(futures[seed].result())
         except spice.SimulationError as error:
             failed.append(seed)
             print(error, file=sys.stderr)
             continue
-        for key, value in figures.items():
+        for key, value in by_seed[seed].items():
             print(f"seed{seed}_{key} = {value:.6g}")
-            samples.setdefault(key, []).append(value)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
     if failed:
         raise spice.SimulationError(f"seeds {failed} gave no figures")
-
-    for key, values in samples.items():
-        if key.startswith("offset_"):
-            mean, sigma = spread(values)
-            print(f"{key}_mean = {mean:.6g}")
-            print(f"{key}_sigma = {sigma:.6g}")
-            print(f"{key}_sigma_upper = {sigma_upper(sigma, len(values)):.6g}")
+    print("\n".join(summary(by_seed)))
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("seeds", nargs="*", type=int, default=list(SEEDS))
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--summary", type=Path, help="summarize the output of an earlier run, without runs")
     arguments = parser.parse_args()
     if arguments.workers < 1:
         parser.error("--workers must be 1 or more")
-    main(arguments.seeds, arguments.workers)
+    if arguments.summary:
+        by_seed = {seed: with_own_offsets(figures)
+                   for seed, figures in parse(arguments.summary.read_text()).items()}
+        print("\n".join(summary(by_seed)))
+    else:
+        main(arguments.seeds, arguments.workers)

@@ -30,3 +30,128 @@ def test_header_holds_seed_and_mismatch_models():
     text = cmp_mismatch.mismatch_header(7)
     assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text
     assert ".option seed=7" in text and ".param vdd=1.2" in text
+
+
+# SIGMA BOUND AND FLAG OFFSET
+
+def test_sigma_upper_known_answer():
+    # chi-squared 5 % point with 29 degrees of freedom is 17.708
+    assert cmp_mismatch.sigma_upper(1.0, 30) == pytest.approx((29 / 17.7084) ** 0.5, rel=1e-4)
+    assert cmp_mismatch.sigma_upper(2.0, 30) == pytest.approx(2 * 1.27972, rel=1e-4)
+    assert cmp_mismatch.sigma_upper(1.0, 5) == pytest.approx((4 / 0.710723) ** 0.5, rel=1e-4)
+
+
+def test_sigma_upper_loosens_with_fewer_samples():
+    assert cmp_mismatch.sigma_upper(1.0, 5) > 2 > cmp_mismatch.sigma_upper(1.0, 30) > 1.2
+
+
+@pytest.mark.parametrize("sigma, count", [(1.0, 1), (1.0, 0), (float("nan"), 30), (-1.0, 30),
+                                          (float("inf"), 30), (1.0, 30.0)])
+def test_sigma_upper_refuses_too_few_or_garbled(sigma, count):
+    with pytest.raises(ValueError):
+        cmp_mismatch.sigma_upper(sigma, count)
+
+
+def test_flag_offset_known_answer():
+    assert cmp_mismatch.flag_offset(0.0, 1.0) == pytest.approx(3.29053, rel=1e-5)
+    assert cmp_mismatch.flag_offset(0.0, 2.0, share=0.05) == pytest.approx(2 * 1.95996, rel=1e-5)
+    assert cmp_mismatch.flag_offset(0.0, 1.0, share=0.00025) == pytest.approx(3.66226, rel=1e-5)
+
+
+def test_flag_offset_with_a_mean_of_either_sign():
+    # far from zero the other tail is negligible: mean + 3.0902 sigma for 0.1 %
+    assert cmp_mismatch.flag_offset(10.0, 1.0) == pytest.approx(13.0902, rel=1e-5)
+    assert cmp_mismatch.flag_offset(-10.0, 1.0) == pytest.approx(13.0902, rel=1e-5)
+    assert cmp_mismatch.flag_offset(0.5, 1.0) == cmp_mismatch.flag_offset(-0.5, 1.0)
+    assert cmp_mismatch.flag_offset(0.5, 1.0) > cmp_mismatch.flag_offset(0.0, 1.0)
+
+
+@pytest.mark.parametrize("mean, sigma, share", [(0.0, 0.0, 0.001), (float("nan"), 1.0, 0.001),
+                                                (0.0, float("nan"), 0.001), (0.0, 1.0, 0.0),
+                                                (0.0, 1.0, 1.5)])
+def test_flag_offset_refuses_garbled(mean, sigma, share):
+    with pytest.raises(ValueError):
+        cmp_mismatch.flag_offset(mean, sigma, share)
+
+
+# SEED LINES AND SUMMARY
+
+def seed_text(offsets):
+    """Seed lines as a run prints them, straight = own + mean and swapped = mean - own."""
+    lines = []
+    for seed, (own, mean) in enumerate(offsets, start=1):
+        for level in cmp_mismatch.COMMON_MODES:
+            lines += [f"seed{seed}_offset_cm{level}_straight_mv = {mean + own:.6g}",
+                      f"seed{seed}_offset_cm{level}_swapped_mv = {mean - own:.6g}",
+                      f"seed{seed}_offset_cm{level}_mean_mv = {mean:.6g}"]
+        lines.append(f"seed{seed}_decision_max_ps = 1900")
+    return "\n".join(lines + ["cpu_s = 100"])
+
+
+def figures_of(lines):
+    return {key: float(value) for key, value in (line.split(" = ") for line in lines)}
+
+
+def test_own_offset_is_half_the_orders_difference():
+    figures = cmp_mismatch.with_own_offsets({
+        "offset_cm25_straight_mv": 7.0, "offset_cm25_swapped_mv": -5.0,
+        "offset_cm50_straight_mv": -1.0, "offset_cm50_swapped_mv": 3.0,
+        "offset_cm75_straight_mv": 2.0, "offset_cm75_swapped_mv": 2.0})
+    assert figures["offset_cm25_own_mv"] == pytest.approx(6.0)
+    assert figures["offset_cm50_own_mv"] == pytest.approx(-2.0)
+    assert figures["offset_cm75_own_mv"] == pytest.approx(0.0)
+
+
+def test_summary_known_answer():
+    by_seed = {seed: cmp_mismatch.with_own_offsets(figures)
+               for seed, figures in cmp_mismatch.parse(seed_text([(1.0, 0.5), (3.0, 0.5), (5.0, 0.5)])).items()}
+    found = figures_of(cmp_mismatch.summary(by_seed))
+    assert found["seeds"] == 3
+    assert found["offset_cm50_own_mv_mean"] == pytest.approx(3.0)
+    assert found["offset_cm50_own_mv_sigma"] == pytest.approx(2.0)
+    assert found["offset_cm50_mean_mv_sigma"] == pytest.approx(0.0)
+    upper = cmp_mismatch.sigma_upper(2.0, 3)
+    assert found["offset_cm50_own_mv_sigma_upper"] == pytest.approx(upper, rel=1e-5)
+    assert found["zcal_flag_offset_mv"] == pytest.approx(cmp_mismatch.flag_offset(3.0, upper), rel=1e-5)
+    assert found["ltrim_flag_offset_mv"] == pytest.approx(
+        cmp_mismatch.flag_offset(3.0, upper, share=0.00025), rel=1e-5)
+
+
+def test_summary_takes_the_worst_common_mode_for_the_level_trim():
+    for wide in (25, 75):
+        text = seed_text([(1.0, 0.0), (3.0, 0.0), (5.0, 0.0)])
+        by_seed = cmp_mismatch.parse(text)
+        for seed, figures in by_seed.items():
+            figures[f"offset_cm{wide}_straight_mv"] *= 2
+            figures[f"offset_cm{wide}_swapped_mv"] *= 2
+        found = figures_of(cmp_mismatch.summary({s: cmp_mismatch.with_own_offsets(f)
+                                                 for s, f in by_seed.items()}))
+        upper = cmp_mismatch.sigma_upper(4.0, 3)
+        assert found["ltrim_flag_offset_mv"] == pytest.approx(
+            cmp_mismatch.flag_offset(6.0, upper, share=0.00025), rel=1e-5)
+        assert found["zcal_flag_offset_mv"] < found["ltrim_flag_offset_mv"] / 2
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "cpu_s = 100",
+    "seed1_offset_cm25_straight_mv = 1\nthe run stopped here",
+    "seed1_offset_cm25_straight_mv = 1\nseed1_offset_cm25_straight_mv = 2",
+    "seed1_offset_cm25_straight_mv = x",
+])
+def test_parse_refuses_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        cmp_mismatch.parse(text)
+
+
+def test_summary_refuses_a_seed_without_a_figure():
+    by_seed = cmp_mismatch.parse(seed_text([(1.0, 0.0), (3.0, 0.0), (5.0, 0.0)]))
+    del by_seed[2]["offset_cm75_swapped_mv"]
+    with pytest.raises((KeyError, ValueError)):
+        cmp_mismatch.summary({s: cmp_mismatch.with_own_offsets(f) for s, f in by_seed.items()})
+
+
+def test_summary_refuses_a_single_seed():
+    by_seed = cmp_mismatch.parse(seed_text([(1.0, 0.0)]))
+    with pytest.raises(ValueError):
+        cmp_mismatch.summary({s: cmp_mismatch.with_own_offsets(f) for s, f in by_seed.items()})
