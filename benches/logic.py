@@ -16,10 +16,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
 import blocks_decks as decks  # noqa: E402
 import spice  # noqa: E402
+from crossed import CROSSINGS  # noqa: E402
 from model import calib, channel  # noqa: E402
 
 ROOT = spice.ROOT
-CORNERS = ("typ", "slow", "fast")
+
+# TABLE CORNERS
+# The crossings' tables run the impedance cases only.
+CROSSED = ("slow_cold", "fast_hot_low")
+CONDITIONS = {**{name: spice.CORNERS[name] for name in ("typ", "slow", "fast")},
+              **{name: CROSSINGS[name] for name in CROSSED}}
+CORNERS = tuple(CONDITIONS)
 TABLE_CELLS = ("tx_replica", "tx_ladder")      # and the legs of the segments
 
 
@@ -63,19 +70,21 @@ def trim_codes(pull_up, pull_down):
 
 def corner_tables(corner, folder, cells, segments, channel_text):
     """Replica, ladder and pad-level tables of one corner from short block runs."""
-    vdd = spice.CORNERS[corner]["vdd"]
-    spice.prepare(folder, corner, cells)
+    conditions = CONDITIONS[corner]
+    vdd = conditions["vdd"]
+    spice.prepare(folder, cells=cells, header=spice.model_header(corner, conditions))
     (folder / "channel.sp").write_text(channel_text)
     pull_up, pull_down = blocks.replica_run(folder, vdd, cells)
     ladder, _ = blocks.ladder_table(folder, vdd, cells)
     trim = trim_codes(pull_up, pull_down)
     padp, padn = blocks.levels_run(folder, trim, vdd, cells, segments)
-    return dict(vdd=vdd, trim=list(trim), pull_up=pull_up.tolist(), pull_down=pull_down.tolist(),
-                ladder=np.asarray(ladder).tolist(), padp=padp.tolist(), padn=padn.tolist())
+    return dict(vdd=vdd, temp=conditions["temp"], crossing=corner in CROSSED, trim=list(trim),
+                pull_up=pull_up.tolist(), pull_down=pull_down.tolist(), ladder=np.asarray(ladder).tolist(),
+                padp=padp.tolist(), padn=padn.tolist())
 
 
 def build_tables(folder):
-    """The three corners side by side, one ngspice run each at a time."""
+    """The corners side by side, one ngspice run each at a time."""
     segments = decks.segment_text(ROOT)
     legs = sorted({cell for cell, _ in decks.segment_legs(segments).values()})
     cells = leaf_cells(TABLE_CELLS + tuple(legs))
@@ -123,7 +132,8 @@ def main():
         return 1
     tables_path.write_text(json.dumps(tables))
     for corner, table in tables.items():
-        print(f"tables {corner}: level table at zpu {table['trim'][0]} and zpd {table['trim'][1]}")
+        print(f"tables {corner} ({table['vdd']:g} V, {table['temp']:g} C): level table at "
+              f"zpu {table['trim'][0]} and zpd {table['trim'][1]}")
     tables_wall = time.time() - wall
 
     # COCOTB BENCH

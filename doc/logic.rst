@@ -201,11 +201,14 @@ Testbench
 The logic bench (benches/logic.py) runs tx_logic in Icarus under cocotb and closes
 the calibration loops around model/calib.py. At each strobe the comparator answers
 from the model's replica, ladder and pad-level tables, with a 2 mV offset unless a
-case sets another. The bench has no corner of its own, so it builds the tables of
-typ, slow and fast itself from short runs of the blocks bench's decks on the
-schematic leaf cells. Each corner runs in its own folder with the kit's model header
-of that corner, and the three run side by side, one ngspice thread each. A block run
-that fails fails the bench.
+case sets another. The bench has no corner of its own, so it builds its tables
+itself from short runs of the blocks bench's decks on the schematic leaf cells, at
+typ, slow and fast and at two crossings of the design review: slow_cold (ss, 1.14 V,
+-40 °C, wcs) and fast_hot_low (ff, 1.14 V, 125 °C, bcs). The crossings' supply and
+temperature are taken from benches/crossed.py. Each corner runs in its own folder
+with the kit's model header of its process, passives, temperature and supply, and
+the five run side by side, one ngspice thread each. A block run that fails fails the
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -221,9 +224,12 @@ that fails fails the bench.
      - the seven slices' legs at DC into the channel and 100 ohm, at the trim codes
        nearest the impedance targets of the corner's replica table
 
-Every calibration case runs on each corner's tables, and each case is a change to
-those tables. The cases that no corner bears on (word_strobe, prbs7, prbs15,
-ffe_random, refused_writes) run once, beside the typ cases.
+Every calibration case runs on the tables of typ, slow and fast, and each case is a
+change to those tables. On the crossings' tables only the impedance cases run
+(nominal, offset_8mv, zcal_fraction, band_limit, offset_at_code_31, zcal_unfit and
+zcal_unfit_low), which keeps the bench's CPU small. The cases that no corner bears
+on (word_strobe, prbs7, prbs15, ffe_random, refused_writes) run once, beside the typ
+cases.
 
 .. list-table::
    :header-rows: 1

@@ -57,13 +57,14 @@ class Corner:
     name: str
     part: Calibration
     trim: tuple
+    crossing: bool = False
 
 
 def load_corner(path, name):
     tables = json.loads(Path(path).read_text())[name]
     part = Calibration(tables["pull_up"], tables["pull_down"], tables["ladder"], tables["padp"],
                        tables["padn"], Comparator(NOMINAL_OFFSET), vdd=tables["vdd"])
-    return Corner(name, part, tuple(tables["trim"]))
+    return Corner(name, part, tuple(tables["trim"]), bool(tables["crossing"]))
 
 
 class Bench:
@@ -510,7 +511,8 @@ DATAPATH_CASES = [
     ("refused_writes", case_refused_writes),
 ]
 
-# Every calibration case runs on each corner's tables.
+# Every calibration case runs on the tables of typ, slow and fast, and those in
+# CROSSING_CASES on the crossings' too.
 CALIBRATION_CASES = [
     ("nominal", case_nominal),
     ("noisy", case_noisy),
@@ -531,9 +533,15 @@ CALIBRATION_CASES = [
 ]
 
 
+CROSSING_CASES = {"nominal", "offset_8mv", "zcal_fraction", "band_limit", "offset_at_code_31",
+                  "zcal_unfit", "zcal_unfit_low"}
+
+
 def selected_cases(corner, datapath):
     cases = list(DATAPATH_CASES) if datapath else []
     for name, run in CALIBRATION_CASES:
+        if corner.crossing and name not in CROSSING_CASES:
+            continue
         cases.append((f"{name}_{corner.name}", lambda bench, run=run: run(bench, corner)))
     return cases
 

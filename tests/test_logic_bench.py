@@ -110,7 +110,8 @@ class FakeJob:
 
 def test_bench_runs_add_the_corners_and_fail_on_a_missing_result(tmp_path, monkeypatch):
     logic = logic_module()
-    figures = {"typ": (0, 600, 6), "slow": (1, 300, 5), "fast": (2, 200, 4)}
+    figures = {"typ": (0, 600, 6), "slow": (1, 300, 5), "fast": (2, 200, 4),
+               "slow_cold": (0, 70, 2), "fast_hot_low": (1, 30, 1)}
 
     def start(part, build_dir, log, *options):
         corner = options[options.index("--corner") + 1]
@@ -125,11 +126,54 @@ def test_bench_runs_add_the_corners_and_fail_on_a_missing_result(tmp_path, monke
     missing = False
     monkeypatch.setattr(logic, "start", start)
     merged = logic.bench_runs(tmp_path, tmp_path / "tables.json")
-    assert (merged["failures"], merged["checks"], merged["unfit_flagged"]) == (3, 1100, 15)
-    assert merged["missed"] == ["slow miss", "fast miss", "fast miss"]
+    assert (merged["failures"], merged["checks"], merged["unfit_flagged"]) == (4, 1200, 18)
+    assert merged["missed"] == ["slow miss", "fast miss", "fast miss", "fast_hot_low miss"]
     missing = True
     with pytest.raises(logic.BenchError, match="fast"):
         logic.bench_runs(tmp_path, tmp_path / "tables.json")
+
+
+def test_corner_tables_take_supply_and_temperature_from_the_conditions(tmp_path, monkeypatch):
+    logic = logic_module()
+    codes = np.arange(32)
+    table = (1 + 0.015 * (codes - 15.5)) / calib.R_PRECISION
+    supplies = []
+
+    def replica_run(folder, vdd, cells):
+        supplies.append(vdd)
+        return table, table
+
+    def ladder_table(folder, vdd, cells):
+        return calib.nominal_ladder(vdd), None
+
+    def levels_run(folder, trim, vdd, cells, segments):
+        return np.zeros(64), np.zeros(64)
+
+    monkeypatch.setattr(logic.blocks, "replica_run", replica_run)
+    monkeypatch.setattr(logic.blocks, "ladder_table", ladder_table)
+    monkeypatch.setattr(logic.blocks, "levels_run", levels_run)
+    expected = {"slow_cold": (1.14, -40, "mos_ss", "res_wcs", True),
+                "fast_hot_low": (1.14, 125, "mos_ff", "res_bcs", True),
+                "fast": (1.26, -40, "mos_ff", "res_bcs", False)}
+    for corner, (vdd, temp, mos, res, crossing) in expected.items():
+        tables = logic.corner_tables(corner, tmp_path / corner, "", "", "* channel\n")
+        header = (tmp_path / corner / "header.spice").read_text()
+        assert (tables["vdd"], tables["temp"], tables["crossing"]) == (vdd, temp, crossing)
+        assert supplies[-1] == vdd
+        assert f".temp {temp}\n" in header and f".param vdd={vdd}\n" in header
+        assert f" {mos}\n" in header and f" {res}\n" in header
+    with pytest.raises(KeyError):
+        logic.corner_tables("nokit", tmp_path / "nokit", "", "", "* channel\n")
+
+
+def test_crossings_run_only_their_listed_cases():
+    names = [name for name, _ in bench.CALIBRATION_CASES]
+    assert bench.CROSSING_CASES <= set(names)
+    part = calib.Calibration.nominal("typ")
+    crossed = bench.selected_cases(bench.Corner("slow_cold", part, (15, 15), crossing=True), False)
+    assert sorted(name for name, _ in crossed) == sorted(f"{name}_slow_cold" for name in bench.CROSSING_CASES)
+    full = bench.selected_cases(bench.Corner("slow", part, (15, 15)), True)
+    assert len(full) == len(bench.DATAPATH_CASES) + len(names)
 
 
 def test_a_failed_block_run_fails_the_bench(tmp_path, monkeypatch, capsys):
