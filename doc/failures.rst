@@ -841,3 +841,18 @@ Setup slack at slow moving about zero between runs
 - Fix: the read and the trim codes were registered, and the flow repairs setup to
   0.2 ns. The next run gave +0.054 ns at slow, limited by d's 1.6 ns bound, with
   every path inside the logic above that.
+
+Level trim flagging a good comparator as stuck
+----------------------------------------------
+
+- Failed: on the fast, hot, low-supply tables a constant comparator offset of 10.9 mV
+  raised ltrim_stuck and ltrim_unfit in the RTL, on a part with nothing wrong.
+- Cause: the level trim's limit of 19 taps was set from exactly three sigma (10.7 mV)
+  of a sigma taken over five seeds, which bounds a sigma only within a factor of about
+  two. 10.9 mV makes a band of 21.8 mV, which is 20 taps of 1.13 mV.
+- Fix: the comparator's own offset was taken over 30 seeds at each common mode, and
+  the limits pass the offset that a good part exceeds in 0.1 % of cases at the upper
+  95 % bound of that sigma: 7 codes in the impedance loop (9.4 mV at vdd/2) and 26
+  taps in the level trim (14.6 mV at vdd/4). Logic-bench cases at those offsets of
+  each sign, at each limit and one code over it, and with a stuck comparator run on
+  every corner's and crossing's tables.

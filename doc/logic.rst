@@ -180,16 +180,43 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   the close of each top code 9 and the store of each reading 5, which adds about 470
   cycles (1.5 us) to a trim that reads all eleven codes.
 - Stuck comparator: flagged from the decisions themselves, when straight and swapped
-  disagree over more than 6 codes (19 taps on the ladder). A good comparator at 3
-  sigma of its own offset at vdd/2 (8.1 mV, the largest sigma measured there before
-  the hold capacitors were resized) disagrees over 16.2 mV, which is at most 6 codes of
-  the smallest zq or rpu step on the corner tables (3.06 mV at slow). The level trim
-  reads the outer levels near vdd/4 and 3vdd/4, where the sigma is 3.6 mV
-  (benches/cmp_mismatch.py, five seeds), so its band is 21.4 mV, or 19 taps of vdd/1008
-  at 1.14 V. A stuck comparator disagrees at every code, so it is flagged at the
-  seventh code or the twentieth tap. Disagreement at the first
-  code alone is no sign of it, since a good comparator disagrees there whenever the
-  target sits at code 0.
+  disagree over more than 7 codes (26 taps on the ladder). The band is twice the
+  comparator's own offset long, which is half the difference of the two orders' flip
+  points. The orders' mean only moves the chosen code, and it is small (0.39 mV at vdd/2,
+  with a sigma of 0.03 mV). The limits pass a good part at the own offset it exceeds in
+  0.1 % of cases, taken at the upper 95 % bound of the sigma over 30 mismatch seeds (see
+  the table below). The impedance loop decides at vdd/2, where that offset is 9.4 mV, so
+  the band is 18.9 mV, at most 7 codes of the smallest zq or rpu step on the corner and
+  crossing tables (3.05 mV at ss, 1.14 V, -40 C). The level trim reads at the four ladder
+  groups' common modes, so each read is given 0.025 %, at the largest bound (vdd/4).
+  That is 14.6 mV, a band of 29.1 mV, at most 26 taps of vdd/1008 at 1.14 V. A stuck
+  comparator disagrees at every code, so it is flagged at the eighth code or the 27th
+  tap. Disagreement at the first code alone is no sign of it, since a good comparator
+  disagrees there whenever the target sits at code 0.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Common mode
+       - Own offset, mean
+       - Sigma
+       - Upper 95 % bound
+     * - vdd/4
+       - 0.14 mV
+       - 3.10 mV
+       - 3.97 mV
+     * - vdd/2
+       - -0.04 mV
+       - 2.24 mV
+       - 2.87 mV
+     * - 3vdd/4
+       - 0.15 mV
+       - 2.69 mV
+       - 3.45 mV
+
+  These come from the schematic at typical (`benches/cmp_mismatch.py`, seeds 1 to 30,
+  summarized with `--summary` on commit 2a7260f). The sigma at the other corners has not
+  been measured.
 - The wait for the pads at the start of the level trim can really stall. The DAC is
   held at 63 and padp is strobed against vdd/2 until it reads above. Without a driver
   supply, or with cmp_out held low, TIMEOUT_WAIT ends it with STATUS[6], and the LUT
@@ -227,7 +254,9 @@ bench.
 Every calibration case runs on the tables of typ, slow and fast, and each case is a
 change to those tables. On the crossings' tables only the impedance cases run
 (nominal, offset_8mv, zcal_fraction, band_limit, offset_at_code_31, zcal_unfit and
-zcal_unfit_low), which keeps the bench's CPU small. The cases that no corner bears
+zcal_unfit_low), with the stuck-limit cases (flag_offset, trim_flag_offset,
+trim_band_limit, stuck_high, stuck_low, trim_stuck_high and trim_stuck_low), which keeps
+the bench's CPU small. The cases that no corner bears
 on (word_strobe, prbs7, prbs15, ffe_random, refused_writes) run once, beside the typ
 cases.
 
@@ -265,9 +294,22 @@ cases.
    * - offset_8mv (RS2)
      - 8 mV comparator offset
      - no flag, levels 0, 21, 42, 63
-   * - band_limit (RS2)
-     - offsets that give an impedance band of exactly 6 codes, then 7
-     - no flag at 6 codes, the stuck flag at 7
+   * - band_limit (RS2, RT6)
+     - offsets that give an impedance band of exactly 7 codes, then 8
+     - no flag at 7 codes, the stuck flag at 8
+   * - flag_offset_plus, flag_offset_minus (RT6)
+     - +-9.43 mV comparator offset
+     - as nominal
+   * - trim_flag_offset_plus, trim_flag_offset_minus (RT6)
+     - +-14.55 mV comparator offset, impedance codes held at the level table's
+     - no flag, levels 0, 21, 42, 63
+   * - trim_band_limit (RT6)
+     - offsets that give a level-trim band of exactly 26 taps, then 27, impedance
+       codes held
+     - no flag at 26 taps, the level stuck and no-fit flags at 27, nominal levels
+   * - trim_stuck_high, trim_stuck_low (RT6)
+     - comparator stuck at 1 or 0 once the pads-up wait has ended
+     - the level stuck and no-fit flags, nominal levels
    * - zcal_fraction (RS3)
      - replica targets at x.30 and x.70 of a code, with +-2 mV of offset and none
      - codes within half a code of the target; with no offset a target at x.70 gives

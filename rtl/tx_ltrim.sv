@@ -110,10 +110,10 @@ module tx_ltrim (
     logic        sweep_clk, sweep_swap;
     logic [6:0]  reading;
 
-    // A good comparator at 3 sigma of its own offset at vdd/4 (3.6 mV sigma over the mismatch
-    // seeds, 10.7 mV) disagrees over 21.4 mV, which is at most 19 taps of vdd/1008 at 1.14 V
-    // (1.128 mV).
-    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(19), .PERIOD(PERIOD)) sweep (
+    // A good comparator exceeds 14.6 mV of own offset at any of the four group common modes in
+    // 0.1 % of parts (upper 95 % bound of its sigma at vdd/4 over 30 mismatch seeds), and that band
+    // of 29.1 mV covers at most 26 taps of vdd/1008 at 1.14 V. A stuck comparator disagrees at all 63.
+    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(26), .PERIOD(PERIOD)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(1'b0),

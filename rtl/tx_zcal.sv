@@ -35,10 +35,11 @@ module tx_zcal (
     logic [4:0] result;
 
     // The zq node falls as the pull-down code rises, and rpu rises with the pull-up code.
-    // BAND_LIMIT is set by a good comparator at 3 sigma of its own offset (8.1 mV), whose band
-    // spans 16.2 mV. The smallest step of zq or rpu on the corner tables is 3.06 mV (slow, rpu
-    // from code 30 to 31), and 16.2 mV covers at most 6 codes of that step.
-    tx_sweep #(.WIDTH(5), .LAST(31), .BAND_LIMIT(6)) sweep (
+    // A good comparator exceeds 9.4 mV of own offset at vdd/2 in 0.1 % of parts (upper 95 % bound
+    // of its sigma over 30 mismatch seeds), and that band of 18.9 mV covers at most 7 codes of the
+    // smallest zq or rpu step on the corner tables (3.05 mV at ss, 1.14 V, -40 C). A stuck
+    // comparator disagrees at all 32 codes.
+    tx_sweep #(.WIDTH(5), .LAST(31), .BAND_LIMIT(7)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(state == PULL_UP),

@@ -28,6 +28,13 @@ PD_UNFIT, PU_UNFIT, ZCAL_STUCK, LTRIM_UNFIT, LTRIM_STUCK = 0, 1, 2, 3, 4
 TIMED_OUT_ZCAL, TIMED_OUT_WAIT, TIMED_OUT_LTRIM, TIMED_OUT_LUT = 5, 6, 7, 8
 DATA, REFUSED = 12, 16
 
+# STUCK LIMITS
+# BAND_LIMIT of tx_zcal and tx_ltrim, and the comparator's own offset that a good part
+# exceeds in 0.1 % of cases at the upper bound of its sigma over 30 mismatch seeds, at
+# vdd/2 for the impedance loop and at the worst common mode of the level trim.
+ZCAL_BAND_LIMIT, LTRIM_BAND_LIMIT = 7, 26
+ZCAL_FLAG_OFFSET, LTRIM_FLAG_OFFSET = 0.00943, 0.01455
+
 
 def ctrl(mode=1, hold=False, zcal_override=False, ltrim_override=False, start=False):
     return mode | hold << 2 | zcal_override << 3 | ltrim_override << 4 | start << 8
@@ -301,7 +308,8 @@ async def case_noisy(bench, corner):
 
 
 async def case_offset_8mv(bench, corner):
-    """A good comparator at 8 mV of offset, about 3 sigma of its own: no flag, offset cancelled (RS2)."""
+    """A good comparator at 8 mV of offset, under the impedance loop's flag offset: no flag, offset
+    cancelled (RS2)."""
     await expect_good_part(bench, corner.part.changed(comparator=Comparator(offset=0.008)))
 
 
@@ -356,8 +364,8 @@ def band_offset(part, length):
 
 
 async def case_band_limit(bench, corner):
-    """Impedance bands exactly at the stuck limit of 6 codes and one code over it (RS2)."""
-    for length, stuck in ((6, 0), (7, 1)):
+    """Impedance bands exactly at the stuck limit and one code over it (RS2, RT6)."""
+    for length, stuck in ((ZCAL_BAND_LIMIT, 0), (ZCAL_BAND_LIMIT + 1, 1)):
         offset = band_offset(corner.part, length)
         model = corner.part.changed(comparator=Comparator(offset=offset))
         status, zpu, zpd, levels = await calibrate(bench, model, skip_trim=True)
@@ -503,6 +511,124 @@ async def case_refused_writes(bench):
     await bench.write(TAPS, taps_word(0, 64, 0))
 
 
+def impedance_bands(part):
+    """Bands of the pull-down pass and of the pull-up pass at the code the loop takes."""
+    down, high = part.band(0)
+    if high is None:
+        raise ValueError("the pull-down pass reaches no code past the target")
+    low = down[0] if down else high
+    up, _ = part.band(1, zpd=(low + high - 1) // 2)
+    return len(down), len(up)
+
+
+def trim_group(code):
+    return 0 if code < 11 else 1 if code < 32 else 2 if code < 53 else 3
+
+
+def trim_bands(part, codes=ffe.NOMINAL_LEVELS):
+    """Band of each pad reading that the level trim makes at these codes, as tx_sweep counts it:
+    taps where the straight and swapped decisions disagree, up to the first where both are past."""
+    lengths = []
+    for code in codes:
+        group = trim_group(code)
+        for cal_sel, tap_group in ((2, group), (3, 3 - group)):
+            band = 0
+            for tap in range(63):
+                tap_sel = 64 * tap_group + tap
+                straight_past = 1 - part.decision(cal_sel, tap_sel, 0, 0, 0, code)
+                swapped_past = part.decision(cal_sel, tap_sel, 1, 0, 0, code)
+                band += straight_past != swapped_past
+                if straight_past and swapped_past:
+                    break
+            lengths.append(band)
+    return lengths
+
+
+def trim_band_offset(part, length):
+    """Comparator offset whose longest level-trim band at the nominal codes is `length` taps: the
+    middle of the longest run of offsets that give it, searched in 0.1 mV steps up to 30 mV."""
+    fitting = [step for step in range(1, 301)
+               if max(trim_bands(part.changed(comparator=Comparator(offset=step * 1e-4)))) == length]
+    if not fitting:
+        raise ValueError(f"no offset gives a {length}-tap band")
+    runs = [[fitting[0]]]
+    for step in fitting[1:]:
+        if step == runs[-1][-1] + 1:
+            runs[-1].append(step)
+        else:
+            runs.append([step])
+    longest = max(runs, key=len)
+    return longest[len(longest) // 2] * 1e-4
+
+
+async def trim_only(bench, corner, model):
+    """Level trim with the impedance codes held at those of the corner's level table."""
+    zpu, zpd = corner.trim
+    await bench.write(ZCODES, zpu | zpd << 8)
+    bench.use(model)
+    status = await bench.bring_up(ctrl(mode=1, zcal_override=True))
+    return status, unpack_levels(await bench.read(LEVELS_USED))
+
+
+async def case_flag_offset(bench, corner, sign):
+    """A good comparator at the impedance loop's flag offset, of either sign: no flag, codes and
+    levels as a good part (RT6)."""
+    model = corner.part.changed(comparator=Comparator(offset=sign * ZCAL_FLAG_OFFSET))
+    bench.dut._log.info("%s: impedance bands %s codes, limit %d", bench.case, impedance_bands(model),
+                        ZCAL_BAND_LIMIT)
+    await expect_good_part(bench, model)
+
+
+async def case_trim_flag_offset(bench, corner, sign):
+    """A good comparator at the level trim's flag offset, of either sign: no flag and the nominal
+    levels (RT6). The impedance loop is held at the level table's codes, because it decides at
+    vdd/2, where the flag offset is smaller."""
+    model = corner.part.changed(comparator=Comparator(offset=sign * LTRIM_FLAG_OFFSET))
+    bench.dut._log.info("%s: level-trim bands %s taps, limit %d", bench.case, trim_bands(model),
+                        LTRIM_BAND_LIMIT)
+    status, levels = await trim_only(bench, corner, model)
+    expect_flags(bench, status)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+    bench.check(model.level_error(levels) <= 0.52, f"level error {model.level_error(levels):.3f} LSB")
+
+
+async def case_trim_band_limit(bench, corner):
+    """Level-trim bands exactly at the stuck limit and one tap over it (RT6)."""
+    for length, stuck in ((LTRIM_BAND_LIMIT, 0), (LTRIM_BAND_LIMIT + 1, 1)):
+        offset = trim_band_offset(corner.part, length)
+        model = corner.part.changed(comparator=Comparator(offset=offset))
+        status, levels = await trim_only(bench, corner, model)
+        where = f"{length}-tap band at {1e3 * offset:.1f} mV"
+        found = flags(status)
+        bench.check(found["ltrim_stuck"] == stuck, f"{where}: stuck flag {found['ltrim_stuck']}")
+        bench.check(found["ltrim_unfit"] == stuck, f"{where}: no-fit flag {found['ltrim_unfit']}")
+        bench.check(levels == ffe.NOMINAL_LEVELS, f"{where}: levels {levels}")
+
+
+class StuckAfterWait:
+    """A part whose comparator answers the pads-up wait (tap_sel 63, which no level-trim sweep
+    reaches) and then reads `value` on every pad."""
+
+    def __init__(self, part, value):
+        self.part = part
+        self.comparator = part.comparator
+        self.value = value
+
+    def decision(self, cal_sel, tap_sel, swap, zpu, zpd, code):
+        if cal_sel in (2, 3) and tap_sel != 63:
+            return self.value
+        return self.part.decision(cal_sel, tap_sel, swap, zpu, zpd, code)
+
+
+async def case_stuck_in_trim(bench, corner, value):
+    """A comparator stuck at one value once the pads are up: the level trim's stuck flag (RT6).
+    Stuck low from the start, it would never end the wait (stuck_low)."""
+    status, zpu, zpd, levels = await calibrate(bench, StuckAfterWait(corner.part, value))
+    expect_flags(bench, status, ltrim_stuck=1, ltrim_unfit=1)
+    check_impedance(bench, corner.part, zpu, zpd)
+    bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
+
+
 DATAPATH_CASES = [
     ("word_strobe", case_word_strobe),
     ("prbs7", lambda b: case_prbs(b, 1, ffe.prbs7, 16, previous=0)),
@@ -535,6 +661,20 @@ CALIBRATION_CASES = [
 
 CROSSING_CASES = {"nominal", "offset_8mv", "zcal_fraction", "band_limit", "offset_at_code_31",
                   "zcal_unfit", "zcal_unfit_low"}
+
+
+CALIBRATION_CASES += [
+    ("flag_offset_plus", lambda b, c: case_flag_offset(b, c, 1)),
+    ("flag_offset_minus", lambda b, c: case_flag_offset(b, c, -1)),
+    ("trim_flag_offset_plus", lambda b, c: case_trim_flag_offset(b, c, 1)),
+    ("trim_flag_offset_minus", lambda b, c: case_trim_flag_offset(b, c, -1)),
+    ("trim_band_limit", case_trim_band_limit),
+    ("trim_stuck_high", lambda b, c: case_stuck_in_trim(b, c, 1)),
+    ("trim_stuck_low", lambda b, c: case_stuck_in_trim(b, c, 0)),
+]
+CROSSING_CASES |= {"flag_offset_plus", "flag_offset_minus", "trim_flag_offset_plus",
+                   "trim_flag_offset_minus", "trim_band_limit", "stuck_high", "stuck_low",
+                   "trim_stuck_high", "trim_stuck_low"}
 
 
 def selected_cases(corner, datapath):

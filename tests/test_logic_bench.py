@@ -205,3 +205,51 @@ def test_band_offset_gives_the_asked_band_and_fails_when_none_does():
     assert bench.band_offset(part, 7) > bench.band_offset(part, 6)
     with pytest.raises(ValueError):
         bench.band_offset(part, 40)
+
+
+def test_trim_bands_follow_twice_the_offset_in_taps():
+    part = calib.Calibration.nominal("typ")
+    step = calib.VDD / 1008
+    assert bench.trim_bands(part.changed(comparator=calib.Comparator(offset=0.0))) == [0] * 8
+    for taps in (10, 30):
+        for sign in (1, -1):
+            model = part.changed(comparator=calib.Comparator(offset=sign * (taps + 0.5) * step / 2))
+            assert set(bench.trim_bands(model)) <= {taps, taps + 1}
+
+
+def test_trim_bands_of_a_stuck_comparator_cover_every_tap():
+    part = calib.Calibration.nominal("typ")
+    for value in (0, 1):
+        assert bench.trim_bands(part.changed(comparator=calib.Comparator(stuck=value))) == [63] * 8
+
+
+def test_trim_bands_read_each_pad_in_its_own_group():
+    # codes 0 and 63 read groups 0 and 3, codes 21 and 42 groups 1 and 2, which are moved
+    part = calib.Calibration.nominal("typ")
+    model = part.changed(comparator=calib.Comparator(offset=0.01))
+    before = bench.trim_bands(model)
+    ladder = model.ladder.copy()
+    ladder[64 * 1:64 * 3] += 0.05
+    after = bench.trim_bands(model.changed(ladder=ladder))
+    assert after[:2] + after[6:] == before[:2] + before[6:]
+    assert all(a != b for a, b in zip(after[2:6], before[2:6]))
+
+
+def test_trim_band_offset_gives_the_asked_band_and_fails_when_none_does():
+    part = calib.Calibration.nominal("slow")
+    for length in (30, 31):
+        offset = bench.trim_band_offset(part, length)
+        assert max(bench.trim_bands(part.changed(comparator=calib.Comparator(offset=offset)))) == length
+    assert bench.trim_band_offset(part, 31) > bench.trim_band_offset(part, 30)
+    with pytest.raises(ValueError):
+        bench.trim_band_offset(part, 62)
+
+
+def test_stuck_after_wait_answers_only_the_wait():
+    part = calib.Calibration.nominal("typ")
+    for value in (0, 1):
+        stuck = bench.StuckAfterWait(part, value)
+        assert stuck.decision(2, 63, 0, 0, 0, 63) == part.decision(2, 63, 0, 0, 0, 63) == 1
+        assert stuck.decision(0, 63, 0, 15, 15, 0) == part.decision(0, 63, 0, 15, 15, 0)
+        assert {stuck.decision(s, t, w, 0, 0, c) for s in (2, 3) for t in (0, 31, 62, 200)
+                for w in (0, 1) for c in (0, 21, 63)} == {value}
