@@ -214,9 +214,11 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
        - 2.69 mV
        - 3.45 mV
 
-  These come from the schematic at typical (`benches/cmp_mismatch.py`, seeds 1 to 30,
-  summarized with `--summary` on commit 2a7260f). The sigma at the other corners has not
-  been measured.
+  These come from the schematic at typical with the kit's mismatch sections
+  (`benches/cmp_mismatch.py`, seeds 1 to 30 in two runs on commits fe92eff and 2a7260f,
+  joined by its `--summary` option, about 300 CPU s a seed). The sigma at the other
+  corners has not been measured. The zq, rpu and tap steps come from the logic bench's
+  block runs at the three corners and the two crossings.
 - The wait for the pads at the start of the level trim can really stall. The DAC is
   held at 63 and padp is strobed against vdd/2 until it reads above. Without a driver
   supply, or with cmp_out held low, TIMEOUT_WAIT ends it with STATUS[6], and the LUT
