@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch signoff plots clean
 
 all: netlists venv
 
@@ -75,6 +75,11 @@ crossed-corners: netlists venv
 # the impedance loop's worst code and Zdiff error over placed crossings and offsets, outside CI
 zcal-error: netlists venv
 	$(PYTHON) benches/zcal_error.py
+
+# the comparator's own offset over 30 mismatch seeds at typical, outside CI
+CMP_WORKERS ?= 3
+cmp-mismatch: netlists venv
+	$(PYTHON) benches/cmp_mismatch.py --workers $(CMP_WORKERS)
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
