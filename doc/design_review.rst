@@ -323,7 +323,7 @@ Review of the revised plan
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
        after 64 decisions, so a time-out cannot tell them apart.
      - A stuck comparator is flagged from its decisions, when straight and swapped
-       disagree over more than 6 codes (19 ladder taps, RS2). The plan's second test,
+       disagree over more than 7 codes (26 ladder taps, RT6; 6 and 19 before). The plan's second test,
        disagreement at the first code, was dropped (see below). The time-out is
        tested on the wait for the pads, which can really stall.
      - RTL bench cases stuck_high, stuck_low and pads_dead_timeout on the block
@@ -331,7 +331,7 @@ Review of the revised plan
        whose node sat inside its offset band at code 0: on the block tables,
        zcal_unfit_low at typ and slow, where the pull-up pass starts 1.4 and 0.7 mV
        from vdd/2 after the pull-down pass ends at code 0. A stuck comparator
-       disagrees at every code, so the band test alone flags it at the seventh code.
+       disagrees at every code, so the band test alone flags it at the eighth code.
 
 Review of the drawn segment
 ---------------------------
