@@ -476,14 +476,13 @@ The grids are 0.02 code for the pull-down and 0.05 code for the pull-up, so an e
 can lie up to one step beyond its figure, which the bound of the calibration rules
 allows for.
 
-With `signoff sim signoff/lane.toml logic --corner typ` (RTL on tables from
-schematic block runs at the five corners) the bench printed failures 0, checks 2712,
-unfit_flagged 24 and reset_unknown_bits 0, in 325 s of wall time and 611 CPU seconds,
-held to two cores of a machine loaded with other runs (commit bbe88e7, before the
-time-out cases were merged). In separate runs the five corners' block runs took 179
-CPU seconds together, and the cocotb runs on the crossings' tables 27 and 32 s before
-zcal_crossings was added. With tests/faults/logic_band_limit.patch applied to a copy
-of commit c411055, per-corner runs of the cocotb bench on the typ, slow and fast
-tables of its own logic bench run gave 17 failures (band_limit at every corner,
-offset_8mv at slow, and later cases at slow
-that start from the level flags the failing trim left in STATUS).
+With `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614 (RTL on
+tables from schematic block runs at the five corners) the bench printed failures 0,
+checks 3202, unfit_flagged 24 and reset_unknown_bits 0, in 274 s of wall time (64 s
+of it the block runs) and 881 CPU seconds, on a machine loaded with other runs.
+With tests/faults/logic_band_limit.patch applied to a copy of commit 75e2797, the
+cocotb bench on that commit's tables failed 3 checks at fast and 5 at slow_cold
+(band_limit, trim_band_limit and, at slow_cold, trim_flag_offset). Before the stuck
+limits were raised, on commit c411055 and the typ, slow and fast tables, the same
+patch gave 17 failures (band_limit at every corner, offset_8mv at slow, and later
+cases at slow that start from the level flags the failing trim left in STATUS).
