@@ -89,6 +89,72 @@ def port_delays(text, ports):
     return [arrivals[port] for port in ports]
 
 
+def strobe_delay(text, port="cmp_clk"):
+    """Delay from the launching ck312 edge at its port to the arrival at an output port, from
+    the one path of a full_clock_expanded report."""
+    found = paths(text)
+    if len(found) != 1 or found[0]["type"] != "max" or found[0]["end"] != port:
+        raise ReportError(f"expected one max path to {port}")
+    launch = re.search(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock (\S+) \((rise|fall) edge\)\s*$", text, re.M)
+    if not launch or launch.group(2, 3) != ("ck312", "rise"):
+        raise ReportError(f"the path to {port} is not launched on the rising edge of ck312")
+    arrivals = re.findall(rf"^\s*({NUMBER})\s+data arrival time\s*$", text, re.M)
+    if len(arrivals) != 2 or abs(float(arrivals[0]) + float(arrivals[1])) > 0.0005:
+        raise ReportError(f"no single data arrival time on the path to {port}")
+    launch_part = text[launch.end():text.index("data arrival time")]
+    if not re.search(r"^.*\s[\^v] ck312 \(in\)\s*$", launch_part, re.M):
+        raise ReportError(f"the path to {port} does not start at the ck312 port")
+    return float(arrivals[0]) - float(launch.group(1))
+
+
+# CHECK_SETUP
+
+SETUP_KINDS = {
+    "input delay": r"input ports? missing set_input_delay",
+    "output delay": r"output ports? missing set_output_delay",
+    "unconstrained": r"unconstrained endpoints?",
+    "unclocked": r"unclocked register/latch pins?",
+    "multiple clocks": r"register/latch pins? with multiple clocks",
+    "loop": r"combinational loops? in the design",
+    "generated clock": r"generated clocks? not connected to a clock source",
+}
+SETUP_END = "end of check_setup"
+
+# clk_word leaves as the host's clock (clk_word_port), and word_in is timed against it. A clock
+# at a port has no data check, so check_setup lists the port as missing an output delay and as
+# an unconstrained endpoint.
+FORWARDED_CLOCK = {("output delay", "clk_word"), ("unconstrained", "clk_word")}
+
+
+def setup_findings(text):
+    """Every (kind, object) of a check_setup -verbose report, which ends on timing.tcl's line."""
+    lines = text.splitlines()
+    if not lines or lines[-1] != SETUP_END or lines.count(SETUP_END) != 1:
+        raise ReportError("the check_setup report does not end on its end line")
+    groups = []
+    for line in lines[:-1]:
+        item = re.match(r"^  (\S+)$", line)
+        if item and groups:
+            groups[-1][2].append(item.group(1))
+            continue
+        header = re.match(r"^Warning: There (is|are) (\d+) (.+)\.$", line)
+        kinds = [kind for kind, pattern in SETUP_KINDS.items() if header and re.fullmatch(pattern, header.group(3))]
+        if len(kinds) != 1:
+            raise ReportError(f"garbled check_setup line: {line!r}")
+        count = int(header.group(2))
+        if count == 0 or (header.group(1) == "is") != (count == 1):
+            raise ReportError(f"garbled check_setup count: {line!r}")
+        groups.append((kinds[0], count, []))
+    for kind, count, objects in groups:
+        if len(objects) != count:
+            raise ReportError(f"check_setup gives {count} {kind} findings and lists {len(objects)}")
+    return [(kind, name) for kind, _, objects in groups for name in objects]
+
+
+def unexpected_findings(findings):
+    return [finding for finding in findings if finding not in FORWARDED_CLOCK]
+
+
 # FLOW RESULTS
 
 def route_violations(log):
@@ -164,6 +230,13 @@ def figures():
         earliest = port_delays(read(folder / "d_min.rpt"), slice_ports)
         values[f"d_delay_max_{corner}_ns"] = max(latest)
         values[f"d_delay_min_{corner}_ns"] = min(earliest)
+        values[f"cmp_clk_delay_{corner}_ns"] = strobe_delay(read(folder / "cmp_clk.rpt"))
+        findings = setup_findings(read(folder / "check_setup.rpt"))
+        unexpected = unexpected_findings(findings)
+        for kind, name in findings:
+            print(f"check_setup at {corner}: {kind} {name}"
+                  + ("" if (kind, name) in unexpected else " (forwarded clock)"))
+        values[f"check_setup_findings_{corner}"] = len(unexpected)
     values["route_violations"] = route_violations(read(WORK / "logs" / "ihp-sg13g2" / "tx_logic" / "base" /
                                                        "5_2_route.log"))
     values["derate_pct"] = derate_pct(read(RESULTS / "5_route.sdc"))
@@ -189,6 +262,9 @@ def main():
     values["cpu_s"] = sum(cpu for _, cpu in table.values())
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    if any(values[f"check_setup_findings_{corner}"] for corner in CORNERS):
+        print("flow bench: check_setup found more than the forwarded clock", file=sys.stderr)
+        return 1
     return 0
 
 

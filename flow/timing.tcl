@@ -30,6 +30,10 @@ report_checks -path_delay min -to [get_ports {d[*]}] -group_path_count 100 -endp
 report_checks -path_delay max -to [get_ports cmp_clk] -format full_clock_expanded {*}$unit_args > $out/cmp_clk.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/electrical.rpt
 check_setup -verbose > $out/check_setup.rpt
+# A clean check writes nothing, so the report ends on a line that an empty file lacks.
+set report [open $out/check_setup.rpt a]
+puts $report "end of check_setup"
+close $report
 report_tns > $out/tns.rpt
 
 # CELL COUNT

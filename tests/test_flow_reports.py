@@ -146,3 +146,88 @@ def test_second_routing_after_antenna_repair_counts():
     with pytest.raises(flow.ReportError):
         flow.route_violations(rerouted)
     assert flow.route_violations(rerouted + "[INFO DRT-0198] Complete detail routing.\n") == 8
+
+
+# STROBE DELAY
+
+STROBE = (CASES / "flow_cmp_clk.rpt").read_text()
+
+
+def launched_a_cycle_later(text):
+    return (text.replace("   0.000    0.000   clock ck312 (rise edge)", "   3.200    3.200   clock ck312 (rise edge)", 1)
+            .replace("            1.808   data arrival time", "            5.008   data arrival time")
+            .replace("           -1.808   data arrival time", "           -5.008   data arrival time"))
+
+
+def test_strobe_delay_from_the_launching_edge():
+    assert flow.strobe_delay(STROBE) == pytest.approx(1.808)
+    assert flow.strobe_delay(launched_a_cycle_later(STROBE)) == pytest.approx(1.808)
+
+
+@pytest.mark.parametrize("change", [("clock ck312 (rise edge)", "clock ck312 (fall edge)"),
+                                    ("clock ck312 (rise edge)", "clock clk_word (rise edge)"),
+                                    ("^ ck312 (in)", "^ clkbuf_0_ck312/A (sg13g2_buf_16)"),
+                                    ("            1.808   data arrival time\n", ""),
+                                    ("-1.808   data arrival time", "-1.708   data arrival time"),
+                                    ("Endpoint: cmp_clk", "Endpoint: cmp_swap")])
+def test_strobe_report_that_is_not_the_strobe_fails(change):
+    with pytest.raises(flow.ReportError):
+        flow.strobe_delay(STROBE.replace(*change))
+
+
+@pytest.mark.parametrize("text", ["", "No paths found.\n"])
+def test_empty_strobe_report_fails(text):
+    with pytest.raises(flow.ReportError):
+        flow.strobe_delay(text)
+
+
+def test_two_strobe_paths_fail():
+    with pytest.raises(flow.ReportError):
+        flow.strobe_delay(STROBE + STROBE)
+
+
+# CHECK_SETUP
+
+CHECK_CLEAN = (CASES / "flow_check_setup_clean.rpt").read_text()
+CHECK_FAILING = (CASES / "flow_check_setup_failing.rpt").read_text()
+CHECK_GARBLED = (CASES / "flow_check_setup_garbled.rpt").read_text()
+
+
+def test_forwarded_clock_alone_passes():
+    findings = flow.setup_findings(CHECK_CLEAN)
+    assert findings == [("output delay", "clk_word"), ("unconstrained", "clk_word")]
+    assert flow.unexpected_findings(findings) == []
+
+
+def test_empty_check_passes():
+    assert flow.setup_findings("end of check_setup\n") == []
+
+
+def test_every_other_finding_counts():
+    unexpected = flow.unexpected_findings(flow.setup_findings(CHECK_FAILING))
+    assert unexpected == [("input delay", "rst_n"),
+                          ("unclocked", "host_word[12]$_DFF_PN0_/CLK"),
+                          ("unclocked", "host_word[13]$_DFF_PN0_/CLK"),
+                          ("unconstrained", "host_word[12]$_DFF_PN0_/D"),
+                          ("unconstrained", "host_word[13]$_DFF_PN0_/D")]
+
+
+def test_exception_is_the_clock_port_in_its_own_findings_only():
+    assert flow.unexpected_findings([("unclocked", "clk_word"), ("output delay", "cmp_clk")]) == \
+        [("unclocked", "clk_word"), ("output delay", "cmp_clk")]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    CHECK_GARBLED,
+    CHECK_CLEAN.replace("end of check_setup\n", ""),
+    CHECK_CLEAN + "end of check_setup\n",
+    CHECK_CLEAN.replace("There is 1 unconstrained endpoint.", "There are 2 unconstrained endpoints."),
+    CHECK_CLEAN.replace("There is 1 unconstrained endpoint.", "There are 1 unconstrained endpoint."),
+    CHECK_CLEAN.replace("There is 1 unconstrained endpoint.", "There are 0 unconstrained endpoints."),
+    "  clk_word\n" + CHECK_CLEAN,
+    CHECK_FAILING.replace("  host_word[13]$_DFF_PN0_/D\n", ""),
+])
+def test_garbled_check_setup_fails(text):
+    with pytest.raises(flow.ReportError):
+        flow.setup_findings(text)
