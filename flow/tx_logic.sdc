@@ -32,8 +32,10 @@ set_output_delay -clock ck312 -max 1.6 [get_ports {d[*]}]
 set_output_delay -clock ck312 -min -0.6 [get_ports {d[*]}]
 
 # REGISTER PORT
-# The host drives the register port on ck312 and reads reg_read_data, which the address selects
-# through a mux, at the next edge. A third of the cycle each side leaves the mux 1.2 ns.
+# The host drives the register port on ck312. Every input is registered at the port, and a
+# read returns two ck312 edges after its address (registered address, then registered mux),
+# so reg_read_data leaves from flops. The host's clock-to-out and flight take up to 1.0 ns,
+# about a third of the cycle, each way.
 set register_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set_input_delay -clock ck312 -max 1.0 $register_inputs
 set_input_delay -clock ck312 -min 0.3 $register_inputs
@@ -43,24 +45,31 @@ set_output_delay -clock ck312 -min 0.0 [get_ports {reg_read_data[*]}]
 # CALIBRATION
 # The trim codes and comparator selects feed analog blocks that no clock samples. The logic
 # changes them at least 16 cycles before the comparator's next strobe, so one ck312 cycle from
-# the port edge bounds their skew. cmp_clk, the strobe itself, gets the same bound, and its
-# delay counts against the comparator's decision time below.
-set analog_controls [get_ports {zpu[*] zpd[*] cal_en cal_sel[*] tap_sel[*] cmp_swap cmp_clk}]
+# the port edge bounds their skew.
+set analog_controls [get_ports {zpu[*] zpd[*] cal_en cal_sel[*] tap_sel[*] cmp_swap}]
 set_output_delay -clock ck312 -max 0.0 $analog_controls
 set_output_delay -clock ck312 -min 0.0 $analog_controls
 
-# cmp_out is read two ck312 edges after the edge that raises cmp_clk. The routed strobe leaves
-# the logic by about 1.8 ns at slow and tx_cmp decides within 2.65 ns at 1 mV there (tb_cmp),
-# so cmp_out settles about 1.3 ns after the edge before the read, and 2.4 ns against that edge
-# leaves room. cmp_out changes only after a strobe, 20 cycles apart, and the decision flops load
-# it on the read edge alone, so the -min figure only keeps a hold check on the port (0.6 ns,
-# under the strobe's routed delay of 0.79 ns at fast).
-set_input_delay -clock ck312 -max 2.4 [get_ports cmp_out]
-set_input_delay -clock ck312 -min 0.6 [get_ports cmp_out]
+# STROBE
+# cmp_clk must leave the logic by 2.2 ns after the ck312 port edge that raises it. tx_cmp
+# decides within 2.65 ns of its clock pin at 1 mV (tb_cmp at slow, 2.36 ns at ss, 1.14 V,
+# -40 C), so cmp_out reaches the logic by 4.85 ns, which is 1.65 ns after the next edge, and
+# the decision flops load it on the edge after that.
+# tb_cmp drives its clock pin through 1 kohm and loads cmp_out with 5 fF, and the routes between
+# the logic and tx_cmp in tx_top are not in these figures.
+set_output_delay -clock ck312 -max 1.0 [get_ports cmp_clk]
+set_input_delay -clock ck312 -max 1.65 [get_ports cmp_out]
+
+# cmp_out changes only after a strobe, so never sooner than the strobe leaves. The strobe's
+# floor of 0.5 ns is there only to give cmp_out's hold check that start.
+set_output_delay -clock ck312 -min -0.5 [get_ports cmp_clk]
+set_input_delay -clock ck312 -min 0.5 [get_ports cmp_out]
 
 # RESET
 # rst_n is asynchronous: it clears the two-flop synchroniser at once and is released through
-# it, so only a bound of one cycle is kept and its removal is not timed.
+# it, so only a bound of one cycle is kept and its removal is not timed. The input delay of 0
+# only gives the port the clock that the bound counts from.
+set_input_delay -clock ck312 0.0 [get_ports rst_n]
 set_max_delay 3.2 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
