@@ -841,3 +841,13 @@ Setup slack at slow moving about zero between runs
 - Fix: the read and the trim codes were registered, and the flow repairs setup to
   0.2 ns. The next run gave +0.054 ns at slow, limited by d's 1.6 ns bound, with
   every path inside the logic above that.
+
+Reset port without a clock in check_setup
+-----------------------------------------
+
+- Failed: once the flow bench read check_setup, it listed rst_n as an input port
+  missing set_input_delay at both Liberty corners, beside the forwarded clock
+  clk_word (flow/run.sh on commit fb247c1).
+- Cause: the SDC bounded rst_n with a max delay alone, which gives the port no clock.
+- Fix: rst_n gets an input delay of 0 against ck312, from which the one-cycle bound
+  counts. Its removal stays untimed.

@@ -153,8 +153,9 @@ Every decision follows one rule: a strobe every 20 ck312 cycles (64 ns), cmp_clk
 for one cycle, cmp_out read one edge after the edge that ends it, and tap_sel,
 cmp_swap, cal_sel and the codes changed one edge after the read. The comparator's SR
 latch holds its decision while cmp_clk is low, so a decision has 6.4 ns from the edge
-that raises cmp_clk, which also covers cmp_clk's routed delay to the comparator at
-slow. That leaves 54.4 ns for the ladder's tap, which settles in 43.4 ns at worst.
+that raises cmp_clk, which also covers cmp_clk's routed delay to the comparator (at
+most 2.2 ns in the SDC). That leaves 54.4 ns for the ladder's tap, which settles in
+43.4 ns at worst.
 After a new held DAC code the trim waits 1024 cycles before its sweep, because the
 channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1.61 us
 (benches/settle.py, on the driver's leg conductances).
