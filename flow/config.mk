@@ -21,8 +21,8 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # TIMING CORNERS
 export CORNERS = slow fast
-# d has about 50 ps of window at fast, and the routed clock reaches its registers 0.06 to
-# 0.11 ns sooner than the flow's estimate there, so hold is repaired with room to spare.
+# The routed clock reached the d registers 0.06 to 0.11 ns sooner than the flow's estimate at
+# fast, so hold is repaired to 0.15 ns.
 export HOLD_SLACK_MARGIN = 0.15
 # The extracted routing moves a path by up to about 0.1 ns from the flow's estimate, so
 # setup is repaired to 0.2 ns.
