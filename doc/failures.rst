@@ -889,3 +889,13 @@ Level trim flagging a good comparator as stuck
   taps in the level trim (14.6 mV at vdd/4). Logic-bench cases at those offsets of
   each sign, at each limit and one code over it, and with a stuck comparator run on
   every corner's and crossing's tables.
+
+Reset port without a clock in check_setup
+-----------------------------------------
+
+- Failed: once the flow bench read check_setup, it listed rst_n as an input port
+  missing set_input_delay at both Liberty corners, beside the forwarded clock
+  clk_word (flow/run.sh on commit fb247c1).
+- Cause: the SDC bounded rst_n with a max delay alone, which gives the port no clock.
+- Fix: rst_n gets an input delay of 0 against ck312, from which the one-cycle bound
+  counts. Its removal stays untimed.
