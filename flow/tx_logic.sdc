@@ -24,12 +24,16 @@ set_input_delay -clock clk_word_port -max 6.4 [get_ports {word_in[*]}]
 set_input_delay -clock clk_word_port -min 1.0 [get_ports {word_in[*]}]
 
 # SLICE WORDS
-# tx_ser84 captures d on the next ck312 rising edge. tb_ser84 decodes every bit with d launched
-# 0.6 ns (fast) to 1.6 ns (slow) after ck312, so d must settle by 1.6 ns and hold until 0.6 ns
-# after the port edge. The Liberty corners (1.08 V slow, 1.32 V fast) lie outside the lane's
-# own (1.14 V, 1.26 V), so a routed delay that meets these bounds is on the safe side.
-set_output_delay -clock ck312 -max 1.6 [get_ports {d[*]}]
-set_output_delay -clock ck312 -min -0.6 [get_ports {d[*]}]
+# tx_ser84 captures d on ck312 at clock tap B0, 0.15 ns (fast) to 0.28 ns (slow) after the tx_top
+# pin. tb_ser84's edge search (make ser84-window) decodes every bit with every held node near
+# its rail for a launch from 0.323 ns (slow, the latest earliest edge of the three corners and
+# two crossings) to 3.275 ns (fast, the earliest latest edge) after the pin's ck312 edge. Each
+# bound keeps 0.2 ns of that window back, for the ck312 skew between the logic's port and the
+# tx_top pin, which the top level sets and no bench has, and for d's slower routed edges against
+# the bench's 40 ps ones. The Liberty corners (1.08 V slow, 1.32 V fast) lie outside the lane's
+# own supplies (1.14 V, 1.26 V), which only adds to both checks.
+set_output_delay -clock ck312 -max 0.13 [get_ports {d[*]}]
+set_output_delay -clock ck312 -min -0.53 [get_ports {d[*]}]
 
 # REGISTER PORT
 # The host drives the register port on ck312. Every input is registered at the port, and a
