@@ -59,8 +59,8 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Comparator's worst decision, 1 mV | 1.92 ns | 2.66 ns | 1.43 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe; 2.38 ns at ss, 1.14 V, -40 C |
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
 | CPU time of a blocks run | 503 s | 481 s | 523 s | same run, one ngspice thread; comparator 170, 159, 180 s and slice pulses 263, 258, 284 s; 481 to 548 s over four mismatch samples and 812 s over the fifth, where KLU found a node of T0's 4:1 stage singular and the pulses ran on the default solver; 488 s at ss, 1.14 V, -40 C and 452 s at ff, 1.14 V, 125 C (731, 717, 773 and 871 s on d682165; aim about 300 s, open) |
-| Comparator's own offset, sigma over five mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.6, 2.1, 3.0 mV | | | schematic, `benches/cmp_mismatch.py` at typical and the logic's strobe timing, outside CI (2.4 mV assumed by the impedance trim's spare codes at vdd/2; open, see signoff/pending) |
-| Logic bench | failures 0, checks 1681, no-fit cases flagged 18, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow and fast; `signoff sim signoff/lane.toml logic --corner typ` on commit 17ada42 |
+| Comparator's own offset, sigma over 30 mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.10, 2.24, 2.69 mV | | | schematic, `make cmp-mismatch` at typical and the logic's strobe timing, outside CI (seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f); upper 95 % bounds 3.97, 2.87, 3.45 mV, from which both loops' stuck limits are set; each order at vdd/2 2.25 / 2.23 mV against the 2.4 mV assumed by the impedance trim's spare codes (bound 2.88 mV; open, see signoff/pending) |
+| Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614 |
 | Routed logic, worst setup slack, 5 % derate | | +0.054 ns | +0.681 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `flow/run.sh` on seven threads on commit 7899bb3, figures as the flow bench prints them; the worst setup path at slow is d[2] |
 | Routed logic, worst hold slack, 5 % derate | | +0.356 ns | -0.026 ns | same run; d at fast is open (signoff/pending) |
 | Routed logic, ck312 to d | | 1.258 to 1.546 ns | 0.574 to 0.698 ns | same run (bounds 0.6 and 1.6 ns from tb_ser84); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
@@ -106,8 +106,9 @@ tb_driver and tb_ser84 were not run again after the clock buffers were resized a
 merge's NOR widened, so their rows are from the runs before. tb_ser84 and tb_clkbuf
 still put 4 fF on the 4:1 stage's output, which neither of their figures depends on.
 The trim codes that the RTL finds can differ from tb_leg's nearest codes by one,
-because one decision a code cannot split a half-code crossing, and the loop then takes
-the lower code. The rows that are not met or not
+because decisions at whole codes cannot split a half-code crossing. The pull-down then
+keeps the lower code, and the pull-up, aimed at the pull-down's crossing, can take the
+code above its own. The loop's error bound is in doc/logic.rst. The rows that are not met or not
 built yet, with their reasons, are in signoff/pending. The failures met on the way
 are in doc/failures.rst, and the design review in doc/design_review.rst.
 
