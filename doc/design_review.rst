@@ -488,15 +488,14 @@ reading the SDC against the block benches.
        read waits for it, and keeps the phase to clk_word at which bring-up returns.
      - Routed setup slack of the register port in the flow run of RS4's row.
    * - RL4
-     - d must change between 0.6 and 1.6 ns after the ck312 port edge, a delay ratio
-       of 2.67, while the Liberty corners' delays differ by about 2.45. The routed d
-       spreads over 56 bits, so its window at fast is about 50 ps, and the routed clock
-       reaches the d registers 0.06 to 0.11 ns sooner than the flow's estimate.
-     - Not mended. Three attempts in the flow (hold margins of 0.1 and 0.15 ns, wire
-       estimates scaled to the extraction) left -0.018 to -0.061 ns. A hold repair on
-       the extracted routing or d registers on a short clock branch of their own are
-       the next steps.
-     - Row hold_slack_fast, in signoff/pending with its best figure.
+     - d had to change between 0.6 and 1.6 ns after the ck312 port edge, a delay ratio
+       of 2.67, while the Liberty corners' delays differ by about 2.45, and the routed
+       clock reaches the d registers 0.06 to 0.11 ns sooner than the flow's estimate.
+     - Three attempts in the flow (hold margins of 0.1 and 0.15 ns, wire estimates
+       scaled to the extraction) left -0.018 to -0.061 ns. The 0.6 and 1.6 ns bounds
+       were two fixed launches of tb_ser84, not the circuit's edges (RT1).
+     - Mended by RT1: with the searched window (0.53 and 3.07 ns) hold slack is
+       +0.060 ns at fast.
    * - RL5
      - The lane drives d at the launch delay of a sg13g2_dfrbp_1 behind a delay gate
        and two buffer levels at its analog corner: 1.01 to 1.04 ns at slow and 0.53 to
@@ -515,6 +514,132 @@ selects on the loops' busy flags. cmp_clk is the OR of the strobe timers' own fl
 and only one timer runs at a time while an idle one holds its strobe low, so it
 cannot glitch. The others change one edge after a read, 54.4 ns before the next
 strobe.
+
+Review of the routed logic against its benches
+----------------------------------------------
+
+The lane with the routed logic was reproduced from a clean clone, and the bounds that
+the benches hand the logic and the calibration were read again. The cases below were
+shown there. In each, a bench's assumption, not the circuit, had set a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - RT1
+     - tb_ser84 ran d at two fixed launches (0.6 ns at fast, 1.6 ns at slow) and never
+       searched for an edge, and the SDC took those two points as d's window. tx_latch
+       closes on ck312 at tap B0, 0.15 ns (fast) to 0.28 ns (slow) after the pin, so the
+       circuit decodes from far earlier to far later launches. hold_slack_fast's
+       -0.026 ns and RL4 were measured against a bound the circuit does not have.
+     - benches/ser84_window.py searches the earliest and latest launch from the ck312 pin
+       at which every bit decodes with every held node within a tenth of vdd of its
+       rail, to 10 ps or better from a bracket checked on both sides. The windows are
+       240 to 3,299 ps (typ), 323 to 3,331 ps (slow), 185 to 3,275 ps (fast), 305 to
+       3,319 ps (ss, 1.14 V, -40 C) and 228 to 3,299 ps (ff, 1.14 V, 125 C). The SDC's d
+       bounds take the latest earliest edge and the earliest latest edge with 0.2 ns
+       kept back each side (0.53 and 3.07 ns), for the ck312 skew between the logic and
+       tx_top and d's routed edges.
+     - `make ser84-window` (schematic; slow, fast and typ in one run, the two crossings
+       in another, commit 2987f46). Flow bench on commit 05fef55: hold slack +0.060 ns at
+       fast and +0.354 ns at slow, setup slack +0.209 ns at slow (ffe.history to
+       ffe.codes, no longer d) and +1.412 ns at fast, d at 0.590 to 0.712 ns (fast) and
+       1.286 to 1.592 ns (slow). Mended; hold_slack_fast is met.
+   * - RT2
+     - tx_seq ended a step on count == limit and read the limit from its register every
+       cycle, so a time-out written below the running count (pads never up,
+       TIMEOUT_WAIT lowered to 300 at count 600) ended the step only when the 20-bit
+       count wrapped, 3.35 ms later.
+     - The count is compared as count >= limit, in two registered ten-bit halves. A
+       lowered time-out ends its step with its flag on the fourth edge after the edge
+       that samples the write (12.8 ns).
+     - Logic-bench cases timeout_lowered_zcal, _wait, _ltrim and _lut, and
+       timeout_edges, on the typ tables. The old sequencer failed 20 of 85 checks in
+       them, the new one none (tb/run.py on commit 988803c). Mended. The routed timing
+       is in RT1's flow run.
+   * - RT3
+     - TIMEOUT_LUT at 512, the build length, flagged a normal build as timed out:
+       lut_build was issued at count 1, busy rose at 2 and fell at 514.
+     - The build is issued on the step's entry, like the other loops' starts. A
+       time-out of N now ends its step on edge N + 2 after the entry, so the impedance
+       loop, the pads wait and the build get exactly N cycles. The smallest values
+       that never end a good run are 2564 (impedance), 512 (LUT) and a counted bound
+       of 67,326 (level trim), in doc/logic.rst.
+     - Logic-bench cases lut_timeout_minimum (512 no flag and the model's slice words,
+       511 flagged) and zcal_timeout_minimum (2564 no flag with a stuck comparator,
+       2563 flagged). Mended.
+   * - RT4
+     - The flow bench read neither cmp_clk.rpt nor check_setup.rpt, so no unconstrained
+       endpoint or unclocked register could fail it. cmp_clk's output delay of 0 admitted
+       a strobe up to 3.2 ns after ck312, while cmp_out's 2.4 ns input delay rested on
+       the strobe leaving by about 1.8 ns. The SDC's register-port comment said a read
+       returns at the next edge.
+     - The bench fails on every check_setup finding but the forwarded clock clk_word,
+       whose port has no data check, and prints ck312 to cmp_clk at both corners.
+       cmp_clk must leave by 2.2 ns. tx_cmp decides within 2.65 ns of its clock pin at 1
+       mV (tb_cmp at slow), so cmp_out's input delay is 1.65 ns against the edge before
+       the read. check_setup also listed rst_n without an input delay, which it now has.
+       The register-port comment says a read returns two edges after its address.
+     - Parser tests on passing, failing and garbled check_setup reports and on a
+       cmp_clk report (tests/test_flow_reports.py). Flow bench on commit 05fef55:
+       cmp_clk at 1.767 ns (slow) and 0.788 ns (fast), check_setup lists only clk_word.
+       Mended.
+   * - RT5
+     - tb_ladder reads its mid-rail check 62.72 ns after the tap_sel edge, but the logic
+       changes tap_sel 9.6 ns after the strobe rises, so the tap has 54.4 ns. At ss,
+       1.14 V, -40 C the 223 to 64 step sits 0.59 mV from its node at 54.4 ns, over
+       half a step (0.565 mV).
+     - Not mended yet.
+     - Open: tb_ladder read at the logic's timing on the steps that the logic makes.
+   * - RT6
+     - The level trim's stuck limit of 19 taps was set from exactly three sigma of a
+       sigma taken over five seeds (3.6 mV at vdd/4). On the fast, hot, low-supply
+       tables a constant 10.9 mV offset raised ltrim_stuck and ltrim_unfit on a good
+       part.
+     - The comparator's own offset was taken over 30 seeds at each common mode (3.10,
+       2.24 and 2.69 mV at vdd/4, vdd/2 and 3vdd/4, upper 95 % chi-squared bounds
+       3.97, 2.87 and 3.45 mV). Each limit passes the offset that a good part exceeds
+       in 0.1 % of cases at the upper bound: 7 codes in the impedance loop (9.43 mV at
+       vdd/2, 3.05 mV steps) and 26 taps in the level trim (14.55 mV, the 0.025 % point
+       at each of the four group common modes).
+     - `make cmp-mismatch` over seeds 1 to 30 (schematic at typical, about 9,150 CPU
+       s). Logic-bench cases flag_offset and trim_flag_offset of each sign, band_limit
+       (7 codes, 8), trim_band_limit (26 taps, 27), stuck_high, stuck_low,
+       trim_stuck_high and trim_stuck_low on every corner's and crossing's tables, 0
+       failures (logic bench on commit 0dfe614). Mended at typical. The sigma at the
+       other corners is not measured.
+   * - RT7
+     - On the slow-cold tables with no offset the impedance loop returned zpu / zpd 20 /
+       20, against crossings of 21.72 (pull-up against the precision resistor) and
+       20.81, and 7 / 10 against 8.64 and 10.66 at fast, hot and low supply. Both bands
+       were empty, so each loop kept the lower code, and the pull-up, trimmed against
+       the weaker pull-down code, lost its own half code on top.
+     - The ladder has no tap within 60 mV of vdd/2, so decisions at whole codes cannot
+       split a half code. The pull-down keeps the lower code, and its lost half code is
+       carried into the pull-up's crossing before it is rounded, so the pull-up aims at
+       the precision resistor. The error is a stated bound, over offsets up to 8.1 mV
+       on all five tables: zpd -0.97 to +0.60 of its crossing, zpu within 1.03 of its
+       crossing of the resistor, Zdiff -1.24 to +1.51 ohm in the model.
+     - `make zcal-error` (commit 1ab33ab) and logic-bench cases zcal_crossings and
+       zcal_fraction on every corner's and crossing's tables; the old loop failed 9
+       checks on each crossing. Zero-offset codes from blocks_rtl: 21 / 20 and 8 / 10
+       at the crossings (20 / 20 and 7 / 10 before). Mended as a stated bound.
+   * - RT8
+     - The blocks bench's model eye starts its stream with every slice off and judges
+       from symbol 8, before the channel's tail has settled: 94.6 mV at slow, where
+       the lane's own start-up gives 108.4 mV.
+     - Not mended yet.
+     - Open: the model's eye judged on the lane's start-up, against the lane at slow.
+   * - RT9
+     - At the kit's skewed process corners the single-ended bit at the pad runs from
+       -18.1 ps (sf, 1.14 V, 125 C) to +17.3 ps (fs, 1.14 V, -40 C), and the 4:1
+       stage's duty-cycle error reaches +15.1 ps.
+     - Not mended yet.
+     - Open: the differential bit at the pad at those corners (padpd, tb_mux41).
 
 Crossed corners
 ---------------

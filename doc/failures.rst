@@ -80,7 +80,7 @@ pmos source and drain labelled the wrong way round
   were not affected, but the netlists now read as drawn.
 
 Weight-1 leg unit loaded the pads with its trim poly
----------------------------------------------------
+----------------------------------------------------
 
 - Failed: with one weight-1 tx_leg instanced at m = weight, the pad rise time was
   147 ps, the source-to-pad delay 303 ps and the B0 to T0 skew -50 ps rising and

@@ -61,10 +61,11 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | CPU time of a blocks run | 503 s | 481 s | 523 s | same run, one ngspice thread; comparator 170, 159, 180 s and slice pulses 263, 258, 284 s; 481 to 548 s over four mismatch samples and 812 s over the fifth, where KLU found a node of T0's 4:1 stage singular and the pulses ran on the default solver; 488 s at ss, 1.14 V, -40 C and 452 s at ff, 1.14 V, 125 C (731, 717, 773 and 871 s on d682165; aim about 300 s, open) |
 | Comparator's own offset, sigma over 30 mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.10, 2.24, 2.69 mV | | | schematic, `make cmp-mismatch` at typical and the logic's strobe timing, outside CI (seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f); upper 95 % bounds 3.97, 2.87, 3.45 mV, from which both loops' stuck limits are set; each order at vdd/2 2.25 / 2.23 mV against the 2.4 mV assumed by the impedance trim's spare codes (bound 2.88 mV; open, see signoff/pending) |
 | Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614 |
-| Routed logic, worst setup slack, 5 % derate | | +0.054 ns | +0.681 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `flow/run.sh` on seven threads on commit 7899bb3, figures as the flow bench prints them; the worst setup path at slow is d[2] |
-| Routed logic, worst hold slack, 5 % derate | | +0.356 ns | -0.026 ns | same run; d at fast is open (signoff/pending) |
-| Routed logic, ck312 to d | | 1.258 to 1.546 ns | 0.574 to 0.698 ns | same run (bounds 0.6 and 1.6 ns from tb_ser84); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
-| Routed logic, detailed-routing violations, cells | 0 | | | same run, 10,950 cells with 1,451 flops |
+| Routed logic, worst setup slack, 5 % derate | | +0.209 ns | +1.412 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `signoff sim signoff/lane.toml flow` (flow/run.sh on five threads) on commit 05fef55, figures as the flow bench prints them; the worst setup path at slow is ffe.history to ffe.codes |
+| Routed logic, worst hold slack, 5 % derate | | +0.354 ns | +0.060 ns | same run |
+| Routed logic, ck312 to d | | 1.286 to 1.592 ns | 0.590 to 0.712 ns | same run, against bounds of 0.53 and 3.07 ns (tb_ser84's searched window, 0.2 ns kept back each side); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
+| Routed logic, ck312 to cmp_clk | | 1.767 ns | 0.788 ns | same run (bound 2.2 ns, from which cmp_out's input budget is written) |
+| Routed logic, detailed-routing violations, cells | 0 | | | same run, 11,141 cells with 1,457 flops; check_setup finds only the forwarded clock clk_word at both corners |
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
 | Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
 | Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.3 / 4.9 ps | 3.6 / 2.0 ps | schematic, `benches/tb_driver.sp` |
@@ -221,11 +222,16 @@ its RCX extraction at the slow and fast Liberty corners (1.08 V and 125 C, 1.32 
 -40 C), each in an OpenROAD session of its own, with the 5 % derate of
 flow/tx_logic.sdc. The SDC makes ck312 the master clock and clk_word the generated clock
 on the AND gate after the divider, which leaves on its own port. word_in counts
-against clk_word, and d must change no earlier than 0.6 ns and settle by 1.6 ns after
-the ck312 port edge, the launch times at which tb_ser84 decodes every bit. The bench
-prints setup and hold slack at both corners, route violations, the derate, the
-routed ck312-to-d delays and the cell count. It takes about 23 minutes on three
-threads, most of it in detailed routing.
+against clk_word. d must change no earlier than 0.53 ns and settle by 3.07 ns after
+the ck312 port edge: the launches from 0.323 to 3.275 ns at which tb_ser84's edge
+search (`make ser84-window`) decodes every bit at every corner and crossing, with
+0.2 ns kept back each side for the ck312 skew between the logic and tx_top and for
+d's routed edges. cmp_clk must leave by 2.2 ns, and cmp_out's input budget is written
+from that and tx_cmp's decision time. The bench prints setup and hold slack at both
+corners, route violations, the derate, the routed ck312-to-d and ck312-to-cmp_clk
+delays and the cell count, and it fails on any check_setup finding but the
+forwarded clock clk_word, which leaves on a port with no data check. It took 1,116 s
+of wall time and 3,765 CPU s on five threads, most of it in detailed routing.
 
 Blocks
 ------
