@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners ser84-window signoff plots clean
 
 all: netlists venv
 
@@ -71,6 +71,10 @@ flow: venv
 # every block bench at the four crossed corners, two runs at a time, outside CI
 crossed-corners: netlists venv
 	$(PYTHON) benches/crossed.py
+
+# tb_ser84's earliest and latest launch of d at the three corners and two crossings, outside CI
+ser84-window: netlists venv
+	$(PYTHON) benches/ser84_window.py
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

@@ -103,8 +103,11 @@ set slow = 0
 compose expect values 1 0 1 0 0 1 0 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 0 0 1 1 1 1 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 1 0 1 1 0 1 0 0 1 1 0 1 0 0 1 0 0 0 0 1 0 0 0 1 1 1 0 0 1 1 1 1 1 0 1 0 0 1 0 1 1 0 0 0 0 1 1
 
 * LAUNCH AT 1 NS, AND AT THE EARLY FAST AND LATE SLOW LIMITS
-foreach run 1000 600 1600
-if (($run = 600) & ($fast = 0)) | (($run = 1600) & ($slow = 0))
+* benches/ser84_window.py replaces both lines to run one launch of its own.
+set launches = ( 1000 600 1600 )
+set fixed = 1
+foreach run $launches
+if $fixed & ((($run = 600) & ($fast = 0)) | (($run = 1600) & ($slow = 0)))
   echo skipping the $run ps launch at this corner
 else
 alterparam launch=$run
@@ -121,11 +124,40 @@ meas tran capture when v(ck312)=$&mid rise=1
 meas tran supply_current avg i(vsupply) from=$&capture to=40.9n
 let supply_power = -supply_current*2*mid
 echo "supply_power_{$run}ps = $&supply_power"
-linearize v(vdd) v(ck312) v(ck0) v(ck90) v(ck180) v(ck270) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xserialiser.mux0) v(xserialiser.mux1) v(xserialiser.mux2) v(xserialiser.mux3) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3) v(xserialiser.xfirst0.x) v(xserialiser.xfirst3.x) v(xserialiser.xfirst4.x) v(xserialiser.xfirst7.x) v(xserialiser.xword4.x) v(xserialiser.xword7.x)
+linearize v(vdd) v(xclocks.ck312) v(xclocks.c312_t1) v(ck312) v(ck0) v(ck90) v(ck180) v(ck270) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xserialiser.mux0) v(xserialiser.mux1) v(xserialiser.mux2) v(xserialiser.mux3) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3) v(xserialiser.xfirst0.x) v(xserialiser.xfirst3.x) v(xserialiser.xfirst4.x) v(xserialiser.xfirst7.x) v(xserialiser.xword4.x) v(xserialiser.xword7.x)
 let mid = 0.5*v(vdd)[0]
 meas tran capture when v(ck312)=$&mid rise=1
 let n = length(time)
 let tt = time[1,n-1]
+
+* LAUNCH FROM THE CK312 PIN
+* Each d edge is timed from the pin edge before the one that captures its word, as
+* the logic's output delays are. The tap at the trunk's feed (T1) rises first.
+meas tran pin when v(xclocks.ck312)=$&mid rise=1
+meas tran feed when v(xclocks.c312_t1)=$&mid rise=1
+let tap_delay = capture - pin
+let feed_skew = capture - feed
+let launch_min = 1
+let launch_max = -1
+let above = v(xclocks.ck312) gt mid
+let rising = (above[1,n-1] - above[0,n-2]) gt 0
+foreach node d0 d1 d2 d3 d4 d5 d6 d7
+  let high = v($node) gt mid
+  let change = abs(high[1,n-1] - high[0,n-2])
+  let word = 1
+  while word lt 12
+    let nominal = pin + (word - 1)*3.2e-9
+    let clock = vecmax(tt*rising*(tt gt nominal - 0.1e-9)*(tt lt nominal + 0.1e-9))
+    let source = clock + $run*1e-12
+    let at = vecmax(tt*change*(tt gt source - 0.1e-9)*(tt lt source + 0.1e-9))
+    if at gt 0
+      let launch = at - clock
+      let launch_min = launch_min*(launch_min le launch) + launch*(launch lt launch_min)
+      let launch_max = launch_max*(launch_max ge launch) + launch*(launch gt launch_max)
+    end
+    let word = word + 1
+  end
+end
 
 * BITS AT THE MIDDLE OF EACH WINDOW
 let wrong = 0
@@ -286,6 +318,10 @@ echo "q_skew_{$run}ps = $&q_skew"
 echo "clock_to_q_{$run}ps = $&clock_to_q"
 echo "hold_droop_{$run}ps = $&droop"
 echo "capture_margin_{$run}ps = $&margin"
+echo "tap_delay_{$run}ps = $&tap_delay"
+echo "feed_skew_{$run}ps = $&feed_skew"
+echo "launch_min_{$run}ps = $&launch_min"
+echo "launch_max_{$run}ps = $&launch_max"
 end
 end
 .endc
