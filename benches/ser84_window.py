@@ -1,4 +1,4 @@
-"""Earliest and latest launch of d at which tx_ser84 decodes every bit, by corner."""
+"""Earliest and latest launch of d at which tx_ser84 captures every bit, by corner."""
 
 import argparse
 import math
@@ -23,14 +23,29 @@ CORNERS["typ"] = spice.CORNERS["typ"]
 
 CK312_PS = 3200
 CHECKED_BITS = 96  # 12 words of 8 bits, each on q and qb
-NOMINAL = 1000  # passing side of both searches
-EARLY_FAILING = 0  # d changes with the pin edge, before any tap closes its latches
-LATE_FAILING = 4000  # d changes after the capture edge has passed every tap
+NOMINAL = 1000  # passing side of both wide brackets
 FIGURES = ["checked_bits", "wrong_bits", "capture_margin", "hold_droop", "tap_delay",
            "feed_skew", "launch_min", "launch_max"]
 
+# BRACKETS
+# Passing and failing launch in ps. The narrow ones sit either side of the tap B0
+# edge that the launch races, and the wide ones are taken only where a narrow one
+# does not hold an edge. A launch of 0 changes d with the pin edge, before any tap
+# closes its latches, and one of 4 ns changes it after every tap has captured.
+NARROW = {"earliest": (60, -40), "latest": (-100, 0)}
+WIDE = {"earliest": (NOMINAL, 0), "latest": (NOMINAL, 4000)}
+
+# A capture that leaves a held node part way between the rails can still decode in
+# this bench, so the settled edge also asks that every held node be within a tenth
+# of the supply of its rail 20 ps before its latch reopens (8 to 20 mV at 1 ns).
+DROOP_SHARE = 0.1
+
 
 class SearchError(RuntimeError):
+    pass
+
+
+class NoEdge(SearchError):
     pass
 
 
@@ -83,26 +98,31 @@ def decodes(found):
     return wrong == 0
 
 
+def settles(found, vdd):
+    """Every bit decoded and every held node near its rail."""
+    return decodes(found) and found["hold_droop"] <= DROOP_SHARE * vdd
+
+
 # SEARCH
 
-def bisect(decoded, passing, failing, resolution=10):
+def bisect(passes, passing, failing, resolution=10):
     """Passing and failing launches at most resolution apart, around the edge between them.
 
     Both given launches are run first, and the search stops unless the first
-    decodes and the second does not. decoded(launch) returns True or False, and
-    a run that fails to simulate raises, which ends the search. The pass region
-    is taken to have one edge inside the bracket.
+    passes and the second does not. passes(launch) returns True or False, and a
+    run that fails to simulate raises, which ends the search. The pass region is
+    taken to have one edge inside the bracket.
     """
     if resolution < 1:
         raise SearchError(f"resolution {resolution} ps is below 1 ps")
     for launch, wanted in ((failing, False), (passing, True)):
-        got = decoded(launch)
+        got = passes(launch)
         if got is not wanted:
-            raise SearchError(f"no edge between {passing} and {failing} ps: "
-                              f"launch {launch} ps gave {got}, not {wanted}")
+            raise NoEdge(f"no edge between {passing} and {failing} ps: "
+                         f"launch {launch} ps gave {got}, not {wanted}")
     while abs(failing - passing) > resolution:
         middle = (passing + failing) // 2
-        got = decoded(middle)
+        got = passes(middle)
         if got is True:
             passing = middle
         elif got is False:
@@ -148,11 +168,35 @@ class Corner:
     def decoded(self, launch):
         return decodes(self.figures(launch))
 
+    def settled(self, launch):
+        return settles(self.figures(launch), CORNERS[self.name]["vdd"])
 
-def search(corner, side, resolution, early_failing=EARLY_FAILING, late_failing=LATE_FAILING):
-    failing = early_failing if side == "earliest" else late_failing
-    passing, failing = bisect(corner.decoded, NOMINAL, failing, resolution)
-    return corner.figures(passing), corner.figures(failing)
+    def done(self):
+        with self.lock:
+            return [launch for launch, future in self.runs.items()
+                    if future.done() and future.exception() is None]
+
+
+def search(corner, side, resolution):
+    """Settled and decoding edges of one side, each as the figures of its passing and failing run."""
+    tap = round(corner.figures(NOMINAL)["tap_delay"] * 1e12)
+    edge = tap if side == "earliest" else CK312_PS + tap
+    try:
+        settled = bisect(corner.settled, *(edge + offset for offset in NARROW[side]), resolution)
+    except NoEdge:
+        settled = bisect(corner.settled, *WIDE[side], resolution)
+
+    # the decoding edge lies at or beyond the settled one, so it starts from the runs made
+    outward = -1 if side == "earliest" else 1
+    runs = [launch for launch in corner.done() if (launch - NOMINAL) * outward >= 0]
+    passing = max((launch for launch in runs if corner.decoded(launch)),
+                  key=lambda launch: launch * outward)
+    beyond = [launch for launch in runs
+              if (launch - passing) * outward > 0 and not corner.decoded(launch)]
+    failing = min(beyond, key=lambda launch: launch * outward) if beyond else WIDE[side][1]
+    decoding = bisect(corner.decoded, passing, failing, resolution)
+    return {"settled": tuple(map(corner.figures, settled)),
+            "decodes": tuple(map(corner.figures, decoding))}
 
 
 # REPORT
@@ -161,22 +205,24 @@ def ps(seconds):
     return f"{seconds * 1e12:.0f}"
 
 
-def row(name, nominal, earliest, latest):
+def row(name, criterion, nominal, earliest, latest):
     """One corner's line: launches from the pin in ps, passing side first."""
     early_pass, early_fail = earliest
     late_pass, late_fail = latest
     hold = early_pass["launch_min"] - nominal["tap_delay"]
     setup = CK312_PS * 1e-12 + nominal["tap_delay"] - late_pass["launch_max"]
-    droop = max(early_pass["hold_droop"], nominal["hold_droop"], late_pass["hold_droop"])
-    return (f"{name:13s} {ps(early_pass['launch_min']):>5s} {'(' + ps(early_fail['launch_min']) + ')':>7s}"
-            f"  {ps(late_pass['launch_max']):>6s} {'(' + ps(late_fail['launch_max']) + ')':>7s}"
+    droop = max(early_pass["hold_droop"], late_pass["hold_droop"])
+    return (f"{name:13s} {criterion:8s}"
+            f" {ps(early_pass['launch_min']):>5s} {'(' + ps(early_fail['launch_min']) + ')':>7s}"
+            f" {ps(late_pass['launch_max']):>6s} {'(' + ps(late_fail['launch_max']) + ')':>7s}"
+            f" {ps(hold):>5s} {ps(setup):>5s} {1e3 * droop:6.0f}"
             f" {ps(nominal['tap_delay']):>5s} {ps(nominal['feed_skew']):>4s}"
-            f" {ps(hold):>5s} {ps(setup):>5s} {ps(nominal['capture_margin']):>7s}"
-            f" {1e3 * droop:6.1f}")
+            f" {ps(nominal['capture_margin']):>6s} {1e3 * nominal['hold_droop']:6.1f}")
 
 
-HEADING = ("corner        earliest (fails)  latest  (fails)   tap feed  hold setup  margin  droop\n"
-           "              ps from the pin   ps from the pin    ps   ps    ps    ps      ps     mV")
+HEADING = ("                         earliest         latest      at tap B0      droop  tap feed   at 1 ns\n"
+           "corner        edge       (fails)         (fails)    hold setup  at edge   B0   T1 margin droop\n"
+           "                         ps from the pin             ps    ps       mV   ps   ps     ps    mV")
 
 
 def main(argv=None):
@@ -209,8 +255,10 @@ def main(argv=None):
             if errors:
                 failed += 1
                 print(f"{name:13s} failed: {errors[0]}", flush=True)
-            else:
-                print(row(name, *(future.result() for future in results)), flush=True)
+                continue
+            figures, earliest, latest = (future.result() for future in results)
+            for criterion in ("settled", "decodes"):
+                print(row(name, criterion, figures, earliest[criterion], latest[criterion]), flush=True)
 
     runs = sum(len(corner.runs) for corner in corners.values())
     print(f"{runs} runs, {spice.cpu_seconds():.0f} CPU s, {failed} of {len(names)} corners failed")

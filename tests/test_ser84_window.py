@@ -130,14 +130,78 @@ def test_deck_without_its_launch_lines_fails():
         window.deck(window.BENCH.read_text(), 250.5)
 
 
+# EDGES OF A CORNER
+
+class Synthetic(window.Corner):
+    """A corner whose bench is a known window: tap B0 150 ps after the pin."""
+
+    def __init__(self, decoding, settled):
+        super().__init__("fast", "", "")
+        self.decoding, self.settling = decoding, settled
+        self.simulated = []
+
+    def simulate(self, launch):
+        self.simulated.append(launch)
+        decodes = self.decoding[0] <= launch <= self.decoding[1]
+        settles = self.settling[0] <= launch <= self.settling[1]
+        return dict(checked_bits=96, wrong_bits=0 if decodes else 50, tap_delay=150e-12,
+                    hold_droop=0.008 if settles else 0.6, launch_min=launch * 1e-12,
+                    launch_max=launch * 1e-12)
+
+
+def launches(found):
+    return tuple(round(figures["launch_min"] * 1e12) for figures in found)
+
+
+def test_settled_edges_lie_inside_the_decoding_ones():
+    corner = Synthetic(decoding=(152, 3323), settled=(180, 3290))
+    early = window.search(corner, "earliest", 10)
+    late = window.search(corner, "latest", 10)
+    passing, failing = launches(early["settled"])
+    assert failing < 180 <= passing <= failing + 10
+    passing, failing = launches(early["decodes"])
+    assert failing < 152 <= passing <= failing + 10
+    passing, failing = launches(late["settled"])
+    assert passing <= 3290 < failing <= passing + 10
+    passing, failing = launches(late["decodes"])
+    assert passing <= 3323 < failing <= passing + 10
+    # narrow brackets around tap B0's edges, and no launch run twice
+    assert {110, 210, 3250, 3350} <= set(corner.simulated)
+    assert not {0, 4000} & set(corner.simulated)
+    assert len(corner.simulated) == len(set(corner.simulated))
+
+
+def test_wide_bracket_only_where_the_narrow_one_holds_no_edge():
+    corner = Synthetic(decoding=(400, 3323), settled=(450, 3290))
+    early = window.search(corner, "earliest", 10)
+    passing, failing = launches(early["settled"])
+    assert failing < 450 <= passing <= failing + 10
+    assert 0 in corner.simulated
+
+
+def test_decoding_edge_beyond_the_narrow_bracket():
+    corner = Synthetic(decoding=(60, 3323), settled=(180, 3290))
+    early = window.search(corner, "earliest", 10)
+    passing, failing = launches(early["decodes"])
+    assert failing < 60 <= passing <= failing + 10
+    assert 0 in corner.simulated
+
+
+def test_settling_needs_the_held_nodes_near_their_rails():
+    found = dict(checked_bits=96, wrong_bits=0, hold_droop=0.12)
+    assert window.settles(found, 1.26) is True
+    assert window.settles(found, 1.14) is False
+    assert window.settles(dict(found, wrong_bits=2, hold_droop=0.01), 1.26) is False
+
+
 # REPORT
 
 def test_row_takes_hold_and_setup_from_tap_b0():
     nominal = dict(tap_delay=215e-12, feed_skew=3e-12, capture_margin=450e-12, hold_droop=0.017)
     early = (dict(launch_min=180e-12, hold_droop=0.02), dict(launch_min=170e-12))
     late = (dict(launch_max=3450e-12, hold_droop=0.018), dict(launch_max=3460e-12))
-    fields = window.row("fast", nominal, early, late).split()
-    assert fields[:5] == ["fast", "180", "(170)", "3450", "(3460)"]
+    fields = window.row("fast", "settled", nominal, early, late).split()
+    assert fields[:6] == ["fast", "settled", "180", "(170)", "3450", "(3460)"]
     # hold 180 - 215 ps after tap B0, setup 3200 + 215 - 3450 ps before it
-    assert fields[7:9] == ["-35", "-35"]
-    assert fields[-1] == "20.0"
+    assert fields[6:9] == ["-35", "-35", "20"]
+    assert fields[9:] == ["215", "3", "450", "17.0"]
