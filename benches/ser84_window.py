@@ -177,7 +177,7 @@ class Corner:
                     if future.done() and future.exception() is None]
 
 
-def search(corner, side, resolution):
+def search(corner, side, resolution, decoding=True):
     """Settled and decoding edges of one side, each as the figures of its passing and failing run."""
     tap = round(corner.figures(NOMINAL)["tap_delay"] * 1e12)
     edge = tap if side == "earliest" else CK312_PS + tap
@@ -185,6 +185,9 @@ def search(corner, side, resolution):
         settled = bisect(corner.settled, *(edge + offset for offset in NARROW[side]), resolution)
     except NoEdge:
         settled = bisect(corner.settled, *WIDE[side], resolution)
+
+    if not decoding:
+        return {"settled": tuple(map(corner.figures, settled))}
 
     # the decoding edge lies at or beyond the settled one, so it starts from the runs made
     outward = -1 if side == "earliest" else 1
@@ -230,6 +233,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=list(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--resolution", type=int, default=10, help="ps between the last pass and fail")
+    parser.add_argument("--settled-only", action="store_true",
+                        help="search the settled edges alone, not the decoding ones beyond them")
     args = parser.parse_args(argv)
     names = args.corner or list(CORNERS)
 
@@ -247,7 +252,8 @@ def main(argv=None):
             if index > 0:
                 before = names[index - 1]
                 for side in ("earliest", "latest"):
-                    edges[before, side] = pool.submit(search, corners[before], side, args.resolution)
+                    edges[before, side] = pool.submit(search, corners[before], side, args.resolution,
+                                                      not args.settled_only)
 
         for name in names:
             results = [nominal[name]] + [edges[name, side] for side in ("earliest", "latest")]
@@ -257,7 +263,7 @@ def main(argv=None):
                 print(f"{name:13s} failed: {errors[0]}", flush=True)
                 continue
             figures, earliest, latest = (future.result() for future in results)
-            for criterion in ("settled", "decodes"):
+            for criterion in earliest:
                 print(row(name, criterion, figures, earliest[criterion], latest[criterion]), flush=True)
 
     runs = sum(len(corner.runs) for corner in corners.values())

@@ -171,6 +171,15 @@ def test_settled_edges_lie_inside_the_decoding_ones():
     assert len(corner.simulated) == len(set(corner.simulated))
 
 
+def test_settled_edges_alone():
+    corner = Synthetic(decoding=(152, 3323), settled=(180, 3290))
+    early = window.search(corner, "earliest", 10, decoding=False)
+    assert list(early) == ["settled"]
+    passing, failing = launches(early["settled"])
+    assert failing < 180 <= passing <= failing + 10
+    assert min(corner.simulated) == 110
+
+
 def test_wide_bracket_only_where_the_narrow_one_holds_no_edge():
     corner = Synthetic(decoding=(400, 3323), settled=(450, 3290))
     early = window.search(corner, "earliest", 10)
