@@ -29,10 +29,11 @@ FIGURES = ["checked_bits", "wrong_bits", "capture_margin", "hold_droop", "tap_de
 
 # BRACKETS
 # Passing and failing launch in ps. The narrow ones sit either side of the tap B0
-# edge that the launch races, and the wide ones are taken only where a narrow one
-# does not hold an edge. A launch of 0 changes d with the pin edge, before any tap
-# closes its latches, and one of 4 ns changes it after every tap has captured.
-NARROW = {"earliest": (60, -40), "latest": (-100, 0)}
+# edge that the launch races. Where one holds no edge, its run that did not fit and
+# the wide bracket's far side make the next. A launch of 0 changes d with the pin
+# edge, before any tap closes its latches, and one of 4 ns changes it after every
+# tap has captured.
+NARROW = {"earliest": (60, -40), "latest": (-160, 0)}
 WIDE = {"earliest": (NOMINAL, 0), "latest": (NOMINAL, 4000)}
 
 # A capture that leaves a held node part way between the rails can still decode in
@@ -181,10 +182,14 @@ def search(corner, side, resolution, decoding=True):
     """Settled and decoding edges of one side, each as the figures of its passing and failing run."""
     tap = round(corner.figures(NOMINAL)["tap_delay"] * 1e12)
     edge = tap if side == "earliest" else CK312_PS + tap
+    passing, failing = (edge + offset for offset in NARROW[side])
     try:
-        settled = bisect(corner.settled, *(edge + offset for offset in NARROW[side]), resolution)
+        settled = bisect(corner.settled, passing, failing, resolution)
     except NoEdge:
-        settled = bisect(corner.settled, *WIDE[side], resolution)
+        if corner.settled(failing):
+            settled = bisect(corner.settled, failing, WIDE[side][1], resolution)
+        else:
+            settled = bisect(corner.settled, WIDE[side][0], passing, resolution)
 
     if not decoding:
         return {"settled": tuple(map(corner.figures, settled))}

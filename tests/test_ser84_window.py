@@ -166,7 +166,7 @@ def test_settled_edges_lie_inside_the_decoding_ones():
     passing, failing = launches(late["decodes"])
     assert passing <= 3323 < failing <= passing + 10
     # narrow brackets around tap B0's edges, and no launch run twice
-    assert {110, 210, 3250, 3350} <= set(corner.simulated)
+    assert {110, 210, 3190, 3350} <= set(corner.simulated)
     assert not {0, 4000} & set(corner.simulated)
     assert len(corner.simulated) == len(set(corner.simulated))
 
@@ -180,12 +180,23 @@ def test_settled_edges_alone():
     assert min(corner.simulated) == 110
 
 
-def test_wide_bracket_only_where_the_narrow_one_holds_no_edge():
+def test_bracket_moves_inward_where_the_narrow_one_holds_no_edge():
     corner = Synthetic(decoding=(400, 3323), settled=(450, 3290))
     early = window.search(corner, "earliest", 10)
     passing, failing = launches(early["settled"])
     assert failing < 450 <= passing <= failing + 10
-    assert 0 in corner.simulated
+    # 210 ps did not settle, so the search went on between it and 1000 ps
+    assert corner.simulated[:4] == [1000, 110, 210, 605]
+
+
+def test_bracket_moves_outward_where_the_narrow_one_holds_no_edge():
+    corner = Synthetic(decoding=(20, 3323), settled=(60, 3290))
+    early = window.search(corner, "earliest", 10)
+    passing, failing = launches(early["settled"])
+    assert failing < 60 <= passing <= failing + 10
+    assert corner.simulated[:4] == [1000, 110, 0, 55]
+    passing, failing = launches(early["decodes"])
+    assert failing < 20 <= passing <= failing + 10
 
 
 def test_decoding_edge_beyond_the_narrow_bracket():
