@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window signoff plots clean
 
 all: netlists venv
 
@@ -80,6 +80,10 @@ zcal-error: netlists venv
 CMP_WORKERS ?= 3
 cmp-mismatch: netlists venv
 	$(PYTHON) benches/cmp_mismatch.py --workers $(CMP_WORKERS)
+
+# tb_ser84's earliest and latest launch of d at the three corners and two crossings, outside CI
+ser84-window: netlists venv
+	$(PYTHON) benches/ser84_window.py
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
