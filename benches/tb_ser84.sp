@@ -102,8 +102,9 @@ set fast = 0
 set slow = 0
 compose expect values 1 0 1 0 0 1 0 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 0 0 1 1 1 1 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 1 0 1 1 0 1 0 0 1 1 0 1 0 0 1 0 0 0 0 1 0 0 0 1 1 1 0 0 1 1 1 1 1 0 1 0 0 1 0 1 1 0 0 0 0 1 1
 
-* LAUNCH AT 1 NS, AND AT THE EARLY FAST AND LATE SLOW LIMITS
-* benches/ser84_window.py replaces both lines to run one launch of its own.
+* LAUNCH AT 1 NS, AND AT 0.6 NS AT FAST AND 1.6 NS AT SLOW
+* The window's edges are searched by benches/ser84_window.py, which replaces both lines
+* to run one launch of its own.
 set launches = ( 1000 600 1600 )
 set fixed = 1
 foreach run $launches

@@ -70,7 +70,8 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
 | Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.3 / 4.9 ps | 3.6 / 2.0 ps | schematic, `benches/tb_driver.sp` |
 | Worst slice-to-slice spread at the pad, rise / fall | 6.4 / 3.0 ps | 9.1 / 4.0 ps | 4.1 / 2.0 ps | schematic, `benches/tb_driver.sp` at tb_leg's codes (plan 10 ps) |
-| 8:4 capture margin, worst side | 450 ps | 478 ps | 434 ps | schematic, `benches/tb_ser84.sp` (at least 1 UI) |
+| 8:4 capture margin, worst side, d launched 1 ns after the ck312 pin | 433 ps | 455 ps | 423 ps | schematic, `benches/tb_ser84.sp` in the runs of `make ser84-window` on commit 2987f46; 452 ps at ss, 1.14 V, -40 C and 430 ps at ff, 1.14 V, 125 C (at least 1 UI) |
+| 8:4 launch window of d from the ck312 pin, every bit decoded with every held node within a tenth of vdd of its rail | 240 to 3,299 ps | 323 to 3,331 ps | 185 to 3,275 ps | same runs, each edge searched to 10 ps or better; 305 to 3,319 ps at ss, 1.14 V, -40 C and 228 to 3,299 ps at ff, 1.14 V, 125 C. The SDC's d bounds keep 0.2 ns back from the tightest edges |
 | Clock window error, B-to-T clock spread | 1.90 ps, 3.72 ps | 5.81 ps, 4.05 ps | 3.53 ps, 3.43 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices carrying the drawn clock wire, commit 0d8ce77 (plan 10 ps each) |
 | Slowest clock edge at the slice taps, 20-80 %, rising / falling | 37.6 / 35.8 ps | 53.2 / 52.4 ps | 27.2 / 26.6 ps | same run (tx_clkbuf aims at 54 ps at slow) |
 | Supply of the five clock buffers | 8.72 mW | 7.99 mW | 9.54 mW | same run |
@@ -102,9 +103,9 @@ tx_pgen with Mdis's gate on vss, made from the netlist inside the bench. These r
 from runs with the wire estimates of the drawn MSB segment's extraction (18 fF into
 each pre-driver and 190 fF out of it, 12 fF pulse lines, 22 fF on each NOR output of
 tx_merge4 and 5 fF on its stacks' inner nodes, and half of the segment's 103 to 120 fF
-of clock wire a phase on each 4:1 stage) and both pre-drivers at 2.5 times. tb_leg,
-tb_driver and tb_ser84 were not run again after the clock buffers were resized and the
-merge's NOR widened, so their rows are from the runs before. tb_ser84 and tb_clkbuf
+of clock wire a phase on each 4:1 stage) and both pre-drivers at 2.5 times. tb_leg and
+tb_driver were not run again after the clock buffers were resized and the merge's NOR
+widened, so their rows are from the runs before. tb_ser84 and tb_clkbuf
 still put 4 fF on the 4:1 stage's output, which neither of their figures depends on.
 The trim codes that the RTL finds can differ from tb_leg's nearest codes by one,
 because decisions at whole codes cannot split a half-code crossing. The pull-down then
