@@ -841,3 +841,20 @@ Setup slack at slow moving about zero between runs
 - Fix: the read and the trim codes were registered, and the flow repairs setup to
   0.2 ns. The next run gave +0.054 ns at slow, limited by d's 1.6 ns bound, with
   every path inside the logic above that.
+
+Slice words' window taken from two launches
+-------------------------------------------
+
+- Failed: the SDC bounded d at 0.6 ns (hold) and 1.6 ns (setup) after the ck312 pin,
+  the two launches at which tb_ser84 had been run, so the routed logic's hold at fast
+  was judged against a bound that the circuit does not have.
+- Cause: tb_ser84 ran d at fixed launches and never looked for an edge. tx_ser84
+  captures on ck312 at tap B0, 150 ps (fast) to 276 ps (slow) after the pin, and its
+  first latches need d steady for only a few tens of ps around that edge.
+- Fix: benches/ser84_window.py (make ser84-window) bisects the earliest and latest
+  launch from the pin to 10 ps at the three corners and at slow_cold and
+  fast_hot_low. At the last launches that still decode, a held node sits near
+  mid-rail 20 ps before its latch reopens (droop up to 0.6 V), so the bounds come
+  from the settled edges, where every held node is also within a tenth of the supply
+  of its rail. Over the five corners d must change no earlier than 323 ps (slow) and
+  settle by 3275 ps (fast) after the pin edge.
