@@ -79,6 +79,9 @@ def figures_at(log, launch):
         if not math.isfinite(figures[key]):
             raise SearchError(f"launch {launch} ps: {key} = {figures[key]}")
         found[name] = figures[key]
+    # the bench leaves launch_min above launch_max when it timed no d edge
+    if found["launch_min"] > found["launch_max"]:
+        raise SearchError(f"launch {launch} ps: no d edge timed from the pin")
     return found
 
 

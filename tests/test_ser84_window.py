@@ -92,9 +92,10 @@ def test_figures_of_another_launch_are_missing():
     log(wrong_bits=None),
     log(wrong_bits="***"),
     log(launch_min="nan"),
+    log(launch_min="1", launch_max="-1"),
     log() + "Error: Transient op failed, timestep too small\n",
     log() + "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n",
-], ids=["empty", "no wrong bits", "garbled", "nan", "error line", "timestep"])
+], ids=["empty", "no wrong bits", "garbled", "nan", "no d edge", "error line", "timestep"])
 def test_broken_log_fails(text):
     with pytest.raises(window.SearchError):
         window.figures_at(text, 250)
