@@ -540,7 +540,7 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        at which every bit decodes with every held node within a tenth of vdd of its
        rail, to 10 ps or better from a bracket checked on both sides. The windows are
        240 to 3,299 ps (typ), 323 to 3,331 ps (slow), 185 to 3,275 ps (fast), 305 to
-       3,319 ps (ss, 1.14 V, -40 C) and 228 to 3,299 ps (ff, 1.14 V, 125 C). The SDC's d
+       3,325 ps (ss, 1.14 V, -40 C) and 228 to 3,299 ps (ff, 1.14 V, 125 C). The SDC's d
        bounds take the latest earliest edge and the earliest latest edge with 0.2 ns
        kept back each side (0.53 and 3.07 ns), for the ck312 skew between the logic and
        tx_top and d's routed edges.
