@@ -29,9 +29,10 @@ set_input_delay -clock clk_word_port -min 1.0 [get_ports {word_in[*]}]
 # its rail for a launch from 0.323 ns (slow, the latest earliest edge of the three corners and
 # two crossings) to 3.275 ns (fast, the earliest latest edge) after the pin's ck312 edge. Each
 # bound keeps 0.2 ns of that window back, for the ck312 skew between the logic's port and the
-# tx_top pin, which the top level sets and no bench has, and for d's slower routed edges against
-# the bench's 40 ps ones. The Liberty corners (1.08 V slow, 1.32 V fast) lie outside the lane's
-# own supplies (1.14 V, 1.26 V), which only adds to both checks.
+# tx_top pin, which the top level sets and no bench has, and for d's routed edges, whose rate
+# differs from the bench's 40 ps ramp (about 18 ps at fast and 45 ps at slow, 20 to 80 %). The
+# Liberty corners (1.08 V slow, 1.32 V fast) lie outside the lane's own supplies (1.14 V,
+# 1.26 V), which only adds to both checks.
 set_output_delay -clock ck312 -max 0.13 [get_ports {d[*]}]
 set_output_delay -clock ck312 -min -0.53 [get_ports {d[*]}]
 
