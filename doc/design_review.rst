@@ -627,7 +627,10 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
      - `make zcal-error` (commit 1ab33ab) and logic-bench cases zcal_crossings and
        zcal_fraction on every corner's and crossing's tables; the old loop failed 9
        checks on each crossing. Zero-offset codes from blocks_rtl: 21 / 20 and 8 / 10
-       at the crossings (20 / 20 and 7 / 10 before). Mended as a stated bound.
+       at the crossings (20 / 20 and 7 / 10 before). The blocks bench on its measured
+       offsets, in the clean-clone CI run of cb46b44, found 21 / 20 (Zdiff 101.5 ohm)
+       and 9 / 10 (100.7 ohm), against 20 / 20 (102.2 ohm) and 8 / 10 (101.4 ohm)
+       before. Mended as a stated bound.
    * - RT8
      - The blocks bench's model eye starts its stream with every slice off and judges
        from symbol 8, before the channel's tail has settled: 94.6 mV at slow, where

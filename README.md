@@ -31,37 +31,36 @@ Results
 Every figure below is from the Python model, from the schematic (xschem leaf cells
 with estimated wire loads, SPICE above them) or, for the three T segments in the lane
 and blocks benches, from the extracted layout of tx_seg_t, as its row says. The lane
-and blocks rows come from the clean-clone run of `.ci/run` on commit a146f0c (every
-bench of signoff/lane.toml at its corners, eight at a time on 8 cores). Its figures
-equal those of the run on d682165 but for the model's eye and the CPU times, which
-moved with the blocks bench's cheaper numerics.
+and blocks rows come from the clean-clone run of `.ci/run` on commit cb46b44 (every
+bench of signoff/lane.toml at its corners, eight at a time on 8 cores), after the
+impedance loop's pull-up began to carry the pull-down's lost half code.
 A run of 130 judged symbols (340.6 bits simulated a corner) proves no error rate: it
 shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 
 | Figure | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|
 | PRBS7 PAM4 symbols judged, errors | 130, 0 | 130, 0 | 130, 0 | T segments from the extracted layout, the rest schematic; whole lane on the codes the RTL found, through the channel ladder; lane bench |
-| Smallest far-end eye, height | 119.4 mV | 111.7 mV | 126.1 mV | same run (limit 50 mV at slow) |
-| Smallest far-end eye, width | 0.534 UI | 0.503 UI | 0.554 UI | same run (limit 0.35 UI at slow) |
-| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 34.6 mW (6.9 pJ/b) | 31.1 mW | 37.8 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
+| Smallest far-end eye, height | 120.2 mV | 112.4 mV | 126.7 mV | same run (limit 50 mV at slow) |
+| Smallest far-end eye, width | 0.533 UI | 0.502 UI | 0.556 UI | same run (limit 0.35 UI at slow) |
+| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 34.8 mW (7.0 pJ/b) | 31.3 mW | 37.9 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
 | Latency, word capture to the pad | 15.96 ns | 16.27 ns | 15.75 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad; same run (limit 38.4 ns at slow) |
-| Model eye against the transistors, height and width error | 1.7 %, 7.5 % | 3.0 %, 11.9 % | 1.1 %, 3.8 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
-| CPU time of the lane decks | 3.46 s a bit | 3.06 s a bit | 4.55 s a bit | same run, one ngspice thread, with the extracted segment's parallel fingers called once; 4.31, 3.84 and 4.73 s a bit in the clean-clone CI run of d682165 and 3.36, 2.99 and 3.89 in that of 530dcfd, with the same figures in every other row, so CPU time moves with the machine's load by up to a third. Every 4:1 stage carries the drawn clock wire with its coupling between phases (2.66, 2.42 and 3.28 s a bit before it). The whole lane bench, its blocks stage included, took 1,674, 1,518 and 2,068 CPU s (2,205, 2,026 and 2,396 on d682165) |
-| Trim codes found, pull-up / pull-down | 14 / 14 | 24 / 24 | 5 / 6 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches; 20 / 20 at ss, 1.14 V, -40 C and 8 / 10 at ff, 1.14 V, 125 C |
+| Model eye against the transistors, height and width error | 1.9 %, 7.6 % | 3.1 %, 12.0 % | 1.4 %, 3.9 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
+| CPU time of the lane decks | 3.40 s a bit | 2.99 s a bit | 3.91 s a bit | same run, one ngspice thread, with the extracted segment's parallel fingers called once; 3.46, 3.06 and 4.55 s a bit in the clean-clone CI run of a146f0c, 4.31, 3.84 and 4.73 in that of d682165 and 3.36, 2.99 and 3.89 in that of 530dcfd, with the same figures in every other row, so CPU time moves with the machine's load by up to a third. Every 4:1 stage carries the drawn clock wire with its coupling between phases (2.66, 2.42 and 3.28 s a bit before it). The whole lane bench, its blocks stage included, took 1,636, 1,472 and 1,840 CPU s (1,674, 1,518 and 2,068 on a146f0c) |
+| Trim codes found, pull-up / pull-down | 15 / 14 | 25 / 24 | 6 / 6 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches; 21 / 20 at ss, 1.14 V, -40 C and 9 / 10 at ff, 1.14 V, 125 C (14 / 14, 24 / 24, 5 / 6, 20 / 20 and 8 / 10 before the pull-up carried the pull-down's half code) |
 | Level codes found | 0 21 42 63 | same | same | same |
 | FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model, trained on this corner's slice pulses |
-| Swing at the pad into 100 ohm, FFE off | 1.197 Vppd | 1.137 Vppd | 1.257 Vppd | schematic, blocks bench (limit 0.8 Vppd at slow) |
+| Swing at the pad into 100 ohm, FFE off | 1.201 Vppd | 1.140 Vppd | 1.262 Vppd | schematic, blocks bench (limit 0.8 Vppd at slow) |
 | Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9976 to 0.9995 over five mismatch samples, 0.9988 at ss, 1.14 V, -40 C and 0.9993 at ff, 1.14 V, 125 C (limit 0.95) |
-| Differential output impedance, worst of four levels | 101.1 ohm | 101.6 ohm | 100.9 ohm | schematic, blocks bench; 101.1 to 101.3 ohm over five mismatch samples, 102.2 ohm at ss, 1.14 V, -40 C and 101.4 ohm at ff, 1.14 V, 125 C (limit 90 to 110) |
-| Return loss to 1.25 GHz | 19.6 dB | 19.6 dB | 19.2 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
-| Model's eye on the lane's 127 PRBS7 symbols | 102.3 mV, 0.542 UI | 94.6 mV, 0.530 UI | 108.6 mV, 0.541 UI | model on this corner's slice pulses through tx_top, blocks bench (limits 50 mV and 0.35 UI at slow) |
-| Smallest eye at 1e-12 | 84.1 mV | 76.9 mV | 89.7 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
+| Differential output impedance, worst of four levels | 100.4 ohm | 101.0 ohm | 100.1 ohm | schematic, blocks bench; 100.4 to 101.3 ohm over five mismatch samples, 101.5 ohm at ss, 1.14 V, -40 C and 100.7 ohm at ff, 1.14 V, 125 C (limit 90 to 110) |
+| Return loss to 1.25 GHz | 19.7 dB | 19.8 dB | 19.3 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
+| Model's eye on the lane's 127 PRBS7 symbols | 102.8 mV, 0.541 UI | 95.0 mV, 0.529 UI | 108.8 mV, 0.545 UI | model on this corner's slice pulses through tx_top, blocks bench (limits 50 mV and 0.35 UI at slow) |
+| Smallest eye at 1e-12 | 84.5 mV | 77.5 mV | 90.3 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
 | Comparator's worst decision, 1 mV | 1.92 ns | 2.66 ns | 1.43 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe; 2.38 ns at ss, 1.14 V, -40 C |
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
-| CPU time of a blocks run | 503 s | 481 s | 523 s | same run, one ngspice thread; comparator 170, 159, 180 s and slice pulses 263, 258, 284 s; 481 to 548 s over four mismatch samples and 812 s over the fifth, where KLU found a node of T0's 4:1 stage singular and the pulses ran on the default solver; 488 s at ss, 1.14 V, -40 C and 452 s at ff, 1.14 V, 125 C (731, 717, 773 and 871 s on d682165; aim about 300 s, open) |
+| CPU time of a blocks run | 469 s | 457 s | 479 s | same run, one ngspice thread; comparator 149, 149, 145 s and slice pulses 250, 251, 281 s; 482 to 514 s over four mismatch samples and 776 s over the first, whose pulses ran on the default solver; 498 s at ss, 1.14 V, -40 C and 445 s at ff, 1.14 V, 125 C (503, 481 and 523 s on a146f0c; aim about 300 s, open) |
 | Comparator's own offset, sigma over 30 mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.10, 2.24, 2.69 mV | | | schematic, `make cmp-mismatch` at typical and the logic's strobe timing, outside CI (seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f); upper 95 % bounds 3.97, 2.87, 3.45 mV, from which both loops' stuck limits are set; each order at vdd/2 2.25 / 2.23 mV against the 2.4 mV assumed by the impedance trim's spare codes (bound 2.88 mV; open, see signoff/pending) |
 | Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614 |
-| Routed logic, worst setup slack, 5 % derate | | +0.209 ns | +1.412 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `signoff sim signoff/lane.toml flow` (flow/run.sh on five threads) on commit 05fef55, figures as the flow bench prints them; the worst setup path at slow is ffe.history to ffe.codes |
+| Routed logic, worst setup slack, 5 % derate | | +0.209 ns | +1.412 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `signoff sim signoff/lane.toml flow` (flow/run.sh on five threads) on commit 05fef55, figures as the flow bench prints them, and the same to the last digit in the clean-clone CI run of cb46b44 (three threads); the worst setup path at slow is ffe.history to ffe.codes |
 | Routed logic, worst hold slack, 5 % derate | | +0.354 ns | +0.060 ns | same run |
 | Routed logic, ck312 to d | | 1.286 to 1.592 ns | 0.590 to 0.712 ns | same run, against bounds of 0.53 and 3.07 ns (tb_ser84's searched window, 0.2 ns kept back each side); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
 | Routed logic, ck312 to cmp_clk | | 1.767 ns | 0.788 ns | same run (bound 2.2 ns, from which cmp_out's input budget is written) |
