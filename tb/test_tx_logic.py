@@ -339,29 +339,41 @@ async def case_zcal_fraction(bench, corner):
             bench.check(abs(zpu - targets[1]) <= 0.5, f"{where}: zpu {zpu}")
 
 
-def band_offset(part, length):
-    """Comparator offset whose longer impedance band, of the pull-down pass and of the pull-up
-    pass at the code the loop takes, is `length` codes: the middle of the offsets that give it,
-    searched in 0.1 mV steps up to 30 mV."""
-    fitting = []
-    for step in range(1, 301):
-        model = part.changed(comparator=Comparator(offset=step * 1e-4))
-        down, high = model.band(0)
-        if high is None:
-            continue
-        low = down[0] if down else high
-        up, _ = model.band(1, zpd=(low + high - 1) // 2)
-        if max(len(down), len(up)) == length:
-            fitting.append(step)
+def impedance_band_lengths(part):
+    """Bands of the pull-down pass and of the pull-up pass at the code the loop takes, or None
+    where the pull-down pass reaches no code past the target."""
+    down, high = part.band(0)
+    if high is None:
+        return None
+    low = down[0] if down else high
+    up, _ = part.band(1, zpd=(low + high - 1) // 2)
+    return len(down), len(up)
+
+
+def offset_for_band(part, longest_band, length, unit):
+    """Comparator offset at which longest_band(part) is `length`: the middle of the longest run
+    of offsets that give it, searched in 0.1 mV steps up to 30 mV."""
+    fitting = [step for step in range(1, 301)
+               if longest_band(part.changed(comparator=Comparator(offset=step * 1e-4))) == length]
     if not fitting:
-        raise ValueError(f"no offset gives a {length}-code band")
-    runs, start = [], 0
-    for i in range(1, len(fitting) + 1):
-        if i == len(fitting) or fitting[i] != fitting[i - 1] + 1:
-            runs.append(fitting[start:i])
-            start = i
+        raise ValueError(f"no offset gives a {length}-{unit} band")
+    runs = [[fitting[0]]]
+    for step in fitting[1:]:
+        if step == runs[-1][-1] + 1:
+            runs[-1].append(step)
+        else:
+            runs.append([step])
     longest = max(runs, key=len)
     return longest[len(longest) // 2] * 1e-4
+
+
+def band_offset(part, length):
+    """Comparator offset whose longer impedance band, of the pull-down pass and of the pull-up
+    pass at the code the loop takes, is `length` codes."""
+    def longest(model):
+        lengths = impedance_band_lengths(model)
+        return None if lengths is None else max(lengths)
+    return offset_for_band(part, longest, length, "code")
 
 
 async def case_band_limit(bench, corner):
@@ -742,12 +754,10 @@ async def case_zcal_timeout_minimum(bench):
 
 def impedance_bands(part):
     """Bands of the pull-down pass and of the pull-up pass at the code the loop takes."""
-    down, high = part.band(0)
-    if high is None:
+    lengths = impedance_band_lengths(part)
+    if lengths is None:
         raise ValueError("the pull-down pass reaches no code past the target")
-    low = down[0] if down else high
-    up, _ = part.band(1, zpd=(low + high - 1) // 2)
-    return len(down), len(up)
+    return lengths
 
 
 def trim_group(code):
@@ -774,20 +784,8 @@ def trim_bands(part, codes=ffe.NOMINAL_LEVELS):
 
 
 def trim_band_offset(part, length):
-    """Comparator offset whose longest level-trim band at the nominal codes is `length` taps: the
-    middle of the longest run of offsets that give it, searched in 0.1 mV steps up to 30 mV."""
-    fitting = [step for step in range(1, 301)
-               if max(trim_bands(part.changed(comparator=Comparator(offset=step * 1e-4)))) == length]
-    if not fitting:
-        raise ValueError(f"no offset gives a {length}-tap band")
-    runs = [[fitting[0]]]
-    for step in fitting[1:]:
-        if step == runs[-1][-1] + 1:
-            runs[-1].append(step)
-        else:
-            runs.append([step])
-    longest = max(runs, key=len)
-    return longest[len(longest) // 2] * 1e-4
+    """Comparator offset whose longest level-trim band at the nominal codes is `length` taps."""
+    return offset_for_band(part, lambda model: max(trim_bands(model)), length, "tap")
 
 
 async def trim_only(bench, corner, model):
