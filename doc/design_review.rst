@@ -621,10 +621,12 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
      - The ladder has no tap within 60 mV of vdd/2, so decisions at whole codes cannot
        split a half code. The pull-down keeps the lower code, and its lost half code is
        carried into the pull-up's crossing before it is rounded, so the pull-up aims at
-       the precision resistor. The error is a stated bound, over offsets up to 8.1 mV
-       on all five tables: zpd -0.97 to +0.60 of its crossing, zpu within 1.03 of its
-       crossing of the resistor, Zdiff -1.24 to +1.51 ohm in the model.
-     - `make zcal-error` (commit 1ab33ab) and logic-bench cases zcal_crossings and
+       the precision resistor. The error is a stated bound, over offsets up to 9.6 mV
+       (past the 9.43 mV that the stuck limit lets through) on all five tables: zpd
+       -0.97 to +0.59 of its crossing, zpu -1.03 to +1.08 of its crossing of the
+       resistor, Zdiff -1.24 to +1.51 ohm in the model.
+     - `make zcal-error` (offsets to 8.1 mV on commit 1ab33ab, to 9.6 mV with the
+       figures above) and logic-bench cases zcal_crossings and
        zcal_fraction on every corner's and crossing's tables; the old loop failed 9
        checks on each crossing. Zero-offset codes from blocks_rtl: 21 / 20 and 8 / 10
        at the crossings (20 / 20 and 7 / 10 before). The blocks bench on its measured

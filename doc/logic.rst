@@ -231,7 +231,8 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   pull-down at that code.
 - Impedance error: zpd lies between one code below its crossing and 0.65 of a code
   above it, and zpu within 1.1 codes of its crossing of the precision resistor, for
-  any comparator offset up to 8.1 mV. The excess over half a code above comes from
+  any comparator offset up to 8.1 mV. Up to the 9.43 mV that the stuck limit lets
+  through, zpu stays within 1.15 codes. The excess over half a code above comes from
   the vdd/2 tap's own error (up to 0.23 mV, about 0.06 of a step) and from unequal
   steps at the two ends of a long band. The model puts the resulting change of Zdiff
   within -1.3 and +1.6 ohm, and the two legs can differ by about a code either way.
@@ -434,10 +435,14 @@ benches/zcal_error.py (`make zcal-error`, outside CI) bounds the impedance loop'
 error. It builds the five tables as the bench does, places the pull-down's crossing
 at 100 points across two codes and the pull-up's crossing of the precision resistor
 at 20 points across one, and runs model.calib's copy of the loop's rule at
-comparator offsets from -8.1 to +8.1 mV in 0.2 mV steps. The Zdiff change is the
+comparator offsets from -9.6 to +9.6 mV in 0.2 mV steps. The Zdiff change is the
 model's, at DC, with slice units a sixteenth of the replica legs at the codes taken,
 against both legs at the resistor's conductance, worst of the levels 0, 21, 42 and
-63. The run on commit 1ab33ab took 721 CPU seconds and gave:
+63. The run on the tables of the logic bench run on commit 0dfe614, with the search's
+offsets raised to 9.6 mV in the commit that carries these figures, took 633 CPU seconds
+and gave the figures below. An earlier run on commit 1ab33ab, with offsets to 8.1 mV,
+gave zpu within -1.03 to +1.03 codes of the resistor's crossing and a Zdiff change of
+-1.24 to +1.51 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -450,27 +455,27 @@ against both legs at the resistor's conductance, worst of the levels 0, 21, 42 a
    * - typ
      - -0.93 to +0.55
      - -0.98 to +1.03
-     - -1.03 to +0.96
+     - -1.03 to +0.99
      - -1.05 to +1.32
    * - slow
-     - -0.95 to +0.55
-     - -0.98 to +1.03
+     - -0.95 to +0.59
+     - -0.98 to +1.08
      - -1.02 to +0.98
-     - -0.90 to +1.17
+     - -0.99 to +1.17
    * - fast
      - -0.95 to +0.59
-     - -0.98 to +1.03
-     - -1.02 to +0.96
+     - -0.98 to +1.08
+     - -1.02 to +1.01
      - -1.24 to +1.51
    * - slow_cold
-     - -0.93 to +0.55
+     - -0.93 to +0.57
      - -1.03 to +1.03
      - -1.02 to +0.94
-     - -0.96 to +1.25
+     - -0.99 to +1.25
    * - fast_hot_low
      - -0.97 to +0.53
      - -0.98 to +0.98
-     - -1.00 to +0.98
+     - -1.00 to +1.00
      - -1.10 to +1.44
 
 The grids are 0.02 code for the pull-down and 0.05 code for the pull-up, so an edge
