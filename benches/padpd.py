@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """tx_pgen's discharge pull-down seen at the pad: two T segment sides with and without it.
 
-python3 benches/padpd.py typ|slow|fast|slow_cold|fast_hot_low|ss_bcs|ff_wcs
+python3 benches/padpd.py typ|slow|fast|slow_cold|fast_hot_low|ss_bcs|ff_wcs|sf_low_cold|...
 """
 
 import re
@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spice  # noqa: E402
-from crossed import CROSSINGS  # noqa: E402
+from crossed import SETTINGS  # noqa: E402
 from model import ffe  # noqa: E402
 
 UI = 400e-12
@@ -32,10 +32,13 @@ VARIANTS = ("pd", "nopd")
 SIDES = ("p", "n")
 
 # tb_leg's codes for 50 ohm a pad (pull-up, pull-down), at the crossings from its
-# runs there (design review, Crossed corners)
+# runs there (design review, Crossed corners), and at the skewed corners from
+# python3 benches/crossed.py --bench tb_leg --skewed
 TRIM = {"typ": (15, 14), "slow": (25, 25), "fast": (6, 6),
-        "slow_cold": (22, 21), "fast_hot_low": (9, 11), "ss_bcs": (12, 12), "ff_wcs": (19, 19)}
-SETTINGS = {**spice.CORNERS, **CROSSINGS}
+        "slow_cold": (22, 21), "fast_hot_low": (9, 11), "ss_bcs": (12, 12), "ff_wcs": (19, 19),
+        "sf_low_cold": (13, 14), "sf_low_hot": (16, 18), "sf_high_cold": (13, 13),
+        "sf_high_hot": (15, 17), "fs_low_cold": (15, 14), "fs_low_hot": (18, 17),
+        "fs_high_cold": (14, 13), "fs_high_hot": (17, 16)}
 
 
 # PATTERN
@@ -210,7 +213,11 @@ def slot_edges(t, v, slots, threshold, t_first=FIRST_SLOT, ui=UI):
     t = np.asarray(t, dtype=float)
     times, directions = crossings(t, v, threshold)
     keep = times > t_first
-    times, directions = times[keep], directions[keep]
+    return pattern_edges(times[keep], directions[keep], slots, t[-1], t_first, ui)
+
+
+def pattern_edges(times, directions, slots, t_end, t_first=FIRST_SLOT, ui=UI):
+    """Crossings matched one to one, in order and direction, to the changes of slots."""
     changes = [n for n in range(1, len(slots)) if slots[n] != slots[n - 1]]
     if len(times) != len(changes):
         raise ValueError(f"{len(times)} crossings for {len(changes)} changes of the pattern")
@@ -222,7 +229,7 @@ def slot_edges(t, v, slots, threshold, t_first=FIRST_SLOT, ui=UI):
     errors = times - (t_first + np.array(changes) * ui)
     if errors.max() - errors.min() > ui / 2:
         raise ValueError("crossings do not follow the pattern's timing")
-    if t[-1] < t_first + len(slots) * ui + errors.mean():
+    if t_end < t_first + len(slots) * ui + errors.mean():
         raise ValueError("waveform ends before the pattern")
     return {n: (time, direction) for n, time, direction in zip(changes, times, directions)}
 
@@ -300,6 +307,52 @@ def handover_gaps(t, lines, bits, threshold, t_first=FIRST_SLOT, ui=UI):
     return gaps
 
 
+def differential_figures(t, vp, vn, bits, t_first=FIRST_SLOT + PREAMBLE * UI, ui=UI):
+    """Edges of padp less padn at zero over the bits, and the common mode's excursion there.
+
+    Both pads rest low before and after the bits, where the difference sits at
+    zero and its noise would cross it. An edge is therefore the one zero crossing
+    between an excursion past half the low level and one past half the high level.
+    """
+    bits = np.asarray(bits, dtype=int)
+    if len(bits) < 2 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a sequence of 0 and 1")
+    t, vp = checked(t, vp)
+    if len(vn) != len(t):
+        raise ValueError("padp and padn have different lengths")
+    _, vn = checked(t, vn)
+    difference = vp - vn
+    high, low = np.percentile(difference, 95), np.percentile(difference, 5)
+    if not high > 0 > low:
+        raise ValueError("padp less padn does not swing both ways")
+
+    # one zero crossing between opposite excursions, none inside a run
+    state = np.where(difference > high / 2, 1, np.where(difference < low / 2, -1, 0))
+    settled = np.nonzero(state)[0]
+    above = difference > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    after = np.searchsorted(settled, index, side="right")
+    inside = (after > 0) & (after < len(settled))
+    index, after = index[inside], after[inside]
+    if np.any(state[settled[after - 1]] == state[settled[after]]):
+        raise ValueError("padp less padn crosses zero inside a run")
+    if len(np.unique(after)) != len(after):
+        raise ValueError("padp less padn crosses zero more than once in an edge")
+    fraction = -difference[index] / (difference[index + 1] - difference[index])
+    times = t[index] + fraction * (t[index + 1] - t[index])
+    directions = np.where(above[index + 1], 1, -1)
+    edges = pattern_edges(times, directions, bits, t[-1], t_first, ui)
+    result = edge_figures(edges, t_first, ui)
+
+    # common mode from the middle of the first bit to the middle of the last
+    start = t_first + 0.5 * ui + result["delay"]
+    end = t_first + (len(bits) - 0.5) * ui + result["delay"]
+    inside = (t >= start) & (t <= end)
+    common = 0.5 * (vp[inside] + vn[inside])
+    result["common_mode_pp"] = common.max() - common.min()
+    return result
+
+
 def worst(per_side):
     """Worst of the two sides: largest spread, jitter, dip and gap, smallest eye."""
     smallest = {"eye_height", "eye_width", "swing", "gap_min"}
@@ -355,6 +408,11 @@ def figures(folder, bits, vdd, current):
                                                slots, vdd / 2))
             for key in ("dcd", "edge_spread"):
                 results[f"{variant}_{side}_merged_{key}_ps"] = 1e12 * at_merge[key]
+        difference = differential_figures(t, pads[:, v_index * len(SIDES)],
+                                          pads[:, v_index * len(SIDES) + 1], bits)
+        for key in ("delay", "dcd", "edge_spread", "rise_spread", "fall_spread"):
+            results[f"{variant}_diff_{key}_ps"] = 1e12 * difference[key]
+        results[f"{variant}_common_mode_pp_mv"] = 1e3 * difference["common_mode_pp"]
         for key, value in worst(per_side).items():
             scale = 1e3 if key in ("eye_height", "swing", "run_dip") else 1e12
             unit = "mv" if scale == 1e3 else "ps"

@@ -108,6 +108,78 @@ def test_missing_or_garbled_waveform_fails(damage):
         padpd.pad_figures(t, v, SLOTS)
 
 
+BITS = SLOTS[padpd.PREAMBLE:]
+DATA = T0 + padpd.PREAMBLE * UI
+
+
+def side_offsets(slots, rise, fall):
+    """Every rising edge of a side late by rise and every falling one by fall."""
+    return {n: rise if slots[n] else fall for n in changes(slots)}
+
+
+def pair(p_fall, n_fall, p_rise=0.0, n_rise=0.0):
+    """padp with the bits and padn with their complement, both low outside them."""
+    slots_p, slots_n = padpd.side_bits(BITS, "p"), padpd.side_bits(BITS, "n")
+    t, vp = wave(slots_p, side_offsets(slots_p, p_rise, p_fall))
+    _, vn = wave(slots_n, side_offsets(slots_n, n_rise, n_fall))
+    return t, vp, vn
+
+
+def test_differential_edges_sit_midway_between_the_sides():
+    # differential rise: padp rises at 0, padn falls 2 ps late; fall: padp 8 ps late, padn at 0
+    t, vp, vn = pair(8 * PS, 2 * PS)
+    figures = padpd.differential_figures(t, vp, vn, BITS)
+    assert figures["dcd"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert figures["delay"] == pytest.approx(DELAY + 2.5 * PS, abs=0.5 * PS)
+    assert figures["edge_spread"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert figures["rise_spread"] == pytest.approx(0, abs=0.05 * PS)
+    # common mode rises while padp falls late: half the swing times 8 of the 30 ps ramp
+    assert figures["common_mode_pp"] == pytest.approx(0.5 * (HIGH - LOW) * 8 / 30, abs=1e-3)
+    single = padpd.pad_figures(t, vp, padpd.side_bits(BITS, "p"))
+    assert single["dcd"] == pytest.approx(8 * PS, abs=0.05 * PS)
+
+
+def test_differential_sign_follows_padp_less_padn():
+    t, vp, vn = pair(2 * PS, 8 * PS)
+    assert padpd.differential_figures(t, vp, vn, BITS)["dcd"] == pytest.approx(-3 * PS, abs=0.05 * PS)
+    with pytest.raises(ValueError):
+        padpd.differential_figures(t, vn, vp, BITS)
+
+
+def test_equal_errors_cancel_in_the_difference_but_not_the_common_mode():
+    t, vp, vn = pair(-6 * PS, -6 * PS)
+    figures = padpd.differential_figures(t, vp, vn, BITS)
+    assert figures["dcd"] == pytest.approx(0, abs=0.05 * PS)
+    assert figures["delay"] == pytest.approx(DELAY - 3 * PS, abs=0.05 * PS)
+    assert figures["common_mode_pp"] == pytest.approx(0.5 * (HIGH - LOW) * 6 / 30, abs=1e-3)
+
+
+def test_differential_rises_late_against_falls():
+    t, vp, vn = pair(0, 0, p_rise=4 * PS, n_rise=10 * PS)
+    figures = padpd.differential_figures(t, vp, vn, BITS)
+    # rise midway between 4 and 0 ps, fall midway between 0 and 10 ps
+    assert figures["dcd"] == pytest.approx(3 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "flat", "lengths", "glitch"])
+def test_garbled_pair_fails(damage):
+    t, vp, vn = pair(4 * PS, 4 * PS)
+    if damage == "nan":
+        vn[7000] = np.nan
+    elif damage == "short":
+        t, vp, vn = t[: len(t) // 2], vp[: len(vp) // 2], vn[: len(vn) // 2]
+    elif damage == "flat":
+        vn = np.full_like(vn, LOW)
+    elif damage == "lengths":
+        vn = vn[:-10]
+    elif damage == "glitch":
+        # padp dips below padn between two ones, short of padn's high level
+        centre = DATA + 3 * UI + DELAY
+        vp = vp - 0.7 * (np.abs(t - centre) < 10 * PS)
+    with pytest.raises(ValueError):
+        padpd.differential_figures(t, vp, vn, BITS)
+
+
 def pulse_lines(bits, gaps):
     """Four pulse lines; the pulse of slot n opens gaps[n] after the one before it closes."""
     t = np.arange(0, T0 + (len(bits) + 2) * UI, 1e-12)
