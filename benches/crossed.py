@@ -23,6 +23,18 @@ CROSSINGS = {
     "ff_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs"),
 }
 
+# SKEWED PROCESS CORNERS
+# NMOS against PMOS at both supplies and both temperatures. The passives stay typical,
+# because the kit skews them apart from the transistors and the crossings above already
+# move them. Not run by default, so make crossed-corners keeps its four crossings.
+SKEWED = {
+    f"{process}_{supply}_{heat}": dict(process=process, vdd=vdd, temp=temp, res="typ", cap="typ")
+    for process in ("sf", "fs")
+    for supply, vdd in (("low", 1.14), ("high", 1.26))
+    for heat, temp in (("cold", -40), ("hot", 125))
+}
+SETTINGS = {**spice.CORNERS, **CROSSINGS, **SKEWED}
+
 # KEY FIGURES OF EACH BENCH
 FIGURES = {
     "tb_clkbuf": ["window_error", "trunk_skew", "delay_mismatch"],
@@ -34,7 +46,7 @@ FIGURES = {
     "tb_ladder": ["tap_err_high_lsb", "tap_err_low_lsb", "decode_misses", "decode_mid_err_max_mv",
                   "settle_max_ns"],
     "tb_leg": ["zpu_cal", "zpd_cal", "code_spare_after_offset"],
-    "tb_mux41": ["wrong_bits", "edge_spread", "glitch_pct"],
+    "tb_mux41": ["wrong_bits", "edge_spread", "glitch_pct", "dcd"],
     "tb_pgen": ["pd_width", "pd_tfall", "nopd_tfall"],
     "tb_replica": ["zq_code", "rpu_code", "replica_error_down_pct", "replica_error_up_pct"],
     "tb_ser84": ["wrong_bits_1000ps", "capture_margin_1000ps", "hold_droop_1000ps"],
@@ -116,7 +128,7 @@ def run(bench, crossing, ramp=False):
 
     folder = RUNS / f"{name}-{crossing}"
     folder.mkdir(parents=True, exist_ok=True)
-    corner = CROSSINGS[crossing]
+    corner = SETTINGS[crossing]
     header_path = folder / "crossing.spice"
     header_path.write_text(spice.model_header(crossing, corner))
     log_path = folder / f"{name}.log"
@@ -160,7 +172,8 @@ def cell(figures, error):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", action="append", help="tb_X, repeatable; default every tb_*.sp")
-    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
+    parser.add_argument("--crossing", action="append", choices=list(SETTINGS))
+    parser.add_argument("--skewed", action="store_true", help="the eight skewed process corners")
     parser.add_argument("--ramped", action="store_true",
                         help="supplies ramped from zero, no operating point and no rshunt")
     parser.add_argument("--report", action="store_true",
@@ -168,7 +181,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     benches = args.bench or sorted(path.stem for path in (ROOT / "benches").glob("tb_*.sp"))
-    crossings = args.crossing or list(CROSSINGS)
+    crossings = args.crossing or list(SKEWED if args.skewed else CROSSINGS)
 
     # tb_driver takes its codes from tb_leg, so it runs after the others
     benches = sorted(benches, key=lambda bench: bench == "tb_driver")
