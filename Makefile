@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty signoff plots clean
 
 all: netlists venv
 
@@ -84,6 +84,11 @@ cmp-mismatch: netlists venv
 # tb_ser84's earliest and latest launch of d at the three corners and two crossings, outside CI
 ser84-window: netlists venv
 	$(PYTHON) benches/ser84_window.py
+
+# padpd and tb_mux41 at the three corners, four crossings and eight skewed corners, outside CI
+DUTY_WORKERS ?= 4
+pad-duty: netlists venv
+	$(PYTHON) benches/pad_duty.py --workers $(DUTY_WORKERS)
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
