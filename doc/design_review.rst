@@ -643,8 +643,19 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
      - At the kit's skewed process corners the single-ended bit at the pad runs from
        -18.1 ps (sf, 1.14 V, 125 C) to +17.3 ps (fs, 1.14 V, -40 C), and the 4:1
        stage's duty-cycle error reaches +15.1 ps.
-     - Not mended yet.
-     - Open: the differential bit at the pad at those corners (padpd, tb_mux41).
+     - The differential bit, padp less padn at its zero crossings, which is what the
+       link carries, was measured before any circuit change. The two sides err alike,
+       so the difference stays within -0.25 to +1.12 ps at all fifteen corners, with
+       and without the pull-down, against the 10 ps the plan allows a window. No
+       circuit was changed. The single-ended error remains as a common-mode spike at
+       each edge, 14.7 to 41.3 mV peak to peak a side against a swing of 230 to 256 mV,
+       which no row of the specification limits, and the 4:1 stage's own error (+15.1
+       ps at fs, 1.14 V, -40 C) reaches the pads only as that common mode.
+     - `make pad-duty` (benches/pad_duty.py; padpd and tb_mux41 at the three corners,
+       the four crossings and the eight skewed corners, schematic, commit 02b24f2,
+       2,673 CPU s, 0 wrong bits). Tests of the differential measurement on known edges,
+       swapped sides and garbled records (tests/test_padpd.py). Closed by measurement.
+       pad_duty_cycle_crossings has left signoff/pending.
 
 Crossed corners
 ---------------
@@ -686,6 +697,12 @@ HBT, so the headers carry no HBT corner.
      - 1.26 V
      - -40 C
      - wcs
+
+The kit's skewed process corners (sf and fs, each at 1.14 and 1.26 V and at -40 and
+125 C, with typical passives) are a second table in benches/crossed.py, run with
+`crossed.py --skewed`, so that `make crossed-corners` keeps its four crossings. tb_leg
+gave their trim codes (13 to 18 on both loops), and `make pad-duty` runs padpd and tb_mux41
+there (RT9).
 
 The figures below come from one run of `make crossed-corners` on the schematic, with
 the testbenches and cells of this revision, read back from its logs with

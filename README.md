@@ -82,6 +82,7 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Same, falling edges late against rising, padp (padn with the pull-down) | 4.1 / 13.9 ps (4.6) | 0.0 / 16.8 ps (-1.9) | -2.3 / 5.0 ps (-1.8) | same run |
 | Same, hand-over gaps at every run of ones, with and without | -3.2 to 5.1 / -10.7 to -2.4 ps | -2.6 to 10.5 / -14.9 to -1.3 ps | 0.6 to 6.3 / -4.8 to 0.8 ps | same run, at the pulse lines' 50 % points |
 | Same, eye width and height at mid-UI, with and without | 390.5 / 380.7 ps, 242.3 mV both | 386.6 / 372.5 ps, 230.4 / 230.3 mV | 394.7 / 391.2 ps, 255.0 mV both | same run, one 16-unit segment into 50 ohm to vdd/2 |
+| T segment pair at the pad, differential bit (padp less padn at zero), falls late against rises, with / without the pull-down | -0.17 / -0.18 ps | 1.11 / 1.12 ps | -0.19 / -0.21 ps | schematic, `make pad-duty` on commit 02b24f2 (padpd and tb_mux41, 30 runs, 2,673 CPU s); -0.25 to +0.56 ps at the four crossings and the eight skewed corners (sf and fs at 1.14 and 1.26 V, -40 and 125 C, passives typical), where the single-ended bit runs from -18.1 ps (sf, 1.14 V, 125 C) to +17.3 ps (fs, 1.14 V, -40 C). The two sides err alike, so the error leaves the difference and shows as a common-mode spike at each edge, 14.7 to 41.3 mV peak to peak a side of 230 to 256 mV swing (no limit in the specification) |
 | Power of the two tx_mux41 of a segment, with and without the pull-down | 677 / 570 uW | 631 / 531 uW | 721 / 610 uW | same run |
 | 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 10.0 ps, 6.5 ps | 0, 10.7 ps, 3.6 ps | 0, 3.7 ps, 1.4 ps | schematic, `benches/tb_mux41.sp`, commit fa94dc8 |
 | Same at slow over five mismatch samples | | wrong bits 0 in every sample, edge spread 12.8 to 22.1 ps, duty-cycle error -0.8 to 6.9 ps | | schematic, tb_mux41 with the kit's mismatch sections, seeds 1 to 5, a design-time script outside the repository |
@@ -96,8 +97,9 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 
 The block benches in the lower rows were run once each at the three corners with
 `python3 benches/spice.py`, outside CI, and `benches/padpd.py` with
-`python3 benches/padpd.py typ|slow|fast` (or one of the four crossings of the design
-review's Crossed corners). Its chains without the pull-down are the same
+`python3 benches/padpd.py typ|slow|fast` (or one of the four crossings or eight skewed
+corners of the design review's Crossed corners); `make pad-duty` runs padpd and tb_mux41
+at all fifteen, four at a time. Its chains without the pull-down are the same
 tx_pgen with Mdis's gate on vss, made from the netlist inside the bench. These rows come
 from runs with the wire estimates of the drawn MSB segment's extraction (18 fF into
 each pre-driver and 190 fF out of it, 12 fF pulse lines, 22 fF on each NOR output of
