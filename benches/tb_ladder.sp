@@ -7,7 +7,8 @@ tx_ladder tap error, settling and current
 * through 1 Tohm, as in the blocks bench.
 .options rshunt=1e12
 
-.param code_from=31 code_to=223 cal=1
+.param code0=31 code1=31 code2=31 code3=31 edge1=0.2n edge2=0.6n edge3=1n
+.param cal_from=1 cal=1
 
 * SUPPLIES, THE LADDER ON ITS OWN
 Vdd vdd 0 {vdd}
@@ -15,16 +16,17 @@ Vladder vdd_ladder vdd 0
 Vss vss 0 0
 
 * TAP SELECT FROM THE LOGIC, 1 KOHM AND 50 PS EDGES
+* Up to three edges: code0 to code1 at edge1, code2 at edge2 and code3 at edge3.
 .func bit(code, n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
-Vsel0 sel0s 0 dc {vdd*bit(code_from,0)} PWL(0 {vdd*bit(code_from,0)} 1n {vdd*bit(code_from,0)} 1.05n {vdd*bit(code_to,0)})
-Vsel1 sel1s 0 dc {vdd*bit(code_from,1)} PWL(0 {vdd*bit(code_from,1)} 1n {vdd*bit(code_from,1)} 1.05n {vdd*bit(code_to,1)})
-Vsel2 sel2s 0 dc {vdd*bit(code_from,2)} PWL(0 {vdd*bit(code_from,2)} 1n {vdd*bit(code_from,2)} 1.05n {vdd*bit(code_to,2)})
-Vsel3 sel3s 0 dc {vdd*bit(code_from,3)} PWL(0 {vdd*bit(code_from,3)} 1n {vdd*bit(code_from,3)} 1.05n {vdd*bit(code_to,3)})
-Vsel4 sel4s 0 dc {vdd*bit(code_from,4)} PWL(0 {vdd*bit(code_from,4)} 1n {vdd*bit(code_from,4)} 1.05n {vdd*bit(code_to,4)})
-Vsel5 sel5s 0 dc {vdd*bit(code_from,5)} PWL(0 {vdd*bit(code_from,5)} 1n {vdd*bit(code_from,5)} 1.05n {vdd*bit(code_to,5)})
-Vsel6 sel6s 0 dc {vdd*bit(code_from,6)} PWL(0 {vdd*bit(code_from,6)} 1n {vdd*bit(code_from,6)} 1.05n {vdd*bit(code_to,6)})
-Vsel7 sel7s 0 dc {vdd*bit(code_from,7)} PWL(0 {vdd*bit(code_from,7)} 1n {vdd*bit(code_from,7)} 1.05n {vdd*bit(code_to,7)})
-Vcal cals 0 dc {vdd*cal}
+Vsel0 sel0s 0 dc {vdd*bit(code0,0)} PWL(0 {vdd*bit(code0,0)} {edge1} {vdd*bit(code0,0)} {edge1+50e-12} {vdd*bit(code1,0)} {edge2} {vdd*bit(code1,0)} {edge2+50e-12} {vdd*bit(code2,0)} {edge3} {vdd*bit(code2,0)} {edge3+50e-12} {vdd*bit(code3,0)})
+Vsel1 sel1s 0 dc {vdd*bit(code0,1)} PWL(0 {vdd*bit(code0,1)} {edge1} {vdd*bit(code0,1)} {edge1+50e-12} {vdd*bit(code1,1)} {edge2} {vdd*bit(code1,1)} {edge2+50e-12} {vdd*bit(code2,1)} {edge3} {vdd*bit(code2,1)} {edge3+50e-12} {vdd*bit(code3,1)})
+Vsel2 sel2s 0 dc {vdd*bit(code0,2)} PWL(0 {vdd*bit(code0,2)} {edge1} {vdd*bit(code0,2)} {edge1+50e-12} {vdd*bit(code1,2)} {edge2} {vdd*bit(code1,2)} {edge2+50e-12} {vdd*bit(code2,2)} {edge3} {vdd*bit(code2,2)} {edge3+50e-12} {vdd*bit(code3,2)})
+Vsel3 sel3s 0 dc {vdd*bit(code0,3)} PWL(0 {vdd*bit(code0,3)} {edge1} {vdd*bit(code0,3)} {edge1+50e-12} {vdd*bit(code1,3)} {edge2} {vdd*bit(code1,3)} {edge2+50e-12} {vdd*bit(code2,3)} {edge3} {vdd*bit(code2,3)} {edge3+50e-12} {vdd*bit(code3,3)})
+Vsel4 sel4s 0 dc {vdd*bit(code0,4)} PWL(0 {vdd*bit(code0,4)} {edge1} {vdd*bit(code0,4)} {edge1+50e-12} {vdd*bit(code1,4)} {edge2} {vdd*bit(code1,4)} {edge2+50e-12} {vdd*bit(code2,4)} {edge3} {vdd*bit(code2,4)} {edge3+50e-12} {vdd*bit(code3,4)})
+Vsel5 sel5s 0 dc {vdd*bit(code0,5)} PWL(0 {vdd*bit(code0,5)} {edge1} {vdd*bit(code0,5)} {edge1+50e-12} {vdd*bit(code1,5)} {edge2} {vdd*bit(code1,5)} {edge2+50e-12} {vdd*bit(code2,5)} {edge3} {vdd*bit(code2,5)} {edge3+50e-12} {vdd*bit(code3,5)})
+Vsel6 sel6s 0 dc {vdd*bit(code0,6)} PWL(0 {vdd*bit(code0,6)} {edge1} {vdd*bit(code0,6)} {edge1+50e-12} {vdd*bit(code1,6)} {edge2} {vdd*bit(code1,6)} {edge2+50e-12} {vdd*bit(code2,6)} {edge3} {vdd*bit(code2,6)} {edge3+50e-12} {vdd*bit(code3,6)})
+Vsel7 sel7s 0 dc {vdd*bit(code0,7)} PWL(0 {vdd*bit(code0,7)} {edge1} {vdd*bit(code0,7)} {edge1+50e-12} {vdd*bit(code1,7)} {edge2} {vdd*bit(code1,7)} {edge2+50e-12} {vdd*bit(code2,7)} {edge3} {vdd*bit(code2,7)} {edge3+50e-12} {vdd*bit(code3,7)})
+Vcal cals 0 dc {vdd*cal_from} PWL(0 {vdd*cal_from} 1n {vdd*cal_from} 1.05n {vdd*cal})
 Rsel0 sel0s sel0 1k
 Rsel1 sel1s sel1 1k
 Rsel2 sel2s sel2 1k
@@ -37,8 +39,6 @@ Rcal cals cal_en 1k
 
 * LADDER, LOADED BY THE SWAP AND AN IDLE COMPARATOR
 Xladder sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal_en tap vdd_ladder vss tx_ladder
-* a second ladder, unloaded as in the blocks bench's decode check, for the mid-rail steps
-Xalone sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal_en alone vdd vss tx_ladder
 Vpad pad 0 {vdd/2}
 Rpad pad a 25
 Vswap swap 0 0
@@ -223,8 +223,10 @@ alter itest dc = 0
 * SETTLING TO AN EIGHTH OF AN LSB AFTER A TAP_SEL EDGE AT 1 NS
 setplot $keep
 let settles = vector(5)*0
-alterparam code_from = 31
-alterparam code_to = 223
+alterparam code0 = 31
+alterparam code1 = 31
+alterparam code2 = 31
+alterparam code3 = 223
 reset
 tran 2p 60n 0 20p
 let final = v(tap)[length(v(tap)) - 1]
@@ -234,8 +236,10 @@ let {$keep}.settles[0] = (t_settle - 1.025e-9)*1e9
 setplot $keep
 let settle = settles[0]
 echo "settle_0_to_3_ns = $&settle"
-alterparam code_from = 223
-alterparam code_to = 31
+alterparam code0 = 223
+alterparam code1 = 223
+alterparam code2 = 223
+alterparam code3 = 31
 reset
 tran 2p 60n 0 20p
 let final = v(tap)[length(v(tap)) - 1]
@@ -245,8 +249,10 @@ let {$keep}.settles[1] = (t_settle - 1.025e-9)*1e9
 setplot $keep
 let settle = settles[1]
 echo "settle_3_to_0_ns = $&settle"
-alterparam code_from = 31
-alterparam code_to = 39
+alterparam code0 = 31
+alterparam code1 = 31
+alterparam code2 = 31
+alterparam code3 = 39
 reset
 tran 2p 60n 0 20p
 let final = v(tap)[length(v(tap)) - 1]
@@ -256,8 +262,10 @@ let {$keep}.settles[2] = (t_settle - 1.025e-9)*1e9
 setplot $keep
 let settle = settles[2]
 echo "settle_one_lsb_ns = $&settle"
-alterparam code_from = 31
-alterparam code_to = 63
+alterparam code0 = 31
+alterparam code1 = 31
+alterparam code2 = 31
+alterparam code3 = 63
 reset
 tran 2p 60n 0 20p
 let final = v(tap)[length(v(tap)) - 1]
@@ -267,8 +275,10 @@ let {$keep}.settles[3] = (t_settle - 1.025e-9)*1e9
 setplot $keep
 let settle = settles[3]
 echo "settle_0_to_mid_ns = $&settle"
-alterparam code_from = 223
-alterparam code_to = 255
+alterparam code0 = 223
+alterparam code1 = 223
+alterparam code2 = 223
+alterparam code3 = 255
 reset
 tran 2p 60n 0 20p
 let final = v(tap)[length(v(tap)) - 1]
@@ -281,82 +291,99 @@ echo "settle_3_to_mid_ns = $&settle"
 let settle = vecmax(settles)
 echo "settle_max_ns = $&settle"
 
-* DECODE AT MID-RAIL: THE TAP AGAINST ITS STRING NODE 62.72 NS AFTER THE EDGE
-* This is 0.98 of the logic's 64 ns strobe period, as the blocks bench reads it, and
-* the tap must be within half a step (vdd/2016). Levels 1 and 2 end near vdd/2, where
-* a single-device switch is weakest at ss and -40 C; 63 and 191 take the direct gate.
-* Steps across the levels are judged on the unloaded ladder, as in the blocks bench.
-* One-step moves are judged on the loaded ladder, because the sweep reaches the flip
-* point in single steps and the comparator's input has to settle with it.
+* DECODE AT MID-RAIL: THE HOLD NODE AT THE LOGIC'S STROBE
+* The steps of tx_ltrim and tx_zcal, in ck312 cycles (3.2 ns) from the tap_sel or
+* cal_en edge to the rise of the strobe that reads it:
+*   sweep step {g, c} to {g, c+1}, with the swap back to straight: 17 cycles (54.4 ns)
+*   pad change: {g, c} to {3-g, c} as READ_N starts, then {3-g, 0} a cycle later as
+*   the sweep restarts: 18 and 17 cycles
+*   level change: {3-g, c} to {g, c} as STORE starts, {g', c} as HOLD starts (five
+*   cycles later, or after the search when the candidates follow the nominal codes),
+*   then {g', 0} as the sweep restarts after HOLD_SETTLE: 1043 and 17 cycles
+*   ladder enable: cal_en rises with tap_sel at 63, 18 cycles before the first pads-up
+*   strobe when the impedance loop is skipped (19 before its first strobe otherwise),
+*   and tap_sel stays at 63 until HOLD
+* The comparator decides on its hold node, so the check reads xcmp.hn against the
+* string node of the last code. The swap is held straight, so the hold node starts
+* from the last tap, not from the pad level that a swapped read leaves on it. The
+* limit is half a step (vdd/2016). Groups 1 and 2 end near vdd/2, where a single-device
+* switch is weakest at ss and -40 C. The sweep cases take the tap nearest vdd/2 in each
+* group and the octet and half-group carries of groups 1 and 2. While tap_sel[2:0] is 7
+* every group's last octet node sits on vdd/2 (its tap 63), so the carries into that
+* octet (119 to 120, 183 to 184) also move it some 60 mV. The hold cases end on the
+* 62-tap restart of groups 1 and 2.
 setplot $keep
-let pairs = vector(18)
-let pairs[0] = 73
-let pairs[1] = 146
-let pairs[2] = 31
-let pairs[3] = 128
-let pairs[4] = 223
-let pairs[5] = 126
-let pairs[6] = 0
-let pairs[7] = 63
-let pairs[8] = 223
-let pairs[9] = 191
-let pairs[10] = 145
-let pairs[11] = 146
-let pairs[12] = 129
-let pairs[13] = 128
-let pairs[14] = 125
-let pairs[15] = 126
-let pairs[16] = 62
-let pairs[17] = 63
-let errors_mid = vector(9)*0
+compose first values 61 95 119 125 128 135 159 183 192 31 64 126 128 190 223 62 190 63
+compose second values 61 95 119 125 128 135 159 183 192 223 128 190 64 126 31 254 126 63
+compose third values 61 95 119 125 128 135 159 183 192 223 128 190 64 126 31 126 190 63
+compose last values 62 96 120 126 129 136 160 184 193 192 128 128 64 64 0 64 128 63
+compose edges1 values 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.2 1 1 1 1 1 1 1 1 0.2
+compose edges2 values 0.6 0.6 0.6 0.6 0.6 0.6 0.6 0.6 0.6 2.6 2.6 2.6 2.6 2.6 2.6 17 17 0.6
+compose edges3 values 1 1 1 1 1 1 1 1 1 4.2 4.2 4.2 4.2 4.2 4.2 3300.2 3300.2 1
+compose waits values 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 57.6
+compose enables values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0
+let cases = length(first)
+let errors_mid = vector(cases)*0
 let mid_err = 0
+let mid_misses = 0
 let half_step = supply/2016
 let index = 0
-while index < 9
-  let from = pairs[2*index]
-  let to = pairs[2*index + 1]
-  alterparam code_from = $&from
-  alterparam code_to = $&to
-  reset
-  tran 20p 63.8n 0 200p
-  meas tran late_alone find v(alone) at=63.72n
-  meas tran late_loaded find v(tap) at=63.72n
-  let {$keep}.vtap = late_alone
-  if index > 4
-    let {$keep}.vtap = late_loaded
+while index < cases
+  let value = first[index]
+  alterparam code0 = $&value
+  let value = second[index]
+  alterparam code1 = $&value
+  let value = third[index]
+  alterparam code2 = $&value
+  let value = last[index]
+  alterparam code3 = $&value
+  let value = edges1[index]*1e-9
+  alterparam edge1 = $&value
+  let value = edges2[index]*1e-9
+  alterparam edge2 = $&value
+  let value = edges3[index]*1e-9
+  alterparam edge3 = $&value
+  let value = enables[index]
+  alterparam cal_from = $&value
+  let value = (edges3[index] + waits[index])*1e-9
+  set read_at = "$&value"
+  let value = value + 0.1e-9
+  set stop = "$&value"
+  set step_max = 0.2n
+  if edges3[index] > 100
+    set step_max = 1n
   end
+  reset
+  tran 20p $stop 0 $step_max
+  meas tran late find v(xcmp.hn) at=$read_at
+  let {$keep}.vtap = late
   setplot $keep
-  let deviation = vtap - nodes[to]
+  let code = last[index]
+  let deviation = vtap - nodes[code]
   let errors_mid[index] = deviation*1e3
+  if abs(deviation) > half_step
+    let mid_misses = mid_misses + 1
+  end
   if abs(deviation) > abs(mid_err)
     let mid_err = deviation
   end
   let index = index + 1
 end
-let value = errors_mid[0]
-echo "decode_mid_73_146_mv = $&value"
-let value = errors_mid[1]
-echo "decode_mid_31_128_mv = $&value"
-let value = errors_mid[2]
-echo "decode_mid_223_126_mv = $&value"
-let value = errors_mid[3]
-echo "decode_mid_0_63_mv = $&value"
-let value = errors_mid[4]
-echo "decode_mid_223_191_mv = $&value"
-let value = errors_mid[5]
-echo "decode_mid_145_146_loaded_mv = $&value"
-let value = errors_mid[6]
-echo "decode_mid_129_128_loaded_mv = $&value"
-let value = errors_mid[7]
-echo "decode_mid_125_126_loaded_mv = $&value"
-let value = errors_mid[8]
-echo "decode_mid_62_63_loaded_mv = $&value"
+let index = 0
+foreach name decode_mid_sweep_61_62_mv decode_mid_sweep_95_96_mv decode_mid_sweep_119_120_mv decode_mid_sweep_125_126_mv decode_mid_sweep_128_129_mv decode_mid_sweep_135_136_mv decode_mid_sweep_159_160_mv decode_mid_sweep_183_184_mv decode_mid_sweep_192_193_mv decode_mid_pad_31_223_192_mv decode_mid_pad_64_128_mv decode_mid_pad_126_190_128_mv decode_mid_pad_128_64_mv decode_mid_pad_190_126_64_mv decode_mid_pad_223_31_0_mv decode_mid_hold_62_254_126_64_mv decode_mid_hold_190_126_190_128_mv decode_mid_enable_63_mv
+  let value = errors_mid[index]
+  echo "$name = $&value"
+  let index = index + 1
+end
 let value = mid_err*1e3
 let limit = half_step*1e3
 echo "decode_mid_err_max_mv = $&value"
 echo "decode_mid_limit_mv = $&limit"
+echo "decode_mid_misses = $&mid_misses"
+alterparam cal_from = 1
 
 * DISABLED, FROM A FRESH OPERATING POINT AS IN THE LANE
+alterparam cal_from = 0
 alterparam cal = 0
 reset
 op
