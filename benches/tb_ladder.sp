@@ -296,12 +296,12 @@ echo "settle_max_ns = $&settle"
 * cal_en edge to the rise of the strobe that reads it:
 *   sweep step {g, c} to {g, c+1}, with the swap back to straight: 17 cycles (54.4 ns)
 *   pad change: {g, c} to {3-g, c} as READ_N starts, then {3-g, 0} a cycle later as
-*   the sweep restarts: 18 and 17 cycles
+*   the sweep restarts: 58 and 57 cycles, two of them strobe periods of the sweep's lead
 *   level change: {3-g, c} to {g, c} as STORE starts, {g', c} as HOLD starts (five
 *   cycles later, or after the search when the candidates follow the nominal codes),
-*   then {g', 0} as the sweep restarts after HOLD_SETTLE: 1043 and 17 cycles
-*   ladder enable: cal_en rises with tap_sel at 63, 18 cycles before the first pads-up
-*   strobe when the impedance loop is skipped (19 before its first strobe otherwise),
+*   then {g', 0} as the sweep restarts after HOLD_SETTLE: 1083 and 57 cycles
+*   ladder enable: cal_en rises with tap_sel at 63, 78 cycles before the first pads-up
+*   strobe when the impedance loop is skipped (79 before its first strobe otherwise),
 *   and tap_sel stays at 63 until HOLD
 * The comparator decides on its hold node, so the check reads xcmp.hn against the
 * string node of the last code. The swap is held straight, so the hold node starts
@@ -320,7 +320,7 @@ compose last values 62 96 120 126 129 136 160 184 193 192 128 128 64 64 0 64 128
 compose edges1 values 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.2 0.2 1 1 1 1 1 1 1 1 0.2
 compose edges2 values 0.6 0.6 0.6 0.6 0.6 0.6 0.6 0.6 0.6 2.6 2.6 2.6 2.6 2.6 2.6 17 17 0.6
 compose edges3 values 1 1 1 1 1 1 1 1 1 4.2 4.2 4.2 4.2 4.2 4.2 3300.2 3300.2 1
-compose waits values 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 57.6
+compose waits values 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 54.4 182.4 182.4 182.4 182.4 182.4 182.4 182.4 182.4 249.6
 compose enables values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0
 let cases = length(first)
 let errors_mid = vector(cases)*0

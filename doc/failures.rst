@@ -916,3 +916,30 @@ Slice words' window taken from two launches
   from the settled edges, where every held node is also within a tenth of the supply
   of its rail. Over the five corners d must change no earlier than 323 ps (slow) and
   settle by 3275 ps (fast) after the pin edge.
+
+Sweep's first strobe before the tap settles
+-------------------------------------------
+
+- Failed: tb_ladder's mid-rail check read the tap 62.72 ns after each tap_sel edge,
+  and the steps across groups on the ladder alone. Read on the comparator's hold node
+  at the logic's own time (commit 8973dd5, its mid-rail section alone, schematic),
+  every step that starts a sweep missed half a step. At ss, 1.14 V and -40 C the worst
+  pad change (tap_sel 64 to 128) was -16.6 mV off 54.4 ns after the last edge, the
+  worst restart after a hold (190 to 128) 4.16 mV, and the vdd/2 tap -22.8 mV 57.6 ns
+  after cal_en rose (half a step is 0.565 mV). At typical the worst were 2.81 mV (190
+  to 126 to 64), 1.07 mV and -21.1 mV. The one-tap sweep steps passed.
+- Cause: tx_strobe gave a sweep's first strobe the 17 cycles of a one-tap step, but
+  that strobe follows a jump of up to half the supply (a new pad's group, the restart
+  from tap 0) or the ladder just enabled. The tap drives the swap and the comparator's
+  hold capacitors through 16 to 21 kohm, most of it the string's own Thevenin
+  resistance, so a jump needs up to 77 ns at typical and 128 ns at ss, 1.14 V, -40 C
+  to come within half a step, and the string needs 113 and 190.5 ns to bring vdd/2
+  there after cal_en. These times come from the same cases followed to 300 ns in a
+  copy of the deck. A wider mux switch cannot remove the string's share.
+- Fix: tx_strobe runs a lead of whole strobe periods with cmp_clk low before the first
+  strobe after a restart: two in the level trim's sweeps (182.4 ns) and three in the
+  impedance loop's passes and the wait for the pads (about 250 ns after cal_en). Every
+  case of the check is now within half a step at typ, slow, fast and ss, 1.14 V,
+  -40 C, where the worst is 0.50 mV on the one-tap step 119 to 120. The impedance
+  loop's longest run grows from 2564 to 2684 cycles, and the level trim's bound from
+  67,326 to 68,206.

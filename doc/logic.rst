@@ -177,18 +177,19 @@ counts ck312 cycles from its entry and is ended by its time-out register.
      - Smallest N that never ends it
      - Reset value
    * - TIMEOUT_ZCAL
-     - 2564, both passes to code 31 (32 codes of 40 cycles and 2 cycles to hand over)
-     - 2564 (8.20 us)
+     - 2684, both passes to code 31 (a lead of 60 cycles and 32 codes of 40 cycles each,
+       and 2 cycles to hand over)
+     - 2684 (8.59 us)
      - 8192 (26.2 us)
    * - TIMEOUT_WAIT
-     - 20 with the pads already up, the first strobe
-     - 20 (64 ns), plus the time the pads take to come up
+     - 80 with the pads already up, the first strobe after its lead
+     - 80 (256 ns), plus the time the pads take to come up
      - 1024 (3.28 us)
    * - TIMEOUT_LTRIM
-     - 67,328 from the end of the wait, with all eleven codes read and every sweep to tap
-       62: eleven readings of 6074 (a 1025-cycle hold, two sweeps of 2522, a 5-cycle
+     - 68,208 from the end of the wait, with all eleven codes read and every sweep to tap
+       62: eleven readings of 6154 (a 1025-cycle hold, two sweeps of 2562, a 5-cycle
        store), 28 search entries of 17, 4 closes of 9 and 2 decisions
-     - 67,326 (215.4 us)
+     - 68,206 (218.3 us)
      - 262,144 (838.9 us)
    * - TIMEOUT_LUT
      - 512, eight cycles an entry
@@ -208,8 +209,14 @@ for one cycle, cmp_out read one edge after the edge that ends it, and tap_sel,
 cmp_swap, cal_sel and the codes changed one edge after the read. The comparator's SR
 latch holds its decision while cmp_clk is low, so a decision has 6.4 ns from the edge
 that raises cmp_clk, which also covers cmp_clk's routed delay to the comparator (at
-most 2.2 ns in the SDC). That leaves 54.4 ns for the ladder's tap, which settles in
-43.4 ns at worst.
+most 2.2 ns in the SDC). That leaves 54.4 ns (17 cycles) for the ladder's tap and the
+comparator's hold node after a one-tap step of a sweep.
+A sweep's first strobe reads after a jump of the tap (a new pad's group, the restart
+from tap 0, or the ladder just enabled), which takes longer. The strobe timer then
+runs a lead of whole periods with cmp_clk low before its first strobe: two in the
+level trim's sweeps (57 cycles, 182.4 ns) and three in the impedance loop's passes and
+the wait for the pads (77 cycles), since cal_en rises one or two cycles before they
+start. tb_ladder reads every such step at its own time.
 After a new held DAC code the trim waits 1024 cycles before its sweep, because the
 channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1.61 us
 (benches/settle.py, on the driver's leg conductances).
@@ -425,7 +432,7 @@ step and count inside tx_logic at every edge.
      - TIMEOUT_LUT 512, then 511, taps -8, 40, -16
      - no flag and slice words equal to the model's FFE, then the LUT flag
    * - zcal_timeout_minimum
-     - comparator stuck high, TIMEOUT_ZCAL 2564, then 2563
+     - comparator stuck high, TIMEOUT_ZCAL 2684, then 2683
      - stuck and both no-fit flags with no time-out, then the impedance time-out flag
 
 The reset test runs tx_logic alone in Icarus and counts output bits that are unknown

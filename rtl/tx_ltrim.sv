@@ -113,7 +113,16 @@ module tx_ltrim (
     // A good comparator exceeds 14.6 mV of own offset at any of the four group common modes in
     // 0.1 % of parts (upper 95 % bound of its sigma at vdd/4 over 30 mismatch seeds), and that band
     // of 29.1 mV covers at most 26 taps of vdd/1008 at 1.14 V. A stuck comparator disagrees at all 63.
-    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(26), .PERIOD(PERIOD)) sweep (
+    // A sweep starts on a new group (pad change) or restarts from tap 0 (after a hold), a jump
+    // of up to half the supply at the tap. At ss, 1.14 V and -40 C the comparator's hold node
+    // took up to 128 ns to come within half a tap step (tb_ladder's pad change from 64 to 128,
+    // followed past its strobe), so two more periods pass before the first strobe (182.4 ns).
+    localparam int SWEEP_LEAD = 2;
+    // With the impedance loop skipped, cal_en rises a cycle before the pads-up wait starts, and
+    // the ladder's string took 190.5 ns to bring vdd/2 within half a step at ss, 1.14 V, -40 C.
+    localparam int WAIT_LEAD = 3;
+
+    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(26), .PERIOD(PERIOD), .LEAD(SWEEP_LEAD)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(1'b0),
@@ -133,7 +142,7 @@ module tx_ltrim (
     // PADS-UP STROBE
     logic       wait_clk;
 
-    tx_strobe #(.PERIOD(PERIOD)) wait_strobe (
+    tx_strobe #(.PERIOD(PERIOD), .LEAD(WAIT_LEAD)) wait_strobe (
         .clk, .rst_n,
         .restart(state == IDLE && start && !abort),
         .run(state == WAIT_UP && !abort),

@@ -3,7 +3,8 @@ module tx_sweep #(
     parameter int WIDTH      = 5,
     parameter int LAST       = 31,
     parameter int BAND_LIMIT = 6,      // more codes than this in the offset band means a stuck comparator
-    parameter int PERIOD     = 20      // cycles from one strobe to the next
+    parameter int PERIOD     = 20,     // cycles from one strobe to the next
+    parameter int LEAD       = 0       // whole periods added before the first strobe of a sweep
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -30,7 +31,7 @@ module tx_sweep #(
     logic [WIDTH:0]   band;
     logic             past;
 
-    tx_strobe #(.PERIOD(PERIOD)) strobe (
+    tx_strobe #(.PERIOD(PERIOD), .LEAD(LEAD)) strobe (
         .clk, .rst_n,
         .restart(start && !abort),
         .run(busy && !abort),

@@ -41,7 +41,10 @@ module tx_zcal (
     // of its sigma over 30 mismatch seeds), and that band of 18.9 mV covers at most 7 codes of the
     // smallest zq or rpu step on the corner tables (3.05 mV at ss, 1.14 V, -40 C). A stuck
     // comparator disagrees at all 32 codes.
-    tx_sweep #(.WIDTH(5), .LAST(31), .BAND_LIMIT(7)) sweep (
+    // cal_en rises two cycles before the first pass starts, and the ladder's string took 190.5 ns
+    // to bring its vdd/2 tap within half a step at ss, 1.14 V, -40 C, so each pass waits three
+    // more periods before its first strobe.
+    tx_sweep #(.WIDTH(5), .LAST(31), .BAND_LIMIT(7), .LEAD(3)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(state == PULL_UP),

@@ -563,7 +563,7 @@ TIMEOUT_FLAGS = ("timed_out_zcal", "timed_out_wait", "timed_out_ltrim", "timed_o
 TIMEOUT_EXTRA_EDGES = 2
 LOWERED_EDGES = 4
 LUT_TIMEOUT_MINIMUM = 512
-ZCAL_TIMEOUT_MINIMUM = 2564                     # both passes to code 31
+ZCAL_TIMEOUT_MINIMUM = 2684                     # both passes to code 31
 
 REGISTER_ZCODES = (12, 19)                      # zpu, zpd, away from every corner's targets
 REGISTER_LEVELS = (1, 22, 43, 62)
