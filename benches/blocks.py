@@ -68,7 +68,7 @@ def ladder_table(folder, vdd, cells):
     figures = spice.run(decks.ladder_deck(vdd, cells), folder, "ladder")
     table = bm.ladder_table(figures, vdd)
     deviation = bm.decode_check(folder / "decode.dat", decks.DECODE_CODES, decks.DECODE_HOLD,
-                                table, vdd)
+                                table, vdd, decks.DECODE_READ)
     return table, deviation
 
 

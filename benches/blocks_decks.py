@@ -390,6 +390,9 @@ HALF_TAP = 63                 # j of the vdd/2 tap in every group
 # states of tap_sel[7:3]; 255 takes the direct vdd/2 gate.
 DECODE_CODES = (0, 73, 146, 219, 36, 109, 182, 255)
 DECODE_HOLD = 64e-9           # s a code, the logic's strobe period
+# The logic strobes 54.4 ns after a one-tap step. These steps cross groups, which the
+# logic reads only after a lead (182.4 ns), so this read is the stricter one.
+DECODE_READ = 54.4e-9         # s from a code's change to its read
 
 
 def tap_node(code):

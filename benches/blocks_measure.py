@@ -57,12 +57,15 @@ def ladder_table(figures, vdd):
     return table
 
 
-def decode_check(path, codes, hold, table, vdd):
-    """Worst deviation of the tap from its code's string node, late in each hold of the decode run.
+def decode_check(path, codes, hold, table, vdd, read):
+    """Worst deviation of the tap from its code's string node, read after each change of the decode run.
 
-    A wrong selection lands at least one step (vdd/1008) away, so a tap more than
-    half a step from its node fails the check.
+    Each code is held for hold and read read seconds after its change. A wrong
+    selection lands at least one step (vdd/1008) away, so a tap more than half a
+    step from its node fails the check.
     """
+    if not 0 < read <= hold:
+        raise ValueError(f"a read {read} s after the change must fall within the {hold} s hold")
     codes = list(codes)
     data = np.loadtxt(Path(path), ndmin=2)
     if data.ndim != 2 or data.shape[1] != 2 or len(data) < 2 * len(codes):
@@ -70,7 +73,7 @@ def decode_check(path, codes, hold, table, vdd):
     t, v = data[:, 0], data[:, 1]
     if not np.all(np.isfinite(data)) or np.any(np.diff(t) <= 0):
         raise ValueError(f"{path}: not a finite rising time record")
-    late = (np.arange(len(codes)) + 0.98) * hold
+    late = np.arange(len(codes)) * hold + read
     if t[-1] < late[-1]:
         raise ValueError(f"{path}: the record stops before the last code")
     deviation = np.interp(late, t, v) - np.asarray(table)[codes]

@@ -250,9 +250,10 @@ def test_ladder_table_refuses_missing_or_garbled_nodes():
 
 CODES = (0, 73, 146, 219, 36, 109, 182, 255)
 HOLD = 64e-9
+READ = 54.4e-9
 
 
-def decode_record(path, values, tau=5e-9, points=200):
+def decode_record(path, values, tau=3e-9, points=200):
     """Tap settling to each value in turn with time constant tau."""
     t = np.linspace(0, len(values) * HOLD, len(values) * points + 1)
     k = np.minimum((t // HOLD).astype(int), len(values) - 1)
@@ -268,11 +269,28 @@ def test_decode_check_known_deviation(tmp_path):
     values = table[list(CODES)].copy()
     values[3] += 0.2e-3
     path = decode_record(tmp_path / "decode.dat", values)
-    assert bm.decode_check(path, CODES, HOLD, table, VDD) == pytest.approx(0.2e-3, abs=1e-6)
+    assert bm.decode_check(path, CODES, HOLD, table, VDD, READ) == pytest.approx(0.2e-3, abs=1e-6)
     values = table[list(CODES)].copy()
     values[6] -= 0.3e-3
     path = decode_record(tmp_path / "other.dat", values)
-    assert bm.decode_check(path, CODES, HOLD, table, VDD) == pytest.approx(-0.3e-3, abs=1e-6)
+    assert bm.decode_check(path, CODES, HOLD, table, VDD, READ) == pytest.approx(-0.3e-3, abs=1e-6)
+
+
+def test_decode_check_reads_at_its_time_after_each_change(tmp_path):
+    table = ideal_table()
+    values = table[list(CODES)]
+    tau = 7.5e-9
+    path = decode_record(tmp_path / "decode.dat", values, tau=tau, points=2000)
+    residue = (values[:-1] - values[1:]) * np.exp(-READ / tau)
+    expected = residue[np.argmax(np.abs(residue))]
+    assert abs(expected) > 0.2e-3
+    found = bm.decode_check(path, CODES, HOLD, table, VDD, READ)
+    assert found == pytest.approx(expected, rel=0.02)
+    later = bm.decode_check(path, CODES, HOLD, table, VDD, 0.98 * HOLD)
+    assert abs(later) < 0.5 * abs(expected)
+    for read in (0.0, 1.5 * HOLD):
+        with pytest.raises(ValueError, match="within"):
+            bm.decode_check(path, CODES, HOLD, table, VDD, read)
 
 
 def test_decode_check_fails_a_wrong_selection_or_garbled_record(tmp_path):
@@ -280,18 +298,18 @@ def test_decode_check_fails_a_wrong_selection_or_garbled_record(tmp_path):
     values = table[list(CODES)].copy()
     values[2] = table[147]
     with pytest.raises(ValueError, match=r"\[146\]"):
-        bm.decode_check(decode_record(tmp_path / "wrong.dat", values), CODES, HOLD, table, VDD)
+        bm.decode_check(decode_record(tmp_path / "wrong.dat", values), CODES, HOLD, table, VDD, READ)
     values = table[list(CODES)]
     with pytest.raises(ValueError, match="select"):
         bm.decode_check(decode_record(tmp_path / "slow.dat", values, tau=20e-9), CODES, HOLD,
-                        table, VDD)
+                        table, VDD, READ)
     short = np.loadtxt(decode_record(tmp_path / "full.dat", values))[:-300]
     np.savetxt(tmp_path / "short.dat", short)
     with pytest.raises(ValueError, match="stops"):
-        bm.decode_check(tmp_path / "short.dat", CODES, HOLD, table, VDD)
+        bm.decode_check(tmp_path / "short.dat", CODES, HOLD, table, VDD, READ)
     np.savetxt(tmp_path / "three.dat", np.ones((50, 3)))
     with pytest.raises(ValueError):
-        bm.decode_check(tmp_path / "three.dat", CODES, HOLD, table, VDD)
+        bm.decode_check(tmp_path / "three.dat", CODES, HOLD, table, VDD, READ)
 
 
 # COMPARATOR
