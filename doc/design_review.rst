@@ -367,7 +367,7 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        typ, slow and fast the same figure is 117 to 149 uV, equal in every step
        direction, so it is a static difference, not yet separated from settling.
        tb_ladder: every mid-rail step within 0.35 mV of its node (half a step is
-       0.565 mV). The offset sigma rose (cmp_mismatch, open). Locked rows on the
+       0.565 mV) when read 62.72 ns after the edge, later than the logic reads (RT5). The offset sigma rose (cmp_mismatch, open). Locked rows on the
        blocks bench in the CI run of d682165: zdiff_cold 102.2 ohm and rlm_cold 0.9988
        (codes 20/20), zdiff_hot 101.4 ohm and rlm_hot 0.9993 (codes 8/10).
    * - RS2
@@ -567,11 +567,12 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
      - The build is issued on the step's entry, like the other loops' starts. A
        time-out of N now ends its step on edge N + 2 after the entry, so the impedance
        loop, the pads wait and the build get exactly N cycles. The smallest values
-       that never end a good run are 2564 (impedance), 512 (LUT) and a counted bound
-       of 67,326 (level trim), in doc/logic.rst.
+       that never end a good run were 2564 (impedance), 512 (LUT) and a counted bound
+       of 67,326 (level trim), in doc/logic.rst; the strobe timer's lead (RT5) has since
+       made them 2684 and 68,206.
      - Logic-bench cases lut_timeout_minimum (512 no flag and the model's slice words,
        511 flagged) and zcal_timeout_minimum (2564 no flag with a stuck comparator,
-       2563 flagged). Mended.
+       2563 flagged; 2684 and 2683 since RT5). Mended.
    * - RT4
      - The flow bench read neither cmp_clk.rpt nor check_setup.rpt, so no unconstrained
        endpoint or unclocked register could fail it. cmp_clk's output delay of 0 admitted
@@ -593,8 +594,28 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        changes tap_sel 9.6 ns after the strobe rises, so the tap has 54.4 ns. At ss,
        1.14 V, -40 C the 223 to 64 step sits 0.59 mV from its node at 54.4 ns, over
        half a step (0.565 mV).
-     - Not mended yet.
-     - Open: tb_ladder read at the logic's timing on the steps that the logic makes.
+     - tb_ladder now reads the comparator's hold node, on the loaded ladder, at each
+       step's own time before the strobe that reads it, counted from the RTL: a one-tap
+       sweep step has 17 cycles (54.4 ns); a pad change and the restart from tap 0 after
+       a hold had 17 or 18; cal_en rising had 18 or 19 before the first strobe of the
+       impedance loop or of the pads-up wait. The hold wait covers only the change of
+       group, because the sweep's restart to tap 0 comes 17 cycles before its first
+       strobe. At those times the jumps missed half a step at typical and slow and cold
+       (64 to 128 at a pad change 16.6 mV off at ss, 1.14 V, -40 C, and vdd/2 after
+       cal_en 22.8 mV off). The tap's 16 to 21 kohm is mostly the string's own Thevenin
+       resistance, so a wider switch cannot help. The strobe timer gained a lead of whole
+       periods with no strobe after a restart: two for the level trim's sweeps (182.4
+       ns) and three after cal_en (249.6 ns). The impedance loop's longest run grew from
+       2564 to 2684 cycles and the level trim's counted bound from 67,326 to 68,206;
+       the smallest TIMEOUT_WAIT is 80 cycles plus the pads' rise.
+     - tb_ladder at typ, slow, fast and ss, 1.14 V, -40 C on commit ebe50b8: every step
+       within half a step, worst -0.15, -0.25, -0.10 and +0.50 mV (sweep step 119 to
+       120 at slow and cold, against 0.565 mV); the commit before it (8973dd5) shows
+       nine misses at typical and at slow and cold. The blocks bench's decode check
+       reads at 54.4 ns (-0.23 to +0.43 mV over five corners). Logic bench on 818d09c:
+       failures 0, checks 3202, zcal_timeout_minimum at 2684 (no flag) and 2683
+       (flagged). Mended. The swapped read was not run; the deck holds the swap
+       straight.
    * - RT6
      - The level trim's stuck limit of 19 taps was set from exactly three sigma of a
        sigma taken over five seeds (3.6 mV at vdd/4). On the fast, hot, low-supply

@@ -59,7 +59,7 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
 | CPU time of a blocks run | 469 s | 457 s | 479 s | same run, one ngspice thread; comparator 149, 149, 145 s and slice pulses 250, 251, 281 s; 482 to 514 s over four mismatch samples and 776 s over the first, whose pulses ran on the default solver; 498 s at ss, 1.14 V, -40 C and 445 s at ff, 1.14 V, 125 C (503, 481 and 523 s on a146f0c; aim about 300 s, open) |
 | Comparator's own offset, sigma over 30 mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.10, 2.24, 2.69 mV | | | schematic, `make cmp-mismatch` at typical and the logic's strobe timing, outside CI (seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f); upper 95 % bounds 3.97, 2.87, 3.45 mV, from which both loops' stuck limits are set; each order at vdd/2 2.25 / 2.23 mV against the 2.4 mV assumed by the impedance trim's spare codes (bound 2.88 mV; open, see signoff/pending) |
-| Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614 |
+| Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614, and the same figures on 818d09c after the strobe timer's lead |
 | Routed logic, worst setup slack, 5 % derate | | +0.209 ns | +1.412 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `signoff sim signoff/lane.toml flow` (flow/run.sh on five threads) on commit 05fef55, figures as the flow bench prints them, and the same to the last digit in the clean-clone CI run of cb46b44 (three threads); the worst setup path at slow is ffe.history to ffe.codes |
 | Routed logic, worst hold slack, 5 % derate | | +0.354 ns | +0.060 ns | same run |
 | Routed logic, ck312 to d | | 1.286 to 1.592 ns | 0.590 to 0.712 ns | same run, against bounds of 0.53 and 3.07 ns (tb_ser84's searched window, 0.2 ns kept back each side); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
@@ -86,7 +86,8 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Power of the two tx_mux41 of a segment, with and without the pull-down | 677 / 570 uW | 631 / 531 uW | 721 / 610 uW | same run |
 | 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 10.0 ps, 6.5 ps | 0, 10.7 ps, 3.6 ps | 0, 3.7 ps, 1.4 ps | schematic, `benches/tb_mux41.sp`, commit fa94dc8 |
 | Same at slow over five mismatch samples | | wrong bits 0 in every sample, edge spread 12.8 to 22.1 ps, duty-cycle error -0.8 to 6.9 ps | | schematic, tb_mux41 with the kit's mismatch sections, seeds 1 to 5, a design-time script outside the repository |
-| Ladder decode, settled tap against its string node at the end of the 64 ns hold | -0.12 mV | 0.33 mV | 0.25 mV | schematic, blocks bench (half a step is 0.565 to 0.625 mV); 0.38 mV at ss, 1.14 V, -40 C |
+| Ladder decode, tap against its string node 54.4 ns after each code change (the logic's time for a one-tap step) | -0.23 mV | 0.43 mV | 0.29 mV | schematic, the blocks bench's ladder deck alone on commit 818d09c (half a step is 0.565 to 0.625 mV); -0.39 mV at ss, 1.14 V, -40 C and -0.15 mV at ff, 1.14 V, 125 C |
+| Ladder at the comparator's hold node, every tap_sel step the logic makes read at its own strobe time | -0.15 mV | -0.25 mV | -0.10 mV | schematic, `benches/tb_ladder.sp` on commit ebe50b8: one-tap sweep steps at 54.4 ns, pad changes and hold restarts at 182.4 ns, cal_en rising at 249.6 ns (the strobe timer's lead of two or three periods); 0.50 mV at ss, 1.14 V, -40 C (sweep step 119 to 120), against half a step of 0.565 mV |
 | Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 3.45, 5.12 kohm | 4.87, 7.25 kohm | 2.35, 3.49 kohm | schematic, `benches/tb_calmux.sp` on commit ead92ad; 17.5 and 18.1 kohm at ss, 1.14 V, -40 C (`benches/crossed.py`) |
 | Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 49.9 ns | 16.9 ns | 35.4 ns | schematic, `benches/tb_calmux.sp` on commit 7a05253, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns, cal_sel changed 9.6 ns after the strobe rises (54.4 ns available); 19.2 ns slow and cold |
 | Held difference at the sampler 54.4 ns after a 4 mV step onto vdd/2, worst of four steps | 132 uV | 149 uV | 119 uV | same run; equal within 2 uV in every step direction, so mostly a static difference between the selected input and the tap, not separated from settling (a tenth of a tap is 113 to 125 uV); 41 uV slow and cold |
