@@ -18,8 +18,9 @@ from model import calib, channel, eye, ffe, pulse  # noqa: E402
 
 NOMINAL_TRIM = 15             # zpu and zpd nearest 50 ohm at typical (tb_leg)
 NOMINAL_LEVELS = ffe.NOMINAL_LEVELS
-FIRST_JUDGED = 8              # symbols that fill the FFE history and the channel
-JUDGED = 127                  # one PRBS7 period
+FIRST_JUDGED = 8              # the first ck312 cycle is start-up
+JUDGED = 130                  # the lane's judged symbols, at least one PRBS7 period
+LOSS_VARIABLE = "LANE_CHANNEL_LOSS_DB"   # another channel loss at Nyquist, outside sign-off
 RECORD_BEFORE = 1.0           # UI of each slice's pulse record before its launch
 RECORD_AFTER = 5.5            # UI after it, short of the next slice's pulse
 COMPARATOR_RETRIES = (("trap", 200e-12), ("gear", 50e-12), ("trap", 50e-12))   # numerics for searches cut short
@@ -50,6 +51,38 @@ class StageClock:
 
     def figures(self):
         return {f"cpu_{stage}_s": value for stage, value in self.seconds.items()}
+
+
+# LANE STREAM AND CHANNEL
+
+def symbol_stream(n_symbols):
+    bits = ffe.prbs7(2 * n_symbols)
+    return np.asarray(ffe.gray_symbols(bits), dtype=int)
+
+
+def lane_stream(last=FIRST_JUDGED + JUDGED + 2):
+    """The lane's PRBS7 symbols: whole ck312 cycles, at least one cycle past symbol last."""
+    cycles = -(-(last + ffe.SYMBOLS_PER_CYCLE) // ffe.SYMBOLS_PER_CYCLE)
+    return symbol_stream(ffe.SYMBOLS_PER_CYCLE * cycles)
+
+
+def channel_line():
+    """The stripline: the specification's channel, or one of the loss in $LANE_CHANNEL_LOSS_DB.
+
+    The skin coefficient is fitted to the given loss at Nyquist, and nothing else
+    of the line changes. A value that is no loss the skin coefficient can reach fails.
+    """
+    given = os.environ.get(LOSS_VARIABLE, "").strip()
+    if not given:
+        return channel.Stripline()
+    try:
+        loss = float(given)
+        if not np.isfinite(loss):
+            raise ValueError
+        skin = channel.skin_for_loss(loss)
+    except ValueError:
+        raise ValueError(f"{LOSS_VARIABLE}={given!r} is no loss that the stripline can have") from None
+    return channel.Stripline(skin=skin)
 
 
 # BLOCK RUNS
@@ -217,7 +250,12 @@ def pulse_runs(folder, trim, vdd):
             if "singular matrix" not in log or index == len(attempts) - 1:
                 raise
             say(f"pulse run: {solver} found a singular matrix, run again with {attempts[index + 1][0]}")
-    data = np.loadtxt(folder / "pulses.dat", ndmin=2)
+    return read_pulses(folder)
+
+
+def read_pulses(folder):
+    """Each slice's pad difference from the pulse run's pulses.dat, on its launch's time axis."""
+    data = np.loadtxt(Path(folder) / "pulses.dat", ndmin=2)
     if data.ndim != 2 or data.shape[1] != 4 or len(data) < 100:
         raise BenchError(f"pulses.dat: unexpected shape {data.shape}")
     t, v = data[:, 0], data[:, 1] - data[:, 3]
@@ -227,6 +265,12 @@ def pulse_runs(folder, trim, vdd):
         keep = (t >= launch - RECORD_BEFORE * decks.UI) & (t <= launch + RECORD_AFTER * decks.UI)
         runs[name] = (t[keep] - launch, v[keep])
     return runs
+
+
+def far_end_pulses(runs, source_ohm, line):
+    """The slices' far-end pulses through line, from pad records into 100 ohm and 200 fF."""
+    load = pulse.Load.differential(decks.LOAD_OHM, 200e-15)
+    return pulse.far_end_pulses(runs, source_ohm, load, 0.0, line=line)
 
 
 def comparator_figures(comparator):
@@ -273,7 +317,8 @@ def run(keep=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or
                   spice.ROOT / "build" / "runs" / f"blocks-{spice.corner_name()}").resolve()
     spice.prepare(folder)
-    channel.write_spice(folder / "channel.sp")
+    line = channel_line()
+    channel.write_spice(folder / "channel.sp", line)
     cells = decks.merge_parallel(decks.unique_subckts((folder / "cells.spice").read_text()))
     (folder / "cells.spice").write_text(cells)
     segments = decks.segment_text(spice.ROOT)
@@ -331,11 +376,11 @@ def run(keep=None):
     source_ohm = impedance[0][2][0].real / 2
     runs = pulse_runs(folder, trim, vdd)
     clock.lap("pulses")
-    pulses = pulse.far_end_pulses(runs, source_ohm, pulse.Load.differential(decks.LOAD_OHM,
-                                                                               200e-15), 0.0)
+    pulses = far_end_pulses(runs, source_ohm, line)
     taps = pulse.train(pulses, levels)
-    symbols = ffe.gray_symbols(ffe.prbs7(2 * (FIRST_JUDGED + JUDGED + 1)))
-    model_eye = eye.deterministic_eye(pulses, symbols, taps.taps, levels, FIRST_JUDGED)
+    # the lane's own model figure: its stream after its start-up, judged on its symbols
+    model_eye = eye.start_up_eye(pulses, lane_stream(), taps.taps, levels, FIRST_JUDGED,
+                                 FIRST_JUDGED + JUDGED)
     # a model estimate: 1.5 ps rms jitter, 2 mV rms noise, symbols independent
     statistical = eye.statistical_eye(pulses, taps.taps, levels)
     clock.lap("model")
@@ -354,6 +399,7 @@ def run(keep=None):
         **comparator_figures(comparator),
         **({} if decode_deviation is None else {"ladder_decode_deviation_mv": 1e3 * decode_deviation}),
         "source_ohm": source_ohm,
+        "channel_loss_db": channel.channel_loss_db(line=line),
         "tap_pre": taps.taps[0],
         "tap_main": taps.taps[1],
         "tap_post": taps.taps[2],
@@ -364,7 +410,8 @@ def run(keep=None):
         **clock.figures(),
     }
     if keep is not None:
-        keep.update(trim=trim, levels=levels, taps=taps, pulses=pulses, source_ohm=source_ohm)
+        keep.update(trim=trim, levels=levels, taps=taps, pulses=pulses, source_ohm=source_ohm,
+                    line=line)
     return figures
 
 

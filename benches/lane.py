@@ -32,8 +32,8 @@ DATA_OHM = 1000.0             # slice-word sources
 FIRST_EDGE = 1.6e-9           # first ck0 and ck312 rising edge
 NOMINAL_LEVELS = (0, 21, 42, 63)
 NOMINAL_TRIM = 15             # zpu and zpd nearest 50 ohm at typical (tb_leg)
-FIRST_JUDGED = 8              # the first ck312 cycle is start-up
-JUDGED = 130                  # at least 127 judged symbols
+FIRST_JUDGED = blocks.FIRST_JUDGED
+JUDGED = blocks.JUDGED
 FFE_LAG = 1                   # the main tap acts on a[m-1], so symbol n leaves in code n+1
 
 # PIPELINE
@@ -49,21 +49,9 @@ PIPELINE_UI = CAPTURE_UI + SELECT_UI + RETIME_UI + PULSE_UI
 LATENCY_WORD = FIRST_JUDGED // ffe.SYMBOLS_PER_CYCLE
 LATENCY_MARKER = 1 << 63      # host word whose first symbol is level 3 and the rest level 0
 
-# START-UP
-# At the operating point every clock is low, so no pulse window is open and both
-# pads sit at the same level. Once the clocks run, the serialiser sends code 0
-# for a cycle and a half (its power-up state, then the word held on d before the
-# first launch). The model sends the same, and check_start_up fails a run whose
-# near end did otherwise.
-START_UP = (0,) * 12
 SPICE_LEVELS = blocks_decks.TOP_LEVELS
 
 # STIMULUS
-
-def symbol_stream(n_symbols):
-    bits = ffe.prbs7(2 * n_symbols)
-    return np.asarray(ffe.gray_symbols(bits), dtype=int)
-
 
 def trained_taps(pulse, vdd):
     # code 0 to 63 moves the differential source from -vdd to +vdd
@@ -533,48 +521,18 @@ def latency_ns(cycles, launch_to_pad):
 # MODEL AGAINST TRANSISTORS
 
 def check_start_up(t, near, t_launch, vdd):
-    """Fail unless the near end held the pads level and then sent START_UP before code 0."""
+    """Fail unless the near end held the pads level and then sent eye.START_UP before code 0."""
     tolerance = vdd / 10
-    for m, code in enumerate(START_UP):
-        t_sample = t_launch + (m - len(START_UP) + 0.5) * UI
+    start_up = eye.START_UP
+    for m, code in enumerate(start_up):
+        t_sample = t_launch + (m - len(start_up) + 0.5) * UI
         level = vdd * (code / ffe.CODE_MAX - 0.5)
         got = np.interp(t_sample, t, near)
         if abs(got - level) > tolerance:
             raise ValueError(f"start-up code {m} read {got:.3f} V at the near end, not code {code}")
-    before = (t >= t[0]) & (t <= t_launch - (len(START_UP) + 0.5) * UI)
+    before = (t >= t[0]) & (t <= t_launch - (len(start_up) + 0.5) * UI)
     if np.count_nonzero(before) < 2 or np.max(np.abs(near[before])) > tolerance:
         raise ValueError("the pads were not level before the start-up codes")
-
-
-def model_wave(pulses, codes):
-    """The model's far end for codes sent as the lane sends them, and the time of code 0.
-
-    The pads held at the same level are the mean of every slice on and every
-    slice off, each held for the whole pulse record.
-    """
-    history = pulse.SPAN_UI
-    lead = list(START_UP) + list(codes)
-    t, high = pulse.code_waveform(pulses, [ffe.CODE_MAX] * history + lead, UI)
-    _, low = pulse.code_waveform(pulses, [0] * history + lead, UI)
-    return t, (high + low) / 2, (history + len(START_UP)) * UI
-
-
-def model_eye(pulses, sent, taps, levels, first, last):
-    """The model's far-end eye of sent[first:last], sent with the lane's start-up.
-
-    The lane sends every symbol of the stream, and the channel's tail carries
-    the history far, so the model sends the same stream from the same start
-    and judges exactly the lane's symbols.
-    """
-    sent = ffe.check_symbols(sent)
-    if not 0 <= first < last <= len(sent) - FFE_LAG:
-        raise ValueError(f"judged symbols {first}..{last} do not fit {len(sent)} sent")
-    codes = ffe.ffe_codes(sent, taps, levels)
-    t, far, t_zero = model_wave(pulses, codes)
-    judged = sent[first:last]
-    t_first = t_zero + eye.symbol_timing(pulses, first, UI)
-    rough = measure.eye_metrics(t, far, judged, t_first, UI)
-    return measure.eye_metrics(t, far, judged, t_first + rough.phase * UI, UI)
 
 
 # EXTRACTED BLOCKS
@@ -613,7 +571,8 @@ def run(mode, solver="klu", symbols=None):
     # CODES FROM THE BLOCKS AND THE RTL
     # The lane first runs what the blocks bench runs at this corner: block runs,
     # the RTL's calibration on their tables, and taps trained on the slices' pulses.
-    pulse_ideal = channel.pulse_response(ui=UI)
+    line = blocks.channel_line()
+    pulse_ideal = channel.pulse_response(ui=UI, line=line)
     found = {}
     trim, levels = (NOMINAL_TRIM, NOMINAL_TRIM), NOMINAL_LEVELS
     if mode == "lane":
@@ -631,13 +590,12 @@ def run(mode, solver="klu", symbols=None):
     cells = blocks_decks.merge_parallel(
         blocks_decks.unique_subckts((folder / "cells.spice").read_text()))
     (folder / "cells.spice").write_text(cells)
-    channel.write_spice(folder / "channel.sp")
+    channel.write_spice(folder / "channel.sp", line)
     if mode == "lane":
         print(f"extracted_blocks = {extracted_blocks(cells)}")
 
     last = symbols or FIRST_JUDGED + JUDGED + 2
-    cycles_sent = -(-(last + 8) // 8)
-    sent = symbol_stream(8 * cycles_sent)
+    sent = blocks.lane_stream(last)
     codes = ffe.ffe_codes(sent, taps, levels)
     words = ffe.slice_words(codes)
     pipeline = PIPELINE_UI if mode == "lane" else 0
@@ -648,8 +606,8 @@ def run(mode, solver="klu", symbols=None):
     # The model's eye is taken once on the symbols the lane should judge before
     # the long transistor run, so that a fault in it shows at once.
     if mode == "lane":
-        model_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED,
-                  min(FIRST_JUDGED + JUDGED, len(sent) - FFE_LAG - 1))
+        eye.start_up_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED,
+                         min(FIRST_JUDGED + JUDGED, len(sent) - FFE_LAG - 1))
 
     # the lane's CPU a bit counts its two short decks and the lane deck
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -706,9 +664,9 @@ def run(mode, solver="klu", symbols=None):
         figures["latency_ns"] = latency_ns(cycles, t_pad - t_edge)
 
         # MODEL AGAINST TRANSISTORS
-        # the same codes, taps and symbols, both sent from code 0 held before the stream
-        model = model_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED,
-                          FIRST_JUDGED + result["symbols"])
+        # the same codes, taps, start-up and symbols as the blocks bench's model row
+        model = eye.start_up_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED,
+                                 FIRST_JUDGED + result["symbols"])
         figures["model_height_mv"] = 1e3 * model.height
         figures["model_width_ui"] = model.width
         figures["model_height_error_pct"] = model_error_pct(model.height, lane_eye.height)

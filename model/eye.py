@@ -31,12 +31,13 @@ def main_index(volts):
 
 
 def deterministic_eye(pulses, symbols, taps, levels=ffe.NOMINAL_LEVELS, first=8, ui=pulse.UI):
-    """Eye of a given symbol sequence at the far end, from the slices' pulses.
+    """Eye of a given symbol sequence at the far end, from the slices' pulses, every slice off before it.
 
-    The first symbols fill the FFE's history and the channel's memory and are not
-    judged, nor is the last, whose main cursor is never sent. Before them every
-    slice is off. The channel's tail is long, so a run compared with this eye
-    must share that history, or both must start with enough unjudged symbols.
+    The first symbols fill the FFE's history and are not judged, nor is the
+    last, whose main cursor is never sent. The lane never starts from every
+    slice off, and the channel's tail carries that start well past symbol 8,
+    so the benches judge start_up_eye. This eye stays as the all-off figure
+    that make model-vs-lane prints beside it.
     """
     symbols = ffe.check_symbols(symbols)
     if not 0 <= first < len(symbols) - 2:
@@ -48,6 +49,50 @@ def deterministic_eye(pulses, symbols, taps, levels=ffe.NOMINAL_LEVELS, first=8,
 
     # The equalised eye need not centre on the pulse's peak, so search again
     # half a UI either side of the first search's best phase.
+    rough = measure.eye_metrics(t, far, judged, t_first, ui)
+    return measure.eye_metrics(t, far, judged, t_first + rough.phase * ui, ui)
+
+
+# LANE START-UP
+# At the operating point every clock is low, so no pulse window is open and both
+# pads sit at the same level. Once the clocks run, the serialiser sends code 0
+# for a cycle and a half (its power-up state, then the word held on d before the
+# first launch), and then code 0 of the stream.
+
+START_UP = (0,) * 12
+FFE_LAG = 1                             # symbol n is the main cursor of code n + 1
+
+
+def start_up_wave(pulses, codes, start_up=START_UP, ui=pulse.UI):
+    """Far end for codes sent after the lane's start-up, and the time of code 0.
+
+    The pads held at the same level are the mean of every slice on and every
+    slice off, each held for the whole pulse record.
+    """
+    start_up = [int(code) for code in start_up]
+    if any(not 0 <= code <= ffe.CODE_MAX for code in start_up):
+        raise ValueError(f"start-up codes must be within 0..{ffe.CODE_MAX}")
+    history = pulse.SPAN_UI
+    lead = start_up + list(codes)
+    t, high = pulse.code_waveform(pulses, [ffe.CODE_MAX] * history + lead, ui)
+    _, low = pulse.code_waveform(pulses, [0] * history + lead, ui)
+    return t, (high + low) / 2, (history + len(start_up)) * ui
+
+
+def start_up_eye(pulses, sent, taps, levels, first, last, start_up=START_UP, ui=pulse.UI):
+    """Far-end eye of sent[first:last], the whole of sent going out after the lane's start-up.
+
+    The channel's tail carries the history far, so the blocks bench's row and
+    the lane's own model figure both come from here, on the lane's stream and
+    judged symbols.
+    """
+    sent = ffe.check_symbols(sent)
+    if not 0 <= first < last <= len(sent) - FFE_LAG:
+        raise ValueError(f"judged symbols {first}..{last} do not fit {len(sent)} sent")
+    codes = ffe.ffe_codes(sent, taps, levels)
+    t, far, t_zero = start_up_wave(pulses, codes, start_up, ui)
+    judged = sent[first:last]
+    t_first = t_zero + symbol_timing(pulses, first, ui)
     rough = measure.eye_metrics(t, far, judged, t_first, ui)
     return measure.eye_metrics(t, far, judged, t_first + rough.phase * ui, ui)
 

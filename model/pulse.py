@@ -94,14 +94,15 @@ def near_end_pulse(t, v, launch, ui=UI, samples_per_ui=SAMPLES_PER_UI):
 
 
 def far_end_pulse(t, v, launch, source_ohm, load, pad_f=200e-15, termination_ohm=50.0,
-                  ui=UI, samples_per_ui=SAMPLES_PER_UI, span_ui=SPAN_UI):
+                  ui=UI, samples_per_ui=SAMPLES_PER_UI, span_ui=SPAN_UI, line=None):
     """Far-end pulse of one slice from its pad waveform in a block run.
 
     v is the pad difference vp - vn, launch the time at which the slice's one-UI
     pulse starts, the same for every slice, and source_ohm the driver's output
     resistance at the pad during the run (all slices together when the others
     hold). The pad is turned into a Thevenin source, and that source drives the
-    channel with the lane's pad capacitance and far-end termination.
+    channel with the lane's pad capacitance and far-end termination. line is
+    the channel's stripline, the specification's when None.
     """
     pulse, base = near_end_pulse(t, v, launch, ui, samples_per_ui)
     count = samples_per_ui * span_ui
@@ -111,12 +112,12 @@ def far_end_pulse(t, v, launch, source_ohm, load, pad_f=200e-15, termination_ohm
     f = np.fft.rfftfreq(count, step)
 
     source = thevenin(f, np.fft.rfft(pulse, count), source_ohm, load)
-    through = channel.transfer(f, source_ohm, pad_f, termination_ohm)
+    through = channel.transfer(f, source_ohm, pad_f, termination_ohm, line)
     volts = np.fft.irfft(source * through * channel.band_window(f), count)
 
     # the level before launch goes through at DC
     dc_source = base * (source_ohm + load.resistance) / load.resistance
-    floor = dc_source * channel.transfer([0.0], source_ohm, pad_f, termination_ohm)[0].real
+    floor = dc_source * channel.transfer([0.0], source_ohm, pad_f, termination_ohm, line)[0].real
     return SlicePulse(np.arange(count) * step, volts, float(floor))
 
 

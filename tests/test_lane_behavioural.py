@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
 import lane  # noqa: E402
 
 
@@ -39,7 +40,7 @@ def send_instead(monkeypatch, change):
         return taps["taps"], height
 
     def changed_deck(codes, *args):
-        symbols = change(lane.symbol_stream(len(codes)))
+        symbols = change(blocks.symbol_stream(len(codes)))
         return deck_of(lane.ffe.ffe_codes(symbols, taps["taps"], lane.NOMINAL_LEVELS), *args)
 
     monkeypatch.setattr(lane, "trained_taps", keep_taps)

@@ -13,7 +13,7 @@ from model import eye, ffe, pulse  # noqa: E402
 UI = lane.UI
 SPU = pulse.SAMPLES_PER_UI
 STEP = UI / SPU
-SENT = lane.symbol_stream(48)
+SENT = blocks.symbol_stream(48)
 
 
 def slices(amplitude=0.3, tau=UI / 3, lead=2, count=24 * SPU):
@@ -68,17 +68,17 @@ def test_latency_adds_cycles_main_cursor_and_transistors():
 # MODEL AGAINST TRANSISTORS
 
 def test_model_eye_of_an_ideal_channel():
-    result = lane.model_eye(slices(tau=1e-15), SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 40)
+    result = eye.start_up_eye(slices(tau=1e-15), SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 40)
     assert result.heights == pytest.approx([0.1] * 3, abs=1e-6)
 
 
 def test_model_eye_judges_the_given_symbols_only():
     # the last judged symbol's main cursor is the last code that deterministic_eye sends
-    whole = lane.model_eye(slices(), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
+    whole = eye.start_up_eye(slices(), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
     cut = eye.deterministic_eye(slices(), SENT[:41], (0, 48, -16), ffe.NOMINAL_LEVELS, 8)
     assert whole.height == pytest.approx(cut.height, abs=1e-9)
     assert whole.width == pytest.approx(cut.width, abs=1e-9)
-    doubled = lane.model_eye(slices(0.6), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
+    doubled = eye.start_up_eye(slices(0.6), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
     assert doubled.height == pytest.approx(2 * whole.height, rel=1e-6)
 
 
@@ -87,15 +87,15 @@ def test_model_eye_depends_on_what_was_sent_before():
     other = SENT.copy()
     other[:8] = 3
     tail = slices(tau=3 * UI)
-    first = lane.model_eye(tail, SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
-    second = lane.model_eye(tail, other, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
+    first = eye.start_up_eye(tail, SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
+    second = eye.start_up_eye(tail, other, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
     assert abs(first.height - second.height) > 1e-3
 
 
 def test_model_wave_sends_the_lane_start_up():
     # ideal slices: code 63 holds 0.3 V two UI after its launch, code 0 holds 0,
     # and the pads held level read half of it
-    t, far, t_zero = lane.model_wave(slices(tau=1e-15), [63, 0, 21])
+    t, far, t_zero = eye.start_up_wave(slices(tau=1e-15), [63, 0, 21])
     assert t_zero == pytest.approx((pulse.SPAN_UI + 12) * UI)
 
     def at(m):
@@ -106,7 +106,7 @@ def test_model_wave_sends_the_lane_start_up():
     assert [at(m) for m in range(3)] == pytest.approx([0.3, 0.0, 0.1], abs=1e-9)
 
 
-def near_end(start_up=lane.START_UP, before=0.0, vdd=1.2, t_launch=8e-9):
+def near_end(start_up=eye.START_UP, before=0.0, vdd=1.2, t_launch=8e-9):
     """Near end vp - vn with the pads level, then start_up codes, then code 63, one UI each."""
     step = UI / 20
     t = np.arange(0, t_launch + 4 * UI, step)
@@ -126,9 +126,9 @@ def test_start_up_check_passes_the_lane_start_up():
     ((0,) * 8 + (63,) * 4, 0.0, 8e-9),
     ((63,) * 4 + (0,) * 8, 0.0, 8e-9),
     ((63,) * 12, 0.0, 8e-9),
-    (lane.START_UP, -0.6, 8e-9),
-    (lane.START_UP, 0.0, 8e-9 + UI),
-    (lane.START_UP, 0.0, 4.8e-9),
+    (eye.START_UP, -0.6, 8e-9),
+    (eye.START_UP, 0.0, 8e-9 + UI),
+    (eye.START_UP, 0.0, 4.8e-9),
 ])
 def test_start_up_check_fails_another_start(start_up, before, t_launch):
     t, near = near_end(start_up, before, t_launch=min(t_launch, 8e-9))
@@ -145,7 +145,7 @@ def test_start_up_check_fails_another_start(start_up, before, t_launch):
 ])
 def test_model_eye_refuses_bad_ranges_and_symbols(first, last, sent):
     with pytest.raises(ValueError):
-        lane.model_eye(slices(), sent, (0, 48, -16), ffe.NOMINAL_LEVELS, first, last)
+        eye.start_up_eye(slices(), sent, (0, 48, -16), ffe.NOMINAL_LEVELS, first, last)
 
 
 def test_model_error_in_both_orders():
@@ -178,7 +178,7 @@ def test_blocks_run_keeps_its_codes_taps_and_pulses(tmp_path, monkeypatch):
 
     monkeypatch.setattr(blocks.spice, "prepare",
                         lambda folder: (Path(folder) / "cells.spice").write_text("* cells\n"))
-    monkeypatch.setattr(blocks.channel, "write_spice", lambda path: None)
+    monkeypatch.setattr(blocks.channel, "write_spice", lambda path, line=None: None)
     monkeypatch.setattr(blocks, "replica_run", lambda *a: (np.ones(32), np.ones(32)))
     monkeypatch.setattr(blocks, "ladder_table", lambda *a: (np.zeros(256), None))
     monkeypatch.setattr(blocks, "comparator_run", lambda *a: None)
@@ -187,7 +187,7 @@ def test_blocks_run_keeps_its_codes_taps_and_pulses(tmp_path, monkeypatch):
         zpu=15, zpd=15, levels=[0, 20, 41, 62], flags=flags, missed=[]))
     monkeypatch.setattr(blocks, "impedance_run", impedance)
     monkeypatch.setattr(blocks, "pulse_runs", lambda *a: {})
-    monkeypatch.setattr(blocks.pulse, "far_end_pulses", lambda *a: shapes)
+    monkeypatch.setattr(blocks.pulse, "far_end_pulses", lambda *a, **k: shapes)
     monkeypatch.setattr(blocks.eye, "statistical_eye",
                         lambda *a, **k: SimpleNamespace(height=0.05, width=0.4))
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
 import lane  # noqa: E402
 from model import channel, ffe  # noqa: E402
 
@@ -12,7 +13,7 @@ UI = lane.UI
 VDD = 1.2
 PULSE = channel.pulse_response(ui=UI)
 TAPS = (0, 48, -16)                     # the trained taps at typical
-SENT = lane.symbol_stream(144)
+SENT = blocks.symbol_stream(144)
 CODES = ffe.ffe_codes(SENT, TAPS)
 LAUNCH = 7.3e-9                         # code 0 at the pads
 
