@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window model-vs-lane signoff plots clean
 
 all: netlists venv
 
@@ -84,6 +84,10 @@ cmp-mismatch: netlists venv
 # tb_ser84's earliest and latest launch of d at the three corners and two crossings, outside CI
 ser84-window: netlists venv
 	$(PYTHON) benches/ser84_window.py
+
+# the model's eye against the lane at slow, on the specification's channel and on 12 dB, two runs at once, outside CI
+model-vs-lane: netlists venv layout
+	$(PYTHON) benches/model_vs_lane.py
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

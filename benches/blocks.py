@@ -66,13 +66,13 @@ def lane_stream(last=FIRST_JUDGED + JUDGED + 2):
     return symbol_stream(ffe.SYMBOLS_PER_CYCLE * cycles)
 
 
-def channel_line():
-    """The stripline: the specification's channel, or one of the loss in $LANE_CHANNEL_LOSS_DB.
+def channel_line(given=None):
+    """The stripline: the specification's channel, or one of the loss in dB given or in $LANE_CHANNEL_LOSS_DB.
 
     The skin coefficient is fitted to the given loss at Nyquist, and nothing else
     of the line changes. A value that is no loss the skin coefficient can reach fails.
     """
-    given = os.environ.get(LOSS_VARIABLE, "").strip()
+    given = (os.environ.get(LOSS_VARIABLE, "") if given is None else given).strip()
     if not given:
         return channel.Stripline()
     try:

@@ -69,11 +69,13 @@ def start_up_wave(pulses, codes, start_up=START_UP, ui=pulse.UI):
     The pads held at the same level are the mean of every slice on and every
     slice off, each held for the whole pulse record.
     """
-    start_up = [int(code) for code in start_up]
-    if any(not 0 <= code <= ffe.CODE_MAX for code in start_up):
+    start_up = np.asarray(start_up)
+    if start_up.ndim != 1 or (start_up.size and not np.issubdtype(start_up.dtype, np.integer)):
+        raise ValueError("start-up codes must be a flat integer sequence")
+    if np.any((start_up < 0) | (start_up > ffe.CODE_MAX)):
         raise ValueError(f"start-up codes must be within 0..{ffe.CODE_MAX}")
     history = pulse.SPAN_UI
-    lead = start_up + list(codes)
+    lead = start_up.tolist() + list(codes)
     t, high = pulse.code_waveform(pulses, [ffe.CODE_MAX] * history + lead, ui)
     _, low = pulse.code_waveform(pulses, [0] * history + lead, ui)
     return t, (high + low) / 2, (history + len(start_up)) * ui

@@ -102,6 +102,121 @@ def test_deterministic_eye_uses_the_taps():
     assert equalised.height > plain.height + 0.01
 
 
+# EYE AFTER THE LANE'S START-UP
+
+PRBS = np.asarray(ffe.gray_symbols(ffe.prbs7(96)))
+
+
+def tail_pulse(main=0.3, tail=1e-3, tail_ui=30, lead=2):
+    """A one-UI rectangle of main, then tail held for tail_ui UI."""
+    shape = np.zeros((lead + 1 + tail_ui + 2) * SPU)
+    shape[lead * SPU:(lead + 1) * SPU] = main
+    shape[(lead + 1) * SPU:(lead + 1 + tail_ui) * SPU] = tail
+    return shape
+
+
+def tail_eye_by_hand(codes, judged, first, before, main=0.3, tail=1e-3, tail_ui=30):
+    """Smallest eye of a rectangle with a flat tail, summed code by code.
+
+    Symbol n is the main cursor of code n + 1, and the tail adds the codes n + 1 - tail_ui
+    to n. before(m) is the share of full scale that code m < 0 held.
+    """
+    share = np.asarray(codes) / 63
+    samples = []
+    for n in range(first, first + len(judged)):
+        earlier = [share[m] if m >= 0 else before(m) for m in range(n + 1 - tail_ui, n + 1)]
+        samples.append(main * share[n + 1] + tail * sum(earlier))
+    samples = np.array(samples)
+    return min(samples[judged == i + 1].min() - samples[judged == i].max() for i in range(3))
+
+
+def test_start_up_eye_by_hand_against_the_all_off_eye():
+    # a 30 UI tail still holds the pads' held level at symbol 8: 12 start-up codes of 0
+    # and before them half of full scale, where the all-off eye has every slice off
+    pulses = slices_of(tail_pulse())
+    codes = ffe.ffe_codes(PRBS, (0, 64, 0))
+    last = len(PRBS) - 1
+    judged = PRBS[8:last]
+    started = tail_eye_by_hand(codes, judged, 8, lambda m: 0.0 if m >= -12 else 0.5)
+    all_off = tail_eye_by_hand(codes, judged, 8, lambda m: 0.0)
+    assert abs(started - all_off) > 1e-3
+
+    result = eye.start_up_eye(pulses, PRBS, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, last)
+    assert result.height == pytest.approx(started, abs=1e-9)
+    old = eye.deterministic_eye(pulses, PRBS, (0, 64, 0), ffe.NOMINAL_LEVELS, 8)
+    assert old.height == pytest.approx(all_off, abs=1e-9)
+
+    # judged from symbol 20 the tail reaches no code before the stream, and both agree
+    later = eye.start_up_eye(pulses, PRBS, (0, 64, 0), ffe.NOMINAL_LEVELS, 20, last)
+    assert later.height == pytest.approx(tail_eye_by_hand(codes, PRBS[20:last], 20,
+                                                          lambda m: 0.0), abs=1e-9)
+
+
+def test_start_up_eye_of_an_ideal_channel():
+    result = eye.start_up_eye(slices_of(single_pole(tau=1e-15)), PRBS, (0, 64, 0),
+                              ffe.NOMINAL_LEVELS, 8, 40)
+    assert result.heights == pytest.approx([0.1] * 3, abs=1e-6)
+
+
+def test_start_up_eye_judges_the_given_symbols_only():
+    # the last judged symbol's main cursor is the last code that deterministic_eye sends
+    whole = eye.start_up_eye(slices_of(single_pole()), PRBS, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
+    cut = eye.deterministic_eye(slices_of(single_pole()), PRBS[:41], (0, 48, -16),
+                                ffe.NOMINAL_LEVELS, 8)
+    assert whole.height == pytest.approx(cut.height, abs=1e-9)
+    assert whole.width == pytest.approx(cut.width, abs=1e-9)
+    doubled = eye.start_up_eye(slices_of(single_pole(0.6)), PRBS, (0, 48, -16),
+                               ffe.NOMINAL_LEVELS, 8, 40)
+    assert doubled.height == pytest.approx(2 * whole.height, rel=1e-6)
+
+
+def test_start_up_eye_depends_on_what_was_sent_before():
+    # the same judged symbols after another start give another eye on a long tail
+    other = PRBS.copy()
+    other[:8] = 3
+    tail = slices_of(single_pole(tau=3 * UI))
+    first = eye.start_up_eye(tail, PRBS, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
+    second = eye.start_up_eye(tail, other, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
+    assert abs(first.height - second.height) > 1e-3
+
+
+def test_start_up_wave_sends_the_lane_start_up():
+    # ideal slices: code 63 holds 0.3 V two UI after its launch, code 0 holds 0,
+    # and the pads held level read half of it
+    t, far, t_zero = eye.start_up_wave(slices_of(single_pole(tau=1e-15)), [63, 0, 21])
+    assert t_zero == pytest.approx((pulse.SPAN_UI + 12) * UI)
+
+    def at(m):
+        return np.interp(t_zero + (m + 2.5) * UI, t, far)
+
+    assert at(-40) == pytest.approx(0.15, abs=1e-9)
+    assert [at(m) for m in range(-12, 0)] == pytest.approx([0.0] * 12, abs=1e-9)
+    assert [at(m) for m in range(3)] == pytest.approx([0.3, 0.0, 0.1], abs=1e-9)
+
+
+@pytest.mark.parametrize("first, last, sent, start_up", [
+    (8, 48, PRBS[:48], eye.START_UP),
+    (8, 8, PRBS, eye.START_UP),
+    (-1, 20, PRBS, eye.START_UP),
+    (8, 20, np.append(PRBS, 4), eye.START_UP),
+    (8, 20, PRBS.astype(float), eye.START_UP),
+    (8, 20, PRBS, (0,) * 11 + (64,)),
+    (8, 20, PRBS, (-1,) + (0,) * 11),
+    (8, 20, PRBS, (0.5,) * 12),
+])
+def test_start_up_eye_refuses_garbled_input(first, last, sent, start_up):
+    with pytest.raises(ValueError):
+        eye.start_up_eye(slices_of(single_pole()), sent, (0, 48, -16), ffe.NOMINAL_LEVELS,
+                         first, last, start_up)
+
+
+def test_start_up_eye_refuses_a_missing_slice():
+    pulses = slices_of(single_pole())
+    del pulses["T2"]
+    with pytest.raises(ValueError):
+        eye.start_up_eye(pulses, PRBS, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
+
+
 # STATISTICAL EYE
 
 def test_q_of_1e12():

@@ -13,7 +13,6 @@ from model import eye, ffe, pulse  # noqa: E402
 UI = lane.UI
 SPU = pulse.SAMPLES_PER_UI
 STEP = UI / SPU
-SENT = blocks.symbol_stream(48)
 
 
 def slices(amplitude=0.3, tau=UI / 3, lead=2, count=24 * SPU):
@@ -67,45 +66,6 @@ def test_latency_adds_cycles_main_cursor_and_transistors():
 
 # MODEL AGAINST TRANSISTORS
 
-def test_model_eye_of_an_ideal_channel():
-    result = eye.start_up_eye(slices(tau=1e-15), SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 40)
-    assert result.heights == pytest.approx([0.1] * 3, abs=1e-6)
-
-
-def test_model_eye_judges_the_given_symbols_only():
-    # the last judged symbol's main cursor is the last code that deterministic_eye sends
-    whole = eye.start_up_eye(slices(), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
-    cut = eye.deterministic_eye(slices(), SENT[:41], (0, 48, -16), ffe.NOMINAL_LEVELS, 8)
-    assert whole.height == pytest.approx(cut.height, abs=1e-9)
-    assert whole.width == pytest.approx(cut.width, abs=1e-9)
-    doubled = eye.start_up_eye(slices(0.6), SENT, (0, 48, -16), ffe.NOMINAL_LEVELS, 8, 40)
-    assert doubled.height == pytest.approx(2 * whole.height, rel=1e-6)
-
-
-def test_model_eye_depends_on_what_was_sent_before():
-    # the same judged symbols after another start give another eye on a long tail
-    other = SENT.copy()
-    other[:8] = 3
-    tail = slices(tau=3 * UI)
-    first = eye.start_up_eye(tail, SENT, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
-    second = eye.start_up_eye(tail, other, (0, 64, 0), ffe.NOMINAL_LEVELS, 8, 30)
-    assert abs(first.height - second.height) > 1e-3
-
-
-def test_model_wave_sends_the_lane_start_up():
-    # ideal slices: code 63 holds 0.3 V two UI after its launch, code 0 holds 0,
-    # and the pads held level read half of it
-    t, far, t_zero = eye.start_up_wave(slices(tau=1e-15), [63, 0, 21])
-    assert t_zero == pytest.approx((pulse.SPAN_UI + 12) * UI)
-
-    def at(m):
-        return np.interp(t_zero + (m + 2.5) * UI, t, far)
-
-    assert at(-40) == pytest.approx(0.15, abs=1e-9)
-    assert [at(m) for m in range(-12, 0)] == pytest.approx([0.0] * 12, abs=1e-9)
-    assert [at(m) for m in range(3)] == pytest.approx([0.3, 0.0, 0.1], abs=1e-9)
-
-
 def near_end(start_up=eye.START_UP, before=0.0, vdd=1.2, t_launch=8e-9):
     """Near end vp - vn with the pads level, then start_up codes, then code 63, one UI each."""
     step = UI / 20
@@ -136,18 +96,6 @@ def test_start_up_check_fails_another_start(start_up, before, t_launch):
         lane.check_start_up(t, near, t_launch, 1.2)
 
 
-@pytest.mark.parametrize("first, last, sent", [
-    (8, 48, SENT),
-    (8, 8, SENT),
-    (-1, 20, SENT),
-    (8, 20, np.append(SENT, 4)),
-    (8, 20, SENT.astype(float)),
-])
-def test_model_eye_refuses_bad_ranges_and_symbols(first, last, sent):
-    with pytest.raises(ValueError):
-        eye.start_up_eye(slices(), sent, (0, 48, -16), ffe.NOMINAL_LEVELS, first, last)
-
-
 def test_model_error_in_both_orders():
     assert lane.model_error_pct(0.110, 0.100) == pytest.approx(10.0)
     assert lane.model_error_pct(0.090, 0.100) == pytest.approx(10.0)
@@ -167,6 +115,7 @@ def test_model_error_refuses_a_closed_or_missing_eye(model, transistors):
 def test_blocks_run_keeps_its_codes_taps_and_pulses(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.delenv(blocks.LOSS_VARIABLE, raising=False)
     shapes = slices()
     codes = np.arange(64)
     padp, padn = 0.3 + 0.6 * codes / 63, 0.9 - 0.6 * codes / 63
@@ -199,6 +148,12 @@ def test_blocks_run_keeps_its_codes_taps_and_pulses(tmp_path, monkeypatch):
     assert kept["source_ohm"] == pytest.approx(50.0)
     assert kept["taps"].taps == pulse.train(shapes, (0, 20, 41, 62)).taps
     assert figures["tap_main"] == kept["taps"].taps[1]
+    # the row is the lane's model figure on the lane's stream and judged symbols
+    row = eye.start_up_eye(shapes, blocks.lane_stream(), kept["taps"].taps, kept["levels"],
+                           lane.FIRST_JUDGED, lane.FIRST_JUDGED + lane.JUDGED)
+    assert figures["model_eye_height_mv"] == pytest.approx(1e3 * row.height, abs=1e-9)
+    assert figures["model_eye_width_ui"] == pytest.approx(row.width, abs=1e-12)
+    assert figures["channel_loss_db"] == pytest.approx(8.0, abs=0.01)
     # every figure but the CPU seconds of the stages repeats exactly
     def steady(found):
         return {name: value for name, value in found.items() if not name.startswith("cpu_")}
