@@ -75,14 +75,17 @@ def channel_line(given=None):
     given = (os.environ.get(LOSS_VARIABLE, "") if given is None else given).strip()
     if not given:
         return channel.Stripline()
+    refused = ValueError(f"{LOSS_VARIABLE}={given!r} is no loss that the stripline can have")
     try:
         loss = float(given)
-        if not np.isfinite(loss):
-            raise ValueError
-        skin = channel.skin_for_loss(loss)
     except ValueError:
-        raise ValueError(f"{LOSS_VARIABLE}={given!r} is no loss that the stripline can have") from None
-    return channel.Stripline(skin=skin)
+        raise refused from None
+    if not np.isfinite(loss):
+        raise refused
+    try:
+        return channel.Stripline(skin=channel.skin_for_loss(loss))
+    except ValueError:
+        raise refused from None
 
 
 # BLOCK RUNS

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -32,7 +33,7 @@ def label(loss):
 
 
 def lane_figures(text):
-    """Every 'name = number' line of a lane log; a name printed twice or a value that is no number fails."""
+    """Every 'name = number' line of a lane log; a name printed twice or a value that is no finite number fails."""
     figures = {}
     for line in text.splitlines():
         m = FIGURE.match(line)
@@ -42,7 +43,9 @@ def lane_figures(text):
         try:
             value = float(word)
         except ValueError:
-            raise ValueError(f"{name} = {word} is no number") from None
+            value = float("nan")
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {word} is no number")
         if name in figures:
             raise ValueError(f"{name} printed twice")
         figures[name] = value

@@ -31,6 +31,7 @@ def test_lane_figures_reads_every_figure():
     log_text().replace("symbol_errors = 1\n", ""),
     log_text() + "eye_height_mv = 3\n",
     log_text().replace("cpu_s = 1", "cpu_s = fast"),
+    log_text().replace("eye_height_mv = 1", "eye_height_mv = nan"),
 ])
 def test_lane_figures_refuses_a_garbled_log(text):
     with pytest.raises(ValueError):
