@@ -305,7 +305,8 @@ Review of the revised plan
        pulses never settled in their records, and the blocks bench stopped with an
        error. The section is now written 1k. Blocks bench at slow with the T segments
        extracted (signoff sim, no mismatch): model_eye_height -7.0 mV and
-       model_eye_width 0 UI with the patch, 97.3 mV and 0.543 UI without it. At 410
+       model_eye_width 0 UI with the patch, 97.3 mV and 0.543 UI without it (the
+       row judged with every slice off before the stream; see RT8). At 410
        ohm it gave 89.8 mV and 0.367 UI, not caught. The second circuit fault is
        pending.
    * - RP4
@@ -658,8 +659,23 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
      - The blocks bench's model eye starts its stream with every slice off and judges
        from symbol 8, before the channel's tail has settled: 94.6 mV at slow, where
        the lane's own start-up gives 108.4 mV.
-     - Not mended yet.
-     - Open: the model's eye judged on the lane's start-up, against the lane at slow.
+     - The row is now judged on the lane's start-up: model/eye.py's start_up_eye sends
+       the lane's 152-symbol stream after the lane's own 12 codes of 0, from a held
+       level, and judges the lane's 130 symbols. The lane bench calls the same function
+       with the same arguments, so the row and the lane's model figure are one
+       computation, and the row's source says so. The channel's loss can be set for a
+       run outside sign-off (LANE_CHANNEL_LOSS_DB), with the taps retrained.
+     - Blocks bench, T segments extracted: 117.9, 108.8 and 125.0 mV (typ, slow, fast;
+       commits 5948311, 6f85ea8, 534fb80), against 102.8, 95.0 and 108.8 mV before.
+       `make model-vs-lane` at slow on 5948311: on 8 dB the model gives 108.8 mV and
+       0.562 UI, the lane 112.4 mV and 0.502 UI; on 12 dB (taps 0, 44, -20) 68.5 mV
+       and 0.460 UI against 64.1 mV and 0.412 UI with 0 errors in 130 symbols, where
+       the old row gives 37.8 mV. At 12 dB the model is 4.3 mV optimistic. The 12 dB
+       channel here is the stripline with its skin coefficient refitted; the lane's
+       figure differs from the 68.0 mV of the shared review, whose channel was not
+       read. Test of a known tail that changes the eye by a computed amount
+       (tests/test_eye.py). Mended. trunk_section_kohm still moves the row, to
+       -219.1 mV at slow (blocks on 534fb80 in a patched copy).
    * - RT9
      - At the kit's skewed process corners the single-ended bit at the pad runs from
        -18.1 ps (sf, 1.14 V, 125 C) to +17.3 ps (fs, 1.14 V, -40 C), and the 4:1

@@ -53,7 +53,8 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9976 to 0.9995 over five mismatch samples, 0.9988 at ss, 1.14 V, -40 C and 0.9993 at ff, 1.14 V, 125 C (limit 0.95) |
 | Differential output impedance, worst of four levels | 100.4 ohm | 101.0 ohm | 100.1 ohm | schematic, blocks bench; 100.4 to 101.3 ohm over five mismatch samples, 101.5 ohm at ss, 1.14 V, -40 C and 100.7 ohm at ff, 1.14 V, 125 C (limit 90 to 110) |
 | Return loss to 1.25 GHz | 19.7 dB | 19.8 dB | 19.3 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
-| Model's eye on the lane's 127 PRBS7 symbols | 102.8 mV, 0.541 UI | 95.0 mV, 0.529 UI | 108.8 mV, 0.545 UI | model on this corner's slice pulses through tx_top, blocks bench (limits 50 mV and 0.35 UI at slow) |
+| Model's eye on the lane's 130 judged PRBS7 symbols, sent after the lane's start-up | 117.9 mV, 0.574 UI | 108.8 mV, 0.562 UI | 125.0 mV, 0.578 UI | model on this corner's slice pulses through tx_top, blocks bench with the T segments extracted, `signoff sim signoff/lane.toml blocks --corner X --samples 0` on commits 5948311, 6f85ea8 and 534fb80 (doc/model.rst); the same computation as the lane's model figure. Judged with every slice off before the stream, as before, the row gave 102.8, 95.0 and 108.8 mV (limits 50 mV and 0.35 UI at slow) |
+| Model against the lane at slow on a 12 dB channel, height and width | | 68.5 mV, 0.460 UI against 64.1 mV, 0.412 UI, 0 errors in 130 symbols | | `make model-vs-lane` on commit 5948311 (taps retrained to 0, 44, -20; 1,299 CPU s); every slice off before the stream gives 37.8 mV there. On the specification's 8 dB the same run gives 108.8 mV against the lane's 112.4 mV |
 | Smallest eye at 1e-12 | 84.5 mV | 77.5 mV | 90.3 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
 | Comparator's worst decision, 1 mV | 1.92 ns | 2.66 ns | 1.43 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe; 2.38 ns at ss, 1.14 V, -40 C |
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
@@ -202,8 +203,11 @@ cpu_impedance_s, cpu_pulses_s and cpu_model_s.
 The RTL's calibration then runs in Icarus on those tables (benches/blocks_rtl.py), the
 pad tables are rerun at the trim codes it found, and the driver's figures are taken
 there. model/pulse.py turns the slice pulses into far-end pulses as Thevenin sources,
-the taps are trained on them, and model/eye.py gives the deterministic eye on the
-lane's 127 judged PRBS7 symbols and the statistical eye at 1e-12.
+the taps are trained on them, and model/eye.py gives the eye on the lane's 130 judged
+PRBS7 symbols, sent after the lane's own start-up as the lane bench sends them, and
+the statistical eye at 1e-12 (doc/model.rst). `make model-vs-lane` runs the lane at
+slow on the specification's channel and on a 12 dB one (LANE_CHANNEL_LOSS_DB, which
+sign-off never sets) and prints the model against the transistors.
 
 Logic
 -----
