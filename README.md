@@ -31,9 +31,11 @@ Results
 Every figure below is from the Python model, from the schematic (xschem leaf cells
 with estimated wire loads, SPICE above them) or, for the three T segments in the lane
 and blocks benches, from the extracted layout of tx_seg_t, as its row says. The lane
-and blocks rows come from the clean-clone run of `.ci/run` on commit cb46b44 (every
+and blocks rows come from the clean-clone run of `.ci/run` on commit 9c242dc (every
 bench of signoff/lane.toml at its corners, eight at a time on 8 cores), after the
-impedance loop's pull-up began to carry the pull-down's lost half code.
+strobe timer's lead and with the model's eye judged on the lane's start-up. Every
+lane figure came out as in the run of cb46b44 before them, to the printed digit, at
+less than half the CPU time, so the machine differs between the two runs.
 A run of 130 judged symbols (340.6 bits simulated a corner) proves no error rate: it
 shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 
@@ -45,7 +47,7 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 34.8 mW (7.0 pJ/b) | 31.3 mW | 37.9 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
 | Latency, word capture to the pad | 15.96 ns | 16.27 ns | 15.75 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad; same run (limit 38.4 ns at slow) |
 | Model eye against the transistors, height and width error | 1.9 %, 7.6 % | 3.1 %, 12.0 % | 1.4 %, 3.9 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
-| CPU time of the lane decks | 3.40 s a bit | 2.99 s a bit | 3.91 s a bit | same run, one ngspice thread, with the extracted segment's parallel fingers called once; 3.46, 3.06 and 4.55 s a bit in the clean-clone CI run of a146f0c, 4.31, 3.84 and 4.73 in that of d682165 and 3.36, 2.99 and 3.89 in that of 530dcfd, with the same figures in every other row, so CPU time moves with the machine's load by up to a third. Every 4:1 stage carries the drawn clock wire with its coupling between phases (2.66, 2.42 and 3.28 s a bit before it). The whole lane bench, its blocks stage included, took 1,636, 1,472 and 1,840 CPU s (1,674, 1,518 and 2,068 on a146f0c) |
+| CPU time of the lane decks | 1.48 s a bit | 1.29 s a bit | 1.77 s a bit | same run, one ngspice thread, with the extracted segment's parallel fingers called once; 3.40, 2.99 and 3.91 s a bit in the clean-clone CI run of cb46b44 with the same figures in every other row, 3.46, 3.06 and 4.55 on a146f0c and 4.31, 3.84 and 4.73 on d682165, so CPU time moves with the machine and its load by more than a factor of two. Every 4:1 stage carries the drawn clock wire with its coupling between phases. The whole lane bench, its blocks stage included, took 709, 639 and 815 CPU s (1,636, 1,472 and 1,840 on cb46b44) |
 | Trim codes found, pull-up / pull-down | 15 / 14 | 25 / 24 | 6 / 6 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches; 21 / 20 at ss, 1.14 V, -40 C and 9 / 10 at ff, 1.14 V, 125 C (14 / 14, 24 / 24, 5 / 6, 20 / 20 and 8 / 10 before the pull-up carried the pull-down's half code) |
 | Level codes found | 0 21 42 63 | same | same | same |
 | FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model, trained on this corner's slice pulses |
@@ -53,19 +55,19 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9976 to 0.9995 over five mismatch samples, 0.9988 at ss, 1.14 V, -40 C and 0.9993 at ff, 1.14 V, 125 C (limit 0.95) |
 | Differential output impedance, worst of four levels | 100.4 ohm | 101.0 ohm | 100.1 ohm | schematic, blocks bench; 100.4 to 101.3 ohm over five mismatch samples, 101.5 ohm at ss, 1.14 V, -40 C and 100.7 ohm at ff, 1.14 V, 125 C (limit 90 to 110) |
 | Return loss to 1.25 GHz | 19.7 dB | 19.8 dB | 19.3 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
-| Model's eye on the lane's 130 judged PRBS7 symbols, sent after the lane's start-up | 117.9 mV, 0.574 UI | 108.8 mV, 0.562 UI | 125.0 mV, 0.578 UI | model on this corner's slice pulses through tx_top, blocks bench with the T segments extracted, `signoff sim signoff/lane.toml blocks --corner X --samples 0` on commits 5948311, 6f85ea8 and 534fb80 (doc/model.rst); the same computation as the lane's model figure. Judged with every slice off before the stream, as before, the row gave 102.8, 95.0 and 108.8 mV (limits 50 mV and 0.35 UI at slow) |
+| Model's eye on the lane's 130 judged PRBS7 symbols, sent after the lane's start-up | 117.9 mV, 0.574 UI | 108.8 mV, 0.562 UI | 125.0 mV, 0.578 UI | model on this corner's slice pulses through tx_top, blocks bench with the T segments extracted, `signoff sim signoff/lane.toml blocks --corner X --samples 0` on commits 5948311, 6f85ea8 and 534fb80 (doc/model.rst) and the same in the clean-clone CI run of 9c242dc; the same computation as the lane's model figure. Judged with every slice off before the stream, as before, the row gave 102.8, 95.0 and 108.8 mV (limits 50 mV and 0.35 UI at slow) |
 | Model against the lane at slow on a 12 dB channel, height and width | | 68.5 mV, 0.460 UI against 64.1 mV, 0.412 UI, 0 errors in 130 symbols | | `make model-vs-lane` on commit 5948311 (taps retrained to 0, 44, -20; 1,299 CPU s); every slice off before the stream gives 37.8 mV there. On the specification's 8 dB the same run gives 108.8 mV against the lane's 112.4 mV |
 | Smallest eye at 1e-12 | 84.5 mV | 77.5 mV | 90.3 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
 | Comparator's worst decision, 1 mV | 1.92 ns | 2.66 ns | 1.43 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe; 2.38 ns at ss, 1.14 V, -40 C |
 | Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
-| CPU time of a blocks run | 469 s | 457 s | 479 s | same run, one ngspice thread; comparator 149, 149, 145 s and slice pulses 250, 251, 281 s; 482 to 514 s over four mismatch samples and 776 s over the first, whose pulses ran on the default solver; 498 s at ss, 1.14 V, -40 C and 445 s at ff, 1.14 V, 125 C (503, 481 and 523 s on a146f0c; aim about 300 s, open) |
+| CPU time of a blocks run | 210 s | 199 s | 209 s | same run, one ngspice thread; comparator 66, 57, 66 s and slice pulses 117, 119, 121 s; 192 to 216 s over four mismatch samples and 332 s over the first, whose pulses ran on the default solver; 208 s at ss, 1.14 V, -40 C and 189 s at ff, 1.14 V, 125 C. On cb46b44 the same runs took 469, 457 and 479 s, a ratio of 2.2 to 2.3 as in the lane's decks, so the blocks bench's share of a lane run is unchanged (aim about 300 s on the earlier machine, open) |
 | Comparator's own offset, sigma over 30 mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.10, 2.24, 2.69 mV | | | schematic, `make cmp-mismatch` at typical and the logic's strobe timing, outside CI (seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f); upper 95 % bounds 3.97, 2.87, 3.45 mV, from which both loops' stuck limits are set; each order at vdd/2 2.25 / 2.23 mV against the 2.4 mV assumed by the impedance trim's spare codes (bound 2.88 mV; open, see signoff/pending) |
-| Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614, and the same figures on 818d09c after the strobe timer's lead |
-| Routed logic, worst setup slack, 5 % derate | | +0.209 ns | +1.412 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `signoff sim signoff/lane.toml flow` (flow/run.sh on five threads) on commit 05fef55, figures as the flow bench prints them, and the same to the last digit in the clean-clone CI run of cb46b44 (three threads); the worst setup path at slow is ffe.history to ffe.codes |
-| Routed logic, worst hold slack, 5 % derate | | +0.354 ns | +0.060 ns | same run |
-| Routed logic, ck312 to d | | 1.286 to 1.592 ns | 0.590 to 0.712 ns | same run, against bounds of 0.53 and 3.07 ns (tb_ser84's searched window, 0.2 ns kept back each side); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
-| Routed logic, ck312 to cmp_clk | | 1.767 ns | 0.788 ns | same run (bound 2.2 ns, from which cmp_out's input budget is written) |
-| Routed logic, detailed-routing violations, cells | 0 | | | same run, 11,141 cells with 1,457 flops; check_setup finds only the forwarded clock clk_word at both corners |
+| Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614, and the same figures on 818d09c after the strobe timer's lead and in the clean-clone CI run of 9c242dc (287 CPU s) |
+| Routed logic, worst setup slack, 5 % derate | | +0.226 ns | +1.410 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `signoff sim signoff/lane.toml flow` (flow/run.sh on four threads) on commit 839d514, figures as the flow bench prints them, and the same to the last digit in the clean-clone CI run of 9c242dc (three threads, 546 s wall); +0.209 and +1.412 ns before the strobe timer's lead (05fef55) |
+| Routed logic, worst hold slack, 5 % derate | | +0.348 ns | +0.047 ns | same run (+0.354 and +0.060 ns on 05fef55) |
+| Routed logic, ck312 to d | | 1.271 to 1.628 ns | 0.577 to 0.721 ns | same run, against bounds of 0.53 and 3.07 ns (tb_ser84's searched window, 0.2 ns kept back each side); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
+| Routed logic, ck312 to cmp_clk | | 1.743 ns | 0.777 ns | same run (bound 2.2 ns, from which cmp_out's input budget is written) |
+| Routed logic, detailed-routing violations, cells | 0 | | | same run, 11,056 cells with 1,463 flops; check_setup finds only the forwarded clock clk_word at both corners |
 | Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
 | Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
 | Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.3 / 4.9 ps | 3.6 / 2.0 ps | schematic, `benches/tb_driver.sp` |
@@ -87,7 +89,7 @@ shows that the lane carries a PRBS7 sequence at that corner, nothing more.
 | Power of the two tx_mux41 of a segment, with and without the pull-down | 677 / 570 uW | 631 / 531 uW | 721 / 610 uW | same run |
 | 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 10.0 ps, 6.5 ps | 0, 10.7 ps, 3.6 ps | 0, 3.7 ps, 1.4 ps | schematic, `benches/tb_mux41.sp`, commit fa94dc8 |
 | Same at slow over five mismatch samples | | wrong bits 0 in every sample, edge spread 12.8 to 22.1 ps, duty-cycle error -0.8 to 6.9 ps | | schematic, tb_mux41 with the kit's mismatch sections, seeds 1 to 5, a design-time script outside the repository |
-| Ladder decode, tap against its string node 54.4 ns after each code change (the logic's time for a one-tap step) | -0.23 mV | 0.43 mV | 0.29 mV | schematic, the blocks bench's ladder deck alone on commit 818d09c (half a step is 0.565 to 0.625 mV); -0.39 mV at ss, 1.14 V, -40 C and -0.15 mV at ff, 1.14 V, 125 C |
+| Ladder decode, tap against its string node 54.4 ns after each code change (the logic's time for a one-tap step) | -0.23 mV | 0.43 mV | 0.29 mV | schematic, blocks bench, clean-clone CI run of 9c242dc, and the ladder deck alone on commit 818d09c (half a step is 0.565 to 0.625 mV); -0.39 mV at ss, 1.14 V, -40 C and -0.15 mV at ff, 1.14 V, 125 C |
 | Ladder at the comparator's hold node, every tap_sel step the logic makes read at its own strobe time | -0.15 mV | -0.25 mV | -0.10 mV | schematic, `benches/tb_ladder.sp` on commit ebe50b8: one-tap sweep steps at 54.4 ns, pad changes and hold restarts at 182.4 ns, cal_en rising at 249.6 ns (the strobe timer's lead of two or three periods); 0.50 mV at ss, 1.14 V, -40 C (sweep step 119 to 120), against half a step of 0.565 mV |
 | Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 3.45, 5.12 kohm | 4.87, 7.25 kohm | 2.35, 3.49 kohm | schematic, `benches/tb_calmux.sp` on commit ead92ad; 17.5 and 18.1 kohm at ss, 1.14 V, -40 C (`benches/crossed.py`) |
 | Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 49.9 ns | 16.9 ns | 35.4 ns | schematic, `benches/tb_calmux.sp` on commit 7a05253, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns, cal_sel changed 9.6 ns after the strobe rises (54.4 ns available); 19.2 ns slow and cold |
@@ -384,3 +386,8 @@ Python module), since the lane simulates its extraction.
 CI does. CI runs `.ci/run`. `make crossed-corners` runs every block bench (benches/tb_*.sp)
 at the four crossed corners outside CI and prints a table of their key figures
 (doc/design_review.rst, Crossed corners); it takes about an hour on two cores.
+Also outside CI: `make ser84-window` (the serialiser's launch window), `make
+cmp-mismatch` (the comparator's offset over 30 seeds), `make zcal-error` (the impedance
+loop's bound), `make pad-duty` (the bit at the pad at fifteen corners, about 12
+minutes on four cores) and `make model-vs-lane` (the model against the lane at slow on
+8 and 12 dB, about 11 minutes on two cores).
