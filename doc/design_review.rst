@@ -615,8 +615,9 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        nine misses at typical and at slow and cold. The blocks bench's decode check
        reads at 54.4 ns (-0.23 to +0.43 mV over five corners). Logic bench on 818d09c:
        failures 0, checks 3202, zcal_timeout_minimum at 2684 (no flag) and 2683
-       (flagged). Mended. The swapped read was not run; the deck holds the swap
-       straight.
+       (flagged). Flow in the clean-clone CI run of 9c242dc: setup +0.226 / +1.410 ns,
+       hold +0.348 / +0.047 ns (slow / fast), 11,056 cells. Mended. The swapped read
+       was not run; the deck holds the swap straight.
    * - RT6
      - The level trim's stuck limit of 19 taps was set from exactly three sigma of a
        sigma taken over five seeds (3.6 mV at vdd/4). On the fast, hot, low-supply
