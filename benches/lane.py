@@ -34,7 +34,7 @@ NOMINAL_LEVELS = (0, 21, 42, 63)
 NOMINAL_TRIM = 15             # zpu and zpd nearest 50 ohm at typical (tb_leg)
 FIRST_JUDGED = blocks.FIRST_JUDGED
 JUDGED = blocks.JUDGED
-FFE_LAG = 1                   # the main tap acts on a[m-1], so symbol n leaves in code n+1
+FFE_LAG = eye.FFE_LAG          # the main tap acts on a[m-1], so symbol n leaves in code n+1
 
 # PIPELINE
 # From the ck312 pin edge that launches word c to the pulse window of its first
