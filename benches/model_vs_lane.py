@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -80,7 +81,9 @@ def run_lane(loss):
     env.pop(blocks.LOSS_VARIABLE, None)
     if loss is not None:
         env[blocks.LOSS_VARIABLE] = f"{loss:g}"
-    out.mkdir(parents=True, exist_ok=True)
+    # a run that stops early must not leave the last run's log to be read
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
     command = ["signoff", "sim", "signoff/lane.toml", "lane", "--corner", CORNER, "-j", "1",
                "--out", str(out)]
     with open(OUT / f"{label(loss)}.log", "w") as log:
