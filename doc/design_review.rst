@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification. Each fault below was shown with a failing case, and the
 plan was changed to remove it. No limit was eased. The last column says which test
-or run covers the fault.
+or run covers the fault, and its last sentence gives the case's present state.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +25,11 @@ or run covers the fault.
      - The lane decodes PRBS7 with no error at typical, slow and fast on the
        schematic (prbs_typical, prbs_corners). The serialiser's block testbench
        prints the capture margins at all three corners.
+       Mended, with 0 errors in 130 PRBS7 symbols at typical, slow and fast in the
+       clean-clone CI run of 9c242dc (T segments from the extracted layout, the rest
+       schematic) and tb_ser84 capture margins of 433, 455 and 423 ps with d launched
+       1 ns after the ck312 pin (schematic, typ and slow on commit fb247c1, fast on
+       fa3f51a).
    * - DR2
      - Level trim that reads one pad only. A pull-up 1 % stronger than the pull-down
        moves padp's inner levels by 0.28 LSB while the differential levels stay
@@ -36,6 +41,9 @@ or run covers the fault.
        (pull-up units 3 % strong, the trim keeps 0, 21, 42 and 63 and raises no
        flag). rlm_trimmed and rlm_trimmed_mismatch
        from the blocks bench at every corner and over five mismatch samples.
+       Mended, with the logic bench at 0 failures in 3202 checks, rlm_trimmed at 0.998
+       or more at the three corners and 0.9976 or more over the five mismatch samples
+       (clean-clone CI run of 9c242dc, limit 0.95).
    * - DR3
      - With half-LSB ladder taps, code 21 sitting at +0.17 LSB reads nearer code 20.
        The trim then picks a level 0.83 LSB off, RLM falls from 0.984 to 0.920 and a
@@ -47,6 +55,9 @@ or run covers the fault.
      - RTL bench cases levels_off_grid (code 21 at 21.60 LSB, the trim takes top
        code 61 with inner codes 20 and 41, 0.34 LSB, no flag) and the three
        ltrim_unfit cases, on the block tables of typ, slow and fast. The blocks bench prints rlm_untrimmed beside rlm_trimmed.
+       Mended with R2, and in the clean-clone CI run of 9c242dc the logic bench passes
+       every case (0 failures in 3202 checks) while rlm_untrimmed and rlm_trimmed are
+       both 0.9995, 0.998 and 1.000 at typical, slow and fast.
    * - DR4
      - Level 0 sits at vdd/4, about 150 mV below an NMOS pair's threshold at fast and
        -40 C, so an NMOS-only comparator decides two to three decades slower and a
@@ -60,7 +71,7 @@ or run covers the fault.
        0.25, 0.5 and 0.75 vdd. The worst decision at 1 mV is 2.57 ns (slow, vdd/4),
        with 1.36 ns at fast and -40 C and 1.85 ns at typical, within the 3.2 ns that
        cmp_clk is high (one ck312 cycle in tx_sweep). The logic first read cmp_out at the
-       edge that ends the strobe and now reads it one edge later (RS4).
+       edge that ends the strobe and now reads it one edge later (RL2).
        The blocks bench's searches give 1.86, 2.56 and 1.38 ns at typical, slow and
        fast, and every search follows its input (comparator_lost 0 at all three).
        These are schematic figures from `signoff sim signoff/lane.toml blocks
@@ -72,6 +83,12 @@ or run covers the fault.
        common modes, against the 2.4 mV that DR5's spare codes assume, which stays
        open (cmp_mismatch). Slow and cold it decides one strobe late at vdd/2
        (Crossed corners below).
+       Since RS1 and RL2 the blocks bench of the clean-clone CI run of 9c242dc gives
+       worst decisions of 1.92, 2.66 and 1.43 ns at typical, slow and fast and 2.38 ns
+       at ss, 1.14 V, -40 C, with comparator_lost 0. The decision time is mended, and
+       the offset is open in signoff/pending (cmp_mismatch), because over 30 seeds (RT6)
+       the sigma at vdd/2 is 2.24 mV but its upper 95 % bound of 2.87 mV exceeds the
+       2.4 mV.
    * - DR5
      - rppd is +12.3 % at slow and -10.8 % at fast. With switches at 1.5 times their
        share the slow leg needs +21 to +24 % of a +25 % trim, so a small offset keeps
@@ -86,6 +103,11 @@ or run covers the fault.
        1.5-code offset). RTL bench cases offset_at_code_31, zcal_unfit and
        zcal_unfit_low on the block tables of typ, slow and fast. zdiff and
        zdiff_mismatch from the blocks bench, worst of the four levels.
+       The trim range is mended, with zdiff at 100.4, 101.0 and 100.1 ohm at typical,
+       slow and fast, 100.4 to 101.3 ohm over the five mismatch samples, 101.5 ohm at
+       ss, 1.14 V, -40 C and 100.7 ohm at ff, 1.14 V, 125 C (blocks bench, clean-clone
+       CI run of 9c242dc, limit 90 to 110 ohm), and the offset that the spare codes
+       assume stays open with DR4 (cmp_mismatch).
    * - DR6
      - d leaves routed flops 0.6 ns after ck312 at fast and up to 1.6 ns at slow.
        Capturing on the falling edge fails setup at slow, on the launch edge it races
@@ -99,6 +121,11 @@ or run covers the fault.
        edge time (738 ps from the ck312 pin at typical). tb_ser84 launches d at
        0.6 ns at fast and 1.6 ns at slow (capture margin 434 ps or more). The flow
        is pending.
+       The fixed launches gave way to tb_ser84's searched window (RT1), and the lane's
+       earlier launch of d is RL5. The flow is no longer pending. Mended by RT1 and the
+       routed flow, whose d leaves 1.271 to 1.628 ns after ck312 at slow and 0.577 to
+       0.721 ns at fast, inside the SDC's bounds of 0.53 and 3.07 ns, with hold slack of
+       +0.348 ns (slow) and +0.047 ns (fast) (flow bench, clean-clone CI run of 9c242dc).
    * - DR7
      - About 4,500 PSP devices at 1 to 3 ps steps cost 1 to 5 CPU seconds a bit, up to
        27 minutes a corner, and a model-row fault on the lane rows would add a whole
@@ -108,6 +135,10 @@ or run covers the fault.
        model-row fault at the block bench at slow.
      - The lane prints cpu_s_per_bit at every corner. See RV1 below for the
        figures.
+       Mended, with cpu_s_per_bit at 1.48, 1.29 and 1.77 at typical, slow and fast in
+       the clean-clone CI run of 9c242dc (at most 5) and the model-row fault
+       trunk_section_kohm caught on the blocks bench at slow (model_eye_height
+       -219.1 mV in the faults stage of the clean-clone CI run of 8a93a2f).
    * - R1
      - clk_word never leaves tx_logic, so a host that divides ck312 itself can sit
        0, 3.2, 6.4 or 9.6 ns from the capturing edge. With its word settling 5 ns
@@ -120,6 +151,11 @@ or run covers the fault.
      - RTL bench case word_strobe drives word_in from the clk_word port only.
        clk_word leaves through an AND gate after the divider register. The flow's
        input delay is pending with the flow.
+       The flow is no longer pending. Mended, since flow/tx_logic.sdc gives word_in an
+       input delay against the clk_word port (at most 6.4 ns, at least 1.0 ns) and the
+       routed logic meets setup and hold on every constrained path at both corners, with
+       worst slacks of +0.226 ns (setup, slow) and +0.047 ns (hold, fast) and
+       check_setup listing only clk_word (flow bench, clean-clone CI run of 9c242dc).
    * - R2
      - Mismatch puts code 21 at 21.60 LSB with the other codes exact, so the true RLM
        is 0.943. Reading error can make the loop see 0.45 LSB, under the half-LSB
@@ -133,6 +169,8 @@ or run covers the fault.
      - tx_ladder has eighth-LSB taps on an 8-bit tap_sel (tb_ladder: every step
        within 0.0003 LSB of an eighth LSB). RTL bench cases levels_off_grid,
        ltrim_unfit_choice, ltrim_unfit_levels and ltrim_unfit_range.
+       Mended, and the cases pass in the logic bench of the clean-clone CI run of
+       9c242dc (0 failures in 3202 checks).
 
 Review of the first lane
 ------------------------
@@ -160,6 +198,8 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
      - cpu_s_per_bit at every corner in the lane bench: 2.33, 2.08 and 2.69 at
        typical, slow and fast in a clean-clone CI run (at most 5), which took
        24 minutes on 8 cores. Met.
+       Still met, at 1.48, 1.29 and 1.77 CPU seconds a bit in the clean-clone CI run of
+       9c242dc (one ngspice thread).
    * - RV2
      - The alignment accepted any arrival, so the whole stream sent one symbol early
        or late decoded with no error.
@@ -170,6 +210,7 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        tests/test_measure.py shift the stream by one symbol and by one UI, which must
        fail. On a transistor far end at typical every such shift fails (correlation
        0.60 to 0.63 against 0.9 asked).
+       Mended, and the tests run under make test in every CI run.
    * - RV3
      - One wrong symbol counted as 69 errors, because the lone error closed the
        measured eye and decoding moved to the closed eye's phase.
@@ -177,6 +218,7 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        with thresholds between the median levels there.
      - tests/test_lane_judge.py and tests/test_lane_behavioural.py: one wrong symbol
        counts exactly 1 and two count exactly 2.
+       Mended, and the tests run under make test in every CI run.
    * - RV4
      - ck0 and ck180 carried 29.6 um of gate a slice against 20.0 um on ck90 and
        ck270, so the windows came out 401 and 386 ps at slow.
@@ -185,6 +227,8 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        slices through the trunks.
      - tb_clkbuf at three corners: window error 0.13, 2.41 and 1.54 ps at typical,
        slow and fast (plan 10 ps).
+       Mended, and with the drawn clock wire on every slice (RS6) the window error is
+       1.90, 5.81 and 3.53 ps (tb_clkbuf on commit 0d8ce77, schematic, plan 10 ps).
    * - RV5
      - Trim switches gated through transmission gates switched 26 to 66 ps after the
        base at slow and code 27, and the bit-4 leg conducted from vdd to vss on a
@@ -195,6 +239,9 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
      - tb_driver at three corners: base-to-trim gate skew at code 31 at most 10.4 ps
        (T0, slow, rising). At code 0 no trim gate moves, and the base delay moves by
        1.4 to 3.0 ps in T0 and B0 alike.
+       tb_driver has not been run again since RS5 and RS6. Mended, with a skew at code
+       31 of 10.3 ps at most (T0, slow, rising) after tx_predrv_s was sized for 11 units
+       (tb_driver on the schematic, PAM4 transmitter lane, Results).
    * - RV6
      - Slow calibrated at code 27 of 31, 4 codes spare, and code 15 at slow was
        115.7 ohm differential.
@@ -204,6 +251,9 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        fast, 4.5 codes spare at slow and fast. The blocks bench finds its codes with
        the RTL on the replica's tables and prints zdiff at them (98.4 to 99.1 ohm),
        and the lane runs at those codes (16/15, 26/25 and 6/8 in the CI run).
+       Mended, and since RS3 and RT7 the RTL finds 15 / 14, 25 / 24 and 6 / 6 at
+       typical, slow and fast, where zdiff is 100.4, 101.0 and 100.1 ohm and the lane
+       runs (clean-clone CI run of 9c242dc).
    * - RV7
      - Lumped 60 fF trunks with no resistance, slices in order B0 to T2, 6 to 16 ps
        from the first slice to the last by an Elmore estimate.
@@ -219,6 +269,10 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        10 ps), with the drawn segment's wire estimates. With those estimates
        tx_predrv_s's last stage is sized for 11 units at 2.5 times: sized for its own
        9 units it put T0 27 ps ahead at slow, and for 16 units 19 ps behind.
+       tb_driver has not been run again since RS5 and RS6. Mended, with a B-to-T clock
+       spread of 3.72, 4.05 and 3.43 ps once the drawn clock wire was on every slice
+       (RS6, tb_clkbuf on commit 0d8ce77, schematic) and the pad spread above, all
+       within 10 ps.
    * - RV8
      - Block benches loaded by fixed capacitors and fed ideal quadrature clocks. No
        wire load on q and qb or on the serialiser's clock branches.
@@ -229,12 +283,17 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        margin of 434 ps or more, tb_mux41 0 wrong bits at typical and fast. At slow
        tb_mux41 fails, because its last bit is sampled after the deck's stop once
        the delay reaches 630 ps.
+       tb_mux41 now runs to 21 ns. Mended, with 0 wrong bits in tb_mux41 at typical,
+       slow and fast (commit fa94dc8) and tb_ser84 capture margins of 433, 455 and
+       423 ps (typ and slow on fb247c1, fast on fa3f51a), both on the schematic.
    * - RV9
      - 160 leg enable devices, tx_pgen's M8 and tx_latch's keepers had no size
        reason.
      - The enable devices are gone with RV5, and the keepers with the new latch.
        Every device of the cells touched carries its reason, and M8 has one.
      - Reading.
+       Mended by reading when the case was closed, and tx_pgen's M8 still carries its
+       reason.
    * - RV10
      - The discharge pull-down emptied node a (4 mV against 563 mV 50 ps after the
        window closed, at slow) but the tail never reached the pad, because the pulse
@@ -262,6 +321,10 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        another cause: the falling edges at the pad still sit 9.8 and 9.6 ps late
        (19.5 and 26.2 ps without the pull-down), about the 10 ps duty-cycle error
        that tb_mux41 shows at the merge's output with its 22 fF NOR outputs.
+       Mended by RS5, which puts padp's falling edges 4.1, 0.0 and -2.3 ps late at
+       typical, slow and fast with the pull-down (padpd on commit fa94dc8, schematic),
+       and the differential bit at the pad stays within -0.19 to +1.11 ps with the
+       pull-down (RT9, make pad-duty on commit 02b24f2).
 
 Review of the revised plan
 --------------------------
@@ -284,12 +347,14 @@ Review of the revised plan
      - The schematic keeps tx_mux41 with tx_merge4; the drawn segment merges the same
        way (layout/tx_seg_t.tcl, LVS against the schematic in signoff/tx_seg_t.toml).
        The pad figures are under RV10.
+       Mended, with the pad figures under RV10 and RS5.
    * - RP2
      - A NAND after the base path switched the bit-4 gates 52 to 63 ps late at slow,
        which is RV5 again.
      - Every NAND and NOR of a segment side hangs from the same node, the base pair
        with its enable tied on.
      - tb_driver, as RV5.
+       Mended, as RV5 (10.3 ps at most at code 31, tb_driver on the schematic).
    * - RP3
      - A pre-driver at a quarter width delays the T slices about 150 ps, an estimated
        59 to 86 mV at slow, so it would not be caught, and a patch to a leaf of the
@@ -309,6 +374,10 @@ Review of the revised plan
        row judged with every slice off before the stream; see RT8). At 410
        ohm it gave 89.8 mV and 0.367 UI, not caught. The second circuit fault is
        pending.
+       The second circuit fault is no longer pending. Mended, with replica_zq_half
+       (tx_replica's zq leg placed once) caught by zdiff_hot at 78.3 ohm at ff, 1.14 V,
+       125 C, and trunk_section_kohm caught by model_eye_height at -219.1 mV at slow
+       since RT8, both in the faults stage of the clean-clone CI run of 8a93a2f.
    * - RP4
      - The segment's own trim search absorbs 18.5 % (typical), 29.6 % (slow) and 8 %
        (fast) of a pad's conductance, so one short trim rppd is never caught and one
@@ -320,6 +389,8 @@ Review of the revised plan
        354.4 to 433.1 at all three corners, on the extracted segment (signoff run
        signoff/tx_seg_t.toml). LVS passes with the fault, as resistor bodies are not
        compared. Without it the row gives 390.3 to 399.9 ohm.
+       Mended, with these figures from signoff/tx_seg_t.toml in the clean-clone CI run
+       of d682165.
    * - RP5
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
        after 64 decisions, so a time-out cannot tell them apart.
@@ -333,6 +404,8 @@ Review of the revised plan
        zcal_unfit_low at typ and slow, where the pull-up pass starts 1.4 and 0.7 mV
        from vdd/2 after the pull-down pass ends at code 0. A stuck comparator
        disagrees at every code, so the band test alone flags it at the eighth code.
+       Mended, and the cases pass at the limits of RT6 (7 codes, 26 taps) in the logic
+       bench of the clean-clone CI run of 9c242dc (0 failures in 3202 checks).
 
 Review of the drawn segment
 ---------------------------
@@ -371,6 +444,13 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        0.565 mV) when read 62.72 ns after the edge, later than the logic reads (RT5). The offset sigma rose (cmp_mismatch, open). Locked rows on the
        blocks bench in the CI run of d682165: zdiff_cold 102.2 ohm and rlm_cold 0.9988
        (codes 20/20), zdiff_hot 101.4 ohm and rlm_hot 0.9993 (codes 8/10).
+       tb_ladder reads at the logic's times since RT5 (worst +0.50 mV at ss, 1.14 V,
+       -40 C on commit ebe50b8), and the impedance codes moved with RT7. The strobe at
+       slow and cold is mended, with a worst decision of 2.38 ns there, zdiff_cold
+       101.5 ohm and rlm_cold 0.9988 at codes 21 / 20, and zdiff_hot 100.7 ohm and
+       rlm_hot 0.9993 at codes 9 / 10 (blocks bench, clean-clone CI run of 9c242dc),
+       while the offset sigma stays open (cmp_mismatch) and the held difference is still
+       not separated from settling.
    * - RS2
      - The stuck limits (3 codes in tx_zcal, 11 taps in tx_ltrim) flagged a good
        comparator with 6 mV of offset at slow, and at 6.5 mV the level trim stopped at
@@ -381,6 +461,10 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
      - Logic-bench cases offset_8mv (no flag, levels 0 21 42 63) and band_limit (6
        codes no flag, 7 codes stuck) on the typ, slow and fast tables; stuck_high and
        stuck_low still flag. Fault logic_band_limit is caught at every corner.
+       RT6 has since raised the limits to 7 codes and 26 taps. Mended, with offset_8mv
+       and band_limit passing in the logic bench of the clean-clone CI run of 9c242dc (0
+       failures in 3202 checks) and logic_band_limit caught with 27 failed checks in the
+       faults stage of the clean-clone CI run of 8a93a2f.
    * - RS3
      - tx_zcal's (low + high) >> 1 returned the first code past the crossing on an empty
        or even band, so the code was one step strong at every corner and Zdiff always
@@ -392,6 +476,8 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        lower code, 0.7 of a code weak, a stated limit. Codes on the block tables are now
        14/14, 24/24 and 5/6 (typ, slow, fast), and Zdiff 101.1, 101.6 and 100.9 ohm
        (blocks bench, CI run of d682165).
+       Mended, and since RT7 the codes are 15 / 14, 25 / 24 and 6 / 6 with zdiff at
+       100.4, 101.0 and 100.1 ohm (blocks bench, clean-clone CI run of 9c242dc).
    * - RS4
      - tx_ltrim's path from the entry register through the candidate decode
        (entry_level, entry % 7), the mux of measured levels and 3 M(candidate) - 2 M(0)
@@ -411,6 +497,8 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        setup_slack_fast) found the rest of tx_logic short too, and it was pipelined the
        same way (see Review of the routed logic). On commit 7899bb3 the routed logic
        has +0.054 ns of setup slack at slow, on d[2], and +0.681 ns at fast.
+       Mended with RL1, and after RT1 and RT5 the routed logic has +0.226 ns of setup
+       slack at slow and +1.410 ns at fast (flow bench, clean-clone CI run of 9c242dc).
    * - RS5
      - The pad's 10 ps duty-cycle error was made in tx_merge4, whose NOR output rose
        through 22 fF in 153 ps against 101 ps falling.
@@ -422,6 +510,8 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        -0.8 to 6.9 ps over five mismatch seeds at slow. padpd: the bit at the pad
        within -2.3 to +4.6 ps at the three corners. tx_seg_t's own configuration passes
        with the redrawn NOR.
+       Mended, and RT9 has since measured the differential bit at the pad within -0.25
+       to +1.12 ps at fifteen corners (make pad-duty on commit 02b24f2, schematic).
    * - RS6
      - The bench clock model carried schematic loads only, so tb_pgen, tb_mux41 and
        padpd.py ran on 36 ps clock edges. The drawn segment carries 103 to 120 fF of
@@ -435,6 +525,8 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        fast, hot and low supply. tb_pgen moved by at most 0.9 ps. The buffers' supply at
        typical rose from 6.05 to 8.72 mW on the same loads, and the lane's power at
        typical from 30.5 to 34.6 mW (CI run of d682165).
+       Mended, and the lane's power at typical is 34.8 mW in the clean-clone CI run of
+       9c242dc (limit 60 mW).
 
 Review of the routed logic
 --------------------------
@@ -467,6 +559,9 @@ reading the SDC against the block benches.
      - Logic bench at typ on commit 17ada42: failures 0, checks 1681, no-fit flags 18,
        reset unknown bits 0, with the data path's 3 ck312 cycles from capture to d.
        Routed figures in RS4's row and the README.
+       Mended, with the logic bench at 0 failures in 3202 checks and the routed logic at
+       +0.226 ns of setup slack at slow and +1.410 ns at fast (clean-clone CI run of
+       9c242dc).
    * - RL2
      - tx_strobe read cmp_out at the edge that ends the one-cycle strobe, 3.2 ns after
        the flop that raises cmp_clk. tb_cmp gives a decision at 1 mV in 2.65 ns at slow
@@ -481,6 +576,9 @@ reading the SDC against the block benches.
        times unchanged, at least 0.9994 of a 1 mV toggle held (0.9996 before). The
        blocks bench still updates its search input 5 ns after the strobe and reads
        before the logic does, which is the harder case for the comparator.
+       Mended, and the routed cmp_clk leaves 1.743 ns (slow) and 0.777 ns (fast) after
+       ck312, within the 2.2 ns bound of RT4 (flow bench, clean-clone CI run of
+       9c242dc).
    * - RL3
      - A combinational read from reg_address to reg_read_data took about 1.8 ns at
        slow against the 1.2 ns that the register port's budgets leave.
@@ -488,6 +586,9 @@ reading the SDC against the block benches.
        returns two ck312 edges after its address (doc/logic.rst). The logic bench's
        read waits for it, and keeps the phase to clk_word at which bring-up returns.
      - Routed setup slack of the register port in the flow run of RS4's row.
+       Mended, and the routed logic's worst setup slack over every path, the register
+       port's included, is +0.226 ns at slow (flow bench, clean-clone CI run of
+       9c242dc).
    * - RL4
      - d had to change between 0.6 and 1.6 ns after the ck312 port edge, a delay ratio
        of 2.67, while the Liberty corners' delays differ by about 2.45, and the routed
@@ -497,6 +598,8 @@ reading the SDC against the block benches.
        were two fixed launches of tb_ser84, not the circuit's edges (RT1).
      - Mended by RT1: with the searched window (0.53 and 3.07 ns) hold slack is
        +0.060 ns at fast.
+       Now, after RT5's lead, hold slack is +0.047 ns at fast and +0.348 ns at slow
+       (flow bench, clean-clone CI run of 9c242dc), so the case stays mended.
    * - RL5
      - The lane drives d at the launch delay of a sg13g2_dfrbp_1 behind a delay gate
        and two buffer levels at its analog corner: 1.01 to 1.04 ns at slow and 0.53 to
@@ -505,6 +608,18 @@ reading the SDC against the block benches.
        tb_ser84's 0.6 ns bound.
      - Open. Driving the lane's d at the routed delays needs the flow's figures at the
        analog corners, which the flow does not time.
+       Since RT1 the launch can be judged against tb_ser84's searched windows. The
+       routed d (1.271 to 1.628 ns at slow, 0.577 to 0.721 ns at fast, flow bench in the
+       clean-clone CI run of 9c242dc) and the lane's own launch (1.01 to 1.04 ns at
+       slow, 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical, lane bench in the
+       clean-clone CI run of 041677b) lie inside the windows of 323 to 3,331 ps at slow,
+       185 to 3,275 ps at fast and 240 to 3,299 ps at typical (make ser84-window,
+       schematic), each by more than 0.2 ns on both sides, the margin that the SDC keeps
+       for the ck312 skew between the logic and tx_top and for d's routed edges. The
+       flow times no typical corner and no crossing, so the routed d has no figure
+       there, and the lane has not been run with d at the routed delays. Not a fault
+       since RT1, because the 8:4 decodes every bit at the lane's launch and at the
+       routed launch at both corners that the flow times.
 
 In one trial run the clk_word tree's root buffer drove 16 loads, against the Liberty
 fanout limit of 8. In the run of commit 7899bb3 no clock net drives more than 8, read
@@ -550,6 +665,10 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        fast and +0.354 ns at slow, setup slack +0.209 ns at slow (ffe.history to
        ffe.codes, no longer d) and +1.412 ns at fast, d at 0.590 to 0.712 ns (fast) and
        1.286 to 1.592 ns (slow). Mended; hold_slack_fast is met.
+       Still mended, and after RT5's lead the flow bench in the clean-clone CI run of
+       9c242dc gives hold slack of +0.047 ns at fast and +0.348 ns at slow, setup slack
+       of +0.226 ns at slow and +1.410 ns at fast, and d at 0.577 to 0.721 ns (fast) and
+       1.271 to 1.628 ns (slow).
    * - RT2
      - tx_seq ended a step on count == limit and read the limit from its register every
        cycle, so a time-out written below the running count (pads never up,
@@ -562,6 +681,8 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        timeout_edges, on the typ tables. The old sequencer failed 20 of 85 checks in
        them, the new one none (tb/run.py on commit 988803c). Mended. The routed timing
        is in RT1's flow run.
+       Still mended, and the cases pass in the logic bench of the clean-clone CI run of
+       9c242dc (0 failures in 3202 checks).
    * - RT3
      - TIMEOUT_LUT at 512, the build length, flagged a normal build as timed out:
        lut_build was issued at count 1, busy rose at 2 and fell at 514.
@@ -574,6 +695,8 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
      - Logic-bench cases lut_timeout_minimum (512 no flag and the model's slice words,
        511 flagged) and zcal_timeout_minimum (2564 no flag with a stuck comparator,
        2563 flagged; 2684 and 2683 since RT5). Mended.
+       Still mended, and the cases pass at 2684 and 2683 in the logic bench of the
+       clean-clone CI run of 9c242dc (0 failures in 3202 checks).
    * - RT4
      - The flow bench read neither cmp_clk.rpt nor check_setup.rpt, so no unconstrained
        endpoint or unclocked register could fail it. cmp_clk's output delay of 0 admitted
@@ -590,6 +713,8 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        cmp_clk report (tests/test_flow_reports.py). Flow bench on commit 05fef55:
        cmp_clk at 1.767 ns (slow) and 0.788 ns (fast), check_setup lists only clk_word.
        Mended.
+       Still mended, and in the clean-clone CI run of 9c242dc cmp_clk leaves at 1.743 ns
+       (slow) and 0.777 ns (fast) and check_setup lists only clk_word (flow bench).
    * - RT5
      - tb_ladder reads its mid-rail check 62.72 ns after the tap_sel edge, but the logic
        changes tap_sel 9.6 ns after the strobe rises, so the tap has 54.4 ns. At ss,
@@ -618,6 +743,10 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        (flagged). Flow in the clean-clone CI run of 9c242dc: setup +0.226 / +1.410 ns,
        hold +0.348 / +0.047 ns (slow / fast), 11,056 cells. Mended. The swapped read
        was not run; the deck holds the swap straight.
+       tb_ladder has not been run at the new read times at ss_bcs, ff_wcs and
+       fast_hot_low. Still mended, with tb_ladder within half a step at typ, slow, fast
+       and ss, 1.14 V, -40 C on commit ebe50b8 and the blocks bench's decode check at
+       -0.23, +0.43 and +0.29 mV in the clean-clone CI run of 9c242dc.
    * - RT6
      - The level trim's stuck limit of 19 taps was set from exactly three sigma of a
        sigma taken over five seeds (3.6 mV at vdd/4). On the fast, hot, low-supply
@@ -635,6 +764,10 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        trim_stuck_high and trim_stuck_low on every corner's and crossing's tables, 0
        failures (logic bench on commit 0dfe614). Mended at typical. The sigma at the
        other corners is not measured.
+       Mended at typical, with every case passing in the logic bench of the clean-clone
+       CI run of 9c242dc (0 failures in 3202 checks), while the sigma at slow and fast
+       is not measured and the bound at vdd/2 stays open in signoff/pending
+       (cmp_mismatch).
    * - RT7
      - On the slow-cold tables with no offset the impedance loop returned zpu / zpd 20 /
        20, against crossings of 21.72 (pull-up against the precision resistor) and
@@ -656,6 +789,8 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        offsets, in the clean-clone CI run of cb46b44, found 21 / 20 (Zdiff 101.5 ohm)
        and 9 / 10 (100.7 ohm), against 20 / 20 (102.2 ohm) and 8 / 10 (101.4 ohm)
        before. Mended as a stated bound.
+       Still mended as a stated bound, and the clean-clone CI run of 9c242dc gives the
+       same 21 / 20 (zdiff_cold 101.5 ohm) and 9 / 10 (zdiff_hot 100.7 ohm).
    * - RT8
      - The blocks bench's model eye starts its stream with every slice off and judges
        from symbol 8, before the channel's tail has settled: 94.6 mV at slow, where
@@ -677,6 +812,9 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        read. Test of a known tail that changes the eye by a computed amount
        (tests/test_eye.py). Mended. trunk_section_kohm still moves the row, to
        -219.1 mV at slow (blocks on 534fb80 in a patched copy).
+       Still mended, with the row at 117.9, 108.8 and 125.0 mV in the clean-clone CI run
+       of 9c242dc and trunk_section_kohm caught by it at -219.1 mV at slow in the
+       faults stage of the clean-clone CI run of 8a93a2f.
    * - RT9
      - At the kit's skewed process corners the single-ended bit at the pad runs from
        -18.1 ps (sf, 1.14 V, 125 C) to +17.3 ps (fs, 1.14 V, -40 C), and the 4:1
@@ -694,6 +832,9 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        2,673 CPU s, 0 wrong bits). Tests of the differential measurement on known edges,
        swapped sides and garbled records (tests/test_padpd.py). Closed by measurement.
        pad_duty_cycle_crossings has left signoff/pending.
+       Closed as no fault, because the differential bit that the link carries stays
+       within -0.25 to +1.12 ps at all fifteen corners and no row of the specification
+       limits the common-mode spike.
 
 Crossed corners
 ---------------
@@ -916,7 +1057,10 @@ the locked corners are held to, but for the duty cycle at the 4:1 stage and the 
   share of the falling edge moves with the crossing. The lane has no duty-cycle
   correction (a specified omission of the port), the eye width of a segment side
   stays at 383 ps or more, and this is not mended (signoff/pending,
-  pad_duty_cycle_crossings).
+  pad_duty_cycle_crossings). RT9 has since measured the differential bit, padp less
+  padn, within -0.25 to +0.56 ps at the four crossings and the eight skewed corners
+  (`make pad-duty` on commit 02b24f2, schematic), so the error stays in the common
+  mode, and pad_duty_cycle_crossings has left signoff/pending.
 
 Failures met
 ~~~~~~~~~~~~
