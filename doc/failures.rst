@@ -122,6 +122,9 @@ Lane simulation over its CPU budget
   both steps. The lane now costs 7.5, 7.2 and 9.5 CPU seconds a bit at typical,
   slow and fast, still over the 5 allowed, so lane_cpu_time stays in
   signoff/pending.
+- Now: with KLU, PWL stimulus at the flop's own launch and fewer serialiser devices
+  the lane costs 1.48, 1.29 and 1.77 CPU s a bit (clean-clone CI run of 9c242dc), and
+  lane_cpu_time has left signoff/pending.
 
 Lane power taken as a plain mean of samples
 -------------------------------------------
@@ -285,6 +288,8 @@ Lane eye lower with the new serialiser
   same edge spread and width either way. The lighter clock load and the start-up of
   the dynamic latches are not yet separated.
 - Fix: none yet. The eye stays well above the 50 mV limit.
+- Now: the cause was not looked for again. After the later changes to the pulse path
+  the eye is 120.2 and 112.4 mV at typical and slow (clean-clone CI run of 9c242dc).
 
 Comparator search stopped by the simulator
 ------------------------------------------
@@ -371,6 +376,7 @@ Block benches without an operating point at the crossed corners
   (rshunt), as the lane and the blocks bench do. The tap errors move by 0.0006 LSB
   at most. tb_driver met the same warning at ff_wcs. A copy of it with rshunt gave
   the same figures within 0.03 %, but the bench itself is not mended yet.
+- Now: tb_driver runs with rshunt too (commit 4429af5).
 
 Comparator input pairs reading each other's kick
 ------------------------------------------------
@@ -448,6 +454,9 @@ Comparator one strobe late slow and cold
   capacitors do not follow the input within half a strobe period.
 - Fix: none yet (crossed_corners in signoff/pending). The locked corners and the
   other three crossings decide within 2.6 ns.
+- Now: mended by 2 by 2 um hold capacitors and 4 um samplers (design
+  review RS1). tb_cmp decides at 1 mV in 2.36 ns slow and cold at the logic's timing
+  (commit f07861c), and crossed_corners has left signoff/pending.
 
 Lane at slow stopped by a warning at the operating point
 ---------------------------------------------------------
@@ -827,6 +836,10 @@ Hold on the slice words at fast
   estimates.
 - Fix: none yet. A hold repair on the extracted routing, or d registers on a short
   clock branch of their own, is the next step.
+- Now: the 0.6 and 1.6 ns were two fixed launches, not the circuit's edges. tb_ser84's
+  edge search decodes every bit from 0.323 to 3.275 ns at every corner and crossing,
+  the SDC bounds d at 0.53 and 3.07 ns, and hold slack is +0.047 ns at fast (design
+  review RT1; clean-clone CI run of 9c242dc).
 
 Setup slack at slow moving about zero between runs
 --------------------------------------------------
