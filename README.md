@@ -239,8 +239,9 @@ d's routed edges. cmp_clk must leave by 2.2 ns, and cmp_out's input budget is wr
 from that and tx_cmp's decision time. The bench prints setup and hold slack at both
 corners, route violations, the derate, the routed ck312-to-d and ck312-to-cmp_clk
 delays and the cell count, and it fails on any check_setup finding but the
-forwarded clock clk_word, which leaves on a port with no data check. It took 1,116 s
-of wall time and 3,765 CPU s on five threads, most of it in detailed routing.
+forwarded clock clk_word, which leaves on a port with no data check. In the
+clean-clone CI run of 9c242dc it took 546 s of wall time and 1,280 CPU s on three
+threads, most of it in detailed routing.
 
 Blocks
 ------
