@@ -28,96 +28,44 @@ calibration: tx_replica (zq, rpu), padp, padn -> tx_calmux (cal_sel) -> tx_swap 
 Results
 -------
 
-Every figure below is from the Python model, from the schematic (xschem leaf cells
-with estimated wire loads, SPICE above them) or, for the three T segments in the lane
-and blocks benches, from the extracted layout of tx_seg_t, as its row says. The lane
-and blocks rows come from the clean-clone run of `.ci/run` on commit 9c242dc (every
-bench of signoff/lane.toml at its corners, eight at a time on 8 cores), after the
-strobe timer's lead and with the model's eye judged on the lane's start-up. Every
-lane figure came out as in the run of cb46b44 before them, to the printed digit, at
-less than half the CPU time, so the machine differs between the two runs.
-A run of 130 judged symbols (340.6 bits simulated a corner) proves no error rate: it
-shows that the lane carries a PRBS7 sequence at that corner, nothing more.
+Every figure below is from the clean-clone run of `.ci/run` on commit 8a93a2f (every
+bench of signoff/lane.toml at its corners, eight at a time on 8 cores), and the
+clean-clone run of 9c242dc gave the same figures to the printed digit. Each comes from
+the Python model, from the schematic (xschem leaf cells with estimated wire loads,
+SPICE above them) or from extracted layout, as its row says. The lane bench and the
+blocks bench's slice pulses simulate the three T segments from the extraction of
+tx_seg_t and the rest from schematic, while the blocks bench's driver figures come
+from the schematic legs. A figure in parentheses is printed by the same run at a
+corner that its row does not judge. A run of 130 judged symbols (340.6 bits simulated a
+corner) proves no error rate: it shows that the lane carries a PRBS7 sequence at that
+corner, nothing more.
 
-| Figure | Typical | Slow | Fast | Source and run |
+| Figure (rows) | Typical | Slow | Fast | Source and run |
 |---|---|---|---|---|
-| PRBS7 PAM4 symbols judged, errors | 130, 0 | 130, 0 | 130, 0 | T segments from the extracted layout, the rest schematic; whole lane on the codes the RTL found, through the channel ladder; lane bench |
-| Smallest far-end eye, height | 120.2 mV | 112.4 mV | 126.7 mV | same run (limit 50 mV at slow) |
-| Smallest far-end eye, width | 0.533 UI | 0.502 UI | 0.556 UI | same run (limit 0.35 UI at slow) |
-| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted | 34.8 mW (7.0 pJ/b) | 31.3 mW | 37.9 mW | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
-| Latency, word capture to the pad | 15.96 ns | 16.27 ns | 15.75 ns | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad; same run (limit 38.4 ns at slow) |
-| Model eye against the transistors, height and width error | 1.9 %, 7.6 % | 3.1 %, 12.0 % | 1.4 %, 3.9 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
-| CPU time of the lane decks | 1.48 s a bit | 1.29 s a bit | 1.77 s a bit | same run, one ngspice thread, with the extracted segment's parallel fingers called once; 3.40, 2.99 and 3.91 s a bit in the clean-clone CI run of cb46b44 with the same figures in every other row, 3.46, 3.06 and 4.55 on a146f0c and 4.31, 3.84 and 4.73 on d682165, so CPU time moves with the machine and its load by more than a factor of two. Every 4:1 stage carries the drawn clock wire with its coupling between phases. The whole lane bench, its blocks stage included, took 709, 639 and 815 CPU s (1,636, 1,472 and 1,840 on cb46b44) |
-| Trim codes found, pull-up / pull-down | 15 / 14 | 25 / 24 | 6 / 6 | RTL in Icarus on this corner's replica, ladder and comparator tables; lane and blocks benches; 21 / 20 at ss, 1.14 V, -40 C and 9 / 10 at ff, 1.14 V, 125 C (14 / 14, 24 / 24, 5 / 6, 20 / 20 and 8 / 10 before the pull-up carried the pull-down's half code) |
-| Level codes found | 0 21 42 63 | same | same | same |
-| FFE taps (pre, main, post) | 0, 48, -16 (in 1/64) | same | same | model, trained on this corner's slice pulses |
-| Swing at the pad into 100 ohm, FFE off | 1.201 Vppd | 1.140 Vppd | 1.262 Vppd | schematic, blocks bench (limit 0.8 Vppd at slow) |
-| Level mismatch ratio after trim (and before) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench; 0.9976 to 0.9995 over five mismatch samples, 0.9988 at ss, 1.14 V, -40 C and 0.9993 at ff, 1.14 V, 125 C (limit 0.95) |
-| Differential output impedance, worst of four levels | 100.4 ohm | 101.0 ohm | 100.1 ohm | schematic, blocks bench; 100.4 to 101.3 ohm over five mismatch samples, 101.5 ohm at ss, 1.14 V, -40 C and 100.7 ohm at ff, 1.14 V, 125 C (limit 90 to 110) |
-| Return loss to 1.25 GHz | 19.7 dB | 19.8 dB | 19.3 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
-| Model's eye on the lane's 130 judged PRBS7 symbols, sent after the lane's start-up | 117.9 mV, 0.574 UI | 108.8 mV, 0.562 UI | 125.0 mV, 0.578 UI | model on this corner's slice pulses through tx_top, blocks bench with the T segments extracted, `signoff sim signoff/lane.toml blocks --corner X --samples 0` on commits 5948311, 6f85ea8 and 534fb80 (doc/model.rst) and the same in the clean-clone CI run of 9c242dc; the same computation as the lane's model figure. Judged with every slice off before the stream, as before, the row gave 102.8, 95.0 and 108.8 mV (limits 50 mV and 0.35 UI at slow) |
-| Model against the lane at slow on a 12 dB channel, height and width | | 68.5 mV, 0.460 UI against 64.1 mV, 0.412 UI, 0 errors in 130 symbols | | `make model-vs-lane` on commit 5948311 (taps retrained to 0, 44, -20; 1,299 CPU s); every slice off before the stream gives 37.8 mV there. On the specification's 8 dB the same run gives 108.8 mV against the lane's 112.4 mV |
-| Smallest eye at 1e-12 | 84.5 mV | 77.5 mV | 90.3 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
-| Comparator's worst decision, 1 mV | 1.92 ns | 2.66 ns | 1.43 ns | schematic, blocks bench, through tx_calmux and tx_swap, within the 3.2 ns strobe; 2.38 ns at ss, 1.14 V, -40 C |
-| Comparator searches that did not follow the input, of 20 | 0 | 0 | 0 | schematic, blocks bench |
-| CPU time of a blocks run | 210 s | 199 s | 209 s | same run, one ngspice thread; comparator 66, 57, 66 s and slice pulses 117, 119, 121 s; 192 to 216 s over four mismatch samples and 332 s over the first, whose pulses ran on the default solver; 208 s at ss, 1.14 V, -40 C and 189 s at ff, 1.14 V, 125 C. On cb46b44 the same runs took 469, 457 and 479 s, a ratio of 2.2 to 2.3 as in the lane's decks, so the blocks bench's share of a lane run is unchanged (aim about 300 s on the earlier machine, open) |
-| Comparator's own offset, sigma over 30 mismatch seeds at vdd/4, vdd/2, 3vdd/4 | 3.10, 2.24, 2.69 mV | | | schematic, `make cmp-mismatch` at typical and the logic's strobe timing, outside CI (seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f); upper 95 % bounds 3.97, 2.87, 3.45 mV, from which both loops' stuck limits are set; each order at vdd/2 2.25 / 2.23 mV against the 2.4 mV assumed by the impedance trim's spare codes (bound 2.88 mV; open, see signoff/pending) |
-| Logic bench | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low; `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614, and the same figures on 818d09c after the strobe timer's lead and in the clean-clone CI run of 9c242dc (287 CPU s) |
-| Routed logic, worst setup slack, 5 % derate | | +0.226 ns | +1.410 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners; `signoff sim signoff/lane.toml flow` (flow/run.sh on four threads) on commit 839d514, figures as the flow bench prints them, and the same to the last digit in the clean-clone CI run of 9c242dc (three threads, 546 s wall); +0.209 and +1.412 ns before the strobe timer's lead (05fef55) |
-| Routed logic, worst hold slack, 5 % derate | | +0.348 ns | +0.047 ns | same run (+0.354 and +0.060 ns on 05fef55) |
-| Routed logic, ck312 to d | | 1.271 to 1.628 ns | 0.577 to 0.721 ns | same run, against bounds of 0.53 and 3.07 ns (tb_ser84's searched window, 0.2 ns kept back each side); the lane's stimulus launches d 1.01 to 1.04 ns after ck312 at slow and 0.53 to 0.54 ns at fast, and 0.72 to 0.74 ns at typical (clean-clone CI run of 041677b) |
-| Routed logic, ck312 to cmp_clk | | 1.743 ns | 0.777 ns | same run (bound 2.2 ns, from which cmp_out's input budget is written) |
-| Routed logic, detailed-routing violations, cells | 0 | | | same run, 11,056 cells with 1,463 flops; check_setup finds only the forwarded clock clk_word at both corners |
-| Channel loss at 1.25 GHz | 8.00 dB | | | model (scikit-rf network); the ngspice ladder gives 8.00 dB (tests/test_channel.py) |
-| Trim codes for 50 ohm a pad, pull-up / pull-down | 15 / 14 | 25 / 25 | 6 / 6 | schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast) |
-| Base-to-trim gate skew at code 31, T0 rise / fall | 2.7 / 1.9 ps | 10.3 / 4.9 ps | 3.6 / 2.0 ps | schematic, `benches/tb_driver.sp` |
-| Worst slice-to-slice spread at the pad, rise / fall | 6.4 / 3.0 ps | 9.1 / 4.0 ps | 4.1 / 2.0 ps | schematic, `benches/tb_driver.sp` at tb_leg's codes (plan 10 ps) |
-| 8:4 capture margin, worst side, d launched 1 ns after the ck312 pin | 433 ps | 455 ps | 423 ps | schematic, `python3 benches/spice.py benches/tb_ser84.sp`, typ and slow on commit fb247c1, fast on fa3f51a; 452 ps at ss, 1.14 V, -40 C and 430 ps at ff, 1.14 V, 125 C in the edge search's runs on 2987f46 (at least 1 UI) |
-| 8:4 launch window of d from the ck312 pin, every bit decoded with every held node within a tenth of vdd of its rail | 240 to 3,299 ps | 323 to 3,331 ps | 185 to 3,275 ps | schematic, `benches/ser84_window.py` (`make ser84-window`), typ and slow on commit 4d8e618, fast and the crossings on 2987f46, each edge searched to 10 ps or better; 305 to 3,325 ps at ss, 1.14 V, -40 C and 228 to 3,299 ps at ff, 1.14 V, 125 C. The SDC's d bounds keep 0.2 ns back from the tightest edges |
-| Clock window error, B-to-T clock spread | 1.90 ps, 3.72 ps | 5.81 ps, 4.05 ps | 3.53 ps, 3.43 ps | schematic, `benches/tb_clkbuf.sp` with seven real slices carrying the drawn clock wire, commit 0d8ce77 (plan 10 ps each) |
-| Slowest clock edge at the slice taps, 20-80 %, rising / falling | 37.6 / 35.8 ps | 53.2 / 52.4 ps | 27.2 / 26.6 ps | same run (tx_clkbuf aims at 54 ps at slow) |
-| Supply of the five clock buffers | 8.72 mW | 7.99 mW | 9.54 mW | same run |
-| Pulse width of tx_pgen, with and without the discharge pull-down | 398.3 / 405.8 ps | 394.5 / 406.4 ps | 395.9 / 401.3 ps | schematic, `benches/tb_pgen.sp`, commit fa94dc8 |
-| Pulse fall time, with and without the discharge pull-down | 48.8 / 56.0 ps | 73.4 / 84.6 ps | 35.0 / 40.7 ps | same run |
-| Hand-over gap from lane 0's fall to lane 1's rise, with and without the pull-down | 0.0 / -7.7 ps | 5.8 / -6.4 ps | 2.9 / -2.7 ps | same run (negative where the pulses overlap) |
-| T segment side at the pad, edge spread with and without tx_pgen's pull-down | 9.48 / 19.34 ps | 13.44 / 27.52 ps | 5.29 / 8.76 ps | schematic, `benches/padpd.py` on commit fa94dc8, worst of padp and padn on 72 UI (T0's bit of 64 PRBS7 PAM4 symbols and its complement) |
-| Same, data-dependent jitter (spread of the rising or of the falling edges) | 5.89 / 5.82 ps | 13.44 / 12.80 ps | 4.17 / 4.14 ps | same run |
-| Same, falling edges late against rising, padp (padn with the pull-down) | 4.1 / 13.9 ps (4.6) | 0.0 / 16.8 ps (-1.9) | -2.3 / 5.0 ps (-1.8) | same run |
-| Same, hand-over gaps at every run of ones, with and without | -3.2 to 5.1 / -10.7 to -2.4 ps | -2.6 to 10.5 / -14.9 to -1.3 ps | 0.6 to 6.3 / -4.8 to 0.8 ps | same run, at the pulse lines' 50 % points |
-| Same, eye width and height at mid-UI, with and without | 390.5 / 380.7 ps, 242.3 mV both | 386.6 / 372.5 ps, 230.4 / 230.3 mV | 394.7 / 391.2 ps, 255.0 mV both | same run, one 16-unit segment into 50 ohm to vdd/2 |
-| T segment pair at the pad, differential bit (padp less padn at zero), falls late against rises, with / without the pull-down | -0.17 / -0.18 ps | 1.11 / 1.12 ps | -0.19 / -0.21 ps | schematic, `make pad-duty` on commit 02b24f2 (padpd and tb_mux41, 30 runs, 2,673 CPU s); -0.25 to +0.56 ps at the four crossings and the eight skewed corners (sf and fs at 1.14 and 1.26 V, -40 and 125 C, passives typical), where the single-ended bit runs from -18.1 ps (sf, 1.14 V, 125 C) to +17.3 ps (fs, 1.14 V, -40 C). The two sides err alike, so the error leaves the difference and shows as a common-mode spike at each edge, 14.7 to 41.3 mV peak to peak a side of 230 to 256 mV swing (no limit in the specification) |
-| Power of the two tx_mux41 of a segment, with and without the pull-down | 677 / 570 uW | 631 / 531 uW | 721 / 610 uW | same run |
-| 4:1 stage into the pre-driver: wrong bits, edge spread, duty-cycle error | 0, 10.0 ps, 6.5 ps | 0, 10.7 ps, 3.6 ps | 0, 3.7 ps, 1.4 ps | schematic, `benches/tb_mux41.sp`, commit fa94dc8 |
-| Same at slow over five mismatch samples | | wrong bits 0 in every sample, edge spread 12.8 to 22.1 ps, duty-cycle error -0.8 to 6.9 ps | | schematic, tb_mux41 with the kit's mismatch sections, seeds 1 to 5, a design-time script outside the repository |
-| Ladder decode, tap against its string node 54.4 ns after each code change (the logic's time for a one-tap step) | -0.23 mV | 0.43 mV | 0.29 mV | schematic, blocks bench, clean-clone CI run of 9c242dc, and the ladder deck alone on commit 818d09c (half a step is 0.565 to 0.625 mV); -0.39 mV at ss, 1.14 V, -40 C and -0.15 mV at ff, 1.14 V, 125 C |
-| Ladder at the comparator's hold node, every tap_sel step the logic makes read at its own strobe time | -0.15 mV | -0.25 mV | -0.10 mV | schematic, `benches/tb_ladder.sp` on commit ebe50b8: one-tap sweep steps at 54.4 ns, pad changes and hold restarts at 182.4 ns, cal_en rising at 249.6 ns (the strobe timer's lead of two or three periods); 0.50 mV at ss, 1.14 V, -40 C (sweep step 119 to 120), against half a step of 0.565 mV |
-| Comparator input mux, worst on-resistance from vdd/4 to 3vdd/4 (zq, pads) | 3.45, 5.12 kohm | 4.87, 7.25 kohm | 2.35, 3.49 kohm | schematic, `benches/tb_calmux.sp` on commit ead92ad; 17.5 and 18.1 kohm at ss, 1.14 V, -40 C (`benches/crossed.py`) |
-| Mux settling to a tenth of a tap after a half-vdd cal_sel change, at the comparator's sampler | 49.9 ns | 16.9 ns | 35.4 ns | schematic, `benches/tb_calmux.sp` on commit 7a05253, into tx_swap and tx_cmp with its hold capacitors, strobed every 64 ns, cal_sel changed 9.6 ns after the strobe rises (54.4 ns available); 19.2 ns slow and cold |
-| Held difference at the sampler 54.4 ns after a 4 mV step onto vdd/2, worst of four steps | 132 uV | 149 uV | 119 uV | same run; equal within 2 uV in every step direction, so mostly a static difference between the selected input and the tap, not separated from settling (a tenth of a tap is 113 to 125 uV); 41 uV slow and cold |
-| Error from the mux's open switches, other inputs at a rail | 1.3 uV | 15.6 uV (0.014 tap) | 0.2 uV | schematic, `benches/tb_calmux.sp` on commit ead92ad; 0.24 tap at ff, 1.14 V, 125 C (`benches/crossed.py`) |
-| Comparator's worst decision at 1 mV, at the logic's strobe timing | 1.91 ns | 2.65 ns | 1.40 ns | schematic, `benches/tb_cmp.sp` on commit f07861c, input changed one ck312 cycle after the read edge (9.6 ns after the strobe rises); 2.36 ns at ss, 1.14 V, -40 C, with at least 0.9994 of a 1 mV toggle held at every corner. The logic reads cmp_out 6.4 ns after the edge that raises cmp_clk |
-| Mux load on each pad at 1 GHz, mission mode | 3.43 fF | 3.55 fF | 3.33 fF | same, plus 1 fF of pad tap route in tx_top |
-| Comparator kickback at the selected pad, peak | 0.35 mV | 0.23 mV | 0.59 mV | same, pad behind 25 ohm and 200 fF |
+| PRBS7 PAM4 symbols judged, errors (prbs_typical_symbols, prbs_typical, prbs_corners_symbols, prbs_corners) | 130, 0 | 130, 0 | 130, 0 | T segments from the extracted layout, the rest schematic, the whole lane on the codes the RTL found, through the channel ladder, lane bench (limits at least 127 symbols and no error) |
+| Blocks simulated from their extraction (prbs_extracted) | 1 | 1 | 1 | same run, the MSB segment (limit at least 1) |
+| Smallest far-end eye, height (eye_height) | (120.2 mV) | 112.4 mV | (126.7 mV) | same run (limit 50 mV at slow) |
+| Smallest far-end eye, width (eye_width) | (0.533 UI) | 0.502 UI | (0.556 UI) | same run (limit 0.35 UI at slow) |
+| Power, PRBS with FFE on, clock buffers and idle calibration blocks counted (power) | 34.8 mW (7.0 pJ/b) | (31.3 mW) | (37.9 mW) | same run, time-weighted mean over the judged symbols (limit 60 mW at typical) |
+| Latency, word capture to the pad (latency) | (15.96 ns) | 16.27 ns | (15.75 ns) | RTL (3 ck312 cycles, Icarus) plus one UI of main-cursor delay plus the simulated launch to pad, same run (limit 38.4 ns at slow) |
+| Model eye against the transistors, height and width error (model_height, model_width) | 1.9 %, 7.6 % | 3.1 %, 12.0 % | 1.4 %, 3.9 % | model on this corner's slice pulses through tx_top against the lane, same symbols and start-up (limit 20 %) |
+| Swing at the pad into 100 ohm, FFE off (swing) | (1.201 Vppd) | 1.140 Vppd | (1.262 Vppd) | schematic, blocks bench (limit 0.8 Vppd at slow) |
+| Level mismatch ratio after trim and before (rlm_trimmed, rlm_untrimmed, rlm_trimmed_mismatch, rlm_cold, rlm_hot) | 0.9995 | 0.998 | 1.000 | schematic, blocks bench. 0.9976 to 0.9995 over five mismatch samples, 0.9988 at ss, 1.14 V, -40 C and 0.9993 at ff, 1.14 V, 125 C (limit 0.95, before the trim printed as a stretch row) |
+| Differential output impedance, worst of four levels (zdiff, zdiff_mismatch, zdiff_cold, zdiff_hot) | 100.4 ohm | 101.0 ohm | 100.1 ohm | schematic, blocks bench. 100.4 to 101.3 ohm over five mismatch samples, 101.5 ohm at ss, 1.14 V, -40 C and 100.7 ohm at ff, 1.14 V, 125 C (limit 90 to 110) |
+| Return loss to 1.25 GHz (return_loss) | 19.7 dB | 19.8 dB | 19.3 dB | schematic, blocks bench, from 1 MHz (stretch, 10 dB) |
+| Model's eye on the lane's 130 judged PRBS7 symbols, sent after the lane's start-up (model_eye_height, model_eye_width) | (117.9 mV, 0.574 UI) | 108.8 mV, 0.562 UI | (125.0 mV, 0.578 UI) | model on this corner's slice pulses through tx_top, blocks bench with the T segments extracted, `signoff sim signoff/lane.toml blocks --corner X --samples 0` on commits 5948311, 6f85ea8 and 534fb80 (doc/model.rst) and the same in the clean-clone CI runs of 9c242dc and 8a93a2f, the same computation as the lane's model figure. Judged with every slice off before the stream, as before, the row gave 102.8, 95.0 and 108.8 mV (limits 50 mV and 0.35 UI at slow) |
+| Smallest eye at 1e-12 (eye_height_1e12) | 84.5 mV | 77.5 mV | 90.3 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
+| Logic bench (logic_failures, logic_checks, logic_unfit_flagged, logic_reset_unknown) | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low, `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614, and the same figures on 818d09c after the strobe timer's lead and in the clean-clone CI runs of 9c242dc and 8a93a2f |
+| Routed logic, worst setup slack, 5 % derate (setup_slack_slow, setup_slack_fast, flow_derate) | | +0.226 ns | +1.410 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners, `signoff sim signoff/lane.toml flow` (flow/run.sh on four threads) on commit 839d514, figures as the flow bench prints them, and the same to the last digit in the clean-clone CI runs of 9c242dc and 8a93a2f. +0.209 and +1.412 ns before the strobe timer's lead (05fef55) |
+| Routed logic, worst hold slack, 5 % derate (hold_slack_slow, hold_slack_fast) | | +0.348 ns | +0.047 ns | same run (+0.354 and +0.060 ns on 05fef55) |
+| Routed logic, detailed-routing violations (route_violations) | 0 | | | same run |
 
-The block benches in the lower rows were run once each at the three corners with
-`python3 benches/spice.py`, outside CI, and `benches/padpd.py` with
-`python3 benches/padpd.py typ|slow|fast` (or one of the four crossings or eight skewed
-corners of the design review's Crossed corners); `make pad-duty` runs padpd and tb_mux41
-at all fifteen, four at a time. Its chains without the pull-down are the same
-tx_pgen with Mdis's gate on vss, made from the netlist inside the bench. These rows come
-from runs with the wire estimates of the drawn MSB segment's extraction (18 fF into
-each pre-driver and 190 fF out of it, 12 fF pulse lines, 22 fF on each NOR output of
-tx_merge4 and 5 fF on its stacks' inner nodes, and half of the segment's 103 to 120 fF
-of clock wire a phase on each 4:1 stage) and both pre-drivers at 2.5 times. tb_leg and
-tb_driver were not run again after the clock buffers were resized and the merge's NOR
-widened, so their rows are from the runs before. tb_ser84 and tb_clkbuf
-still put 4 fF on the 4:1 stage's output, which neither of their figures depends on.
-The trim codes that the RTL finds can differ from tb_leg's nearest codes by one,
-because decisions at whole codes cannot split a half-code crossing. The pull-down then
-keeps the lower code, and the pull-up, aimed at the pull-down's crossing, can take the
-code above its own. The loop's error bound is in doc/logic.rst. The rows that are not met or not
-built yet, with their reasons, are in signoff/pending. The failures met on the way
-are in doc/failures.rst, and the design review in doc/design_review.rst.
+The lane's datasheet (doc/datasheet.rst) gives every row of this table by itself, the
+figures that no row judges (the codes and taps found, the benches' CPU time, the
+routed logic's delays) and the block benches' figures, each with the run that made it,
+besides the ports, registers and bring-up. The rows that are not met or not built yet,
+with their reasons, are in signoff/pending. The failures met on the way are in
+doc/failures.rst, and the design review in doc/design_review.rst.
 
 ![far-end eye at typical](doc/eye_typ.png)
 ![far-end eye at slow](doc/eye_slow.png)
