@@ -15,21 +15,21 @@ comparator.
 
 ::
 
-  host side              tx_logic, on ck312                                tx_top
-  word_in[63:0] -------> capture on clk_word
-  clk_word <------------ ck312 / 4
-                         tx_prbs    host word, PRBS7 or PRBS15, Gray map
-                         tx_ser32   32 symbols a word, 8 a ck312 cycle
-                         tx_ffe     3-tap LUT FFE, 6-bit codes
-                         tx_encode  3 thermometer and 4 binary bits --- d[55:0] ---> 7 x tx_slice
-                                                                                  tx_ser84, 8:4 on ck312
-                                                       ck0 ck90 ck180 ck270 ----> tx_mux41, 4:1 pulses
-                                                                                  pre-drivers, NAND/NOR
-                                                                                  SST legs ---> padp, padn
-  reg port ------------> tx_regs, tx_seq (bring-up)
-                         tx_zcal, tx_ltrim  -- zpu, zpd, cal_en, cal_sel, ---> tx_replica (zq)
-                         tx_sweep           -- tap_sel, cmp_swap, cmp_clk ---> tx_ladder, tx_calmux,
-                         tx_strobe          <-------- cmp_out --------------- tx_swap, tx_cmp
+  host side           tx_logic, on ck312                                 tx_top
+  word_in[63:0] ----> capture on clk_word
+  clk_word <--------- ck312 / 4
+                      tx_prbs    host word, PRBS7 or PRBS15, Gray map
+                      tx_ser32   32 symbols a word, 8 a ck312 cycle
+                      tx_ffe     3-tap LUT FFE, 6-bit codes
+                      tx_encode  3 thermometer, 4 binary bits -- d[55:0] --> 7 x tx_slice
+                                                                           tx_ser84, 8:4 on ck312
+                                                 ck0 ck90 ck180 ck270 ---> tx_mux41, 4:1 pulses
+                                                                           pre-drivers, NAND/NOR
+                                                                           SST legs --> padp, padn
+  reg port ---------> tx_regs, tx_seq (bring-up)
+                      tx_zcal, tx_ltrim -- zpu, zpd, cal_en, cal_sel ----> tx_replica (zq)
+                      tx_sweep          -- tap_sel, cmp_swap, cmp_clk ---> tx_ladder, tx_calmux
+                      tx_strobe         <---------- cmp_out -------------- tx_swap, tx_cmp
 
   slices B0 B1 B2 B3 (1 2 4 8 units), T0 T1 T2 (16 units each), 63 units a pad
 
