@@ -110,19 +110,19 @@ class StatisticalEye(NamedTuple):
 
 
 def symbol_response(pulses, taps, ui=pulse.UI):
-    """Far-end response to one symbol of value 1 (level 63), through the three taps.
+    """Far-end response to one symbol of value 1 (level 63), through the taps.
 
     code m = (pre a[m] + main a[m-1] + post a[m-2]) / 64 in full-scale units, so a
-    symbol goes out at the pre tap first and at the main tap one code later. A
-    negative tap on the complement code adds only a constant, and LUT rounding
-    is left out.
+    symbol goes out at the pre tap first and at the main tap one code later. Further
+    post taps follow a code apart (model/fir.py). A negative tap on the complement
+    code adds only a constant, and LUT rounding is left out.
     """
     full = pulse.full_scale(pulses)
     step = pulses[ffe.SLICE_NAMES[0]].time[1] - pulses[ffe.SLICE_NAMES[0]].time[0]
     shift = int(round(ui / step))
-    pre, main, post = ffe.check_taps(taps)
-    response = np.zeros(len(full) + 2 * shift)
-    for k, tap in enumerate((pre, main, post)):
+    taps = ffe.check_fir_taps(taps)
+    response = np.zeros(len(full) + (len(taps) - 1) * shift)
+    for k, tap in enumerate(taps):
         response[k * shift:k * shift + len(full)] += tap / ffe.TAP_UNITS * full
     return np.arange(len(response)) * step, response
 

@@ -73,6 +73,20 @@ def check_taps(taps):
     return pre, main, post
 
 
+def check_fir_taps(taps):
+    """One pre tap, the main tap and any number of post taps, in 1/64 units; three taps are the LUT's."""
+    if len(taps) < 2:
+        raise ValueError(f"expected (pre, main, post...) taps, got {taps!r}")
+    if not all(isinstance(t, (int, np.integer)) and not isinstance(t, bool) for t in taps):
+        raise ValueError(f"taps must be integers in 1/64 units, got {taps!r}")
+    taps = tuple(int(t) for t in taps)
+    if taps[1] <= 0:
+        raise ValueError(f"main tap must be positive, got {taps[1]}")
+    if sum(abs(t) for t in taps) != TAP_UNITS:
+        raise ValueError(f"the taps' magnitudes must sum to {TAP_UNITS}, got {taps!r}")
+    return taps
+
+
 def check_levels(levels):
     if len(levels) != 4:
         raise ValueError(f"expected four level codes, got {levels!r}")
