@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane ffe-taps signoff plots clean
 
 all: netlists venv
 
@@ -93,6 +93,12 @@ pad-duty: netlists venv
 # the model's eye against the lane at slow, on the specification's channel and on 12 dB, two runs at once, outside CI
 model-vs-lane: netlists venv layout
 	$(PYTHON) benches/model_vs_lane.py
+
+# the model's eye at slow with the FFE off and with three, four and five taps, on one blocks run's
+# slice pulses, on 8 and 12 dB, outside CI
+ffe-taps: netlists venv layout
+	signoff sim signoff/lane.toml blocks --corner slow --samples 0 -j 1 --out build/ffe-taps
+	$(PYTHON) benches/ffe_taps.py build/ffe-taps/spec/blocks/slow --loss 12
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
