@@ -47,7 +47,7 @@ set num_threads=1
 
 * WITH PULL-DOWN
 * vres is read 200 ps after the window closes at the pins, when the edge through the
-* buffers has ended at slow, and vtail 50 ps after out itself crosses 50 %.
+* buffers has ended at slow, and vtail and node a (va) 50 ps after out itself crosses 50 %.
 * The delays are from the clock edges at the generator's pins. The gap is from lane 0's
 * fall to lane 1's rise at 5.4 ns, where the merge hands one pulse to the next, and is
 * negative where the two overlap.
@@ -75,6 +75,7 @@ meas tran t_next when v(out1)=$&v50 rise=1
 let pd_gap = t_next - t_handover
 let t_tail = t_close + 50p
 meas tran pd_vtail find v(out0) at=$&t_tail
+meas tran pd_va find v(x0.a) at=$&t_tail
 print pd_delay_open pd_delay_close pd_gap
 wrdata pgen_pd.txt v(out0) v(x0.a) v(ck0) v(ck90)
 
@@ -110,6 +111,7 @@ meas tran t_next when v(out1)=$&v50 rise=1
 let nopd_gap = t_next - t_handover
 let t_tail = t_close + 50p
 meas tran nopd_vtail find v(out0) at=$&t_tail
+meas tran nopd_va find v(x0.a) at=$&t_tail
 print nopd_delay_open nopd_delay_close nopd_gap
 wrdata pgen_nopd.txt v(out0) v(x0.a) v(ck0) v(ck90)
 .endc
