@@ -150,8 +150,9 @@ The pulses come from one blocks run at slow (`signoff sim signoff/lane.toml bloc
 --corner slow --samples 0`) on commit 8a93a2f, T segments extracted and the rest
 schematic, 196 CPU s for the slow run and 611 CPU s for the three runs that the command
 makes (the other two at -40 C and at 125 C with 1.14 V). Its figures are the README's at
-slow, with levels 0, 21, 42 and 63. `benches/ffe_taps.py` ran on commit 95cde94 on those
-pulses, in the model only, in 12.5 CPU s.
+slow, with levels 0, 21, 42 and 63. `benches/ffe_taps.py` ran on those pulses in the
+model only, on commit 95cde94 in 12.5 CPU s and with the same figures on 040c1b4 in
+10.7 CPU s.
 
 .. list-table::
    :header-rows: 1
