@@ -225,11 +225,12 @@ were not run on transistors.
 SST driver in place of a cascode driver
 ---------------------------------------
 
-The paper's 4:1 stage drives "a cascode driver array" from a 1.4 V supply and gives no
-more of its circuit. We compare with the current-mode form of such a driver, 50 ohm
-loads on chip and a cascoded tail switched between the pads. The lane's driver is an SST
-DAC instead: each leg is a PMOS to vdd and an NMOS to vss in series with rppd to the
-pad, with a base leg and five binary trim legs a unit.
+The paper's 4:1 stage drives "a cascode driver array" and gives no more of its circuit,
+and its supplies are 0.9 and 1.4 V. We compare with the current-mode form of such a
+driver, 50 ohm loads on chip and a cascoded tail switched between the pads. The lane's
+driver is an SST DAC instead. Each leg set (tx_leg to tx_leg8, weights 1 to 8) is a base
+leg and five binary trim legs, and each leg is a PMOS to vdd and an NMOS to vss in series
+with rppd to the pad.
 
 The reasons are headroom and power at 1.2 V (hand calculation, double termination, 100
 ohm at the far end):
