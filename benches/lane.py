@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""PRBS7 PAM4 through the lane and the channel, decoded at the far end.
+"""PRBS PAM4 through the lane and the channel, decoded at the far end.
 
 python3 benches/lane.py lane          the blocks, the RTL and the transistor lane at $SIGNOFF_CORNER
 python3 benches/lane.py behavioural   an ideal 50 ohm DAC in place of tx_top
+python3 benches/lane.py shortest      the fewest judged symbols of $LANE_PRBS that meet the counts
 """
 
 import argparse
@@ -36,6 +37,21 @@ FIRST_JUDGED = blocks.FIRST_JUDGED
 JUDGED = blocks.JUDGED
 FFE_LAG = eye.FFE_LAG          # the main tap acts on a[m-1], so symbol n leaves in code n+1
 
+# STREAM
+# Sign-off sends PRBS7, judges JUDGED symbols and never sets the two variables below.
+PRBS_VARIABLE = "LANE_PRBS"    # 7 or 15
+JUDGED_VARIABLE = "LANE_JUDGED"
+PRBS = {7: (ffe.prbs7, 0x7F), 15: (ffe.prbs15, 0x7FFF)}   # generator and all-ones seed
+BLOCKS_PRBS = 7               # the blocks bench's model row, whatever the lane sends
+
+# The judged symbols must hold every level and every level pair (symbol k-1, symbol k)
+# this often, or a clean run says little about the eyes beside a rare level. The
+# first post-cursor is the largest ISI term, hence the pairs. Each threshold sits
+# between two levels' medians, and a median of 24 samples stays within the span of
+# the good ones with up to 11 bad.
+LEVEL_MIN = 24
+PAIR_MIN = 4
+
 # PIPELINE
 # From the ck312 pin edge that launches word c to the pulse window of its first
 # symbol: tx_ser84 captures the word on the next ck312 edge, d0 to d3 pass the
@@ -52,6 +68,78 @@ LATENCY_MARKER = 1 << 63      # host word whose first symbol is level 3 and the 
 SPICE_LEVELS = blocks_decks.TOP_LEVELS
 
 # STIMULUS
+
+def stream_choice(environ=None):
+    """(prbs, judged) from $LANE_PRBS and $LANE_JUDGED, PRBS7 and JUDGED where unset or blank."""
+    environ = os.environ if environ is None else environ
+    prbs_text = environ.get(PRBS_VARIABLE, "").strip()
+    judged_text = environ.get(JUDGED_VARIABLE, "").strip()
+    try:
+        prbs = int(prbs_text) if prbs_text else BLOCKS_PRBS
+    except ValueError:
+        prbs = None
+    if prbs not in PRBS:
+        raise ValueError(f"{PRBS_VARIABLE}={prbs_text!r} is not one of {sorted(PRBS)}")
+    try:
+        judged = int(judged_text) if judged_text else JUDGED
+    except ValueError:
+        judged = 0
+    if judged < 2:
+        raise ValueError(f"{JUDGED_VARIABLE}={judged_text!r} is no count of judged symbols")
+    return prbs, judged
+
+
+def lane_stream(prbs, last):
+    """Gray-mapped PRBS symbols from the all-ones seed, whole ck312 cycles, at least a cycle past symbol last."""
+    if prbs not in PRBS:
+        raise ValueError(f"no PRBS{prbs}")
+    generator, seed = PRBS[prbs]
+    cycles = -(-(last + ffe.SYMBOLS_PER_CYCLE) // ffe.SYMBOLS_PER_CYCLE)
+    bits = generator(2 * ffe.SYMBOLS_PER_CYCLE * cycles, seed)
+    return np.asarray(ffe.gray_symbols(bits), dtype=int)
+
+
+def coverage(levels):
+    """Counts of each level and of each level pair (symbol k-1, symbol k), pairs[k-1][k]."""
+    levels = ffe.check_symbols(levels)
+    if len(levels) < 2:
+        raise ValueError(f"{len(levels)} judged symbols hold no level pair")
+    counts = np.bincount(levels, minlength=4)
+    pairs = np.zeros((4, 4), dtype=int)
+    np.add.at(pairs, (levels[:-1], levels[1:]), 1)
+    return counts, pairs
+
+
+def check_coverage(levels):
+    """Fail unless every level reaches LEVEL_MIN and every level pair PAIR_MIN."""
+    counts, pairs = coverage(levels)
+
+    def times(n):
+        return {0: "never", 1: "once"}.get(n, f"{n} times")
+
+    short = [f"level {k} {times(n)}" for k, n in enumerate(counts) if n < LEVEL_MIN]
+    short += [f"pair ({a}, {b}) {times(pairs[a, b])}" for a in range(4) for b in range(4)
+              if pairs[a, b] < PAIR_MIN]
+    if short:
+        raise ValueError(f"the {len(levels)} judged symbols send {', '.join(short)}, against "
+                         f"at least {LEVEL_MIN} of every level and {PAIR_MIN} of every pair")
+    return counts, pairs
+
+
+def shortest_judged(prbs, limit=4096):
+    """The fewest symbols from FIRST_JUDGED on that meet the level and pair counts."""
+    sent = lane_stream(prbs, FIRST_JUDGED + limit)
+    counts = np.zeros(4, dtype=int)
+    pairs = np.zeros((4, 4), dtype=int)
+    for n in range(limit):
+        level = sent[FIRST_JUDGED + n]
+        counts[level] += 1
+        if n:
+            pairs[sent[FIRST_JUDGED + n - 1], level] += 1
+        if counts.min() >= LEVEL_MIN and pairs.min() >= PAIR_MIN:
+            return n + 1
+    raise ValueError(f"PRBS{prbs} does not meet the counts within {limit} symbols")
+
 
 def trained_taps(pulse, vdd):
     # code 0 to 63 moves the differential source from -vdd to +vdd
@@ -113,8 +201,8 @@ def trim_lines(trim, vdd):
 
 
 def transistor_deck(words, flop, t_stop, vdd, solver="klu", trim=(NOMINAL_TRIM, NOMINAL_TRIM),
-                    cells_text=None):
-    lines = ["* lane: PRBS7 PAM4 through tx_top and the channel"]
+                    cells_text=None, prbs=7):
+    lines = [f"* lane: PRBS{prbs} PAM4 through tx_top and the channel"]
     lines += common_lines(vdd)
     lines += blocks_decks.level_includes(cells_text, SPICE_LEVELS)
 
@@ -282,9 +370,9 @@ def measure_clock_to_pad(folder, vdd, trim):
     return clock_to_pad(data[:, 0], data[:, 1], data[:, 3] - data[:, 5], vdd)
 
 
-def behavioural_deck(codes, t_first, t_stop, vdd):
+def behavioural_deck(codes, t_first, t_stop, vdd, prbs=7):
     """An ideal SST DAC: each pad is vdd*code/63 behind 50 ohm."""
-    lines = ["* lane: PRBS7 PAM4 through an ideal DAC and the channel"]
+    lines = [f"* lane: PRBS{prbs} PAM4 through an ideal DAC and the channel"]
     lines += common_lines(vdd)
     times = [0.0]
     vp, vn = [vdd * codes[0] / 63], [vdd * (63 - codes[0]) / 63]
@@ -355,12 +443,13 @@ def pad_crossing(t, near, codes, t_window, vdd, word=LATENCY_WORD):
     return measure.crossing(t, near, level, t_window, t_window + UI, rising=after > before)
 
 
-def judge(t, far, sent, codes, t_launch, vdd, pulse, t_end):
+def judge(t, far, sent, codes, t_launch, vdd, pulse, t_end, judged=JUDGED):
     """Find the far end near its expected arrival, measure the eye and count errors.
 
     t_launch is when code 0 is expected to leave the pads. Decoding uses the
     phase of the clean reference's eye and thresholds from median levels, so a
-    wrong symbol cannot move the slicer for the others.
+    wrong symbol cannot move the slicer for the others. Up to `judged` symbols
+    from FIRST_JUDGED are judged, and they must meet the level and pair counts.
     """
     t_ref, ref = reference_wave(codes, vdd, pulse)
     # sent symbol n is the main cursor of code n + FFE_LAG
@@ -371,8 +460,9 @@ def judge(t, far, sent, codes, t_launch, vdd, pulse, t_end):
     n0 = FIRST_JUDGED
     t_first = found.delay + cursor + n0 * UI
     n1 = min(n0 + int(np.floor((t_end - t_first) / UI - 0.5)), len(sent) - FFE_LAG - 1,
-             n0 + JUDGED)
+             n0 + judged)
     levels = np.asarray(sent[n0:n1])
+    counts, pairs = check_coverage(levels)
     reference_eye = measure.eye_metrics(t_ref, ref, levels, cursor + n0 * UI, UI)
     phase = reference_eye.phase
     means = measure.median_levels(t, far, levels, t_first, UI, phase)
@@ -382,7 +472,8 @@ def judge(t, far, sent, codes, t_launch, vdd, pulse, t_end):
     eye = measure.eye_metrics(t, far, levels, t_first, UI)
     errors = int(np.count_nonzero(received != levels))
     return dict(errors=errors, symbols=len(levels), eye=eye, t_first=t_first,
-                phase=phase, delay=found.delay, correlation=found.correlation)
+                phase=phase, delay=found.delay, correlation=found.correlation,
+                level_counts=counts, pair_counts=pairs)
 
 
 # RTL LATENCY
@@ -568,6 +659,17 @@ def run(mode, solver="klu", symbols=None):
                   spice.ROOT / "build" / "runs" / f"lane-{mode}-{spice.corner_name()}")
     wall = time.time()
 
+    # STREAM
+    # A stream short of the level and pair counts fails here, before any deck runs.
+    prbs, judged = stream_choice()
+    last = symbols or FIRST_JUDGED + judged + 2
+    sent = lane_stream(prbs, last)
+    stream = dict(prbs=prbs, prbs_seed=PRBS[prbs][1], sent_symbols=len(sent), judged_symbols=judged)
+    for name, value in stream.items():
+        print(f"{name} = {value}")
+    window = min(FIRST_JUDGED + judged, len(sent) - FFE_LAG - 1)
+    check_coverage(sent[FIRST_JUDGED:window])
+
     # CODES FROM THE BLOCKS AND THE RTL
     # The lane first runs what the blocks bench runs at this corner: block runs,
     # the RTL's calibration on their tables, and taps trained on the slices' pulses.
@@ -579,6 +681,7 @@ def run(mode, solver="klu", symbols=None):
         block_figures = blocks.run(found)
         for name, value in block_figures.items():
             print(f"{name} = {value:.6g}")
+        print(f"model_eye_prbs = {BLOCKS_PRBS}")
         trim, levels, taps = found["trim"], tuple(found["levels"]), found["taps"].taps
         cycles = measure_rtl_cycles(folder, taps, levels)
         print(f"rtl_cycles = {cycles}")
@@ -594,8 +697,6 @@ def run(mode, solver="klu", symbols=None):
     if mode == "lane":
         print(f"extracted_blocks = {extracted_blocks(cells)}")
 
-    last = symbols or FIRST_JUDGED + JUDGED + 2
-    sent = blocks.lane_stream(last)
     codes = ffe.ffe_codes(sent, taps, levels)
     words = ffe.slice_words(codes)
     pipeline = PIPELINE_UI if mode == "lane" else 0
@@ -606,8 +707,7 @@ def run(mode, solver="klu", symbols=None):
     # The model's eye is taken once on the symbols the lane should judge before
     # the long transistor run, so that a fault in it shows at once.
     if mode == "lane":
-        eye.start_up_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED,
-                         min(FIRST_JUDGED + JUDGED, len(sent) - FFE_LAG - 1))
+        eye.start_up_eye(found["pulses"], sent, taps, levels, FIRST_JUDGED, window)
 
     # the lane's CPU a bit counts its two short decks and the lane deck
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -618,9 +718,9 @@ def run(mode, solver="klu", symbols=None):
         flop["clock_to_pad_ps"] = 1e12 * measure_clock_to_pad(folder, vdd, trim)
         for name, value in flop.items():
             print(f"{name} = {value:.6g}")
-        deck = transistor_deck(words, flop, t_stop, vdd, solver, trim, cells)
+        deck = transistor_deck(words, flop, t_stop, vdd, solver, trim, cells, prbs)
     else:
-        deck = behavioural_deck(codes, FIRST_EDGE, t_stop, vdd)
+        deck = behavioural_deck(codes, FIRST_EDGE, t_stop, vdd, prbs)
     spice.run(deck, folder, "lane")
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
@@ -647,7 +747,7 @@ def run(mode, solver="klu", symbols=None):
     if mode == "lane":
         check_start_up(t, waves["near"], t_launch, vdd)
 
-    result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse_ideal, t[-1] - UI)
+    result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse_ideal, t[-1] - UI, judged)
     lane_eye = result["eye"]
 
     figures = {
@@ -681,22 +781,28 @@ def run(mode, solver="klu", symbols=None):
     for k in range(3):
         figures[f"eye{k}_height_mv"] = 1e3 * lane_eye.heights[k]
         figures[f"eye{k}_width_ui"] = lane_eye.widths[k]
+    for k in range(4):
+        figures[f"level_count{k}"] = int(result["level_counts"][k])
+    figures["pair_count_min"] = int(result["pair_counts"].min())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     np.savez(folder / "lane_waves.npz", t=t, far=waves["far"], near=waves["near"],
              sent=sent, t_first=result["t_first"], phase_ui=result["phase"],
-             symbols=result["symbols"])
+             symbols=result["symbols"], prbs=prbs, pair_counts=result["pair_counts"])
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["lane", "behavioural"])
+    parser.add_argument("mode", choices=["lane", "behavioural", "shortest"])
     parser.add_argument("--solver", choices=["klu", "default"], default="klu")
     parser.add_argument("--symbols", type=int, help="a short deck of this many symbols")
     args = parser.parse_args()
     try:
-        run(args.mode, args.solver, args.symbols)
+        if args.mode == "shortest":
+            print(shortest_judged(stream_choice()[0]))
+        else:
+            run(args.mode, args.solver, args.symbols)
     except (spice.SimulationError, blocks.BenchError, ValueError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

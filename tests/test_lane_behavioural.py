@@ -15,6 +15,8 @@ def run_folder(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.delenv(lane.PRBS_VARIABLE, raising=False)
+    monkeypatch.delenv(lane.JUDGED_VARIABLE, raising=False)
     return tmp_path
 
 
@@ -71,3 +73,36 @@ def test_lane_fails_on_missing_waveform(run_folder):
         lane.read_waves(run_folder / "lane.dat")
     with pytest.raises(OSError):
         lane.read_waves(run_folder / "missing.dat")
+
+
+def test_prbs15_lane_decodes_over_the_shortest_window(run_folder, monkeypatch):
+    judged = lane.shortest_judged(15)
+    monkeypatch.setenv(lane.PRBS_VARIABLE, "15")
+    monkeypatch.setenv(lane.JUDGED_VARIABLE, str(judged))
+    figures = lane.run("behavioural")
+    assert figures["symbol_errors"] == 0
+    assert figures["symbols"] == judged
+    assert [figures[f"level_count{k}"] for k in range(4)] == [152, 30, 72, 75]
+    assert figures["pair_count_min"] == lane.PAIR_MIN
+    # PRBS15 from its seed closes the ideal DAC's eye by about a tenth against PRBS7
+    assert 90 < figures["eye_height_mv"] < 115
+    waves = np.load(run_folder / "lane_waves.npz")
+    assert int(waves["prbs"]) == 15
+    assert np.array_equal(waves["sent"][:8], [0] * 7 + [3])
+
+
+def test_prbs15_over_130_symbols_fails_before_any_deck(run_folder, monkeypatch):
+    monkeypatch.setenv(lane.PRBS_VARIABLE, "15")
+    monkeypatch.setenv(lane.JUDGED_VARIABLE, str(lane.JUDGED))
+    with pytest.raises(ValueError, match="level 1 3 times"):
+        lane.run("behavioural")
+    assert not (run_folder / "lane.dat").exists()
+
+
+def test_sign_off_stream_when_the_variables_are_unset(run_folder, capsys):
+    figures = lane.run("behavioural")
+    printed = capsys.readouterr().out
+    assert "prbs = 7\n" in printed and f"judged_symbols = {lane.JUDGED}\n" in printed
+    assert figures["symbols"] == lane.JUDGED
+    assert [figures[f"level_count{k}"] for k in range(4)] == [32, 32, 32, 34]
+    assert (run_folder / "lane.sp").read_text().startswith("* lane: PRBS7 ")

@@ -68,8 +68,36 @@ def test_clean_stream_decodes():
     result = judge(t, v)
     assert result["errors"] == 0
     assert result["symbols"] == lane.JUDGED
+    assert result["level_counts"].tolist() == [32, 32, 32, 34]
+    assert result["pair_counts"].min() == 7
     assert result["delay"] == pytest.approx(LAUNCH + 0.2 * UI, abs=UI / 16)
     assert result["eye"].height > 0.05
+
+
+def prbs15_far_end(judged):
+    sent = lane.lane_stream(15, lane.FIRST_JUDGED + judged + 2)
+    codes = ffe.ffe_codes(sent, TAPS)
+    t, v = lane.reference_wave(codes, VDD, PULSE)
+    return sent, codes, t + LAUNCH + 0.2 * UI, 0.8 * v
+
+
+def test_prbs15_over_130_symbols_fails_the_counts():
+    sent, codes, t, v = prbs15_far_end(lane.JUDGED)
+    with pytest.raises(ValueError, match="level 1 3 times"):
+        lane.judge(t, v, sent, codes, LAUNCH, VDD, PULSE, t[-1] - UI, lane.JUDGED)
+
+
+def test_prbs15_over_the_shortest_window_decodes():
+    judged = lane.shortest_judged(15)
+    sent, codes, t, v = prbs15_far_end(judged)
+    result = lane.judge(t, v, sent, codes, LAUNCH, VDD, PULSE, t[-1] - UI, judged)
+    assert result["errors"] == 0
+    assert result["symbols"] == judged
+    assert result["level_counts"].tolist() == [152, 30, 72, 75]
+    assert result["pair_counts"].min() == lane.PAIR_MIN
+    # the same waveform cut short of the counts fails
+    with pytest.raises(ValueError, match="pair"):
+        lane.judge(t, v, sent, codes, LAUNCH, VDD, PULSE, t[-1] - UI, judged - 1)
 
 
 @pytest.mark.parametrize("changes", [{60: 0}, {60: 3}, {101: 1}, {101: 2}])
