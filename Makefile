@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow lane-prbs15 logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane signoff plots clean
 
 all: netlists venv
 
@@ -63,6 +63,11 @@ blocks: netlists venv layout
 # the lane at slow
 lane-slow: netlists venv layout
 	signoff sim signoff/lane.toml lane --corner slow
+
+# the lane at typical on PRBS15 from all ones, judged on the fewest symbols that meet the level and pair counts, outside CI
+lane-prbs15: netlists venv layout
+	judged=$$(LANE_PRBS=15 $(PYTHON) benches/lane.py shortest) && \
+	  LANE_PRBS=15 LANE_JUDGED=$$judged signoff sim signoff/lane.toml lane --corner typ --out build/lane-prbs15
 
 # tx_logic through the kit's OpenROAD flow to detailed routing, timed at slow and fast, through signoff
 flow: venv
