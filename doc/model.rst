@@ -22,16 +22,19 @@ given symbols. The held level is the mean of every slice on and every slice off,
 each held for the whole 1024 UI pulse record, and START_UP holds the 12 codes of 0.
 Both benches call it with the same arguments:
 
-- the lane's 152 PRBS7 symbols (benches/blocks.py, lane_stream), through the FFE at
-  the corner's taps and level codes,
+- the lane's 152 PRBS7 symbols (benches/blocks.py, lane_stream, which the lane
+  bench's own lane_stream gives again for PRBS7), through the FFE at the corner's taps
+  and level codes,
 - symbols 8 to 137 judged, the lane's 130 (FIRST_JUDGED and JUDGED in
   benches/blocks.py, which the lane bench takes).
 
 The blocks bench's model_eye_height_mv and model_eye_width_ui are therefore the
 lane's model_height_mv and model_width_ui on the same pulses, and the lane compares
-them with the transistors on the symbols it judged. eye.deterministic_eye still
-starts from every slice off. No bench row uses it, and make model-vs-lane prints it
-beside the row for comparison. eye.statistical_eye is a separate estimate, with
+them with the transistors on the symbols it judged. A lane run with LANE_PRBS=15
+takes its own figure on its PRBS15 stream and judged symbols, while the blocks row
+stays on PRBS7 (PRBS15 notes). eye.deterministic_eye still starts from every slice
+off. No bench row uses it, and make model-vs-lane prints it beside the row for
+comparison. eye.statistical_eye is a separate estimate, with
 symbols independent, jitter and noise, and does not depend on the start.
 
 The blocks runs below give the row at each corner (`signoff sim signoff/lane.toml
