@@ -413,7 +413,6 @@ Review of the drawn segment
 The lane with the drawn MSB segment was read again with its block benches, at the
 crossed corners too. The cases below were shown, and those that concern calibration
 and the pulse path were mended, and the level trim was pipelined for the flow (RS4).
-RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -527,6 +526,22 @@ RS7 (the energy split) and RS8 (PRBS15 on transistors) are not covered yet.
        typical from 30.5 to 34.6 mW (CI run of d682165).
        Mended, and the lane's power at typical is 34.8 mW in the clean-clone CI run of
        9c242dc (limit 60 mW).
+   * - RS8
+     - PRBS15 from its all-ones seed, judged over the lane's 130 symbols, sends the
+       four levels 74, 3, 26 and 27 times and never sends three of the sixteen level
+       pairs, so a run with no error hardly tests the eyes beside level 1. The judge
+       did not look.
+     - The judge fails unless every level is judged at least 24 times and every level
+       pair at least 4 times. LANE_PRBS and LANE_JUDGED, which sign-off never sets,
+       send PRBS15 from 0x7FFF and judge the fewest symbols that meet the counts (329).
+     - tests/test_lane_judge.py and tests/test_lane_stream.py: PRBS7 over 130 symbols
+       passes (levels 32 to 34, every pair 7 times or more), PRBS15 over 130 and over
+       328 fails, over 329 passes, and hand-made streams one pair or one level short
+       fail. `make lane-prbs15` on commit 230c116 at typical (T segments extracted,
+       the rest schematic): 0 errors in 329 judged symbols (738.6 bits simulated),
+       smallest eye 108.8 mV and 0.534 UI against 120.2 mV and 0.533 UI on PRBS7, the
+       model 1.4 % high on the same stream (doc/prbs15.rst). Mended at typical. A run
+       this short proves no error rate, and PRBS15 was not run at slow or fast.
 
 Review of the routed logic
 --------------------------
