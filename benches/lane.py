@@ -582,6 +582,7 @@ def run(mode, solver="klu", symbols=None):
         trim, levels, taps = found["trim"], tuple(found["levels"]), found["taps"].taps
         cycles = measure_rtl_cycles(folder, taps, levels)
         print(f"rtl_cycles = {cycles}")
+        pulse.save_pulses(folder / "lane_pulses.npz", found["pulses"], taps, levels)
     else:
         taps, predicted = trained_taps(pulse_ideal, vdd)
 

@@ -1,3 +1,4 @@
+import zipfile
 from dataclasses import dataclass
 from typing import NamedTuple
 
@@ -147,6 +148,40 @@ def check_pulses(pulses):
              for name in ffe.SLICE_NAMES}
     if len(lengths) != 1 or len(steps) != 1:
         raise ValueError("slice pulses must share one time grid")
+
+
+def save_pulses(path, pulses, taps, levels):
+    """The slices' far-end pulses with the taps and level codes in use, as one npz file."""
+    check_pulses(pulses)
+    names = ffe.SLICE_NAMES
+    np.savez(path, time=pulses[names[0]].time,
+             volts=np.array([pulses[name].volts for name in names]),
+             floors=np.array([pulses[name].floor for name in names]),
+             taps=np.array(ffe.check_taps(taps)), levels=np.array(ffe.check_levels(levels)))
+
+
+def load_pulses(path):
+    """Pulses, taps and level codes that save_pulses wrote; a file that is not such fails."""
+    try:
+        with np.load(path) as saved:
+            fields = {key: saved[key] for key in ("time", "volts", "floors", "taps", "levels")}
+    except KeyError as error:
+        raise ValueError(f"{path}: no {error.args[0]} in the file") from None
+    except zipfile.BadZipFile as error:
+        raise ValueError(f"{path}: {error}") from None
+    time, volts, floors = fields["time"], fields["volts"], fields["floors"]
+    count = len(ffe.SLICE_NAMES)
+    if (time.ndim != 1 or len(time) < 2 or volts.shape != (count, len(time))
+            or floors.shape != (count,)):
+        raise ValueError(f"{path}: pulses of shape {volts.shape} on {time.shape} samples")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(floors))
+            and np.all(np.diff(time) > 0)):
+        raise ValueError(f"{path}: pulses that are not finite or a time that does not rise")
+    pulses = {name: SlicePulse(time, volts[k], float(floors[k]))
+              for k, name in enumerate(ffe.SLICE_NAMES)}
+    taps = ffe.check_taps(tuple(fields["taps"].tolist()))
+    levels = ffe.check_levels(tuple(fields["levels"].tolist()))
+    return pulses, taps, levels
 
 
 def floor_level(pulses):

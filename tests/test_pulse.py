@@ -159,3 +159,62 @@ def test_rejects_bad_load_source_and_slices():
         pulse.code_waveform(pulses, [0, 63])
     with pytest.raises(ValueError):
         pulse.far_end_pulses({"B0": ([0, 1], [0, 1])}, 50.0, pulse.Load(), 0.5)
+
+
+# SAVED PULSES
+
+def unequal_pulses():
+    """Slices that differ from one another, so that a mixed-up order shows."""
+    pulses = rectangle_pulses()
+    return {name: pulse.SlicePulse(p.time, p.volts * (1 + 0.01 * k), p.floor - 0.001 * k)
+            for k, (name, p) in enumerate(pulses.items())}
+
+
+def test_saved_pulses_read_back(tmp_path):
+    pulses = unequal_pulses()
+    pulse.save_pulses(tmp_path / "pulses.npz", pulses, (0, 48, -16), (0, 21, 42, 63))
+    read, taps, levels = pulse.load_pulses(tmp_path / "pulses.npz")
+    assert taps == (0, 48, -16) and levels == (0, 21, 42, 63)
+    assert list(read) == list(ffe.SLICE_NAMES)
+    for name in ffe.SLICE_NAMES:
+        assert np.array_equal(read[name].volts, pulses[name].volts)
+        assert np.array_equal(read[name].time, pulses[name].time)
+        assert read[name].floor == pulses[name].floor
+
+
+def test_save_refuses_bad_taps_levels_and_slices(tmp_path):
+    pulses = unequal_pulses()
+    with pytest.raises(ValueError):
+        pulse.save_pulses(tmp_path / "a.npz", pulses, (0, 40, -16), (0, 21, 42, 63))
+    with pytest.raises(ValueError):
+        pulse.save_pulses(tmp_path / "b.npz", pulses, (0, 48, -16), (0, 42, 21, 63))
+    del pulses["T1"]
+    with pytest.raises(ValueError):
+        pulse.save_pulses(tmp_path / "c.npz", pulses, (0, 48, -16), (0, 21, 42, 63))
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "nan", "float_taps", "time_back", "no_file",
+                                    "not_npz"])
+def test_load_refuses_garbled_files(tmp_path, change):
+    pulses = unequal_pulses()
+    path = tmp_path / "pulses.npz"
+    pulse.save_pulses(path, pulses, (0, 48, -16), (0, 21, 42, 63))
+    fields = dict(np.load(path))
+    if change == "missing":
+        del fields["floors"]
+    elif change == "short":
+        fields["volts"] = fields["volts"][:6]
+    elif change == "nan":
+        fields["volts"][3, 10] = np.nan
+    elif change == "float_taps":
+        fields["taps"] = fields["taps"] + 0.5
+    elif change == "time_back":
+        fields["time"][5] = fields["time"][4]
+    if change == "no_file":
+        path = tmp_path / "absent.npz"
+    elif change == "not_npz":
+        path.write_bytes(b"PK\x03\x04 truncated")
+    else:
+        np.savez(path, **fields)
+    with pytest.raises((ValueError, OSError)):
+        pulse.load_pulses(path)
