@@ -259,6 +259,17 @@ def level_histograms(time, response, t_sample, ui, values, grid, jitter_rms, noi
     return np.array([np.convolve(level, kernel, mode="same") for level in levels])
 
 
+def sample_grid(time, response, ui, values, noise_rms, bin_width):
+    """Bins wide enough for every ISI sum, the noise's tail and jitter."""
+    samples_per_ui = int(round(ui / (time[1] - time[0])))
+    rows = -(-len(response) // samples_per_ui)
+    padded = np.zeros(rows * samples_per_ui)
+    padded[:len(response)] = np.abs(response)
+    reach = np.sum(padded.reshape(rows, samples_per_ui).max(axis=1))
+    half = reach * values.max() + 12 * noise_rms + 0.1 * reach
+    return bin_width * np.arange(-np.ceil(half / bin_width), np.ceil(half / bin_width) + 1)
+
+
 def statistical_eye(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_RMS,
                     noise_rms=NOISE_RMS, probability=TARGET, ui=pulse.UI, phases=PHASES,
                     bin_width=BIN):
@@ -276,15 +287,7 @@ def statistical_eye(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_R
     values = np.asarray(levels, dtype=float) / ffe.CODE_MAX
     time, response = symbol_response(pulses, taps, ui)
     t_main = time[main_index(response)]
-
-    # GRID WIDE ENOUGH FOR EVERY SUM, NOISE TAIL AND JITTER
-    samples_per_ui = int(round(ui / (time[1] - time[0])))
-    rows = -(-len(response) // samples_per_ui)
-    padded = np.zeros(rows * samples_per_ui)
-    padded[:len(response)] = np.abs(response)
-    reach = np.sum(padded.reshape(rows, samples_per_ui).max(axis=1))
-    half = reach * values.max() + 12 * noise_rms + 0.1 * reach
-    grid = bin_width * np.arange(-np.ceil(half / bin_width), np.ceil(half / bin_width) + 1)
+    grid = sample_grid(time, response, ui, values, noise_rms, bin_width)
 
     # PHASES ACROSS THE UI ABOUT THE WORST-CASE CENTRE
     centre = worst_case_centre(time, response, t_main, ui, values)
@@ -308,3 +311,80 @@ def statistical_eye(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_R
 def q_inverse(probability):
     """Standard normal deviate exceeded with the given probability (7.03 at 1e-12)."""
     return float(-ndtri(probability))
+
+
+# BATHTUB
+
+FLOOR = 1e-18                           # smallest probability a bathtub resolves
+BISECTIONS = 40                         # halvings of the probability's log range
+
+
+class Bathtub(NamedTuple):
+    phases: np.ndarray          # UI from the response's peak, as in statistical_eye
+    probabilities: np.ndarray   # (3, phases), error probability of a symbol beside each eye
+    centre: float               # worst-case centre that the phases span, UI from the peak
+
+
+def closing_probability(lower, upper, grid, floor=FLOOR):
+    """Probability at which the eye between two level distributions just closes.
+
+    The threshold that makes the lower level's upper tail and the upper level's
+    lower tail equal is where the eye at that probability has no height, so the
+    search halves the log of the probability until statistical_eye's two edges
+    meet. An eye still open at floor gives floor, and one closed at 0.5 gives 0.5.
+    """
+    def opening(probability):
+        return (tail_crossing(upper, grid, probability, upper=False)
+                - tail_crossing(lower, grid, probability, upper=True))
+
+    if opening(floor) > 0:
+        return floor
+    if opening(0.5) <= 0:
+        return 0.5
+    closed, opened = np.log(floor), np.log(0.5)
+    for _ in range(BISECTIONS):
+        middle = (closed + opened) / 2
+        if opening(np.exp(middle)) > 0:
+            opened = middle
+        else:
+            closed = middle
+    return float(np.exp((closed + opened) / 2))
+
+
+def bathtub(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
+            ui=pulse.UI, phases=2 * PHASES, bin_width=BIN, floor=FLOOR):
+    """Symbol error probability of each eye against sampling phase across one UI.
+
+    The distributions are statistical_eye's (ISI of independent symbols, Gaussian
+    jitter and noise), on its phase grid for the same number of phases. At each phase eye i's threshold
+    sits where a level i symbol is read above it as often as a level i+1 symbol
+    below it, and that probability is the figure, so it lies below q exactly
+    where statistical_eye's height at q is positive.
+    """
+    if jitter_rms < 0 or noise_rms < 0 or not 0 < floor < 1e-3 or phases < 4:
+        raise ValueError("need non-negative noise and jitter, 0 < floor < 1e-3 and four phases or more")
+    levels = ffe.check_levels(levels)
+    values = np.asarray(levels, dtype=float) / ffe.CODE_MAX
+    time, response = symbol_response(pulses, taps, ui)
+    if not np.all(np.isfinite(response)):
+        raise ValueError("the pulses hold values that are not finite")
+    t_main = time[main_index(response)]
+    grid = sample_grid(time, response, ui, values, noise_rms, bin_width)
+
+    centre = worst_case_centre(time, response, t_main, ui, values)
+    offsets = centre - 0.5 + np.arange(phases) / phases
+    probabilities = np.empty((3, phases))
+    for p, offset in enumerate(offsets):
+        histograms = level_histograms(time, response, t_main + offset * ui, ui, values,
+                                      grid, jitter_rms, noise_rms)
+        for i in range(3):
+            probabilities[i, p] = closing_probability(histograms[i], histograms[i + 1], grid, floor)
+    return Bathtub(offsets, probabilities, float(centre))
+
+
+def bathtub_widths(tub, probability=TARGET):
+    """Width in UI of each eye's bathtub below probability, edges interpolated in its log."""
+    if not tub.probabilities.min() > 0 or not 0 < probability < 0.5:
+        raise ValueError("need positive probabilities and 0 < probability < 0.5")
+    margin = np.log10(probability) - np.log10(tub.probabilities)
+    return np.array([measure.open_span(tub.phases, row, int(np.argmax(row))) for row in margin])

@@ -2,6 +2,7 @@ import itertools
 
 import numpy as np
 import pytest
+from scipy.special import ndtr
 
 from model import channel, eye, ffe, measure, pulse
 from test_pulse import LAUNCH, block_run
@@ -343,3 +344,88 @@ def test_deterministic_eye_rejects_garbled():
             eye.deterministic_eye(pulses, symbols, (0, 64, 0))
     with pytest.raises(ValueError):
         eye.deterministic_eye(pulses, [0, 1, 2] * 12, (0, 64, 0))       # level 3 never sent
+
+
+# BATHTUB
+
+def crowned(amplitude=0.3, lead=2):
+    """A one-UI rectangle with a slight crown, so that its centre is one phase."""
+    shape = rectangle(amplitude, lead)
+    k = np.arange(SPU)
+    shape[lead * SPU:(lead + 1) * SPU] *= 1 + 1e-4 * (1 - ((k - (SPU - 1) / 2) / (SPU / 2)) ** 2)
+    return shape
+
+
+def test_bathtub_of_jitter_alone_follows_the_gaussian_width():
+    # No ISI: a level i symbol sampled past the pulse's edge reads a random neighbour, which
+    # lands across the middle eye half the time and across an outer eye three times in four.
+    sigma = 10e-12
+    tub = eye.bathtub(slices_of(crowned()), (0, 64, 0), jitter_rms=sigma, noise_rms=0.0)
+    assert tub.centre == pytest.approx(0.0, abs=1e-9)
+    widths = eye.bathtub_widths(tub, 1e-12)
+    for i, share in enumerate((0.75, 0.5, 0.75)):
+        formula = 1 - 2 * sigma * eye.q_inverse(1e-12 / share) / UI
+        assert formula == pytest.approx(0.65, abs=0.005)
+        assert widths[i] == pytest.approx(formula, rel=0.03)
+    doubled = eye.bathtub(slices_of(crowned()), (0, 64, 0), jitter_rms=2 * sigma, noise_rms=0.0)
+    assert eye.bathtub_widths(doubled, 1e-12) == pytest.approx([0.30] * 3, abs=0.015)
+
+
+def test_bathtub_of_noise_alone_at_the_centre():
+    # half of the 0.1 V level spacing against 10 mV rms noise is 5 sigma
+    tub = eye.bathtub(slices_of(crowned()), (0, 64, 0), jitter_rms=0.0, noise_rms=10e-3, phases=8)
+    centre = int(np.argmin(np.abs(tub.phases)))
+    assert tub.probabilities[:, centre] == pytest.approx([ndtr(-5.0)] * 3, rel=0.05)
+
+
+def test_bathtub_widths_follow_the_narrower_eye_either_way():
+    for levels, narrow in (((0, 15, 42, 63), 0), ((0, 21, 48, 63), 2)):
+        tub = eye.bathtub(slices_of(single_pole()), (0, 64, 0), levels, phases=16)
+        widths = eye.bathtub_widths(tub, 1e-12)
+        assert int(np.argmin(widths)) == narrow
+        assert widths[narrow] < widths[1] - 0.02
+
+
+@pytest.mark.parametrize("tau, is_open", [(UI / 3, True), (UI, False)])
+def test_bathtub_agrees_with_the_statistical_eye(tau, is_open):
+    pulses = slices_of(single_pole(tau=tau))
+    phases = 16
+    statistical = eye.statistical_eye(pulses, (0, 64, 0), phases=phases)
+    tub = eye.bathtub(pulses, (0, 64, 0), phases=phases)
+    for i in range(3):
+        best = int(np.argmin(np.abs(tub.phases - statistical.phases[i])))
+        assert tub.phases[best] == pytest.approx(statistical.phases[i], abs=1e-12)
+        assert (tub.probabilities[i, best] < 1e-12) == is_open
+        assert (statistical.heights[i] > 0) == is_open
+    widths = eye.bathtub_widths(tub, 1e-12)
+    assert widths == pytest.approx(statistical.widths, abs=1 / phases)
+    if is_open:
+        assert statistical.width > 0.3
+
+
+def test_bathtub_rejects_garbled():
+    pulses = slices_of(single_pole())
+    for options in [dict(jitter_rms=-1e-12), dict(noise_rms=-1e-3), dict(floor=0.0),
+                    dict(floor=0.01), dict(phases=2)]:
+        with pytest.raises(ValueError):
+            eye.bathtub(pulses, (0, 64, 0), **options)
+    with pytest.raises(ValueError):
+        eye.bathtub(pulses, (0, 60, 0))
+    with pytest.raises(ValueError):
+        eye.bathtub(pulses, (0, 64, 0), (0, 42, 21, 63))
+    broken = dict(pulses, B0=pulse.SlicePulse(pulses["B0"].time, np.full(COUNT, np.nan), 0.0))
+    with pytest.raises(ValueError):
+        eye.bathtub(broken, (0, 64, 0))
+    del pulses["T0"]
+    with pytest.raises(ValueError):
+        eye.bathtub(pulses, (0, 64, 0))
+
+
+def test_bathtub_widths_reject_garbled():
+    tub = eye.bathtub(slices_of(single_pole()), (0, 64, 0), phases=8)
+    with pytest.raises(ValueError):
+        eye.bathtub_widths(tub, 0.7)
+    with pytest.raises(ValueError):
+        eye.bathtub_widths(tub._replace(probabilities=np.zeros_like(tub.probabilities)))
+    with pytest.raises(ValueError):
+        eye.bathtub_widths(tub._replace(probabilities=np.full_like(tub.probabilities, np.nan)))
