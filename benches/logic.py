@@ -83,16 +83,16 @@ def corner_tables(corner, folder, cells, segments, channel_text):
                 padp=padp.tolist(), padn=padn.tolist())
 
 
-def build_tables(folder):
+def build_tables(folder, corners=CORNERS):
     """The corners side by side, one ngspice run each at a time."""
     segments = decks.segment_text(ROOT)
     legs = sorted({cell for cell, _ in decks.segment_legs(segments).values()})
     cells = leaf_cells(TABLE_CELLS + tuple(legs))
     channel.write_spice(folder / "channel.sp")
     channel_text = (folder / "channel.sp").read_text()
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
         jobs = {corner: pool.submit(corner_tables, corner, folder / corner, cells, segments, channel_text)
-                for corner in CORNERS}
+                for corner in corners}
         return {corner: job.result() for corner, job in jobs.items()}
 
 

@@ -1,3 +1,4 @@
+import csv
 import json
 import os
 import random
@@ -9,6 +10,7 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import ffe                                    # noqa: E402
@@ -83,6 +85,7 @@ class Bench:
         self.unfit_flagged = 0
         self.case = ""
         self.case_failures = 0
+        self.strobes = None                     # a list while a case's strobes are traced
 
     def check(self, condition, what):
         self.checks += 1
@@ -150,9 +153,11 @@ class Bench:
             await RisingEdge(dut.cmp_clk)
             d = int(dut.d.value)
             code = held_code(d)
-            out = self.model.decision(int(dut.cal_sel.value), int(dut.tap_sel.value),
-                                      int(dut.cmp_swap.value), int(dut.zpu.value),
-                                      int(dut.zpd.value), code)
+            controls = (int(dut.cal_sel.value), int(dut.tap_sel.value), int(dut.cmp_swap.value),
+                        int(dut.zpu.value), int(dut.zpd.value))
+            out = self.model.decision(*controls, code)
+            if self.strobes is not None:
+                self.strobes.append((get_sim_time("ns"), *controls, code, out))
             await Timer(400, "ps")
             dut.cmp_out.value = out
 
@@ -921,6 +926,22 @@ def selected_cases(corner, datapath):
     return cases
 
 
+# TRAINING TRACE
+# The nominal case on the typical tables records every strobe's controls, for
+# the datasheet's training trace.
+TRACE_CASE = "nominal_typ"
+TRACE_COLUMNS = ("strobe", "time_ns", "cal_sel", "tap_sel", "cmp_swap", "zpu", "zpd", "held_code",
+                 "cmp_out")
+
+
+def write_trace(path, strobes):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(TRACE_COLUMNS)
+        for index, (time_ns, *rest) in enumerate(strobes):
+            writer.writerow((index, f"{time_ns:.1f}", *rest))
+
+
 # The corner's tables come from LOGIC_TABLES, which benches/logic.py writes from
 # its block runs; LOGIC_DATAPATH adds the cases that no corner bears on.
 @cocotb.test()
@@ -936,10 +957,14 @@ async def logic_bench(dut):
             continue
         bench.case, bench.case_failures = name, 0
         checks = bench.checks
+        bench.strobes = [] if name == TRACE_CASE else None
         try:
             await run(bench)
         except Exception as error:                     # a crashed case counts as a failure
             bench.check(False, f"crashed: {error!r}")
+        if bench.strobes is not None:
+            write_trace(Path(os.environ["LOGIC_RESULTS"]).parent / f"trace_{name}.csv", bench.strobes)
+            bench.strobes = None
         rows.append((name, bench.checks - checks, bench.case_failures))
         dut._log.info("case %-24s checks %5d failures %d", name, bench.checks - checks, bench.case_failures)
         bench.use(corner.part)
