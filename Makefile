@@ -98,8 +98,13 @@ signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || exit 1; done
 
-plots: venv
+# the datasheet's figures, outside CI: the lane at three corners and the training trace,
+# PLOT_WORKERS runs at a time (each lane about 12 minutes on one core)
+PLOT_WORKERS ?= 3
+plots: netlists venv layout
 	$(PYTHON) -m model.channel plot doc/channel_loss.png
+	$(PYTHON) layout/plot.py build/layout/tx_seg_t.gds doc/layout_tx_seg_t.png
+	$(PYTHON) benches/plots.py --workers $(PLOT_WORKERS)
 
 clean:
 	rm -rf build/xschem build/runs build/signoff build/flow

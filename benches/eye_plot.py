@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Far-end eye of a lane run: python3 benches/eye_plot.py RUN_FOLDER PNG [TITLE]"""
+"""Far-end eye of a lane run: python3 benches/eye_plot.py RUN_FOLDER PNG [TITLE]
+
+make plots generates doc/eye_typ.png, doc/eye_slow.png and doc/eye_fast.png with it
+(benches/plots.py).
+"""
 
 import sys
 from pathlib import Path
@@ -33,7 +37,7 @@ def main(argv):
     axes.axvline(0, color="grey", linewidth=0.8)
     axes.set_xlabel("time from sampling instant (UI)")
     axes.set_ylabel("far-end vp - vn (mV)")
-    axes.set_title(title, fontsize=10)
+    axes.set_title(title, fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png)

@@ -1,4 +1,7 @@
-"""Draws the MSB segment's GDS as a small PNG with the kit's layer colours."""
+"""Draws the MSB segment's GDS as a small PNG with the kit's layer colours.
+
+make plots generates doc/layout_tx_seg_t.png with it.
+"""
 
 import os
 import sys

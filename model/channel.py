@@ -664,6 +664,7 @@ def ladder_codes(folder, codes, vdd, ui=400e-12, rise=40e-12, t_first=1.6e-9,
 
 
 # LOSS PLOT
+# make plots generates doc/channel_loss.png with it.
 
 def plot_loss(path, folder=None):
     import matplotlib
