@@ -99,12 +99,13 @@ signoff: netlists venv layout
 	  signoff run $$config || exit 1; done
 
 # the datasheet's figures, outside CI: the lane at three corners and the training trace,
-# PLOT_WORKERS runs at a time (each lane about 12 minutes on one core)
+# PLOT_WORKERS runs at a time (each lane about 12 minutes on one core). benches/plots.py
+# goes first because its titles name the commit, which a rewritten PNG would mark dirty.
 PLOT_WORKERS ?= 3
 plots: netlists venv layout
+	$(PYTHON) benches/plots.py --workers $(PLOT_WORKERS)
 	$(PYTHON) -m model.channel plot doc/channel_loss.png
 	$(PYTHON) layout/plot.py build/layout/tx_seg_t.gds doc/layout_tx_seg_t.png
-	$(PYTHON) benches/plots.py --workers $(PLOT_WORKERS)
 
 clean:
 	rm -rf build/xschem build/runs build/signoff build/flow
