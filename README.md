@@ -69,7 +69,11 @@ doc/failures.rst, and the design review in doc/design_review.rst.
 
 ![far-end eye at typical](doc/eye_typ.png)
 ![far-end eye at slow](doc/eye_slow.png)
+![far-end eye at fast](doc/eye_fast.png)
 ![channel loss](doc/channel_loss.png)
+
+The eyes are from the lane bench on commit 39bbb10, made by `make plots` with the
+datasheet's other plots (doc/datasheet.rst).
 
 Lane bench
 ----------
@@ -96,7 +100,11 @@ ck312 edge to lane 0's pulse window), the slice's clock-to-pad delay and the cha
 model's main-cursor delay, and only half a UI either way is searched. The symbols are
 sliced at the eye phase of the model's far end for the same codes, with thresholds
 halfway between the median levels there. The first eight symbols are start-up and are
-not judged.
+not judged. The judge fails unless every level is judged at least 24 times and every
+level pair (symbol k-1, symbol k) at least 4 times, which PRBS7's 130 judged symbols
+meet with 32 to 34 and 7. LANE_PRBS=15 and LANE_JUDGED=N, which sign-off never sets,
+send PRBS15 (x^15 + x^14 + 1, seed 0x7FFF) and judge N symbols; `make lane-prbs15`
+judges the fewest that meet the counts, 329 (doc/prbs15.rst).
 
 latency_ns is the RTL's ck312 cycles from the clk_word edge that captures a word to
 the edge that launches it on d (a short Icarus run of rtl/), times 3.2 ns, plus one
@@ -338,5 +346,9 @@ at the four crossed corners outside CI and prints a table of their key figures
 Also outside CI: `make ser84-window` (the serialiser's launch window), `make
 cmp-mismatch` (the comparator's offset over 30 seeds), `make zcal-error` (the impedance
 loop's bound), `make pad-duty` (the bit at the pad at fifteen corners, about 12
-minutes on four cores) and `make model-vs-lane` (the model against the lane at slow on
-8 and 12 dB, about 11 minutes on two cores).
+minutes on four cores), `make model-vs-lane` (the model against the lane at slow on
+8 and 12 dB, about 11 minutes on two cores), `make lane-prbs15` (the lane at typical on
+PRBS15, about 23 minutes on one core), `make ffe-taps` (the model's eye at slow with
+the FFE off and with three to five taps, doc/porting.rst), `make power-split` (the
+lane's power at typical by block class) and `make plots` (the datasheet's plots, three
+lanes and the logic bench's training trace, about 26 minutes on two cores).
