@@ -1018,41 +1018,46 @@ as an ngspice ladder fitted to the network, which gives the same loss.
 Plots
 -----
 
+`make plots` made every plot below on commit 39bbb10 (benches/plots.py, 2,262 CPU s).
+The three lanes there gave every figure of the Results table to the printed digit.
+
 .. image:: channel_loss.png
 
 The channel's differential insertion loss against frequency, from the RLGC network
-and the ngspice ladder, made by `make plots`.
+and the ngspice ladder (model).
 
 .. image:: eye_typ.png
 
-The far-end eye of the transistor lane on PRBS7, from the lane bench at typical on the
-final commit, made by `make plots`.
+The far-end eye of the transistor lane on PRBS7 at typical, from the lane bench (T
+segments extracted, the rest schematic): 0 errors in 130 judged symbols, 120.2 mV and
+0.533 UI.
 
 .. image:: eye_slow.png
 
-The far-end eye of the transistor lane on PRBS7, from the lane bench at slow on the
-final commit, made by `make plots`.
+The same at slow: 0 errors in 130, 112.4 mV and 0.502 UI.
 
 .. image:: eye_fast.png
 
-The far-end eye of the transistor lane on PRBS7, from the lane bench at fast on the
-final commit, made by `make plots`.
+The same at fast: 0 errors in 130, 126.7 mV and 0.556 UI.
 
 .. image:: bathtub_slow.png
 
-The model's symbol error probability against sampling phase, with 1.5 ps rms jitter
-and 2 mV rms noise on the slice pulses and taps of the lane bench at slow on the final
-commit, made by `make plots`.
+The model's symbol error probability against sampling phase for each eye, on the slice
+pulses and taps of the slow lane run, with 1.5 ps rms jitter and 2 mV rms noise and
+the symbols taken as independent. It is an estimate. At 1e-12 the eyes are 0.434 to
+0.436 UI wide, and the threshold is set again at each phase where the neighbouring
+levels' tails are equal.
 
 .. image:: training_trace.png
 
-The codes that the impedance loop and the level trim set at each strobe, from the
-logic bench's calibration at typical on the final commit, made by `make plots`.
+The codes that the impedance loop (tx_zcal, pull-down then pull-up) and the level trim
+(tx_ltrim, tap against padp and padn) set at each strobe, from the logic bench's case
+nominal_typ alone (RTL in Icarus on the typical tables, with the model's comparator):
+601 strobes, codes 14 / 14. The lane's own 15 / 14 come from the simulated comparator.
 
 .. image:: layout_tx_seg_t.png
 
-The drawn MSB segment tx_seg_t, from the GDS of `make layout` on the final commit,
-made by `make plots`.
+The drawn MSB segment tx_seg_t, from the GDS of `make layout`.
 
 Open items
 ----------
