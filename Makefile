@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane power-split signoff plots clean
 
 all: netlists venv
 
@@ -93,6 +93,12 @@ pad-duty: netlists venv
 # the model's eye against the lane at slow, on the specification's channel and on 12 dB, two runs at once, outside CI
 model-vs-lane: netlists venv layout
 	$(PYTHON) benches/model_vs_lane.py
+
+# the lane's supply at typical split by block class, beside an all-zero deck, two runs at once, outside CI
+power-split: netlists venv layout
+	@mkdir -p build/power-split
+	signoff extract signoff/lane.toml tx_seg_t --to build/power-split
+	$(PYTHON) benches/power_split.py --extracted build/power-split/tx_seg_t.spice --zero
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
