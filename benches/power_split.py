@@ -318,8 +318,6 @@ def supply_check(text, top):
 
     def walk(name, outer, path, expected):
         elements = body_elements(defined[name][1])
-        if name in FLAT_CELLS and name not in flat_classes:
-            flat_classes[name] = flat_net_classes(elements)
         for _, words, kind, nodes, cell in elements:
             nets = [outer.get(n.lower()) if n.lower() in outer else
                     (n.lower() if n.lower() in supplies or n == "0" else None) for n in nodes]
@@ -335,7 +333,9 @@ def supply_check(text, top):
             if not on:
                 continue
             want = expected
-            if want is None and name in flat_classes:
+            if want is None and name in FLAT_CELLS:
+                if name not in flat_classes:
+                    flat_classes[name] = flat_net_classes(elements)
                 want = element_class(kind, nodes, flat_classes[name])
             wanted = {"vdd"} if want is None else {supply_node(want)}
             if on != wanted:

@@ -80,6 +80,20 @@ def test_levels_keep_vdd_only_on_calls_to_levels():
                 assert kind == "call" and called in LEVELS, words
 
 
+def test_a_schematic_segment_is_a_level():
+    flat = CELLS[CELLS.index(".subckt tx_seg_t"):CELLS.index(".ends tx_seg_t") + len(".ends tx_seg_t")]
+    schematic = (".subckt tx_seg_t q0 qb0 ck0 zpd0 padp padn vdd vss\n"
+                 "Xmux q0 ck0 ck0 ck0 ck0 p0 vdd vss tx_mux1\n"
+                 "Xinv zpd0 zpd0_n vdd vss tx_zinv\n"
+                 "Xleg p0 zpd0_n padp vdd vss tx_leg\n"
+                 ".ends tx_seg_t")
+    text, count = ps.split_cells(CELLS.replace(flat, schematic))
+    assert count["rest"] == 0
+    assert supplies_of(text, "tx_seg_t") == {"Xmux": {"vdd"}, "Xinv": {"vdd_gates"}, "Xleg": {"vdd_legs"}}
+    assert ps.supply_check(text, "tx_top") == dict(legs=4, gates=6, predrivers=2, pulse_generators=8,
+                                                   merges=4, serialisers=2, clocks=1, calibration=5, rest=0)
+
+
 def test_an_unknown_cell_fails():
     text = CELLS + ".subckt tx_extra a vdd vss\nXMP a a vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends\n"
     with pytest.raises(ps.SplitError, match="tx_extra is in no class"):
