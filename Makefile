@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test layout lane lane-slow lane-prbs15 logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane ffe-taps signoff plots clean
+.PHONY: all netlists venv test layout lane lane-slow lane-prbs15 logic blocks flow crossed-corners zcal-error cmp-mismatch ser84-window pad-duty model-vs-lane ffe-taps power-split signoff plots clean
 
 all: netlists venv
 
@@ -104,6 +104,12 @@ model-vs-lane: netlists venv layout
 ffe-taps: netlists venv layout
 	signoff sim signoff/lane.toml blocks --corner slow --samples 0 -j 1 --out build/ffe-taps
 	$(PYTHON) benches/ffe_taps.py build/ffe-taps/spec/blocks/slow --loss 12
+
+# the lane's supply at typical split by block class, beside an all-zero deck, two runs at once, outside CI
+power-split: netlists venv layout
+	@mkdir -p build/power-split
+	signoff extract signoff/lane.toml tx_seg_t --to build/power-split
+	$(PYTHON) benches/power_split.py --extracted build/power-split/tx_seg_t.spice --zero
 
 signoff: netlists venv layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
