@@ -275,14 +275,14 @@ Measured effect:
      - 6 / 6
      - same run, RTL on the block tables
    * - Legs at typical, PRBS with FFE on
-     - 11.8 mW
+     - 12.7 mW
      -
      -
-     - trial split below, against 28.8 mW for a current-mode driver of the same swing
-       (hand calculation)
+     - `make power-split` on commit f0e2fcd (below), against 28.8 mW for a
+       current-mode driver of the same swing (model/power.py)
 
-The legs draw 11.8 mW against an SST floor of 11.9 mW at the lane's levels, so they lose
-nothing measurable beyond what the levels themselves cost. The inner levels cost more
+The legs draw 12.7 mW against an SST floor of 11.9 mW at the lane's codes, so they
+lose 7 % in their switches beyond what the levels themselves cost. The inner levels cost more
 than the outer ones, because at code 21 or 42 some legs of a pad pull up while others
 pull down. Even so the SST draws less than half of the current-mode floor. The cost is
 that the driver's impedance is the legs' own, which moves with rppd from -10.8 % to
@@ -297,41 +297,103 @@ clean-clone CI run of 9c242dc; 31.3 and 37.9 mW at slow and fast, limit 60 mW). 
 paper gives 1.6 pJ/b for its TX and clock path, about 179 mW at 112 Gb/s, and 3.0 pJ/b
 (334 mW) for the whole transceiver.
 
-The split by block below is a trial at typical on an earlier lane of 30.5 mW, made
-during the review of the drawn segment (RS7). Its run is not recorded in the repository,
-and its classes sum to 29.7 mW. Since then the lane has risen to 34.8 mW: about 2.7 mW
-from the resized clock buffers (tb_clkbuf, 6.05 to 8.72 mW on the same loads) and about
-1.6 mW, estimated, from the drawn clock wire on the eight binary 4:1 stages. RS7 stays
-open until the split is measured on the present lane.
+We split the lane's supply by block at typical with `make power-split`
+(benches/power_split.py on commit f0e2fcd, 1,206 CPU s). It runs the lane bench's own
+deck, with the three T segments extracted by `signoff extract` and the rest schematic,
+on the codes, trims and taps that the lane bench found, and gives each block class a
+1.2 V source of its own. Each figure is the time-weighted mean over the 130 judged
+symbols. The classes sum to their own total within 6 nW, and the deck still decodes
+130 symbols with no error (120.1 mV, 0.532 UI). Its total is 0.09 mW above the lane
+bench's 34.84 mW because the split netlist lists the same elements in another order,
+which moves the lane's power and eye by that much at the deck's tolerance. A second
+deck holds every d pin low over the same span.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block class, trial at typical on the 30.5 mW lane
-     - mW
+   * - Block class, typical
+     - PRBS7, FFE on
+     - Share
      - pJ/b
-   * - Legs (SST floor at these levels 11.9 mW)
-     - 11.8
-     - 2.4
-   * - Pre-drivers and last-stage gates
-     - 9.1
-     - 1.8
-   * - Pulse generators and merges
-     - 5.1
-     - 1.0
-   * - Clock buffers and trunks
-     - 3.2
-     - 0.6
+     - All-zero data
+   * - Legs, with the pad current (SST floor at the lane's codes 11.87 mW)
+     - 12.72 mW
+     - 36.4 %
+     - 2.54
+     - 6.97 mW
+   * - Pre-drivers
+     - 4.49 mW
+     - 12.9 %
+     - 0.90
+     - 0
+   * - Last-stage gates, enable inverters, dummy gate loads
+     - 3.50 mW
+     - 10.0 %
+     - 0.70
+     - 0
+   * - Pulse generators
+     - 3.37 mW
+     - 9.6 %
+     - 0.67
+     - 3.30 mW
+   * - Merges
+     - 1.65 mW
+     - 4.7 %
+     - 0.33
+     - 0.74 mW
    * - Serialisers
-     - 0.5
-     - 0.1
+     - 0.51 mW
+     - 1.5 %
+     - 0.10
+     - 0.06 mW
+   * - Clock buffers, charging the trunks, the clock wire and every clock gate
+     - 8.68 mW
+     - 24.9 %
+     - 1.74
+     - 8.69 mW
+   * - Calibration blocks, idle
+     - 23 nW
+     - 0
+     - 0
+     - 23 nW
+   * - Total
+     - 34.93 mW
+     - 100 %
+     - 6.99
+     - 19.76 mW
+
+The SST floor is the supply power of ideal 50 ohm sides into the 100 ohm far end,
+(vdd^2 / 200 ohm)(2 - (2x - 1)^2) at code x of 1, averaged over the time each code is
+held at the pads: 7.2 mW at the outer levels and 13.6 mW at the inner ones (model/power.py).
+The legs draw 0.84 mW (7 %) above it, the loss of their switches. A current-mode
+driver with 50 ohm back-termination needs 24 mA for the same 0.6 V peak at the far
+end, 28.8 mW at any code. That is the floor of the driver the paper uses, before its
+cascode's headroom, which at 1.2 V leaves its on-side pad at 0.3 V.
+
+The clocks draw 8.68 mW, within 0.4 % of tb_clkbuf's 8.72 mW on the same loads. The
+design review's trial split at typical on an earlier lane of 30.5 mW (RS7) gave the
+legs 11.8 mW, the pre-drivers and last stages 9.1 mW, the pulse generators and merges
+5.1 mW, the clocks 3.2 mW and the serialisers 0.5 mW. Its run is not recorded here, and
+its 3.2 mW for the clocks does not fit tb_clkbuf's 6.05 mW of that time, so the two
+splits are not compared class by class. About 2.7 mW of the rise since then comes from
+the resized clock buffers (6.05 to 8.72 mW).
+
+The pulse generators draw nearly the same with no data (3.30 against 3.37 mW), because
+each generator's node a and its own clock inverter toggle every cycle, and the true and
+complement 4:1 stages fire one pulse a slice a UI between them whatever the data. The
+lane deck cannot read node a alone, since its pull-up also feeds the pulse output. One
+schematic tx_pgen with node a's pull-up on a source of its own, run once outside the
+repository with ideal 50 ps clock edges and 12 fF on its output, gave 14.0 uW for node a
+and 23.4 uW for the clock inverter with d low, about 0.78 and 1.3 mW over the 56
+generators. That is an estimate from a bench cell, not from the lane. With the clocks,
+serialisers and merges, 12.8 mW (37 %) of the lane is drawn whatever the data.
 
 The difference from the paper's 1.6 pJ/b has four causes:
 
-- The legs' power is set by the swing and the termination, not by the rate. 11.8 mW is
-  2.4 pJ/b at 5 Gb/s and would be about 0.1 pJ/b at 112 Gb/s.
+- The legs' power is set by the swing and the termination, not by the rate. 12.7 mW is
+  2.5 pJ/b at 5 Gb/s and would be about 0.1 pJ/b at 112 Gb/s.
 - Everything else is charge moved each cycle, so its energy a bit does not fall with the
-  rate. It is 3.6 pJ/b in the trial, against the paper's 1.6 pJ/b for its whole TX and
+  rate. It is 22.2 mW, 4.4 pJ/b, here, against the paper's 1.6 pJ/b for its whole TX and
   clock path. SG13G2's 0.13 um devices and wires carry more capacitance than 28 nm, and
   each unit of capacitance costs 1.8 times as much at 1.2 V as at the paper's 0.9 V
   supply.
