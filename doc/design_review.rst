@@ -526,6 +526,22 @@ and the pulse path were mended, and the level trim was pipelined for the flow (R
        typical from 30.5 to 34.6 mW (CI run of d682165).
        Mended, and the lane's power at typical is 34.8 mW in the clean-clone CI run of
        9c242dc (limit 60 mW).
+   * - RS7
+     - Power at typical split as legs 11.8 mW, pre-drivers and last stages 9.1 mW,
+       pulse generators and merges 5.1 mW (budget 3 mW), clocks 3.2 mW and serialisers
+       0.5 mW. Node a of every generator toggles each cycle whatever the data, and the
+       binary slices carry 20 dummy gate units a side.
+     - Not a row failure (34.8 mW against 60 mW). The split goes into the porting
+       report, and the savings are later work.
+     - `make power-split` (benches/power_split.py) on commit f0e2fcd at typical, the
+       lane's own deck with a supply for each block class, T segments extracted:
+       legs 12.72 mW (SST floor 11.87 mW), pre-drivers 4.49 mW, last-stage gates
+       3.50 mW, pulse generators 3.37 mW and merges 1.65 mW (5.02 mW against the
+       3 mW budget), clock buffers 8.68 mW, serialisers 0.51 mW, total 34.93 mW
+       (6.99 pJ/b). With every d pin low the pulse generators still draw 3.30 mW.
+       tests/test_power.py and tests/test_power_split.py. Reported in the porting
+       report's Energy section. Open as later work: the pulse generators and merges
+       stay over their 3 mW budget, and nothing was changed to save power.
    * - RS8
      - PRBS15 from its all-ones seed, judged over the lane's 130 symbols, sends the
        four levels 74, 3, 26 and 27 times and never sends three of the sixteen level
