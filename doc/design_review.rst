@@ -541,7 +541,8 @@ and the pulse path were mended, and the level trim was pipelined for the flow (R
        (6.99 pJ/b). With every d pin low the pulse generators still draw 3.30 mW.
        tests/test_power.py and tests/test_power_split.py. Reported in the porting
        report's Energy section. Open as later work: the pulse generators and merges
-       stay over their 3 mW budget, and nothing was changed to save power.
+       stay over their 3 mW budget and the clocks over their 5 mW, and nothing was
+       changed to save power.
    * - RS8
      - PRBS15 from its all-ones seed, judged over the lane's 130 symbols, sends the
        four levels 74, 3, 26 and 27 times and never sends three of the sixteen level

@@ -378,6 +378,13 @@ its 3.2 mW for the clocks does not fit tb_clkbuf's 6.05 mW of that time, so the 
 splits are not compared class by class. About 2.7 mW of the rise since then comes from
 the resized clock buffers (6.05 to 8.72 mW).
 
+Against the plan's power budget at typical ("PAM4 transmitter lane: architecture and
+budgets", section Budgets), the legs (12.7 against 14 mW), the serialisers (0.5
+against 2 mW) and the pre-drivers with their last stages (8.0 against 8 mW) are within
+it, while the pulse generators and merges (5.0 against 3 mW) and the clocks (8.7
+against 5 mW) are over, and the lane as a whole draws 34.9 against 32.5 mW, well under
+the specification's 60 mW.
+
 The pulse generators draw nearly the same with no data (3.30 against 3.37 mW), because
 each generator's node a and its own clock inverter toggle every cycle, and the true and
 complement 4:1 stages fire one pulse a slice a UI between them whatever the data. The
