@@ -971,6 +971,79 @@ code above its own. The loop's error bound is given in Logic notes, Calibration.
      - 0.59 mV
      - same run, pad behind 25 ohm and 200 fF
 
+PRBS15 at typical
+~~~~~~~~~~~~~~~~~
+
+`make lane-prbs15` runs the lane bench at typical on PRBS15 (x^15 + x^14 + 1 from
+0x7FFF) and judges 329 symbols, the fewest at which every level is judged 24 times and
+every level pair 4 times (doc/prbs15.rst). It ran once on commit 230c116, outside CI,
+with the T segments extracted and the rest schematic. It proves no error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - PRBS15, 329 judged
+     - PRBS7, 130 judged
+   * - Bits simulated, symbol errors
+     - 738.6, 0
+     - 340.6, 0
+   * - Smallest far-end eye
+     - 108.8 mV, 0.534 UI
+     - 120.2 mV, 0.533 UI
+   * - Model on the same stream, height and width error
+     - 107.3 mV, 0.556 UI; 1.4 %, 4.2 %
+     - 117.9 mV, 0.574 UI; 1.9 %, 7.6 %
+   * - Power
+     - 33.4 mW
+     - 34.8 mW
+
+Power by block
+~~~~~~~~~~~~~~
+
+`make power-split` gives each block class its own supply in the lane bench's deck at
+typical (commit f0e2fcd, T segments extracted, PRBS7 with the FFE on, mean over the
+130 judged symbols). The porting report's Energy section gives the split with all-zero
+data and the floors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block class
+     - Power
+     - Share
+   * - SST legs, with the pad current (floor at the lane's codes 11.87 mW)
+     - 12.72 mW
+     - 36.4 %
+   * - Clock buffers, with the trunks, clock wire and clock gates they charge
+     - 8.68 mW
+     - 24.9 %
+   * - Pre-drivers
+     - 4.49 mW
+     - 12.9 %
+   * - Last-stage gates, enable inverters, dummy gate loads
+     - 3.50 mW
+     - 10.0 %
+   * - Pulse generators
+     - 3.37 mW
+     - 9.6 %
+   * - Merges
+     - 1.65 mW
+     - 4.7 %
+   * - Serialisers
+     - 0.51 mW
+     - 1.5 %
+   * - Calibration blocks, idle
+     - 23 nW
+     - 0
+   * - Total (6.99 pJ/b)
+     - 34.93 mW
+     - 100 %
+
+The split's total is 0.09 mW above the lane bench's 34.84 mW, because its netlist
+lists the same elements in another order, which moves the simulated power by that
+much.
+
 Model and channel
 -----------------
 
