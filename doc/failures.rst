@@ -486,6 +486,7 @@ Drawn MSB segment late at the pad
   series pmos stack and tx_merge4's NOR is another, so the pulse stage lost most.
 - Attempts, each DRC and LVS clean (the segment's extraction against the schematic
   with its estimates, same deck, ideal clocks, pad crossing at slow):
+
   1. Nets that do not overlap share a track (left-edge rule), each side drawn as one
      row bit by bit, the leaves in two rows on one channel: 2,209 fF, the pad 450 ps
      late against the schematic without wire loads.
@@ -496,6 +497,7 @@ Drawn MSB segment late at the pad
      at typical. The blocks bench on this extraction gave a model eye of 97.1 mV and
      0.530 UI at typical and 106.2 mV and 0.566 UI at fast, but 51.3 mV and 0.254 UI
      at slow, where the T slices' pulses were about 210 ps behind the binary ones.
+
 - Fix: the binary slices share tx_pgen, tx_merge4 and tx_mux41 with the T segment
   and would be drawn the same way, so their wire estimates now come from this
   extraction (pulse lines 12 fF, tx_pgen's internal nodes 9.5 to 12 fF, the NOR
