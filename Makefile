@@ -76,10 +76,11 @@ crossed-corners: netlists venv
 zcal-error: netlists venv
 	$(PYTHON) benches/zcal_error.py
 
-# the comparator's own offset over 30 mismatch seeds at typical, outside CI
+# the comparator's own offset over 30 mismatch seeds at one corner (typ, slow or fast), outside CI
 CMP_WORKERS ?= 3
+CMP_CORNER ?= typ
 cmp-mismatch: netlists venv
-	$(PYTHON) benches/cmp_mismatch.py --workers $(CMP_WORKERS)
+	$(PYTHON) benches/cmp_mismatch.py --workers $(CMP_WORKERS) --corner $(CMP_CORNER)
 
 # tb_ser84's earliest and latest launch of d at the three corners and two crossings, outside CI
 ser84-window: netlists venv

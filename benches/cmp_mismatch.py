@@ -1,4 +1,4 @@
-"""tb_cmp at typical with the kit's mismatch models, one fixed seed a sample."""
+"""tb_cmp at a locked corner with the kit's mismatch models, one fixed seed a sample."""
 
 import argparse
 import math
@@ -12,24 +12,32 @@ from scipy import optimize, stats
 import spice
 
 SEEDS = tuple(range(1, 31))
+CORNERS = ("typ", "slow", "fast")
 COMMON_MODES = (25, 50, 75)         # tb_cmp's levels, percent of vdd
 CONFIDENCE = 0.95                   # one-sided, for the upper bound of a sigma
 FLAG_SHARE = 0.001                  # good parts that a stuck limit may flag
 LADDER_GROUPS = 4
+STROBE_HIGH_PS = 3200               # tb_cmp's high, the logic's one-cycle strobe
 
 SEED_LINE = re.compile(r"^seed(\d+)_([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
-def mismatch_header(seed):
+def mismatch_header(seed, corner="typ"):
+    """The locked corner's process, passives, temperature and supply, with the kit's mismatch
+    sections for the core transistors and the resistors. The thick-oxide devices and the
+    capacitors keep the plain sections, as at typical."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {CORNERS}")
+    setting = spice.CORNERS[corner]
     models = spice.MODELS
     return "\n".join([
-        f"* typ with mismatch, seed {seed}",
-        f".lib {models}/cornerMOSlv.lib mos_tt_mismatch",
-        f".lib {models}/cornerMOShv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ_mismatch",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        ".temp 25",
-        ".param vdd=1.2",
+        f"* {corner} with mismatch, seed {seed}",
+        f".lib {models}/cornerMOSlv.lib mos_{setting['process']}_mismatch",
+        f".lib {models}/cornerMOShv.lib mos_{setting['process']}",
+        f".lib {models}/cornerRES.lib res_{setting['res']}_mismatch",
+        f".lib {models}/cornerCAP.lib cap_{setting['cap']}",
+        f".temp {setting['temp']}",
+        f".param vdd={setting['vdd']}",
         f".option seed={seed}",
         "",
     ])
@@ -130,17 +138,39 @@ def summary(by_seed):
     ltrim = max(flag_offset(*own[level], share=FLAG_SHARE / LADDER_GROUPS) for level in COMMON_MODES)
     lines += [f"seeds = {len(by_seed)}", f"zcal_flag_offset_mv = {zcal:.6g}",
               f"ltrim_flag_offset_mv = {ltrim:.6g}"]
+
+    # DECISION WITHIN THE STROBE
+    decisions = {seed: figures.get("decision_max_ps") for seed, figures in by_seed.items()}
+    missing = [seed for seed, value in decisions.items() if value is None]
+    if missing:
+        raise ValueError(f"seeds {missing} give no decision_max_ps")
+    late = late_seeds(by_seed)
+    lines += [f"decision_max_ps_worst = {max(decisions.values()):.6g}", f"late_seeds = {len(late)}"]
     return lines
 
 
-def run_seed(deck, seed):
-    folder = spice.ROOT / "build" / "runs" / f"tb_cmp-mismatch{seed}"
-    spice.prepare(folder)
-    (folder / "header.spice").write_text(mismatch_header(seed))
+def late_seeds(by_seed, limit=STROBE_HIGH_PS):
+    """Seeds whose slowest decision at 1 mV does not end within the strobe's high time."""
+    late = []
+    for seed, figures in sorted(by_seed.items()):
+        value = figures.get("decision_max_ps")
+        if value is None or not math.isfinite(value) or not 0 < value <= limit:
+            late.append(seed)
+    return late
+
+
+def run_folder(seed, corner):
+    return spice.ROOT / "build" / "runs" / f"tb_cmp-mismatch-{corner}" / f"seed{seed}"
+
+
+def run_seed(deck, seed, corner):
+    folder = spice.prepare(run_folder(seed, corner), header=mismatch_header(seed, corner))
     return spice.run(deck, folder, "tb_cmp")
 
 
-def main(seeds=SEEDS, workers=1):
+def main(seeds=SEEDS, workers=1, corner="typ"):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {CORNERS}")
     deck = (spice.ROOT / "benches" / "tb_cmp.sp").read_text()
     seeds = list(seeds)
     if len(set(seeds)) != len(seeds):
@@ -148,7 +178,7 @@ def main(seeds=SEEDS, workers=1):
 
     # Each seed runs in its own folder, one ngspice thread a run.
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {seed: pool.submit(run_seed, deck, seed) for seed in seeds}
+        futures = {seed: pool.submit(run_seed, deck, seed, corner) for seed in seeds}
     failed = []
     by_seed = {}
     for seed in seeds:
@@ -161,15 +191,20 @@ def main(seeds=SEEDS, workers=1):
         for key, value in by_seed[seed].items():
             print(f"seed{seed}_{key} = {value:.6g}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
-    if failed:
-        raise spice.SimulationError(f"seeds {failed} gave no figures")
-    print("\n".join(summary(by_seed)))
+
+    # A failed seed has no figures for the spread. A failed or late seed fails the run.
+    if len(by_seed) >= 2:
+        print("\n".join(summary(by_seed)))
+    late = late_seeds(by_seed)
+    if failed or late:
+        raise spice.SimulationError(f"seeds {failed} gave no figures, seeds {late} decided after the strobe")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("seeds", nargs="*", type=int, default=list(SEEDS))
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--corner", choices=CORNERS, default="typ")
     parser.add_argument("--summary", type=Path, help="summarize the output of an earlier run, without runs")
     arguments = parser.parse_args()
     if arguments.workers < 1:
@@ -179,4 +214,4 @@ if __name__ == "__main__":
                    for seed, figures in parse(arguments.summary.read_text()).items()}
         print("\n".join(summary(by_seed)))
     else:
-        main(arguments.seeds, arguments.workers)
+        main(arguments.seeds, arguments.workers, arguments.corner)

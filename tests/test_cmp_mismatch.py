@@ -1,10 +1,15 @@
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cmp_mismatch  # noqa: E402
+import spice  # noqa: E402
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lane.limits.toml"
 
 
 def test_spread_known_answer():
@@ -30,6 +35,71 @@ def test_header_holds_seed_and_mismatch_models():
     text = cmp_mismatch.mismatch_header(7)
     assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text
     assert ".option seed=7" in text and ".param vdd=1.2" in text
+
+
+# CORNER HEADERS
+
+def test_typ_header_is_the_one_of_the_typical_figures():
+    models = spice.MODELS
+    assert cmp_mismatch.mismatch_header(7, "typ") == cmp_mismatch.mismatch_header(7) == "\n".join([
+        "* typ with mismatch, seed 7",
+        f".lib {models}/cornerMOSlv.lib mos_tt_mismatch",
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ_mismatch",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        ".temp 25",
+        ".param vdd=1.2",
+        ".option seed=7",
+        "",
+    ])
+
+
+@pytest.mark.parametrize("corner, sections, temp, vdd", [
+    ("slow", ["mos_ss_mismatch", "mos_ss", "res_wcs_mismatch", "cap_wcs"], "125", "1.14"),
+    ("fast", ["mos_ff_mismatch", "mos_ff", "res_bcs_mismatch", "cap_bcs"], "-40", "1.26"),
+])
+def test_corner_header_known_answer(corner, sections, temp, vdd):
+    lines = cmp_mismatch.mismatch_header(11, corner).splitlines()
+    assert lines[0] == f"* {corner} with mismatch, seed 11"
+    assert [line.split()[-1] for line in lines[1:5]] == sections
+    assert lines[5:] == [f".temp {temp}", f".param vdd={vdd}", ".option seed=11"]
+
+
+@pytest.mark.parametrize("corner", cmp_mismatch.CORNERS)
+def test_corner_header_follows_the_locked_corner(corner):
+    locked = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}[corner]
+    text = cmp_mismatch.mismatch_header(3, corner)
+    process = locked["process"]
+    passives = {kind: locked.get(kind, "typ") for kind in ("res", "cap")}
+    assert f"cornerMOSlv.lib mos_{process}_mismatch\n" in text
+    assert f"cornerMOShv.lib mos_{process}\n" in text
+    assert f"cornerRES.lib res_{passives['res']}_mismatch\n" in text
+    assert f"cornerCAP.lib cap_{passives['cap']}\n" in text
+    assert float(re.search(r"^\.temp (\S+)$", text, re.M)[1]) == locked["temp"]
+    assert float(re.search(r"^\.param vdd=(\S+)$", text, re.M)[1]) == locked["vdd"]
+
+
+@pytest.mark.parametrize("corner", cmp_mismatch.CORNERS)
+def test_corner_header_names_sections_of_the_kit(corner):
+    for line in cmp_mismatch.mismatch_header(3, corner).splitlines():
+        if line.startswith(".lib "):
+            _, path, section = line.split()
+            names = re.findall(r"^\.lib\s+(\S+)", Path(path).read_text(), re.M | re.I)
+            assert section in names, f"{section} is not a section of {path}"
+
+
+@pytest.mark.parametrize("corner", ["nokit", "slow_cold", "TYP", ""])
+def test_unknown_corner_fails(corner):
+    with pytest.raises(ValueError):
+        cmp_mismatch.mismatch_header(3, corner)
+    with pytest.raises(ValueError):
+        cmp_mismatch.main([1], 1, corner)
+
+
+def test_corners_run_in_their_own_folders():
+    folders = {cmp_mismatch.run_folder(5, corner) for corner in cmp_mismatch.CORNERS}
+    assert len(folders) == 3
+    assert all(folder.name == "seed5" for folder in folders)
 
 
 # SIGMA BOUND AND FLAG OFFSET
@@ -153,5 +223,43 @@ def test_summary_refuses_a_seed_without_a_figure():
 
 def test_summary_refuses_a_single_seed():
     by_seed = cmp_mismatch.parse(seed_text([(1.0, 0.0)]))
+    with pytest.raises(ValueError):
+        cmp_mismatch.summary({s: cmp_mismatch.with_own_offsets(f) for s, f in by_seed.items()})
+
+
+# DECISION WITHIN THE STROBE
+
+def test_summary_gives_the_slowest_decision_and_no_late_seed():
+    by_seed = cmp_mismatch.parse(seed_text([(1.0, 0.0), (3.0, 0.0), (5.0, 0.0)]))
+    by_seed[2]["decision_max_ps"] = 2650
+    found = figures_of(cmp_mismatch.summary({s: cmp_mismatch.with_own_offsets(f) for s, f in by_seed.items()}))
+    assert found["decision_max_ps_worst"] == pytest.approx(2650)
+    assert found["late_seeds"] == 0
+
+
+@pytest.mark.parametrize("late", [1, 3])
+def test_a_decision_after_the_strobe_is_late(late):
+    by_seed = cmp_mismatch.parse(seed_text([(1.0, 0.0), (3.0, 0.0), (5.0, 0.0)]))
+    by_seed[late]["decision_max_ps"] = 65700
+    by_seed[4 - late]["decision_max_ps"] = 3200
+    assert cmp_mismatch.late_seeds(by_seed) == [late]
+    found = figures_of(cmp_mismatch.summary({s: cmp_mismatch.with_own_offsets(f) for s, f in by_seed.items()}))
+    assert found["decision_max_ps_worst"] == pytest.approx(65700)
+    assert found["late_seeds"] == 1
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0, -5.0])
+def test_a_missing_or_garbled_decision_is_late(value):
+    by_seed = cmp_mismatch.parse(seed_text([(1.0, 0.0), (3.0, 0.0)]))
+    if value is None:
+        del by_seed[2]["decision_max_ps"]
+    else:
+        by_seed[2]["decision_max_ps"] = value
+    assert cmp_mismatch.late_seeds(by_seed) == [2]
+
+
+def test_summary_refuses_a_seed_without_a_decision():
+    by_seed = cmp_mismatch.parse(seed_text([(1.0, 0.0), (3.0, 0.0), (5.0, 0.0)]))
+    del by_seed[3]["decision_max_ps"]
     with pytest.raises(ValueError):
         cmp_mismatch.summary({s: cmp_mismatch.with_own_offsets(f) for s, f in by_seed.items()})
