@@ -104,7 +104,16 @@ while k < 32
 end
 echo "zpu_cal = $&zpu_cal"
 echo "zpd_cal = $&zpd_cal"
-let spare = min(min(zpu_cal, zpd_cal), min(31 - zpu_cal, 31 - zpd_cal)) - 1.5
+
+* SPARE CODES AFTER THE COMPARATOR'S OFFSET
+* A pass finds its crossing only when both swap orders flip inside the range. The later
+* flip is 10.92 mV away: the own offset that tx_zcal's stuck limit passes at slow
+* (10.57 mV, the largest of the three corners) and the orders' mean there (0.35 mV).
+* It is taken in codes of this corner's smallest step, vdd/4 times the step's share.
+let flip_offset = 10.92e-3
+let offset_codes = flip_offset/(supply/4*min(stepmin_up, stepmin_down)/100)
+let spare = min(min(zpu_cal, zpd_cal), min(31 - zpu_cal, 31 - zpd_cal)) - offset_codes
+echo "offset_codes = $&offset_codes"
 echo "code_spare_after_offset = $&spare"
 echo "trim_step_max_up_pct = $&stepmax_up"
 echo "trim_step_max_down_pct = $&stepmax_down"
