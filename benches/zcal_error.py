@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import calib, ffe  # noqa: E402
 
-OFFSET_LIMIT = 9.6e-3          # V, past the 9.43 mV that tx_zcal's stuck limit lets through
+OFFSET_LIMIT = 10.8e-3         # V, past the 10.57 mV (slow) that tx_zcal's stuck limit lets through
 OFFSET_STEP = 0.2e-3
 PULL_DOWN_STEP = 0.02          # codes, over two codes
 PULL_UP_STEP = 0.05            # codes, over one code
