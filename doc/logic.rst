@@ -238,12 +238,22 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   pull-down at that code.
 - Impedance error: zpd lies between one code below its crossing and 0.65 of a code
   above it, and zpu within 1.1 codes of its crossing of the precision resistor, for
-  any comparator offset up to 8.1 mV. Up to the 9.43 mV that the stuck limit lets
-  through, zpu stays within 1.15 codes. The excess over half a code above comes from
-  the vdd/2 tap's own error (up to 0.23 mV, about 0.06 of a step) and from unequal
-  steps at the two ends of a long band. The model puts the resulting change of Zdiff
-  within -1.3 and +1.6 ohm, and the two legs can differ by about a code either way.
+  any comparator offset up to 8.1 mV. Up to the 10.57 mV that the stuck limit lets
+  through at slow, zpu stays within 1.15 codes. The excess over half a code above
+  comes from the vdd/2 tap's own error (up to 0.23 mV, about 0.06 of a step) and from
+  unequal steps at the two ends of a long band. The model puts the resulting change of
+  Zdiff within -1.3 and +1.6 ohm, and the two legs can differ by about a code either
+  way.
   The search behind these figures is given under Testbench.
+- Range ends: a pass finds its crossing only when both orders flip within codes 0 to
+  31. The later flip lies the own offset plus the orders' mean beyond the crossing, up
+  to 10.92 mV for a part that the stuck limit passes at slow. tb_leg takes that offset
+  in codes of each corner's smallest step (vdd/4 times the step's share) and prints the
+  codes left beyond it on the pad legs: 11.2, 2.8 and 3.2 at typ, slow and fast, and
+  5.7, 6.3, 9.2 and 9.1 at slow_cold, fast_hot_low, ss_bcs and ff_wcs (schematic, commit
+  394d642). At slow that is below the three codes planned for each end. No pass of the
+  impedance error search ran off the range at offsets up to 10.8 mV, since every code it
+  took lies within 1.08 codes of its crossing.
 - Levels: with the FFE off and the DAC held at one code, padp and padn are read
   against the ladder in the group of their level, and the logic works on padp - padn.
   The nominal codes (0, 21, 42, 63) are read first. When the worst inner-level error
@@ -260,43 +270,94 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
 - Stuck comparator: flagged from the decisions themselves, when straight and swapped
   disagree over more than 7 codes (26 taps on the ladder). The band is twice the
   comparator's own offset long, which is half the difference of the two orders' flip
-  points. The orders' mean only moves the chosen code, and it is small (0.39 mV at vdd/2,
-  with a sigma of 0.03 mV). The limits pass a good part at the own offset it exceeds in
-  0.1 % of cases, taken at the upper 95 % bound of the sigma over 30 mismatch seeds (see
-  the table below). The impedance loop decides at vdd/2, where that offset is 9.4 mV, so
-  the band is 18.9 mV, at most 7 codes of the smallest zq or rpu step on the corner and
-  crossing tables (3.05 mV at ss, 1.14 V, -40 C). The level trim reads at the four ladder
-  groups' common modes, so each read is given 0.025 %, at the largest bound (vdd/4).
-  That is 14.6 mV, a band of 29.1 mV, at most 26 taps of vdd/1008 at 1.14 V. A stuck
-  comparator disagrees at every code, so it is flagged at the eighth code or the 27th
-  tap. Disagreement at the first code alone is no sign of it, since a good comparator
-  disagrees there whenever the target sits at code 0.
+  points. The orders' mean only moves the chosen code, and it is small at vdd/2 (0.39,
+  0.35 and 0.57 mV at typ, slow and fast, with sigmas of 0.03 to 0.04 mV). Each limit
+  should pass a good part at the own offset it exceeds in 0.1 % of cases, taken at the
+  upper 95 % bound of the sigma over 30 mismatch seeds at each corner (see the table
+  below).
+
+  - The impedance loop decides at vdd/2, where that offset is 9.43, 10.57 and 9.14 mV
+    at typ, slow and fast. Slow's band of 21.1 mV spans 6.94 of the smallest zq or
+    rpu step on the corner and crossing tables (3.05 mV at ss, 1.14 V, -40 C), so it
+    covers at most 7 codes and the limit holds at every corner.
+  - The level trim reads at the four ladder groups' common modes, so each read is
+    given 0.025 %, at the corner's largest bound (vdd/4). That is 14.55, 14.89 and
+    15.82 mV at typ, slow and fast. The typical band of 29.1 mV spans 24.4 taps of
+    vdd/1008 at 1.2 V (25.7 at 1.14 V), and the fast band of 31.6 mV spans 25.3 taps
+    at 1.26 V, so both cover at most 26.
+  - At slow the 26-tap limit does not hold. The band of 29.8 mV spans 26.3 taps at
+    1.14 V and can cover 27, so at the bound the limit flags about 0.12 % of good
+    parts there. A 27-tap limit holds at each corner's own supply. Fast's bound taken
+    at 1.14 V, where it has not been measured, spans 28.0 taps and would need 28. The
+    RTL keeps 26 (open, cmp_mismatch).
+
+  A stuck comparator disagrees at every code, so it is flagged at the eighth code or
+  the 27th tap. Disagreement at the first code alone is no sign of it, since a good
+  comparator disagrees there whenever the target sits at code 0.
 
   .. list-table::
      :header-rows: 1
 
-     * - Common mode
+     * - Corner
+       - Common mode
        - Own offset, mean
        - Sigma
        - Upper 95 % bound
-     * - vdd/4
+     * - typ
+       - vdd/4
        - 0.14 mV
        - 3.10 mV
        - 3.97 mV
-     * - vdd/2
+     * - typ
+       - vdd/2
        - -0.04 mV
        - 2.24 mV
        - 2.87 mV
-     * - 3vdd/4
+     * - typ
+       - 3vdd/4
        - 0.15 mV
        - 2.69 mV
        - 3.45 mV
+     * - slow
+       - vdd/4
+       - 0.11 mV
+       - 3.18 mV
+       - 4.06 mV
+     * - slow
+       - vdd/2
+       - 0.06 mV
+       - 2.51 mV
+       - 3.21 mV
+     * - slow
+       - 3vdd/4
+       - 0.28 mV
+       - 3.04 mV
+       - 3.89 mV
+     * - fast
+       - vdd/4
+       - 0.21 mV
+       - 3.37 mV
+       - 4.32 mV
+     * - fast
+       - vdd/2
+       - -0.09 mV
+       - 2.17 mV
+       - 2.78 mV
+     * - fast
+       - 3vdd/4
+       - 0.13 mV
+       - 2.62 mV
+       - 3.36 mV
 
-  These come from the schematic at typical with the kit's mismatch sections
-  (`benches/cmp_mismatch.py`, seeds 1 to 30 in two runs on commits fe92eff and 2a7260f,
-  joined by its `--summary` option, about 300 CPU s a seed). The sigma at the other
-  corners has not been measured. The zq, rpu and tap steps come from the logic bench's
-  block runs at the three corners and the two crossings.
+  These come from the schematic with the kit's mismatch sections for the core
+  transistors and the resistors (`benches/cmp_mismatch.py`, seeds 1 to 30 at each
+  corner). Typical ran in two parts on commits fe92eff and 2a7260f, joined by the
+  `--summary` option, about 300 CPU s a seed. Slow and fast ran on commit eb8b74c
+  (`make cmp-mismatch CMP_CORNER=slow` and `fast`, 3,307 and 3,521 CPU s). Each
+  order alone at vdd/2 has a sigma of 2.51 mV at slow and 2.17 mV at fast (bounds 3.21
+  and 2.77 to 2.78 mV). Every seed at slow and fast decided at 1 mV within the 3.2 ns
+  strobe, the slowest in 2.68 ns at slow and 1.41 ns at fast. The zq, rpu and tap steps
+  come from the logic bench's block runs at the three corners and the two crossings.
 - The wait for the pads at the start of the level trim can really stall. The DAC is
   held at 63 and padp is strobed against vdd/2 until it reads above. Without a driver
   supply, or with cmp_out held low, TIMEOUT_WAIT ends it with STATUS[6], and the LUT
@@ -442,14 +503,16 @@ benches/zcal_error.py (`make zcal-error`, outside CI) bounds the impedance loop'
 error. It builds the five tables as the bench does, places the pull-down's crossing
 at 100 points across two codes and the pull-up's crossing of the precision resistor
 at 20 points across one, and runs model.calib's copy of the loop's rule at
-comparator offsets from -9.6 to +9.6 mV in 0.2 mV steps. The Zdiff change is the
+comparator offsets from -10.8 to +10.8 mV in 0.2 mV steps. The Zdiff change is the
 model's, at DC, with slice units a sixteenth of the replica legs at the codes taken,
 against both legs at the resistor's conductance, worst of the levels 0, 21, 42 and
-63. The run on the tables of the logic bench run on commit 0dfe614, with the search's
-offsets raised to 9.6 mV in the commit that carries these figures, took 633 CPU seconds
-and gave the figures below. An earlier run on commit 1ab33ab, with offsets to 8.1 mV,
-gave zpu within -1.03 to +1.03 codes of the resistor's crossing and a Zdiff change of
--1.24 to +1.51 ohm.
+63. The figures below come from the run on commit 394d642 (206 CPU seconds), on tables
+built from the logic bench's block runs on commit eb8b74c, two corners at a time (60 CPU
+seconds). With offsets to 9.6 mV, the same tables gave the figures of the run on commit
+0dfe614. Of the widest edges over the five tables, only zpu against the pull-down at zpd
+moved, from +1.01 to +1.02. An earlier run on commit 1ab33ab, with
+offsets to 8.1 mV, gave zpu within -1.03 to +1.03 codes of the resistor's crossing and a
+Zdiff change of -1.24 to +1.51 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -460,14 +523,14 @@ gave zpu within -1.03 to +1.03 codes of the resistor's crossing and a Zdiff chan
      - zpu - crossing of the pull-down at zpd
      - Zdiff change (ohm)
    * - typ
-     - -0.93 to +0.55
+     - -0.93 to +0.59
      - -0.98 to +1.03
      - -1.03 to +0.99
-     - -1.05 to +1.32
+     - -1.07 to +1.32
    * - slow
      - -0.95 to +0.59
      - -0.98 to +1.08
-     - -1.02 to +0.98
+     - -1.02 to +1.02
      - -0.99 to +1.17
    * - fast
      - -0.95 to +0.59
@@ -476,14 +539,14 @@ gave zpu within -1.03 to +1.03 codes of the resistor's crossing and a Zdiff chan
      - -1.24 to +1.51
    * - slow_cold
      - -0.93 to +0.57
-     - -1.03 to +1.03
-     - -1.02 to +0.94
+     - -1.03 to +1.08
+     - -1.02 to +0.98
      - -0.99 to +1.25
    * - fast_hot_low
-     - -0.97 to +0.53
-     - -0.98 to +0.98
+     - -0.97 to +0.55
+     - -0.98 to +1.03
      - -1.00 to +1.00
-     - -1.10 to +1.44
+     - -1.15 to +1.44
 
 The grids are 0.02 code for the pull-down and 0.05 code for the pull-up, so an edge
 can lie up to one step beyond its figure, which the bound of the calibration rules
