@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import re
 import sys
 import time
 from pathlib import Path
@@ -12,13 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blocks  # noqa: E402
+import spice  # noqa: E402
 from model import eye, ffe, fir, pulse  # noqa: E402
 
 COUNTS = (3, 4, 5)                      # the lane's taps, one more post tap, the ported design's five
 PLAIN = (0, 64, 0)
 BOX = 2                                 # units each way of the exhaustive check around a climb's end
 AGREE_MV = 0.05                         # the row recomputed from pulses.dat, source_ohm printed to 6 digits
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 WANTED = ("source_ohm", "channel_loss_db", "tap_pre", "tap_main", "tap_post",
           "level_code0", "level_code1", "level_code2", "level_code3",
           "model_eye_height_mv", "model_eye_width_ui")
@@ -26,25 +24,7 @@ WANTED = ("source_ohm", "channel_loss_db", "tap_pre", "tap_main", "tap_post",
 
 def blocks_figures(text):
     """The 'name = number' lines of a blocks log; a name printed twice, a missing one or no number fails."""
-    figures = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if not m:
-            continue
-        name, word = m.group(1).lower(), m.group(2)
-        try:
-            value = float(word)
-        except ValueError:
-            value = float("nan")
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {word} is no number")
-        if name in figures:
-            raise ValueError(f"{name} printed twice")
-        figures[name] = value
-    missing = [name for name in WANTED if name not in figures]
-    if missing:
-        raise ValueError(f"the blocks log printed no {', '.join(missing)}")
-    return figures
+    return spice.printed_figures(text, WANTED, "blocks")
 
 
 def lane_eye(pulses, taps, levels):

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -21,7 +19,6 @@ OUT = ROOT / "build" / "model-vs-lane"
 CORNER = "slow"
 LOSSES = (None, 12.0)                   # the specification's channel, and a longer one
 OLD_JUDGED = 127                        # the blocks row's judged symbols before it took the lane's start-up
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 WANTED = ("channel_loss_db", "source_ohm", "tap_pre", "tap_main", "tap_post",
           "level_code0", "level_code1", "level_code2", "level_code3",
           "model_eye_height_mv", "model_eye_width_ui", "model_height_mv", "model_width_ui",
@@ -35,25 +32,7 @@ def label(loss):
 
 def lane_figures(text):
     """Every 'name = number' line of a lane log; a name printed twice or a value that is no finite number fails."""
-    figures = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if not m:
-            continue
-        name, word = m.group(1).lower(), m.group(2)
-        try:
-            value = float(word)
-        except ValueError:
-            value = float("nan")
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {word} is no number")
-        if name in figures:
-            raise ValueError(f"{name} printed twice")
-        figures[name] = value
-    missing = [name for name in WANTED if name not in figures]
-    if missing:
-        raise ValueError(f"the lane log printed no {', '.join(missing)}")
-    return figures
+    return spice.printed_figures(text, WANTED, "lane")
 
 
 def old_symbols():

@@ -1,5 +1,6 @@
 """Deck assembly and ngspice runs for the lane's benches."""
 
+import math
 import os
 import re
 import resource
@@ -110,6 +111,33 @@ def prepare(folder, corner=None, cells=None, header=None):
 
 FAILURE = re.compile(r"^\s*Error|ignored!|simulation\(s\) aborted|Timestep too small|"
                      r"singular matrix|^\s*meas.* failed!", re.M | re.I)
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def printed_figures(text, wanted, source):
+    """Every 'name = number' line of a bench log; a name printed twice, a value that is no
+    finite number or a wanted name missing fails."""
+    figures = {}
+    for line in text.splitlines():
+        m = PRINTED.match(line)
+        if not m:
+            continue
+        name, word = m.group(1).lower(), m.group(2)
+        try:
+            value = float(word)
+        except ValueError:
+            value = float("nan")
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {word} is no number")
+        if name in figures:
+            raise ValueError(f"{name} printed twice")
+        figures[name] = value
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise ValueError(f"the {source} log printed no {', '.join(missing)}")
+    return figures
 
 
 def cpu_seconds():

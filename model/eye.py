@@ -270,6 +270,23 @@ def sample_grid(time, response, ui, values, noise_rms, bin_width):
     return bin_width * np.arange(-np.ceil(half / bin_width), np.ceil(half / bin_width) + 1)
 
 
+def phase_distributions(pulses, taps, levels, jitter_rms, noise_rms, ui, phases, bin_width):
+    """The four levels' sample distributions at `phases` phases across the UI about the
+    worst-case centre: (grid, centre, offsets in UI, histograms of each phase)."""
+    levels = ffe.check_levels(levels)
+    values = np.asarray(levels, dtype=float) / ffe.CODE_MAX
+    time, response = symbol_response(pulses, taps, ui)
+    if not np.all(np.isfinite(response)):
+        raise ValueError("the pulses hold values that are not finite")
+    t_main = time[main_index(response)]
+    grid = sample_grid(time, response, ui, values, noise_rms, bin_width)
+    centre = worst_case_centre(time, response, t_main, ui, values)
+    offsets = centre - 0.5 + np.arange(phases) / phases
+    distributions = [level_histograms(time, response, t_main + offset * ui, ui, values, grid,
+                                      jitter_rms, noise_rms) for offset in offsets]
+    return grid, float(centre), offsets, distributions
+
+
 def statistical_eye(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_RMS,
                     noise_rms=NOISE_RMS, probability=TARGET, ui=pulse.UI, phases=PHASES,
                     bin_width=BIN):
@@ -283,19 +300,10 @@ def statistical_eye(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_R
     """
     if not 0 < probability < 0.5 or jitter_rms < 0 or noise_rms < 0:
         raise ValueError("need 0 < probability < 0.5 and non-negative noise and jitter")
-    levels = ffe.check_levels(levels)
-    values = np.asarray(levels, dtype=float) / ffe.CODE_MAX
-    time, response = symbol_response(pulses, taps, ui)
-    t_main = time[main_index(response)]
-    grid = sample_grid(time, response, ui, values, noise_rms, bin_width)
-
-    # PHASES ACROSS THE UI ABOUT THE WORST-CASE CENTRE
-    centre = worst_case_centre(time, response, t_main, ui, values)
-    offsets = centre - 0.5 + np.arange(phases) / phases
+    grid, _, offsets, distributions = phase_distributions(pulses, taps, levels, jitter_rms,
+                                                          noise_rms, ui, phases, bin_width)
     height = np.empty((3, phases))
-    for p, offset in enumerate(offsets):
-        histograms = level_histograms(time, response, t_main + offset * ui, ui, values,
-                                      grid, jitter_rms, noise_rms)
+    for p, histograms in enumerate(distributions):
         for i in range(3):
             top_of_lower = tail_crossing(histograms[i], grid, probability, upper=True)
             bottom_of_upper = tail_crossing(histograms[i + 1], grid, probability, upper=False)
@@ -363,23 +371,13 @@ def bathtub(pulses, taps, levels=ffe.NOMINAL_LEVELS, jitter_rms=JITTER_RMS, nois
     """
     if jitter_rms < 0 or noise_rms < 0 or not 0 < floor < 1e-3 or phases < 4:
         raise ValueError("need non-negative noise and jitter, 0 < floor < 1e-3 and four phases or more")
-    levels = ffe.check_levels(levels)
-    values = np.asarray(levels, dtype=float) / ffe.CODE_MAX
-    time, response = symbol_response(pulses, taps, ui)
-    if not np.all(np.isfinite(response)):
-        raise ValueError("the pulses hold values that are not finite")
-    t_main = time[main_index(response)]
-    grid = sample_grid(time, response, ui, values, noise_rms, bin_width)
-
-    centre = worst_case_centre(time, response, t_main, ui, values)
-    offsets = centre - 0.5 + np.arange(phases) / phases
+    grid, centre, offsets, distributions = phase_distributions(pulses, taps, levels, jitter_rms,
+                                                               noise_rms, ui, phases, bin_width)
     probabilities = np.empty((3, phases))
-    for p, offset in enumerate(offsets):
-        histograms = level_histograms(time, response, t_main + offset * ui, ui, values,
-                                      grid, jitter_rms, noise_rms)
+    for p, histograms in enumerate(distributions):
         for i in range(3):
             probabilities[i, p] = closing_probability(histograms[i], histograms[i + 1], grid, floor)
-    return Bathtub(offsets, probabilities, float(centre))
+    return Bathtub(offsets, probabilities, centre)
 
 
 def bathtub_widths(tub, probability=TARGET):
