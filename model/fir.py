@@ -66,6 +66,14 @@ def climb(h, main, count, levels, swing):
         current, best = candidates[pick], found[pick]
 
 
+def phase_cursors(volts, samples_per_ui, cursor_index):
+    """(offset, cursors, main index) at every sample phase within half a UI of cursor_index."""
+    for offset in range(-(samples_per_ui // 2), samples_per_ui - samples_per_ui // 2):
+        index = cursor_index + offset
+        if 0 <= index < len(volts):
+            yield (offset, *ffe.cursors(volts, samples_per_ui, index))
+
+
 def train_taps(volts, samples_per_ui, cursor_index, count, levels=ffe.NOMINAL_LEVELS, swing=1.0):
     """Taps of the given count with the largest smallest-eye, phases within half a UI searched.
 
@@ -83,11 +91,7 @@ def train_taps(volts, samples_per_ui, cursor_index, count, levels=ffe.NOMINAL_LE
     levels = ffe.check_levels(levels)
 
     best = None
-    for offset in range(-(samples_per_ui // 2), samples_per_ui - samples_per_ui // 2):
-        index = cursor_index + offset
-        if not 0 <= index < len(volts):
-            continue
-        h, main = ffe.cursors(volts, samples_per_ui, index)
+    for offset, h, main in phase_cursors(volts, samples_per_ui, cursor_index):
         taps, height = climb(h, main, count, levels, swing)
         if best is None or height > best.height:
             best = ffe.Training(taps, height, offset)
@@ -117,11 +121,7 @@ def worst_case_height(volts, samples_per_ui, cursor_index, taps, levels=ffe.NOMI
     volts = np.asarray(volts, dtype=float)
     taps = ffe.check_fir_taps(taps)
     best = None
-    for offset in range(-(samples_per_ui // 2), samples_per_ui - samples_per_ui // 2):
-        index = cursor_index + offset
-        if not 0 <= index < len(volts):
-            continue
-        h, main = ffe.cursors(volts, samples_per_ui, index)
+    for offset, h, main in phase_cursors(volts, samples_per_ui, cursor_index):
         height = float(heights(h, main, [taps], levels, swing)[0])
         if best is None or height > best.height:
             best = ffe.Training(taps, height, offset)
