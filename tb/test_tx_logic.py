@@ -33,9 +33,10 @@ DATA, REFUSED = 12, 16
 # STUCK LIMITS
 # BAND_LIMIT of tx_zcal and tx_ltrim, and the comparator's own offset that a good part
 # exceeds in 0.1 % of cases at the upper bound of its sigma over 30 mismatch seeds, at
-# vdd/2 for the impedance loop and at the worst common mode of the level trim.
-ZCAL_BAND_LIMIT, LTRIM_BAND_LIMIT = 7, 26
-ZCAL_FLAG_OFFSET, LTRIM_FLAG_OFFSET = 0.00943, 0.01455
+# vdd/2 for the impedance loop and at the worst common mode of the level trim, largest over
+# typ, slow and fast.
+ZCAL_BAND_LIMIT, LTRIM_BAND_LIMIT = 7, 28
+ZCAL_FLAG_OFFSET, LTRIM_FLAG_OFFSET = 0.00943, 0.01582
 
 
 def ctrl(mode=1, hold=False, zcal_override=False, ltrim_override=False, start=False):
