@@ -262,6 +262,16 @@ class Calibration:
                 return disagree, code
         return disagree, None
 
+    def offset_covering(self, taps):
+        """Own comparator offset above which a level-trim band can cover `taps` ladder taps:
+        half the shortest span of taps - 1 steps among the sweep taps (0 to 62) of any group."""
+        if not (isinstance(taps, int) and 2 <= taps <= TAP_HALF):
+            raise ValueError(f"a band covers 2 to {TAP_HALF} sweep taps, got {taps!r}")
+        groups = self.ladder.reshape(4, 64)[:, :TAP_HALF]
+        if np.any(np.diff(groups, axis=1) <= 0):
+            raise ValueError("the ladder's sweep taps must rise within each group")
+        return float(np.min(groups[:, taps - 1:] - groups[:, :1 - taps])) / 2
+
     # IMPEDANCE LOOP
     def impedance_codes(self):
         """(zpu, zpd) by tx_zcal's rule on this part's decisions.

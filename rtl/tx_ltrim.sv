@@ -111,9 +111,9 @@ module tx_ltrim (
     logic [6:0]  reading;
 
     // A good comparator exceeds 15.8 mV of own offset at any of the four group common modes in
-    // 0.1 % of parts (upper 95 % bound of its sigma at vdd/4 over 30 mismatch seeds, fast corner),
-    // and that band of 31.6 mV covers at most 28 taps of vdd/1008 at 1.14 V. A stuck comparator
-    // disagrees at all 63.
+    // 0.1 % of parts (upper 95 % bound of its sigma at vdd/4 over 30 mismatch seeds, fast corner).
+    // The ladder's steps at 1.14 V run about 0.1 % short of vdd/1008, so that band of 31.6 mV can
+    // cover 29 taps, and a 30th needs more than 16.37 mV. A stuck comparator disagrees at all 63.
     // A sweep starts on a new group (pad change) or restarts from tap 0 (after a hold), a jump
     // of up to half the supply at the tap. At ss, 1.14 V and -40 C the comparator's hold node
     // took up to 128 ns to come within half a tap step (tb_ladder's pad change from 64 to 128,
@@ -123,7 +123,7 @@ module tx_ltrim (
     // the ladder's string took 190.5 ns to bring vdd/2 within half a step at ss, 1.14 V, -40 C.
     localparam int WAIT_LEAD = 3;
 
-    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(28), .PERIOD(PERIOD), .LEAD(SWEEP_LEAD)) sweep (
+    tx_sweep #(.WIDTH(6), .LAST(62), .BAND_LIMIT(29), .PERIOD(PERIOD), .LEAD(SWEEP_LEAD)) sweep (
         .clk, .rst_n, .abort,
         .start(sweep_start),
         .rising(1'b0),

@@ -35,7 +35,7 @@ DATA, REFUSED = 12, 16
 # exceeds in 0.1 % of cases at the upper bound of its sigma over 30 mismatch seeds, at
 # vdd/2 for the impedance loop and at the worst common mode of the level trim, largest over
 # typ, slow and fast.
-ZCAL_BAND_LIMIT, LTRIM_BAND_LIMIT = 7, 28
+ZCAL_BAND_LIMIT, LTRIM_BAND_LIMIT = 7, 29
 ZCAL_FLAG_OFFSET, LTRIM_FLAG_OFFSET = 0.00943, 0.01582
 
 
@@ -789,6 +789,34 @@ def trim_bands(part, codes=ffe.NOMINAL_LEVELS):
     return lengths
 
 
+# every code the level trim can read, nominal codes first
+TRIM_READ_CODES = (0, 21, 42, 63, 20, 22, 40, 41, 43, 61, 62)
+
+
+def trim_spare_taps(part, codes=TRIM_READ_CODES):
+    """Fewest sweep taps that a pad reading at these codes leaves at either end of its group:
+    before the first tap where a decision is past, and after the first where both are. None when
+    a reading gets both past at no tap."""
+    spare = []
+    for code in codes:
+        group = trim_group(code)
+        for cal_sel, tap_group in ((2, group), (3, 3 - group)):
+            first = end = None
+            for tap in range(63):
+                tap_sel = 64 * tap_group + tap
+                straight_past = 1 - part.decision(cal_sel, tap_sel, 0, 0, 0, code)
+                swapped_past = part.decision(cal_sel, tap_sel, 1, 0, 0, code)
+                if first is None and (straight_past or swapped_past):
+                    first = tap
+                if straight_past and swapped_past:
+                    end = tap
+                    break
+            if end is None:
+                return None
+            spare.append(min(first, 62 - end))
+    return min(spare)
+
+
 def trim_band_offset(part, length):
     """Comparator offset whose longest level-trim band at the nominal codes is `length` taps."""
     return offset_for_band(part, lambda model: max(trim_bands(model)), length, "tap")
@@ -817,8 +845,8 @@ async def case_trim_flag_offset(bench, corner, sign):
     levels (RT6). The impedance loop is held at the level table's codes, because it decides at
     vdd/2, where the flag offset is smaller."""
     model = corner.part.changed(comparator=Comparator(offset=sign * LTRIM_FLAG_OFFSET))
-    bench.dut._log.info("%s: level-trim bands %s taps, limit %d", bench.case, trim_bands(model),
-                        LTRIM_BAND_LIMIT)
+    bench.dut._log.info("%s: level-trim bands %s taps, limit %d, %s taps spare", bench.case,
+                        trim_bands(model), LTRIM_BAND_LIMIT, trim_spare_taps(model))
     status, levels = await trim_only(bench, corner, model)
     expect_flags(bench, status)
     bench.check(levels == ffe.NOMINAL_LEVELS, f"levels {levels}")
@@ -827,6 +855,9 @@ async def case_trim_flag_offset(bench, corner, sign):
 
 async def case_trim_band_limit(bench, corner):
     """Level-trim bands exactly at the stuck limit and one tap over it (RT6)."""
+    bench.dut._log.info("%s: the ladder lets a band cover %d taps above %.2f mV and %d above %.2f mV",
+                        bench.case, LTRIM_BAND_LIMIT, 1e3 * corner.part.offset_covering(LTRIM_BAND_LIMIT),
+                        LTRIM_BAND_LIMIT + 1, 1e3 * corner.part.offset_covering(LTRIM_BAND_LIMIT + 1))
     for length, stuck in ((LTRIM_BAND_LIMIT, 0), (LTRIM_BAND_LIMIT + 1, 1)):
         offset = trim_band_offset(corner.part, length)
         model = corner.part.changed(comparator=Comparator(offset=offset))

@@ -58,7 +58,7 @@ def test_rtl_runs_on_measured_offsets_of_both_orders(tmp_path):
     assert not any(answer["flags"].values()) and answer["missed"] == []
 
     # an offset of 18 mV in both orders at the top pad level widens the band
-    # between the straight and swapped flips to 30 taps, past the level trim's 28
+    # between the straight and swapped flips to 30 taps, past the level trim's 29
     wide = dict(small, straight=[1e-3, 0.5e-3, 18e-3], swapped=[-0.5e-3, 1e-3, 18e-3])
     (tmp_path / "wide.json").write_text(json.dumps(dict(tables, comparator=wide)))
     done, result = calibrate(tmp_path, tmp_path / "wide.json")

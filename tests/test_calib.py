@@ -210,6 +210,37 @@ def test_band_spans_twice_the_offset_in_codes():
         part.band(2)
 
 
+def test_offset_covering_is_half_the_shortest_span():
+    part = Calibration.nominal("typ")
+    step = VDD / 1008
+    assert part.offset_covering(29) == pytest.approx(28 * step / 2)
+    assert part.offset_covering(2) == pytest.approx(step / 2)
+
+    # a short step near the start of group 0 and one near the end of group 3, each the shorter
+    early, late = part.ladder.copy(), part.ladder.copy()
+    early[3:63] -= 0.2 * step
+    late[(3 << 6) + 60:(3 << 6) + 63] -= 0.4 * step
+    assert part.changed(ladder=early).offset_covering(29) == pytest.approx(27.8 * step / 2)
+    assert part.changed(ladder=late).offset_covering(29) == pytest.approx(27.6 * step / 2)
+    both = early.copy()
+    both[(3 << 6) + 60:(3 << 6) + 63] -= 0.4 * step
+    assert part.changed(ladder=both).offset_covering(29) == pytest.approx(27.6 * step / 2)
+    both = late.copy()
+    both[3:63] -= 0.6 * step
+    assert part.changed(ladder=both).offset_covering(29) == pytest.approx(27.4 * step / 2)
+
+
+def test_offset_covering_refuses_garbled_input():
+    part = Calibration.nominal("typ")
+    for taps in (1, 64, 28.5, None):
+        with pytest.raises(ValueError):
+            part.offset_covering(taps)
+    falling = part.ladder.copy()
+    falling[(2 << 6) + 10] = falling[(2 << 6) + 12]
+    with pytest.raises(ValueError):
+        part.changed(ladder=falling).offset_covering(29)
+
+
 def test_stuck_comparator_ignores_its_inputs():
     comparator = Comparator(stuck=1)
     assert comparator.decide(0.0, 1.0) == 1 and comparator.decide(1.0, 0.0) == 1

@@ -268,6 +268,33 @@ def test_trim_band_offset_gives_the_asked_band_and_fails_when_none_does():
         bench.trim_band_offset(part, 62)
 
 
+def test_trim_spare_taps_shrink_by_the_offset_in_taps():
+    part = calib.Calibration.nominal("typ")
+    step = calib.VDD / 1008
+    clean = bench.trim_spare_taps(part.changed(comparator=calib.Comparator(offset=0.0)))
+    assert clean == 13
+    for taps in (5.5, 10.5):
+        for sign in (1, -1):
+            model = part.changed(comparator=calib.Comparator(offset=sign * taps * step))
+            assert clean - bench.trim_spare_taps(model) in (int(taps), int(taps) + 1)
+
+
+def test_trim_spare_taps_take_the_worst_reading():
+    part = calib.Calibration.nominal("typ", comparator=calib.Comparator(offset=0.0))
+    assert bench.trim_spare_taps(part, codes=(0,)) == 29
+    assert bench.trim_spare_taps(part, codes=(40,)) == 13
+    assert bench.trim_spare_taps(part, codes=(0, 40)) == bench.trim_spare_taps(part, codes=(40, 0)) == 13
+
+
+def test_trim_spare_taps_of_a_reading_off_its_taps_are_none():
+    part = calib.Calibration.nominal("typ")
+    assert bench.trim_spare_taps(part.slices_changed(16, 15, scale=0.6)) is None
+    for value in (0, 1):
+        assert bench.trim_spare_taps(part.changed(comparator=calib.Comparator(stuck=value))) is None
+    with pytest.raises(IndexError):
+        bench.trim_spare_taps(part, codes=(64,))
+
+
 def test_stuck_after_wait_answers_only_the_wait():
     part = calib.Calibration.nominal("typ")
     for value in (0, 1):
