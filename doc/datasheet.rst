@@ -345,7 +345,7 @@ ZCODES_USED and LEVELS_USED show the codes in use whatever the flags.
      - the chosen level codes still exceed 0.52 LSB of error, or a reading found no
        decision change over its taps
    * - 4
-     - a level reading's decisions disagreed over more than 26 taps (stuck comparator)
+     - a level reading's decisions disagreed over more than 29 taps (stuck comparator)
    * - 5 to 8
      - the impedance loop, the wait for the pads, the level trim or the LUT build timed
        out

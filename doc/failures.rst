@@ -904,6 +904,11 @@ Level trim flagging a good comparator as stuck
   taps in the level trim (14.6 mV at vdd/4). Logic-bench cases at those offsets of
   each sign, at each limit and one code over it, and with a stuck comparator run on
   every corner's and crossing's tables.
+- Now: the 26 taps came from the typical sigma alone. The sigma at slow and fast is
+  larger, and fast's 15.82 mV at vdd/4, taken at 1.14 V, makes a band of 31.64 mV that
+  the ladder's slightly short steps let cover 29 taps. The level trim's limit is 29
+  taps (logic notes, Calibration), and the logic bench passes with the cases moved to
+  15.82 mV and 29 and 30 taps (commit f3d6402).
 
 Reset port without a clock in check_setup
 -----------------------------------------

@@ -199,7 +199,9 @@ counts ck312 cycles from its entry and is ended by its time-out register.
 The loop lengths are counted from the RTL's states. A stuck comparator gives the
 longest impedance loop, and the logic bench checks it and the LUT build at N and at
 N - 1. The level trim's figure is an upper bound, since it needs every one of its 22
-readings to cross at the last tap of its group.
+readings to cross at the last tap of its group. The stuck limit does not enter it,
+because a sweep runs on until both decisions are past or it reaches tap 62, whatever
+its band.
 
 Calibration
 -----------
@@ -254,6 +256,12 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   394d642). At slow that is below the three codes planned for each end. No pass of the
   impedance error search ran off the range at offsets up to 10.8 mV, since every code it
   took lies within 1.08 codes of its crossing.
+  In the level trim, at +-15.82 mV every reading of the eleven codes leaves at least 3
+  sweep taps beyond its band at either end of its group on the slow_cold and
+  fast_hot_low tables, and 4 on the others (trim_flag_offset's log, schematic tables,
+  commit f3d6402). The orders' mean (up to 0.21 mV at vdd/4) and the largest own
+  offset that the 29-tap limit can pass (about 17.0 mV, half of 30 steps of vdd/1008
+  at 1.14 V) move a flip about 1.2 taps further, so at least one tap stays spare.
 - Levels: with the FFE off and the DAC held at one code, padp and padn are read
   against the ladder in the group of their level, and the logic works on padp - padn.
   The nominal codes (0, 21, 42, 63) are read first. When the worst inner-level error
@@ -268,7 +276,7 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
   the close of each top code 9 and the store of each reading 5, which adds about 470
   cycles (1.5 us) to a trim that reads all eleven codes.
 - Stuck comparator: flagged from the decisions themselves, when straight and swapped
-  disagree over more than 7 codes (26 taps on the ladder). The band is twice the
+  disagree over more than 7 codes (29 taps on the ladder). The band is twice the
   comparator's own offset long, which is half the difference of the two orders' flip
   points. The orders' mean only moves the chosen code, and it is small at vdd/2 (0.39,
   0.35 and 0.57 mV at typ, slow and fast, with sigmas of 0.03 to 0.04 mV). Each limit
@@ -282,17 +290,19 @@ channel's slow tail keeps a full-scale step off by more than an eighth LSB for 1
     covers at most 7 codes and the limit holds at every corner.
   - The level trim reads at the four ladder groups' common modes, so each read is
     given 0.025 %, at the corner's largest bound (vdd/4). That is 14.55, 14.89 and
-    15.82 mV at typ, slow and fast. The typical band of 29.1 mV spans 24.4 taps of
-    vdd/1008 at 1.2 V (25.7 at 1.14 V), and the fast band of 31.6 mV spans 25.3 taps
-    at 1.26 V, so both cover at most 26.
-  - At slow the 26-tap limit does not hold. The band of 29.8 mV spans 26.3 taps at
-    1.14 V and can cover 27, so at the bound the limit flags about 0.12 % of good
-    parts there. A 27-tap limit holds at each corner's own supply. Fast's bound taken
-    at 1.14 V, where it has not been measured, spans 28.0 taps and would need 28. The
-    RTL keeps 26 (open, cmp_mismatch).
+    15.82 mV at typ, slow and fast. The limit is set from the largest of them at the
+    lowest supply, 1.14 V, because the fast_hot_low crossing (ff, 1.14 V, 125 C) runs
+    fast devices there and its own sigma has not been measured.
+  - Fast's band of 31.64 mV spans 27.98 taps of vdd/1008 at 1.14 V (1.131 mV). The
+    ladder's own steps are about 0.1 % shorter. On the logic bench's tables
+    (schematic, commit f3d6402) the shortest 28 steps of a group span 31.62 mV at slow
+    and 31.63 mV at fast_hot_low, so from an own offset of 15.81 mV on a band can
+    cover 29 taps, and the limit is 29. A 30th tap needs 16.38 mV at 1.14 V, 17.24 mV
+    at typ and 18.11 mV at fast, at least 0.5 mV above the bound at every corner. The
+    bench's trim_band_limit case prints both figures for each of its tables.
 
   A stuck comparator disagrees at every code, so it is flagged at the eighth code or
-  the 27th tap. Disagreement at the first code alone is no sign of it, since a good
+  the 30th tap. Disagreement at the first code alone is no sign of it, since a good
   comparator disagrees there whenever the target sits at code 0.
 
   .. list-table::
@@ -442,12 +452,12 @@ cases.
      - +-9.43 mV comparator offset
      - as nominal
    * - trim_flag_offset_plus, trim_flag_offset_minus (RT6)
-     - +-14.55 mV comparator offset, impedance codes held at the level table's
+     - +-15.82 mV comparator offset, impedance codes held at the level table's
      - no flag, levels 0, 21, 42, 63
    * - trim_band_limit (RT6)
-     - offsets that give a level-trim band of exactly 26 taps, then 27, impedance
+     - offsets that give a level-trim band of exactly 29 taps, then 30, impedance
        codes held
-     - no flag at 26 taps, the level stuck and no-fit flags at 27, nominal levels
+     - no flag at 29 taps, the level stuck and no-fit flags at 30, nominal levels
    * - trim_stuck_high, trim_stuck_low (RT6)
      - comparator stuck at 1 or 0 once the pads-up wait has ended
      - the level stuck and no-fit flags, nominal levels
@@ -552,13 +562,16 @@ The grids are 0.02 code for the pull-down and 0.05 code for the pull-up, so an e
 can lie up to one step beyond its figure, which the bound of the calibration rules
 allows for.
 
-With `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614 (RTL on
+With `signoff sim signoff/lane.toml logic --corner typ` on commit f3d6402 (RTL on
 tables from schematic block runs at the five corners) the bench printed failures 0,
-checks 3202, unfit_flagged 24 and reset_unknown_bits 0, in 274 s of wall time (64 s
-of it the block runs) and 881 CPU seconds, on a machine loaded with other runs.
-With tests/faults/logic_band_limit.patch applied to a copy of commit 75e2797, the
-cocotb bench on that commit's tables failed 3 checks at fast and 5 at slow_cold
-(band_limit, trim_band_limit and, at slow_cold, trim_flag_offset). Before the stuck
-limits were raised, on commit c411055 and the typ, slow and fast tables, the same
-patch gave 17 failures (band_limit at every corner, offset_8mv at slow, and later
-cases at slow that start from the level flags the failing trim left in STATUS).
+checks 3202, unfit_flagged 24 and reset_unknown_bits 0, in 129 s of wall time (31 s
+of it the block runs) and 347 CPU seconds, held to three cores.
+With tests/faults/logic_band_limit.patch applied to a copy of the same commit, the
+same command printed failures 15: band_limit once and trim_band_limit twice (the
+stuck and no-fit flags of the 29-tap band) on each of the five tables, in 321 CPU
+seconds. The trim_flag_offset cases stay unflagged under the patch, since their bands
+are at most 28 taps. On commit 75e2797, with the 26-tap limit, the same patch failed
+3 checks at fast and 5 at slow_cold. Before the stuck limits were raised, on commit
+c411055 and the typ, slow and fast tables, the same patch gave 17 failures (band_limit
+at every corner, offset_8mv at slow, and later cases at slow that start from the level
+flags the failing trim left in STATUS).
