@@ -764,13 +764,14 @@ code above its own. The loop's error bound is given in Logic notes, Calibration.
        and 26 ports
    * - Comparator's own offset, sigma over 30 mismatch seeds at vdd/4, vdd/2 and 3vdd/4
      - 3.10, 2.24, 2.69 mV
-     -
-     -
-     - schematic, `make cmp-mismatch` at typical and the logic's strobe timing, outside
-       CI (seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f). Upper 95 % bounds
-       3.97, 2.87 and 3.45 mV, from which both loops' stuck limits are set. Each order
-       at vdd/2 gives 2.25 / 2.23 mV against the 2.4 mV assumed by the impedance trim's
-       spare codes (bound 2.88 mV, open, see Open items).
+     - 3.18, 2.51, 3.04 mV
+     - 3.37, 2.17, 2.62 mV
+     - schematic, `make cmp-mismatch` at the logic's strobe timing, outside CI (typical:
+       seeds 1 to 20 on commit fe92eff, 21 to 30 on 2a7260f; slow and fast: seeds 1 to
+       30 on eb8b74c, 3,307 and 3,521 CPU s). Upper 95 % bounds 3.97, 2.87, 3.45 mV
+       (typical), 4.06, 3.21, 3.89 mV (slow) and 4.32, 2.78, 3.36 mV (fast), from which
+       both loops' stuck limits are set (7 codes, 29 taps). Every seed decides within
+       2.675 ns of the 3.2 ns strobe
    * - Routed logic, ck312 to d
      -
      - 1.271 to 1.628 ns
@@ -802,7 +803,8 @@ code above its own. The loop's error bound is given in Logic notes, Calibration.
      - 15 / 14
      - 25 / 25
      - 6 / 6
-     - schematic, `benches/tb_leg.sp` (4.5 codes spare at slow and fast)
+     - schematic, `benches/tb_leg.sp`. 11.2, 2.76 and 3.19 codes spare after a 10.92 mV
+       comparator offset at the corner's smallest step (commit 13671d1)
    * - Base-to-trim gate skew at code 31, T0 rise / fall
      - 2.7 / 1.9 ps
      - 10.3 / 4.9 ps
@@ -1135,12 +1137,9 @@ The drawn MSB segment tx_seg_t, from the GDS of `make layout`.
 Open items
 ----------
 
-Two items of the lane stay open in signoff/pending:
+One item of the lane stays open in signoff/pending:
 
-- cmp_mismatch: over 30 seeds at typical the comparator's own offset at vdd/2 has a
-  sigma of 2.24 mV, within the 2.4 mV that the impedance trim's spare codes assume,
-  but its upper 95 % bound of 2.87 mV is not, and the sigma at slow and fast is not
-  measured.
 - blocks_cpu: a blocks run cost 457 to 479 CPU s at the three corners in the
-  clean-clone CI run of cb46b44, against an aim of about 300 s, and three attempts at
-  its decks have not brought its share of a lane run down to that aim.
+  clean-clone CI run of cb46b44, against an aim of about 300 s, and three recorded
+  attempts at its decks have not brought its share of a lane run (about 27 %) down to
+  that aim. It is a figure of the project's own, not a row of the specification.

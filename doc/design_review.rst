@@ -86,9 +86,12 @@ or run covers the fault, and its last sentence gives the case's present state.
        Since RS1 and RL2 the blocks bench of the clean-clone CI run of 9c242dc gives
        worst decisions of 1.92, 2.66 and 1.43 ns at typical, slow and fast and 2.38 ns
        at ss, 1.14 V, -40 C, with comparator_lost 0. The decision time is mended, and
-       the offset is open in signoff/pending (cmp_mismatch), because over 30 seeds (RT6)
-       the sigma at vdd/2 is 2.24 mV but its upper 95 % bound of 2.87 mV exceeds the
-       2.4 mV.
+       the offset was open in signoff/pending (cmp_mismatch), because over 30 seeds
+       (RT6) the sigma at vdd/2 is 2.24 mV but its upper 95 % bound of 2.87 mV exceeds
+       the 2.4 mV. Since RT6's runs at slow and fast, tb_leg takes the offset that the
+       impedance loop's stuck limit passes at slow (10.57 mV, plus the orders' 0.35 mV
+       mean) at each corner's own smallest step in place of the 1.5 codes, and the
+       row has left signoff/pending (see DR5).
    * - DR5
      - rppd is +12.3 % at slow and -10.8 % at fast. With switches at 1.5 times their
        share the slow leg needs +21 to +24 % of a +25 % trim, so a small offset keeps
@@ -108,6 +111,14 @@ or run covers the fault, and its last sentence gives the case's present state.
        ss, 1.14 V, -40 C and 100.7 ohm at ff, 1.14 V, 125 C (blocks bench, clean-clone
        CI run of 9c242dc, limit 90 to 110 ohm), and the offset that the spare codes
        assume stays open with DR4 (cmp_mismatch).
+       Since the comparator's offset was measured at slow and fast (RT6), tb_leg takes
+       10.92 mV off the range at each corner's smallest step (commit 13671d1): 11.2,
+       2.76 and 3.19 codes spare at typical, slow and fast, 5.69, 6.31, 9.25 and 9.14
+       at the four crossings. At slow the near end keeps 6 codes before the offset,
+       against the three planned, and 2.76 after it. The range covers the offset: `benches/zcal_error.py` to 10.8 mV on the
+       five tables (commit 394d642, 206 CPU s) keeps zpd within -0.97 to +0.59 codes,
+       zpu within -1.03 to +1.08 and Zdiff within -1.24 to +1.51 ohm, and no pass ran
+       off the range. Mended.
    * - DR6
      - d leaves routed flops 0.6 ns after ck312 at fast and up to 1.6 ns at slow.
        Capturing on the falling edge fails setup at slow, on the launch edge it races
@@ -395,7 +406,7 @@ Review of the revised plan
      - A stuck comparator, DR5's offset and a no-fit part all end a pass at code 31
        after 64 decisions, so a time-out cannot tell them apart.
      - A stuck comparator is flagged from its decisions, when straight and swapped
-       disagree over more than 7 codes (26 ladder taps, RT6; 6 and 19 before). The plan's second test,
+       disagree over more than 7 codes (29 ladder taps, RT6; 6 and 19, then 26, before). The plan's second test,
        disagreement at the first code, was dropped (see below). The time-out is
        tested on the wait for the pads, which can really stall.
      - RTL bench cases stuck_high, stuck_low and pads_dead_timeout on the block
@@ -404,7 +415,7 @@ Review of the revised plan
        zcal_unfit_low at typ and slow, where the pull-up pass starts 1.4 and 0.7 mV
        from vdd/2 after the pull-down pass ends at code 0. A stuck comparator
        disagrees at every code, so the band test alone flags it at the eighth code.
-       Mended, and the cases pass at the limits of RT6 (7 codes, 26 taps) in the logic
+       Mended, and the cases passed at the limits of RT6 (7 codes, then 26 taps) in the logic
        bench of the clean-clone CI run of 9c242dc (0 failures in 3202 checks).
 
 Review of the drawn segment
@@ -448,8 +459,9 @@ and the pulse path were mended, and the level trim was pipelined for the flow (R
        slow and cold is mended, with a worst decision of 2.38 ns there, zdiff_cold
        101.5 ohm and rlm_cold 0.9988 at codes 21 / 20, and zdiff_hot 100.7 ohm and
        rlm_hot 0.9993 at codes 9 / 10 (blocks bench, clean-clone CI run of 9c242dc),
-       while the offset sigma stays open (cmp_mismatch) and the held difference is still
-       not separated from settling.
+       while the held difference is still not separated from settling. The offset
+       sigma, open then, was measured at slow and fast and its limits set from it
+       (RT6).
    * - RS2
      - The stuck limits (3 codes in tx_zcal, 11 taps in tx_ltrim) flagged a good
        comparator with 6 mV of offset at slow, and at 6.5 mV the level trim stopped at
@@ -460,7 +472,7 @@ and the pulse path were mended, and the level trim was pipelined for the flow (R
      - Logic-bench cases offset_8mv (no flag, levels 0 21 42 63) and band_limit (6
        codes no flag, 7 codes stuck) on the typ, slow and fast tables; stuck_high and
        stuck_low still flag. Fault logic_band_limit is caught at every corner.
-       RT6 has since raised the limits to 7 codes and 26 taps. Mended, with offset_8mv
+       RT6 has since raised the limits to 7 codes and 29 taps. Mended, with offset_8mv
        and band_limit passing in the logic bench of the clean-clone CI run of 9c242dc (0
        failures in 3202 checks) and logic_band_limit caught with 27 failed checks in the
        faults stage of the clean-clone CI run of 8a93a2f.
@@ -792,14 +804,25 @@ shown there. In each, a bench's assumption, not the circuit, had set a bound.
        at each of the four group common modes).
      - `make cmp-mismatch` over seeds 1 to 30 (schematic at typical, about 9,150 CPU
        s). Logic-bench cases flag_offset and trim_flag_offset of each sign, band_limit
-       (7 codes, 8), trim_band_limit (26 taps, 27), stuck_high, stuck_low,
+       (7 codes, 8), trim_band_limit (26 taps, 27; now 29, 30), stuck_high, stuck_low,
        trim_stuck_high and trim_stuck_low on every corner's and crossing's tables, 0
        failures (logic bench on commit 0dfe614). Mended at typical. The sigma at the
        other corners is not measured.
        Mended at typical, with every case passing in the logic bench of the clean-clone
-       CI run of 9c242dc (0 failures in 3202 checks), while the sigma at slow and fast
-       is not measured and the bound at vdd/2 stays open in signoff/pending
-       (cmp_mismatch).
+       CI run of 9c242dc (0 failures in 3202 checks). Then `make cmp-mismatch` ran
+       seeds 1 to 30 at slow and fast (commit eb8b74c, schematic, 3,307 and 3,521 CPU
+       s): upper 95 % bounds 4.06, 3.21 and 3.89 mV at slow and 4.32, 2.78 and 3.36 mV
+       at fast, every seed deciding within 2.675 ns of the 3.2 ns strobe. The
+       impedance loop's 7 codes still pass slow's 10.57 mV (10.66 mV at slow's
+       smallest step). The level trim's 26 taps did not: fast's 15.82 mV gives a
+       31.64 mV band, which covers 29 taps on the ladder's real steps at 1.14 V, so
+       26 taps would flag about 0.1 % of good parts or more. The limit is now 29 taps
+       (commit f3d6402), and a 30th tap needs 16.38 mV or more at every corner.
+       trim_flag_offset runs at +-15.82 mV and trim_band_limit at 29 and 30 taps, 0
+       failures in 3202 checks (logic bench on f3d6402), and the planted
+       logic_band_limit is still caught (15 failed checks). Mended at typical, slow
+       and fast. The sigma at the two crossings is not measured, and slow's bound is
+       taken there.
    * - RT7
      - On the slow-cold tables with no offset the impedance loop returned zpu / zpd 20 /
        20, against crossings of 21.72 (pull-up against the precision resistor) and
@@ -933,10 +956,10 @@ revision.
      - ss_bcs
      - ff_wcs
    * - tb_leg, codes for 50 ohm (up / down), spare after the offset
-     - 22 / 21, 7.5
-     - 9 / 11, 7.5
-     - 12 / 12, 10.5
-     - 19 / 19, 10.5
+     - 22 / 21, 7.5 (5.69 after a 10.92 mV offset)
+     - 9 / 11, 7.5 (6.31)
+     - 12 / 12, 10.5 (9.25)
+     - 19 / 19, 10.5 (9.14)
    * - tb_replica, zq and rpu codes
      - 21, 22
      - 11, 9
@@ -1074,7 +1097,8 @@ the locked corners are held to, but for the duty cycle at the 4:1 stage and the 
   Before RS1 it decided slow and cold at vdd/2 on the input of the strobe before,
   because at 0.57 V both its input samplers were near threshold and its hold
   capacitors did not follow the input.
-- The trim range keeps at least 7.5 codes spare, against the three planned.
+- The trim range keeps at least 7.5 codes spare after a 1.5-code offset, against the
+  three planned, and 5.69 after the 10.92 mV that RT6's bound gives (commit 13671d1).
 - The mux's open switches leak 0.24 of a tap onto the selected input fast, hot and
   at low supply, the largest reading error of any crossing, within the half tap that
   the level trim allows for each reading.

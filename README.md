@@ -344,7 +344,7 @@ CI does. CI runs `.ci/run`. `make crossed-corners` runs every block bench (bench
 at the four crossed corners outside CI and prints a table of their key figures
 (doc/design_review.rst, Crossed corners); it takes about an hour on two cores.
 Also outside CI: `make ser84-window` (the serialiser's launch window), `make
-cmp-mismatch` (the comparator's offset over 30 seeds), `make zcal-error` (the impedance
+cmp-mismatch` (the comparator's offset over 30 seeds, CMP_CORNER=typ, slow or fast), `make zcal-error` (the impedance
 loop's bound), `make pad-duty` (the bit at the pad at fifteen corners, about 12
 minutes on four cores), `make model-vs-lane` (the model against the lane at slow on
 8 and 12 dB, about 11 minutes on two cores), `make lane-prbs15` (the lane at typical on
