@@ -410,7 +410,9 @@ The specification's corners and the two crossings that its ranges allow beyond t
 Every figure of the first table is from the clean-clone CI run of commit 8a93a2f
 (`signoff run signoff/lane.toml`, every bench at its corners, one ngspice thread a
 run), read from its report and from each bench's printed figures. The clean-clone run
-of 9c242dc gave the same figures to the printed digit. signoff prints "met on the
+of 9c242dc gave the same figures to the printed digit. The setup and hold rows come
+from the flow bench on commit f3d6402, after the level trim's stuck limit moved from 26
+to 29 taps, and the logic bench gave the same figures there. signoff prints "met on the
 schematic" for every row because it extracts nothing itself, so the Source column says
 what each bench simulated:
 
@@ -597,14 +599,14 @@ them.
    * - setup_slack_slow, setup_slack_fast, worst setup slack with 5 % derate
      - at least 0 ns
      -
-     - +0.226 ns
-     - +1.410 ns
+     - +0.247 ns
+     - +1.357 ns
      - flow
    * - hold_slack_slow, hold_slack_fast, worst hold slack with 5 % derate
      - at least 0 ns
      -
-     - +0.348 ns
-     - +0.047 ns
+     - +0.323 ns
+     - +0.051 ns
      - flow
    * - route_violations, detailed-routing violations
      - at most 0
@@ -774,25 +776,25 @@ code above its own. The loop's error bound is given in Logic notes, Calibration.
        2.675 ns of the 3.2 ns strobe
    * - Routed logic, ck312 to d
      -
-     - 1.271 to 1.628 ns
-     - 0.577 to 0.721 ns
-     - flow, clean-clone CI run of 8a93a2f, the same on 839d514 and in the clean-clone
-       CI run of 9c242dc, against bounds of 0.53 and 3.07 ns (tb_ser84's searched window,
+     - 1.274 to 1.664 ns
+     - 0.581 to 0.743 ns
+     - flow, `signoff sim signoff/lane.toml flow` on commit f3d6402, with the level
+       trim's stuck limit at 29 taps (1.271 to 1.628 and 0.577 to 0.721 ns at 26 taps,
+       clean-clone CI run of 8a93a2f), against bounds of 0.53 and 3.07 ns (tb_ser84's searched window,
        0.2 ns kept back each side). The lane's stimulus launches d 1.01 to 1.04 ns after
        ck312 at slow, 0.53 to 0.54 ns at fast and 0.72 to 0.74 ns at typical
        (clean-clone CI run of 041677b).
    * - Routed logic, ck312 to cmp_clk
      -
-     - 1.743 ns
-     - 0.777 ns
-     - same run (bound 2.2 ns, from which cmp_out's input budget is written)
+     - 1.889 ns
+     - 0.839 ns
+     - same run (1.743 and 0.777 ns at 26 taps; bound 2.2 ns, from which cmp_out's input budget is written)
    * - Routed logic, cells
-     - 11,056 cells, 1,463 flops
+     - 11,024 cells, 1,463 flops
      -
      -
-     - same run. check_setup finds only the forwarded clock clk_word at both corners.
-       The flow bench ran flow/run.sh on four threads on commit 839d514 and three in the
-       clean-clone CI run of 9c242dc (546 s wall).
+     - same run (651 s wall, 1,569 CPU s on three threads). check_setup finds only the
+       forwarded clock clk_word at both corners.
    * - Channel loss at 1.25 GHz
      - 8.00 dB
      -

@@ -133,8 +133,7 @@ runs a three-tap LUT FFE in tx_logic. The main cursor is delayed one symbol, so 
 tap works on the current symbol and no word of look-ahead is needed. The LUT holds one
 code for each (a[m], a[m-1], a[m-2]), 64 entries, and is looked up eight times a ck312
 cycle. Five taps built as one table would need 4^5 = 1024 entries, and the routed logic
-has +0.226 ns of setup slack at slow with three (flow bench on commit 839d514 and in the
-clean-clone CI run of 9c242dc).
+has +0.247 ns of setup slack at slow with three (flow bench on commit f3d6402).
 
 We measured what more taps would buy in the model only. `make ffe-taps` runs the blocks
 bench at slow and then `benches/ffe_taps.py`, which takes that run's slice pulses

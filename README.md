@@ -30,7 +30,9 @@ Results
 
 Every figure below is from the clean-clone run of `.ci/run` on commit 8a93a2f (every
 bench of signoff/lane.toml at its corners, eight at a time on 8 cores), and the
-clean-clone run of 9c242dc gave the same figures to the printed digit. Each comes from
+clean-clone run of 9c242dc gave the same figures to the printed digit. The routed
+logic's rows come from the flow bench on commit f3d6402, after the level trim's stuck
+limit moved to 29 taps. Each comes from
 the Python model, from the schematic (xschem leaf cells with estimated wire loads,
 SPICE above them) or from extracted layout, as its row says. The lane bench and the
 blocks bench's slice pulses simulate the three T segments from the extraction of
@@ -56,8 +58,8 @@ corner, nothing more.
 | Model's eye on the lane's 130 judged PRBS7 symbols, sent after the lane's start-up (model_eye_height, model_eye_width) | (117.9 mV, 0.574 UI) | 108.8 mV, 0.562 UI | (125.0 mV, 0.578 UI) | model on this corner's slice pulses through tx_top, blocks bench with the T segments extracted, `signoff sim signoff/lane.toml blocks --corner X --samples 0` on commits 5948311, 6f85ea8 and 534fb80 (doc/model.rst) and the same in the clean-clone CI runs of 9c242dc and 8a93a2f, the same computation as the lane's model figure. Judged with every slice off before the stream, as before, the row gave 102.8, 95.0 and 108.8 mV (limits 50 mV and 0.35 UI at slow) |
 | Smallest eye at 1e-12 (eye_height_1e12) | 84.5 mV | 77.5 mV | 90.3 mV | model estimate with 1.5 ps rms jitter and 2 mV rms noise, symbols taken as independent (stretch, 25 mV) |
 | Logic bench (logic_failures, logic_checks, logic_unfit_flagged, logic_reset_unknown) | failures 0, checks 3202, no-fit cases flagged 24, unknown bits after reset 0 | | | RTL in Icarus around the model's tables from block runs at typ, slow, fast and the crossings slow_cold and fast_hot_low, `signoff sim signoff/lane.toml logic --corner typ` on commit 0dfe614, and the same figures on 818d09c after the strobe timer's lead and in the clean-clone CI runs of 9c242dc and 8a93a2f |
-| Routed logic, worst setup slack, 5 % derate (setup_slack_slow, setup_slack_fast, flow_derate) | | +0.226 ns | +1.410 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners, `signoff sim signoff/lane.toml flow` (flow/run.sh on four threads) on commit 839d514, figures as the flow bench prints them, and the same to the last digit in the clean-clone CI runs of 9c242dc and 8a93a2f. +0.209 and +1.412 ns before the strobe timer's lead (05fef55) |
-| Routed logic, worst hold slack, 5 % derate (hold_slack_slow, hold_slack_fast) | | +0.348 ns | +0.047 ns | same run (+0.354 and +0.060 ns on 05fef55) |
+| Routed logic, worst setup slack, 5 % derate (setup_slack_slow, setup_slack_fast, flow_derate) | | +0.247 ns | +1.357 ns | tx_logic through the kit's OpenROAD flow, timed on its RCX extraction at the slow and fast Liberty corners, `signoff sim signoff/lane.toml flow` on commit f3d6402 (level trim's stuck limit at 29 taps), figures as the flow bench prints them. +0.226 and +1.410 ns at 26 taps on 839d514 and in the clean-clone CI runs of 9c242dc and 8a93a2f |
+| Routed logic, worst hold slack, 5 % derate (hold_slack_slow, hold_slack_fast) | | +0.323 ns | +0.051 ns | same run (+0.348 and +0.047 ns at 26 taps) |
 | Routed logic, detailed-routing violations (route_violations) | 0 | | | same run |
 
 The lane's datasheet (doc/datasheet.rst) gives every row of this table by itself, the
