@@ -627,7 +627,13 @@ Other differences
   and level rows above.
 - The 8:4 serialiser. The paper converts the data to differential signals before its
   8:4 serialisers. tx_ser84 is single-ended CMOS until its retiming latches, which give
-  q and qb on one edge for the true and complement 4:1 stages.
+  q and qb on one edge for the true and complement 4:1 stages. The specification asks
+  for a static CMOS 8:4 serialiser. tx_ser84's latches are dynamic pass-gate latches,
+  whose held nodes are rewritten every ck312 cycle (3.2 ns). They replaced static
+  latches to take the serialisers from 346 to 150 transistors a slice, the lane's
+  largest CPU lever (design review, RV1). tb_ser84's edge search shows every held node
+  within a tenth of vdd of its rail over the searched launch window at every corner
+  and crossing, but no bench holds the clocks still for longer than a cycle.
 - No DSP. The paper's DSP makes the PRBS data and the 64 x 7-bit LUT codes ahead of a
   64:8 serialiser. tx_logic is synthesised SystemVerilog on a 78.125 MHz word clock and
   ck312: PRBS7 and PRBS15 with Gray mapping, the 32:8 step, the three-tap LUT after it
