@@ -55,15 +55,21 @@ class StageClock:
 
 # LANE STREAM AND CHANNEL
 
-def symbol_stream(n_symbols):
-    bits = ffe.prbs7(2 * n_symbols)
-    return np.asarray(ffe.gray_symbols(bits), dtype=int)
+PRBS = {7: (ffe.prbs7, 0x7F), 15: (ffe.prbs15, 0x7FFF)}     # generator and all-ones seed
 
 
-def lane_stream(last=FIRST_JUDGED + JUDGED + 2):
-    """The lane's PRBS7 symbols: whole ck312 cycles, at least one cycle past symbol last."""
+def symbol_stream(n_symbols, prbs=7):
+    """Gray-mapped PRBS symbols from the all-ones seed."""
+    if prbs not in PRBS:
+        raise ValueError(f"no PRBS{prbs}")
+    generator, seed = PRBS[prbs]
+    return np.asarray(ffe.gray_symbols(generator(2 * n_symbols, seed)), dtype=int)
+
+
+def lane_stream(last=FIRST_JUDGED + JUDGED + 2, prbs=7):
+    """The lane's symbols: whole ck312 cycles, at least one cycle past symbol last."""
     cycles = -(-(last + ffe.SYMBOLS_PER_CYCLE) // ffe.SYMBOLS_PER_CYCLE)
-    return symbol_stream(ffe.SYMBOLS_PER_CYCLE * cycles)
+    return symbol_stream(ffe.SYMBOLS_PER_CYCLE * cycles, prbs)
 
 
 def channel_line(given=None):

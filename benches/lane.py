@@ -41,7 +41,7 @@ FFE_LAG = eye.FFE_LAG          # the main tap acts on a[m-1], so symbol n leaves
 # Sign-off sends PRBS7, judges JUDGED symbols and never sets the two variables below.
 PRBS_VARIABLE = "LANE_PRBS"    # 7 or 15
 JUDGED_VARIABLE = "LANE_JUDGED"
-PRBS = {7: (ffe.prbs7, 0x7F), 15: (ffe.prbs15, 0x7FFF)}   # generator and all-ones seed
+PRBS = blocks.PRBS
 BLOCKS_PRBS = 7               # the blocks bench's model row, whatever the lane sends
 
 # The judged symbols must hold every level and every level pair (symbol k-1, symbol k)
@@ -89,16 +89,6 @@ def stream_choice(environ=None):
     return prbs, judged
 
 
-def lane_stream(prbs, last):
-    """Gray-mapped PRBS symbols from the all-ones seed, whole ck312 cycles, at least a cycle past symbol last."""
-    if prbs not in PRBS:
-        raise ValueError(f"no PRBS{prbs}")
-    generator, seed = PRBS[prbs]
-    cycles = -(-(last + ffe.SYMBOLS_PER_CYCLE) // ffe.SYMBOLS_PER_CYCLE)
-    bits = generator(2 * ffe.SYMBOLS_PER_CYCLE * cycles, seed)
-    return np.asarray(ffe.gray_symbols(bits), dtype=int)
-
-
 def coverage(levels):
     """Counts of each level and of each level pair (symbol k-1, symbol k), pairs[k-1][k]."""
     levels = ffe.check_symbols(levels)
@@ -128,7 +118,7 @@ def check_coverage(levels):
 
 def shortest_judged(prbs, limit=4096):
     """The fewest symbols from FIRST_JUDGED on that meet the level and pair counts."""
-    sent = lane_stream(prbs, FIRST_JUDGED + limit)
+    sent = blocks.lane_stream(FIRST_JUDGED + limit, prbs)
     counts = np.zeros(4, dtype=int)
     pairs = np.zeros((4, 4), dtype=int)
     for n in range(limit):
@@ -663,7 +653,7 @@ def run(mode, solver="klu", symbols=None):
     # A stream short of the level and pair counts fails here, before any deck runs.
     prbs, judged = stream_choice()
     last = symbols or FIRST_JUDGED + judged + 2
-    sent = lane_stream(prbs, last)
+    sent = blocks.lane_stream(last, prbs)
     stream = dict(prbs=prbs, prbs_seed=PRBS[prbs][1], sent_symbols=len(sent), judged_symbols=judged)
     for name, value in stream.items():
         print(f"{name} = {value}")

@@ -75,7 +75,7 @@ def test_clean_stream_decodes():
 
 
 def prbs15_far_end(judged):
-    sent = lane.lane_stream(15, lane.FIRST_JUDGED + judged + 2)
+    sent = blocks.lane_stream(lane.FIRST_JUDGED + judged + 2, 15)
     codes = ffe.ffe_codes(sent, TAPS)
     t, v = lane.reference_wave(codes, VDD, PULSE)
     return sent, codes, t + LAUNCH + 0.2 * UI, 0.8 * v

@@ -13,7 +13,7 @@ FIRST = lane.FIRST_JUDGED
 
 
 def judged_of(prbs, judged):
-    return lane.lane_stream(prbs, FIRST + judged + 2)[FIRST:FIRST + judged]
+    return blocks.lane_stream(FIRST + judged + 2, prbs)[FIRST:FIRST + judged]
 
 
 def stream_with(pairs, start=None):
@@ -46,11 +46,11 @@ def pair_counts(symbols):
 
 def test_prbs7_stream_is_the_blocks_stream():
     for last in (FIRST + lane.JUDGED + 2, 41):
-        assert np.array_equal(lane.lane_stream(lane.BLOCKS_PRBS, last), blocks.lane_stream(last))
+        assert np.array_equal(blocks.lane_stream(last, lane.BLOCKS_PRBS), blocks.lane_stream(last))
 
 
 def test_prbs15_stream_from_all_ones():
-    sent = lane.lane_stream(15, 41)
+    sent = blocks.lane_stream(41, 15)
     assert len(sent) == 56
     assert np.array_equal(sent, ffe.gray_symbols(ffe.prbs15(112, 0x7FFF)))
     # fourteen zero bits, then b[14] = b[-1] ^ b[0] = 1 and b[15] = b[0] ^ b[1] = 0
@@ -59,7 +59,7 @@ def test_prbs15_stream_from_all_ones():
 
 def test_unknown_prbs_refused():
     with pytest.raises(ValueError):
-        lane.lane_stream(9, 41)
+        blocks.lane_stream(41, 9)
     with pytest.raises(ValueError):
         lane.shortest_judged(31)
 
