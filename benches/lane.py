@@ -433,6 +433,34 @@ def pad_crossing(t, near, codes, t_window, vdd, word=LATENCY_WORD):
     return measure.crossing(t, near, level, t_window, t_window + UI, rising=after > before)
 
 
+def stop_time(last, pulse_ideal, pipeline=PIPELINE_UI):
+    """The last symbol's main cursor at the far end, with up to two UI of transistor delay."""
+    return FIRST_EDGE + (pipeline + 2 + last + FFE_LAG + 1) * UI + pulse_ideal.time[pulse_ideal.main]
+
+
+def launch_times(t, waves, codes, vdd, clock_to_pad=None):
+    """(t_edge, t_pad, t_launch): the edge that launches word LATENCY_WORD, its pad
+    crossing, and when code 0 left the pads.
+
+    The launch edge is the ck312 pin's for the transistor lane (clock_to_pad given, in
+    s) and the ideal DAC's own edge for the behavioural deck, which has no pipeline.
+    The pad edge is searched within half a UI of the pipeline's count plus the slice's
+    measured clock-to-pad delay, so a stream sent a symbol early or late fails. The
+    transistor lane's start-up is checked too.
+    """
+    t_edge = FIRST_EDGE + LATENCY_WORD * CK312
+    expected = t_edge
+    if clock_to_pad is not None:
+        t_edge = measure.crossing(t, waves["ck312"], vdd / 2, t_edge - CK312 / 4,
+                                  t_edge + CK312 / 4, rising=True)
+        expected = t_edge + PIPELINE_UI * UI + clock_to_pad
+    t_pad = pad_crossing(t, waves["near"], codes, expected - UI / 2, vdd)
+    t_launch = t_pad - LATENCY_WORD * CK312
+    if clock_to_pad is not None:
+        check_start_up(t, waves["near"], t_launch, vdd)
+    return t_edge, t_pad, t_launch
+
+
 def judge(t, far, sent, codes, t_launch, vdd, pulse, t_end, judged=JUDGED):
     """Find the far end near its expected arrival, measure the eye and count errors.
 
@@ -690,10 +718,7 @@ def run(mode, solver="klu", symbols=None):
 
     codes = ffe.ffe_codes(sent, taps, levels)
     words = ffe.slice_words(codes)
-    pipeline = PIPELINE_UI if mode == "lane" else 0
-    # the last symbol's main cursor at the far end, with up to two UI of transistor delay
-    t_stop = (FIRST_EDGE + (pipeline + 2 + last + FFE_LAG + 1) * UI
-              + pulse_ideal.time[pulse_ideal.main])
+    t_stop = stop_time(last, pulse_ideal, PIPELINE_UI if mode == "lane" else 0)
 
     # The model's eye is taken once on the symbols the lane should judge before
     # the long transistor run, so that a fault in it shows at once.
@@ -723,20 +748,8 @@ def run(mode, solver="klu", symbols=None):
              cpu_s=cpu, t_stop=t_stop)
 
     # LATENCY
-    # The launch edge is the ck312 pin's for the lane, and the ideal DAC's own
-    # edge for the behavioural deck, which has no pipeline.
-    # The pad edge is searched within half a UI of the pipeline's count plus the
-    # slice's measured clock-to-pad delay, so a stream sent a symbol early or late fails.
-    t_edge = FIRST_EDGE + LATENCY_WORD * CK312
-    expected = t_edge
-    if mode == "lane":
-        t_edge = measure.crossing(t, waves["ck312"], vdd / 2, t_edge - CK312 / 4,
-                                  t_edge + CK312 / 4, rising=True)
-        expected = t_edge + PIPELINE_UI * UI + 1e-12 * flop["clock_to_pad_ps"]
-    t_pad = pad_crossing(t, waves["near"], codes, expected - UI / 2, vdd)
-    t_launch = t_pad - LATENCY_WORD * CK312
-    if mode == "lane":
-        check_start_up(t, waves["near"], t_launch, vdd)
+    clock_to_pad = 1e-12 * flop["clock_to_pad_ps"] if mode == "lane" else None
+    t_edge, t_pad, t_launch = launch_times(t, waves, codes, vdd, clock_to_pad)
 
     result = judge(t, waves["far"], sent, codes, t_launch, vdd, pulse_ideal, t[-1] - UI, judged)
     lane_eye = result["eye"]

@@ -492,8 +492,7 @@ def run(extracted, zero):
     sent = blocks.lane_stream(last)
     codes = ffe.ffe_codes(sent, taps, levels)
     words = ffe.slice_words(codes)
-    t_stop = (lane.FIRST_EDGE + (lane.PIPELINE_UI + 2 + last + lane.FFE_LAG + 1) * lane.UI
-              + pulse_ideal.time[pulse_ideal.main])
+    t_stop = lane.stop_time(last, pulse_ideal)
     flop = lane.measure_flop(setup, vdd)
     clock_to_pad = lane.measure_clock_to_pad(setup, vdd, trim)
 
@@ -519,13 +518,7 @@ def run(extracted, zero):
     folder = folders["prbs"][0]
     waves = lane.read_waves(folder / "lane.dat")
     t = waves["t"]
-    t_edge = lane.FIRST_EDGE + lane.LATENCY_WORD * lane.CK312
-    t_edge = measure.crossing(t, waves["ck312"], vdd / 2, t_edge - lane.CK312 / 4,
-                              t_edge + lane.CK312 / 4, rising=True)
-    expected = t_edge + lane.PIPELINE_UI * lane.UI + clock_to_pad
-    t_pad = lane.pad_crossing(t, waves["near"], codes, expected - lane.UI / 2, vdd)
-    t_launch = t_pad - lane.LATENCY_WORD * lane.CK312
-    lane.check_start_up(t, waves["near"], t_launch, vdd)
+    _, _, t_launch = lane.launch_times(t, waves, codes, vdd, clock_to_pad)
     result = lane.judge(t, waves["far"], sent, codes, t_launch, vdd, pulse_ideal, t[-1] - lane.UI)
     span = (result["t_first"], result["t_first"] + result["symbols"] * lane.UI)
 
