@@ -81,17 +81,19 @@ def start_up_wave(pulses, codes, start_up=START_UP, ui=pulse.UI):
     return t, (high + low) / 2, (history + len(start_up)) * ui
 
 
-def start_up_eye(pulses, sent, taps, levels, first, last, start_up=START_UP, ui=pulse.UI):
+def start_up_eye(pulses, sent, taps, levels, first, last, start_up=START_UP, ui=pulse.UI,
+                 coder=ffe.ffe_codes):
     """Far-end eye of sent[first:last], the whole of sent going out after the lane's start-up.
 
     The channel's tail carries the history far, so the blocks bench's row and
     the lane's own model figure both come from here, on the lane's stream and
-    judged symbols.
+    judged symbols. coder(sent, taps, levels) gives the codes, the lane's LUT unless
+    another FFE is asked for.
     """
     sent = ffe.check_symbols(sent)
     if not 0 <= first < last <= len(sent) - FFE_LAG:
         raise ValueError(f"judged symbols {first}..{last} do not fit {len(sent)} sent")
-    codes = ffe.ffe_codes(sent, taps, levels)
+    codes = coder(sent, taps, levels)
     t, far, t_zero = start_up_wave(pulses, codes, start_up, ui)
     judged = sent[first:last]
     t_first = t_zero + symbol_timing(pulses, first, ui)

@@ -2,7 +2,7 @@ from itertools import product
 
 import numpy as np
 
-from model import eye, ffe, measure, pulse
+from model import eye, ffe, pulse
 
 MAIN = 1                                # taps run (pre, main, post 1, post 2, ...)
 
@@ -142,11 +142,4 @@ def train(pulses, count, levels=ffe.NOMINAL_LEVELS, ui=pulse.UI):
 
 def start_up_eye(pulses, sent, taps, levels, first, last, start_up=eye.START_UP, ui=pulse.UI):
     """eye.start_up_eye for any number of post taps; with three taps the two agree exactly."""
-    sent = ffe.check_symbols(sent)
-    if not 0 <= first < last <= len(sent) - eye.FFE_LAG:
-        raise ValueError(f"judged symbols {first}..{last} do not fit {len(sent)} sent")
-    t, far, t_zero = eye.start_up_wave(pulses, codes(sent, taps, levels), start_up, ui)
-    judged = sent[first:last]
-    t_first = t_zero + eye.symbol_timing(pulses, first, ui)
-    rough = measure.eye_metrics(t, far, judged, t_first, ui)
-    return measure.eye_metrics(t, far, judged, t_first + rough.phase * ui, ui)
+    return eye.start_up_eye(pulses, sent, taps, levels, first, last, start_up, ui, coder=codes)
