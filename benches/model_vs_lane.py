@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -60,14 +58,10 @@ def run_lane(loss):
     env.pop(blocks.LOSS_VARIABLE, None)
     if loss is not None:
         env[blocks.LOSS_VARIABLE] = f"{loss:g}"
-    # a run that stops early must not leave the last run's log to be read
-    shutil.rmtree(out, ignore_errors=True)
-    out.mkdir(parents=True)
-    command = ["signoff", "sim", "signoff/lane.toml", "lane", "--corner", CORNER, "-j", "1",
-               "--out", str(out)]
-    with open(OUT / f"{label(loss)}.log", "w") as log:
-        subprocess.run(command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
-    return out / "spec" / "lane" / CORNER
+    # The exit status is not judged, since a longer channel may fail a row while the run
+    # is valid; a missing or garbled figure fails instead.
+    _, _, folder = spice.signoff_lane(CORNER, out, OUT / f"{label(loss)}.log", env)
+    return folder
 
 
 def result_of(loss, folder):

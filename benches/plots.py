@@ -13,7 +13,6 @@ doc/bathtub_slow.png and doc/training_trace.png with it.
 
 import argparse
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -48,15 +47,6 @@ def commit():
     return done.stdout.strip()
 
 
-def child(command, log):
-    """Exit status and CPU seconds of a command, its waited-for children included."""
-    with open(log, "w") as out:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
 def record(folder, **source):
     (folder / "source.json").write_text(json.dumps(source, indent=1))
 
@@ -76,21 +66,17 @@ def lane_folder(corner):
 
 def run_lane(corner, version):
     """The lane bench at one corner through signoff, in an empty folder."""
-    out = OUT / f"lane-{corner}"
-    shutil.rmtree(out, ignore_errors=True)
-    out.mkdir(parents=True)
-    command = ["signoff", "sim", "signoff/lane.toml", "lane", "--corner", corner, "-j", "1",
-               "--out", str(out)]
-    status, cpu = child(command, OUT / f"lane-{corner}.log")
-    record(lane_folder(corner), commit=version, exit=status, cpu_s=cpu)
+    status, cpu, folder = spice.signoff_lane(corner, OUT / f"lane-{corner}",
+                                             OUT / f"lane-{corner}.log")
+    record(folder, commit=version, exit=status, cpu_s=cpu)
+
+
+LANE_WANTED = model_vs_lane.WANTED + ("eye_height_1e12_mv", "eye_width_1e12_ui")
 
 
 def lane_figures(folder):
-    figures = model_vs_lane.lane_figures((folder / "command.log").read_text(errors="replace"))
-    for name in ("symbol_errors", "eye_height_1e12_mv", "eye_width_1e12_ui", "cpu_s"):
-        if name not in figures:
-            raise ValueError(f"the lane log in {folder} printed no {name}")
-    return figures
+    return spice.printed_figures((folder / "command.log").read_text(errors="replace"), LANE_WANTED,
+                                 f"lane in {folder}")
 
 
 def eye_png(corner):
@@ -167,7 +153,7 @@ def run_training(version):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     command = [sys.executable, str(ROOT / "benches" / "training_trace.py"), "run", str(folder)]
-    status, cpu = child(command, OUT / "training.log")
+    status, cpu = spice.child(command, OUT / "training.log")
     record(folder, commit=version, exit=status, cpu_s=cpu)
 
 

@@ -140,6 +140,29 @@ def printed_figures(text, wanted, source):
     return figures
 
 
+def child(command, log, env=None):
+    """Exit status and CPU seconds of a command run from the project's root, its
+    waited-for children included, with its output in log."""
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def signoff_lane(corner, out, log, env=None):
+    """The lane bench at one corner through `signoff sim`, into out emptied first so that a
+    run that stops early leaves no earlier run's log to be read. Returns the exit status,
+    the CPU seconds of the run and the bench's folder."""
+    out = Path(out)
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    command = ["signoff", "sim", "signoff/lane.toml", "lane", "--corner", corner, "-j", "1",
+               "--out", str(out)]
+    status, cpu = child(command, log, env)
+    return status, cpu, out / "spec" / "lane" / corner
+
+
 def cpu_seconds():
     """CPU of this process and of every child it has waited for (ngspice, the RTL)."""
     own = resource.getrusage(resource.RUSAGE_SELF)
