@@ -76,25 +76,7 @@ xserialiser d0 d1 d2 d3 d4 d5 d6 d7 ck312 ck0 ck90 ck180 ck270
 + q0 q1 q2 q3 qb0 qb1 qb2 qb3 vdd 0 tx_ser84
 
 * LOADS
-* The two 4:1 stages of a T segment, their pre-drivers and the wires of tx_slice.
-XCq0 q0 0 cparasitic C=4f
-XCq1 q1 0 cparasitic C=4f
-XCq2 q2 0 cparasitic C=4f
-XCq3 q3 0 cparasitic C=4f
-XCqb0 qb0 0 cparasitic C=4f
-XCqb1 qb1 0 cparasitic C=4f
-XCqb2 qb2 0 cparasitic C=4f
-XCqb3 qb3 0 cparasitic C=4f
-xmuxp q0 q1 q2 q3 ck0 ck90 ck180 ck270 datap vddload 0 tx_mux41
-xmuxn qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 datan vddload 0 tx_mux41
-XCdatap datap 0 cparasitic C=4f
-XCdatan datan 0 cparasitic C=4f
-xpredrvp datap gatep vddload 0 tx_predrv_l
-xpredrvn datan gaten vddload 0 tx_predrv_l
-xgatesp gatep gatep vddload vddload vddload vddload vddload 0 0 0 0 0 pu_base pu0 pu1 pu2 pu3 pu4 pd_base pd0 pd1 pd2 pd3 pd4 vddload 0 tx_gates_l
-xlegsp pu_base pu0 pu1 pu2 pu3 pu4 pd_base pd0 pd1 pd2 pd3 pd4 vddload 0 tx_gate_load m=16
-xgatesn gaten gaten vddload vddload vddload vddload vddload 0 0 0 0 0 nu_base nu0 nu1 nu2 nu3 nu4 nd_base nd0 nd1 nd2 nd3 nd4 vddload 0 tx_gates_l
-xlegsn nu_base nu0 nu1 nu2 nu3 nu4 nd_base nd0 nd1 nd2 nd3 nd4 vddload 0 tx_gate_load m=16
+xloads q0 q1 q2 q3 qb0 qb1 qb2 qb3 ck0 ck90 ck180 ck270 vddload 0 ser84_data_load
 
 .control
 set num_threads=1
@@ -125,7 +107,7 @@ meas tran capture when v(ck312)=$&mid rise=1
 meas tran supply_current avg i(vsupply) from=$&capture to=40.9n
 let supply_power = -supply_current*2*mid
 echo "supply_power_{$run}ps = $&supply_power"
-linearize v(vdd) v(xclocks.ck312) v(xclocks.c312_t1) v(ck312) v(ck0) v(ck90) v(ck180) v(ck270) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xserialiser.mux0) v(xserialiser.mux1) v(xserialiser.mux2) v(xserialiser.mux3) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3) v(xserialiser.xfirst0.x) v(xserialiser.xfirst3.x) v(xserialiser.xfirst4.x) v(xserialiser.xfirst7.x) v(xserialiser.xword4.x) v(xserialiser.xword7.x)
+linearize v(vdd) v(xclocks.ck312) v(xclocks.xtree.c312_t1) v(ck312) v(ck0) v(ck90) v(ck180) v(ck270) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xserialiser.mux0) v(xserialiser.mux1) v(xserialiser.mux2) v(xserialiser.mux3) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3) v(xserialiser.xfirst0.x) v(xserialiser.xfirst3.x) v(xserialiser.xfirst4.x) v(xserialiser.xfirst7.x) v(xserialiser.xword4.x) v(xserialiser.xword7.x)
 let mid = 0.5*v(vdd)[0]
 meas tran capture when v(ck312)=$&mid rise=1
 let n = length(time)
@@ -135,7 +117,7 @@ let tt = time[1,n-1]
 * Each d edge is timed from the pin edge before the one that captures its word, as
 * the logic's output delays are. The tap at the trunk's feed (T1) rises first.
 meas tran pin when v(xclocks.ck312)=$&mid rise=1
-meas tran feed when v(xclocks.c312_t1)=$&mid rise=1
+meas tran feed when v(xclocks.xtree.c312_t1)=$&mid rise=1
 let tap_delay = capture - pin
 let feed_skew = capture - feed
 let launch_min = 1

@@ -169,6 +169,20 @@ the statistical eye at 1e-12 (doc/model.rst). `make model-vs-lane` runs the lane
 slow on the specification's channel and on a 12 dB one (LANE_CHANNEL_LOSS_DB, which
 sign-off never sets) and prints the model against the transistors.
 
+Serialiser hold bench
+---------------------
+
+`benches/ser84_hold.py` is the `ser84_hold` bench. Its rows are the project's own and
+sit in signoff/ser84.limits.toml, which signoff/lane.toml includes beside the locked
+limits. benches/tb_ser84_hold.sp connects tx_ser84 as tx_slice_t does, clocked through
+the five buffers and trunks of tx_top with the block at tap B0 and loaded by both 4:1
+stages of a T segment. The clocks run for five ck312 cycles from 50 ohm sources with
+40 ps edges and then stop low, and d is left at the complement of the last word
+captured. Two runs send the words and their complements. Each output is read one
+ck312 cycle after the last clock edge at the block and watched for 20 us, and one that
+crosses vdd/2 in that time counts as lost (outputs_lost, of the 16 watched). The rows
+allow none at typ, slow and fast, and at ff and 125 C at 1.14 V and 1.26 V.
+
 Logic
 -----
 
