@@ -66,12 +66,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* The step may grow to 100 ns once every clock has stopped. Each run is written
-* whole, and benches/ser84_hold.py finds the last clock edge in it.
+* The step may grow to 10 ns once every clock has stopped, which times a lost
+* output to 10 ns. Each run is written whole, and benches/ser84_hold.py finds the
+* last clock edge in it.
 foreach run 0 1
 alterparam flip=$run
 reset
-tran 10p 20.03u 0 100n
+tran 10p 20.03u 0 10n
 wrdata hold_{$run}.txt v(ck312) v(ck0) v(ck90) v(ck180) v(ck270) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
 end
 .endc
