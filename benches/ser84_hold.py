@@ -121,6 +121,7 @@ def main():
         print(f"lost: data run {run}, {name} crosses vdd/2 {after * 1e6:.3f} us after the last clock edge")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":

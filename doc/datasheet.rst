@@ -136,6 +136,11 @@ Clocks
    * - clk_word
      - 78.125 MHz
      - made by tx_logic from ck312, one 32-symbol word a period
+   * - all five
+     - must keep running
+     - while the lane is in use. tx_ser84's latches are dynamic, and with every clock
+       stopped low its outputs are lost at ff and 125 C, the first 0.44 us after the
+       stop (ser84_hold_hot, open)
 
 The logic's ports have these timing budgets, which the routed logic meets with the
 slack given under Electrical characteristics:
@@ -833,6 +838,15 @@ code above its own. The loop's error bound is given in Logic notes, Calibration.
        commit 4d8e618, fast and the crossings on 2987f46, each edge searched to 10 ps
        or better. 305 to 3,325 ps at ss, 1.14 V, -40 C and 228 to 3,299 ps at ff,
        1.14 V, 125 C. The SDC's d bounds keep 0.2 ns back from the tightest edges.
+   * - 8:4 outputs lost with every clock stopped low, of 16 watched for 20 us
+       (ser84_hold, ser84_hold_hot, limit 0)
+     - 0
+     - 0
+     - 0
+     - schematic, ser84_hold bench (benches/tb_ser84_hold.sp), `signoff sim
+       signoff/lane.toml ser84_hold` on commit 79b5db3. At ff and 125 C all 16 are
+       lost, the first 0.44 us after the last clock edge at 1.14 V and 0.46 us at
+       1.26 V, and the last by 1.0 us. Open in signoff/pending
    * - Clock window error, B-to-T clock spread
      - 1.90 ps, 3.72 ps
      - 5.81 ps, 4.05 ps
@@ -1139,9 +1153,13 @@ The drawn MSB segment tx_seg_t, from the GDS of `make layout`.
 Open items
 ----------
 
-One item of the lane stays open in signoff/pending:
+Two items of the lane stay open in signoff/pending:
 
 - blocks_cpu: a blocks run cost 457 to 479 CPU s at the three corners in the
   clean-clone CI run of cb46b44, against an aim of about 300 s, and three recorded
   attempts at its decks have not brought its share of a lane run (about 27 %) down to
   that aim. It is a figure of the project's own, not a row of the specification.
+- ser84_hold_hot: with every clock stopped low, tx_ser84's dynamic latches lose all 16
+  outputs at ff and 125 C, the first 0.44 us after the stop, so the clocks must keep
+  running while the lane is in use. Three attempts at static latches were left out
+  (Design failures). It is a row of the project's own, not of the locked limits.

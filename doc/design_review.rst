@@ -336,6 +336,11 @@ benches and lane decks were run. Each case below was shown by a run or a netlist
        typical, slow and fast with the pull-down (padpd on commit fa94dc8, schematic),
        and the differential bit at the pad stays within -0.19 to +1.11 ps with the
        pull-down (RT9, make pad-duty on commit 02b24f2).
+   * - RV11
+     - With every clock stopped low, tx_ser84's dynamic latches lose all 16 outputs at
+       ff and 125 C, the first after 0.44 us.
+     - None. Three static designs failed on CPU, decoding or holding (Design failures).
+     - ser84_hold, ser84_hold_hot (tb_ser84_hold). Open in signoff/pending.
 
 Review of the revised plan
 --------------------------

@@ -963,3 +963,43 @@ Sweep's first strobe before the tap settles
   -40 C, where the worst is 0.50 mV on the one-tap step 119 to 120. The impedance
   loop's longest run grows from 2564 to 2684 cycles, and the level trim's bound from
   67,326 to 68,206.
+
+Serialiser outputs lost with the clocks stopped
+-----------------------------------------------
+
+- Failed: with every clock stopped low after five ck312 cycles (tb_ser84_hold,
+  schematic), all 16 outputs crossed vdd/2 at ff and 125 C, the first 0.44 us after
+  the last clock edge at 1.14 V and 0.46 us at 1.26 V, and the last by 1.0 us. tt at
+  125 C lost them after 2.9 us. typ, slow and fast held for the 20 us watched.
+- Cause: tx_latch and tx_retime are dynamic, so each held node floats while its latch
+  is closed, and at ff and 125 C leakage takes it past the next inverter's threshold
+  within a microsecond. tb_ser84 looks at the held nodes only while the clocks run,
+  when each is rewritten every 3.2 ns.
+- Attempts, each left out: a change that costs a blocks run more than a tenth of its
+  CPU is not taken while blocks_cpu stands open. The CPU figures are the pulse deck of
+  the blocks bench alone, the unchanged serialiser and the attempts side by side,
+  twice at each corner, against the 199, 185 and 207 s of a blocks run at typ, slow
+  and fast in the clean-clone CI run of 8a93a2f.
+
+  1. A feedback inverter and a transmission gate in every tx_latch (0.15 um, on while
+     ck is low), transmission gates from q and qb back into tx_retime, and one more
+     clock dummy, 96 transistors more a slice. Every output held at the five
+     conditions, and tb_ser84's capture margin was 435, 457 and 424 ps. The pulse deck
+     cost 18 to 28 % more, 13 to 15 % of a blocks run, and whole blocks runs at tt
+     (25 C, and -40 C and 125 C), run in pairs, 11.5 to 14.9 % more.
+  2. One feedback inverter a latch (0.15 um) fed from a pair of keeper rails, which a
+     switch pair connects to vdd and vss while the latches on it are closed, one pair
+     for each clock pair and sense (six a slice), 68 transistors more. tb_ser84 lost
+     12 bits at typ, slow and fast: a latch written high through tx_mux2's stacked
+     pull-up lost to another latch's feedback pull-down through the shared rail.
+     Feedback devices 0.3 um long still lost 2 to 6 bits, and 0.5 um long none.
+  3. As 2 with feedback devices 1 um long, and the ck90 and ck270 switch pairs
+     doubled in place of the two clock dummies, 64 transistors more a slice. tb_ser84
+     decoded every bit at typ, slow and fast, and, with the dummies still in, at both
+     crossings and six skewed corners. The hold bench held every output at typ, slow
+     and ff, 125 C, but at fast saw q3 and qb3 change 4 ns after the last clock edge,
+     late through the contention of the half-open latches. The pulse deck cost 7 to
+     10 % more at typ, 14 % at slow and 23 to 25 % at fast, 5, 9 and 15 % of a blocks
+     run.
+- Fix: none taken. The latches stay dynamic, the clocks must keep running while the
+  lane is in use, and ser84_hold_hot stands open in signoff/pending.

@@ -50,8 +50,9 @@ clock frequency and, to first order, the clock buffers' 8.72 mW (an estimate, no
 At 400 ps a UI the gate delays of SG13G2 are a small part of the bit, so every stage
 from the logic to the legs is rail-to-rail CMOS, with no CML stage. tx_ser84 captures d
 on ck312, selects 8:4 on ck312, captures all four lanes together on ck180 and retimes
-lane k on phase k, with q and qb from one edge. It is built from pass-gate latches (150
-transistors a slice). The paper does not describe the circuit of its 8:4 serialisers.
+lane k on phase k, with q and qb from one edge. It is built from dynamic pass-gate
+latches (150 transistors a slice), so its clocks must keep running (Other
+differences). The paper does not describe the circuit of its 8:4 serialisers.
 
 Measured effect:
 
@@ -633,7 +634,14 @@ Other differences
   latches to take the serialisers from 346 to 150 transistors a slice, the lane's
   largest CPU lever (design review, RV1). tb_ser84's edge search shows every held node
   within a tenth of vdd of its rail over the searched launch window at every corner
-  and crossing, but no bench holds the clocks still for longer than a cycle.
+  and crossing. When the clocks stop, the outputs are lost: with every clock stopped
+  low, all 16 outputs of tb_ser84_hold cross vdd/2 at ff and 125 C, the first 0.44 us
+  after the last clock edge at 1.14 V and 0.46 us at 1.26 V, while typ, slow and fast
+  hold them for the 20 us watched (schematic, ser84_hold bench on commit 79b5db3).
+  The clocks must therefore keep running while the lane is in use. Static latches were
+  tried three times and left out, because each cost a blocks run more than a tenth of
+  its CPU or failed to decode or hold (Design failures, "Serialiser outputs lost with
+  the clocks stopped"), and ser84_hold_hot stays open in signoff/pending.
 - No DSP. The paper's DSP makes the PRBS data and the 64 x 7-bit LUT codes ahead of a
   64:8 serialiser. tx_logic is synthesised SystemVerilog on a 78.125 MHz word clock and
   ck312: PRBS7 and PRBS15 with Gray mapping, the 32:8 step, the three-tap LUT after it

@@ -88,15 +88,18 @@ def test_losses_fail_on_a_short_run():
 
 # WRITTEN RUNS
 
-def test_figures_count_both_runs(tmp_path):
-    write(tmp_path / "hold_0.txt", *run_table(lost={"q1": 0.46e-6}))
-    write(tmp_path / "hold_1.txt", *run_table(lost={"q3": 2e-6, "qb0": 0.9e-6}))
+@pytest.mark.parametrize("first", [0, 1])
+def test_figures_count_both_runs(tmp_path, first):
+    # the earliest loss in either run
+    second = 1 - first
+    write(tmp_path / f"hold_{first}.txt", *run_table(lost={"q1": 0.46e-6}))
+    write(tmp_path / f"hold_{second}.txt", *run_table(lost={"q3": 2e-6, "qb0": 0.9e-6}))
     found, lost = hold.figures(tmp_path, VDD)
     assert found["outputs_watched"] == 16
     assert found["outputs_lost"] == 3
     assert found["held_us"] == pytest.approx(0.46, rel=0.03)
     assert found["watched_us"] == pytest.approx(20.1, rel=0.001)
-    assert {(run, name) for run, name, _ in lost} == {(0, "q1"), (1, "q3"), (1, "qb0")}
+    assert {(run, name) for run, name, _ in lost} == {(first, "q1"), (second, "q3"), (second, "qb0")}
 
 
 def test_figures_with_nothing_lost_hold_for_the_whole_watch(tmp_path):
@@ -118,23 +121,16 @@ def test_figures_fail_on_a_missing_run_or_output(tmp_path):
         hold.figures(tmp_path, VDD)
 
 
-def test_read_run_fails_on_garbled_files(tmp_path):
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(q0)\n0 0.1\n1e-9 nan\n",
+    "time v(q0)\n0 0.1\n1e-9 0.2 0.3\n",
+    "time v(q0)\n0 0.1\n1e-9 oops\n",
+    "time v(q0)\n1e-9 0.1\n1e-9 0.2\n",
+    "v(q0) time\n0 0.1\n1e-9 0.2\n",
+])
+def test_read_run_fails_on_a_garbled_file(tmp_path, text):
     path = tmp_path / "hold_0.txt"
-    path.write_text("")
-    with pytest.raises(hold.HoldError):
-        hold.read_run(path)
-    path.write_text("time v(q0)\n0 0.1\n1e-9 nan\n")
-    with pytest.raises(hold.HoldError):
-        hold.read_run(path)
-    path.write_text("time v(q0)\n0 0.1\n1e-9 0.2 0.3\n")
-    with pytest.raises(hold.HoldError):
-        hold.read_run(path)
-    path.write_text("time v(q0)\n0 0.1\n1e-9 oops\n")
-    with pytest.raises(hold.HoldError):
-        hold.read_run(path)
-    path.write_text("time v(q0)\n1e-9 0.1\n1e-9 0.2\n")
-    with pytest.raises(hold.HoldError):
-        hold.read_run(path)
-    path.write_text("v(q0) time\n0 0.1\n1e-9 0.2\n")
+    path.write_text(text)
     with pytest.raises(hold.HoldError):
         hold.read_run(path)

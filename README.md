@@ -3,12 +3,16 @@ PAM4 transmitter lane
 
 A quarter-rate PAM4 transmitter lane for a board-level accelerator link, 2.5 GBd
 (5 Gb/s) in IHP SG13G2 1.2 V CMOS. It carries 56 slice bits per 312.5 MHz cycle from
-the logic to the pads through a CMOS 8:4 serialiser of pass-gate latches, a 4:1 stage
-of 1-UI pulse generators and a 6-bit segmented SST DAC. It ports the DAC transmitter of "A 3.0 pJ/b
-112 Gb/s Wireline Transceiver with 5-tap DSP-Based TX and Dual-PD-Mode RX in 28-nm
-CMOS" (Lin et al.), and keeps that design's discharge-enhanced pulse generator
-(section III.A). The logic calibrates the driver's impedance and levels through a
-comparator, a replica and a tap ladder, and runs the three-tap LUT FFE.
+the logic to the pads through a CMOS 8:4 serialiser of dynamic pass-gate latches, a
+4:1 stage of 1-UI pulse generators and a 6-bit segmented SST DAC. The specification
+asks for a static serialiser. With every clock stopped low the latches lose their
+outputs at ff and 125 C, the first 0.44 us after the clocks stop (ser84_hold_hot, open
+in signoff/pending), so the clocks must keep running while the lane is in use. It
+ports the DAC transmitter of "A 3.0 pJ/b 112 Gb/s Wireline Transceiver with 5-tap
+DSP-Based TX and Dual-PD-Mode RX in 28-nm CMOS" (Lin et al.), and keeps that
+design's discharge-enhanced pulse generator (section III.A). The logic calibrates the
+driver's impedance and levels through a comparator, a replica and a tap ladder, and
+runs the three-tap LUT FFE.
 
 ```
              ck0 ck90 ck180 ck270 ck312
