@@ -6,8 +6,9 @@
 .include $ROOT/spice/tx_top.sp
 .include $ROOT/benches/clock_tree.sp
 
-* The outputs are watched for 20 us after the last edge, so a node that floats can
-* be driven through 1 Tohm by rshunt no more than the kit's leakage drives it.
+* The latches' held nodes float at the operating point, so rshunt ties every node
+* to ground through 1 Tohm, as in tb_ser84. That is at most 1.3 pA, which moves a
+* 2 fF node by 13 mV in the 20 us watched.
 .options rshunt=1e12
 
 .param flip=0
