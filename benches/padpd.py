@@ -372,15 +372,11 @@ def worst(per_side):
 # RUN
 
 def read_columns(path, names):
-    """wrdata with a single scale and vector names; columns checked by name."""
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header[1:] != names:
-        raise spice.SimulationError(f"{path}: columns {header[1:]} are not {names}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) + 1 or len(data) < 1000:
+    """wrdata columns checked by name, of a whole run."""
+    t, data = spice.read_wrdata(path, names)
+    if len(data) < 1000:
         raise spice.SimulationError(f"{path}: unexpected shape {data.shape}")
-    return data[:, 0], data[:, 1:]
+    return t, data
 
 
 def figures(folder, bits, vdd, current):

@@ -29,31 +29,16 @@ class HoldError(RuntimeError):
 # WAVEFORMS
 
 def read_run(path):
-    """Time and the named columns of one wrdata file (one time column, vector names above)."""
-    path = Path(path)
-    if not path.exists():
-        raise HoldError(f"no {path.name}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise HoldError(f"{path.name} is empty")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise HoldError(f"{path.name} does not begin with a time column")
+    """Time and the clock and output columns of one run's wrdata file, by name."""
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise HoldError(f"{path.name}: {error}") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise HoldError(f"{path.name} holds no table of {len(names)} columns")
-    if not np.all(np.isfinite(rows)):
-        raise HoldError(f"{path.name} holds a value that is no number")
-    time = rows[:, 0]
+        time, data = spice.read_wrdata(path, [f"v({name})" for name in CLOCKS + OUTPUTS])
+    except spice.SimulationError as error:
+        raise HoldError(str(error)) from None
+    if len(time) < 2 or not np.all(np.isfinite(data)) or not np.all(np.isfinite(time)):
+        raise HoldError(f"{Path(path).name} holds no finite table")
     if np.any(np.diff(time) <= 0):
-        raise HoldError(f"{path.name}: time does not rise")
-    columns = {}
-    for index, name in enumerate(names[1:], start=1):
-        columns[name.removeprefix("v(").removesuffix(")")] = rows[:, index]
-    return time, columns
+        raise HoldError(f"{Path(path).name}: time does not rise")
+    return time, dict(zip(CLOCKS + OUTPUTS, data.T))
 
 
 def last_edge(time, clocks, mid):
@@ -94,9 +79,6 @@ def figures(folder, vdd):
     watched = math.inf
     for run in RUNS:
         time, columns = read_run(Path(folder) / f"hold_{run}.txt")
-        missing = [name for name in CLOCKS + OUTPUTS if name not in columns]
-        if missing:
-            raise HoldError(f"hold_{run}.txt has no {', '.join(missing)}")
         stop = last_edge(time, {name: columns[name] for name in CLOCKS}, mid)
         found = losses(time, {name: columns[name] for name in OUTPUTS}, mid, stop + SETTLE)
         watched = min(watched, time[-1] - stop)

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
@@ -138,6 +140,25 @@ def printed_figures(text, wanted, source):
     if missing:
         raise ValueError(f"the {source} log printed no {', '.join(missing)}")
     return figures
+
+
+def read_wrdata(path, names):
+    """The scale and the named columns of a wrdata file written with a single scale and
+    vector names. A missing file, other names or a garbled row raises."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if header[:1] != ["time"] or header[1:] != names:
+        raise SimulationError(f"{path}: columns {header} are not time and {names}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path}: unexpected shape {data.shape}")
+    return data[:, 0], data[:, 1:]
 
 
 def child(command, log, env=None):

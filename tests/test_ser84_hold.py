@@ -121,16 +121,38 @@ def test_figures_fail_on_a_missing_run_or_output(tmp_path):
         hold.figures(tmp_path, VDD)
 
 
+HEADER = "time " + " ".join(f"v({name})" for name in hold.CLOCKS + hold.OUTPUTS)
+
+
+def row(time, value="0.1"):
+    return " ".join([time] + [value] * (len(hold.CLOCKS) + len(hold.OUTPUTS)))
+
+
 @pytest.mark.parametrize("text", [
     "",
-    "time v(q0)\n0 0.1\n1e-9 nan\n",
-    "time v(q0)\n0 0.1\n1e-9 0.2 0.3\n",
-    "time v(q0)\n0 0.1\n1e-9 oops\n",
-    "time v(q0)\n1e-9 0.1\n1e-9 0.2\n",
-    "v(q0) time\n0 0.1\n1e-9 0.2\n",
+    f"{HEADER}\n{row('0')}\n{row('1e-9', 'nan')}\n",
+    f"{HEADER}\n{row('0')}\n{row('1e-9')} 0.3\n",
+    f"{HEADER}\n{row('0')}\n{row('1e-9', 'oops')}\n",
+    f"{HEADER}\n{row('1e-9')}\n{row('1e-9')}\n",
+    f"{HEADER.replace('time ', '')} time\n{row('0')}\n{row('1e-9')}\n",
+    f"{HEADER}\n{row('0')}\n",
 ])
 def test_read_run_fails_on_a_garbled_file(tmp_path, text):
     path = tmp_path / "hold_0.txt"
     path.write_text(text)
     with pytest.raises(hold.HoldError):
         hold.read_run(path)
+
+
+def test_read_run_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(hold.HoldError):
+        hold.read_run(tmp_path / "hold_0.txt")
+
+
+def test_read_run_reads_a_good_file_by_name(tmp_path):
+    path = tmp_path / "hold_0.txt"
+    path.write_text(f"{HEADER}\n{row('0')}\n{row('1e-9', '0.7')}\n")
+    time, columns = hold.read_run(path)
+    assert list(time) == [0, 1e-9]
+    assert list(columns) == hold.CLOCKS + hold.OUTPUTS
+    assert columns["qb3"][1] == pytest.approx(0.7)
